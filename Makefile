@@ -1,0 +1,34 @@
+PYTHON ?= python3
+JOBS ?= $(shell nproc)
+CONFIG = signoff/zaptile.toml
+LOOP_RUN = build/signoff/zaptile.sim.loop/spec/loop/tt
+
+.PHONY: all lock plots check test signoff pending clean
+
+all: lock
+
+# closed loop at the typical corner, then its plot
+lock:
+	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/lock.csv docs/plots/lock.png
+
+plots:
+	signoff sim $(CONFIG) osc --corner tt
+	$(PYTHON) benches/plot_tuning.py build/signoff/zaptile.sim.osc/spec/osc/tt/tuning.csv docs/plots/tuning.png
+
+# what CI runs
+check: test signoff pending
+
+test:
+	$(PYTHON) -m pytest
+
+signoff:
+	signoff validate $(CONFIG)
+	signoff run $(CONFIG) -j $(JOBS)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,85 @@
+
+import numpy as np
+import pytest
+
+import spicerun
+
+
+def test_corner_refuses_a_run_outside_signoff(monkeypatch):
+    for name in ("CORNER", "HEADER", "NETLIST", "VDD"):
+        monkeypatch.delenv("SIGNOFF_" + name, raising=False)
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.corner()
+
+
+def test_corner_refuses_a_missing_header(monkeypatch, tmp_path):
+    values = {"CORNER": "tt", "PROCESS": "tt", "VDD": "0.7", "TEMP": "25", "RSPREAD": "1",
+              "CSPREAD": "1", "CWIRE": "1.5e-16", "DIR": str(tmp_path),
+              "HEADER": str(tmp_path / "none.spice"), "NETLIST": str(tmp_path / "none.spice")}
+    for k, v in values.items():
+        monkeypatch.setenv("SIGNOFF_" + k, v)
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.corner()
+    (tmp_path / "none.spice").write_text("* empty\n")
+    assert spicerun.corner()["vdd"] == 0.7
+
+
+def test_read_wrdata_columns(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 1 0 5\n1e-9 2 1e-9 6\n")
+    data = spicerun.read_wrdata(path, ["a", "b"])
+    assert np.allclose(data["time"], [0, 1e-9])
+    assert np.allclose(data["a"], [1, 2])
+    assert np.allclose(data["b"], [5, 6])
+
+
+def test_read_wrdata_wrong_width_or_missing_fails(tmp_path):
+    path = tmp_path / "w.txt"
+    path.write_text("0 1 0 5\n")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.read_wrdata(path, ["a"])
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.read_wrdata(tmp_path / "absent.txt", ["a"])
+
+
+def test_reached_end():
+    spicerun.reached_end(np.array([0.0, 1e-9, 2e-9]), 2e-9)
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.reached_end(np.array([0.0, 1e-9]), 2e-9)
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.reached_end(np.array([]), 2e-9)
+
+
+def test_log_errors_are_caught():
+    spicerun.check_log("Total analysis time (seconds) = 0.9\n")
+    for bad in ("Error: measure  tdel  trig(TRIG) : out of interval\n",
+                "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n",
+                " .meas tran x failed!\n"):
+        with pytest.raises(spicerun.SimulationError):
+            spicerun.check_log(bad)
+
+
+def test_figure_refuses_nan(capsys):
+    spicerun.figure("f_ghz", 4.5)
+    assert capsys.readouterr().out == "f_ghz = 4.5\n"
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.figure("f_ghz", float("nan"))
+
+
+def test_run_a_known_rc(tmp_path):
+    body = """
+v1 a 0 pwl(0 0 1p 1)
+r1 a b 1k
+c1 b 0 1p
+.tran 1p 3n
+.control
+run
+wrdata rc.txt v(b)
+.endc
+"""
+    text = "rc test\n" + body + ".end\n"
+    spicerun.run(text, "rc", tmp_path)
+    data = spicerun.read_wrdata(tmp_path / "rc.txt", ["b"])
+    spicerun.reached_end(data["time"], 3e-9)
+    k = np.searchsorted(data["time"], 1e-9)
+    assert data["b"][k] == pytest.approx(1 - np.exp(-1), abs=0.01)
