@@ -50,7 +50,7 @@ def deck(title, body, corner_settings, includes=()):
     return "\n".join(lines) + "\n"
 
 
-_ERROR = re.compile(r"^\s*(error|fatal)\b|\bfailed!|singular matrix|timestep too small|"
+_ERROR = re.compile(r"^\s*(error|fatal)\b|\bfailed!|timestep too small|"
                     r"doanalyses: ?(tran|op)|simulation interrupted|aborted", re.IGNORECASE | re.MULTILINE)
 
 

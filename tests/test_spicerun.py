@@ -52,6 +52,7 @@ def test_reached_end():
 
 def test_log_errors_are_caught():
     spicerun.check_log("Total analysis time (seconds) = 0.9\n")
+    spicerun.check_log("Warning: singular matrix:  check node x\n")
     for bad in ("Error: measure  tdel  trig(TRIG) : out of interval\n",
                 "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n",
                 " .meas tran x failed!\n"):

@@ -1,0 +1,130 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import osc_measure as om
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def square(t, freq, duty, start):
+    phase = ((t - start) * freq) % 1.0
+    return np.where(phase < duty, 0.7, 0.0)
+
+
+def staircase_wave():
+    t = np.linspace(0, 6e-9, 60001)
+    first = square(t, 2e9, 0.30, 0.1e-9)
+    second = square(t, 5e9, 0.60, 0.05e-9)
+    return t, np.where(t < 3e-9, first, second)
+
+
+def test_steps_give_their_own_frequency_and_duty():
+    t, wave = staircase_wave()
+    spans = om.segments(t, [0.0, 3e-9], [3e-9, 6e-9], 0.5e-9)
+    freqs, duties = om.step_figures(t, wave, 0.35, spans)
+    assert freqs == pytest.approx([2e9, 5e9], rel=2e-3)
+    assert duties == pytest.approx([0.30, 0.60], abs=0.01)
+
+
+def test_settling_is_left_out():
+    t, wave = staircase_wave()
+    (i, j), = om.segments(t, [3e-9], [6e-9], 1e-9)
+    assert t[i] >= 4e-9 and t[j - 1] <= 6e-9
+
+
+def test_segments_refuse_bad_steps():
+    t = np.linspace(0, 4e-9, 401)
+    with pytest.raises(om.MeasureError):
+        om.segments(t, [0.0], [1e-9], 1e-9)
+    with pytest.raises(om.MeasureError):
+        om.segments(t, [0.0, 2e-9], [2e-9, 5e-9], 0.1e-9)
+    with pytest.raises(om.MeasureError):
+        om.segments(t, [0.0], [1e-9, 2e-9], 0.1e-9)
+
+
+def test_a_step_without_cycles_fails():
+    t = np.linspace(0, 3e-9, 3001)
+    wave = square(t, 0.5e9, 0.5, 0.0)
+    spans = om.segments(t, [0.0], [3e-9], 0.5e-9)
+    with pytest.raises(om.MeasureError):
+        om.step_figures(t, wave, 0.35, spans)
+
+
+def test_overlap_of_two_bands():
+    assert om.overlap_pct([2.5e9, 4.0e9], [5.0e9, 8.0e9]) == pytest.approx(25.0)
+
+
+def test_overlap_takes_the_worst_pair_in_either_order():
+    lo = [2.0e9, 3.0e9, 4.4e9]
+    hi = [3.3e9, 4.6e9, 7.0e9]
+    assert om.overlap_pct(lo, hi) == pytest.approx(100 * (4.6 - 4.4) / 4.4)
+    lo2 = [2.0e9, 2.9e9, 4.0e9]
+    hi2 = [3.0e9, 4.6e9, 7.0e9]
+    assert om.overlap_pct(lo2, hi2) == pytest.approx(100 * (3.0 - 2.9) / 2.9)
+
+
+def test_overlap_ignores_bands_outside_the_range():
+    lo = [0.5e9, 0.6e9, 3.0e9, 3.5e9, 7.0e9]
+    hi = [0.65e9, 2.9e9, 4.5e9, 7.5e9, 9.0e9]
+    assert om.overlap_pct(lo, hi) == pytest.approx(100 * (4.5 - 3.5) / 3.5)
+
+
+def test_a_gap_is_a_negative_overlap():
+    assert om.overlap_pct([2.5e9, 4.0e9], [3.6e9, 8.0e9]) == pytest.approx(-10.0)
+
+
+def test_overlap_refuses_garbled_bands():
+    with pytest.raises(om.MeasureError):
+        om.overlap_pct([2e9, np.nan], [4e9, 8e9])
+    with pytest.raises(om.MeasureError):
+        om.overlap_pct([4e9, 5e9], [2e9, 8e9])
+    with pytest.raises(om.MeasureError):
+        om.overlap_pct([7e9, 8e9], [9e9, 10e9])
+    with pytest.raises(om.MeasureError):
+        om.overlap_pct([2e9], [4e9])
+
+
+def test_farthest_from_fifty_in_either_order():
+    assert om.farthest([0.53, 0.46, 0.50], 0.5) == pytest.approx(0.46)
+    assert om.farthest([0.46, 0.55, 0.50], 0.5) == pytest.approx(0.55)
+    with pytest.raises(om.MeasureError):
+        om.farthest([], 0.5)
+
+
+def test_kvco_of_the_known_table():
+    vtune, freqs = om.read_table(CASES / "osc_tuning.csv")
+    window = slice(1, 6)
+    slope = om.kvco(vtune[window], freqs[:, window], 4.5e9, 0.58 * 0.7)
+    assert slope == pytest.approx((4.6875e9 - 3.75e9) / 0.056, rel=1e-3)
+
+
+def test_kvco_picks_the_crossing_nearest_mid_in_either_order():
+    v = np.array([0.3, 0.4, 0.5])
+    steep = [4.0e9, 5.0e9, 6.0e9]
+    flat = [3.0e9, 4.0e9, 4.6e9]
+    for rows, want in (([steep, flat], 10e9), ([flat, steep], 10e9)):
+        assert om.kvco(v, np.array(rows), 4.5e9, 0.36) == pytest.approx(want)
+    assert om.kvco(v, np.array([steep, flat]), 4.5e9, 0.48) == pytest.approx(6e9)
+
+
+def test_kvco_fails_when_no_band_reaches():
+    with pytest.raises(om.MeasureError):
+        om.kvco([0.3, 0.4], np.array([[1e9, 2e9]]), 4.5e9, 0.35)
+
+
+def test_table_reads_bands_and_points():
+    vtune, freqs = om.read_table(CASES / "osc_tuning.csv")
+    assert freqs.shape == (4, 7)
+    assert vtune[0] == 0.0 and vtune[-1] == pytest.approx(0.7)
+    assert freqs[2, 1] == pytest.approx(4.5e9)
+
+
+def test_garbled_or_missing_table_fails():
+    with pytest.raises(om.MeasureError):
+        om.read_table(CASES / "osc_garbled.csv")
+    with pytest.raises(om.MeasureError):
+        om.read_table(CASES / "osc_absent.csv")
