@@ -27,8 +27,6 @@ FIRST_SETTLE_NS = 3.5
 EDGE_PS = 50.0
 STEPS_PER_CYCLE = 50
 TOP_GHZ = 12.5
-# ck6 carries a stated prescaler clock load, not the prescaler itself
-CK6_LOAD_FF = 1.5
 
 
 def schedule():
@@ -81,7 +79,9 @@ xring vreg 0 band3 band2 band1 band0 ph ring
 xls vreg vdd 0 ph ck level_shifter
 xbuf vdd 0 ck clk_out ck6 outbuf
 Cclk clk_out 0 {{10f*cspread}}
-Cck6 ck6 0 {{{CK6_LOAD_FF}f*cspread}}
+* the prescaler loads ck6; its own output sees the counters' clock input
+xpsc vdd 0 ck6 0 pre prescaler
+Cpre pre 0 {{1f*cspread}}
 
 .options method=trap
 .tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}
