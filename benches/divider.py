@@ -1,0 +1,321 @@
+"""Divider bench: output buffer, prescaler and counters on transistors, fb into a kit inverter."""
+
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import spicerun  # noqa: E402
+from measure import MeasureError, crossings  # noqa: E402
+from divider_measure import highest_passing, lowest_passing, period_counts, segment_faults  # noqa: E402
+
+DRIVER = "INVx1_ASAP7_75t_R"
+SOURCE_OHM = 1000
+SOURCE_FARAD = 1e-15
+CLOCK_LOAD = 10e-15
+RAMP = 0.2e-9
+LEAD = 0.3e-9
+# ngspice with the kit's BSIM-CMG loses convergence (timestep too small) with steps past about
+# 4 ps: a run that stops so is repeated at the finer step, which later runs then take
+STEPS = (4e-12, 2.5e-12)
+WORKERS = 2
+
+SWEEP_ORDER = [12, 24, 13, 23, 14, 22, 15, 21, 16, 20, 17, 19, 18]
+# the searches screen with K = 13 (P = 3, S = 1): the shortest counter period with both
+# moduli, and the three-cycle high phase of pre that the counters' dynamic nodes hold longest;
+# the highest passing frequency is then confirmed with every ratio
+SCREEN = [13]
+START_CYCLES = 45
+WARM_GHZ = 8.0
+SETTLE_CYCLES = 20
+# fb lags its input edge by up to three cycles at 20 GHz, ss cold
+TAIL_CYCLES = 6
+PERIODS = 3
+
+FMAX_LOW, FMAX_HIGH, FMAX_STEP = 12.0, 20.0, 0.25
+FMIN_LOW, FMIN_HIGH, FMIN_STEP = 0.5, 1.0, 0.25
+RELOAD_GHZ = 12.0
+RELOAD_CASES = 10
+RELOAD_PAIR = (16, 15)
+POWER_GHZ = 6.0
+
+
+def split(ratio):
+    """P and S of a ratio, K = 4 P + S with S 0 to 3."""
+    p, s = divmod(ratio, 4)
+    if not (3 <= p <= 6):
+        raise ValueError(f"ratio {ratio} outside 12 to 24")
+    return p, s
+
+
+def control_bits(ratio, ld):
+    p, s = split(ratio)
+    return {"p2": (p >> 2) & 1, "p1": (p >> 1) & 1, "p0": p & 1, "s1": (s >> 1) & 1, "s0": s & 1, "ld": ld}
+
+
+class Schedule:
+    """Control bits against time, built as the ld protocol orders them: ld falls, P and S
+    change, ld rises; each ratio segment starts at its ld rise."""
+
+    def __init__(self, first_ratio):
+        self.events = {name: [(0.0, bit)] for name, bit in control_bits(first_ratio, 1).items()}
+        self.segments = [(0.0, first_ratio)]
+
+    def set(self, name, t, bit):
+        if self.events[name][-1][1] != bit:
+            self.events[name].append((t, bit))
+
+    def change(self, ratio, t_ld_fall, t_change, t_ld_rise):
+        if not (t_ld_fall < t_change < t_ld_rise):
+            raise ValueError("the ld protocol needs ld low while P and S change")
+        self.set("ld", t_ld_fall, 0)
+        for name, bit in control_bits(ratio, 0).items():
+            if name != "ld":
+                self.set(name, t_change, bit)
+        self.set("ld", t_ld_rise, 1)
+        self.segments.append((t_ld_rise, ratio))
+
+
+def source_pwl(events, vdd, edge):
+    """A control source behind a kit inverter: the source carries the inverse level."""
+    points = []
+    for t, bit in events:
+        level = 0.0 if bit else vdd
+        if not points:
+            points.append((0.0, level))
+        else:
+            points.append((t, points[-1][1]))
+            points.append((t + edge, level))
+    if len(points) == 1:
+        return f"dc {points[0][1]:.4g}"
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+
+
+def clock_edges(freq, tstop, warm=None):
+    """Rising edges of the input: warm (cycles, Hz) first when given, then freq."""
+    edges = []
+    t = LEAD
+    if warm:
+        cycles, fast = warm
+        edges = list(LEAD + np.arange(cycles) / fast)
+        t = LEAD + cycles / fast
+    count = int(np.floor((tstop - t) * freq)) + 1
+    return np.array(edges + list(t + np.arange(count) / freq))
+
+
+def clock_pwl(rises, vdd, tstop):
+    """A 50% clock rising at rises; each edge takes a fifth of its half period, at most 20 ps."""
+    points = [(0.0, 0.0)]
+    gaps = np.diff(rises)
+    for i, t in enumerate(rises):
+        half = gaps[min(i, len(gaps) - 1)] / 2
+        edge = min(20e-12, 0.4 * half)
+        for at, level in ((t, vdd), (t + half, 0.0)):
+            if at + edge / 2 >= tstop:
+                break
+            points.append((at - edge / 2, points[-1][1]))
+            points.append((at + edge / 2, level))
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+
+
+def deck_text(c, clock, schedule, tstop, out, step):
+    lines = [
+        f"vsup vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
+        f"vdiv vdd_div 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
+        "vgnd vss 0 0",
+        "* input clock: source, source resistance, kit inverter, output buffer",
+        f"vck ck_src vss {clock_pwl(clock, c['vdd'], tstop)}",
+        f"rck ck_src ck_a {SOURCE_OHM}",
+        f"cck ck_a vss {SOURCE_FARAD:.3e}",
+        f"xck vss vdd ck_a ck_in {DRIVER}",
+        "cw_ck_in ck_in vss {cwire*cspread}",
+        "xbuf vdd vss ck_in clk_out ck6 outbuf",
+        f"cclk clk_out vss {CLOCK_LOAD:.3e}",
+        "* divider",
+        "xpsc vdd_div vss ck6 mc pre prescaler",
+        "xcnt vdd_div vss pre p2 p1 p0 s1 s0 ld mc fb counters",
+        f"xfbl vss vdd fb fb_load {DRIVER}",
+        "cw_fb_load fb_load vss {cwire*cspread}",
+        "* controls from kit inverters",
+    ]
+    for name, events in schedule.events.items():
+        lines += [
+            f"v{name} {name}_src vss {source_pwl(events, c['vdd'], 20e-12)}",
+            f"r{name} {name}_src {name}_a {SOURCE_OHM}",
+            f"c{name} {name}_a vss {SOURCE_FARAD:.3e}",
+            f"x{name} vss vdd {name}_a {name} {DRIVER}",
+            f"cw_{name} {name} vss {{cwire*cspread}}",
+        ]
+    lines += [
+        ".options method=trap",
+        ".control",
+        f"tran 1p {tstop:.6e} 0 {step:.1e} uic",
+        f"wrdata {out} v(ck_src) v(fb) i(vdiv)",
+        ".endc",
+    ]
+    return "\n".join(lines)
+
+
+_coarse_failed = []
+
+
+def simulate(c, name, clock, schedule, tstop):
+    """Run one deck; returns the input's and fb's rising edges and the waveforms."""
+    folder = c["dir"] / "divider" / name
+    out = "wave.txt"
+    wall = time.time()
+    for step in STEPS[1:] if _coarse_failed else STEPS:
+        text = spicerun.deck(f"zaptile divider bench {name}",
+                             deck_text(c, clock, schedule, tstop, out, step), c)
+        (folder / out).unlink(missing_ok=True)
+        try:
+            spicerun.run(text, name, folder)
+            wave = spicerun.read_wrdata(folder / out, ["ck_src", "fb", "idiv"])
+            spicerun.reached_end(wave["time"], tstop)
+            break
+        except spicerun.SimulationError as exc:
+            if step == STEPS[-1]:
+                raise
+            _coarse_failed.append(name)
+            print(f"{name}: {exc}; again at {STEPS[-1] * 1e12:.1f} ps", file=sys.stderr)
+    level = c["vdd"] / 2
+    rises = crossings(wave["time"], wave["ck_src"], level, "rise")
+    fb = crossings(wave["time"], wave["fb"], level, "rise")
+    print(f"{name}: {tstop * 1e9:.1f} ns simulated in {time.time() - wall:.0f} s", file=sys.stderr)
+    return rises, fb, wave
+
+
+def sequence(first, order, freq, t_start):
+    """Schedule running each ratio of order for PERIODS whole periods after its load; the first
+    ratio runs from power-up and has PERIODS + 1 periods after t_start."""
+    period = 1.0 / freq
+    schedule = Schedule(first)
+    t = t_start + ((PERIODS + 1) * first + TAIL_CYCLES) * period
+    previous = first
+    for ratio in order:
+        schedule.change(ratio, t - 6 * period, t - 3 * period, t)
+        t += (previous + SETTLE_CYCLES + PERIODS * ratio + TAIL_CYCLES) * period
+        previous = ratio
+    return schedule, t
+
+
+def check(c, name, freq, ratios, warm=False):
+    """True when every ratio of the sequence counts right at freq (GHz). With warm, power-up
+    runs at WARM_GHZ and only periods wholly at freq are judged."""
+    f = freq * 1e9
+    fast = WARM_GHZ * 1e9 if warm else f
+    t_switch = LEAD + START_CYCLES / fast
+    schedule, tstop = sequence(ratios[0], ratios[1:], f, t_switch)
+    clock = clock_edges(f, tstop, (START_CYCLES, fast) if warm else None)
+    rises, fb, _ = simulate(c, name, clock, schedule, tstop)
+    counts, ends = period_counts(rises, fb)
+    start = t_switch + (ratios[0] - 0.5) / f if warm else t_switch
+    faults, torn, right = segment_faults(counts, ends, schedule.segments, start)
+    ok = faults == 0 and min(right) >= PERIODS
+    print(f"{name}: {freq:.2f} GHz ratios {ratios}: periods right {right}, faults {faults}, "
+          f"{'pass' if ok else 'FAIL'}", file=sys.stderr)
+    if not ok:
+        print(f"{name}: counts {counts.tolist()}", file=sys.stderr)
+    return ok
+
+
+def reload_sweep(c):
+    """K 16 -> 15 -> 16 ... with the ld protocol; each change falls at a new phase of the
+    fb period, so the P and S edges cross the reload and ld's rise crosses the capture.
+    Returns the periods that count neither ratio, or the old one after the new, and the cases."""
+    f = RELOAD_GHZ * 1e9
+    period = 1.0 / f
+    a, b = RELOAD_PAIR
+    schedule = Schedule(a)
+    t = LEAD + (START_CYCLES + 2 * a) * period
+    ratio = a
+    for case in range(RELOAD_CASES):
+        ratio = b if ratio == a else a
+        phase = (case * 7) % 16
+        t_rise = t + phase * period
+        schedule.change(ratio, t_rise - 4 * period, t_rise - 2 * period, t_rise)
+        t = t_rise + (a + b + SETTLE_CYCLES) * period
+    tstop = t
+    clock, fb, _ = simulate(c, "reload", clock_edges(f, tstop), schedule, tstop)
+    counts, ends = period_counts(clock, fb)
+    start = LEAD + START_CYCLES / f
+    faults, torn, right = segment_faults(counts, ends, schedule.segments, start)
+    fb_after = np.asarray(fb)
+    phases = []
+    for t_from, _ in schedule.segments[1:]:
+        before = fb_after[fb_after <= t_from]
+        if len(before):
+            phases.append((t_from - before[-1]) * f)
+    print(f"reload: ld rise at {np.round(phases, 1).tolist()} input cycles after an fb edge; "
+          f"periods right {right}, faults {faults}, torn {torn}", file=sys.stderr)
+    if min(right[1:]) < 1:
+        raise MeasureError("a reload case never reached its new ratio")
+    return faults, len(schedule.segments) - 1
+
+
+def power(c):
+    """Mean supply power of prescaler and counters at POWER_GHZ, K = 24, over one fb period."""
+    f = POWER_GHZ * 1e9
+    schedule = Schedule(24)
+    tstop = LEAD + (START_CYCLES + 3 * 24 + TAIL_CYCLES) / f
+    rises, fb, wave = simulate(c, "power", clock_edges(f, tstop), schedule, tstop)
+    counts, _ = period_counts(rises, fb)
+    if counts[-1] != 24:
+        raise MeasureError(f"power run counts {counts.tolist()}, not 24")
+    t = wave["time"]
+    window = (t >= fb[-2]) & (t <= fb[-1])
+    current = -wave["idiv"][window]
+    return float(np.trapezoid(current, t[window]) / (t[window][-1] - t[window][0]) * c["vdd"])
+
+
+def main():
+    c = spicerun.corner()
+    started = time.time()
+
+    def screen(freq):
+        return check(c, f"screen_{freq:.2f}".replace(".", "p"), freq, SCREEN)
+
+    def slow(freq):
+        return check(c, f"slow_{freq:.2f}".replace(".", "p"), freq, SCREEN, warm=True)
+
+    def full(freq):
+        return check(c, f"all_{freq:.2f}".replace(".", "p"), freq, SWEEP_ORDER)
+
+    def top():
+        fmax = highest_passing(screen, FMAX_LOW, FMAX_HIGH, FMAX_STEP)
+        if fmax is None:
+            raise MeasureError(f"the divider fails at {FMAX_LOW} GHz")
+        for _ in range(4):
+            if full(fmax):
+                return fmax
+            fmax -= FMAX_STEP
+        raise MeasureError("no frequency near the screen's fmax passes every ratio")
+
+    def bottom():
+        fmin = lowest_passing(slow, FMIN_LOW, FMIN_HIGH, FMIN_STEP)
+        if fmin is None:
+            raise MeasureError(f"the divider fails at {FMIN_HIGH} GHz")
+        return fmin
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(job) for job in (bottom, top, lambda: reload_sweep(c), lambda: power(c))]
+        fmin, fmax, (torn, cases), power_w = [job.result() for job in jobs]
+
+    spicerun.figure("fmax_ghz", fmax)
+    spicerun.figure("fmin_ghz", fmin)
+    spicerun.figure("torn_loads", torn)
+    spicerun.figure("reload_cases", cases)
+    spicerun.figure("power_uw", power_w * 1e6)
+    print(f"divider bench: {time.time() - started:.0f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, MeasureError, ValueError) as exc:
+        print(f"divider: {exc}", file=sys.stderr)
+        sys.exit(1)

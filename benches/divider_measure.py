@@ -1,0 +1,119 @@
+"""Edge counting and the searches of the divider bench."""
+
+import numpy as np
+
+from measure import MeasureError
+
+
+def period_counts(clock_rises, fb_rises):
+    """Input rising edges in each fb period (fb[i], fb[i + 1]], with each period's end time.
+
+    fb edges after the last input edge are dropped: their periods may lack input edges.
+    """
+    clock_rises = np.asarray(clock_rises, dtype=float)
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    if clock_rises.ndim != 1 or fb_rises.ndim != 1:
+        raise MeasureError("edge lists must be 1-d")
+    if np.any(np.diff(clock_rises) <= 0) or np.any(np.diff(fb_rises) <= 0):
+        raise MeasureError("edge times must rise strictly")
+    if len(clock_rises) == 0:
+        raise MeasureError("no input edges")
+    fb_rises = fb_rises[fb_rises <= clock_rises[-1]]
+    if len(fb_rises) < 2:
+        raise MeasureError(f"{len(fb_rises)} fb edges within the input clock, no whole period")
+    ends = fb_rises[1:]
+    counts = (np.searchsorted(clock_rises, fb_rises[1:], side="right")
+              - np.searchsorted(clock_rises, fb_rises[:-1], side="right"))
+    return counts.astype(int), ends
+
+
+def segment_faults(counts, ends, segments, start):
+    """Check a run of ratio segments against the counts of its fb periods.
+
+    segments: (t_from, ratio) in time order; segment i holds from its t_from to the next one's.
+    Within a segment, periods may count the previous ratio until the first period of the new
+    one; after that every period counts the new ratio. Periods ending before start (power-up)
+    are not judged. Returns (faults, torn, right): faults are periods breaking that rule, torn
+    the periods counting neither the previous nor the new ratio, right the periods of each
+    segment that count its ratio.
+    """
+    counts = np.asarray(counts, dtype=int)
+    ends = np.asarray(ends, dtype=float)
+    if len(counts) != len(ends):
+        raise MeasureError("counts and ends differ in length")
+    if not segments:
+        raise MeasureError("no segments")
+    times = [t for t, _ in segments]
+    if any(b <= a for a, b in zip(times[:-1], times[1:])):
+        raise MeasureError("segments out of time order")
+    faults = 0
+    torn = 0
+    right = [0] * len(segments)
+    switched = [False] * len(segments)
+    for count, end in zip(counts, ends):
+        if end < start:
+            continue
+        i = int(np.searchsorted(times, end, side="right")) - 1
+        if i < 0:
+            continue
+        new = segments[i][1]
+        old = segments[i - 1][1] if i > 0 else None
+        if count == new:
+            right[i] += 1
+            switched[i] = True
+        elif count == old and not switched[i]:
+            pass
+        else:
+            faults += 1
+            if count != old:
+                torn += 1
+    return faults, torn, right
+
+
+def highest_passing(passes, low, high, step, max_steps=12):
+    """Highest value in [low, high] on a grid of step where passes holds, by bisection.
+
+    low must pass (else None); if high passes, high is returned. passes is called at most
+    max_steps + 2 times. The searches assume one boundary between passing and failing.
+    """
+    if step <= 0 or high < low:
+        raise MeasureError("bad search bounds")
+    if not passes(low):
+        return None
+    if passes(high):
+        return high
+    good, bad = low, high
+    for _ in range(max_steps):
+        if bad - good <= step * 1.0001:
+            break
+        mid = good + step * round((bad - good) / (2 * step))
+        mid = min(max(mid, good + step), bad - step)
+        if passes(mid):
+            good = mid
+        else:
+            bad = mid
+    return good
+
+
+def lowest_passing(passes, low, high, step, max_steps=12):
+    """Lowest value in [low, high] on a grid of step where passes holds, by bisection.
+
+    If low passes, low is returned; high must pass otherwise (else None).
+    """
+    if step <= 0 or high < low:
+        raise MeasureError("bad search bounds")
+    if passes(low):
+        return low
+    if not passes(high):
+        return None
+    good, bad = high, low
+    for _ in range(max_steps):
+        if good - bad <= step * 1.0001:
+            break
+        mid = bad + step * round((good - bad) / (2 * step))
+        mid = min(max(mid, bad + step), good - step)
+        if passes(mid):
+            good = mid
+        else:
+            bad = mid
+    return good

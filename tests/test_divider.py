@@ -1,0 +1,135 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+from measure import MeasureError  # noqa: E402
+from divider_measure import highest_passing, lowest_passing, period_counts, segment_faults  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def read_case(name):
+    clock, fb = [], []
+    for line in (CASES / name).read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        kind, value = line.split()
+        {"clock": clock, "fb": fb}[kind].append(float(value) * 1e-9)
+    return np.array(clock), np.array(fb)
+
+
+def test_counts_of_a_known_train():
+    clock, fb = read_case("divider_counts_k13.txt")
+    counts, ends = period_counts(clock, fb)
+    assert counts.tolist() == [13, 13, 13]
+    assert ends == pytest.approx([15.5e-9, 28.5e-9, 41.5e-9])
+
+
+def test_counts_follow_a_ratio_change():
+    clock = np.arange(100) * 1e-9
+    fb = np.array([0.5, 12.5, 24.5, 48.5, 72.5]) * 1e-9
+    counts, _ = period_counts(clock, fb)
+    assert counts.tolist() == [12, 12, 24, 24]
+
+
+def test_an_edge_on_fb_counts_once():
+    clock = np.arange(30) * 1e-9
+    fb = np.array([2.0, 14.0, 26.0]) * 1e-9
+    counts, _ = period_counts(clock, fb)
+    assert counts.tolist() == [12, 12]
+
+
+def test_fb_edge_after_the_input_stops_is_dropped():
+    clock = np.arange(30) * 1e-9
+    fb = np.array([0.5, 12.5, 24.5, 36.5]) * 1e-9
+    counts, ends = period_counts(clock, fb)
+    assert counts.tolist() == [12, 12]
+    assert ends[-1] == pytest.approx(24.5e-9)
+
+
+def test_garbled_inputs_fail():
+    with pytest.raises(MeasureError):
+        period_counts(np.arange(10) * 1e-9, np.array([1e-9]))
+    with pytest.raises(MeasureError):
+        period_counts(np.array([3e-9, 1e-9, 2e-9]), np.array([0.5e-9, 2.5e-9]))
+    with pytest.raises(MeasureError):
+        period_counts(np.arange(5) * 1e-9, np.array([0.5e-9, 9e-9]))
+    with pytest.raises(MeasureError):
+        period_counts(np.array([]), np.array([0.5e-9, 2e-9]))
+
+
+def test_missing_case_fails():
+    with pytest.raises(FileNotFoundError):
+        read_case("divider_missing.txt")
+
+
+SEGMENTS = [(0.0, 16), (100.0, 15), (200.0, 16)]
+
+
+def test_clean_changes_have_no_fault():
+    counts = [16, 16, 16, 15, 15, 15, 16, 16]
+    ends = [20, 60, 110, 130, 150, 210, 230, 250]
+    assert segment_faults(counts, ends, SEGMENTS, 0) == (0, 0, [2, 2, 2])
+
+
+def test_torn_period_is_counted():
+    counts = [16, 16, 19, 15, 15, 16]
+    ends = [20, 60, 110, 130, 210, 230]
+    faults, torn, right = segment_faults(counts, ends, SEGMENTS, 0)
+    assert (faults, torn) == (1, 1)
+    assert right == [2, 1, 1]
+
+
+def test_old_ratio_after_the_new_one_is_a_fault_not_torn():
+    counts = [16, 15, 16, 15]
+    ends = [110, 130, 150, 170]
+    faults, torn, right = segment_faults(counts, ends, SEGMENTS, 0)
+    assert (faults, torn) == (1, 0)
+    assert right == [0, 2, 0]
+
+
+def test_power_up_periods_are_not_judged():
+    counts = [3, 40, 16, 16]
+    ends = [5, 45, 61, 77]
+    assert segment_faults(counts, ends, SEGMENTS[:1], 50) == (0, 0, [2])
+    assert segment_faults(counts, ends, SEGMENTS[:1], 0)[0] == 2
+
+
+def test_segments_out_of_order_fail():
+    with pytest.raises(MeasureError):
+        segment_faults([16], [10], [(0.0, 16), (0.0, 15)], 0)
+    with pytest.raises(MeasureError):
+        segment_faults([16, 16], [10], SEGMENTS, 0)
+
+
+@pytest.mark.parametrize("edge", [13.3, 17.6])
+def test_highest_passing_finds_the_edge(edge):
+    calls = []
+
+    def passes(f):
+        calls.append(f)
+        return f <= edge
+
+    assert highest_passing(passes, 12.0, 20.0, 0.25) == pytest.approx(np.floor(edge * 4) / 4)
+    assert len(calls) <= 8
+
+
+def test_highest_passing_bounds():
+    assert highest_passing(lambda f: True, 12.0, 20.0, 0.25) == 20.0
+    assert highest_passing(lambda f: False, 12.0, 20.0, 0.25) is None
+    with pytest.raises(MeasureError):
+        highest_passing(lambda f: True, 20.0, 12.0, 0.25)
+
+
+@pytest.mark.parametrize("edge", [0.6, 0.9])
+def test_lowest_passing_finds_the_edge(edge):
+    assert lowest_passing(lambda f: f >= edge, 0.5, 1.0, 0.25) == pytest.approx(np.ceil(edge * 4) / 4)
+
+
+def test_lowest_passing_bounds():
+    assert lowest_passing(lambda f: True, 0.5, 1.0, 0.25) == 0.5
+    assert lowest_passing(lambda f: False, 0.5, 1.0, 0.25) is None
