@@ -1,0 +1,140 @@
+"""Measurements of the phase detector and pump bench: charge per reference cycle, the offset of
+zero net charge, worst picks, and up/down current mismatch."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def charge(time, current, start, stop):
+    """Charge of current between start and stop (trapezoids, ends interpolated)."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.ndim != 1 or time.shape != current.shape or len(time) < 2:
+        raise MeasureError("time and current must be equal 1-d arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise MeasureError("waveform holds NaN or infinite values")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    i = np.concatenate(([np.interp(start, time, current)], current[inside],
+                        [np.interp(stop, time, current)]))
+    return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
+
+
+def zero_offset(offsets, charges):
+    """Offset at which the net charge crosses zero, by linear interpolation between the two
+    samples that bracket it, or by extrapolation from the end pair nearest to it; charge must
+    rise with offset (feedback later, more up)."""
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.shape != charges.shape or offsets.ndim != 1 or len(offsets) < 2:
+        raise MeasureError("need two or more offsets with one charge each")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("offsets or charges hold NaN or infinite values")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) == 0):
+        raise MeasureError("repeated offset")
+    if np.any(np.diff(charges) <= 0):
+        raise MeasureError("net charge does not rise with the feedback delay: wrong sign")
+    k = int(np.searchsorted(charges, 0.0))
+    k = min(max(k, 1), len(offsets) - 1)
+    q0, q1 = charges[k - 1], charges[k]
+    return float(offsets[k - 1] - q0 * (offsets[k] - offsets[k - 1]) / (q1 - q0))
+
+
+def _first_rise(time, wave, level, start, stop):
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or len(time) < 2:
+        raise MeasureError("time and wave must be equal 1-d arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise MeasureError("waveform holds NaN or infinite values")
+    above = wave > level
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    at = time[idx] + (level - wave[idx]) * (time[idx + 1] - time[idx]) / (wave[idx + 1] - wave[idx])
+    at = at[(at >= start) & (at < stop)]
+    if len(at) == 0:
+        raise MeasureError(f"no rising edge between {start:.4g} and {stop:.4g} s")
+    return float(at[0]), time, wave
+
+
+def edge_offset(time, reference, feedback, level, start, stop):
+    """Feedback's first rising edge minus the reference's, both within start to stop."""
+    t_ref = _first_rise(time, reference, level, start, stop)[0]
+    t_fb = _first_rise(time, feedback, level, start, stop)[0]
+    return t_fb - t_ref
+
+
+def pulse_width(time, wave, level, start, stop):
+    """Width of the first positive pulse that rises within start to stop."""
+    rise, time, wave = _first_rise(time, wave, level, start, stop)
+    above = wave > level
+    idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    falls = time[idx] + (level - wave[idx]) * (time[idx + 1] - time[idx]) / (wave[idx + 1] - wave[idx])
+    falls = falls[falls > rise]
+    if len(falls) == 0:
+        raise MeasureError("pulse never falls")
+    return float(falls[0] - rise)
+
+
+def worst_magnitude(values):
+    """Largest magnitude among values."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values to pick a worst from")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("NaN or infinite value among those to pick from")
+    return float(np.max(np.abs(values)))
+
+
+def mismatch_pct(up, down):
+    """Up minus down current as a share of their mean, in percent; both given as magnitudes."""
+    up, down = float(up), float(down)
+    if not (np.isfinite(up) and np.isfinite(down)) or up <= 0 or down <= 0:
+        raise MeasureError(f"up {up:.4g} A and down {down:.4g} A must be positive currents")
+    return 100.0 * (up - down) / (0.5 * (up + down))
+
+
+def settle_time(time, wave, target, tolerance, start):
+    """Time after start at which wave last enters target +- tolerance and stays; it must stay
+    there to the end of the run."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or len(time) < 2:
+        raise MeasureError("time and wave must be equal 1-d arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise MeasureError("waveform holds NaN or infinite values")
+    after = time >= start
+    if not np.any(after):
+        raise MeasureError("no samples after the start")
+    t, w = time[after], wave[after]
+    outside = np.abs(w - target) > tolerance
+    if outside[-1]:
+        raise MeasureError(f"never settles: ends {1e3 * (w[-1] - target):.3g} mV from the target")
+    if not np.any(outside):
+        return 0.0
+    k = np.nonzero(outside)[0][-1]
+    edge = target + np.sign(w[k] - target) * tolerance
+    t_cross = t[k] + (edge - w[k]) * (t[k + 1] - t[k]) / (w[k + 1] - w[k])
+    return float(t_cross - start)
+
+
+def crossings_first(time, wave, level):
+    """First time wave rises through level."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or len(time) < 2:
+        raise MeasureError("time and wave must be equal 1-d arrays of two points or more")
+    above = wave > level
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(idx) == 0:
+        raise MeasureError("wave never rises through the level")
+    k = idx[0]
+    return float(time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k]))

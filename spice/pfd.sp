@@ -1,0 +1,74 @@
+* pfd: two set-only flip-flops reset through a nand and five inverters (no dead zone)
+* up, upb and dn, dnb leave through matched paths: an inverter then an inverter or a pass gate
+
+.subckt pfd_inv vdd vss a y nf=2 l=20n
+Np y a vdd vdd pmos_lvt nfin={nf} l={l}
+Nn y a vss vss nmos_lvt nfin={nf} l={l}
+Cw_y y vss {cwire*cspread}
+.ends pfd_inv
+
+* master-slave flip-flop with d tied high, asynchronous reset on both latches
+.subckt pfd_ff vdd vss clk rst rstb q
+xck vdd vss clk clkb pfd_inv
+Npre m clk vdd vdd pmos_lvt nfin=2 l=20n        ; d = 1, master loads while clk is low
+
+* master: mb = nand(m, rstb)
+Nma1 mb m vdd vdd pmos_lvt nfin=2 l=20n
+Nma2 mb rstb vdd vdd pmos_lvt nfin=2 l=20n
+Nma3 mb m ma vss nmos_lvt nfin=2 l=20n
+Nma4 ma rstb vss vss nmos_lvt nfin=2 l=20n
+xmf vdd vss mb mf pfd_inv nf=1                   ; weak keeper
+Nmk1 m clk mf vss nmos_lvt nfin=1 l=20n          ; keeper closes while clk is high
+Nmk2 m clkb mf vdd pmos_lvt nfin=1 l=20n
+
+* slave: q = nor(s, rst)
+Nsp1 s clk mb vss nmos_lvt nfin=2 l=20n          ; slave transfer while clk is high
+Nsp2 s clkb mb vdd pmos_lvt nfin=2 l=20n
+Nsl1 sa s vdd vdd pmos_lvt nfin=4 l=20n          ; series pmos doubled
+Nsl2 q rst sa vdd pmos_lvt nfin=4 l=20n
+Nsl3 q s vss vss nmos_lvt nfin=2 l=20n
+Nsl4 q rst vss vss nmos_lvt nfin=2 l=20n
+xsf vdd vss q sf pfd_inv nf=1                    ; weak keeper
+Nsk1 s clkb sf vss nmos_lvt nfin=1 l=20n         ; keeper closes while clk is low
+Nsk2 s clk sf vdd pmos_lvt nfin=1 l=20n
+
+Cw_m m vss {cwire*cspread}
+Cw_mb mb vss {cwire*cspread}
+Cw_ma ma vss {cwire*cspread}
+Cw_s s vss {cwire*cspread}
+Cw_sa sa vss {cwire*cspread}
+Cw_q q vss {cwire*cspread}
+.ends pfd_ff
+
+.subckt pfd vdd vss ref fb up upb dn dnb
+xfu vdd vss ref rst rstb qu pfd_ff
+xfd vdd vss fb rst rstb qd pfd_ff
+
+* reset: nand, then five slow inverters for a 50 to 100 ps pulse
+Nr1 rn qu vdd vdd pmos_lvt nfin=2 l=20n
+Nr2 rn qd vdd vdd pmos_lvt nfin=2 l=20n
+Nr3 rn qu ra vss nmos_lvt nfin=2 l=20n
+Nr4 ra qd vss vss nmos_lvt nfin=2 l=20n
+xd1 vdd vss rn d1 pfd_inv nf=1 l=74n     ; l=74n sets the pulse: 51 ps at ff, 97 at ss
+xd2 vdd vss d1 d2 pfd_inv nf=1 l=74n
+xd3 vdd vss d2 d3 pfd_inv nf=1 l=74n
+xd4 vdd vss d3 rstb pfd_inv nf=2 l=40n   ; drives both flip-flops
+xd5 vdd vss rstb rst pfd_inv nf=2 l=40n
+
+* outputs to the pump's switch gates
+xu1 vdd vss qu ua pfd_inv nf=4
+xu2 vdd vss ua up pfd_inv nf=6           ; up to 127 switch fins behind the leg gates
+Nup1 upb vdd ua vss nmos_lvt nfin=3 l=20n     ; 3 fins: within 2 ps of the inverter at both edges
+Nup2 upb vss ua vdd pmos_lvt nfin=3 l=20n
+xd1o vdd vss qd da pfd_inv nf=4
+xd2o vdd vss da dn pfd_inv nf=6
+Ndn1 dnb vdd da vss nmos_lvt nfin=3 l=20n
+Ndn2 dnb vss da vdd pmos_lvt nfin=3 l=20n
+
+Cw_qu qu vss {cwire*cspread}
+Cw_qd qd vss {cwire*cspread}
+Cw_rn rn vss {cwire*cspread}
+Cw_ra ra vss {cwire*cspread}
+Cw_upb upb vss {cwire*cspread}
+Cw_dnb dnb vss {cwire*cspread}
+.ends pfd

@@ -1,0 +1,134 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import pfdcp_measure as pm
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_charge_of_a_pulse():
+    t = np.linspace(0, 4e-9, 4001)
+    i = np.where((t >= 1e-9) & (t < 1.1e-9), 10e-6, 0.0)
+    assert pm.charge(t, i, 0.5e-9, 3.5e-9) == pytest.approx(1e-15, rel=0.02)
+    assert pm.charge(t, -i, 0.5e-9, 3.5e-9) == pytest.approx(-1e-15, rel=0.02)
+
+
+def test_charge_window_ends_interpolated():
+    t = np.array([0.0, 1.0, 2.0])
+    i = np.array([1.0, 1.0, 3.0])
+    assert pm.charge(t, i, 0.5, 1.5) == pytest.approx(0.5 + 0.5 * (1.0 + 2.0) / 2)
+
+
+def test_charge_rejects_bad_input():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(pm.MeasureError):
+        pm.charge(t, np.ones(10), 0.1, 0.9)
+    with pytest.raises(pm.MeasureError):
+        pm.charge(t, np.ones(11), 0.1, 1.5)
+    i = np.ones(11)
+    i[3] = np.nan
+    with pytest.raises(pm.MeasureError):
+        pm.charge(t, i, 0.1, 0.9)
+
+
+def test_zero_offset_known_line():
+    offsets = np.array([-30.0, -10.0, 10.0, 30.0])
+    charges = 2.0 * (offsets - 7.0)
+    assert pm.zero_offset(offsets, charges) == pytest.approx(7.0)
+    assert pm.zero_offset(offsets[::-1], charges[::-1]) == pytest.approx(7.0)
+
+
+def test_zero_offset_unequal_slopes_picks_bracket():
+    offsets = np.array([-30.0, -10.0, 10.0, 30.0])
+    charges = np.array([-50.0, -10.0, 30.0, 70.0])
+    assert pm.zero_offset(offsets, charges) == pytest.approx(-5.0)
+
+
+def test_zero_offset_rejects_wrong_sign():
+    offsets = np.array([-10.0, 10.0])
+    with pytest.raises(pm.MeasureError):
+        pm.zero_offset(offsets, np.array([5.0, -5.0]))
+    with pytest.raises(pm.MeasureError):
+        pm.zero_offset(offsets, np.array([5.0, 5.0]))
+    with pytest.raises(pm.MeasureError):
+        pm.zero_offset(np.array([1.0]), np.array([1.0]))
+
+
+def test_zero_offset_extrapolates_outside_the_pair():
+    offsets = np.array([-25.0, 25.0])
+    assert pm.zero_offset(offsets, 3.0 * (offsets + 40.0)) == pytest.approx(-40.0)
+    assert pm.zero_offset(offsets, 3.0 * (offsets - 60.0)) == pytest.approx(60.0)
+    assert pm.zero_offset(offsets[::-1], 3.0 * (offsets[::-1] - 60.0)) == pytest.approx(60.0)
+
+
+def test_edge_offset_sign_and_window():
+    t = np.linspace(0, 10e-9, 10001)
+    ref = np.where((t > 2e-9) & (t < 4e-9), 0.7, 0.0)
+    fb = np.where((t > 2.03e-9) & (t < 4e-9), 0.7, 0.0)
+    assert pm.edge_offset(t, ref, fb, 0.35, 1e-9, 5e-9) == pytest.approx(30e-12, abs=2e-12)
+    assert pm.edge_offset(t, fb, ref, 0.35, 1e-9, 5e-9) == pytest.approx(-30e-12, abs=2e-12)
+    with pytest.raises(pm.MeasureError):
+        pm.edge_offset(t, ref, fb, 0.35, 5e-9, 9e-9)
+
+
+def test_pulse_width_known_pulse():
+    t = np.linspace(0, 4e-9, 4001)
+    wave = np.where((t > 1e-9) & (t < 1.06e-9), 0.7, 0.0)
+    assert pm.pulse_width(t, wave, 0.35, 0.5e-9, 3e-9) == pytest.approx(60e-12, abs=2e-12)
+    with pytest.raises(pm.MeasureError):
+        pm.pulse_width(t, np.where(t > 1e-9, 0.7, 0.0), 0.35, 0.5e-9, 3e-9)
+
+
+def test_worst_magnitude_both_orders():
+    assert pm.worst_magnitude([3.0, -8.0, 5.0]) == 8.0
+    assert pm.worst_magnitude([-8.0, 3.0, 5.0]) == 8.0
+    assert pm.worst_magnitude([5.0, 3.0, -2.0]) == 5.0
+    with pytest.raises(pm.MeasureError):
+        pm.worst_magnitude([])
+    with pytest.raises(pm.MeasureError):
+        pm.worst_magnitude([1.0, np.nan])
+
+
+def test_mismatch_sign_and_scale():
+    assert pm.mismatch_pct(10.5e-6, 9.5e-6) == pytest.approx(10.0)
+    assert pm.mismatch_pct(9.5e-6, 10.5e-6) == pytest.approx(-10.0)
+    with pytest.raises(pm.MeasureError):
+        pm.mismatch_pct(-1e-6, 1e-6)
+
+
+def test_settle_time_of_exponential():
+    t = np.linspace(0, 200e-9, 20001)
+    v = 0.5 - 0.2 * np.exp(-t / 20e-9)
+    expected = 20e-9 * np.log(0.2 / 2e-3)
+    assert pm.settle_time(t, v, 0.5, 2e-3, 0.0) == pytest.approx(expected, rel=1e-3)
+    falling = 0.3 + 0.2 * np.exp(-t / 20e-9)
+    assert pm.settle_time(t, falling, 0.3, 2e-3, 10e-9) == pytest.approx(expected - 10e-9, rel=1e-3)
+
+
+def test_settle_time_never_settles():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(pm.MeasureError):
+        pm.settle_time(t, np.full(101, 0.45), 0.5, 2e-3, 0.0)
+
+
+def test_charge_from_case_file():
+    data = np.loadtxt(CASES / "pfdcp_pulse.txt")
+    assert pm.charge(data[:, 0], data[:, 1], 0.0, 4e-9) == pytest.approx(0.75e-15, rel=0.02)
+
+
+def test_garbled_case_file_fails():
+    with pytest.raises(ValueError):
+        data = np.loadtxt(CASES / "pfdcp_garbled.txt")
+        pm.charge(data[:, 0], data[:, 1], 0.0, 4e-9)
+
+
+def test_crossings_first_rise():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 0.0, 1.0, 0.0, 1.0])
+    assert pm.crossings_first(t, v, 0.5) == pytest.approx(1.5)
+    with pytest.raises(pm.MeasureError):
+        pm.crossings_first(t, np.zeros(5), 0.5)
