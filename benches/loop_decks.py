@@ -1,0 +1,287 @@
+"""Decks of the loop bench: oscillator-chain fit, behavioural loop, settling run, transistor loop."""
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+import spicerun
+
+ROOT = Path(__file__).resolve().parent.parent
+FREF = 250e6
+RATIO = 18
+P, S = 4, 2
+TAPS = (0.42, 0.50, 0.58, 0.66, 0.74)
+DRIVER = "INVx1_ASAP7_75t_R"
+SOURCE_OHM = 1000
+SOURCE_FARAD = 1e-15
+EDGE = 20e-12
+
+# ngspice stops (timestep too small) once the step passes about 3 ps on the transistor ring and
+# 5 ps on the pfd, so both are held below those
+CHAIN_STEP = 2e-12
+BLOCK_STEP = 5e-12
+RAMP = 0.2e-9
+PRESCALER_FF = 1.5
+LEAD = 2e-9
+
+
+def compile_vco(folder):
+    """The Verilog-A oscillator compiled into folder; returns the .osdi path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / "zaptile_vco.osdi"
+    done = subprocess.run(["openvaf", str(ROOT / "model" / "zaptile_vco.va"), "-o", str(out)],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not out.is_file():
+        raise spicerun.SimulationError("openvaf: " + (done.stdout + done.stderr).strip()[-400:])
+    return out
+
+
+def bits(value, width):
+    """A code as vdd/vss ties, MSB first."""
+    return ["vdd" if (value >> i) & 1 else "vss" for i in reversed(range(width))]
+
+
+def clock_pwl(rises, vdd, stop, invert=False):
+    """PWL of a 50% clock with rising edges at rises; inverted for a source behind an inverter."""
+    low, high = (vdd, 0.0) if invert else (0.0, vdd)
+    points = [(0.0, low)]
+    for t in rises:
+        for edge, level in ((t, high), (t + 0.5 / FREF, low)):
+            if edge - EDGE / 2 > points[-1][0] and edge + EDGE / 2 < stop:
+                points.append((edge - EDGE / 2, points[-1][1]))
+                points.append((edge + EDGE / 2, level))
+    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+
+
+def driver(name, source_pwl, out):
+    """A kit inverter driving out, fed from a PWL source through a source resistance."""
+    return "\n".join([
+        f"vdrv_{name} {name}_src vss {source_pwl}",
+        f"rdrv_{name} {name}_src {name}_a {SOURCE_OHM}",
+        f"cdrv_{name} {name}_a vss {SOURCE_FARAD}",
+        f"xdrv_{name} vss vdd {name}_a {out} {DRIVER}",
+    ])
+
+
+def supplies(ramp=True):
+    """With ramp, vdd rises from 0 V and the run starts with uic from a dead circuit, because
+    ngspice finds no operating point of the ring with the latches and dynamic flops."""
+    if not ramp:
+        return "vsup vdd 0 {vdd}\nvgnd vss 0 0"
+    return f"vsup vdd 0 pwl(0 0 {RAMP:.3e} {{vdd}})\nvgnd vss 0 0"
+
+
+def control(osdi, tran, save, out, extra=""):
+    lines = [".control"]
+    if osdi:
+        lines.append(f"pre_osdi {osdi}")
+    lines += [tran, f"wrdata {out} {' '.join(save)}", "rusage time", extra, ".endc"]
+    return "\n".join(line for line in lines if line)
+
+
+def oscillator_chain(band, load_divider=True):
+    """Regulator, ring, shifter and buffer as in the top, from the bias, with the divider as the
+    buffer's load (or a capacitor of about the prescaler's input); band as ties or as nets."""
+    b = band if isinstance(band, list) else bits(band, 4)
+    lines = [
+        "xbias vdd vss vdd nbias pbias cgm_bias",
+        "xreg vdd vss vtune vreg nbias vdd regulator",
+        f"xring vreg vss {' '.join(b)} ph ring",
+        "xls vreg vdd vss ph ck level_shifter",
+        "xbuf vdd vss ck clk_out ck6 outbuf",
+        "cclk clk_out vss 10f",
+    ]
+    if load_divider:
+        p, s = bits(P, 3), bits(S, 2)
+        lines += ["xpsc vdd vss ck6 mc pre prescaler",
+                  f"xcnt vdd vss pre {' '.join(p)} {' '.join(s)} vdd mc fb counters",
+                  f"xfbload vss vdd fb fbl {DRIVER}"]
+    else:
+        lines.append(f"cck6 ck6 vss {{{PRESCALER_FF}f*cspread}}")
+    return "\n".join(lines)
+
+
+def band_sweep_deck(c, vmid, dwell):
+    """Every band in turn at the middle tap after a start-up lead; the band bits step through
+    kit inverters."""
+    stop = LEAD + 16 * dwell
+    sources = []
+    for bit in range(4):
+        points = [(0.0, c["vdd"])]
+        for band in range(1, 16):
+            level = 0.0 if (band >> bit) & 1 else c["vdd"]
+            t = LEAD + band * dwell
+            if level != points[-1][1]:
+                points += [(t, points[-1][1]), (t + EDGE, level)]
+        pwl = "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+        sources.append(driver(f"band{bit}", pwl, f"bd{bit}"))
+    body = "\n".join([
+        supplies(),
+        *sources,
+        f"vtsrc tsrc vss pwl(0 0 {RAMP:.3e} {vmid:.5f})",
+        "rtsrc tsrc vtune {800*rspread}",
+        "ctune vtune vss {1p*cspread}",
+        oscillator_chain(["bd3", "bd2", "bd1", "bd0"], load_divider=False),
+        ".options method=trap",
+        control(None, f"tran 1p {stop:.4e} 0 {CHAIN_STEP:.1e} uic", ["v(clk_out)", "v(vreg)"], "sweep.txt"),
+    ])
+    return spicerun.deck("zaptile loop fit: every band at the middle tap", body, c), stop
+
+
+def tuning_deck(c, band, points, dwell):
+    """One band at each vtune point in turn after a start-up lead; vtune steps through 100 Ohm
+    into the filter's C3, fast enough that the regulator's own pole shows."""
+    stop = LEAD + len(points) * dwell
+    pwl = [(0.0, 0.0), (RAMP, points[0])]
+    for i, v in enumerate(points[1:], start=1):
+        pwl += [(LEAD + i * dwell, points[i - 1]), (LEAD + i * dwell + EDGE, v)]
+    body = "\n".join([
+        supplies(),
+        "vtsrc tsrc vss pwl(" + " ".join(f"{t:.6e} {v:.5f}" for t, v in pwl) + ")",
+        "rtsrc tsrc vtune 100",
+        "ctune vtune vss {1p*cspread}",
+        oscillator_chain(band, load_divider=True),
+        ".options method=trap",
+        control(None, f"tran 1p {stop:.4e} 0 {CHAIN_STEP:.1e} uic", ["v(clk_out)", "v(vreg)", "v(vtune)", "v(fb)"],
+                "tuning.txt"),
+    ])
+    return spicerun.deck("zaptile loop fit: one band over the control window", body, c), stop
+
+
+def vco_model(fit, tau, phi0, name="vco"):
+    return (f".model {name} zaptile_vco f0={fit['f0']:.6e} v0={fit['v0']:.6f} g={fit['g']:.6f} "
+            f"g2={fit['g2']:.6f} tau={tau:.4e} k={RATIO} fnom={RATIO * FREF:.6e} phi0={phi0:.6f}")
+
+
+def behavioural_loop_deck(c, osdi, fit, tau, code, start, ref_rises, stop, step_at=None):
+    """Behavioural PFD and pump, the same filter, the fitted oscillator; filter at start volts."""
+    body = "\n".join([
+        supplies(),
+        f".include {ROOT / 'model' / 'zaptile_beh.sp'}",
+        f"vref ref vss {clock_pwl(ref_rises, c['vdd'], stop)}",
+        "xpfd vdd vss ref fb up dn zaptile_beh_pfd",
+        f"xcp vdd vss up dn vctrl zaptile_beh_pump code={code}",
+        "xlf vctrl vc1 vtune vss loop_filter",
+        "nvco vtune fb fout pherr vdd vss vco",
+        vco_model(fit, tau, -0.45),
+        "cfb fb vss 0.5f",
+        f".ic v(vc1)={start:.5f} v(vctrl)={start:.5f} v(vtune)={start:.5f} v(pherr)=0",
+        ".options method=trap",
+        control(osdi, f"tran {1 / FREF / 50:.4e} {stop:.4e} 0 {1 / FREF / 50:.4e}",
+                ["v(ref)", "v(fb)", "v(vtune)", "v(vc1)"], "beh.txt"),
+    ])
+    return spicerun.deck("zaptile behavioural loop", body, c)
+
+
+def settling_deck(c, osdi, fit, tau, code, sel, ref_rises, release, stop):
+    """PFD, pump, biases, filter, preset and window on transistors around the fitted oscillator and
+    divider; the preset holds vc1 on its tap until pre_en falls at release. The run starts from
+    the operating point, so the biases and the pump's own loops are settled, as after power-up."""
+    tap = TAPS[sel] * c["vdd"]
+    pre = f"pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {c['vdd']:.4g})"
+    body = "\n".join([
+        supplies(ramp=False),
+        driver("ref", clock_pwl(ref_rises, c["vdd"], stop, invert=True), "ref"),
+        driver("pre", pre, "pre_en"),
+        "xbias vdd vss vdd nbias pbias cgm_bias",
+        "xiu vdd vss vdd nbias iu pump_bias",
+        "xpfd vdd vss ref fb up upb dn dnb pfd",
+        f"xcp vdd vss up upb dn dnb {' '.join(bits(code, 7))} iu vctrl vdd chargepump",
+        "xlf vctrl vc1 vtune vss loop_filter",
+        f"xpre vdd vss pre_en {' '.join(bits(sel, 3))} vctrl vc1 preset",
+        "xwin vdd vss ref vtune lo_n hi window",
+        f"xlo vss vdd lo_n lo_l {DRIVER}",
+        f"xhi vss vdd hi hi_l {DRIVER}",
+        "nvco vtune fb fout pherr vdd vss vco",
+        vco_model(fit, tau, -0.45),
+        f".ic v(vc1)={tap:.5f} v(vctrl)={tap:.5f} v(vtune)={tap:.5f} v(pherr)=0",
+        ".options method=trap",
+        control(osdi, f"tran 1p {stop:.4e} 0 {BLOCK_STEP:.1e}",
+                ["v(ref)", "v(fb)", "v(vtune)", "v(vc1)", "v(vctrl)"], "settle.txt"),
+    ])
+    return spicerun.deck("zaptile settling run: transistor pfd, pump and filter, fitted oscillator", body, c)
+
+
+BLOCKS = ("xbias", "xiu", "xpfd", "xcp", "xlf", "xpre", "xwin")
+BLOCK_NETS = ("nbias", "pbias", "iu", "up", "upb", "dn", "dnb", "vctrl", "vc1", "vtune", "lo_n", "hi")
+
+
+def bias_point_deck(c, code, sel, v):
+    """Operating point of the blocks around the oscillator with vc1 held at v, reference and
+    feedback idle low, preset off: the state that the transistor loop starts from."""
+    body = "\n".join([
+        supplies(ramp=False),
+        driver("ref", "dc {vdd}", "ref"),
+        driver("fbd", "dc {vdd}", "fb"),
+        "xbias vdd vss vdd nbias pbias cgm_bias",
+        "xiu vdd vss vdd nbias iu pump_bias",
+        "xpfd vdd vss ref fb up upb dn dnb pfd",
+        f"xcp vdd vss up upb dn dnb {' '.join(bits(code, 7))} iu vctrl vdd chargepump",
+        "xlf vctrl vc1 vtune vss loop_filter",
+        f"xpre vdd vss vss {' '.join(bits(sel, 3))} vctrl vc1 preset",
+        "xwin vdd vss ref vtune lo_n hi window",
+        f"xlo vss vdd lo_n lo_l {DRIVER}",
+        f"xhi vss vdd hi hi_l {DRIVER}",
+        f"vhold vc1 vss {v['vc1']:.6f}",
+        ".control",
+        "op",
+        "print all > op.txt",
+        ".endc",
+    ])
+    return spicerun.deck("zaptile loop: operating point of the blocks around the oscillator", body, c)
+
+
+def read_bias_point(path):
+    """Node voltages of the operating point that belong to the blocks of the top, as .ic names
+    under xtop."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if "=" not in line:
+            continue
+        name, _, value = line.partition("=")
+        name = name.strip().lower()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if "#" in name or "branch" in name:
+            continue
+        if name.split(".")[0] in BLOCKS or name in BLOCK_NETS:
+            try:
+                values[f"xtop.{name}"] = float(value.split()[0])
+            except ValueError:
+                continue
+    if not any(n.startswith("xtop.xcp.") for n in values):
+        raise spicerun.SimulationError(f"{path}: no pump nodes in the operating point")
+    return values
+
+
+def top_deck(c, band, code, sel, state, ref_rises, stop, name):
+    """The whole top on transistors, from state (the operating point of the blocks around the
+    oscillator, filter nodes included) with the oscillator chain and divider starting from 0 V."""
+    items = [f"v({n})={x:.6g}" for n, x in sorted(state.items())]
+    ics = "\n".join(".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6))
+    body = "\n".join([
+        supplies(ramp=False),
+        driver("ref", clock_pwl(ref_rises, c["vdd"], stop, invert=True), "ref_clk"),
+        f"xtop vdd vss ref_clk clk_out fb vdd vss {' '.join(bits(sel, 3))} {' '.join(bits(band, 4))} "
+        f"{' '.join(bits(code, 7))} {' '.join(bits(P, 3))} {' '.join(bits(S, 2))} vdd lo_n hi zaptile",
+        "cclk clk_out vss 10f",
+        f"xlo vss vdd lo_n lo_l {DRIVER}",
+        f"xhi vss vdd hi hi_l {DRIVER}",
+        f".include {ROOT / 'spice' / 'zaptile.sp'}",
+        ics,
+        ".options method=trap",
+        control(None, f"tran 1p {stop:.4e} 0 {CHAIN_STEP:.1e} uic",
+                ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(xtop.vc1)", "v(xtop.vctrl)", "v(xtop.vtune)"],
+                f"{name}.txt"),
+    ])
+    return spicerun.deck("zaptile whole loop on transistors", body, c)
+
+
+def cpu_seconds(log):
+    """ngspice's own count of analysis time from rusage."""
+    for line in log.splitlines():
+        if "Total analysis time" in line:
+            return float(line.split("=")[1].split()[0])
+    return float("nan")

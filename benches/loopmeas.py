@@ -1,0 +1,137 @@
+"""Measurements of the closed loop: edge error, cycle count, correction sign, reference spur, model agreement."""
+
+import numpy as np
+
+from measure import MeasureError, pair_edges, worst
+
+
+def _edges(values, name, least=2):
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < least:
+        raise MeasureError(f"{name}: need {least} edges or more, got {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"{name}: edge times hold NaN or infinite values")
+    if np.any(np.diff(values) <= 0):
+        raise MeasureError(f"{name}: edge times must rise strictly")
+    return values
+
+
+def edge_errors(reference, feedback, period):
+    """Reference edge and signed feedback-minus-reference error for each reference edge that has a
+    feedback edge within half a period; positive when feedback lags."""
+    reference = _edges(reference, "reference", 1)
+    feedback = _edges(feedback, "feedback", 1)
+    if not period > 0:
+        raise MeasureError("period must be positive")
+    kept, errors = [], []
+    for r in reference:
+        e = pair_edges([r], feedback, 0.5 * period)
+        if len(e):
+            kept.append(r)
+            errors.append(e[0])
+    return np.array(kept), np.array(errors)
+
+
+def settled_error(reference, feedback, period, cycles=10):
+    """Worst signed feedback-minus-reference error over the last cycles reference edges, each of
+    which must have its feedback edge within half a period."""
+    reference = _edges(reference, "reference", cycles)
+    last = reference[-cycles:]
+    if feedback is None or len(feedback) == 0 or np.max(feedback) < last[-1] - 0.5 * period:
+        raise MeasureError("feedback edges stop before the last reference edge")
+    kept, errors = edge_errors(last, feedback, period)
+    if len(errors) != cycles:
+        raise MeasureError(f"{cycles - len(errors)} of the last {cycles} reference edges have no feedback edge")
+    return worst(errors)
+
+
+def settle_time(reference, feedback, period, bound):
+    """Time of the first reference edge after which every reference edge has a feedback edge
+    within bound."""
+    reference = _edges(reference, "reference", 1)
+    feedback = _edges(feedback, "feedback", 1)
+    good = np.array([len(pair_edges([r], feedback, bound)) == 1 for r in reference])
+    if not good[-1]:
+        raise MeasureError("the edge error is outside the bound at the last reference edge")
+    bad = np.nonzero(~good)[0]
+    return float(reference[bad[-1] + 1] if len(bad) else reference[0])
+
+
+def cycle_phase(edges, times):
+    """Oscillator phase in cycles at each time, counting the first edge as 0 and interpolating
+    linearly between edges; every time must lie within the edges."""
+    edges = _edges(edges, "oscillator")
+    times = np.asarray(times, dtype=float)
+    if np.any(times < edges[0]) or np.any(times > edges[-1]):
+        raise MeasureError("a window reaches beyond the oscillator's edges")
+    return np.interp(times, edges, np.arange(len(edges), dtype=float))
+
+
+def cycle_counts(edges, windows):
+    """Whole oscillator cycles between successive window edges. The count is the phase difference
+    rounded, so an oscillator edge that sits on a window edge counts once, in one window."""
+    windows = _edges(windows, "window", 2)
+    phase = cycle_phase(edges, windows)
+    return np.rint(np.diff(phase)).astype(int)
+
+
+def count_error(edges, windows, ratio, cycles=10):
+    """Worst signed count minus ratio over the last cycles windows."""
+    windows = _edges(windows, "window", cycles + 1)
+    counts = cycle_counts(edges, windows[-(cycles + 1):])
+    return int(worst(counts - ratio))
+
+
+def correction(time, vc1, t_apply, period, before=3, after=3):
+    """Change of vc1's slope across t_apply, from samples a whole number of reference periods apart so
+    that the pump's ripple cancels; in V/s."""
+    time = np.asarray(time, dtype=float)
+    vc1 = np.asarray(vc1, dtype=float)
+    if time.shape != vc1.shape or len(time) < 2 or not np.all(np.isfinite(vc1)):
+        raise MeasureError("time and vc1 must be equal finite arrays")
+    points = t_apply + period * np.array([-before, 0, after])
+    if points[0] < time[0] or points[-1] > time[-1]:
+        raise MeasureError("the waveform does not span the correction windows")
+    v = np.interp(points, time, vc1)
+    return (v[2] - v[1]) / (after * period) - (v[1] - v[0]) / (before * period)
+
+
+def correction_ok(change, offset, least):
+    """1 when the slope change has the sign that removes a feedback lag of offset (lag wants a
+    faster oscillator, so vc1 must rise) and a size of at least least."""
+    if offset == 0 or not np.isfinite(change) or not least > 0:
+        raise MeasureError("correction needs a nonzero offset, a finite change and a positive bound")
+    return int(np.sign(change) == np.sign(offset) and abs(change) >= least)
+
+
+def spur_dbc(edges, fref):
+    """Reference spur of a clock from its rising edges: each edge's time deviation at fref is fitted
+    (with a quadratic drift), taken as phase modulation of the clock, and each sideband of a
+    narrowband modulation is theta / 2 of the carrier."""
+    edges = _edges(edges, "clock", 8)
+    if not fref > 0:
+        raise MeasureError("fref must be positive")
+    span = edges[-1] - edges[0]
+    if span * fref < 2:
+        raise MeasureError("the edges span fewer than two reference cycles")
+    index = np.arange(len(edges), dtype=float)
+    x = (edges - edges[0]) / span
+    columns = [np.ones_like(index), index, x * x,
+               np.cos(2 * np.pi * fref * edges), np.sin(2 * np.pi * fref * edges)]
+    coef, *_ = np.linalg.lstsq(np.column_stack(columns), edges, rcond=None)
+    period = coef[1]
+    theta = 2 * np.pi * np.hypot(coef[3], coef[4]) / period
+    if theta <= 0:
+        raise MeasureError("no phase deviation at fref")
+    return float(20 * np.log10(theta / 2))
+
+
+def model_error_pct(model, transistor, step):
+    """RMS difference of two phase-error responses, cycle by cycle, as a percentage of the step."""
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if model.shape != transistor.shape or model.ndim != 1 or len(model) < 3:
+        raise MeasureError("the two responses must be equal 1-d arrays of three cycles or more")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))) or step == 0:
+        raise MeasureError("responses must be finite and the step nonzero")
+    return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / abs(step))

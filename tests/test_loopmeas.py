@@ -1,0 +1,165 @@
+import numpy as np
+import pytest
+
+import loopmeas
+from measure import MeasureError
+
+T = 4e-9
+K = 18
+
+
+def reference(cycles=20, start=1e-9):
+    return start + T * np.arange(cycles)
+
+
+def test_settled_error_is_signed_feedback_minus_reference():
+    ref = reference()
+    late = ref + 12e-12
+    early = ref - 30e-12
+    assert loopmeas.settled_error(ref, late, T) == pytest.approx(12e-12)
+    assert loopmeas.settled_error(ref, early, T) == pytest.approx(-30e-12)
+
+
+def test_settled_error_picks_the_worst_of_the_last_cycles_in_either_order():
+    ref = reference()
+    errors = np.full(len(ref), 5e-12)
+    errors[0] = 900e-12
+    errors[-3] = -21e-12
+    errors[-7] = 17e-12
+    assert loopmeas.settled_error(ref, ref + errors, T) == pytest.approx(-21e-12)
+    errors[-3], errors[-7] = 17e-12, -21e-12
+    assert loopmeas.settled_error(ref, ref + errors, T) == pytest.approx(-21e-12)
+
+
+def test_settled_error_fails_on_missing_feedback():
+    ref = reference()
+    fb = np.delete(ref + 5e-12, -4)
+    with pytest.raises(MeasureError):
+        loopmeas.settled_error(ref, fb, T)
+    with pytest.raises(MeasureError):
+        loopmeas.settled_error(ref, [], T)
+    with pytest.raises(MeasureError):
+        loopmeas.settled_error(ref[:5], ref[:5], T)
+    with pytest.raises(MeasureError):
+        loopmeas.settled_error(ref, (ref + 5e-12)[::-1], T)
+
+
+def test_settle_time_is_the_edge_after_the_last_one_outside():
+    ref = reference()
+    errors = np.full(len(ref), 10e-12)
+    errors[6] = 50e-12
+    assert loopmeas.settle_time(ref, ref + errors, T, 40e-12) == pytest.approx(ref[7])
+    with pytest.raises(MeasureError):
+        loopmeas.settle_time(ref, ref + np.full(len(ref), 60e-12), T, 40e-12)
+
+
+def oscillator(freq, start=0.0, stop=90e-9, wobble=0.0):
+    n = np.arange(int((stop - start) * freq))
+    t = start + n / freq
+    return t + wobble * np.sin(2 * np.pi * 250e6 * t) / (2 * np.pi * freq)
+
+
+def test_count_is_exact_with_an_edge_on_each_window_boundary():
+    osc = oscillator(K / T)
+    windows = osc[::K][:12]
+    assert loopmeas.count_error(osc, windows, K) == 0
+    assert list(loopmeas.cycle_counts(osc, windows)) == [K] * 11
+
+
+def test_count_error_sees_a_slow_and_a_fast_oscillator():
+    windows = reference(12, start=2e-9)
+    assert loopmeas.count_error(oscillator(17 / T), windows, K) == -1
+    assert loopmeas.count_error(oscillator(20 / T), windows, K) == 2
+
+
+def test_count_error_picks_the_worst_window_in_either_order():
+    osc = oscillator(K / T)
+    windows = reference(12, start=2e-9)
+    step = T / K
+    two_extra_early = np.sort(np.append(np.delete(osc, [150, 151, 152]), [osc[40] + 0.3 * step, osc[41] + 0.3 * step]))
+    assert loopmeas.count_error(two_extra_early, windows, K) == -3
+    two_extra_late = np.sort(np.append(np.delete(osc, [40, 41]), [osc[150] + 0.3 * step, osc[151] + 0.3 * step, osc[152] + 0.3 * step]))
+    assert loopmeas.count_error(two_extra_late, windows, K) == 3
+    one_each = np.sort(np.append(np.delete(osc, [150]), [osc[40] + 0.3 * step, osc[41] + 0.3 * step]))
+    assert loopmeas.count_error(one_each, windows, K) == 2
+
+
+def test_count_fails_when_windows_reach_past_the_edges():
+    osc = oscillator(K / T, stop=20e-9)
+    with pytest.raises(MeasureError):
+        loopmeas.count_error(osc, reference(12, start=2e-9), K)
+    with pytest.raises(MeasureError):
+        loopmeas.count_error(osc, reference(3), K)
+
+
+def vc1_wave(slope_before, slope_after, t_apply=20e-9):
+    t = np.arange(0, 40e-9, 1e-12)
+    ripple = 1e-4 * ((t / T) % 1.0)
+    v = 0.4 + np.where(t < t_apply, slope_before * (t - t_apply), slope_after * (t - t_apply)) + ripple
+    return t, v, t_apply
+
+
+def test_correction_sign_follows_the_offset():
+    t, v, ta = vc1_wave(1e3, -5e3)
+    change = loopmeas.correction(t, v, ta, T)
+    assert change == pytest.approx(-6e3, rel=1e-3)
+    assert loopmeas.correction_ok(change, -100e-12, 1e3) == 1
+    assert loopmeas.correction_ok(change, 100e-12, 1e3) == 0
+    t, v, ta = vc1_wave(-5e3, 1e3)
+    change = loopmeas.correction(t, v, ta, T)
+    assert change == pytest.approx(6e3, rel=1e-3)
+    assert loopmeas.correction_ok(change, 100e-12, 1e3) == 1
+    assert loopmeas.correction_ok(change, 100e-12, 1e4) == 0
+
+
+def test_correction_fails_on_short_or_garbled_input():
+    t, v, ta = vc1_wave(0, 1e3)
+    with pytest.raises(MeasureError):
+        loopmeas.correction(t[:5000], v[:5000], ta, T)
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        loopmeas.correction(t, v, ta, T)
+    with pytest.raises(MeasureError):
+        loopmeas.correction_ok(1e3, 0.0, 1.0)
+
+
+def test_spur_of_a_known_phase_modulation():
+    theta = 0.02
+    osc = oscillator(4.5e9, stop=44e-9, wobble=theta)
+    assert loopmeas.spur_dbc(osc, 250e6) == pytest.approx(20 * np.log10(theta / 2), abs=0.2)
+    osc = oscillator(4.5e9, stop=44e-9, wobble=2 * theta)
+    assert loopmeas.spur_dbc(osc, 250e6) == pytest.approx(20 * np.log10(theta), abs=0.2)
+
+
+def test_spur_ignores_drift_and_harmonics():
+    theta = 0.01
+    osc = oscillator(4.5e9, stop=44e-9, wobble=theta)
+    drift = 1e-3 * (osc - osc[0]) ** 2 / 44e-9
+    harmonic = 3 * theta * np.sin(2 * np.pi * 500e6 * osc) / (2 * np.pi * 4.5e9)
+    assert loopmeas.spur_dbc(osc + drift + harmonic, 250e6) == pytest.approx(20 * np.log10(theta / 2), abs=0.3)
+
+
+def test_spur_fails_on_too_few_edges():
+    with pytest.raises(MeasureError):
+        loopmeas.spur_dbc(oscillator(4.5e9, stop=1e-9), 250e6)
+    with pytest.raises(MeasureError):
+        loopmeas.spur_dbc(oscillator(4.5e9, stop=6e-9), 250e6)
+
+
+def test_model_error_is_rms_share_of_the_step():
+    step = 100e-12
+    transistor = step * np.exp(-np.arange(20) / 5.0)
+    assert loopmeas.model_error_pct(transistor, transistor, step) == 0
+    assert loopmeas.model_error_pct(transistor + 10e-12, transistor, step) == pytest.approx(10)
+    assert loopmeas.model_error_pct(transistor, transistor - 10e-12, -step) == pytest.approx(10)
+    assert loopmeas.model_error_pct(2 * transistor, transistor, step) == pytest.approx(
+        100 * np.sqrt(np.mean(transistor ** 2)) / step)
+
+
+def test_model_error_fails_on_unequal_or_garbled_responses():
+    with pytest.raises(MeasureError):
+        loopmeas.model_error_pct(np.zeros(10), np.zeros(9), 1e-12)
+    with pytest.raises(MeasureError):
+        loopmeas.model_error_pct(np.full(10, np.nan), np.zeros(10), 1e-12)
+    with pytest.raises(MeasureError):
+        loopmeas.model_error_pct(np.zeros(10), np.zeros(10), 0.0)

@@ -62,3 +62,29 @@ an entry says otherwise.
   a low node leak up during the 6 ns high phase of pre. Fix: the two clocked-latch PMOS are rvt.
 - **Bench stopped short at ss, -40 C, 12 GHz:** fb lagged the last input edge. Fix: six more
   input cycles at the end of each run, and fb edges after the last input edge are dropped.
+
+## Phase detector and pump, continued
+
+- **Static phase error of -70 ps at code 12.** Idle legs' switches toggled every cycle and carried
+  charge from the dump node into vctrl, +1.08 fC a cycle even at code 0. Fix: each leg's switch
+  drives are gated by its code bit, and an idle leg is parked with its vctrl side open.
+- **upb and dnb led the inverter path by 8 ps** through a 6-fin pass gate. Fix: 3 fins, within 2 ps
+  of the inverter at both edges.
+- **PFD reset pulse of 38 ps at ff**, under the 50 ps floor. Fix: the reset-delay inverters at
+  l = 74n. The pulse is 51.5 ps at ff and 97.8 ps at ss, so the 50 to 100 ps window holds with 1 to
+  3% margin at each end.
+- **"Timestep too small" in the pfdcp bench**, first blamed on pd_n. Cause: gear at a 20 ps maximum
+  step with kit-inverter drivers. Fix: trap at 4 ps.
+- **No operating point with three pumps in one deck**, and a gmin-stepping "singular matrix" at ss.
+  Fix: one pump a deck, a nodeset on the PFD's state, itl1 = 500 and a fixed order of retries.
+- **Preset amplifier offset** (23 to 33 mV at ss, above). Fix: the amplifier was replaced by a
+  240 Ohm switched ladder, on only while pre_en is high, with a one-hot tap decoder and wide tap
+  gates and R1 bypass; vc1 settles in 49.5 ns at ss.
+- **Inverted NMOS tap-gate drive** in the first switched ladder left the NMOS gates off. Fixed.
+- **Idle preset leaked 4 uA into vc1 at ss** through slvt rail switches and gates: -1660 ps of phase
+  error at code 12. Fix: sram rail switches, rvt PMOS gates and an idle divider holding the ladder
+  at 0.6 vdd; leakage is now 10 nA or less.
+- **Preset .ic on both ends of the R1 bypass** gave a singular matrix. Fix: .ic on vc1 only.
+- **Static phase error of 90.8 ps over threshold-offset seeds.** The pump's unit mirrors carry 1 uA
+  through 2 rvt fins at l = 60n, in weak inversion, where a 13 mV offset moves the current by about
+  half.
