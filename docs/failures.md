@@ -88,3 +88,26 @@ an entry says otherwise.
 - **Static phase error of 90.8 ps over threshold-offset seeds.** The pump's unit mirrors carry 1 uA
   through 2 rvt fins at l = 60n, in weak inversion, where a 13 mV offset moves the current by about
   half.
+
+## Closed loop
+
+- **"Timestep too small" on the oscillator chain** once the maximum step passed about 3 ps (the
+  output buffer alone fails at 4 ps), and around the PFD at 10 ps or more. Fix: the loop bench
+  runs the chain at 2 ps and the PFD's surroundings at 5 ps.
+- **No operating point for the ring, the level shifter and the dynamic flip-flops.** Fix: fit runs
+  ramp vdd with `uic`; the whole top starts from a constant vdd with `uic` and `.ic`.
+- **Misleading timestep failure from two instances of one name** (the pre_en driver and the
+  preset). Fix: bench drivers are named `xdrv_*`.
+- **Settling run slipped cycles and rang at +-100 to 230 ps** when started from a dead circuit:
+  the pump's internal loops took over 150 ns to settle. Fix: the settling run starts from the
+  operating point; it then settles to -3.7 ps at tt.
+- **Tuning plateaus measured early**: vtune took about 0.9 ns to settle through 800 Ohm. Fix: the
+  fit drives vtune through 100 Ohm.
+- **Regulator pole fit failed** on the 10 to 30 mV ring ripple on vreg. Fix: an area method; vreg
+  overshoots about 25% and rings near 2 GHz with a net lag under 5 ps, so the model takes 5 ps.
+- **Too few edges in the slowest band at ss** in the band sweep. Fix: a longer dwell and a minimum
+  of one period.
+- **No regular fb period in a 9 ns pre-run**: the counters' first period after start-up is 7.1 ns.
+  Fix: a 13.5 ns pre-run.
+- **Staircase in the behavioural loop's lock transient**: `adc_bridge` quantises edges to the time
+  step. Fix: a small maximum step near edges.
