@@ -111,3 +111,15 @@ an entry says otherwise.
   Fix: a 13.5 ns pre-run.
 - **Staircase in the behavioural loop's lock transient**: `adc_bridge` quantises edges to the time
   step. Fix: a small maximum step near edges.
+
+## Crossings
+
+- **No clock at ss, -40 C, with vtune at 0 V** (crossing run, not a CI corner). With vreg at its
+  0.231 V floor the ring still runs (0.72 GHz in band 0, 1.0 GHz in band 15), but the level
+  shifter's slvt pull-downs, driven with 0.23 V, no longer overcome its PMOS loads, so clk_out
+  stays at one rail. Band 0 at the floor is also below the 1.0 GHz ring_floor bound there. Not yet
+  mended: the shifter needs more pull-down strength at the floor or the floor must rise at the cold
+  end; the case is listed in `signoff/pending`.
+- **Duty 55.57% at ss with rspread 0.8 and cspread 0.9** (crossing run), against 55%. With low
+  resistors the regulator holds vreg 41 to 73 mV above vtune at the window top, and the shifter's
+  slow edge moves duty up with vreg. Not yet mended; listed in `signoff/pending`.

@@ -1,0 +1,89 @@
+# Corner crossings
+
+The sign-off corners pair slow transistors with a hot, low supply and fast transistors with a
+cold, high one, and they spread the resistors and capacitors in the same direction as the
+process. The ranges of the specification also allow the crossings below, so the shortest bench
+of the oscillator path (`osc`) and of the divider (`divider`) was run once at each of them,
+outside CI, on the schematic (transistors).
+
+| Crossing | Process | Supply | Temperature | rspread | cspread |
+|---|---|---|---|---|---|
+| slow, cold | ss | 0.665 V | -40 C | 1.2 | 1.1 |
+| fast, hot, low supply | ff | 0.665 V | 125 C | 0.8 | 0.9 |
+| slow against passives | ss | 0.665 V | 125 C | 0.8 | 0.9 |
+| fast against passives | ff | 0.735 V | -40 C | 1.2 | 1.1 |
+
+Every crossing is expressed with `--at` on the corner of the configuration, so no copy of the
+configuration was made:
+
+```
+signoff sim signoff/zaptile.toml osc --corner ss --at temp=-40 --out build/crossings/osc-ss-cold
+signoff sim signoff/zaptile.toml osc --corner ff --at temp=125 --at vdd=0.665 --out build/crossings/osc-ff-hot-low
+signoff sim signoff/zaptile.toml divider --corner ss --at temp=-40 --out build/crossings/divider-ss-cold
+signoff sim signoff/zaptile.toml divider --corner ff --at temp=125 --at vdd=0.665 --out build/crossings/divider-ff-hot-low
+signoff sim signoff/zaptile.toml osc --corner ss --at rspread=0.8 --at cspread=0.9 --out build/crossings/osc-ss-passives
+signoff sim signoff/zaptile.toml osc --corner ff --at rspread=1.2 --at cspread=1.1 --out build/crossings/osc-ff-passives
+```
+
+## Results
+
+Wall time is that of the whole `signoff sim` command with two ngspice processes. The divider
+bench searches 12 to 20 GHz for its highest frequency and 0.5 to 1.0 GHz for its lowest, so
+20 and 0.5 GHz mean that it counts right over the whole search.
+
+| Bench | Crossing | Figures printed | Met | Missed | Wall time |
+|---|---|---|---|---|---|
+| osc | slow, cold | none, the bench stopped at its first step (see below) | none | all seven unmeasured (bench exited with 1) | 83 s |
+| osc | fast, hot, low supply | f_low 2.629 GHz, f_high 8.153 GHz, overlap 57.81%, f_reach 9.064 GHz, f_floor 2.028 GHz, duty 54.55%, Kvco 11.27 GHz/V | all seven | none | 474 s |
+| divider | slow, cold | fmax 20 GHz, fmin 0.5 GHz, torn loads 0, reload cases 10, power 15.02 uW | all five | none | 486 s |
+| divider | fast, hot, low supply | fmax 20 GHz, fmin 0.5 GHz, torn loads 0, reload cases 10, power 18.21 uW | all five | none | 463 s |
+| osc | slow against passives | f_low 2.261 GHz, f_high 7.807 GHz, overlap 78.93%, f_reach 8.55 GHz, f_floor 1.653 GHz, duty 55.57%, Kvco 14.66 GHz/V | six | osc_duty_high (55.57% against 55%) | 510 s |
+| osc | fast against passives | f_low 2.299 GHz, f_high 10.72 GHz, overlap 130.5%, f_reach 11.42 GHz, f_floor 1.174 GHz, duty 45.22%, Kvco 17.79 GHz/V | all seven | none | 655 s |
+
+The divider was not run against the passives. It has no resistor, and cspread reaches only its
+wire loads.
+
+## Oscillator at ss, -40 C
+
+The bench exits with "0 rising edges after 3.5e-09 s, need 4" in the first step of band 15
+and band 14, where the control is at 0 V and the regulator holds vreg at its floor (0.231 V).
+No figure is printed, so all seven rows go unmeasured, and ring_floor cannot be met there.
+The waveforms that the two bands wrote before the bench stopped give the other steps:
+
+| Band | vtune 0 | 0.42 vdd | 0.50 vdd | 0.58 vdd | 0.66 vdd | 0.74 vdd | vdd |
+|---|---|---|---|---|---|---|---|
+| 15 | stopped | 2.50 GHz, 43.4% | 4.11 GHz, 45.4% | 5.76 GHz, 49.3% | 7.28 GHz, 52.2% | 8.44 GHz, 53.8% | 9.43 GHz, 55.2% |
+| 14 | stopped | 2.40 GHz, 43.2% | 4.02 GHz, 46.5% | 5.63 GHz, 49.3% | 7.08 GHz, 52.0% | 8.28 GHz, 53.7% | 9.23 GHz, 55.1% |
+
+The top of the range is safe (8.44 GHz against 6.0 GHz), but the duty at the window's low end
+is 43.2%, below the 45% of osc_duty_low, in the only two bands that ran.
+
+The first 8 ns of bands 0 and 15 were simulated again from the bench's own deck with the ring
+phase and the level shifter's inner nodes probed. The ring keeps running at the floor (about
+1.0 GHz in band 15 and 0.72 GHz in band 0, the latter below the 1.0 GHz of ring_floor), but the
+level shifter stops as vreg falls to 0.23 V: its pull-downs, driven with 0.23 V at ss and -40 C,
+no longer overcome the loads, and node x swings only between 0.44 V and vdd, so clk_out stays
+at one rail.
+
+## Oscillator at ss against passives
+
+The worst duty is 55.57% in band 15 at the window's top (0.4921 V), and bands 9 to 15 all
+exceed 55% there. For comparison the bench was also run at the ss corner itself (rspread 1.2,
+cspread 1.1, `--out build/crossings/osc-ss-reference`, 389 s), where every row is met:
+
+| Run | Band 15 at 0.4921 V | Band 0 at 0.4921 V | f_high | duty |
+|---|---|---|---|---|
+| ss | vreg 0.493 V | vreg 0.505 V | 7.187 GHz | 54.29% |
+| ss, rspread 0.8, cspread 0.9 | vreg 0.534 V | vreg 0.565 V | 7.807 GHz | 55.57% |
+
+At the ss corner vreg stands 1 mV above vtune at the window's top in band 15 and 13 mV in band
+0. With the low resistors it stands 41 mV above vtune in band 15 and 73 mV in band 0, and the
+duty grows with vreg because the level shifter's slow edge changes side. In this path rspread
+reaches the regulator's reference ladder and the bias resistor of cgm_bias (whose current scales
+as 1/rspread squared, about 1.56 times here). Which of the two sets the offset was not isolated.
+
+## Margins
+
+Three met rows are close to their limits: the duty of 54.55% at ff, 125 C and 0.665 V (band 15
+at the window's top), the duty of 45.22% at ff against passives (band 13 at the window's low
+end), and the reach of 11.42 GHz against 12 GHz at ff against passives.
