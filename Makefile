@@ -3,7 +3,7 @@ JOBS ?= $(shell nproc)
 CONFIG = signoff/zaptile.toml
 LOOP_RUN = build/signoff/zaptile.sim.loop/spec/loop/tt
 
-.PHONY: all lock plots check test signoff pending clean
+.PHONY: all lock plots check build test signoff pending clean
 
 all: lock
 
@@ -17,7 +17,14 @@ plots:
 	$(PYTHON) benches/plot_tuning.py build/signoff/zaptile.sim.osc/spec/osc/tt/tuning.csv docs/plots/tuning.png
 
 # what CI runs
-check: test signoff pending
+check: build test signoff pending
+
+# the model's oscillator; the loop bench compiles its own copy into its run folder
+build: build/model/zaptile_vco.osdi
+
+build/model/zaptile_vco.osdi: model/zaptile_vco.va
+	mkdir -p build/model
+	openvaf model/zaptile_vco.va -o $@
 
 test:
 	$(PYTHON) -m pytest

@@ -17,9 +17,15 @@ import spicerun
 
 T = 1 / ld.FREF
 PHASE_ERROR = 200e-12
+# the settling run ends twelve cycles after the fitted model is within 10 ps, and not before
+MIN_SETTLE = 150e-9
 OFFSET = 100e-12
 BAND_DWELL = 1.8e-9
 TUNE_DWELL = 2e-9
+# the pre-run's frequency is read after the filter has recovered from the chain's cold start,
+# and the filter is moved when that would change the frequency by more than this share
+PRE_WINDOW = 5e-9
+PRE_TOLERANCE = 2e-4
 
 
 def note(text):
@@ -146,28 +152,37 @@ def transistor_loop(c, fit, code, sel, start, static_error):
     vdd = c["vdd"]
     law = fit["law"]
     pre_stop = 13.5e-9
+    target = ld.RATIO * ld.FREF
     v = dict(start)
-    pre_cpu = []
-    for attempt in range(2):
-        state = bias_point(c, code, sel, v, attempt)
-        text = ld.top_deck(c, fit["band"], 0, sel, state, [], pre_stop, "prerun")
-        d, cpu = simulate(c, text, f"prerun{attempt}", pre_stop, ["ref_clk", "fb", "clk_out", "vc1", "vctrl", "vtune"],
+    state = bias_point(c, code, sel, v, 0)
+    text = ld.top_deck(c, fit["band"], 0, sel, state, [], pre_stop, "prerun")
+    d, pre_cpu = simulate(c, text, "prerun", pre_stop, ["ref_clk", "fb", "clk_out", "vc1", "vctrl", "vtune"],
                           "prerun.txt")
-        pre_cpu.append(cpu)
-        f = window_frequency(d["time"], d["clk_out"], vdd / 2, 3e-9, pre_stop)
-        note(f"prerun {attempt}: {f / 1e9:.4f} GHz at vtune {v['vtune']:.4f} V "
-             f"({100 * (f / (ld.RATIO * ld.FREF) - 1):+.2f}% against the fitted law)")
-        if abs(f / (ld.RATIO * ld.FREF) - 1) < 2e-3:
-            break
-        shift = np.log(ld.RATIO * ld.FREF / f) / (fit_osc.gain(law, v["vtune"]) / fit_osc.tuning(law, v["vtune"]))
-        v = {n: x + shift for n, x in v.items()}
+    f = window_frequency(d["time"], d["clk_out"], vdd / 2, PRE_WINDOW, pre_stop)
+    grid = np.linspace(PRE_WINDOW, pre_stop, 2001)
+    vt = float(np.mean(np.interp(grid, d["time"], d["vtune"])))
+    law_error = f / fit_osc.tuning(law, vt) - 1
+    v_new = fit_osc.lock_voltage(law, target / (1 + law_error))
+    ratio = fit_osc.tuning(law, v_new) / fit_osc.tuning(law, v["vc1"])
+    note(f"prerun: {f / 1e9:.4f} GHz at mean vtune {vt:.4f} V (vc1 {v['vc1']:.4f} V), "
+         f"{100 * law_error:+.3f}% against the fitted law; lock on transistors at vtune {v_new:.4f} V")
     fb = measure.crossings(d["time"], d["fb"], vdd / 2)
+    if abs(ratio - 1) > PRE_TOLERANCE:
+        # in lock vtune sits below vc1 by the pump's mean current through R1, as in the settling run
+        shift = v_new - v["vtune"]
+        v = {n: x + shift for n, x in v.items()}
+        state = bias_point(c, code, sel, v, 1)
+        fb = loopmeas.retimed_edges(fb, 0.0, ratio)
+        note(f"prerun: filter moved {shift * 1e3:+.2f} mV; feedback edges retimed for "
+             f"{100 * (ratio - 1):+.3f}% in frequency")
     gaps = np.diff(fb)
     regular = np.nonzero(np.abs(gaps - T) < 0.05 * T)[0]
     if len(regular) == 0:
         raise measure.MeasureError("the divider gave no regular fb period in the pre-run")
     first = fb[regular[0]]
-    ref_fb = fb[:regular[0]] - static_error
+    # the divider's start-up edges get reference edges too: an unanswered one leaves the pfd's down
+    # output set, and the pump sinks at full current until the first regular edge
+    ref_fb = np.maximum(fb[:regular[0]] - static_error, ld.EDGE)
     lock_rises = first - static_error + T * np.arange(13)
     shifted = lock_rises.copy()
     shifted[10:] += OFFSET
@@ -203,6 +218,8 @@ def transistor_loop(c, fit, code, sel, start, static_error):
     ok = loopmeas.correction_ok(change, -OFFSET, 0.25 * expected)
     note(f"top: vc1 slope change {change:.4g} V/s after the reference moved {OFFSET * 1e12:.0f} ps late "
          f"(feedback leads); expected about {-expected:.4g} V/s")
+    note(f"top: mean vc1 {np.mean(d['vc1'][span]):.5f} vctrl {np.mean(d['vctrl'][span]):.5f} "
+         f"vtune {np.mean(d['vtune'][span]):.5f} V over the ten cycles in lock")
     return {"count": count, "spur": spur, "ok": ok, "cpu": cpu, "ns": stop * 1e9,
             "pre_cpu": pre_cpu, "pre_ns": pre_stop * 1e9}
 
@@ -226,7 +243,7 @@ def main():
          f"({taps[sel]:.4f} V)")
 
     settle_model, cpu_model = behavioural(c, osdi, fit, code, taps[sel], 1.5e-6)
-    stop = min(max(1.25 * settle_model, 250e-9) + 12 * T, 1.5e-6)
+    stop = min(max(settle_model, MIN_SETTLE) + 12 * T, 1.5e-6)
     note(f"model: settled within 10 ps at {settle_model * 1e9:.0f} ns; settling run to {stop * 1e9:.0f} ns")
 
     error, final, settle_b, cpu_b = settling(c, osdi, fit, code, sel, stop)
@@ -254,6 +271,9 @@ def main():
                "cpu_s": {"fit": fit["cpu"], "model": cpu_model, "settle": cpu_b, "top": top["cpu"],
                          "prerun": top["pre_cpu"]},
                "top_cpu_per_ns": per_ns}
+    note(f"cpu by stage (s): fit {fit['cpu']:.0f}, model {cpu_model:.0f}, settling run {cpu_b:.0f}, "
+         f"pre-run {top['pre_cpu']:.0f}, whole top {top['cpu']:.0f}; "
+         f"total {fit['cpu'] + cpu_model + cpu_b + top['pre_cpu'] + top['cpu']:.0f}")
     (c["dir"] / "loop.json").write_text(json.dumps(summary, indent=1, default=float))
 
 

@@ -44,11 +44,14 @@ def bits(value, width):
 
 
 def clock_pwl(rises, vdd, stop, invert=False):
-    """PWL of a 50% clock with rising edges at rises; inverted for a source behind an inverter."""
+    """PWL of a clock with rising edges at rises, high for half a reference period or half the gap
+    to the next rise if that is shorter; inverted for a source behind an inverter."""
     low, high = (vdd, 0.0) if invert else (0.0, vdd)
     points = [(0.0, low)]
-    for t in rises:
-        for edge, level in ((t, high), (t + 0.5 / FREF, low)):
+    rises = list(rises)
+    for i, t in enumerate(rises):
+        width = 0.5 / FREF if i + 1 == len(rises) else min(0.5 / FREF, 0.5 * (rises[i + 1] - t))
+        for edge, level in ((t, high), (t + width, low)):
             if edge - EDGE / 2 > points[-1][0] and edge + EDGE / 2 < stop:
                 points.append((edge - EDGE / 2, points[-1][1]))
                 points.append((edge + EDGE / 2, level))

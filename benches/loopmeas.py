@@ -82,6 +82,15 @@ def count_error(edges, windows, ratio, cycles=10):
     return int(worst(counts - ratio))
 
 
+def retimed_edges(edges, start, ratio):
+    """Edges of a run started at start, moved as if the oscillator ran ratio times faster from the
+    start on: each edge's time after start divides by ratio."""
+    edges = _edges(edges, "edges", 1)
+    if not (np.isfinite(ratio) and ratio > 0) or np.any(edges < start):
+        raise MeasureError("ratio must be positive and every edge after the start")
+    return start + (edges - start) / ratio
+
+
 def correction(time, vc1, t_apply, period, before=3, after=3):
     """Change of vc1's slope across t_apply, from samples a whole number of reference periods apart so
     that the pump's ripple cancels; in V/s."""

@@ -163,3 +163,14 @@ def test_model_error_fails_on_unequal_or_garbled_responses():
         loopmeas.model_error_pct(np.full(10, np.nan), np.zeros(10), 1e-12)
     with pytest.raises(MeasureError):
         loopmeas.model_error_pct(np.zeros(10), np.zeros(10), 0.0)
+
+
+def test_retimed_edges_scale_from_the_start():
+    edges = np.array([1e-9, 5e-9, 9e-9])
+    moved = loopmeas.retimed_edges(edges, 1e-9, 1.001)
+    assert moved[0] == pytest.approx(1e-9)
+    assert moved[2] - moved[1] == pytest.approx(4e-9 / 1.001)
+    with pytest.raises(MeasureError):
+        loopmeas.retimed_edges(edges, 2e-9, 1.001)
+    with pytest.raises(MeasureError):
+        loopmeas.retimed_edges(edges, 0.0, -1.0)
