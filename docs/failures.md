@@ -123,3 +123,31 @@ an entry says otherwise.
 - **Duty 55.57% at ss with rspread 0.8 and cspread 0.9** (crossing run), against 55%. With low
   resistors the regulator holds vreg 41 to 73 mV above vtune at the window top, and the shifter's
   slow edge moves duty up with vreg. Not yet mended; listed in `signoff/pending`.
+- **Reference edges dropped at the start of the whole-transistor run.** The divider gives two
+  start-up edges on fb (near 1 ps and 0.5 ns) and the bench's reference waveform lost the edges
+  meant to answer them, so the PFD's down output stayed set for about 7 ns and the pump sank its
+  full current (vctrl fell 50 mV in 2 ns at ss). Fix: the reference waveform shortens a high time
+  when the next rise comes sooner, and the start-up edges get reference edges no earlier than
+  20 ps.
+- **Pre-run read its frequency too early**, while vtune was still recovering from the cold start,
+  and moved the filter by vc1. Fix: frequency from 5 ns on against the mean vtune, and the filter
+  set to the vtune the loop locks at.
+- **Edge error walks off in the ten-cycle whole-transistor run** (+24 ps growing by about 50 ps a
+  cycle at tt). The pump sinks on average while the PFD asks for up current: a 150 ps reset pulse
+  with both switches on pulled vctrl down by about 84 uA net at ss, so the up side is missing after
+  the `.ic` and `uic` start, while the same pump is balanced in the settling run that starts from
+  its operating point. Suspects are the replica loop's node pb on its 1 pF and OSDI internal nodes
+  that `.ic` can't reach. Not yet mended; lock_count, lock_correction and ref_spur are pending.
+
+## Pump under mismatch
+
+- **Dump node at a rail after a one-sided start**: with threshold offsets the bench can start with
+  only UP or only DN on; the dump amplifier (4 Iu into 500 fF) then sits at 0.05 or 0.62 V and
+  recovers at about 6 mV/ns, slower than the measurement. Fix tried: k = 16 into 250 fF.
+- **Iu spread of +-30% over seeds**: the pump_bias amplifier's offset (sigma about 28 mV) against a
+  Vr of 95 mV. Fix tried: Vr at 1.5 vdd/7 and a larger input pair.
+- **UP 6.5% low at the window top at ss** with a 2-fin, l = 400n slvt leg PMOS, whose gate needs
+  more drive than the replica amplifier's output reaches. Fix tried: 4 fins.
+- **The larger-area pump did not converge at ff** in the pfdcp bench (code 127, window top). The
+  candidate met the mismatch row at tt and ss (5.9 and 6.2 ps) but was not adopted; the committed
+  pump stays, and static_phase_error_mismatch is pending.
