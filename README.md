@@ -48,6 +48,18 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 ngspice with OSDI, OpenVAF and `signoff` are taken from the machine; Python needs numpy, scipy,
 matplotlib and pytest.
 
+## Benches and run times
+
+Every bench is a command bench: a Python script that writes ngspice decks around the corner's
+models and the blocks' netlists that `signoff` hands it, runs them and prints its figures. The
+whole transistor loop costs about 18 CPU seconds per simulated nanosecond, so settling it would
+take about an hour a corner. The `loop` bench therefore takes the specification's two-run form:
+a settling run with the phase detector, pump, biases, filter, preset and window on transistors and
+the oscillator and divider as the Verilog-A model fitted at that corner, then ten reference cycles
+of the whole top on transistors alone, started from the settled state.
+
+TIMES
+
 ## Layout of the repository
 
 | folder | contents |
