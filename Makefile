@@ -14,7 +14,7 @@ lock:
 
 plots:
 	signoff sim $(CONFIG) osc --corner tt
-	$(PYTHON) benches/plot_tuning.py build/signoff/zaptile.sim.osc/spec/osc/tt/tuning.csv docs/plots/tuning.png
+	$(PYTHON) benches/plot_tuning.py docs/plots/tuning.png tt=build/signoff/zaptile.sim.osc/spec/osc/tt/tuning.csv
 
 # what CI runs
 check: build test signoff pending
