@@ -3,9 +3,7 @@ zero net charge, worst picks, and up/down current mismatch."""
 
 import numpy as np
 
-
-class MeasureError(ValueError):
-    pass
+from measure import MeasureError, crossings
 
 
 def charge(time, current, start, stop):
@@ -50,34 +48,24 @@ def zero_offset(offsets, charges):
 
 
 def _first_rise(time, wave, level, start, stop):
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or len(time) < 2:
-        raise MeasureError("time and wave must be equal 1-d arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
-        raise MeasureError("waveform holds NaN or infinite values")
-    above = wave > level
-    idx = np.nonzero(~above[:-1] & above[1:])[0]
-    at = time[idx] + (level - wave[idx]) * (time[idx + 1] - time[idx]) / (wave[idx + 1] - wave[idx])
+    at = crossings(time, wave, level, "rise")
     at = at[(at >= start) & (at < stop)]
     if len(at) == 0:
         raise MeasureError(f"no rising edge between {start:.4g} and {stop:.4g} s")
-    return float(at[0]), time, wave
+    return float(at[0])
 
 
 def edge_offset(time, reference, feedback, level, start, stop):
     """Feedback's first rising edge minus the reference's, both within start to stop."""
-    t_ref = _first_rise(time, reference, level, start, stop)[0]
-    t_fb = _first_rise(time, feedback, level, start, stop)[0]
+    t_ref = _first_rise(time, reference, level, start, stop)
+    t_fb = _first_rise(time, feedback, level, start, stop)
     return t_fb - t_ref
 
 
 def pulse_width(time, wave, level, start, stop):
     """Width of the first positive pulse that rises within start to stop."""
-    rise, time, wave = _first_rise(time, wave, level, start, stop)
-    above = wave > level
-    idx = np.nonzero(above[:-1] & ~above[1:])[0]
-    falls = time[idx] + (level - wave[idx]) * (time[idx + 1] - time[idx]) / (wave[idx + 1] - wave[idx])
+    rise = _first_rise(time, wave, level, start, stop)
+    falls = crossings(time, wave, level, "fall")
     falls = falls[falls > rise]
     if len(falls) == 0:
         raise MeasureError("pulse never falls")
@@ -128,13 +116,7 @@ def settle_time(time, wave, target, tolerance, start):
 
 def crossings_first(time, wave, level):
     """First time wave rises through level."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.ndim != 1 or time.shape != wave.shape or len(time) < 2:
-        raise MeasureError("time and wave must be equal 1-d arrays of two points or more")
-    above = wave > level
-    idx = np.nonzero(~above[:-1] & above[1:])[0]
-    if len(idx) == 0:
+    rises = crossings(time, wave, level, "rise")
+    if len(rises) == 0:
         raise MeasureError("wave never rises through the level")
-    k = idx[0]
-    return float(time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k]))
+    return float(rises[0])
