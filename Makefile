@@ -10,11 +10,11 @@ all: lock
 # closed loop at the typical corner, then its plot
 lock:
 	signoff sim $(CONFIG) loop --corner tt
-	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/lock.csv docs/plots/lock.png
+	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/lock.csv doc/plots/lock.png
 
 plots:
 	signoff sim $(CONFIG) osc --corner tt
-	$(PYTHON) benches/plot_tuning.py docs/plots/tuning.png tt=build/signoff/zaptile.sim.osc/spec/osc/tt/tuning.csv
+	$(PYTHON) benches/plot_tuning.py doc/plots/tuning.png tt=build/signoff/zaptile.sim.osc/spec/osc/tt/tuning.csv
 
 # what CI runs
 check: build test signoff pending

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Tuning curves from the osc bench's tuning.csv, one panel a corner.
 
-    python3 benches/plot_tuning.py docs/plots/tuning.png tt=DIR/tuning.csv ss=... ff=...
+    python3 benches/plot_tuning.py doc/plots/tuning.png tt=DIR/tuning.csv ss=... ff=...
 """
 
 import sys

@@ -63,11 +63,11 @@ The divider's 20 and 0.5 GHz are the ends of its search. Measured Kvco at the ba
 4.5 GHz nearest mid-window is 14.7, 12.7 and 17.5 GHz/V (osc bench, tt, ss, ff), so the pump code
 for a 9 MHz bandwidth at 4.5 GHz is about 64. The crossings (ss at -40 C, ff at 125 C and 0.665 V,
 passives against transistors) were run once outside CI for the osc and divider benches; their
-results and two misses are in `docs/crossings.md`.
+results and two misses are in `doc/crossings.md`.
 
-![tuning curves](docs/plots/tuning.png)
+![tuning curves](doc/plots/tuning.png)
 
-![lock transient](docs/plots/lock.png)
+![lock transient](doc/plots/lock.png)
 
 ## Use
 
@@ -77,7 +77,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 `signoff/pending`, which CI prints.
 
 - `make` runs the closed loop at the typical corner (`signoff sim signoff/zaptile.toml loop
-  --corner tt`) and plots its lock transient to `docs/plots/lock.png`.
+  --corner tt`) and plots its lock transient to `doc/plots/lock.png`.
 - `make check` is what CI runs (`.ci/run` installs what it needs and calls it): the tests of the
   project's own measurement code, then `signoff run signoff/zaptile.toml` whole, then the
   pending list.
@@ -119,4 +119,4 @@ long, above CI's two hours, so the loop bench's stages are the first place to sa
 | `model/` | the behavioural loop: Verilog-A oscillator with folded divider, behavioural blocks |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code (`cases/` holds their inputs, `faults/` the planted bugs) |
-| `docs/` | design review table, design failures, plots |
+| `doc/` | design review table, design failures, plots |

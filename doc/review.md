@@ -9,7 +9,7 @@ and passes. Open items are also listed in `signoff/pending`.
 | R1 | band search at K = 18: ref-clocked logic sees only the 2.5 MHz beat of fb, and an equal-count lock rule chatters | high | fb clocks its own Gray counter, read through two flops; windows cut on ref's falling edge; lock at a difference of 1 or less for 4 windows, loss at 2 | logic bench cases with fb at fref and at +-20 ps; reset test over fb-domain flops; flow timing both clocks | open: logic not built |
 | R2 | trim holding Kvco/K only gives 40 to 45 deg at ss and 5.3 to 16.8 MHz over the crossings | high | `pump_bias` makes Iu = Vr/Rb with Rb of R1's kind; filter reshaped (fc/fz about 5, C1/C2 about 50, R2-C3 pole >= 20 fc, regulator >= 25 fc) | bandwidth and phase_margin rows at every ratio and corner; crossings run | open: `pump_bias` built, model rows not built |
 | R3 | Kvco of a ring on its supply is 26 to 43 GHz/V, so the first-cut filter gives 11 ps | high | Kvco taken from the osc bench; R1, R2 about 1 kOhm, C1 about 90 pF; regulator noise <= 5 nV/rtHz | jitter row (estimate) split by source | open: noise budget not built |
-| R4 | calibration drives the ring past the divider's fmax, so a dynamic divider drops pulses and the loop locks up at a rail | high | regulator floor and top bound the ring to 1.0 to 12 GHz; the divider counts over the same span | ring_reach, ring_floor (osc bench) and divider_speed, divider_low (divider bench) at every corner | shown on the schematic (osc and divider benches, one clean CI run) at tt, ss and ff (reach 9.8, 8.2, 11.5 GHz; floor 1.25, 1.61, 1.20 GHz; divider counts 12 to 24 from 0.5 to 20 GHz); open at the ss, -40 C crossing, where band 0 runs at 0.72 GHz at the floor and the level shifter stops (`docs/crossings.md`) |
+| R4 | calibration drives the ring past the divider's fmax, so a dynamic divider drops pulses and the loop locks up at a rail | high | regulator floor and top bound the ring to 1.0 to 12 GHz; the divider counts over the same span | ring_reach, ring_floor (osc bench) and divider_speed, divider_low (divider bench) at every corner | shown on the schematic (osc and divider benches, one clean CI run) at tt, ss and ff (reach 9.8, 8.2, 11.5 GHz; floor 1.25, 1.61, 1.20 GHz; divider counts 12 to 24 from 0.5 to 20 GHz); open at the ss, -40 C crossing, where band 0 runs at 0.72 GHz at the floor and the level shifter stops (`doc/crossings.md`) |
 | R5 | a preset on vctrl moves C1 only 27 to 34% in 50 ns and the pump drags the tap | high | the filter exposes vc1; the preset drives vc1 and bypasses R1; code 0 while pre_en is high; leakage budget split | preset bench from both window ends at ss (preset_settle row); pfdcp bench with preset and window as loads | shown on the schematic (preset and pfdcp benches, one clean CI run): vc1 within 2 mV in 49.5 ns at ss; static phase error 11 to 13 ps with the preset off, the window and the regulator's input on vtune |
 | R6 | a hop changes P and S on the ref edge where the counters reload, tearing the load | high | P and S change on ref's falling edge; the counters take them into shadow latches mid-count | divider bench sweeping the P, S change across the reload (divider_reload row) | shown on the schematic (divider bench, one clean CI run): K 16 to 15 and back at 12 GHz, 10 change instants, no torn count at tt, ss and ff |
 | R7 | nothing follows temperature after calibration, so a warm-up loses lock and a stale band is picked again | medium | window comparators on vtune; the logic steps a band toward the centre; loss of lock drops the entry | drift rows (model); drift case in the logic bench | open: `window` built, logic and model not built |
