@@ -7,10 +7,14 @@ LOOP_RUN = build/signoff/zaptile.sim.loop/spec/loop/tt
 
 all: lock
 
-# closed loop at the typical corner, then its plot
+# closed loop at the typical corner and its plot; a missed row still leaves the plot, and only a
+# run that did not finish (no loop.json) fails
 lock:
-	signoff sim $(CONFIG) loop --corner tt
+	rm -rf $(LOOP_RUN)
+	mkdir -p build
+	signoff sim $(CONFIG) loop --corner tt 2>&1 | tee build/lock.log
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/lock.csv doc/plots/lock.png
+	@test -f $(LOOP_RUN)/loop.json || { echo "lock: the loop bench did not finish, see build/lock.log" >&2; exit 1; }
 
 plots:
 	signoff sim $(CONFIG) osc --corner tt
