@@ -39,3 +39,11 @@ pending:
 
 clean:
 	rm -rf build
+
+RTL = $(sort $(wildcard rtl/*.sv))
+
+# logic: verilator lint, then a yosys synthesis that must infer no latch
+.PHONY: rtl-lint
+rtl-lint:
+	verilator --lint-only -Wall --top-module zaptile_cosim $(RTL)
+	yosys -q -p 'read_slang $(RTL) --top zaptile_ctrl; synth -top zaptile_ctrl; check -assert; select -assert-none t:$$dlatch t:$$_DLATCH*'
