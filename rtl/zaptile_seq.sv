@@ -386,7 +386,15 @@ module zaptile_seq #(
                         mode <= NORMAL;
                         busy <= 1'b0;
                         blank <= 3'(BLANK_WAIT);
-                        state <= LOCKED;
+                        if (wsel == code_segment) begin
+                            state <= LOCKED;
+                        end else begin
+                            cal_trim_segment <= 1'b1;
+                            cal_band <= band;
+                            cal_segment <= wsel;
+                            resume <= SEGMENT_LOAD;
+                            state <= CAL_WAIT;
+                        end
                     end else if (timer == '0) begin
                         if (mode == RESTORE) state <= FAIL;
                         else state <= DROP;
@@ -457,6 +465,7 @@ module zaptile_seq #(
                 SEGMENT_LOAD: begin
                     if (cal_found) begin
                         pc <= cal_code;
+                        code_segment <= wsel;
                         good_code <= cal_code;
                         good_wsel <= wsel;
                     end
@@ -480,12 +489,12 @@ module zaptile_seq #(
 
                 // a new ratio: inside the band with the loop closed, else from the table
                 HOP: begin
-                    lock_enable <= 1'b0;
                     pending <= 1'b0;
                     mode <= NORMAL;
                     attempts <= '0;
                     searched <= 1'b0;
                     if (legal(pending_p, pending_s)) begin
+                        lock_enable <= 1'b0;
                         fail <= 1'b0;
                         target_p <= pending_p;
                         target_s <= pending_s;

@@ -1,0 +1,238 @@
+`timescale 1ps/1ps
+
+module zaptile_ctrl_tb;
+
+    localparam real VDD = 0.70;
+    localparam real GAIN = 12.67;
+
+    // logic
+    logic       ref_clk = 1'b0, fb = 1'b0, rst_n = 1'b1;
+    logic       lo_n, hi, req = 1'b0, pd = 1'b0, band_ovr = 1'b0, pump_ovr = 1'b0;
+    logic [2:0] req_p = 3'd4;
+    logic [1:0] req_s = 2'd2;
+    logic [3:0] band_val = '0, band_limit = 4'd15;
+    logic [6:0] pump_val = '0;
+    logic       pd_n, ld, pre_en, lock, fail, busy;
+    logic [3:0] band;
+    logic [6:0] pc;
+    logic [2:0] p, sel;
+    logic [1:0] s, wsel;
+
+    zaptile_ctrl dut (.*);
+
+    always #2000 ref_clk = !ref_clk;
+
+    // ring: f = f0 1.12^(band - 4) exp(g x + g2 x^2), x = v - 0.406 V, inside 1 to 12 GHz
+    real drift = 1.0;
+
+    function automatic real ring(input int index, input real v);
+        real x, f;
+        x = v - 0.406;
+        f = 4.422e9 * (1.12 ** (index - 4)) * $exp(3.61 * x - 9.37 * x * x) * drift;
+        if (f < 1.0e9) f = 1.0e9;
+        if (f > 12.0e9) f = 12.0e9;
+        return f;
+    endfunction
+
+    function automatic real tap_voltage(input logic [2:0] index);
+        real fraction [5] = '{0.42, 0.50, 0.58, 0.66, 0.74};
+        return fraction[(index > 3'd4) ? 4 : index] * VDD;
+    endfunction
+
+    // divider takes p and s when ld rises
+    integer ratio = 12;
+
+    always @(posedge ld) ratio = 4 * p + s;
+
+    // oscillator phase in fb cycles, stepped every 100 ps
+    real vc1 = 0.406, proportional = 0.0, theta = 0.0;
+
+    always #100 begin
+        theta = theta + ring(band, vc1 + proportional) / ratio * 100e-12;
+        fb = (theta - $floor(theta)) < 0.5;
+        if (pre_en) vc1 = vc1 + (tap_voltage(sel) - vc1) * 0.005;
+    end
+
+    // phase detector with a range of one cycle, pump Iu = vdd / 700 kOhm, R1 1 kOhm, C1 90 pF
+    real error = 0.0, offset = 0.0;
+    integer cycles = 0;
+
+    always @(posedge ref_clk) begin
+        cycles = cycles + 1;
+        if (pre_en || pc == 0 || !pd_n) begin
+            offset = theta - cycles + 0.3;
+            error = 0.0;
+        end else begin
+            error = cycles - theta + offset;
+            if (error > 1.0) begin
+                offset = offset - (error - 1.0);
+                error = 1.0;
+            end else if (error < -1.0) begin
+                offset = offset - (error + 1.0);
+                error = -1.0;
+            end
+            vc1 = vc1 + pc * (VDD / 700.0e3) * 4.0e-9 * error / 90.0e-12;
+        end
+        proportional = pc * (VDD / 700.0) * error;
+    end
+
+    // window comparators on vc1, sampled on ref rising
+    function automatic real low_threshold(input logic [1:0] segment);
+        return (segment == 2'd0) ? 0.44 * VDD : tap_voltage(3'(segment));
+    endfunction
+
+    function automatic real high_threshold(input logic [1:0] segment);
+        return (segment == 2'd3) ? 0.72 * VDD : tap_voltage(3'(segment) + 3'd1);
+    endfunction
+
+    always @(posedge ref_clk) begin
+        lo_n <= !(vc1 < low_threshold(wsel));
+        hi <= vc1 > high_threshold(wsel);
+    end
+
+    initial begin
+        lo_n = 1'b1;
+        hi = 1'b0;
+    end
+
+    // checks
+    integer failures = 0, checks = 0;
+
+    task automatic check(input string name, input logic ok);
+        checks = checks + 1;
+        if (!ok) failures = failures + 1;
+        $display("check %s %0d", name, ok);
+    endtask
+
+    function automatic real ideal_code();
+        real x, slope;
+        x = vc1 - 0.406;
+        slope = (3.61 - 2.0 * 9.37 * x) * 0.08 * VDD;
+        return GAIN / slope;
+    endfunction
+
+    task automatic wait_lock(input integer limit_us, output logic settled);
+        integer waited;
+        waited = 0;
+        settled = 1'b0;
+        while (!(lock && !busy) && waited < limit_us * 250) begin
+            @(posedge ref_clk);
+            waited = waited + 1;
+        end
+        settled = lock && !busy;
+        $display("state t=%0.2f us band %0d p %0d s %0d pc %0d wsel %0d vc1 %0.4f fail %0d ideal %0.1f",
+                 $realtime / 1.0e6, band, p, s, pc, wsel, vc1, fail, ideal_code());
+    endtask
+
+    task automatic request(input integer k);
+        @(posedge ref_clk);
+        req_p <= 3'(k / 4);
+        req_s <= 2'(k % 4);
+        @(posedge ref_clk) req <= 1'b1;
+        repeat (4) @(posedge ref_clk);
+        req <= 1'b0;
+        repeat (4) @(posedge ref_clk);
+    endtask
+
+    function automatic logic code_near_ideal();
+        real ratio_to_ideal;
+        ratio_to_ideal = pc / ideal_code();
+        return (ratio_to_ideal > 0.9) && (ratio_to_ideal < 1.1);
+    endfunction
+
+    function automatic logic at_ratio(input integer k);
+        return (4 * p + s == k) && (ratio == k);
+    endfunction
+
+    logic settled, opened;
+    logic [3:0] segments_seen;
+    logic [3:0] band_before;
+    integer code_before;
+
+    // pre_en seen high during a stretch
+    always @(posedge ref_clk) if (pre_en) opened = 1'b1;
+
+    initial begin
+        #1000 rst_n = 1'b0;
+        #20000 rst_n = 1'b1;
+
+        // cold start at K = 18
+        wait_lock(60, settled);
+        check("cold_start_lock", settled && at_ratio(18) && !fail);
+        check("cold_start_code", code_near_ideal());
+
+        // hop inside the band, loop closed
+        band_before = band;
+        code_before = pc;
+        opened = 1'b0;
+        request(19);
+        wait_lock(4, settled);
+        check("hop_in_band_lock", settled && at_ratio(19) && !fail && band == band_before);
+        check("hop_in_band_closed", !opened && pc != code_before);
+        check("hop_in_band_code", code_near_ideal());
+
+        // warming: the ring slows, vc1 climbs through the segments and the band steps up
+        band_before = band;
+        opened = 1'b0;
+        segments_seen = '0;
+        repeat (4000) begin
+            @(posedge ref_clk);
+            drift = drift * (1.0 - 1.0e-4);
+            segments_seen[wsel] = 1'b1;
+        end
+        wait_lock(10, settled);
+        check("drift_band_step", settled && band > band_before && at_ratio(19));
+        check("drift_segments", segments_seen[1] && segments_seen[2] && segments_seen[3]);
+        check("drift_loop_closed", !opened);
+        check("drift_code", code_near_ideal());
+
+        // hop across the range
+        request(24);
+        wait_lock(60, settled);
+        check("hop_far_lock", settled && at_ratio(24) && !fail);
+        check("hop_far_code", code_near_ideal());
+
+        // illegal ratio: refused with fail, nothing moves
+        band_before = band;
+        request(25);
+        repeat (20) @(posedge ref_clk);
+        check("illegal_ratio", fail && lock && at_ratio(24) && band == band_before);
+
+        // unreachable under the band limit: fail, back to the last lock
+        band_limit = 4'd2;
+        request(23);
+        wait_lock(80, settled);
+        check("unreachable_restores", settled && fail && at_ratio(24) && band == band_before);
+        band_limit = 4'd15;
+
+        // a later request that succeeds clears fail
+        request(16);
+        wait_lock(60, settled);
+        check("recovery_lock", settled && at_ratio(16) && !fail);
+
+        // power down and up again
+        pd = 1'b1;
+        repeat (10) @(posedge ref_clk);
+        check("power_down", !pd_n && pc == 0 && !busy && !lock);
+        drift = 1.0;
+        req_p = 3'd5;
+        req_s = 2'd0;
+        pd = 1'b0;
+        wait_lock(60, settled);
+        check("power_up_lock", settled && at_ratio(20) && !fail);
+
+        // no band reaches the first request: fallback at K = 12 with fail
+        rst_n = 1'b0;
+        band_limit = 4'd1;
+        req_p = 3'd6;
+        req_s = 2'd0;
+        #10000 rst_n = 1'b1;
+        wait_lock(120, settled);
+        check("fallback_lock", settled && fail && at_ratio(12));
+
+        $display("failures %0d checks %0d", failures, checks);
+        $display("done");
+        $finish(0);
+    end
+
+endmodule
