@@ -6,6 +6,7 @@ module zaptile_seq #(
     parameter int LOAD_WAIT = 16,
     parameter int LOCK_TIMEOUT = 512,
     parameter int BLANK_WAIT = 6,
+    parameter int END_WAIT = 128,
     parameter int SEARCH_TRIES = 2
 ) (
     input  logic       ref_clk,
@@ -70,6 +71,7 @@ module zaptile_seq #(
 
     logic [9:0] timer;
     logic [2:0] blank;
+    logic [7:0] outside;
     logic [1:0] attempts;
     logic       searched, loading;
 
@@ -92,6 +94,13 @@ module zaptile_seq #(
 
     function automatic logic legal(input logic [2:0] ratio_p, input logic [1:0] ratio_s);
         legal = (ratio_p >= 3'd3) && (ratio_p <= 3'd6) && ({ratio_p, 2'b00} + {3'b000, ratio_s} <= 5'd24);
+    endfunction
+
+    // the end taps lie outside the window's end thresholds
+    function automatic logic [2:0] inner_tap(input logic [2:0] tap);
+        if (tap == 3'd0) inner_tap = 3'd1;
+        else if (tap >= 3'd4) inner_tap = 3'd3;
+        else inner_tap = tap;
     endfunction
 
     // asynchronous inputs
@@ -138,6 +147,7 @@ module zaptile_seq #(
             mode <= NORMAL;
             timer <= '0;
             blank <= '0;
+            outside <= '0;
             attempts <= '0;
             searched <= 1'b0;
             loading <= 1'b0;
@@ -338,12 +348,12 @@ module zaptile_seq #(
                 PLACE: begin
                     code <= cal_code;
                     code_segment <= cal_code_segment;
-                    code_tap <= cal_nearest_tap;
+                    code_tap <= inner_tap(cal_nearest_tap);
                     busy <= 1'b1;
                     band <= cal_band;
                     pc <= '0;
                     pre_en <= 1'b1;
-                    sel <= cal_nearest_tap;
+                    sel <= inner_tap(cal_nearest_tap);
                     timer <= 10'(PRESET_WAIT);
                     resume <= PLACE_LOAD;
                     state <= WAIT;
@@ -366,6 +376,7 @@ module zaptile_seq #(
                 // wait for lock, loop closed
                 ARM: begin
                     lock_enable <= 1'b0;
+                    outside <= '0;
                     timer <= 10'(LOCK_TIMEOUT);
                     blank <= 3'(BLANK_WAIT);
                     state <= WAIT_LOCK;
@@ -400,16 +411,23 @@ module zaptile_seq #(
                         else state <= DROP;
                     end else if (blank != '0) begin
                         blank <= blank - 3'd1;
-                    end else if (above_window) begin
+                        outside <= '0;
+                    end else if (above_window && wsel != 2'd3) begin
                         blank <= 3'(BLANK_WAIT);
-                        if (wsel != 2'd3) wsel <= wsel + 2'd1;
-                        else if (mode == RESTORE) state <= FAIL;
-                        else state <= DROP;
-                    end else if (below_window) begin
+                        wsel <= wsel + 2'd1;
+                    end else if (below_window && wsel != 2'd0) begin
                         blank <= 3'(BLANK_WAIT);
-                        if (wsel != 2'd0) wsel <= wsel - 2'd1;
-                        else if (mode == RESTORE) state <= FAIL;
-                        else state <= DROP;
+                        wsel <= wsel - 2'd1;
+                    end else if (above_window || below_window) begin
+                        // a window end counts only once it holds, so that an overshoot while
+                        // settling does not drop a good entry
+                        outside <= outside + 8'd1;
+                        if (outside == 8'(END_WAIT)) begin
+                            if (mode == RESTORE) state <= FAIL;
+                            else state <= DROP;
+                        end
+                    end else begin
+                        outside <= '0;
                     end
                 end
 
@@ -480,7 +498,7 @@ module zaptile_seq #(
                     if (cal_found) begin
                         pc <= cal_code;
                         wsel <= cal_code_segment;
-                        code_tap <= cal_nearest_tap;
+                        code_tap <= inner_tap(cal_nearest_tap);
                     end else begin
                         wsel <= cal_upward ? 2'd2 : 2'd1;
                     end
@@ -518,7 +536,7 @@ module zaptile_seq #(
                     if (cal_found && !pre_en) begin
                         code <= cal_code;
                         code_segment <= cal_code_segment;
-                        code_tap <= cal_nearest_tap;
+                        code_tap <= inner_tap(cal_nearest_tap);
                         pc <= cal_code;
                         wsel <= cal_code_segment;
                         p_next <= target_p;

@@ -210,6 +210,13 @@ module zaptile_ctrl_tb;
         wait_lock(60, settled);
         check("recovery_lock", settled && at_ratio(16) && !fail);
 
+        // a sudden slowdown loses lock: the entry is dropped and a search runs
+        opened = 1'b0;
+        drift = drift * 0.7;
+        repeat (100) @(posedge ref_clk);
+        wait_lock(60, settled);
+        check("loss_searches", settled && opened && !fail && at_ratio(16));
+
         // power down and up again
         pd = 1'b1;
         repeat (10) @(posedge ref_clk);
