@@ -1,5 +1,7 @@
 `timescale 1ps/1ps
 
+// d_cosim with Icarus maps the first node of an instance's list to the top bit of the vector,
+// so a deck lists din[28] first and ref_clk last, and dout[26] (busy) first
 module zaptile_cosim (
     input  logic [28:0] din,
     output logic [26:0] dout
