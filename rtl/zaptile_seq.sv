@@ -7,6 +7,7 @@ module zaptile_seq #(
     parameter int LOCK_TIMEOUT = 512,
     parameter int BLANK_WAIT = 6,
     parameter int END_WAIT = 128,
+    parameter int SETTLE_WAIT = 128,
     parameter int SEARCH_TRIES = 2
 ) (
     input  logic       ref_clk,
@@ -71,7 +72,7 @@ module zaptile_seq #(
 
     logic [9:0] timer;
     logic [2:0] blank;
-    logic [7:0] outside;
+    logic [7:0] outside, hold;
     logic [1:0] attempts;
     logic       searched, loading;
 
@@ -148,6 +149,7 @@ module zaptile_seq #(
             timer <= '0;
             blank <= '0;
             outside <= '0;
+            hold <= '0;
             attempts <= '0;
             searched <= 1'b0;
             loading <= 1'b0;
@@ -377,6 +379,7 @@ module zaptile_seq #(
                 ARM: begin
                     lock_enable <= 1'b0;
                     outside <= '0;
+                    hold <= '0;
                     timer <= 10'(LOCK_TIMEOUT);
                     blank <= 3'(BLANK_WAIT);
                     state <= WAIT_LOCK;
@@ -385,7 +388,8 @@ module zaptile_seq #(
                 WAIT_LOCK: begin
                     lock_enable <= 1'b1;
                     timer <= timer - 10'd1;
-                    if (lock_enable && lock) begin
+                    if (hold != '0) hold <= hold - 8'd1;
+                    if (lock_enable && lock && hold == '0) begin
                         have_good <= 1'b1;
                         good_p <= p_next;
                         good_s <= s_next;
@@ -491,8 +495,10 @@ module zaptile_seq #(
                     state <= LOCKED;
                 end
 
-                // with no stored counts for the new band the code stays and the window is
-                // set one segment in from the end it left
+                // the lock detector runs on through a band step: lock counts again only after
+                // SETTLE_WAIT cycles, by which time any window the step upset has dropped it.
+                // with no stored counts for the new band the code stays and the window is set
+                // one segment in from the end it left
                 DRIFT_LOAD: begin
                     band <= cal_upward ? band + 4'd1 : band - 4'd1;
                     if (cal_found) begin
@@ -502,7 +508,11 @@ module zaptile_seq #(
                     end else begin
                         wsel <= cal_upward ? 2'd2 : 2'd1;
                     end
-                    state <= ARM;
+                    timer <= 10'(LOCK_TIMEOUT);
+                    blank <= 3'(BLANK_WAIT);
+                    outside <= '0;
+                    hold <= 8'(SETTLE_WAIT);
+                    state <= WAIT_LOCK;
                 end
 
                 // a new ratio: inside the band with the loop closed, else from the table

@@ -144,7 +144,8 @@ module zaptile_ctrl_tb;
         return (4 * p + s == k) && (ratio == k);
     endfunction
 
-    logic settled, opened;
+    logic settled, opened, lock_was = 1'b1;
+    integer lock_falls;
     logic [3:0] segments_seen;
     logic [3:0] band_before;
     integer code_before;
@@ -175,15 +176,19 @@ module zaptile_ctrl_tb;
         band_before = band;
         opened = 1'b0;
         segments_seen = '0;
+        lock_falls = 0;
         repeat (4000) begin
             @(posedge ref_clk);
             drift = drift * (1.0 - 1.0e-4);
             segments_seen[wsel] = 1'b1;
+            if (lock_was && !lock) lock_falls = lock_falls + 1;
+            lock_was = lock;
         end
         wait_lock(10, settled);
         check("drift_band_step", settled && band > band_before && at_ratio(19));
         check("drift_segments", segments_seen[1] && segments_seen[2] && segments_seen[3]);
         check("drift_loop_closed", !opened);
+        check("drift_lock_held", lock_falls == 0);
         check("drift_code", code_near_ideal());
 
         // hop across the range
