@@ -64,6 +64,7 @@ All times are in ref_clk cycles of 4 ns.
 | load | 18 | ld high for 17 cycles after p and s change, then low |
 | lock timeout | 513 (2.05 us) | every wait for lock |
 | window end hold | 129 | a window end flag while unlocked counts after this |
+| band step settle | 129 | after a band step in lock, before lock is judged again |
 | blanking | 6 | after wsel changes, while the comparators settle |
 | search tries | 2 | searches for one request before fail |
 
@@ -90,7 +91,8 @@ In lock, wsel follows vc1. When vc1 crosses into the next segment, wsel moves on
 code for the middle of that segment is loaded with the loop closed. When vc1 reaches the window's end
 (hi in segment 3 or lo_n in segment 0), the band is stepped one toward the centre with the loop
 closed. The new band's entry is shifted by the offset that the old band showed at that end, the code
-is computed from the shifted entry, and every other entry is marked stale. A stale entry is not used
+is computed from the shifted entry, and every other entry is marked stale. The lock detector keeps
+running through the step, so lock falls only if a window is actually upset. A stale entry is not used
 to choose a band. A new band without stored counts keeps the code and starts one segment in from the
 end it left.
 
