@@ -171,14 +171,18 @@ module zaptile_cal #(
 
     // drift: offset the old band showed at the window end it reached
     logic signed [17:0] offset;
+    logic [3:0]         neighbour;
+    logic               copy;
+
+    assign neighbour = upward ? entry + 4'd1 : entry - 4'd1;
 
     // one write port: a long count, or a tap of the entry shifted by a drift step
     logic             write;
     logic [3:0]       write_band;
     logic [WIDTH-1:0] write_value;
 
-    assign write = (state == STORE && long_count) || (state == SHIFT && complete);
-    assign write_band = (state == SHIFT) ? entry : count_band;
+    assign write = (state == STORE && long_count) || (state == SHIFT);
+    assign write_band = count_band;
     assign write_value = (state == SHIFT) ? shifted(18'(y[count_tap]) + offset) : edges_log;
 
     always_ff @(posedge ref_clk or negedge rst_n)
@@ -217,6 +221,7 @@ module zaptile_cal #(
             flat <= 1'b0;
             drift_step <= 1'b0;
             offset <= '0;
+            copy <= 1'b0;
         end else if (clear) begin
             state <= IDLE;
             for (int b = 0; b < 16; b++) written[b] <= '0;
@@ -321,24 +326,36 @@ module zaptile_cal #(
                     state <= IDLE;
                 end
 
+                // a new band without counts gets a copy of the old band's shifted entry, kept
+                // stale: its slopes still give segment codes, but it never chooses a band
                 OFFSET: begin
-                    offset <= upward ? 18'(target) - high_end : 18'(target) - low_end;
-                    entry <= upward ? entry + 4'd1 : entry - 4'd1;
-                    count_tap <= '0;
-                    state <= SHIFT;
-                end
-
-                SHIFT: begin
                     if (!complete) begin
                         found <= 1'b0;
                         done <= 1'b1;
                         state <= IDLE;
-                    end else if (count_tap == 3'd4) begin
-                        found <= 1'b1;
-                        stale <= ~(16'd1 << entry);
-                        state <= PREPARE;
                     end else begin
+                        offset <= upward ? 18'(target) - high_end : 18'(target) - low_end;
+                        count_band <= neighbour;
+                        copy <= !(&written[neighbour]);
+                        if (&written[neighbour]) entry <= neighbour;
+                        count_tap <= '0;
+                        state <= SHIFT;
+                    end
+                end
+
+                SHIFT: begin
+                    if (count_tap != 3'd4) begin
                         count_tap <= count_tap + 3'd1;
+                    end else if (copy) begin
+                        written[count_band] <= '1;
+                        stale <= '1;
+                        found <= 1'b0;
+                        done <= 1'b1;
+                        state <= IDLE;
+                    end else begin
+                        found <= 1'b1;
+                        stale <= ~(16'd1 << count_band);
+                        state <= PREPARE;
                     end
                 end
 

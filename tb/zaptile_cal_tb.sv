@@ -31,7 +31,7 @@ module zaptile_cal_tb;
 
     zaptile_cal dut (.*, .clear(1'b0));
 
-    localparam int SHORT = 0, LONG = 1, CHOOSE = 2, TRIM = 3, SEGMENT = 4;
+    localparam int SHORT = 0, LONG = 1, CHOOSE = 2, TRIM = 3, SEGMENT = 4, DRIFT = 5;
 
     task automatic command(input int kind);
         @(posedge ref_clk);
@@ -40,8 +40,9 @@ module zaptile_cal_tb;
         choose <= (kind == CHOOSE);
         trim <= (kind == TRIM);
         trim_segment <= (kind == SEGMENT);
+        drift <= (kind == DRIFT);
         @(posedge ref_clk);
-        {count_short, count_long, choose, trim, trim_segment} <= '0;
+        {count_short, count_long, choose, trim, trim_segment, drift} <= '0;
         while (!done) @(posedge ref_clk);
     endtask
 
@@ -89,6 +90,23 @@ module zaptile_cal_tb;
                         command(SEGMENT);
                         $display("segment %0d %0d %0d %0d", bands[i], j, found, code);
                     end
+            end else if (word == "target") begin
+                status = $fscanf(file, "%d", value);
+                ratio = 5'(value);
+            end else if (word == "drift") begin
+                status = $fscanf(file, "%d %s", value, word);
+                band = 4'(value);
+                upward = (word == "up");
+                command(DRIFT);
+                $display("drift %0d %0d %0d %0d %0d %0d %0d", ratio, value, upward, found, code,
+                         code_segment, nearest_tap);
+                value = upward ? value + 1 : value - 1;
+                for (int j = 0; j < 4; j++) begin
+                    band = 4'(value);
+                    segment = 2'(j);
+                    command(SEGMENT);
+                    $display("shifted %0d %0d %0d %0d", value, j, found, code);
+                end
             end else if (word == "limit") begin
                 status = $fscanf(file, "%d", value);
                 band_limit = 4'(value);

@@ -22,7 +22,8 @@ def law_counts(f0, g, g2, v0):
 
 
 def read_cases(path):
-    """(bands {band: counts}, steps): steps are ("ratio", K), ("segments",), ("limit", L)."""
+    """(bands {band: counts}, steps): steps are ("ratio", K) (choose and trim), ("target", K)
+    (ratio alone), ("segments",), ("limit", L) and ("drift", band, "up" or "down")."""
     bands, steps = {}, []
     for line in Path(path).read_text().splitlines():
         line = line.split("#")[0].strip()
@@ -33,8 +34,10 @@ def read_cases(path):
             bands[int(words[1])] = law_counts(*map(float, words[2:]))
         elif words[0] == "counts" and len(words) == 7:
             bands[int(words[1])] = [int(w) for w in words[2:]]
-        elif words[0] in ("ratio", "limit") and len(words) == 2:
+        elif words[0] in ("ratio", "limit", "target") and len(words) == 2:
             steps.append((words[0], int(words[1])))
+        elif words[0] == "drift" and len(words) == 3 and words[2] in ("up", "down"):
+            steps.append(("drift", int(words[1]), words[2]))
         elif words == ["segments"]:
             steps.append(("segments",))
         else:
@@ -76,7 +79,10 @@ def clamp_code(slope):
 def trim(counts, ratio):
     """(code, segment, nearest tap): slope of ln c per tap at the target from the quadratic
     through the three taps around the tap nearest the target."""
-    y = [math.log(c) for c in counts]
+    return trim_logs([math.log(c) for c in counts], ratio)
+
+
+def trim_logs(y, ratio):
     t = target(ratio)
     segment = sum(1 for i in (1, 2, 3) if y[i] <= t)
     nearest = segment if t - y[segment] <= y[segment + 1] - t else segment + 1
@@ -90,7 +96,10 @@ def trim(counts, ratio):
 
 def segment_code(counts, segment):
     """Code for the middle of a tap segment, from the same quadratic."""
-    y = [math.log(c) for c in counts]
+    return segment_code_logs([math.log(c) for c in counts], segment)
+
+
+def segment_code_logs(y, segment):
     centre = 1 if segment == 0 else 3 if segment == 3 else segment + 1
     a = (y[centre + 1] - y[centre - 1]) / 2
     b = (y[centre + 1] - 2 * y[centre] + y[centre - 1]) / 2
@@ -100,7 +109,19 @@ def segment_code(counts, segment):
     return clamp_code(slope)
 
 
-RESULT = re.compile(r"^(choose|trim|short|segment)((?: -?\d+)+)$")
+def drift(bands, band, upward, ratio):
+    """(new band, counted, ln entry): a band step at the window end that the target reached in
+    band; the new band's entry, or a copy of the old one when it has no counts, shifted by the
+    offset that the old band showed there."""
+    low, high = window_ends(bands[band])
+    offset = target(ratio) - (high if upward else low)
+    new = band + 1 if upward else band - 1
+    counted = new in bands
+    source = bands[new] if counted else bands[band]
+    return new, counted, [math.log(c) + offset for c in source]
+
+
+RESULT = re.compile(r"^(choose|trim|short|segment|drift|shifted)((?: -?\d+)+)$")
 
 
 def read_results(text):

@@ -99,6 +99,31 @@ def test_short_count_against_the_target(results):
             assert above == (middle > ref.target(ratio)), (ratio, band)
 
 
+def test_drift_step_shifts_the_next_entry(results):
+    bands, steps, got = results
+    ratio, expected = None, []
+    for step in steps:
+        if step[0] == "target":
+            ratio = step[1]
+        elif step[0] == "drift":
+            expected.append((ratio, step[1], step[2] == "up"))
+    drifts = [numbers for kind, numbers in got if kind == "drift"]
+    shifted = [numbers for kind, numbers in got if kind == "shifted"]
+    assert len(drifts) == len(expected) == 3 and len(shifted) == 4 * len(expected)
+    for index, ((ratio, band, upward), numbers) in enumerate(zip(expected, drifts)):
+        k, old, up, found, code, segment, tap = numbers
+        assert (k, old, up) == (ratio, band, int(upward))
+        new, counted, logs = ref.drift(bands, band, upward, ratio)
+        assert found == int(counted), (band, upward)
+        if counted:
+            expected_code, expected_segment, expected_tap = ref.trim_logs(logs, ratio)
+            assert abs(code - expected_code) <= 1, (band, code, expected_code)
+            assert (segment, tap) == (expected_segment, expected_tap)
+        for new_band, seg, seg_found, seg_code in shifted[4 * index:4 * index + 4]:
+            assert new_band == new and seg_found == 1
+            assert abs(seg_code - ref.segment_code_logs(logs, seg)) <= 1, (new, seg, seg_code)
+
+
 def test_garbled_bench_output_fails():
     with pytest.raises(ValueError):
         ref.read_results("choose 12 1 4\ntrim 12 x\ndone\n")

@@ -94,7 +94,8 @@ closed. The new band's entry is shifted by the offset that the old band showed a
 is computed from the shifted entry, and every other entry is marked stale. The lock detector keeps
 running through the step, so lock falls only if a window is actually upset. A stale entry is not used
 to choose a band. A new band without stored counts keeps the code and starts one segment in from the
-end it left.
+end it left. It gets a stale copy of the old band's shifted entry, whose slopes give its segment
+codes.
 
 ## Trim
 
@@ -132,7 +133,7 @@ These were run with Icarus 13, Verilator 5.046 and Yosys 0.69 from `python3 -m p
 | `tb/zaptile_reset_tb.sv` (`benches/logic_reset.py`) | all 27 outputs of the wrapper known during and after reset, at start and with reset asserted during calibration |
 | `tb/zaptile_lock_tb.sv` | Gray count crossing at 84 MHz to 1.67 GHz, lock with fb at fref on and 20 ps either side of the cutting edge, no lock 5% off, loss within two windows of a frequency step |
 | `tb/zaptile_log2_tb.sv` | log2 of every count from 0 to 8191 |
-| `tb/zaptile_cal_tb.sv` | band choice, trim code, segment and tap against a floating-point reference for a curved law, a straight law and a band that does not rise (`tests/cases/logic_trim.txt`) |
+| `tb/zaptile_cal_tb.sv` | band choice, trim code, segment and tap, segment codes and band steps against a floating-point reference for a curved law, a straight law and a band that does not rise (`tests/cases/logic_trim.txt`) |
 | `tb/zaptile_ctrl_tb.sv` | the whole logic with a behavioural ring, divider and pump: cold start, hop inside a band, drift across the segments and a band step, hop across the range, refused ratio, band limit with restore, loss of lock, power down, fallback at K = 12 |
 | `make rtl-lint` | `verilator --lint-only -Wall`, Yosys `read_slang` and `synth -top zaptile_ctrl` with no latch |
 
