@@ -26,6 +26,7 @@ module zaptile_cal #(
     input  logic            upward,
     output logic            done,
     output logic            found,
+    output logic            in_band,
     output logic            above,
     output logic [3:0]      best_band,
     output logic [6:0]      code,
@@ -100,6 +101,7 @@ module zaptile_cal #(
     assign high_room = high_end - 18'(target);
     assign room = (low_room < high_room) ? low_room : high_room;
     assign brackets = usable && (low_room >= 0) && (high_room >= 0);
+    assign in_band = brackets && (state == IDLE);
 
     // segment of the target and the tap nearest to it
     logic [1:0]         target_segment;

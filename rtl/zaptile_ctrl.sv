@@ -39,7 +39,7 @@ module zaptile_ctrl (
 
     logic       cal_clear, cal_count_short, cal_count_long, cal_choose, cal_trim;
     logic       cal_trim_segment, cal_drift, cal_drop, cal_upward;
-    logic       cal_done, cal_found, cal_above;
+    logic       cal_done, cal_found, cal_in_band, cal_above;
     logic [4:0] cal_ratio;
     logic [3:0] cal_band, cal_best_band;
     logic [2:0] cal_tap, cal_nearest_tap;
@@ -81,6 +81,7 @@ module zaptile_ctrl (
         .upward(cal_upward),
         .done(cal_done),
         .found(cal_found),
+        .in_band(cal_in_band),
         .above(cal_above),
         .best_band(cal_best_band),
         .code(cal_code),
@@ -126,6 +127,7 @@ module zaptile_ctrl (
         .cal_upward(cal_upward),
         .cal_done(cal_done),
         .cal_found(cal_found),
+        .cal_in_band(cal_in_band),
         .cal_above(cal_above),
         .cal_best_band(cal_best_band),
         .cal_code(cal_code),

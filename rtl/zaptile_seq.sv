@@ -49,6 +49,7 @@ module zaptile_seq #(
     output logic       cal_upward,
     input  logic       cal_done,
     input  logic       cal_found,
+    input  logic       cal_in_band,
     input  logic       cal_above,
     input  logic [3:0] cal_best_band,
     input  logic [6:0] cal_code,
@@ -61,8 +62,8 @@ module zaptile_seq #(
     typedef enum logic [4:0] {
         OFF, START, SEARCH, SEARCH_STEP, SEARCH_COUNT, SEARCH_JUDGE, COUNT_TAP, COUNT_ISSUE,
         COUNT_NEXT, CHOOSE, CHOSEN, PLACE, PLACE_LOAD, RELEASE, ARM, WAIT_LOCK, LOCKED,
-        SEGMENT_LOAD, DRIFT_LOAD, HOP, HOP_TRIM, HOP_DECIDE, DROP, FAIL, IDLE, WAIT,
-        CAL_WAIT, LOAD
+        SEGMENT_LOAD, DRIFT_LOAD, HOP, HOP_READ, HOP_TRIM, HOP_LOAD, HOP_CODE, DROP, FAIL, IDLE,
+        WAIT, CAL_WAIT, LOAD
     } state_t;
 
     typedef enum logic [1:0] {NORMAL, RESTORE, FALLBACK} mode_t;
@@ -526,7 +527,8 @@ module zaptile_seq #(
                         fail <= 1'b0;
                         target_p <= pending_p;
                         target_s <= pending_s;
-                        state <= HOP_TRIM;
+                        cal_band <= band;
+                        state <= HOP_READ;
                     end else begin
                         fail <= 1'b1;
                         busy <= 1'b0;
@@ -535,27 +537,38 @@ module zaptile_seq #(
                     end
                 end
 
-                HOP_TRIM: begin
-                    cal_trim <= 1'b1;
-                    cal_band <= band;
-                    resume <= HOP_DECIDE;
-                    state <= CAL_WAIT;
-                end
+                // the entry read settles one cycle after cal_band moves
+                HOP_READ: state <= HOP_TRIM;
 
-                HOP_DECIDE: begin
-                    if (cal_found && !pre_en) begin
-                        code <= cal_code;
-                        code_segment <= cal_code_segment;
-                        code_tap <= inner_tap(cal_nearest_tap);
-                        pc <= cal_code;
-                        wsel <= cal_code_segment;
+                // inside the band, ld follows the new p and s at once and the code comes when
+                // the trim is done
+                HOP_TRIM: begin
+                    if (cal_in_band && !pre_en) begin
                         p_next <= target_p;
                         s_next <= target_s;
-                        resume <= ARM;
-                        state <= LOAD;
+                        cal_trim <= 1'b1;
+                        resume <= HOP_CODE;
+                        state <= HOP_LOAD;
                     end else begin
                         state <= CHOOSE;
                     end
+                end
+
+                HOP_LOAD: begin
+                    ld <= 1'b1;
+                    state <= CAL_WAIT;
+                end
+
+                HOP_CODE: begin
+                    code <= cal_code;
+                    code_segment <= cal_code_segment;
+                    code_tap <= inner_tap(cal_nearest_tap);
+                    pc <= cal_code;
+                    wsel <= cal_code_segment;
+                    loading <= 1'b1;
+                    timer <= 10'(LOAD_WAIT);
+                    resume <= ARM;
+                    state <= LOAD;
                 end
 
                 DROP: begin

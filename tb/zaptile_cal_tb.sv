@@ -12,7 +12,7 @@ module zaptile_cal_tb;
     logic [3:0]  band = '0;
     logic [2:0]  tap = '0;
     logic [1:0]  segment = '0;
-    logic        done, found, above;
+    logic        done, found, in_band, above;
     logic [3:0]  best_band;
     logic [6:0]  code;
     logic [1:0]  code_segment;

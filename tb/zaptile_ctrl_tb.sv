@@ -150,6 +150,18 @@ module zaptile_ctrl_tb;
     logic [3:0] band_before;
     integer code_before;
 
+    // p and s move on a falling edge of ref_clk while ld is low, and ld rises after them
+    integer order_faults = 0, ps_moves = 0;
+    realtime last_move = 0;
+
+    always @(p or s) if (rst_n) begin
+        ps_moves = ps_moves + 1;
+        last_move = $realtime;
+        if (ref_clk || ld || ($rtoi($realtime) % 4000) != 0) order_faults = order_faults + 1;
+    end
+
+    always @(posedge ld) if ($realtime - last_move < 1000) order_faults = order_faults + 1;
+
     // pre_en seen high during a stretch
     always @(posedge ref_clk) if (pre_en) opened = 1'b1;
 
@@ -242,6 +254,7 @@ module zaptile_ctrl_tb;
         wait_lock(120, settled);
         check("fallback_lock", settled && fail && at_ratio(12));
 
+        check("load_order", order_faults == 0 && ps_moves > 10);
         $display("failures %0d checks %0d", failures, checks);
         $display("done");
         $finish(0);
