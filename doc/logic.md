@@ -83,8 +83,9 @@ bracket the target, the one with the most room to the nearer end is chosen. The 
 the tap nearest the target (tap 1 to 3), p and s are changed on a falling edge, ld is raised, and
 then the preset is released with the trimmed pump code.
 
-A request that the current band brackets is made with the loop closed: p and s change, ld rises and
-the code computed for the new target is loaded at once. Otherwise the table chooses the band and the
+A request that the current band brackets is made with the loop closed: p and s change on the next
+falling edge, ld rises half a cycle later, and the code computed for the new target is loaded 11
+cycles after that, when the trim is done. P and S change about 8 cycles after the req edge. Otherwise the table chooses the band and the
 preset moves vc1. When no entry brackets the target, a search runs and rewrites the entries.
 
 In lock, wsel follows vc1. When vc1 crosses into the next segment, wsel moves one segment and the
