@@ -162,8 +162,13 @@ module zaptile_ctrl_tb;
 
     always @(posedge ld) if ($realtime - last_move < 1000) order_faults = order_faults + 1;
 
-    // pre_en seen high during a stretch
-    always @(posedge ref_clk) if (pre_en) opened = 1'b1;
+    // pre_en seen high during a stretch, and a search seen by its divider load at K = 12
+    logic search_seen;
+
+    always @(posedge ref_clk) begin
+        if (pre_en) opened = 1'b1;
+        if (pre_en && ld && p == 3'd3 && s == 2'd0) search_seen = 1'b1;
+    end
 
     initial begin
         #1000 rst_n = 1'b0;
@@ -184,6 +189,19 @@ module zaptile_ctrl_tb;
         check("hop_in_band_closed", !opened && pc != code_before);
         check("hop_in_band_code", code_near_ideal());
 
+        // the ring slows within the window, so the table's entries stay; the band that the
+        // table gives for K = 24 no longer reaches it, and a search must follow
+        repeat (2000) begin
+            @(posedge ref_clk);
+            drift = drift * (1.0 - 1.1e-4);
+        end
+        check("slowed_lock_held", lock && at_ratio(19));
+        opened = 1'b0;
+        search_seen = 1'b0;
+        request(24);
+        wait_lock(80, settled);
+        check("stale_entry_searches", settled && at_ratio(24) && !fail && search_seen);
+
         // warming: the ring slows, vc1 climbs through the segments and the band steps up
         band_before = band;
         opened = 1'b0;
@@ -197,29 +215,29 @@ module zaptile_ctrl_tb;
             lock_was = lock;
         end
         wait_lock(10, settled);
-        check("drift_band_step", settled && band > band_before && at_ratio(19));
+        check("drift_band_step", settled && band > band_before && at_ratio(24));
         check("drift_segments", segments_seen[1] && segments_seen[2] && segments_seen[3]);
         check("drift_loop_closed", !opened);
         check("drift_lock_held", lock_falls == 0);
         check("drift_code", code_near_ideal());
 
         // hop across the range
-        request(24);
+        request(12);
         wait_lock(60, settled);
-        check("hop_far_lock", settled && at_ratio(24) && !fail);
+        check("hop_far_lock", settled && at_ratio(12) && !fail);
         check("hop_far_code", code_near_ideal());
 
         // illegal ratio: refused with fail, nothing moves
         band_before = band;
         request(25);
         repeat (20) @(posedge ref_clk);
-        check("illegal_ratio", fail && lock && at_ratio(24) && band == band_before);
+        check("illegal_ratio", fail && lock && at_ratio(12) && band == band_before);
 
         // unreachable under the band limit: fail, back to the last lock
         band_limit = 4'd2;
         request(23);
         wait_lock(80, settled);
-        check("unreachable_restores", settled && fail && at_ratio(24) && band == band_before);
+        check("unreachable_restores", settled && fail && at_ratio(12) && band == band_before);
         band_limit = 4'd15;
 
         // a later request that succeeds clears fail

@@ -135,7 +135,7 @@ These were run with Icarus 13, Verilator 5.046 and Yosys 0.69 from `python3 -m p
 | `tb/zaptile_lock_tb.sv` | Gray count crossing at 84 MHz to 1.67 GHz, lock with fb at fref on and 20 ps either side of the cutting edge, no lock 5% off, loss within two windows of a frequency step |
 | `tb/zaptile_log2_tb.sv` | log2 of every count from 0 to 8191 |
 | `tb/zaptile_cal_tb.sv` | band choice, trim code, segment and tap, segment codes and band steps against a floating-point reference for a curved law, a straight law and a band that does not rise (`tests/cases/logic_trim.txt`) |
-| `tb/zaptile_ctrl_tb.sv` | the whole logic with a behavioural ring, divider and pump: cold start, hop inside a band, drift across the segments and a band step, hop across the range, refused ratio, band limit with restore, loss of lock, power down, fallback at K = 12 |
+| `tb/zaptile_ctrl_tb.sv` | the whole logic with a behavioural ring, divider and pump: cold start, hop inside a band, a table entry that no longer reaches its target, drift across the segments and a band step, hop across the range, refused ratio, band limit with restore, loss of lock, power down, fallback at K = 12 |
 | `make rtl-lint` | `verilator --lint-only -Wall`, Yosys `read_slang` and `synth -top zaptile_ctrl` with no latch |
 
 The behavioural testbench is not the model: its ring law, pump and filter are simplified, and its
