@@ -139,5 +139,5 @@ These were run with Icarus 13, Verilator 5.046 and Yosys 0.69 from `python3 -m p
 | `make rtl-lint` | `verilator --lint-only -Wall`, Yosys `read_slang` and `synth -top zaptile_ctrl` with no latch |
 
 The behavioural testbench is not the model: its ring law, pump and filter are simplified, and its
-trimmed codes agree with the ideal code of its own law within 10%. Synthesis gives about 13,500
-generic cells, about 1,500 of them flip-flops (the band table holds 1,120).
+trimmed codes agree with the ideal code of its own law within 10%. Yosys `synth` gives about 12,900
+generic cells, 1,602 of them flip-flops (the band table holds 1,120).
