@@ -74,7 +74,8 @@ After reset, and after pd falls, the logic raises pd_n, holds the pump code at 0
 the middle tap (0.58 vdd). It loads K = 12 into the divider and searches the bands by bisection with
 a 64-cycle count at the middle tap, finding the lowest band whose count reaches the target. That band
 and its two neighbours are then counted at every tap for 512 cycles each. A count of 64 cycles only
-chooses a band and never enters the table. A cold start takes about 36 us.
+chooses a band and never enters the table. A cold start takes about 36 us (closed-loop testbench
+below, K = 18).
 
 The band table holds log2 of the 512-cycle count at each of the five taps. A band brackets a target
 when the target lies between its counts interpolated at 0.44 and 0.72 vdd, a quarter segment inside
@@ -85,8 +86,9 @@ then the preset is released with the trimmed pump code.
 
 A request that the current band brackets is made with the loop closed: p and s change on the next
 falling edge, ld rises half a cycle later, and the code computed for the new target is loaded 11
-cycles after that, when the trim is done. P and S change about 8 cycles after the req edge. Otherwise the table chooses the band and the
-preset moves vc1. When no entry brackets the target, a search runs and rewrites the entries.
+cycles after that, when the trim is done. P and S change about 8 cycles after the req edge.
+Otherwise the table chooses the band and the preset moves vc1. When no entry brackets the target, a
+search runs and rewrites the entries.
 
 In lock, wsel follows vc1. When vc1 crosses into the next segment, wsel moves one segment and the
 code for the middle of that segment is loaded with the loop closed. When vc1 reaches the window's end
