@@ -1,0 +1,182 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import noise_budget as nb
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_jitter_of_a_known_phase_noise():
+    # -100 dBc/Hz at 1 MHz falling 20 dB a decade: 2e-4 (1/10k - 1/125M) rad^2
+    f = nb.OFFSETS
+    s_phi = 2e-10 * (1e6 / f) ** 2
+    phase = np.sqrt(2e-10 * 1e12 * (1 / 1e4 - 1 / 125e6))
+    assert nb.rms_jitter(f, s_phi, 6e9) == pytest.approx(phase / (2 * np.pi * 6e9), rel=1e-4)
+    assert nb.rms_jitter(f, s_phi, 6e9) == pytest.approx(3.7512e-12, rel=1e-3)
+    # a flat floor on a coarse grid
+    f = np.array([1e4, 1e6, 125e6])
+    assert nb.rms_jitter(f, np.full(3, 1e-14), 6e9) == pytest.approx(
+        np.sqrt(1e-14 * (125e6 - 1e4)) / (2 * np.pi * 6e9), rel=1e-6)
+
+
+def test_jitter_needs_the_whole_band_and_sane_values():
+    f = np.logspace(4, 7, 50)
+    with pytest.raises(nb.NoiseError):
+        nb.rms_jitter(f, np.full(50, 1e-12), 6e9)
+    s = np.full(len(nb.OFFSETS), 1e-12)
+    s[3] = -1e-12
+    with pytest.raises(nb.NoiseError):
+        nb.rms_jitter(nb.OFFSETS, s, 6e9)
+    s[3] = np.nan
+    with pytest.raises(nb.NoiseError):
+        nb.rms_jitter(nb.OFFSETS, s, 6e9)
+
+
+def known_isf(phase):
+    # edge shift per charge, s/C, larger on the rising half
+    return 1e4 * np.sin(2 * np.pi * phase) + 3e3
+
+
+def synthetic_runs(period=1 / 6e9, kicks=20, spacing=3, charge=200e-18):
+    """Edge streams of an unkicked twin with a shared two-cycle wobble, and of a kicked run whose
+    edges move by the known sensitivity after each kick."""
+    n = np.arange(80)
+    wobble = 4e-12 * (-1) ** n
+    starts = {"rise": 0.0, "fall": 0.5}
+    kick_times = 1.5e-9 + period * (spacing * np.arange(kicks) + (np.arange(kicks) * 0.618) % 1)
+    twin, kicked = [], []
+    for node in range(3):
+        for edge in ("rise", "fall"):
+            base = 1e-9 + period * (n + starts[edge] + node / 3.0) + wobble
+            twin.append(base)
+    kicked = [stream.copy() for stream in twin]
+    phases, shifts = [], []
+    for k in kick_times:
+        rises = kicked[0]
+        phases.append(((k - rises[rises <= k][-1]) / period) % 1)
+        shifts.append(known_isf(phases[-1]) * charge)
+        for moved, stream in zip(kicked, twin):
+            moved[stream > k] += shifts[-1]
+    phases, shifts = np.array(phases), np.array(shifts)
+    return twin, kicked, kick_times, phases, shifts
+
+
+def test_kick_shifts_recover_a_known_sensitivity():
+    period = 1 / 6e9
+    twin, kicked, kicks, phases, shifts = synthetic_runs(period)
+    found = nb.kick_shifts(kicked, twin, kicks, period)
+    assert found == pytest.approx(shifts, rel=1e-6, abs=1e-18)
+    assert nb.kick_phases(kicked[0], kicks, period) == pytest.approx(phases, abs=1e-6)
+    # an early edge after a kick is a negative shift
+    negative = [2 * t - k for t, k in zip(twin, kicked)]
+    assert nb.kick_shifts(negative, twin, kicks, period) == pytest.approx(-shifts, rel=1e-6, abs=1e-18)
+
+
+def test_kick_shifts_reject_unpaired_edges():
+    period = 1 / 6e9
+    twin, kicked, kicks, _, _ = synthetic_runs(period)
+    with pytest.raises(nb.NoiseError):
+        nb.kick_shifts([s + 0.4 * period for s in kicked], twin, kicks, period)
+    with pytest.raises(nb.NoiseError):
+        nb.kick_shifts(kicked[:2], twin, kicks, period)
+
+
+def test_isf_interpolation_wraps_the_cycle():
+    phases = np.array([0.1, 0.4, 0.6, 0.9])
+    values = np.array([1.0, 4.0, 6.0, 9.0])
+    assert nb.isf_at(phases, values, [0.0, 0.5, 0.95]) == pytest.approx([5.0, 5.0, 7.0])
+
+
+def test_ring_density_from_a_known_isf():
+    points = np.arange(16) / 16
+    h = known_isf(points)
+    f = np.array([1e5, 1e6])
+    white = {"n": np.full(16, 1e-24), "p": np.full(16, 3e-24)}
+    flicker = {"n": np.zeros((16, 2)), "p": np.zeros((16, 2))}
+    got = nb.ring_density(f, h, white, flicker, 6e9)
+    rms2 = 1e8 / 2 + 9e6
+    want = 3 * (2 * np.pi * 6e9) ** 2 * 4e-24 * rms2 / (2 * np.pi * f) ** 2
+    assert got == pytest.approx(want, rel=1e-9)
+    # flicker of one device enters through its mean sensitivity, only that of the other adds
+    flicker["n"][:, :] = 1e-22
+    got = nb.ring_density(f, h, white, flicker, 6e9)
+    want_flicker = 3 * (2 * np.pi * 6e9) ** 2 * (3e3 * 1e-11) ** 2 / (2 * np.pi * f) ** 2
+    assert got - want == pytest.approx(want_flicker, rel=1e-9)
+
+
+def test_gated_white_noise_scales_with_duty():
+    f = np.logspace(2, 11, 500)
+    out = nb.gated(np.array([1e4, 1e6]), f, np.full(len(f), 1e-24), 250e6, 80e-12)
+    assert out == pytest.approx(0.02 * 1e-24, rel=0.02)
+    slow = np.where(f < 1e8, 1e-24, 1e-30)
+    out = nb.gated(np.array([1e4]), f, slow, 250e6, 80e-12)
+    assert out == pytest.approx(0.02 ** 2 * 1e-24, rel=0.02)
+    with pytest.raises(nb.NoiseError):
+        nb.gated(np.array([1e4]), f[f < 1e9], np.full(np.sum(f < 1e9), 1e-24), 250e6, 80e-12)
+
+
+def type_two_fit(icp=100e-6, kvco=20e9, ratio=24):
+    law = {"f0": 6e9, "v0": 0.4, "g": kvco / 6e9, "g2": 0.0}
+    return {"law": law, "v_lock": 0.4, "code": 100, "iu": icp / 100, "ratio": ratio, "tau": 0.0,
+            "rspread": 1.0, "cspread": 1.0}
+
+
+def test_white_floor_through_the_loop_against_a_hand_figure():
+    # R1-C1 filter alone and no delay: the closed loop is the textbook type II second order loop,
+    # whose noise bandwidth is wn (zeta + 1/(4 zeta)) / 2
+    icp, kvco, ratio, r1, c1 = 100e-6, 20e9, 24, 1e3, 90e-12
+    filt = {"r1": r1, "c1": c1, "c2": 0.0}
+    ref, vco, _, _ = nb.shaping(nb.OFFSETS, type_two_fit(icp, kvco, ratio), filt, delay=0.0)
+    assert ref[0] == pytest.approx(ratio ** 2, rel=1e-3)
+    assert vco[0] < 1e-3 and vco[-1] == pytest.approx(1.0, abs=0.02)
+    wn = np.sqrt(icp * kvco / (ratio * c1))
+    zeta = r1 * c1 * wn / 2
+    tail = (2 * zeta * wn / (2 * np.pi)) ** 2 / 125e6
+    bandwidth = wn * (zeta + 1 / (4 * zeta)) / 2 - 1e4 - tail
+    floor = 2 * 10 ** (-150 / 10)
+    want = np.sqrt(floor * ratio ** 2 * bandwidth) / (2 * np.pi * 6e9)
+    assert nb.rms_jitter(nb.OFFSETS, floor * ref, 6e9) == pytest.approx(want, rel=0.01)
+
+
+def test_noise_output_is_read_as_power_densities(tmp_path):
+    path = tmp_path / "stage.txt"
+    np.savetxt(path, [[1e4, 2e-12, 1e4, 1e-12], [1e5, 3e-12, 1e5, 2e-12]])
+    data = nb.read_noise(path, ["total", "nn0"])
+    assert data["freq"] == pytest.approx([1e4, 1e5])
+    assert data["total"] == pytest.approx([4e-24, 9e-24])
+    assert data["nn0"] == pytest.approx([1e-24, 4e-24])
+
+
+def test_missing_or_garbled_noise_output_fails(tmp_path):
+    with pytest.raises(nb.NoiseError):
+        nb.read_noise(tmp_path / "absent.txt", ["total"])
+    with pytest.raises(nb.NoiseError):
+        nb.read_noise(CASES / "noise_garbled.txt", ["total", "nn0"])
+    path = tmp_path / "short.txt"
+    np.savetxt(path, [[1e4, 2e-12], [1e5, 3e-12]])
+    with pytest.raises(nb.NoiseError):
+        nb.read_noise(path, ["total", "nn0"])
+    np.savetxt(path, [[1e4, 2e-12], [1e5, -3e-12]])
+    with pytest.raises(nb.NoiseError):
+        nb.read_noise(path, ["total"])
+    path.write_text("")
+    with pytest.raises(nb.NoiseError):
+        nb.read_noise(path, ["total"])
+
+
+def test_devices_come_from_the_named_subcircuit(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt other a b\nN1 a b b b nmos_lvt nfin=1\n.ends\n"
+                       ".subckt ring_stage vreg vss in out\nNn0 out in vss vss nmos_slvt nfin=7\n"
+                       "Cw out vss 1f\nNp0 out in vreg vreg pmos_slvt nfin=7\n.ends ring_stage\n")
+    assert nb.subckt_devices(netlist, "ring_stage") == ["nn0", "np0"]
+    with pytest.raises(nb.NoiseError):
+        nb.subckt_devices(netlist, "absent")
+
+
+def test_budget_refuses_an_incomplete_fit(tmp_path):
+    fit = type_two_fit()
+    with pytest.raises(nb.NoiseError, match="band"):
+        nb.budget({"name": "tt"}, tmp_path, fit)
