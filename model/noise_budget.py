@@ -442,7 +442,7 @@ def kick_run(c, fit, folder, log):
     bias = [(float(np.interp(x, t, twin["n2"])), float(np.interp(x, t, twin["ph"])),
              float(np.interp(x, t, twin["vreg"]))) for x in when]
     window = (t >= first) & (t <= last)
-    current = float(-np.trapezoid(twin["iring"][window] + twin["ils"][window], t[window])
+    current = float(np.trapezoid(twin["iring"][window] + twin["ils"][window], t[window])
                     / (last - first))
     if not current > 0:
         raise NoiseError(f"kick run: ring and shifter current {current:.3g} A is not positive")
@@ -528,7 +528,7 @@ def budget(c, folder, fit):
         log.append(f"{name.upper()}: {np.sqrt(np.interp(1e6, OFFSETS, s_v)) * 1e9:.2f} nV/rtHz at "
                    f"vtune at 1 MHz")
 
-    top = (int(np.ceil(6 / (fit["reset_s"] * FREF))) + 2) * FREF
+    top = 1.5 * (int(np.ceil(6 / (fit["reset_s"] * FREF))) + 2) * FREF
     spicerun.run(pump_deck(c, fit, top), "pump", folder)
     pump = read_noise(folder / "pump.txt", ["i"])
     s_i = gated(OFFSETS, pump["freq"], pump["i"], FREF, fit["reset_s"])
