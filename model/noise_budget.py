@@ -37,8 +37,9 @@ F_LOW = 1e4
 F_HIGH = 125e6
 OFFSETS = np.logspace(np.log10(F_LOW), np.log10(F_HIGH), 401)
 
-STAGES = 3
-KICKS = 20
+# each ring node, the net that drives it, and its name in the transient
+RING_NODES = (("ph", "n2", "ph"), ("n1", "ph", "xring.n1"), ("n2", "n1", "xring.n2"))
+KICKS = 21
 KICK_SPACING = 3
 KICK_CHARGE = 200e-18
 KICK_WIDTH = 2e-12
@@ -126,7 +127,7 @@ def shaping(f, fit, filt, delay=0.5 / FREF):
     return np.abs(ref) ** 2, np.abs(vco) ** 2, kvco, icp
 
 
-def ring_density(f, isf, white, flicker, fout, stages=STAGES):
+def ring_density(f, isf, white, flicker, fout, stages=1):
     """Free-running phase density of the ring at fout.
 
     isf: edge shift per charge (s/C) at each bias point, equally spaced over one cycle.
@@ -262,13 +263,17 @@ def bit_sources(c, names, value):
 
 
 def kick_deck(c, fit, kicks, tstop, step):
-    """The oscillator chain at the lock point with the filter as vtune's source; kicks is empty
-    for the unkicked twin."""
-    pulses = ["0 0"]
-    for t in kicks:
-        pulses += [f"{t:.7e} 0", f"{t + KICK_WIDTH / 2:.7e} {2 * KICK_CHARGE / KICK_WIDTH:.5e}",
-                   f"{t + KICK_WIDTH:.7e} 0"]
-    kick = f"Ikick 0 ph pwl({' '.join(pulses)})" if len(kicks) else "Ikick 0 ph 0"
+    """The oscillator chain at the lock point with the filter as vtune's source. Kick k goes to
+    ring node k mod 3; kicks is empty for the unkicked twin."""
+    sources = []
+    for n, (label, _, net) in enumerate(RING_NODES):
+        pulses = ["0 0"]
+        for t in kicks[n::len(RING_NODES)]:
+            pulses += [f"{t:.7e} 0", f"{t + KICK_WIDTH / 2:.7e} {2 * KICK_CHARGE / KICK_WIDTH:.5e}",
+                       f"{t + KICK_WIDTH:.7e} 0"]
+        sources.append(f"Ikick_{label} 0 {net} pwl({' '.join(pulses)})" if len(kicks)
+                       else f"Ikick_{label} 0 {net} 0")
+    kick = "\n".join(sources)
     name = "kicks" if len(kicks) else "twin"
     body = f"""
 Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
@@ -290,7 +295,7 @@ xbuf vdd 0 ck clk_out ck6 outbuf
 Cclk clk_out 0 {{10f*cspread}}
 Cck6 ck6 0 {{1.5f*cspread}}
 
-* charge kicks into the ring node that the shifter senses
+* charge kicks into the ring's nodes in turn
 {kick}
 
 .options method=trap
@@ -306,23 +311,22 @@ wrdata {name}.txt v(ph) v(xring.n1) v(xring.n2) v(vreg) i(Vring) i(Vlsr)
 
 
 def stage_deck(c, fit, bias, devices):
-    lines = ["Vdd vdd 0 {vdd}", "Vac ac 0 dc 0 ac 1", "Rac ac 0 1k noisy=0"]
+    """One ring stage, its input and output held at each bias point in turn; the current into
+    the held output is its drain noise."""
     bits = [(fit["band"] >> b) & 1 for b in (3, 2, 1, 0)]
-    for j, (vin, vout, vreg) in enumerate(bias):
-        lines.append(f"Vreg{j} vreg{j} 0 {vreg:.6f}")
-        lines.append(f"Vin{j} in{j} 0 {vin:.6f}")
-        lines.append(f"Vout{j} hold{j} 0 {vout:.6f}")
-        lines.append(f"Vsense{j} hold{j} out{j} 0")
-        lines.append(f"Hsense{j} h{j} 0 Vsense{j} 1")
-        on = " ".join("vdd" if b else "0" for b in bits)
-        off = " ".join(f"0" if b else f"vreg{j}" for b in bits)
-        lines.append(f"x{j} vreg{j} 0 in{j} out{j} {on} {off} ring_stage")
+    on = " ".join("vdd" if b else "0" for b in bits)
+    off = " ".join("0" if b else "vreg" for b in bits)
+    vin, vout, vreg = bias[0]
+    lines = ["Vdd vdd 0 {vdd}", "Vac ac 0 dc 0 ac 1", "Rac ac 0 1k noisy=0",
+             f"Vreg vreg 0 {vreg:.6f}", f"Vin in 0 {vin:.6f}", f"Vout hold 0 {vout:.6f}",
+             "Vsense hold out 0", "Hsense h 0 Vsense 1",
+             f"x0 vreg 0 in out {on} {off} ring_stage"]
+    vectors = " ".join(f"onoise_n.x0.{d}" for d in devices)
     runs = []
-    for j in range(len(bias)):
-        vectors = " ".join(f"onoise_n.x{j}.{d}" for d in devices)
-        runs.append(f"noise v(h{j}) Vac dec 10 {F_LOW / 10:.4g} {WHITE_AT:.4g} 1\n"
-                    f"setplot noise1\nwrdata stage{j}.txt onoise_spectrum {vectors}\n"
-                    f"destroy all")
+    for j, (vin, vout, vreg) in enumerate(bias):
+        runs.append(f"alter Vreg dc={vreg:.6f}\nalter Vin dc={vin:.6f}\nalter Vout dc={vout:.6f}\n"
+                    f"noise v(h) Vac dec 10 {F_LOW / 10:.4g} {WHITE_AT:.4g} 1\n"
+                    f"setplot noise1\nwrdata stage{j}.txt onoise_spectrum {vectors}\ndestroy all")
     body = "\n".join(lines) + "\n.control\noption sparse\n" + "\n".join(runs) + "\n.endc\n"
     return spicerun.deck("ring stage drain noise at the cycle's bias points", body, c)
 
@@ -408,7 +412,11 @@ def edge_streams(wave, level, start):
 def kick_run(c, fit, folder, log):
     fout = fit["ratio"] * FREF
     period = 1 / fout
-    kicks = np.array([WARMUP + k * KICK_SPACING * period + ((k * 0.6180339887) % 1) * period
+    # the rising edges of ph, n2 and n1 are about a third of a cycle apart, so each node's kicks
+    # step through its own cycle by the golden ratio
+    nodes = len(RING_NODES)
+    kicks = np.array([WARMUP + (k * KICK_SPACING + ((k // nodes) * 0.6180339887
+                                                    + (k % nodes) * 2 / 3) % 1) * period
                       for k in range(KICKS)])
     tstop = kicks[-1] + (KICK_SPACING + 1) * period
     step = period / STEPS_PER_CYCLE
@@ -433,14 +441,19 @@ def kick_run(c, fit, folder, log):
                          f"{fout / 1e9:.2f} GHz; band or v_lock is wrong")
     centres = kicks + KICK_WIDTH / 2
     shifts = kick_shifts(kicked_streams, twin_streams, centres, 1 / measured)
-    phases = kick_phases(kicked_streams[0], centres, 1 / measured)
 
-    # bias points over the twin's last whole cycle
+    # per node: kick phases after its own rising edge, and bias points over the twin's last cycle
     points = np.arange(BIAS_POINTS) / BIAS_POINTS
     first, last = rises[-2], rises[-1]
     when = first + points * (last - first)
-    bias = [(float(np.interp(x, t, twin["n2"])), float(np.interp(x, t, twin["ph"])),
-             float(np.interp(x, t, twin["vreg"]))) for x in when]
+    nodes = []
+    for n, (label, driver, _) in enumerate(RING_NODES):
+        mine = slice(n, None, len(RING_NODES))
+        phases = kick_phases(kicked_streams[2 * n], centres[mine], 1 / measured)
+        bias = [(float(np.interp(x, t, twin[driver])), float(np.interp(x, t, twin[label])),
+                 float(np.interp(x, t, twin["vreg"]))) for x in when]
+        nodes.append({"node": label, "phases": phases, "sensitivity": shifts[mine] / KICK_CHARGE,
+                      "bias": bias})
     window = (t >= first) & (t <= last)
     current = float(np.trapezoid(twin["iring"][window] + twin["ils"][window], t[window])
                     / (last - first))
@@ -449,39 +462,43 @@ def kick_run(c, fit, folder, log):
     periods = np.diff(rises[rises > WARMUP])
     log.append(f"kick run: ring at {measured / 1e9:.4f} GHz (band {fit['band']}, vc1 "
                f"{fit['v_lock']:.4f} V, vreg {vreg:.4f} V), {KICKS} kicks of "
-               f"{KICK_CHARGE * 1e18:.0f} aC at ph against an unkicked twin, "
+               f"{KICK_CHARGE * 1e18:.0f} aC over its three nodes against an unkicked twin, "
                f"{STEPS_PER_CYCLE} trap steps a cycle")
     log.append(f"kick run: edge shift per kick {1e15 * shifts.min():.0f} to {1e15 * shifts.max():.0f} fs; "
                f"the twin's periods span {1e12 * periods.min():.2f} to {1e12 * periods.max():.2f} ps "
                f"with no noise; ring and shifter draw {1e6 * current:.1f} uA from vreg")
-    return {"freq": measured, "phases": phases, "sensitivity": shifts / KICK_CHARGE,
-            "points": points, "bias": bias, "vreg": vreg, "current": current,
+    return {"freq": measured, "nodes": nodes, "points": points, "vreg": vreg, "current": current,
             "period_spread": float(periods.max() - periods.min())}
 
 
 def ring_source(c, fit, kick, folder, log):
     devices = subckt_devices(c["netlist"], "ring_stage")
-    spicerun.run(stage_deck(c, fit, kick["bias"], devices), "stages", folder)
-    white, flicker = {d: [] for d in devices}, {d: [] for d in devices}
-    for j in range(len(kick["bias"])):
-        data = read_noise(folder / f"stage{j}.txt", ["total"] + devices)
-        parts = sum(data[d] for d in devices)
-        if np.max(np.abs(parts / data["total"] - 1)) > 0.02:
-            raise NoiseError(f"stage{j}: device densities do not add up to the total")
-        f = data["freq"]
-        if f[0] > F_LOW * 1.001 or f[-1] < WHITE_AT * 0.999:
-            raise NoiseError(f"stage{j}: noise run does not span {F_LOW:.3g} to {WHITE_AT:.3g} Hz")
-        for d in devices:
-            w = float(np.interp(np.log(WHITE_AT), np.log(f), data[d]))
-            white[d].append(w)
-            flicker[d].append(np.maximum(np.interp(np.log(OFFSETS), np.log(f), data[d]) - w, 0))
-    h = isf_at(kick["phases"], kick["sensitivity"], kick["points"])
-    s_free = ring_density(OFFSETS, h, white, flicker, fit["ratio"] * FREF)
-    total_white = sum(np.array(v) for v in white.values())
-    log.append(f"ring: stage white noise {np.sqrt(total_white.min()) * 1e12:.2f} to "
-               f"{np.sqrt(total_white.max()) * 1e12:.2f} pA/rtHz over {len(h)} bias points, "
-               f"ISF rms {np.sqrt(np.mean(h ** 2)):.4g} s/C, mean {np.mean(h):.4g} s/C; "
-               f"the three stages are taken as alike")
+    bias = [b for node in kick["nodes"] for b in node["bias"]]
+    spicerun.run(stage_deck(c, fit, bias, devices), "stages", folder)
+    s_free = np.zeros(len(OFFSETS))
+    j = 0
+    for node in kick["nodes"]:
+        white, flicker = {d: [] for d in devices}, {d: [] for d in devices}
+        for _ in node["bias"]:
+            data = read_noise(folder / f"stage{j}.txt", ["total"] + devices)
+            parts = sum(data[d] for d in devices)
+            if np.max(np.abs(parts / data["total"] - 1)) > 0.02:
+                raise NoiseError(f"stage{j}: device densities do not add up to the total")
+            f = data["freq"]
+            if f[0] > F_LOW * 1.001 or f[-1] < WHITE_AT * 0.999:
+                raise NoiseError(f"stage{j}: noise run does not span {F_LOW:.3g} to {WHITE_AT:.3g} Hz")
+            for d in devices:
+                w = float(np.interp(np.log(WHITE_AT), np.log(f), data[d]))
+                white[d].append(w)
+                flicker[d].append(np.maximum(np.interp(np.log(OFFSETS), np.log(f), data[d]) - w, 0))
+            j += 1
+        h = isf_at(node["phases"], node["sensitivity"], kick["points"])
+        s_free = s_free + ring_density(OFFSETS, h, white, flicker, fit["ratio"] * FREF, stages=1)
+        total_white = sum(np.array(v) for v in white.values())
+        log.append(f"ring node {node['node']}: ISF rms {np.sqrt(np.mean(h ** 2)):.4g} s/C, mean "
+                   f"{np.mean(h):.4g} s/C from {len(node['phases'])} kicks; its stage's drain noise "
+                   f"{np.sqrt(total_white.min()) * 1e12:.2f} to {np.sqrt(total_white.max()) * 1e12:.2f} "
+                   f"pA/rtHz white over {len(h)} bias points")
     return s_free
 
 

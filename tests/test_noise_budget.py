@@ -95,13 +95,13 @@ def test_ring_density_from_a_known_isf():
     f = np.array([1e5, 1e6])
     white = {"n": np.full(16, 1e-24), "p": np.full(16, 3e-24)}
     flicker = {"n": np.zeros((16, 2)), "p": np.zeros((16, 2))}
-    got = nb.ring_density(f, h, white, flicker, 6e9)
+    got = nb.ring_density(f, h, white, flicker, 6e9, stages=3)
     rms2 = 1e8 / 2 + 9e6
     want = 3 * (2 * np.pi * 6e9) ** 2 * 4e-24 * rms2 / (2 * np.pi * f) ** 2
     assert got == pytest.approx(want, rel=1e-9)
     # flicker of one device enters through its mean sensitivity, only that of the other adds
     flicker["n"][:, :] = 1e-22
-    got = nb.ring_density(f, h, white, flicker, 6e9)
+    got = nb.ring_density(f, h, white, flicker, 6e9, stages=3)
     want_flicker = 3 * (2 * np.pi * 6e9) ** 2 * (3e3 * 1e-11) ** 2 / (2 * np.pi * f) ** 2
     assert got - want == pytest.approx(want_flicker, rel=1e-9)
 
