@@ -1,0 +1,78 @@
+# Noise budget
+
+The random jitter of the locked loop at 6.0 GHz (K = 24) is estimated by `model/noise_budget.py`.
+ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
+below is an estimate built from small-signal `.noise` runs on transistors and from the ring's
+simulated impulse sensitivity, shaped by the linear loop model (`model/linear.py`) with the Kvco,
+pump code and regulator pole fitted at the same corner. The jitter is the rms phase integrated from
+10 kHz to 125 MHz, divided by 2 pi times 6.0 GHz. The reference is ideal.
+
+## Sources
+
+| source | how it is taken | loop transfer |
+|---|---|---|
+| ring | impulse sensitivity from charge kicks, drain noise of each stage from `.noise` at 16 bias points of the cycle | 1 / (1 + G) |
+| regulator | `.noise` at vreg, vtune held at the lock point, the ring and shifter as a noiseless resistor drawing their mean current at 6.0 GHz | 1 / (1 + G) |
+| R1, R2 | `.noise` of `loop_filter` at vtune at the corner's rspread, the pump open | regulator pole, then 1 / (1 + G) |
+| charge pump | `.noise` of the output current with both halves on at the code in use, gated by the reset pulse | K G / (1 + G) |
+| divider and PFD | a stated white floor of -150 dBc/Hz at the PFD input, not simulated | K G / (1 + G) |
+
+The ring's sensitivity comes from one transient of the oscillator chain (bias, regulator, ring,
+level shifter, output buffer, with vc1 held at the lock point behind the loop filter) at 200 trap
+steps a cycle. 21 kicks of 200 aC, 2 ps wide, go to ph, n1 and n2 in turn, three cycles apart, and
+each kick lands at a different phase of its node's cycle. Every edge of the kicked run is compared
+with the same edge of an unkicked twin run, so that a disturbance that both runs share, such as
+start-up drift or supply ripple, drops out. A kick's edge shift is the mean difference over the
+quiet stretch after it less that before it. Each stage's white noise enters through the mean of
+h^2 S_w over the cycle, and the flicker of each device through the square of the mean of
+h sqrt(S_f), because a device's flicker is one slow source whose size follows the bias.
+
+The pump reaches vctrl only while both halves are on during the PFD's reset pulse. Its output
+spectrum is therefore folded through the reference harmonics of a pulse train with the reset
+pulse's duty d. White noise is scaled by d, and noise slower than the reference by d^2.
+
+The level shifter and output buffer are not included.
+
+## Results
+
+Each column is one run of the noise bench (`signoff sim signoff/zaptile.toml noise --corner X`),
+which simulates its own fit at that corner (the band nearest 6.0 GHz at the middle tap, the tuning
+law over the five taps, the regulator pole, the pump code for 9 MHz and the reset pulse) and then
+the budget. Figures are estimates in ps rms from transistor `.noise` and the ISF.
+
+| source | tt | ss | ff |
+|---|---|---|---|
+| ring | 3.25 | 3.72 | 2.16 |
+| regulator | 3.78 | 6.39 | 2.87 |
+| R1 | 1.09 | 1.10 | 0.89 |
+| R2 | 1.01 | 1.03 | 0.83 |
+| charge pump | 0.75 | 1.17 | 0.56 |
+| divider and PFD (stated floor) | 0.13 | 0.12 | 0.13 |
+| total | 5.26 | 7.64 | 3.84 |
+| budget CPU time (s) | 123 | 121 | 130 |
+
+| corner | band | Kvco (GHz/V) | code | fc (MHz) | reset pulse (ps) | vreg noise at 1 MHz (nV/rtHz) |
+|---|---|---|---|---|---|---|
+| tt | 11 | 22.2 | 61 | 8.75 | 69.2 | 13.1 |
+| ss | 15 | 17.7 | 81 | 8.64 | 97.7 | 27.6 |
+| ff | 6 | 22.9 | 56 | 8.92 | 51.5 | 9.7 |
+
+The regulator and the ring each exceed their 1.5 ps share of the 3 ps plan at every corner. The
+regulator gives 9.7 to 27.6 nV/rtHz at vreg at 1 MHz against the 5 nV/rtHz that the plan sets. At
+ss the constant-gm bias (its diode and mirror) and the OTA's input pair and mirror contribute about
+equally, each device 4 to 11 nV/rtHz at vreg (per-device summary of the same `.noise` deck). R1
+is within its 1.2 ps share at every corner. R2 (1.0 ps) and the pump (0.8 ps) exceed theirs at ss.
+
+![phase noise by source at tt](plots/phase_noise.png)
+
+## Caveats
+
+The unkicked twin shows the ring's period moving cycle to cycle with no noise at all: 159.0 to
+171.7 ps at tt and 154.1 to 178.6 ps at ff, against 163.2 to 163.9 ps at ss. Its cause is an
+oscillation of vreg near 3.3 GHz. A transient of the regulator alone at tt (schematic, outside the
+benches), with a 6.3 kOhm resistive load and a 10 mV step on vtune, shows the same oscillation
+growing, and it grows faster with 2 kOhm. The twin comparison removes most of it from the
+kick shifts, but the ring's figure at tt and ff is less certain than at ss, and the regulator's
+`.noise` is taken about an operating point that is not stable in time.
+
+Each node's sensitivity rests on 7 kicks, interpolated linearly around the cycle.
