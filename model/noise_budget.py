@@ -43,7 +43,7 @@ KICKS = 21
 KICK_SPACING = 3
 KICK_CHARGE = 200e-18
 KICK_WIDTH = 2e-12
-KICK_SETTLE = 1.5
+KICK_SETTLE = 1.0
 WARMUP = 1.5e-9
 STEPS_PER_CYCLE = 200
 BIAS_POINTS = 16
@@ -262,14 +262,21 @@ def bit_sources(c, names, value):
     return "\n".join(lines)
 
 
+def kick_charges(count):
+    """Kicks alternate in sign so that their shifts do not add up. A supply ripple that both runs
+    share moves an edge by an amount that grows with how far it has been shifted, so a large
+    accumulated shift would leak the ripple into each kick's figure."""
+    return KICK_CHARGE * (-1.0) ** np.arange(count)
+
+
 def kick_deck(c, fit, kicks, tstop, step):
     """The oscillator chain at the lock point with the filter as vtune's source. Kick k goes to
     ring node k mod 3; kicks is empty for the unkicked twin."""
     sources = []
     for n, (label, _, net) in enumerate(RING_NODES):
         pulses = ["0 0"]
-        for t in kicks[n::len(RING_NODES)]:
-            pulses += [f"{t:.7e} 0", f"{t + KICK_WIDTH / 2:.7e} {2 * KICK_CHARGE / KICK_WIDTH:.5e}",
+        for t, q in zip(kicks[n::len(RING_NODES)], kick_charges(len(kicks))[n::len(RING_NODES)]):
+            pulses += [f"{t:.7e} 0", f"{t + KICK_WIDTH / 2:.7e} {2 * q / KICK_WIDTH:.5e}",
                        f"{t + KICK_WIDTH:.7e} 0"]
         sources.append(f"Ikick_{label} 0 {net} pwl({' '.join(pulses)})" if len(kicks)
                        else f"Ikick_{label} 0 {net} 0")
@@ -452,7 +459,8 @@ def kick_run(c, fit, folder, log):
         phases = kick_phases(kicked_streams[2 * n], centres[mine], 1 / measured)
         bias = [(float(np.interp(x, t, twin[driver])), float(np.interp(x, t, twin[label])),
                  float(np.interp(x, t, twin["vreg"]))) for x in when]
-        nodes.append({"node": label, "phases": phases, "sensitivity": shifts[mine] / KICK_CHARGE,
+        nodes.append({"node": label, "phases": phases,
+                      "sensitivity": shifts[mine] / kick_charges(KICKS)[mine],
                       "bias": bias})
     window = (t >= first) & (t <= last)
     current = float(np.trapezoid(twin["iring"][window] + twin["ils"][window], t[window])
@@ -462,7 +470,7 @@ def kick_run(c, fit, folder, log):
     periods = np.diff(rises[rises > WARMUP])
     log.append(f"kick run: ring at {measured / 1e9:.4f} GHz (band {fit['band']}, vc1 "
                f"{fit['v_lock']:.4f} V, vreg {vreg:.4f} V), {KICKS} kicks of "
-               f"{KICK_CHARGE * 1e18:.0f} aC over its three nodes against an unkicked twin, "
+               f"+-{KICK_CHARGE * 1e18:.0f} aC over its three nodes against an unkicked twin, "
                f"{STEPS_PER_CYCLE} trap steps a cycle")
     log.append(f"kick run: edge shift per kick {1e15 * shifts.min():.0f} to {1e15 * shifts.max():.0f} fs; "
                f"the twin's periods span {1e12 * periods.min():.2f} to {1e12 * periods.max():.2f} ps "
@@ -476,6 +484,7 @@ def ring_source(c, fit, kick, folder, log):
     bias = [b for node in kick["nodes"] for b in node["bias"]]
     spicerun.run(stage_deck(c, fit, bias, devices), "stages", folder)
     s_free = np.zeros(len(OFFSETS))
+    s_white = np.zeros(len(OFFSETS))
     j = 0
     for node in kick["nodes"]:
         white, flicker = {d: [] for d in devices}, {d: [] for d in devices}
@@ -494,12 +503,13 @@ def ring_source(c, fit, kick, folder, log):
             j += 1
         h = isf_at(node["phases"], node["sensitivity"], kick["points"])
         s_free = s_free + ring_density(OFFSETS, h, white, flicker, fit["ratio"] * FREF, stages=1)
+        s_white = s_white + ring_density(OFFSETS, h, white, {}, fit["ratio"] * FREF, stages=1)
         total_white = sum(np.array(v) for v in white.values())
         log.append(f"ring node {node['node']}: ISF rms {np.sqrt(np.mean(h ** 2)):.4g} s/C, mean "
                    f"{np.mean(h):.4g} s/C from {len(node['phases'])} kicks; its stage's drain noise "
                    f"{np.sqrt(total_white.min()) * 1e12:.2f} to {np.sqrt(total_white.max()) * 1e12:.2f} "
                    f"pA/rtHz white over {len(h)} bias points")
-    return s_free
+    return s_free, s_white
 
 
 def budget(c, folder, fit):
@@ -526,7 +536,10 @@ def budget(c, folder, fit):
     density = {}
 
     kick = kick_run(c, fit, folder, log)
-    density["ring"] = ring_source(c, fit, kick, folder, log) * vco_gain
+    s_free, s_white = ring_source(c, fit, kick, folder, log)
+    density["ring"] = s_free * vco_gain
+    log.append(f"ring: white noise alone gives {1e12 * rms_jitter(OFFSETS, s_white * vco_gain, fout):.3f} ps "
+               f"rms (estimate), the rest is flicker")
 
     rload = kick["vreg"] / kick["current"]
     spicerun.run(regulator_deck(c, fit, rload), "regulator", folder)

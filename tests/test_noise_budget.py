@@ -180,3 +180,25 @@ def test_budget_refuses_an_incomplete_fit(tmp_path):
     fit = type_two_fit()
     with pytest.raises(nb.NoiseError, match="band"):
         nb.budget({"name": "tt"}, tmp_path, fit)
+
+
+def test_kick_shifts_from_node_waveforms():
+    # three ring nodes a third of a cycle apart, a shared supply wobble, and kicks of alternating
+    # sign that advance the phase by known amounts; an advance is an edge that comes early
+    f, vreg = 6e9, 0.4
+    t = np.arange(0, 14e-9, 0.2e-12)
+    kicks = 1.5e-9 + np.arange(21) * 3 / f + (np.arange(21) * 0.37 % 1) / f
+    advance = (0.02 * np.sin(np.arange(21) * 1.3) + 0.01) * (-1.0) ** np.arange(21)
+    wobble = 0.01 * np.sin(np.pi * f * t)
+
+    def nodes(theta):
+        shape = lambda x: vreg / 2 * (1 + np.tanh(5 * np.sin(x)))
+        return {"time": t, "ph": shape(theta), "n1": shape(theta - 4 * np.pi / 3),
+                "n2": shape(theta - 2 * np.pi / 3)}
+
+    theta = 2 * np.pi * f * t + wobble
+    twin = nodes(theta)
+    kicked = nodes(theta + sum(a * (t > k) for k, a in zip(kicks, advance)))
+    found = nb.kick_shifts(nb.edge_streams(kicked, vreg / 2, 1e-9), nb.edge_streams(twin, vreg / 2, 1e-9),
+                           kicks, 1 / f)
+    assert found == pytest.approx(-advance / (2 * np.pi * f), rel=0.03, abs=2e-15)
