@@ -404,12 +404,27 @@ wrdata regulator.txt onoise_spectrum
 
 # runs
 
-def edge_streams(wave, level, start):
+def drop_runts(rises, falls, gap):
+    """Rising and falling crossings without the pairs less than gap apart, which a kick landing on
+    a node's own transition can add; the last crossing of such an edge is kept."""
+    events = sorted([(t, 1) for t in rises] + [(t, -1) for t in falls])
+    kept = []
+    for event in events:
+        if kept and kept[-1][1] != event[1] and event[0] - kept[-1][0] < gap:
+            kept.pop()
+        else:
+            kept.append(event)
+    return (np.array([t for t, kind in kept if kind > 0]),
+            np.array([t for t, kind in kept if kind < 0]))
+
+
+def edge_streams(wave, level, start, gap=0.0):
     streams = []
     try:
         for node in ("ph", "n1", "n2"):
-            for edge in ("rise", "fall"):
-                edges = crossings(wave["time"], wave[node], level, edge)
+            rises = crossings(wave["time"], wave[node], level, "rise")
+            falls = crossings(wave["time"], wave[node], level, "fall")
+            for edges in drop_runts(rises, falls, gap):
                 streams.append(edges[edges > start])
     except MeasureError as exc:
         raise NoiseError(f"kick run: {exc}") from exc
@@ -437,8 +452,8 @@ def kick_run(c, fit, folder, log):
     t = twin["time"]
     vreg = float(np.mean(twin["vreg"][t > WARMUP / 2]))
     start = WARMUP / 2
-    twin_streams = edge_streams(twin, vreg / 2, start)
-    kicked_streams = edge_streams(waves["kicks"], vreg / 2, start)
+    twin_streams = edge_streams(twin, vreg / 2, start, period / 8)
+    kicked_streams = edge_streams(waves["kicks"], vreg / 2, start, period / 8)
     rises = twin_streams[0]
     if len(rises) < KICKS * KICK_SPACING:
         raise NoiseError(f"kick run: {len(rises)} rising edges at ph, the ring is not oscillating")

@@ -202,3 +202,21 @@ def test_kick_shifts_from_node_waveforms():
     found = nb.kick_shifts(nb.edge_streams(kicked, vreg / 2, 1e-9), nb.edge_streams(twin, vreg / 2, 1e-9),
                            kicks, 1 / f)
     assert found == pytest.approx(-advance / (2 * np.pi * f), rel=0.03, abs=2e-15)
+
+
+def test_runts_from_a_kick_on_a_transition_are_dropped():
+    rises = [1.0, 2.0, 2.03, 3.0]
+    falls = [1.5, 2.02, 2.5, 3.5]
+    kept_rises, kept_falls = nb.drop_runts(rises, falls, 0.1)
+    assert list(kept_rises) == [1.0, 2.03, 3.0]
+    assert list(kept_falls) == [1.5, 2.5, 3.5]
+    t = np.linspace(0, 4, 4001)
+    wave = {"time": t, "ph": np.sin(2 * np.pi * t), "n1": np.sin(2 * np.pi * t - 1),
+            "n2": np.sin(2 * np.pi * t - 2)}
+    clean = nb.edge_streams(wave, 0.0, 0.2, 0.1)
+    # a dip back across the level just after a rising edge of ph
+    wave["ph"] = wave["ph"] - 0.08 * np.exp(-((t - 2.01) / 0.002) ** 2)
+    assert [len(x) for x in nb.edge_streams(wave, 0.0, 0.2, 0.0)][:2] == [len(clean[0]) + 1,
+                                                                         len(clean[1]) + 1]
+    for a, b in zip(nb.edge_streams(wave, 0.0, 0.2, 0.1), clean):
+        assert a == pytest.approx(b, abs=0.02)

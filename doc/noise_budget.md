@@ -23,9 +23,12 @@ steps a cycle. 21 kicks of 200 aC, 2 ps wide, go to ph, n1 and n2 in turn, three
 each kick lands at a different phase of its node's cycle. Every edge of the kicked run is compared
 with the same edge of an unkicked twin run, so that a disturbance that both runs share, such as
 start-up drift or supply ripple, drops out. A kick's edge shift is the mean difference over the
-quiet stretch after it less that before it. Each stage's white noise enters through the mean of
-h^2 S_w over the cycle, and the flicker of each device through the square of the mean of
-h sqrt(S_f), because a device's flicker is one slow source whose size follows the bias.
+quiet stretch after it less that before it, one cycle after the kick. The kicks alternate in sign
+to keep the accumulated shift small, because a shared ripple moves an edge by an amount that
+grows with how far that edge has already been shifted. Each stage's white noise enters through
+the mean of h^2 S_w over the cycle, and the flicker of each device through the square of the mean
+of h sqrt(S_f), because a device's flicker is one slow source whose size follows the bias. Inside
+the band the ring's figure is almost all white noise (3.15 of 3.16 ps at tt).
 
 The pump reaches vctrl only while both halves are on during the PFD's reset pulse. Its output
 spectrum is therefore folded through the reference harmonics of a pulse train with the reset
