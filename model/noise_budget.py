@@ -4,7 +4,8 @@
 ngspice has no periodic noise analysis, so each source is taken from a small-signal .noise run or
 from a simulated sensitivity and shaped by the linear loop model (model/linear.py):
 
-    ring            S_phi = N fout^2 (2 pi)^2 [<h^2 S_w> + sum_dev <h sqrt(S_f,dev)>^2] / (2 pi f)^2 |1/(1+G)|^2
+    ring            S_phi = (2 pi fout)^2 sum_stages [<h^2 S_w> + sum_dev <h sqrt(S_f,dev)>^2] / (2 pi f)^2
+                            |1/(1+G)|^2
     regulator       S_phi = Kvco^2 S_vreg / f^2 |1/(1+G)|^2
     R1, R2          S_phi = Kvco^2 S_vtune / f^2 |1/(1+s tau)|^2 |1/(1+G)|^2
     pump            S_phi = S_i,gated (2 pi / Icp)^2 |K G/(1+G)|^2

@@ -45,14 +45,14 @@ the budget. Figures are estimates in ps rms from transistor `.noise` and the ISF
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| ring | 3.25 | 3.72 | 2.16 |
+| ring | 3.16 | 3.60 | 2.02 |
 | regulator | 3.78 | 6.39 | 2.87 |
 | R1 | 1.09 | 1.10 | 0.89 |
 | R2 | 1.01 | 1.03 | 0.83 |
 | charge pump | 0.75 | 1.17 | 0.56 |
 | divider and PFD (stated floor) | 0.13 | 0.12 | 0.13 |
-| total | 5.26 | 7.64 | 3.84 |
-| budget CPU time (s) | 123 | 121 | 130 |
+| total | 5.20 | 7.58 | 3.76 |
+| budget CPU time (s) | 90 | 89 | 116 |
 
 | corner | band | Kvco (GHz/V) | code | fc (MHz) | reset pulse (ps) | vreg noise at 1 MHz (nV/rtHz) |
 |---|---|---|---|---|---|---|
@@ -60,8 +60,9 @@ the budget. Figures are estimates in ps rms from transistor `.noise` and the ISF
 | ss | 15 | 17.7 | 81 | 8.64 | 97.7 | 27.6 |
 | ff | 6 | 22.9 | 56 | 8.92 | 51.5 | 9.7 |
 
-The regulator and the ring each exceed their 1.5 ps share of the 3 ps plan at every corner. The
-regulator gives 9.7 to 27.6 nV/rtHz at vreg at 1 MHz against the 5 nV/rtHz that the plan sets. At
+The first-cut budget is 3 ps in all: ring 1.5, regulator 1.5, R1 1.2, R2 1.0, pump 0.8, divider and
+PFD 0.5. The regulator and the ring each exceed their share at every corner. The regulator gives
+9.7 to 27.6 nV/rtHz at vreg at 1 MHz against the first-cut 5 nV/rtHz. At
 ss the constant-gm bias (its diode and mirror) and the OTA's input pair and mirror contribute about
 equally, each device 4 to 11 nV/rtHz at vreg (per-device summary of the same `.noise` deck). R1
 is within its 1.2 ps share at every corner. R2 (1.0 ps) and the pump (0.8 ps) exceed theirs at ss.
@@ -79,3 +80,7 @@ kick shifts, but the ring's figure at tt and ff is less certain than at ss, and 
 `.noise` is taken about an operating point that is not stable in time.
 
 Each node's sensitivity rests on 7 kicks, interpolated linearly around the cycle.
+
+The regulator pole fitted from the vtune steps of the noise bench came out at its 5 ps floor at
+every corner, so the loop shaping above has no regulator pole. The model bench's own fit replaces
+it when it calls the budget.
