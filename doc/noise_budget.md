@@ -79,7 +79,9 @@ growing, and it grows faster with 2 kOhm. The twin comparison removes most of it
 kick shifts, but the ring's figure at tt and ff is less certain than at ss, and the regulator's
 `.noise` is taken about an operating point that is not stable in time.
 
-Each node's sensitivity rests on 7 kicks, interpolated linearly around the cycle.
+Each node's sensitivity rests on 7 kicks, interpolated linearly around the cycle. A kick run at ss
+with 100 aC instead of 200 aC (run once outside the bench) moved each node's rms sensitivity by
+0.3 to 3.5%, so the kicks are small enough to be linear.
 
 The regulator pole fitted from the vtune steps of the noise bench came out at its 5 ps floor at
 every corner, so the loop shaping above has no regulator pole. The model bench's own fit replaces
