@@ -21,18 +21,22 @@ GRID = 1e-9
 TOLERANCE = 1e-3
 TEMP_NOMINAL = 25.0
 
-INPUTS = ["pump_val6", "pump_val5", "pump_val4", "pump_val3", "pump_val2", "pump_val1", "pump_val0",
-          "pump_ovr", "band_limit3", "band_limit2", "band_limit1", "band_limit0",
-          "band_val3", "band_val2", "band_val1", "band_val0", "band_ovr", "pd",
-          "req_s1", "req_s0", "req_p2", "req_p1", "req_p0", "req", "hi", "lo_n", "rst_n", "fb", "ref"]
 OUTPUTS = ["busy", "fail", "lock", "wsel1", "wsel0", "sel2", "sel1", "sel0", "pre_en", "ld",
            "s1", "s0", "p2", "p1", "p0", "pc6", "pc5", "pc4", "pc3", "pc2", "pc1", "pc0",
            "band3", "band2", "band1", "band0", "pd_n"]
-STIMULUS = [n for n in INPUTS if n not in ("hi", "lo_n", "fb", "ref")]
+PROGRAM_OUT = ["timed_out", "done", "band_limit3", "band_limit2", "band_limit1", "band_limit0",
+               "rst_n", "req_s1", "req_s0", "req_p2", "req_p1", "req_p0", "req"]
+RECORD = OUTPUTS + PROGRAM_OUT
 FIELDS = {"band": ["band3", "band2", "band1", "band0"],
           "pc": ["pc6", "pc5", "pc4", "pc3", "pc2", "pc1", "pc0"],
           "p": ["p2", "p1", "p0"], "s": ["s1", "s0"], "sel": ["sel2", "sel1", "sel0"],
-          "wsel": ["wsel1", "wsel0"]}
+          "wsel": ["wsel1", "wsel0"], "req_p": ["req_p2", "req_p1", "req_p0"],
+          "req_s": ["req_s1", "req_s0"],
+          "band_limit": ["band_limit3", "band_limit2", "band_limit1", "band_limit0"]}
+PROGRAM_DEPTH = 256
+OPS = {"end": 0, "ratio": 1, "lock": 2, "wait": 3, "reset": 4, "limit": 5, "fail": 6, "target": 7, "until": 8}
+ANALOG_CONTROLS = ["done", "pd_n", "band3", "band2", "band1", "band0", "pc6", "pc5", "pc4", "pc3",
+                   "pc2", "pc1", "pc0", "pre_en", "sel2", "sel1", "sel0", "wsel1", "wsel0"]
 ANALOG = ["cycles", "phase", "vc1", "vtune", "fosc", "kdiv", "temp"]
 
 
@@ -129,49 +133,37 @@ def pwl(points, stop):
     return "pwl(" + " ".join(f"{_number(t)} {_number(v)}" for t, v in pts) + ")"
 
 
-def stimulus_file(events, stop):
-    """d_source file: the logic's request fields, held from each event time."""
-    state = {n: 0 for n in STIMULUS}
-    state.update({"rst_n": 0, "band_limit3": 1, "band_limit2": 1, "band_limit1": 1, "band_limit0": 1})
-    rows = []
-    for t, fields in sorted(events, key=lambda e: e[0]):
-        for name, value in fields.items():
-            if name in FIELDS_IN:
-                for bit, value_bit in zip(FIELDS_IN[name], bits(value, len(FIELDS_IN[name]))):
-                    state[bit] = value_bit
-            elif name in state:
-                state[name] = int(value)
-            else:
-                raise ModelError(f"unknown request field {name!r}")
-        rows.append((t, dict(state)))
-    if not rows or rows[0][0] > 0:
-        rows.insert(0, (0.0, {**state, "rst_n": 0}))
-    lines = []
-    for t, s in rows:
-        lines.append(f"{t:.6e} " + " ".join(f"{s[n]}s" for n in STIMULUS))
-    return "\n".join(lines) + "\n"
-
-
-FIELDS_IN = {"req_p": ["req_p2", "req_p1", "req_p0"], "req_s": ["req_s1", "req_s0"],
-             "band_val": ["band_val3", "band_val2", "band_val1", "band_val0"],
-             "band_limit": ["band_limit3", "band_limit2", "band_limit1", "band_limit0"],
-             "pump_val": ["pump_val6", "pump_val5", "pump_val4", "pump_val3", "pump_val2",
-                          "pump_val1", "pump_val0"]}
-
-
-def bits(value, width):
-    value = int(value)
-    if not 0 <= value < (1 << width):
-        raise ModelError(f"{value} does not fit {width} bits")
-    return [(value >> i) & 1 for i in reversed(range(width))]
-
-
-def ratio_fields(k):
-    """req_p and req_s for a ratio K = 4P + S."""
-    p, s = divmod(int(k), 4)
-    if not (3 <= p <= 6 and 0 <= s <= 3):
-        raise ModelError(f"ratio {k} has no P in 3..6 with S in 0..3")
-    return {"req_p": p, "req_s": s}
+def program_words(steps):
+    """The request program as hex words: each step is (op, argument); see tb/zaptile_program.sv.
+    ("lock", hold, timeout) waits for lock held hold cycles, at most timeout cycles."""
+    words = []
+    for step in steps:
+        op = step[0]
+        if op not in OPS:
+            raise ModelError(f"unknown program step {op!r}")
+        if op == "lock":
+            hold, timeout = int(step[1]), int(step[2])
+            if not (0 < hold < 4096 and 0 < timeout < 16 << 16):
+                raise ModelError(f"lock wait {hold} held, {timeout} at most: out of range")
+            arg = ((timeout + 15) // 16) << 12 | hold
+        elif op in ("fail", "until"):
+            arg = (int(step[1]) + 15) // 16
+        elif op in ("ratio", "target"):
+            p, s = divmod(int(step[1]), 4)
+            if not (3 <= p <= 6 and 0 <= s <= 3):
+                raise ModelError(f"ratio {step[1]} has no P in 3..6 with S in 0..3")
+            arg = int(step[1])
+        elif op == "end":
+            arg = 0
+        else:
+            arg = int(step[1])
+        if not 0 <= arg < 1 << 28:
+            raise ModelError(f"argument of {step!r} out of range")
+        words.append(f"{OPS[op]:x}{arg:07x}")
+    if len(words) >= PROGRAM_DEPTH:
+        raise ModelError(f"program of {len(words)} steps; the sequencer holds {PROGRAM_DEPTH - 1}")
+    words += ["00000000"] * (PROGRAM_DEPTH - len(words))
+    return "\n".join(words) + "\n"
 
 
 def deck(c, table, case, logic, osdi):
@@ -202,13 +194,10 @@ def deck(c, table, case, logic, osdi):
         f".model refosc d_osc(cntl_array=[-1 1] freq_array=[{FREF:.6g} {FREF:.6g}] duty_cycle=0.5 "
         "init_phase=180 rise_delay=1p fall_delay=1p)",
         "",
-        "* logic",
-        "astim [" + " ".join(f"{n}_d" for n in STIMULUS) + "] stimulus",
-        ".model stimulus d_source(input_file=\"stimulus.txt\")",
-        "alogic [" + " ".join(f"{n}_d" for n in INPUTS) + "] ["
-        + " ".join(f"{n}_d" for n in OUTPUTS) + "] logic",
+        "* logic with its request program",
+        "alogic [hi_d lo_n_d fb_d ref_d] [" + " ".join(f"{n}_d" for n in RECORD) + "] logic",
         f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"]",
-        "aout [" + " ".join(f"{n}_d" for n in OUTPUTS) + "] [" + " ".join(OUTPUTS) + "] bh_dac",
+        "aout [" + " ".join(f"{n}_d" for n in ANALOG_CONTROLS) + "] [" + " ".join(ANALOG_CONTROLS) + "] bh_dac",
         "",
         "* phase detector, pump, filter, preset, window",
         f"xpfd {pfd_ref} {pfd_fb} pc6_d pc5_d pc4_d pc3_d pc2_d pc1_d pc0_d up dn zaptile_bpfd",
@@ -232,9 +221,12 @@ def deck(c, table, case, logic, osdi):
         ".options method=trap",
         ".control",
         f"pre_osdi {osdi}",
+        f"stop when v(done) > {0.8 * vdd:.4g}",
         f"tran {GRID:.3g} {stop:.6g} 0 {case.get('maxstep', 0.5e-9):.3g} uic",
         "rusage time",
-        "eprvcd " + " ".join(f"{n}_d" for n in OUTPUTS + ["hi", "lo_n"]) + " > logic.vcd",
+        "let end_time = time[length(time) - 1]",
+        "print end_time",
+        "eprvcd " + " ".join(f"{n}_d" for n in RECORD + ["hi", "lo_n"]) + " > logic.vcd",
         "linearize " + " ".join(f"v({n})" for n in ANALOG),
         "set wr_singlescale",
         "set numdgt=12",
@@ -242,22 +234,24 @@ def deck(c, table, case, logic, osdi):
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", stimulus_file(case.get("events", []), stop)
+    return "\n".join(lines) + "\n", program_words(case["program"])
 
 
 # logic and oscillator builds
 
-def compile_logic(folder, sources=None):
-    """The RTL with zaptile_cosim on top, compiled by Icarus into folder."""
+def compile_logic(folder, rtl=None):
+    """The RTL under its request program, compiled by Icarus into folder."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    sources = sorted((ROOT / "rtl").glob("*.sv")) if sources is None else [Path(s) for s in sources]
-    if not sources:
-        raise ModelError("no RTL sources in rtl/")
+    rtl = ROOT / "rtl" if rtl is None else Path(rtl)
+    sources = sorted(rtl.glob("*.sv"))
+    if not sources or not (rtl / "zaptile_cosim.sv").is_file():
+        raise ModelError(f"no RTL with zaptile_cosim.sv in {rtl}")
+    sources.append(ROOT / "tb" / "zaptile_program.sv")
     if shutil.which("iverilog") is None:
         raise ModelError("iverilog is not installed")
     out = folder / "zaptile_logic"
-    done = subprocess.run(["iverilog", "-g2012", "-s", "zaptile_cosim", "-o", str(out)]
+    done = subprocess.run(["iverilog", "-g2012", "-s", "zaptile_program", "-o", str(out)]
                           + [str(s) for s in sources], capture_output=True, text=True)
     if done.returncode != 0 or not out.is_file():
         raise ModelError("iverilog: " + (done.stdout + done.stderr).strip()[-600:])
@@ -353,7 +347,16 @@ def rises(signal, start=0.0, stop=np.inf):
     return t[(t >= start) & (t <= stop)]
 
 
-def read_analog(path):
+def end_time(log):
+    """The last time point of the run, which a finished program can bring before the stop time."""
+    hit = re.findall(r"^end_time\s*=\s*(\S+)", log, re.MULTILINE)
+    if len(hit) != 1:
+        raise ModelError("ngspice printed no end time")
+    return float(hit[0])
+
+
+def read_analog(path, end=np.inf):
+    """The linearized waveforms up to end; linearize pads a run that stopped early with zeros."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"no waveform file {path}")
@@ -363,11 +366,14 @@ def read_analog(path):
         raise ModelError(f"{path}: unreadable ({exc})") from exc
     if data.shape[1] != len(ANALOG) + 1 or len(data) < 3:
         raise ModelError(f"{path}: {data.shape[1]} columns, expected {len(ANALOG) + 1}")
+    if not np.all(np.isfinite(data)):
+        raise ModelError(f"{path}: NaN or infinite samples")
+    data = data[data[:, 0] <= end + 1e-15]
+    if len(data) < 3:
+        raise ModelError(f"{path}: fewer than three samples before {end:.4g} s")
     out = {"time": data[:, 0]}
     for i, n in enumerate(ANALOG):
         out[n] = data[:, i + 1]
-    if not np.all(np.isfinite(data)):
-        raise ModelError(f"{path}: NaN or infinite samples")
     return out
 
 
@@ -397,24 +403,44 @@ def frequency_over(time, cycles, start, stop):
     return float((np.interp(stop, time, cycles) - np.interp(start, time, cycles)) / (stop - start))
 
 
-def settle_time(time, freq, target, start, tolerance=TOLERANCE, hold=40e-9):
-    """Time from start until the frequency comes within tolerance of target and stays there to
-    the end of the record, which must run at least hold past that."""
+def settle_time(time, freq, target, start, stop=np.inf, tolerance=TOLERANCE, hold=40e-9):
+    """Time from start until the frequency comes within tolerance of target and stays there up
+    to stop (or the end of the record), which must come at least hold after that."""
     time = np.asarray(time, dtype=float)
     freq = np.asarray(freq, dtype=float)
-    if time.shape != freq.shape or len(time) < 2:
-        raise ModelError("time and frequency must be equal arrays")
-    if target <= 0 or not np.isfinite(target):
+    if time.ndim != 1 or time.shape != freq.shape or len(time) < 2:
+        raise ModelError("time and frequency must be equal 1-d arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(freq))):
+        raise ModelError("NaN or infinite samples")
+    if not (target > 0 and np.isfinite(target)):
         raise ModelError("target must be positive")
-    after = time >= start
-    if not np.any(after):
-        raise ModelError("nothing recorded after start")
-    bad = np.nonzero(after & (np.abs(freq / target - 1) > tolerance))[0]
-    settled = time[bad[-1] + 1] if len(bad) else time[after][0]
-    if len(bad) and bad[-1] + 1 >= len(time) or time[-1] - settled < hold:
-        raise ModelError(f"frequency not within {tolerance:.1%} of {target / 1e9:.4g} GHz "
-                         f"for {hold * 1e9:.0f} ns before the record ends")
+    span = (time >= start) & (time <= stop)
+    index = np.nonzero(span)[0]
+    if len(index) < 2:
+        raise ModelError(f"nothing recorded between {start:.4g} and {stop:.4g} s")
+    bad = index[np.abs(freq[index] / target - 1) > tolerance]
+    settled = time[index[0]] if len(bad) == 0 else (time[bad[-1] + 1] if bad[-1] < index[-1] else np.inf)
+    if time[index[-1]] - settled < hold:
+        raise ModelError(f"frequency not within {tolerance:.1%} of {target / 1e9:.4g} GHz for "
+                         f"{hold * 1e9:.0f} ns before {time[index[-1]]:.4g} s")
     return float(settled - start)
+
+
+def edges(vcd, name, level=1, start=0.0, stop=np.inf):
+    """Times at which a one-bit signal of the record changes to level."""
+    key = name + "_d"
+    if key not in vcd:
+        raise ModelError(f"no signal {key} in the logic's record")
+    times, values = vcd[key]
+    hit = np.nonzero((values[1:] == level) & (values[:-1] != level))[0] + 1
+    t = times[hit]
+    return t[(t > start) & (t <= stop)]
+
+
+def outputs_at(vcd, t):
+    """Every output field of the logic at time t."""
+    names = ["pd_n", "band", "pc", "p", "s", "ld", "pre_en", "sel", "wsel", "lock", "fail", "busy"]
+    return {n: field_at(vcd, n, t) for n in names}
 
 
 def cpu_seconds(log):
@@ -426,20 +452,44 @@ def cpu_seconds(log):
 
 # running cases
 
+_STOPPED = re.compile(r"condition met: stop\s+when v\(done\)[^\n]*\n\s*doAnalyses: pause requested\s*\n"
+                      r"\s*tran simulation interrupted\s*\n")
+
+
+def run_deck(text, folder, timeout_s):
+    """ngspice on the deck in folder; the pause that ends a finished program is not an error."""
+    folder = Path(folder)
+    (folder / "loop.sp").write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout_s)
+    except subprocess.TimeoutExpired as exc:
+        raise ModelError(f"{folder.name}: ngspice passed {timeout_s} s") from exc
+    log = done.stdout + done.stderr
+    (folder / "loop.log").write_text(log)
+    if done.returncode != 0:
+        raise ModelError(f"{folder.name}: ngspice exit code {done.returncode}; see {folder}/loop.log")
+    spicerun.check_log(_STOPPED.sub("", log, count=1))
+    return log
+
+
 def run_case(c, table, case, folder, logic, osdi):
     """One case in its own folder; returns its record: analog samples, the logic's outputs, cpu."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text, stimulus = deck(c, table, case, logic, osdi)
-    (folder / "stimulus.txt").write_text(stimulus)
+    (folder / "program.hex").write_text(stimulus)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     start = clock.time()
-    log = spicerun.run(text, "loop", folder, timeout_s=case.get("timeout_s", 1800))
-    analog = read_analog(folder / "analog.txt")
-    spicerun.reached_end(analog["time"], case["stop"])
+    log = run_deck(text, folder, case.get("timeout_s", 1800))
+    end = end_time(log)
+    analog = read_analog(folder / "analog.txt", end)
     vcd = read_vcd(folder / "logic.vcd")
+    finished = field_at(vcd, "done", end) == 1
+    if not finished:
+        spicerun.reached_end(analog["time"], case["stop"])
     return {"analog": analog, "vcd": vcd, "cpu_s": cpu_seconds(log), "wall_s": clock.time() - start,
-            "stop": case["stop"]}
+            "end": end, "finished": finished, "timed_out": field_at(vcd, "timed_out", end) == 1}
 
 
 def run_cases(c, table, folder, cases, logic=None):
@@ -451,3 +501,183 @@ def run_cases(c, table, folder, cases, logic=None):
     for case in cases:
         out[case["name"]] = run_case(c, table, case, folder / case["name"], logic, osdi)
     return out
+
+
+# figures of the model bench
+
+HOLD = 64
+START_TIMEOUT = 15000
+HOP_TIMEOUT = 5000
+SETTLE_HOLD = 100e-9
+DRIFT_RAMP = 20e-6
+DRIFT_DWELL = 3e-6
+DRIFT_START = 45e-6
+
+
+def cold_start(k):
+    return [("target", k), ("wait", 4), ("reset", 1), ("lock", HOLD, START_TIMEOUT)]
+
+
+def hop(k):
+    return [("ratio", k), ("wait", 16), ("lock", HOLD, HOP_TIMEOUT)]
+
+
+def locked_at(record, t, target, span=200e-9):
+    """Problems with the loop at time t: lock low, fail high, or the ring's frequency over the
+    span before t off target by more than the tolerance."""
+    vcd, analog = record["vcd"], record["analog"]
+    problems = []
+    if field_at(vcd, "lock", t) != 1:
+        problems.append("lock low")
+    if field_at(vcd, "fail", t) != 0:
+        problems.append("fail high")
+    f = frequency_over(analog["time"], analog["cycles"], t - span, t)
+    if abs(f / target - 1) > TOLERANCE:
+        problems.append(f"{f / 1e9:.5g} GHz, not {target / 1e9:.4g}")
+    return problems
+
+
+def step_settling(record, k_from, k_to, start, stop):
+    """Settling time of one request and whether the band stayed the same."""
+    analog, vcd = record["analog"], record["vcd"]
+    t, f = window_frequency(analog["time"], analog["cycles"])
+    settle = settle_time(t, f, k_to * FREF, start, stop, hold=SETTLE_HOLD)
+    same_band = field_at(vcd, "band", start - 1e-12) == field_at(vcd, "band", stop - 1e-12)
+    return settle, same_band
+
+
+def pump_current(c, code):
+    return code * c["vdd"] / (700e3 * c["rspread"])
+
+
+def loop_state(c, table, record, k, start, stop):
+    """fc and phase margin (model/linear.py) of each band, code and segment state between start
+    and stop, at the mean vc1 and temperature of that state."""
+    import linear
+    vcd, analog = record["vcd"], record["analog"]
+    marks = sorted({start, stop} | {float(x) for n in FIELDS["band"] + FIELDS["pc"] + FIELDS["wsel"]
+                                    for x in vcd[n + "_d"][0] if start < x < stop})
+    points = sorted((float(a), float(b)) for a, b in table["tau"])
+    lines = []
+    for t0, t1 in zip(marks[:-1], marks[1:]):
+        if t1 - t0 < 50e-9:
+            continue
+        band, code, segment = (field_at(vcd, n, t0 + 1e-12) for n in ("band", "pc", "wsel"))
+        if code <= 0 or band < 0:
+            continue
+        window = (analog["time"] >= t0) & (analog["time"] <= t1)
+        v = float(np.mean(analog["vc1"][window]))
+        temp = float(np.mean(analog["temp"][window]))
+        law = law_at(table, band, temp)
+        x = v - law["v0"]
+        kvco = band_frequency(table, band, v, temp) * (law["g"] + 2 * law["g2"] * x)
+        tau = float(np.interp(k, [p[0] for p in points], [p[1] for p in points]))
+        try:
+            fc, pm = linear.crossover(pump_current(c, code), kvco, k, linear.filter_values(
+                c["rspread"], c["cspread"]), tau)
+            lines.append(f"  {t0 * 1e6:8.2f} us  band {band:2d} code {code:3d} segment {segment} "
+                         f"vc1 {v:.3f} V {temp:6.1f} C  fc {fc / 1e6:5.2f} MHz  pm {pm:4.1f} deg")
+        except linear.LinearError as exc:
+            lines.append(f"  {t0 * 1e6:8.2f} us  band {band:2d} code {code:3d} segment {segment}: {exc}")
+    return lines
+
+
+def model_figures(c, table, folder, logic=None):
+    """The behavioural rows of the model bench at corner c with the corner's band table."""
+    check_table(table)
+    temp = c["temp"]
+    log = []
+    folder = Path(folder)
+    walk = cold_start(12) + hop(24) + hop(12)
+    for k in list(range(13, 25)) + list(range(23, 11, -1)):
+        walk += hop(k)
+    cases = [{"name": "walk", "program": walk, "stop": 200e-6, "temp": [(0.0, temp)]}]
+    for k in range(13, 25):
+        cases.append({"name": f"start_k{k}", "program": cold_start(k), "stop": 60e-6,
+                      "temp": [(0.0, temp)]})
+    cold, hot = table["temps"]
+    ramp = [(0.0, cold), (DRIFT_START, cold), (DRIFT_START + DRIFT_RAMP, hot),
+            (DRIFT_START + DRIFT_RAMP + DRIFT_DWELL, hot),
+            (DRIFT_START + 2 * DRIFT_RAMP + DRIFT_DWELL, cold)]
+    drift_stop = DRIFT_START + 2 * DRIFT_RAMP + 2 * DRIFT_DWELL
+    for k in (12, 24):
+        cases.append({"name": f"drift_k{k}", "program": cold_start(k) + [("wait", 1 << 27)],
+                      "stop": drift_stop, "temp": ramp})
+
+    records = run_cases(c, table, folder, cases, logic)
+    cpu = sum(r["cpu_s"] for r in records.values())
+    for name, r in records.items():
+        log.append(f"{name}: {r['end'] * 1e6:.1f} us simulated, {r['cpu_s']:.1f} s cpu")
+
+    # cold starts
+    start_failures = 0
+    walk_record = records["walk"]
+    requests = edges(walk_record["vcd"], "req")
+    for k in range(12, 25):
+        r = walk_record if k == 12 else records[f"start_k{k}"]
+        at = requests[0] if k == 12 else r["end"]
+        problems = locked_at(r, at, k * FREF)
+        if k != 12 and (r["timed_out"] or not r["finished"]):
+            problems.append("no lock before the timeout")
+        if problems:
+            start_failures += 1
+        log.append(f"cold start K = {k}: " + (", ".join(problems) if problems else "locked"))
+
+    # walk: hops, relock inside a band, codes held
+    sequence = [24, 12] + list(range(13, 25)) + list(range(23, 11, -1))
+    if len(requests) != len(sequence):
+        raise ModelError(f"walk made {len(requests)} requests, expected {len(sequence)}")
+    ends = list(requests[1:]) + [walk_record["end"]]
+    previous = 12
+    relock, hops, walk_codes, walk_up = [], [], {}, {}
+    for i, (k, t0, t1) in enumerate(zip(sequence, requests, ends)):
+        try:
+            settle, same = step_settling(walk_record, previous, k, t0, t1)
+        except ModelError as exc:
+            settle, same = np.inf, False
+            log.append(f"hop K {previous} to {k}: {exc}")
+        held = (field_at(walk_record["vcd"], "band", t1 - 1e-12), field_at(walk_record["vcd"], "pc", t1 - 1e-12))
+        if i < 2:
+            hops.append(settle)
+        elif i < 14:
+            walk_up[k] = held
+        else:
+            walk_codes[k] = held
+        if i >= 2 and same and abs(k - previous) == 1:
+            relock.append(settle)
+        log.append(f"hop K {previous} to {k}: {settle * 1e9:.0f} ns to {TOLERANCE:.1%}, "
+                   f"band {held[0]} code {held[1]}" + (" (same band)" if same else ""))
+        previous = k
+    walk_codes[24] = walk_up[24]
+    log.append("codes on the way up: " + ", ".join(f"K {k}: {b}/{p}" for k, (b, p) in sorted(walk_up.items())))
+
+    # drift
+    drift_failures = 0
+    for k in (12, 24):
+        r = records[f"drift_k{k}"]
+        first = edges(r["vcd"], "lock")
+        problems = []
+        if len(first) == 0:
+            problems.append("never locked")
+        else:
+            falls = edges(r["vcd"], "lock", 0, first[0], r["end"])
+            rises = edges(r["vcd"], "fail", 1, first[0], r["end"])
+            if len(falls):
+                problems.append(f"lock lost {len(falls)} times, first at {falls[0] * 1e6:.2f} us")
+            if len(rises):
+                problems.append(f"fail raised at {rises[0] * 1e6:.2f} us")
+            for t in (DRIFT_START, DRIFT_START + DRIFT_RAMP + DRIFT_DWELL, drift_stop):
+                problems += [f"at {t * 1e6:.1f} us: {p}" for p in locked_at(r, t, k * FREF)]
+        if problems:
+            drift_failures += 1
+        log.append(f"drift K = {k}: " + ("; ".join(problems) if problems else "held lock and frequency"))
+        if len(first):
+            log += loop_state(c, table, r, k, first[0], r["end"])
+
+    finite = [x for x in relock if np.isfinite(x)]
+    return {"relock_ns": max(relock) * 1e9 if relock else float("nan"),
+            "start_failures": start_failures, "start_cases": 13,
+            "drift_failures": drift_failures, "drift_cases": 2,
+            "hop_us": max(hops) * 1e6 if hops else float("nan"),
+            "walk_codes": walk_codes, "log": log, "cpu_s": cpu,
+            "relock_steps": len(finite)}
