@@ -1,0 +1,146 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import behavioural as bh
+
+CASES = Path(__file__).parent / "cases"
+
+
+def ramp(freq, stop=400e-9, step=1e-9):
+    t = np.arange(0, stop + step / 2, step)
+    return t, np.cumsum(np.r_[0, np.diff(t) * freq(t[:-1])])
+
+
+def test_window_frequency_of_a_steady_ring():
+    t, cycles = ramp(lambda t: np.full_like(t, 4.5e9))
+    _, f = bh.window_frequency(t, cycles)
+    assert np.allclose(f, 4.5e9, rtol=1e-9)
+
+
+def test_window_frequency_follows_a_step_up_and_down():
+    for before, after in ((4.5e9, 4.75e9), (4.75e9, 4.5e9)):
+        t, cycles = ramp(lambda t: np.where(t < 200e-9, before, after))
+        tf, f = bh.window_frequency(t, cycles)
+        assert f[tf <= 199e-9][-1] == pytest.approx(before, rel=1e-9)
+        assert f[tf >= 205e-9][0] == pytest.approx(after, rel=1e-9)
+
+
+def test_frequency_over_a_window():
+    t, cycles = ramp(lambda t: np.where(t < 200e-9, 3.0e9, 6.0e9))
+    assert bh.frequency_over(t, cycles, 100e-9, 200e-9) == pytest.approx(3.0e9, rel=1e-9)
+    assert bh.frequency_over(t, cycles, 200e-9, 300e-9) == pytest.approx(6.0e9, rel=1e-9)
+    assert bh.frequency_over(t, cycles, 150e-9, 250e-9) == pytest.approx(4.5e9, rel=1e-9)
+    with pytest.raises(bh.ModelError):
+        bh.frequency_over(t, cycles, 300e-9, 500e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settle_time_of_an_exponential_from_either_side(sign):
+    # error 5% decaying with 40 ns: within 0.1% after 40 ns x ln(50) = 156.5 ns
+    t = np.arange(0, 1e-6, 0.5e-9)
+    f = 4.5e9 * (1 + sign * 0.05 * np.exp(-np.maximum(t - 100e-9, 0) / 40e-9))
+    settle = bh.settle_time(t, f, 4.5e9, 100e-9)
+    assert settle == pytest.approx(40e-9 * np.log(50), abs=1e-9)
+
+
+def test_settle_time_ends_at_stop_and_needs_a_hold():
+    t = np.arange(0, 1e-6, 1e-9)
+    f = np.where(t < 300e-9, 4.0e9, 4.5e9)
+    f[t > 600e-9] = 4.0e9
+    assert bh.settle_time(t, f, 4.5e9, 200e-9, stop=590e-9) == pytest.approx(100e-9, abs=1.5e-9)
+    with pytest.raises(bh.ModelError):
+        bh.settle_time(t, f, 4.5e9, 200e-9)
+    with pytest.raises(bh.ModelError):
+        bh.settle_time(t, f, 4.5e9, 200e-9, stop=320e-9)
+
+
+def test_settle_time_rejects_garbled_input():
+    t = np.arange(0, 1e-6, 1e-9)
+    f = np.full_like(t, 4.5e9)
+    with pytest.raises(bh.ModelError):
+        bh.settle_time(t, f[:-1], 4.5e9, 0)
+    f[10] = np.nan
+    with pytest.raises(bh.ModelError):
+        bh.settle_time(t, f, 4.5e9, 0)
+    with pytest.raises(bh.ModelError):
+        bh.settle_time(t, np.full_like(t, 4.5e9), -1.0, 0)
+
+
+def test_window_frequency_rejects_garbled_input():
+    t = np.arange(0, 100e-9, 1e-9)
+    with pytest.raises(bh.ModelError):
+        bh.window_frequency(t, t[:-1])
+    with pytest.raises(bh.ModelError):
+        bh.window_frequency(t[::-1], t)
+    with pytest.raises(bh.ModelError):
+        bh.window_frequency(t[:3], t[:3])
+
+
+def test_read_vcd_and_fields():
+    vcd = bh.read_vcd(CASES / "behavioural_small.vcd")
+    assert bh.field_at(vcd, "band", 0.5e-9) == 5
+    assert bh.field_at(vcd, "band", 3e-9) == 6
+    assert bh.field_at(vcd, "lock", 1.5e-9) == 1
+    assert bh.field_at(vcd, "lock", 3e-9) == 0
+    assert list(bh.edges(vcd, "lock")) == pytest.approx([1e-9, 4e-9])
+    assert list(bh.edges(vcd, "lock", 0)) == pytest.approx([2.5e-9])
+    with pytest.raises(bh.ModelError):
+        bh.field_at(vcd, "pc", 1e-9)
+
+
+def test_read_vcd_rejects_garbled_or_missing_files(tmp_path):
+    with pytest.raises(bh.ModelError):
+        bh.read_vcd(CASES / "behavioural_garbled.vcd")
+    with pytest.raises(bh.ModelError):
+        bh.read_vcd(tmp_path / "none.vcd")
+
+
+def test_read_analog_rejects_missing_and_short_files(tmp_path):
+    with pytest.raises(bh.ModelError):
+        bh.read_analog(tmp_path / "none.txt")
+    bad = tmp_path / "bad.txt"
+    bad.write_text("0 1 2\n1 2 3\n")
+    with pytest.raises(bh.ModelError):
+        bh.read_analog(bad)
+
+
+def test_end_time_is_read_once():
+    assert bh.end_time("x\nend_time = 3.9e-05\n") == pytest.approx(3.9e-5)
+    with pytest.raises(bh.ModelError):
+        bh.end_time("no such line\n")
+
+
+def test_program_words():
+    text = bh.program_words([("target", 18), ("reset", 1), ("lock", 64, 1000), ("ratio", 24)])
+    words = text.split()
+    assert words[:5] == ["70000012", "40000001", "2003f040", "10000018", "00000000"]
+    assert len(words) == bh.PROGRAM_DEPTH
+    with pytest.raises(bh.ModelError):
+        bh.program_words([("ratio", 11)])
+    with pytest.raises(bh.ModelError):
+        bh.program_words([("jump", 1)])
+
+
+def test_table_laws_and_reach():
+    table = bh.load_table(CASES / "logic_table.json")
+    cold = bh.law_at(table, 0, -40.0)
+    hot = bh.law_at(table, 0, 125.0)
+    assert cold["f0"] > hot["f0"]
+    assert bh.law_at(table, 0, 200.0) == hot
+    mid = bh.law_at(table, 0, 42.5)
+    assert mid["f0"] == pytest.approx((cold["f0"] + hot["f0"]) / 2)
+    assert bh.reaching_bands(table, 5.0e9, 25.0) == []
+    assert 9 in bh.reaching_bands(table, 4.75e9, 25.0)
+
+
+def test_table_must_be_complete():
+    table = bh.load_table(CASES / "logic_table.json")
+    table["bands"] = table["bands"][:15]
+    with pytest.raises(bh.ModelError):
+        bh.check_table(table)
+    table = bh.load_table(CASES / "logic_table.json")
+    del table["bands"][3]["hot"]["g2"]
+    with pytest.raises(bh.ModelError):
+        bh.check_table(table)
