@@ -204,7 +204,7 @@ def check_fallback(records, table):
     if not 0 <= out["sel"] <= 4 or not 0 <= out["wsel"] <= 3 or out["ld"] < 0:
         problems.append(f"sel {out['sel']}, wsel {out['wsel']}, ld {out['ld']}")
     vdd = table["vdd"]
-    v = bh.frequency_over(r["analog"]["time"], r["analog"]["vc1"], r["end"] - 100e-9, r["end"])
+    v = bh.mean_over(r["analog"]["time"], r["analog"]["vc1"], r["end"] - 100e-9, r["end"])
     low = 0.44 if out["wsel"] == 0 else 0.42 + 0.08 * out["wsel"]
     high = 0.72 if out["wsel"] == 3 else 0.50 + 0.08 * out["wsel"]
     if not (low * vdd - 0.01 <= v <= high * vdd + 0.01):

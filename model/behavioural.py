@@ -397,10 +397,21 @@ def window_frequency(time, cycles, span=TREF):
 
 
 def frequency_over(time, cycles, start, stop):
-    """Mean ring frequency between start and stop."""
+    """Mean ring frequency between start and stop; a stop less than one sample past the record,
+    as a run's end time is, is taken at the last sample."""
+    if time[-1] < stop < time[-1] + GRID * 1.001:
+        stop = float(time[-1])
     if not time[0] <= start < stop <= time[-1] + 1e-15:
         raise ModelError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
     return float((np.interp(stop, time, cycles) - np.interp(start, time, cycles)) / (stop - start))
+
+
+def mean_over(time, wave, start, stop):
+    """Mean of a waveform between start and stop."""
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise ModelError(f"fewer than two samples between {start:.4g} and {stop:.4g} s")
+    return float(np.mean(np.asarray(wave)[keep]))
 
 
 def settle_time(time, freq, target, start, stop=np.inf, tolerance=TOLERANCE, hold=40e-9):
@@ -481,15 +492,26 @@ def run_case(c, table, case, folder, logic, osdi):
     (folder / "program.hex").write_text(stimulus)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     start = clock.time()
-    log = run_deck(text, folder, case.get("timeout_s", 1800))
+    run_deck(text, folder, case.get("timeout_s", 1800))
+    record = read_record(folder, case["stop"])
+    record["wall_s"] = clock.time() - start
+    return record
+
+
+def read_record(folder, stop):
+    """What a finished run left in folder: waveforms, the logic's record, end time and cpu."""
+    folder = Path(folder)
+    if not (folder / "loop.log").is_file():
+        raise ModelError(f"no log in {folder}")
+    log = (folder / "loop.log").read_text()
     end = end_time(log)
     analog = read_analog(folder / "analog.txt", end)
     vcd = read_vcd(folder / "logic.vcd")
     finished = field_at(vcd, "done", end) == 1
     if not finished:
-        spicerun.reached_end(analog["time"], case["stop"])
-    return {"analog": analog, "vcd": vcd, "cpu_s": cpu_seconds(log), "wall_s": clock.time() - start,
-            "end": end, "finished": finished, "timed_out": field_at(vcd, "timed_out", end) == 1}
+        spicerun.reached_end(analog["time"], stop)
+    return {"analog": analog, "vcd": vcd, "cpu_s": cpu_seconds(log), "end": end,
+            "finished": finished, "timed_out": field_at(vcd, "timed_out", end) == 1}
 
 
 def run_cases(c, table, folder, cases, logic=None):

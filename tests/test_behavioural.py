@@ -144,3 +144,19 @@ def test_table_must_be_complete():
     del table["bands"][3]["hot"]["g2"]
     with pytest.raises(bh.ModelError):
         bh.check_table(table)
+
+
+def test_mean_over_a_window():
+    t = np.arange(0, 100e-9, 1e-9)
+    v = np.where(t < 50e-9, 0.3, 0.5)
+    assert bh.mean_over(t, v, 60e-9, 90e-9) == pytest.approx(0.5)
+    assert bh.mean_over(t, v, 10e-9, 40e-9) == pytest.approx(0.3)
+    with pytest.raises(bh.ModelError):
+        bh.mean_over(t, v, 200e-9, 300e-9)
+
+
+def test_frequency_over_takes_an_end_just_past_the_record():
+    t, cycles = ramp(lambda t: np.full_like(t, 3.0e9))
+    assert bh.frequency_over(t, cycles, t[-1] - 100e-9, t[-1] + 0.5e-9) == pytest.approx(3.0e9, rel=1e-9)
+    with pytest.raises(bh.ModelError):
+        bh.frequency_over(t, cycles, t[-1] - 100e-9, t[-1] + 5e-9)
