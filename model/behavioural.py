@@ -528,7 +528,7 @@ def run_cases(c, table, folder, cases, logic=None):
 # figures of the model bench
 
 HOLD = 64
-START_TIMEOUT = 15000
+START_TIMEOUT = 12000
 HOP_TIMEOUT = 5000
 SETTLE_HOLD = 100e-9
 DRIFT_RAMP = 20e-6
@@ -647,8 +647,10 @@ def model_figures(c, table, folder, logic=None):
 
     # walk: hops, relock inside a band, codes held
     sequence = [24, 12] + list(range(13, 25)) + list(range(23, 11, -1))
-    if len(requests) != len(sequence):
+    if len(requests) > len(sequence) or len(requests) == 0:
         raise ModelError(f"walk made {len(requests)} requests, expected {len(sequence)}")
+    if len(requests) < len(sequence):
+        log.append(f"walk stopped after {len(requests)} of {len(sequence)} requests: a lock wait timed out")
     ends = list(requests[1:]) + [walk_record["end"]]
     previous = 12
     relock, hops, walk_codes, walk_up = [], [], {}, {}
@@ -661,6 +663,8 @@ def model_figures(c, table, folder, logic=None):
         held = (field_at(walk_record["vcd"], "band", t1 - 1e-12), field_at(walk_record["vcd"], "pc", t1 - 1e-12))
         if i < 2:
             hops.append(settle)
+            if i == 1:
+                log.append("the hop back to 3.0 GHz finds the entries of the cold start, so no search runs")
         elif i < 14:
             walk_up[k] = held
         else:
@@ -670,7 +674,11 @@ def model_figures(c, table, folder, logic=None):
         log.append(f"hop K {previous} to {k}: {settle * 1e9:.0f} ns to {TOLERANCE:.1%}, "
                    f"band {held[0]} code {held[1]}" + (" (same band)" if same else ""))
         previous = k
-    walk_codes[24] = walk_up[24]
+    if len(requests) < len(sequence):
+        hops += [np.inf] * max(0, 2 - len(hops))
+        relock.append(np.inf)
+    if 24 in walk_up:
+        walk_codes[24] = walk_up[24]
     log.append("codes on the way up: " + ", ".join(f"K {k}: {b}/{p}" for k, (b, p) in sorted(walk_up.items())))
 
     # drift

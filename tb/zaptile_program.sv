@@ -1,7 +1,8 @@
 `timescale 1ps/1ps
 
 // Request sequencer of the behavioural loop: it plays program.hex into the logic's request
-// fields, waiting on the logic's own lock and fail, so that a run lasts only as long as its steps.
+// fields, waiting on the logic's own lock and fail, so that a run lasts only as long as its steps;
+// a wait that times out ends the run.
 // Each word is op[31:28] and argument[27:0]:
 //   1 request ratio arg[4:0] (req pulse of 8 cycles)   2 wait for lock held arg[11:0] cycles,
 //   3 wait arg cycles                                 at most arg[27:12] x 16 cycles
@@ -58,7 +59,7 @@ module zaptile_program (
         held <= lock ? ((held == 12'hfff) ? held : held + 1) : 12'd0;
         cycles <= cycles + 1;
 
-        case (op)
+        if (!done) case (op)
             4'd0: done <= 1;
             4'd1: begin
                 req_p <= arg[4:2];
@@ -73,8 +74,7 @@ module zaptile_program (
                     step <= step + 1;
                 end else if (timer >= {arg[27:12], 4'd0}) begin
                     timed_out <= 1;
-                    timer <= 0;
-                    step <= step + 1;
+                    done <= 1;
                 end else
                     timer <= timer + 1;
             end
@@ -99,8 +99,7 @@ module zaptile_program (
                     step <= step + 1;
                 end else if (timer >= {arg, 4'd0}) begin
                     timed_out <= 1;
-                    timer <= 0;
-                    step <= step + 1;
+                    done <= 1;
                 end else
                     timer <= timer + 1;
             end
