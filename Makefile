@@ -47,3 +47,8 @@ RTL = $(sort $(wildcard rtl/*.sv))
 rtl-lint:
 	verilator --lint-only -Wall --top-module zaptile_cosim $(RTL)
 	yosys -q -p 'read_slang $(RTL) --top zaptile_ctrl; synth -top zaptile_ctrl; check -assert; select -assert-none t:$$dlatch t:$$_DLATCH*'
+
+# the logic's cases around the behavioural loop, and its reset test
+.PHONY: logic-bench
+logic-bench:
+	signoff sim $(CONFIG) logic --corner tt
