@@ -653,6 +653,7 @@ def model_figures(c, table, folder, logic=None):
         log.append(f"walk stopped after {len(requests)} of {len(sequence)} requests: a lock wait timed out")
     ends = list(requests[1:]) + [walk_record["end"]]
     previous = 12
+    # every (band, code) that the logic held at each ratio, in the order of the walk
     relock, hops, walk_codes, walk_up = [], [], {}, {}
     for i, (k, t0, t1) in enumerate(zip(sequence, requests, ends)):
         try:
@@ -661,14 +662,13 @@ def model_figures(c, table, folder, logic=None):
             settle, same = np.inf, False
             log.append(f"hop K {previous} to {k}: {exc}")
         held = (field_at(walk_record["vcd"], "band", t1 - 1e-12), field_at(walk_record["vcd"], "pc", t1 - 1e-12))
+        walk_codes.setdefault(k, []).append(held)
         if i < 2:
             hops.append(settle)
             if i == 1:
                 log.append("the hop back to 3.0 GHz finds the entries of the cold start, so no search runs")
         elif i < 14:
             walk_up[k] = held
-        else:
-            walk_codes[k] = held
         if i >= 2 and same and abs(k - previous) == 1:
             relock.append(settle)
         log.append(f"hop K {previous} to {k}: {settle * 1e9:.0f} ns to {TOLERANCE:.1%}, "
@@ -677,8 +677,6 @@ def model_figures(c, table, folder, logic=None):
     if len(requests) < len(sequence):
         hops += [np.inf] * max(0, 2 - len(hops))
         relock.append(np.inf)
-    if 24 in walk_up:
-        walk_codes[24] = walk_up[24]
     log.append("codes on the way up: " + ", ".join(f"K {k}: {b}/{p}" for k, (b, p) in sorted(walk_up.items())))
 
     # drift
