@@ -85,7 +85,7 @@ def locked_in_time(record, k, at):
 def case_start(k, run):
     def check(records, table):
         r = records[run]
-        return locked_in_time(r, k, requests(r)[0])
+        return locked_in_time(r, k, requests(r)[0] if requests(r) else r["end"])
     return check
 
 
@@ -109,6 +109,8 @@ def table_ratio(record, t):
 def check_unreachable(records, table):
     # K = 20 lies in the table's gap at 25 C: fail rises and the loop relocks at 3.0 GHz, K = 12
     r = records["start_k12"]
+    if not requests(r):
+        return ["the run ended before the request (a lock wait timed out)"]
     t_req = requests(r)[0]
     problems = []
     fails = bh.edges(r["vcd"], "fail", 1, t_req)
@@ -125,6 +127,8 @@ def check_unreachable(records, table):
 
 def check_hop_inside(records, table):
     r = records["start_k24"]
+    if len(requests(r)) < 2:
+        return ["the run ended before both hops (a lock wait timed out)"]
     t24, t23 = requests(r)[:2]
     band = bh.field_at(r["vcd"], "band", t24 - 1e-12)
     if band not in bh.reaching_bands(table, 23 * FREF, 25.0):
@@ -138,6 +142,8 @@ def check_hop_inside(records, table):
 
 def check_hop_across(records, table):
     r = records["start_k24"]
+    if len(requests(r)) < 2:
+        return ["the run ended before the hop (a lock wait timed out)"]
     t23 = requests(r)[1]
     before = bh.field_at(r["vcd"], "band", t23 - 1e-12)
     after = bh.field_at(r["vcd"], "band", r["end"])
@@ -240,10 +246,12 @@ def judge(records, table, errors):
         if run in errors:
             results.append((name, [f"run {run} failed: {errors[run]}"]))
             continue
+        # a check that cannot run on what a run left (a missing request, an empty window) fails
+        # its case and the others still run
         try:
             problems = check(records, table)
-        except (bh.ModelError, spicerun.SimulationError, IndexError) as exc:
-            problems = [f"check could not run: {exc}"]
+        except (bh.ModelError, spicerun.SimulationError, IndexError, ValueError, KeyError) as exc:
+            problems = [f"check could not run: {type(exc).__name__}: {exc}"]
         results.append((name, problems))
     return results
 
