@@ -7,6 +7,7 @@
 .model bh_pump_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2p t_fall=2p)
 .model bh_one d_pullup(load=0)
 .model bh_dff d_dff(clk_delay={tclk} set_delay={tclk} reset_delay={tclk} rise_delay=1p fall_delay=1p ic=0)
+.model bh_dff_set d_dff(clk_delay={tclk} set_delay={tclk} reset_delay={tclk} rise_delay=1p fall_delay=1p ic=1)
 .model bh_and d_and(rise_delay={treset} fall_delay={tclk})
 .model bh_or d_or(rise_delay=1p fall_delay=1p)
 .model bh_gate d_and(rise_delay=1p fall_delay=1p)
@@ -41,22 +42,26 @@ sbypass vctrl vc1 pre_en vss bh_sw
 .ends zaptile_bpreset
 
 * window: vc1 against the thresholds of segment wsel, sampled on ref rising
+* the thresholds move by hyst away from the last sampled state, because a preset tap sits exactly
+* on a segment's threshold and a bare comparator there toggles on rounding noise at every step
 .subckt zaptile_bwindow ref_d vc1 wsel1 wsel0 lo_n_d hi_d vss
+.param hyst=2m
 bseg seg vss v=(2*v(wsel1)+v(wsel0))/vdd
 blow low vss v=vdd*(v(seg) < 0.5 ? 0.44 : 0.42+0.08*v(seg))
 bhigh high vss v=vdd*(v(seg) > 2.5 ? 0.72 : 0.50+0.08*v(seg))
-bclo clo vss v=v(vc1) > v(low) ? vdd : 0
-bchi chi vss v=v(vc1) > v(high) ? vdd : 0
+aback [lo_n_d hi_d] [lo_n hi] bh_dac
+bclo clo vss v=v(vc1) > v(low)+hyst*(1-2*v(lo_n)/vdd) ? vdd : 0
+bchi chi vss v=v(vc1) > v(high)+hyst*(1-2*v(hi)/vdd) ? vdd : 0
 asense [clo chi] [clo_d chi_d] bh_adc
 alo clo_d ref_d null null lo_n_d null bh_dff
 ahi chi_d ref_d null null hi_d null bh_dff
 .ends zaptile_bwindow
 
-* counters: P and S taken when ld rises
+* counters: P and S taken when ld rises, K = 12 until the first ld
 .subckt zaptile_bratio ld_d p2_d p1_d p0_d s1_d s0_d kdiv vss
 ap2 p2_d ld_d null null q2 null bh_dff
-ap1 p1_d ld_d null null q1 null bh_dff
-ap0 p0_d ld_d null null q0 null bh_dff
+ap1 p1_d ld_d null null q1 null bh_dff_set
+ap0 p0_d ld_d null null q0 null bh_dff_set
 as1 s1_d ld_d null null r1 null bh_dff
 as0 s0_d ld_d null null r0 null bh_dff
 aout [q2 q1 q0 r1 r0] [p2 p1 p0 s1 s0] bh_dac

@@ -37,6 +37,7 @@ module zaptile_osc(vtune, band, kdiv, temp, pd_n, fb, phase, cycles, vreg, fosc,
     parameter real sharp = 30.0 from (0:inf);
     parameter real rout = 100 from (0:inf);
     parameter real minstep = 0.5e-12 from (0:inf);
+    parameter real landing = 2e-12 from [0:inf);
     parameter real maxstep = 1e-9 from (0:inf);
 
     real w, k, tau, x, f, rate, phi, ahead, level;
@@ -97,10 +98,11 @@ module zaptile_osc(vtune, band, kdiv, temp, pd_n, fb, phase, cycles, vreg, fosc,
         I(phase, vss) <+ ddt(1e-12 * V(phase, vss)) - 1e-12 * rate;
         I(cycles, vss) <+ ddt(1e-12 * V(cycles, vss)) - 1e-12 * f;
 
-        // land a time point on every fb edge, so that no edge is stepped over
+        // land a time point on every fb edge, so that no edge is stepped over; a landing falls a
+        // little short of its edge, and aiming at that remnant would restart the step from minstep
         phi = V(phase, vss) + phi0;
         ahead = 0.5 - (phi - floor(phi));
-        if (ahead <= 1e-4)
+        if (ahead <= 0.0 || ahead < rate * landing)
             ahead = ahead + 0.5;
         if (rate > 0.0)
             $bound_step(min(max(ahead / rate, minstep), maxstep));
