@@ -604,12 +604,11 @@ def loop_state(c, table, record, k, start, stop):
     return lines
 
 
-def model_figures(c, table, folder, logic=None):
-    """The behavioural rows of the model bench at corner c with the corner's band table."""
+def model_cases(c, table):
+    """The runs behind the model bench's behavioural rows: a walk over every ratio, twelve more
+    cold starts and two drift runs."""
     check_table(table)
     temp = c["temp"]
-    log = []
-    folder = Path(folder)
     walk = cold_start(12) + hop(24) + hop(12)
     for k in list(range(13, 25)) + list(range(23, 11, -1)):
         walk += hop(k)
@@ -625,8 +624,19 @@ def model_figures(c, table, folder, logic=None):
     for k in (12, 24):
         cases.append({"name": f"drift_k{k}", "program": cold_start(k) + [("wait", 1 << 27)],
                       "stop": drift_stop, "temp": ramp})
+    return cases
 
-    records = run_cases(c, table, folder, cases, logic)
+
+def model_figures(c, table, folder, logic=None):
+    """The behavioural rows of the model bench at corner c with the corner's band table."""
+    records = run_cases(c, table, folder, model_cases(c, table), logic)
+    return judge_model(c, table, records)
+
+
+def judge_model(c, table, records):
+    """The figures and log lines of the model bench from the runs of model_cases."""
+    log = []
+    drift_stop = DRIFT_START + 2 * DRIFT_RAMP + 2 * DRIFT_DWELL
     cpu = sum(r["cpu_s"] for r in records.values())
     for name, r in records.items():
         log.append(f"{name}: {r['end'] * 1e6:.1f} us simulated, {r['cpu_s']:.1f} s cpu")
