@@ -33,7 +33,7 @@ def cycles(t):
 RUNS = [
     {"name": "start_k12", "skew": SKEW, "stop": 80e-6,
      "program": bh.cold_start(12) + [("wait", 1000), ("ratio", 20), ("wait", 16),
-                                     ("fail", 5000), ("lock", HOLD, 5000), ("wait", 250)]},
+                                     ("fail", bh.START_TIMEOUT), ("lock", HOLD, 5000), ("wait", 250)]},
     {"name": "start_k24", "skew": -SKEW, "stop": 90e-6,
      "program": bh.cold_start(24) + [("wait", 500)] + bh.hop(23) + [("wait", 250)]
      + bh.hop(16) + [("wait", 250)]},
