@@ -116,10 +116,9 @@ def check_unreachable(records, table):
     fails = bh.edges(r["vcd"], "fail", 1, t_req)
     if not len(fails):
         problems.append("fail never rose")
-    problems += bh.locked_at(r, r["end"], 12 * FREF)[1:] if bh.field_at(r["vcd"], "fail", r["end"]) == 1 \
-        else ["fail low at the end"]
-    if bh.field_at(r["vcd"], "lock", r["end"]) != 1:
-        problems.append("no lock at the old frequency")
+    if bh.field_at(r["vcd"], "fail", r["end"]) != 1:
+        problems.append("fail low at the end")
+    problems += [p for p in bh.locked_at(r, r["end"], 12 * FREF) if p != "fail high"]
     if table_ratio(r, r["end"]) != 12:
         problems.append(f"ratio {table_ratio(r, r['end'])} held, not 12")
     return problems
