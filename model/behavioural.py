@@ -529,7 +529,7 @@ def run_cases(c, table, folder, cases, logic=None):
 
 HOLD = 64
 START_TIMEOUT = 12000
-HOP_TIMEOUT = 5000
+HOP_TIMEOUT = 12000
 SETTLE_HOLD = 100e-9
 DRIFT_RAMP = 20e-6
 DRIFT_DWELL = 3e-6
