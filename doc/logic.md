@@ -74,7 +74,8 @@ After reset, and after pd falls, the logic raises pd_n, holds the pump code at 0
 the middle tap (0.58 vdd). It loads K = 12 into the divider and searches the bands by bisection with
 a 64-cycle count at the middle tap, finding the lowest band whose count reaches the target. That band
 and its two neighbours are then counted at every tap for 512 cycles each. A count of 64 cycles only
-chooses a band and never enters the table. A cold start takes about 36 us.
+chooses a band and never enters the table. A cold start takes about 36 us (closed-loop testbench
+below, K = 18).
 
 The band table holds log2 of the 512-cycle count at each of the five taps. A band brackets a target
 when the target lies between its counts interpolated at 0.44 and 0.72 vdd, a quarter segment inside
@@ -83,9 +84,11 @@ bracket the target, the one with the most room to the nearer end is chosen. The 
 the tap nearest the target (tap 1 to 3), p and s are changed on a falling edge, ld is raised, and
 then the preset is released with the trimmed pump code.
 
-A request that the current band brackets is made with the loop closed: p and s change, ld rises and
-the code computed for the new target is loaded at once. Otherwise the table chooses the band and the
-preset moves vc1. When no entry brackets the target, a search runs and rewrites the entries.
+A request that the current band brackets is made with the loop closed: p and s change on the next
+falling edge, ld rises half a cycle later, and the code computed for the new target is loaded 11
+cycles after that, when the trim is done. P and S change about 8 cycles after the req edge.
+Otherwise the table chooses the band and the preset moves vc1. When no entry brackets the target, a
+search runs and rewrites the entries.
 
 In lock, wsel follows vc1. When vc1 crosses into the next segment, wsel moves one segment and the
 code for the middle of that segment is loaded with the loop closed. When vc1 reaches the window's end
@@ -134,9 +137,9 @@ These were run with Icarus 13, Verilator 5.046 and Yosys 0.69 from `python3 -m p
 | `tb/zaptile_lock_tb.sv` | Gray count crossing at 84 MHz to 1.67 GHz, lock with fb at fref on and 20 ps either side of the cutting edge, no lock 5% off, loss within two windows of a frequency step |
 | `tb/zaptile_log2_tb.sv` | log2 of every count from 0 to 8191 |
 | `tb/zaptile_cal_tb.sv` | band choice, trim code, segment and tap, segment codes and band steps against a floating-point reference for a curved law, a straight law and a band that does not rise (`tests/cases/logic_trim.txt`) |
-| `tb/zaptile_ctrl_tb.sv` | the whole logic with a behavioural ring, divider and pump: cold start, hop inside a band, drift across the segments and a band step, hop across the range, refused ratio, band limit with restore, loss of lock, power down, fallback at K = 12 |
+| `tb/zaptile_ctrl_tb.sv` | the whole logic with a behavioural ring, divider and pump: cold start, hop inside a band, a table entry that no longer reaches its target, drift across the segments and a band step, hop across the range, refused ratio, band limit with restore, loss of lock, power down, fallback at K = 12 |
 | `make rtl-lint` | `verilator --lint-only -Wall`, Yosys `read_slang` and `synth -top zaptile_ctrl` with no latch |
 
 The behavioural testbench is not the model: its ring law, pump and filter are simplified, and its
-trimmed codes agree with the ideal code of its own law within 10%. Synthesis gives about 13,500
-generic cells, about 1,500 of them flip-flops (the band table holds 1,120).
+trimmed codes agree with the ideal code of its own law within 10%. Yosys `synth` gives about 12,900
+generic cells, 1,602 of them flip-flops (the band table holds 1,120).
