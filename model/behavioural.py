@@ -612,7 +612,7 @@ def model_cases(c, table):
     walk = cold_start(12) + hop(24) + hop(12)
     for k in list(range(13, 25)) + list(range(23, 11, -1)):
         walk += hop(k)
-    cases = [{"name": "walk", "program": walk, "stop": 200e-6, "temp": [(0.0, temp)]}]
+    cases = [{"name": "walk", "program": walk, "stop": 320e-6, "temp": [(0.0, temp)]}]
     for k in range(13, 25):
         cases.append({"name": f"start_k{k}", "program": cold_start(k), "stop": 60e-6,
                       "temp": [(0.0, temp)]})
