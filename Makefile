@@ -12,9 +12,7 @@ lock:
 	signoff sim $(CONFIG) loop --corner tt
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/lock.csv doc/plots/lock.png
 
-plots:
-	signoff sim $(CONFIG) osc --corner tt
-	$(PYTHON) benches/plot_tuning.py doc/plots/tuning.png tt=build/signoff/zaptile.sim.osc/spec/osc/tt/tuning.csv
+plots: tuning
 
 # what CI runs
 check: build test signoff pending
@@ -39,3 +37,21 @@ pending:
 
 clean:
 	rm -rf build
+
+SWEEPS = build/sweeps
+
+.PHONY: osc-sweep divider-search tuning osc-passives
+
+# every band at seven control levels, and the divider's whole search, at the typical corner
+osc-sweep:
+	OSC_SWEEP=full signoff sim $(CONFIG) osc --corner tt --out $(SWEEPS)/osc-tt
+
+divider-search:
+	DIVIDER_SEARCH=full signoff sim $(CONFIG) divider --corner tt --out $(SWEEPS)/divider-tt
+
+tuning: osc-sweep
+	$(PYTHON) benches/plot_tuning.py doc/plots/tuning.png tt=$(SWEEPS)/osc-tt/spec/osc/tt/tuning.csv
+
+# regulator offset with the resistors and capacitors low at the slow corner
+osc-passives:
+	signoff sim $(CONFIG) osc --corner ss --at rspread=0.8 --at cspread=0.9 --out build/crossings/osc-ss-passives

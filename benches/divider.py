@@ -1,5 +1,12 @@
-"""Divider bench: output buffer, prescaler and counters on transistors, fb into a kit inverter."""
+"""Divider bench: output buffer, prescaler and counters on transistors, fb into a kit inverter.
 
+Every ratio 12 to 24 is checked in one run at each bound of the oscillator's range with its
+margin (13.2, then 12 GHz) and at each low bound (0.5, then 1.0 GHz); a bound is tried only when
+the one before it fails. DIVIDER_SEARCH=full bisects 12 to 20 and 0.5 to 1.0 GHz instead.
+"""
+
+import os
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +18,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spicerun  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
-from divider_measure import highest_passing, lowest_passing, period_counts, segment_faults  # noqa: E402
+from divider_measure import (first_passing, highest_passing, lowest_passing, period_counts,  # noqa: E402
+                              segment_faults)
 
 DRIVER = "INVx1_ASAP7_75t_R"
 SOURCE_OHM = 1000
@@ -38,6 +46,13 @@ PERIODS = 3
 
 FMAX_LOW, FMAX_HIGH, FMAX_STEP = 12.0, 20.0, 0.25
 FMIN_LOW, FMIN_HIGH, FMIN_STEP = 0.5, 1.0, 0.25
+FMAX_BOUNDS = (13.2, 12.0)
+FMIN_BOUNDS = (0.5, 1.0)
+# at the low bounds each ratio runs one period: leakage of the dynamic nodes, not speed, is at
+# stake there, and the long input period lets the step grow between edges
+SLOW_PERIODS = 1
+SLOW_SETTLE_CYCLES = 2
+SLOW_STEPS = (20e-12, 4e-12)
 RELOAD_GHZ = 12.0
 RELOAD_CASES = 10
 RELOAD_PAIR = (16, 15)
@@ -163,12 +178,13 @@ def deck_text(c, clock, schedule, tstop, out, step):
 _coarse_failed = []
 
 
-def simulate(c, name, clock, schedule, tstop):
+def simulate(c, name, clock, schedule, tstop, steps=STEPS):
     """Run one deck; returns the input's and fb's rising edges and the waveforms."""
     folder = c["dir"] / "divider" / name
     out = "wave.txt"
     wall = time.time()
-    for step in STEPS[1:] if _coarse_failed else STEPS:
+    tried = steps[1:] if steps == STEPS and _coarse_failed else steps
+    for step in tried:
         text = spicerun.deck(f"zaptile divider bench {name}",
                              deck_text(c, clock, schedule, tstop, out, step), c)
         (folder / out).unlink(missing_ok=True)
@@ -178,10 +194,11 @@ def simulate(c, name, clock, schedule, tstop):
             spicerun.reached_end(wave["time"], tstop)
             break
         except spicerun.SimulationError as exc:
-            if step == STEPS[-1]:
+            if step == tried[-1]:
                 raise
-            _coarse_failed.append(name)
-            print(f"{name}: {exc}; again at {STEPS[-1] * 1e12:.1f} ps", file=sys.stderr)
+            if steps == STEPS:
+                _coarse_failed.append(name)
+            print(f"{name}: {exc}; again at {tried[-1] * 1e12:.1f} ps", file=sys.stderr)
     level = c["vdd"] / 2
     rises = crossings(wave["time"], wave["ck_src"], level, "rise")
     fb = crossings(wave["time"], wave["fb"], level, "rise")
@@ -189,33 +206,33 @@ def simulate(c, name, clock, schedule, tstop):
     return rises, fb, wave
 
 
-def sequence(first, order, freq, t_start):
-    """Schedule running each ratio of order for PERIODS whole periods after its load; the first
-    ratio runs from power-up and has PERIODS + 1 periods after t_start."""
+def sequence(first, order, freq, t_start, periods=PERIODS, settle=SETTLE_CYCLES):
+    """Schedule running each ratio of order for periods whole periods after its load; the first
+    ratio runs from power-up and has periods + 1 periods after t_start."""
     period = 1.0 / freq
     schedule = Schedule(first)
-    t = t_start + ((PERIODS + 1) * first + TAIL_CYCLES) * period
+    t = t_start + ((periods + 1) * first + TAIL_CYCLES) * period
     previous = first
     for ratio in order:
         schedule.change(ratio, t - 6 * period, t - 3 * period, t)
-        t += (previous + SETTLE_CYCLES + PERIODS * ratio + TAIL_CYCLES) * period
+        t += (previous + settle + periods * ratio + TAIL_CYCLES) * period
         previous = ratio
     return schedule, t
 
 
-def check(c, name, freq, ratios, warm=False):
+def check(c, name, freq, ratios, warm=False, periods=PERIODS, settle=SETTLE_CYCLES, steps=STEPS):
     """True when every ratio of the sequence counts right at freq (GHz). With warm, power-up
     runs at WARM_GHZ and only periods wholly at freq are judged."""
     f = freq * 1e9
     fast = WARM_GHZ * 1e9 if warm else f
     t_switch = LEAD + START_CYCLES / fast
-    schedule, tstop = sequence(ratios[0], ratios[1:], f, t_switch)
+    schedule, tstop = sequence(ratios[0], ratios[1:], f, t_switch, periods, settle)
     clock = clock_edges(f, tstop, (START_CYCLES, fast) if warm else None)
-    rises, fb, _ = simulate(c, name, clock, schedule, tstop)
+    rises, fb, _ = simulate(c, name, clock, schedule, tstop, steps)
     counts, ends = period_counts(rises, fb)
     start = t_switch + (ratios[0] - 0.5) / f if warm else t_switch
     faults, torn, right = segment_faults(counts, ends, schedule.segments, start)
-    ok = faults == 0 and min(right) >= PERIODS
+    ok = faults == 0 and min(right) >= periods
     print(f"{name}: {freq:.2f} GHz ratios {ratios}: periods right {right}, faults {faults}, "
           f"{'pass' if ok else 'FAIL'}", file=sys.stderr)
     if not ok:
@@ -301,6 +318,27 @@ def main():
             raise MeasureError(f"the divider fails at {FMIN_HIGH} GHz")
         return fmin
 
+    def top_bounds():
+        fmax = first_passing(full, FMAX_BOUNDS)
+        if fmax is None:
+            raise MeasureError(f"the divider fails at {FMAX_BOUNDS[-1]} GHz")
+        return fmax
+
+    def bottom_bounds():
+        def slow_all(freq):
+            return check(c, f"slow_all_{freq:.2f}".replace(".", "p"), freq, SWEEP_ORDER, warm=True,
+                         periods=SLOW_PERIODS, settle=SLOW_SETTLE_CYCLES, steps=SLOW_STEPS)
+        fmin = first_passing(slow_all, FMIN_BOUNDS)
+        if fmin is None:
+            raise MeasureError(f"the divider fails at {FMIN_BOUNDS[-1]} GHz")
+        return fmin
+
+    search = os.environ.get("DIVIDER_SEARCH", "bounds")
+    if search not in ("bounds", "full"):
+        raise ValueError(f"DIVIDER_SEARCH is {search!r}, not bounds or full")
+    if search == "bounds":
+        top, bottom = top_bounds, bottom_bounds
+
     with ThreadPoolExecutor(WORKERS) as pool:
         jobs = [pool.submit(job) for job in (bottom, top, lambda: reload_sweep(c), lambda: power(c))]
         fmin, fmax, (torn, cases), power_w = [job.result() for job in jobs]
@@ -310,7 +348,8 @@ def main():
     spicerun.figure("torn_loads", torn)
     spicerun.figure("reload_cases", cases)
     spicerun.figure("power_uw", power_w * 1e6)
-    print(f"divider bench: {time.time() - started:.0f} s", file=sys.stderr)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time()
+    print(f"divider bench: {cpu:.0f} s cpu, {time.time() - started:.0f} s wall", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -117,3 +117,14 @@ def lowest_passing(passes, low, high, step, max_steps=12):
         else:
             bad = mid
     return good
+
+
+def first_passing(passes, values):
+    """The first of values, in the order given, where passes holds; None when none does."""
+    values = list(values)
+    if not values:
+        raise MeasureError("no values to try")
+    for value in values:
+        if passes(value):
+            return value
+    return None

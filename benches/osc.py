@@ -1,8 +1,14 @@
 #!/usr/bin/env python3
-"""Oscillator bench: regulator, ring, level shifter and output buffer in a chain, every band
-swept over the control window and the control's extremes. Prints the tuning figures."""
+"""Oscillator bench: regulator, ring, level shifter and output buffer in a chain, with the
+prescaler as the buffer's load. Prints the tuning figures.
+
+Two runs step the band bits through kit inverters with the control held at one window end; each
+run starts at one of the control's extremes. At the ss corner a third run holds band 0 at the
+floor at -40 C. OSC_SWEEP=full runs every band on its own at seven control levels instead.
+"""
 
 import csv
+import os
 import resource
 import sys
 import time as clock
@@ -14,8 +20,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np
 
 import spicerun
-from measure import MeasureError
-from osc_measure import farthest, kvco, overlap_pct, segments, step_figures
+from measure import MeasureError, crossings
+from osc_measure import (cycle_mean, farthest, full_swing_edges, kvco, overlap_pct, segments,
+                         step_figures)
 
 BANDS = 16
 WINDOW = [0.42, 0.50, 0.58, 0.66, 0.74]
@@ -135,10 +142,182 @@ def run_all(c):
     return [results[b] for b in range(BANDS)]
 
 
-def main():
-    began = clock.process_time()
-    wall = clock.time()
-    c = spicerun.corner()
+# one-run sweeps: (band, control as a share of vdd, length ns, settling ns) a step
+DRIVER = "INVx1_ASAP7_75t_R"
+EDGE_PS_BAND = 20.0
+LOW_STEP = 3e-12
+HIGH_STEP = 2e-12
+# vreg comes down only as fast as the ring drains it, so the heaviest band takes the start-up and
+# the floor comes last; slow bands get three periods at ss after settling
+LOW_STEPS = ([(15, 0.42, 2.6, 1.6)] + [(b, 0.42, 1.5, 0.35) for b in range(14, 5, -1)]
+             + [(b, 0.42, 2.0, 0.35) for b in range(5, -1, -1)] + [(0, 0.0, 4.5, 2.0)])
+HIGH_STEPS = ([(15, 1.0, 2.5, 1.3), (15, 0.74, 1.4, 0.5)] + [(b, 0.74, 1.3, 0.3) for b in range(14, -1, -1)])
+COLD_TEMP = -40.0
+COLD_STEPS = [(15, 0.42, 2.0, 1.0), (0, 0.0, 6.0, 3.0)]
+COLD_EDGES = 4
+
+
+def timeline(steps):
+    """Start and end (s) of each step."""
+    starts, t = [], 0.0
+    for _, _, length, _ in steps:
+        starts.append(t)
+        t += length * 1e-9
+    return starts, [s + length * 1e-9 for s, (_, _, length, _) in zip(starts, steps)]
+
+
+def step_pwl(values, starts, edge):
+    points = [(0.0, values[0])]
+    for t, v in zip(starts[1:], values[1:]):
+        if v != points[-1][1]:
+            points += [(t, points[-1][1]), (t + edge, v)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:.5g}" for t, v in points) + ")"
+
+
+def band_sources(steps, starts, vdd):
+    """Band bits of each step, each from a kit inverter fed through a source resistance, so the
+    source carries the inverse level."""
+    lines = []
+    for bit in range(4):
+        name = f"band{bit}"
+        levels = [0.0 if (band >> bit) & 1 else vdd for band, _, _, _ in steps]
+        lines += [f"V{name}_src {name}_s 0 {step_pwl(levels, starts, EDGE_PS_BAND * 1e-12)}",
+                  f"R{name}_src {name}_s {name}_a 1k",
+                  f"C{name}_src {name}_a 0 1f",
+                  f"x{name} 0 vdd {name}_a {name} {DRIVER}"]
+    return "\n".join(lines)
+
+
+def chain_deck(title, c, steps, step, out, temp=None):
+    starts, ends = timeline(steps)
+    vtune = step_pwl([level * c["vdd"] for _, level, _, _ in steps], starts, 50e-12)
+    body = f"""
+Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
+Vpd pd_a 0 pwl(0 {{vdd}} 0.5n {{vdd}} 1n 0)
+Rpd pd_a pd_i 1k
+xpd 0 vdd pd_i pd_n {DRIVER}
+{band_sources(steps, starts, c["vdd"])}
+
+* control through the filter's R2
+Vtune vt 0 {vtune}
+Rtune vt vtune {{800*rspread}}
+
+xbias vdd 0 pd_n nbias pbias cgm_bias
+xreg vdd 0 vtune vreg nbias pd_n regulator
+xring vreg 0 band3 band2 band1 band0 ph ring
+xls vreg vdd 0 ph ck level_shifter
+xbuf vdd 0 ck clk_out ck6 outbuf
+Cclk clk_out 0 {{10f*cspread}}
+* the prescaler loads ck6; its own output sees the counters' clock input
+xpsc vdd 0 ck6 0 pre prescaler
+Cpre pre 0 {{1f*cspread}}
+
+.options method=trap
+{f".temp {temp:g}" if temp is not None else ""}
+.control
+tran {step:.3g} {ends[-1]:.6g} 0 {step:.3g} uic
+wrdata {out} v(clk_out) v(vreg)
+.endc
+"""
+    return spicerun.deck(title, body, c), starts, ends
+
+
+def chain_run(c, name, steps, step, temp=None):
+    """Run the steps; returns the waveforms with the steps' starts and ends."""
+    deck, starts, ends = chain_deck(f"osc {name}", c, steps, step, f"{name}.txt", temp)
+    folder = c["dir"] / name
+    spicerun.run(deck, name, folder)
+    wave = spicerun.read_wrdata(folder / f"{name}.txt", ["clk_out", "vreg"])
+    spicerun.reached_end(wave["time"], ends[-1])
+    return wave, starts, ends
+
+
+def step_results(c, wave, steps, starts, ends):
+    """Frequency, duty and cycle-mean vreg of each step."""
+    vdd = c["vdd"]
+    t = wave["time"]
+    out = []
+    for (band, level, _, settle), a, b in zip(steps, starts, ends):
+        a = max(a, t[0])
+        (i, j), = segments(t, [a], [b], settle * 1e-9)
+        f, d = step_figures(t, wave["clk_out"], vdd / 2, [(i, j)], min_cycles=2)
+        v = cycle_mean(t, wave["vreg"], wave["clk_out"], vdd / 2, a + settle * 1e-9, b)
+        out.append((band, level, f[0], d[0], v))
+    return out
+
+
+def cold_floor(c):
+    """Band 0 with the control at 0 V at COLD_TEMP: clk_out's full-swing edges and frequency."""
+    vdd = c["vdd"]
+    wave, starts, ends = chain_run(c, "cold", COLD_STEPS, LOW_STEP, temp=COLD_TEMP)
+    t = wave["time"]
+    start = starts[-1] + COLD_STEPS[-1][3] * 1e-9
+    edges = full_swing_edges(t, wave["clk_out"], vdd, start, ends[-1])
+    freq = None
+    if edges >= COLD_EDGES:
+        rises = crossings(t, wave["clk_out"], vdd / 2, "rise")
+        rises = rises[rises >= start]
+        freq = (len(rises) - 1) / (rises[-1] - rises[0])
+    vreg = float(np.mean(wave["vreg"][t >= start]))
+    return edges, freq, vreg
+
+
+def main_ends(c):
+    vdd = c["vdd"]
+    with ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(chain_run, c, "low", LOW_STEPS, LOW_STEP),
+                pool.submit(chain_run, c, "high", HIGH_STEPS, HIGH_STEP)]
+        runs = [job.result() for job in jobs]
+    low = step_results(c, runs[0][0], LOW_STEPS, *runs[0][1:])
+    high = step_results(c, runs[1][0], HIGH_STEPS, *runs[1][1:])
+    at_low = {band: r for band, level, *r in low if level == WINDOW[0]}
+    at_high = {band: r for band, level, *r in high if level == WINDOW[-1]}
+    floor = [r for band, level, *r in low if level == 0.0][0]
+    reach = [r for band, level, *r in high if level == 1.0][0]
+    bands = range(BANDS)
+    if sorted(at_low) != list(bands) or sorted(at_high) != list(bands):
+        raise MeasureError("a band is missing at a window end")
+
+    with open(c["dir"] / "ends.csv", "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["band", "vtune_v", "vreg_v", "freq_ghz", "duty_pct"])
+        for b in bands:
+            for level, table in ((WINDOW[0], at_low), (WINDOW[-1], at_high)):
+                f, d, v = table[b]
+                out.writerow([b, f"{level * vdd:.4f}", f"{v:.4f}", f"{f / 1e9:.4f}", f"{100 * d:.2f}"])
+
+    log = []
+    for b in bands:
+        (f0, d0, v0), (f1, d1, v1) = at_low[b], at_high[b]
+        log.append(f"band {b:2d}: {f0 / 1e9:6.3f} to {f1 / 1e9:6.3f} GHz, duty {100 * d0:.1f} and "
+                   f"{100 * d1:.1f}%, vreg - vtune {1e3 * (v0 - WINDOW[0] * vdd):+.1f} and "
+                   f"{1e3 * (v1 - WINDOW[-1] * vdd):+.1f} mV")
+    log.append(f"floor: band 0 at {floor[0] / 1e9:.3f} GHz, vreg {floor[2]:.4f} V; "
+               f"reach: band 15 at {reach[0] / 1e9:.3f} GHz, vreg {reach[2]:.4f} V")
+    f_lo = np.array([at_low[b][0] for b in bands])
+    f_hi = np.array([at_high[b][0] for b in bands])
+    duties = [at_low[b][1] for b in bands] + [at_high[b][1] for b in bands]
+    offsets = ([at_low[b][2] - WINDOW[0] * vdd for b in bands]
+               + [at_high[b][2] - WINDOW[-1] * vdd for b in bands])
+    figures = {
+        "f_low_ghz": f_lo[0] / 1e9,
+        "f_high_ghz": f_hi[-1] / 1e9,
+        "overlap_pct": overlap_pct(f_lo, f_hi),
+        "f_reach_ghz": reach[0] / 1e9,
+        "f_floor_ghz": floor[0] / 1e9,
+        "duty_pct": 100 * farthest(duties, 0.5),
+        "vreg_offset_mv": 1e3 * abs(farthest(offsets, 0.0)),
+    }
+    if c["name"] == "ss":
+        edges, freq, vreg = cold_floor(c)
+        log.append(f"floor at {COLD_TEMP:g} C: {edges} full-swing clk_out edges, vreg {vreg:.4f} V")
+        figures["floor_cold_edges"] = edges
+        if freq is not None:
+            figures["floor_cold_ghz"] = freq / 1e9
+    return figures, log
+
+
+def main_sweep(c):
     results = run_all(c)
     freqs = np.array([r[0] for r in results])
     duties = np.array([r[1] for r in results])
@@ -154,13 +333,31 @@ def main():
 
     window = slice(1, 1 + len(WINDOW))
     vwin = np.array(WINDOW) * c["vdd"]
-    spicerun.figure("f_low_ghz", freqs[0, 1] / 1e9)
-    spicerun.figure("f_high_ghz", freqs[-1, len(WINDOW)] / 1e9)
-    spicerun.figure("overlap_pct", overlap_pct(freqs[:, 1], freqs[:, len(WINDOW)]))
-    spicerun.figure("f_reach_ghz", freqs[-1].max() / 1e9)
-    spicerun.figure("f_floor_ghz", freqs[0].min() / 1e9)
-    spicerun.figure("duty_pct", 100 * farthest(duties[:, window].ravel(), 0.5))
-    spicerun.figure("kvco_ghz_per_v", kvco(vwin, freqs[:, window], 4.5e9, 0.58 * c["vdd"]) / 1e9)
+    figures = {
+        "f_low_ghz": freqs[0, 1] / 1e9,
+        "f_high_ghz": freqs[-1, len(WINDOW)] / 1e9,
+        "overlap_pct": overlap_pct(freqs[:, 1], freqs[:, len(WINDOW)]),
+        "f_reach_ghz": freqs[-1].max() / 1e9,
+        "f_floor_ghz": freqs[0].min() / 1e9,
+        "duty_pct": 100 * farthest(duties[:, window].ravel(), 0.5),
+        "vreg_offset_mv": 1e3 * abs(farthest((vregs[:, window] - vwin).ravel(), 0.0)),
+        "kvco_ghz_per_v": kvco(vwin, freqs[:, window], 4.5e9, 0.58 * c["vdd"]) / 1e9,
+    }
+    return figures, []
+
+
+def main():
+    began = clock.process_time()
+    wall = clock.time()
+    c = spicerun.corner()
+    sweep = os.environ.get("OSC_SWEEP", "ends")
+    if sweep not in ("ends", "full"):
+        raise spicerun.SimulationError(f"OSC_SWEEP is {sweep!r}, not ends or full")
+    figures, log = main_ends(c) if sweep == "ends" else main_sweep(c)
+    for line in log:
+        print(line, file=sys.stderr)
+    for name, value in figures.items():
+        spicerun.figure(name, value)
     # the child ngspice runs are counted as well
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + clock.process_time() - began
     print(f"osc at {c['name']}: {cpu:.0f} s cpu, {clock.time() - wall:.0f} s wall", file=sys.stderr)

@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from measure import MeasureError, duty, frequency
+from measure import MeasureError, crossings, duty, frequency
 
 
 def segments(time, starts, ends, settle):
@@ -31,6 +31,38 @@ def step_figures(time, wave, level, spans, min_cycles=3):
         freqs.append(frequency(t, w, level, start=t[0], min_cycles=min_cycles))
         duties.append(duty(t, w, level, start=t[0]))
     return np.array(freqs), np.array(duties)
+
+
+def cycle_mean(time, wave, clock, level, start, stop):
+    """Mean of wave over the whole clock cycles (rising edges at level) between start and stop,
+    so that the ring's ripple on a supply averages out."""
+    time = np.asarray(time, dtype=float)
+    edges = crossings(time, clock, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 2:
+        raise MeasureError(f"{len(edges)} clock edges between {start:.3g} and {stop:.3g} s, need 2")
+    grid = np.linspace(edges[0], edges[-1], 2001)
+    return float(np.mean(np.interp(grid, time, np.asarray(wave, dtype=float))))
+
+
+def full_swing_edges(time, wave, vdd, start, stop):
+    """Rising edges between start and stop that pass from under 10% to over 90% of vdd."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or len(time) < 2 or not np.all(np.isfinite(wave)):
+        raise MeasureError("time and wave must be equal, finite and two points or more")
+    if time[0] > start or time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"waveform does not cover {start:.3g} to {stop:.3g} s")
+    keep = (time >= start) & (time <= stop)
+    w = wave[keep]
+    count, low = 0, False
+    for value in w:
+        if value < 0.1 * vdd:
+            low = True
+        elif value > 0.9 * vdd and low:
+            count += 1
+            low = False
+    return count
 
 
 def overlap_pct(f_lo, f_hi, low=3.0e9, high=6.0e9):

@@ -1,26 +1,48 @@
 * regulator: unity-gain follower, vreg = vtune, held between a floor and a top
-* the floor input sits in parallel with vtune, so the pair follows the larger of the two;
-* the cascode on that side has its gate at vtop, so the pair follows the lesser of that and vtop
+* both limits are separate comparators acting on the pass gate, so the follower's pair stays
+* clear of them over the whole window; a limit folded into the pair was soft by several
+* thermal voltages and pulled vreg off vtune at both window ends when hot
 
 .subckt regulator vdd vss vtune vreg nbias pd_n
-* reference ladder
+* references
 Rla vdd vtop {44k*rspread}                     ; vtop at 0.78 vdd, sets the reach at ff
-Rlb vtop vfl {88k*rspread}                     ; vfl at 0.34 vdd, sets the floor
-Rlc vfl ven {68k*rspread}                      ; 3.5 uA at tt
-Nlen ven pd_n vss vss nmos_lvt nfin=4 l=20n    ; ladder off in power-down
+Rlb vtop ven {156k*rspread}                    ; 3.5 uA at tt
+Rf vdd vfl {240k*rspread}                      ; about 1.9 uA into the floor diode
+Nfd ven ven vfl vfl pmos_slvt nfin=1 l=20n     ; floor is one slvt threshold, high when cold as the ring is slow
+Nlen ven pd_n vss vss nmos_lvt nfin=4 l=20n    ; references off in power-down
 
-* ota
-Ntail t nbias ten vss nmos_lvt nfin=20 l=40n   ; 20 uA, mirror of the cgm diode
-Nten ten pd_n vss vss nmos_lvt nfin=16 l=20n   ; tail switch, few mV drop
-N1 y vtune t vss nmos_slvt nfin=16 l=100n      ; input, slvt for the low window end, long for gain and flicker
-Nfl y vfl t vss nmos_slvt nfin=16 l=100n       ; floor input, twin of N1
-Ntop g vtop y vss nmos_slvt nfin=16 l=100n     ; top: stacked on the inputs, twin of N1 for a sharp corner
-N2 d2 vreg t vss nmos_slvt nfin=16 l=100n      ; feedback input
-Np2 d2 d2 vdd vdd pmos_lvt nfin=8 l=100n       ; mirror diode, long for gain
-Np1 g d2 vdd vdd pmos_lvt nfin=8 l=100n        ; mirror output
+* follower
+Ntail t nbias vss vss nmos_lvt nfin=20 l=40n   ; 20 uA, mirror of the cgm diode
+N1 g vtune t vss nmos_slvt nfin=16 l=100n      ; input, slvt for the low window end, long for gain and flicker
+N2 d2 vreg t vss nmos_slvt nfin=16 l=100n      ; feedback input, twin of N1
+Np2 d2 d2 vdd vdd pmos_slvt nfin=48 l=100n     ; mirror diode, wide so d2 sits near the pass gate's level
+Np1 g d2 vdd vdd pmos_slvt nfin=48 l=100n      ; mirror output
+
+* top: pulls the pass gate up once vreg passes vtop
+Nct tc nbias vss vss nmos_lvt nfin=4 l=40n     ; 4 uA
+Nca ca vtop tc vss nmos_slvt nfin=4 l=100n     ; small pair, long for a sharp limit
+Ncb cb vreg tc vss nmos_slvt nfin=4 l=100n     ; twin of Nca
+Npa ca ca vdd vdd pmos_slvt nfin=4 l=100n      ; mirror, long for gain
+Npb cb ca vdd vdd pmos_slvt nfin=4 l=100n      ; holds cb at vdd below vtop
+Npc g cb vdd vdd pmos_lvt nfin=4 l=40n         ; outdrives the follower, slow enough to settle without a kick
+
+* floor: pulls the pass gate down once vreg falls under vfl
+Nfp pb nbias vss vss nmos_lvt nfin=2 l=40n     ; 2 uA into a local pmos bias
+Npbd pb pb vdd vdd pmos_lvt nfin=2 l=40n       ; diode, equal to the cgm mirror
+Nft tf pb vdd vdd pmos_lvt nfin=4 l=40n        ; 4 uA, pmos pair for the low input level
+Nfa fa vfl tf vdd pmos_slvt nfin=4 l=100n      ; small pair, long for a sharp limit
+Nfb fo vreg tf vdd pmos_slvt nfin=4 l=100n     ; twin of Nfa
+Nma fa fa vss vss nmos_slvt nfin=4 l=100n      ; mirror, long for gain
+Nmb fo fa vss vss nmos_slvt nfin=4 l=100n      ; holds fo at ground above vfl
+Nfc g fo vss vss nmos_lvt nfin=4 l=40n         ; outdrives the follower, slow enough to settle without a kick
+
+* fo floats high in power-down and would turn the pass on at power-up; hold it low
+Npdi pdb pd_n vdd vdd pmos_lvt nfin=1 l=20n    ; pd_n inverter, minimum
+Npdj pdb pd_n vss vss nmos_lvt nfin=1 l=20n    ; pd_n inverter, minimum
+Nfoff fo pdb vss vss nmos_lvt nfin=1 l=20n     ; minimum, fo has only gate load
 
 * pass
-Npass vreg g vdd vdd pmos_slvt nfin=48 l=20n   ; top band at 0.17 V drop with the gate above the ota's cascode
+Npass vreg g vdd vdd pmos_slvt nfin=32 l=20n   ; top band at ff within the follower's gate range
 Npoff g pd_n vdd vdd pmos_lvt nfin=2 l=20n     ; pass off in power-down
 Cd vreg vss {200f*cspread}                     ; dominant pole, ring supply decoupling
 
@@ -28,9 +50,15 @@ Cw_vtop vtop vss {cwire*cspread}
 Cw_vfl vfl vss {cwire*cspread}
 Cw_ven ven vss {cwire*cspread}
 Cw_t t vss {cwire*cspread}
-Cw_ten ten vss {cwire*cspread}
-Cw_y y vss {cwire*cspread}
 Cw_g g vss {cwire*cspread}
 Cw_d2 d2 vss {cwire*cspread}
+Cw_tc tc vss {cwire*cspread}
+Cw_ca ca vss {cwire*cspread}
+Cw_cb cb vss {cwire*cspread}
+Cw_pb pb vss {cwire*cspread}
+Cw_tf tf vss {cwire*cspread}
+Cw_fa fa vss {cwire*cspread}
+Cw_fo fo vss {cwire*cspread}
+Cw_pdb pdb vss {cwire*cspread}
 Cw_vreg vreg vss {cwire*cspread}
 .ends regulator

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from measure import MeasureError  # noqa: E402
-from divider_measure import highest_passing, lowest_passing, period_counts, segment_faults  # noqa: E402
+from divider_measure import first_passing, highest_passing, lowest_passing, period_counts, segment_faults  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -133,3 +133,25 @@ def test_lowest_passing_finds_the_edge(edge):
 def test_lowest_passing_bounds():
     assert lowest_passing(lambda f: True, 0.5, 1.0, 0.25) == 0.5
     assert lowest_passing(lambda f: False, 0.5, 1.0, 0.25) is None
+
+
+def test_first_passing_takes_bounds_in_order():
+    tried = []
+
+    def passes(f):
+        tried.append(f)
+        return f <= 12.5
+
+    assert first_passing(passes, [13.2, 12.0]) == 12.0
+    assert tried == [13.2, 12.0]
+    tried.clear()
+    assert first_passing(passes, [12.0, 13.2]) == 12.0
+    assert tried == [12.0]
+    assert first_passing(lambda f: f >= 0.75, [0.5, 1.0]) == 1.0
+    assert first_passing(lambda f: True, [0.5, 1.0]) == 0.5
+
+
+def test_first_passing_none_and_empty():
+    assert first_passing(lambda f: False, [13.2, 12.0]) is None
+    with pytest.raises(MeasureError):
+        first_passing(lambda f: True, [])

@@ -128,3 +128,39 @@ def test_garbled_or_missing_table_fails():
         om.read_table(CASES / "osc_garbled.csv")
     with pytest.raises(om.MeasureError):
         om.read_table(CASES / "osc_absent.csv")
+
+
+def test_cycle_mean_takes_whole_cycles():
+    t = np.linspace(0, 4e-9, 40001)
+    clock = square(t, 2e9, 0.5, 0.1e-9)
+    supply = 0.3 + 0.02 * np.sin(2 * np.pi * 2e9 * t) + np.where(t > 3.9e-9, 0.2, 0.0)
+    assert om.cycle_mean(t, supply, clock, 0.35, 0.0, 3.8e-9) == pytest.approx(0.3, abs=2e-4)
+    ramp = 0.2 + 0.1 * t / 4e-9
+    mean = om.cycle_mean(t, ramp, clock, 0.35, 0.0, 4e-9)
+    assert mean == pytest.approx(0.2 + 0.1 * 1.85e-9 / 4e-9, abs=2e-4)
+
+
+def test_cycle_mean_needs_two_edges():
+    t = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(om.MeasureError):
+        om.cycle_mean(t, np.full_like(t, 0.3), square(t, 0.8e9, 0.5, 0.1e-9), 0.35, 0.0, 1e-9)
+
+
+def test_full_swing_edges_count_only_rail_to_rail():
+    t = np.linspace(0, 4e-9, 40001)
+    full = square(t, 1e9, 0.5, 0.25e-9)
+    assert om.full_swing_edges(t, full, 0.7, 0.0, 4e-9) == 4
+    assert om.full_swing_edges(t, full, 0.7, 2e-9, 4e-9) == 2
+    partial = 0.44 + 0.4 * full
+    assert om.full_swing_edges(t, partial, 0.7, 0.0, 4e-9) == 0
+    assert om.full_swing_edges(t, np.full_like(t, 0.7), 0.7, 0.0, 4e-9) == 0
+
+
+def test_full_swing_edges_refuse_garbled_input():
+    t = np.linspace(0, 4e-9, 401)
+    with pytest.raises(om.MeasureError):
+        om.full_swing_edges(t, np.full_like(t, np.nan), 0.7, 0.0, 4e-9)
+    with pytest.raises(om.MeasureError):
+        om.full_swing_edges(t, np.zeros(400), 0.7, 0.0, 4e-9)
+    with pytest.raises(om.MeasureError):
+        om.full_swing_edges(t, np.zeros_like(t), 0.7, 0.0, 5e-9)
