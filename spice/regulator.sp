@@ -1,13 +1,13 @@
 * regulator: unity-gain follower, vreg = vtune, held between a floor and a top
-* both limits are separate comparators acting on the pass gate, so the follower's pair stays
-* clear of them over the whole window; a limit folded into the pair was soft by several
-* thermal voltages and pulled vreg off vtune at both window ends when hot
+* a floor input wired in parallel with vtune, or a top device stacked on it, is soft by several
+* thermal voltages and pulled vreg off vtune at both window ends when hot; the floor input is
+* therefore switched in only by a comparator on vtune, and the top is a comparator on vreg
 
 .subckt regulator vdd vss vtune vreg nbias pd_n
 * references
 Rla vdd vtop {44k*rspread}                     ; vtop at 0.78 vdd, sets the reach at ff
 Rlb vtop ven {156k*rspread}                    ; 3.5 uA at tt
-Rf vdd vfl {240k*rspread}                      ; about 1.9 uA into the floor diode
+Rf vdd vfl {160k*rspread}                      ; about 2.7 uA into the floor diode
 Nfd ven ven vfl vfl pmos_slvt nfin=1 l=20n     ; floor is one slvt threshold, high when cold as the ring is slow
 Nlen ven pd_n vss vss nmos_lvt nfin=4 l=20n    ; references off in power-down
 
@@ -26,17 +26,18 @@ Npa ca ca vdd vdd pmos_slvt nfin=4 l=100n      ; mirror, long for gain
 Npb cb ca vdd vdd pmos_slvt nfin=4 l=100n      ; holds cb at vdd below vtop
 Npc g cb vdd vdd pmos_lvt nfin=4 l=40n         ; outdrives the follower, slow enough to settle without a kick
 
-* floor: pulls the pass gate down once vreg falls under vfl
+* floor: vfl joins the follower's input once vtune falls under it
 Nfp pb nbias vss vss nmos_lvt nfin=2 l=40n     ; 2 uA into a local pmos bias
 Npbd pb pb vdd vdd pmos_lvt nfin=2 l=40n       ; diode, equal to the cgm mirror
 Nft tf pb vdd vdd pmos_lvt nfin=4 l=40n        ; 4 uA, pmos pair for the low input level
 Nfa fa vfl tf vdd pmos_slvt nfin=4 l=100n      ; small pair, long for a sharp limit
-Nfb fo vreg tf vdd pmos_slvt nfin=4 l=100n     ; twin of Nfa
+Nfb fo vtune tf vdd pmos_slvt nfin=4 l=100n    ; twin of Nfa
 Nma fa fa vss vss nmos_slvt nfin=4 l=100n      ; mirror, long for gain
 Nmb fo fa vss vss nmos_slvt nfin=4 l=100n      ; holds fo at ground above vfl
-Nfc g fo vss vss nmos_lvt nfin=4 l=40n         ; outdrives the follower, slow enough to settle without a kick
+Nfl g vfl s2 vss nmos_slvt nfin=16 l=100n      ; floor input, twin of N1
+Nsw s2 fo t vss nmos_lvt nfin=16 l=20n         ; floor input's switch, few mV drop
 
-* fo floats high in power-down and would turn the pass on at power-up; hold it low
+* fo floats in power-down; hold it low
 Npdi pdb pd_n vdd vdd pmos_lvt nfin=1 l=20n    ; pd_n inverter, minimum
 Npdj pdb pd_n vss vss nmos_lvt nfin=1 l=20n    ; pd_n inverter, minimum
 Nfoff fo pdb vss vss nmos_lvt nfin=1 l=20n     ; minimum, fo has only gate load
@@ -59,6 +60,7 @@ Cw_pb pb vss {cwire*cspread}
 Cw_tf tf vss {cwire*cspread}
 Cw_fa fa vss {cwire*cspread}
 Cw_fo fo vss {cwire*cspread}
+Cw_s2 s2 vss {cwire*cspread}
 Cw_pdb pdb vss {cwire*cspread}
 Cw_vreg vreg vss {cwire*cspread}
 .ends regulator
