@@ -1,8 +1,10 @@
 """Divider bench: output buffer, prescaler and counters on transistors, fb into a kit inverter.
 
-Every ratio 12 to 24 is checked in one run at each bound of the oscillator's range with its
-margin (13.2, then 12 GHz) and at each low bound (0.5, then 1.0 GHz); a bound is tried only when
-the one before it fails. DIVIDER_SEARCH=full bisects 12 to 20 and 0.5 to 1.0 GHz instead.
+Every ratio 12 to 24 is checked in one run at the oscillator's reach with its margin (13.2 GHz,
+then 12 GHz), whose twelve P and S changes are also the reload cases, and the screen ratio at
+the low bounds (0.5, then 1.0 GHz); a bound is tried only when the one before it fails.
+DIVIDER_SEARCH=full bisects 12 to 20 and 0.5 to 1.0 GHz, confirms every ratio at the top, sweeps
+the reload at 12 GHz and adds the supply power at 6 GHz.
 """
 
 import os
@@ -48,11 +50,11 @@ FMAX_LOW, FMAX_HIGH, FMAX_STEP = 12.0, 20.0, 0.25
 FMIN_LOW, FMIN_HIGH, FMIN_STEP = 0.5, 1.0, 0.25
 FMAX_BOUNDS = (13.2, 12.0)
 FMIN_BOUNDS = (0.5, 1.0)
-# at the low bounds each ratio runs one period: leakage of the dynamic nodes, not speed, is at
-# stake there, and the long input period lets the step grow between edges
-SLOW_PERIODS = 1
-SLOW_SETTLE_CYCLES = 2
-SLOW_STEPS = (20e-12, 4e-12)
+# the bound checks judge one period a ratio; a change takes effect up to two old periods after
+# ld rises, so the settle covers the largest ratio. The kit inverter at the input stops ngspice
+# (timestep too small) with steps above 4 ps, so a slow run of every ratio is out of reach.
+BOUND_PERIODS = 1
+BOUND_SETTLE_CYCLES = 24
 RELOAD_GHZ = 12.0
 RELOAD_CASES = 10
 RELOAD_PAIR = (16, 15)
@@ -178,13 +180,12 @@ def deck_text(c, clock, schedule, tstop, out, step):
 _coarse_failed = []
 
 
-def simulate(c, name, clock, schedule, tstop, steps=STEPS):
+def simulate(c, name, clock, schedule, tstop):
     """Run one deck; returns the input's and fb's rising edges and the waveforms."""
     folder = c["dir"] / "divider" / name
     out = "wave.txt"
     wall = time.time()
-    tried = steps[1:] if steps == STEPS and _coarse_failed else steps
-    for step in tried:
+    for step in STEPS[1:] if _coarse_failed else STEPS:
         text = spicerun.deck(f"zaptile divider bench {name}",
                              deck_text(c, clock, schedule, tstop, out, step), c)
         (folder / out).unlink(missing_ok=True)
@@ -194,11 +195,10 @@ def simulate(c, name, clock, schedule, tstop, steps=STEPS):
             spicerun.reached_end(wave["time"], tstop)
             break
         except spicerun.SimulationError as exc:
-            if step == tried[-1]:
+            if step == STEPS[-1]:
                 raise
-            if steps == STEPS:
-                _coarse_failed.append(name)
-            print(f"{name}: {exc}; again at {tried[-1] * 1e12:.1f} ps", file=sys.stderr)
+            _coarse_failed.append(name)
+            print(f"{name}: {exc}; again at {STEPS[-1] * 1e12:.1f} ps", file=sys.stderr)
     level = c["vdd"] / 2
     rises = crossings(wave["time"], wave["ck_src"], level, "rise")
     fb = crossings(wave["time"], wave["fb"], level, "rise")
@@ -220,21 +220,29 @@ def sequence(first, order, freq, t_start, periods=PERIODS, settle=SETTLE_CYCLES)
     return schedule, t
 
 
-def check(c, name, freq, ratios, warm=False, periods=PERIODS, settle=SETTLE_CYCLES, steps=STEPS):
+def check(c, name, freq, ratios, warm=False, periods=PERIODS, settle=SETTLE_CYCLES, details=None):
     """True when every ratio of the sequence counts right at freq (GHz). With warm, power-up
-    runs at WARM_GHZ and only periods wholly at freq are judged."""
+    runs at WARM_GHZ and only periods wholly at freq are judged. details, a dict, receives the
+    torn periods, the number of changes and the phase of each ld rise after an fb edge (input
+    cycles)."""
     f = freq * 1e9
     fast = WARM_GHZ * 1e9 if warm else f
     t_switch = LEAD + START_CYCLES / fast
     schedule, tstop = sequence(ratios[0], ratios[1:], f, t_switch, periods, settle)
     clock = clock_edges(f, tstop, (START_CYCLES, fast) if warm else None)
-    rises, fb, _ = simulate(c, name, clock, schedule, tstop, steps)
+    rises, fb, _ = simulate(c, name, clock, schedule, tstop)
     counts, ends = period_counts(rises, fb)
     start = t_switch + (ratios[0] - 0.5) / f if warm else t_switch
     faults, torn, right = segment_faults(counts, ends, schedule.segments, start)
     ok = faults == 0 and min(right) >= periods
     print(f"{name}: {freq:.2f} GHz ratios {ratios}: periods right {right}, faults {faults}, "
           f"{'pass' if ok else 'FAIL'}", file=sys.stderr)
+    if details is not None:
+        phases = [(t_from - fb[fb <= t_from][-1]) * f for t_from, _ in schedule.segments[1:]
+                  if np.any(fb <= t_from)]
+        details.update(torn=torn, changes=len(schedule.segments) - 1, phases=phases)
+        print(f"{name}: ld rise at {np.round(phases, 1).tolist()} input cycles after an fb edge, "
+              f"torn {torn}", file=sys.stderr)
     if not ok:
         print(f"{name}: counts {counts.tolist()}", file=sys.stderr)
     return ok
@@ -319,16 +327,24 @@ def main():
         return fmin
 
     def top_bounds():
-        fmax = first_passing(full, FMAX_BOUNDS)
+        runs = {}
+
+        def every_ratio(freq):
+            runs[freq] = {}
+            return check(c, f"all_{freq:.2f}".replace(".", "p"), freq, SWEEP_ORDER,
+                         periods=BOUND_PERIODS, settle=BOUND_SETTLE_CYCLES, details=runs[freq])
+
+        fmax = first_passing(every_ratio, FMAX_BOUNDS)
         if fmax is None:
             raise MeasureError(f"the divider fails at {FMAX_BOUNDS[-1]} GHz")
-        return fmax
+        # the changes of that run are the reload cases: each ld rise falls at its own phase
+        return fmax, (runs[fmax]["torn"], runs[fmax]["changes"])
 
     def bottom_bounds():
-        def slow_all(freq):
-            return check(c, f"slow_all_{freq:.2f}".replace(".", "p"), freq, SWEEP_ORDER, warm=True,
-                         periods=SLOW_PERIODS, settle=SLOW_SETTLE_CYCLES, steps=SLOW_STEPS)
-        fmin = first_passing(slow_all, FMIN_BOUNDS)
+        def screen_slow(freq):
+            return check(c, f"slow_{freq:.2f}".replace(".", "p"), freq, SCREEN, warm=True,
+                         periods=BOUND_PERIODS, settle=BOUND_SETTLE_CYCLES)
+        fmin = first_passing(screen_slow, FMIN_BOUNDS)
         if fmin is None:
             raise MeasureError(f"the divider fails at {FMIN_BOUNDS[-1]} GHz")
         return fmin
@@ -337,17 +353,21 @@ def main():
     if search not in ("bounds", "full"):
         raise ValueError(f"DIVIDER_SEARCH is {search!r}, not bounds or full")
     if search == "bounds":
-        top, bottom = top_bounds, bottom_bounds
-
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(job) for job in (bottom, top, lambda: reload_sweep(c), lambda: power(c))]
-        fmin, fmax, (torn, cases), power_w = [job.result() for job in jobs]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            jobs = [pool.submit(job) for job in (bottom_bounds, top_bounds)]
+            fmin, (fmax, (torn, cases)) = [job.result() for job in jobs]
+        power_w = None
+    else:
+        with ThreadPoolExecutor(WORKERS) as pool:
+            jobs = [pool.submit(job) for job in (bottom, top, lambda: reload_sweep(c), lambda: power(c))]
+            fmin, fmax, (torn, cases), power_w = [job.result() for job in jobs]
 
     spicerun.figure("fmax_ghz", fmax)
     spicerun.figure("fmin_ghz", fmin)
     spicerun.figure("torn_loads", torn)
     spicerun.figure("reload_cases", cases)
-    spicerun.figure("power_uw", power_w * 1e6)
+    if power_w is not None:
+        spicerun.figure("power_uw", power_w * 1e6)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time()
     print(f"divider bench: {cpu:.0f} s cpu, {time.time() - started:.0f} s wall", file=sys.stderr)
 

@@ -87,3 +87,34 @@ as 1/rspread squared, about 1.56 times here). Which of the two sets the offset w
 Three met rows are close to their limits: the duty of 54.55% at ff, 125 C and 0.665 V (band 15
 at the window's top), the duty of 45.22% at ff against passives (band 13 at the window's low
 end), and the reach of 11.42 GHz against 12 GHz at ff against passives.
+
+## Oscillator after the regulator change
+
+The regulator now keeps its floor and top out of the follower's input pair. A comparator on vtune
+switches the floor input in only below vfl, and vfl is one slvt PMOS threshold, so it sits higher
+when cold. A second comparator on vreg lifts the pass gate above vtop. The slow, cold case is now
+part of the osc bench at the ss corner (band 0 with the control at 0 V at -40 C, rows
+osc_floor_cold and osc_floor_cold_clock), and the largest vreg minus vtune over the window is a row
+of its own (osc_vreg_offset).
+
+The passives crossing was run again with the bench's two band-stepping runs
+(`make osc-passives`, 166 s of CPU):
+
+| Figure | ss | ss, rspread 0.8, cspread 0.9 |
+|---|---|---|
+| f_low_ghz | 1.870 | 1.890 |
+| f_high_ghz | 7.050 | 7.098 |
+| overlap_pct | 89.76 | 88.41 |
+| f_reach_ghz | 7.837 | 7.949 |
+| f_floor_ghz | 1.410 | 1.693 |
+| duty_pct | 54.03 | 54.30 |
+| vreg_offset_mv | 8.04 | 7.72 |
+| floor_cold_ghz | 1.282 | 1.643 |
+| floor_cold_edges | 6 | 8 |
+
+With the resistors low, vreg now stays within 7.7 mV of vtune (41 to 73 mV before). The offset had
+come from the follower's bias current rather than from the ladder: the tail follows the cgm bias,
+1.56 times larger at rspread 0.8, and the mirror's diode then left its feedback device in triode at
+the window's top, while at light load the pass gate sat so near vdd that the mirror's output
+device left saturation. The crossings of the divider and the other crossings of the oscillator
+were not run again.
