@@ -42,12 +42,13 @@ SWEEPS = build/sweeps
 
 .PHONY: osc-sweep divider-search tuning osc-passives
 
-# every band at seven control levels, and the divider's whole search, at the typical corner
+# every band at seven control levels, and the divider's whole search, at the typical corner; the
+# verdict is not the point here (rows kept to ss are judged at tt too), the tables and logs are
 osc-sweep:
-	OSC_SWEEP=full signoff sim $(CONFIG) osc --corner tt --out $(SWEEPS)/osc-tt
+	-OSC_SWEEP=full signoff sim $(CONFIG) osc --corner tt --out $(SWEEPS)/osc-tt
 
 divider-search:
-	DIVIDER_SEARCH=full signoff sim $(CONFIG) divider --corner tt --out $(SWEEPS)/divider-tt
+	-DIVIDER_SEARCH=full signoff sim $(CONFIG) divider --corner tt --out $(SWEEPS)/divider-tt
 
 tuning: osc-sweep
 	$(PYTHON) benches/plot_tuning.py doc/plots/tuning.png tt=$(SWEEPS)/osc-tt/spec/osc/tt/tuning.csv

@@ -33,7 +33,8 @@ def main(out, sources):
         ax.set_xlabel("vtune (V)")
         ax.grid(alpha=0.3)
     axes[0][0].set_ylabel("clk_out frequency (GHz)")
-    fig.suptitle("osc bench, schematic (transistors): bands 0 to 15, solid inside the window")
+    fig.suptitle("osc bench full sweep (make osc-sweep)\nschematic (transistors), bands 0 to 15,\n"
+                 "solid inside the window", fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=60)
 
