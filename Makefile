@@ -16,9 +16,7 @@ lock:
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/lock.csv doc/plots/lock.png
 	@test -f $(LOOP_RUN)/loop.json || { echo "lock: the loop bench did not finish, see build/lock.log" >&2; exit 1; }
 
-plots:
-	signoff sim $(CONFIG) osc --corner tt
-	$(PYTHON) benches/plot_tuning.py doc/plots/tuning.png tt=build/signoff/zaptile.sim.osc/spec/osc/tt/tuning.csv
+plots: tuning
 
 # what CI runs
 check: build test signoff pending
@@ -56,3 +54,22 @@ rtl-lint:
 .PHONY: logic-bench
 logic-bench:
 	signoff sim $(CONFIG) logic --corner tt
+
+SWEEPS = build/sweeps
+
+.PHONY: osc-sweep divider-search tuning osc-passives
+
+# every band at seven control levels, and the divider's whole search, at the typical corner; the
+# verdict is not the point here (rows kept to ss are judged at tt too), the tables and logs are
+osc-sweep:
+	-OSC_SWEEP=full signoff sim $(CONFIG) osc --corner tt --out $(SWEEPS)/osc-tt
+
+divider-search:
+	-DIVIDER_SEARCH=full signoff sim $(CONFIG) divider --corner tt --out $(SWEEPS)/divider-tt
+
+tuning: osc-sweep
+	$(PYTHON) benches/plot_tuning.py doc/plots/tuning.png tt=$(SWEEPS)/osc-tt/spec/osc/tt/tuning.csv
+
+# regulator offset with the resistors and capacitors low at the slow corner
+osc-passives:
+	signoff sim $(CONFIG) osc --corner ss --at rspread=0.8 --at cspread=0.9 --out build/crossings/osc-ss-passives

@@ -1,5 +1,14 @@
-"""Divider bench: output buffer, prescaler and counters on transistors, fb into a kit inverter."""
+"""Divider bench: output buffer, prescaler and counters on transistors, fb into a kit inverter.
 
+Every ratio 12 to 24 is checked in one run at the oscillator's reach with its margin (13.2 GHz,
+then 12 GHz), whose twelve P and S changes are also the reload cases, and the screen ratio at
+the low bounds (0.5, then 1.0 GHz); a bound is tried only when the one before it fails.
+DIVIDER_SEARCH=full bisects 12 to 20 and 0.5 to 1.0 GHz, confirms every ratio at the top, sweeps
+the reload at 12 GHz and adds the supply power at 6 GHz.
+"""
+
+import os
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,7 +20,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spicerun  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
-from divider_measure import highest_passing, lowest_passing, period_counts, segment_faults  # noqa: E402
+from divider_measure import (first_passing, highest_passing, lowest_passing, period_counts,  # noqa: E402
+                              segment_faults)
 
 DRIVER = "INVx1_ASAP7_75t_R"
 SOURCE_OHM = 1000
@@ -38,6 +48,13 @@ PERIODS = 3
 
 FMAX_LOW, FMAX_HIGH, FMAX_STEP = 12.0, 20.0, 0.25
 FMIN_LOW, FMIN_HIGH, FMIN_STEP = 0.5, 1.0, 0.25
+FMAX_BOUNDS = (13.2, 12.0)
+FMIN_BOUNDS = (0.5, 1.0)
+# the bound checks judge one period a ratio; a change takes effect up to two old periods after
+# ld rises, so the settle covers the largest ratio. The kit inverter at the input stops ngspice
+# (timestep too small) with steps above 4 ps, so a slow run of every ratio is out of reach.
+BOUND_PERIODS = 1
+BOUND_SETTLE_CYCLES = 24
 RELOAD_GHZ = 12.0
 RELOAD_CASES = 10
 RELOAD_PAIR = (16, 15)
@@ -189,35 +206,43 @@ def simulate(c, name, clock, schedule, tstop):
     return rises, fb, wave
 
 
-def sequence(first, order, freq, t_start):
-    """Schedule running each ratio of order for PERIODS whole periods after its load; the first
-    ratio runs from power-up and has PERIODS + 1 periods after t_start."""
+def sequence(first, order, freq, t_start, periods=PERIODS, settle=SETTLE_CYCLES):
+    """Schedule running each ratio of order for periods whole periods after its load; the first
+    ratio runs from power-up and has periods + 1 periods after t_start."""
     period = 1.0 / freq
     schedule = Schedule(first)
-    t = t_start + ((PERIODS + 1) * first + TAIL_CYCLES) * period
+    t = t_start + ((periods + 1) * first + TAIL_CYCLES) * period
     previous = first
     for ratio in order:
         schedule.change(ratio, t - 6 * period, t - 3 * period, t)
-        t += (previous + SETTLE_CYCLES + PERIODS * ratio + TAIL_CYCLES) * period
+        t += (previous + settle + periods * ratio + TAIL_CYCLES) * period
         previous = ratio
     return schedule, t
 
 
-def check(c, name, freq, ratios, warm=False):
+def check(c, name, freq, ratios, warm=False, periods=PERIODS, settle=SETTLE_CYCLES, details=None):
     """True when every ratio of the sequence counts right at freq (GHz). With warm, power-up
-    runs at WARM_GHZ and only periods wholly at freq are judged."""
+    runs at WARM_GHZ and only periods wholly at freq are judged. details, a dict, receives the
+    torn periods, the number of changes and the phase of each ld rise after an fb edge (input
+    cycles)."""
     f = freq * 1e9
     fast = WARM_GHZ * 1e9 if warm else f
     t_switch = LEAD + START_CYCLES / fast
-    schedule, tstop = sequence(ratios[0], ratios[1:], f, t_switch)
+    schedule, tstop = sequence(ratios[0], ratios[1:], f, t_switch, periods, settle)
     clock = clock_edges(f, tstop, (START_CYCLES, fast) if warm else None)
     rises, fb, _ = simulate(c, name, clock, schedule, tstop)
     counts, ends = period_counts(rises, fb)
     start = t_switch + (ratios[0] - 0.5) / f if warm else t_switch
     faults, torn, right = segment_faults(counts, ends, schedule.segments, start)
-    ok = faults == 0 and min(right) >= PERIODS
+    ok = faults == 0 and min(right) >= periods
     print(f"{name}: {freq:.2f} GHz ratios {ratios}: periods right {right}, faults {faults}, "
           f"{'pass' if ok else 'FAIL'}", file=sys.stderr)
+    if details is not None:
+        phases = [(t_from - fb[fb <= t_from][-1]) * f for t_from, _ in schedule.segments[1:]
+                  if np.any(fb <= t_from)]
+        details.update(torn=torn, changes=len(schedule.segments) - 1, phases=phases)
+        print(f"{name}: ld rise at {np.round(phases, 1).tolist()} input cycles after an fb edge, "
+              f"torn {torn}", file=sys.stderr)
     if not ok:
         print(f"{name}: counts {counts.tolist()}", file=sys.stderr)
     return ok
@@ -301,16 +326,50 @@ def main():
             raise MeasureError(f"the divider fails at {FMIN_HIGH} GHz")
         return fmin
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(job) for job in (bottom, top, lambda: reload_sweep(c), lambda: power(c))]
-        fmin, fmax, (torn, cases), power_w = [job.result() for job in jobs]
+    def top_bounds():
+        runs = {}
+
+        def every_ratio(freq):
+            runs[freq] = {}
+            return check(c, f"all_{freq:.2f}".replace(".", "p"), freq, SWEEP_ORDER,
+                         periods=BOUND_PERIODS, settle=BOUND_SETTLE_CYCLES, details=runs[freq])
+
+        fmax = first_passing(every_ratio, FMAX_BOUNDS)
+        if fmax is None:
+            raise MeasureError(f"the divider fails at {FMAX_BOUNDS[-1]} GHz")
+        # the changes of that run are the reload cases: each ld rise falls at its own phase
+        return fmax, (runs[fmax]["torn"], runs[fmax]["changes"])
+
+    def bottom_bounds():
+        def screen_slow(freq):
+            return check(c, f"slow_{freq:.2f}".replace(".", "p"), freq, SCREEN, warm=True,
+                         periods=BOUND_PERIODS, settle=BOUND_SETTLE_CYCLES)
+        fmin = first_passing(screen_slow, FMIN_BOUNDS)
+        if fmin is None:
+            raise MeasureError(f"the divider fails at {FMIN_BOUNDS[-1]} GHz")
+        return fmin
+
+    search = os.environ.get("DIVIDER_SEARCH", "bounds")
+    if search not in ("bounds", "full"):
+        raise ValueError(f"DIVIDER_SEARCH is {search!r}, not bounds or full")
+    if search == "bounds":
+        with ThreadPoolExecutor(WORKERS) as pool:
+            jobs = [pool.submit(job) for job in (bottom_bounds, top_bounds)]
+            fmin, (fmax, (torn, cases)) = [job.result() for job in jobs]
+        power_w = None
+    else:
+        with ThreadPoolExecutor(WORKERS) as pool:
+            jobs = [pool.submit(job) for job in (bottom, top, lambda: reload_sweep(c), lambda: power(c))]
+            fmin, fmax, (torn, cases), power_w = [job.result() for job in jobs]
 
     spicerun.figure("fmax_ghz", fmax)
     spicerun.figure("fmin_ghz", fmin)
     spicerun.figure("torn_loads", torn)
     spicerun.figure("reload_cases", cases)
-    spicerun.figure("power_uw", power_w * 1e6)
-    print(f"divider bench: {time.time() - started:.0f} s", file=sys.stderr)
+    if power_w is not None:
+        spicerun.figure("power_uw", power_w * 1e6)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time()
+    print(f"divider bench: {cpu:.0f} s cpu, {time.time() - started:.0f} s wall", file=sys.stderr)
 
 
 if __name__ == "__main__":
