@@ -49,6 +49,8 @@ def copy_block(code, fraction, vdd):
     on vd<k>; the constant-gm bias and the regulator on vb<k>."""
     k = code
     bits = " ".join(f"vd{k}" if (code >> b) & 1 else "0" for b in range(6, -1, -1))
+    segment = sum(fraction >= low - 1e-9 for low, _ in WINDOW_SEGMENTS[1:])
+    wsel = " ".join(f"vd{k}" if (segment >> b) & 1 else "0" for b in (1, 0))
     return f"""
 vd{k} vd{k} 0 {vdd}
 vb{k} vb{k} 0 {vdd}
@@ -64,7 +66,7 @@ xcp{k} vd{k} 0 up{k} upb{k} dn{k} dnb{k} {bits} iu{k} vctrl{k} vd{k} chargepump
 xlf{k} vctrl{k} vc1{k} vtune{k} 0 loop_filter
 vhold{k} vc1{k} 0 {fraction * vdd:.6f}
 xpre{k} vd{k} 0 0 0 vd{k} 0 vctrl{k} vc1{k} preset
-xwin{k} vd{k} 0 ref{k} vtune{k} lo_n{k} hi{k} window
+xwin{k} vd{k} 0 ref{k} vc1{k} {wsel} lo_n{k} hi{k} window
 xlo{k} 0 vdd lo_n{k} lo_load{k} INVx1_ASAP7_75t_R
 xhi{k} 0 vdd hi{k} hi_load{k} INVx1_ASAP7_75t_R
 xreg{k} vb{k} 0 vtune{k} vreg{k} nbias{k} vb{k} regulator
@@ -135,6 +137,97 @@ echo "iu {f} $&@n.xcp.nref[ids]"
 """)
     lines.append("echo dc done\n.endc")
     return spicerun.deck(f"pfdcp pump currents, code {code}", "\n".join(lines), c)
+
+
+WINDOW_SEGMENTS = ((0.44, 0.50), (0.50, 0.58), (0.58, 0.66), (0.66, 0.72))
+SWEEP_SPAN = 9e-3
+SWEEP_CYCLES = 12
+SEGMENT_SETTLE = 15
+JUMP = 2
+
+
+def window_schedule(vdd):
+    """vc1 and wsel over the threshold run, and the sweeps to read: for each segment vc1 rises
+    through its low then its high threshold and falls back, 1.5 mV a reference cycle near each."""
+    vc1 = [(0.0, WINDOW_SEGMENTS[0][0] * vdd - SWEEP_SPAN)]
+    wsel, sweeps = [], []
+    t = LEAD + PERIOD / 2
+    for segment, (low, high) in enumerate(WINDOW_SEGMENTS):
+        wsel.append((t, segment))
+        lo, hi = low * vdd, high * vdd
+        vc1.append((t + JUMP * PERIOD, lo - SWEEP_SPAN))
+        t += SEGMENT_SETTLE * PERIOD
+        path = (("lo", "rise", lo), ("hi", "rise", hi), ("hi", "fall", hi), ("lo", "fall", lo))
+        for k, (side, edge, level) in enumerate(path):
+            sign = 1 if edge == "rise" else -1
+            if k:
+                t += JUMP * PERIOD
+                vc1.append((t, level - sign * SWEEP_SPAN))
+            else:
+                vc1.append((t, level - SWEEP_SPAN))
+            ramp = SWEEP_CYCLES * PERIOD
+            vc1.append((t + ramp, level + sign * SWEEP_SPAN))
+            sweeps.append((segment, side, edge, level, t, t + ramp + PERIOD / 2))
+            t += ramp
+    return vc1, wsel, sweeps, t + PERIOD
+
+
+def window_deck(c):
+    vdd = c["vdd"]
+    vc1, wsel, _, stop = window_schedule(vdd)
+    cycles = int(stop / PERIOD) + 1
+    bit_pwl = []
+    for bit in (1, 0):
+        points = [(0.0, vdd)]
+        for t, segment in wsel:
+            level = 0.0 if (segment >> bit) & 1 else vdd
+            points += [(t - EDGE / 2, points[-1][1]), (t + EDGE / 2, level)]
+        bit_pwl.append("pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")")
+    ramp = "pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in vc1) + ")"
+    body = f"""
+vdd vdd 0 {vdd}
+vrefs refs 0 {clock_pwl(vdd, [0.0] * cycles)}
+rref refs refa 1k
+xrefd 0 vdd refa ref INVx1_ASAP7_75t_R
+vw1s w1s 0 {bit_pwl[0]}
+rw1 w1s w1a 1k
+xw1d 0 vdd w1a wsel1 INVx1_ASAP7_75t_R
+vw0s w0s 0 {bit_pwl[1]}
+rw0 w0s w0a 1k
+xw0d 0 vdd w0a wsel0 INVx1_ASAP7_75t_R
+vvc1 vc1 0 {ramp}
+xwin vdd 0 ref vc1 wsel1 wsel0 lo_n hi window
+xlo 0 vdd lo_n lo_load INVx1_ASAP7_75t_R
+xhi 0 vdd hi hi_load INVx1_ASAP7_75t_R
+.options method=trap {{solver}}
+.tran 1p {stop:.6e} 0 20p
+.control
+run
+wrdata window.dat v(vc1) v(ref) v(lo_n) v(hi)
+.endc
+"""
+    return spicerun.deck("pfdcp window thresholds for every segment", body, c), stop
+
+
+def run_window(c):
+    """Thresholds of both comparators for every wsel: [(segment, side, nominal, rising, falling)]."""
+    vdd = c["vdd"]
+    folder = c["dir"] / "window"
+    text, stop = window_deck(c)
+    run_settled(text, folder, "window")
+    w = spicerun.read_wrdata(folder / "window.dat", ["vc1", "ref", "lo_n", "hi"])
+    spicerun.reached_end(w["time"], stop)
+    found = {}
+    for segment, side, edge, level, start, end in window_schedule(vdd)[2]:
+        output = "lo_n" if side == "lo" else "hi"
+        found[(segment, side, edge)] = pm.sampled_threshold(w["time"], w["vc1"], w[output], w["ref"],
+                                                            0.5 * vdd, start, end, edge)
+    rows = []
+    for segment, (low, high) in enumerate(WINDOW_SEGMENTS):
+        for side, nominal in (("lo", low), ("hi", high)):
+            rows.append((segment, side, nominal * vdd, found[(segment, side, "rise")],
+                         found[(segment, side, "fall")]))
+    return rows
 
 
 def run_settled(text, folder, name="pfdcp"):

@@ -120,3 +120,19 @@ def crossings_first(time, wave, level):
     if len(rises) == 0:
         raise MeasureError("wave never rises through the level")
     return float(rises[0])
+
+def sampled_threshold(time, signal, output, clock, level, start, stop, edge):
+    """Level of signal at which a clocked comparator's output first changes (edge 'rise' or 'fall')
+    within start to stop: the mean of signal at the clock edge that made the change and at the one
+    before, which did not."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    changes = crossings(time, output, level, edge)
+    changes = changes[(changes >= start) & (changes < stop)]
+    if len(changes) == 0:
+        raise MeasureError(f"output never changes ({edge}) between {start:.4g} and {stop:.4g} s")
+    ticks = crossings(time, clock, level, "rise")
+    ticks = ticks[(ticks >= start) & (ticks < changes[0])]
+    if len(ticks) < 2:
+        raise MeasureError("output changed at the first clock edge of the sweep: threshold not bracketed")
+    return float(0.5 * (np.interp(ticks[-1], time, signal) + np.interp(ticks[-2], time, signal)))

@@ -1,5 +1,6 @@
-* window: two strongarm comparators sampled on ref's rising edge, each held in an sr latch
-* hi is high while vtune is above 0.72 vdd; lo_n is low while vtune is below 0.44 vdd
+* window: two strongarm comparators on vc1, sampled on ref's rising edge, each held in an sr latch
+* wsel picks the tap segment: lo_n is low while vc1 is below its low threshold, hi is high while
+* vc1 is above its high threshold
 
 .subckt window_inv vdd vss a y
 Np y a vdd vdd pmos_lvt nfin=2 l=20n
@@ -65,28 +66,68 @@ Cw_op op vss {cwire*cspread}
 Cw_om om vss {cwire*cspread}
 .ends window_sap
 
-.subckt window vdd vss ref vtune lo_n hi
+* transmission gate from a ladder tap to a comparator's reference
+.subckt window_tg vdd vss a y s sb
+Nn a s y vss nmos_rvt nfin=2 l=20n           ; rvt: an off gate leaks under 1 nA across a segment
+Np a sb y vdd pmos_rvt nfin=2 l=20n
+.ends window_tg
+
+.subckt window vdd vss ref vc1 wsel1 wsel0 lo_n hi
 xck vdd vss ref refb window_inv
 
-* thresholds, 1.4 uA string
-Rw2 vdd th {196k*rspread}                    ; 0.28
-Rw1 th tl {196k*rspread}                     ; 0.28
-Rw0 tl vss {308k*rspread}                    ; 0.44
-Cth th vss {50f*cspread}                     ; soaks comparator kickback
-Ctl tl vss {50f*cspread}
+* ladder, 2 uA
+Rw5 vdd n72 {98k*rspread}                    ; 0.28
+Rw4 n72 n66 {21k*rspread}                    ; 0.06
+Rw3 n66 n58 {28k*rspread}                    ; 0.08
+Rw2 n58 n50 {28k*rspread}                    ; 0.08
+Rw1 n50 n44 {21k*rspread}                    ; 0.06
+Rw0 n44 vss {154k*rspread}                   ; 0.44
 
-* high side: hi = 1 while vtune > th
-xch vdd vss ref vtune th hop hom window_san
+* segment decoder
+xw1 vdd vss wsel1 w1b window_inv
+xw0 vdd vss wsel0 w0b window_inv
+xs0 vdd vss wsel1 wsel0 s0 window_nor
+xs1 vdd vss wsel1 w0b s1 window_nor
+xs2 vdd vss w1b wsel0 s2 window_nor
+xs3 vdd vss w1b w0b s3 window_nor
+xs0b vdd vss s0 s0b window_inv
+xs1b vdd vss s1 s1b window_inv
+xs2b vdd vss s2 s2b window_inv
+xs3b vdd vss s3 s3b window_inv
+
+* references; vc1 itself sees only the comparators' input gates
+xml0 vdd vss n44 rl s0 s0b window_tg
+xml1 vdd vss n50 rl s1 s1b window_tg
+xml2 vdd vss n58 rl s2 s2b window_tg
+xml3 vdd vss n66 rl s3 s3b window_tg
+xmh0 vdd vss n50 rh s0 s0b window_tg
+xmh1 vdd vss n58 rh s1 s1b window_tg
+xmh2 vdd vss n66 rh s2 s2b window_tg
+xmh3 vdd vss n72 rh s3 s3b window_tg
+Crl rl vss {100f*cspread}                    ; soaks comparator kickback, 8 ns with the ladder
+Crh rh vss {100f*cspread}
+
+* hysteresis of about 4 mV: each latch pulls its own reference away from the side it reports
+Rhl lqb rl {13.5meg*rspread}
+Rhh hqb rh {13.5meg*rspread}
+
+* high side: hi = 1 while vc1 > rh
+xch vdd vss ref vc1 rh hop hom window_san
 xlh1 vdd vss hom hqb hq window_nand
 xlh2 vdd vss hop hq hqb window_nand
 xoh vdd vss hqb hi window_inv
 
-* low side: lo_n = 0 while vtune < tl
-xcl vdd vss refb vtune tl lop lom window_sap
+* low side: lo_n = 0 while vc1 < rl
+xcl vdd vss refb vc1 rl lop lom window_sap
 xll1 vdd vss lom lqb lq window_nor
 xll2 vdd vss lop lq lqb window_nor
 xol vdd vss lqb lo_n window_inv
 
-Cw_th th vss {cwire*cspread}
-Cw_tl tl vss {cwire*cspread}
+Cw_n72 n72 vss {cwire*cspread}
+Cw_n66 n66 vss {cwire*cspread}
+Cw_n58 n58 vss {cwire*cspread}
+Cw_n50 n50 vss {cwire*cspread}
+Cw_n44 n44 vss {cwire*cspread}
+Cw_rl rl vss {cwire*cspread}
+Cw_rh rh vss {cwire*cspread}
 .ends window

@@ -132,3 +132,37 @@ def test_crossings_first_rise():
     assert pm.crossings_first(t, v, 0.5) == pytest.approx(1.5)
     with pytest.raises(pm.MeasureError):
         pm.crossings_first(t, np.zeros(5), 0.5)
+
+
+def comparator(threshold, rising=True):
+    """A ramp sampled by a 250 MHz clock into an ideal clocked comparator, 50 ps after each edge."""
+    t = np.linspace(0, 80e-9, 80001)
+    ticks = np.arange(1e-9, 80e-9, 4e-9)
+    signal = 0.30 + (1 if rising else -1) * 1e-3 * (t - 1e-9) / 4e-9 + (0 if rising else 0.02)
+    clock = np.zeros_like(t)
+    output = np.zeros_like(t) if rising else np.full_like(t, 0.7)
+    for tick in ticks:
+        clock[(t >= tick) & (t < tick + 2e-9)] = 0.7
+        above = np.interp(tick, t, signal) > threshold
+        output[t >= tick + 50e-12] = 0.7 if above else 0.0
+    return t, signal, output, clock
+
+
+def test_sampled_threshold_rising_and_falling():
+    t, signal, output, clock = comparator(0.3075)
+    assert pm.sampled_threshold(t, signal, output, clock, 0.35, 0.5e-9, 79e-9, "rise") == \
+        pytest.approx(0.3075, abs=0.6e-3)
+    t, signal, output, clock = comparator(0.3125, rising=False)
+    assert pm.sampled_threshold(t, signal, output, clock, 0.35, 0.5e-9, 79e-9, "fall") == \
+        pytest.approx(0.3125, abs=0.6e-3)
+
+
+def test_sampled_threshold_unbracketed_or_missing_fails():
+    t, signal, output, clock = comparator(0.3075)
+    with pytest.raises(pm.MeasureError):
+        pm.sampled_threshold(t, signal, output, clock, 0.35, 0.5e-9, 79e-9, "fall")
+    with pytest.raises(pm.MeasureError):
+        pm.sampled_threshold(t, signal, output, clock, 0.35, 30e-9, 79e-9, "rise")
+    t, signal, output, clock = comparator(0.29)
+    with pytest.raises(pm.MeasureError):
+        pm.sampled_threshold(t, signal, output, clock, 0.35, 0.5e-9, 79e-9, "rise")
