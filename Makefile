@@ -39,3 +39,7 @@ pending:
 
 clean:
 	rm -rf build
+
+# pfdcp bench at tt with the window's thresholds for every wsel
+window-thresholds:
+	PFDCP_WINDOW=1 signoff sim $(CONFIG) pfdcp --corner tt

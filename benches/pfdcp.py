@@ -1,6 +1,8 @@
-"""vc1 is held by a bench source; the feedback edge steps between two offsets within each run, and
-the offset at which the net charge per reference cycle crosses zero is the static phase error."""
+"""vc1 is held by a bench source and each run steps the pump code through its codes; within a code
+the feedback edge takes two offsets in turn, and the offset at which the net charge per reference
+cycle crosses zero is the static phase error."""
 
+import os
 import resource
 import sys
 import time as clock
@@ -11,21 +13,36 @@ import numpy as np
 import spicerun
 import pfdcp_measure as pm
 
-SPE_CODES = (12, 41, 127)
+PHASE_CASES = ((0.42, (12, 127)), (0.58, (12, 41, 127)), (0.74, (12, 127)))
 MISMATCH_CODES = (12, 32, 41, 64, 127)
 FRACTIONS = (0.42, 0.58, 0.74)
 OFFSETS = (-25e-12, 25e-12)
-SETTLE = 3
-HOLD = 2
 PERIOD = 4e-9
 LEAD = 1e-9
 EDGE = 20e-12
+MAX_STEP = "4p"
 POWER_CASE = (41, 0.58)
 SOLVERS = ("rshunt=1e12 itl1=500", "itl1=500", "")
 
-# cycle measured at each offset, and the run's end
-MEASURED = (SETTLE - 1, SETTLE + HOLD - 1)
-TSTOP = LEAD + (SETTLE + HOLD - 1) * PERIOD + 2.5e-9
+
+def schedule(codes):
+    """Feedback offset of every reference cycle, the two measured cycles of each code, and the
+    times at which the code changes: the run's first cycle settles, then each code takes one
+    cycle at each offset. A code change lands mid-cycle, and the pump has settled by the next
+    reference edge (the settled cycle differs from one measured a cycle later by about 1% in
+    charge, 0.3 ps in phase error)."""
+    offsets = [OFFSETS[0]]
+    measured, changes = [], [0.0]
+    for b in range(len(codes)):
+        offsets += list(OFFSETS)
+        measured.append((2 * b + 1, 2 * b + 2))
+        if b:
+            changes.append(LEAD + (2 * b + 0.5) * PERIOD)
+    return offsets + [OFFSETS[1]], measured, changes
+
+
+def stop_time(codes):
+    return LEAD + 2 * len(codes) * PERIOD + 2.6e-9
 
 
 def window(cycle):
@@ -44,68 +61,74 @@ def clock_pwl(vdd, offsets):
     return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
 
 
-def copy_block(code, fraction, vdd):
-    """One full set of blocks for a pump code; k names its nets. Blocks of this bench's own run
-    on vd<k>; the constant-gm bias and the regulator on vb<k>."""
-    k = code
-    bits = " ".join(f"vd{k}" if (code >> b) & 1 else "0" for b in range(6, -1, -1))
-    segment = sum(fraction >= low - 1e-9 for low, _ in WINDOW_SEGMENTS[1:])
-    wsel = " ".join(f"vd{k}" if (segment >> b) & 1 else "0" for b in (1, 0))
-    return f"""
-vd{k} vd{k} 0 {vdd}
-vb{k} vb{k} 0 {vdd}
-rref{k} refs refa{k} 1k
-xrefd{k} 0 vdd refa{k} ref{k} INVx1_ASAP7_75t_R
-rfb{k} fbs fba{k} 1k
-xfbd{k} 0 vdd fba{k} fb{k} INVx1_ASAP7_75t_R
-xbias{k} vb{k} 0 vb{k} nbias{k} pbias{k} cgm_bias
-xiu{k} vd{k} 0 vd{k} nbias{k} iu{k} pump_bias
-xpfd{k} vd{k} 0 ref{k} fb{k} up{k} upb{k} dn{k} dnb{k} pfd
-.nodeset v(xpfd{k}.qu)=0 v(xpfd{k}.qd)=0 v(xpfd{k}.rst)=0 v(xpfd{k}.rstb)={vdd}
-xcp{k} vd{k} 0 up{k} upb{k} dn{k} dnb{k} {bits} iu{k} vctrl{k} vd{k} chargepump
-xlf{k} vctrl{k} vc1{k} vtune{k} 0 loop_filter
-vhold{k} vc1{k} 0 {fraction * vdd:.6f}
-xpre{k} vd{k} 0 0 0 vd{k} 0 vctrl{k} vc1{k} preset
-xwin{k} vd{k} 0 ref{k} vc1{k} {wsel} lo_n{k} hi{k} window
-xlo{k} 0 vdd lo_n{k} lo_load{k} INVx1_ASAP7_75t_R
-xhi{k} 0 vdd hi{k} hi_load{k} INVx1_ASAP7_75t_R
-xreg{k} vb{k} 0 vtune{k} vreg{k} nbias{k} vb{k} regulator
-rring{k} vreg{k} 0 500
-cring{k} vreg{k} 0 {{100f*cspread}}
-"""
+def code_sources(codes, times, vdd):
+    """pc6..pc0 through 1 kOhm each, taking codes[k] at times[k] (times[0] is the start)."""
+    lines = []
+    for b in range(7):
+        levels = [vdd * ((code >> b) & 1) for code in codes]
+        points = [(0.0, levels[0])]
+        for t, level in zip(times[1:], levels[1:]):
+            points += [(t - EDGE / 2, points[-1][1]), (t + EDGE / 2, level)]
+        pwl = "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+        lines.append(f"vpc{b} pc{b}s 0 {pwl}\nrpc{b} pc{b}s pc{b} 1k")
+    return "\n".join(lines)
 
 
-VECTORS = ("i(vhold{k})", "v(ref{k})", "v(fb{k})", "v(vctrl{k})", "v(vtune{k})",
-           "v(xpfd{k}.rst)", "i(vd{k})")
-NAMES = ("q", "ref", "fb", "vctrl", "vtune", "rst", "supply")
+# the window is left out: it senses vc1, which the bench's source holds, so it loads nothing here
+VECTORS = ("i(vhold)", "v(ref)", "v(fb)", "v(vctrl)", "v(vtune)", "v(xpfd.rst)", "i(vd)", "i(viu)")
+NAMES = ("q", "ref", "fb", "vctrl", "vtune", "rst", "supply", "iu4")
 
 
-def phase_deck(c, code, fraction):
+def phase_deck(c, codes, fraction):
+    """PFD, pump and its bias, filter, preset (off) and the regulator's input, with the code
+    stepped between blocks of cycles. The bench's own blocks run on vd; the constant-gm bias and
+    the regulator on vb."""
     vdd = c["vdd"]
-    offsets = [OFFSETS[0]] * SETTLE + [OFFSETS[1]] * HOLD + [OFFSETS[1]]
-    saves = " ".join(v.format(k=code) for v in VECTORS)
+    offsets, _, changes = schedule(codes)
+    bits = " ".join(f"pc{b}" for b in range(6, -1, -1))
     body = f"""
 vdd vdd 0 {vdd}
+vd vd 0 {vdd}
+vb vb 0 {vdd}
 vrefs refs 0 {clock_pwl(vdd, [0.0] * len(offsets))}
 vfbs fbs 0 {clock_pwl(vdd, offsets)}
-{copy_block(code, fraction, vdd)}
+rref refs refa 1k
+xrefd 0 vdd refa ref INVx1_ASAP7_75t_R
+rfb fbs fba 1k
+xfbd 0 vdd fba fb INVx1_ASAP7_75t_R
+{code_sources(codes, changes, vdd)}
+xbias vb 0 vb nbias pbias cgm_bias
+xiu vd 0 vd nbias iub pump_bias
+viu iub iu 0
+xpfd vd 0 ref fb up upb dn dnb pfd
+.nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rst)=0 v(xpfd.rstb)={vdd}
+xcp vd 0 up upb dn dnb {bits} iu vctrl vd chargepump
+xlf vctrl vc1 vtune 0 loop_filter
+vhold vc1 0 {fraction * vdd:.6f}
+xpre vd 0 0 0 vd 0 vctrl vc1 preset
+xreg vb 0 vtune vreg nbias vb regulator
+rring vreg 0 500
+cring vreg 0 {{100f*cspread}}
 .options method=trap {{solver}}
-.tran 1p {TSTOP:.6e} 0 4p
+.tran 1p {stop_time(codes):.6e} 0 {MAX_STEP}
 .control
 run
-wrdata pfdcp.dat {saves}
+wrdata pfdcp.dat {" ".join(VECTORS)}
 .endc
 """
-    return spicerun.deck(f"pfdcp phase error, code {code} at {fraction:.2f} vdd", body, c)
+    return spicerun.deck(f"pfdcp phase error, codes {' '.join(map(str, codes))} at {fraction:.2f} vdd", body, c)
 
 
-def dc_deck(c, code):
+def dc_deck(c, codes):
+    """Up alone, then down alone, into vctrl swept over FRACTIONS, for each code."""
     vdd = c["vdd"]
-    bits = " ".join("vdd" if (code >> b) & 1 else "0" for b in range(6, -1, -1))
+    first, step = FRACTIONS[0] * vdd, (FRACTIONS[1] - FRACTIONS[0]) * vdd
+    sweep = f"dc vc {first:.6f} {FRACTIONS[-1] * vdd + 0.5 * step:.6f} {step:.6f}"
     lines = [f"""
 vdd vdd 0 {vdd}
 xbias vdd 0 vdd nbias pbias cgm_bias
-xiu vdd 0 vdd nbias iu pump_bias
+xiu vdd 0 vdd nbias iub pump_bias
+viu iub iu 0
 vup ups 0 {vdd}
 rup ups up 1k
 vupb upbs 0 0
@@ -114,29 +137,30 @@ vdn dns 0 0
 rdn dns dn 1k
 vdnb dnbs 0 {vdd}
 rdnb dnbs dnb 1k
-vc vctrl 0 {0.58 * vdd}
-xcp vdd 0 up upb dn dnb {bits} iu vctrl vdd chargepump
+""" + "\n".join(f"vpc{b} pc{b} 0 0" for b in range(7)) + f"""
+vc vctrl 0 {FRACTIONS[0] * vdd}
+xcp vdd 0 up upb dn dnb {" ".join(f"pc{b}" for b in range(6, -1, -1))} iu vctrl vdd chargepump
 .options method=trap {{solver}}
 .control
 """]
-    for f in FRACTIONS:
-        lines.append(f"""alter vc dc={f * vdd}
-alter vup dc={vdd}
+    for code in codes:
+        lines.append("\n".join(f"alter vpc{b} dc={vdd * ((code >> b) & 1)}" for b in range(7)))
+        lines.append(f"""alter vup dc={vdd}
 alter vupb dc=0
 alter vdn dc=0
 alter vdnb dc={vdd}
-op
-echo "up {f} $&i(vc)"
+{sweep}
+echo "up {code} $&i(vc)"
+echo "iu {code} $&i(viu)"
 alter vup dc=0
 alter vupb dc={vdd}
 alter vdn dc={vdd}
 alter vdnb dc=0
-op
-echo "dn {f} $&i(vc)"
-echo "iu {f} $&@n.xcp.nref[ids]"
+{sweep}
+echo "dn {code} $&i(vc)"
 """)
     lines.append("echo dc done\n.endc")
-    return spicerun.deck(f"pfdcp pump currents, code {code}", "\n".join(lines), c)
+    return spicerun.deck("pfdcp pump currents", "\n".join(lines), c)
 
 
 WINDOW_SEGMENTS = ((0.44, 0.50), (0.50, 0.58), (0.58, 0.66), (0.66, 0.72))
@@ -199,8 +223,9 @@ vvc1 vc1 0 {ramp}
 xwin vdd 0 ref vc1 wsel1 wsel0 lo_n hi window
 xlo 0 vdd lo_n lo_load INVx1_ASAP7_75t_R
 xhi 0 vdd hi hi_load INVx1_ASAP7_75t_R
+.ic v(xwin.lq)=0 v(xwin.lqb)={vdd} v(xwin.hq)=0 v(xwin.hqb)={vdd}
 .options method=trap {{solver}}
-.tran 1p {stop:.6e} 0 20p
+.tran 1p {stop:.6e} 0 5p
 .control
 run
 wrdata window.dat v(vc1) v(ref) v(lo_n) v(hi)
@@ -230,6 +255,68 @@ def run_window(c):
     return rows
 
 
+STEP_CODES = (12, 127, 12)
+STEP_TIMES = (1e-9, 31e-9, 51e-9)
+STEP_STOP = 72e-9
+STEP_DELAY = 10e-9
+
+
+def step_deck(c, fraction=0.58):
+    """Power-up, then a code step 12 to 127 and back, with up and down both on into vctrl held
+    by a source: that source carries up minus down."""
+    vdd = c["vdd"]
+    drives = code_sources(STEP_CODES, (0.0,) + STEP_TIMES[1:], vdd)
+    pd = f"pwl(0 0 {STEP_TIMES[0] - 50e-12:.6e} 0 {STEP_TIMES[0] + 50e-12:.6e} {vdd})"
+    bits = " ".join(f"pc{b}" for b in range(6, -1, -1))
+    body = f"""
+vdd vdd 0 {vdd}
+{drives}
+vpd pds 0 {pd}
+rpd pds pd_n 1k
+xbias vdd 0 pd_n nbias pbias cgm_bias
+xiu vdd 0 pd_n nbias iub pump_bias
+viu iub iu 0
+vup ups 0 {vdd}
+rup ups up 1k
+vupb upbs 0 0
+rupb upbs upb 1k
+vdn dns 0 {vdd}
+rdn dns dn 1k
+vdnb dnbs 0 0
+rdnb dnbs dnb 1k
+vc vctrl 0 {fraction * vdd:.6f}
+xcp vdd 0 up upb dn dnb {bits} iu vctrl pd_n chargepump
+.options method=trap {{solver}}
+.tran 1p {STEP_STOP:.6e} 0 20p
+.control
+run
+wrdata step.dat i(vc) i(viu) v(xcp.pb) v(xcp.vdump) v(xcp.vrep)
+.endc
+"""
+    return spicerun.deck("pfdcp code step", body, c)
+
+
+def run_step(c):
+    """Up against down 10 ns after power-up and after each code change, in percent of code x Iu:
+    [(time of the change, code, Iu, at 10 ns, at 20 ns)]. The currents are means over 1 ns,
+    because trap rings in a source's current from step to step."""
+    folder = c["dir"] / "step"
+    run_settled(step_deck(c), folder, "step")
+    w = spicerun.read_wrdata(folder / "step.dat", ["net", "iu4", "pb", "vdump", "vrep"])
+    spicerun.reached_end(w["time"], STEP_STOP)
+    t = w["time"]
+    out = []
+    for start, code in zip(STEP_TIMES, STEP_CODES):
+        shares = []
+        for delay in (STEP_DELAY, 2 * STEP_DELAY):
+            at = start + delay
+            iu = 0.25 * pm.charge(t, w["iu4"], at, at + 1e-9) / 1e-9
+            net = pm.charge(t, w["net"], at, at + 1e-9) / 1e-9
+            shares.append(100.0 * net / (code * iu))
+        out.append((start, code, iu, *shares))
+    return out
+
+
 def run_settled(text, folder, name="pfdcp"):
     """Run a deck, and run it again with plainer solver options when its operating point fails.
     1 TOhm from every node keeps gmin stepping clear of singular matrices (0.5 pA at vctrl)."""
@@ -243,60 +330,67 @@ def run_settled(text, folder, name="pfdcp"):
     raise spicerun.SimulationError(log)
 
 
-def run_phase(c, code, fraction):
-    folder = c["dir"] / f"phase_c{code}_f{int(round(fraction * 100))}"
-    run_settled(phase_deck(c, code, fraction), folder)
-    names = [f"{n}{code}" for n in NAMES]
-    w = spicerun.read_wrdata(folder / "pfdcp.dat", names)
-    spicerun.reached_end(w["time"], TSTOP)
+def run_phase(c, codes, fraction):
+    folder = c["dir"] / f"phase_f{int(round(fraction * 100))}"
+    run_settled(phase_deck(c, codes, fraction), folder)
+    w = spicerun.read_wrdata(folder / "pfdcp.dat", list(NAMES))
+    spicerun.reached_end(w["time"], stop_time(codes))
     return w
 
 
-def analyse(c, code, fraction, w):
-    """Static phase error, reset widths and supply current of one run."""
+def analyse(c, codes, fraction, w):
+    """Static phase error, reset widths and supply current of each code in a run, and the mean Iu
+    (the pin carries 4 Iu): ([(code, spe, resets, supply)], iu)."""
     vdd = c["vdd"]
     stored = {"vctrl": (1.8e-12 + c["cwire"]) * c["cspread"], "vtune": (1e-12 + c["cwire"]) * c["cspread"]}
     t = w["time"]
-    offsets, charges, resets = [], [], []
-    for cycle in MEASURED:
-        start, stop = window(cycle)
-        q = pm.charge(t, w[f"q{code}"], start, stop)
-        for node, cap in stored.items():
-            v = w[f"{node}{code}"]
-            q += cap * (np.interp(stop, t, v) - np.interp(start, t, v))
-        offsets.append(pm.edge_offset(t, w[f"ref{code}"], w[f"fb{code}"], 0.5 * vdd, start, stop))
-        charges.append(q)
-        resets.append(pm.pulse_width(t, w[f"rst{code}"], 0.5 * vdd, start, stop))
-    spe = pm.zero_offset(np.array(offsets), np.array(charges))
-    gain = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
-    start, stop = window(MEASURED[-1])
-    supply = -pm.charge(t, w[f"supply{code}"], start, stop) / (stop - start)
-    print(f"code {code} at {fraction:.2f} vdd: offsets {[round(o * 1e12, 2) for o in offsets]} ps, "
-          f"charges {['%.4g' % (q * 1e15) for q in charges]} fC, pump current from slope "
-          f"{gain * 1e6:.4g} uA, spe {spe * 1e12:.3g} ps, reset {[round(r * 1e12, 1) for r in resets]} ps, "
-          f"supply {supply * 1e6:.4g} uA", file=sys.stderr)
-    if not 0.5 < gain / (code * 1e-6) < 2.0:
-        raise pm.MeasureError(f"code {code}: charge slope {gain * 1e6:.3g} uA is no pump current")
-    return spe, resets, supply
+    results = []
+    for code, measured in zip(codes, schedule(codes)[1]):
+        offsets, charges, resets = [], [], []
+        for cycle in measured:
+            start, stop = window(cycle)
+            q = pm.charge(t, w["q"], start, stop)
+            for node, cap in stored.items():
+                q += cap * (np.interp(stop, t, w[node]) - np.interp(start, t, w[node]))
+            offsets.append(pm.edge_offset(t, w["ref"], w["fb"], 0.5 * vdd, start, stop))
+            charges.append(q)
+            resets.append(pm.pulse_width(t, w["rst"], 0.5 * vdd, start, stop))
+        spe = pm.zero_offset(np.array(offsets), np.array(charges))
+        gain = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
+        start, stop = window(measured[-1])
+        supply = -pm.charge(t, w["supply"], start, stop) / (stop - start)
+        print(f"code {code} at {fraction:.2f} vdd: offsets {[round(o * 1e12, 2) for o in offsets]} ps, "
+              f"charges {['%.4g' % (q * 1e15) for q in charges]} fC, pump current from slope "
+              f"{gain * 1e6:.4g} uA, spe {spe * 1e12:.3g} ps, reset {[round(r * 1e12, 1) for r in resets]} ps, "
+              f"supply {supply * 1e6:.4g} uA", file=sys.stderr)
+        if not 0.5 < gain / (code * 1e-6) < 2.0:
+            raise pm.MeasureError(f"code {code}: charge slope {gain * 1e6:.3g} uA is no pump current")
+        results.append((code, spe, resets, supply))
+    iu = 0.25 * pm.charge(t, w["iu4"], t[0], t[-1]) / (t[-1] - t[0])
+    return results, iu
 
 
-def run_dc(c, code):
-    folder = c["dir"] / f"dc_c{code}"
-    log = run_settled(dc_deck(c, code), folder)
+def run_dc(c, codes):
+    """Up and down currents and Iu: {(code, fraction): (up, down, iu)}."""
+    folder = c["dir"] / "dc"
+    log = run_settled(dc_deck(c, codes), folder)
     if "dc done" not in log:
-        raise spicerun.SimulationError(f"dc code {code}: run stopped short")
+        raise spicerun.SimulationError("dc: run stopped short")
     values = {}
     for line in log.splitlines():
-        parts = line.split()
-        if len(parts) == 3 and parts[0] in ("up", "dn", "iu"):
-            values[(parts[0], float(parts[1]))] = float(parts[2])
-    out = []
-    for f in FRACTIONS:
+        parts = line.strip().strip('"').split()
+        if len(parts) >= 2 and parts[0] in ("up", "dn", "iu"):
+            if len(parts) != 2 + len(FRACTIONS):
+                raise spicerun.SimulationError(f"dc: unreadable line {line.strip()!r}")
+            values[(parts[0], int(parts[1]))] = [float(v) for v in parts[2:]]
+    out = {}
+    for code in codes:
         try:
-            up, dn, iu = values[("up", f)], -values[("dn", f)], values[("iu", f)]
+            up, dn, iu = values[("up", code)], values[("dn", code)], values[("iu", code)]
         except KeyError as exc:
-            raise spicerun.SimulationError(f"dc code {code}: no value for {exc}") from exc
-        out.append((f, up, dn, iu))
+            raise spicerun.SimulationError(f"dc: no value for {exc}") from exc
+        for k, f in enumerate(FRACTIONS):
+            out[(code, f)] = (up[k], -dn[k], 0.25 * iu[k])
     return out
 
 
@@ -304,31 +398,47 @@ def main():
     c = spicerun.corner()
     begun = clock.time()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        cases = [(code, f) for f in FRACTIONS for code in SPE_CODES]
-        waves = list(pool.map(lambda a: run_phase(c, *a), cases))
-        dcs = list(pool.map(lambda code: run_dc(c, code), MISMATCH_CODES))
+        phases = [pool.submit(run_phase, c, codes, f) for f, codes in PHASE_CASES]
+        dc = pool.submit(run_dc, c, MISMATCH_CODES)
+        step = pool.submit(run_step, c)
+        thresholds = pool.submit(run_window, c) if os.environ.get("PFDCP_WINDOW") else None
+        waves = [p.result() for p in phases]
+        currents, steps = dc.result(), step.result()
+        rows = thresholds.result() if thresholds else None
 
     errors, resets, power = [], [], None
-    for (code, f), w in zip(cases, waves):
-        spe, widths, supply = analyse(c, code, f, w)
-        errors.append(spe)
-        resets += widths
-        if (code, f) == POWER_CASE:
-            power = supply * c["vdd"]
+    for (f, codes), w in zip(PHASE_CASES, waves):
+        results, _ = analyse(c, codes, f, w)
+        for code, spe, widths, supply in results:
+            errors.append(spe)
+            resets += widths
+            if (code, f) == POWER_CASE:
+                power = supply * c["vdd"]
 
     mismatches = []
-    for code, rows in zip(MISMATCH_CODES, dcs):
-        for f, up, dn, iu in rows:
-            mismatches.append(pm.mismatch_pct(up, dn))
-            print(f"code {code} at {f:.2f} vdd: up {up:.4g} A, down {dn:.4g} A, Iu {iu:.4g} A, "
-                  f"mismatch {mismatches[-1]:.3g} %", file=sys.stderr)
+    for (code, f), (up, dn, iu) in currents.items():
+        mismatches.append(pm.mismatch_pct(up, dn))
+        print(f"code {code} at {f:.2f} vdd: up {up:.4g} A, down {dn:.4g} A, Iu {iu:.4g} A, "
+              f"mismatch {mismatches[-1]:.3g} %", file=sys.stderr)
+
+    for start, code, iu, early, late in steps:
+        print(f"code {code} from {1e9 * start:.0f} ns: up against down {early:.3g} % after 10 ns, "
+              f"{late:.3g} % after 20 ns, Iu {1e6 * iu:.4g} uA", file=sys.stderr)
 
     spicerun.figure("spe_ps", 1e12 * pm.worst_magnitude(errors))
     spicerun.figure("updn_mismatch_pct", pm.worst_magnitude(mismatches))
-    spicerun.figure("iu_ua", 1e6 * dcs[0][1][3])
+    spicerun.figure("step_mismatch_pct", pm.worst_magnitude([s[3] for s in steps[1:]]))
+    spicerun.figure("iu_ua", 1e6 * currents[(MISMATCH_CODES[0], FRACTIONS[0])][2])
     spicerun.figure("reset_min_ps", 1e12 * min(resets))
     spicerun.figure("reset_max_ps", 1e12 * max(resets))
     spicerun.figure("power_uw", 1e6 * power)
+    if rows:
+        for segment, side, nominal, rising, falling in rows:
+            print(f"window segment {segment} {side}: nominal {1e3 * nominal:.1f} mV, rising {1e3 * rising:.1f} mV, "
+                  f"falling {1e3 * falling:.1f} mV", file=sys.stderr)
+        spicerun.figure("window_offset_mv", 1e3 * pm.worst_magnitude([0.5 * (r[3] + r[4]) - r[2] for r in rows]))
+        spicerun.figure("window_hysteresis_min_mv", 1e3 * min(r[3] - r[4] for r in rows))
+        spicerun.figure("window_hysteresis_max_mv", 1e3 * max(r[3] - r[4] for r in rows))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"elapsed {clock.time() - begun:.0f} s, ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s", file=sys.stderr)
 

@@ -15,7 +15,7 @@ import pfdcp
 import pfdcp_measure as pm
 
 SEEDS = tuple(range(1, 7))
-CASE = (12, 0.58)
+CASE = ((12,), 0.58)
 AVT = 1.2e-3 * 1e-6
 FIN_WIDTH = 70e-9
 KIT_PREFIXES = ("invx1_asap7", "pm_invx1_asap7")
@@ -144,23 +144,34 @@ def run_seed(c, seed):
     netlist = folder / "cells_mismatch.spice"
     netlist.write_text(text)
     seeded = dict(c, dir=folder, netlist=netlist)
-    code, fraction = CASE
-    w = pfdcp.run_phase(seeded, code, fraction)
-    spe, resets, _ = pfdcp.analyse(seeded, code, fraction, w)
-    print(f"seed {seed}: {count} devices, spe {spe * 1e12:.3g} ps", file=sys.stderr)
-    return spe
+    codes, fraction = CASE
+    w = pfdcp.run_phase(seeded, codes, fraction)
+    results, iu = pfdcp.analyse(seeded, codes, fraction, w)
+    spe = results[0][1]
+    print(f"seed {seed}: {count} devices, spe {spe * 1e12:.3g} ps, Iu {iu * 1e6:.4g} uA", file=sys.stderr)
+    return spe, iu
+
+
+def spread_pct(values):
+    """Largest minus smallest as a share of the mean, in percent."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("need two or more positive finite values for a spread")
+    return float(100.0 * (values.max() - values.min()) / values.mean())
 
 
 def main():
     c = spicerun.corner()
     begun = clock.time()
     with ThreadPoolExecutor(max_workers=2) as pool:
-        errors = list(pool.map(lambda s: run_seed(c, s), SEEDS))
-    errors = np.array(errors)
-    print(f"{len(SEEDS)} seeds: mean {errors.mean() * 1e12:.3g} ps, sigma {errors.std(ddof=1) * 1e12:.3g} ps",
-          file=sys.stderr)
+        results = list(pool.map(lambda s: run_seed(c, s), SEEDS))
+    errors = np.array([r[0] for r in results])
+    ius = np.array([r[1] for r in results])
+    print(f"{len(SEEDS)} seeds: spe mean {errors.mean() * 1e12:.3g} ps, sigma {errors.std(ddof=1) * 1e12:.3g} ps; "
+          f"Iu mean {ius.mean() * 1e6:.4g} uA, sigma {100 * ius.std(ddof=1) / ius.mean():.3g} %", file=sys.stderr)
     spicerun.figure("spe_ps", 1e12 * pm.worst_magnitude(errors))
     spicerun.figure("seeds", len(SEEDS))
+    spicerun.figure("iu_spread_pct", spread_pct(ius))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"elapsed {clock.time() - begun:.0f} s, ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s", file=sys.stderr)
 

@@ -1,23 +1,23 @@
-* pump_bias: unit pump current Iu = Vr/Rb with Vr = vdd/7 and Rb of R1's kind, so Iu R1 = vdd/700
-* iu is a current: Iu flows out of this pin into the charge pump's nmos diode
+* pump_bias: 4 Iu = 4 Vr/Rb with Vr = 2 vdd/7 and Rb of R1's kind, so that Iu R1 = vdd/700
+* iu is a current: 4 Iu flow out of this pin into the charge pump's diode of four unit sinks
 
 .subckt pump_bias vdd vss pd_n nbias iu
 
-* vr sits vdd/7 below vdd
-Rtop vdd vr {100k*rspread}              ; 1/7 of the string
-Rbot vr ven {600k*rspread}              ; 6/7 of the string, 1 uA at tt
+* vr sits 2 vdd/7 below vdd, well above the amplifier's offset
+Rtop vdd vr {200k*rspread}              ; 2/7 of the string
+Rbot vr ven {500k*rspread}              ; 5/7 of the string, 1 uA at tt
 Nen ven pd_n vss vss nmos_lvt nfin=8 l=20n    ; string off in power-down, 8 fins keep its drop under 1 mV
 
 * sense resistor
-Rb vdd x {100k*rspread}                 ; Iu = Vr/Rb = 1 uA at tt
+Rb vdd x {50k*rspread}                  ; 4 Iu = 4 Vr/Rb = 4 uA at tt
 
 * error amplifier, 5-transistor ota on the cgm mirror
-Ntail t nbias vss vss nmos_lvt nfin=2 l=40n   ; 2 uA, twin of the cgm diode
-N1 d1 vr t vss nmos_lvt nfin=4 l=40n          ; inputs near vdd - 0.1 V, 4 fins for low offset
-N2 g x t vss nmos_lvt nfin=4 l=40n
-Np1 d1 d1 vdd vdd pmos_lvt nfin=2 l=40n        ; mirror load, l=40n for gain
-Np2 g d1 vdd vdd pmos_lvt nfin=2 l=40n
-Cc g vdd {200f*cspread}                       ; dominant pole of the Iu loop
+Ntail t nbias vss vss nmos_lvt nfin=8 l=40n   ; 8 uA, four cgm diodes: slews the pass gate in 5 ns at power-up
+N1 d1 vr t vss nmos_lvt nfin=8 l=200n         ; 0.11 um2 a side: offset about 5 mV against 0.2 V
+N2 g x t vss nmos_lvt nfin=8 l=200n
+Np1 d1 d1 vdd vdd pmos_lvt nfin=8 l=200n       ; mirror load, long for offset and gain; its drop matches the pass gate
+Np2 g d1 vdd vdd pmos_lvt nfin=8 l=200n
+Cc g vdd {100f*cspread}                       ; dominant pole of the Iu loop
 
 * pass device, drain is the iu pin
 Npass iu g x vdd pmos_slvt nfin=8 l=40n       ; slvt and 8 fins keep its gate above the ota's tail node at ss

@@ -68,8 +68,8 @@ Cw_om om vss {cwire*cspread}
 
 * transmission gate from a ladder tap to a comparator's reference
 .subckt window_tg vdd vss a y s sb
-Nn a s y vss nmos_rvt nfin=2 l=20n           ; rvt: an off gate leaks under 1 nA across a segment
-Np a sb y vdd pmos_rvt nfin=2 l=20n
+Nn a s y vss nmos_lvt nfin=4 l=20n           ; on resistance well under the ladder's, which sets the hysteresis
+Np a sb y vdd pmos_lvt nfin=4 l=20n
 .ends window_tg
 
 .subckt window vdd vss ref vc1 wsel1 wsel0 lo_n hi

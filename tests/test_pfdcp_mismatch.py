@@ -66,3 +66,13 @@ def test_unknown_subcircuit_and_empty_input_fail():
         pmm.mismatch_netlist("* nothing here\n", 1)
     with pytest.raises(ValueError):
         pmm.mismatch_netlist(".subckt a x\nN1 x x 0 0 nmos_lvt nfin=1 l=20n\n", 1)
+
+
+def test_spread_of_known_values_in_both_orders():
+    assert pmm.spread_pct([0.9, 1.1, 1.0]) == pytest.approx(20.0)
+    assert pmm.spread_pct([1.1, 1.0, 0.9]) == pytest.approx(20.0)
+    assert pmm.spread_pct([2.0, 1.0]) == pytest.approx(200.0 / 3.0)
+    with pytest.raises(ValueError):
+        pmm.spread_pct([1.0])
+    with pytest.raises(ValueError):
+        pmm.spread_pct([1.0, np.nan])
