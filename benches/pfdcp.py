@@ -1,6 +1,7 @@
 """vc1 is held by a bench source and each run steps the pump code through its codes; within a code
 the feedback edge takes two offsets in turn, and the offset at which the net charge per reference
-cycle crosses zero is the static phase error."""
+cycle crosses zero is the static phase error. A dc deck gives up and down currents over the
+window, and a code step run gives up against down after each change."""
 
 import os
 import resource
@@ -19,6 +20,7 @@ FRACTIONS = (0.42, 0.58, 0.74)
 OFFSETS = (-25e-12, 25e-12)
 PERIOD = 4e-9
 LEAD = 1e-9
+AFTER = 1e-9
 EDGE = 20e-12
 MAX_STEP = "4p"
 POWER_CASE = (41, 0.58)
@@ -27,12 +29,12 @@ SOLVERS = ("rshunt=1e12 itl1=500", "itl1=500", "")
 
 def schedule(codes):
     """Feedback offset of every reference cycle, the two measured cycles of each code, and the
-    times at which the code changes: the run's first cycle settles, then each code takes one
-    cycle at each offset. A code change lands mid-cycle, and the pump has settled by the next
-    reference edge (the settled cycle differs from one measured a cycle later by about 1% in
-    charge, 0.3 ps in phase error)."""
-    offsets = [OFFSETS[0]]
-    measured, changes = [], [0.0]
+    times at which the code changes. The run's first cycle settles (one measured straight from the
+    operating point is off by up to 0.1 fC), then each code takes one cycle at each offset. A code
+    change lands mid-cycle between two windows, and the pump has settled by the next reference
+    edge (a cycle right after a change differs from one a cycle later by about 1% in charge, 0.3 ps
+    in phase error)."""
+    offsets, measured, changes = [OFFSETS[0]], [], [0.0]
     for b in range(len(codes)):
         offsets += list(OFFSETS)
         measured.append((2 * b + 1, 2 * b + 2))
@@ -42,13 +44,14 @@ def schedule(codes):
 
 
 def stop_time(codes):
-    return LEAD + 2 * len(codes) * PERIOD + 2.6e-9
+    return LEAD + 2 * len(codes) * PERIOD + AFTER + 0.1e-9
 
 
 def window(cycle):
-    """Mid-cycle to mid-cycle, around the reference edge of that cycle."""
+    """From mid-cycle before the reference edge of that cycle until AFTER it; the charge left on
+    C2 and C3 at either end is counted, so the window need not wait for vctrl to settle."""
     edge = LEAD + cycle * PERIOD
-    return edge - 1.5e-9, edge + 2.5e-9
+    return edge - 1.5e-9, edge + AFTER
 
 
 def clock_pwl(vdd, offsets):
