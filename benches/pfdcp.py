@@ -24,7 +24,8 @@ AFTER = 1e-9
 EDGE = 20e-12
 MAX_STEP = "4p"
 POWER_CASE = (41, 0.58)
-SOLVERS = ("rshunt=1e12 itl1=500", "itl1=500", "")
+SOLVERS = (("rshunt=1e12 itl1=500", ".nodeset"), ("rshunt=1e12 itl1=500", ".ic"), ("itl1=500", ".nodeset"),
+           ("", ".nodeset"))
 
 
 def schedule(codes):
@@ -104,7 +105,7 @@ xbias vb 0 vb nbias pbias cgm_bias
 xiu vd 0 vd nbias iub pump_bias
 viu iub iu 0
 xpfd vd 0 ref fb up upb dn dnb pfd
-.nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rst)=0 v(xpfd.rstb)={vdd}
+{{start}} v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rst)=0 v(xpfd.rstb)={vdd} v(xpfd.rn)={vdd} v(xpfd.d1)=0 v(xpfd.d2)={vdd} v(xpfd.d3)=0
 xcp vd 0 up upb dn dnb {bits} iu vctrl vd chargepump
 xlf vctrl vc1 vtune 0 loop_filter
 vhold vc1 0 {fraction * vdd:.6f}
@@ -269,7 +270,8 @@ def step_deck(c, fraction=0.58):
     by a source: that source carries up minus down."""
     vdd = c["vdd"]
     drives = code_sources(STEP_CODES, (0.0,) + STEP_TIMES[1:], vdd)
-    pd = f"pwl(0 0 {STEP_TIMES[0] - 50e-12:.6e} 0 {STEP_TIMES[0] + 50e-12:.6e} {vdd})"
+    # pd_n rises over 400 ps: with a 100 ps edge the run stops at ff with "timestep too small"
+    pd = f"pwl(0 0 {STEP_TIMES[0] - 200e-12:.6e} 0 {STEP_TIMES[0] + 200e-12:.6e} {vdd})"
     bits = " ".join(f"pc{b}" for b in range(6, -1, -1))
     body = f"""
 vdd vdd 0 {vdd}
@@ -321,15 +323,17 @@ def run_step(c):
 
 
 def run_settled(text, folder, name="pfdcp"):
-    """Run a deck, and run it again with plainer solver options when its operating point fails.
+    """Run a deck, and run it again when its operating point fails: first with the phase
+    detector's state held by .ic rather than suggested by .nodeset (some threshold-offset seeds at
+    ff give a singular matrix in its reset chain otherwise), then with plainer solver options.
     1 TOhm from every node keeps gmin stepping clear of singular matrices (0.5 pA at vctrl)."""
     log = ""
-    for solver in SOLVERS:
+    for solver, start in SOLVERS:
         try:
-            return spicerun.run(text.replace("{solver}", solver), name, folder)
+            return spicerun.run(text.replace("{solver}", solver).replace("{start}", start), name, folder)
         except spicerun.SimulationError as exc:
             log = str(exc)
-            print(f"{folder.name} with options '{solver}': {exc}", file=sys.stderr)
+            print(f"{folder.name} with options '{solver}' and {start}: {exc}", file=sys.stderr)
     raise spicerun.SimulationError(log)
 
 
