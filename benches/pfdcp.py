@@ -24,7 +24,7 @@ AFTER = 1e-9
 EDGE = 20e-12
 MAX_STEP = "4p"
 POWER_CASE = (41, 0.58)
-SOLVERS = (("rshunt=1e12 itl1=500", ".nodeset"), ("rshunt=1e12 itl1=500", ".ic"), ("itl1=500", ".nodeset"),
+SOLVERS = (("rshunt=1e12 itl1=500", ".ic"), ("rshunt=1e12 itl1=500", ".nodeset"), ("itl1=500", ".nodeset"),
            ("", ".nodeset"))
 
 
@@ -323,9 +323,10 @@ def run_step(c):
 
 
 def run_settled(text, folder, name="pfdcp"):
-    """Run a deck, and run it again when its operating point fails: first with the phase
-    detector's state held by .ic rather than suggested by .nodeset (some threshold-offset seeds at
-    ff give a singular matrix in its reset chain otherwise), then with plainer solver options.
+    """Run a deck, and run it again when its operating point fails. The phase detector's reset
+    state is held by .ic while the operating point is found, because a .nodeset alone leaves some
+    threshold-offset seeds at ff with a singular matrix in its reset chain; the retries suggest it
+    by .nodeset, with plainer solver options.
     1 TOhm from every node keeps gmin stepping clear of singular matrices (0.5 pA at vctrl)."""
     log = ""
     for solver, start in SOLVERS:
