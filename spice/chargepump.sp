@@ -72,7 +72,7 @@ Cw_out out vss {cwire*cspread}
 .subckt chargepump vdd vss up upb dn dnb pc6 pc5 pc4 pc3 pc2 pc1 pc0 iu vctrl pd_n
 
 * reference and power-down
-Nref iu iu vss vss nmos_lvt nfin=8 l=800n       ; four unit sinks: 4 Iu drive the iu line, 2.5 ns at power-up
+Nref iu iu vss vss nmos_lvt nfin=8 l=800n       ; four unit sinks: 4 Iu drive the iu line
 xpd vdd vss pd_n pdb chargepump_inv
 Noff iu pdb vss vss nmos_lvt nfin=1 l=20n       ; reference off in power-down
 Npbo pb pd_n vdd vdd pmos_lvt nfin=1 l=20n      ; sources off in power-down
@@ -88,9 +88,10 @@ xr1 vdd vss pc1 b1 pb iu vrep vdump chargepump_rep n=2
 xr0 vdd vss pc0 b0 pb iu vrep vdump chargepump_rep n=1
 
 * replica amplifier, miller-compensated across the replica's sources so that its bandwidth does
-* not follow the code; the fixed units keep the second pole above it at code 0
+* not follow the code; the fixed units keep the loop alive at code 0
+* pb carries about 4 pF of source gates, so after power-down it takes 20 to 40 ns to come down
 xar vdd vss vrep vctrl pb iu chargepump_ota k=32
-Cc pb cz {500f*cspread}                         ; about 70 MHz with the ota's 32 Iu
+Cc pb cz {500f*cspread}                         ; with the ota's gm, a loop that settles a code step in a few ns
 Rz cz vrep {2.7k*rspread}                       ; 1/gm of the fixed replica units: no right-half-plane zero
 
 * dump node follower
