@@ -227,7 +227,7 @@ vvc1 vc1 0 {ramp}
 xwin vdd 0 ref vc1 wsel1 wsel0 lo_n hi window
 xlo 0 vdd lo_n lo_load INVx1_ASAP7_75t_R
 xhi 0 vdd hi hi_load INVx1_ASAP7_75t_R
-.ic v(xwin.lq)=0 v(xwin.lqb)={vdd} v(xwin.hq)=0 v(xwin.hqb)={vdd}
+.ic v(xwin.lq)={vdd} v(xwin.lqb)=0 v(xwin.hq)=0 v(xwin.hqb)={vdd}
 .options method=trap {{solver}}
 .tran 1p {stop:.6e} 0 5p
 .control

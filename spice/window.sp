@@ -108,20 +108,28 @@ Crl rl vss {100f*cspread}                    ; soaks comparator kickback, 8 ns w
 Crh rh vss {100f*cspread}
 
 * hysteresis of about 4 mV: each latch pulls its own reference away from the side it reports
-Rhl lqb rl {13.5meg*rspread}
+Rhl lq rl {13.5meg*rspread}
 Rhh hqb rh {13.5meg*rspread}
+
+* each comparator drives its latch through inverters: loaded straight by the latch's gates, whose
+* capacitance follows the stored state, the comparator had an offset of about 8 mV that followed
+* its last decision
 
 * high side: hi = 1 while vc1 > rh
 xch vdd vss ref vc1 rh hop hom window_san
-xlh1 vdd vss hom hqb hq window_nand
-xlh2 vdd vss hop hq hqb window_nand
+xih1 vdd vss hom hs window_inv
+xih2 vdd vss hop hr window_inv
+xlh1 vdd vss hr hqb hq window_nor
+xlh2 vdd vss hs hq hqb window_nor
 xoh vdd vss hqb hi window_inv
 
 * low side: lo_n = 0 while vc1 < rl
 xcl vdd vss refb vc1 rl lop lom window_sap
-xll1 vdd vss lom lqb lq window_nor
-xll2 vdd vss lop lq lqb window_nor
-xol vdd vss lqb lo_n window_inv
+xil1 vdd vss lom ls window_inv
+xil2 vdd vss lop lr window_inv
+xll1 vdd vss ls lqb lq window_nand
+xll2 vdd vss lr lq lqb window_nand
+xol vdd vss lq lo_n window_inv
 
 Cw_n72 n72 vss {cwire*cspread}
 Cw_n66 n66 vss {cwire*cspread}
