@@ -229,7 +229,7 @@ xlo 0 vdd lo_n lo_load INVx1_ASAP7_75t_R
 xhi 0 vdd hi hi_load INVx1_ASAP7_75t_R
 .ic v(xwin.lq)={vdd} v(xwin.lqb)=0 v(xwin.hq)=0 v(xwin.hqb)={vdd}
 .options method=trap {{solver}}
-.tran 1p {stop:.6e} 0 5p
+.tran 1p {stop:.6e} 0 4p
 .control
 run
 wrdata window.dat v(vc1) v(ref) v(lo_n) v(hi)
