@@ -111,9 +111,8 @@ Crh rh vss {100f*cspread}
 Rhl lq rl {13.5meg*rspread}
 Rhh hqb rh {13.5meg*rspread}
 
-* each comparator drives its latch through inverters: loaded straight by the latch's gates, whose
-* capacitance follows the stored state, the comparator had an offset of about 8 mV that followed
-* its last decision
+* each comparator drives its latch through inverters, because the latch's own gates load it with a
+* capacitance that follows the stored state: an offset of about 8 mV that follows the last decision
 
 * high side: hi = 1 while vc1 > rh
 xch vdd vss ref vc1 rh hop hom window_san
