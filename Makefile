@@ -73,6 +73,7 @@ tuning: osc-sweep
 # regulator offset with the resistors and capacitors low at the slow corner
 osc-passives:
 	signoff sim $(CONFIG) osc --corner ss --at rspread=0.8 --at cspread=0.9 --out build/crossings/osc-ss-passives
+
 # pfdcp bench at tt with the window's thresholds for every wsel
 window-thresholds:
 	PFDCP_WINDOW=1 signoff sim $(CONFIG) pfdcp --corner tt
