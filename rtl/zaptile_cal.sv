@@ -39,7 +39,8 @@ module zaptile_cal #(
     localparam int SHORT_SHIFT = $clog2(LONG_WINDOW / SHORT_WINDOW);
 
     typedef enum logic [3:0] {
-        IDLE, COUNT, STORE, SCAN, PREPARE, CHORD, SEARCH, FINISH, OFFSET, SHIFT
+        IDLE, COUNT, STORE, SCAN, PREPARE, CHORD, SEARCH, FINISH, OFFSET, SPACING, SHIFT,
+        SHIFT_OLD
     } state_t;
 
     state_t state;
@@ -92,11 +93,16 @@ module zaptile_cal #(
     assign usable = complete && !stale[entry] && (entry <= band_limit);
 
     // bracket between 0.44 and 0.72 vdd, a quarter segment inside the end taps
+    logic signed [20:0] low_sum, high_sum;
     logic signed [17:0] low_end, high_end, low_room, high_room, room, best_room;
     logic               brackets;
 
-    assign low_end = (18'(y[0]) * 3 + 18'(y[1])) >>> 2;
-    assign high_end = (18'(y[4]) * 3 + 18'(y[3])) >>> 2;
+    // read the ends from the quadratic through the three end taps, as the trim does: on a
+    // concave law the chord of the end segment under-reads the reach at 0.72 vdd
+    assign low_sum = 21'(y[0]) * 21'sd21 + 21'(y[1]) * 21'sd14 - 21'(y[2]) * 21'sd3;
+    assign high_sum = 21'(y[4]) * 21'sd21 + 21'(y[3]) * 21'sd14 - 21'(y[2]) * 21'sd3;
+    assign low_end = 18'(low_sum >>> 5);
+    assign high_end = 18'(high_sum >>> 5);
     assign low_room = 18'(target) - low_end;
     assign high_room = high_end - 18'(target);
     assign room = (low_room < high_room) ? low_room : high_room;
@@ -172,20 +178,22 @@ module zaptile_cal #(
     assign product = odd_squared * slope_squared;
 
     // drift: offset the old band showed at the window end it reached
-    logic signed [17:0] offset;
-    logic [3:0]         neighbour;
-    logic               copy;
+    logic signed [17:0] offset, own_offset;
+    logic [3:0]         neighbour, other;
+    logic               copy, has_other;
 
     assign neighbour = upward ? entry + 4'd1 : entry - 4'd1;
+    assign other = upward ? entry - 4'd1 : entry + 4'd1;
+    assign has_other = upward ? (entry != 4'd0) : (entry != 4'd15);
 
     // one write port: a long count, or a tap of the entry shifted by a drift step
     logic             write;
     logic [3:0]       write_band;
     logic [WIDTH-1:0] write_value;
 
-    assign write = (state == STORE && long_count) || (state == SHIFT);
+    assign write = (state == STORE && long_count) || (state == SHIFT) || (state == SHIFT_OLD);
     assign write_band = count_band;
-    assign write_value = (state == SHIFT) ? shifted(18'(y[count_tap]) + offset) : edges_log;
+    assign write_value = (state == STORE) ? edges_log : shifted(18'(y[count_tap]) + offset);
 
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
@@ -223,6 +231,7 @@ module zaptile_cal #(
             flat <= 1'b0;
             drift_step <= 1'b0;
             offset <= '0;
+            own_offset <= '0;
             copy <= 1'b0;
         end else if (clear) begin
             state <= IDLE;
@@ -328,8 +337,9 @@ module zaptile_cal #(
                     state <= IDLE;
                 end
 
-                // a new band without counts gets a copy of the old band's shifted entry, kept
-                // stale: its slopes still give segment codes, but it never chooses a band
+                // a new band without counts gets a stale copy of the old band's entry, moved
+                // by the offset to the far neighbour's end, which adds one band's spacing. It
+                // never chooses a band
                 OFFSET: begin
                     if (!complete) begin
                         found <= 1'b0;
@@ -337,26 +347,49 @@ module zaptile_cal #(
                         state <= IDLE;
                     end else begin
                         offset <= upward ? 18'(target) - high_end : 18'(target) - low_end;
+                        own_offset <= upward ? 18'(target) - high_end : 18'(target) - low_end;
                         count_band <= neighbour;
                         copy <= !(&written[neighbour]);
-                        if (&written[neighbour]) entry <= neighbour;
                         count_tap <= '0;
-                        state <= SHIFT;
+                        if (&written[neighbour]) begin
+                            entry <= neighbour;
+                            state <= SHIFT;
+                        end else if (has_other) begin
+                            entry <= other;
+                            state <= SPACING;
+                        end else begin
+                            state <= SHIFT;
+                        end
                     end
                 end
 
+                SPACING: begin
+                    if (complete)
+                        offset <= upward ? 18'(target) - high_end : 18'(target) - low_end;
+                    entry <= upward ? entry + 4'd1 : entry - 4'd1;
+                    state <= SHIFT;
+                end
+
+                // the new band's entry, then the old band's by its own offset, so that the
+                // pair stays a band apart for the spacing of a later step
                 SHIFT: begin
-                    if (count_tap != 3'd4) begin
-                        count_tap <= count_tap + 3'd1;
-                    end else if (copy) begin
-                        written[count_band] <= '1;
-                        stale <= '1;
-                        found <= 1'b0;
-                        done <= 1'b1;
-                        state <= IDLE;
-                    end else begin
+                    count_tap <= count_tap + 3'd1;
+                    if (count_tap == 3'd4) begin
+                        if (copy) written[count_band] <= '1;
+                        entry <= upward ? count_band - 4'd1 : count_band + 4'd1;
+                        count_band <= upward ? count_band - 4'd1 : count_band + 4'd1;
+                        offset <= own_offset;
+                        count_tap <= '0;
+                        state <= SHIFT_OLD;
+                    end
+                end
+
+                SHIFT_OLD: begin
+                    count_tap <= count_tap + 3'd1;
+                    if (count_tap == 3'd4) begin
+                        stale <= copy ? '1 : ~(16'd1 << neighbour);
                         found <= 1'b1;
-                        stale <= ~(16'd1 << count_band);
+                        entry <= neighbour;
                         state <= PREPARE;
                     end
                 end

@@ -498,14 +498,16 @@ module zaptile_seq #(
 
                 // the lock detector runs on through a band step: lock counts again only after
                 // SETTLE_WAIT cycles, by which time any window the step upset has dropped it.
-                // with no stored counts for the new band the code stays and the window is set
-                // one segment in from the end it left
+                // the code comes from the new band's shifted entry; only when the old band has
+                // no entry does the code stay, with the window one segment in from the end
                 DRIFT_LOAD: begin
                     band <= cal_upward ? band + 4'd1 : band - 4'd1;
                     if (cal_found) begin
+                        code <= cal_code;
+                        code_segment <= cal_code_segment;
+                        code_tap <= inner_tap(cal_nearest_tap);
                         pc <= cal_code;
                         wsel <= cal_code_segment;
-                        code_tap <= inner_tap(cal_nearest_tap);
                     end else begin
                         wsel <= cal_upward ? 2'd2 : 2'd1;
                     end

@@ -147,7 +147,8 @@ module zaptile_ctrl_tb;
     logic settled, opened, lock_was = 1'b1;
     integer lock_falls;
     logic [3:0] segments_seen;
-    logic [3:0] band_before;
+    logic [3:0] band_before, band_seen;
+    integer step_codes;
     integer code_before;
 
     // p and s move on a falling edge of ref_clk while ld is low, and ld rises after them
@@ -204,18 +205,29 @@ module zaptile_ctrl_tb;
 
         // warming: the ring slows, vc1 climbs through the segments and the band steps up
         band_before = band;
+        band_seen = band;
         opened = 1'b0;
         segments_seen = '0;
         lock_falls = 0;
-        repeat (4000) begin
+        step_codes = 0;
+        code_before = pc;
+        repeat (5500) begin
             @(posedge ref_clk);
             drift = drift * (1.0 - 1.0e-4);
             segments_seen[wsel] = 1'b1;
+            // the new band's code is loaded on the same edge as the band
+            if (band != band_seen) begin
+                $display("state band step %0d to %0d pc %0d to %0d", band_seen, band, code_before, pc);
+                if (pc != code_before) step_codes = step_codes + 1;
+                band_seen = band;
+            end
+            code_before = pc;
             if (lock_was && !lock) lock_falls = lock_falls + 1;
             lock_was = lock;
         end
         wait_lock(10, settled);
         check("drift_band_step", settled && band > band_before && at_ratio(24));
+        check("drift_step_code", step_codes == band - band_before);
         check("drift_segments", segments_seen[1] && segments_seen[2] && segments_seen[3]);
         check("drift_loop_closed", !opened);
         check("drift_lock_held", lock_falls == 0);

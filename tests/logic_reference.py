@@ -50,8 +50,13 @@ def target(ratio):
 
 
 def window_ends(counts):
-    y = [math.log(c) for c in counts]
-    return y[0] + (y[1] - y[0]) / 4, y[4] - (y[4] - y[3]) / 4
+    return window_ends_logs([math.log(c) for c in counts])
+
+
+def window_ends_logs(y):
+    """ln c at 0.44 and 0.72 vdd from the quadratic through the three end taps."""
+    return ((21 * y[0] + 14 * y[1] - 3 * y[2]) / 32,
+            (21 * y[4] + 14 * y[3] - 3 * y[2]) / 32)
 
 
 def room(counts, ratio):
@@ -109,16 +114,24 @@ def segment_code_logs(y, segment):
     return clamp_code(slope)
 
 
-def drift(bands, band, upward, ratio):
-    """(new band, counted, ln entry): a band step at the window end that the target reached in
-    band; the new band's entry, or a copy of the old one when it has no counts, shifted by the
-    offset that the old band showed there."""
-    low, high = window_ends(bands[band])
-    offset = target(ratio) - (high if upward else low)
+def drift(logs, band, upward, ratio):
+    """(new band, counted, new entry, old entry) of a band step at the window end that the
+    target reached in band, with logs the ln entries as the logic holds them. Both entries are
+    shifted by the offset that the old band showed there. A band without counts gets the old
+    band's entry shifted by the offset to the far neighbour's end instead, which adds one band's
+    spacing, or by the old band's own offset when there is no far neighbour."""
+    end = 1 if upward else 0
+    t = target(ratio)
     new = band + 1 if upward else band - 1
-    counted = new in bands
-    source = bands[new] if counted else bands[band]
-    return new, counted, [math.log(c) + offset for c in source]
+    other = band - 1 if upward else band + 1
+    offset = t - window_ends_logs(logs[band])[end]
+    old_entry = [y + offset for y in logs[band]]
+    counted = new in logs
+    if counted:
+        return new, True, [y + offset for y in logs[new]], old_entry
+    if other in logs:
+        offset = t - window_ends_logs(logs[other])[end]
+    return new, False, [y + offset for y in logs[band]], old_entry
 
 
 RESULT = re.compile(r"^(choose|trim|short|segment|drift|shifted)((?: -?\d+)+)$")

@@ -99,7 +99,7 @@ def test_short_count_against_the_target(results):
             assert above == (middle > ref.target(ratio)), (ratio, band)
 
 
-def test_drift_step_shifts_the_next_entry(results):
+def test_drift_step_loads_the_new_entry(results):
     bands, steps, got = results
     ratio, expected = None, []
     for step in steps:
@@ -109,19 +109,50 @@ def test_drift_step_shifts_the_next_entry(results):
             expected.append((ratio, step[1], step[2] == "up"))
     drifts = [numbers for kind, numbers in got if kind == "drift"]
     shifted = [numbers for kind, numbers in got if kind == "shifted"]
-    assert len(drifts) == len(expected) == 3 and len(shifted) == 4 * len(expected)
+    assert len(drifts) == len(expected) == 5 and len(shifted) == 4 * len(expected)
+    logs = {band: [math.log(c) for c in counts] for band, counts in bands.items()}
+    kinds = set()
     for index, ((ratio, band, upward), numbers) in enumerate(zip(expected, drifts)):
         k, old, up, found, code, segment, tap = numbers
         assert (k, old, up) == (ratio, band, int(upward))
-        new, counted, logs = ref.drift(bands, band, upward, ratio)
-        assert found == int(counted), (band, upward)
-        if counted:
-            expected_code, expected_segment, expected_tap = ref.trim_logs(logs, ratio)
-            assert abs(code - expected_code) <= 1, (band, code, expected_code)
-            assert (segment, tap) == (expected_segment, expected_tap)
+        new, counted, entry, old_entry = ref.drift(logs, band, upward, ratio)
+        other = band - 1 if upward else band + 1
+        kinds.add("counted" if counted else "spacing" if other in logs else "copy")
+        # every step loads a code from the new band's entry, counted or copied
+        assert found == 1, (band, upward)
+        expected_code, expected_segment, expected_tap = ref.trim_logs(entry, ratio)
+        assert abs(code - expected_code) <= 1, (band, code, expected_code)
+        assert (segment, tap) == (expected_segment, expected_tap), (band, upward)
         for new_band, seg, seg_found, seg_code in shifted[4 * index:4 * index + 4]:
             assert new_band == new and seg_found == 1
-            assert abs(seg_code - ref.segment_code_logs(logs, seg)) <= 1, (new, seg, seg_code)
+            assert abs(seg_code - ref.segment_code_logs(entry, seg)) <= 1, (new, seg, seg_code)
+        logs[new], logs[band] = entry, old_entry
+    assert kinds == {"counted", "spacing", "copy"}
+
+
+def test_concave_band_reaches_its_top(results):
+    # with limit 0 only band 0 may take K = 19, which it reaches 0.3% under 0.72 vdd
+    bands, steps, got = results
+    chosen = dict((ratio, numbers) for (ratio, limit), numbers in
+                  zip(limits_by_ratio(steps), (n for k, n in got if k == "choose")) if limit == 0)
+    assert 0 < ref.room(bands[0], 19) < 0.005
+    assert chosen[19][1:] == [1, 0]
+
+
+def test_bracketing_matches_the_reference(results):
+    bands, steps, got = results
+    limits, limit, checked = iter(limits_by_ratio(steps)), 15, 0
+    for kind, numbers in got:
+        if kind == "choose":
+            limit = next(limits)[1]
+        elif kind == "trim":
+            ratio, band, found = numbers[:3]
+            room = ref.room(bands[band], ratio)
+            # a room within the log's resolution may go either way
+            if abs(room) > 0.002:
+                assert found == int(room >= 0 and band <= limit), (ratio, band, room)
+                checked += 1
+    assert checked > 50
 
 
 def test_garbled_bench_output_fails():
