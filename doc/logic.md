@@ -78,11 +78,14 @@ chooses a band and never enters the table. A cold start takes about 36 us (close
 below, K = 18).
 
 The band table holds log2 of the 512-cycle count at each of the five taps. A band brackets a target
-when the target lies between its counts interpolated at 0.44 and 0.72 vdd, a quarter segment inside
-the end taps, so that a locked band keeps room for drift. Among the bands at or below band_limit that
-bracket the target, the one with the most room to the nearer end is chosen. The preset moves vc1 to
-the tap nearest the target (tap 1 to 3), p and s are changed on a falling edge, ld is raised, and
-then the preset is released with the trimmed pump code.
+when the target lies between its counts at 0.44 and 0.72 vdd, a quarter segment inside the end taps,
+so that a locked band keeps room for drift. Each end is read from the quadratic in log2 of the count
+through the three taps at that end, the same fit that the trim uses, because the chord of the end
+segment under-reads a concave law by about 0.5% at 0.72 vdd and would refuse targets that the band
+reaches. Among the bands at or below band_limit that bracket the target, the one with the most room
+to the nearer end is chosen. The preset moves vc1 to the tap nearest the target (tap 1 to 3), p and s
+are changed on a falling edge, ld is raised, and then the preset is released with the trimmed pump
+code.
 
 A request that the current band brackets is made with the loop closed: p and s change on the next
 falling edge, ld rises half a cycle later, and the code computed for the new target is loaded 11
@@ -93,12 +96,15 @@ search runs and rewrites the entries.
 In lock, wsel follows vc1. When vc1 crosses into the next segment, wsel moves one segment and the
 code for the middle of that segment is loaded with the loop closed. When vc1 reaches the window's end
 (hi in segment 3 or lo_n in segment 0), the band is stepped one toward the centre with the loop
-closed. The new band's entry is shifted by the offset that the old band showed at that end, the code
-is computed from the shifted entry, and every other entry is marked stale. The lock detector keeps
-running through the step, so lock falls only if a window is actually upset. A stale entry is not used
-to choose a band. A new band without stored counts keeps the code and starts one segment in from the
-end it left. It gets a stale copy of the old band's shifted entry, whose slopes give its segment
-codes.
+closed. The new band's entry is shifted by the offset that the old band showed at that end, and the
+code and window segment for the target are loaded from the shifted entry on the same edge as the
+band. The old band's entry is shifted by the same offset, and every entry but the new band's is marked
+stale. The lock detector keeps running through the step, so lock falls only if a window is actually
+upset. A stale entry is not used to choose a band. A new band without stored counts gets a stale copy
+of the old band's entry, shifted by the target minus the far neighbour's count at the same end, which
+adds one band's spacing to the offset. Because both bands of every step are shifted together, the
+spacing still holds after several steps. With no far neighbour the copy takes the old band's own
+offset.
 
 ## Trim
 
@@ -136,10 +142,11 @@ These were run with Icarus 13, Verilator 5.046 and Yosys 0.69 from `python3 -m p
 | `tb/zaptile_reset_tb.sv` (`benches/logic_reset.py`) | all 27 outputs of the wrapper known during and after reset, at start and with reset asserted during calibration |
 | `tb/zaptile_lock_tb.sv` | Gray count crossing at 84 MHz to 1.67 GHz, lock with fb at fref on and 20 ps either side of the cutting edge, no lock 5% off, loss within two windows of a frequency step |
 | `tb/zaptile_log2_tb.sv` | log2 of every count from 0 to 8191 |
-| `tb/zaptile_cal_tb.sv` | band choice, trim code, segment and tap, segment codes and band steps against a floating-point reference for a curved law, a straight law and a band that does not rise (`tests/cases/logic_trim.txt`) |
-| `tb/zaptile_ctrl_tb.sv` | the whole logic with a behavioural ring, divider and pump: cold start, hop inside a band, a table entry that no longer reaches its target, drift across the segments and a band step, hop across the range, refused ratio, band limit with restore, loss of lock, power down, fallback at K = 12 |
+| `tb/zaptile_cal_tb.sv` | band choice, bracketing, trim code, segment and tap, segment codes and band steps against a floating-point reference for a curved law, a straight law, a band that does not rise and a concave band that reaches its target 0.3% under 0.72 vdd (`tests/cases/logic_trim.txt`); band steps into counted bands and into bands without counts, with and without a far neighbour |
+| `tb/zaptile_ctrl_tb.sv` | the whole logic with a behavioural ring, divider and pump: cold start, hop inside a band, a table entry that no longer reaches its target, drift across the segments and three band steps that each load a new code, hop across the range, refused ratio, band limit with restore, loss of lock, power down, fallback at K = 12 |
 | `make rtl-lint` | `verilator --lint-only -Wall`, Yosys `read_slang` and `synth -top zaptile_ctrl` with no latch |
 
 The behavioural testbench is not the model: its ring law, pump and filter are simplified, and its
-trimmed codes agree with the ideal code of its own law within 10%. Yosys `synth` gives about 12,900
-generic cells, 1,602 of them flip-flops (the band table holds 1,120).
+trimmed codes agree with the ideal code of its own law within 10%. Its warming stretch steps the band
+three times, twice into bands without counts, and checks that every step loads a new code. Yosys
+`synth` gives about 13,900 generic cells, 1,619 of them flip-flops (the band table holds 1,120).
