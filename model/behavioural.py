@@ -222,7 +222,7 @@ def deck(c, table, case, logic, osdi):
         ".control",
         f"pre_osdi {osdi}",
         f"stop when v(done) > {0.8 * vdd:.4g}",
-        f"tran {GRID:.3g} {stop:.6g} 0 {case.get('maxstep', 0.5e-9):.3g} uic",
+        f"tran {GRID:.3g} {stop:.6g} 0 {case.get('maxstep', 1e-9):.3g} uic",
         "rusage time",
         "let end_time = time[length(time) - 1]",
         "print end_time",

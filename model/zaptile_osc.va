@@ -40,7 +40,7 @@ module zaptile_osc(vtune, band, kdiv, temp, pd_n, fb, phase, cycles, vreg, fosc,
     parameter real landing = 2e-12 from [0:inf);
     parameter real maxstep = 1e-9 from (0:inf);
 
-    real w, k, tau, x, f, rate, phi, ahead, level;
+    real w, k, tau, x, f, rate, phi, ahead, lag, level;
     real f0c, v0c, gc, g2c, f0h, v0h, gh, g2h, f0, v0, g, g2;
     integer b;
 
@@ -98,11 +98,13 @@ module zaptile_osc(vtune, band, kdiv, temp, pd_n, fb, phase, cycles, vreg, fosc,
         I(phase, vss) <+ ddt(1e-12 * V(phase, vss)) - 1e-12 * rate;
         I(cycles, vss) <+ ddt(1e-12 * V(cycles, vss)) - 1e-12 * f;
 
-        // land a time point on every fb edge, so that no edge is stepped over; a landing falls a
-        // little short of its edge, and aiming at that remnant would restart the step from minstep
+        // land a time point just past every fb edge, so that no edge is stepped over and the
+        // bridge reads a settled level there; a landing that falls short by less than landing is
+        // taken as made, because aiming at that remnant would restart the step from minstep
+        lag = rate * landing;
         phi = V(phase, vss) + phi0;
-        ahead = 0.5 - (phi - floor(phi));
-        if (ahead <= 0.0 || ahead < rate * landing)
+        ahead = 0.5 - (phi - lag - 0.5 * floor(2.0 * (phi - lag)));
+        if (ahead < lag)
             ahead = ahead + 0.5;
         if (rate > 0.0)
             $bound_step(min(max(ahead / rate, minstep), maxstep));
