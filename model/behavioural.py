@@ -210,7 +210,7 @@ def deck(c, table, case, logic, osdi):
         "* regulator, ring and divider",
         f"vtemp temp 0 {pwl(case.get('temp', [(0.0, TEMP_NOMINAL)]), stop)}",
         "bband band 0 v=(8*v(band3)+4*v(band2)+2*v(band1)+v(band0))/vdd",
-        "xk ld_d p2_d p1_d p0_d s1_d s0_d kdiv 0 zaptile_bratio",
+        "xk ld_d fb_d p2_d p1_d p0_d s1_d s0_d kdiv 0 zaptile_bratio",
         "nosc vtune band kdiv temp pd_n fb phase cycles vreg fosc vdd 0 osc",
         osc_model(table, case.get("phi0", 0.3)),
         "vdd vdd 0 {vdd}",

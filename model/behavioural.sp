@@ -11,6 +11,7 @@
 .model bh_and d_and(rise_delay={treset} fall_delay={tclk})
 .model bh_or d_or(rise_delay=1p fall_delay=1p)
 .model bh_gate d_and(rise_delay=1p fall_delay=1p)
+.model bh_not d_inverter(rise_delay=1p fall_delay=1p)
 .model bh_sw sw(vt={vdd/2} vh=0 ron=10 roff=1e12)
 
 * pfd: two flip-flops with a reset and gate
@@ -58,12 +59,29 @@ ahi chi_d ref_d null null hi_d null bh_dff
 .ends zaptile_bwindow
 
 * counters: P and S taken when ld rises, K = 12 until the first ld
-.subckt zaptile_bratio ld_d p2_d p1_d p0_d s1_d s0_d kdiv vss
+* the counters load a new ratio only at a reload, from shadow latches that take it late in a count
+* once ld has passed two flops on pre; here the shadow takes it at fb falling (mid-count) and the
+* count at fb rising, so the new ratio starts with a whole count
+.subckt zaptile_bratio ld_d fb_d p2_d p1_d p0_d s1_d s0_d kdiv vss
 ap2 p2_d ld_d null null q2 null bh_dff
 ap1 p1_d ld_d null null q1 null bh_dff_set
 ap0 p0_d ld_d null null q0 null bh_dff_set
 as1 s1_d ld_d null null r1 null bh_dff
 as0 s0_d ld_d null null r0 null bh_dff
-aout [q2 q1 q0 r1 r0] [p2 p1 p0 s1 s0] bh_dac
+
+* shadow on fb falling, count on fb rising
+afall fb_d fb_n bh_not
+ah2 q2 fb_n null null h2 null bh_dff
+ah1 q1 fb_n null null h1 null bh_dff_set
+ah0 q0 fb_n null null h0 null bh_dff_set
+ag1 r1 fb_n null null g1 null bh_dff
+ag0 r0 fb_n null null g0 null bh_dff
+ac2 h2 fb_d null null c2 null bh_dff
+ac1 h1 fb_d null null c1 null bh_dff_set
+ac0 h0 fb_d null null c0 null bh_dff_set
+ad1 g1 fb_d null null d1 null bh_dff
+ad0 g0 fb_d null null d0 null bh_dff
+
+aout [c2 c1 c0 d1 d0] [p2 p1 p0 s1 s0] bh_dac
 bk kdiv vss v=(16*v(p2)+8*v(p1)+4*v(p0)+2*v(s1)+v(s0))/vdd
 .ends zaptile_bratio
