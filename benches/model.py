@@ -1,0 +1,302 @@
+"""Model bench: the corner's block runs on transistors, the model's fit, the linear loop over
+every ratio, the behavioural loop with the logic, the noise budget and the power sum."""
+
+import json
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import fit_corner as fc
+import fit_osc
+import linear
+import measure
+import model_blocks as mb
+import spicerun
+
+FREF = 250e6
+RATIOS = list(range(12, 25))
+MARGIN = 1.35
+# the ring on a low rail is much slower cold, so the cold sweep gets longer segments
+DRIFT_MARGIN = {-40.0: 2.0, 125.0: 1.5}
+POLE_STEP = 0.025
+POLE_DWELL = 1.2e-9
+POLE_LEAD = 1.0e-9
+POWER_SPAN = 4.0e-9
+POWER_RATIO = 24
+STEP_CODES = (12, 127)
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def sweep(c, name, bands, guesses, temp=None):
+    """Every band of bands at every tap, the taps walked up and down in turn so that each band
+    change happens at one control voltage. Returns {band: [f at each tap]}, the largest vreg
+    minus vtune, and ngspice's cpu s."""
+    taps = [x * c["vdd"] for x in fc.TAPS]
+    segments, order = [], []
+    for i, band in enumerate(bands):
+        for k in (range(len(taps)) if i % 2 == 0 else reversed(range(len(taps)))):
+            segments.append((band, taps[k], mb.dwell(guesses[band][k])))
+            order.append((band, k))
+    wave, starts, _, cpu = mb.run_chain(c, name, segments, 12, temp)
+    freqs = {band: [0.0] * len(taps) for band in bands}
+    offsets = []
+    for (band, k), start, (_, _, length) in zip(order, starts, segments):
+        f, vreg, vtune = mb.segment_frequency(wave, start, start + length, c["vdd"])
+        freqs[band][k] = f
+        offsets.append(vreg - vtune)
+    return freqs, float(max(offsets, key=abs)), cpu
+
+
+def loads(c, laws, b12, b24):
+    """Regulator pole at the loads of K = 12 and 24: vtune steps of POLE_STEP about each lock
+    point, after a segment that checks the law there."""
+    vdd = c["vdd"]
+    points = {12: (b12, fit_osc.lock_voltage(laws[b12], 12 * FREF)),
+              24: (b24, fit_osc.lock_voltage(laws[b24], 24 * FREF))}
+    segments = []
+    for band, v in points.values():
+        segments += [(band, v, POLE_LEAD), (band, v + POLE_STEP, POLE_DWELL),
+                     (band, v - POLE_STEP, POLE_DWELL), (band, v, POLE_DWELL)]
+    wave, starts, _, cpu = mb.run_chain(c, "fit_pole", segments, 12)
+    tau, check = {}, {}
+    for n, ratio in enumerate(points):
+        first = 4 * n
+        f, _, _ = mb.segment_frequency(wave, starts[first], starts[first] + POLE_LEAD, vdd)
+        check[ratio] = f / (ratio * FREF) - 1
+        tau[ratio] = fit_osc.fit_pole(wave["time"], wave["vtune"], wave["vreg"],
+                                      starts[first + 1:first + 4], POLE_DWELL)
+    return tau, check, cpu
+
+
+def chain_power(c, laws, band):
+    """Supply power of the oscillator chain, prescaler and counters at K = 24, band and vtune
+    giving 6.0 GHz, over one fb period."""
+    vdd = c["vdd"]
+    v = fit_osc.lock_voltage(laws[band], POWER_RATIO * FREF)
+    length = mb.SETTLE + 0.5e-9 + POWER_SPAN
+    wave, starts, stop, cpu = mb.run_chain(c, "power_chain", [(band, v, length)], POWER_RATIO, counters=True)
+    f, _, _ = mb.segment_frequency(wave, starts[0], stop, vdd)
+    fb = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
+    fb = fb[fb > starts[0] + mb.SETTLE]
+    power = mb.supply_power(wave, mb.CHAIN_SUPPLIES, stop - POWER_SPAN, stop, vdd)
+    return power, f, np.diff(fb), cpu
+
+
+def pump(c, v_mid):
+    """Iu from the pump's operating points, and its current after code changes."""
+    currents, cpu_dc = mb.run_pump_dc(c, STEP_CODES, v_mid)
+    units = [abs(currents[(side, k)]) / k for side in ("up", "dn") for k in STEP_CODES]
+    wave, cpu_step = mb.run_pump_step(c, STEP_CODES, v_mid)
+    low, high = STEP_CODES
+    times = mb.STEP_TIMES
+    rise = fc.step_settling(wave["time"], wave["i"], times[1] + 2 * mb.EDGE, times[2], currents[("up", high)])
+    fall = fc.step_settling(wave["time"], wave["i"], times[4] + 2 * mb.EDGE, times[5], currents[("dn", low)])
+    return {"iu": float(np.mean(units)), "units": units, "rise": rise, "fall": fall,
+            "cpu": np.nan_to_num(cpu_dc) + cpu_step}
+
+
+def segment_of(v, vdd):
+    return int(np.clip(np.floor((v / vdd - fc.TAPS[0]) / 0.08), 0, 3))
+
+
+def at_lock(c, code, v):
+    wave, stop, cpu = mb.run_lock(c, code, v, segment_of(v, c["vdd"]))
+    start = stop - 2 / FREF
+    widths = np.concatenate([fc.pulse_widths(wave["time"], wave[side], c["vdd"] / 2, start - 0.5 / FREF)
+                             for side in ("up", "dn")])
+    return mb.supply_power(wave, mb.PUMP_SUPPLIES, start, stop, c["vdd"]), widths, cpu
+
+
+def interpolate_tau(tau, ratio):
+    ratios = sorted(tau)
+    return float(np.interp(ratio, ratios, [tau[k] for k in ratios]))
+
+
+def loop_figures(c, laws, held, iu, tau):
+    """bw and phase margin of every held state from the linear model."""
+    filt = linear.filter_values(c["rspread"], c["cspread"])
+    rows = []
+    for ratio in sorted(held):
+        for band, code in held[ratio]:
+            v = fit_osc.lock_voltage(laws[band], ratio * FREF)
+            kvco = fit_osc.gain(laws[band], v)
+            f, pm = linear.crossover(code * iu, kvco, ratio, filt, interpolate_tau(tau, ratio))
+            rows.append((ratio, band, code, v, kvco, f, pm))
+    return rows
+
+
+def held_states(walk_codes):
+    """{ratio: [(band, code), ...]} from model_figures' walk_codes, one pair or several a ratio."""
+    out = {}
+    for ratio, value in walk_codes.items():
+        pairs = [value] if np.ndim(value) == 1 else list(value)
+        out[int(ratio)] = [(int(b), int(k)) for b, k in pairs]
+    return out
+
+
+def main():
+    began = time.time()
+    c = spicerun.corner()
+    vdd = c["vdd"]
+    taps = [x * vdd for x in fc.TAPS]
+    cpu = {}
+    missing = []
+    note(f"model bench at {c['name']}: {c['process']}, {vdd} V, {c['temp']:g} C, "
+         f"rspread {c['rspread']}, cspread {c['cspread']}")
+
+    # band sweep and pump, two runs at a time
+    guesses = {b: [mb.frequency_guess(b, v, vdd) / MARGIN for v in taps] for b in range(16)}
+    with ThreadPoolExecutor(2) as pool:
+        low = pool.submit(sweep, c, "fit_bands_low", list(range(8)), guesses)
+        high = pool.submit(sweep, c, "fit_bands_high", list(range(8, 16)), guesses)
+        pumped = pool.submit(pump, c, taps[2])
+        low, high, pumped = low.result(), high.result(), pumped.result()
+    freqs = {**low[0], **high[0]}
+    offset = max(low[1], high[1], key=abs)
+    cpu["band sweep"] = low[2] + high[2]
+    cpu["pump"] = pumped["cpu"]
+    laws = fc.band_laws(vdd, [freqs[b] for b in range(16)])
+    for b in range(16):
+        law = laws[b]
+        residual = np.max(np.abs(fit_osc.tuning(law, taps) / np.array(freqs[b]) - 1))
+        note(f"band {b:2d}: " + " ".join(f"{f / 1e9:6.3f}" for f in freqs[b])
+             + f" GHz at the taps; f0 {law['f0'] / 1e9:.4f} GHz, g {law['g']:.3f}/V, g2 {law['g2']:.2f}/V2,"
+             f" residual {100 * residual:.2f}%")
+    note(f"largest vreg minus vtune over the sweep: {1e3 * offset:+.1f} mV (the laws are in vtune)")
+    note(f"pump: Iu {pumped['iu'] * 1e6:.4f} uA from codes {STEP_CODES} up and down "
+         f"(per unit " + " ".join(f"{u * 1e6:.4f}" for u in pumped["units"]) + " uA); "
+         f"vdd/700k/rspread is {vdd / 700e3 / c['rspread'] * 1e6:.4f} uA")
+    for name, s in (("up, code 12 to 127", pumped["rise"]), ("down, code 127 to 12", pumped["fall"])):
+        note(f"pump settling, {name}: tau {s['tau'] * 1e9:.3f} ns, outside 5% until {s['settle'] * 1e9:.2f} ns, "
+             f"error {100 * s['error']:+.1f}% after {1e9 * (mb.STEP_TIMES[2] - mb.STEP_TIMES[1]):.0f} ns")
+
+    b12 = fc.choose_band(laws, vdd, 12 * FREF)
+    b24 = fc.choose_band(laws, vdd, 24 * FREF)
+    drift_bands = sorted({b + d for b in (b12, b24) for d in (-1, 0, 1)} & set(range(16)))
+    temps = [t for t in (-40.0, 125.0) if abs(t - c["temp"]) > 0.5]
+    own = {t: laws for t in (-40.0, 125.0) if t not in temps}
+    code24 = fc.trim_code(fc.tap_counts(laws[b24], vdd), fc.WINDOW * POWER_RATIO / fc.COUNT_RATIO)
+    v6 = fit_osc.lock_voltage(laws[b24], POWER_RATIO * FREF)
+    note(f"bands held at K = 12 and 24: {b12} and {b24}; drift fits for bands {drift_bands} at "
+         f"{', '.join(f'{t:g} C' for t in temps)}")
+
+    with ThreadPoolExecutor(2) as pool:
+        drift = {t: pool.submit(sweep, c, f"fit_drift_{int(t)}", drift_bands,
+                                {b: [f / DRIFT_MARGIN[t] for f in freqs[b]] for b in drift_bands}, t)
+                 for t in temps}
+        poles = pool.submit(loads, c, laws, b12, b24)
+        power = pool.submit(chain_power, c, laws, b24)
+        lock = pool.submit(at_lock, c, code24, v6)
+        drift = {t: f.result() for t, f in drift.items()}
+        tau, check, cpu["regulator pole"] = poles.result()
+        chain, f6, fb_periods, cpu["chain power"] = power.result()
+        pump_side, widths, cpu["pump at lock"] = lock.result()
+    cpu["drift sweeps"] = sum(d[2] for d in drift.values())
+    ends = {}
+    for t in (-40.0, 125.0):
+        if t in drift:
+            fitted = fc.band_laws(vdd, [drift[t][0][b] for b in drift_bands])
+            ends[t] = dict(zip(drift_bands, fitted))
+            for b in drift_bands:
+                note(f"band {b:2d} at {t:g} C: " + " ".join(f"{f / 1e9:6.3f}" for f in drift[t][0][b]) + " GHz")
+        else:
+            ends[t] = {b: own[t][b] for b in drift_bands}
+    for ratio in tau:
+        note(f"regulator pole at the K = {ratio} load: {tau[ratio] * 1e12:.1f} ps; "
+             f"the law's frequency there is off by {100 * check[ratio]:+.2f}%")
+    treset = float(np.mean(widths))
+    note(f"pfd reset pulse at lock: {treset * 1e12:.1f} ps (up and down, {np.min(widths) * 1e12:.1f} to "
+         f"{np.max(widths) * 1e12:.1f} ps)")
+
+    table = fc.table(vdd, laws, cold=ends[-40.0], hot=ends[125.0], tau=tau, extra={
+        "corner": c["name"], "temp": c["temp"], "iu": pumped["iu"], "treset": treset,
+        "pump_settle": {"rise": pumped["rise"], "fall": pumped["fall"]}})
+    (c["dir"] / "table.json").write_text(json.dumps(table, indent=1))
+
+    # power at 6.0 GHz
+    blocks = {"oscillator chain": chain["reg"] + chain["ls"] + chain["buf"], "prescaler": chain["psc"],
+              "counters": chain["cnt"], "constant-gm bias": chain["bias"], "pump bias": pump_side["iu"],
+              "phase detector": pump_side["pfd"], "charge pump": pump_side["cp"],
+              "preset, off": pump_side["pre"], "window": pump_side["win"]}
+    note(f"power at 6.0 GHz (transistors): chain at {f6 / 1e9:.3f} GHz in band {b24}, vtune {v6:.4f} V, "
+         f"fb period {np.median(fb_periods) * 1e9:.3f} ns; pump code {code24} at lock")
+    for name, p in blocks.items():
+        note(f"  {name:18s} {p * 1e6:9.2f} uW")
+    note("  the sum leaves out the logic, whose power waits for the flow, and the reference driver")
+
+    # the behavioural loop with the logic
+    figures = None
+    try:
+        import behavioural
+    except ImportError as exc:
+        missing.append(f"the behavioural loop (model/behavioural.py) is not built: {exc}")
+    else:
+        figures = behavioural.model_figures(c, table, c["dir"] / "behavioural")
+        cpu["behavioural loop"] = figures["cpu_s"]
+        for line in figures["log"]:
+            note(f"behavioural: {line}")
+
+    if figures:
+        held = held_states(figures["walk_codes"])
+        note("codes held after a walk up and down 12..24 (behavioural loop with the logic)")
+    else:
+        held = fc.walk(laws, vdd)
+        note("codes held after a walk up and down 12..24 computed here by the logic's trim rule "
+             "(band choice with most room, code round(G / s)), not by the logic itself")
+    rows = loop_figures(c, laws, held, pumped["iu"], tau)
+    note(" K band code  vtune V  Kvco GHz/V  fc MHz  pm deg")
+    for ratio, band, code, v, kvco, f, pm in rows:
+        note(f"{ratio:2d} {band:4d} {code:5d} {v:8.4f} {kvco / 1e9:10.2f} {f / 1e6:7.2f} {pm:7.1f}")
+    for row in rows:
+        spicerun.figure("bw_mhz", row[5] / 1e6)
+    for row in rows:
+        spicerun.figure("pm_deg", row[6])
+    spicerun.figure("power_mw", sum(blocks.values()) * 1e3)
+
+    if figures:
+        for name in ("relock_ns", "start_failures", "start_cases", "drift_failures", "drift_cases", "hop_us"):
+            spicerun.figure(name, figures[name])
+
+    try:
+        import noise_budget
+    except ImportError as exc:
+        missing.append(f"the noise budget (model/noise_budget.py) is not built: {exc}")
+    else:
+        fit = {"law": laws[b24], "band": b24, "v_lock": v6, "code": code24, "ratio": POWER_RATIO,
+               "tau": tau[24], "iu": pumped["iu"], "rspread": c["rspread"], "cspread": c["cspread"],
+               "treset": treset}
+        noise = noise_budget.budget(c, c["dir"] / "noise", fit)
+        cpu["noise budget"] = noise["cpu_s"]
+        for line in noise["log"]:
+            note(f"noise: {line}")
+        note("random jitter is an estimate from .noise and the ring's impulse sensitivity: "
+             + ", ".join(f"{k} {v:.3f} ps" for k, v in noise["by_source"].items()))
+        noise_budget.plot(noise, c["dir"] / "phase_noise.png")
+        spicerun.figure("rj_ps", noise["rj_ps"])
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    note("cpu s by part: " + ", ".join(f"{k} {v:.0f}" for k, v in cpu.items())
+         + f"; all child processes {children.ru_utime + children.ru_stime:.0f}; wall {time.time() - began:.0f}")
+    if missing:
+        for text in missing:
+            note(f"model: {text}")
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spicerun.SimulationError, measure.MeasureError, fit_osc.FitError, fc.FitError,
+            linear.LinearError, mb.BlockError) as exc:
+        note(f"model: {exc}")
+        sys.exit(1)

@@ -1,0 +1,162 @@
+"""Model parameters of one corner from its block runs: band laws and table, band choice and pump
+trim as the logic makes them, pump settling and the PFD's reset pulse."""
+
+import numpy as np
+
+import fit_osc
+
+FREF = 250e6
+TAPS = (0.42, 0.50, 0.58, 0.66, 0.74)
+BRACKET = (0.44, 0.72)
+CENTRE = 0.58
+RATIOS = range(12, 25)
+COUNT_RATIO = 12
+WINDOW = 512
+TRIM_GAIN = 12.67
+CODES = (1, 127)
+
+
+class FitError(ValueError):
+    pass
+
+
+def band_laws(vdd, freqs):
+    """The law of each band from its frequencies at the taps (list of 16 lists), all about the
+    middle tap so that laws at two temperatures interpolate term by term."""
+    taps = [x * vdd for x in TAPS]
+    if len(freqs) == 0:
+        raise FitError("no bands")
+    laws = []
+    for band, f in enumerate(freqs):
+        if len(f) != len(taps):
+            raise FitError(f"band {band}: {len(f)} frequencies for {len(taps)} taps")
+        try:
+            laws.append(fit_osc.fit_tuning(taps, f, v0=CENTRE * vdd))
+        except fit_osc.FitError as exc:
+            raise FitError(f"band {band}: {exc}") from exc
+    return laws
+
+
+def table(vdd, laws, cold=None, hot=None, tau=None, extra=None):
+    """The band table of the model: cold and hot hold the laws fitted at -40 and 125 C by band;
+    a band without them gets the corner's law at both ends."""
+    cold, hot = cold or {}, hot or {}
+    bands = [{"cold": cold.get(b, law), "hot": hot.get(b, law)} for b, law in enumerate(laws)]
+    out = {"vdd": vdd, "taps": list(TAPS), "temps": [-40.0, 125.0], "bands": bands,
+           "fmin": 1.0e9, "fmax": 12.0e9, "fdiv_max": 20e9,
+           "tau": [[k, t] for k, t in sorted((tau or {}).items())]}
+    out.update(extra or {})
+    return out
+
+
+def bracket(law, vdd, target):
+    """Control voltage at which the band reaches target, or None when the band does not bracket
+    it between the bracket thresholds."""
+    low, high = (fit_osc.tuning(law, x * vdd) for x in BRACKET)
+    if not low <= target <= high:
+        return None
+    return fit_osc.lock_voltage(law, target)
+
+
+def choose_band(laws, vdd, target):
+    """The band that brackets target with most room: its lock voltage nearest the window centre."""
+    best = None
+    for band, law in enumerate(laws):
+        v = bracket(law, vdd, target)
+        if v is not None and (best is None or abs(v - CENTRE * vdd) < abs(best[1] - CENTRE * vdd)):
+            best = (band, v)
+    if best is None:
+        raise FitError(f"no band brackets {target / 1e9:.3f} GHz")
+    return best[0]
+
+
+def tap_counts(law, vdd):
+    """fb counts at the taps in a window of WINDOW reference cycles, the divider at COUNT_RATIO."""
+    f = fit_osc.tuning(law, [x * vdd for x in TAPS])
+    return [int(np.floor(WINDOW * x / (COUNT_RATIO * FREF))) for x in f]
+
+
+def trim_code(counts, target):
+    """Pump code round(G / s), s the slope of ln c per tap step where the target count falls,
+    from the quadratic through the three neighbouring taps nearest it."""
+    counts = np.asarray(counts, dtype=float)
+    if counts.ndim != 1 or len(counts) < 3 or np.any(counts <= 0) or np.any(np.diff(counts) <= 0):
+        raise FitError(f"tap counts must be three or more, positive and rising: {counts}")
+    y = np.log(counts)
+    goal = np.log(target)
+    if not y[0] <= goal <= y[-1]:
+        raise FitError(f"target count {target:.1f} lies outside the counts {counts}")
+    position = float(np.interp(goal, y, np.arange(len(y))))
+    middle = int(np.clip(round(position), 1, len(y) - 2))
+    index = np.arange(middle - 1, middle + 2)
+    a, b, c = np.polyfit(index, y[index], 2)
+    # where the quadratic reaches the target, the root nearest the interpolated position
+    roots = np.roots([a, b, c - goal]) if abs(a) > 1e-12 else np.array([(goal - c) / b])
+    roots = np.real(roots[np.abs(np.imag(roots)) < 1e-9])
+    if len(roots) == 0:
+        raise FitError("the quadratic does not reach the target count")
+    x = roots[np.argmin(np.abs(roots - position))]
+    slope = 2 * a * x + b
+    if slope <= 0:
+        raise FitError("ln c does not rise at the target")
+    return int(np.clip(round(TRIM_GAIN / slope), *CODES))
+
+
+def walk(laws, vdd, ratios=RATIOS):
+    """Band and code held at each ratio on a walk up and then down the range: a hop stays in its
+    band while that band brackets the new target, and the code comes from the band's tap counts.
+    Returns {ratio: [(band, code) going up, (band, code) coming down]}."""
+    held = {}
+    band = None
+    for ratio in list(ratios) + list(ratios)[::-1]:
+        target = ratio * FREF
+        if band is None or bracket(laws[band], vdd, target) is None:
+            band = choose_band(laws, vdd, target)
+        code = trim_code(tap_counts(laws[band], vdd), WINDOW * ratio / COUNT_RATIO)
+        held.setdefault(ratio, []).append((band, code))
+    return held
+
+
+def step_settling(time, current, step, end, final):
+    """Settling of a current after a step at step towards its settled value final: the area
+    between them up to end over the jump (a time constant), the last time it was off by 5% of
+    final or more, and its error at end as a share of final."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.ndim != 1 or len(time) < 10:
+        raise FitError("need equal arrays of ten samples or more")
+    if not (np.all(np.isfinite(current)) and np.isfinite(final) and final != 0):
+        raise FitError("current and its settled value must be finite, the value not zero")
+    if step <= time[0] or end > time[-1] or end <= step:
+        raise FitError("the step's span lies outside the waveform")
+    before = float(np.interp(step, time, current))
+    jump = final - before
+    if abs(jump) < 0.05 * abs(final):
+        raise FitError("the current hardly moves at the step")
+    grid = np.linspace(step, end, 4001)
+    i = np.interp(grid, time, current)
+    tau = float(np.trapezoid(final - i, grid) / jump)
+    off = np.nonzero(np.abs(i - final) >= 0.05 * abs(final))[0]
+    settle = float(grid[off[-1]] - step) if len(off) else 0.0
+    return {"tau": tau, "settle": settle, "error": float(i[-1] / final - 1)}
+
+
+def pulse_widths(time, wave, level, start=0.0):
+    """Width of every whole high pulse of wave after start."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    above = wave > level
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    falls = np.nonzero(above[:-1] & ~above[1:])[0]
+
+    def at(k):
+        return time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k])
+
+    widths = []
+    for r in rises:
+        later = falls[falls > r]
+        if len(later) and at(r) >= start:
+            widths.append(at(later[0]) - at(r))
+    if not widths:
+        raise FitError("no whole pulse")
+    return np.array(widths)

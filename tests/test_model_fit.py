@@ -1,0 +1,203 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import fit_corner as fc
+import fit_osc
+import measure
+import model_blocks as mb
+
+VDD = 0.7
+TAPS = [x * VDD for x in fc.TAPS]
+
+
+def law(f0, g=4.6, g2=-9.0, v0=0.58 * VDD):
+    return {"f0": f0, "v0": v0, "g": g, "g2": g2}
+
+
+def ladder(count=16, first=3.3e9, step=1.045):
+    return [law(first * step ** b) for b in range(count)]
+
+
+def test_band_laws_recover_known_laws_about_the_middle_tap():
+    truth = [law(3.5e9, 4.6, -9.0), law(6.6e9, 3.9, -4.0)]
+    fitted = fc.band_laws(VDD, [fit_osc.tuning(t, TAPS) for t in truth])
+    for t, f in zip(truth, fitted):
+        assert f["v0"] == pytest.approx(0.58 * VDD)
+        assert f["f0"] == pytest.approx(t["f0"], rel=1e-9)
+        assert f["g"] == pytest.approx(t["g"], rel=1e-6)
+        assert f["g2"] == pytest.approx(t["g2"], rel=1e-5)
+
+
+def test_band_laws_refuse_garbled_frequencies():
+    good = list(fit_osc.tuning(law(4e9), TAPS))
+    with pytest.raises(fc.FitError):
+        fc.band_laws(VDD, [good[:4]])
+    with pytest.raises(fc.FitError):
+        fc.band_laws(VDD, [good[::-1]])
+    with pytest.raises(fc.FitError):
+        fc.band_laws(VDD, [good[:2] + [np.nan] + good[3:]])
+    with pytest.raises(fc.FitError):
+        fc.band_laws(VDD, [])
+
+
+def test_table_gives_the_corner_law_at_both_ends_where_no_drift_fit_exists():
+    laws = ladder()
+    cold = {3: law(3.0e9)}
+    t = fc.table(VDD, laws, cold=cold, hot={3: law(4.0e9)}, tau={12: 5e-12, 24: 7e-12})
+    assert len(t["bands"]) == 16
+    assert t["bands"][3]["cold"]["f0"] == 3.0e9 and t["bands"][3]["hot"]["f0"] == 4.0e9
+    assert t["bands"][4]["cold"] == t["bands"][4]["hot"] == laws[4]
+    assert t["tau"] == [[12, 5e-12], [24, 7e-12]]
+    json.dumps(t)
+
+
+def test_band_choice_takes_most_room_whichever_band_is_listed_first():
+    target = 4.5e9
+    near = law(4.5e9 * 1.01)
+    far = law(4.5e9 / 1.12)
+    assert fc.choose_band([near, far], VDD, target) == 0
+    assert fc.choose_band([far, near], VDD, target) == 1
+    with pytest.raises(fc.FitError):
+        fc.choose_band([law(9e9), law(10e9)], VDD, target)
+
+
+def test_bracket_refuses_a_target_past_the_thresholds():
+    one = law(4.5e9)
+    top = fit_osc.tuning(one, fc.BRACKET[1] * VDD)
+    assert fc.bracket(one, VDD, top * 0.999) is not None
+    assert fc.bracket(one, VDD, top * 1.001) is None
+
+
+def test_trim_code_is_the_gain_over_the_slope_per_tap_step():
+    one = law(4.5e9, 4.6, -9.0)
+    counts = fc.tap_counts(one, VDD)
+    assert counts[2] == int(512 * 4.5e9 / (12 * 250e6))
+    # at the middle tap ln f rises by g x 0.08 vdd per tap step
+    slope = 4.6 * 0.08 * VDD
+    assert fc.trim_code(counts, 512 * 18 / 12) == pytest.approx(fc.TRIM_GAIN / slope, abs=1.5)
+    # twice the slope, half the code
+    steep = law(4.5e9, 9.2, -18.0)
+    assert fc.trim_code(fc.tap_counts(steep, VDD), 512 * 18 / 12) == pytest.approx(fc.TRIM_GAIN / (2 * slope), abs=1)
+
+
+def test_trim_code_takes_the_local_slope_of_a_curved_law():
+    curved = law(4.5e9, 4.6, -20.0)
+    counts = fc.tap_counts(curved, VDD)
+    low = fc.trim_code(counts, counts[1] * 1.01)
+    high = fc.trim_code(counts, counts[3] * 0.99)
+    assert high > 1.3 * low
+
+
+def test_trim_code_refuses_garbled_counts():
+    with pytest.raises(fc.FitError):
+        fc.trim_code([400, 390, 500, 600, 700], 550)
+    with pytest.raises(fc.FitError):
+        fc.trim_code([400, 500], 450)
+    with pytest.raises(fc.FitError):
+        fc.trim_code([400, 500, 600, 700, 800], 900)
+
+
+def test_walk_stays_in_a_band_that_still_brackets_the_target():
+    laws = ladder()
+    held = fc.walk(laws, VDD)
+    assert sorted(held) == list(range(12, 25))
+    assert all(len(v) == 2 for v in held.values())
+    up = [held[k][0][0] for k in range(12, 25)]
+    down = [held[k][1][0] for k in range(12, 25)]
+    assert up == sorted(up) and down == sorted(down)
+    # going up a band is left late, coming down it is left late the other way
+    assert any(u < d for u, d in zip(up, down))
+    for k in range(12, 25):
+        for band, code in held[k]:
+            assert fc.bracket(laws[band], VDD, k * 250e6) is not None
+            assert 12 <= code <= 127
+
+
+def test_step_settling_of_a_known_exponential():
+    t = np.arange(0, 20e-9, 5e-12)
+    tau = 1.5e-9
+    final = 120e-6
+    i = np.where(t < 2e-9, 12e-6, final - (final - 12e-6) * np.exp(-(t - 2e-9) / tau))
+    s = fc.step_settling(t, i, 2e-9, 20e-9, final)
+    assert s["tau"] == pytest.approx(tau, rel=0.02)
+    assert s["settle"] == pytest.approx(tau * np.log((final - 12e-6) / (0.05 * final)), rel=0.02)
+    assert abs(s["error"]) < 1e-4
+    down = fc.step_settling(t, -i, 2e-9, 20e-9, -final)
+    assert down["tau"] == pytest.approx(tau, rel=0.02)
+    short = fc.step_settling(t, i, 2e-9, 3e-9, final)
+    assert short["error"] == pytest.approx(-(final - 12e-6) * np.exp(-1e-9 / tau) / final, rel=0.01)
+
+
+def test_step_settling_refuses_bad_input():
+    t = np.arange(0, 10e-9, 5e-12)
+    i = np.full_like(t, 1e-5)
+    with pytest.raises(fc.FitError):
+        fc.step_settling(t, i, 2e-9, 9e-9, 1.001e-5)
+    with pytest.raises(fc.FitError):
+        fc.step_settling(t, i, 2e-9, 12e-9, 2e-5)
+    bad = i.copy()
+    bad[100] = np.nan
+    with pytest.raises(fc.FitError):
+        fc.step_settling(t, bad, 2e-9, 9e-9, 2e-5)
+
+
+def test_pulse_widths_of_known_pulses():
+    t = np.arange(0, 10e-9, 1e-12)
+    wave = np.zeros_like(t)
+    for start, width in ((1e-9, 80e-12), (5e-9, 120e-12)):
+        wave[(t >= start) & (t < start + width)] = 0.7
+    widths = fc.pulse_widths(t, wave, 0.35)
+    assert widths == pytest.approx([80e-12, 120e-12], abs=2e-12)
+    assert fc.pulse_widths(t, wave, 0.35, start=2e-9) == pytest.approx([120e-12], abs=2e-12)
+    with pytest.raises(fc.FitError):
+        fc.pulse_widths(t, np.zeros_like(t), 0.35)
+
+
+def square(t, f, duty=0.5, vdd=0.7):
+    return np.where(np.mod(t * f, 1.0) < duty, vdd, 0.0)
+
+
+def test_segment_frequency_of_a_known_clock_in_a_segment():
+    t = np.arange(0, 4e-9, 0.5e-12)
+    f = np.where(t < 2e-9, 3.0e9, 5.0e9)
+    phase = np.cumsum(f) * 0.5e-12
+    wave = {"time": t, "clk_out": np.where(np.mod(phase, 1.0) < 0.45, 0.7, 0.0),
+            "vreg": np.full_like(t, 0.41), "vtune": np.full_like(t, 0.40)}
+    got, vreg, vtune = mb.segment_frequency(wave, 2e-9, 4e-9, 0.7, settle=0.1e-9)
+    assert got == pytest.approx(5.0e9, rel=2e-3)
+    assert (vreg, vtune) == pytest.approx((0.41, 0.40))
+    got, _, _ = mb.segment_frequency(wave, 0.0, 2e-9, 0.7, settle=0.1e-9)
+    assert got == pytest.approx(3.0e9, rel=2e-3)
+    with pytest.raises(measure.MeasureError):
+        mb.segment_frequency(wave, 2e-9, 2.3e-9, 0.7, settle=0.1e-9)
+
+
+def test_supply_power_is_positive_for_current_drawn():
+    t = np.linspace(0, 1e-9, 101)
+    wave = {"time": t, "i_reg": np.full_like(t, -1e-3), "i_psc": np.full_like(t, -2e-4)}
+    p = mb.supply_power(wave, ["reg", "psc"], 0.2e-9, 0.8e-9, 0.7)
+    assert p["reg"] == pytest.approx(0.7e-3) and p["psc"] == pytest.approx(0.14e-3)
+
+
+def test_instance_connects_by_port_name_and_refuses_a_missing_one(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt window vdd vss ref vc1 wsel1\n+ wsel0 lo_n hi\n.ends\n")
+    c = {"netlist": netlist}
+    nets = {"vdd": "a", "vss": "b", "ref": "r", "vc1": "v", "wsel1": "0", "wsel0": "1",
+            "lo_n": "l", "hi": "h", "vtune": "t"}
+    assert mb.instance(c, "xw", "window", nets) == "xw a b r v 0 1 l h window"
+    del nets["wsel0"]
+    with pytest.raises(mb.BlockError):
+        mb.instance(c, "xw", "window", nets)
+    with pytest.raises(mb.BlockError):
+        mb.instance(c, "xp", "pfd", nets)
+
+
+def test_divider_bits_of_the_ratios():
+    assert mb.divider_bits(24) == (["vdd", "vdd", "vss"], ["vss", "vss"])
+    assert mb.divider_bits(13) == (["vss", "vdd", "vdd"], ["vss", "vdd"])
+    with pytest.raises(mb.BlockError):
+        mb.divider_bits(11)
