@@ -26,8 +26,8 @@ MARGIN = 1.35
 # the ring on a low rail is much slower cold, so the cold sweep gets longer segments
 DRIFT_MARGIN = {-40.0: 2.0, 125.0: 1.5}
 POLE_STEP = 0.025
-POLE_DWELL = 1.2e-9
-POLE_LEAD = 1.0e-9
+POLE_DWELL = 1.0e-9
+POLE_LEAD = 0.8e-9
 POWER_SPAN = 4.0e-9
 POWER_RATIO = 24
 STEP_CODES = (12, 127)
@@ -37,11 +37,11 @@ def note(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def sweep(c, name, bands, guesses, temp=None):
+def sweep(c, name, bands, guesses, temp=None, fractions=fc.TAPS):
     """Every band of bands at every tap, the taps walked up and down in turn so that each band
     change happens at one control voltage. Returns {band: [f at each tap]}, the largest vreg
     minus vtune, and ngspice's cpu s."""
-    taps = [x * c["vdd"] for x in fc.TAPS]
+    taps = [x * c["vdd"] for x in fractions]
     segments, order = [], []
     for i, band in enumerate(bands):
         for k in (range(len(taps)) if i % 2 == 0 else reversed(range(len(taps)))):
@@ -89,7 +89,7 @@ def chain_power(c, laws, band):
     fb = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
     fb = fb[fb > starts[0] + mb.SETTLE]
     power = mb.supply_power(wave, mb.CHAIN_SUPPLIES, stop - POWER_SPAN, stop, vdd)
-    return power, f, np.diff(fb), cpu
+    return power, f, fb, cpu
 
 
 def pump(c, v_mid):
@@ -111,7 +111,7 @@ def segment_of(v, vdd):
 
 def at_lock(c, code, v):
     wave, stop, cpu = mb.run_lock(c, code, v, segment_of(v, c["vdd"]))
-    start = stop - 2 / FREF
+    start = stop - 1 / FREF
     widths = np.concatenate([fc.pulse_widths(wave["time"], wave[side], c["vdd"] / 2, start - 0.5 / FREF)
                              for side in ("up", "dn")])
     return mb.supply_power(wave, mb.PUMP_SUPPLIES, start, stop, c["vdd"]), widths, cpu
@@ -122,9 +122,8 @@ def interpolate_tau(tau, ratio):
     return float(np.interp(ratio, ratios, [tau[k] for k in ratios]))
 
 
-def loop_figures(c, laws, held, iu, tau):
+def loop_figures(laws, held, iu, tau, filt):
     """bw and phase margin of every held state from the linear model."""
-    filt = linear.filter_values(c["rspread"], c["cspread"])
     rows = []
     for ratio in sorted(held):
         for band, code in held[ratio]:
@@ -157,10 +156,12 @@ def main():
     # band sweep and pump, two runs at a time
     guesses = {b: [mb.frequency_guess(b, v, vdd) / MARGIN for v in taps] for b in range(16)}
     with ThreadPoolExecutor(2) as pool:
-        low = pool.submit(sweep, c, "fit_bands_low", list(range(8)), guesses)
-        high = pool.submit(sweep, c, "fit_bands_high", list(range(8, 16)), guesses)
+        low = pool.submit(sweep, c, "fit_bands_even", list(range(0, 16, 2)), guesses)
+        high = pool.submit(sweep, c, "fit_bands_odd", list(range(1, 16, 2)), guesses)
         pumped = pool.submit(pump, c, taps[2])
+        response = pool.submit(mb.run_filter, c)
         low, high, pumped = low.result(), high.result(), pumped.result()
+        filt = fc.filter_values(*response.result())
     freqs = {**low[0], **high[0]}
     offset = max(low[1], high[1], key=abs)
     cpu["band sweep"] = low[2] + high[2]
@@ -173,6 +174,8 @@ def main():
              + f" GHz at the taps; f0 {law['f0'] / 1e9:.4f} GHz, g {law['g']:.3f}/V, g2 {law['g2']:.2f}/V2,"
              f" residual {100 * residual:.2f}%")
     note(f"largest vreg minus vtune over the sweep: {1e3 * offset:+.1f} mV (the laws are in vtune)")
+    note("loop filter from its ac response: " + ", ".join(
+        f"{k.upper()} {v * (1 if k[0] == 'r' else 1e12):.4g} {'Ohm' if k[0] == 'r' else 'pF'}" for k, v in filt.items()))
     note(f"pump: Iu {pumped['iu'] * 1e6:.4f} uA from codes {STEP_CODES} up and down "
          f"(per unit " + " ".join(f"{u * 1e6:.4f}" for u in pumped["units"]) + " uA); "
          f"vdd/700k/rspread is {vdd / 700e3 / c['rspread'] * 1e6:.4f} uA")
@@ -191,21 +194,23 @@ def main():
          f"{', '.join(f'{t:g} C' for t in temps)}")
 
     with ThreadPoolExecutor(2) as pool:
+        picked = [fc.TAPS.index(x) for x in fc.DRIFT_TAPS]
         drift = {t: pool.submit(sweep, c, f"fit_drift_{int(t)}", drift_bands,
-                                {b: [f / DRIFT_MARGIN[t] for f in freqs[b]] for b in drift_bands}, t)
+                                {b: [freqs[b][k] / DRIFT_MARGIN[t] for k in picked] for b in drift_bands},
+                                t, fc.DRIFT_TAPS)
                  for t in temps}
         poles = pool.submit(loads, c, laws, b12, b24)
         power = pool.submit(chain_power, c, laws, b24)
         lock = pool.submit(at_lock, c, code24, v6)
         drift = {t: f.result() for t, f in drift.items()}
         tau, check, cpu["regulator pole"] = poles.result()
-        chain, f6, fb_periods, cpu["chain power"] = power.result()
+        chain, f6, fb_edges, cpu["chain power"] = power.result()
         pump_side, widths, cpu["pump at lock"] = lock.result()
     cpu["drift sweeps"] = sum(d[2] for d in drift.values())
     ends = {}
     for t in (-40.0, 125.0):
         if t in drift:
-            fitted = fc.band_laws(vdd, [drift[t][0][b] for b in drift_bands])
+            fitted = fc.band_laws(vdd, [drift[t][0][b] for b in drift_bands], fc.DRIFT_TAPS)
             ends[t] = dict(zip(drift_bands, fitted))
             for b in drift_bands:
                 note(f"band {b:2d} at {t:g} C: " + " ".join(f"{f / 1e9:6.3f}" for f in drift[t][0][b]) + " GHz")
@@ -219,7 +224,7 @@ def main():
          f"{np.max(widths) * 1e12:.1f} ps)")
 
     table = fc.table(vdd, laws, cold=ends[-40.0], hot=ends[125.0], tau=tau, extra={
-        "corner": c["name"], "temp": c["temp"], "iu": pumped["iu"], "treset": treset,
+        "corner": c["name"], "temp": c["temp"], "iu": pumped["iu"], "treset": treset, "filter": filt,
         "pump_settle": {"rise": pumped["rise"], "fall": pumped["fall"]}})
     (c["dir"] / "table.json").write_text(json.dumps(table, indent=1))
 
@@ -229,7 +234,7 @@ def main():
               "phase detector": pump_side["pfd"], "charge pump": pump_side["cp"],
               "preset, off": pump_side["pre"], "window": pump_side["win"]}
     note(f"power at 6.0 GHz (transistors): chain at {f6 / 1e9:.3f} GHz in band {b24}, vtune {v6:.4f} V, "
-         f"fb period {np.median(fb_periods) * 1e9:.3f} ns; pump code {code24} at lock")
+         f"fb rising at " + " ".join(f"{t * 1e9:.2f}" for t in fb_edges) + f" ns; pump code {code24} at lock")
     for name, p in blocks.items():
         note(f"  {name:18s} {p * 1e6:9.2f} uW")
     note("  the sum leaves out the logic, whose power waits for the flow, and the reference driver")
@@ -253,7 +258,7 @@ def main():
         held = fc.walk(laws, vdd)
         note("codes held after a walk up and down 12..24 computed here by the logic's trim rule "
              "(band choice with most room, code round(G / s)), not by the logic itself")
-    rows = loop_figures(c, laws, held, pumped["iu"], tau)
+    rows = loop_figures(laws, held, pumped["iu"], tau, filt)
     note(" K band code  vtune V  Kvco GHz/V  fc MHz  pm deg")
     for ratio, band, code, v, kvco, f, pm in rows:
         note(f"{ratio:2d} {band:4d} {code:5d} {v:8.4f} {kvco / 1e9:10.2f} {f / 1e6:7.2f} {pm:7.1f}")
@@ -274,7 +279,7 @@ def main():
     else:
         fit = {"law": laws[b24], "band": b24, "v_lock": v6, "code": code24, "ratio": POWER_RATIO,
                "tau": tau[24], "iu": pumped["iu"], "rspread": c["rspread"], "cspread": c["cspread"],
-               "treset": treset}
+               "treset": treset, "filter": filt}
         noise = noise_budget.budget(c, c["dir"] / "noise", fit)
         cpu["noise budget"] = noise["cpu_s"]
         for line in noise["log"]:

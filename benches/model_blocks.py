@@ -200,7 +200,8 @@ def run_with_retries(text, name, folder):
     raise error
 
 
-STEP_TIMES = (0.5e-9, 1.5e-9, 11.5e-9, 12.5e-9, 13.5e-9, 23.5e-9)
+# the down side mirrors Iu straight and settles in about a nanosecond, so it gets a short span
+STEP_TIMES = (0.5e-9, 1.5e-9, 11.5e-9, 12.5e-9, 13.0e-9, 17.0e-9)
 
 
 def pump_step_deck(c, codes, vhold):
@@ -310,10 +311,39 @@ def lock_deck(c, code, vc1, window_segment, cycles, stop):
     return spicerun.deck("zaptile model fit: phase detector and pump at lock", body, c)
 
 
-def run_lock(c, code, vc1, window_segment, cycles=3):
+def run_lock(c, code, vc1, window_segment, cycles=2):
     stop = 1.0e-9 + cycles / FREF
     folder = c["dir"] / "pump_lock"
     log = run_with_retries(lock_deck(c, code, vc1, window_segment, cycles, stop), "pump_lock", folder)
     wave = spicerun.read_wrdata(folder / "lock.txt", ["up", "dn", "ref"] + [f"i_{n}" for n in PUMP_SUPPLIES])
     spicerun.reached_end(wave["time"], stop)
     return wave, stop, ld.cpu_seconds(log)
+
+
+def filter_deck(c):
+    """Small-signal run of the loop filter: 1 A into vctrl, every node read."""
+    body = "\n".join([
+        "vgnd vss 0 0",
+        "iin vss vctrl dc 0 ac 1",
+        "xlf vctrl vc1 vtune vss loop_filter",
+        # a dc path for the operating point, far above the filter's impedance
+        "rdc vctrl vss 1e12",
+        ".control",
+        "ac dec 10 1e5 1e10",
+        "wrdata filter.txt real(v(vctrl)) imag(v(vctrl)) real(v(vc1)) imag(v(vc1)) real(v(vtune)) imag(v(vtune))",
+        "rusage time",
+        ".endc",
+    ])
+    return spicerun.deck("zaptile model fit: loop filter", body, c)
+
+
+def run_filter(c):
+    """Frequencies and the complex node voltages of vctrl, vc1 and vtune per ampere."""
+    folder = c["dir"] / "filter"
+    spicerun.run(filter_deck(c), "filter", folder)
+    names = ["vr", "vi", "v1r", "v1i", "vtr", "vti"]
+    wave = spicerun.read_wrdata(folder / "filter.txt", names)
+    if len(wave["time"]) < 10:
+        raise spicerun.SimulationError("filter: too few frequencies")
+    return (wave["time"], wave["vr"] + 1j * wave["vi"], wave["v1r"] + 1j * wave["v1i"],
+            wave["vtr"] + 1j * wave["vti"])

@@ -20,20 +20,28 @@ class FitError(ValueError):
     pass
 
 
-def band_laws(vdd, freqs):
-    """The law of each band from its frequencies at the taps (list of 16 lists), all about the
-    middle tap so that laws at two temperatures interpolate term by term."""
-    taps = [x * vdd for x in TAPS]
+DRIFT_TAPS = (0.42, 0.58, 0.74)
+
+
+def band_laws(vdd, freqs, taps=TAPS):
+    """The law of each band from its frequencies at the taps (a list for each band), all about
+    the middle tap so that laws at two temperatures interpolate term by term. Three taps give
+    the quadratic through them."""
+    volts = np.array([x * vdd for x in taps])
     if len(freqs) == 0:
         raise FitError("no bands")
     laws = []
     for band, f in enumerate(freqs):
-        if len(f) != len(taps):
-            raise FitError(f"band {band}: {len(f)} frequencies for {len(taps)} taps")
+        if len(f) != len(volts):
+            raise FitError(f"band {band}: {len(f)} frequencies for {len(volts)} taps")
         try:
-            laws.append(fit_osc.fit_tuning(taps, f, v0=CENTRE * vdd))
+            law = fit_osc.fit_tuning(volts, f, v0=CENTRE * vdd)
         except fit_osc.FitError as exc:
             raise FitError(f"band {band}: {exc}") from exc
+        if len(volts) == 3:
+            g2, g, c = np.polyfit(volts - CENTRE * vdd, np.log(f), 2)
+            law = {"f0": float(np.exp(c)), "v0": CENTRE * vdd, "g": float(g), "g2": float(g2)}
+        laws.append(law)
     return laws
 
 
@@ -115,6 +123,32 @@ def walk(laws, vdd, ratios=RATIOS):
         code = trim_code(tap_counts(laws[band], vdd), WINDOW * ratio / COUNT_RATIO)
         held.setdefault(ratio, []).append((band, code))
     return held
+
+
+def filter_values(freq, vctrl, vc1, vtune):
+    """R1, C1, C2, R2 and C3 of the loop filter from its node voltages per ampere into vctrl:
+    vc1 / vctrl = 1 / (1 + s R1 C1), vtune / vctrl = 1 / (1 + s R2 C3) and
+    1 / (s vctrl) = C2 + C1 vc1 / vctrl + C3 vtune / vctrl, in the keys of model/linear.py.
+    Wire loads land in the capacitors of their nodes."""
+    freq = np.asarray(freq, dtype=float)
+    arrays = [np.asarray(x, dtype=complex) for x in (vctrl, vc1, vtune)]
+    if any(a.shape != freq.shape for a in arrays) or freq.ndim != 1 or len(freq) < 3:
+        raise FitError("need three or more frequencies with a value of each node")
+    if not all(np.all(np.isfinite(a)) for a in arrays) or np.any(freq <= 0) or np.any(arrays[0] == 0):
+        raise FitError("filter response holds NaN, zero or infinite values")
+    s = 2j * np.pi * freq
+    h1, h2 = arrays[1] / arrays[0], arrays[2] / arrays[0]
+    y = 1 / (s * arrays[0])
+    a = np.column_stack([np.ones_like(h1), h1, h2])
+    coef, *_ = np.linalg.lstsq(np.vstack([a.real, a.imag]), np.concatenate([y.real, y.imag]), rcond=None)
+    c2, c1, c3 = (float(x) for x in coef)
+    if min(c1, c2, c3) <= 0:
+        raise FitError(f"filter capacitors must be positive: C1 {c1:.3g}, C2 {c2:.3g}, C3 {c3:.3g} F")
+    tau1 = float(np.median(((1 / h1 - 1) / s).real))
+    tau2 = float(np.median(((1 / h2 - 1) / s).real))
+    if tau1 <= 0 or tau2 <= 0:
+        raise FitError("filter time constants must be positive")
+    return {"r1": tau1 / c1, "c1": c1, "c2": c2, "r2": tau2 / c3, "c3": c3}
 
 
 def step_settling(time, current, step, end, final):

@@ -31,6 +31,16 @@ def test_band_laws_recover_known_laws_about_the_middle_tap():
         assert f["g2"] == pytest.approx(t["g2"], rel=1e-5)
 
 
+def test_band_laws_through_three_taps_are_exact():
+    truth = law(4.5e9, 4.2, -12.0)
+    taps = [x * VDD for x in fc.DRIFT_TAPS]
+    fitted = fc.band_laws(VDD, [fit_osc.tuning(truth, taps)], fc.DRIFT_TAPS)[0]
+    assert fitted["g"] == pytest.approx(4.2, rel=1e-6)
+    assert fitted["g2"] == pytest.approx(-12.0, rel=1e-5)
+    with pytest.raises(fc.FitError):
+        fc.band_laws(VDD, [fit_osc.tuning(truth, TAPS)], fc.DRIFT_TAPS)
+
+
 def test_band_laws_refuse_garbled_frequencies():
     good = list(fit_osc.tuning(law(4e9), TAPS))
     with pytest.raises(fc.FitError):
@@ -201,3 +211,21 @@ def test_divider_bits_of_the_ratios():
     assert mb.divider_bits(13) == (["vss", "vdd", "vdd"], ["vss", "vdd"])
     with pytest.raises(mb.BlockError):
         mb.divider_bits(11)
+
+
+def test_filter_values_of_a_known_filter():
+    r1, c1, c2, r2, c3 = 1.2e3, 99e-12, 1.98e-12, 960.0, 1.1e-12
+    f = np.logspace(5, 10, 51)
+    s = 2j * np.pi * f
+    y = s * c2 + 1 / (r1 + 1 / (s * c1)) + 1 / (r2 + 1 / (s * c3))
+    v = 1 / y
+    got = fc.filter_values(f, v, v / (1 + s * r1 * c1), v / (1 + s * r2 * c3))
+    assert got == pytest.approx({"r1": r1, "c1": c1, "c2": c2, "r2": r2, "c3": c3}, rel=1e-6)
+    swapped = fc.filter_values(f, v, v / (1 + s * r2 * c3), v / (1 + s * r1 * c1))
+    assert swapped["c1"] != pytest.approx(c1, rel=0.1)
+    with pytest.raises(fc.FitError):
+        fc.filter_values(f[:2], v[:2], v[:2], v[:2])
+    bad = v.copy()
+    bad[3] = np.nan
+    with pytest.raises(fc.FitError):
+        fc.filter_values(f, bad, v, v)
