@@ -39,3 +39,15 @@ pending:
 
 clean:
 	rm -rf build
+
+MODEL_RUN = build/signoff/zaptile.sim.model/spec/model/tt
+
+.PHONY: phase-noise
+
+# model bench at the typical corner; its phase-noise estimate is copied to the documents
+phase-noise:
+	rm -rf $(MODEL_RUN)
+	mkdir -p build
+	signoff sim $(CONFIG) model --corner tt 2>&1 | tee build/model.log
+	@test -f $(MODEL_RUN)/phase_noise.png || { echo "phase-noise: the model bench wrote no plot, see build/model.log" >&2; exit 1; }
+	cp $(MODEL_RUN)/phase_noise.png doc/plots/phase_noise.png

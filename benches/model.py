@@ -1,6 +1,7 @@
 """Model bench: the corner's block runs on transistors, the model's fit, the linear loop over
 every ratio, the behavioural loop with the logic, the noise budget and the power sum."""
 
+import importlib
 import json
 import resource
 import sys
@@ -27,7 +28,6 @@ MARGIN = 1.35
 DRIFT_MARGIN = {-40.0: 2.0, 125.0: 1.5}
 POLE_STEP = 0.025
 POLE_DWELL = 1.0e-9
-POLE_LEAD = 0.8e-9
 POWER_SPAN = 4.0e-9
 POWER_RATIO = 24
 STEP_CODES = (12, 127)
@@ -64,14 +64,14 @@ def loads(c, laws, b12, b24):
     points = {12: (b12, fit_osc.lock_voltage(laws[b12], 12 * FREF)),
               24: (b24, fit_osc.lock_voltage(laws[b24], 24 * FREF))}
     segments = []
-    for band, v in points.values():
-        segments += [(band, v, POLE_LEAD), (band, v + POLE_STEP, POLE_DWELL),
+    for ratio, (band, v) in points.items():
+        segments += [(band, v, mb.dwell(ratio * FREF)), (band, v + POLE_STEP, POLE_DWELL),
                      (band, v - POLE_STEP, POLE_DWELL), (band, v, POLE_DWELL)]
     wave, starts, _, cpu = mb.run_chain(c, "fit_pole", segments, 12)
     tau, check = {}, {}
     for n, ratio in enumerate(points):
         first = 4 * n
-        f, _, _ = mb.segment_frequency(wave, starts[first], starts[first] + POLE_LEAD, vdd)
+        f, _, _ = mb.segment_frequency(wave, starts[first], starts[first] + segments[first][2], vdd)
         check[ratio] = f / (ratio * FREF) - 1
         tau[ratio] = fit_osc.fit_pole(wave["time"], wave["vtune"], wave["vreg"],
                                       starts[first + 1:first + 4], POLE_DWELL)
@@ -143,6 +143,19 @@ def held_states(walk_codes):
     return out
 
 
+def part(module, function, name, missing):
+    """A part of the model from another file, or None with the reason added to missing."""
+    try:
+        found = importlib.import_module(module)
+    except ImportError as exc:
+        missing.append(f"{name} is not built ({exc})")
+        return None
+    if not hasattr(found, function):
+        missing.append(f"{name} has no {function}")
+        return None
+    return found
+
+
 def main():
     began = time.time()
     c = spicerun.corner()
@@ -179,9 +192,11 @@ def main():
     note(f"pump: Iu {pumped['iu'] * 1e6:.4f} uA from codes {STEP_CODES} up and down "
          f"(per unit " + " ".join(f"{u * 1e6:.4f}" for u in pumped["units"]) + " uA); "
          f"vdd/700k/rspread is {vdd / 700e3 / c['rspread'] * 1e6:.4f} uA")
-    for name, s in (("up, code 12 to 127", pumped["rise"]), ("down, code 127 to 12", pumped["fall"])):
-        note(f"pump settling, {name}: tau {s['tau'] * 1e9:.3f} ns, outside 5% until {s['settle'] * 1e9:.2f} ns, "
-             f"error {100 * s['error']:+.1f}% after {1e9 * (mb.STEP_TIMES[2] - mb.STEP_TIMES[1]):.0f} ns")
+    spans = (mb.STEP_TIMES[2] - mb.STEP_TIMES[1], mb.STEP_TIMES[5] - mb.STEP_TIMES[4])
+    for name, s, span in (("up, code 12 to 127", pumped["rise"], spans[0]),
+                          ("down, code 127 to 12", pumped["fall"], spans[1])):
+        note(f"pump settling, {name}: tau {s['tau'] * 1e9:.3f} ns, outside 5% of the settled current until "
+             f"{s['settle'] * 1e9:.2f} ns, error {100 * s['error']:+.1f}% after {span * 1e9:.0f} ns")
 
     b12 = fc.choose_band(laws, vdd, 12 * FREF)
     b24 = fc.choose_band(laws, vdd, 24 * FREF)
@@ -241,11 +256,8 @@ def main():
 
     # the behavioural loop with the logic
     figures = None
-    try:
-        import behavioural
-    except ImportError as exc:
-        missing.append(f"the behavioural loop (model/behavioural.py) is not built: {exc}")
-    else:
+    behavioural = part("behavioural", "model_figures", "the behavioural loop (model/behavioural.py)", missing)
+    if behavioural:
         figures = behavioural.model_figures(c, table, c["dir"] / "behavioural")
         cpu["behavioural loop"] = figures["cpu_s"]
         for line in figures["log"]:
@@ -272,14 +284,13 @@ def main():
         for name in ("relock_ns", "start_failures", "start_cases", "drift_failures", "drift_cases", "hop_us"):
             spicerun.figure(name, figures[name])
 
-    try:
-        import noise_budget
-    except ImportError as exc:
-        missing.append(f"the noise budget (model/noise_budget.py) is not built: {exc}")
-    else:
-        fit = {"law": laws[b24], "band": b24, "v_lock": v6, "code": code24, "ratio": POWER_RATIO,
+    noise_budget = part("noise_budget", "budget", "the noise budget (model/noise_budget.py)", missing)
+    if noise_budget:
+        band, code = held[POWER_RATIO][-1]
+        v_lock = fit_osc.lock_voltage(laws[band], POWER_RATIO * FREF)
+        fit = {"law": laws[band], "band": band, "v_lock": v_lock, "code": code, "ratio": POWER_RATIO,
                "tau": tau[24], "iu": pumped["iu"], "rspread": c["rspread"], "cspread": c["cspread"],
-               "treset": treset, "filter": filt}
+               "treset": treset, "reset_s": treset, "filter": filt}
         noise = noise_budget.budget(c, c["dir"] / "noise", fit)
         cpu["noise budget"] = noise["cpu_s"]
         for line in noise["log"]:
@@ -301,7 +312,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spicerun.SimulationError, measure.MeasureError, fit_osc.FitError, fc.FitError,
-            linear.LinearError, mb.BlockError) as exc:
+    except (RuntimeError, ValueError) as exc:
         note(f"model: {exc}")
         sys.exit(1)
