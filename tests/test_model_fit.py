@@ -229,3 +229,22 @@ def test_filter_values_of_a_known_filter():
     bad[3] = np.nan
     with pytest.raises(fc.FitError):
         fc.filter_values(f, bad, v, v)
+
+
+def test_model_bench_helpers():
+    import model
+    assert model.held_states({12: (0, 51), "24": [(11, 65), (11, 66)]}) == {12: [(0, 51)], 24: [(11, 65), (11, 66)]}
+    assert model.interpolate_tau({12: 50e-12, 24: 5e-12}, 18) == pytest.approx(27.5e-12)
+    assert model.interpolate_tau({24: 5e-12, 12: 50e-12}, 12) == pytest.approx(50e-12)
+    assert [model.segment_of(x * VDD, VDD) for x in (0.40, 0.45, 0.55, 0.60, 0.70, 0.80)] == [0, 0, 1, 2, 3, 3]
+
+
+def test_loop_figures_follow_the_code_and_the_ratio():
+    import model
+    laws = ladder()
+    filt = {"r1": 1e3, "c1": 90e-12, "c2": 1.8e-12, "r2": 800.0, "c3": 1e-12}
+    rows = model.loop_figures(laws, {18: [(6, 50), (6, 100)]}, 1e-6, {12: 5e-12, 24: 5e-12}, filt)
+    assert [r[2] for r in rows] == [50, 100]
+    assert rows[1][5] > 1.6 * rows[0][5]
+    one = model.loop_figures(laws, {12: [(6, 50)], 24: [(6, 50)]}, 1e-6, {12: 5e-12, 24: 5e-12}, filt)
+    assert one[0][5] > one[1][5]
