@@ -23,11 +23,20 @@ import spicerun
 
 FREF = 250e6
 RATIOS = list(range(12, 25))
-MARGIN = 1.35
-# the ring on a low rail is much slower cold, so the cold sweep gets longer segments
-DRIFT_MARGIN = {-40.0: 2.0, 125.0: 1.5}
-POLE_STEP = 0.025
+MARGIN = 1.25
+
+
+def drift_margin(corner_temp, temp):
+    """Dwell margin of a sweep at temp after the corner's own sweep: a ring on a low rail slows
+    far more on cooling than on warming, so cold sweeps get longer segments."""
+    span = abs(corner_temp - temp) / 165
+    return 1.3 + (1.2 if temp < corner_temp else 0.3) * span
+
+
+POLE_STEP = 0.04
 POLE_DWELL = 1.0e-9
+# the band and load change before each pole's steps, so its first segment settles longer
+POLE_LEAD = 0.6e-9
 POWER_SPAN = 4.0e-9
 POWER_RATIO = 24
 STEP_CODES = (12, 127)
@@ -40,7 +49,18 @@ def note(text):
 def sweep(c, name, bands, guesses, temp=None, fractions=fc.TAPS):
     """Every band of bands at every tap, the taps walked up and down in turn so that each band
     change happens at one control voltage. Returns {band: [f at each tap]}, the largest vreg
-    minus vtune, and ngspice's cpu s."""
+    minus vtune, and ngspice's cpu s. A segment with too few edges reruns the sweep once with
+    segments sized for half the guessed frequencies."""
+    try:
+        return sweep_once(c, name, bands, guesses, temp, fractions)
+    except measure.MeasureError as exc:
+        note(f"{name}: {exc}; the sweep runs again with longer segments")
+        halved = {b: [f / 2 for f in guesses[b]] for b in bands}
+        freqs, offset, cpu = sweep_once(c, name + "_long", bands, halved, temp, fractions)
+        return freqs, offset, cpu + mb.last_cpu(c["dir"] / name)
+
+
+def sweep_once(c, name, bands, guesses, temp, fractions):
     taps = [x * c["vdd"] for x in fractions]
     segments, order = [], []
     for i, band in enumerate(bands):
@@ -65,13 +85,14 @@ def loads(c, laws, b12, b24):
               24: (b24, fit_osc.lock_voltage(laws[b24], 24 * FREF))}
     segments = []
     for ratio, (band, v) in points.items():
-        segments += [(band, v, mb.dwell(ratio * FREF)), (band, v + POLE_STEP, POLE_DWELL),
+        segments += [(band, v, POLE_LEAD + mb.dwell(ratio * FREF)), (band, v + POLE_STEP, POLE_DWELL),
                      (band, v - POLE_STEP, POLE_DWELL), (band, v, POLE_DWELL)]
     wave, starts, _, cpu = mb.run_chain(c, "fit_pole", segments, 12)
     tau, check = {}, {}
     for n, ratio in enumerate(points):
         first = 4 * n
-        f, _, _ = mb.segment_frequency(wave, starts[first], starts[first] + segments[first][2], vdd)
+        f, _, _ = mb.segment_frequency(wave, starts[first], starts[first] + segments[first][2], vdd,
+                                       POLE_LEAD + mb.SETTLE)
         check[ratio] = f / (ratio * FREF) - 1
         tau[ratio] = fit_osc.fit_pole(wave["time"], wave["vtune"], wave["vreg"],
                                       starts[first + 1:first + 4], POLE_DWELL)
@@ -211,7 +232,8 @@ def main():
     with ThreadPoolExecutor(2) as pool:
         picked = [fc.TAPS.index(x) for x in fc.DRIFT_TAPS]
         drift = {t: pool.submit(sweep, c, f"fit_drift_{int(t)}", drift_bands,
-                                {b: [freqs[b][k] / DRIFT_MARGIN[t] for k in picked] for b in drift_bands},
+                                {b: [freqs[b][k] / drift_margin(c["temp"], t) for k in picked]
+                                 for b in drift_bands},
                                 t, fc.DRIFT_TAPS)
                  for t in temps}
         poles = pool.submit(loads, c, laws, b12, b24)

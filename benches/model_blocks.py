@@ -2,6 +2,7 @@
 voltages, the pump after a code change, and the phase detector and pump at lock."""
 
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -64,8 +65,9 @@ def supply_lines(names, ramp):
 
 
 def frequency_guess(band, v, vdd):
-    """A rough frequency of a band at v (tt, 25 C), only to size a segment's dwell."""
-    return 3.3e9 * 1.9 ** (band / 15) * np.exp(4.6 * (v - 0.58 * vdd))
+    """A band's frequency at v as fitted at tt, 25 C, within 8%; it only sizes a segment's dwell."""
+    x = v - 0.58 * vdd
+    return 3.55e9 * (6.69 / 3.55) ** (band / 15) * np.exp(3.6 * x - 9.7 * x * x)
 
 
 def dwell(freq, periods=2.0):
@@ -137,6 +139,13 @@ def run_chain(c, name, segments, ratio, temp=None, counters=False):
     spicerun.reached_end(wave["time"], stop)
     check_temperature(log, c["temp"] if temp is None else temp)
     return wave, starts, stop, ld.cpu_seconds(log)
+
+
+def last_cpu(folder):
+    """ngspice's cpu s from the log of a run in folder, or 0 when it left none."""
+    logs = sorted(Path(folder).glob("*.log"))
+    value = ld.cpu_seconds(logs[0].read_text()) if logs else float("nan")
+    return 0.0 if np.isnan(value) else value
 
 
 def segment_frequency(wave, start, stop, vdd, settle=SETTLE):
