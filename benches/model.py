@@ -37,6 +37,7 @@ POLE_STEP = 0.04
 POLE_DWELL = 1.0e-9
 # the band and load change before each pole's steps, so its first segment settles longer
 POLE_LEAD = 0.6e-9
+POLE_TAIL = 50e-12
 POWER_SPAN = 4.0e-9
 POWER_RATIO = 24
 STEP_CODES = (12, 127)
@@ -86,7 +87,7 @@ def loads(c, laws, b12, b24):
     segments = []
     for ratio, (band, v) in points.items():
         segments += [(band, v, POLE_LEAD + mb.dwell(ratio * FREF)), (band, v + POLE_STEP, POLE_DWELL),
-                     (band, v - POLE_STEP, POLE_DWELL), (band, v, POLE_DWELL)]
+                     (band, v - POLE_STEP, POLE_DWELL), (band, v, POLE_DWELL + POLE_TAIL)]
     wave, starts, _, cpu = mb.run_chain(c, "fit_pole", segments, 12)
     tau, check = {}, {}
     for n, ratio in enumerate(points):
