@@ -51,3 +51,11 @@ phase-noise:
 	signoff sim $(CONFIG) model --corner tt 2>&1 | tee build/model.log
 	@test -f $(MODEL_RUN)/phase_noise.png || { echo "phase-noise: the model bench wrote no plot, see build/model.log" >&2; exit 1; }
 	cp $(MODEL_RUN)/phase_noise.png doc/plots/phase_noise.png
+
+RTL = $(sort $(wildcard rtl/*.sv))
+
+# logic: verilator lint, then a yosys synthesis that must infer no latch
+.PHONY: rtl-lint
+rtl-lint:
+	verilator --lint-only -Wall --top-module zaptile_cosim $(RTL)
+	yosys -q -p 'read_slang $(RTL) --top zaptile_ctrl; synth -top zaptile_ctrl; check -assert; select -assert-none t:$$dlatch t:$$_DLATCH*'
