@@ -397,10 +397,21 @@ def window_frequency(time, cycles, span=TREF):
 
 
 def frequency_over(time, cycles, start, stop):
-    """Mean ring frequency between start and stop."""
+    """Mean ring frequency between start and stop; a stop less than one sample past the record,
+    as a run's end time is, is taken at the last sample."""
+    if time[-1] < stop < time[-1] + GRID * 1.001:
+        stop = float(time[-1])
     if not time[0] <= start < stop <= time[-1] + 1e-15:
         raise ModelError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
     return float((np.interp(stop, time, cycles) - np.interp(start, time, cycles)) / (stop - start))
+
+
+def mean_over(time, wave, start, stop):
+    """Mean of a waveform between start and stop."""
+    keep = (time >= start) & (time <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise ModelError(f"fewer than two samples between {start:.4g} and {stop:.4g} s")
+    return float(np.mean(np.asarray(wave)[keep]))
 
 
 def settle_time(time, freq, target, start, stop=np.inf, tolerance=TOLERANCE, hold=40e-9):
@@ -481,15 +492,26 @@ def run_case(c, table, case, folder, logic, osdi):
     (folder / "program.hex").write_text(stimulus)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     start = clock.time()
-    log = run_deck(text, folder, case.get("timeout_s", 1800))
+    run_deck(text, folder, case.get("timeout_s", 1800))
+    record = read_record(folder, case["stop"])
+    record["wall_s"] = clock.time() - start
+    return record
+
+
+def read_record(folder, stop):
+    """What a finished run left in folder: waveforms, the logic's record, end time and cpu."""
+    folder = Path(folder)
+    if not (folder / "loop.log").is_file():
+        raise ModelError(f"no log in {folder}")
+    log = (folder / "loop.log").read_text()
     end = end_time(log)
     analog = read_analog(folder / "analog.txt", end)
     vcd = read_vcd(folder / "logic.vcd")
     finished = field_at(vcd, "done", end) == 1
     if not finished:
-        spicerun.reached_end(analog["time"], case["stop"])
-    return {"analog": analog, "vcd": vcd, "cpu_s": cpu_seconds(log), "wall_s": clock.time() - start,
-            "end": end, "finished": finished, "timed_out": field_at(vcd, "timed_out", end) == 1}
+        spicerun.reached_end(analog["time"], stop)
+    return {"analog": analog, "vcd": vcd, "cpu_s": cpu_seconds(log), "end": end,
+            "finished": finished, "timed_out": field_at(vcd, "timed_out", end) == 1}
 
 
 def run_cases(c, table, folder, cases, logic=None):
@@ -506,7 +528,7 @@ def run_cases(c, table, folder, cases, logic=None):
 # figures of the model bench
 
 HOLD = 64
-START_TIMEOUT = 15000
+START_TIMEOUT = 12000
 HOP_TIMEOUT = 5000
 SETTLE_HOLD = 100e-9
 DRIFT_RAMP = 20e-6
@@ -625,10 +647,13 @@ def model_figures(c, table, folder, logic=None):
 
     # walk: hops, relock inside a band, codes held
     sequence = [24, 12] + list(range(13, 25)) + list(range(23, 11, -1))
-    if len(requests) != len(sequence):
+    if len(requests) > len(sequence) or len(requests) == 0:
         raise ModelError(f"walk made {len(requests)} requests, expected {len(sequence)}")
+    if len(requests) < len(sequence):
+        log.append(f"walk stopped after {len(requests)} of {len(sequence)} requests: a lock wait timed out")
     ends = list(requests[1:]) + [walk_record["end"]]
     previous = 12
+    # every (band, code) that the logic held at each ratio, in the order of the walk
     relock, hops, walk_codes, walk_up = [], [], {}, {}
     for i, (k, t0, t1) in enumerate(zip(sequence, requests, ends)):
         try:
@@ -637,18 +662,21 @@ def model_figures(c, table, folder, logic=None):
             settle, same = np.inf, False
             log.append(f"hop K {previous} to {k}: {exc}")
         held = (field_at(walk_record["vcd"], "band", t1 - 1e-12), field_at(walk_record["vcd"], "pc", t1 - 1e-12))
+        walk_codes.setdefault(k, []).append(held)
         if i < 2:
             hops.append(settle)
+            if i == 1:
+                log.append("the hop back to 3.0 GHz finds the entries of the cold start, so no search runs")
         elif i < 14:
             walk_up[k] = held
-        else:
-            walk_codes[k] = held
         if i >= 2 and same and abs(k - previous) == 1:
             relock.append(settle)
         log.append(f"hop K {previous} to {k}: {settle * 1e9:.0f} ns to {TOLERANCE:.1%}, "
                    f"band {held[0]} code {held[1]}" + (" (same band)" if same else ""))
         previous = k
-    walk_codes[24] = walk_up[24]
+    if len(requests) < len(sequence):
+        hops += [np.inf] * max(0, 2 - len(hops))
+        relock.append(np.inf)
     log.append("codes on the way up: " + ", ".join(f"K {k}: {b}/{p}" for k, (b, p) in sorted(walk_up.items())))
 
     # drift
