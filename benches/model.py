@@ -165,6 +165,23 @@ def held_states(walk_codes):
     return out
 
 
+def in_lock(held, missing):
+    """The held states with the pump on; a ratio with none, or a state with the pump off (the
+    walk stopped while the loop was open), is added to missing."""
+    out = {}
+    for ratio in RATIOS:
+        states = held.get(ratio, [])
+        closed = [(band, code) for band, code in states if code > 0]
+        if len(closed) < len(states):
+            missing.append(f"K = {ratio}: the walk left the pump off (code 0) in {len(states) - len(closed)} "
+                           f"held state(s)")
+        if closed:
+            out[ratio] = closed
+        elif not states:
+            missing.append(f"K = {ratio}: the walk held no code")
+    return out
+
+
 def part(module, function, name, missing):
     """A part of the model from another file, or None with the reason added to missing."""
     try:
@@ -286,11 +303,12 @@ def main():
         for line in figures["log"]:
             note(f"behavioural: {line}")
 
+    rule = fc.walk(laws, vdd)
     if figures:
-        held = held_states(figures["walk_codes"])
+        held = in_lock(held_states(figures["walk_codes"]), missing)
         note("codes held after a walk up and down 12..24 (behavioural loop with the logic)")
     else:
-        held = fc.walk(laws, vdd)
+        held = rule
         note("codes held after a walk up and down 12..24 computed here by the logic's trim rule "
              "(band choice with most room, code round(G / s)), not by the logic itself")
     rows = loop_figures(laws, held, pumped["iu"], tau, filt)
@@ -309,7 +327,12 @@ def main():
 
     noise_budget = part("noise_budget", "budget", "the noise budget (model/noise_budget.py)", missing)
     if noise_budget:
-        band, code = held[POWER_RATIO][-1]
+        if POWER_RATIO in held:
+            band, code = held[POWER_RATIO][-1]
+        else:
+            band, code = rule[POWER_RATIO][-1]
+            note(f"noise budget at band {band}, code {code} from the trim rule: the walk held no code at "
+                 f"K = {POWER_RATIO}")
         v_lock = fit_osc.lock_voltage(laws[band], POWER_RATIO * FREF)
         fit = {"law": laws[band], "band": band, "v_lock": v_lock, "code": code, "ratio": POWER_RATIO,
                "tau": tau[24], "iu": pumped["iu"], "rspread": c["rspread"], "cspread": c["cspread"],

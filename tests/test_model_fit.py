@@ -248,3 +248,17 @@ def test_loop_figures_follow_the_code_and_the_ratio():
     assert rows[1][5] > 1.6 * rows[0][5]
     one = model.loop_figures(laws, {12: [(6, 50)], 24: [(6, 50)]}, 1e-6, {12: 5e-12, 24: 5e-12}, filt)
     assert one[0][5] > one[1][5]
+
+
+def test_states_with_the_pump_off_or_missing_ratios_are_listed():
+    import model
+    missing = []
+    held = {k: [(3, 40)] for k in range(12, 25)}
+    held[24] = [(11, 0)]
+    del held[13]
+    out = model.in_lock(held, missing)
+    assert 24 not in out and 13 not in out and out[12] == [(3, 40)]
+    assert any("K = 24" in m for m in missing) and any("K = 13" in m for m in missing)
+    missing = []
+    model.in_lock({k: [(3, 40), (4, 35)] for k in range(12, 25)}, missing)
+    assert missing == []
