@@ -323,7 +323,10 @@ def main():
 
     if figures:
         for name in ("relock_ns", "start_failures", "start_cases", "drift_failures", "drift_cases", "hop_us"):
-            spicerun.figure(name, figures[name])
+            if np.isfinite(figures[name]):
+                spicerun.figure(name, figures[name])
+            else:
+                missing.append(f"the behavioural loop gave {name} no value")
 
     noise_budget = part("noise_budget", "budget", "the noise budget (model/noise_budget.py)", missing)
     if noise_budget:
