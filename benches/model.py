@@ -24,15 +24,6 @@ import spicerun
 FREF = 250e6
 RATIOS = list(range(12, 25))
 MARGIN = 1.25
-
-
-def drift_margin(corner_temp, temp):
-    """Dwell margin of a sweep at temp after the corner's own sweep: a ring on a low rail slows
-    far more on cooling than on warming, so cold sweeps get longer segments."""
-    span = abs(corner_temp - temp) / 165
-    return 1.3 + (1.2 if temp < corner_temp else 0.3) * span
-
-
 POLE_STEP = 0.04
 POLE_DWELL = 1.0e-9
 # the band and load change before each pole's steps, so its first segment settles longer
@@ -41,6 +32,13 @@ POLE_TAIL = 50e-12
 POWER_SPAN = 4.0e-9
 POWER_RATIO = 24
 STEP_CODES = (12, 127)
+
+
+def drift_margin(corner_temp, temp):
+    """Dwell margin of a sweep at temp after the corner's own sweep: a ring on a low rail slows
+    far more on cooling than on warming, so cold sweeps get longer segments."""
+    span = abs(corner_temp - temp) / 165
+    return 1.3 + (1.2 if temp < corner_temp else 0.3) * span
 
 
 def note(text):
