@@ -4,7 +4,8 @@
 ngspice has no periodic noise analysis, so each source is taken from a small-signal .noise run or
 from a simulated sensitivity and shaped by the linear loop model (model/linear.py):
 
-    ring            S_phi = N fout^2 (2 pi)^2 [<h^2 S_w> + sum_dev <h sqrt(S_f,dev)>^2] / (2 pi f)^2 |1/(1+G)|^2
+    ring            S_phi = (2 pi fout)^2 sum_stages [<h^2 S_w> + sum_dev <h sqrt(S_f,dev)>^2] / (2 pi f)^2
+                            |1/(1+G)|^2
     regulator       S_phi = Kvco^2 S_vreg / f^2 |1/(1+G)|^2
     R1, R2          S_phi = Kvco^2 S_vtune / f^2 |1/(1+s tau)|^2 |1/(1+G)|^2
     pump            S_phi = S_i,gated (2 pi / Icp)^2 |K G/(1+G)|^2
@@ -404,12 +405,27 @@ wrdata regulator.txt onoise_spectrum
 
 # runs
 
-def edge_streams(wave, level, start):
+def drop_runts(rises, falls, gap):
+    """Rising and falling crossings without the pairs less than gap apart, which a kick landing on
+    a node's own transition can add; the last crossing of such an edge is kept."""
+    events = sorted([(t, 1) for t in rises] + [(t, -1) for t in falls])
+    kept = []
+    for event in events:
+        if kept and kept[-1][1] != event[1] and event[0] - kept[-1][0] < gap:
+            kept.pop()
+        else:
+            kept.append(event)
+    return (np.array([t for t, kind in kept if kind > 0]),
+            np.array([t for t, kind in kept if kind < 0]))
+
+
+def edge_streams(wave, level, start, gap=0.0):
     streams = []
     try:
         for node in ("ph", "n1", "n2"):
-            for edge in ("rise", "fall"):
-                edges = crossings(wave["time"], wave[node], level, edge)
+            rises = crossings(wave["time"], wave[node], level, "rise")
+            falls = crossings(wave["time"], wave[node], level, "fall")
+            for edges in drop_runts(rises, falls, gap):
                 streams.append(edges[edges > start])
     except MeasureError as exc:
         raise NoiseError(f"kick run: {exc}") from exc
@@ -437,8 +453,8 @@ def kick_run(c, fit, folder, log):
     t = twin["time"]
     vreg = float(np.mean(twin["vreg"][t > WARMUP / 2]))
     start = WARMUP / 2
-    twin_streams = edge_streams(twin, vreg / 2, start)
-    kicked_streams = edge_streams(waves["kicks"], vreg / 2, start)
+    twin_streams = edge_streams(twin, vreg / 2, start, period / 8)
+    kicked_streams = edge_streams(waves["kicks"], vreg / 2, start, period / 8)
     rises = twin_streams[0]
     if len(rises) < KICKS * KICK_SPACING:
         raise NoiseError(f"kick run: {len(rises)} rising edges at ph, the ring is not oscillating")
