@@ -33,7 +33,7 @@ def cycles(t):
 RUNS = [
     {"name": "start_k12", "skew": SKEW, "stop": 80e-6,
      "program": bh.cold_start(12) + [("wait", 1000), ("ratio", 20), ("wait", 16),
-                                     ("fail", 5000), ("lock", HOLD, 5000), ("wait", 250)]},
+                                     ("fail", bh.START_TIMEOUT), ("lock", HOLD, 5000), ("wait", 250)]},
     {"name": "start_k24", "skew": -SKEW, "stop": 90e-6,
      "program": bh.cold_start(24) + [("wait", 500)] + bh.hop(23) + [("wait", 250)]
      + bh.hop(16) + [("wait", 250)]},
@@ -116,10 +116,9 @@ def check_unreachable(records, table):
     fails = bh.edges(r["vcd"], "fail", 1, t_req)
     if not len(fails):
         problems.append("fail never rose")
-    problems += bh.locked_at(r, r["end"], 12 * FREF)[1:] if bh.field_at(r["vcd"], "fail", r["end"]) == 1 \
-        else ["fail low at the end"]
-    if bh.field_at(r["vcd"], "lock", r["end"]) != 1:
-        problems.append("no lock at the old frequency")
+    if bh.field_at(r["vcd"], "fail", r["end"]) != 1:
+        problems.append("fail low at the end")
+    problems += [p for p in bh.locked_at(r, r["end"], 12 * FREF) if p != "fail high"]
     if table_ratio(r, r["end"]) != 12:
         problems.append(f"ratio {table_ratio(r, r['end'])} held, not 12")
     return problems
