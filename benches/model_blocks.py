@@ -196,16 +196,24 @@ def edge_pwl(rises, vdd, stop):
 
 
 SOLVERS = ("rshunt=1e12 itl1=500", "itl1=500", "")
+# at ff the reference driver's input stops a 4 or 5 ps step (timestep too small); 2 ps runs
+SMALL_STEP = 2e-12
 
 
 def run_with_retries(text, name, folder):
-    """Run a deck whose operating point may need plainer solver options."""
+    """Run a deck whose operating point may need plainer solver options, and whose step may
+    need to be smaller."""
     error = None
-    for solver in SOLVERS:
-        try:
-            return spicerun.run(text.replace("{solver}", solver), name, folder)
-        except spicerun.SimulationError as exc:
-            error = exc
+    for step in (BLOCK_STEP, SMALL_STEP):
+        for solver in SOLVERS:
+            try:
+                deck = text.replace("{solver}", solver).replace("{step}", f"{step:.1e}")
+                return spicerun.run(deck, name, folder)
+            except spicerun.SimulationError as exc:
+                error = exc
+                log = Path(folder) / f"{name}.log"
+                if log.is_file() and "timestep too small" in log.read_text().lower():
+                    break
     raise error
 
 
@@ -228,7 +236,7 @@ def pump_step_deck(c, codes, vhold):
         *pump_nets(bits),
         f"vhold vctrl vss {vhold:.6f}",
         ".options method=trap {solver}",
-        ld.control(None, f"tran 1p {stop:.4e} 0 {BLOCK_STEP:.1e}", ["i(vhold)", "v(up)", "v(dn)"], "pump.txt"),
+        ld.control(None, f"tran 1p {stop:.4e} 0 {{step}}", ["i(vhold)", "v(up)", "v(dn)"], "pump.txt"),
     ])
     return spicerun.deck("zaptile model fit: pump after code changes", body, c)
 
@@ -314,7 +322,7 @@ def lock_deck(c, code, vc1, window_segment, cycles, stop):
         f"xhi vss vdd hi hi_l {ld.DRIVER}",
         f"vhold vc1 vss {vc1:.6f}",
         ".options method=trap {solver}",
-        ld.control(None, f"tran 1p {stop:.4e} 0 {BLOCK_STEP:.1e}",
+        ld.control(None, f"tran 1p {stop:.4e} 0 {{step}}",
                    ["v(up)", "v(dn)", "v(ref)"] + [f"i(vsup_{n})" for n in PUMP_SUPPLIES], "lock.txt"),
     ])
     return spicerun.deck("zaptile model fit: phase detector and pump at lock", body, c)
