@@ -1,0 +1,364 @@
+"""Model bench: the corner's block runs on transistors, the model's fit, the linear loop over
+every ratio, the behavioural loop with the logic, the noise budget and the power sum."""
+
+import importlib
+import json
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+
+import fit_corner as fc
+import fit_osc
+import linear
+import measure
+import model_blocks as mb
+import spicerun
+
+FREF = 250e6
+RATIOS = list(range(12, 25))
+MARGIN = 1.25
+POLE_STEP = 0.04
+POLE_DWELL = 1.0e-9
+# the band and load change before each pole's steps, so its first segment settles longer
+POLE_LEAD = 0.6e-9
+POLE_TAIL = 50e-12
+POWER_SPAN = 4.0e-9
+POWER_RATIO = 24
+STEP_CODES = (12, 127)
+
+
+def drift_margin(corner_temp, temp):
+    """Dwell margin of a sweep at temp after the corner's own sweep: a ring on a low rail slows
+    far more on cooling than on warming, so cold sweeps get longer segments."""
+    span = abs(corner_temp - temp) / 165
+    return 1.3 + (1.2 if temp < corner_temp else 0.3) * span
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def sweep(c, name, bands, guesses, temp=None, fractions=fc.TAPS):
+    """Every band of bands at every tap, the taps walked up and down in turn so that each band
+    change happens at one control voltage. Returns {band: [f at each tap]}, the largest vreg
+    minus vtune, and ngspice's cpu s. A segment with too few edges reruns the sweep once with
+    segments sized for half the guessed frequencies."""
+    try:
+        return sweep_once(c, name, bands, guesses, temp, fractions)
+    except measure.MeasureError as exc:
+        note(f"{name}: {exc}; the sweep runs again with longer segments")
+        halved = {b: [f / 2 for f in guesses[b]] for b in bands}
+        freqs, offset, cpu = sweep_once(c, name + "_long", bands, halved, temp, fractions)
+        return freqs, offset, cpu + mb.last_cpu(c["dir"] / name)
+
+
+def sweep_once(c, name, bands, guesses, temp, fractions):
+    taps = [x * c["vdd"] for x in fractions]
+    segments, order = [], []
+    for i, band in enumerate(bands):
+        for k in (range(len(taps)) if i % 2 == 0 else reversed(range(len(taps)))):
+            segments.append((band, taps[k], mb.dwell(guesses[band][k])))
+            order.append((band, k))
+    wave, starts, _, cpu = mb.run_chain(c, name, segments, 12, temp)
+    freqs = {band: [0.0] * len(taps) for band in bands}
+    offsets = []
+    for (band, k), start, (_, _, length) in zip(order, starts, segments):
+        f, vreg, vtune = mb.segment_frequency(wave, start, start + length, c["vdd"])
+        freqs[band][k] = f
+        offsets.append(vreg - vtune)
+    return freqs, float(max(offsets, key=abs)), cpu
+
+
+def loads(c, laws, b12, b24):
+    """Regulator pole at the loads of K = 12 and 24: vtune steps of POLE_STEP about each lock
+    point, after a segment that checks the law there."""
+    vdd = c["vdd"]
+    points = {12: (b12, fit_osc.lock_voltage(laws[b12], 12 * FREF)),
+              24: (b24, fit_osc.lock_voltage(laws[b24], 24 * FREF))}
+    segments = []
+    for ratio, (band, v) in points.items():
+        segments += [(band, v, POLE_LEAD + mb.dwell(ratio * FREF)), (band, v + POLE_STEP, POLE_DWELL),
+                     (band, v - POLE_STEP, POLE_DWELL), (band, v, POLE_DWELL + POLE_TAIL)]
+    wave, starts, _, cpu = mb.run_chain(c, "fit_pole", segments, 12)
+    tau, check = {}, {}
+    for n, ratio in enumerate(points):
+        first = 4 * n
+        f, _, _ = mb.segment_frequency(wave, starts[first], starts[first] + segments[first][2], vdd,
+                                       POLE_LEAD + mb.SETTLE)
+        check[ratio] = f / (ratio * FREF) - 1
+        tau[ratio] = fit_osc.fit_pole(wave["time"], wave["vtune"], wave["vreg"],
+                                      starts[first + 1:first + 4], POLE_DWELL)
+    return tau, check, cpu
+
+
+def chain_power(c, laws, band):
+    """Supply power of the oscillator chain, prescaler and counters at K = 24, band and vtune
+    giving 6.0 GHz, over one fb period."""
+    vdd = c["vdd"]
+    v = fit_osc.lock_voltage(laws[band], POWER_RATIO * FREF)
+    length = mb.SETTLE + 0.5e-9 + POWER_SPAN
+    wave, starts, stop, cpu = mb.run_chain(c, "power_chain", [(band, v, length)], POWER_RATIO, counters=True)
+    f, _, _ = mb.segment_frequency(wave, starts[0], stop, vdd)
+    fb = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
+    fb = fb[fb > starts[0] + mb.SETTLE]
+    power = mb.supply_power(wave, mb.CHAIN_SUPPLIES, stop - POWER_SPAN, stop, vdd)
+    return power, f, fb, cpu
+
+
+def pump(c, v_mid):
+    """Iu from the pump's operating points, and its current after code changes."""
+    currents, cpu_dc = mb.run_pump_dc(c, STEP_CODES, v_mid)
+    units = [abs(currents[(side, k)]) / k for side in ("up", "dn") for k in STEP_CODES]
+    wave, cpu_step = mb.run_pump_step(c, STEP_CODES, v_mid)
+    low, high = STEP_CODES
+    times = mb.STEP_TIMES
+    rise = fc.step_settling(wave["time"], wave["i"], times[1] + 2 * mb.EDGE, times[2], currents[("up", high)])
+    fall = fc.step_settling(wave["time"], wave["i"], times[4] + 2 * mb.EDGE, times[5], currents[("dn", low)])
+    return {"iu": float(np.mean(units)), "units": units, "rise": rise, "fall": fall,
+            "cpu": np.nan_to_num(cpu_dc) + cpu_step}
+
+
+def segment_of(v, vdd):
+    return int(np.clip(np.floor((v / vdd - fc.TAPS[0]) / 0.08), 0, 3))
+
+
+def at_lock(c, code, v):
+    wave, stop, cpu = mb.run_lock(c, code, v, segment_of(v, c["vdd"]))
+    start = stop - 1 / FREF
+    widths = np.concatenate([fc.pulse_widths(wave["time"], wave[side], c["vdd"] / 2, start - 0.5 / FREF)
+                             for side in ("up", "dn")])
+    return mb.supply_power(wave, mb.PUMP_SUPPLIES, start, stop, c["vdd"]), widths, cpu
+
+
+def interpolate_tau(tau, ratio):
+    ratios = sorted(tau)
+    return float(np.interp(ratio, ratios, [tau[k] for k in ratios]))
+
+
+def loop_figures(laws, held, iu, tau, filt):
+    """bw and phase margin of every held state from the linear model."""
+    rows = []
+    for ratio in sorted(held):
+        for band, code in held[ratio]:
+            v = fit_osc.lock_voltage(laws[band], ratio * FREF)
+            kvco = fit_osc.gain(laws[band], v)
+            f, pm = linear.crossover(code * iu, kvco, ratio, filt, interpolate_tau(tau, ratio))
+            rows.append((ratio, band, code, v, kvco, f, pm))
+    return rows
+
+
+def held_states(walk_codes):
+    """{ratio: [(band, code), ...]} from model_figures' walk_codes, one pair or several a ratio."""
+    out = {}
+    for ratio, value in walk_codes.items():
+        pairs = [value] if np.ndim(value) == 1 else list(value)
+        out[int(ratio)] = [(int(b), int(k)) for b, k in pairs]
+    return out
+
+
+def in_lock(held, missing):
+    """The held states with the pump on; a ratio with none, or a state with the pump off (the
+    walk stopped while the loop was open), is added to missing."""
+    out = {}
+    for ratio in RATIOS:
+        states = held.get(ratio, [])
+        closed = [(band, code) for band, code in states if code > 0]
+        if len(closed) < len(states):
+            missing.append(f"K = {ratio}: the walk left the pump off (code 0) in {len(states) - len(closed)} "
+                           f"held state(s)")
+        if closed:
+            out[ratio] = closed
+        elif not states:
+            missing.append(f"K = {ratio}: the walk held no code")
+    return out
+
+
+def part(module, function, name, missing):
+    """A part of the model from another file, or None with the reason added to missing."""
+    try:
+        found = importlib.import_module(module)
+    except ImportError as exc:
+        missing.append(f"{name} is not built ({exc})")
+        return None
+    if not hasattr(found, function):
+        missing.append(f"{name} has no {function}")
+        return None
+    return found
+
+
+def main():
+    began = time.time()
+    c = spicerun.corner()
+    vdd = c["vdd"]
+    taps = [x * vdd for x in fc.TAPS]
+    cpu = {}
+    missing = []
+    note(f"model bench at {c['name']}: {c['process']}, {vdd} V, {c['temp']:g} C, "
+         f"rspread {c['rspread']}, cspread {c['cspread']}")
+
+    # band sweep and pump, two runs at a time
+    guesses = {b: [mb.frequency_guess(b, v, vdd) / MARGIN for v in taps] for b in range(16)}
+    with ThreadPoolExecutor(2) as pool:
+        low = pool.submit(sweep, c, "fit_bands_even", list(range(0, 16, 2)), guesses)
+        high = pool.submit(sweep, c, "fit_bands_odd", list(range(1, 16, 2)), guesses)
+        pumped = pool.submit(pump, c, taps[2])
+        response = pool.submit(mb.run_filter, c)
+        low, high, pumped = low.result(), high.result(), pumped.result()
+        filt = fc.filter_values(*response.result())
+    freqs = {**low[0], **high[0]}
+    offset = max(low[1], high[1], key=abs)
+    cpu["band sweep"] = low[2] + high[2]
+    cpu["pump"] = pumped["cpu"]
+    laws = fc.band_laws(vdd, [freqs[b] for b in range(16)])
+    for b in range(16):
+        law = laws[b]
+        residual = np.max(np.abs(fit_osc.tuning(law, taps) / np.array(freqs[b]) - 1))
+        note(f"band {b:2d}: " + " ".join(f"{f / 1e9:6.3f}" for f in freqs[b])
+             + f" GHz at the taps; f0 {law['f0'] / 1e9:.4f} GHz, g {law['g']:.3f}/V, g2 {law['g2']:.2f}/V2,"
+             f" residual {100 * residual:.2f}%")
+    note(f"largest vreg minus vtune over the sweep: {1e3 * offset:+.1f} mV (the laws are in vtune)")
+    note("loop filter from its ac response: " + ", ".join(
+        f"{k.upper()} {v * (1 if k[0] == 'r' else 1e12):.4g} {'Ohm' if k[0] == 'r' else 'pF'}" for k, v in filt.items()))
+    note(f"pump: Iu {pumped['iu'] * 1e6:.4f} uA from codes {STEP_CODES} up and down "
+         f"(per unit " + " ".join(f"{u * 1e6:.4f}" for u in pumped["units"]) + " uA); "
+         f"vdd/700k/rspread is {vdd / 700e3 / c['rspread'] * 1e6:.4f} uA")
+    spans = (mb.STEP_TIMES[2] - mb.STEP_TIMES[1], mb.STEP_TIMES[5] - mb.STEP_TIMES[4])
+    for name, s, span in (("up, code 12 to 127", pumped["rise"], spans[0]),
+                          ("down, code 127 to 12", pumped["fall"], spans[1])):
+        note(f"pump settling, {name}: tau {s['tau'] * 1e9:.3f} ns, outside 5% of the settled current until "
+             f"{s['settle'] * 1e9:.2f} ns, error {100 * s['error']:+.1f}% after {span * 1e9:.0f} ns")
+
+    b12 = fc.choose_band(laws, vdd, 12 * FREF)
+    b24 = fc.choose_band(laws, vdd, 24 * FREF)
+    drift_bands = sorted({b + d for b in (b12, b24) for d in (-1, 0, 1)} & set(range(16)))
+    temps = [t for t in (-40.0, 125.0) if abs(t - c["temp"]) > 0.5]
+    own = {t: laws for t in (-40.0, 125.0) if t not in temps}
+    code24 = fc.trim_code(fc.tap_counts(laws[b24], vdd), fc.WINDOW * POWER_RATIO / fc.COUNT_RATIO)
+    v6 = fit_osc.lock_voltage(laws[b24], POWER_RATIO * FREF)
+    note(f"bands held at K = 12 and 24: {b12} and {b24}; drift fits for bands {drift_bands} at "
+         f"{', '.join(f'{t:g} C' for t in temps)}")
+
+    with ThreadPoolExecutor(2) as pool:
+        picked = [fc.TAPS.index(x) for x in fc.DRIFT_TAPS]
+        drift = {t: pool.submit(sweep, c, f"fit_drift_{int(t)}", drift_bands,
+                                {b: [freqs[b][k] / drift_margin(c["temp"], t) for k in picked]
+                                 for b in drift_bands},
+                                t, fc.DRIFT_TAPS)
+                 for t in temps}
+        poles = pool.submit(loads, c, laws, b12, b24)
+        power = pool.submit(chain_power, c, laws, b24)
+        lock = pool.submit(at_lock, c, code24, v6)
+        drift = {t: f.result() for t, f in drift.items()}
+        tau, check, cpu["regulator pole"] = poles.result()
+        chain, f6, fb_edges, cpu["chain power"] = power.result()
+        pump_side, widths, cpu["pump at lock"] = lock.result()
+    cpu["drift sweeps"] = sum(d[2] for d in drift.values())
+    ends = {}
+    for t in (-40.0, 125.0):
+        if t in drift:
+            fitted = fc.band_laws(vdd, [drift[t][0][b] for b in drift_bands], fc.DRIFT_TAPS)
+            ends[t] = dict(zip(drift_bands, fitted))
+            for b in drift_bands:
+                note(f"band {b:2d} at {t:g} C: " + " ".join(f"{f / 1e9:6.3f}" for f in drift[t][0][b]) + " GHz")
+        else:
+            ends[t] = {b: own[t][b] for b in drift_bands}
+    for ratio in tau:
+        note(f"regulator pole at the K = {ratio} load: {tau[ratio] * 1e12:.1f} ps; "
+             f"the law's frequency there is off by {100 * check[ratio]:+.2f}%")
+    treset = float(np.mean(widths))
+    note(f"pfd reset pulse at lock: {treset * 1e12:.1f} ps (up and down, {np.min(widths) * 1e12:.1f} to "
+         f"{np.max(widths) * 1e12:.1f} ps)")
+
+    table = fc.table(vdd, laws, cold=ends[-40.0], hot=ends[125.0], tau=tau, extra={
+        "corner": c["name"], "temp": c["temp"], "iu": pumped["iu"], "treset": treset, "filter": filt,
+        "pump_settle": {"rise": pumped["rise"], "fall": pumped["fall"]}})
+    (c["dir"] / "table.json").write_text(json.dumps(table, indent=1))
+
+    # power at 6.0 GHz
+    blocks = {"oscillator chain": chain["reg"] + chain["ls"] + chain["buf"], "prescaler": chain["psc"],
+              "counters": chain["cnt"], "constant-gm bias": chain["bias"], "pump bias": pump_side["iu"],
+              "phase detector": pump_side["pfd"], "charge pump": pump_side["cp"],
+              "preset, off": pump_side["pre"], "window": pump_side["win"]}
+    note(f"power at 6.0 GHz (transistors): chain at {f6 / 1e9:.3f} GHz in band {b24}, vtune {v6:.4f} V, "
+         f"fb rising at " + " ".join(f"{t * 1e9:.2f}" for t in fb_edges) + f" ns; pump code {code24} at lock")
+    for name, p in blocks.items():
+        note(f"  {name:18s} {p * 1e6:9.2f} uW")
+    note("  the sum leaves out the logic, whose power waits for the flow, and the reference driver")
+
+    # the behavioural loop with the logic
+    figures = None
+    behavioural = part("behavioural", "model_figures", "the behavioural loop (model/behavioural.py)", missing)
+    if behavioural:
+        figures = behavioural.model_figures(c, table, c["dir"] / "behavioural")
+        cpu["behavioural loop"] = figures["cpu_s"]
+        for line in figures["log"]:
+            note(f"behavioural: {line}")
+
+    rule = fc.walk(laws, vdd)
+    if figures:
+        held = in_lock(held_states(figures["walk_codes"]), missing)
+        note("codes held after a walk up and down 12..24 (behavioural loop with the logic)")
+    else:
+        held = rule
+        note("codes held after a walk up and down 12..24 computed here by the logic's trim rule "
+             "(band choice with most room, code round(G / s)), not by the logic itself")
+    rows = loop_figures(laws, held, pumped["iu"], tau, filt)
+    note(" K band code  vtune V  Kvco GHz/V  fc MHz  pm deg")
+    for ratio, band, code, v, kvco, f, pm in rows:
+        note(f"{ratio:2d} {band:4d} {code:5d} {v:8.4f} {kvco / 1e9:10.2f} {f / 1e6:7.2f} {pm:7.1f}")
+    for row in rows:
+        spicerun.figure("bw_mhz", row[5] / 1e6)
+    for row in rows:
+        spicerun.figure("pm_deg", row[6])
+    spicerun.figure("power_mw", sum(blocks.values()) * 1e3)
+
+    if figures:
+        for name in ("relock_ns", "start_failures", "start_cases", "drift_failures", "drift_cases", "hop_us"):
+            if np.isfinite(figures[name]):
+                spicerun.figure(name, figures[name])
+            else:
+                missing.append(f"the behavioural loop gave {name} no value")
+
+    noise_budget = part("noise_budget", "budget", "the noise budget (model/noise_budget.py)", missing)
+    if noise_budget:
+        if POWER_RATIO in held:
+            band, code = held[POWER_RATIO][-1]
+        else:
+            band, code = rule[POWER_RATIO][-1]
+            note(f"noise budget at band {band}, code {code} from the trim rule: the walk held no code at "
+                 f"K = {POWER_RATIO}")
+        v_lock = fit_osc.lock_voltage(laws[band], POWER_RATIO * FREF)
+        fit = {"law": laws[band], "band": band, "v_lock": v_lock, "code": code, "ratio": POWER_RATIO,
+               "tau": tau[24], "iu": pumped["iu"], "rspread": c["rspread"], "cspread": c["cspread"],
+               "treset": treset, "reset_s": treset, "filter": filt}
+        noise = noise_budget.budget(c, c["dir"] / "noise", fit)
+        cpu["noise budget"] = noise["cpu_s"]
+        for line in noise["log"]:
+            note(f"noise: {line}")
+        note("random jitter is an estimate from .noise and the ring's impulse sensitivity: "
+             + ", ".join(f"{k} {v:.3f} ps" for k, v in noise["by_source"].items()))
+        noise_budget.plot(noise, c["dir"] / "phase_noise.png")
+        spicerun.figure("rj_ps", noise["rj_ps"])
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    note("cpu s by part: " + ", ".join(f"{k} {v:.0f}" for k, v in cpu.items())
+         + f"; all child processes {children.ru_utime + children.ru_stime:.0f}; wall {time.time() - began:.0f}")
+    if missing:
+        for text in missing:
+            note(f"model: {text}")
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError) as exc:
+        note(f"model: {exc}")
+        sys.exit(1)
