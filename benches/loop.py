@@ -10,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import fit_osc
+import linear
 import loop_decks as ld
 import loopmeas
 import measure
@@ -22,10 +23,15 @@ MIN_SETTLE = 150e-9
 OFFSET = 100e-12
 BAND_DWELL = 1.8e-9
 TUNE_DWELL = 2e-9
-# the pre-run's frequency is read after the filter has recovered from the chain's cold start,
-# and the filter is moved when that would change the frequency by more than this share
+# the pre-run's frequency is read after the filter has recovered from the chain's cold start
 PRE_WINDOW = 5e-9
-PRE_TOLERANCE = 2e-4
+PRE_STOP = 13.5e-9
+SNAPSHOT_LEAD = 1.0e-9
+# the transistor run starts settled, so two cycles take up the first edge's error before the
+# ten in lock, and seven follow the step
+SETTLE_CYCLES = 2
+RESPONSE_CYCLES = 7
+TOP_NAMES = ["ref_clk", "fb", "clk_out", "vc1", "vctrl", "vtune", "vreg"]
 
 
 def note(text):
@@ -114,6 +120,7 @@ def settling(c, osdi, fit, code, sel, stop):
     ref, fb = edge_table(d, c["vdd"])
     error = loopmeas.settled_error(ref, fb, T)
     kept, errors = loopmeas.edge_errors(ref, fb, T)
+    static = float(np.mean(errors[-10:]))
     with open(c["dir"] / "lock.csv", "w") as f:
         f.write(f"# loop bench, settling run at {c['name']}: pfd, pump, biases, filter, preset and window "
                 f"as schematic (transistors), oscillator and divider as model fitted at {c['name']}\n")
@@ -126,102 +133,178 @@ def settling(c, osdi, fit, code, sel, stop):
         settle = loopmeas.settle_time(ref, fb, T, 40e-12)
     except measure.MeasureError:
         settle = float("nan")
-    return error, final, settle, cpu
+    return error, static, final, settle, cpu
 
 
-def fref_amplitude(time, wave):
-    """Amplitude of a waveform's component at fref, fitted with an offset and a slope."""
-    grid = np.linspace(time[0], time[-1], 20001)
-    v = np.interp(grid, time, wave)
-    w = 2 * np.pi * ld.FREF * grid
-    a = np.column_stack([np.ones_like(grid), grid - grid[0], np.cos(w), np.sin(w)])
-    coef, *_ = np.linalg.lstsq(a, v, rcond=None)
-    return float(np.hypot(coef[2], coef[3]))
-
-
-def bias_point(c, code, sel, v, attempt):
-    folder = c["dir"] / f"bias{attempt}"
-    spicerun.run(ld.bias_point_deck(c, code, sel, v), f"bias{attempt}", folder)
+def bias_point(c, code, sel, v):
+    folder = c["dir"] / "bias"
+    spicerun.run(ld.bias_point_deck(c, code, sel, v), "bias", folder)
     state = ld.read_bias_point(folder / "op.txt")
-    note(f"bias point {attempt}: {len(state)} nodes of the blocks around the oscillator")
+    note(f"bias point: {len(state)} nodes of the blocks around the oscillator")
     return state
 
 
-def transistor_loop(c, fit, code, sel, start, static_error):
-    """Transistor run: the whole top on transistors, started in lock, then a phase offset of the reference."""
+def snapshot_time(fb, period, stop, lead):
+    """A snapshot grid time at least lead before a regular fb edge, after the edge before it."""
+    grid = ld.SNAPSHOT_GRID
+    for k in range(len(fb) - 1, 0, -1):
+        t = np.floor((fb[k] - lead) / grid) * grid
+        if abs(fb[k] - fb[k - 1] - period) < 0.02 * period and fb[k - 1] < t < stop:
+            return float(t), float(fb[k])
+    raise measure.MeasureError("no regular fb period in the pre-run to take a snapshot in")
+
+
+def prerun(c, fit, sel, state, start):
+    """Whole top with the pump off: the chain's frequency at the settled control voltage, and a
+    snapshot of the running chain and divider one fb period from a regular edge."""
     vdd = c["vdd"]
     law = fit["law"]
-    pre_stop = 13.5e-9
     target = ld.RATIO * ld.FREF
-    v = dict(start)
-    state = bias_point(c, code, sel, v, 0)
-    text = ld.top_deck(c, fit["band"], 0, sel, state, [], pre_stop, "prerun")
-    d, pre_cpu = simulate(c, text, "prerun", pre_stop, ["ref_clk", "fb", "clk_out", "vc1", "vctrl", "vtune"],
-                          "prerun.txt")
-    f = window_frequency(d["time"], d["clk_out"], vdd / 2, PRE_WINDOW, pre_stop)
-    grid = np.linspace(PRE_WINDOW, pre_stop, 2001)
+    text = ld.top_deck(c, fit["band"], 0, sel, [], PRE_STOP, "prerun", state, start="uic")
+    d, cpu = simulate(c, text, "prerun", PRE_STOP, TOP_NAMES, "prerun.txt")
+    f = window_frequency(d["time"], d["clk_out"], vdd / 2, PRE_WINDOW, PRE_STOP)
+    grid = np.linspace(PRE_WINDOW, PRE_STOP, 2001)
     vt = float(np.mean(np.interp(grid, d["time"], d["vtune"])))
     law_error = f / fit_osc.tuning(law, vt) - 1
     v_new = fit_osc.lock_voltage(law, target / (1 + law_error))
-    ratio = fit_osc.tuning(law, v_new) / fit_osc.tuning(law, v["vc1"])
-    note(f"prerun: {f / 1e9:.4f} GHz at mean vtune {vt:.4f} V (vc1 {v['vc1']:.4f} V), "
+    note(f"prerun: {f / 1e9:.4f} GHz at mean vtune {vt:.4f} V (vc1 {start['vc1']:.4f} V), "
          f"{100 * law_error:+.3f}% against the fitted law; lock on transistors at vtune {v_new:.4f} V")
+
     fb = measure.crossings(d["time"], d["fb"], vdd / 2)
-    if abs(ratio - 1) > PRE_TOLERANCE:
-        # in lock vtune sits below vc1 by the pump's mean current through R1, as in the settling run
-        shift = v_new - v["vtune"]
-        v = {n: x + shift for n, x in v.items()}
-        state = bias_point(c, code, sel, v, 1)
-        fb = loopmeas.retimed_edges(fb, 0.0, ratio)
-        note(f"prerun: filter moved {shift * 1e3:+.2f} mV; feedback edges retimed for "
-             f"{100 * (ratio - 1):+.3f}% in frequency")
-    gaps = np.diff(fb)
-    regular = np.nonzero(np.abs(gaps - T) < 0.05 * T)[0]
-    if len(regular) == 0:
-        raise measure.MeasureError("the divider gave no regular fb period in the pre-run")
-    first = fb[regular[0]]
-    # the divider's start-up edges get reference edges too: an unanswered one leaves the pfd's down
-    # output set, and the pump sinks at full current until the first regular edge
-    ref_fb = np.maximum(fb[:regular[0]] - static_error, ld.EDGE)
-    lock_rises = first - static_error + T * np.arange(13)
-    shifted = lock_rises.copy()
-    shifted[10:] += OFFSET
-    rises = np.concatenate([ref_fb, shifted])
-    stop = first + 12 * T + 0.2e-9
-    text = ld.top_deck(c, fit["band"], code, sel, state, rises, stop, "top")
-    d, cpu = simulate(c, text, "top", stop, ["ref_clk", "fb", "clk_out", "vc1", "vctrl", "vtune"], "top.txt")
+    t_snap, fb_next = snapshot_time(fb, ld.RATIO / f, PRE_STOP, SNAPSHOT_LEAD)
+    at, nodes = ld.read_snapshot(c["dir"] / "prerun" / "prerun_nodes.raw", t_snap)
+    chain = ld.chain_state(nodes)
+    if len(chain) < 20 or abs(at - t_snap) > 1e-13:
+        raise measure.MeasureError(f"snapshot at {at:.4g} s holds {len(chain)} chain nodes")
+    # after the restart the chain runs at the lock frequency, not the pre-run's
+    first = (fb_next - t_snap) * f / target
+    note(f"prerun: snapshot of {len(chain)} chain and divider nodes at {t_snap * 1e9:.2f} ns; "
+         f"next fb edge {first * 1e12:.0f} ps after the restart")
+    return {"v_new": v_new, "law_error": law_error, "chain": chain, "first": first, "cpu": cpu,
+            "ns": PRE_STOP * 1e9, "vt": vt}
+
+
+def reference_edges(first, static_error):
+    """Settling cycles, ten cycles in lock, then the reference OFFSET late for the response."""
+    count = SETTLE_CYCLES + 11 + RESPONSE_CYCLES
+    rises = first - static_error + T * np.arange(count)
+    step = SETTLE_CYCLES + 11
+    rises[step:] += OFFSET
+    return rises, step
+
+
+def spur_split(c, fit, d, start, stop, kvco):
+    """Reference spur by source from the fref components of the filter nodes and vreg."""
+    phasors = {n: loopmeas.fref_phasor(d["time"], d[n], ld.FREF, start, stop)
+               for n in ("vc1", "vctrl", "vtune", "vreg")}
+    filt = linear.filter_values(c["rspread"], c["cspread"])
+    shares = loopmeas.filter_shares(phasors, filt, ld.FREF)
+    follow = 1 / (1 + 2j * np.pi * ld.FREF * fit["tau"])
+    sources = {"pump and pfd (vctrl)": shares["vctrl"] * follow,
+               "window (vc1)": shares["vc1"] * follow,
+               "regulator input (vtune)": shares["vtune"] * follow,
+               "regulator and chain load (vreg less vtune)": phasors["vreg"] - follow * phasors["vtune"]}
+    split = {}
+    for name, amplitude in sources.items():
+        try:
+            split[name] = loopmeas.sideband_dbc(kvco, amplitude, ld.FREF)
+        except measure.MeasureError:
+            split[name] = float("-inf")
+    check = loopmeas.sideband_dbc(kvco, phasors["vtune"] * follow, ld.FREF)
+    return split, check, phasors
+
+
+def transistor_loop(c, fit, code, sel, start, static_error):
+    """The whole top on transistors: a pre-run for the chain's frequency and a snapshot, then one
+    run from the operating point with the chain held at the snapshot through ten cycles in lock
+    and a phase step of the reference."""
+    vdd = c["vdd"]
+    law = fit["law"]
+    state = bias_point(c, code, sel, start)
+    pre = prerun(c, fit, sel, state, start)
+
+    # in lock vc1 sits above vtune by the leakage through R1, as at the end of the settling run
+    vc1 = pre["v_new"] + start["vc1"] - start["vtune"]
+    ics = dict(pre["chain"])
+    ics["xtop.vc1"] = vc1
+    nodesets = {n: x for n, x in state.items() if n not in ("xtop.vc1", "xtop.vctrl", "xtop.vtune")}
+    rises, step = reference_edges(pre["first"], static_error)
+    stop = rises[-1] + 0.3e-9
+    text = ld.top_deck(c, fit["band"], code, sel, rises, stop, "top", ics, nodesets, start="op")
+    d, cpu = simulate(c, text, "top", stop, TOP_NAMES, "top.txt")
 
     ref = measure.crossings(d["time"], d["ref_clk"], vdd / 2)
     fbe = measure.crossings(d["time"], d["fb"], vdd / 2)
     osc = measure.crossings(d["time"], d["clk_out"], vdd / 2)
-    ref_lock = ref[(ref > first - 0.5 * T) & (ref < first + 10.5 * T)]
-    if len(ref_lock) != 11:
-        raise measure.MeasureError(f"{len(ref_lock)} reference edges in the lock span, expected 11")
-    fb_lock = fbe[(fbe > ref_lock[0] - 0.5 * T) & (fbe < ref_lock[-1] + 0.5 * T)]
-    count = loopmeas.count_error(osc, ref_lock, ld.RATIO)
+    if len(ref) != len(rises) or np.max(np.abs(ref - rises)) > 0.2 * T:
+        raise measure.MeasureError(f"{len(ref)} reference edges in the run, {len(rises)} placed")
+    kept, errors = loopmeas.edge_errors(ref, fbe, T)
+    if len(kept) != len(ref):
+        raise measure.MeasureError(f"{len(ref) - len(kept)} reference edges have no fb edge within half a period")
+    note("top: edge errors (ps) " + " ".join(f"{e * 1e12:.1f}" for e in errors)
+         + f"; the reference steps {OFFSET * 1e12:.0f} ps late at edge {step}")
+
+    lock = ref[SETTLE_CYCLES:SETTLE_CYCLES + 11]
+    walk = loopmeas.walk(errors[SETTLE_CYCLES + 1:SETTLE_CYCLES + 11], static_error)
+    fb_lock = fbe[(fbe > lock[0] - 0.5 * T) & (fbe < lock[-1] + 0.5 * T)]
+    count = loopmeas.count_error(osc, lock, ld.RATIO)
     count_fb = loopmeas.count_error(osc, fb_lock, ld.RATIO, cycles=len(fb_lock) - 1)
     count = count if abs(count) >= abs(count_fb) else count_fb
-    lock_osc = osc[(osc >= ref_lock[0]) & (osc <= ref_lock[-1])]
-    spur = loopmeas.spur_dbc(lock_osc, ld.FREF)
-    kept, errors = loopmeas.edge_errors(ref_lock, fbe, T)
-    span = (d["time"] >= ref_lock[0]) & (d["time"] <= ref_lock[-1])
-    ripple = fref_amplitude(d["time"][span], d["vtune"][span])
-    beta = fit_osc.gain(law, v["vtune"]) * ripple / ld.FREF
-    note(f"top: vtune ripple at fref {ripple * 1e6:.1f} uV, so about {20 * np.log10(max(beta, 1e-12) / 2):.1f} dBc "
-         f"with the fitted Kvco (cross-check of spur_dbc)")
-    note(f"top: edge errors in lock (ps) " + " ".join(f"{e * 1e12:.1f}" for e in errors))
+    spur = loopmeas.spur_dbc(osc[(osc >= lock[0]) & (osc <= lock[-1])], ld.FREF)
+    kvco = fit_osc.gain(law, pre["vt"])
+    split, check, phasors = spur_split(c, fit, d, lock[0], lock[-1], kvco)
+    note(f"top: walk of the ten edge errors in lock {walk * 1e12:.1f} ps from the static error "
+         f"{static_error * 1e12:.1f} ps of the settling run; spur from the clk_out edges {spur:.1f} dBc")
+    note("top: spur by source, the filter nodes' fref phasors split through the filter's admittance "
+         "and turned into sidebands with the fitted Kvco (magnitudes, an estimate): "
+         + "; ".join(f"{n} {x:.1f} dBc" for n, x in split.items())
+         + f"; vtune ripple as a whole {check:.1f} dBc (cross-check)")
+    note("top: fref amplitudes (uV) " + " ".join(f"{n} {abs(x) * 1e6:.1f}" for n, x in phasors.items()))
 
-    t_apply = first + 10 * T - 0.25 * T
+    t_apply = ref[step] - 0.25 * T
     change = loopmeas.correction(d["time"], d["vc1"], t_apply, T, before=3, after=2)
     iu = vdd / (700e3 * c["rspread"])
     expected = code * iu * OFFSET * ld.FREF / (92.8e-12 * c["cspread"])
     ok = loopmeas.correction_ok(change, -OFFSET, 0.25 * expected)
     note(f"top: vc1 slope change {change:.4g} V/s after the reference moved {OFFSET * 1e12:.0f} ps late "
          f"(feedback leads); expected about {-expected:.4g} V/s")
-    note(f"top: mean vc1 {np.mean(d['vc1'][span]):.5f} vctrl {np.mean(d['vctrl'][span]):.5f} "
-         f"vtune {np.mean(d['vtune'][span]):.5f} V over the ten cycles in lock")
-    return {"count": count, "spur": spur, "ok": ok, "cpu": cpu, "ns": stop * 1e9,
-            "pre_cpu": pre_cpu, "pre_ns": pre_stop * 1e9}
+    note(f"top: mean vc1 {np.mean(d['vc1']):.5f} vctrl {np.mean(d['vctrl']):.5f} vtune {np.mean(d['vtune']):.5f} V")
+
+    times, response = loopmeas.step_response(kept, errors, ref[step], lock[0])
+    initial = {n: float(d[n][0]) for n in ("vc1", "vctrl", "vtune")}
+    return {"count": count, "spur": spur, "ok": ok, "walk": walk, "split": split, "check": check,
+            "cpu": cpu, "ns": stop * 1e9, "pre_cpu": pre["cpu"], "pre_ns": pre["ns"],
+            "rises": rises, "step": step, "response": response, "response_times": times,
+            "errors": errors, "initial": initial, "first_fb": float(fbe[0]), "stop": stop,
+            "law_error": pre["law_error"]}
+
+
+def model_step(c, osdi, fit, code, top):
+    """The behavioural loop from the transistor run's start: the same filter state, code and
+    reference edges, the fitted law moved onto the pre-run's frequency, fb aligned with the
+    transistor run's first fb edge."""
+    law = dict(fit["law"], f0=fit["law"]["f0"] * (1 + top["law_error"]))
+    phi0 = -((top["first_fb"] * ld.FREF) % 1.0)
+    text = ld.behavioural_loop_deck(c, osdi, law, fit["tau"], code, top["initial"], top["rises"],
+                                    top["stop"], phi0=phi0, step=ld.CHAIN_STEP)
+    d, cpu = simulate(c, text, "model_step", top["stop"], ["ref", "fb", "vtune", "vc1"], "beh.txt")
+    ref, fb = edge_table(d, c["vdd"])
+    if len(ref) != len(top["rises"]):
+        raise measure.MeasureError(f"{len(ref)} reference edges in the model run, {len(top['rises'])} placed")
+    kept, errors = loopmeas.edge_errors(ref, fb, T)
+    if len(kept) != len(ref):
+        raise measure.MeasureError("a reference edge of the model run has no fb edge within half a period")
+    times, response = loopmeas.step_response(kept, errors, ref[top["step"]], ref[SETTLE_CYCLES])
+    error = loopmeas.model_error_pct(response, top["response"], OFFSET)
+    note("model step: response (ps) model " + " ".join(f"{x * 1e12:.1f}" for x in response)
+         + "; transistors " + " ".join(f"{x * 1e12:.1f}" for x in top["response"]))
+    with open(c["dir"] / "step.csv", "w") as f:
+        f.write(f"# loop bench at {c['name']}: response to a {OFFSET * 1e12:.0f} ps reference step, "
+                f"whole top on transistors and the behavioural model fitted at {c['name']}\n")
+        f.write("time_ns,transistor_ps,model_ps\n")
+        for t, a, b in zip(times, top["response"], response):
+            f.write(f"{t * 1e9:.4f},{a * 1e12:.3f},{b * 1e12:.3f}\n")
+    return error, cpu
 
 
 def main():
@@ -246,34 +329,40 @@ def main():
     stop = min(max(settle_model, MIN_SETTLE) + 12 * T, 1.5e-6)
     note(f"model: settled within 10 ps at {settle_model * 1e9:.0f} ns; settling run to {stop * 1e9:.0f} ns")
 
-    error, final, settle_b, cpu_b = settling(c, osdi, fit, code, sel, stop)
-    note(f"settling run: within 40 ps from {settle_b * 1e9:.0f} ns; final vc1 {final['vc1']:.4f} "
-         f"vctrl {final['vctrl']:.4f} vtune {final['vtune']:.4f} V")
+    error, static, final, settle_b, cpu_b = settling(c, osdi, fit, code, sel, stop)
+    note(f"settling run: within 40 ps from {settle_b * 1e9:.0f} ns; static error {static * 1e12:.1f} ps; "
+         f"final vc1 {final['vc1']:.4f} vctrl {final['vctrl']:.4f} vtune {final['vtune']:.4f} V")
     spicerun.figure("settled_error_ps", error * 1e12)
 
-    top = transistor_loop(c, fit, code, sel, final, error)
+    top = transistor_loop(c, fit, code, sel, final, static)
     per_ns = top["cpu"] / top["ns"]
-    note(f"whole transistor loop: {per_ns:.2f} cpu s per simulated ns; settling for "
-         f"{settle_b * 1e9:.0f} ns would take about {per_ns * settle_b * 1e9 / 60:.0f} min")
     spicerun.figure("count_error", top["count"])
     spicerun.figure("correction_ok", top["ok"])
     spicerun.figure("spur_dbc", top["spur"])
+    spicerun.figure("walk_ps", top["walk"] * 1e12)
+
+    agreement, cpu_step = model_step(c, osdi, fit, code, top)
+    spicerun.figure("model_error_pct", agreement)
 
     runs = {
         "settled_error_ps": "settling run: pfd, pump, biases, filter, preset, window on transistors; "
                             "oscillator and divider behavioural, fitted at this corner",
-        "count_error": "transistor run: whole top, ten reference cycles from lock",
+        "count_error": "transistor run: whole top, ten reference cycles in lock",
+        "walk_ps": "transistor run: whole top, ten edge errors in lock against the settling run's static error",
         "correction_ok": f"transistor run: whole top, reference moved {OFFSET * 1e12:.0f} ps late after ten cycles",
-        "spur_dbc": "transistor run: whole top, clk_out edge deviation at fref, narrowband phase modulation",
+        "spur_dbc": "transistor run: whole top, clk_out edge deviation at fref after a quadratic trend, "
+                    "narrowband phase modulation",
+        "model_error_pct": f"transistor run against the behavioural loop fitted at this corner, from the same "
+                           f"state, over {RESPONSE_CYCLES} reference cycles after a {OFFSET * 1e12:.0f} ps step",
     }
+    cpu = {"fit": fit["cpu"], "model": cpu_model, "settle": cpu_b, "prerun": top["pre_cpu"], "top": top["cpu"],
+           "model_step": cpu_step}
     summary = {"corner": c["name"], "runs": runs, "band": fit["band"], "law": law, "tau": fit["tau"],
-               "code": code, "sel": sel, "v_lock": v_lock, "final": final,
-               "cpu_s": {"fit": fit["cpu"], "model": cpu_model, "settle": cpu_b, "top": top["cpu"],
-                         "prerun": top["pre_cpu"]},
-               "top_cpu_per_ns": per_ns}
-    note(f"cpu by stage (s): fit {fit['cpu']:.0f}, model {cpu_model:.0f}, settling run {cpu_b:.0f}, "
-         f"pre-run {top['pre_cpu']:.0f}, whole top {top['cpu']:.0f}; "
-         f"total {fit['cpu'] + cpu_model + cpu_b + top['pre_cpu'] + top['cpu']:.0f}")
+               "code": code, "sel": sel, "v_lock": v_lock, "final": final, "static_error": static,
+               "spur_split": top["split"], "cpu_s": cpu, "top_cpu_per_ns": per_ns}
+    note(f"whole transistor loop: {per_ns:.2f} cpu s per simulated ns")
+    note("cpu by stage (s): " + ", ".join(f"{n} {x:.0f}" for n, x in cpu.items())
+         + f"; total {sum(cpu.values()):.0f}")
     (c["dir"] / "loop.json").write_text(json.dumps(summary, indent=1, default=float))
 
 

@@ -17,10 +17,12 @@ SOURCE_OHM = 1000
 SOURCE_FARAD = 1e-15
 EDGE = 20e-12
 
-# ngspice stops (timestep too small) once the step passes about 3 ps on the transistor ring and
-# 5 ps on the pfd, so both are held below those
+# ngspice stops (timestep too small) once the step passes about 3 ps on the transistor ring. At
+# ff the operating point leaves the window's latches and the pfd half-way; they resolve 20 to
+# 90 ps into the settling run, where a 5 ps step fails on the reference driver's input, so the
+# blocks run at 4 ps
 CHAIN_STEP = 2e-12
-BLOCK_STEP = 5e-12
+BLOCK_STEP = 4e-12
 RAMP = 0.2e-9
 PRESCALER_FF = 1.5
 LEAD = 2e-9
@@ -158,8 +160,11 @@ def vco_model(fit, tau, phi0, name="vco"):
             f"g2={fit['g2']:.6f} tau={tau:.4e} k={RATIO} fnom={RATIO * FREF:.6e} phi0={phi0:.6f}")
 
 
-def behavioural_loop_deck(c, osdi, fit, tau, code, start, ref_rises, stop, step_at=None):
-    """Behavioural PFD and pump, the same filter, the fitted oscillator; filter at start volts."""
+def behavioural_loop_deck(c, osdi, fit, tau, code, start, ref_rises, stop, phi0=-0.45, step=None):
+    """Behavioural PFD and pump, the same filter, the fitted oscillator; the filter starts at
+    start, one voltage for every node or a dict of vc1, vctrl and vtune."""
+    v = start if isinstance(start, dict) else {n: start for n in ("vc1", "vctrl", "vtune")}
+    step = step or 1 / FREF / 50
     body = "\n".join([
         supplies(),
         f".include {ROOT / 'model' / 'zaptile_beh.sp'}",
@@ -168,11 +173,11 @@ def behavioural_loop_deck(c, osdi, fit, tau, code, start, ref_rises, stop, step_
         f"xcp vdd vss up dn vctrl zaptile_beh_pump code={code}",
         "xlf vctrl vc1 vtune vss loop_filter",
         "nvco vtune fb fout pherr vdd vss vco",
-        vco_model(fit, tau, -0.45),
+        vco_model(fit, tau, phi0),
         "cfb fb vss 0.5f",
-        f".ic v(vc1)={start:.5f} v(vctrl)={start:.5f} v(vtune)={start:.5f} v(pherr)=0",
+        f".ic v(vc1)={v['vc1']:.6f} v(vctrl)={v['vctrl']:.6f} v(vtune)={v['vtune']:.6f} v(pherr)=0",
         ".options method=trap",
-        control(osdi, f"tran {1 / FREF / 50:.4e} {stop:.4e} 0 {1 / FREF / 50:.4e}",
+        control(osdi, f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
                 ["v(ref)", "v(fb)", "v(vtune)", "v(vc1)"], "beh.txt"),
     ])
     return spicerun.deck("zaptile behavioural loop", body, c)
@@ -259,11 +264,29 @@ def read_bias_point(path):
     return values
 
 
-def top_deck(c, band, code, sel, state, ref_rises, stop, name):
-    """The whole top on transistors, from state (the operating point of the blocks around the
-    oscillator, filter nodes included) with the oscillator chain and divider starting from 0 V."""
-    items = [f"v({n})={x:.6g}" for n, x in sorted(state.items())]
-    ics = "\n".join(".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6))
+CHAIN = ("xtop.xring.", "xtop.xls.", "xtop.xbuf.", "xtop.xpsc.", "xtop.xcnt.")
+CHAIN_NETS = ("xtop.ph", "xtop.ck", "xtop.ck6", "xtop.mc", "xtop.pre", "clk_out", "fb")
+SNAPSHOT_GRID = 0.25e-9
+
+
+def top_deck(c, band, code, sel, ref_rises, stop, name, ics, nodesets=None, start="uic"):
+    """The whole top on transistors. With start "uic" the run begins at the given .ic values and
+    0 V elsewhere; with start "op" the .ic nodes are held through the operating point and every
+    other node, the pump's and the biases' included, takes its operating point."""
+    lines = []
+    for keyword, values in ((".ic", ics), (".nodeset", nodesets or {})):
+        items = [f"v({n})={x:.6g}" for n, x in sorted(values.items())]
+        lines += [f"{keyword} " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+    save = ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(xtop.vc1)", "v(xtop.vctrl)", "v(xtop.vtune)", "v(xtop.vreg)"]
+    if start == "uic":
+        # the waveform keeps every point; linearize gives every node on a coarse grid for the snapshot
+        tran = f"tran {SNAPSHOT_GRID:.3e} {stop:.4e} 0 {CHAIN_STEP:.1e} uic"
+        extra = f"linearize\nset filetype=ascii\nwrite {name}_nodes.raw"
+    elif start == "op":
+        tran = f"tran 1p {stop:.4e} 0 {CHAIN_STEP:.1e}"
+        extra = ""
+    else:
+        raise ValueError(f"start must be 'uic' or 'op', not {start!r}")
     body = "\n".join([
         supplies(ramp=False),
         driver("ref", clock_pwl(ref_rises, c["vdd"], stop, invert=True), "ref_clk"),
@@ -273,13 +296,44 @@ def top_deck(c, band, code, sel, state, ref_rises, stop, name):
         f"xlo vss vdd lo_n lo_l {DRIVER}",
         f"xhi vss vdd hi hi_l {DRIVER}",
         f".include {ROOT / 'spice' / 'zaptile.sp'}",
-        ics,
+        *lines,
         ".options method=trap",
-        control(None, f"tran 1p {stop:.4e} 0 {CHAIN_STEP:.1e} uic",
-                ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(xtop.vc1)", "v(xtop.vctrl)", "v(xtop.vtune)"],
-                f"{name}.txt"),
+        control(None, tran, save, f"{name}.txt", extra),
     ])
     return spicerun.deck("zaptile whole loop on transistors", body, c)
+
+
+def read_snapshot(path, at):
+    """Every node voltage of an ASCII raw file at the grid time nearest at, as .ic names; the
+    simulator's internal nodes and branch currents are left out."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        points = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [l.split()[1] for l in lines[start:start + count]]
+        values = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError) as exc:
+        raise spicerun.SimulationError(f"{path}: not an ASCII raw file") from exc
+    if names[:1] != ["time"] or len(values) != points * (count + 1):
+        raise spicerun.SimulationError(f"{path}: {len(values)} values for {points} points of {count} vectors")
+    try:
+        table = np.array(values, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError as exc:
+        raise spicerun.SimulationError(f"{path}: a value is not a number") from exc
+    if not np.all(np.isfinite(table)):
+        raise spicerun.SimulationError(f"{path}: a value is not finite")
+    row = table[int(np.argmin(np.abs(table[:, 0] - at)))]
+    state = {}
+    for name, value in zip(names, row):
+        if name.startswith("v(") and name.endswith(")") and "#" not in name:
+            state[name[2:-1].lower()] = float(value)
+    return float(row[0]), state
+
+
+def chain_state(state):
+    """The nodes of the oscillator chain and divider in a snapshot."""
+    return {n: x for n, x in state.items() if n.startswith(CHAIN) or n in CHAIN_NETS}
 
 
 def cpu_seconds(log):

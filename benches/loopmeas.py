@@ -144,3 +144,73 @@ def model_error_pct(model, transistor, step):
     if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))) or step == 0:
         raise MeasureError("responses must be finite and the step nonzero")
     return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / abs(step))
+
+
+def walk(errors, static):
+    """Largest departure of the edge errors from the settled static error, in magnitude."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < 2 or not np.all(np.isfinite(errors)) or not np.isfinite(static):
+        raise MeasureError("walk needs two or more finite edge errors and a finite static error")
+    return float(np.max(np.abs(errors - static)))
+
+
+def fref_phasor(time, wave, fref, start, stop):
+    """Complex amplitude of a waveform's component at fref between start and stop, fitted on a
+    uniform grid with an offset and a slope, so that a steady drift does not leak into it; the
+    waveform is a cos(2 pi fref t) - b sin(2 pi fref t) for a phasor a + jb."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.shape != wave.shape or time.ndim != 1 or len(time) < 2:
+        raise MeasureError("time and wave must be equal 1-d arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))) or np.any(np.diff(time) <= 0):
+        raise MeasureError("the waveform must be finite on a rising time axis")
+    if not fref > 0 or (stop - start) * fref < 2 - 1e-9 or start < time[0] or stop > time[-1]:
+        raise MeasureError("the span must lie inside the waveform and hold two reference cycles or more")
+    grid = np.linspace(start, stop, 20001)
+    v = np.interp(grid, time, wave)
+    w = 2 * np.pi * fref * grid
+    columns = np.column_stack([np.ones_like(grid), grid - start, np.cos(w), -np.sin(w)])
+    coef, *_ = np.linalg.lstsq(columns, v, rcond=None)
+    return complex(coef[2], coef[3])
+
+
+def filter_shares(phasors, filt, fref):
+    """Split the vtune component at fref by where its current enters the filter: vc1 (window and
+    preset), vctrl (pump and pfd) and vtune (regulator input). The injected currents follow from
+    the three node phasors and the filter's admittance, and each one's share of vtune from the
+    same network, so the shares add up to the measured vtune phasor."""
+    for name in ("vc1", "vctrl", "vtune"):
+        if name not in phasors or not np.isfinite(phasors[name]):
+            raise MeasureError(f"no finite phasor of {name}")
+    s = 2j * np.pi * fref
+    g1, g2 = 1 / filt["r1"], 1 / filt["r2"]
+    y = np.array([[s * filt["c1"] + g1, -g1, 0],
+                  [-g1, s * filt["c2"] + g1 + g2, -g2],
+                  [0, -g2, s * filt["c3"] + g2]])
+    v = np.array([phasors["vc1"], phasors["vctrl"], phasors["vtune"]])
+    current = y @ v
+    z = np.linalg.inv(y)
+    return {name: complex(z[2, k] * current[k]) for k, name in enumerate(("vc1", "vctrl", "vtune"))}
+
+
+def sideband_dbc(kvco, amplitude, fref):
+    """Sideband of a carrier whose frequency moves by kvco times a tone of amplitude at fref:
+    narrowband phase modulation, each sideband theta / 2 of the carrier."""
+    theta = kvco * abs(amplitude) / fref
+    if not (np.isfinite(theta) and theta > 0):
+        raise MeasureError("no frequency modulation at fref")
+    return float(20 * np.log10(theta / 2))
+
+
+def step_response(kept, errors, step_time, settled_from):
+    """Edge errors from the reference edge at step_time on, less their mean over the edges from
+    settled_from up to the step: the response to the step from the settled state."""
+    kept = np.asarray(kept, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if kept.shape != errors.shape or kept.ndim != 1 or not np.all(np.isfinite(errors)):
+        raise MeasureError("edge times and errors must be equal finite arrays")
+    before = (kept >= settled_from) & (kept < step_time)
+    after = kept >= step_time
+    if before.sum() < 2 or after.sum() < 3:
+        raise MeasureError(f"{before.sum()} settled edges and {after.sum()} after the step, need 2 and 3")
+    return kept[after], errors[after] - np.mean(errors[before])

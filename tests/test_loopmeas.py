@@ -174,3 +174,109 @@ def test_retimed_edges_scale_from_the_start():
         loopmeas.retimed_edges(edges, 2e-9, 1.001)
     with pytest.raises(MeasureError):
         loopmeas.retimed_edges(edges, 0.0, -1.0)
+
+
+def test_walk_is_the_largest_departure_from_the_static_error_in_either_order():
+    static = 4e-12
+    errors = static + np.array([1, -3, 12, 2, -11]) * 1e-12
+    assert loopmeas.walk(errors, static) == pytest.approx(12e-12)
+    assert loopmeas.walk(errors[::-1], static) == pytest.approx(12e-12)
+    errors = static + np.array([1, -13, 12, 2]) * 1e-12
+    assert loopmeas.walk(errors, static) == pytest.approx(13e-12)
+    assert loopmeas.walk(errors[::-1], static) == pytest.approx(13e-12)
+    assert loopmeas.walk(errors, -static) == pytest.approx(20e-12)
+
+
+def test_walk_fails_on_garbled_errors():
+    with pytest.raises(MeasureError):
+        loopmeas.walk([1e-12], 0.0)
+    with pytest.raises(MeasureError):
+        loopmeas.walk([1e-12, np.nan], 0.0)
+    with pytest.raises(MeasureError):
+        loopmeas.walk([1e-12, 2e-12], np.nan)
+
+
+def test_fref_phasor_of_a_known_tone_on_a_drift():
+    t = np.arange(0, 40e-9, 2e-12)
+    w = 2 * np.pi * 250e6
+    wave = 0.41 + 2e4 * t + 30e-6 * np.cos(w * t + 0.7) + 8e-6 * np.cos(18 * w * t)
+    phasor = loopmeas.fref_phasor(t, wave, 250e6, 2e-9, 38e-9)
+    assert abs(phasor) == pytest.approx(30e-6, rel=0.01)
+    assert np.angle(phasor) == pytest.approx(0.7, abs=0.01)
+    phasor = loopmeas.fref_phasor(t, 0.41 + 30e-6 * np.sin(w * t), 250e6, 2e-9, 38e-9)
+    assert np.angle(phasor) == pytest.approx(-np.pi / 2, abs=0.01)
+
+
+def test_fref_phasor_fails_on_a_short_span_or_garbled_wave():
+    t = np.arange(0, 40e-9, 2e-12)
+    wave = np.cos(2 * np.pi * 250e6 * t)
+    with pytest.raises(MeasureError):
+        loopmeas.fref_phasor(t, wave, 250e6, 2e-9, 7e-9)
+    with pytest.raises(MeasureError):
+        loopmeas.fref_phasor(t, wave, 250e6, 2e-9, 45e-9)
+    wave[100] = np.nan
+    with pytest.raises(MeasureError):
+        loopmeas.fref_phasor(t, wave, 250e6, 2e-9, 38e-9)
+
+
+FILTER = {"r1": 1e3, "c1": 90e-12, "c2": 1.8e-12, "r2": 800.0, "c3": 1e-12}
+
+
+def ladder(pump, window, f=250e6):
+    """Node phasors of the filter for currents into vctrl and vc1, by series and parallel
+    impedances."""
+    s = 2j * np.pi * f
+    zc1, zc2, zc3 = (1 / (s * FILTER[n]) for n in ("c1", "c2", "c3"))
+    r1, r2 = FILTER["r1"], FILTER["r2"]
+    tail = r2 + zc3
+    rest = 1 / (1 / zc2 + 1 / tail)
+    vc_pump = pump / (1 / zc2 + 1 / (r1 + zc1) + 1 / tail)
+    v1_pump = vc_pump * zc1 / (r1 + zc1)
+    v1_win = window / (1 / zc1 + 1 / (r1 + rest))
+    vc_win = v1_win * rest / (r1 + rest)
+    vc = vc_pump + vc_win
+    return {"vc1": v1_pump + v1_win, "vctrl": vc, "vtune": vc * zc3 / tail}, vc_pump * zc3 / tail, vc_win * zc3 / tail
+
+
+def test_filter_shares_recover_the_pump_and_window_parts_of_vtune():
+    phasors, pump_part, window_part = ladder(2e-6, 0.5e-6j)
+    shares = loopmeas.filter_shares(phasors, FILTER, 250e6)
+    assert shares["vctrl"] == pytest.approx(pump_part, rel=1e-6)
+    assert shares["vc1"] == pytest.approx(window_part, rel=1e-6)
+    assert abs(shares["vtune"]) < 1e-9 * abs(phasors["vtune"])
+    assert sum(shares.values()) == pytest.approx(phasors["vtune"], rel=1e-9)
+    phasors, pump_part, window_part = ladder(0.5e-6j, 2e-6)
+    shares = loopmeas.filter_shares(phasors, FILTER, 250e6)
+    assert shares["vctrl"] == pytest.approx(pump_part, rel=1e-6)
+    assert shares["vc1"] == pytest.approx(window_part, rel=1e-6)
+
+
+def test_filter_shares_fail_without_a_node():
+    phasors, _, _ = ladder(1e-6, 0)
+    del phasors["vc1"]
+    with pytest.raises(MeasureError):
+        loopmeas.filter_shares(phasors, FILTER, 250e6)
+    phasors["vc1"] = complex(np.nan, 0)
+    with pytest.raises(MeasureError):
+        loopmeas.filter_shares(phasors, FILTER, 250e6)
+
+
+def test_sideband_of_a_known_tone():
+    assert loopmeas.sideband_dbc(15e9, 10e-6, 250e6) == pytest.approx(20 * np.log10(0.3e-3), abs=0.01)
+    assert loopmeas.sideband_dbc(15e9, 20e-6j, 250e6) == pytest.approx(20 * np.log10(0.6e-3), abs=0.01)
+    with pytest.raises(MeasureError):
+        loopmeas.sideband_dbc(15e9, 0.0, 250e6)
+
+
+def test_step_response_is_taken_from_the_settled_mean():
+    ref = reference(12)
+    errors = np.array([50, 9, 5, 7, 5, 7, -94, -60, -30, -10, 0, 6]) * 1e-12
+    times, response = loopmeas.step_response(ref, errors, ref[6], ref[2])
+    assert list(times) == list(ref[6:])
+    assert response * 1e12 == pytest.approx([-100, -66, -36, -16, -6, 0])
+    with pytest.raises(MeasureError):
+        loopmeas.step_response(ref, errors, ref[10], ref[2])
+    with pytest.raises(MeasureError):
+        loopmeas.step_response(ref, errors, ref[3], ref[2])
+    with pytest.raises(MeasureError):
+        loopmeas.step_response(ref, errors[:-1], ref[6], ref[2])
