@@ -111,11 +111,11 @@ def behavioural(c, osdi, fit, code, start, stop):
     return settled, cpu
 
 
-def settling(c, osdi, fit, code, sel, stop):
+def settling(c, osdi, fit, code, sel, wsel, stop):
     """Settling run: transistor PFD, pump, biases, filter, preset and window with the fitted oscillator."""
     release = 1.0e-9
     rises = 0.45 * T + PHASE_ERROR + T * np.arange(int(stop / T) + 1)
-    text = ld.settling_deck(c, osdi, fit["law"], fit["tau"], code, sel, rises, release, stop)
+    text = ld.settling_deck(c, osdi, fit["law"], fit["tau"], code, sel, wsel, rises, release, stop)
     d, cpu = simulate(c, text, "settle", stop, ["ref", "fb", "vtune", "vc1", "vctrl"], "settle.txt")
     ref, fb = edge_table(d, c["vdd"])
     error = loopmeas.settled_error(ref, fb, T)
@@ -136,9 +136,9 @@ def settling(c, osdi, fit, code, sel, stop):
     return error, static, final, settle, cpu
 
 
-def bias_point(c, code, sel, v):
+def bias_point(c, code, sel, wsel, v):
     folder = c["dir"] / "bias"
-    spicerun.run(ld.bias_point_deck(c, code, sel, v), "bias", folder)
+    spicerun.run(ld.bias_point_deck(c, code, sel, wsel, v), "bias", folder)
     state = ld.read_bias_point(folder / "op.txt")
     note(f"bias point: {len(state)} nodes of the blocks around the oscillator")
     return state
@@ -154,13 +154,13 @@ def snapshot_time(fb, period, stop, lead):
     raise measure.MeasureError("no regular fb period in the pre-run to take a snapshot in")
 
 
-def prerun(c, fit, sel, state, start):
+def prerun(c, fit, sel, wsel, state, start):
     """Whole top with the pump off: the chain's frequency at the settled control voltage, and a
     snapshot of the running chain and divider one fb period from a regular edge."""
     vdd = c["vdd"]
     law = fit["law"]
     target = ld.RATIO * ld.FREF
-    text = ld.top_deck(c, fit["band"], 0, sel, [], PRE_STOP, "prerun", state, start="uic")
+    text = ld.top_deck(c, fit["band"], 0, sel, wsel, [], PRE_STOP, "prerun", state, start="uic")
     d, cpu = simulate(c, text, "prerun", PRE_STOP, TOP_NAMES, "prerun.txt")
     f = window_frequency(d["time"], d["clk_out"], vdd / 2, PRE_WINDOW, PRE_STOP)
     grid = np.linspace(PRE_WINDOW, PRE_STOP, 2001)
@@ -214,14 +214,14 @@ def spur_split(c, fit, d, start, stop, kvco):
     return split, check, phasors
 
 
-def transistor_loop(c, fit, code, sel, start, static_error):
+def transistor_loop(c, fit, code, sel, wsel, start, static_error):
     """The whole top on transistors: a pre-run for the chain's frequency and a snapshot, then one
     run from the operating point with the chain held at the snapshot through ten cycles in lock
     and a phase step of the reference."""
     vdd = c["vdd"]
     law = fit["law"]
-    state = bias_point(c, code, sel, start)
-    pre = prerun(c, fit, sel, state, start)
+    state = bias_point(c, code, sel, wsel, start)
+    pre = prerun(c, fit, sel, wsel, state, start)
 
     # in lock vc1 sits above vtune by the leakage through R1, as at the end of the settling run
     vc1 = pre["v_new"] + start["vc1"] - start["vtune"]
@@ -230,7 +230,7 @@ def transistor_loop(c, fit, code, sel, start, static_error):
     nodesets = {n: x for n, x in state.items() if n not in ("xtop.vc1", "xtop.vctrl", "xtop.vtune")}
     rises, step = reference_edges(pre["first"], static_error)
     stop = rises[-1] + 0.3e-9
-    text = ld.top_deck(c, fit["band"], code, sel, rises, stop, "top", ics, nodesets, start="op")
+    text = ld.top_deck(c, fit["band"], code, sel, wsel, rises, stop, "top", ics, nodesets, start="op")
     d, cpu = simulate(c, text, "top", stop, TOP_NAMES, "top.txt")
 
     ref = measure.crossings(d["time"], d["ref_clk"], vdd / 2)
@@ -322,19 +322,20 @@ def main():
     sel = int(np.argmin([abs(t - v_lock) for t in taps]))
     kvco = fit_osc.gain(law, v_lock)
     code = fit_osc.pump_code(kvco, ld.RATIO, vdd / 700)
+    wsel = ld.window_segment(v_lock, vdd)
     note(f"lock at {v_lock:.4f} V, Kvco {kvco / 1e9:.1f} GHz/V, pump code {code}, preset tap {sel} "
-         f"({taps[sel]:.4f} V)")
+         f"({taps[sel]:.4f} V), window segment {wsel}")
 
     settle_model, cpu_model = behavioural(c, osdi, fit, code, taps[sel], 1.5e-6)
     stop = min(max(settle_model, MIN_SETTLE) + 12 * T, 1.5e-6)
     note(f"model: settled within 10 ps at {settle_model * 1e9:.0f} ns; settling run to {stop * 1e9:.0f} ns")
 
-    error, static, final, settle_b, cpu_b = settling(c, osdi, fit, code, sel, stop)
+    error, static, final, settle_b, cpu_b = settling(c, osdi, fit, code, sel, wsel, stop)
     note(f"settling run: within 40 ps from {settle_b * 1e9:.0f} ns; static error {static * 1e12:.1f} ps; "
          f"final vc1 {final['vc1']:.4f} vctrl {final['vctrl']:.4f} vtune {final['vtune']:.4f} V")
     spicerun.figure("settled_error_ps", error * 1e12)
 
-    top = transistor_loop(c, fit, code, sel, final, static)
+    top = transistor_loop(c, fit, code, sel, wsel, final, static)
     per_ns = top["cpu"] / top["ns"]
     spicerun.figure("count_error", top["count"])
     spicerun.figure("correction_ok", top["ok"])

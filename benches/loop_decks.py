@@ -40,6 +40,12 @@ def compile_vco(folder):
     return out
 
 
+def window_segment(v, vdd):
+    """The window segment, 0 to 3, of the tap span that holds v."""
+    index = int(np.floor((v / vdd - TAPS[0]) / (TAPS[1] - TAPS[0])))
+    return min(max(index, 0), len(TAPS) - 2)
+
+
 def bits(value, width):
     """A code as vdd/vss ties, MSB first."""
     return ["vdd" if (value >> i) & 1 else "vss" for i in reversed(range(width))]
@@ -183,7 +189,7 @@ def behavioural_loop_deck(c, osdi, fit, tau, code, start, ref_rises, stop, phi0=
     return spicerun.deck("zaptile behavioural loop", body, c)
 
 
-def settling_deck(c, osdi, fit, tau, code, sel, ref_rises, release, stop):
+def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, release, stop):
     """PFD, pump, biases, filter, preset and window on transistors around the fitted oscillator and
     divider; the preset holds vc1 on its tap until pre_en falls at release. The run starts from
     the operating point, so the biases and the pump's own loops are settled, as after power-up."""
@@ -199,7 +205,7 @@ def settling_deck(c, osdi, fit, tau, code, sel, ref_rises, release, stop):
         f"xcp vdd vss up upb dn dnb {' '.join(bits(code, 7))} iu vctrl vdd chargepump",
         "xlf vctrl vc1 vtune vss loop_filter",
         f"xpre vdd vss pre_en {' '.join(bits(sel, 3))} vctrl vc1 preset",
-        "xwin vdd vss ref vtune lo_n hi window",
+        f"xwin vdd vss ref vc1 {' '.join(bits(wsel, 2))} lo_n hi window",
         f"xlo vss vdd lo_n lo_l {DRIVER}",
         f"xhi vss vdd hi hi_l {DRIVER}",
         "nvco vtune fb fout pherr vdd vss vco",
@@ -216,7 +222,7 @@ BLOCKS = ("xbias", "xiu", "xpfd", "xcp", "xlf", "xpre", "xwin")
 BLOCK_NETS = ("nbias", "pbias", "iu", "up", "upb", "dn", "dnb", "vctrl", "vc1", "vtune", "lo_n", "hi")
 
 
-def bias_point_deck(c, code, sel, v):
+def bias_point_deck(c, code, sel, wsel, v):
     """Operating point of the blocks around the oscillator with vc1 held at v, reference and
     feedback idle low, preset off: the state that the transistor loop starts from."""
     body = "\n".join([
@@ -229,7 +235,7 @@ def bias_point_deck(c, code, sel, v):
         f"xcp vdd vss up upb dn dnb {' '.join(bits(code, 7))} iu vctrl vdd chargepump",
         "xlf vctrl vc1 vtune vss loop_filter",
         f"xpre vdd vss vss {' '.join(bits(sel, 3))} vctrl vc1 preset",
-        "xwin vdd vss ref vtune lo_n hi window",
+        f"xwin vdd vss ref vc1 {' '.join(bits(wsel, 2))} lo_n hi window",
         f"xlo vss vdd lo_n lo_l {DRIVER}",
         f"xhi vss vdd hi hi_l {DRIVER}",
         f"vhold vc1 vss {v['vc1']:.6f}",
@@ -269,7 +275,7 @@ CHAIN_NETS = ("xtop.ph", "xtop.ck", "xtop.ck6", "xtop.mc", "xtop.pre", "clk_out"
 SNAPSHOT_GRID = 0.25e-9
 
 
-def top_deck(c, band, code, sel, ref_rises, stop, name, ics, nodesets=None, start="uic"):
+def top_deck(c, band, code, sel, wsel, ref_rises, stop, name, ics, nodesets=None, start="uic"):
     """The whole top on transistors. With start "uic" the run begins at the given .ic values and
     0 V elsewhere; with start "op" the .ic nodes are held through the operating point and every
     other node, the pump's and the biases' included, takes its operating point."""
@@ -290,7 +296,8 @@ def top_deck(c, band, code, sel, ref_rises, stop, name, ics, nodesets=None, star
     body = "\n".join([
         supplies(ramp=False),
         driver("ref", clock_pwl(ref_rises, c["vdd"], stop, invert=True), "ref_clk"),
-        f"xtop vdd vss ref_clk clk_out fb vdd vss {' '.join(bits(sel, 3))} {' '.join(bits(band, 4))} "
+        f"xtop vdd vss ref_clk clk_out fb vdd vss {' '.join(bits(sel, 3))} {' '.join(bits(wsel, 2))} "
+        f"{' '.join(bits(band, 4))} "
         f"{' '.join(bits(code, 7))} {' '.join(bits(P, 3))} {' '.join(bits(S, 2))} vdd lo_n hi zaptile",
         "cclk clk_out vss 10f",
         f"xlo vss vdd lo_n lo_l {DRIVER}",

@@ -52,3 +52,12 @@ def test_snapshot_fails_on_a_short_or_garbled_file(tmp_path):
     path.write_text(RAW.replace("No. Points: 3", ""))
     with pytest.raises(spicerun.SimulationError):
         ld.read_snapshot(path, 0.0)
+
+
+def test_window_segment_holds_the_voltage():
+    assert ld.window_segment(0.4109, 0.7) == 2
+    assert ld.window_segment(0.300, 0.7) == 0
+    assert ld.window_segment(0.351, 0.7) == 1
+    assert ld.window_segment(0.470, 0.7) == 3
+    assert ld.window_segment(0.250, 0.7) == 0
+    assert ld.window_segment(0.600, 0.7) == 3
