@@ -20,8 +20,8 @@ EDGE = 60e-12
 # ngspice stops (timestep too small) once the step passes about 3 ps on the transistor ring. At
 # ff the operating point leaves the window's latches and the pfd half-way; they resolve 20 to
 # 90 ps into the settling run, where a 5 ps step fails on the reference driver's input, so the
-# blocks run at 4 ps. A 20 ps source edge failed there too at the first reference edge, now that
-# the window's comparators are clocked from the same driver, so source edges take 60 ps.
+# blocks run at 4 ps. With the window on vc1 a 20 ps source edge failed there at the first
+# reference edge as well, so source edges take 60 ps.
 CHAIN_STEP = 2e-12
 BLOCK_STEP = 4e-12
 RAMP = 0.2e-9
