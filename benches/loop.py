@@ -27,10 +27,10 @@ TUNE_DWELL = 2e-9
 PRE_WINDOW = 5e-9
 PRE_STOP = 13.5e-9
 SNAPSHOT_LEAD = 1.0e-9
-# the transistor run starts settled, so two cycles take up the first edge's error before the
-# ten in lock, and seven follow the step
-SETTLE_CYCLES = 2
-RESPONSE_CYCLES = 7
+# the transistor run starts settled, so three cycles take up the first edge's error before the
+# ten in lock, and five follow the step
+SETTLE_CYCLES = 3
+RESPONSE_CYCLES = 5
 TOP_NAMES = ["ref_clk", "fb", "clk_out", "vc1", "vctrl", "vtune", "vreg"]
 
 
