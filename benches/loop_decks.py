@@ -16,6 +16,9 @@ DRIVER = "INVx1_ASAP7_75t_R"
 SOURCE_OHM = 1000
 SOURCE_FARAD = 1e-15
 EDGE = 60e-12
+# the model's reference is an ideal source; its edge sets where the step is small, and a slow
+# one leaves the adc bridge's edges a step apart
+MODEL_EDGE = 20e-12
 
 # ngspice stops (timestep too small) once the step passes about 3 ps on the transistor ring. At
 # ff the operating point leaves the window's latches and the pfd half-way; they resolve 20 to
@@ -52,7 +55,7 @@ def bits(value, width):
     return ["vdd" if (value >> i) & 1 else "vss" for i in reversed(range(width))]
 
 
-def clock_pwl(rises, vdd, stop, invert=False):
+def clock_pwl(rises, vdd, stop, invert=False, edge=EDGE):
     """PWL of a clock with rising edges at rises, high for half a reference period or half the gap
     to the next rise if that is shorter; inverted for a source behind an inverter."""
     low, high = (vdd, 0.0) if invert else (0.0, vdd)
@@ -60,10 +63,10 @@ def clock_pwl(rises, vdd, stop, invert=False):
     rises = list(rises)
     for i, t in enumerate(rises):
         width = 0.5 / FREF if i + 1 == len(rises) else min(0.5 / FREF, 0.5 * (rises[i + 1] - t))
-        for edge, level in ((t, high), (t + width, low)):
-            if edge - EDGE / 2 > points[-1][0] and edge + EDGE / 2 < stop:
-                points.append((edge - EDGE / 2, points[-1][1]))
-                points.append((edge + EDGE / 2, level))
+        for at, level in ((t, high), (t + width, low)):
+            if at - edge / 2 > points[-1][0] and at + edge / 2 < stop:
+                points.append((at - edge / 2, points[-1][1]))
+                points.append((at + edge / 2, level))
     return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
 
 
@@ -175,7 +178,7 @@ def behavioural_loop_deck(c, osdi, fit, tau, code, start, ref_rises, stop, phi0=
     body = "\n".join([
         supplies(),
         f".include {ROOT / 'model' / 'zaptile_beh.sp'}",
-        f"vref ref vss {clock_pwl(ref_rises, c['vdd'], stop)}",
+        f"vref ref vss {clock_pwl(ref_rises, c['vdd'], stop, edge=MODEL_EDGE)}",
         "xpfd vdd vss ref fb up dn zaptile_beh_pfd",
         f"xcp vdd vss up dn vctrl zaptile_beh_pump code={code}",
         "xlf vctrl vc1 vtune vss loop_filter",
