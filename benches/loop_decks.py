@@ -214,7 +214,8 @@ def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, release, stop):
         f"xhi vss vdd hi hi_l {DRIVER}",
         "nvco vtune fb fout pherr vdd vss vco",
         vco_model(fit, tau, -0.45),
-        f".ic v(vc1)={tap:.5f} v(vctrl)={tap:.5f} v(vtune)={tap:.5f} v(pherr)=0",
+        # vc1 alone: with the preset's bypass on, .ic on vctrl as well leaves no operating point at ff
+        f".ic v(vc1)={tap:.5f} v(pherr)=0",
         ".options method=trap",
         control(osdi, f"tran 1p {stop:.4e} 0 {BLOCK_STEP:.1e}",
                 ["v(ref)", "v(fb)", "v(vtune)", "v(vc1)", "v(vctrl)"], "settle.txt"),
