@@ -156,7 +156,7 @@ def snapshot_time(fb, period, stop, lead):
 
 def prerun(c, fit, sel, wsel, state, start):
     """Whole top with the pump off: the chain's frequency at the settled control voltage, and a
-    snapshot of the running chain and divider one fb period from a regular edge."""
+    snapshot of the running chain and divider about a nanosecond before a regular fb edge."""
     vdd = c["vdd"]
     law = fit["law"]
     target = ld.RATIO * ld.FREF
@@ -204,12 +204,7 @@ def spur_split(c, fit, d, start, stop, kvco):
                "window (vc1)": shares["vc1"] * follow,
                "regulator input (vtune)": shares["vtune"] * follow,
                "regulator and chain load (vreg less vtune)": phasors["vreg"] - follow * phasors["vtune"]}
-    split = {}
-    for name, amplitude in sources.items():
-        try:
-            split[name] = loopmeas.sideband_dbc(kvco, amplitude, ld.FREF)
-        except measure.MeasureError:
-            split[name] = float("-inf")
+    split = {name: loopmeas.sideband_dbc(kvco, amplitude, ld.FREF) for name, amplitude in sources.items()}
     check = loopmeas.sideband_dbc(kvco, phasors["vtune"] * follow, ld.FREF)
     return split, check, phasors
 
@@ -223,7 +218,7 @@ def transistor_loop(c, fit, code, sel, wsel, start, static_error):
     state = bias_point(c, code, sel, wsel, start)
     pre = prerun(c, fit, sel, wsel, state, start)
 
-    # in lock vc1 sits above vtune by the leakage through R1, as at the end of the settling run
+    # vc1 keeps the offset from vtune that it had at the end of the settling run
     vc1 = pre["v_new"] + start["vc1"] - start["vtune"]
     ics = dict(pre["chain"])
     ics["xtop.vc1"] = vc1
