@@ -223,6 +223,9 @@ def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, release, stop):
     return spicerun.deck("zaptile settling run: transistor pfd, pump and filter, fitted oscillator", body, c)
 
 
+# without a reset pfd and 1 TOhm on every node the operating point fails at ff with the preset off
+OP_OPTIONS = ".options rshunt=1e12 itl1=500"
+PFD_RESET = ".nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rst)=0 v(xpfd.rstb)={vdd}"
 BLOCKS = ("xbias", "xiu", "xpfd", "xcp", "xlf", "xpre", "xwin")
 BLOCK_NETS = ("nbias", "pbias", "iu", "up", "upb", "dn", "dnb", "vctrl", "vc1", "vtune", "lo_n", "hi")
 
@@ -244,6 +247,8 @@ def bias_point_deck(c, code, sel, wsel, v):
         f"xlo vss vdd lo_n lo_l {DRIVER}",
         f"xhi vss vdd hi hi_l {DRIVER}",
         f"vhold vc1 vss {v['vc1']:.6f}",
+        PFD_RESET,
+        OP_OPTIONS,
         ".control",
         "op",
         "print all > op.txt",
@@ -296,6 +301,7 @@ def top_deck(c, band, code, sel, wsel, ref_rises, stop, name, ics, nodesets=None
     elif start == "op":
         tran = f"tran 1p {stop:.4e} 0 {CHAIN_STEP:.1e}"
         extra = ""
+        lines.append(OP_OPTIONS)
     else:
         raise ValueError(f"start must be 'uic' or 'op', not {start!r}")
     body = "\n".join([
