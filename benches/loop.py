@@ -32,6 +32,9 @@ SNAPSHOT_LEAD = 1.0e-9
 SETTLE_CYCLES = 3
 RESPONSE_CYCLES = 5
 TOP_NAMES = ["ref_clk", "fb", "clk_out", "vc1", "vctrl", "vtune", "vreg"]
+# the step response's model run at a 2 ps step stalled with no time point past 19.1 ns at ss;
+# at 1 ps it runs at every corner in about 5 cpu s
+MODEL_STEP = 1e-12
 
 
 def note(text):
@@ -281,7 +284,7 @@ def model_step(c, osdi, fit, code, top):
     law = dict(fit["law"], f0=fit["law"]["f0"] * (1 + top["law_error"]))
     phi0 = -((top["first_fb"] * ld.FREF) % 1.0)
     text = ld.behavioural_loop_deck(c, osdi, law, fit["tau"], code, top["initial"], top["rises"],
-                                    top["stop"], phi0=phi0, step=ld.CHAIN_STEP)
+                                    top["stop"], phi0=phi0, step=MODEL_STEP)
     d, cpu = simulate(c, text, "model_step", top["stop"], ["ref", "fb", "vtune", "vc1"], "beh.txt")
     ref, fb = edge_table(d, c["vdd"])
     if len(ref) != len(top["rises"]):
