@@ -14,6 +14,7 @@ lock:
 	mkdir -p build
 	signoff sim $(CONFIG) loop --corner tt 2>&1 | tee build/lock.log
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/lock.csv doc/plots/lock.png
+	-$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/step.csv doc/plots/step.png
 	@test -f $(LOOP_RUN)/loop.json || { echo "lock: the loop bench did not finish, see build/lock.log" >&2; exit 1; }
 
 plots: tuning

@@ -19,55 +19,92 @@ offset.
             +-----+        +-------------+    R1  =C2              +-----------+      +------+-------+
                ^                 ^ iu         |                        ^ nbias              | vreg swing
                |           +-----------+     vc1 =C1 <-- preset       |                    v
-               |           | pump_bias |      (taps 0.42..0.74 vdd)   cgm_bias     +----------------+
-               |           +-----------+                                          | level shifter, |--> clk_out
+               |           | pump_bias |      |  (taps 0.42..0.74 vdd) cgm_bias    +----------------+
+               |           +-----------+      +--> window (lo_n, hi)              | level shifter, |--> clk_out
         +------+---------+  mc  +--------------------+          ck6               | output buffer  |
         | P, S counters  |<---->| 4/5 prescaler,     |<---------------------------+----------------+
         | K = 4P + S     |      | NOR flip-flops     |
         +----------------+      +--------------------+
-  window: two clocked comparators on vtune (lo_n, hi), sampled on ref_clk
+  logic (rtl/): fb Gray counter, lock detector, band search and table, trim, sequencer; drives band,
+  pump code, P, S, ld, preset, window segment and pd_n, and reads ref_clk, fb, lo_n and hi
 ```
+
+The control logic (`rtl/`, described in `doc/logic.md`) calibrates the loop by itself. After reset
+it searches the bands with the divider at K = 12, counts the taps of the chosen band and its
+neighbours, and sets the pump code from the slope of ln(count) at the target, so that the loop
+bandwidth stays near 9 MHz whatever the band, ratio and corner. A hop changes P and S on the
+falling edge of ref_clk, raises `ld` and loads the new target's code with the loop closed. In lock
+the window's two comparators on vc1 track the tap segment that vc1 sits in; at each crossing the
+logic loads that segment's code, and at the window's ends it steps the band with the loop closed.
 
 ## Results
 
-Figures of one clean `.ci/run` (`signoff run signoff/zaptile.toml`, SIGNOFF OPEN). Every figure
-comes from the schematic (transistors with ideal R and C and estimated wire loads); no block is
-laid out. The loop rows come from the loop bench's two runs: `lock_typical` and `lock_corners`
-from the settling run (PFD, pump, biases, filter, preset and window on transistors, oscillator and
-divider as the model fitted at the corner), the others from ten reference cycles of the whole top
-on transistors. Rows judged by the model, the logic, the flow and the bring-up code have no bench
-yet; they and every unmet row are listed with their reasons in `signoff/pending`.
+Figures of one clean `.ci/run` (`signoff run signoff/zaptile.toml`, verdict @VERDICT@). No block
+is laid out. "Schematic" figures come from transistors with ideal R and C and estimated wire loads;
+"model" figures come from the behavioural loop with the logic's own RTL through d_cosim and the
+band table, Iu, reset pulse, regulator pole and filter that the model bench fits on transistors at
+the same corner; jitter is an estimate. `lock_typical` and `lock_corners` come from the loop
+bench's settling run (PFD, pump, biases, filter, preset and window on transistors, oscillator and
+divider as the model fitted at the corner), the other loop rows from one whole-top run on
+transistors started in lock. Every unmet row and every part not built yet is listed with its
+reason in `signoff/pending`.
 
-| row | limit | tt | ss | ff | bench |
+| row | limit | tt | ss | ff | bench, view |
 |---|---|---|---|---|---|
-| range_low | <= 3.0 GHz | 2.10 | 2.18 | 2.34 | osc |
-| range_high | >= 6.0 GHz | 8.82 | 7.19 | 10.73 | osc |
-| band_overlap | >= 3 % | 109 | 68.7 | 128 | osc |
-| ring_reach | <= 12 GHz | 9.76 | 8.17 | 11.50 | osc |
-| ring_floor | >= 1.0 GHz | 1.25 | 1.61 | 1.20 | osc |
-| osc_duty (project) | 45 to 55 % | 45.9 | 54.3 | 45.8 | osc |
-| divider_speed, divider_margin | >= 12, 13.2 GHz | >= 20 | >= 20 | >= 20 | divider |
-| divider_low | <= 1.0 GHz | <= 0.5 | <= 0.5 | <= 0.5 | divider |
-| divider_reload (project) | 0 torn counts in 10 changes | 0 | 0 | 0 | divider |
-| static_phase_error | <= 40 ps | 13.1 | 11.1 | 11.0 | pfdcp |
-| pump_mismatch (project) | <= 5 % | 1.0 | 2.0 | 0.6 | pfdcp |
-| static_phase_error_mismatch | <= 40 ps | 90.8 (unmet) | 96.7 (unmet) | no value | pfdcp_mismatch |
-| preset_settle (project) | <= 100 ns | | 49.5 | | preset |
-| lock_typical | <= 40 ps | 2.2 | | | loop, settling run |
-| lock_corners | <= 40 ps | 2.2 | -15.8 | no value | loop, settling run |
-| lock_count | 0 | 0 | 0 | no value | loop, whole transistors |
-| lock_correction | 1 | 1 | 1 | no value | loop, whole transistors |
-| ref_spur | <= -33 dBc | -27.9 (unmet) | -27.3 (unmet) | no value | loop, whole transistors |
+| range_low | <= 3.0 GHz | 1.95 | 1.87 | 2.25 | osc, schematic |
+| range_high | >= 6.0 GHz | 8.94 | 7.05 | 10.80 | osc, schematic |
+| band_overlap | >= 3 % | 128 | 89.8 | 140 | osc, schematic |
+| ring_reach | <= 12 GHz | 9.81 | 7.84 | 11.65 | osc, schematic |
+| ring_floor | >= 1.0 GHz | 1.51 | 1.41 | 1.81 | osc, schematic |
+| osc_duty (project) | 45 to 55 % | 45.4 | 54.0 | 45.3 | osc, schematic |
+| osc_vreg_offset (project) | <= 10 mV | 4.67 | 8.04 | 5.46 | osc, schematic |
+| osc_floor_cold (project) | >= 1.0 GHz, >= 4 edges | | 1.28, 6 (at -40 C) | | osc, schematic |
+| divider_speed, divider_margin | >= 12, 13.2 GHz | >= 13.2 | >= 13.2 | >= 13.2 | divider, schematic |
+| divider_low | <= 1.0 GHz | <= 0.5 | <= 0.5 | <= 0.5 | divider, schematic |
+| divider_reload (project) | 0 torn counts in 12 changes | 0 | 0 | 0 | divider, schematic |
+| static_phase_error | <= 40 ps | 7.13 | 11.6 | 6.19 | pfdcp, schematic |
+| pump_mismatch (project) | <= 5 % | 0.29 | 1.15 | 0.12 | pfdcp, schematic |
+| pump_step_mismatch (project) | <= 5 % | 0.17 | 0.59 | 0.05 | pfdcp, schematic |
+| static_phase_error_mismatch | <= 40 ps | 10.5 | 13.4 | 7.18 | pfdcp_mismatch, schematic (6 seeds) |
+| preset_settle (project) | <= 100 ns | | 49.5 | | preset, schematic |
+| bandwidth | 6 to 14 MHz | 6.97 to 9.26 | 7.68 to 8.63 | 6.72 to 8.93 | model |
+| phase_margin | >= 50 deg | 60.8 | 60.6 | 58.7 | model |
+| relock | <= 400 ns | 288 | 344 | 233 | model |
+| cold_start, cold_start_cases | 0 failures, 13 cases | 0 of 13 | 0 of 13 | 0 of 13 | model |
+| drift, drift_cases | 0 failures, 2 cases | 0 of 2 | 0 of 2 | 0 of 2 | model |
+| jitter (estimate) | <= 5 ps | 5.57 (unmet) | 5.27 (unmet) | 4.43 | model, noise budget |
+| jitter_stretch (estimate) | <= 4 ps | 5.57 | 5.27 | 4.43 | model, noise budget |
+| hop (stretch) | <= 2 us | 35.3 | 24.4 | 35.4 | model |
+| power | <= 13 mW | 0.40 | (0.34) | (0.52) | model, from block runs on the schematic |
+| lock_typical | <= 40 ps | -4.30 | | | loop, settling run (schematic and fitted model) |
+| lock_corners | <= 40 ps | -4.30 | 10.35 | -2.14 | loop, settling run (schematic and fitted model) |
+| lock_count | 0 | 0 | 0 | 0 | loop, whole top (schematic) |
+| lock_correction | 1 | 1 | 1 | 1 | loop, whole top (schematic) |
+| lock_walk (project) | <= 10 ps | 12.0 (unmet) | 3.98 | 11.0 (unmet) | loop, whole top (schematic) |
+| ref_spur | <= -33 dBc | -62.9 | -68.2 | -55.5 | loop, whole top (schematic) |
+| model_agreement | <= 20 % | 3.74 | no value (see below) | 6.75 | loop, whole top (schematic) and model |
+| logic_bench, logic_cases | 0 failures, >= 8 cases | 0 of 13 | | | logic, model with the stated band table |
+| logic_reset, logic_reset_width | 0 unknown, >= 16 bits | 0 of 27 | | | logic, Icarus |
 
-The divider's 20 and 0.5 GHz are the ends of its search. Measured Kvco at the band that reaches
-4.5 GHz nearest mid-window is 14.7, 12.7 and 17.5 GHz/V (osc bench, tt, ss, ff), so the pump code
-for a 9 MHz bandwidth at 4.5 GHz is about 64. The crossings (ss at -40 C, ff at 125 C and 0.665 V,
-passives against transistors) were run once outside CI for the osc and divider benches; their
-results and two misses are in `doc/crossings.md`.
+Bandwidth and phase margin are printed for every ratio 12 to 24 after a walk up and down the range,
+with the band and code that the logic holds at each. Power leaves out the logic, whose power waits
+for the flow, and the reference driver; the oscillator chain draws 135 uW and the charge pump
+227 uW of the 0.40 mW at tt. The jitter is split by source in `doc/noise_budget.md`; the regulator
+(3.86 ps at tt) and the ring (3.69 ps) are over their shares of the first-cut budget.
+
+In that run the step response's model run at ss stalled at a 2 ps step and was stopped, so
+model_agreement has no value at ss there; the bench now runs it at 1 ps, which finishes at every
+corner in about 5 CPU s (the ss deck of that run, rerun alone).
 
 ![tuning curves](doc/plots/tuning.png)
 
 ![lock transient](doc/plots/lock.png)
+
+![phase noise by source at 6.0 GHz, tt (estimate)](doc/plots/phase_noise.png)
+
+The tuning curves come from `make tuning` (every band at seven control levels at tt, schematic),
+the lock transient and the step response (`doc/plots/step.png`) from the loop bench at tt, and the
+phase noise from the model bench at tt in the clean CI run.
 
 ## Use
 
@@ -77,46 +114,64 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 `signoff/pending`, which CI prints.
 
 - `make` runs the closed loop at the typical corner (`signoff sim signoff/zaptile.toml loop
-  --corner tt`) and plots its lock transient to `doc/plots/lock.png`.
+  --corner tt`), prints its rows and plots the lock transient and the step response to
+  `doc/plots/lock.png` and `doc/plots/step.png`, whatever the rows say. It fails only when the
+  bench does not finish (a simulation error or a missing waveform). It takes about 46 CPU minutes,
+  one ngspice process at a time.
 - `make check` is what CI runs (`.ci/run` installs what it needs and calls it): the tests of the
-  project's own measurement code, then `signoff run signoff/zaptile.toml` whole, then the
-  pending list.
+  project's own measurement code, the logic's lint and testbenches, then `signoff run
+  signoff/zaptile.toml` whole, then the pending list.
+- `make rtl-lint` reads the logic in Verilator's lint and synthesises it in Yosys with
+  `read_slang`; `make logic-bench` runs the logic bench alone.
+- Longer sweeps are make targets whose results are recorded: `make tuning` (every band at seven
+  control levels at tt, 975 CPU s, and the tuning plot), `make divider-search` (the divider's whole
+  search at tt, 847 CPU s: every ratio counts from 0.5 to 20 GHz, the ends of the search),
+  `make osc-passives` (osc at ss with the resistors and capacitors low, 166 CPU s: every row met,
+  vreg offset 7.72 mV), `make window-thresholds` (the window's thresholds for every segment at
+  tt: every centre within 3 mV of its nominal, 3.0 to 4.5 mV of hysteresis) and `make phase-noise`.
 
-ngspice with OSDI, OpenVAF and `signoff` are taken from the machine; Python needs numpy, scipy,
-matplotlib and pytest.
+ngspice with OSDI, OpenVAF, Icarus Verilog, Verilator, Yosys and `signoff` are taken from the
+machine; Python needs numpy, scipy, matplotlib and pytest.
 
 ## Benches and run times
 
 Every bench is a command bench: a Python script that writes ngspice decks around the corner's
 models and the blocks' netlists that `signoff` hands it, runs them and prints its figures. The
-whole transistor loop costs about 18 CPU seconds per simulated nanosecond, so settling it would
-take about an hour a corner. The `loop` bench therefore takes the specification's two-run form:
-a settling run with the phase detector, pump, biases, filter, preset and window on transistors and
-the oscillator and divider as the Verilog-A model fitted at that corner, then ten reference cycles
-of the whole top on transistors alone, started from the settled state.
+whole transistor loop costs about 17 CPU seconds per simulated nanosecond, so the `loop` bench
+takes the specification's two-run form: a settling run with the phase detector, pump, biases,
+filter, preset and window on transistors and the oscillator and divider as the Verilog-A model
+fitted at that corner, then one run of the whole top on transistors, started from its operating
+point with the oscillator chain and divider held at a snapshot of a short pre-run, for three
+cycles of settling, ten cycles in lock and five after a 100 ps reference step.
 
-Times of one `.ci/run` on this 8-core machine (`signoff run -j 8`, all benches and corners at
-once, so each run shares the cores), wall time in seconds:
+CPU seconds of each bench in the clean CI run (ngspice's own count, as each bench prints it; the
+run used `signoff run -j 8` on 8 cores and took @WALL@ of wall time):
 
 | bench | what it runs | tt | ss | ff |
 |---|---|---|---|---|
-| loop | fit, model, settling run, whole top for ten cycles (transistors and model) | about 1800 | 1536 (CPU) | aborts at the settling run |
-| osc | every band at seven control levels (transistors) | 983 | 903 | 1094 |
-| divider | every ratio, 0.5 to 20 GHz, P and S change sweep (transistors) | 1001 | 983 | 1216 |
-| pfdcp | static phase error at codes 12, 41, 127 over the window (transistors) | 677 | 647 | 499 |
-| pfdcp_mismatch | the same at code 12, six threshold-offset seeds (transistors) | 329 | 246 | aborts at seed 1 |
-| preset | vc1 from both window ends (transistors) | | about 150 | |
+| loop | fit, model, settling run, pre-run, whole top, model step | 2741 | 2749 | 2353 |
+| model | band table, pump, pole, power and drift runs on transistors, behavioural cases with the logic, noise budget | 1013 | 935 | 1034 |
+| osc | bands stepped at both window ends and the control's extremes, the cold floor at ss | 170 | 183 | 177 |
+| divider | every ratio at 13.2 GHz with twelve P and S changes, K = 13 at 0.5 GHz | 564 | 531 | 802 |
+| pfdcp | static phase error at codes 12, 41, 127 over the window, currents, code step | 278 | 237 | 255 |
+| pfdcp_mismatch | the same at code 12 over six threshold-offset seeds | 225 | 213 | 229 |
+| preset | vc1 from both window ends | | @PRESET@ | |
+| logic | thirteen cases around the behavioural loop, reset test | 203 | | |
 
-The whole `.ci/run` took about an hour. On a 2-core machine it would take about three times as
-long, above CI's two hours, so the loop bench's stages are the first place to save time.
+The benches take about 250 CPU minutes and the fault reruns about 50 (the logic fault reruns the
+logic bench once, and the model-row fault the model bench at three corners), about 300 in all
+against the budget of about 200. On a 2-core machine CI would take about 150 minutes, over its
+120. The loop ss figure includes the model step's 5 CPU s at its present 1 ps step, rerun alone.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one block a file, hand-written subcircuits, and the top netlist `zaptile.sp` |
+| `rtl/` | the control logic, synthesisable SystemVerilog, one module a file |
+| `tb/` | the logic's testbenches in Icarus and the request sequencer of the logic bench |
 | `benches/` | the command benches (Python driving ngspice), their measurement code and plots |
-| `model/` | the behavioural loop: Verilog-A oscillator with folded divider, behavioural blocks |
+| `model/` | the behavioural loop (Verilog-A oscillators, behavioural blocks, deck writer), the fit, the linear model and the noise budget |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code (`cases/` holds their inputs, `faults/` the planted bugs) |
-| `doc/` | design review table, design failures, plots |
+| `doc/` | design review table, design failures, logic, noise budget and crossings notes, plots |

@@ -148,7 +148,8 @@ an entry says otherwise.
   with both switches on pulled vctrl down by about 84 uA net at ss, so the up side is missing after
   the `.ic` and `uic` start, while the same pump is balanced in the settling run that starts from
   its operating point. Suspects are the replica loop's node pb on its 1 pF and OSDI internal nodes
-  that `.ic` can't reach. See the closed-loop entries below for the fix.
+  that `.ic` can't reach. Fix: the whole top starts from its operating point, with the oscillator
+  chain and divider held at a snapshot of a pre-run (closed-loop entries below).
 
 ## Pump under mismatch
 
@@ -274,3 +275,37 @@ an entry says otherwise.
 - **Regulator oscillation near 3.3 GHz** with the ring's load at tt and ff, seen on the earlier
   regulator (a 10 mV step on vtune grows to +-25 mV with a 6.3 kOhm load). The osc bench averages
   over segments and hides it. Not yet checked on the current regulator.
+
+## Closed loop, continued
+
+- **Timestep too small at ff in the settling run.** The operating point leaves the window latches
+  and the PFD halfway, and they resolve 20 to 90 ps into the run; a 5 ps step failed there on the
+  reference driver's input, and with the window on vc1 a 20 ps source edge failed at the first
+  reference edge. Fix: a 4 ps step and 60 ps source edges in the bench.
+- **No operating point at ff with the rebuilt pump.** With the preset's bypass on, `.ic` on both
+  vc1 and vctrl made gmin and source stepping fail. Fix: `.ic` on vc1 only. With the preset off the
+  bias point also failed. Fix: a nodeset of the PFD into reset and `rshunt=1e12 itl1=500`.
+- **Behavioural settling time read 1434 ns at tt** after the source edges were slowed: the ideal
+  source's 60 ps edge left `adc_bridge` edges a step apart at the 80 ps model step. Fix: the model's
+  reference keeps a 20 ps edge.
+- **The step response's model run stalled at ss** at a 2 ps step: ngspice made no time point past
+  19.1 ns and ran until it was stopped, while 1, 3 and 4 ps finished in 1 to 5 CPU s. Fix: a 1 ps
+  step, which finishes at tt, ss and ff.
+- **Edge errors still walk in the ten cycles in lock** (12.0 ps at tt, 11.0 ps at ff): at tt the
+  restart's first-edge error of -22 ps is still being taken up, and at ff the errors move in a
+  four-cycle pattern of about 7 ps. Not yet mended; lock_walk is pending.
+
+## Model bench
+
+- **Band sweep about four times slower with the counters attached** (8.3 against 2.4 CPU s a
+  simulated ns), though the counters do not load the ring. Fix: the sweeps load the prescaler's
+  output with 1 fF as the osc bench does; only the power run at K = 24 carries the counters.
+- **Segment frequencies off by up to 3%** with 0.2 ns of settling and one period of each edge. Fix:
+  0.3 ns of settling and two whole periods of rising and falling edges.
+- **Regulator pole run.** Too few edges in the first 3 GHz segment (fix: the segment is sized from
+  its frequency), the two loads' poles trading places between runs (fix: 40 mV steps), and the fit
+  refusing the last step (fix: 50 ps of run after it).
+- **Timestep too small on the reference driver at ff** in the run of the phase detector and pump at
+  lock, at 5 and 4 ps. Fix: the pump runs retry at 2 ps.
+- **Power rejected as lacking its unit's prefix**: 0.25 mW read as a figure in the wrong unit. Fix:
+  the bench's entry lists `power_mw` as printed, because the blocks draw well under a milliwatt.

@@ -38,51 +38,42 @@ The level shifter and output buffer are not included.
 
 ## Results
 
-Each column is one run of the noise bench (`signoff sim signoff/zaptile.toml noise --corner X`),
-which simulates its own fit at that corner (the band nearest 6.0 GHz at the middle tap, the tuning
-law over the five taps, the regulator pole, the pump code for 9 MHz and the reset pulse) and then
-the budget. Figures are estimates in ps rms from transistor `.noise` and the ISF.
+Each column is the model bench at that corner in one clean CI run (`signoff run
+signoff/zaptile.toml`), which fits the corner on transistors and then calls the budget with the
+band, pump code and regulator pole that the fit gives at 6.0 GHz. Figures are estimates in ps rms
+from transistor `.noise` and the ISF.
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| ring | 3.16 | 3.60 | 2.02 |
-| regulator | 3.78 | 6.39 | 2.87 |
-| R1 | 1.09 | 1.10 | 0.89 |
-| R2 | 1.01 | 1.03 | 0.83 |
-| charge pump | 0.75 | 1.17 | 0.56 |
-| divider and PFD (stated floor) | 0.13 | 0.12 | 0.13 |
-| total | 5.20 | 7.58 | 3.76 |
-| budget CPU time (s) | 90 | 89 | 116 |
-
-| corner | band | Kvco (GHz/V) | code | fc (MHz) | reset pulse (ps) | vreg noise at 1 MHz (nV/rtHz) |
-|---|---|---|---|---|---|---|
-| tt | 11 | 22.2 | 61 | 8.75 | 69.2 | 13.1 |
-| ss | 15 | 17.7 | 81 | 8.64 | 97.7 | 27.6 |
-| ff | 6 | 22.9 | 56 | 8.92 | 51.5 | 9.7 |
+| ring | 3.69 | 3.61 | 2.35 |
+| regulator | 3.86 | 3.56 | 3.46 |
+| R1 | 1.15 | 1.01 | 1.06 |
+| R2 | 1.07 | 0.95 | 0.98 |
+| charge pump | 0.20 | 0.23 | 0.16 |
+| divider and PFD (stated floor) | 0.12 | 0.12 | 0.13 |
+| total | 5.57 | 5.27 | 4.43 |
+| budget CPU time (s) | 129 | 110 | 98 |
 
 The first-cut budget is 3 ps in all: ring 1.5, regulator 1.5, R1 1.2, R2 1.0, pump 0.8, divider and
-PFD 0.5. The regulator and the ring each exceed their share at every corner. The regulator gives
-9.7 to 27.6 nV/rtHz at vreg at 1 MHz against the first-cut 5 nV/rtHz. At
-ss the constant-gm bias (its diode and mirror) and the OTA's input pair and mirror contribute about
-equally, each device 4 to 11 nV/rtHz at vreg (per-device summary of the same `.noise` deck). R1
-is within its 1.2 ps share at every corner. R2 (1.0 ps) and the pump (0.8 ps) exceed theirs at ss.
+PFD 0.5. The regulator and the ring each exceed their share at every corner, and the total misses
+the 5 ps row at tt and ss. While the budget was built, on the earlier regulator, the regulator gave
+9.7 to 27.6 nV/rtHz at vreg at 1 MHz against the first-cut 5 nV/rtHz, with the constant-gm bias
+(its diode and mirror) and the OTA's input pair and mirror contributing about equally.
 
 ![phase noise by source at tt](plots/phase_noise.png)
 
 ## Caveats
 
-The unkicked twin shows the ring's period moving cycle to cycle with no noise at all: 159.0 to
-171.7 ps at tt and 154.1 to 178.6 ps at ff, against 163.2 to 163.9 ps at ss. Its cause is an
+On the earlier regulator the unkicked twin showed the ring's period moving cycle to cycle with no
+noise at all: 159.0 to 171.7 ps at tt and 154.1 to 178.6 ps at ff, against 163.2 to 163.9 ps at ss. Its cause was an
 oscillation of vreg near 3.3 GHz. A transient of the regulator alone at tt (schematic, outside the
-benches), with a 6.3 kOhm resistive load and a 10 mV step on vtune, shows the same oscillation
-growing, and it grows faster with 2 kOhm. The twin comparison removes most of it from the
-kick shifts, but the ring's figure at tt and ff is less certain than at ss, and the regulator's
-`.noise` is taken about an operating point that is not stable in time.
+benches), with a 6.3 kOhm resistive load and a 10 mV step on vtune, showed the same oscillation
+growing, faster with 2 kOhm. The twin comparison removes most of such a disturbance from the kick
+shifts. The current regulator has not been checked for the oscillation; if it remains, the
+regulator's `.noise` is taken about an operating point that is not stable in time.
 
 Each node's sensitivity rests on 7 kicks, interpolated linearly around the cycle. A kick run at ss
 with 100 aC instead of 200 aC (run once outside the bench) moved each node's rms sensitivity by
 0.3 to 3.5%, so the kicks are small enough to be linear.
 
-The regulator pole fitted from the vtune steps of the noise bench came out at its 5 ps floor at
-every corner, so the loop shaping above has no regulator pole. The model bench's own fit replaces
-it when it calls the budget.
+The figures above use the regulator pole that the model bench fits at the corner.
