@@ -36,6 +36,16 @@ STEPS_PER_CYCLE = 50
 TOP_GHZ = 12.5
 
 
+CHAIN = """xbias vdd 0 pd_n nbias pbias cgm_bias
+xreg vdd 0 vtune vreg nbias pd_n regulator
+xring vreg 0 band3 band2 band1 band0 ph ring
+xls vreg vdd 0 ph ck level_shifter
+xbuf vdd 0 ck clk_out ck6 outbuf
+Cclk clk_out 0 {10f*cspread}
+* the prescaler loads ck6; its own output sees the counters' clock input
+xpsc vdd 0 ck6 0 pre prescaler
+Cpre pre 0 {1f*cspread}"""
+
 def schedule():
     """Start and end (s) of each control step."""
     starts, ends, t = [], [], 0.0
@@ -80,15 +90,7 @@ xpd 0 vdd pd_i pd_n INVx1_ASAP7_75t_R
 Vtune vt 0 pwl({staircase(c['vdd'], starts)})
 Rtune vt vtune {{800*rspread}}
 
-xbias vdd 0 pd_n nbias pbias cgm_bias
-xreg vdd 0 vtune vreg nbias pd_n regulator
-xring vreg 0 band3 band2 band1 band0 ph ring
-xls vreg vdd 0 ph ck level_shifter
-xbuf vdd 0 ck clk_out ck6 outbuf
-Cclk clk_out 0 {{10f*cspread}}
-* the prescaler loads ck6; its own output sees the counters' clock input
-xpsc vdd 0 ck6 0 pre prescaler
-Cpre pre 0 {{1f*cspread}}
+{CHAIN}
 
 .options method=trap
 .tran {tmax:.4g} {tstop:.6g} 0 {tmax:.4g}
@@ -202,15 +204,7 @@ xpd 0 vdd pd_i pd_n {DRIVER}
 Vtune vt 0 {vtune}
 Rtune vt vtune {{800*rspread}}
 
-xbias vdd 0 pd_n nbias pbias cgm_bias
-xreg vdd 0 vtune vreg nbias pd_n regulator
-xring vreg 0 band3 band2 band1 band0 ph ring
-xls vreg vdd 0 ph ck level_shifter
-xbuf vdd 0 ck clk_out ck6 outbuf
-Cclk clk_out 0 {{10f*cspread}}
-* the prescaler loads ck6; its own output sees the counters' clock input
-xpsc vdd 0 ck6 0 pre prescaler
-Cpre pre 0 {{1f*cspread}}
+{CHAIN}
 
 .options method=trap
 {f".temp {temp:g}" if temp is not None else ""}
