@@ -22,49 +22,49 @@ are also listed in ``signoff/pending``.
      - high
      - fb clocks its own Gray counter, read through two flops; windows cut on ref's falling edge; lock at a difference of 1 or less for 4 windows, loss at 2
      - logic bench cases with fb at fref and at +-20 ps; reset test over fb-domain flops; flow timing both clocks
-     - shown in the model: the logic bench (stated band table) locks with fb exactly at fref and 20 ps off, no chatter, and the reset test covers the fb-domain flops (one clean CI run); the flow's timing of both clocks is open (flow not built)
+     - shown in the model: the logic bench (stated band table) locks with fb exactly at fref and 20 ps off, no chatter, and the reset test covers the fb-domain flops (one CI run); the flow's timing of both clocks is open (flow not built)
    * - R2
      - trim holding Kvco/K only gives 40 to 45 deg at ss and 5.3 to 16.8 MHz over the crossings
      - high
      - ``pump_bias`` makes Iu = Vr/Rb with Rb of R1's kind; filter reshaped (fc/fz about 5, C1/C2 about 50, R2-C3 pole >= 20 fc, regulator >= 25 fc)
      - bandwidth and phase_margin rows at every ratio and corner; crossings run
-     - shown at the corners by the model bench (one clean CI run): bandwidth 6.97 to 9.26, 7.68 to 8.63 and 6.72 to 8.93 MHz and phase margin at least 60.8, 60.6 and 58.7 deg at tt, ss and ff over every ratio; open at the crossings (model bench not run there)
+     - shown at the corners by the model bench (one CI run): bandwidth 6.97 to 9.26, 7.68 to 8.63 and 6.72 to 8.93 MHz and phase margin at least 60.8, 60.6 and 58.7 deg at tt, ss and ff over every ratio; open at the crossings (model bench not run there)
    * - R3
      - Kvco of a ring on its supply is 26 to 43 GHz/V, so the first-cut filter gives 11 ps
      - high
      - Kvco taken from the osc bench; R1, R2 about 1 kOhm, C1 about 90 pF; regulator noise <= 5 nV/rtHz
      - jitter row (estimate) split by source
-     - open: jitter estimate 5.57, 5.27 and 4.43 ps at tt, ss and ff against 5 ps, split by source in the model bench's log (one clean CI run); regulator and ring over their shares
+     - open: jitter estimate 5.57, 5.27 and 4.43 ps at tt, ss and ff against 5 ps, split by source in the model bench's log (one CI run); regulator and ring over their shares
    * - R4
      - calibration drives the ring past the divider's fmax, so a dynamic divider drops pulses and the loop locks up at a rail
      - high
      - regulator floor and top bound the ring to 1.0 to 12 GHz; the divider counts over the same span
      - ring_reach, ring_floor (osc bench) and divider_speed, divider_low (divider bench) at every corner
-     - shown on the schematic (one clean CI run): reach 9.81, 7.84, 11.65 GHz and floor 1.51, 1.41, 1.81 GHz at tt, ss, ff; the divider counts every ratio at 13.2 GHz and K = 13 at 0.5 GHz; band 0 at the cold floor runs at 1.28 GHz (osc_floor_cold)
+     - shown on the schematic (one CI run): reach 9.81, 7.84, 11.65 GHz and floor 1.51, 1.41, 1.81 GHz at tt, ss, ff; the divider counts every ratio at 13.2 GHz and K = 13 at 0.5 GHz; band 0 at the cold floor runs at 1.28 GHz (osc_floor_cold)
    * - R5
      - a preset on vctrl moves C1 only 27 to 34% in 50 ns and the pump drags the tap
      - high
      - the filter exposes vc1; the preset drives vc1 and bypasses R1; code 0 while pre_en is high; leakage budget split
      - preset bench from both window ends at ss (preset_settle row); pfdcp bench with preset and window as loads
-     - shown on the schematic (one clean CI run): vc1 within 2 mV in 49.5 ns at ss; static phase error 7.1, 11.6 and 6.2 ps with the preset off
+     - shown on the schematic (one CI run): vc1 within 2 mV in 49.5 ns at ss; static phase error 7.1, 11.6 and 6.2 ps with the preset off
    * - R6
      - a hop changes P and S on the ref edge where the counters reload, tearing the load
      - high
      - P and S change on ref's falling edge; the counters take them into shadow latches mid-count
      - divider bench sweeping the P, S change across the reload (divider_reload row)
-     - shown on the schematic (divider bench, one clean CI run): 12 P and S changes under the ld protocol, no torn count at tt, ss and ff
+     - shown on the schematic (divider bench, one CI run): 12 P and S changes under the ld protocol, no torn count at tt, ss and ff
    * - R7
      - nothing follows temperature after calibration, so a warm-up loses lock and a stale band is picked again
      - medium
      - window comparators on vtune; the logic steps a band toward the centre; loss of lock drops the entry
      - drift rows (model); drift case in the logic bench
-     - shown in the model (one clean CI run): drift -40 to 125 C and back at K = 12 and 24, 0 failures of 2 at tt, ss and ff with frequency checked; logic bench drift cases in both directions pass
+     - shown in the model (one CI run): drift -40 to 125 C and back at K = 12 and 24, 0 failures of 2 at tt, ss and ff with frequency checked; logic bench drift cases in both directions pass
    * - R8
      - count resolution of the trim and the pump's code range do not add up
      - medium
      - calibration at K = 12 with W = 512, search at W = 64; 7-bit code with the smallest code in use >= 12
      - bandwidth row at K = 12 and 24; trim case in the logic bench
-     - shown in the model (one clean CI run): bandwidth rows met at K = 12 and 24 at every corner; trim testbench against a floating-point reference
+     - shown in the model (one CI run): bandwidth rows met at K = 12 and 24 at every corner; trim testbench against a floating-point reference
    * - R9
      - an unreachable request can't be made on purpose, and a refusal leaves the clock free-running
      - medium
@@ -82,61 +82,61 @@ are also listed in ``signoff/pending``.
      - low
      - the hop row clears the table; searches at W = 64 and K = 12
      - hop row (stretch)
-     - open: the hop (stretch) takes 24 to 35 us with the table cleared (one clean CI run), because a search with 512-cycle counts of three bands takes about 35 us
+     - open: the hop (stretch) takes 24 to 35 us with the table cleared (one CI run), because a search with 512-cycle counts of three bands takes about 35 us
    * - R12
      - the regulator's pole moves with the ring's current, so one fitted pole flatters phase margin at low K
      - medium
      - the model fits the regulator's response at each ratio's load
      - model_agreement; phase_margin rows with per-ratio fits
-     - shown in the model and on the schematic (one clean CI run): the model fits the regulator's pole at the loads of K = 12 and 24 and interpolates it per ratio; the step response of model and whole top agrees within 3.7% at tt and 6.8% at ff (model_agreement); ss is measured since the model step runs at 1 ps
+     - shown in the model and on the schematic (one CI run): the model fits the regulator's pole at the loads of K = 12 and 24 and interpolates it per ratio; the step response of model and whole top agrees within 3.7% at tt, 5.0% at ss (its model deck rerun alone at 1 ps) and 6.8% at ff (model_agreement)
    * - R13
      - a slope averaged over the window misstates Kvco by up to 2x at the lock point
      - high
      - taps no more than 0.1 V apart; code = round(G / ln(c_b / c_a)) from the two taps that bracket the target
      - bandwidth row at both ends of each band in use; trim case with a curved tuning law
-     - shown in the model (one clean CI run): bandwidth rows over every ratio with the codes that the logic trims from three taps; the logic bench's curved-law cases pass
+     - shown in the model (one CI run): bandwidth rows over every ratio with the codes that the logic trims from three taps; the logic bench's curved-law cases pass
    * - S1
      - P and S change at the moment the shadow latches capture them (4.0 GHz to 3.75 GHz hop, P 100 to 011), so P = 7 or 0 can be loaded
      - high
      - the counters capture only on a request ``ld``, synchronised to their own clock, raised after P and S are stable
      - divider bench sweeping the rise of ``ld`` across the capture instant (divider_reload row)
-     - shown on the schematic (divider bench, one clean CI run): no torn count at tt, ss and ff
+     - shown on the schematic (divider bench, one CI run): no torn count at tt, ss and ff
    * - S2
      - a hop inside one band keeps the old pump code, so fc walks from 9 to 5.1 or 15.8 MHz
      - high
      - every hop, inside a band too, loads the code computed from the taps that bracket the new target
      - bandwidth row evaluated with the codes the logic holds after a walk up and down the range
-     - shown in the model (one clean CI run): bandwidth and phase margin computed with the band and code that the logic holds at every ratio after a walk up and down
+     - shown in the model (one CI run): bandwidth and phase margin computed with the band and code that the logic holds at every ratio after a walk up and down
    * - S3
      - re-trimming after drift opens the loop and moves a running tile's clock to 4.2 to 8.5 GHz for up to 4 us
      - high
      - drift steps the band with the loop closed and sets the code from stored tap counts; the next search re-measures
      - drift row checking output frequency as well as lock
-     - shown in the model (one clean CI run): drift rows check the output frequency, 0 failures at tt, ss and ff
+     - shown in the model (one CI run): drift rows check the output frequency, 0 failures at tt, ss and ff
    * - T1
      - the pump's replica and dump-node loops slew at 2 to 8 mV/ns, so after a code change UP stays unequal to DN for tens to hundreds of ns
      - high
      - internal loops settle within 10 ns of a code change or power-up (more bias current); the model's pump takes the fitted settling
      - pfdcp code step 12 to 127 and back, UP against DN 10 ns after the change (pump_step row)
-     - partly shown on the schematic (one clean CI run): UP against DN 10 ns after a code step 12 to 127 and back is within 0.17, 0.59 and 0.05% at tt, ss and ff (pump_step_mismatch); open at power-up, where the pump needs 20 to 40 ns
+     - partly shown on the schematic (one CI run): UP against DN 10 ns after a code step 12 to 127 and back is within 0.17, 0.59 and 0.05% at tt, ss and ff (pump_step_mismatch); open at power-up, where the pump needs 20 to 40 ns
    * - T2
      - both window comparators fire on every ref edge with vtune (1 pF behind R2) on their gates, a spur source at fref
      - medium
      - the window senses vc1, whose 90 pF takes the kick
      - spur split by source in the loop bench's log
-     - shown on the schematic (loop bench, one clean CI run): the window senses vc1, and its share of the spur is -128, -133 and -115 dBc at tt, ss and ff against a total of -62.9, -68.2 and -55.5 dBc
+     - shown on the schematic (loop bench, one CI run): the window senses vc1, and its share of the spur is -128, -133 and -115 dBc at tt, ss and ff against a total of -62.9, -68.2 and -55.5 dBc
    * - T3
      - the ten-cycle transistor run is not in lock: its edge error walks from 7 to about 270 ps, so spur_dbc measures start-up drift
      - high
      - the ten cycles start after a closed-loop stretch on transistors; the edge deviation's trend is removed before its fref component is taken
      - loop bench: walk of the edge error over the ten cycles (lock_walk row)
-     - partly shown on the schematic (loop bench, one clean CI run): the whole top starts from its operating point; count 0, correction 1 and spur -55 to -68 dBc at every corner, but the walk of the ten edge errors is 12.0 ps at tt and 11.0 ps at ff against 10 ps (3.98 at ss), so lock_walk is open
+     - partly shown on the schematic (loop bench, one CI run): the whole top starts from its operating point; count 0, correction 1 and spur -55 to -68 dBc at every corner, but the walk of the ten edge errors is 12.0 ps at tt and 11.0 ps at ff against 10 ps (3.98 at ss), so lock_walk is open
    * - T4
      - unit sources in weak inversion and a single-unit replica: threshold offsets move UP against DN by about half (90.8 ps at tt); the bias amplifier's offset moves Iu by about 30%
      - high
      - a larger-area pump that converges at ff through its start, a replica scaled with the legs in use, a bias reference well above its amplifier's offset
      - pfdcp_mismatch at tt, ss and ff with the Iu spread printed
-     - shown on the schematic (one clean CI run): static phase error with threshold offsets 10.5, 13.4 and 7.2 ps at tt, ss and ff over six seeds, Iu spread over the seeds 5.7, 7.8 and 4.5%; Vr raised to 2 vdd/7
+     - shown on the schematic (one CI run): static phase error with threshold offsets 10.5, 13.4 and 7.2 ps at tt, ss and ff over six seeds, Iu spread over the seeds 5.7, 7.8 and 4.5%; Vr raised to 2 vdd/7
    * - T5
      - one clean run takes about four CPU hours, over 120 minutes on a 2-core machine
      - high
@@ -148,19 +148,19 @@ are also listed in ``signoff/pending``.
      - high
      - the driver's source edge and the step are fixed in the bench, never in the design
      - loop rows at ff
-     - shown on the schematic (one clean CI run): the settling run runs at ff with a 4 ps step and 60 ps source edges; every loop row has a value at ff
+     - shown on the schematic (one CI run): the settling run runs at ff with a 4 ps step and 60 ps source edges; every loop row has a value at ff
    * - T7
      - at ss and -40 C the level shifter stops at the regulator's floor and band 0 runs at 0.72 GHz
      - medium
      - a shifter that works at the floor at every temperature and a floor that keeps band 0 at or above 1.0 GHz cold
      - osc bench at ss with the cold floor run (project rows)
-     - shown on the schematic (one clean CI run): at ss and -40 C band 0 at the control's floor runs at 1.28 GHz with 6 full-swing clk_out edges (osc_floor_cold rows); the level shifter itself is unchanged
+     - shown on the schematic (one CI run): at ss and -40 C band 0 at the control's floor runs at 1.28 GHz with 6 full-swing clk_out edges (osc_floor_cold rows); the level shifter itself is unchanged
    * - T8
      - with low resistors vreg stands 41 to 73 mV above vtune at the window top at ss, and duty reaches 55.57%
      - medium
      - find what sets the offset and hold vreg within 10 mV of vtune over the window
      - osc bench's largest vreg minus vtune at every corner and the passives crossing
-     - shown on the schematic (one clean CI run): largest vreg minus vtune 4.7, 8.0 and 5.5 mV at tt, ss and ff (osc_vreg_offset row); 7.7 mV at ss with low resistors (make osc-passives, run once)
+     - shown on the schematic (one CI run): largest vreg minus vtune 4.7, 8.0 and 5.5 mV at tt, ss and ff (osc_vreg_offset row); 7.7 mV at ss with low resistors (make osc-passives, run once)
    * - U1
      - the CI budget left out the fault reruns and the phase-step run, and cold starts that count a full table at W = 512 simulate 2.1 ms
      - high
@@ -178,7 +178,7 @@ are also listed in ``signoff/pending``.
      - high
      - the window's references follow the segment that the logic selects and the logic loads that segment's code at each crossing
      - drift cases printing fc and phase margin at every state
-     - shown in the model (one clean CI run): the window follows the segment that the logic selects, and the drift cases print fc and phase margin at every state they pass through
+     - shown in the model (one CI run): the window follows the segment that the logic selects, and the drift cases print fc and phase margin at every state they pass through
    * - U4
      - a chord trim misses its +-15% residual and a W = 64 count sets codes off by +10 to -8%
      - medium

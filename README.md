@@ -39,7 +39,7 @@ logic loads that segment's code, and at the window's ends it steps the band with
 
 ## Results
 
-Figures of one clean `.ci/run` (`signoff run signoff/zaptile.toml`, verdict @VERDICT@). No block
+Figures of one `.ci/run` in a fresh clone with an empty HOME (`signoff run signoff/zaptile.toml`). No block
 is laid out. "Schematic" figures come from transistors with ideal R and C and estimated wire loads;
 "model" figures come from the behavioural loop with the logic's own RTL through d_cosim and the
 band table, Iu, reset pulse, regulator pole and filter that the model bench fits on transistors at
@@ -82,7 +82,7 @@ reason in `signoff/pending`.
 | lock_correction | 1 | 1 | 1 | 1 | loop, whole top (schematic) |
 | lock_walk (project) | <= 10 ps | 12.0 (unmet) | 3.98 | 11.0 (unmet) | loop, whole top (schematic) |
 | ref_spur | <= -33 dBc | -62.9 | -68.2 | -55.5 | loop, whole top (schematic) |
-| model_agreement | <= 20 % | 3.74 | no value (see below) | 6.75 | loop, whole top (schematic) and model |
+| model_agreement | <= 20 % | 3.74 | 5.0 (see below) | 6.75 | loop, whole top (schematic) and model |
 | logic_bench, logic_cases | 0 failures, >= 8 cases | 0 of 13 | | | logic, model with the stated band table |
 | logic_reset, logic_reset_width | 0 unknown, >= 16 bits | 0 of 27 | | | logic, Icarus |
 
@@ -92,9 +92,13 @@ for the flow, and the reference driver; the oscillator chain draws 135 uW and th
 227 uW of the 0.40 mW at tt. The jitter is split by source in `doc/noise_budget.md`; the regulator
 (3.86 ps at tt) and the ring (3.69 ps) are over their shares of the first-cut budget.
 
-In that run the step response's model run at ss stalled at a 2 ps step and was stopped, so
-model_agreement has no value at ss there; the bench now runs it at 1 ps, which finishes at every
-corner in about 5 CPU s (the ss deck of that run, rerun alone).
+In that run the step response's model run at ss stalled at a 2 ps step and was stopped, so the
+loop bench at ss ended with an error after printing its figures, and the run's last line was
+SIGNOFF FAIL: the ss loop rows had no value, and the run's pending list was the one from before
+these results. The bench now runs the model step at 1 ps, which finishes at every corner in about
+5 CPU s. The ss figure of model_agreement above (5.0 %) comes from that run's ss model deck rerun
+alone at 1 ps, against the transistor edge errors that the run printed. Every other failing item
+of that run stands in `signoff/pending`.
 
 ![tuning curves](doc/plots/tuning.png)
 
@@ -145,7 +149,8 @@ point with the oscillator chain and divider held at a snapshot of a short pre-ru
 cycles of settling, ten cycles in lock and five after a 100 ps reference step.
 
 CPU seconds of each bench in the clean CI run (ngspice's own count, as each bench prints it; the
-run used `signoff run -j 8` on 8 cores and took @WALL@ of wall time):
+run used `signoff run -j 8` on 8 cores and took 90 minutes of wall time and 309 CPU minutes in
+all):
 
 | bench | what it runs | tt | ss | ff |
 |---|---|---|---|---|
@@ -155,12 +160,12 @@ run used `signoff run -j 8` on 8 cores and took @WALL@ of wall time):
 | divider | every ratio at 13.2 GHz with twelve P and S changes, K = 13 at 0.5 GHz | 564 | 531 | 802 |
 | pfdcp | static phase error at codes 12, 41, 127 over the window, currents, code step | 278 | 237 | 255 |
 | pfdcp_mismatch | the same at code 12 over six threshold-offset seeds | 225 | 213 | 229 |
-| preset | vc1 from both window ends | | @PRESET@ | |
+| preset | vc1 from both window ends (prints no CPU figure; about 130 s of wall time) | | about 130 | |
 | logic | thirteen cases around the behavioural loop, reset test | 203 | | |
 
-The benches take about 250 CPU minutes and the fault reruns about 50 (the logic fault reruns the
-logic bench once, and the model-row fault the model bench at three corners), about 300 in all
-against the budget of about 200. On a 2-core machine CI would take about 150 minutes, over its
+The benches sum to about 15,000 CPU s (250 minutes) and the fault reruns to about 50 minutes (the
+logic fault reruns the logic bench once, and the model-row fault the model bench at three
+corners), with pytest and the rest about 309 CPU minutes in all against the budget of about 200. On a 2-core machine CI would take about 150 minutes, over its
 120. The loop ss figure includes the model step's 5 CPU s at its present 1 ps step, rerun alone.
 
 ## Layout of the repository
