@@ -24,8 +24,11 @@ AFTER = 1e-9
 EDGE = 20e-12
 MAX_STEP = "4p"
 POWER_CASE = (41, 0.58)
-SOLVERS = (("rshunt=1e12 itl1=500", ".ic"), ("rshunt=1e12 itl1=500", ".nodeset"), ("itl1=500", ".nodeset"),
-           ("", ".nodeset"))
+BIAS_UNITS = 4
+# gmin stepping fails on the phase decks and costs about 18 CPU s before source stepping finds the
+# same point, so the first try goes straight to source stepping
+SOLVERS = (("rshunt=1e12 itl1=500 gminsteps=0", ".ic"), ("rshunt=1e12 itl1=500", ".ic"),
+           ("rshunt=1e12 itl1=500", ".nodeset"), ("itl1=500", ".nodeset"), ("", ".nodeset"))
 
 
 def schedule(codes):
@@ -266,8 +269,8 @@ STEP_DELAY = 10e-9
 
 
 def step_deck(c, fraction=0.58):
-    """Power-up, then a code step 12 to 127 and back, with up and down both on into vctrl held
-    by a source: that source carries up minus down."""
+    """pd_n rises, then the code steps 12 to 127 and back, with up and down both on into vctrl
+    held by a source: that source carries up minus down."""
     vdd = c["vdd"]
     drives = code_sources(STEP_CODES, (0.0,) + STEP_TIMES[1:], vdd)
     # pd_n rises over 400 ps: with a 100 ps edge the run stops at ff with "timestep too small"
@@ -295,29 +298,26 @@ xcp vdd 0 up upb dn dnb {bits} iu vctrl pd_n chargepump
 .tran 1p {STEP_STOP:.6e} 0 20p
 .control
 run
-wrdata step.dat i(vc) i(viu) v(xcp.pb) v(xcp.vdump) v(xcp.vrep)
+wrdata step.dat i(vc) i(viu) v(pd_n)
 .endc
 """
     return spicerun.deck("pfdcp code step", body, c)
 
 
 def run_step(c):
-    """Up against down 10 ns after power-up and after each code change, in percent of code x Iu:
-    [(time of the change, code, Iu, at 10 ns, at 20 ns)]. The currents are means over 1 ns,
-    because trap rings in a source's current from step to step."""
+    """Up against down 10 and 20 ns after pd_n rises and after each code change, in percent of
+    code x Iu: [(time of the change, code, Iu, at 10 ns, at 20 ns)]."""
     folder = c["dir"] / "step"
     run_settled(step_deck(c), folder, "step")
-    w = spicerun.read_wrdata(folder / "step.dat", ["net", "iu4", "pb", "vdump", "vrep"])
+    w = spicerun.read_wrdata(folder / "step.dat", ["net", "bias", "pd_n"])
     spicerun.reached_end(w["time"], STEP_STOP)
     t = w["time"]
+    starts = (pm.crossings_first(t, w["pd_n"], 0.5 * c["vdd"]),) + STEP_TIMES[1:]
     out = []
-    for start, code in zip(STEP_TIMES, STEP_CODES):
-        shares = []
-        for delay in (STEP_DELAY, 2 * STEP_DELAY):
-            at = start + delay
-            iu = 0.25 * pm.charge(t, w["iu4"], at, at + 1e-9) / 1e-9
-            net = pm.charge(t, w["net"], at, at + 1e-9) / 1e-9
-            shares.append(100.0 * net / (code * iu))
+    for start, code in zip(starts, STEP_CODES):
+        shares = [pm.net_share_pct(t, w["net"], w["bias"], start + delay, code, BIAS_UNITS)
+                  for delay in (STEP_DELAY, 2 * STEP_DELAY)]
+        iu = pm.charge(t, w["bias"], start + STEP_DELAY, start + STEP_DELAY + 1e-9) / 1e-9 / BIAS_UNITS
         out.append((start, code, iu, *shares))
     return out
 
@@ -374,7 +374,7 @@ def analyse(c, codes, fraction, w):
         if not 0.5 < gain / (code * 1e-6) < 2.0:
             raise pm.MeasureError(f"code {code}: charge slope {gain * 1e6:.3g} uA is no pump current")
         results.append((code, spe, resets, supply))
-    iu = 0.25 * pm.charge(t, w["iu4"], t[0], t[-1]) / (t[-1] - t[0])
+    iu = pm.charge(t, w["iu4"], t[0], t[-1]) / (t[-1] - t[0]) / BIAS_UNITS
     return results, iu
 
 
@@ -398,7 +398,7 @@ def run_dc(c, codes):
         except KeyError as exc:
             raise spicerun.SimulationError(f"dc: no value for {exc}") from exc
         for k, f in enumerate(FRACTIONS):
-            out[(code, f)] = (up[k], -dn[k], 0.25 * iu[k])
+            out[(code, f)] = (up[k], -dn[k], iu[k] / BIAS_UNITS)
     return out
 
 
@@ -430,12 +430,13 @@ def main():
               f"mismatch {mismatches[-1]:.3g} %", file=sys.stderr)
 
     for start, code, iu, early, late in steps:
-        print(f"code {code} from {1e9 * start:.0f} ns: up against down {early:.3g} % after 10 ns, "
+        print(f"code {code} from {1e9 * start:.2f} ns: up against down {early:.3g} % after 10 ns, "
               f"{late:.3g} % after 20 ns, Iu {1e6 * iu:.4g} uA", file=sys.stderr)
 
     spicerun.figure("spe_ps", 1e12 * pm.worst_magnitude(errors))
     spicerun.figure("updn_mismatch_pct", pm.worst_magnitude(mismatches))
     spicerun.figure("step_mismatch_pct", pm.worst_magnitude([s[3] for s in steps[1:]]))
+    spicerun.figure("powerup_mismatch_pct", abs(steps[0][3]))
     spicerun.figure("iu_ua", 1e6 * currents[(MISMATCH_CODES[0], FRACTIONS[0])][2])
     spicerun.figure("reset_min_ps", 1e12 * min(resets))
     spicerun.figure("reset_max_ps", 1e12 * max(resets))

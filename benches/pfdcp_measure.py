@@ -90,6 +90,18 @@ def mismatch_pct(up, down):
     return 100.0 * (up - down) / (0.5 * (up + down))
 
 
+def net_share_pct(time, net, bias, at, code, bias_units, span=1e-9):
+    """Up minus down into vctrl as a share of code x Iu, in percent. net is the current that the
+    holding source carries (up minus down), bias the pump bias pin's current (bias_units x Iu);
+    both are means over span from at, because trap rings in a source's current from step to step."""
+    if code <= 0 or bias_units <= 0 or span <= 0:
+        raise MeasureError("code, bias units and span must be positive")
+    iu = charge(time, bias, at, at + span) / span / bias_units
+    if not iu > 0:
+        raise MeasureError(f"no pump bias current at {at:.4g} s")
+    return 100.0 * charge(time, net, at, at + span) / span / (code * iu)
+
+
 def settle_time(time, wave, target, tolerance, start):
     """Time after start at which wave last enters target +- tolerance and stays; it must stay
     there to the end of the run."""

@@ -2,6 +2,7 @@
 rises through a kit inverter, and the preset drives vc1 to the opposite end's tap; settle_ns is
 the time from pre_en's rise until vc1 stays within 2 mV of its tap, worst of both directions."""
 
+import resource
 import sys
 
 import spicerun
@@ -59,6 +60,8 @@ def main():
               f"ends {1e3 * (w['vc1'][-1] - target):.3g} mV off", file=sys.stderr)
         worst = max(worst, settle)
     spicerun.figure("settle_ns", 1e9 * worst)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice cpu {cpu.ru_utime + cpu.ru_stime:.0f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":
