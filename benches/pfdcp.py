@@ -25,9 +25,9 @@ EDGE = 20e-12
 MAX_STEP = "4p"
 POWER_CASE = (41, 0.58)
 BIAS_UNITS = 4
-# gmin stepping fails on the phase decks and costs about 18 CPU s before source stepping finds the
-# same point, so the first try goes straight to source stepping
-SOLVERS = (("rshunt=1e12 itl1=500 gminsteps=0", ".ic"), ("rshunt=1e12 itl1=500", ".ic"),
+# the first try skips the plain Newton start: after it, gmin stepping fails at tt and ss and
+# source stepping takes about 18 CPU s a deck to find the point that dynamic gmin reaches at once
+SOLVERS = (("rshunt=1e12 itl1=500 noopiter", ".ic"), ("rshunt=1e12 itl1=500", ".ic"),
            ("rshunt=1e12 itl1=500", ".nodeset"), ("itl1=500", ".nodeset"), ("", ".nodeset"))
 
 
