@@ -1,7 +1,7 @@
 """vc1 is held by a bench source and each run steps the pump code through its codes; within a code
 the feedback edge takes two offsets in turn, and the offset at which the net charge per reference
 cycle crosses zero is the static phase error. A dc deck gives up and down currents over the
-window, and a code step run gives up against down after each change."""
+window, and a step run gives up against down after pd_n rises and after each code change."""
 
 import os
 import resource
