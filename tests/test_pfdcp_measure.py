@@ -166,3 +166,36 @@ def test_sampled_threshold_unbracketed_or_missing_fails():
     t, signal, output, clock = comparator(0.29)
     with pytest.raises(pm.MeasureError):
         pm.sampled_threshold(t, signal, output, clock, 0.35, 0.5e-9, 79e-9, "rise")
+
+
+def pump_step(net_share, bias_units=4, iu=1e-6, code=12):
+    """Bias pin at bias_units x Iu with trap-like ringing, and a net current of net_share x
+    code x Iu that starts at 10 ns; both ring by +-50% from sample to sample."""
+    t = np.arange(0.0, 20e-9, 2e-12)
+    ring = np.where(np.arange(len(t)) % 2, 1.5, 0.5)
+    bias = bias_units * iu * ring
+    net = np.where(t >= 10e-9, net_share * code * iu, 0.0) * ring
+    return t, net, bias
+
+
+def test_net_share_known_and_signed():
+    t, net, bias = pump_step(-0.179)
+    assert pm.net_share_pct(t, net, bias, 11e-9, 12, 4) == pytest.approx(-17.9, rel=0.01)
+    t, net, bias = pump_step(0.03, bias_units=64)
+    assert pm.net_share_pct(t, net, bias, 11e-9, 12, 64) == pytest.approx(3.0, rel=0.01)
+    assert pm.net_share_pct(t, net, bias, 11e-9, 12, 4) == pytest.approx(3.0 / 16, rel=0.01)
+    assert pm.net_share_pct(t, net, bias, 5e-9, 12, 64) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_net_share_missing_or_garbled_fails():
+    t, net, bias = pump_step(0.1)
+    with pytest.raises(pm.MeasureError):
+        pm.net_share_pct(t, net, bias, 19.5e-9, 12, 4)
+    with pytest.raises(pm.MeasureError):
+        pm.net_share_pct(t, net, np.zeros_like(bias), 11e-9, 12, 4)
+    with pytest.raises(pm.MeasureError):
+        pm.net_share_pct(t, net, bias, 11e-9, 0, 4)
+    bad = net.copy()
+    bad[5500] = np.nan
+    with pytest.raises(pm.MeasureError):
+        pm.net_share_pct(t, bad, bias, 11e-9, 12, 4)

@@ -309,3 +309,24 @@ an entry says otherwise.
   lock, at 5 and 4 ps. Fix: the pump runs retry at 2 ps.
 - **Power rejected as lacking its unit's prefix**: 0.25 mW read as a figure in the wrong unit. Fix:
   the bench's entry lists `power_mw` as printed, because the blocks draw well under a milliwatt.
+
+## Pump power-up
+
+- **UP short of DN 10 ns after pd_n rises** (-17.9% at tt, -15.9% at ss, -8.7% at ff, pfdcp
+  bench, schematic). Three parts are slow: the iu line (4 Iu into about 1.2 pF of sink gates, a
+  time constant of about 12 ns), pb with about 4 pF of source gates, and the replica loop, whose
+  vrep is a high-impedance node that rails on any imbalance while the Miller capacitor couples pb's
+  slew into it. Tried, none adopted: a tail eight times larger (-9.8%), the bias at 16 Iu (-21%),
+  16 Iu with vrep and vdump held at vctrl in power-down (-15%, +65% with a larger tail), a timed
+  clamp on pb (-5.3% at 10 ns but +32% at 20 ns), 64 Iu with a scaled clamp (-3.8% at tt, +34% at
+  ss), a three-phase start with every replica and idle unit as one diode (-1.0% tt, +0.2% ss, 0.0% ff
+  at 0.58 vdd, but -86.5% at 0.42 vdd and +22.6% at 0.74 vdd at ss) and its variants (-16 to +12%
+  at ss), and a diode through the dump node alone (+12.4% tt, +12.9% ss, pb landing 12 to 15 mV low
+  after release). Every hand-over left pb 10 to 30 mV off, which the replica loop removes with
+  about 5 ns at ss. Open: a replica loop with a finite-impedance vrep or a buffered pb driver is
+  the likely repair. The start-up sequence holds pump code 0 with the preset on for the band search,
+  tens of microseconds after pd_n rises, so the slow start does not reach vctrl in normal use; the
+  row stays pending.
+- **Operating point of the pfdcp phase decks took about 18 CPU s each**: after the plain Newton
+  start, gmin stepping failed at tt and ss and source stepping found the point. `gminsteps=0` failed
+  at ff. Fix: `noopiter` first, where dynamic gmin converges at every corner to the same point.
