@@ -2,7 +2,9 @@
 
 Every ratio 12 to 24 is checked in one run at the oscillator's reach with its margin (13.2 GHz,
 then 12 GHz), whose twelve P and S changes are also the reload cases, and the screen ratio at
-the low bounds (0.5, then 1.0 GHz); a bound is tried only when the one before it fails.
+the low bounds (0.5, then 1.0 GHz); a bound is tried only when the one before it fails. Each
+change follows the one before as soon as that has been captured, so every ratio counts one
+whole period in the run.
 DIVIDER_SEARCH=full bisects 12 to 20 and 0.5 to 1.0 GHz, confirms every ratio at the top, sweeps
 the reload at 12 GHz and adds the supply power at 6 GHz.
 """
@@ -21,7 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
 from divider_measure import (first_passing, highest_passing, lowest_passing, period_counts,  # noqa: E402
-                              segment_faults)
+                              segment_faults, sequence_faults)
 
 DRIVER = "INVx1_ASAP7_75t_R"
 SOURCE_OHM = 1000
@@ -30,8 +32,9 @@ CLOCK_LOAD = 10e-15
 RAMP = 0.2e-9
 LEAD = 0.3e-9
 # ngspice with the kit's BSIM-CMG loses convergence (timestep too small) with steps past about
-# 4 ps: a run that stops so is repeated at the finer step, which later runs then take
-STEPS = (4e-12, 2.5e-12)
+# 4 ps, and at ff past 3 ps: a run that stops so is repeated at the next finer step, which
+# later runs then start from
+STEPS = (4e-12, 3e-12, 2.5e-12)
 WORKERS = 2
 
 SWEEP_ORDER = [12, 24, 13, 23, 14, 22, 15, 21, 16, 20, 17, 19, 18]
@@ -42,19 +45,28 @@ SCREEN = [13]
 START_CYCLES = 45
 WARM_GHZ = 8.0
 SETTLE_CYCLES = 20
-# fb lags its input edge by up to three cycles at 20 GHz, ss cold
-TAIL_CYCLES = 6
+# a change is captured at the first count of 2 after ld has passed two flops on pre, and loaded
+# at the reload after it, at most the old ratio and about 15 cycles after ld rises; the next
+# ld fall waits for that capture, so the loads follow each other as closely as they can
+LOAD_CYCLES = 20
+# the loads that follow each other so closely put most ld rises within 7 cycles of an fb edge;
+# each change waits a few cycles more, in turn, to spread them over the count
+SPREAD_CYCLES = (0, 5, 2, 7, 4, 1, 6, 3)
+# ld falls 6 cycles before it rises, and P and S change 3 cycles before
+LD_FALL_CYCLES = 6
+LD_CHANGE_CYCLES = 3
+# fb lags its input edge by up to 150 ps (three cycles at 20 GHz, ss cold), and one more input
+# edge must follow the last fb edge
+TAIL_S = 0.3e-9
 PERIODS = 3
 
 FMAX_LOW, FMAX_HIGH, FMAX_STEP = 12.0, 20.0, 0.25
 FMIN_LOW, FMIN_HIGH, FMIN_STEP = 0.5, 1.0, 0.25
 FMAX_BOUNDS = (13.2, 12.0)
 FMIN_BOUNDS = (0.5, 1.0)
-# the bound checks judge one period a ratio; a change takes effect up to two old periods after
-# ld rises, so the settle covers the largest ratio. The kit inverter at the input stops ngspice
-# (timestep too small) with steps above 4 ps, so a slow run of every ratio is out of reach.
+# the bound checks judge one period a ratio. ngspice stops (timestep too small) with steps above
+# 4 ps even between the edges of a slow input, so a slow run of every ratio is out of reach.
 BOUND_PERIODS = 1
-BOUND_SETTLE_CYCLES = 24
 RELOAD_GHZ = 12.0
 RELOAD_CASES = 10
 RELOAD_PAIR = (16, 15)
@@ -170,6 +182,7 @@ def deck_text(c, clock, schedule, tstop, out, step):
     lines += [
         ".options method=trap",
         ".control",
+        "save v(ck_src) v(fb) i(vdiv)",
         f"tran 1p {tstop:.6e} 0 {step:.1e} uic",
         f"wrdata {out} v(ck_src) v(fb) i(vdiv)",
         ".endc",
@@ -177,7 +190,7 @@ def deck_text(c, clock, schedule, tstop, out, step):
     return "\n".join(lines)
 
 
-_coarse_failed = []
+_failed_steps = set()
 
 
 def simulate(c, name, clock, schedule, tstop):
@@ -185,7 +198,8 @@ def simulate(c, name, clock, schedule, tstop):
     folder = c["dir"] / "divider" / name
     out = "wave.txt"
     wall = time.time()
-    for step in STEPS[1:] if _coarse_failed else STEPS:
+    steps = [step for step in STEPS if step < min(_failed_steps, default=1.0)]
+    for step in steps:
         text = spicerun.deck(f"zaptile divider bench {name}",
                              deck_text(c, clock, schedule, tstop, out, step), c)
         (folder / out).unlink(missing_ok=True)
@@ -195,32 +209,41 @@ def simulate(c, name, clock, schedule, tstop):
             spicerun.reached_end(wave["time"], tstop)
             break
         except spicerun.SimulationError as exc:
-            if step == STEPS[-1]:
+            if step == steps[-1]:
                 raise
-            _coarse_failed.append(name)
-            print(f"{name}: {exc}; again at {STEPS[-1] * 1e12:.1f} ps", file=sys.stderr)
+            _failed_steps.add(step)
+            print(f"{name}: {exc}; again at a finer step", file=sys.stderr)
     level = c["vdd"] / 2
     rises = crossings(wave["time"], wave["ck_src"], level, "rise")
     fb = crossings(wave["time"], wave["fb"], level, "rise")
-    print(f"{name}: {tstop * 1e9:.1f} ns simulated in {time.time() - wall:.0f} s", file=sys.stderr)
+    print(f"{name}: {tstop * 1e9:.1f} ns simulated at a {step * 1e12:.1f} ps step in {time.time() - wall:.0f} s",
+          file=sys.stderr)
     return rises, fb, wave
 
 
-def sequence(first, order, freq, t_start, periods=PERIODS, settle=SETTLE_CYCLES):
-    """Schedule running each ratio of order for periods whole periods after its load; the first
-    ratio runs from power-up and has periods + 1 periods after t_start."""
+def sequence(first, order, freq, start, periods=PERIODS):
+    """Schedule of a run from power-up: first, then each ratio of order, with the ld protocol.
+
+    Each ld rise comes the old ratio and LOAD_CYCLES after the one before, so the ratio before
+    has been captured, plus a spread and periods - 1 of its own periods; each ratio then counts
+    at least periods whole periods before the next one is captured. Returns the schedule and
+    the end.
+    """
     period = 1.0 / freq
     schedule = Schedule(first)
-    t = t_start + ((periods + 1) * first + TAIL_CYCLES) * period
-    previous = first
-    for ratio in order:
-        schedule.change(ratio, t - 6 * period, t - 3 * period, t)
-        t += (previous + settle + periods * ratio + TAIL_CYCLES) * period
-        previous = ratio
-    return schedule, t
+    if not order:
+        return schedule, start + (periods * first + 1) * period + TAIL_S
+    loads = [first] + list(order)
+    t = start + (LD_FALL_CYCLES + (periods - 1) * first) * period
+    for i in range(1, len(loads)):
+        if i > 1:
+            spread = SPREAD_CYCLES[(i - 2) % len(SPREAD_CYCLES)]
+            t += (loads[i - 2] + LOAD_CYCLES + spread + (periods - 1) * loads[i - 1]) * period
+        schedule.change(loads[i], t - LD_FALL_CYCLES * period, t - LD_CHANGE_CYCLES * period, t)
+    return schedule, t + (loads[-2] + LOAD_CYCLES + periods * loads[-1] + 1) * period + TAIL_S
 
 
-def check(c, name, freq, ratios, warm=False, periods=PERIODS, settle=SETTLE_CYCLES, details=None):
+def check(c, name, freq, ratios, warm=False, periods=PERIODS, details=None):
     """True when every ratio of the sequence counts right at freq (GHz). With warm, power-up
     runs at WARM_GHZ and only periods wholly at freq are judged. details, a dict, receives the
     torn periods, the number of changes and the phase of each ld rise after an fb edge (input
@@ -228,12 +251,12 @@ def check(c, name, freq, ratios, warm=False, periods=PERIODS, settle=SETTLE_CYCL
     f = freq * 1e9
     fast = WARM_GHZ * 1e9 if warm else f
     t_switch = LEAD + START_CYCLES / fast
-    schedule, tstop = sequence(ratios[0], ratios[1:], f, t_switch, periods, settle)
+    start = t_switch + (ratios[0] - 0.5) / f if warm else t_switch
+    schedule, tstop = sequence(ratios[0], ratios[1:], f, start, periods)
     clock = clock_edges(f, tstop, (START_CYCLES, fast) if warm else None)
     rises, fb, _ = simulate(c, name, clock, schedule, tstop)
     counts, ends = period_counts(rises, fb)
-    start = t_switch + (ratios[0] - 0.5) / f if warm else t_switch
-    faults, torn, right = segment_faults(counts, ends, schedule.segments, start)
+    faults, torn, right = sequence_faults(counts, ends, schedule.segments, start)
     ok = faults == 0 and min(right) >= periods
     print(f"{name}: {freq:.2f} GHz ratios {ratios}: periods right {right}, faults {faults}, "
           f"{'pass' if ok else 'FAIL'}", file=sys.stderr)
@@ -286,7 +309,7 @@ def power(c):
     """Mean supply power of prescaler and counters at POWER_GHZ, K = 24, over one fb period."""
     f = POWER_GHZ * 1e9
     schedule = Schedule(24)
-    tstop = LEAD + (START_CYCLES + 3 * 24 + TAIL_CYCLES) / f
+    tstop = LEAD + (START_CYCLES + 3 * 24 + 1) / f + TAIL_S
     rises, fb, wave = simulate(c, "power", clock_edges(f, tstop), schedule, tstop)
     counts, _ = period_counts(rises, fb)
     if counts[-1] != 24:
@@ -332,7 +355,7 @@ def main():
         def every_ratio(freq):
             runs[freq] = {}
             return check(c, f"all_{freq:.2f}".replace(".", "p"), freq, SWEEP_ORDER,
-                         periods=BOUND_PERIODS, settle=BOUND_SETTLE_CYCLES, details=runs[freq])
+                         periods=BOUND_PERIODS, details=runs[freq])
 
         fmax = first_passing(every_ratio, FMAX_BOUNDS)
         if fmax is None:
@@ -343,7 +366,7 @@ def main():
     def bottom_bounds():
         def screen_slow(freq):
             return check(c, f"slow_{freq:.2f}".replace(".", "p"), freq, SCREEN, warm=True,
-                         periods=BOUND_PERIODS, settle=BOUND_SETTLE_CYCLES)
+                         periods=BOUND_PERIODS)
         fmin = first_passing(screen_slow, FMIN_BOUNDS)
         if fmin is None:
             raise MeasureError(f"the divider fails at {FMIN_BOUNDS[-1]} GHz")

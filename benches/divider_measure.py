@@ -70,6 +70,51 @@ def segment_faults(counts, ends, segments, start):
     return faults, torn, right
 
 
+def sequence_faults(counts, ends, segments, start):
+    """Check a run of distinct ratios, loaded one after another, against its fb periods.
+
+    segments: (t_from, ratio) in time order, t_from being the ld rise of that ratio. The counts
+    must step through the ratios in order: a period counts the ratio in force, or a later one
+    whose ld rose before the period ended, which is then in force. Unlike segment_faults, a
+    ratio may still be counting after the next ld rise, so the loads can follow each other
+    within one period. Periods ending before start (power-up) are not judged. Returns
+    (faults, torn, right): faults are periods breaking that rule, torn the periods counting
+    neither the ratio in force, the one before it nor a later loaded one, right the periods
+    counting each ratio (zero for a ratio that was never loaded).
+    """
+    counts = np.asarray(counts, dtype=int)
+    ends = np.asarray(ends, dtype=float)
+    if len(counts) != len(ends):
+        raise MeasureError("counts and ends differ in length")
+    if not segments:
+        raise MeasureError("no segments")
+    times = [t for t, _ in segments]
+    ratios = [r for _, r in segments]
+    if any(b <= a for a, b in zip(times[:-1], times[1:])):
+        raise MeasureError("segments out of time order")
+    if len(set(ratios)) != len(ratios):
+        raise MeasureError("a ratio appears twice in the sequence")
+    faults = 0
+    torn = 0
+    right = [0] * len(segments)
+    current = 0
+    for count, end in zip(counts, ends):
+        if end < start:
+            continue
+        if count == ratios[current]:
+            right[current] += 1
+            continue
+        later = [k for k in range(current + 1, len(ratios)) if ratios[k] == count and times[k] < end]
+        if later:
+            current = later[0]
+            right[current] += 1
+            continue
+        faults += 1
+        if current == 0 or count != ratios[current - 1]:
+            torn += 1
+    return faults, torn, right
+
+
 def highest_passing(passes, low, high, step, max_steps=12):
     """Highest value in [low, high] on a grid of step where passes holds, by bisection.
 

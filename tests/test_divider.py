@@ -7,7 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from measure import MeasureError  # noqa: E402
-from divider_measure import first_passing, highest_passing, lowest_passing, period_counts, segment_faults  # noqa: E402
+from divider_measure import (first_passing, highest_passing, lowest_passing, period_counts,  # noqa: E402
+                             segment_faults, sequence_faults)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -106,6 +107,58 @@ def test_segments_out_of_order_fail():
         segment_faults([16, 16], [10], SEGMENTS, 0)
 
 
+CHAIN = [(0.0, 12), (30.0, 24), (50.0, 13)]
+
+
+def test_loads_within_one_period_have_no_fault():
+    counts = [12, 12, 24, 13, 13]
+    ends = [10, 40, 70, 80, 95]
+    assert sequence_faults(counts, ends, CHAIN, 0) == (0, 0, [2, 1, 2])
+
+
+def test_a_skipped_ratio_has_no_right_period():
+    faults, torn, right = sequence_faults([12, 12, 13, 13], [10, 40, 70, 85], CHAIN, 0)
+    assert (faults, torn) == (0, 0)
+    assert right == [2, 0, 2]
+
+
+def test_torn_period_in_a_sequence():
+    faults, torn, right = sequence_faults([12, 19, 24, 13], [10, 40, 70, 85], CHAIN, 0)
+    assert (faults, torn) == (1, 1)
+    assert right == [1, 1, 1]
+
+
+def test_earlier_ratio_after_a_later_one_is_a_fault_not_torn():
+    faults, torn, right = sequence_faults([12, 24, 12, 13], [10, 40, 70, 85], CHAIN, 0)
+    assert (faults, torn) == (1, 0)
+    assert right == [1, 1, 1]
+    faults, torn, _ = sequence_faults([12, 24, 13, 12], [10, 40, 70, 85], CHAIN, 0)
+    assert (faults, torn) == (1, 1)
+
+
+def test_ratio_counted_before_its_load_is_torn():
+    assert sequence_faults([12, 24, 24, 13], [10, 25, 55, 85], CHAIN, 0)[:2] == (1, 1)
+    assert sequence_faults([12, 24, 24, 13], [10, 35, 55, 85], CHAIN, 0) == (0, 0, [1, 2, 1])
+
+
+def test_sequence_power_up_periods_are_not_judged():
+    counts = [3, 40, 12, 24, 13]
+    ends = [5, 8, 20, 60, 85]
+    assert sequence_faults(counts, ends, CHAIN, 9) == (0, 0, [1, 1, 1])
+    assert sequence_faults(counts, ends, CHAIN, 0)[:2] == (2, 2)
+
+
+def test_garbled_sequences_fail():
+    with pytest.raises(MeasureError):
+        sequence_faults([12], [10], [(0.0, 12), (0.0, 24)], 0)
+    with pytest.raises(MeasureError):
+        sequence_faults([12], [10], [(0.0, 12), (20.0, 24), (30.0, 12)], 0)
+    with pytest.raises(MeasureError):
+        sequence_faults([12, 12], [10], CHAIN, 0)
+    with pytest.raises(MeasureError):
+        sequence_faults([12], [10], [], 0)
+
+
 @pytest.mark.parametrize("edge", [13.3, 17.6])
 def test_highest_passing_finds_the_edge(edge):
     calls = []
@@ -155,3 +208,34 @@ def test_first_passing_none_and_empty():
     assert first_passing(lambda f: False, [13.2, 12.0]) is None
     with pytest.raises(MeasureError):
         first_passing(lambda f: True, [])
+
+
+def test_schedule_keeps_the_ld_protocol_and_the_load_spacing():
+    import divider
+
+    f = 13.2e9
+    order = divider.SWEEP_ORDER
+    schedule, tstop = divider.sequence(order[0], order[1:], f, 1e-9, periods=1)
+    assert [ratio for _, ratio in schedule.segments] == order
+    rises = [t for t, bit in schedule.events["ld"] if bit == 1][1:]
+    falls = [t for t, bit in schedule.events["ld"] if bit == 0]
+    assert rises == pytest.approx([t for t, _ in schedule.segments[1:]])
+    assert falls == pytest.approx([t - 6 / f for t in rises])
+    assert rises[0] == pytest.approx(1e-9 + 6 / f)
+    gaps = np.diff(rises) * f
+    spread = [divider.SPREAD_CYCLES[i % len(divider.SPREAD_CYCLES)] for i in range(len(order) - 2)]
+    assert gaps == pytest.approx([old + divider.LOAD_CYCLES + extra for old, extra in zip(order[:-2], spread)])
+    last = (tstop - rises[-1]) * f
+    assert last == pytest.approx(order[-2] + divider.LOAD_CYCLES + order[-1] + 1 + divider.TAIL_S * f)
+    for name in ("p2", "p1", "p0", "s1", "s0"):
+        for t, _ in schedule.events[name][1:]:
+            assert any(fall < t < rise for fall, rise in zip(falls, rises))
+
+
+def test_schedule_periods_add_whole_periods_of_each_ratio():
+    import divider
+
+    one, _ = divider.sequence(12, [24, 13], 1e9, 0.0, periods=1)
+    three, _ = divider.sequence(12, [24, 13], 1e9, 0.0, periods=3)
+    assert (three.segments[1][0] - one.segments[1][0]) * 1e9 == pytest.approx(24)
+    assert (three.segments[2][0] - three.segments[1][0]) * 1e9 == pytest.approx(12 + divider.LOAD_CYCLES + 48)
