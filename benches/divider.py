@@ -4,11 +4,13 @@ Every ratio 12 to 24 is checked in one run at the oscillator's reach with its ma
 then 12 GHz), whose twelve P and S changes are also the reload cases, and the screen ratio at
 the low bounds (0.5, then 1.0 GHz); a bound is tried only when the one before it fails. Each
 change follows the one before as soon as that has been captured, so every ratio counts one
-whole period in the run.
+whole period in the run. The low-bound run repeats the fast run's power-up and slows the
+clock just before an fb edge, so that the next period counts slow cycles only.
 DIVIDER_SEARCH=full bisects 12 to 20 and 0.5 to 1.0 GHz, confirms every ratio at the top, sweeps
 the reload at 12 GHz and adds the supply power at 6 GHz.
 """
 
+import math
 import os
 import resource
 import sys
@@ -22,8 +24,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spicerun  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
-from divider_measure import (first_passing, highest_passing, lowest_passing, period_counts,  # noqa: E402
-                              segment_faults, sequence_faults)
+from divider_measure import (aligned_switch, first_passing, highest_passing, lowest_passing,  # noqa: E402
+                              period_counts, segment_faults, sequence_faults)
 
 DRIVER = "INVx1_ASAP7_75t_R"
 SOURCE_OHM = 1000
@@ -37,7 +39,8 @@ LEAD = 0.3e-9
 STEPS = (4e-12, 3e-12, 2.5e-12)
 WORKERS = 2
 
-SWEEP_ORDER = [12, 24, 13, 23, 14, 22, 15, 21, 16, 20, 17, 19, 18]
+# 13 first, so that the low-bound runs can take over the power-up of the fast run
+SWEEP_ORDER = [13, 24, 12, 23, 14, 22, 15, 21, 16, 20, 17, 19, 18]
 # the searches screen with K = 13 (P = 3, S = 1): the shortest counter period with both
 # moduli, and the three-cycle high phase of pre that the counters' dynamic nodes hold longest;
 # the highest passing frequency is then confirmed with every ratio
@@ -59,13 +62,15 @@ LD_CHANGE_CYCLES = 3
 # edge must follow the last fb edge
 TAIL_S = 0.3e-9
 PERIODS = 3
+# fb rises at most this long after the input rise of the cycle that raises it
+ALIGN_LAG_S = 0.25e-9
 
 FMAX_LOW, FMAX_HIGH, FMAX_STEP = 12.0, 20.0, 0.25
 FMIN_LOW, FMIN_HIGH, FMIN_STEP = 0.5, 1.0, 0.25
 FMAX_BOUNDS = (13.2, 12.0)
 FMIN_BOUNDS = (0.5, 1.0)
-# the bound checks judge one period a ratio. ngspice stops (timestep too small) with steps above
-# 4 ps even between the edges of a slow input, so a slow run of every ratio is out of reach.
+# the bound checks judge one period a ratio. Steps of 6 ps and more stop ngspice (timestep too
+# small) within the first nanosecond, so a slow run of every ratio is out of reach.
 BOUND_PERIODS = 1
 RELOAD_GHZ = 12.0
 RELOAD_CASES = 10
@@ -243,17 +248,24 @@ def sequence(first, order, freq, start, periods=PERIODS):
     return schedule, t + (loads[-2] + LOAD_CYCLES + periods * loads[-1] + 1) * period + TAIL_S
 
 
-def check(c, name, freq, ratios, warm=False, periods=PERIODS, details=None):
+def check(c, name, freq, ratios, warm=False, periods=PERIODS, details=None, switch=None):
     """True when every ratio of the sequence counts right at freq (GHz). With warm, power-up
-    runs at WARM_GHZ and only periods wholly at freq are judged. details, a dict, receives the
-    torn periods, the number of changes and the phase of each ld rise after an fb edge (input
-    cycles)."""
+    runs at WARM_GHZ and only periods wholly at freq are judged; switch, (cycles, Hz), sets
+    the power-up of a single ratio instead, placed by aligned_switch so that a whole period at
+    freq follows. details, a dict, receives the periods right, the faults, the torn periods,
+    the number of changes, the phase of each ld rise after an fb edge (input cycles), the
+    input and fb edges and the segments."""
     f = freq * 1e9
-    fast = WARM_GHZ * 1e9 if warm else f
-    t_switch = LEAD + START_CYCLES / fast
-    start = t_switch + (ratios[0] - 0.5) / f if warm else t_switch
+    cycles, fast = switch or (START_CYCLES, WARM_GHZ * 1e9 if warm else f)
+    t_switch = LEAD + cycles / fast
+    start = t_switch + (ratios[0] - 0.5) / f if fast != f else t_switch
     schedule, tstop = sequence(ratios[0], ratios[1:], f, start, periods)
-    clock = clock_edges(f, tstop, (START_CYCLES, fast) if warm else None)
+    if switch:
+        if len(ratios) > 1:
+            raise ValueError("a switched power-up takes a single ratio")
+        late = math.ceil(ALIGN_LAG_S * fast + 0.5)
+        tstop = t_switch + (periods * ratios[0] + late + 1) / f + TAIL_S
+    clock = clock_edges(f, tstop, (cycles, fast) if fast != f else None)
     rises, fb, _ = simulate(c, name, clock, schedule, tstop)
     counts, ends = period_counts(rises, fb)
     faults, torn, right = sequence_faults(counts, ends, schedule.segments, start)
@@ -263,9 +275,11 @@ def check(c, name, freq, ratios, warm=False, periods=PERIODS, details=None):
     if details is not None:
         phases = [(t_from - fb[fb <= t_from][-1]) * f for t_from, _ in schedule.segments[1:]
                   if np.any(fb <= t_from)]
-        details.update(torn=torn, changes=len(schedule.segments) - 1, phases=phases)
-        print(f"{name}: ld rise at {np.round(phases, 1).tolist()} input cycles after an fb edge, "
-              f"torn {torn}", file=sys.stderr)
+        details.update(right=right, faults=faults, torn=torn, changes=len(schedule.segments) - 1,
+                       phases=phases, rises=rises, fb=fb, segments=schedule.segments)
+        if phases:
+            print(f"{name}: ld rise at {np.round(phases, 1).tolist()} input cycles after an fb edge, "
+                  f"torn {torn}", file=sys.stderr)
     if not ok:
         print(f"{name}: counts {counts.tolist()}", file=sys.stderr)
     return ok
@@ -360,13 +374,33 @@ def main():
         fmax = first_passing(every_ratio, FMAX_BOUNDS)
         if fmax is None:
             raise MeasureError(f"the divider fails at {FMAX_BOUNDS[-1]} GHz")
+        # periods of the fast run's first ratio end before the second change's ld rise
+        first = runs[FMAX_BOUNDS[0]]
+        until = first["segments"][min(2, len(first["segments"]) - 1)][0]
+        power_up = (FMAX_BOUNDS[0] * 1e9, first["rises"], first["fb"], until)
         # the changes of that run are the reload cases: each ld rise falls at its own phase
-        return fmax, (runs[fmax]["torn"], runs[fmax]["changes"])
+        return fmax, (runs[fmax]["torn"], runs[fmax]["changes"]), power_up
 
-    def bottom_bounds():
+    def bottom_bounds(power_up):
+        fast, rises, fb, until = power_up
+
         def screen_slow(freq):
-            return check(c, f"slow_{freq:.2f}".replace(".", "p"), freq, SCREEN, warm=True,
-                         periods=BOUND_PERIODS)
+            name = f"slow_{freq:.2f}".replace(".", "p")
+            try:
+                if SWEEP_ORDER[0] != SCREEN[0]:
+                    raise MeasureError(f"the fast run starts with {SWEEP_ORDER[0]}, not {SCREEN[0]}")
+                switch = (aligned_switch(rises, fb, SCREEN[0], until, ALIGN_LAG_S), fast)
+            except MeasureError as exc:
+                print(f"{name}: {exc}; power-up at {WARM_GHZ} GHz instead", file=sys.stderr)
+                return check(c, name, freq, SCREEN, warm=True, periods=BOUND_PERIODS)
+            details = {}
+            ok = check(c, name, freq, SCREEN, periods=BOUND_PERIODS, switch=switch, details=details)
+            if not ok and details["faults"] == 0:
+                print(f"{name}: no whole slow period after the switch; power-up at {WARM_GHZ} GHz",
+                      file=sys.stderr)
+                return check(c, name, freq, SCREEN, warm=True, periods=BOUND_PERIODS)
+            return ok
+
         fmin = first_passing(screen_slow, FMIN_BOUNDS)
         if fmin is None:
             raise MeasureError(f"the divider fails at {FMIN_BOUNDS[-1]} GHz")
@@ -376,9 +410,8 @@ def main():
     if search not in ("bounds", "full"):
         raise ValueError(f"DIVIDER_SEARCH is {search!r}, not bounds or full")
     if search == "bounds":
-        with ThreadPoolExecutor(WORKERS) as pool:
-            jobs = [pool.submit(job) for job in (bottom_bounds, top_bounds)]
-            fmin, (fmax, (torn, cases)) = [job.result() for job in jobs]
+        fmax, (torn, cases), power_up = top_bounds()
+        fmin = bottom_bounds(power_up)
         power_w = None
     else:
         with ThreadPoolExecutor(WORKERS) as pool:

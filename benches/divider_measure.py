@@ -115,6 +115,33 @@ def sequence_faults(counts, ends, segments, start):
     return faults, torn, right
 
 
+def aligned_switch(clock_rises, fb_rises, ratio, until, lag):
+    """Index of the input rise where a slower clock can take over a run so that the next fb
+    period counts slow cycles only.
+
+    clock_rises and fb_rises come from a run at the fast clock that holds ratio from power-up,
+    until another ratio is loaded. Among the first unbroken run of periods counting ratio, the
+    last fb edge up to until that ends the second period or a later one is taken; the counts
+    of the next period start with the input cycle after the one that raised it, which is at
+    most lag before it. The rise returned is the last one at least lag before that fb edge.
+    """
+    counts, ends = period_counts(clock_rises, fb_rises)
+    steady = np.flatnonzero(counts == ratio)
+    if len(steady) == 0:
+        raise MeasureError(f"no period of {ratio}")
+    last = steady[0]
+    while last + 1 < len(counts) and counts[last + 1] == ratio:
+        last += 1
+    regular = [i for i in range(steady[0] + 1, last + 1) if ends[i] <= until]
+    if not regular:
+        raise MeasureError(f"no two periods of {ratio} before {until:.4g} s")
+    edge = ends[regular[-1]]
+    index = int(np.searchsorted(np.asarray(clock_rises, dtype=float), edge - lag, side="right")) - 1
+    if index < 0:
+        raise MeasureError("no input rise before the fb edge")
+    return index
+
+
 def highest_passing(passes, low, high, step, max_steps=12):
     """Highest value in [low, high] on a grid of step where passes holds, by bisection.
 

@@ -7,8 +7,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from measure import MeasureError  # noqa: E402
-from divider_measure import (first_passing, highest_passing, lowest_passing, period_counts,  # noqa: E402
-                             segment_faults, sequence_faults)
+from divider_measure import (aligned_switch, first_passing, highest_passing, lowest_passing,  # noqa: E402
+                             period_counts, segment_faults, sequence_faults)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -157,6 +157,42 @@ def test_garbled_sequences_fail():
         sequence_faults([12, 12], [10], CHAIN, 0)
     with pytest.raises(MeasureError):
         sequence_faults([12], [10], [], 0)
+
+
+FAST = np.arange(60.0)
+
+
+def test_switch_before_the_last_whole_period():
+    fb = 1.4 + 13.0 * np.arange(5)
+    assert aligned_switch(FAST, fb, 13, 45.0, 2.5) == 37
+    assert aligned_switch(FAST, fb, 13, 45.0, 0.5) == 39
+    assert aligned_switch(FAST, fb, 13, 30.0, 2.5) == 24
+
+
+def test_switch_skips_power_up():
+    fb = np.array([1.4, 5.4, 18.4, 31.4])
+    assert aligned_switch(FAST, fb, 13, 60.0, 2.5) == 28
+    with pytest.raises(MeasureError):
+        aligned_switch(FAST, fb, 13, 20.0, 2.5)
+    with pytest.raises(MeasureError):
+        aligned_switch(FAST, np.array([1.4, 14.4, 38.4]), 13, 60.0, 2.5)
+
+
+def test_switch_stays_before_the_next_ratio():
+    fb = np.array([1.4, 14.4, 27.4, 51.4])
+    assert aligned_switch(FAST, fb, 13, 60.0, 2.5) == 24
+    fb = np.array([1.4, 5.4, 18.4, 31.4, 55.4, 68.4])
+    assert aligned_switch(np.arange(80.0), fb, 13, 80.0, 2.5) == 28
+
+
+def test_switch_needs_its_ratio_and_sound_edges():
+    fb = 1.4 + 13.0 * np.arange(5)
+    with pytest.raises(MeasureError):
+        aligned_switch(FAST, fb, 12, 60.0, 2.5)
+    with pytest.raises(MeasureError):
+        aligned_switch(FAST, fb[::-1], 13, 60.0, 2.5)
+    with pytest.raises(MeasureError):
+        aligned_switch(FAST, fb, 13, 60.0, 60.0)
 
 
 @pytest.mark.parametrize("edge", [13.3, 17.6])
