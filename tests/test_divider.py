@@ -275,3 +275,49 @@ def test_schedule_periods_add_whole_periods_of_each_ratio():
     three, _ = divider.sequence(12, [24, 13], 1e9, 0.0, periods=3)
     assert (three.segments[1][0] - one.segments[1][0]) * 1e9 == pytest.approx(24)
     assert (three.segments[2][0] - three.segments[1][0]) * 1e9 == pytest.approx(12 + divider.LOAD_CYCLES + 48)
+
+
+def ideal_divider(capture=20, tear_at=None):
+    """simulate() of a divider that loads the latest ratio at the first reload at least capture
+    input cycles after its ld rise; fb rises 1.5 cycles after the reload. tear_at adds one
+    input cycle to the period starting at that fb edge."""
+
+    def run(c, name, clock, schedule, tstop):
+        clock = np.asarray(clock)
+        clock = clock[clock < tstop]
+        cycle = clock[-1] - clock[-2]
+        ratio = schedule.segments[0][1]
+        fb = []
+        i = 3
+        while i < len(clock):
+            fb.append(clock[i] + 1.5 * cycle)
+            ready = [r for t, r in schedule.segments[1:] if i >= capture and clock[i - capture] >= t]
+            if ready:
+                ratio = ready[-1]
+            i += ratio + (1 if len(fb) == tear_at else 0)
+        return clock, np.array(fb), {}
+
+    return run
+
+
+@pytest.mark.parametrize("freq", [13.2, 12.0])
+def test_bench_passes_an_ideal_divider(monkeypatch, freq):
+    import divider
+
+    monkeypatch.setattr(divider, "simulate", ideal_divider())
+    details = {}
+    assert divider.check({}, "ideal", freq, divider.SWEEP_ORDER, periods=1, details=details)
+    assert details["changes"] == 12
+    assert min(details["right"]) >= 1
+    assert details["torn"] == 0
+
+
+def test_bench_fails_a_late_load_or_a_torn_period(monkeypatch):
+    import divider
+
+    monkeypatch.setattr(divider, "simulate", ideal_divider(capture=40))
+    assert not divider.check({}, "late", 13.2, divider.SWEEP_ORDER, periods=1)
+    monkeypatch.setattr(divider, "simulate", ideal_divider(tear_at=20))
+    details = {}
+    assert not divider.check({}, "torn", 13.2, divider.SWEEP_ORDER, periods=1, details=details)
+    assert details["torn"] == 1
