@@ -34,9 +34,9 @@ CLOCK_LOAD = 10e-15
 RAMP = 0.2e-9
 LEAD = 0.3e-9
 # ngspice with the kit's BSIM-CMG loses convergence (timestep too small) with steps past about
-# 4 ps, and at ff past 3 ps: a run that stops so is repeated at the next finer step, which
-# later runs then start from
-STEPS = (4e-12, 3e-12, 2.5e-12)
+# 4 ps, and at ff with 3 and 4 ps steps as well: a run that stops so is repeated at the finer
+# step, which later runs then take
+STEPS = (4e-12, 2.5e-12)
 WORKERS = 2
 
 # 13 first, so that the low-bound runs can take over the power-up of the fast run
