@@ -3,9 +3,8 @@
 Every ratio 12 to 24 is checked in one run at the oscillator's reach with its margin (13.2 GHz,
 then 12 GHz), whose twelve P and S changes are also the reload cases, and the screen ratio at
 the low bounds (0.5, then 1.0 GHz); a bound is tried only when the one before it fails. Each
-change follows the one before as soon as that has been captured, so every ratio counts one
-whole period in the run. The low-bound run repeats the fast run's power-up and slows the
-clock just before an fb edge, so that the next period counts slow cycles only.
+change follows the one before once that has been captured, and the low-bound run repeats the
+fast run's power-up and slows the clock just before an fb edge.
 DIVIDER_SEARCH=full bisects 12 to 20 and 0.5 to 1.0 GHz, confirms every ratio at the top, sweeps
 the reload at 12 GHz and adds the supply power at 6 GHz.
 """
