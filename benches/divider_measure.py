@@ -70,6 +70,78 @@ def segment_faults(counts, ends, segments, start):
     return faults, torn, right
 
 
+def sequence_faults(counts, ends, segments, start):
+    """Check a run of distinct ratios, loaded one after another, against its fb periods.
+
+    segments: (t_from, ratio) in time order, t_from being the ld rise of that ratio. The counts
+    must step through the ratios in order: a period counts the ratio in force, or a later one
+    whose ld rose before the period ended, which is then in force. Unlike segment_faults, a
+    ratio may still be counting after the next ld rise, so the loads can follow each other
+    within one period. Periods ending before start (power-up) are not judged. Returns
+    (faults, torn, right): faults are periods breaking that rule, torn the periods counting
+    neither the ratio in force, the one before it nor a later loaded one, right the periods
+    counting each ratio (zero for a ratio that was never loaded).
+    """
+    counts = np.asarray(counts, dtype=int)
+    ends = np.asarray(ends, dtype=float)
+    if len(counts) != len(ends):
+        raise MeasureError("counts and ends differ in length")
+    if not segments:
+        raise MeasureError("no segments")
+    times = [t for t, _ in segments]
+    ratios = [r for _, r in segments]
+    if any(b <= a for a, b in zip(times[:-1], times[1:])):
+        raise MeasureError("segments out of time order")
+    if len(set(ratios)) != len(ratios):
+        raise MeasureError("a ratio appears twice in the sequence")
+    faults = 0
+    torn = 0
+    right = [0] * len(segments)
+    current = 0
+    for count, end in zip(counts, ends):
+        if end < start:
+            continue
+        if count == ratios[current]:
+            right[current] += 1
+            continue
+        later = [k for k in range(current + 1, len(ratios)) if ratios[k] == count and times[k] < end]
+        if later:
+            current = later[0]
+            right[current] += 1
+            continue
+        faults += 1
+        if current == 0 or count != ratios[current - 1]:
+            torn += 1
+    return faults, torn, right
+
+
+def aligned_switch(clock_rises, fb_rises, ratio, until, lag):
+    """Index of the input rise where a slower clock can take over a run so that the next fb
+    period counts slow cycles only.
+
+    clock_rises and fb_rises come from a run at the fast clock that holds ratio from power-up,
+    until another ratio is loaded. Among the first unbroken run of periods counting ratio, the
+    last fb edge up to until that ends the second period or a later one is taken; the counts
+    of the next period start with the input cycle after the one that raised it, which is at
+    most lag before it. The rise returned is the last one at least lag before that fb edge.
+    """
+    counts, ends = period_counts(clock_rises, fb_rises)
+    steady = np.flatnonzero(counts == ratio)
+    if len(steady) == 0:
+        raise MeasureError(f"no period of {ratio}")
+    last = steady[0]
+    while last + 1 < len(counts) and counts[last + 1] == ratio:
+        last += 1
+    regular = [i for i in range(steady[0] + 1, last + 1) if ends[i] <= until]
+    if not regular:
+        raise MeasureError(f"no two periods of {ratio} before {until:.4g} s")
+    edge = ends[regular[-1]]
+    index = int(np.searchsorted(np.asarray(clock_rises, dtype=float), edge - lag, side="right")) - 1
+    if index < 0:
+        raise MeasureError("no input rise before the fb edge")
+    return index
+
+
 def highest_passing(passes, low, high, step, max_steps=12):
     """Highest value in [low, high] on a grid of step where passes holds, by bisection.
 
