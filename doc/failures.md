@@ -47,8 +47,12 @@ an entry says otherwise.
 
 - **No DC operating point** with dynamic nodes, and with slvt devices at ff, -40 C. Fix: lvt
   devices, and the divider benches start from a supply ramp with `uic`.
-- **Timestep too small** with steps above about 4 ps. Fix: the divider bench caps the step at
-  4 ps and retries at 2.5 ps.
+- **Timestep too small** with every step above 5 ps (tt: 20 ps stops at 0.23 ns, 12 and 8 ps at
+  0.33 ns, 6 ps at 0.96 ns, while 5 ps ran 8 ns; ff: 4 ps stops at 0.8 to 8.6 ns in three decks and
+  3 ps at 2.8 and 8.3 ns). The step is cut to about 1e-23 s and never recovers. Trapezoidal or gear
+  integration, `rshunt=1e12`, and plain inverters in place of the kit cell stop as well, and the
+  node named is only the first in the matrix. Cause not found. Fix: a 4 ps cap with a rerun at
+  2.5 ps that later runs reuse.
 - **Stale waveform files gave false passes** in early runs. Fix: every run checks its end time,
   and old files are removed first.
 - **A mixed ratio after a change of S.** The prescaler takes mc one pre cycle late, so with fb
@@ -202,9 +206,12 @@ an entry says otherwise.
 - **"2 rising edges, need 3" in band 0's first step** of the band-stepping osc run. Cause: vreg
   overshoots at start-up and falls only as fast as the ring drains it. Fix: the heaviest band
   takes the start-up, and the floor comes last.
-- **Divider steps of 10 or 20 ps stop with "timestep too small" on the input driver's node**, even
-  at 0.5 GHz, so a run of every ratio at the low bound is out of the CPU budget. The bench checks
-  the screen ratio K = 13 there.
+- **Divider steps of 6 ps and more stop ngspice within the first nanosecond**, even at 0.5 GHz, so
+  a run of every ratio at the low bound is out of the CPU budget. The bench checks the screen ratio
+  K = 13 there.
+- **ld rises bunched after fb edges.** With each ratio change following the capture of the one
+  before, 8 of the 12 ld rises fell within 7 input cycles of an fb edge (tt). Fix: each change waits
+  0 to 7 cycles more, in turn, so the rises fall 0.9 to 23.9 cycles after an fb edge.
 - **Some ratios never showed a correct period with 4 settle cycles.** Cause: a change takes effect
   up to two old periods after ld rises. Fix: 24 settle cycles.
 
