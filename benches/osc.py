@@ -3,8 +3,8 @@
 prescaler as the buffer's load. Prints the tuning figures.
 
 Two runs step the band bits through kit inverters with the control held at one window end; each
-run starts at one of the control's extremes. At the ss corner a third run holds band 0 at the
-floor at -40 C. OSC_SWEEP=full runs every band on its own at seven control levels instead.
+run starts at one of the control's extremes. Two more give the lowest and the highest band a 10 mV
+step on vtune. At the ss corner another run holds band 0 at the floor at -40 C. OSC_SWEEP=full runs every band on its own at seven control levels instead.
 """
 
 import csv
@@ -21,8 +21,8 @@ import numpy as np
 
 import spicerun
 from measure import MeasureError, crossings
-from osc_measure import (cycle_mean, farthest, full_swing_edges, kvco, overlap_pct, segments,
-                         step_figures)
+from osc_measure import (cycle_mean, cycle_ripple, farthest, full_swing_edges, kvco, overlap_pct,
+                         segments, step_figures)
 
 BANDS = 16
 WINDOW = [0.42, 0.50, 0.58, 0.66, 0.74]
@@ -159,6 +159,14 @@ COLD_STEPS = [(15, 0.42, 2.0, 1.0), (0, 0.0, 8.0, 3.0)]
 COLD_EDGES = 4
 
 
+# a 10 mV vtune step at each end of the range, read 2 ns later for a regulator that rings
+RINGING_CASES = ((0, WINDOW[0], 1.0, LOW_STEP), (15, WINDOW[-1], -1.0, HIGH_STEP))
+RINGING_STEP = 0.010
+RINGING_NS = (4.0, 4.5)
+RINGING_SETTLE_NS = 2.0
+RINGING_CYCLES = 3
+
+
 def timeline(steps):
     """Start and end (s) of each step."""
     starts, t = [], 0.0
@@ -240,6 +248,23 @@ def step_results(c, wave, steps, starts, ends):
     return out
 
 
+def ringing(c, band, level, sign, step):
+    """Peak-to-peak of vreg's cycle means after a small vtune step, and the step that vreg made."""
+    vdd = c["vdd"]
+    steps = [(band, level, RINGING_NS[0], 0.0),
+             (band, level + sign * RINGING_STEP / vdd, RINGING_NS[1], RINGING_SETTLE_NS)]
+    wave, starts, ends = chain_run(c, f"ringing{band}", steps, step)
+    t = wave["time"]
+    before = cycle_mean(t, wave["vreg"], wave["clk_out"], vdd / 2, starts[1] - 1.5e-9, starts[1])
+    settled = starts[1] + RINGING_SETTLE_NS * 1e-9
+    after = cycle_mean(t, wave["vreg"], wave["clk_out"], vdd / 2, settled, ends[1])
+    if not abs(after - before) > RINGING_STEP / 2:
+        raise MeasureError(f"band {band}: vreg moved {1e3 * (after - before):+.2f} mV for a "
+                           f"{1e3 * sign * RINGING_STEP:+.0f} mV step; the regulator is not following")
+    ripple = cycle_ripple(t, wave["vreg"], wave["clk_out"], vdd / 2, settled, ends[1], RINGING_CYCLES)
+    return ripple, after - before
+
+
 def cold_floor(c):
     """Band 0 with the control at 0 V at COLD_TEMP: clk_out's full-swing edges and frequency."""
     vdd = c["vdd"]
@@ -261,7 +286,9 @@ def main_ends(c):
     with ThreadPoolExecutor(2) as pool:
         jobs = [pool.submit(chain_run, c, "low", LOW_STEPS, LOW_STEP),
                 pool.submit(chain_run, c, "high", HIGH_STEPS, HIGH_STEP)]
+        rings = [pool.submit(ringing, c, *case) for case in RINGING_CASES]
         runs = [job.result() for job in jobs]
+        rings = [job.result() for job in rings]
     low = step_results(c, runs[0][0], LOW_STEPS, *runs[0][1:])
     high = step_results(c, runs[1][0], HIGH_STEPS, *runs[1][1:])
     at_low = {band: r for band, level, *r in low if level == WINDOW[0]}
@@ -288,6 +315,9 @@ def main_ends(c):
                    f"{1e3 * (v1 - WINDOW[-1] * vdd):+.1f} mV")
     log.append(f"floor: band 0 at {floor[0] / 1e9:.3f} GHz, vreg {floor[2]:.4f} V; "
                f"reach: band 15 at {reach[0] / 1e9:.3f} GHz, vreg {reach[2]:.4f} V")
+    for (band, level, _, _), (ripple, moved) in zip(RINGING_CASES, rings):
+        log.append(f"vtune step at band {band}, {level:.2f} vdd: vreg moved {1e3 * moved:+.2f} mV, "
+                   f"cycle means then span {1e3 * ripple:.3f} mV")
     f_lo = np.array([at_low[b][0] for b in bands])
     f_hi = np.array([at_high[b][0] for b in bands])
     duties = [at_low[b][1] for b in bands] + [at_high[b][1] for b in bands]
@@ -301,6 +331,7 @@ def main_ends(c):
         "f_floor_ghz": floor[0] / 1e9,
         "duty_pct": 100 * farthest(duties, 0.5),
         "vreg_offset_mv": 1e3 * abs(farthest(offsets, 0.0)),
+        "vreg_ringing_mv": 1e3 * max(ripple for ripple, _ in rings),
     }
     if c["name"] == "ss":
         edges, freq, vreg = cold_floor(c)

@@ -626,10 +626,10 @@ def plot(result, png_path):
 # a minimal fit at 6.0 GHz for running the budget alone
 
 TAPS = (0.42, 0.50, 0.58, 0.66, 0.74)
-FIT_FIRST = 2.5e-9
-FIT_DWELL = 1.5e-9
-FIT_SETTLE = 0.5e-9
-FIT_START = 1.0e-9
+FIT_FIRST = 3.5e-9
+FIT_DWELL = 2.5e-9
+FIT_SETTLE = 1.5e-9
+FIT_START = 2.0e-9
 FIT_STEP = 2e-12
 
 
@@ -696,7 +696,6 @@ def run_chain(c, bands, levels, folder):
 
 def minimal_fit(c, folder, ratio=24):
     import pfdcp
-    import pfdcp_measure
 
     target = ratio * FREF
     freqs, _, _ = run_chain(c, list(range(16)), [0.58] * 16, folder / "scan")
@@ -712,9 +711,9 @@ def minimal_fit(c, folder, ratio=24):
     kvco = fit_osc.gain(law, v_lock)
     r1iu = c["vdd"] / 700
     code = fit_osc.pump_code(kvco, ratio, r1iu)
-    w = pfdcp.run_phase(c, code, 0.58)
-    start, stop = pfdcp.window(pfdcp.MEASURED[0])
-    reset = pfdcp_measure.pulse_width(w["time"], w[f"rst{code}"], 0.5 * c["vdd"], start, stop)
+    w = pfdcp.run_phase(c, (code,), 0.58)
+    (_, _, resets, _), = pfdcp.analyse(c, (code,), 0.58, w)[0]
+    reset = float(np.mean(resets))
     fit = {"law": law, "v_lock": v_lock, "code": code, "ratio": ratio, "tau": tau,
            "iu": r1iu / (1e3 * c["rspread"]), "rspread": c["rspread"], "cspread": c["cspread"],
            "band": band, "reset_s": reset}

@@ -12,11 +12,11 @@ Nfd ven ven vfl vfl pmos_slvt nfin=1 l=20n     ; floor is one slvt threshold, hi
 Nlen ven pd_n vss vss nmos_lvt nfin=4 l=20n    ; references off in power-down
 
 * follower
-Ntail t nbias vss vss nmos_lvt nfin=20 l=40n   ; 20 uA, mirror of the cgm diode
-N1 g vtune t vss nmos_slvt nfin=16 l=100n      ; input, slvt for the low window end, long for gain and flicker
-N2 d2 vreg t vss nmos_slvt nfin=16 l=100n      ; feedback input, twin of N1
-Np2 d2 d2 vdd vdd pmos_slvt nfin=48 l=100n     ; mirror diode, wide so d2 sits near the pass gate's level
-Np1 g d2 vdd vdd pmos_slvt nfin=48 l=100n      ; mirror output
+Ntail t nbias vss vss nmos_lvt nfin=160 l=40n  ; 160 uA, the pair's white noise sets vreg's noise
+N1 g vtune t vss nmos_slvt nfin=128 l=100n     ; input, slvt for the low window end, long for gain and flicker
+N2 d2 vreg t vss nmos_slvt nfin=128 l=100n     ; feedback input, twin of N1
+Np2 d2 d2 vdd vdd pmos_slvt nfin=256 l=100n    ; mirror diode, sized so d2 sits near the pass gate's level
+Np1 g d2 vdd vdd pmos_slvt nfin=256 l=100n     ; mirror output
 
 * top: pulls the pass gate up once vreg passes vtop
 Nct tc nbias vss vss nmos_lvt nfin=4 l=40n     ; 4 uA
@@ -24,7 +24,7 @@ Nca ca vtop tc vss nmos_slvt nfin=4 l=100n     ; small pair, long for a sharp li
 Ncb cb vreg tc vss nmos_slvt nfin=4 l=100n     ; twin of Nca
 Npa ca ca vdd vdd pmos_slvt nfin=4 l=100n      ; mirror, long for gain
 Npb cb ca vdd vdd pmos_slvt nfin=4 l=100n      ; holds cb at vdd below vtop
-Npc g cb vdd vdd pmos_lvt nfin=4 l=40n         ; outdrives the follower, slow enough to settle without a kick
+Npc g cb vdd vdd pmos_lvt nfin=32 l=40n        ; outdrives the follower, slow enough to settle without a kick
 
 * floor: vfl joins the follower's input once vtune falls under it
 Nfp pb nbias vss vss nmos_lvt nfin=2 l=40n     ; 2 uA into a local pmos bias
@@ -34,8 +34,8 @@ Nfa fa vfl tf vdd pmos_slvt nfin=4 l=100n      ; small pair, long for a sharp li
 Nfb fo vtune tf vdd pmos_slvt nfin=4 l=100n    ; twin of Nfa
 Nma fa fa vss vss nmos_slvt nfin=4 l=100n      ; mirror, long for gain
 Nmb fo fa vss vss nmos_slvt nfin=4 l=100n      ; holds fo at ground above vfl
-Nfl g vfl s2 vss nmos_slvt nfin=16 l=100n      ; floor input, twin of N1
-Nsw s2 fo t vss nmos_lvt nfin=16 l=20n         ; floor input's switch, few mV drop
+Nfl g vfl s2 vss nmos_slvt nfin=128 l=100n     ; floor input, twin of N1
+Nsw s2 fo t vss nmos_lvt nfin=128 l=20n        ; floor input's switch, few mV drop
 
 * fo floats in power-down; hold it low
 Npdi pdb pd_n vdd vdd pmos_lvt nfin=1 l=20n    ; pd_n inverter, minimum
@@ -43,9 +43,14 @@ Npdj pdb pd_n vss vss nmos_lvt nfin=1 l=20n    ; pd_n inverter, minimum
 Nfoff fo pdb vss vss nmos_lvt nfin=1 l=20n     ; minimum, fo has only gate load
 
 * pass
-Npass vreg g vdd vdd pmos_slvt nfin=32 l=20n   ; top band at ff within the follower's gate range
+Npass vreg g vdd vdd pmos_slvt nfin=48 l=20n   ; top band at ss within the follower's gate range, with the bleed
 Npoff g pd_n vdd vdd pmos_lvt nfin=2 l=20n     ; pass off in power-down
-Cd vreg vss {200f*cspread}                     ; dominant pole, ring supply decoupling
+Cd vreg vss {200f*cspread}                     ; ring supply decoupling
+
+* compensation: without it g and vreg form a pole pair that rings near 3 GHz under the ring's load
+Cc g cz {0.3p*cspread}                         ; miller, splits the g and vreg poles
+Rz cz vreg {2k*rspread}                        ; over 1/gm of the pass device, so the zero is in the left half plane
+Nbl vreg nbias vss vss nmos_lvt nfin=50 l=40n  ; 50 uA bleed keeps the pass device's gm up in the lowest band
 
 Cw_vtop vtop vss {cwire*cspread}
 Cw_vfl vfl vss {cwire*cspread}
@@ -63,4 +68,5 @@ Cw_fo fo vss {cwire*cspread}
 Cw_s2 s2 vss {cwire*cspread}
 Cw_pdb pdb vss {cwire*cspread}
 Cw_vreg vreg vss {cwire*cspread}
+Cw_cz cz vss {cwire*cspread}
 .ends regulator

@@ -164,3 +164,30 @@ def test_full_swing_edges_refuse_garbled_input():
         om.full_swing_edges(t, np.zeros(400), 0.7, 0.0, 4e-9)
     with pytest.raises(om.MeasureError):
         om.full_swing_edges(t, np.zeros_like(t), 0.7, 0.0, 5e-9)
+
+
+def test_cycle_ripple_sees_ringing_and_not_the_ring_ripple():
+    t = np.linspace(0, 4e-9, 80001)
+    clock = square(t, 6e9, 0.5, 0.05e-9)
+    ripple = 0.02 * np.sin(2 * np.pi * 6e9 * t)
+    assert om.cycle_ripple(t, 0.4 + ripple, clock, 0.35, 1e-9, 4e-9) < 2e-4
+    # 5 mV at 3.3 GHz: cycle means alternate by about twice the amplitude times the sinc of the cycle
+    ringing = 0.005 * np.sin(2 * np.pi * 3.3e9 * t)
+    expected = 2 * 0.005 * abs(np.sinc(3.3e9 / 6e9))
+    measured = om.cycle_ripple(t, 0.4 + ripple + ringing, clock, 0.35, 1e-9, 4e-9)
+    assert measured == pytest.approx(expected, rel=0.15)
+    assert om.cycle_ripple(t, 0.4 + ripple + 2 * ringing, clock, 0.35, 1e-9, 4e-9) == pytest.approx(
+        2 * measured, rel=0.05)
+
+
+def test_cycle_ripple_refuses_garbled_input():
+    t = np.linspace(0, 4e-9, 4001)
+    clock = square(t, 6e9, 0.5, 0.05e-9)
+    with pytest.raises(om.MeasureError):
+        om.cycle_ripple(t, np.full_like(t, np.nan), clock, 0.35, 1e-9, 4e-9)
+    with pytest.raises(om.MeasureError):
+        om.cycle_ripple(t, np.zeros(4000), clock, 0.35, 1e-9, 4e-9)
+    with pytest.raises(om.MeasureError):
+        om.cycle_ripple(t, np.zeros_like(t), clock, 0.35, 1e-9, 5e-9)
+    with pytest.raises(om.MeasureError):
+        om.cycle_ripple(t, np.zeros_like(t), np.zeros_like(t), 0.35, 1e-9, 4e-9)
