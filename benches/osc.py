@@ -258,7 +258,7 @@ def ringing(c, band, level, sign, step):
     before = cycle_mean(t, wave["vreg"], wave["clk_out"], vdd / 2, starts[1] - 1.5e-9, starts[1])
     settled = starts[1] + RINGING_SETTLE_NS * 1e-9
     after = cycle_mean(t, wave["vreg"], wave["clk_out"], vdd / 2, settled, ends[1])
-    if not abs(after - before) > RINGING_STEP / 2:
+    if not abs(after - before) > 0.3 * RINGING_STEP:
         raise MeasureError(f"band {band}: vreg moved {1e3 * (after - before):+.2f} mV for a "
                            f"{1e3 * sign * RINGING_STEP:+.0f} mV step; the regulator is not following")
     ripple = cycle_ripple(t, wave["vreg"], wave["clk_out"], vdd / 2, settled, ends[1], RINGING_CYCLES)

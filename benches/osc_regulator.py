@@ -90,7 +90,8 @@ def main():
     start = avgs[mids < STEP_AT].mean()
     final = avgs[mids > TSTOP - 1.5e-9].mean()
     level = lambda share: start + share * (final - start)
-    after = mids > STEP_AT
+    # the last period mean before the step lets a step that lands within one period cross 10%
+    after = mids > STEP_AT - 1.5 / f
     t10 = crossings(mids[after], avgs[after], level(0.1), "rise")
     t90 = crossings(mids[after], avgs[after], level(0.9), "rise")
     if len(t10) == 0 or len(t90) == 0:
