@@ -337,3 +337,24 @@ an entry says otherwise.
 - **Operating point of the pfdcp phase decks took about 18 CPU s each**: after the plain Newton
   start, gmin stepping failed at tt and ss and source stepping found the point. `gminsteps=0` failed
   at ff. Fix: `noopiter` first, where dynamic gmin converges at every corner to the same point.
+
+## Regulator and jitter
+
+- **Regulator noise of 12.6 nV/rtHz at vreg** (tt), which made the regulator the largest source of
+  jitter (3.86 ps of 5.57 ps, estimate). Cause: white noise of the follower's input pair and pmos
+  mirror, about 6 nV/rtHz each, at 10 uA a side; the constant-gm bias gave under 0.6 nV/rtHz. Fix:
+  the follower at eight times its current and widths (160 uA tail), now 4.35 nV/rtHz at tt, 5.58 at
+  ss and 3.42 at ff.
+- **Regulator rang near 3 GHz under the ring's load.** The ring's periods alternated between 161.5
+  and 173.3 ps at tt, and a closed-loop ac run with 6.4 kOhm and 100 fF peaked +26 dB at 2.67 GHz
+  (+34 dB at 3.56 GHz with the follower scaled). Cause: no compensation, so the pass gate's pole and
+  vreg's sat close together. Fix: 0.3 pF with 2 kOhm from the pass gate to vreg and a 50 uA bleed
+  at vreg, which keeps the pass device's gm in the lowest band. The osc bench's `osc_vreg_ringing`
+  row holds it, and the fault `regulator_no_miller` removes the capacitor (6.99 mV against 2 mV).
+- **vreg 16 mV under vtune at ss under heavy load** with the first compensation (0.5 pF, 1 kOhm).
+  Cause: the bleed added to the pass current. Fix: the pass device at 48 fins and the mirror at 256.
+- **The noise budget's own fit failed** after compensation ("frequency must rise with vtune"),
+  because its segments were too short for the slower regulator. Fix: a longer dwell.
+- **Two-cycle kick spacing in the noise budget** failed at tt with too few edges and moved the ISF
+  at ss. It was not kept; the kick runs take 140 trap steps a cycle instead of 200, which moved the
+  estimate by under 1% at tt and ss.
