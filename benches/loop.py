@@ -76,26 +76,17 @@ def fit_chain(c):
     band = fit_osc.pick_band(fmid, target)
 
     text, stop = ld.tuning_deck(c, band, taps, TUNE_DWELL)
-    d, cpu_tune = simulate(c, text, "fit_tuning", stop, ["clk_out", "vreg", "vtune", "fb"], "tuning.txt")
+    d, cpu_tune = simulate(c, text, "fit_tuning", stop, ["clk_out", "vreg", "vtune"], "tuning.txt")
     freqs = [window_frequency(d["time"], d["clk_out"], vdd / 2, ld.LEAD + i * TUNE_DWELL + 0.6e-9,
                               ld.LEAD + (i + 1) * TUNE_DWELL - 0.05e-9) for i in range(len(taps))]
     law = fit_osc.fit_tuning(taps, freqs)
     residual = np.max(np.abs(fit_osc.tuning(law, taps) / np.array(freqs) - 1))
     steps = ld.LEAD + TUNE_DWELL * np.arange(1, len(taps))
     tau = fit_osc.fit_pole(d["time"], d["vtune"], d["vreg"], steps, TUNE_DWELL)
-
-    osc = measure.crossings(d["time"], d["clk_out"], vdd / 2)
-    fb = measure.crossings(d["time"], d["fb"], vdd / 2)
-    fb = fb[fb > ld.LEAD]
-    counts = loopmeas.cycle_counts(osc, fb) if len(fb) >= 2 else np.array([])
-    delays = [t - osc[osc < t][-1] for t in fb if np.any(osc < t)]
     note(f"fit: band {band}; f at taps (GHz) " + " ".join(f"{f / 1e9:.3f}" for f in freqs)
          + f"; f0 {law['f0'] / 1e9:.3f} GHz at {law['v0']:.3f} V, g {law['g']:.2f}/V, g2 {law['g2']:.2f}/V2,"
          f" worst residual {100 * residual:.2f}%; regulator tau {tau * 1e12:.0f} ps")
-    note(f"fit: divider counts {[int(x) for x in counts]} (exact K = {ld.RATIO} taken); fb after the last clock edge "
-         f"{1e12 * np.median(delays) if delays else float('nan'):.0f} ps, a fixed phase that the loop absorbs")
-    return {"band": band, "fmid": fmid, "freqs": freqs, "law": law, "tau": tau,
-            "cpu": cpu_bands + cpu_tune, "counts": [int(x) for x in counts]}
+    return {"band": band, "fmid": fmid, "freqs": freqs, "law": law, "tau": tau, "cpu": cpu_bands + cpu_tune}
 
 
 def edge_table(d, vdd):
@@ -124,6 +115,7 @@ def settling(c, osdi, fit, code, sel, wsel, stop):
     error = loopmeas.settled_error(ref, fb, T)
     kept, errors = loopmeas.edge_errors(ref, fb, T)
     static = float(np.mean(errors[-10:]))
+    delay = loopmeas.driver_delay(rises, ref, 0.25 * T)
     with open(c["dir"] / "lock.csv", "w") as f:
         f.write(f"# loop bench, settling run at {c['name']}: pfd, pump, biases, filter, preset and window "
                 f"as schematic (transistors), oscillator and divider as model fitted at {c['name']}\n")
@@ -136,7 +128,7 @@ def settling(c, osdi, fit, code, sel, wsel, stop):
         settle = loopmeas.settle_time(ref, fb, T, 40e-12)
     except measure.MeasureError:
         settle = float("nan")
-    return error, static, final, settle, cpu
+    return error, static, final, settle, delay, cpu
 
 
 def bias_point(c, code, sel, wsel, v):
@@ -187,10 +179,11 @@ def prerun(c, fit, sel, wsel, state, start):
             "ns": PRE_STOP * 1e9, "vt": vt}
 
 
-def reference_edges(first, static_error):
-    """Settling cycles, ten cycles in lock, then the reference OFFSET late for the response."""
+def reference_edges(first, static_error, delay):
+    """Settling cycles, ten cycles in lock, then the reference OFFSET late for the response. The
+    source edges lead ref_clk by the driver's delay, so they are placed that much earlier."""
     count = SETTLE_CYCLES + 11 + RESPONSE_CYCLES
-    rises = first - static_error + T * np.arange(count)
+    rises = first - static_error - delay + T * np.arange(count)
     step = SETTLE_CYCLES + 11
     rises[step:] += OFFSET
     return rises, step
@@ -212,7 +205,7 @@ def spur_split(c, fit, d, start, stop, kvco):
     return split, check, phasors
 
 
-def transistor_loop(c, fit, code, sel, wsel, start, static_error):
+def transistor_loop(c, fit, code, sel, wsel, start, static_error, delay):
     """The whole top on transistors: a pre-run for the chain's frequency and a snapshot, then one
     run from the operating point with the chain held at the snapshot through ten cycles in lock
     and a phase step of the reference."""
@@ -226,7 +219,7 @@ def transistor_loop(c, fit, code, sel, wsel, start, static_error):
     ics = dict(pre["chain"])
     ics["xtop.vc1"] = vc1
     nodesets = {n: x for n, x in state.items() if n not in ("xtop.vc1", "xtop.vctrl", "xtop.vtune")}
-    rises, step = reference_edges(pre["first"], static_error)
+    rises, step = reference_edges(pre["first"], static_error, delay)
     stop = rises[-1] + 0.3e-9
     text = ld.top_deck(c, fit["band"], code, sel, wsel, rises, stop, "top", ics, nodesets, start="op")
     d, cpu = simulate(c, text, "top", stop, TOP_NAMES, "top.txt")
@@ -328,12 +321,13 @@ def main():
     stop = min(max(settle_model, MIN_SETTLE) + 12 * T, 1.5e-6)
     note(f"model: settled within 10 ps at {settle_model * 1e9:.0f} ns; settling run to {stop * 1e9:.0f} ns")
 
-    error, static, final, settle_b, cpu_b = settling(c, osdi, fit, code, sel, wsel, stop)
+    error, static, final, settle_b, delay, cpu_b = settling(c, osdi, fit, code, sel, wsel, stop)
     note(f"settling run: within 40 ps from {settle_b * 1e9:.0f} ns; static error {static * 1e12:.1f} ps; "
+         f"reference driver delay {delay * 1e12:.1f} ps; "
          f"final vc1 {final['vc1']:.4f} vctrl {final['vctrl']:.4f} vtune {final['vtune']:.4f} V")
     spicerun.figure("settled_error_ps", error * 1e12)
 
-    top = transistor_loop(c, fit, code, sel, wsel, final, static)
+    top = transistor_loop(c, fit, code, sel, wsel, final, static, delay)
     per_ns = top["cpu"] / top["ns"]
     spicerun.figure("count_error", top["count"])
     spicerun.figure("correction_ok", top["ok"])

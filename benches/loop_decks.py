@@ -147,7 +147,9 @@ def band_sweep_deck(c, vmid, dwell):
 
 def tuning_deck(c, band, points, dwell):
     """One band at each vtune point in turn after a start-up lead; vtune steps through 100 Ohm
-    into the filter's C3, fast enough that the regulator's own pole shows."""
+    into the filter's C3, fast enough that the regulator's own pole shows. The buffer drives a
+    capacitor of the prescaler's input: with the divider attached the run cost 120 cpu s against
+    26 at tt, and the fitted law moved by 3 ppm."""
     stop = LEAD + len(points) * dwell
     pwl = [(0.0, 0.0), (RAMP, points[0])]
     for i, v in enumerate(points[1:], start=1):
@@ -157,10 +159,9 @@ def tuning_deck(c, band, points, dwell):
         "vtsrc tsrc vss pwl(" + " ".join(f"{t:.6e} {v:.5f}" for t, v in pwl) + ")",
         "rtsrc tsrc vtune 100",
         "ctune vtune vss {1p*cspread}",
-        oscillator_chain(band, load_divider=True),
+        oscillator_chain(band, load_divider=False),
         ".options method=trap",
-        control(None, f"tran 1p {stop:.4e} 0 {CHAIN_STEP:.1e} uic", ["v(clk_out)", "v(vreg)", "v(vtune)", "v(fb)"],
-                "tuning.txt"),
+        control(None, f"tran 1p {stop:.4e} 0 {CHAIN_STEP:.1e} uic", ["v(clk_out)", "v(vreg)", "v(vtune)"], "tuning.txt"),
     ])
     return spicerun.deck("zaptile loop fit: one band over the control window", body, c), stop
 

@@ -146,6 +146,22 @@ def model_error_pct(model, transistor, step):
     return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / abs(step))
 
 
+def driver_delay(placed, measured, window):
+    """Median delay from each placed source edge to the measured clock edge that follows it within
+    window; every measured edge must follow a placed one."""
+    placed = _edges(placed, "placed", 1)
+    measured = _edges(measured, "measured", 1)
+    if not window > 0:
+        raise MeasureError("window must be positive")
+    delays = []
+    for t in measured:
+        before = placed[placed <= t]
+        if len(before) == 0 or t - before[-1] > window:
+            raise MeasureError(f"the clock edge at {t:.4g} s follows no placed edge within {window:.3g} s")
+        delays.append(t - before[-1])
+    return float(np.median(delays))
+
+
 def walk(errors, static):
     """Largest departure of the edge errors from the settled static error, in magnitude."""
     errors = np.asarray(errors, dtype=float)

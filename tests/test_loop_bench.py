@@ -23,10 +23,10 @@ def test_snapshot_needs_a_regular_period():
 
 
 def test_reference_steps_late_after_the_ten_cycles():
-    rises, step = loop.reference_edges(1.1e-9, 3e-12)
+    rises, step = loop.reference_edges(1.1e-9, 3e-12, 20e-12)
     assert step == loop.SETTLE_CYCLES + 11
     assert len(rises) == step + loop.RESPONSE_CYCLES
-    assert rises[0] == pytest.approx(1.1e-9 - 3e-12)
+    assert rises[0] == pytest.approx(1.1e-9 - 3e-12 - 20e-12)
     gaps = np.diff(rises)
     assert gaps[step - 1] == pytest.approx(loop.T + loop.OFFSET)
     assert np.delete(gaps, step - 1) == pytest.approx(np.full(len(gaps) - 1, loop.T))

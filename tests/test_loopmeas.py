@@ -280,3 +280,23 @@ def test_step_response_is_taken_from_the_settled_mean():
         loopmeas.step_response(ref, errors, ref[3], ref[2])
     with pytest.raises(MeasureError):
         loopmeas.step_response(ref, errors[:-1], ref[6], ref[2])
+
+
+def test_driver_delay_is_the_lag_of_each_clock_edge_behind_its_source_edge():
+    placed = 2e-9 + 4e-9 * np.arange(6)
+    measured = placed[:5] + 21e-12
+    assert loopmeas.driver_delay(placed, measured, 1e-9) == pytest.approx(21e-12)
+    measured[2] += 3e-12
+    assert loopmeas.driver_delay(placed, measured, 1e-9) == pytest.approx(21e-12)
+
+
+def test_driver_delay_fails_on_an_early_or_missing_edge():
+    placed = 2e-9 + 4e-9 * np.arange(4)
+    with pytest.raises(MeasureError):
+        loopmeas.driver_delay(placed, placed - 5e-12, 1e-9)
+    with pytest.raises(MeasureError):
+        loopmeas.driver_delay(placed[1:], placed + 20e-12, 1e-9)
+    with pytest.raises(MeasureError):
+        loopmeas.driver_delay(placed, np.array([]), 1e-9)
+    with pytest.raises(MeasureError):
+        loopmeas.driver_delay(placed, placed + np.nan, 1e-9)
