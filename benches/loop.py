@@ -157,8 +157,11 @@ def prerun(c, fit, sel, wsel, state, start):
     target = ld.RATIO * ld.FREF
     text = ld.top_deck(c, fit["band"], 0, sel, wsel, [], PRE_STOP, "prerun", state, start="uic")
     d, cpu = simulate(c, text, "prerun", PRE_STOP, TOP_NAMES, "prerun.txt")
-    f = window_frequency(d["time"], d["clk_out"], vdd / 2, PRE_WINDOW, PRE_STOP)
-    grid = np.linspace(PRE_WINDOW, PRE_STOP, 2001)
+    # whole divider cycles, because the divider modulates the period in a K-cycle pattern; over
+    # 38 cycles it moved the lock voltage by 0.07 mV at tt
+    osc = measure.crossings(d["time"], d["clk_out"], vdd / 2)
+    f, span = loopmeas.whole_cycle_frequency(osc, PRE_WINDOW, PRE_STOP, ld.RATIO)
+    grid = np.linspace(*span, 2001)
     vt = float(np.mean(np.interp(grid, d["time"], d["vtune"])))
     law_error = f / fit_osc.tuning(law, vt) - 1
     v_new = fit_osc.lock_voltage(law, target / (1 + law_error))

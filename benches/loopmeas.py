@@ -146,6 +146,20 @@ def model_error_pct(model, transistor, step):
     return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / abs(step))
 
 
+def whole_cycle_frequency(edges, start, stop, ratio):
+    """Frequency over the largest whole number of ratio-cycle groups that ends at the last edge
+    between start and stop, and the span it covers."""
+    edges = _edges(edges, "oscillator")
+    if not (isinstance(ratio, (int, np.integer)) and ratio >= 1):
+        raise MeasureError("ratio must be a positive whole number")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    groups = (len(inside) - 1) // ratio
+    if groups < 1:
+        raise MeasureError(f"{len(inside)} edges between {start:.3g} and {stop:.3g} s, fewer than {ratio + 1}")
+    used = inside[-(groups * ratio + 1):]
+    return groups * ratio / (used[-1] - used[0]), (float(used[0]), float(used[-1]))
+
+
 def driver_delay(placed, measured, window):
     """Median delay from each placed source edge to the measured clock edge that follows it within
     window; every measured edge must follow a placed one."""

@@ -300,3 +300,28 @@ def test_driver_delay_fails_on_an_early_or_missing_edge():
         loopmeas.driver_delay(placed, np.array([]), 1e-9)
     with pytest.raises(MeasureError):
         loopmeas.driver_delay(placed, placed + np.nan, 1e-9)
+
+
+def test_whole_cycle_frequency_cancels_a_divider_pattern():
+    ratio = 18
+    period = 1 / 4.5e9
+    wobble = 0.01 * period * np.sin(2 * np.pi * np.arange(200) / ratio)
+    edges = 1e-9 + period * np.arange(200) + wobble
+    f, span = loopmeas.whole_cycle_frequency(edges, 5e-9, 13.5e-9, ratio)
+    assert f == pytest.approx(4.5e9, rel=1e-9)
+    inside = edges[(edges >= 5e-9) & (edges <= 13.5e-9)]
+    assert span[1] == inside[-1]
+    assert span[1] - span[0] == pytest.approx(36 * period, rel=1e-3)
+    half, _ = loopmeas.whole_cycle_frequency(1e-9 + 2 * period * np.arange(100), 5e-9, 13.5e-9, ratio)
+    assert half == pytest.approx(2.25e9, rel=1e-9)
+
+
+def test_whole_cycle_frequency_fails_on_too_few_or_garbled_edges():
+    period = 1 / 4.5e9
+    edges = 1e-9 + period * np.arange(200)
+    with pytest.raises(MeasureError):
+        loopmeas.whole_cycle_frequency(edges, 5e-9, 5e-9 + 10 * period, 18)
+    with pytest.raises(MeasureError):
+        loopmeas.whole_cycle_frequency(edges, 5e-9, 13.5e-9, 0)
+    with pytest.raises(MeasureError):
+        loopmeas.whole_cycle_frequency(edges[::-1], 5e-9, 13.5e-9, 18)
