@@ -146,6 +146,36 @@ def model_error_pct(model, transistor, step):
     return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / abs(step))
 
 
+def whole_cycle_frequency(edges, start, stop, ratio):
+    """Frequency over the largest whole number of ratio-cycle groups that ends at the last edge
+    between start and stop, and the span it covers."""
+    edges = _edges(edges, "oscillator")
+    if not (isinstance(ratio, (int, np.integer)) and ratio >= 1):
+        raise MeasureError("ratio must be a positive whole number")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    groups = (len(inside) - 1) // ratio
+    if groups < 1:
+        raise MeasureError(f"{len(inside)} edges between {start:.3g} and {stop:.3g} s, fewer than {ratio + 1}")
+    used = inside[-(groups * ratio + 1):]
+    return groups * ratio / (used[-1] - used[0]), (float(used[0]), float(used[-1]))
+
+
+def driver_delay(placed, measured, window):
+    """Median delay from each placed source edge to the measured clock edge that follows it within
+    window; every measured edge must follow a placed one."""
+    placed = _edges(placed, "placed", 1)
+    measured = _edges(measured, "measured", 1)
+    if not window > 0:
+        raise MeasureError("window must be positive")
+    delays = []
+    for t in measured:
+        before = placed[placed <= t]
+        if len(before) == 0 or t - before[-1] > window:
+            raise MeasureError(f"the clock edge at {t:.4g} s follows no placed edge within {window:.3g} s")
+        delays.append(t - before[-1])
+    return float(np.median(delays))
+
+
 def walk(errors, static):
     """Largest departure of the edge errors from the settled static error, in magnitude."""
     errors = np.asarray(errors, dtype=float)
