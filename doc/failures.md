@@ -298,9 +298,24 @@ an entry says otherwise.
 - **The step response's model run stalled at ss** at a 2 ps step: ngspice made no time point past
   19.1 ns and ran until it was stopped, while 1, 3 and 4 ps finished in 1 to 5 CPU s. Fix: a 1 ps
   step, which finishes at tt, ss and ff.
-- **Edge errors still walk in the ten cycles in lock** (12.0 ps at tt, 11.0 ps at ff): at tt the
-  restart's first-edge error of -22 ps is still being taken up, and at ff the errors move in a
-  four-cycle pattern of about 7 ps. Not yet mended; lock_walk is pending.
+- **Edge errors still walk in the ten cycles in lock** (12.0 ps at tt, 11.0 ps at ff).
+  - The restart's first edge came about 20 ps late at tt, because the reference edges were placed
+    at the source and the 1 kOhm, 1 fF and kit-inverter driver delays ref_clk by 19 to 23 ps. Fix:
+    the source edges are placed earlier by the driver's delay measured in the settling run (walk
+    9.60 ps at tt, 9.19 ps at ff).
+  - The lock voltage handed to the transistor run was 0.11 mV low at tt, because the pre-run's
+    frequency was read over 38 oscillator cycles while the divider modulates the period in an
+    18-cycle pattern. Fix: the frequency over whole divider cycles (walk 6.07 ps at tt, 4.51 ps at
+    ss).
+  - At ff the ten errors moved in a four-cycle pattern of about 7 ps (19.1 ps with both fixes).
+    Cause: vreg oscillated at 3.43 GHz with 52 mV peak to peak under the ring's load in the
+    whole-top run, before the regulator was compensated (see Regulator and jitter).
+- **Tuning fit slow with the divider attached** (120 against 26 CPU s at tt, law within 3 ppm).
+  Fix: a capacitor stands in for the prescaler's input; the whole-top run's count_error still
+  covers the divider.
+- **Settling run at a larger maximum step.** Steps of 8, 10 and 20 ps stop with "timestep too
+  small" within 4 ns at tt whichever block is removed, with trap or gear, `xmu=0.4` or
+  `rshunt=1e12`, and 6 ps stops at ff. Not mended, so the run keeps its 4 ps step.
 
 ## Model bench
 
