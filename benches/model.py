@@ -24,6 +24,14 @@ import spicerun
 FREF = 250e6
 RATIOS = list(range(12, 25))
 MARGIN = 1.25
+# the guesses are tt's; ff runs up to a third above them, and the ends of the temperature range
+# up to a sixth above the corner's own sweep
+REACH = 1.4
+DRIFT_REACH = 1.2
+# the high bands' top taps run within 2% of the low bands' ratio to the guess
+TOP_MARGIN = 1.05
+LOW_BANDS = list(range(8))
+HIGH_BANDS = list(range(8, 16))
 POLE_STEP = 0.04
 POLE_DWELL = 1.0e-9
 # the band and load change before each pole's steps, so its first segment settles longer
@@ -45,28 +53,33 @@ def note(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def sweep(c, name, bands, guesses, temp=None, fractions=fc.TAPS):
+def sweep(c, name, bands, guesses, fastest, temp=None, fractions=fc.TAPS):
     """Every band of bands at every tap, the taps walked up and down in turn so that each band
-    change happens at one control voltage. Returns {band: [f at each tap]}, the largest vreg
-    minus vtune, and ngspice's cpu s. A segment with too few edges reruns the sweep once with
-    segments sized for half the guessed frequencies."""
+    change happens at one control voltage; fastest (Hz) sets the time step. Returns {band: [f at
+    each tap]}, the largest vreg minus vtune, and ngspice's cpu s. A segment with too few edges
+    reruns the sweep once with segments sized for half the guessed frequencies."""
     try:
-        return sweep_once(c, name, bands, guesses, temp, fractions)
+        found = sweep_once(c, name, bands, guesses, fastest, temp, fractions)
     except measure.MeasureError as exc:
         note(f"{name}: {exc}; the sweep runs again with longer segments")
         halved = {b: [f / 2 for f in guesses[b]] for b in bands}
-        freqs, offset, cpu = sweep_once(c, name + "_long", bands, halved, temp, fractions)
-        return freqs, offset, cpu + mb.last_cpu(c["dir"] / name)
+        freqs, offset, cpu = sweep_once(c, name + "_long", bands, halved, fastest, temp, fractions)
+        found = freqs, offset, cpu + mb.last_cpu(c["dir"] / name)
+    step = mb.chain_step(fastest)
+    top = max(max(f) for f in found[0].values())
+    note(f"{name}: step {step * 1e12:.1f} ps, {1 / (step * top):.0f} steps a cycle at its fastest, "
+         f"{top / 1e9:.3f} GHz")
+    return found
 
 
-def sweep_once(c, name, bands, guesses, temp, fractions):
+def sweep_once(c, name, bands, guesses, fastest, temp, fractions):
     taps = [x * c["vdd"] for x in fractions]
     segments, order = [], []
     for i, band in enumerate(bands):
         for k in (range(len(taps)) if i % 2 == 0 else reversed(range(len(taps)))):
             segments.append((band, taps[k], mb.dwell(guesses[band][k])))
             order.append((band, k))
-    wave, starts, _, cpu = mb.run_chain(c, name, segments, 12, temp)
+    wave, starts, _, cpu = mb.run_chain(c, name, segments, 12, fastest, temp)
     freqs = {band: [0.0] * len(taps) for band in bands}
     offsets = []
     for (band, k), start, (_, _, length) in zip(order, starts, segments):
@@ -86,7 +99,8 @@ def loads(c, laws, b12, b24):
     for ratio, (band, v) in points.items():
         segments += [(band, v, POLE_LEAD + mb.dwell(ratio * FREF)), (band, v + POLE_STEP, POLE_DWELL),
                      (band, v - POLE_STEP, POLE_DWELL), (band, v, POLE_DWELL + POLE_TAIL)]
-    wave, starts, _, cpu = mb.run_chain(c, "fit_pole", segments, 12)
+    fastest = max(fit_osc.tuning(laws[band], v + POLE_STEP) for band, v in points.values())
+    wave, starts, _, cpu = mb.run_chain(c, "fit_pole", segments, 12, fastest)
     tau, check = {}, {}
     for n, ratio in enumerate(points):
         first = 4 * n
@@ -104,7 +118,8 @@ def chain_power(c, laws, band):
     vdd = c["vdd"]
     v = fit_osc.lock_voltage(laws[band], POWER_RATIO * FREF)
     length = mb.SETTLE + 0.5e-9 + POWER_SPAN
-    wave, starts, stop, cpu = mb.run_chain(c, "power_chain", [(band, v, length)], POWER_RATIO, counters=True)
+    wave, starts, stop, cpu = mb.run_chain(c, "power_chain", [(band, v, length)], POWER_RATIO,
+                                           POWER_RATIO * FREF, counters=True)
     f, _, _ = mb.segment_frequency(wave, starts[0], stop, vdd)
     fb = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
     fb = fb[fb > starts[0] + mb.SETTLE]
@@ -203,15 +218,18 @@ def main():
     note(f"model bench at {c['name']}: {c['process']}, {vdd} V, {c['temp']:g} C, "
          f"rspread {c['rspread']}, cspread {c['cspread']}")
 
-    # band sweep and pump, two runs at a time
-    guesses = {b: [mb.frequency_guess(b, v, vdd) / MARGIN for v in taps] for b in range(16)}
-    with ThreadPoolExecutor(2) as pool:
-        low = pool.submit(sweep, c, "fit_bands_even", list(range(0, 16, 2)), guesses)
-        high = pool.submit(sweep, c, "fit_bands_odd", list(range(1, 16, 2)), guesses)
+    # band sweep beside the pump; the low bands' run sizes the time step of the high bands' run
+    guesses = {b: [mb.frequency_guess(b, v, vdd) for v in taps] for b in range(16)}
+    dwell_guesses = {b: [f / MARGIN for f in guesses[b]] for b in range(16)}
+    filt = fc.filter_values(*mb.run_filter(c))
+    with ThreadPoolExecutor(1) as pool:
         pumped = pool.submit(pump, c, taps[2])
-        response = pool.submit(mb.run_filter, c)
-        low, high, pumped = low.result(), high.result(), pumped.result()
-        filt = fc.filter_values(*response.result())
+        fastest = REACH * max(max(guesses[b]) for b in LOW_BANDS)
+        low = sweep(c, "fit_bands_low", LOW_BANDS, dwell_guesses, fastest)
+        scale = TOP_MARGIN * max(low[0][b][-1] / guesses[b][-1] for b in LOW_BANDS)
+        high = sweep(c, "fit_bands_high", HIGH_BANDS, dwell_guesses,
+                     scale * max(guesses[b][-1] for b in HIGH_BANDS))
+        pumped = pumped.result()
     freqs = {**low[0], **high[0]}
     offset = max(low[1], high[1], key=abs)
     cpu["band sweep"] = low[2] + high[2]
@@ -237,7 +255,10 @@ def main():
 
     b12 = fc.choose_band(laws, vdd, 12 * FREF)
     b24 = fc.choose_band(laws, vdd, 24 * FREF)
-    drift_bands = sorted({b + d for b in (b12, b24) for d in (-1, 0, 1)} & set(range(16)))
+    groups = [sorted({b + d for d in (-1, 0, 1)} & set(range(16))) for b in (b12, b24)]
+    if set(groups[0]) & set(groups[1]):
+        groups = [sorted(set(groups[0]) | set(groups[1]))]
+    drift_bands = sorted(set().union(*groups))
     temps = [t for t in (-40.0, 125.0) if abs(t - c["temp"]) > 0.5]
     own = {t: laws for t in (-40.0, 125.0) if t not in temps}
     code24 = fc.trim_code(fc.tap_counts(laws[b24], vdd), fc.WINDOW * POWER_RATIO / fc.COUNT_RATIO)
@@ -247,26 +268,28 @@ def main():
 
     with ThreadPoolExecutor(2) as pool:
         picked = [fc.TAPS.index(x) for x in fc.DRIFT_TAPS]
-        drift = {t: pool.submit(sweep, c, f"fit_drift_{int(t)}", drift_bands,
-                                {b: [freqs[b][k] / drift_margin(c["temp"], t) for k in picked]
-                                 for b in drift_bands},
-                                t, fc.DRIFT_TAPS)
-                 for t in temps}
+        # the bands about K = 12 and about K = 24 run apart, so the slow ones take longer steps
+        drift = {(t, group[0]): pool.submit(sweep, c, f"fit_drift_{int(t)}_{group[0]}", group,
+                                            {b: [freqs[b][k] / drift_margin(c["temp"], t) for k in picked]
+                                             for b in group},
+                                            DRIFT_REACH * max(freqs[b][-1] for b in group), t, fc.DRIFT_TAPS)
+                 for t in temps for group in groups}
         poles = pool.submit(loads, c, laws, b12, b24)
         power = pool.submit(chain_power, c, laws, b24)
         lock = pool.submit(at_lock, c, code24, v6)
-        drift = {t: f.result() for t, f in drift.items()}
+        drift = {key: f.result() for key, f in drift.items()}
         tau, check, cpu["regulator pole"] = poles.result()
         chain, f6, fb_edges, cpu["chain power"] = power.result()
         pump_side, widths, cpu["pump at lock"] = lock.result()
     cpu["drift sweeps"] = sum(d[2] for d in drift.values())
     ends = {}
     for t in (-40.0, 125.0):
-        if t in drift:
-            fitted = fc.band_laws(vdd, [drift[t][0][b] for b in drift_bands], fc.DRIFT_TAPS)
+        if t in temps:
+            swept = {b: f for (at, _), d in drift.items() if at == t for b, f in d[0].items()}
+            fitted = fc.band_laws(vdd, [swept[b] for b in drift_bands], fc.DRIFT_TAPS)
             ends[t] = dict(zip(drift_bands, fitted))
             for b in drift_bands:
-                note(f"band {b:2d} at {t:g} C: " + " ".join(f"{f / 1e9:6.3f}" for f in drift[t][0][b]) + " GHz")
+                note(f"band {b:2d} at {t:g} C: " + " ".join(f"{f / 1e9:6.3f}" for f in swept[b]) + " GHz")
         else:
             ends[t] = {b: own[t][b] for b in drift_bands}
     for ratio in tau:

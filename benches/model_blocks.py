@@ -14,7 +14,10 @@ FREF = 250e6
 EDGE = 20e-12
 LEAD = 1.5e-9
 SETTLE = 0.3e-9
-CHAIN_STEP = 2e-12
+# a chain run's largest step gives its fastest segment 40 steps a cycle, and no step is longer
+# than 4 ps; against 2 ps, a 4 ps step reads a ring at 8.9 GHz 0.3% slow and one at 3.5 GHz 0.04%
+CYCLE_STEPS = 40
+CHAIN_STEP = 4e-12
 BLOCK_STEP = 5e-12
 
 CHAIN_SUPPLIES = ("bias", "reg", "ls", "buf", "psc", "cnt")
@@ -75,7 +78,15 @@ def dwell(freq, periods=2.0):
     return SETTLE + (periods + 0.4) / freq
 
 
-def chain_deck(c, segments, ratio, title, temp=None, counters=False):
+def chain_step(fastest):
+    """Largest time step of a chain run whose fastest segment runs at about fastest (Hz), in
+    whole tenths of a picosecond."""
+    if not (np.isfinite(fastest) and fastest > 0):
+        raise BlockError(f"no time step for a fastest frequency of {fastest}")
+    return np.floor(min(CHAIN_STEP, 1 / (CYCLE_STEPS * fastest)) * 1e13) / 1e13
+
+
+def chain_deck(c, segments, ratio, title, step, temp=None, counters=False):
     """Bias, regulator, ring, shifter and buffer, the prescaler on ck6; segments are (band, vtune,
     dwell) after a start-up lead. With counters the P and S counters at ratio load the prescaler,
     else the counters' clock gates (1 fF) do. Each block has its own supply. Band bits reach the
@@ -117,7 +128,7 @@ def chain_deck(c, segments, ratio, title, temp=None, counters=False):
         lines.append(f".temp {temp:g}")
     saves = ["v(clk_out)", "v(vreg)", "v(vtune)", "v(fb)"] + [f"i(vsup_{n})" for n in CHAIN_SUPPLIES]
     lines += [".options method=trap",
-              ld.control(None, f"tran 1p {stop:.4e} 0 {CHAIN_STEP:.1e} uic", saves, "chain.txt")]
+              ld.control(None, f"tran 1p {stop:.4e} 0 {step:.1e} uic", saves, "chain.txt")]
     return spicerun.deck(f"zaptile model fit: {title}", "\n".join(lines), c), starts, stop
 
 
@@ -130,9 +141,10 @@ def check_temperature(log, temp):
         raise spicerun.SimulationError(f"the run was meant for {temp:g} C but ran at {found}")
 
 
-def run_chain(c, name, segments, ratio, temp=None, counters=False):
-    """Run a chain deck; returns the waveforms, segment starts, end time and ngspice's cpu s."""
-    text, starts, stop = chain_deck(c, segments, ratio, name, temp, counters)
+def run_chain(c, name, segments, ratio, fastest, temp=None, counters=False):
+    """Run a chain deck whose fastest segment runs at about fastest (Hz); returns the waveforms,
+    segment starts, end time and ngspice's cpu s."""
+    text, starts, stop = chain_deck(c, segments, ratio, name, chain_step(fastest), temp, counters)
     folder = c["dir"] / name
     log = spicerun.run(text, name, folder)
     wave = spicerun.read_wrdata(folder / "chain.txt", CHAIN_NAMES)

@@ -24,7 +24,7 @@ TEMP_NOMINAL = 25.0
 OUTPUTS = ["busy", "fail", "lock", "wsel1", "wsel0", "sel2", "sel1", "sel0", "pre_en", "ld",
            "s1", "s0", "p2", "p1", "p0", "pc6", "pc5", "pc4", "pc3", "pc2", "pc1", "pc0",
            "band3", "band2", "band1", "band0", "pd_n"]
-PROGRAM_OUT = ["timed_out", "done", "band_limit3", "band_limit2", "band_limit1", "band_limit0",
+PROGRAM_OUT = ["cool", "heat", "timed_out", "done", "band_limit3", "band_limit2", "band_limit1", "band_limit0",
                "rst_n", "req_s1", "req_s0", "req_p2", "req_p1", "req_p0", "req"]
 RECORD = OUTPUTS + PROGRAM_OUT
 FIELDS = {"band": ["band3", "band2", "band1", "band0"],
@@ -34,7 +34,8 @@ FIELDS = {"band": ["band3", "band2", "band1", "band0"],
           "req_s": ["req_s1", "req_s0"],
           "band_limit": ["band_limit3", "band_limit2", "band_limit1", "band_limit0"]}
 PROGRAM_DEPTH = 256
-OPS = {"end": 0, "ratio": 1, "lock": 2, "wait": 3, "reset": 4, "limit": 5, "fail": 6, "target": 7, "until": 8}
+OPS = {"end": 0, "ratio": 1, "lock": 2, "wait": 3, "reset": 4, "limit": 5, "fail": 6, "target": 7, "until": 8,
+       "drift": 9}
 ANALOG_CONTROLS = ["done", "pd_n", "band3", "band2", "band1", "band0", "pc6", "pc5", "pc4", "pc3",
                    "pc2", "pc1", "pc0", "pre_en", "sel2", "sel1", "sel0", "wsel1", "wsel0"]
 ANALOG = ["cycles", "phase", "vc1", "vtune", "fosc", "kdiv", "temp"]
@@ -155,6 +156,8 @@ def program_words(steps):
             arg = int(step[1])
         elif op == "end":
             arg = 0
+        elif op == "drift":
+            arg = {"hold": 0, "heat": 1, "cool": 2}.get(step[1], -1)
         else:
             arg = int(step[1])
         if not 0 <= arg < 1 << 28:
@@ -168,7 +171,8 @@ def program_words(steps):
 
 def deck(c, table, case, logic, osdi):
     """The loop deck of one case: corner settings c, band table, case dict, compiled logic and
-    oscillator."""
+    oscillator. The temperature follows the case's temp points, or with "ramp" (cold, hot, rate in
+    C/s) starts cold and moves at rate while the program heats or cools."""
     stop = case["stop"]
     vdd = c["vdd"]
     skew = case.get("skew", 0.0)
@@ -208,7 +212,7 @@ def deck(c, table, case, logic, osdi):
         "xwin ref_d vc1 wsel1 wsel0 lo_n_d hi_d 0 zaptile_bwindow",
         "",
         "* regulator, ring and divider",
-        f"vtemp temp 0 {pwl(case.get('temp', [(0.0, TEMP_NOMINAL)]), stop)}",
+        *temperature(case, stop),
         "bband band 0 v=(8*v(band3)+4*v(band2)+2*v(band1)+v(band0))/vdd",
         "xk ld_d fb_d p2_d p1_d p0_d s1_d s0_d kdiv 0 zaptile_bratio",
         "nosc vtune band kdiv temp pd_n fb phase cycles vreg fosc vdd 0 osc",
@@ -217,7 +221,8 @@ def deck(c, table, case, logic, osdi):
         "afb [fb] [fb_d] bh_adc",
         "",
         f".ic v(phase)=0 v(cycles)=0 v(vc1)={0.58 * vdd:.4f} v(vctrl)={0.58 * vdd:.4f} "
-        f"v(vtune)={0.58 * vdd:.4f} v(vreg)={0.58 * vdd:.4f}",
+        f"v(vtune)={0.58 * vdd:.4f} v(vreg)={0.58 * vdd:.4f}"
+        + (f" v(temp)={_number(case['ramp'][0])}" if "ramp" in case else ""),
         ".options method=trap",
         ".control",
         f"pre_osdi {osdi}",
@@ -235,6 +240,22 @@ def deck(c, table, case, logic, osdi):
         ".end",
     ]
     return "\n".join(lines) + "\n", program_words(case["program"])
+
+
+def temperature(case, stop):
+    if "ramp" not in case:
+        return [f"vtemp temp 0 {pwl(case.get('temp', [(0.0, TEMP_NOMINAL)]), stop)}"]
+    cold, hot, rate = (float(x) for x in case["ramp"])
+    if not (cold < hot and rate > 0):
+        raise ModelError(f"temperature ramp {case['ramp']}: needs cold < hot and a positive rate")
+    # 1 pF takes 1 pA for each C/s
+    current = _number(rate * 1e-12)
+    return [
+        "atemp [heat_d cool_d] [heat cool] bh_dac",
+        "ctemp temp 0 1p",
+        f"btemp 0 temp i={current}*(v(heat) > vdd/2 && v(temp) < {_number(hot)} ? 1 : 0)"
+        f"-{current}*(v(cool) > vdd/2 && v(temp) > {_number(cold)} ? 1 : 0)",
+    ]
 
 
 # logic and oscillator builds
@@ -533,7 +554,6 @@ HOP_TIMEOUT = 12000
 SETTLE_HOLD = 100e-9
 DRIFT_RAMP = 20e-6
 DRIFT_DWELL = 3e-6
-DRIFT_START = 45e-6
 
 
 def cold_start(k):
@@ -617,14 +637,44 @@ def model_cases(c, table):
         cases.append({"name": f"start_k{k}", "program": cold_start(k), "stop": 60e-6,
                       "temp": [(0.0, temp)]})
     cold, hot = table["temps"]
-    ramp = [(0.0, cold), (DRIFT_START, cold), (DRIFT_START + DRIFT_RAMP, hot),
-            (DRIFT_START + DRIFT_RAMP + DRIFT_DWELL, hot),
-            (DRIFT_START + 2 * DRIFT_RAMP + DRIFT_DWELL, cold)]
-    drift_stop = DRIFT_START + 2 * DRIFT_RAMP + 2 * DRIFT_DWELL
     for k in (12, 24):
-        cases.append({"name": f"drift_k{k}", "program": cold_start(k) + [("wait", 1 << 27)],
-                      "stop": drift_stop, "temp": ramp})
+        cases.append({"name": f"drift_k{k}", "program": cold_start(k) + drift_sweep(),
+                      "stop": (START_TIMEOUT + 1000) * TREF + 2 * (DRIFT_RAMP + DRIFT_DWELL),
+                      "ramp": (cold, hot, (hot - cold) / DRIFT_RAMP)})
     return cases
+
+
+def drift_sweep():
+    """Heat across the range, dwell, cool back and dwell; the ramps stop at the ends."""
+    ramp, dwell = round(DRIFT_RAMP / TREF), round(DRIFT_DWELL / TREF)
+    return [("drift", "heat"), ("wait", ramp), ("drift", "hold"), ("wait", dwell),
+            ("drift", "cool"), ("wait", ramp), ("drift", "hold"), ("wait", dwell)]
+
+
+def drift_problems(record, k, cold, hot):
+    """Problems of a drift case: it must lock, then heat to hot and cool back to cold without
+    losing lock or raising fail, and be locked at K before heating, before cooling and at its end."""
+    vcd, analog, end = record["vcd"], record["analog"], record["end"]
+    first = edges(vcd, "lock")
+    if len(first) == 0:
+        return ["never locked"]
+    heat = edges(vcd, "heat", 1, first[0], end)
+    cool = edges(vcd, "cool", 1, first[0], end)
+    if record["timed_out"] or not record["finished"] or len(heat) != 1 or len(cool) != 1 or cool[0] < heat[0]:
+        return ["the temperature sweep did not run to its end"]
+    problems = []
+    reached = (float(np.interp(cool[0], analog["time"], analog["temp"])), float(analog["temp"][-1]))
+    if reached[0] < hot - 0.5 or reached[1] > cold + 0.5:
+        problems.append(f"the temperature reached {reached[0]:.1f} C and came back to {reached[1]:.1f} C")
+    falls = edges(vcd, "lock", 0, first[0], end)
+    rises = edges(vcd, "fail", 1, first[0], end)
+    if len(falls):
+        problems.append(f"lock lost {len(falls)} times, first at {falls[0] * 1e6:.2f} us")
+    if len(rises):
+        problems.append(f"fail raised at {rises[0] * 1e6:.2f} us")
+    for t in (heat[0], cool[0], end):
+        problems += [f"at {t * 1e6:.1f} us: {p}" for p in locked_at(record, t, k * FREF)]
+    return problems
 
 
 def model_figures(c, table, folder, logic=None):
@@ -636,7 +686,6 @@ def model_figures(c, table, folder, logic=None):
 def judge_model(c, table, records):
     """The figures and log lines of the model bench from the runs of model_cases."""
     log = []
-    drift_stop = DRIFT_START + 2 * DRIFT_RAMP + 2 * DRIFT_DWELL
     cpu = sum(r["cpu_s"] for r in records.values())
     for name, r in records.items():
         log.append(f"{name}: {r['end'] * 1e6:.1f} us simulated, {r['cpu_s']:.1f} s cpu")
@@ -693,22 +742,11 @@ def judge_model(c, table, records):
     drift_failures = 0
     for k in (12, 24):
         r = records[f"drift_k{k}"]
-        first = edges(r["vcd"], "lock")
-        problems = []
-        if len(first) == 0:
-            problems.append("never locked")
-        else:
-            falls = edges(r["vcd"], "lock", 0, first[0], r["end"])
-            rises = edges(r["vcd"], "fail", 1, first[0], r["end"])
-            if len(falls):
-                problems.append(f"lock lost {len(falls)} times, first at {falls[0] * 1e6:.2f} us")
-            if len(rises):
-                problems.append(f"fail raised at {rises[0] * 1e6:.2f} us")
-            for t in (DRIFT_START, DRIFT_START + DRIFT_RAMP + DRIFT_DWELL, drift_stop):
-                problems += [f"at {t * 1e6:.1f} us: {p}" for p in locked_at(r, t, k * FREF)]
+        problems = drift_problems(r, k, *table["temps"])
         if problems:
             drift_failures += 1
         log.append(f"drift K = {k}: " + ("; ".join(problems) if problems else "held lock and frequency"))
+        first = edges(r["vcd"], "lock")
         if len(first):
             log += loop_state(c, table, r, k, first[0], r["end"])
 

@@ -8,14 +8,14 @@
 //   3 wait arg cycles                                 at most arg[27:12] x 16 cycles
 //   4 rst_n = arg[0]                                  5 band_limit = arg[3:0]
 //   6 wait for fail, at most arg x 16 cycles          7 set the ratio fields without a request
-//   8 wait until arg x 16 cycles from the start
+//   8 wait until arg x 16 cycles from the start       9 heat = arg[0], cool = arg[1]
 //   0 end of the program; other codes wait
 // ngspice's Icarus bridge hangs on a port wider than 32 bits, so the program's own signals
 // leave on a second port
 module zaptile_program (
     input  logic [3:0]  din,
     output logic [26:0] dout,
-    output logic [12:0] status
+    output logic [14:0] status
 );
 
     localparam int DEPTH = 256;
@@ -25,7 +25,7 @@ module zaptile_program (
     logic [31:0] timer = 0;
     logic [31:0] cycles = 0;
     logic [11:0] held = 0;
-    logic        req = 0, rst_n = 0, done = 0, timed_out = 0;
+    logic        req = 0, rst_n = 0, done = 0, timed_out = 0, heat = 0, cool = 0;
     logic [2:0]  req_p = 3'd3;
     logic [1:0]  req_s = 2'd0;
     logic [3:0]  band_limit = 4'd15;
@@ -112,12 +112,17 @@ module zaptile_program (
                 if (cycles >= {arg, 4'd0})
                     step <= step + 1;
             end
+            4'd9: begin
+                heat <= arg[0];
+                cool <= arg[1];
+                step <= step + 1;
+            end
             // a clock edge at time 0 can come before the program is read
             default: ;
         endcase
     end
 
     assign dout = logic_out;
-    assign status = {timed_out, done, band_limit, rst_n, req_s, req_p, req};
+    assign status = {cool, heat, timed_out, done, band_limit, rst_n, req_s, req_p, req};
 
 endmodule

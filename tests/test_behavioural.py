@@ -160,3 +160,49 @@ def test_frequency_over_takes_an_end_just_past_the_record():
     assert bh.frequency_over(t, cycles, t[-1] - 100e-9, t[-1] + 0.5e-9) == pytest.approx(3.0e9, rel=1e-9)
     with pytest.raises(bh.ModelError):
         bh.frequency_over(t, cycles, t[-1] - 100e-9, t[-1] + 5e-9)
+
+
+def test_drift_program_words():
+    words = bh.program_words([("drift", "heat"), ("drift", "cool"), ("drift", "hold")]).split()
+    assert words[:4] == ["90000001", "90000002", "90000000", "00000000"]
+    with pytest.raises(bh.ModelError):
+        bh.program_words([("drift", "warm")])
+
+
+def test_temperature_ramp_lines():
+    lines = bh.temperature({"ramp": (-40.0, 125.0, 8.25e6)}, 1e-6)
+    source = [x for x in lines if x.startswith("btemp")][0]
+    assert "i=8.25e-06*(v(heat)" in source and "v(temp) < 125" in source and "v(temp) > -40" in source
+    assert bh.temperature({}, 1e-6)[0].startswith("vtemp temp 0 pwl(0 25 ")
+    for bad in ((125.0, -40.0, 8.25e6), (-40.0, 125.0, -1.0)):
+        with pytest.raises(bh.ModelError):
+            bh.temperature({"ramp": bad}, 1e-6)
+
+
+def drift_record(heat=30e-6, cool=53e-6, end=76e-6, hot=125.0, lost=None):
+    """A drift case locked at 25 us on K = 12 that heats at heat and cools at cool."""
+    t = np.arange(0, end + 0.5e-9, 1e-9)
+    temp = np.interp(t, [0, heat, heat + 20e-6, cool, cool + 20e-6], [-40, -40, hot, hot, -40])
+    bits = {"lock": ([0, 25e-6], [0, 1]), "fail": ([0], [0]), "heat": ([0, heat, heat + 20e-6], [0, 1, 0]),
+            "cool": ([0, cool, cool + 20e-6], [0, 1, 0])}
+    if lost:
+        bits["lock"] = ([0, 25e-6, lost, lost + 1e-6], [0, 1, 0, 1])
+    vcd = {f"{n}_d": (np.array(a, dtype=float), np.array(b)) for n, (a, b) in bits.items()}
+    analog = {"time": t, "cycles": 3.0e9 * t, "temp": temp}
+    return {"vcd": vcd, "analog": analog, "end": float(t[-1]), "finished": True, "timed_out": False}
+
+
+def test_drift_problems_of_a_held_lock_and_of_faults():
+    assert bh.drift_problems(drift_record(), 12, -40.0, 125.0) == []
+    assert any("lock lost" in p for p in bh.drift_problems(drift_record(lost=40e-6), 12, -40.0, 125.0))
+    assert any("reached" in p for p in bh.drift_problems(drift_record(hot=100.0), 12, -40.0, 125.0))
+    assert any("GHz" in p for p in bh.drift_problems(drift_record(), 24, -40.0, 125.0))
+    # cooling before heating, or a run cut short, is no sweep
+    swapped = bh.drift_problems(drift_record(heat=53e-6, cool=30e-6), 12, -40.0, 125.0)
+    assert swapped == ["the temperature sweep did not run to its end"]
+    short = drift_record()
+    short["timed_out"] = True
+    assert bh.drift_problems(short, 12, -40.0, 125.0) == ["the temperature sweep did not run to its end"]
+    never = drift_record()
+    never["vcd"]["lock_d"] = (np.array([0.0]), np.array([0]))
+    assert bh.drift_problems(never, 12, -40.0, 125.0) == ["never locked"]

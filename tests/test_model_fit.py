@@ -262,3 +262,13 @@ def test_states_with_the_pump_off_or_missing_ratios_are_listed():
     missing = []
     model.in_lock({k: [(3, 40), (4, 35)] for k in range(12, 25)}, missing)
     assert missing == []
+
+
+def test_chain_step_gives_forty_steps_a_cycle_up_to_four_picoseconds():
+    assert mb.chain_step(8.93e9) == pytest.approx(2.7e-12)
+    assert mb.chain_step(6.25e9) == pytest.approx(4.0e-12)
+    assert mb.chain_step(3.0e9) == pytest.approx(4.0e-12)
+    assert mb.chain_step(12.5e9) == pytest.approx(2.0e-12)
+    for bad in (0.0, -1e9, float("nan")):
+        with pytest.raises(mb.BlockError):
+            mb.chain_step(bad)
