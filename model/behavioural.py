@@ -186,6 +186,12 @@ def deck(c, table, case, logic, osdi):
         extra.append(f"askew fb_d fb_late bh_skew")
     if skew:
         extra.append(f".model bh_skew d_buffer(rise_delay={abs(skew):.4g} fall_delay={abs(skew):.4g})")
+    if Path(logic).suffix == ".so":
+        order = [n for port in logic_ports(logic) for n in PORT_NAMES[port]]
+        cosim = f".model logic d_cosim simulation=\"{logic}\""
+    else:
+        order = RECORD
+        cosim = f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"]"
     lines = [
         "zaptile behavioural loop with the logic",
         f".param vdd={vdd} rspread={c['rspread']} cspread={c['cspread']} cwire={c['cwire']}",
@@ -199,8 +205,8 @@ def deck(c, table, case, logic, osdi):
         "init_phase=180 rise_delay=1p fall_delay=1p)",
         "",
         "* logic with its request program",
-        "alogic [hi_d lo_n_d fb_d ref_d] [" + " ".join(f"{n}_d" for n in RECORD) + "] logic",
-        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"]",
+        "alogic [hi_d lo_n_d fb_d ref_d] [" + " ".join(f"{n}_d" for n in order) + "] logic",
+        cosim,
         "aout [" + " ".join(f"{n}_d" for n in ANALOG_CONTROLS) + "] [" + " ".join(ANALOG_CONTROLS) + "] bh_dac",
         "",
         "* phase detector, pump, filter, preset, window",
@@ -276,6 +282,82 @@ def compile_logic(folder, rtl=None):
                           + [str(s) for s in sources], capture_output=True, text=True)
     if done.returncode != 0 or not out.is_file():
         raise ModelError("iverilog: " + (done.stdout + done.stderr).strip()[-600:])
+    return out
+
+
+# output ports of the request program and the logic's record names for their bits, MSB first
+PORT_NAMES = {"dout": OUTPUTS, "status": PROGRAM_OUT}
+_PORT = re.compile(r"VL_(IN|OUT|INOUT)(\d*|W)\(&(\w+),(\d+),(\d+)")
+
+
+def verilator_ports(header):
+    """(direction, word bits, name, msb, lsb) of each port of Verilator's model class, in its
+    order."""
+    ports = []
+    for kind, size, name, msb, lsb in _PORT.findall(header):
+        # the shim tests bits with an int shift, so a port must stay under 32 bits
+        if size in ("64", "W") or int(msb) - int(lsb) >= 31:
+            raise ModelError(f"port {name} is {int(msb) - int(lsb) + 1} bits wide; d_cosim takes 31 at most")
+        ports.append((kind, int(size or 32), name, int(msb), int(lsb)))
+    if not ports:
+        raise ModelError("Verilator's model has no ports")
+    return ports
+
+
+def logic_ports(library):
+    """Output ports of a Verilator build in the order that d_cosim gives their bits."""
+    path = Path(library).with_suffix(".ports")
+    if not path.is_file():
+        raise ModelError(f"no port list {path}")
+    names = path.read_text().split()
+    for name in names:
+        if name not in PORT_NAMES:
+            raise ModelError(f"{path}: unknown output port {name!r}")
+    if sorted(names) != sorted(PORT_NAMES):
+        raise ModelError(f"{path}: ports {names}, expected {sorted(PORT_NAMES)}")
+    return names
+
+
+def compile_logic_verilator(folder, rtl=None):
+    """The RTL under its request program as a d_cosim library built by Verilator into folder.
+    ngspice's Icarus bridge passes every change through a second thread, which costs a loop case
+    about 40% more cpu than this in-process model."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    rtl = ROOT / "rtl" if rtl is None else Path(rtl)
+    sources = sorted(rtl.glob("*.sv"))
+    if not sources or not (rtl / "zaptile_cosim.sv").is_file():
+        raise ModelError(f"no RTL with zaptile_cosim.sv in {rtl}")
+    sources = [str(s) for s in sources + [ROOT / "tb" / "zaptile_program.sv"]]
+    for tool in ("verilator", "g++", "ngspice"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"{tool} is not installed")
+    shim = Path(shutil.which("ngspice")).resolve().parent.parent / "share" / "ngspice" / "scripts" / "src"
+    if not (shim / "verilator_shim.cpp").is_file() or not (shim / "verilator_main.cpp").is_file():
+        raise ModelError(f"no d_cosim shim for Verilator in {shim}")
+    objects = folder / "verilator"
+    shutil.rmtree(objects, ignore_errors=True)
+    common = ["verilator", "--Mdir", str(objects), "--prefix", "Vlng", "--CFLAGS", "-fpic", "-Wno-fatal",
+              "-Wno-lint", "-Wno-style", "--top-module", "zaptile_program", "--cc"]
+
+    def run(command):
+        done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+        if done.returncode != 0:
+            raise ModelError(f"{command[0]}: " + (done.stdout + done.stderr).strip()[-600:])
+
+    # the shim includes headers that list the ports, written from the model class
+    run(common + sources)
+    ports = verilator_ports((objects / "Vlng.h").read_text())
+    for kind, file in (("IN", "inputs.h"), ("OUT", "outputs.h"), ("INOUT", "inouts.h")):
+        lines = [f"VL_DATA({bits},{name},{msb},{lsb})" for k, bits, name, msb, lsb in ports if k == kind]
+        (objects / file).write_text("\n".join(["/* generated from Vlng.h */"] + lines) + "\n")
+    run(common + ["--CFLAGS", f"-I{shim}", "--build", "--exe", str(shim / "verilator_main.cpp"),
+                  str(shim / "verilator_shim.cpp")] + sources)
+    out = folder / "zaptile_logic.so"
+    run(["g++", "--shared"] + [str(objects / n) for n in ("verilator_shim.o", "verilated.o", "verilated_threads.o",
+                                                          "Vlng__ALL.a")]
+        + ["-pthread", "-lpthread", "-o", str(out)])
+    out.with_suffix(".ports").write_text(" ".join(p[2] for p in ports if p[0] == "OUT") + "\n")
     return out
 
 
@@ -535,11 +617,13 @@ def read_record(folder, stop):
             "finished": finished, "timed_out": field_at(vcd, "timed_out", end) == 1}
 
 
-def run_cases(c, table, folder, cases, logic=None):
-    """Every case in a folder of its own under folder; returns {name: record}."""
+def run_cases(c, table, folder, cases, logic=None, verilator=False):
+    """Every case in a folder of its own under folder, the logic in Icarus or Verilator; returns
+    {name: record}."""
     folder = Path(folder)
     osdi = compile_osc(folder / "build")
-    logic = compile_logic(folder / "build") if logic is None else Path(logic)
+    if logic is None:
+        logic = (compile_logic_verilator if verilator else compile_logic)(folder / "build")
     out = {}
     for case in cases:
         out[case["name"]] = run_case(c, table, case, folder / case["name"], logic, osdi)
@@ -679,7 +763,7 @@ def drift_problems(record, k, cold, hot):
 
 def model_figures(c, table, folder, logic=None):
     """The behavioural rows of the model bench at corner c with the corner's band table."""
-    records = run_cases(c, table, folder, model_cases(c, table), logic)
+    records = run_cases(c, table, folder, model_cases(c, table), logic, verilator=True)
     return judge_model(c, table, records)
 
 

@@ -206,3 +206,42 @@ def test_drift_problems_of_a_held_lock_and_of_faults():
     never = drift_record()
     never["vcd"]["lock_d"] = (np.array([0.0]), np.array([0]))
     assert bh.drift_problems(never, 12, -40.0, 125.0) == ["never locked"]
+
+
+HEADER = """
+    VL_IN8(&din,3,0);
+    VL_OUT16(&status,14,0);
+    VL_OUT(&dout,26,0);
+"""
+
+
+def test_verilator_ports_in_the_order_of_the_model_class():
+    assert bh.verilator_ports(HEADER) == [("IN", 8, "din", 3, 0), ("OUT", 16, "status", 14, 0),
+                                          ("OUT", 32, "dout", 26, 0)]
+    for wide in ("VL_OUT64(&dout,41,0);", "VL_OUTW(&dout,95,0,3);", "VL_OUT(&dout,31,0);"):
+        with pytest.raises(bh.ModelError):
+            bh.verilator_ports(wide)
+    with pytest.raises(bh.ModelError):
+        bh.verilator_ports("class Vlng {};")
+
+
+def test_a_verilator_deck_lists_the_record_in_port_order(tmp_path):
+    library = tmp_path / "zaptile_logic.so"
+    library.with_suffix(".ports").write_text("status dout\n")
+    table = bh.load_table(CASES / "logic_table.json")
+    corner = {"vdd": 0.7, "rspread": 1.0, "cspread": 1.0, "cwire": 0.15e-15}
+    case = {"program": [("end",)], "stop": 1e-6}
+    text, _ = bh.deck(corner, table, case, library, tmp_path / "osc.osdi")
+    nodes = text.split("alogic [hi_d lo_n_d fb_d ref_d] [")[1].split("]")[0].split()
+    assert nodes[:3] == ["cool_d", "heat_d", "timed_out_d"] and nodes[15] == "busy_d" and nodes[-1] == "pd_n_d"
+    assert f'd_cosim simulation="{library}"' in text
+    text, _ = bh.deck(corner, table, case, tmp_path / "zaptile_logic", tmp_path / "osc.osdi")
+    nodes = text.split("alogic [hi_d lo_n_d fb_d ref_d] [")[1].split("]")[0].split()
+    assert nodes[0] == "busy_d" and nodes[27] == "cool_d"
+    for garbled in ("status\n", "dout status other\n", "dout dout\n"):
+        library.with_suffix(".ports").write_text(garbled)
+        with pytest.raises(bh.ModelError):
+            bh.deck(corner, table, case, library, tmp_path / "osc.osdi")
+    library.with_suffix(".ports").unlink()
+    with pytest.raises(bh.ModelError):
+        bh.deck(corner, table, case, library, tmp_path / "osc.osdi")
