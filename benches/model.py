@@ -128,16 +128,11 @@ def chain_power(c, laws, band):
 
 
 def pump(c, v_mid):
-    """Iu from the pump's operating points, and its current after code changes."""
+    """Iu from the pump's operating points. Its settling after code changes is the pfdcp bench's
+    code-step run: the model's pump has none."""
     currents, cpu_dc = mb.run_pump_dc(c, STEP_CODES, v_mid)
     units = [abs(currents[(side, k)]) / k for side in ("up", "dn") for k in STEP_CODES]
-    wave, cpu_step = mb.run_pump_step(c, STEP_CODES, v_mid)
-    low, high = STEP_CODES
-    times = mb.STEP_TIMES
-    rise = fc.step_settling(wave["time"], wave["i"], times[1] + 2 * mb.EDGE, times[2], currents[("up", high)])
-    fall = fc.step_settling(wave["time"], wave["i"], times[4] + 2 * mb.EDGE, times[5], currents[("dn", low)])
-    return {"iu": float(np.mean(units)), "units": units, "rise": rise, "fall": fall,
-            "cpu": np.nan_to_num(cpu_dc) + cpu_step}
+    return {"iu": float(np.mean(units)), "units": units, "cpu": np.nan_to_num(cpu_dc)}
 
 
 def segment_of(v, vdd):
@@ -247,11 +242,6 @@ def main():
     note(f"pump: Iu {pumped['iu'] * 1e6:.4f} uA from codes {STEP_CODES} up and down "
          f"(per unit " + " ".join(f"{u * 1e6:.4f}" for u in pumped["units"]) + " uA); "
          f"vdd/700k/rspread is {vdd / 700e3 / c['rspread'] * 1e6:.4f} uA")
-    spans = (mb.STEP_TIMES[2] - mb.STEP_TIMES[1], mb.STEP_TIMES[5] - mb.STEP_TIMES[4])
-    for name, s, span in (("up, code 12 to 127", pumped["rise"], spans[0]),
-                          ("down, code 127 to 12", pumped["fall"], spans[1])):
-        note(f"pump settling, {name}: tau {s['tau'] * 1e9:.3f} ns, outside 5% of the settled current until "
-             f"{s['settle'] * 1e9:.2f} ns, error {100 * s['error']:+.1f}% after {span * 1e9:.0f} ns")
 
     b12 = fc.choose_band(laws, vdd, 12 * FREF)
     b24 = fc.choose_band(laws, vdd, 24 * FREF)
@@ -300,8 +290,7 @@ def main():
          f"{np.max(widths) * 1e12:.1f} ps)")
 
     table = fc.table(vdd, laws, cold=ends[-40.0], hot=ends[125.0], tau=tau, extra={
-        "corner": c["name"], "temp": c["temp"], "iu": pumped["iu"], "treset": treset, "filter": filt,
-        "pump_settle": {"rise": pumped["rise"], "fall": pumped["fall"]}})
+        "corner": c["name"], "temp": c["temp"], "iu": pumped["iu"], "treset": treset, "filter": filt})
     (c["dir"] / "table.json").write_text(json.dumps(table, indent=1))
 
     # power at 6.0 GHz

@@ -1,5 +1,5 @@
 """Block runs of the model bench: the oscillator chain stepped through bands and control
-voltages, the pump after a code change, and the phase detector and pump at lock."""
+voltages, the pump's operating points, and the phase detector and pump at lock."""
 
 import re
 from pathlib import Path
@@ -193,16 +193,6 @@ def pump_nets(code):
     ]
 
 
-def code_drivers(codes, times, vdd):
-    """Pump code bits pc6..pc0 through kit inverters, stepping through codes at times."""
-    out, nets = [], []
-    for bit in range(6, -1, -1):
-        levels = [0.0 if (k >> bit) & 1 else vdd for k in codes]
-        out.append(ld.driver(f"pc{bit}", stepped_pwl(levels, times), f"pc{bit}"))
-        nets.append(f"pc{bit}")
-    return out, nets
-
-
 def edge_pwl(rises, vdd, stop):
     return ld.clock_pwl(rises, vdd, stop, invert=True)
 
@@ -227,45 +217,6 @@ def run_with_retries(text, name, folder):
                 if log.is_file() and "timestep too small" in log.read_text().lower():
                     break
     raise error
-
-
-# the down side mirrors Iu straight and settles in about a nanosecond, so it gets a short span
-STEP_TIMES = (0.5e-9, 1.5e-9, 11.5e-9, 12.5e-9, 13.0e-9, 17.0e-9)
-
-
-def pump_step_deck(c, codes, vhold):
-    """Up held on while the code steps from codes[0] to codes[1], then down held on while it
-    steps back; vctrl is held at vhold. The reference rises once and fb twice: the first fb
-    edge resets the phase detector, the second sets down."""
-    vdd = c["vdd"]
-    ref_rise, step_up, fb_reset, fb_set, step_down, stop = STEP_TIMES
-    drivers, bits = code_drivers([codes[0], codes[1], codes[0]], [0.0, step_up, step_down], vdd)
-    body = "\n".join([
-        *supply_lines(PUMP_SUPPLIES, None),
-        ld.driver("ref", edge_pwl([ref_rise], vdd, stop), "ref"),
-        ld.driver("fb", edge_pwl([fb_reset, fb_set], vdd, stop), "fb"),
-        *drivers,
-        *pump_nets(bits),
-        f"vhold vctrl vss {vhold:.6f}",
-        ".options method=trap {solver}",
-        ld.control(None, f"tran 1p {stop:.4e} 0 {{step}}", ["i(vhold)", "v(up)", "v(dn)"], "pump.txt"),
-    ])
-    return spicerun.deck("zaptile model fit: pump after code changes", body, c)
-
-
-def run_pump_step(c, codes, vhold):
-    """The pump's current into vctrl (i), up and dn; the phase detector must hold up, then dn."""
-    folder = c["dir"] / "pump_step"
-    log = run_with_retries(pump_step_deck(c, codes, vhold), "pump_step", folder)
-    wave = spicerun.read_wrdata(folder / "pump.txt", ["i", "up", "dn"])
-    stop = STEP_TIMES[-1]
-    spicerun.reached_end(wave["time"], stop)
-    t = wave["time"]
-    for side, start, end in (("up", STEP_TIMES[0] + 0.3e-9, STEP_TIMES[2]), ("dn", STEP_TIMES[3] + 0.3e-9, stop)):
-        held = wave[side][(t > start) & (t < end)]
-        if len(held) == 0 or np.min(held) < 0.5 * c["vdd"]:
-            raise BlockError(f"pump_step: the phase detector's {side} output did not stay high")
-    return wave, ld.cpu_seconds(log)
 
 
 def pump_dc_deck(c, codes, vhold):

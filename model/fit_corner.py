@@ -1,5 +1,5 @@
 """Model parameters of one corner from its block runs: band laws and table, band choice and pump
-trim as the logic makes them, pump settling and the PFD's reset pulse."""
+trim as the logic makes them, and the PFD's reset pulse."""
 
 import numpy as np
 
@@ -149,30 +149,6 @@ def filter_values(freq, vctrl, vc1, vtune):
     if tau1 <= 0 or tau2 <= 0:
         raise FitError("filter time constants must be positive")
     return {"r1": tau1 / c1, "c1": c1, "c2": c2, "r2": tau2 / c3, "c3": c3}
-
-
-def step_settling(time, current, step, end, final):
-    """Settling of a current after a step at step towards its settled value final: the area
-    between them up to end over the jump (a time constant), the last time it was off by 5% of
-    final or more, and its error at end as a share of final."""
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.shape != current.shape or time.ndim != 1 or len(time) < 10:
-        raise FitError("need equal arrays of ten samples or more")
-    if not (np.all(np.isfinite(current)) and np.isfinite(final) and final != 0):
-        raise FitError("current and its settled value must be finite, the value not zero")
-    if step <= time[0] or end > time[-1] or end <= step:
-        raise FitError("the step's span lies outside the waveform")
-    before = float(np.interp(step, time, current))
-    jump = final - before
-    if abs(jump) < 0.05 * abs(final):
-        raise FitError("the current hardly moves at the step")
-    grid = np.linspace(step, end, 4001)
-    i = np.interp(grid, time, current)
-    tau = float(np.trapezoid(final - i, grid) / jump)
-    off = np.nonzero(np.abs(i - final) >= 0.05 * abs(final))[0]
-    settle = float(grid[off[-1]] - step) if len(off) else 0.0
-    return {"tau": tau, "settle": settle, "error": float(i[-1] / final - 1)}
 
 
 def pulse_widths(time, wave, level, start=0.0):

@@ -126,34 +126,6 @@ def test_walk_stays_in_a_band_that_still_brackets_the_target():
             assert 12 <= code <= 127
 
 
-def test_step_settling_of_a_known_exponential():
-    t = np.arange(0, 20e-9, 5e-12)
-    tau = 1.5e-9
-    final = 120e-6
-    i = np.where(t < 2e-9, 12e-6, final - (final - 12e-6) * np.exp(-(t - 2e-9) / tau))
-    s = fc.step_settling(t, i, 2e-9, 20e-9, final)
-    assert s["tau"] == pytest.approx(tau, rel=0.02)
-    assert s["settle"] == pytest.approx(tau * np.log((final - 12e-6) / (0.05 * final)), rel=0.02)
-    assert abs(s["error"]) < 1e-4
-    down = fc.step_settling(t, -i, 2e-9, 20e-9, -final)
-    assert down["tau"] == pytest.approx(tau, rel=0.02)
-    short = fc.step_settling(t, i, 2e-9, 3e-9, final)
-    assert short["error"] == pytest.approx(-(final - 12e-6) * np.exp(-1e-9 / tau) / final, rel=0.01)
-
-
-def test_step_settling_refuses_bad_input():
-    t = np.arange(0, 10e-9, 5e-12)
-    i = np.full_like(t, 1e-5)
-    with pytest.raises(fc.FitError):
-        fc.step_settling(t, i, 2e-9, 9e-9, 1.001e-5)
-    with pytest.raises(fc.FitError):
-        fc.step_settling(t, i, 2e-9, 12e-9, 2e-5)
-    bad = i.copy()
-    bad[100] = np.nan
-    with pytest.raises(fc.FitError):
-        fc.step_settling(t, bad, 2e-9, 9e-9, 2e-5)
-
-
 def test_pulse_widths_of_known_pulses():
     t = np.arange(0, 10e-9, 1e-12)
     wave = np.zeros_like(t)
