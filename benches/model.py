@@ -59,17 +59,16 @@ def sweep(c, name, bands, guesses, fastest, temp=None, fractions=fc.TAPS):
     each tap]}, the largest vreg minus vtune, and ngspice's cpu s. A segment with too few edges
     reruns the sweep once with segments sized for half the guessed frequencies."""
     try:
-        found = sweep_once(c, name, bands, guesses, fastest, temp, fractions)
+        freqs, offset, cpu, step = sweep_once(c, name, bands, guesses, fastest, temp, fractions)
     except measure.MeasureError as exc:
         note(f"{name}: {exc}; the sweep runs again with longer segments")
         halved = {b: [f / 2 for f in guesses[b]] for b in bands}
-        freqs, offset, cpu = sweep_once(c, name + "_long", bands, halved, fastest, temp, fractions)
-        found = freqs, offset, cpu + mb.last_cpu(c["dir"] / name)
-    step = mb.chain_step(fastest)
-    top = max(max(f) for f in found[0].values())
+        freqs, offset, cpu, step = sweep_once(c, name + "_long", bands, halved, fastest, temp, fractions)
+        cpu += mb.last_cpu(c["dir"] / name)
+    top = max(max(f) for f in freqs.values())
     note(f"{name}: step {step * 1e12:.1f} ps, {1 / (step * top):.0f} steps a cycle at its fastest, "
          f"{top / 1e9:.3f} GHz")
-    return found
+    return freqs, offset, cpu
 
 
 def sweep_once(c, name, bands, guesses, fastest, temp, fractions):
@@ -79,14 +78,14 @@ def sweep_once(c, name, bands, guesses, fastest, temp, fractions):
         for k in (range(len(taps)) if i % 2 == 0 else reversed(range(len(taps)))):
             segments.append((band, taps[k], mb.dwell(guesses[band][k])))
             order.append((band, k))
-    wave, starts, _, cpu = mb.run_chain(c, name, segments, 12, fastest, temp)
+    wave, starts, _, cpu, step = mb.run_chain(c, name, segments, 12, fastest, temp)
     freqs = {band: [0.0] * len(taps) for band in bands}
     offsets = []
     for (band, k), start, (_, _, length) in zip(order, starts, segments):
         f, vreg, vtune = mb.segment_frequency(wave, start, start + length, c["vdd"])
         freqs[band][k] = f
         offsets.append(vreg - vtune)
-    return freqs, float(max(offsets, key=abs)), cpu
+    return freqs, float(max(offsets, key=abs)), cpu, step
 
 
 def loads(c, laws, b12, b24):
@@ -100,7 +99,8 @@ def loads(c, laws, b12, b24):
         segments += [(band, v, POLE_LEAD + mb.dwell(ratio * FREF)), (band, v + POLE_STEP, POLE_DWELL),
                      (band, v - POLE_STEP, POLE_DWELL), (band, v, POLE_DWELL + POLE_TAIL)]
     fastest = max(fit_osc.tuning(laws[band], v + POLE_STEP) for band, v in points.values())
-    wave, starts, _, cpu = mb.run_chain(c, "fit_pole", segments, 12, fastest)
+    wave, starts, _, cpu, step = mb.run_chain(c, "fit_pole", segments, 12, fastest)
+    note(f"fit_pole: step {step * 1e12:.1f} ps")
     tau, check = {}, {}
     for n, ratio in enumerate(points):
         first = 4 * n
@@ -118,8 +118,9 @@ def chain_power(c, laws, band):
     vdd = c["vdd"]
     v = fit_osc.lock_voltage(laws[band], POWER_RATIO * FREF)
     length = mb.SETTLE + 0.5e-9 + POWER_SPAN
-    wave, starts, stop, cpu = mb.run_chain(c, "power_chain", [(band, v, length)], POWER_RATIO,
-                                           POWER_RATIO * FREF, counters=True)
+    wave, starts, stop, cpu, step = mb.run_chain(c, "power_chain", [(band, v, length)], POWER_RATIO,
+                                              POWER_RATIO * FREF, counters=True)
+    note(f"power_chain: step {step * 1e12:.1f} ps")
     f, _, _ = mb.segment_frequency(wave, starts[0], stop, vdd)
     fb = measure.crossings(wave["time"], wave["fb"], vdd / 2, "rise")
     fb = fb[fb > starts[0] + mb.SETTLE]

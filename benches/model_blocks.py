@@ -18,6 +18,7 @@ SETTLE = 0.3e-9
 # than 4 ps; against 2 ps, a 4 ps step reads a ring at 8.9 GHz 0.3% slow and one at 3.5 GHz 0.04%
 CYCLE_STEPS = 40
 CHAIN_STEP = 4e-12
+RETRY_STEP = 2e-12
 BLOCK_STEP = 5e-12
 
 CHAIN_SUPPLIES = ("bias", "reg", "ls", "buf", "psc", "cnt")
@@ -143,14 +144,25 @@ def check_temperature(log, temp):
 
 def run_chain(c, name, segments, ratio, fastest, temp=None, counters=False):
     """Run a chain deck whose fastest segment runs at about fastest (Hz); returns the waveforms,
-    segment starts, end time and ngspice's cpu s."""
-    text, starts, stop = chain_deck(c, segments, ratio, name, chain_step(fastest), temp, counters)
+    segment starts, end time, ngspice's cpu s and the step it ran at."""
     folder = c["dir"] / name
-    log = spicerun.run(text, name, folder)
+    cpu = 0.0
+    # at ff the band drivers can stop a step over 2 ps (timestep too small), so such a run is
+    # repeated at 2 ps
+    for step in sorted({chain_step(fastest), min(chain_step(fastest), RETRY_STEP)}, reverse=True):
+        text, starts, stop = chain_deck(c, segments, ratio, name, step, temp, counters)
+        try:
+            log = spicerun.run(text, name, folder)
+            break
+        except spicerun.SimulationError:
+            failed = folder / f"{name}.log"
+            if step <= RETRY_STEP or not failed.is_file() or "timestep too small" not in failed.read_text().lower():
+                raise
+            cpu += last_cpu(folder)
     wave = spicerun.read_wrdata(folder / "chain.txt", CHAIN_NAMES)
     spicerun.reached_end(wave["time"], stop)
     check_temperature(log, c["temp"] if temp is None else temp)
-    return wave, starts, stop, ld.cpu_seconds(log)
+    return wave, starts, stop, cpu + ld.cpu_seconds(log), step
 
 
 def last_cpu(folder):

@@ -244,3 +244,39 @@ def test_chain_step_gives_forty_steps_a_cycle_up_to_four_picoseconds():
     for bad in (0.0, -1e9, float("nan")):
         with pytest.raises(mb.BlockError):
             mb.chain_step(bad)
+
+
+def chain_corner(tmp_path):
+    return {"vdd": VDD, "dir": tmp_path, "temp": 25.0, "header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp"}
+
+
+def fake_run(outcomes, steps):
+    """spicerun.run that fails with each log of outcomes in turn (None passes) and notes the step."""
+    def run(text, name, folder):
+        steps.append(float(text.split("tran 1p ")[1].split()[2]))
+        folder.mkdir(parents=True, exist_ok=True)
+        failure = outcomes.pop(0)
+        if failure:
+            (folder / f"{name}.log").write_text(failure)
+            raise mb.spicerun.SimulationError(failure)
+        t = np.linspace(0, 3e-9, 50)
+        np.savetxt(folder / "chain.txt", np.column_stack([x for _ in mb.CHAIN_NAMES for x in (t, t)]))
+        return "Doing analysis at TEMP = 25.000000\nTotal analysis time (seconds) = 1.5\n"
+    return run
+
+
+def test_a_chain_run_stopped_by_a_small_timestep_runs_again_at_two_picoseconds(tmp_path, monkeypatch):
+    steps = []
+    monkeypatch.setattr(mb.spicerun, "run", fake_run(["Timestep too small; time = 1.5e-09", None], steps))
+    *_, cpu, step = mb.run_chain(chain_corner(tmp_path), "pole", [(0, 0.3, 1.2e-9)], 12, 6.5e9)
+    assert steps == [3.8e-12, 2.0e-12] and step == 2.0e-12 and cpu == pytest.approx(1.5)
+
+    steps = []
+    monkeypatch.setattr(mb.spicerun, "run", fake_run([None], steps))
+    assert mb.run_chain(chain_corner(tmp_path), "pole", [(0, 0.3, 1.2e-9)], 12, 6.5e9)[-1] == 3.8e-12
+
+    # any other failure, or a failure at 2 ps, stands
+    for outcomes, fastest in ((["singular matrix"], 6.5e9), (["Timestep too small"], 12.5e9)):
+        monkeypatch.setattr(mb.spicerun, "run", fake_run(list(outcomes), []))
+        with pytest.raises(mb.spicerun.SimulationError):
+            mb.run_chain(chain_corner(tmp_path), "pole", [(0, 0.3, 1.2e-9)], 12, fastest)
