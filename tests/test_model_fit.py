@@ -280,3 +280,17 @@ def test_a_chain_run_stopped_by_a_small_timestep_runs_again_at_two_picoseconds(t
         monkeypatch.setattr(mb.spicerun, "run", fake_run(list(outcomes), []))
         with pytest.raises(mb.spicerun.SimulationError):
             mb.run_chain(chain_corner(tmp_path), "pole", [(0, 0.3, 1.2e-9)], 12, fastest)
+
+
+def test_segment_frequency_reads_an_even_count_of_alternating_periods():
+    # periods of 210 and 190 ps in turn: 5 GHz on average, 3 cycles would read 4.92 or 5.09 GHz
+    for first in (210e-12, 190e-12):
+        periods = np.resize([first, 400e-12 - first], 40)
+        rises = np.concatenate([[0.0], np.cumsum(periods)])
+        t = np.arange(0, rises[-1], 0.25e-12)
+        index = np.searchsorted(rises, t, side="right") - 1
+        high = (t - rises[index]) < 0.5 * periods[np.minimum(index, len(periods) - 1)]
+        wave = {"time": t, "clk_out": np.where(high, 0.7, 0.0), "vreg": np.zeros_like(t), "vtune": np.zeros_like(t)}
+        for stop in (0.85e-9, 1.05e-9, 1.25e-9):
+            got, _, _ = mb.segment_frequency(wave, 0.0, stop, 0.7, settle=0.01e-9)
+            assert got == pytest.approx(5.0e9, rel=2e-3)
