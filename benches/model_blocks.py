@@ -173,18 +173,18 @@ def last_cpu(folder):
 
 
 def segment_frequency(wave, start, stop, vdd, settle=SETTLE):
-    """clk_out's frequency from start + settle to stop, from an even number of whole cycles
-    between its rising edges and between its falling edges, and the mean vreg and vtune over the
-    same span. After a step the ring's period alternates by up to 7% from cycle to cycle, which an
-    odd count would leave in the reading."""
+    """clk_out's frequency from start + settle to stop, from the whole cycles between its rising
+    edges and between its falling edges, an even number of them where there are two or more, and
+    the mean vreg and vtune over the same span. After a step the ring's period alternates by up to
+    7% from cycle to cycle, which an odd count of two or three would leave in the reading."""
     cycles, span = 0, 0.0
     for edge in ("rise", "fall"):
         edges = measure.crossings(wave["time"], wave["clk_out"], vdd / 2, edge)
         edges = edges[(edges >= start + settle) & (edges <= stop)]
-        if len(edges) < 3:
+        if len(edges) < 2:
             raise measure.MeasureError(f"{len(edges)} {edge} edges of clk_out between "
-                                       f"{start + settle:.4g} and {stop:.4g} s, need 3")
-        whole = (len(edges) - 1) // 2 * 2
+                                       f"{start + settle:.4g} and {stop:.4g} s, need 2")
+        whole = max(1, (len(edges) - 1) // 2 * 2)
         cycles += whole
         span += edges[whole] - edges[0]
     inside = (wave["time"] >= start + settle) & (wave["time"] <= stop)
