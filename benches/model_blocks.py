@@ -176,7 +176,7 @@ def segment_frequency(wave, start, stop, vdd, settle=SETTLE):
     """clk_out's frequency from start + settle to stop, from the whole cycles between its rising
     edges and between its falling edges, an even number of them where there are two or more, and
     the mean vreg and vtune over the same span. After a step the ring's period alternates by up to
-    7% from cycle to cycle, which an odd count of two or three would leave in the reading."""
+    7% from cycle to cycle, which an odd count of cycles would leave in the reading."""
     cycles, span = 0, 0.0
     for edge in ("rise", "fall"):
         edges = measure.crossings(wave["time"], wave["clk_out"], vdd / 2, edge)
