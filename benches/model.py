@@ -246,7 +246,8 @@ def main():
 
     b12 = fc.choose_band(laws, vdd, 12 * FREF)
     b24 = fc.choose_band(laws, vdd, 24 * FREF)
-    groups = [sorted({b + d for d in (-1, 0, 1)} & set(range(16))) for b in (b12, b24)]
+    # the logic's search can settle two bands above the band with most room (ff, K = 24: 8 against 6)
+    groups = [sorted({b + d for d in (-1, 0, 1, 2)} & set(range(16))) for b in (b12, b24)]
     if set(groups[0]) & set(groups[1]):
         groups = [sorted(set(groups[0]) | set(groups[1]))]
     drift_bands = sorted(set().union(*groups))
@@ -254,7 +255,7 @@ def main():
     own = {t: laws for t in (-40.0, 125.0) if t not in temps}
     code24 = fc.trim_code(fc.tap_counts(laws[b24], vdd), fc.WINDOW * POWER_RATIO / fc.COUNT_RATIO)
     v6 = fit_osc.lock_voltage(laws[b24], POWER_RATIO * FREF)
-    note(f"bands held at K = 12 and 24: {b12} and {b24}; drift fits for bands {drift_bands} at "
+    note(f"bands with most room at K = 12 and 24: {b12} and {b24}; drift fits for bands {drift_bands} at "
          f"{', '.join(f'{t:g} C' for t in temps)}")
 
     with ThreadPoolExecutor(2) as pool:
@@ -333,6 +334,9 @@ def main():
     spicerun.figure("power_mw", sum(blocks.values()) * 1e3)
 
     if figures:
+        unfitted = sorted(set(figures["drift_bands"]) - set(drift_bands))
+        if unfitted:
+            missing.append(f"the drift cases held band(s) {unfitted}, which have no law at -40 and 125 C")
         for name in ("relock_ns", "start_failures", "start_cases", "drift_failures", "drift_cases", "hop_us"):
             if np.isfinite(figures[name]):
                 spicerun.figure(name, figures[name])

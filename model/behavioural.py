@@ -735,6 +735,13 @@ def drift_sweep():
             ("drift", "cool"), ("wait", ramp), ("drift", "hold"), ("wait", dwell)]
 
 
+def bands_held(record, start):
+    """Every band that the logic held from start to the end of a record."""
+    vcd = record["vcd"]
+    times = {start} | {float(x) for n in FIELDS["band"] for x in vcd[n + "_d"][0] if start < x <= record["end"]}
+    return sorted({field_at(vcd, "band", t + 1e-12) for t in times} - {-1})
+
+
 def drift_problems(record, k, cold, hot):
     """Problems of a drift case: it must lock, then heat to hot and cool back to cold without
     losing lock or raising fail, and be locked at K before heating, before cooling and at its end."""
@@ -824,6 +831,7 @@ def judge_model(c, table, records):
 
     # drift
     drift_failures = 0
+    drift_bands = set()
     for k in (12, 24):
         r = records[f"drift_k{k}"]
         problems = drift_problems(r, k, *table["temps"])
@@ -833,11 +841,12 @@ def judge_model(c, table, records):
         first = edges(r["vcd"], "lock")
         if len(first):
             log += loop_state(c, table, r, k, first[0], r["end"])
+            drift_bands.update(bands_held(r, first[0]))
 
     finite = [x for x in relock if np.isfinite(x)]
     return {"relock_ns": max(relock) * 1e9 if relock else float("nan"),
             "start_failures": start_failures, "start_cases": 13,
             "drift_failures": drift_failures, "drift_cases": 2,
             "hop_us": max(hops) * 1e6 if hops else float("nan"),
-            "walk_codes": walk_codes, "log": log, "cpu_s": cpu,
+            "walk_codes": walk_codes, "log": log, "cpu_s": cpu, "drift_bands": sorted(drift_bands),
             "relock_steps": len(finite)}

@@ -245,3 +245,13 @@ def test_a_verilator_deck_lists_the_record_in_port_order(tmp_path):
     library.with_suffix(".ports").unlink()
     with pytest.raises(bh.ModelError):
         bh.deck(corner, table, case, library, tmp_path / "osc.osdi")
+
+
+def test_bands_held_after_lock():
+    record = drift_record()
+    bits = {"band3": [0, 1, 1], "band2": [0, 0, 0], "band1": [0, 0, 0], "band0": [0, 0, 1]}
+    for name, values in bits.items():
+        record["vcd"][f"{name}_d"] = (np.array([0.0, 10e-6, 40e-6]), np.array(values))
+    assert bh.bands_held(record, 25e-6) == [8, 9]
+    assert bh.bands_held(record, 5e-6) == [0, 8, 9]
+    assert bh.bands_held(record, 50e-6) == [9]
