@@ -1,5 +1,5 @@
 """Block runs of the model bench: the oscillator chain stepped through bands and control
-voltages, the pump after a code change, and the phase detector and pump at lock."""
+voltages, the pump's operating points, and the phase detector and pump at lock."""
 
 import re
 from pathlib import Path
@@ -14,7 +14,11 @@ FREF = 250e6
 EDGE = 20e-12
 LEAD = 1.5e-9
 SETTLE = 0.3e-9
-CHAIN_STEP = 2e-12
+# a chain run's largest step gives its fastest segment 40 steps a cycle, and no step is longer
+# than 4 ps; against 2 ps, a 4 ps step reads a ring at 8.9 GHz 0.3% slow and one at 3.5 GHz 0.04%
+CYCLE_STEPS = 40
+CHAIN_STEP = 4e-12
+RETRY_STEP = 2e-12
 BLOCK_STEP = 5e-12
 
 CHAIN_SUPPLIES = ("bias", "reg", "ls", "buf", "psc", "cnt")
@@ -75,7 +79,15 @@ def dwell(freq, periods=2.0):
     return SETTLE + (periods + 0.4) / freq
 
 
-def chain_deck(c, segments, ratio, title, temp=None, counters=False):
+def chain_step(fastest):
+    """Largest time step of a chain run whose fastest segment runs at about fastest (Hz), in
+    whole tenths of a picosecond."""
+    if not (np.isfinite(fastest) and fastest > 0):
+        raise BlockError(f"no time step for a fastest frequency of {fastest}")
+    return np.floor(min(CHAIN_STEP, 1 / (CYCLE_STEPS * fastest)) * 1e13) / 1e13
+
+
+def chain_deck(c, segments, ratio, title, step, temp=None, counters=False):
     """Bias, regulator, ring, shifter and buffer, the prescaler on ck6; segments are (band, vtune,
     dwell) after a start-up lead. With counters the P and S counters at ratio load the prescaler,
     else the counters' clock gates (1 fF) do. Each block has its own supply. Band bits reach the
@@ -117,7 +129,7 @@ def chain_deck(c, segments, ratio, title, temp=None, counters=False):
         lines.append(f".temp {temp:g}")
     saves = ["v(clk_out)", "v(vreg)", "v(vtune)", "v(fb)"] + [f"i(vsup_{n})" for n in CHAIN_SUPPLIES]
     lines += [".options method=trap",
-              ld.control(None, f"tran 1p {stop:.4e} 0 {CHAIN_STEP:.1e} uic", saves, "chain.txt")]
+              ld.control(None, f"tran 1p {stop:.4e} 0 {step:.1e} uic", saves, "chain.txt")]
     return spicerun.deck(f"zaptile model fit: {title}", "\n".join(lines), c), starts, stop
 
 
@@ -130,15 +142,27 @@ def check_temperature(log, temp):
         raise spicerun.SimulationError(f"the run was meant for {temp:g} C but ran at {found}")
 
 
-def run_chain(c, name, segments, ratio, temp=None, counters=False):
-    """Run a chain deck; returns the waveforms, segment starts, end time and ngspice's cpu s."""
-    text, starts, stop = chain_deck(c, segments, ratio, name, temp, counters)
+def run_chain(c, name, segments, ratio, fastest, temp=None, counters=False):
+    """Run a chain deck whose fastest segment runs at about fastest (Hz); returns the waveforms,
+    segment starts, end time, ngspice's cpu s and the step it ran at."""
     folder = c["dir"] / name
-    log = spicerun.run(text, name, folder)
+    cpu = 0.0
+    # at ff the band drivers can stop a step over 2 ps (timestep too small), so such a run is
+    # repeated at 2 ps
+    for step in sorted({chain_step(fastest), min(chain_step(fastest), RETRY_STEP)}, reverse=True):
+        text, starts, stop = chain_deck(c, segments, ratio, name, step, temp, counters)
+        try:
+            log = spicerun.run(text, name, folder)
+            break
+        except spicerun.SimulationError:
+            failed = folder / f"{name}.log"
+            if step <= RETRY_STEP or not failed.is_file() or "timestep too small" not in failed.read_text().lower():
+                raise
+            cpu += last_cpu(folder)
     wave = spicerun.read_wrdata(folder / "chain.txt", CHAIN_NAMES)
     spicerun.reached_end(wave["time"], stop)
     check_temperature(log, c["temp"] if temp is None else temp)
-    return wave, starts, stop, ld.cpu_seconds(log)
+    return wave, starts, stop, cpu + ld.cpu_seconds(log), step
 
 
 def last_cpu(folder):
@@ -150,7 +174,9 @@ def last_cpu(folder):
 
 def segment_frequency(wave, start, stop, vdd, settle=SETTLE):
     """clk_out's frequency from start + settle to stop, from the whole cycles between its rising
-    edges and between its falling edges, and the mean vreg and vtune over the same span."""
+    edges and between its falling edges, an even number of them where there are two or more, and
+    the mean vreg and vtune over the same span. After a step the ring's period alternates by up to
+    7% from cycle to cycle, which an odd count of cycles would leave in the reading."""
     cycles, span = 0, 0.0
     for edge in ("rise", "fall"):
         edges = measure.crossings(wave["time"], wave["clk_out"], vdd / 2, edge)
@@ -158,8 +184,9 @@ def segment_frequency(wave, start, stop, vdd, settle=SETTLE):
         if len(edges) < 2:
             raise measure.MeasureError(f"{len(edges)} {edge} edges of clk_out between "
                                        f"{start + settle:.4g} and {stop:.4g} s, need 2")
-        cycles += len(edges) - 1
-        span += edges[-1] - edges[0]
+        whole = max(1, (len(edges) - 1) // 2 * 2)
+        cycles += whole
+        span += edges[whole] - edges[0]
     inside = (wave["time"] >= start + settle) & (wave["time"] <= stop)
     return (cycles / span, float(np.mean(wave["vreg"][inside])), float(np.mean(wave["vtune"][inside])))
 
@@ -179,16 +206,6 @@ def pump_nets(code):
         ".nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rst)=0 v(xpfd.rstb)={vdd}",
         f"xcp vdd_cp vss up upb dn dnb {' '.join(code)} iu vctrl vdd chargepump",
     ]
-
-
-def code_drivers(codes, times, vdd):
-    """Pump code bits pc6..pc0 through kit inverters, stepping through codes at times."""
-    out, nets = [], []
-    for bit in range(6, -1, -1):
-        levels = [0.0 if (k >> bit) & 1 else vdd for k in codes]
-        out.append(ld.driver(f"pc{bit}", stepped_pwl(levels, times), f"pc{bit}"))
-        nets.append(f"pc{bit}")
-    return out, nets
 
 
 def edge_pwl(rises, vdd, stop):
@@ -215,45 +232,6 @@ def run_with_retries(text, name, folder):
                 if log.is_file() and "timestep too small" in log.read_text().lower():
                     break
     raise error
-
-
-# the down side mirrors Iu straight and settles in about a nanosecond, so it gets a short span
-STEP_TIMES = (0.5e-9, 1.5e-9, 11.5e-9, 12.5e-9, 13.0e-9, 17.0e-9)
-
-
-def pump_step_deck(c, codes, vhold):
-    """Up held on while the code steps from codes[0] to codes[1], then down held on while it
-    steps back; vctrl is held at vhold. The reference rises once and fb twice: the first fb
-    edge resets the phase detector, the second sets down."""
-    vdd = c["vdd"]
-    ref_rise, step_up, fb_reset, fb_set, step_down, stop = STEP_TIMES
-    drivers, bits = code_drivers([codes[0], codes[1], codes[0]], [0.0, step_up, step_down], vdd)
-    body = "\n".join([
-        *supply_lines(PUMP_SUPPLIES, None),
-        ld.driver("ref", edge_pwl([ref_rise], vdd, stop), "ref"),
-        ld.driver("fb", edge_pwl([fb_reset, fb_set], vdd, stop), "fb"),
-        *drivers,
-        *pump_nets(bits),
-        f"vhold vctrl vss {vhold:.6f}",
-        ".options method=trap {solver}",
-        ld.control(None, f"tran 1p {stop:.4e} 0 {{step}}", ["i(vhold)", "v(up)", "v(dn)"], "pump.txt"),
-    ])
-    return spicerun.deck("zaptile model fit: pump after code changes", body, c)
-
-
-def run_pump_step(c, codes, vhold):
-    """The pump's current into vctrl (i), up and dn; the phase detector must hold up, then dn."""
-    folder = c["dir"] / "pump_step"
-    log = run_with_retries(pump_step_deck(c, codes, vhold), "pump_step", folder)
-    wave = spicerun.read_wrdata(folder / "pump.txt", ["i", "up", "dn"])
-    stop = STEP_TIMES[-1]
-    spicerun.reached_end(wave["time"], stop)
-    t = wave["time"]
-    for side, start, end in (("up", STEP_TIMES[0] + 0.3e-9, STEP_TIMES[2]), ("dn", STEP_TIMES[3] + 0.3e-9, stop)):
-        held = wave[side][(t > start) & (t < end)]
-        if len(held) == 0 or np.min(held) < 0.5 * c["vdd"]:
-            raise BlockError(f"pump_step: the phase detector's {side} output did not stay high")
-    return wave, ld.cpu_seconds(log)
 
 
 def pump_dc_deck(c, codes, vhold):

@@ -24,7 +24,7 @@ TEMP_NOMINAL = 25.0
 OUTPUTS = ["busy", "fail", "lock", "wsel1", "wsel0", "sel2", "sel1", "sel0", "pre_en", "ld",
            "s1", "s0", "p2", "p1", "p0", "pc6", "pc5", "pc4", "pc3", "pc2", "pc1", "pc0",
            "band3", "band2", "band1", "band0", "pd_n"]
-PROGRAM_OUT = ["timed_out", "done", "band_limit3", "band_limit2", "band_limit1", "band_limit0",
+PROGRAM_OUT = ["cool", "heat", "timed_out", "done", "band_limit3", "band_limit2", "band_limit1", "band_limit0",
                "rst_n", "req_s1", "req_s0", "req_p2", "req_p1", "req_p0", "req"]
 RECORD = OUTPUTS + PROGRAM_OUT
 FIELDS = {"band": ["band3", "band2", "band1", "band0"],
@@ -34,7 +34,8 @@ FIELDS = {"band": ["band3", "band2", "band1", "band0"],
           "req_s": ["req_s1", "req_s0"],
           "band_limit": ["band_limit3", "band_limit2", "band_limit1", "band_limit0"]}
 PROGRAM_DEPTH = 256
-OPS = {"end": 0, "ratio": 1, "lock": 2, "wait": 3, "reset": 4, "limit": 5, "fail": 6, "target": 7, "until": 8}
+OPS = {"end": 0, "ratio": 1, "lock": 2, "wait": 3, "reset": 4, "limit": 5, "fail": 6, "target": 7, "until": 8,
+       "drift": 9}
 ANALOG_CONTROLS = ["done", "pd_n", "band3", "band2", "band1", "band0", "pc6", "pc5", "pc4", "pc3",
                    "pc2", "pc1", "pc0", "pre_en", "sel2", "sel1", "sel0", "wsel1", "wsel0"]
 ANALOG = ["cycles", "phase", "vc1", "vtune", "fosc", "kdiv", "temp"]
@@ -155,6 +156,8 @@ def program_words(steps):
             arg = int(step[1])
         elif op == "end":
             arg = 0
+        elif op == "drift":
+            arg = {"hold": 0, "heat": 1, "cool": 2}.get(step[1], -1)
         else:
             arg = int(step[1])
         if not 0 <= arg < 1 << 28:
@@ -168,7 +171,8 @@ def program_words(steps):
 
 def deck(c, table, case, logic, osdi):
     """The loop deck of one case: corner settings c, band table, case dict, compiled logic and
-    oscillator."""
+    oscillator. The temperature follows the case's temp points, or with "ramp" (cold, hot, rate in
+    C/s) starts cold and moves at rate while the program heats or cools."""
     stop = case["stop"]
     vdd = c["vdd"]
     skew = case.get("skew", 0.0)
@@ -182,6 +186,12 @@ def deck(c, table, case, logic, osdi):
         extra.append(f"askew fb_d fb_late bh_skew")
     if skew:
         extra.append(f".model bh_skew d_buffer(rise_delay={abs(skew):.4g} fall_delay={abs(skew):.4g})")
+    if Path(logic).suffix == ".so":
+        order = [n for port in logic_ports(logic) for n in PORT_NAMES[port]]
+        cosim = f".model logic d_cosim simulation=\"{logic}\""
+    else:
+        order = RECORD
+        cosim = f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"]"
     lines = [
         "zaptile behavioural loop with the logic",
         f".param vdd={vdd} rspread={c['rspread']} cspread={c['cspread']} cwire={c['cwire']}",
@@ -195,8 +205,8 @@ def deck(c, table, case, logic, osdi):
         "init_phase=180 rise_delay=1p fall_delay=1p)",
         "",
         "* logic with its request program",
-        "alogic [hi_d lo_n_d fb_d ref_d] [" + " ".join(f"{n}_d" for n in RECORD) + "] logic",
-        f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"]",
+        "alogic [hi_d lo_n_d fb_d ref_d] [" + " ".join(f"{n}_d" for n in order) + "] logic",
+        cosim,
         "aout [" + " ".join(f"{n}_d" for n in ANALOG_CONTROLS) + "] [" + " ".join(ANALOG_CONTROLS) + "] bh_dac",
         "",
         "* phase detector, pump, filter, preset, window",
@@ -208,7 +218,7 @@ def deck(c, table, case, logic, osdi):
         "xwin ref_d vc1 wsel1 wsel0 lo_n_d hi_d 0 zaptile_bwindow",
         "",
         "* regulator, ring and divider",
-        f"vtemp temp 0 {pwl(case.get('temp', [(0.0, TEMP_NOMINAL)]), stop)}",
+        *temperature(case, stop),
         "bband band 0 v=(8*v(band3)+4*v(band2)+2*v(band1)+v(band0))/vdd",
         "xk ld_d fb_d p2_d p1_d p0_d s1_d s0_d kdiv 0 zaptile_bratio",
         "nosc vtune band kdiv temp pd_n fb phase cycles vreg fosc vdd 0 osc",
@@ -217,7 +227,8 @@ def deck(c, table, case, logic, osdi):
         "afb [fb] [fb_d] bh_adc",
         "",
         f".ic v(phase)=0 v(cycles)=0 v(vc1)={0.58 * vdd:.4f} v(vctrl)={0.58 * vdd:.4f} "
-        f"v(vtune)={0.58 * vdd:.4f} v(vreg)={0.58 * vdd:.4f}",
+        f"v(vtune)={0.58 * vdd:.4f} v(vreg)={0.58 * vdd:.4f}"
+        + (f" v(temp)={_number(case['ramp'][0])}" if "ramp" in case else ""),
         ".options method=trap",
         ".control",
         f"pre_osdi {osdi}",
@@ -235,6 +246,22 @@ def deck(c, table, case, logic, osdi):
         ".end",
     ]
     return "\n".join(lines) + "\n", program_words(case["program"])
+
+
+def temperature(case, stop):
+    if "ramp" not in case:
+        return [f"vtemp temp 0 {pwl(case.get('temp', [(0.0, TEMP_NOMINAL)]), stop)}"]
+    cold, hot, rate = (float(x) for x in case["ramp"])
+    if not (cold < hot and rate > 0):
+        raise ModelError(f"temperature ramp {case['ramp']}: needs cold < hot and a positive rate")
+    # 1 pF takes 1 pA for each C/s
+    current = _number(rate * 1e-12)
+    return [
+        "atemp [heat_d cool_d] [heat cool] bh_dac",
+        "ctemp temp 0 1p",
+        f"btemp 0 temp i={current}*(v(heat) > vdd/2 && v(temp) < {_number(hot)} ? 1 : 0)"
+        f"-{current}*(v(cool) > vdd/2 && v(temp) > {_number(cold)} ? 1 : 0)",
+    ]
 
 
 # logic and oscillator builds
@@ -255,6 +282,82 @@ def compile_logic(folder, rtl=None):
                           + [str(s) for s in sources], capture_output=True, text=True)
     if done.returncode != 0 or not out.is_file():
         raise ModelError("iverilog: " + (done.stdout + done.stderr).strip()[-600:])
+    return out
+
+
+# output ports of the request program and the logic's record names for their bits, MSB first
+PORT_NAMES = {"dout": OUTPUTS, "status": PROGRAM_OUT}
+_PORT = re.compile(r"VL_(IN|OUT|INOUT)(\d*|W)\(&(\w+),(\d+),(\d+)")
+
+
+def verilator_ports(header):
+    """(direction, word bits, name, msb, lsb) of each port of Verilator's model class, in its
+    order."""
+    ports = []
+    for kind, size, name, msb, lsb in _PORT.findall(header):
+        # the shim tests bits with an int shift, so a port must stay under 32 bits
+        if size in ("64", "W") or int(msb) - int(lsb) >= 31:
+            raise ModelError(f"port {name} is {int(msb) - int(lsb) + 1} bits wide; d_cosim takes 31 at most")
+        ports.append((kind, int(size or 32), name, int(msb), int(lsb)))
+    if not ports:
+        raise ModelError("Verilator's model has no ports")
+    return ports
+
+
+def logic_ports(library):
+    """Output ports of a Verilator build in the order that d_cosim gives their bits."""
+    path = Path(library).with_suffix(".ports")
+    if not path.is_file():
+        raise ModelError(f"no port list {path}")
+    names = path.read_text().split()
+    for name in names:
+        if name not in PORT_NAMES:
+            raise ModelError(f"{path}: unknown output port {name!r}")
+    if sorted(names) != sorted(PORT_NAMES):
+        raise ModelError(f"{path}: ports {names}, expected {sorted(PORT_NAMES)}")
+    return names
+
+
+def compile_logic_verilator(folder, rtl=None):
+    """The RTL under its request program as a d_cosim library built by Verilator into folder.
+    ngspice's Icarus bridge passes every change through a second thread, which costs a loop case
+    about 40% more cpu than this in-process model."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    rtl = ROOT / "rtl" if rtl is None else Path(rtl)
+    sources = sorted(rtl.glob("*.sv"))
+    if not sources or not (rtl / "zaptile_cosim.sv").is_file():
+        raise ModelError(f"no RTL with zaptile_cosim.sv in {rtl}")
+    sources = [str(s) for s in sources + [ROOT / "tb" / "zaptile_program.sv"]]
+    for tool in ("verilator", "g++", "ngspice"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"{tool} is not installed")
+    shim = Path(shutil.which("ngspice")).resolve().parent.parent / "share" / "ngspice" / "scripts" / "src"
+    if not (shim / "verilator_shim.cpp").is_file() or not (shim / "verilator_main.cpp").is_file():
+        raise ModelError(f"no d_cosim shim for Verilator in {shim}")
+    objects = folder / "verilator"
+    shutil.rmtree(objects, ignore_errors=True)
+    common = ["verilator", "--Mdir", str(objects), "--prefix", "Vlng", "--CFLAGS", "-fpic", "-Wno-fatal",
+              "-Wno-lint", "-Wno-style", "--top-module", "zaptile_program", "--cc"]
+
+    def run(command):
+        done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+        if done.returncode != 0:
+            raise ModelError(f"{command[0]}: " + (done.stdout + done.stderr).strip()[-600:])
+
+    # the shim includes headers that list the ports, written from the model class
+    run(common + sources)
+    ports = verilator_ports((objects / "Vlng.h").read_text())
+    for kind, file in (("IN", "inputs.h"), ("OUT", "outputs.h"), ("INOUT", "inouts.h")):
+        lines = [f"VL_DATA({bits},{name},{msb},{lsb})" for k, bits, name, msb, lsb in ports if k == kind]
+        (objects / file).write_text("\n".join(["/* generated from Vlng.h */"] + lines) + "\n")
+    run(common + ["--CFLAGS", f"-I{shim}", "--build", "--exe", str(shim / "verilator_main.cpp"),
+                  str(shim / "verilator_shim.cpp")] + sources)
+    out = folder / "zaptile_logic.so"
+    run(["g++", "--shared"] + [str(objects / n) for n in ("verilator_shim.o", "verilated.o", "verilated_threads.o",
+                                                          "Vlng__ALL.a")]
+        + ["-pthread", "-lpthread", "-o", str(out)])
+    out.with_suffix(".ports").write_text(" ".join(p[2] for p in ports if p[0] == "OUT") + "\n")
     return out
 
 
@@ -514,11 +617,13 @@ def read_record(folder, stop):
             "finished": finished, "timed_out": field_at(vcd, "timed_out", end) == 1}
 
 
-def run_cases(c, table, folder, cases, logic=None):
-    """Every case in a folder of its own under folder; returns {name: record}."""
+def run_cases(c, table, folder, cases, logic=None, verilator=False):
+    """Every case in a folder of its own under folder, the logic in Icarus or Verilator; returns
+    {name: record}."""
     folder = Path(folder)
     osdi = compile_osc(folder / "build")
-    logic = compile_logic(folder / "build") if logic is None else Path(logic)
+    if logic is None:
+        logic = (compile_logic_verilator if verilator else compile_logic)(folder / "build")
     out = {}
     for case in cases:
         out[case["name"]] = run_case(c, table, case, folder / case["name"], logic, osdi)
@@ -533,7 +638,6 @@ HOP_TIMEOUT = 12000
 SETTLE_HOLD = 100e-9
 DRIFT_RAMP = 20e-6
 DRIFT_DWELL = 3e-6
-DRIFT_START = 45e-6
 
 
 def cold_start(k):
@@ -617,26 +721,62 @@ def model_cases(c, table):
         cases.append({"name": f"start_k{k}", "program": cold_start(k), "stop": 60e-6,
                       "temp": [(0.0, temp)]})
     cold, hot = table["temps"]
-    ramp = [(0.0, cold), (DRIFT_START, cold), (DRIFT_START + DRIFT_RAMP, hot),
-            (DRIFT_START + DRIFT_RAMP + DRIFT_DWELL, hot),
-            (DRIFT_START + 2 * DRIFT_RAMP + DRIFT_DWELL, cold)]
-    drift_stop = DRIFT_START + 2 * DRIFT_RAMP + 2 * DRIFT_DWELL
     for k in (12, 24):
-        cases.append({"name": f"drift_k{k}", "program": cold_start(k) + [("wait", 1 << 27)],
-                      "stop": drift_stop, "temp": ramp})
+        cases.append({"name": f"drift_k{k}", "program": cold_start(k) + drift_sweep(),
+                      "stop": (START_TIMEOUT + 1000) * TREF + 2 * (DRIFT_RAMP + DRIFT_DWELL),
+                      "ramp": (cold, hot, (hot - cold) / DRIFT_RAMP)})
     return cases
+
+
+def drift_sweep():
+    """Heat across the range, dwell, cool back and dwell; the ramps stop at the ends."""
+    ramp, dwell = round(DRIFT_RAMP / TREF), round(DRIFT_DWELL / TREF)
+    return [("drift", "heat"), ("wait", ramp), ("drift", "hold"), ("wait", dwell),
+            ("drift", "cool"), ("wait", ramp), ("drift", "hold"), ("wait", dwell)]
+
+
+def bands_held(record, start):
+    """Every band that the logic held from start to the end of a record."""
+    vcd = record["vcd"]
+    times = {start} | {float(x) for n in FIELDS["band"] for x in vcd[n + "_d"][0] if start < x <= record["end"]}
+    return sorted({field_at(vcd, "band", t + 1e-12) for t in times} - {-1})
+
+
+def drift_problems(record, k, cold, hot):
+    """Problems of a drift case: it must lock, then heat to hot and cool back to cold without
+    losing lock or raising fail, and be locked at K before heating, before cooling and at its end."""
+    vcd, analog, end = record["vcd"], record["analog"], record["end"]
+    first = edges(vcd, "lock")
+    if len(first) == 0:
+        return ["never locked"]
+    heat = edges(vcd, "heat", 1, first[0], end)
+    cool = edges(vcd, "cool", 1, first[0], end)
+    if record["timed_out"] or not record["finished"] or len(heat) != 1 or len(cool) != 1 or cool[0] < heat[0]:
+        return ["the temperature sweep did not run to its end"]
+    problems = []
+    reached = (float(np.interp(cool[0], analog["time"], analog["temp"])), float(analog["temp"][-1]))
+    if reached[0] < hot - 0.5 or reached[1] > cold + 0.5:
+        problems.append(f"the temperature reached {reached[0]:.1f} C and came back to {reached[1]:.1f} C")
+    falls = edges(vcd, "lock", 0, first[0], end)
+    rises = edges(vcd, "fail", 1, first[0], end)
+    if len(falls):
+        problems.append(f"lock lost {len(falls)} times, first at {falls[0] * 1e6:.2f} us")
+    if len(rises):
+        problems.append(f"fail raised at {rises[0] * 1e6:.2f} us")
+    for t in (heat[0], cool[0], end):
+        problems += [f"at {t * 1e6:.1f} us: {p}" for p in locked_at(record, t, k * FREF)]
+    return problems
 
 
 def model_figures(c, table, folder, logic=None):
     """The behavioural rows of the model bench at corner c with the corner's band table."""
-    records = run_cases(c, table, folder, model_cases(c, table), logic)
+    records = run_cases(c, table, folder, model_cases(c, table), logic, verilator=True)
     return judge_model(c, table, records)
 
 
 def judge_model(c, table, records):
     """The figures and log lines of the model bench from the runs of model_cases."""
     log = []
-    drift_stop = DRIFT_START + 2 * DRIFT_RAMP + 2 * DRIFT_DWELL
     cpu = sum(r["cpu_s"] for r in records.values())
     for name, r in records.items():
         log.append(f"{name}: {r['end'] * 1e6:.1f} us simulated, {r['cpu_s']:.1f} s cpu")
@@ -691,31 +831,22 @@ def judge_model(c, table, records):
 
     # drift
     drift_failures = 0
+    drift_bands = set()
     for k in (12, 24):
         r = records[f"drift_k{k}"]
-        first = edges(r["vcd"], "lock")
-        problems = []
-        if len(first) == 0:
-            problems.append("never locked")
-        else:
-            falls = edges(r["vcd"], "lock", 0, first[0], r["end"])
-            rises = edges(r["vcd"], "fail", 1, first[0], r["end"])
-            if len(falls):
-                problems.append(f"lock lost {len(falls)} times, first at {falls[0] * 1e6:.2f} us")
-            if len(rises):
-                problems.append(f"fail raised at {rises[0] * 1e6:.2f} us")
-            for t in (DRIFT_START, DRIFT_START + DRIFT_RAMP + DRIFT_DWELL, drift_stop):
-                problems += [f"at {t * 1e6:.1f} us: {p}" for p in locked_at(r, t, k * FREF)]
+        problems = drift_problems(r, k, *table["temps"])
         if problems:
             drift_failures += 1
         log.append(f"drift K = {k}: " + ("; ".join(problems) if problems else "held lock and frequency"))
+        first = edges(r["vcd"], "lock")
         if len(first):
             log += loop_state(c, table, r, k, first[0], r["end"])
+            drift_bands.update(bands_held(r, first[0]))
 
     finite = [x for x in relock if np.isfinite(x)]
     return {"relock_ns": max(relock) * 1e9 if relock else float("nan"),
             "start_failures": start_failures, "start_cases": 13,
             "drift_failures": drift_failures, "drift_cases": 2,
             "hop_us": max(hops) * 1e6 if hops else float("nan"),
-            "walk_codes": walk_codes, "log": log, "cpu_s": cpu,
+            "walk_codes": walk_codes, "log": log, "cpu_s": cpu, "drift_bands": sorted(drift_bands),
             "relock_steps": len(finite)}

@@ -126,34 +126,6 @@ def test_walk_stays_in_a_band_that_still_brackets_the_target():
             assert 12 <= code <= 127
 
 
-def test_step_settling_of_a_known_exponential():
-    t = np.arange(0, 20e-9, 5e-12)
-    tau = 1.5e-9
-    final = 120e-6
-    i = np.where(t < 2e-9, 12e-6, final - (final - 12e-6) * np.exp(-(t - 2e-9) / tau))
-    s = fc.step_settling(t, i, 2e-9, 20e-9, final)
-    assert s["tau"] == pytest.approx(tau, rel=0.02)
-    assert s["settle"] == pytest.approx(tau * np.log((final - 12e-6) / (0.05 * final)), rel=0.02)
-    assert abs(s["error"]) < 1e-4
-    down = fc.step_settling(t, -i, 2e-9, 20e-9, -final)
-    assert down["tau"] == pytest.approx(tau, rel=0.02)
-    short = fc.step_settling(t, i, 2e-9, 3e-9, final)
-    assert short["error"] == pytest.approx(-(final - 12e-6) * np.exp(-1e-9 / tau) / final, rel=0.01)
-
-
-def test_step_settling_refuses_bad_input():
-    t = np.arange(0, 10e-9, 5e-12)
-    i = np.full_like(t, 1e-5)
-    with pytest.raises(fc.FitError):
-        fc.step_settling(t, i, 2e-9, 9e-9, 1.001e-5)
-    with pytest.raises(fc.FitError):
-        fc.step_settling(t, i, 2e-9, 12e-9, 2e-5)
-    bad = i.copy()
-    bad[100] = np.nan
-    with pytest.raises(fc.FitError):
-        fc.step_settling(t, bad, 2e-9, 9e-9, 2e-5)
-
-
 def test_pulse_widths_of_known_pulses():
     t = np.arange(0, 10e-9, 1e-12)
     wave = np.zeros_like(t)
@@ -262,3 +234,63 @@ def test_states_with_the_pump_off_or_missing_ratios_are_listed():
     missing = []
     model.in_lock({k: [(3, 40), (4, 35)] for k in range(12, 25)}, missing)
     assert missing == []
+
+
+def test_chain_step_gives_forty_steps_a_cycle_up_to_four_picoseconds():
+    assert mb.chain_step(8.93e9) == pytest.approx(2.7e-12)
+    assert mb.chain_step(6.25e9) == pytest.approx(4.0e-12)
+    assert mb.chain_step(3.0e9) == pytest.approx(4.0e-12)
+    assert mb.chain_step(12.5e9) == pytest.approx(2.0e-12)
+    for bad in (0.0, -1e9, float("nan")):
+        with pytest.raises(mb.BlockError):
+            mb.chain_step(bad)
+
+
+def chain_corner(tmp_path):
+    return {"vdd": VDD, "dir": tmp_path, "temp": 25.0, "header": tmp_path / "h.sp", "netlist": tmp_path / "n.sp"}
+
+
+def fake_run(outcomes, steps):
+    """spicerun.run that fails with each log of outcomes in turn (None passes) and notes the step."""
+    def run(text, name, folder):
+        steps.append(float(text.split("tran 1p ")[1].split()[2]))
+        folder.mkdir(parents=True, exist_ok=True)
+        failure = outcomes.pop(0)
+        if failure:
+            (folder / f"{name}.log").write_text(failure)
+            raise mb.spicerun.SimulationError(failure)
+        t = np.linspace(0, 3e-9, 50)
+        np.savetxt(folder / "chain.txt", np.column_stack([x for _ in mb.CHAIN_NAMES for x in (t, t)]))
+        return "Doing analysis at TEMP = 25.000000\nTotal analysis time (seconds) = 1.5\n"
+    return run
+
+
+def test_a_chain_run_stopped_by_a_small_timestep_runs_again_at_two_picoseconds(tmp_path, monkeypatch):
+    steps = []
+    monkeypatch.setattr(mb.spicerun, "run", fake_run(["Timestep too small; time = 1.5e-09", None], steps))
+    *_, cpu, step = mb.run_chain(chain_corner(tmp_path), "pole", [(0, 0.3, 1.2e-9)], 12, 6.5e9)
+    assert steps == [3.8e-12, 2.0e-12] and step == 2.0e-12 and cpu == pytest.approx(1.5)
+
+    steps = []
+    monkeypatch.setattr(mb.spicerun, "run", fake_run([None], steps))
+    assert mb.run_chain(chain_corner(tmp_path), "pole", [(0, 0.3, 1.2e-9)], 12, 6.5e9)[-1] == 3.8e-12
+
+    # any other failure, or a failure at 2 ps, stands
+    for outcomes, fastest in ((["singular matrix"], 6.5e9), (["Timestep too small"], 12.5e9)):
+        monkeypatch.setattr(mb.spicerun, "run", fake_run(list(outcomes), []))
+        with pytest.raises(mb.spicerun.SimulationError):
+            mb.run_chain(chain_corner(tmp_path), "pole", [(0, 0.3, 1.2e-9)], 12, fastest)
+
+
+def test_segment_frequency_reads_an_even_count_of_alternating_periods():
+    # periods of 210 and 190 ps in turn: 5 GHz on average, 3 cycles would read 4.92 or 5.09 GHz
+    for first in (210e-12, 190e-12):
+        periods = np.resize([first, 400e-12 - first], 40)
+        rises = np.concatenate([[0.0], np.cumsum(periods)])
+        t = np.arange(0, rises[-1], 0.25e-12)
+        index = np.searchsorted(rises, t, side="right") - 1
+        high = (t - rises[index]) < 0.5 * periods[np.minimum(index, len(periods) - 1)]
+        wave = {"time": t, "clk_out": np.where(high, 0.7, 0.0), "vreg": np.zeros_like(t), "vtune": np.zeros_like(t)}
+        for stop in (0.85e-9, 1.05e-9, 1.25e-9):
+            got, _, _ = mb.segment_frequency(wave, 0.0, stop, 0.7, settle=0.01e-9)
+            assert got == pytest.approx(5.0e9, rel=2e-3)
