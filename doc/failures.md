@@ -373,3 +373,16 @@ an entry says otherwise.
 - **Two-cycle kick spacing in the noise budget** failed at tt with too few edges and moved the ISF
   at ss. It was not kept; the kick runs take 140 trap steps a cycle instead of 200, which moved the
   estimate by under 1% at tt and ss.
+- **A band-sweep tap read up to 3% differently between runs** (ff band 9 at 0.66 vdd: 8.043, then
+  7.793 GHz). Cause: after a step the ring's period alternated by 4 to 7% from cycle to cycle for
+  about 1 ns (the regulator's ringing, since compensated), and an odd number of cycles was read.
+  Fix: an even count of whole cycles where two or more fit, and the single whole cycle where only
+  one does (the pole run's K = 12 check segment).
+- **The ff pole and power runs stopped** with "timestep too small" at the band drivers near 1.5 ns
+  with a 3.6 to 4 ps step. Fix: such a run is repeated at 2 ps.
+- **A 42-bit Verilator output port gave wrong bits**, so the logic reported lock at 1 ns and timed
+  out. Cause: ngspice's Verilator shim reads bits with a 32-bit integer shift. Fix: the request
+  program's two ports stay under 32 bits, and the build refuses wider ports.
+- **Drift fits missed the logic's band at ff**: the fits covered bands 5 to 7 while the search took
+  band 8, so that case proved nothing. Fix: the fits reach two bands above the band with most room,
+  and the bench fails when a drift case holds a band with no temperature law.
