@@ -23,6 +23,8 @@ MIN_SETTLE = 150e-9
 OFFSET = 100e-12
 BAND_DWELL = 1.8e-9
 TUNE_DWELL = 2e-9
+# vreg comes within about 2 mV of a tap step 0.8 ns after it (compensated regulator, tt)
+TUNE_SETTLE = 1.0e-9
 # the pre-run's frequency is read after the filter has recovered from the chain's cold start
 PRE_WINDOW = 5e-9
 PRE_STOP = 13.5e-9
@@ -77,7 +79,7 @@ def fit_chain(c):
 
     text, stop = ld.tuning_deck(c, band, taps, TUNE_DWELL)
     d, cpu_tune = simulate(c, text, "fit_tuning", stop, ["clk_out", "vreg", "vtune"], "tuning.txt")
-    freqs = [window_frequency(d["time"], d["clk_out"], vdd / 2, ld.LEAD + i * TUNE_DWELL + 0.6e-9,
+    freqs = [window_frequency(d["time"], d["clk_out"], vdd / 2, ld.LEAD + i * TUNE_DWELL + TUNE_SETTLE,
                               ld.LEAD + (i + 1) * TUNE_DWELL - 0.05e-9) for i in range(len(taps))]
     law = fit_osc.fit_tuning(taps, freqs)
     residual = np.max(np.abs(fit_osc.tuning(law, taps) / np.array(freqs) - 1))

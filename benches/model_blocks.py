@@ -13,7 +13,9 @@ import spicerun
 FREF = 250e6
 EDGE = 20e-12
 LEAD = 1.5e-9
-SETTLE = 0.3e-9
+# the compensated regulator leaves vreg 10 to 29 mV off 0.3 ns after a tap step and within about
+# 2 mV after 0.8 ns (tt), so a segment is read from 0.9 ns on
+SETTLE = 0.9e-9
 # a chain run's largest step gives its fastest segment 40 steps a cycle, and no step is longer
 # than 4 ps; against 2 ps, a 4 ps step reads a ring at 8.9 GHz 0.3% slow and one at 3.5 GHz 0.04%
 CYCLE_STEPS = 40

@@ -386,3 +386,9 @@ an entry says otherwise.
 - **Drift fits missed the logic's band at ff**: the fits covered bands 5 to 7 while the search took
   band 8, so that case proved nothing. Fix: the fits reach two bands above the band with most room,
   and the bench fails when a drift case holds a band with no temperature law.
+- **Band laws out of order after the regulator was compensated** (tt: band 5's f0 above band 6's,
+  laws walked downward bending 20 to 30% more than those walked upward, the law off by -5.1% at the
+  K = 24 lock point). Cause: vreg was still 10 to 29 mV off 0.3 ns after a tap step, where the
+  segments were read from. Fix: segments are read from 0.9 ns on (within about 2 mV), which puts
+  f0 in order and the law within 1.6% at both lock points; the loop bench's tuning fit reads from
+  1.0 ns.
