@@ -22,8 +22,9 @@ PHASE_ERROR = 200e-12
 MIN_SETTLE = 150e-9
 OFFSET = 100e-12
 BAND_DWELL = 1.8e-9
-TUNE_DWELL = 2e-9
-# vreg comes within about 2 mV of a tap step 0.8 ns after it (compensated regulator, tt)
+# vreg comes within about 2 mV of a tap step 0.8 ns after it (compensated regulator, tt), and
+# the rest of a tap's dwell must hold three rising edges at about 2 GHz
+TUNE_DWELL = 3e-9
 TUNE_SETTLE = 1.0e-9
 # the pre-run's frequency is read after the filter has recovered from the chain's cold start
 PRE_WINDOW = 5e-9
