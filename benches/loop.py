@@ -35,9 +35,10 @@ SNAPSHOT_LEAD = 1.0e-9
 SETTLE_CYCLES = 3
 RESPONSE_CYCLES = 5
 TOP_NAMES = ["ref_clk", "fb", "clk_out", "vc1", "vctrl", "vtune", "vreg"]
-# the step response's model run at a 2 ps step stalled with no time point past 19.1 ns at ss;
-# at 1 ps it runs at every corner in about 5 cpu s
-MODEL_STEP = 1e-12
+# ngspice can stall at a fixed step with no time point past some instant (ss at 2 ps, tt at 1 ps
+# at 15.09 ns), so each step is tried for at most twice its time points before the next
+MODEL_STEPS = (1e-12, 3e-12, 4e-12)
+MODEL_POINTS = 2
 
 
 def note(text):
@@ -282,9 +283,22 @@ def model_step(c, osdi, fit, code, top):
     transistor run's first fb edge."""
     law = dict(fit["law"], f0=fit["law"]["f0"] * (1 + top["law_error"]))
     phi0 = -((top["first_fb"] * ld.FREF) % 1.0)
-    text = ld.behavioural_loop_deck(c, osdi, law, fit["tau"], code, top["initial"], top["rises"],
-                                    top["stop"], phi0=phi0, step=MODEL_STEP)
-    d, cpu = simulate(c, text, "model_step", top["stop"], ["ref", "fb", "vtune", "vc1"], "beh.txt")
+    lost = 0.0
+    for step in MODEL_STEPS:
+        text = ld.behavioural_loop_deck(c, osdi, law, fit["tau"], code, top["initial"], top["rises"],
+                                        top["stop"], phi0=phi0, step=step,
+                                        points=int(MODEL_POINTS * top["stop"] / step))
+        try:
+            d, cpu = simulate(c, text, "model_step", top["stop"], ["ref", "fb", "vtune", "vc1"], "beh.txt")
+            break
+        except (spicerun.SimulationError, measure.MeasureError) as exc:
+            logs = sorted((c["dir"] / "model_step").glob("*.log"))
+            spent = ld.cpu_seconds(logs[0].read_text()) if logs else float("nan")
+            lost += 0.0 if np.isnan(spent) else spent
+            note(f"model step at {step * 1e12:.0f} ps: {exc}; {spent:.1f} s cpu; the next step is tried")
+    else:
+        raise measure.MeasureError("the step response's model run stalled at every step tried")
+    cpu += lost
     ref, fb = edge_table(d, c["vdd"])
     if len(ref) != len(top["rises"]):
         raise measure.MeasureError(f"{len(ref)} reference edges in the model run, {len(top['rises'])} placed")

@@ -171,7 +171,7 @@ def vco_model(fit, tau, phi0, name="vco"):
             f"g2={fit['g2']:.6f} tau={tau:.4e} k={RATIO} fnom={RATIO * FREF:.6e} phi0={phi0:.6f}")
 
 
-def behavioural_loop_deck(c, osdi, fit, tau, code, start, ref_rises, stop, phi0=-0.45, step=None):
+def behavioural_loop_deck(c, osdi, fit, tau, code, start, ref_rises, stop, phi0=-0.45, step=None, points=None):
     """Behavioural PFD and pump, the same filter, the fitted oscillator; the filter starts at
     start, one voltage for every node or a dict of vc1, vctrl and vtune."""
     v = start if isinstance(start, dict) else {n: start for n in ("vc1", "vctrl", "vtune")}
@@ -188,7 +188,7 @@ def behavioural_loop_deck(c, osdi, fit, tau, code, start, ref_rises, stop, phi0=
         "cfb fb vss 0.5f",
         f".ic v(vc1)={v['vc1']:.6f} v(vctrl)={v['vctrl']:.6f} v(vtune)={v['vtune']:.6f} v(pherr)=0",
         ".options method=trap",
-        control(osdi, f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+        control(osdi, (f"stop after {points}\n" if points else "") + f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
                 ["v(ref)", "v(fb)", "v(vtune)", "v(vc1)"], "beh.txt"),
     ])
     return spicerun.deck("zaptile behavioural loop", body, c)

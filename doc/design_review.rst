@@ -28,13 +28,13 @@ are also listed in ``signoff/pending``.
      - high
      - ``pump_bias`` makes Iu = Vr/Rb with Rb of R1's kind; filter reshaped (fc/fz about 5, C1/C2 about 50, R2-C3 pole >= 20 fc, regulator >= 25 fc)
      - bandwidth and phase_margin rows at every ratio and corner; crossings run
-     - shown at the corners by the model bench (one CI run): bandwidth 6.97 to 9.26, 7.68 to 8.63 and 6.72 to 8.93 MHz and phase margin at least 60.8, 60.6 and 58.7 deg at tt, ss and ff over every ratio; open at the crossings (model bench not run there)
+     - shown at the corners by the model bench (one CI run): bandwidth 7.08 to 9.88, 8.47 to 9.40 and 8.53 to 10.34 MHz and phase margin at least 60.1, 59.4 and 59.2 deg at tt, ss and ff over every ratio; open at the crossings (model bench not run there)
    * - R3
      - Kvco of a ring on its supply is 26 to 43 GHz/V, so the first-cut filter gives 11 ps
      - high
      - Kvco taken from the osc bench; R1, R2 about 1 kOhm, C1 about 90 pF; regulator noise <= 5 nV/rtHz
      - jitter row (estimate) split by source
-     - open: jitter estimate 5.57, 5.27 and 4.43 ps at tt, ss and ff against 5 ps, split by source in the model bench's log (one CI run); regulator and ring over their shares
+     - shown in the model (one CI run): jitter estimate 2.89, 4.14 and 3.72 ps at tt, ss and ff against 5 ps, split by source, after the regulator's follower was scaled for noise (4.35 nV/rtHz at vreg at tt); the ring stays over its 1.5 ps share (2.0 to 3.7 ps), and the tt ring figure rests on a sparse ISF (doc/noise_budget.md)
    * - R4
      - calibration drives the ring past the divider's fmax, so a dynamic divider drops pulses and the loop locks up at a rail
      - high
@@ -118,7 +118,7 @@ are also listed in ``signoff/pending``.
      - high
      - internal loops settle within 10 ns of a code change or power-up (more bias current); the model's pump takes the fitted settling
      - pfdcp code step 12 to 127 and back, UP against DN 10 ns after the change (pump_step row)
-     - partly shown on the schematic (one CI run): UP against DN 10 ns after a code step 12 to 127 and back is within 0.17, 0.59 and 0.05% at tt, ss and ff (pump_step_mismatch); open at power-up, where the pump needs 20 to 40 ns
+     - partly shown on the schematic (one CI run): UP against DN 10 ns after a code step 12 to 127 and back is within 0.17, 0.59 and 0.05% at tt, ss and ff (pump_step_mismatch); open at power-up, where UP is 17.9, 15.9 and 8.7% short of DN 10 ns after pd_n rises (pump_powerup_mismatch row; nine start-up circuits tried, doc/failures.md)
    * - T2
      - both window comparators fire on every ref edge with vtune (1 pF behind R2) on their gates, a spur source at fref
      - medium

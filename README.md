@@ -51,31 +51,33 @@ reason in `signoff/pending`.
 
 | row | limit | tt | ss | ff | bench, view |
 |---|---|---|---|---|---|
-| range_low | <= 3.0 GHz | 1.95 | 1.87 | 2.25 | osc, schematic |
-| range_high | >= 6.0 GHz | 8.94 | 7.05 | 10.80 | osc, schematic |
-| band_overlap | >= 3 % | 128 | 89.8 | 140 | osc, schematic |
-| ring_reach | <= 12 GHz | 9.81 | 7.84 | 11.65 | osc, schematic |
-| ring_floor | >= 1.0 GHz | 1.51 | 1.41 | 1.81 | osc, schematic |
-| osc_duty (project) | 45 to 55 % | 45.4 | 54.0 | 45.3 | osc, schematic |
-| osc_vreg_offset (project) | <= 10 mV | 4.67 | 8.04 | 5.46 | osc, schematic |
-| osc_floor_cold (project) | >= 1.0 GHz, >= 4 edges | | 1.28, 6 (at -40 C) | | osc, schematic |
+| range_low | <= 3.0 GHz | 1.94 | 1.82 | 2.24 | osc, schematic |
+| range_high | >= 6.0 GHz | 9.01 | 7.14 | 10.90 | osc, schematic |
+| band_overlap | >= 3 % | 130 | 93.2 | 144 | osc, schematic |
+| ring_reach | <= 12 GHz | 9.77 | 7.61 | 11.74 | osc, schematic |
+| ring_floor | >= 1.0 GHz | 1.49 | 1.33 | 1.80 | osc, schematic |
+| osc_duty (project) | 45 to 55 % | 45.7 | 54.2 | 45.9 | osc, schematic |
+| osc_vreg_offset (project) | <= 10 mV | 3.41 | 6.92 | 2.64 | osc, schematic |
+| osc_vreg_ringing (project) | <= 2 mV | 0.087 | 0.158 | 0.037 | osc, schematic |
+| osc_floor_cold (project) | >= 1.0 GHz, >= 4 edges | | 1.27, 6 (at -40 C) | | osc, schematic |
 | divider_speed, divider_margin | >= 12, 13.2 GHz | >= 13.2 | >= 13.2 | >= 13.2 | divider, schematic |
 | divider_low | <= 1.0 GHz | <= 0.5 | <= 0.5 | <= 0.5 | divider, schematic |
 | divider_reload (project) | 0 torn counts in 12 changes | 0 | 0 | 0 | divider, schematic |
-| static_phase_error | <= 40 ps | 7.13 | 11.6 | 6.19 | pfdcp, schematic |
+| static_phase_error | <= 40 ps | 7.14 | 11.7 | 6.21 | pfdcp, schematic |
 | pump_mismatch (project) | <= 5 % | 0.29 | 1.15 | 0.12 | pfdcp, schematic |
 | pump_step_mismatch (project) | <= 5 % | 0.17 | 0.59 | 0.05 | pfdcp, schematic |
-| static_phase_error_mismatch | <= 40 ps | 10.5 | 13.4 | 7.18 | pfdcp_mismatch, schematic (6 seeds) |
+| pump_powerup_mismatch (project) | <= 5 % | 17.9 (unmet) | 15.9 (unmet) | 8.72 (unmet) | pfdcp, schematic |
+| static_phase_error_mismatch | <= 40 ps | 10.6 | 13.5 | 7.19 | pfdcp_mismatch, schematic (6 seeds) |
 | preset_settle (project) | <= 100 ns | | 49.5 | | preset, schematic |
-| bandwidth | 6 to 14 MHz | 6.97 to 9.26 | 7.68 to 8.63 | 6.72 to 8.93 | model |
-| phase_margin | >= 50 deg | 60.8 | 60.6 | 58.7 | model |
-| relock | <= 400 ns | 288 | 344 | 233 | model |
+| bandwidth | 6 to 14 MHz | 7.08 to 9.88 | 8.47 to 9.40 | 8.53 to 10.34 | model |
+| phase_margin | >= 50 deg | 60.1 | 59.4 | 59.2 | model |
+| relock | <= 400 ns | 289 | 342 | 236 | model |
 | cold_start, cold_start_cases | 0 failures, 13 cases | 0 of 13 | 0 of 13 | 0 of 13 | model |
 | drift, drift_cases | 0 failures, 2 cases | 0 of 2 | 0 of 2 | 0 of 2 | model |
-| jitter (estimate) | <= 5 ps | 5.57 (unmet) | 5.27 (unmet) | 4.43 | model, noise budget |
-| jitter_stretch (estimate) | <= 4 ps | 5.57 | 5.27 | 4.43 | model, noise budget |
-| hop (stretch) | <= 2 us | 35.3 | 24.4 | 35.4 | model |
-| power | <= 13 mW | 0.40 | (0.34) | (0.52) | model, from block runs on the schematic |
+| jitter (estimate) | <= 5 ps | 2.89 | 4.14 | 3.72 | model, noise budget |
+| jitter_stretch (estimate) | <= 4 ps | 2.89 | 4.14 (unmet) | 3.72 | model, noise budget |
+| hop (stretch) | <= 2 us | 35.4 | 24.5 | 35.4 | model |
+| power | <= 13 mW | 0.56 | (0.50) | (0.68) | model, from block runs on the schematic |
 | lock_typical | <= 40 ps | -4.30 | | | loop, settling run (schematic and fitted model) |
 | lock_corners | <= 40 ps | -4.30 | 10.35 | -2.14 | loop, settling run (schematic and fitted model) |
 | lock_count | 0 | 0 | 0 | 0 | loop, whole top (schematic) |
@@ -88,17 +90,11 @@ reason in `signoff/pending`.
 
 Bandwidth and phase margin are printed for every ratio 12 to 24 after a walk up and down the range,
 with the band and code that the logic holds at each. Power leaves out the logic, whose power waits
-for the flow, and the reference driver; the oscillator chain draws 135 uW and the charge pump
-227 uW of the 0.40 mW at tt. The jitter is split by source in `doc/noise_budget.md`; the regulator
-(3.86 ps at tt) and the ring (3.69 ps) are over their shares of the first-cut budget.
-
-In that run the step response's model run at ss stalled at a 2 ps step and was stopped, so the
-loop bench at ss ended with an error after printing its figures, and the run's last line was
-SIGNOFF FAIL: the ss loop rows had no value, and the run's pending list was the one from before
-these results. The bench now runs the model step at 1 ps, which finishes at every corner in about
-5 CPU s. The ss figure of model_agreement above (5.0 %) comes from that run's ss model deck rerun
-alone at 1 ps, against the transistor edge errors that the run printed. Every other failing item
-of that run stands in `signoff/pending`.
+for the flow, and the reference driver; the oscillator chain draws 291 uW (its regulator's
+follower runs at 160 uA for noise) and the charge pump 227 uW of the 0.56 mW at tt. The jitter is
+split by source in `doc/noise_budget.md`: the ring gives 2.0, 3.7 and 3.2 ps at tt, ss and ff and
+the regulator 1.2 to 1.3 ps. The ring's share rests on seven kicks a node, and the tt figure is
+more likely near 3.8 ps in all than 2.9 ps (see the caveats there).
 
 ![tuning curves](doc/plots/tuning.png)
 

@@ -296,8 +296,12 @@ an entry says otherwise.
   source's 60 ps edge left `adc_bridge` edges a step apart at the 80 ps model step. Fix: the model's
   reference keeps a 20 ps edge.
 - **The step response's model run stalled at ss** at a 2 ps step: ngspice made no time point past
-  19.1 ns and ran until it was stopped, while 1, 3 and 4 ps finished in 1 to 5 CPU s. Fix: a 1 ps
-  step, which finishes at tt, ss and ff.
+  19.1 ns and ran until it was stopped, while 1, 3 and 4 ps finished in 1 to 5 CPU s. A 1 ps step
+  then stalled the same way at tt at 15.09 ns (0.5 ps as well), while 2, 3 and 4 ps finished. Fix:
+  each step (1, 3, then 4 ps) is tried with `stop after` twice its time points, and a run that
+  stops short moves on to the next step.
+- **Tuning fit read two edges at the lowest tap** after its read start moved to 1.0 ns for the
+  compensated regulator (tt and ff). Fix: 3 ns a tap.
 - **Edge errors still walk in the ten cycles in lock** (12.0 ps at tt, 11.0 ps at ff).
   - The restart's first edge came about 20 ps late at tt, because the reference edges were placed
     at the source and the 1 kOhm, 1 fF and kit-inverter driver delays ref_clk by 19 to 23 ps. Fix:

@@ -18,7 +18,7 @@ pump code and regulator pole fitted at the same corner. The jitter is the rms ph
 | divider and PFD | a stated white floor of -150 dBc/Hz at the PFD input, not simulated | K G / (1 + G) |
 
 The ring's sensitivity comes from one transient of the oscillator chain (bias, regulator, ring,
-level shifter, output buffer, with vc1 held at the lock point behind the loop filter) at 200 trap
+level shifter, output buffer, with vc1 held at the lock point behind the loop filter) at 140 trap
 steps a cycle. 21 kicks of 200 aC, 2 ps wide, go to ph, n1 and n2 in turn, three cycles apart, and
 each kick lands at a different phase of its node's cycle. Every edge of the kicked run is compared
 with the same edge of an unkicked twin run, so that a disturbance that both runs share, such as
@@ -39,41 +39,46 @@ The level shifter and output buffer are not included.
 ## Results
 
 Each column is the model bench at that corner in one clean CI run (`signoff run
-signoff/zaptile.toml`), which fits the corner on transistors and then calls the budget with the
-band, pump code and regulator pole that the fit gives at 6.0 GHz. Figures are estimates in ps rms
-from transistor `.noise` and the ISF.
+signoff/zaptile.toml`, the run named in the README), which fits the corner on transistors and then
+calls the budget with the band, pump code and regulator pole that the fit gives at 6.0 GHz. Figures
+are estimates in ps rms from transistor `.noise` and the ISF.
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| ring | 3.69 | 3.61 | 2.35 |
-| regulator | 3.86 | 3.56 | 3.46 |
-| R1 | 1.15 | 1.01 | 1.06 |
-| R2 | 1.07 | 0.95 | 0.98 |
+| ring | 2.02 | 3.71 | 3.22 |
+| regulator | 1.34 | 1.21 | 1.18 |
+| R1 | 1.15 | 0.99 | 1.04 |
+| R2 | 1.07 | 0.92 | 0.96 |
 | charge pump | 0.20 | 0.23 | 0.16 |
 | divider and PFD (stated floor) | 0.12 | 0.12 | 0.13 |
-| total | 5.57 | 5.27 | 4.43 |
-| budget CPU time (s) | 129 | 110 | 98 |
+| total | 2.89 | 4.14 | 3.72 |
+| budget CPU time (s) | 76 | 65 | 105 |
+
+The regulator gives 4.35, 5.58 and 3.42 nV/rtHz at vreg at 1 MHz at tt, ss and ff. Its follower
+was scaled to eight times its former current and widths (160 uA tail) for this, because the input
+pair and the pmos mirror gave about 6 nV/rtHz each at 10 uA a side, and the regulator was then the
+largest source (3.86 ps of 5.57 ps at tt). The constant-gm bias gives under 0.6 nV/rtHz. The ring
+remains over its first-cut share of 1.5 ps at every corner.
 
 The first-cut budget is 3 ps in all: ring 1.5, regulator 1.5, R1 1.2, R2 1.0, pump 0.8, divider and
-PFD 0.5. The regulator and the ring each exceed their share at every corner, and the total misses
-the 5 ps row at tt and ss. While the budget was built, on the earlier regulator, the regulator gave
-9.7 to 27.6 nV/rtHz at vreg at 1 MHz against the first-cut 5 nV/rtHz, with the constant-gm bias
-(its diode and mirror) and the OTA's input pair and mirror contributing about equally.
+PFD 0.5.
 
 ![phase noise by source at tt](plots/phase_noise.png)
 
 ## Caveats
 
-On the earlier regulator the unkicked twin showed the ring's period moving cycle to cycle with no
-noise at all: 159.0 to 171.7 ps at tt and 154.1 to 178.6 ps at ff, against 163.2 to 163.9 ps at ss. Its cause was an
-oscillation of vreg near 3.3 GHz. A transient of the regulator alone at tt (schematic, outside the
-benches), with a 6.3 kOhm resistive load and a 10 mV step on vtune, showed the same oscillation
-growing, faster with 2 kOhm. The twin comparison removes most of such a disturbance from the kick
-shifts. The current regulator has not been checked for the oscillation; if it remains, the
-regulator's `.noise` is taken about an operating point that is not stable in time.
+Each node's sensitivity rests on 7 kicks, interpolated linearly around the cycle, and the ISF of a
+ring is peaked, so the ring's share depends on where the kicks land. In the run above the tt kicks
+gave 3.0 to 4.7 ks/C rms against 6.6 to 7.5 ks/C at ss and ff, and a model-bench run at tt with the
+same circuit and an earlier fit gave the ring 3.19 ps and the total 3.79 ps. At ss a change of
+kick phase alone moved the ring's share between 2.2 and 3.9 ps. The tt total is therefore more
+likely near 3.8 ps than 2.9 ps. A kick run at ss with 100 aC instead of 200 aC (run once outside
+the bench) moved each node's rms sensitivity by 0.3 to 3.5%, so the kicks are small enough to be
+linear.
 
-Each node's sensitivity rests on 7 kicks, interpolated linearly around the cycle. A kick run at ss
-with 100 aC instead of 200 aC (run once outside the bench) moved each node's rms sensitivity by
-0.3 to 3.5%, so the kicks are small enough to be linear.
+The regulator without compensation rang near 3 GHz under the ring's load, which moved the ring's
+period by up to 12 ps from cycle to cycle in the unkicked twin. The compensated regulator leaves
+under 0.2 mV of ringing after a 10 mV step (osc bench), so its `.noise` is taken about a stable
+operating point.
 
 The figures above use the regulator pole that the model bench fits at the corner.
