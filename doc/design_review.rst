@@ -130,7 +130,7 @@ are also listed in ``signoff/pending``.
      - high
      - the ten cycles start after a closed-loop stretch on transistors; the edge deviation's trend is removed before its fref component is taken
      - loop bench: walk of the edge error over the ten cycles (lock_walk row)
-     - partly shown on the schematic (loop bench, one CI run): the whole top starts from its operating point; count 0, correction 1 and spur -55 to -68 dBc at every corner, but the walk of the ten edge errors is 12.0 ps at tt and 11.0 ps at ff against 10 ps (3.98 at ss), so lock_walk is open
+     - shown on the schematic (loop bench at tt, ss and ff, runs named in the README): the whole top starts from its operating point with the reference placed for its driver's delay and the lock voltage from whole divider cycles; count 0, correction 1, spur -59 to -72 dBc and the walk of the ten edge errors 1.8, 2.8 and 4.5 ps at tt, ss and ff (lock_walk)
    * - T4
      - unit sources in weak inversion and a single-unit replica: threshold offsets move UP against DN by about half (90.8 ps at tt); the bias amplifier's offset moves Iu by about 30%
      - high
@@ -142,7 +142,7 @@ are also listed in ``signoff/pending``.
      - high
      - a CPU budget of about 200 minutes, band sweeps in one run, full sweeps as make targets
      - CPU time of each bench in the README, from a clean run
-     - open: the README gives each bench's CPU time from a clean run; the whole run takes about 300 CPU minutes against about 200 (loop, model and divider benches and the model-row fault's three reruns over their shares)
+     - open: the README gives each bench's CPU time; the whole run takes about 295 CPU minutes against about 200 (loop, model and divider benches and the model-row fault's three reruns over their shares)
    * - T6
      - the loop bench's settling run stops with a timestep failure at ff
      - high
@@ -166,7 +166,7 @@ are also listed in ``signoff/pending``.
      - high
      - one whole-top run for the ten cycles, the correction and the step; faults aimed at one-corner rows or short benches; a cold start that searches at W = 64 and counts only the chosen band and its neighbours at W = 512
      - CPU time per bench in the README
-     - open: one whole-top run serves the ten cycles, the correction and the step, and the cold starts search at W = 64, but the run takes about 300 CPU minutes against about 200
+     - open: one whole-top run serves the ten cycles, the correction and the step, the cold starts search at W = 64 and the circuit faults are aimed at short benches where a row allows, but the run takes about 295 CPU minutes against about 200
    * - U2
      - a hop after drift targets a band that no longer reaches it; vctrl rails, lock never comes and fail stays low
      - high

@@ -39,15 +39,17 @@ logic loads that segment's code, and at the window's ends it steps the band with
 
 ## Results
 
-Figures of one `.ci/run` in a fresh clone with an empty HOME (`signoff run signoff/zaptile.toml`). No block
-is laid out. "Schematic" figures come from transistors with ideal R and C and estimated wire loads;
-"model" figures come from the behavioural loop with the logic's own RTL through d_cosim and the
-band table, Iu, reset pulse, regulator pole and filter that the model bench fits on transistors at
-the same corner; jitter is an estimate. `lock_typical` and `lock_corners` come from the loop
-bench's settling run (PFD, pump, biases, filter, preset and window on transistors, oscillator and
-divider as the model fitted at the corner), the other loop rows from one whole-top run on
-transistors started in lock. Every unmet row and every part not built yet is listed with its
-reason in `signoff/pending`.
+Figures of one `.ci/run` in a fresh clone with an empty HOME (`signoff run signoff/zaptile.toml`,
+commit b874e7a), except the loop rows, which come from `signoff sim signoff/zaptile.toml loop` at
+each corner on commit 91eed71 (the CI run's loop bench stopped at tt and ff in its tuning fit, fixed
+since). No block is laid out. "Schematic" figures come from transistors with ideal R and C and
+estimated wire loads; "model" figures come from the behavioural loop with the logic's own RTL
+through d_cosim and the band table, Iu, reset pulse, regulator pole and filter that the model bench
+fits on transistors at the same corner; jitter is an estimate. `lock_typical` and `lock_corners`
+come from the loop bench's settling run (PFD, pump, biases, filter, preset and window on
+transistors, oscillator and divider as the model fitted at the corner), the other loop rows from
+one whole-top run on transistors started in lock. Every unmet row and every part not built yet is
+listed with its reason in `signoff/pending`.
 
 | row | limit | tt | ss | ff | bench, view |
 |---|---|---|---|---|---|
@@ -78,13 +80,13 @@ reason in `signoff/pending`.
 | jitter_stretch (estimate) | <= 4 ps | 2.89 | 4.14 (unmet) | 3.72 | model, noise budget |
 | hop (stretch) | <= 2 us | 35.4 | 24.5 | 35.4 | model |
 | power | <= 13 mW | 0.56 | (0.50) | (0.68) | model, from block runs on the schematic |
-| lock_typical | <= 40 ps | -4.30 | | | loop, settling run (schematic and fitted model) |
-| lock_corners | <= 40 ps | -4.30 | 10.35 | -2.14 | loop, settling run (schematic and fitted model) |
+| lock_typical | <= 40 ps | -4.43 | | | loop, settling run (schematic and fitted model) |
+| lock_corners | <= 40 ps | -4.43 | 10.58 | -2.24 | loop, settling run (schematic and fitted model) |
 | lock_count | 0 | 0 | 0 | 0 | loop, whole top (schematic) |
 | lock_correction | 1 | 1 | 1 | 1 | loop, whole top (schematic) |
-| lock_walk (project) | <= 10 ps | 12.0 (unmet) | 3.98 | 11.0 (unmet) | loop, whole top (schematic) |
-| ref_spur | <= -33 dBc | -62.9 | -68.2 | -55.5 | loop, whole top (schematic) |
-| model_agreement | <= 20 % | 3.74 | 5.0 (see below) | 6.75 | loop, whole top (schematic) and model |
+| lock_walk (project) | <= 10 ps | 1.78 | 2.80 | 4.54 | loop, whole top (schematic) |
+| ref_spur | <= -33 dBc | -59.2 | -71.7 | -69.9 | loop, whole top (schematic) |
+| model_agreement | <= 20 % | 3.08 (see below) | 5.22 | 2.92 | loop, whole top (schematic) and model |
 | logic_bench, logic_cases | 0 failures, >= 8 cases | 0 of 13 | | | logic, model with the stated band table |
 | logic_reset, logic_reset_width | 0 unknown, >= 16 bits | 0 of 27 | | | logic, Icarus |
 
@@ -95,6 +97,10 @@ follower runs at 160 uA for noise) and the charge pump 227 uW of the 0.56 mW at 
 split by source in `doc/noise_budget.md`: the ring gives 2.0, 3.7 and 3.2 ps at tt, ss and ff and
 the regulator 1.2 to 1.3 ps. The ring's share rests on seven kicks a node, and the tt figure is
 more likely near 3.8 ps in all than 2.9 ps (see the caveats there).
+
+The tt loop run's model step stalled at 1 ps and was stopped. The bench now tries 1, 3 and 4 ps in
+turn, each stopped after twice its time points; its tt model_agreement above (3.08 %) comes from
+that run's model deck rerun alone at 3 ps, against the transistor run's edges.
 
 ![tuning curves](doc/plots/tuning.png)
 
@@ -116,7 +122,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 - `make` runs the closed loop at the typical corner (`signoff sim signoff/zaptile.toml loop
   --corner tt`), prints its rows and plots the lock transient and the step response to
   `doc/plots/lock.png` and `doc/plots/step.png`, whatever the rows say. It fails only when the
-  bench does not finish (a simulation error or a missing waveform). It takes about 46 CPU minutes,
+  bench does not finish (a simulation error or a missing waveform). It takes about 45 to 50 CPU minutes,
   one ngspice process at a time.
 - `make check` is what CI runs (`.ci/run` installs what it needs and calls it): the tests of the
   project's own measurement code, the logic's lint and testbenches, then `signoff run
@@ -144,25 +150,27 @@ fitted at that corner, then one run of the whole top on transistors, started fro
 point with the oscillator chain and divider held at a snapshot of a short pre-run, for three
 cycles of settling, ten cycles in lock and five after a 100 ps reference step.
 
-CPU seconds of each bench in the clean CI run (ngspice's own count, as each bench prints it; the
-run used `signoff run -j 8` on 8 cores and took 90 minutes of wall time and 309 CPU minutes in
-all):
+CPU seconds of each bench (ngspice's own count, as each bench prints it). The CI run above used
+`signoff run -j 8` on 8 cores and took 81 minutes of wall time and 206 CPU minutes, with the loop
+bench stopped early at tt and ff; the loop figures come from the separate runs named above.
 
 | bench | what it runs | tt | ss | ff |
 |---|---|---|---|---|
-| loop | fit, model, settling run, pre-run, whole top, model step | 2741 | 2749 | 2353 |
-| model | band table, pump, pole, power and drift runs on transistors, behavioural cases with the logic, noise budget | 1013 | 935 | 1034 |
-| osc | bands stepped at both window ends and the control's extremes, the cold floor at ss | 170 | 183 | 177 |
-| divider | every ratio at 13.2 GHz with twelve P and S changes, K = 13 at 0.5 GHz | 564 | 531 | 802 |
-| pfdcp | static phase error at codes 12, 41, 127 over the window, currents, code step | 278 | 237 | 255 |
-| pfdcp_mismatch | the same at code 12 over six threshold-offset seeds | 225 | 213 | 229 |
-| preset | vc1 from both window ends (prints no CPU figure; about 130 s of wall time) | | about 130 | |
-| logic | thirteen cases around the behavioural loop, reset test | 203 | | |
+| loop | fit, model, settling run, pre-run, whole top, model step | about 2900 | 2905 | 2290 |
+| model | band table, pump, pole, power and drift runs on transistors, behavioural cases with the logic in Verilator, noise budget | 912 | 759 | 982 |
+| osc | bands stepped at both window ends and the control's extremes, two regulator steps, the cold floor at ss | 216 | 221 | 225 |
+| divider | every ratio at 13.2 GHz with twelve P and S changes, K = 13 at 0.5 GHz | 367 | 334 | 499 |
+| pfdcp | static phase error at codes 12, 41, 127 over the window, currents, code step, power-up | 225 | 219 | 217 |
+| pfdcp_mismatch | the same at code 12 over six threshold-offset seeds | 191 | 184 | 197 |
+| preset | vc1 from both window ends | | 162 | |
+| logic | thirteen cases around the behavioural loop, reset test | 170 | | |
 
-The benches sum to about 15,000 CPU s (250 minutes) and the fault reruns to about 50 minutes (the
-logic fault reruns the logic bench once, and the model-row fault the model bench at three
-corners), with pytest and the rest about 309 CPU minutes in all against the budget of about 200. On a 2-core machine CI would take about 150 minutes, over its
-120. The loop ss figure includes the model step's 5 CPU s at its present 1 ps step, rerun alone.
+The tt loop figure is that run's settling, pre-run and whole top without the stalled model step.
+The benches sum to about 14,200 CPU s (236 minutes). The fault reruns add about 58 minutes (the
+model-row fault reruns the model bench at three corners, the regulator fault the osc bench at
+three, the logic fault the logic bench once), and pytest about one, so a whole run takes about 295
+CPU minutes against the budget of about 200. On a 2-core machine CI would take about 150 minutes,
+over its 120.
 
 ## Layout of the repository
 
