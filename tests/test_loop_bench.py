@@ -30,3 +30,17 @@ def test_reference_steps_late_after_the_ten_cycles():
     gaps = np.diff(rises)
     assert gaps[step - 1] == pytest.approx(loop.T + loop.OFFSET)
     assert np.delete(gaps, step - 1) == pytest.approx(np.full(len(gaps) - 1, loop.T))
+
+
+def test_model_step_deck_stops_after_its_point_count():
+    import loop_decks as ld
+    corner = {"vdd": 0.7, "header": "header.spice", "netlist": "cells.spice"}
+    law = {"f0": 4.5e9, "v0": 0.4, "g": 4.0, "g2": -11.0}
+    rises = 1e-9 + 4e-9 * np.arange(3)
+    text = ld.behavioural_loop_deck(corner, "vco.osdi", law, 1e-10, 56, 0.4, rises, 12e-9,
+                                    step=3e-12, points=8000)
+    lines = text.splitlines()
+    at = lines.index("stop after 8000")
+    assert lines[at + 1].startswith("tran 3.0000e-12 1.2000e-08")
+    plain = ld.behavioural_loop_deck(corner, "vco.osdi", law, 1e-10, 56, 0.4, rises, 12e-9, step=3e-12)
+    assert "stop after" not in plain
