@@ -99,8 +99,8 @@ the regulator 1.2 to 1.3 ps. The ring's share rests on seven kicks a node, and t
 more likely near 3.8 ps in all than 2.9 ps (see the caveats there).
 
 The tt loop run's model step stalled at 1 ps and was stopped. The bench now tries 1, 3 and 4 ps in
-turn, each stopped after twice its time points; its tt model_agreement above (3.08 %) comes from
-that run's model deck rerun alone at 3 ps, against the transistor run's edges.
+turn, each stopped after twice its time points. A rerun at tt on commit bd0b189 stopped the 1 ps try
+after 34 CPU s and gave model_agreement 3.08 % at 3 ps, with every other tt loop figure unchanged.
 
 ![tuning curves](doc/plots/tuning.png)
 
@@ -156,7 +156,7 @@ bench stopped early at tt and ff; the loop figures come from the separate runs n
 
 | bench | what it runs | tt | ss | ff |
 |---|---|---|---|---|
-| loop | fit, model, settling run, pre-run, whole top, model step | about 2900 | 2905 | 2290 |
+| loop | fit, model, settling run, pre-run, whole top, model step | 2516 | 2905 | 2290 |
 | model | band table, pump, pole, power and drift runs on transistors, behavioural cases with the logic in Verilator, noise budget | 912 | 759 | 982 |
 | osc | bands stepped at both window ends and the control's extremes, two regulator steps, the cold floor at ss | 216 | 221 | 225 |
 | divider | every ratio at 13.2 GHz with twelve P and S changes, K = 13 at 0.5 GHz | 367 | 334 | 499 |
@@ -165,7 +165,8 @@ bench stopped early at tt and ff; the loop figures come from the separate runs n
 | preset | vc1 from both window ends | | 162 | |
 | logic | thirteen cases around the behavioural loop, reset test | 170 | | |
 
-The tt loop figure is that run's settling, pre-run and whole top without the stalled model step.
+The tt loop figure comes from a rerun at tt on commit bd0b189, whose model step stopped at 1 ps after
+34 CPU s and finished at 3 ps.
 The benches sum to about 14,200 CPU s (236 minutes). The fault reruns add about 58 minutes (the
 model-row fault reruns the model bench at three corners, the regulator fault the osc bench at
 three, the logic fault the logic bench once), and pytest about one, so a whole run takes about 295
