@@ -27,6 +27,20 @@ def period_counts(clock_rises, fb_rises):
     return counts.astype(int), ends
 
 
+def checked_periods(counts, ends, segments):
+    """counts and ends as arrays and the segments' start times, after checking their lengths and order."""
+    counts = np.asarray(counts, dtype=int)
+    ends = np.asarray(ends, dtype=float)
+    if len(counts) != len(ends):
+        raise MeasureError("counts and ends differ in length")
+    if not segments:
+        raise MeasureError("no segments")
+    times = [t for t, _ in segments]
+    if any(b <= a for a, b in zip(times[:-1], times[1:])):
+        raise MeasureError("segments out of time order")
+    return counts, ends, times
+
+
 def segment_faults(counts, ends, segments, start):
     """Check a run of ratio segments against the counts of its fb periods.
 
@@ -37,15 +51,7 @@ def segment_faults(counts, ends, segments, start):
     the periods counting neither the previous nor the new ratio, right the periods of each
     segment that count its ratio.
     """
-    counts = np.asarray(counts, dtype=int)
-    ends = np.asarray(ends, dtype=float)
-    if len(counts) != len(ends):
-        raise MeasureError("counts and ends differ in length")
-    if not segments:
-        raise MeasureError("no segments")
-    times = [t for t, _ in segments]
-    if any(b <= a for a, b in zip(times[:-1], times[1:])):
-        raise MeasureError("segments out of time order")
+    counts, ends, times = checked_periods(counts, ends, segments)
     faults = 0
     torn = 0
     right = [0] * len(segments)
@@ -82,16 +88,8 @@ def sequence_faults(counts, ends, segments, start):
     neither the ratio in force, the one before it nor a later loaded one, right the periods
     counting each ratio (zero for a ratio that was never loaded).
     """
-    counts = np.asarray(counts, dtype=int)
-    ends = np.asarray(ends, dtype=float)
-    if len(counts) != len(ends):
-        raise MeasureError("counts and ends differ in length")
-    if not segments:
-        raise MeasureError("no segments")
-    times = [t for t, _ in segments]
+    counts, ends, times = checked_periods(counts, ends, segments)
     ratios = [r for _, r in segments]
-    if any(b <= a for a, b in zip(times[:-1], times[1:])):
-        raise MeasureError("segments out of time order")
     if len(set(ratios)) != len(ratios):
         raise MeasureError("a ratio appears twice in the sequence")
     faults = 0

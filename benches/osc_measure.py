@@ -45,15 +45,21 @@ def cycle_mean(time, wave, clock, level, start, stop):
     return float(np.mean(np.interp(grid, time, np.asarray(wave, dtype=float))))
 
 
-def cycle_ripple(time, wave, clock, level, start, stop, min_cycles=4):
-    """Peak-to-peak of wave's means over each clock cycle between start and stop. The ring's own
-    ripple averages out of each mean, while a supply that rings at another frequency does not."""
+def covering_wave(time, wave, start, stop):
+    """time and wave as arrays, after checking that they are finite, equal and cover start to stop."""
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
     if time.shape != wave.shape or len(time) < 2 or not np.all(np.isfinite(wave)):
         raise MeasureError("time and wave must be equal, finite and two points or more")
     if time[0] > start or time[-1] < stop * (1 - 1e-6):
         raise MeasureError(f"waveform does not cover {start:.3g} to {stop:.3g} s")
+    return time, wave
+
+
+def cycle_ripple(time, wave, clock, level, start, stop, min_cycles=4):
+    """Peak-to-peak of wave's means over each clock cycle between start and stop. The ring's own
+    ripple averages out of each mean, while a supply that rings at another frequency does not."""
+    time, wave = covering_wave(time, wave, start, stop)
     edges = crossings(time, clock, level, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
     if len(edges) < min_cycles + 1:
@@ -68,12 +74,7 @@ def cycle_ripple(time, wave, clock, level, start, stop, min_cycles=4):
 
 def full_swing_edges(time, wave, vdd, start, stop):
     """Rising edges between start and stop that pass from under 10% to over 90% of vdd."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.shape != wave.shape or len(time) < 2 or not np.all(np.isfinite(wave)):
-        raise MeasureError("time and wave must be equal, finite and two points or more")
-    if time[0] > start or time[-1] < stop * (1 - 1e-6):
-        raise MeasureError(f"waveform does not cover {start:.3g} to {stop:.3g} s")
+    time, wave = covering_wave(time, wave, start, stop)
     keep = (time >= start) & (time <= stop)
     w = wave[keep]
     count, low = 0, False
