@@ -56,6 +56,26 @@ def simulate(c, text, name, stop, names, wrfile):
     return data, cpu
 
 
+def simulate_top(c, deck, name, stop, steps):
+    """A whole-top run, deck(step) at the first of steps that does not stop with timestep too
+    small; returns the waveforms, the cpu of every try and the step it ran at."""
+    lost = 0.0
+    for step in steps:
+        try:
+            d, cpu = simulate(c, deck(step), name, stop, TOP_NAMES, f"{name}.txt")
+            return d, cpu + lost, step
+        except spicerun.SimulationError:
+            log = c["dir"] / name / f"{name}.log"
+            text = log.read_text() if log.is_file() else ""
+            if step == steps[-1] or "timestep too small" not in text.lower():
+                raise
+            spent = ld.cpu_seconds(text)
+            lost += 0.0 if np.isnan(spent) else spent
+            note(f"{name} at {step * 1e12:.0f} ps: timestep too small after {spent:.1f} s cpu; "
+                 f"the run is repeated at the next step")
+    raise ValueError("no time step to try")
+
+
 def window_frequency(t, wave, level, start, stop, least=3):
     edges = measure.crossings(t, wave, level, "rise")
     edges = edges[(edges >= start) & (edges <= stop)]
@@ -159,8 +179,9 @@ def prerun(c, fit, sel, wsel, state, start):
     vdd = c["vdd"]
     law = fit["law"]
     target = ld.RATIO * ld.FREF
-    text = ld.top_deck(c, fit["band"], 0, sel, wsel, [], PRE_STOP, "prerun", state, start="uic")
-    d, cpu = simulate(c, text, "prerun", PRE_STOP, TOP_NAMES, "prerun.txt")
+    d, cpu, step = simulate_top(c, lambda s: ld.top_deck(c, fit["band"], 0, sel, wsel, [], PRE_STOP, "prerun",
+                                                          state, start="uic", step=s),
+                                "prerun", PRE_STOP, ld.TOP_STEPS)
     # whole divider cycles, because the divider modulates the period in a K-cycle pattern; over
     # 38 cycles it moved the lock voltage by 0.07 mV at tt
     osc = measure.crossings(d["time"], d["clk_out"], vdd / 2)
@@ -183,7 +204,7 @@ def prerun(c, fit, sel, wsel, state, start):
     note(f"prerun: snapshot of {len(chain)} chain and divider nodes at {t_snap * 1e9:.2f} ns; "
          f"next fb edge {first * 1e12:.0f} ps after the restart")
     return {"v_new": v_new, "law_error": law_error, "chain": chain, "first": first, "cpu": cpu,
-            "ns": PRE_STOP * 1e9, "vt": vt}
+            "ns": PRE_STOP * 1e9, "vt": vt, "step": step}
 
 
 def reference_edges(first, static_error, delay):
@@ -228,8 +249,12 @@ def transistor_loop(c, fit, code, sel, wsel, start, static_error, delay):
     nodesets = {n: x for n, x in state.items() if n not in ("xtop.vc1", "xtop.vctrl", "xtop.vtune")}
     rises, step = reference_edges(pre["first"], static_error, delay)
     stop = rises[-1] + 0.3e-9
-    text = ld.top_deck(c, fit["band"], code, sel, wsel, rises, stop, "top", ics, nodesets, start="op")
-    d, cpu = simulate(c, text, "top", stop, TOP_NAMES, "top.txt")
+    # the top runs at the pre-run's step, whose ring frequency set the lock voltage
+    steps = [s for s in ld.TOP_STEPS if s <= pre["step"]]
+    d, cpu, step_top = simulate_top(c, lambda s: ld.top_deck(c, fit["band"], code, sel, wsel, rises, stop, "top",
+                                                              ics, nodesets, start="op", step=s),
+                                    "top", stop, steps)
+    note(f"top: pre-run at {pre['step'] * 1e12:.0f} ps, transistor loop at {step_top * 1e12:.0f} ps")
 
     ref = measure.crossings(d["time"], d["ref_clk"], vdd / 2)
     fbe = measure.crossings(d["time"], d["fb"], vdd / 2)

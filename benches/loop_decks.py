@@ -27,6 +27,10 @@ MODEL_EDGE = 20e-12
 # reference edge as well, so source edges take 60 ps.
 CHAIN_STEP = 2e-12
 BLOCK_STEP = 4e-12
+# the whole top runs its ring at 3 ps, 74 steps a cycle at 4.5 GHz, which took 12 to 23% less cpu
+# than 2 ps at tt, ss and ff with the same response to the phase step within 1 ps; a run that stops
+# with timestep too small is repeated at 2 ps
+TOP_STEPS = (3e-12, 2e-12)
 RAMP = 0.2e-9
 PRESCALER_FF = 1.5
 LEAD = 2e-9
@@ -286,10 +290,12 @@ CHAIN_NETS = ("xtop.ph", "xtop.ck", "xtop.ck6", "xtop.mc", "xtop.pre", "clk_out"
 SNAPSHOT_GRID = 0.25e-9
 
 
-def top_deck(c, band, code, sel, wsel, ref_rises, stop, name, ics, nodesets=None, start="uic"):
-    """The whole top on transistors. With start "uic" the run begins at the given .ic values and
-    0 V elsewhere; with start "op" the .ic nodes are held through the operating point and every
-    other node, the pump's and the biases' included, takes its operating point."""
+def top_deck(c, band, code, sel, wsel, ref_rises, stop, name, ics, nodesets=None, start="uic",
+             step=TOP_STEPS[0]):
+    """The whole top on transistors, at the largest time step step. With start "uic" the run
+    begins at the given .ic values and 0 V elsewhere; with start "op" the .ic nodes are held through
+    the operating point and every other node, the pump's and the biases' included, takes its
+    operating point."""
     lines = []
     for keyword, values in ((".ic", ics), (".nodeset", nodesets or {})):
         items = [f"v({n})={x:.6g}" for n, x in sorted(values.items())]
@@ -297,10 +303,10 @@ def top_deck(c, band, code, sel, wsel, ref_rises, stop, name, ics, nodesets=None
     save = ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(xtop.vc1)", "v(xtop.vctrl)", "v(xtop.vtune)", "v(xtop.vreg)"]
     if start == "uic":
         # the waveform keeps every point; linearize gives every node on a coarse grid for the snapshot
-        tran = f"tran {SNAPSHOT_GRID:.3e} {stop:.4e} 0 {CHAIN_STEP:.1e} uic"
+        tran = f"tran {SNAPSHOT_GRID:.3e} {stop:.4e} 0 {step:.1e} uic"
         extra = f"linearize\nset filetype=ascii\nwrite {name}_nodes.raw"
     elif start == "op":
-        tran = f"tran 1p {stop:.4e} 0 {CHAIN_STEP:.1e}"
+        tran = f"tran 1p {stop:.4e} 0 {step:.1e}"
         extra = ""
         lines.append(OP_OPTIONS)
     else:

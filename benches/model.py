@@ -24,9 +24,10 @@ import spicerun
 FREF = 250e6
 RATIOS = list(range(12, 25))
 MARGIN = 1.25
-# the guesses are tt's; ff runs up to a third above them, and the ends of the temperature range
-# up to a sixth above the corner's own sweep
-REACH = 1.4
+# the guesses are tt's: tt ran its low bands 6% above them, ss (125 C) about a fifth below, and
+# ff up to a third above; the ends of the temperature range run up to a sixth above the corner's
+# own sweep
+REACH = {"ss": 1.0, "tt": 1.15, "ff": 1.4}
 DRIFT_REACH = 1.2
 # the high bands' top taps run within 2% of the low bands' ratio to the guess
 TOP_MARGIN = 1.05
@@ -54,8 +55,9 @@ def note(text):
 
 
 def sweep(c, name, bands, guesses, fastest, temp=None, fractions=fc.TAPS):
-    """Every band of bands at every tap, the taps walked up and down in turn so that each band
-    change happens at one control voltage; fastest (Hz) sets the time step. Returns {band: [f at
+    """Every band of bands at every tap, the bands walked up and down in turn so that each tap
+    change happens in one band: a segment after a tap change is read from TAP_SETTLE on, one after
+    a band change from BAND_SETTLE on; fastest (Hz) sets the time step. Returns {band: [f at
     each tap]}, the largest vreg minus vtune, and ngspice's cpu s. A segment with too few edges
     reruns the sweep once with segments sized for half the guessed frequencies."""
     try:
@@ -74,15 +76,16 @@ def sweep(c, name, bands, guesses, fastest, temp=None, fractions=fc.TAPS):
 def sweep_once(c, name, bands, guesses, fastest, temp, fractions):
     taps = [x * c["vdd"] for x in fractions]
     segments, order = [], []
-    for i, band in enumerate(bands):
-        for k in (range(len(taps)) if i % 2 == 0 else reversed(range(len(taps)))):
-            segments.append((band, taps[k], mb.dwell(guesses[band][k])))
-            order.append((band, k))
+    for k in range(len(taps)):
+        for i, band in enumerate(bands if k % 2 == 0 else list(reversed(bands))):
+            settle = mb.TAP_SETTLE if i == 0 else mb.BAND_SETTLE
+            segments.append((band, taps[k], mb.dwell(guesses[band][k], settle=settle)))
+            order.append((band, k, settle))
     wave, starts, _, cpu, step = mb.run_chain(c, name, segments, 12, fastest, temp)
     freqs = {band: [0.0] * len(taps) for band in bands}
     offsets = []
-    for (band, k), start, (_, _, length) in zip(order, starts, segments):
-        f, vreg, vtune = mb.segment_frequency(wave, start, start + length, c["vdd"])
+    for (band, k, settle), start, (_, _, length) in zip(order, starts, segments):
+        f, vreg, vtune = mb.segment_frequency(wave, start, start + length, c["vdd"], settle)
         freqs[band][k] = f
         offsets.append(vreg - vtune)
     return freqs, float(max(offsets, key=abs)), cpu, step
@@ -220,7 +223,7 @@ def main():
     filt = fc.filter_values(*mb.run_filter(c))
     with ThreadPoolExecutor(1) as pool:
         pumped = pool.submit(pump, c, taps[2])
-        fastest = REACH * max(max(guesses[b]) for b in LOW_BANDS)
+        fastest = REACH.get(c["process"], max(REACH.values())) * max(max(guesses[b]) for b in LOW_BANDS)
         low = sweep(c, "fit_bands_low", LOW_BANDS, dwell_guesses, fastest)
         scale = TOP_MARGIN * max(low[0][b][-1] / guesses[b][-1] for b in LOW_BANDS)
         high = sweep(c, "fit_bands_high", HIGH_BANDS, dwell_guesses,

@@ -16,6 +16,13 @@ LEAD = 1.5e-9
 # the compensated regulator leaves vreg 10 to 29 mV off 0.3 ns after a tap step and within about
 # 2 mV after 0.8 ns (tt), so a segment is read from 0.9 ns on
 SETTLE = 0.9e-9
+# a band change at a fixed vtune moves vreg by about a millivolt, and the ring's cycles come
+# within 0.1% of their final frequency 0.4 ns after it (loop bench's band sweep, tt)
+BAND_SETTLE = 0.5e-9
+# a band sweep's segment after a tap step read from 0.9 ns on came out 0.6 to 0.9% under its
+# neighbours in the fastest band of each run at tt and ss, and still 0.3 to 0.5% under them read
+# from 1.5 ns on, so the few segments after a tap step are read from 2.0 ns on
+TAP_SETTLE = 2.0e-9
 # a chain run's largest step gives its fastest segment 40 steps a cycle, and no step is longer
 # than 4 ps; against 2 ps, a 4 ps step reads a ring at 8.9 GHz 0.3% slow and one at 3.5 GHz 0.04%
 CYCLE_STEPS = 40
@@ -76,9 +83,9 @@ def frequency_guess(band, v, vdd):
     return 3.55e9 * (6.69 / 3.55) ** (band / 15) * np.exp(3.6 * x - 9.7 * x * x)
 
 
-def dwell(freq, periods=2.0):
-    """Segment length that leaves at least periods whole cycles of both edges after SETTLE."""
-    return SETTLE + (periods + 0.4) / freq
+def dwell(freq, periods=2.0, settle=SETTLE):
+    """Segment length that leaves at least periods whole cycles of both edges after settle."""
+    return settle + (periods + 0.4) / freq
 
 
 def chain_step(fastest):

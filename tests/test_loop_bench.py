@@ -44,3 +44,40 @@ def test_model_step_deck_stops_after_its_point_count():
     assert lines[at + 1].startswith("tran 3.0000e-12 1.2000e-08")
     plain = ld.behavioural_loop_deck(corner, "vco.osdi", law, 1e-10, 56, 0.4, rises, 12e-9, step=3e-12)
     assert "stop after" not in plain
+
+
+def _fake_runs(monkeypatch, tmp_path, outcomes):
+    """simulate() that writes each try's log and fails or passes in the order of outcomes."""
+    tried = []
+
+    def fake(c, text, name, stop, names, wrfile):
+        outcome = outcomes[len(tried)]
+        tried.append(text)
+        folder = c["dir"] / name
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.log").write_text(outcome + "\nTotal analysis time (seconds) = 7.5\n")
+        if outcome != "ok":
+            raise loop.spicerun.SimulationError(outcome)
+        return {"time": np.array([0.0, stop])}, 100.0
+
+    monkeypatch.setattr(loop, "simulate", fake)
+    return {"dir": tmp_path}, tried
+
+
+def test_top_run_repeats_at_the_next_step_after_timestep_too_small(monkeypatch, tmp_path):
+    c, tried = _fake_runs(monkeypatch, tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 1e-9", "ok"])
+    d, cpu, step = loop.simulate_top(c, lambda s: f"step {s:.1e}", "top", 1e-8, (3e-12, 2e-12))
+    assert tried == ["step 3.0e-12", "step 2.0e-12"]
+    assert step == 2e-12
+    assert cpu == pytest.approx(107.5)
+
+
+def test_top_run_stops_on_another_error_or_at_the_last_step(monkeypatch, tmp_path):
+    c, tried = _fake_runs(monkeypatch, tmp_path, ["Error: singular matrix"])
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.simulate_top(c, lambda s: f"step {s:.1e}", "top", 1e-8, (3e-12, 2e-12))
+    assert tried == ["step 3.0e-12"]
+    c, tried = _fake_runs(monkeypatch, tmp_path, ["Timestep too small"] * 2)
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.simulate_top(c, lambda s: f"step {s:.1e}", "top", 1e-8, (3e-12, 2e-12))
+    assert len(tried) == 2
