@@ -396,3 +396,25 @@ an entry says otherwise.
   segments were read from. Fix: segments are read from 0.9 ns on (within about 2 mV), which puts
   f0 in order and the law within 1.6% at both lock points; the loop bench's tuning fit reads from
   1.0 ns.
+
+## CI time
+
+- **Band laws carried a ±1% error that followed the direction of the last tap step.** The band
+  sweep walked each band through the taps, even bands upward and odd bands downward, and read
+  each segment 0.9 ns after a tap step, while vreg was still about 2 mV behind vtune. Against the
+  same sweep walked tap by tap, every band read 0.3 to 2.9% off, alternating in sign from band to
+  band (model bench, tt, ss and ff). Fix: at each tap the bands are walked up or down in turn, so a
+  tap step happens in one band and is read from 2.0 ns on, and a band change, which moves vreg by
+  about a millivolt, is read from 0.5 ns on. The worst fit residual fell from 1.70 to 1.43% at tt,
+  tt's bandwidth over the held states narrowed from 7.08-9.88 to 6.55-8.11 MHz, and the band
+  sweep's CPU fell by about 35%.
+- **No step over 4 ps in the settling run** (transistor PFD, pump, biases, filter, preset and
+  window around the fitted oscillator). With a largest step of 10, 20, 30, 50 or 100 ps ngspice
+  stops with "timestep too small" at the first switching event: the PFD leaving its operating
+  point half-way, a driver's input edge, fb's falling edge. It does so with the kit inverter or an
+  inverter of the same devices without its extracted network, with gear, xmu, trtol, chgtol,
+  gmin, rshunt, reltol or itl4 changed, and with the drivers removed. With no largest step the
+  run finishes but costs 11 CPU s a simulated ns against 2.9 at a fixed 4 ps (2.25 Newton
+  iterations a point), and breakpoints that hold 4 ps from 0.5 ns before to 0.7 ns after each
+  reference edge with 20 ps between cost 8 s a ns and stopped at fb's falling edge. KLU and bypass
+  moved the transient time by under 10%. Not fixed: the run stays at 4 ps (doc/attempts/ci_cpu.md).
