@@ -28,13 +28,13 @@ are also listed in ``signoff/pending``.
      - high
      - ``pump_bias`` makes Iu = Vr/Rb with Rb of R1's kind; filter reshaped (fc/fz about 5, C1/C2 about 50, R2-C3 pole >= 20 fc, regulator >= 25 fc)
      - bandwidth and phase_margin rows at every ratio and corner; crossings run
-     - shown at the corners by the model bench (one CI run): bandwidth 7.08 to 9.88, 8.47 to 9.40 and 8.53 to 10.34 MHz and phase margin at least 60.1, 59.4 and 59.2 deg at tt, ss and ff over every ratio; open at the crossings (model bench not run there)
+     - shown at the corners by the model bench (CI run on commit 54481f9): bandwidth 6.80 to 9.04, 7.44 to 9.65 and 8.69 to 10.37 MHz and phase margin at least 60.8, 59.0 and 59.1 deg at tt, ss and ff over every ratio; open at the crossings (model bench not run there)
    * - R3
      - Kvco of a ring on its supply is 26 to 43 GHz/V, so the first-cut filter gives 11 ps
      - high
      - Kvco taken from the osc bench; R1, R2 about 1 kOhm, C1 about 90 pF; regulator noise <= 5 nV/rtHz
      - jitter row (estimate) split by source
-     - shown in the model (one CI run): jitter estimate 2.89, 4.14 and 3.72 ps at tt, ss and ff against 5 ps, split by source, after the regulator's follower was scaled for noise (4.35 nV/rtHz at vreg at tt); the ring stays over its 1.5 ps share (2.0 to 3.7 ps), and the tt ring figure rests on a sparse ISF (doc/noise_budget.md)
+     - shown in the model (CI run on commit 54481f9): jitter estimate 4.03, 4.04 and 3.32 ps at tt, ss and ff against 5 ps, split by source, after the regulator's follower was scaled for noise (4.35 nV/rtHz at vreg at tt); the ring stays over its 1.5 ps share (2.8 to 3.6 ps), and its figure rests on a sparse ISF that moved by about 1 ps between runs (doc/noise_budget.md)
    * - R4
      - calibration drives the ring past the divider's fmax, so a dynamic divider drops pulses and the loop locks up at a rail
      - high
@@ -88,7 +88,7 @@ are also listed in ``signoff/pending``.
      - medium
      - the model fits the regulator's response at each ratio's load
      - model_agreement; phase_margin rows with per-ratio fits
-     - shown in the model and on the schematic (one CI run): the model fits the regulator's pole at the loads of K = 12 and 24 and interpolates it per ratio; the step response of model and whole top agrees within 3.7% at tt, 5.0% at ss (its model deck rerun alone at 1 ps) and 6.8% at ff (model_agreement)
+     - shown in the model and on the schematic (one CI run): the model fits the regulator's pole at the loads of K = 12 and 24 and interpolates it per ratio; the step response of model and whole top agrees within 5.1% (CI run on commit 54481f9) at tt, 5.0% at ss (its model deck rerun alone at 1 ps) and 6.8% at ff (model_agreement)
    * - R13
      - a slope averaged over the window misstates Kvco by up to 2x at the lock point
      - high
@@ -130,7 +130,7 @@ are also listed in ``signoff/pending``.
      - high
      - the ten cycles start after a closed-loop stretch on transistors; the edge deviation's trend is removed before its fref component is taken
      - loop bench: walk of the edge error over the ten cycles (lock_walk row)
-     - shown on the schematic (loop bench at tt, ss and ff, runs named in the README): the whole top starts from its operating point with the reference placed for its driver's delay and the lock voltage from whole divider cycles; count 0, correction 1, spur -59 to -72 dBc and the walk of the ten edge errors 1.8, 2.8 and 4.5 ps at tt, ss and ff (lock_walk)
+     - shown on the schematic (CI run on commit 54481f9): the whole top starts from its operating point with the reference placed for its driver's delay and the lock voltage from whole divider cycles; count 0, correction 1, spur -60 to -76 dBc and the walk of the ten edge errors 2.2, 2.6 and 5.3 ps at tt, ss and ff (lock_walk)
    * - T4
      - unit sources in weak inversion and a single-unit replica: threshold offsets move UP against DN by about half (90.8 ps at tt); the bias amplifier's offset moves Iu by about 30%
      - high
@@ -142,7 +142,7 @@ are also listed in ``signoff/pending``.
      - high
      - a CPU budget of about 200 minutes, band sweeps in one run, full sweeps as make targets
      - CPU time of each bench in the README, from a clean run
-     - open: the README gives each bench's CPU time; the whole run takes about 295 CPU minutes against about 200 (loop, model and divider benches and the model-row fault's three reruns over their shares)
+     - open: the README gives each bench's CPU time from the CI run on commit 54481f9; the whole run took 287 CPU minutes against about 200 (loop, model and divider benches and the model-row fault's three reruns over their shares); three attempts in doc/attempts/ci_cpu.md
    * - T6
      - the loop bench's settling run stops with a timestep failure at ff
      - high
@@ -166,7 +166,7 @@ are also listed in ``signoff/pending``.
      - high
      - one whole-top run for the ten cycles, the correction and the step; faults aimed at one-corner rows or short benches; a cold start that searches at W = 64 and counts only the chosen band and its neighbours at W = 512
      - CPU time per bench in the README
-     - open: one whole-top run serves the ten cycles, the correction and the step, the cold starts search at W = 64 and the circuit faults are aimed at short benches where a row allows, but the run takes about 295 CPU minutes against about 200
+     - open: one whole-top run serves the ten cycles, the correction and the step, the cold starts search at W = 64 and the circuit faults are aimed at short benches where a row allows, but the run took 287 CPU minutes against about 200 (doc/attempts/ci_cpu.md)
    * - U2
      - a hop after drift targets a band that no longer reaches it; vctrl rails, lock never comes and fail stays low
      - high

@@ -32,7 +32,7 @@ offset.
 The control logic (`rtl/`, described in `doc/logic.md`) calibrates the loop by itself. After reset
 it searches the bands with the divider at K = 12, counts the taps of the chosen band and its
 neighbours, and sets the pump code from the slope of ln(count) at the target, so that the loop
-bandwidth stays near 9 MHz whatever the band, ratio and corner. A hop changes P and S on the
+bandwidth stays within about 7 to 10 MHz whatever the band, ratio and corner. A hop changes P and S on the
 falling edge of ref_clk, raises `ld` and loads the new target's code with the loop closed. In lock
 the window's two comparators on vc1 track the tap segment that vc1 sits in; at each crossing the
 logic loads that segment's code, and at the window's ends it steps the band with the loop closed.
@@ -40,9 +40,7 @@ logic loads that segment's code, and at the window's ends it steps the band with
 ## Results
 
 Figures of one `.ci/run` in a fresh clone with an empty HOME (`signoff run signoff/zaptile.toml`,
-commit b874e7a), except the loop rows, which come from `signoff sim signoff/zaptile.toml loop` at
-each corner on commit 91eed71 (the CI run's loop bench stopped at tt and ff in its tuning fit, fixed
-since). No block is laid out. "Schematic" figures come from transistors with ideal R and C and
+commit 54481f9), which ended SIGNOFF OPEN. No block is laid out. "Schematic" figures come from transistors with ideal R and C and
 estimated wire loads; "model" figures come from the behavioural loop with the logic's own RTL
 through d_cosim and the band table, Iu, reset pulse, regulator pole and filter that the model bench
 fits on transistors at the same corner; jitter is an estimate. `lock_typical` and `lock_corners`
@@ -71,36 +69,33 @@ listed with its reason in `signoff/pending`.
 | pump_powerup_mismatch (project) | <= 5 % | 17.9 (unmet) | 15.9 (unmet) | 8.72 (unmet) | pfdcp, schematic |
 | static_phase_error_mismatch | <= 40 ps | 10.6 | 13.5 | 7.19 | pfdcp_mismatch, schematic (6 seeds) |
 | preset_settle (project) | <= 100 ns | | 49.5 | | preset, schematic |
-| bandwidth | 6 to 14 MHz | 7.08 to 9.88 | 8.47 to 9.40 | 8.53 to 10.34 | model |
-| phase_margin | >= 50 deg | 60.1 | 59.4 | 59.2 | model |
-| relock | <= 400 ns | 289 | 342 | 236 | model |
+| bandwidth | 6 to 14 MHz | 6.80 to 9.04 | 7.44 to 9.65 | 8.69 to 10.37 | model |
+| phase_margin | >= 50 deg | 60.8 | 59.0 | 59.1 | model |
+| relock | <= 400 ns | 289 | 344 | 236 | model |
 | cold_start, cold_start_cases | 0 failures, 13 cases | 0 of 13 | 0 of 13 | 0 of 13 | model |
 | drift, drift_cases | 0 failures, 2 cases | 0 of 2 | 0 of 2 | 0 of 2 | model |
-| jitter (estimate) | <= 5 ps | 2.89 | 4.14 | 3.72 | model, noise budget |
-| jitter_stretch (estimate) | <= 4 ps | 2.89 | 4.14 (unmet) | 3.72 | model, noise budget |
-| hop (stretch) | <= 2 us | 35.4 | 24.5 | 35.4 | model |
-| power | <= 13 mW | 0.56 | (0.50) | (0.68) | model, from block runs on the schematic |
+| jitter (estimate) | <= 5 ps | 4.03 | 4.04 | 3.32 | model, noise budget |
+| jitter_stretch (estimate) | <= 4 ps | 4.03 (unmet) | 4.04 (unmet) | 3.32 | model, noise budget |
+| hop (stretch) | <= 2 us | 35.5 | 24.5 | 35.4 | model |
+| power | <= 13 mW | 0.56 | (0.51) | (0.68) | model, from block runs on the schematic |
 | lock_typical | <= 40 ps | -4.43 | | | loop, settling run (schematic and fitted model) |
 | lock_corners | <= 40 ps | -4.43 | 10.58 | -2.24 | loop, settling run (schematic and fitted model) |
 | lock_count | 0 | 0 | 0 | 0 | loop, whole top (schematic) |
 | lock_correction | 1 | 1 | 1 | 1 | loop, whole top (schematic) |
-| lock_walk (project) | <= 10 ps | 1.78 | 2.80 | 4.54 | loop, whole top (schematic) |
-| ref_spur | <= -33 dBc | -59.2 | -71.7 | -69.9 | loop, whole top (schematic) |
-| model_agreement | <= 20 % | 3.08 (see below) | 5.22 | 2.92 | loop, whole top (schematic) and model |
+| lock_walk (project) | <= 10 ps | 2.22 | 2.65 | 5.29 | loop, whole top (schematic) |
+| ref_spur | <= -33 dBc | -59.6 | -71.8 | -75.8 | loop, whole top (schematic) |
+| model_agreement | <= 20 % | 3.60 | 5.04 | 3.08 | loop, whole top (schematic) and model |
 | logic_bench, logic_cases | 0 failures, >= 8 cases | 0 of 13 | | | logic, model with the stated band table |
 | logic_reset, logic_reset_width | 0 unknown, >= 16 bits | 0 of 27 | | | logic, Icarus |
 
 Bandwidth and phase margin are printed for every ratio 12 to 24 after a walk up and down the range,
 with the band and code that the logic holds at each. Power leaves out the logic, whose power waits
-for the flow, and the reference driver; the oscillator chain draws 291 uW (its regulator's
+for the flow, and the reference driver; the oscillator chain draws 288 uW (its regulator's
 follower runs at 160 uA for noise) and the charge pump 227 uW of the 0.56 mW at tt. The jitter is
-split by source in `doc/noise_budget.md`: the ring gives 2.0, 3.7 and 3.2 ps at tt, ss and ff and
-the regulator 1.2 to 1.3 ps. The ring's share rests on seven kicks a node, and the tt figure is
-more likely near 3.8 ps in all than 2.9 ps (see the caveats there).
-
-The tt loop run's model step stalled at 1 ps and was stopped. The bench now tries 1, 3 and 4 ps in
-turn, each stopped after twice its time points. A rerun at tt on commit bd0b189 stopped the 1 ps try
-after 34 CPU s and gave model_agreement 3.08 % at 3 ps, with every other tt loop figure unchanged.
+split by source in `doc/noise_budget.md`: the ring gives 3.4, 3.6 and 2.8 ps at tt, ss and ff and
+the regulator 1.2 to 1.4 ps. The ring's share rests on seven kicks a node, and between CI runs whose
+band laws differed by up to 3% it moved by about 1 ps (tt 2.89 ps in all in the run before this
+one; see the caveats there).
 
 ![tuning curves](doc/plots/tuning.png)
 
@@ -108,9 +103,9 @@ after 34 CPU s and gave model_agreement 3.08 % at 3 ps, with every other tt loop
 
 ![phase noise by source at 6.0 GHz, tt (estimate)](doc/plots/phase_noise.png)
 
-The tuning curves come from `make tuning` (every band at seven control levels at tt, schematic),
-the lock transient and the step response (`doc/plots/step.png`) from the loop bench at tt, and the
-phase noise from the model bench at tt in the clean CI run.
+The tuning curves come from `make tuning` (every band at seven control levels at tt, schematic);
+the lock transient, the step response (`doc/plots/step.png`, both from the loop bench at tt) and
+the phase noise (the model bench at tt, an estimate) come from the CI run named above.
 
 ## Use
 
@@ -122,7 +117,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 - `make` runs the closed loop at the typical corner (`signoff sim signoff/zaptile.toml loop
   --corner tt`), prints its rows and plots the lock transient and the step response to
   `doc/plots/lock.png` and `doc/plots/step.png`, whatever the rows say. It fails only when the
-  bench does not finish (a simulation error or a missing waveform). It takes about 45 to 50 CPU minutes,
+  bench does not finish (a simulation error or a missing waveform). It takes about 40 to 45 CPU minutes,
   one ngspice process at a time.
 - `make check` is what CI runs (`.ci/run` installs what it needs and calls it): the tests of the
   project's own measurement code, the logic's lint and testbenches, then `signoff run
@@ -143,35 +138,37 @@ machine; Python needs numpy, scipy, matplotlib and pytest.
 
 Every bench is a command bench: a Python script that writes ngspice decks around the corner's
 models and the blocks' netlists that `signoff` hands it, runs them and prints its figures. The
-whole transistor loop costs about 17 CPU seconds per simulated nanosecond, so the `loop` bench
-takes the specification's two-run form: a settling run with the phase detector, pump, biases,
-filter, preset and window on transistors and the oscillator and divider as the Verilog-A model
-fitted at that corner, then one run of the whole top on transistors, started from its operating
+whole transistor loop costs about 14 to 16 CPU seconds per simulated nanosecond at its 3 ps step,
+so the `loop` bench takes the specification's two-run form: a settling run with the phase
+detector, pump, biases, filter, preset and window on transistors and the oscillator and divider
+as the Verilog-A model fitted at that corner, then one run of the whole top on transistors, started from its operating
 point with the oscillator chain and divider held at a snapshot of a short pre-run, for three
 cycles of settling, ten cycles in lock and five after a 100 ps reference step.
 
-CPU seconds of each bench (ngspice's own count, as each bench prints it). The CI run above used
-`signoff run -j 8` on 8 cores and took 81 minutes of wall time and 206 CPU minutes, with the loop
-bench stopped early at tt and ff; the loop figures come from the separate runs named above.
+CPU seconds of each bench (ngspice's own count, as each bench prints it), from the CI run named
+above: `signoff run -j 8` on 8 cores, 80 minutes of wall time, and 287 CPU minutes of user and
+system time for the whole `.ci/run` as `time` reports it.
 
 | bench | what it runs | tt | ss | ff |
 |---|---|---|---|---|
-| loop | fit, model, settling run, pre-run, whole top, model step | 2516 | 2905 | 2290 |
-| model | band table, pump, pole, power and drift runs on transistors, behavioural cases with the logic in Verilator, noise budget | 912 | 759 | 982 |
-| osc | bands stepped at both window ends and the control's extremes, two regulator steps, the cold floor at ss | 216 | 221 | 225 |
-| divider | every ratio at 13.2 GHz with twelve P and S changes, K = 13 at 0.5 GHz | 367 | 334 | 499 |
-| pfdcp | static phase error at codes 12, 41, 127 over the window, currents, code step, power-up | 225 | 219 | 217 |
-| pfdcp_mismatch | the same at code 12 over six threshold-offset seeds | 191 | 184 | 197 |
-| preset | vc1 from both window ends | | 162 | |
-| logic | thirteen cases around the behavioural loop, reset test | 170 | | |
+| loop | fit, model, settling run, pre-run, whole top, model step | 2507 | 2960 | 2348 |
+| model | band table, pump, pole, power and drift runs on transistors, behavioural cases with the logic in Verilator, noise budget | 984 | 818 | 1104 |
+| osc | bands stepped at both window ends and the control's extremes, two regulator steps, the cold floor at ss | 199 | 216 | 218 |
+| divider | every ratio at 13.2 GHz with twelve P and S changes, K = 13 at 0.5 GHz | 371 | 345 | 526 |
+| pfdcp | static phase error at codes 12, 41, 127 over the window, currents, code step, power-up | 214 | 214 | 236 |
+| pfdcp_mismatch | the same at code 12 over six threshold-offset seeds | 202 | 199 | 210 |
+| preset | vc1 from both window ends | | 190 | |
+| logic | thirteen cases around the behavioural loop, reset test | 259 | | |
 
-The tt loop figure comes from a rerun at tt on commit bd0b189, whose model step stopped at 1 ps after
-34 CPU s and finished at 3 ps.
-The benches sum to about 14,200 CPU s (236 minutes). The fault reruns add about 58 minutes (the
-model-row fault reruns the model bench at three corners, the regulator fault the osc bench at
-three, the logic fault the logic bench once), and pytest about one, so a whole run takes about 295
-CPU minutes against the budget of about 200. On a 2-core machine CI would take about 150 minutes,
-over its 120.
+The benches' own counts sum to about 14,300 CPU s (239 minutes). The whole run took 287 CPU
+minutes by `time`; the rest is mostly the fault reruns (the model-row fault reruns the model bench
+at three corners, the regulator fault the osc bench at three, the logic fault the logic bench
+once) and pytest (about one minute). That is over the budget of about 200; on a 2-core machine CI
+would take about 145 minutes, over its 120. Run outside CI with fewer processes beside them, the
+benches took less CPU: the model bench took 817, 699 and 902 s at tt, ss and ff (with its segments
+after a tap step read from 1.5 ns at tt and ss and 0.9 ns at ff, rather than 2.0 ns), and the loop
+bench 2195 s at ff. The attempts to bring the run within the budget are in
+`doc/attempts/ci_cpu.md`.
 
 ## Layout of the repository
 
@@ -184,4 +181,4 @@ over its 120.
 | `model/` | the behavioural loop (Verilog-A oscillators, behavioural blocks, deck writer), the fit, the linear model and the noise budget |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code (`cases/` holds their inputs, `faults/` the planted bugs) |
-| `doc/` | design review table, design failures, logic, noise budget and crossings notes, plots |
+| `doc/` | design review table, design failures, logic, noise budget and crossings notes, the attempts at unmet figures (`attempts/`), plots |

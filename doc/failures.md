@@ -405,9 +405,10 @@ an entry says otherwise.
   same sweep walked tap by tap, every band read 0.3 to 2.9% off, alternating in sign from band to
   band (model bench, tt, ss and ff). Fix: at each tap the bands are walked up or down in turn, so a
   tap step happens in one band and is read from 2.0 ns on, and a band change, which moves vreg by
-  about a millivolt, is read from 0.5 ns on. The worst fit residual fell from 1.70 to 1.43% at tt,
-  tt's bandwidth over the held states narrowed from 7.08-9.88 to 6.55-8.11 MHz, and the band
-  sweep's CPU fell by about 35%.
+  about a millivolt, is read from 0.5 ns on. The worst fit residual at tt fell from 1.70 to 1.43%
+  (model bench run outside CI, segments after a tap step read from 1.5 ns), and the band sweep's
+  CPU fell by about 35% outside CI. In the CI run on commit 54481f9 the bandwidth over the held
+  states at tt is 6.80 to 9.04 MHz against 7.08 to 9.88 before.
 - **No step over 4 ps in the settling run** (transistor PFD, pump, biases, filter, preset and
   window around the fitted oscillator). With a largest step of 10, 20, 30, 50 or 100 ps ngspice
   stops with "timestep too small" at the first switching event: the PFD leaving its operating

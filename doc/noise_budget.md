@@ -28,7 +28,7 @@ to keep the accumulated shift small, because a shared ripple moves an edge by an
 grows with how far that edge has already been shifted. Each stage's white noise enters through
 the mean of h^2 S_w over the cycle, and the flicker of each device through the square of the mean
 of h sqrt(S_f), because a device's flicker is one slow source whose size follows the bias. Inside
-the band the ring's figure is almost all white noise (3.15 of 3.16 ps at tt).
+the band the ring's figure is almost all white noise (3.43 of 3.44 ps at tt).
 
 The pump reaches vctrl only while both halves are on during the PFD's reset pulse. Its output
 spectrum is therefore folded through the reference harmonics of a pulse train with the reset
@@ -45,14 +45,14 @@ are estimates in ps rms from transistor `.noise` and the ISF.
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| ring | 2.02 | 3.71 | 3.22 |
-| regulator | 1.34 | 1.21 | 1.18 |
-| R1 | 1.15 | 0.99 | 1.04 |
-| R2 | 1.07 | 0.92 | 0.96 |
+| ring | 3.44 | 3.58 | 2.75 |
+| regulator | 1.35 | 1.24 | 1.19 |
+| R1 | 1.16 | 1.01 | 1.04 |
+| R2 | 1.08 | 0.94 | 0.96 |
 | charge pump | 0.20 | 0.23 | 0.16 |
 | divider and PFD (stated floor) | 0.12 | 0.12 | 0.13 |
-| total | 2.89 | 4.14 | 3.72 |
-| budget CPU time (s) | 76 | 65 | 105 |
+| total | 4.03 | 4.04 | 3.32 |
+| budget CPU time (s) | 83 | 81 | 95 |
 
 The regulator gives 4.35, 5.58 and 3.42 nV/rtHz at vreg at 1 MHz at tt, ss and ff. Its follower
 was scaled to eight times its former current and widths (160 uA tail) for this, because the input
@@ -68,13 +68,14 @@ PFD 0.5.
 ## Caveats
 
 Each node's sensitivity rests on 7 kicks, interpolated linearly around the cycle, and the ISF of a
-ring is peaked, so the ring's share depends on where the kicks land. In the run above the tt kicks
-gave 3.0 to 4.7 ks/C rms against 6.6 to 7.5 ks/C at ss and ff, and a model-bench run at tt with the
-same circuit and an earlier fit gave the ring 3.19 ps and the total 3.79 ps. At ss a change of
-kick phase alone moved the ring's share between 2.2 and 3.9 ps. The tt total is therefore more
-likely near 3.8 ps than 2.9 ps. A kick run at ss with 100 aC instead of 200 aC (run once outside
-the bench) moved each node's rms sensitivity by 0.3 to 3.5%, so the kicks are small enough to be
-linear.
+ring is peaked, so the ring's share depends on where the kicks land. In the run above the kicks
+gave 6.6 to 7.0 ks/C rms at tt, 6.7 to 7.2 at ss and 5.5 to 6.2 at ff. In the CI run before it
+(commit b874e7a), with band laws that differed by up to 3% (the band sweep's order has changed
+since), the tt kicks gave 3.0 to 4.7 ks/C and the tt total 2.89 ps, and ss and ff gave 4.14 and
+3.72 ps. At ss a change of kick phase alone moved the ring's share between 2.2 and 3.9 ps. The
+spread of the estimate between such runs is therefore about 1 ps. A kick run at ss with 100 aC
+instead of 200 aC (run once outside the bench) moved each node's rms sensitivity by 0.3 to 3.5%,
+so the kicks are small enough to be linear.
 
 The regulator without compensation rang near 3 GHz under the ring's load, which moved the ring's
 period by up to 12 ps from cycle to cycle in the unkicked twin. The compensated regulator leaves

@@ -31,8 +31,15 @@ a cycle at 4.5 GHz: 1031, 1061 and 1089 against 1346, 1210 and 1269 CPU s at tt,
 same decks, with the response to the 100 ps step within 1 ps of the 2 ps run at every corner. The
 model bench's band sweep walks the bands at each tap, so that only four segments a run follow a
 tap step (read from 2.0 ns) and the rest follow a band change (read from 0.5 ns), and the low
-bands' step is sized for the corner's process: the model bench fell from 912, 759 and 982 to
-about 817, 699 and 902 CPU s at tt, ss and ff. Result: see the README's CI run.
+bands' step is sized for the corner's process: run outside CI, the model bench took 817, 699 and
+902 CPU s at tt, ss and ff against 912, 759 and 982 in the CI run of attempt 1 (with the segments
+after a tap step read from 1.5 or 0.9 ns; they are now read from 2.0 ns). Result, CI run on commit
+54481f9 (8 cores, 80 minutes of wall time): 287 CPU minutes of user and system time for the whole
+`.ci/run`; the benches' own counts sum to 239 minutes, with the loop at 2507, 2960 and 2348 CPU s
+and the model at 984, 818 and 1104 CPU s at tt, ss and ff. Under CI's eight parallel jobs each run
+took more CPU than outside it (the settling run 1130 against 873 CPU s at tt), which took back
+the gain: the benches' own counts, 239 minutes, match attempt 1's 236 (whose loop figures at tt
+and ff came from runs outside CI).
 
 ## Why the budget is out of reach with these benches
 
