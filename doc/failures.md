@@ -403,14 +403,19 @@ an entry says otherwise.
   sweep walked each band through the taps, even bands upward and odd bands downward, and read
   each segment 0.9 ns after a tap step, while vreg was still about 2 mV behind vtune. Against the
   same sweep walked tap by tap, every band read 0.3 to 2.9% off, alternating in sign from band to
-  band (model bench, tt, ss and ff). Fix: at each tap the bands are walked up or down in turn, so a
-  tap step happens in one band and is read from 2.0 ns on, and a band change, which moves vreg by
-  about a millivolt, is read from 0.5 ns on. The worst fit residual at tt fell from 1.70 to 1.43%
-  (model bench run outside CI, segments after a tap step read from 1.5 ns), and the band sweep's
-  CPU fell by about 35% outside CI. In the CI run on commit 54481f9 the bandwidth over the held
+  band (schematic: the model bench in the CI run on commit b874e7a at ss and ff and in a run at tt
+  on commit f232662's code, against `signoff sim` model runs at tt, ss and ff on this round's code
+  with the tap step read at 0.9 ns). Fix: at each tap the bands are walked up or down in turn, so a
+  tap step happens in one band, and a band change, which moves vreg by about a millivolt, is read
+  from 0.5 ns on. Read at 0.9 ns, the segments after a tap step still came out 0.6 to 0.9% under
+  their neighbours in the fastest band of each run at tt and ss, and 0.3 to 0.5% read at 1.5 ns
+  (`signoff sim` model runs at tt and ss), so they are read from 2.0 ns on. The worst fit residual
+  at tt fell from 1.70 to 1.43% (the run read at 1.5 ns), and the band sweep's CPU fell by about
+  35% in those runs outside CI. In the CI run on commit 54481f9 the bandwidth over the held
   states at tt is 6.80 to 9.04 MHz against 7.08 to 9.88 before.
 - **No step over 4 ps in the settling run** (transistor PFD, pump, biases, filter, preset and
-  window around the fitted oscillator). With a largest step of 10, 20, 30, 50 or 100 ps ngspice
+  window around the fitted oscillator; its deck from the loop bench at tt on commit bd0b189,
+  schematic, run by hand over 40 ns a try). With a largest step of 10, 20, 30, 50 or 100 ps ngspice
   stops with "timestep too small" at the first switching event: the PFD leaving its operating
   point half-way, a driver's input edge, fb's falling edge. It does so with the kit inverter or an
   inverter of the same devices without its extracted network, with gear, xmu, trtol, chgtol,

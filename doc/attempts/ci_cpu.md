@@ -17,7 +17,8 @@ all.
 
 The settling run (transistor PFD, pump, biases, filter, preset and window around the fitted
 oscillator) runs at a fixed 4 ps: 2.9 CPU s a simulated ns at tt, 240 to 480 ns a corner. Tried on
-its deck at tt over 40 ns (doc/failures.md, CI time): largest steps of 10 to 100 ps, with the kit
+its deck at tt (the loop bench's run on commit bd0b189, schematic) over 40 ns a try
+(doc/failures.md, CI time): largest steps of 10 to 100 ps, with the kit
 inverter drivers or parasitic-free inverters of the same devices, with trap or gear and with
 xmu, trtol, chgtol, gmin, rshunt, reltol or itl4 changed, all stop with "timestep too small" at
 the first switching event; no largest step finishes at 11 CPU s a ns; breakpoints holding 4 ps
@@ -28,7 +29,8 @@ and bypass move the transient time by under 10%. Result: no gain; the run stays 
 
 The whole-top runs (pre-run and the loop's ten cycles and step) at 3 ps instead of 2 ps, 74 steps
 a cycle at 4.5 GHz: 1031, 1061 and 1089 against 1346, 1210 and 1269 CPU s at tt, ss and ff on the
-same decks, with the response to the 100 ps step within 1 ps of the 2 ps run at every corner. The
+same decks (the whole-top decks of the loop bench's runs on commit bd0b189 at tt and 91eed71 at
+ss and ff, schematic, run by hand), with the response to the 100 ps step within 1 ps of the 2 ps run at every corner. The
 model bench's band sweep walks the bands at each tap, so that only four segments a run follow a
 tap step (read from 2.0 ns) and the rest follow a band change (read from 0.5 ns), and the low
 bands' step is sized for the corner's process: run outside CI, the model bench took 817, 699 and
