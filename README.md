@@ -94,8 +94,8 @@ for the flow, and the reference driver; the oscillator chain draws 288 uW (its r
 follower runs at 160 uA for noise) and the charge pump 227 uW of the 0.56 mW at tt. The jitter is
 split by source in `doc/noise_budget.md`: the ring gives 3.4, 3.6 and 2.8 ps at tt, ss and ff and
 the regulator 1.2 to 1.4 ps. The ring's share rests on seven kicks a node, and between CI runs whose
-band laws differed by up to 3% it moved by about 1 ps (tt 2.89 ps in all in the run before this
-one; see the caveats there).
+band laws differed by up to 3% it moved by about 1 ps (tt 2.89 ps in all in the CI run on commit
+b874e7a; see the caveats there).
 
 ![tuning curves](doc/plots/tuning.png)
 
@@ -164,8 +164,8 @@ The benches' own counts sum to about 14,300 CPU s (239 minutes). The whole run t
 minutes by `time`; the rest is mostly the fault reruns (the model-row fault reruns the model bench
 at three corners, the regulator fault the osc bench at three, the logic fault the logic bench
 once) and pytest (about one minute). That is over the budget of about 200; on a 2-core machine CI
-would take about 145 minutes, over its 120. Run outside CI with fewer processes beside them, the
-benches took less CPU: the model bench took 817, 699 and 902 s at tt, ss and ff (with its segments
+would take about 145 minutes, over its 120. Run outside CI with fewer processes beside them
+(`signoff sim` on this round's code, schematic), the benches took less CPU: the model bench took 817, 699 and 902 s at tt, ss and ff (with its segments
 after a tap step read from 1.5 ns at tt and ss and 0.9 ns at ff, rather than 2.0 ns), and the loop
 bench 2195 s at ff. The attempts to bring the run within the budget are in
 `doc/attempts/ci_cpu.md`.
