@@ -413,7 +413,7 @@ def main():
         fmin = bottom_bounds(power_up)
         power_w = None
     else:
-        with ThreadPoolExecutor(WORKERS) as pool:
+        with ThreadPoolExecutor(spicerun.workers(WORKERS)) as pool:
             jobs = [pool.submit(job) for job in (bottom, top, lambda: reload_sweep(c), lambda: power(c))]
             fmin, fmax, (torn, cases), power_w = [job.result() for job in jobs]
 

@@ -261,7 +261,7 @@ def main():
     note(f"bands with most room at K = 12 and 24: {b12} and {b24}; drift fits for bands {drift_bands} at "
          f"{', '.join(f'{t:g} C' for t in temps)}")
 
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(spicerun.workers(2)) as pool:
         picked = [fc.TAPS.index(x) for x in fc.DRIFT_TAPS]
         # the bands about K = 12 and about K = 24 run apart, so the slow ones take longer steps
         drift = {(t, group[0]): pool.submit(sweep, c, f"fit_drift_{int(t)}_{group[0]}", group,

@@ -130,7 +130,7 @@ def run_all(c):
     """Every band, fastest first; each band's time step follows the fastest frequency of the
     band above it, which bounds its own."""
     results = {}
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(spicerun.workers(2)) as pool:
         pending = {pool.submit(run_band, b, c): b for b in (BANDS - 1, BANDS - 2)}
         following = BANDS - 3
         while pending:
@@ -283,7 +283,7 @@ def cold_floor(c):
 
 def main_ends(c):
     vdd = c["vdd"]
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(spicerun.workers(2)) as pool:
         jobs = [pool.submit(chain_run, c, "low", LOW_STEPS, LOW_STEP),
                 pool.submit(chain_run, c, "high", HIGH_STEPS, HIGH_STEP)]
         rings = [pool.submit(ringing, c, *case) for case in RINGING_CASES]

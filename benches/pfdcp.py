@@ -405,7 +405,7 @@ def run_dc(c, codes):
 def main():
     c = spicerun.corner()
     begun = clock.time()
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=spicerun.workers(2)) as pool:
         phases = [pool.submit(run_phase, c, codes, f) for f, codes in PHASE_CASES]
         dc = pool.submit(run_dc, c, MISMATCH_CODES)
         step = pool.submit(run_step, c)

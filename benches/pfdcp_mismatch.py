@@ -163,7 +163,7 @@ def spread_pct(values):
 def main():
     c = spicerun.corner()
     begun = clock.time()
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=spicerun.workers(2)) as pool:
         results = list(pool.map(lambda s: run_seed(c, s), SEEDS))
     errors = np.array([r[0] for r in results])
     ius = np.array([r[1] for r in results])

@@ -17,6 +17,18 @@ class SimulationError(RuntimeError):
     pass
 
 
+def workers(most):
+    """Size of a bench's pool of ngspice processes: at most `most`, never more than the cores
+    this process may run on (as nproc counts them), and at least one."""
+    if most < 1:
+        raise ValueError(f"a pool of {most} workers")
+    try:
+        cores = len(os.sched_getaffinity(0))
+    except AttributeError:
+        cores = os.cpu_count() or 1
+    return max(1, min(int(most), cores))
+
+
 def corner():
     """The corner that signoff runs this bench at, as a dict of its settings."""
     names = ["CORNER", "PROCESS", "VDD", "TEMP", "RSPREAD", "CSPREAD", "CWIRE", "DIR", "HEADER", "NETLIST"]

@@ -84,3 +84,14 @@ wrdata rc.txt v(b)
     spicerun.reached_end(data["time"], 3e-9)
     k = np.searchsorted(data["time"], 1e-9)
     assert data["b"][k] == pytest.approx(1 - np.exp(-1), abs=0.01)
+
+
+def test_workers_follow_the_cores(monkeypatch):
+    monkeypatch.setattr(spicerun.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert spicerun.workers(4) == 2
+    assert spicerun.workers(1) == 1
+    monkeypatch.setattr(spicerun.os, "sched_getaffinity", lambda pid: set(range(8)))
+    assert spicerun.workers(2) == 2
+    assert spicerun.workers(3) == 3
+    with pytest.raises(ValueError):
+        spicerun.workers(0)
