@@ -3,13 +3,23 @@ JOBS ?= $(shell nproc)
 CONFIG = signoff/zaptile.toml
 LOOP_RUN = build/signoff/zaptile.sim.loop/spec/loop/tt
 
-.PHONY: all lock plots check build test signoff pending clean
+.PHONY: all lock plots check build test signoff pending clean deps
 
 all: lock
 
+# python packages that the benches, the model and the tests import
+DEPS = build/deps.stamp
+
+deps: $(DEPS)
+
+$(DEPS): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+	touch $@
+
 # closed loop at the typical corner and its plot; a missed row still leaves the plot, and only a
 # run that did not finish (no loop.json) fails
-lock:
+lock: $(DEPS)
 	rm -rf $(LOOP_RUN)
 	mkdir -p build
 	signoff sim $(CONFIG) loop --corner tt 2>&1 | tee build/lock.log
@@ -20,7 +30,7 @@ lock:
 plots: tuning
 
 # what CI runs
-check: build test signoff pending
+check: deps build test signoff pending
 
 # the model's oscillator; the loop bench compiles its own copy into its run folder
 build: build/model/zaptile_vco.osdi
@@ -29,7 +39,7 @@ build/model/zaptile_vco.osdi: model/zaptile_vco.va
 	mkdir -p build/model
 	openvaf model/zaptile_vco.va -o $@
 
-test:
+test: $(DEPS)
 	$(PYTHON) -m pytest
 
 signoff:

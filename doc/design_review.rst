@@ -191,3 +191,129 @@ are also listed in ``signoff/pending``.
      - with no lock since reset the fallback is K = 12 in the band that brackets 3.0 GHz, fail high
      - logic bench's calibration-failure case after reset, every output checked
      - shown in the model: the logic bench's case with an unreachable request right after reset falls back to K = 12 in the band that brackets 3.0 GHz with fail high, every output checked
+   * - V1
+     - a clean ``.ci/run`` takes 287 CPU minutes, about 145 minutes on a 2-core machine against CI's 120
+     - high
+     - CI budget of 180 CPU minutes: one whole-top run of about 12 cycles holding the phase step, faults aimed at rows judged at one corner or at short checks, the model bench fitting only what its rows use, a shorter settling tail
+     - the README's CPU table from a clean run
+     - STATE_V1
+   * - V2
+     - the model agreement scores a pump at half or 1.5 times its current at 14.5% and 13.2%, inside 20%
+     - high
+     - the agreement compares the loop's correction after the step (edge error less the step), model against transistors, as a share of the transistors' correction
+     - the loop bench's test with the linear model at 0.5 to 1.5 times the pump current
+     - STATE_V2
+   * - V3
+     - the behavioural loops take Iu from a formula and the noise budget a typed filter, so a pump-bias or filter slip never reaches relock or jitter
+     - high
+     - every model run takes Iu, the filter and the reset pulse from its own bench's fit; the logic bench from its stated table
+     - tests that fail when a deck's value differs from the values it was given
+     - STATE_V3
+   * - V4
+     - ``np.angle`` folds the phase, so a filter with C1 at 9 pF and C2 at 18 pF reads 359.5 deg instead of -0.5 deg and passes
+     - high
+     - the phase is the sum of the factors' phases, and a margin outside 0 to 180 deg fails
+     - a test on that unstable filter
+     - STATE_V4
+   * - V5
+     - the drift cases pass with the band step removed
+     - high
+     - each drift case must step at least one band with vc1 inside 0.44 to 0.72 vdd while locked; drift_down crosses the low end
+     - the logic bench on a copy with the band step removed
+     - STATE_V5
+   * - V6
+     - the reset test cannot see the fb-domain flops: with their reset removed it still counts 27 known bits
+     - medium
+     - the test counts unknown bits of the internal state and asserts one reset with both clocks stopped
+     - the reset test on a copy without the fb counter's reset
+     - STATE_V6
+   * - V7
+     - lock rises with fb 2.7% slow, and a loop parked at the window's end is stored as good
+     - high
+     - lock when the four windows' total is within one count of 4W; the window-end flags are tested before lock
+     - lock testbench at 1%, 2% and 3% off; a logic case parked at a band end
+     - STATE_V7
+   * - V8
+     - a power-down during a divider load leaves it pending, and the next table is read at 12/19 of its counts
+     - medium
+     - power-down clears every pending load
+     - a logic case with pd during a hop
+     - STATE_V8
+   * - V9
+     - rst_n is released straight into every flop, so a release in a recovery window can strand the sequencer
+     - medium
+     - a two-flop reset synchroniser on ref_clk for the ref domain
+     - the reset test; the flow's recovery and removal checks
+     - STATE_V9
+   * - V10
+     - a request for the held ratio drops lock for 640 ns
+     - low
+     - a request equal to the held ratio, with nothing else changed, is taken without a relock
+     - a logic case
+     - STATE_V10
+   * - V11
+     - the regulator's clamp and floor devices carry 14 and 32 mV of threshold sigma, enough to push ring_reach over 12 GHz at ff or band 0 under 1.0 GHz at ss cold
+     - medium
+     - clamp and floor devices sized for a few mV of sigma, seeded osc runs at ff and at ss cold
+     - seeded osc runs at those points
+     - open: no change yet
+   * - V12
+     - the duty cycle of the cold run at ss is simulated but not judged (43.4% in band 15 at 0.42 vdd in a crossing run)
+     - medium
+     - the cold run's steps are judged by the duty rows
+     - the osc bench's cold rows
+     - open: no change yet
+   * - V13
+     - the pump's replica and dump amplifiers lack common-mode room at ss and -40 C
+     - medium
+     - run pfdcp there and give the amplifiers the room they lack
+     - the pfdcp crossing rows
+     - open: pfdcp not yet run at ss and -40 C
+   * - V14
+     - the divider bench prints 13.2 GHz at every corner whatever the prescaler can do
+     - low
+     - a search for the highest passing frequency at K = 13 from 13.2 GHz up, as a make target
+     - the prescaler wire-load study's table
+     - open: no search target yet
+   * - V15
+     - a cold segment of 2.0 ns holds too few edges of band 0, so the osc bench cannot measure cold
+     - medium
+     - segments last a set number of the band's periods; the osc grid of both temperature and supply ends at each process as a make target
+     - that grid
+     - open: no change yet
+   * - V16
+     - the PFD's reset pulse (52 ps at ff, 98 ps at ss) has no row against its 50 to 100 ps budget
+     - low
+     - a project row on the reset pulse at every corner
+     - that row
+     - open: no row yet
+   * - W1
+     - ten whole-top cycles cannot hold a step of each sign, and three edges after a step score 21% where five score 9%
+     - medium
+     - one step a whole-top run after at least four cycles in lock with five edges after it; late at tt and ff, early at ss; both signs at every corner as a make target
+     - the loop bench's rows and ``make loop-signs``
+     - STATE_W1
+   * - W2
+     - the loop and fault lines of the budget could not be reached (settling at least 574 CPU s, faults about 1050 s at one corner each)
+     - high
+     - loop 1500 CPU s a corner; the logic fault on a short command check; 180 CPU minutes in all
+     - the README's CPU table from a clean run
+     - STATE_W2
+   * - W3
+     - loss of lock needs more than 3.1% in one window, so a loop 2.5% off never loses lock
+     - medium
+     - loss when the four windows' total is two or more from 4W; the detector restarts at every hop and drift step
+     - lock testbench at 1%, 2% and 3% off; a logic case parked at a band end
+     - STATE_W3
+   * - W4
+     - the logic bench has no fit to take Iu, the filter and the reset pulse from
+     - low
+     - its stated table in ``tests/cases/`` states them, and the bench says it runs on stated values
+     - the parameter test of V3 on the logic bench's decks
+     - STATE_W4
+   * - W5
+     - the held-ratio shortcut would swallow a retry for K = 12 after a failed cold start
+     - medium
+     - the shortcut is taken only in lock with ``fail`` low
+     - a logic case requesting K = 12 after a failed cold start
+     - STATE_W5
