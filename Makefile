@@ -90,3 +90,10 @@ osc-passives:
 # pfdcp bench at tt with the window's thresholds for every wsel
 window-thresholds:
 	PFDCP_WINDOW=1 signoff sim $(CONFIG) pfdcp --corner tt
+
+# fb counter against the fb edges across both wraps of its top bit, a few CPU seconds
+.PHONY: fbcount-check
+fbcount-check:
+	mkdir -p build/tb
+	iverilog -g2012 -o build/tb/fbcount.vvp tb/zaptile_fbcount_tb.sv rtl/zaptile_fbcount.sv
+	vvp -n build/tb/fbcount.vvp

@@ -1,10 +1,14 @@
 """Logic bench: the logic's own RTL closes its loops around the behavioural model with the stated
-band table of tests/cases/logic_table.json, then the reset test in Icarus."""
+band table of tests/cases/logic_table.json, after the reset test in Icarus."""
 
+import copy
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
@@ -25,6 +29,26 @@ DRIFT_RAMP = 20e-6
 DRIFT_DWELL = 3e-6
 DRIFT_END = DRIFT_START + DRIFT_RAMP + DRIFT_DWELL
 
+# the stated laws move by 41% over temperature, about 0.14 vdd of vc1, so that cooling from any
+# bracketed start stays above 0.44 vdd; the drift_down case raises every moving band's cold f0
+# by this factor to take vc1 across the low end
+DRIFT_DOWN_COLD_GAIN = 1.4
+
+# window ends, and the longest stretch that vc1 may spend beyond one while lock is high: the
+# logic's reaction and its band step settle (SETTLE_WAIT, 640 ns), with margin
+WINDOW_LOW = 0.44
+WINDOW_HIGH = 0.72
+WINDOW_TOLERANCE = 3e-3
+BLANKING = 1e-6
+
+# parked: calibrated cold at K = 14 in band 7, warmed to 92 C inside the window, then asked for
+# K = 15, which band 7's cold entry brackets but which now needs about 0.74 vdd
+PARK_WARM = (40e-6, 46e-6, 92.0)
+PARK_HOP = 48e-6
+
+# op "limit" carries pd in bit 4 of its argument
+POWER_DOWN = 16
+
 
 def cycles(t):
     return int(round(t * FREF))
@@ -36,10 +60,12 @@ RUNS = [
                                      ("fail", bh.START_TIMEOUT), ("lock", HOLD, 5000), ("wait", 250)]},
     {"name": "start_k24", "skew": -SKEW, "stop": 90e-6,
      "program": bh.cold_start(24) + [("wait", 500)] + bh.hop(23) + [("wait", 250)]
-     + bh.hop(16) + [("wait", 250)]},
-    {"name": "reset_in_calibration", "stop": 90e-6,
+     + bh.hop(16) + [("wait", 250), ("ratio", 16), ("wait", 400)]},
+    {"name": "reset_in_calibration", "stop": 130e-6,
      "program": [("target", 18), ("wait", 4), ("reset", 1), ("wait", 2500), ("reset", 0), ("wait", 8),
-                 ("reset", 1), ("lock", HOLD, bh.START_TIMEOUT), ("wait", 1000)]},
+                 ("reset", 1), ("lock", HOLD, bh.START_TIMEOUT), ("wait", 1000),
+                 ("ratio", 17), ("wait", 24), ("limit", POWER_DOWN | 15), ("wait", 4), ("limit", 15),
+                 ("lock", HOLD, bh.START_TIMEOUT), ("wait", 250)]},
     {"name": "drift_up", "stop": 110e-6,
      "temp": [(0.0, -40.0), (DRIFT_START, -40.0), (DRIFT_START + DRIFT_RAMP, 125.0)],
      "program": bh.cold_start(14) + [("until", cycles(DRIFT_END))] + bh.hop(15) + [("wait", 250)]},
@@ -49,7 +75,27 @@ RUNS = [
     {"name": "gap_after_reset", "stop": 90e-6,
      "program": [("target", 20), ("wait", 4), ("reset", 1), ("fail", bh.START_TIMEOUT),
                  ("lock", HOLD, 5000), ("wait", 250)]},
+    {"name": "parked", "stop": 120e-6,
+     "temp": [(0.0, -40.0), (PARK_WARM[0], -40.0), (PARK_WARM[1], PARK_WARM[2])],
+     "program": bh.cold_start(14) + [("until", cycles(PARK_HOP)), ("ratio", 15), ("wait", 1000),
+                                     ("lock", HOLD, bh.START_TIMEOUT), ("wait", 250)]},
+    {"name": "retry_after_fail", "stop": 90e-6,
+     "program": [("limit", 0), ("target", 12), ("wait", 4), ("reset", 1), ("fail", bh.START_TIMEOUT),
+                 ("wait", 4000), ("limit", 15), ("wait", 4), ("ratio", 12), ("wait", 16),
+                 ("lock", HOLD, bh.START_TIMEOUT), ("wait", 250)]},
 ]
+
+
+def drift_down_table(table):
+    """The stated table with every band that moves with temperature made faster when cold."""
+    out = copy.deepcopy(table)
+    for band in out["bands"]:
+        if band["cold"] != band["hot"]:
+            band["cold"]["f0"] *= DRIFT_DOWN_COLD_GAIN
+    return out
+
+
+TABLES = {"drift_down": drift_down_table}
 
 
 # expected outcomes
@@ -163,10 +209,78 @@ def check_reset_in_calibration(records, table):
     at_reset = bh.outputs_at(r["vcd"], resets[0] + 20e-9)
     if at_reset["lock"] != 0 or at_reset["pc"] != 0:
         problems.append(f"in reset: lock {at_reset['lock']}, pump code {at_reset['pc']}")
-    return problems + bh.locked_at(r, r["end"], 18 * FREF)
+    if not requests(r):
+        return problems + ["the run ended before the hop (a lock wait timed out)"]
+    return problems + bh.locked_at(r, requests(r)[0], 18 * FREF)
 
 
-def case_drift(run, k):
+def lock_high(record, times):
+    """Whether lock is high at each of times."""
+    changes, values = record["vcd"]["lock_d"]
+    i = np.searchsorted(changes, times, side="right") - 1
+    return (i >= 0) & (values[np.maximum(i, 0)] == 1)
+
+
+def excursions(record, vdd, start, stop):
+    """(begin, end, side) of every stretch from start to stop in which vc1 lies beyond a window
+    end by more than WINDOW_TOLERANCE while lock is high."""
+    t, v = record["analog"]["time"], record["analog"]["vc1"]
+    span = (t >= start) & (t <= stop)
+    t, v = t[span], v[span]
+    high = v > WINDOW_HIGH * vdd + WINDOW_TOLERANCE
+    low = v < WINDOW_LOW * vdd - WINDOW_TOLERANCE
+    outside = (high | low) & lock_high(record, t)
+    edges = np.diff(np.concatenate(([0], outside.astype(int), [0])))
+    begins, ends = np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0] - 1
+    return [(float(t[b]), float(t[e]), "high" if high[b] else "low") for b, e in zip(begins, ends)]
+
+
+def band_changes(record, start, stop):
+    """(time, band before, band after) of every band change from start to stop."""
+    vcd = record["vcd"]
+    times = sorted({float(x) for n in bh.FIELDS["band"] for x in vcd[n + "_d"][0] if start < x <= stop})
+    out = []
+    for x in times:
+        before, after = bh.field_at(vcd, "band", x - 1e-12), bh.field_at(vcd, "band", x)
+        if before != after:
+            out.append((x, before, after))
+    return out
+
+
+def window_problems(record, vdd, start, stop):
+    """vc1 beyond a window end while lock is high is allowed only as the blanking of a band step:
+    the stretch must hold a band change and last at most BLANKING."""
+    problems = []
+    changes = band_changes(record, start, stop)
+    for begin, end, side in excursions(record, vdd, start, stop):
+        held = [c for c in changes if begin <= c[0] <= end]
+        if not held:
+            problems.append(f"vc1 beyond the {side} end with lock high from {begin * 1e6:.3f} to "
+                            f"{end * 1e6:.3f} us, no band step")
+        elif end - begin > BLANKING:
+            problems.append(f"vc1 beyond the {side} end with lock high for {(end - begin) * 1e9:.0f} ns")
+    return problems
+
+
+def drift_problems(record, vdd, start, stop, upward):
+    """The drift must cross the window end it moves toward and step the band at least once
+    toward the window centre, and vc1 must keep inside the window while lock is high."""
+    t, v = record["analog"]["time"], record["analog"]["vc1"]
+    span = (t >= start) & (t <= stop) & lock_high(record, t)
+    if not span.any():
+        return ["lock never high"]
+    problems = []
+    if upward and v[span].max() < WINDOW_HIGH * vdd:
+        problems.append(f"vc1 rose only to {v[span].max() / vdd:.3f} vdd in lock, short of the high end")
+    if not upward and v[span].min() > WINDOW_LOW * vdd:
+        problems.append(f"vc1 fell only to {v[span].min() / vdd:.3f} vdd in lock, short of the low end")
+    steps = [c for c in band_changes(record, start, stop) if (c[2] > c[1]) == upward]
+    if not steps:
+        problems.append("no band step " + ("up" if upward else "down"))
+    return problems + window_problems(record, vdd, start, stop)
+
+
+def case_drift(run, k, upward):
     def check(records, table):
         r = records[run]
         locked = first_lock(r)
@@ -178,7 +292,7 @@ def case_drift(run, k):
         problems = steady(r, locked, stop)
         for t in (DRIFT_START, DRIFT_END):
             problems += [f"at {t * 1e6:.0f} us: {p}" for p in bh.locked_at(r, t, k * FREF)]
-        return problems
+        return problems + drift_problems(r, table["vdd"], locked, stop, upward)
     return check
 
 
@@ -220,6 +334,110 @@ def check_fallback(records, table):
     return problems
 
 
+def check_held_ratio(records, table):
+    # in lock with fail low, the held ratio requested again: lock stays high, nothing moves
+    r = records["start_k24"]
+    if len(requests(r)) < 3:
+        return ["the run ended before the held ratio's request (a lock wait timed out)"]
+    held = requests(r)[2]
+    vcd = r["vcd"]
+    before = bh.outputs_at(vcd, held - 1e-12)
+    if before["lock"] != 1 or before["fail"] != 0 or table_ratio(r, held) != 16:
+        return [f"not in lock at K = 16 with fail low at the request: {before}"]
+    problems = steady(r, held, r["end"])
+    if len(bh.edges(vcd, "busy", 1, held, r["end"])):
+        problems.append("busy rose")
+    if len(bh.edges(vcd, "ld", 1, held, r["end"])):
+        problems.append("ld rose")
+    after = bh.outputs_at(vcd, r["end"])
+    for name in ("band", "pc", "p", "s", "pre_en"):
+        if after[name] != before[name]:
+            problems.append(f"{name} moved from {before[name]} to {after[name]}")
+    return problems + bh.locked_at(r, r["end"], 16 * FREF)
+
+
+def check_power_down_in_hop(records, table):
+    # pd while the hop's load is pending: after power-up the search loads K = 12 again (ld
+    # rises) and the loop locks at the requested K = 17 in a band that brackets it
+    r = records["reset_in_calibration"]
+    vcd = r["vcd"]
+    if not requests(r):
+        return ["the hop was never requested"]
+    hop = requests(r)[0]
+    downs = bh.edges(vcd, "pd_n", 0, hop)
+    ups = bh.edges(vcd, "pd_n", 1, hop)
+    if not len(downs) or not len(ups):
+        return ["pd_n did not fall and rise after the hop"]
+    if bh.field_at(vcd, "ld", downs[0] - 1e-12) != 1:
+        return [f"pd came at {downs[0] * 1e6:.3f} us, outside the hop's load"]
+    problems = []
+    first = first_lock(r, ups[0])
+    loads = bh.edges(vcd, "ld", 1, ups[0], first if first is not None else r["end"])
+    if not len(loads):
+        problems.append("no divider load between power-up and lock")
+    if first is None:
+        return problems + ["never locked after power-up"]
+    problems += bh.locked_at(r, r["end"], 17 * FREF)
+    band = bh.field_at(vcd, "band", r["end"])
+    if band not in bh.reaching_bands(table, 17 * FREF, 25.0):
+        problems.append(f"band {band} does not bracket 4.25 GHz")
+    return problems
+
+
+def check_parked(records, table):
+    # band 7 reaches K = 15 at 92 C only beyond the window's high end: the logic must not store
+    # that lock as good, and must search and lock at K = 15 with room
+    r = records["parked"]
+    vcd, analog = r["vcd"], r["analog"]
+    vdd = table["vdd"]
+    if len(requests(r)) != 1:
+        return ["the hop was never requested"]
+    hop = requests(r)[0]
+    if bh.field_at(vcd, "band", hop) != 7:
+        return [f"band {bh.field_at(vcd, 'band', hop)} held before the hop, not 7"]
+    t, v = analog["time"], analog["vc1"]
+    band7 = np.array([bh.field_at(vcd, "band", x) == 7 for x in t[t > hop][::50]])
+    later = t[t > hop][::50]
+    parked = later[band7 & (v[t > hop][::50] > WINDOW_HIGH * vdd + WINDOW_TOLERANCE) & lock_high(r, later)]
+    if not len(parked):
+        return ["the loop never held lock in band 7 beyond the high end"]
+    problems = []
+    for fall in bh.edges(vcd, "busy", 0, hop):
+        level = bh.mean_over(t, v, fall - 100e-9, fall)
+        if not WINDOW_LOW * vdd - WINDOW_TOLERANCE <= level <= WINDOW_HIGH * vdd + WINDOW_TOLERANCE:
+            problems.append(f"stored as good at {fall * 1e6:.2f} us with vc1 at {level / vdd:.3f} vdd")
+    if not len(bh.edges(vcd, "pre_en", 1, hop)):
+        problems.append("no search after the hop")
+    problems += bh.locked_at(r, r["end"], 15 * FREF)
+    band = bh.field_at(vcd, "band", r["end"])
+    if band not in bh.reaching_bands(table, 15 * FREF, PARK_WARM[2]):
+        problems.append(f"band {band} does not bracket 3.75 GHz at {PARK_WARM[2]:.0f} C")
+    return problems
+
+
+def check_retry_after_fail(records, table):
+    # a cold start with band_limit 0 finds no band and no fallback: the logic idles at K = 12
+    # with lock low and fail high; K = 12 requested with the limit lifted must search again
+    r = records["retry_after_fail"]
+    vcd = r["vcd"]
+    if not requests(r):
+        return ["the run ended before the request (the wait for fail timed out)"]
+    retry = requests(r)[0]
+    before = bh.outputs_at(vcd, retry - 1e-12)
+    if before["lock"] != 0 or before["fail"] != 1 or before["busy"] != 0 or table_ratio(r, retry) != 12:
+        return [f"not idle at K = 12 with fail high before the request: {before}"]
+    problems = []
+    if not len(bh.edges(vcd, "busy", 1, retry)):
+        problems.append("busy never rose after the request")
+    if not len(bh.edges(vcd, "ld", 1, retry)):
+        problems.append("no divider load after the request, so no search")
+    problems += bh.locked_at(r, r["end"], 12 * FREF)
+    band = bh.field_at(vcd, "band", r["end"])
+    if band not in bh.reaching_bands(table, 12 * FREF, 25.0):
+        problems.append(f"band {band} does not bracket 3.0 GHz")
+    return problems
+
+
 CASES = [
     ("cold start, K = 12", "start_k12", case_start(12, "start_k12")),
     ("cold start, K = 24", "start_k24", case_start(24, "start_k24")),
@@ -232,9 +450,13 @@ CASES = [
     ("request in the gap: fail, relock at the old frequency", "start_k12", check_unreachable),
     ("request in the gap right after reset: fallback", "gap_after_reset", check_fallback),
     ("reset during calibration", "reset_in_calibration", check_reset_in_calibration),
-    ("drift -40 to 125 C at K = 14", "drift_up", case_drift("drift_up", 14)),
-    ("drift 125 to -40 C at K = 14", "drift_down", case_drift("drift_down", 14)),
+    ("drift -40 to 125 C at K = 14: band steps up", "drift_up", case_drift("drift_up", 14, True)),
+    ("drift 125 to -40 C at K = 14: band steps down", "drift_down", case_drift("drift_down", 14, False)),
     ("hop after warming past a stale entry, K 14 to 15", "drift_up", check_stale_hop),
+    ("held ratio requested in lock: lock stays high", "start_k24", check_held_ratio),
+    ("pd during a hop's load: search and lock at K = 17", "reset_in_calibration", check_power_down_in_hop),
+    ("parked beyond the high end after a hop: searched, not stored", "parked", check_parked),
+    ("K = 12 after a failed cold start: searches again", "retry_after_fail", check_retry_after_fail),
 ]
 
 
@@ -255,6 +477,12 @@ def judge(records, table, errors):
     return results
 
 
+def run_one(run, table, folder, logic, osdi):
+    case = {"temp": [(0.0, 25.0)], **run}
+    own = TABLES.get(run["name"], lambda stated: stated)(table)
+    return bh.run_case(CORNER, own, case, folder / run["name"], logic, osdi)
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -262,21 +490,21 @@ def main():
     table = bh.load_table(TABLE)
 
     import logic_reset
-    unknown, checked = logic_reset.run(folder / "reset")
+    reset = logic_reset.run(folder / "reset")
 
     osdi = bh.compile_osc(folder / "build")
     logic = bh.compile_logic(folder / "build")
     records, errors, cpu = {}, {}, 0.0
-    for run in RUNS:
-        case = {"temp": [(0.0, 25.0)], **run}
-        try:
-            records[run["name"]] = bh.run_case(CORNER, table, case, folder / run["name"], logic, osdi)
-            r = records[run["name"]]
-            cpu += r["cpu_s"]
-            print(f"run {run['name']}: {r['end'] * 1e6:.1f} us simulated, {r['cpu_s']:.1f} s cpu", flush=True)
-        except (bh.ModelError, spicerun.SimulationError) as exc:
-            errors[run["name"]] = str(exc)
-            print(f"run {run['name']}: {exc}", flush=True)
+    with ThreadPoolExecutor(spicerun.workers(2)) as pool:
+        futures = {run["name"]: pool.submit(run_one, run, table, folder, logic, osdi) for run in RUNS}
+        for name, future in futures.items():
+            try:
+                records[name] = r = future.result()
+                cpu += r["cpu_s"]
+                print(f"run {name}: {r['end'] * 1e6:.1f} us simulated, {r['cpu_s']:.1f} s cpu", flush=True)
+            except (bh.ModelError, spicerun.SimulationError) as exc:
+                errors[name] = str(exc)
+                print(f"run {name}: {exc}", flush=True)
 
     results = judge(records, table, errors)
     for name, problems in results:
@@ -287,14 +515,20 @@ def main():
             locked = first_lock(r)
             if locked is not None:
                 print(f"{run}: states passed through (model/linear.py at the held band, code and segment)")
-                for line in bh.loop_state(CORNER, table, r, 14, locked, r["end"]):
+                own = TABLES.get(run, lambda stated: stated)(table)
+                for line in bh.loop_state(CORNER, own, r, 14, locked, r["end"]):
                     print(line)
     print(f"ngspice cpu {cpu:.1f} s, bench cpu {time.process_time() - started:.1f} s", flush=True)
 
+    (unknown_outputs, outputs), (unknown_state, state) = reset["outputs"], reset["state"]
+    print(f"reset test: {unknown_outputs} of {outputs} output bits and {unknown_state} of {state} "
+          "flops unknown", flush=True)
     spicerun.figure("failures", sum(1 for _, p in results if p))
     spicerun.figure("cases", len(results))
-    spicerun.figure("unknown_outputs", unknown)
-    spicerun.figure("outputs_checked", checked)
+    spicerun.figure("unknown_outputs", unknown_outputs + unknown_state)
+    spicerun.figure("outputs_checked", outputs)
+    spicerun.figure("unknown_state", unknown_state)
+    spicerun.figure("state_checked", state)
     if errors:
         sys.exit(1)
 

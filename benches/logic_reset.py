@@ -1,5 +1,6 @@
-"""Reset test of the logic in Icarus: every output bit of the d_cosim wrapper must be known a
-few cycles after reset, both at start and after a reset in the middle of calibration."""
+"""Reset test of the logic in Icarus: every output bit of the d_cosim wrapper and every flop of the
+fb counter, lock detector, sequencer and calibration must be known in and after reset, at start,
+after a reset in the middle of calibration and in a reset asserted with both clocks stopped."""
 
 import argparse
 import re
@@ -11,8 +12,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tb" / "zaptile_reset_tb.sv"
 OUTPUT_BITS = 27
-LABELS = ("in_reset", "after_reset", "calibrating", "in_second_reset", "after_second_reset")
-LINE = re.compile(r"^outputs (\w+) ([01xzXZ]+)$")
+STATE_BITS = 521
+LABELS = ("in_reset", "after_reset", "calibrating", "in_second_reset", "after_second_reset", "stopped",
+          "after_stopped")
+LINE = re.compile(r"^(outputs|state) (\w+) ([01xzXZ]+)$")
+WIDTH = {"outputs": OUTPUT_BITS, "state": STATE_BITS}
 
 
 class ResetTestError(RuntimeError):
@@ -34,8 +38,8 @@ def tool(name):
 
 
 def parse(text):
-    """(unknown, checked): output bits unknown at any check, and bits checked."""
-    seen = {}
+    """{"outputs": (unknown, checked), "state": (unknown, checked)}: bits unknown at any check."""
+    seen = {"outputs": {}, "state": {}}
     finished = False
     for line in text.splitlines():
         line = line.strip()
@@ -47,17 +51,20 @@ def parse(text):
         match = LINE.match(line)
         if match is None:
             raise ResetTestError(f"unparsed line: {line}")
-        label, bits = match.groups()
-        if label not in LABELS or label in seen:
-            raise ResetTestError(f"unexpected check {label}")
-        if len(bits) != OUTPUT_BITS:
-            raise ResetTestError(f"{label}: {len(bits)} bits, expected {OUTPUT_BITS}")
-        seen[label] = bits.lower()
-    missing = [label for label in LABELS if label not in seen]
+        kind, label, bits = match.groups()
+        if label not in LABELS or label in seen[kind]:
+            raise ResetTestError(f"unexpected check {kind} {label}")
+        if len(bits) != WIDTH[kind]:
+            raise ResetTestError(f"{kind} {label}: {len(bits)} bits, expected {WIDTH[kind]}")
+        seen[kind][label] = bits.lower()
+    missing = [f"{kind} {label}" for kind in seen for label in LABELS if label not in seen[kind]]
     if missing or not finished:
         raise ResetTestError(f"test did not finish, missing checks {missing}")
-    unknown = sum(1 for i in range(OUTPUT_BITS) if any(bits[i] in "xz" for bits in seen.values()))
-    return unknown, OUTPUT_BITS
+    result = {}
+    for kind, checks in seen.items():
+        unknown = sum(1 for i in range(WIDTH[kind]) if any(bits[i] in "xz" for bits in checks.values()))
+        result[kind] = (unknown, WIDTH[kind])
+    return result
 
 
 def run(folder):
@@ -81,12 +88,12 @@ def main(argv=None):
     parser.add_argument("folder", nargs="?", default="build/logic_reset")
     args = parser.parse_args(argv)
     try:
-        unknown, checked = run(args.folder)
+        result = run(args.folder)
     except (ResetTestError, OSError, subprocess.SubprocessError) as error:
         print(f"logic_reset: {error}", file=sys.stderr)
         return 1
-    print(f"unknown_outputs = {unknown}")
-    print(f"outputs_checked = {checked}")
+    for kind, (unknown, checked) in result.items():
+        print(f"{kind}: {unknown} of {checked} bits unknown")
     return 0
 
 

@@ -264,7 +264,10 @@ module zaptile_cal #(
                         drift_step <= 1'b1;
                         state <= OFFSET;
                     end else if (drop) begin
+                        // an entry that failed means the table has aged: the search that
+                        // follows chooses only from the bands it counts afresh
                         written[band] <= '0;
+                        stale <= '1;
                         done <= 1'b1;
                     end
                 end

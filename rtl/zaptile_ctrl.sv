@@ -33,7 +33,9 @@ module zaptile_ctrl (
     localparam int BITS = 13;
 
     logic [BITS-1:0] count;
-    logic            lock_enable;
+    logic            lock_enable, lock_restart;
+    logic [1:0]      reset_sync;
+    logic            ref_rst_n;
     logic [3:0]      seq_band;
     logic [6:0]      seq_pc;
 
@@ -46,24 +48,33 @@ module zaptile_ctrl (
     logic [1:0] cal_segment, cal_code_segment;
     logic [6:0] cal_code;
 
+    // ref domain reset: asserted at once, released on ref_clk through two flops
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) reset_sync <= '0;
+        else reset_sync <= {reset_sync[0], 1'b1};
+
+    assign ref_rst_n = reset_sync[1];
+
     zaptile_fbcount #(.BITS(BITS)) fbcount (
         .fb(fb),
         .ref_clk(ref_clk),
         .rst_n(rst_n),
+        .ref_rst_n(ref_rst_n),
         .count(count)
     );
 
     zaptile_lock #(.BITS(BITS)) detector (
         .ref_clk(ref_clk),
-        .rst_n(rst_n),
+        .rst_n(ref_rst_n),
         .enable(lock_enable),
+        .restart(lock_restart),
         .count(count),
         .lock(lock)
     );
 
     zaptile_cal #(.BITS(BITS)) cal (
         .ref_clk(ref_clk),
-        .rst_n(rst_n),
+        .rst_n(ref_rst_n),
         .clear(cal_clear),
         .count(count),
         .ratio(cal_ratio),
@@ -91,7 +102,7 @@ module zaptile_ctrl (
 
     zaptile_seq seq (
         .ref_clk(ref_clk),
-        .rst_n(rst_n),
+        .rst_n(ref_rst_n),
         .pd(pd),
         .lo_n(lo_n),
         .hi(hi),
@@ -112,6 +123,7 @@ module zaptile_ctrl (
         .fail(fail),
         .busy(busy),
         .lock_enable(lock_enable),
+        .lock_restart(lock_restart),
         .cal_clear(cal_clear),
         .cal_ratio(cal_ratio),
         .cal_count_short(cal_count_short),

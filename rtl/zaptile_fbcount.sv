@@ -6,6 +6,7 @@ module zaptile_fbcount #(
     input  logic            fb,
     input  logic            ref_clk,
     input  logic            rst_n,
+    input  logic            ref_rst_n,
     output logic [BITS-1:0] count
 );
 
@@ -26,8 +27,8 @@ module zaptile_fbcount #(
     // two flops on the falling edge of ref_clk, which cut the windows
     logic [BITS-1:0] sync1, sync2;
 
-    always_ff @(negedge ref_clk or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(negedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) begin
             sync1 <= '0;
             sync2 <= '0;
         end else begin
@@ -40,8 +41,8 @@ module zaptile_fbcount #(
             to_binary[i] = ^(code >> i);
     endfunction
 
-    always_ff @(posedge ref_clk or negedge rst_n)
-        if (!rst_n) count <= '0;
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n) count <= '0;
         else count <= to_binary(sync2);
 
 endmodule

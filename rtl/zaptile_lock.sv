@@ -8,43 +8,45 @@ module zaptile_lock #(
     input  logic            ref_clk,
     input  logic            rst_n,
     input  logic            enable,
+    input  logic            restart,
     input  logic [BITS-1:0] count,
     output logic            lock
 );
 
     localparam int TIMER_BITS = $clog2(WINDOW);
+    localparam int FILL_BITS = $clog2(WINDOWS);
+    localparam int TOTAL = WINDOW * WINDOWS;
 
-    logic [BITS-1:0]       start, edges;
+    // counts at the last WINDOWS window boundaries, newest first
+    logic [BITS-1:0]       starts [WINDOWS];
+    logic [BITS-1:0]       total;
     logic [TIMER_BITS-1:0] timer;
-    logic [2:0]            streak;
+    logic [FILL_BITS-1:0]  filled;
     logic                  close;
 
-    // fb edges in the window against the ref cycles, within one either way
-    assign edges = count - start;
-    assign close = (edges >= BITS'(WINDOW - 1)) && (edges <= BITS'(WINDOW + 1));
+    // fb edges in the last WINDOWS windows against their ref cycles, within one either way
+    assign total = count - starts[WINDOWS-1];
+    assign close = (total >= BITS'(TOTAL - 1)) && (total <= BITS'(TOTAL + 1));
 
+    // a restart drops the windows that the step spans and keeps lock until the first verdict
+    // on whole windows after it, because the loop stays closed through a band step
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
-            start <= '0;
+            for (int i = 0; i < WINDOWS; i++) starts[i] <= '0;
             timer <= '0;
-            streak <= '0;
+            filled <= '0;
             lock <= 1'b0;
-        end else if (!enable) begin
-            start <= count;
+        end else if (!enable || restart) begin
+            starts[0] <= count;
             timer <= '0;
-            streak <= '0;
-            lock <= 1'b0;
+            filled <= '0;
+            if (!enable) lock <= 1'b0;
         end else if (timer == TIMER_BITS'(WINDOW - 1)) begin
-            start <= count;
+            starts[0] <= count;
+            for (int i = 1; i < WINDOWS; i++) starts[i] <= starts[i-1];
             timer <= '0;
-            if (!close) begin
-                streak <= '0;
-                lock <= 1'b0;
-            end else if (streak == 3'(WINDOWS - 1)) begin
-                lock <= 1'b1;
-            end else begin
-                streak <= streak + 3'd1;
-            end
+            if (filled == FILL_BITS'(WINDOWS - 1)) lock <= close;
+            else filled <= filled + 1'b1;
         end else begin
             timer <= timer + 1'b1;
         end

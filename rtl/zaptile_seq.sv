@@ -7,7 +7,7 @@ module zaptile_seq #(
     parameter int LOCK_TIMEOUT = 512,
     parameter int BLANK_WAIT = 6,
     parameter int END_WAIT = 128,
-    parameter int SETTLE_WAIT = 128,
+    parameter int SETTLE_WAIT = 160,
     parameter int SEARCH_TRIES = 2
 ) (
     input  logic       ref_clk,
@@ -33,6 +33,7 @@ module zaptile_seq #(
     output logic       fail,
     output logic       busy,
     output logic       lock_enable,
+    output logic       lock_restart,
 
     output logic       cal_clear,
     output logic [4:0] cal_ratio,
@@ -184,6 +185,7 @@ module zaptile_seq #(
             fail <= 1'b0;
             busy <= 1'b0;
             lock_enable <= 1'b0;
+            lock_restart <= 1'b0;
             cal_clear <= 1'b0;
             cal_count_short <= 1'b0;
             cal_count_long <= 1'b0;
@@ -197,10 +199,15 @@ module zaptile_seq #(
             cal_segment <= '0;
             cal_upward <= 1'b0;
         end else if (pd_sync) begin
+            // every pending load goes with the power: a load left open would keep ld low at
+            // the search's divider load after power-up
             state <= OFF;
             mode <= NORMAL;
             have_good <= 1'b0;
             pending <= 1'b0;
+            loading <= 1'b0;
+            timer <= '0;
+            hold <= '0;
             p_next <= 3'd3;
             s_next <= 2'd0;
             pd_n <= 1'b0;
@@ -213,8 +220,17 @@ module zaptile_seq #(
             fail <= 1'b0;
             busy <= 1'b0;
             lock_enable <= 1'b0;
+            lock_restart <= 1'b0;
             cal_clear <= 1'b1;
+            cal_count_short <= 1'b0;
+            cal_count_long <= 1'b0;
+            cal_choose <= 1'b0;
+            cal_trim <= 1'b0;
+            cal_trim_segment <= 1'b0;
+            cal_drift <= 1'b0;
+            cal_drop <= 1'b0;
         end else begin
+            lock_restart <= 1'b0;
             cal_clear <= 1'b0;
             cal_count_short <= 1'b0;
             cal_count_long <= 1'b0;
@@ -386,32 +402,13 @@ module zaptile_seq #(
                     state <= WAIT_LOCK;
                 end
 
+                // the window-end flags come before lock, so that a loop parked beyond a window
+                // end is never stored as good
                 WAIT_LOCK: begin
                     lock_enable <= 1'b1;
                     timer <= timer - 10'd1;
                     if (hold != '0) hold <= hold - 8'd1;
-                    if (lock_enable && lock && hold == '0) begin
-                        have_good <= 1'b1;
-                        good_p <= p_next;
-                        good_s <= s_next;
-                        good_band <= band;
-                        good_code <= pc;
-                        good_tap <= code_tap;
-                        good_wsel <= wsel;
-                        attempts <= '0;
-                        mode <= NORMAL;
-                        busy <= 1'b0;
-                        blank <= 3'(BLANK_WAIT);
-                        if (wsel == code_segment) begin
-                            state <= LOCKED;
-                        end else begin
-                            cal_trim_segment <= 1'b1;
-                            cal_band <= band;
-                            cal_segment <= wsel;
-                            resume <= SEGMENT_LOAD;
-                            state <= CAL_WAIT;
-                        end
-                    end else if (timer == '0) begin
+                    if (timer == '0) begin
                         if (mode == RESTORE) state <= FAIL;
                         else state <= DROP;
                     end else if (blank != '0) begin
@@ -433,6 +430,28 @@ module zaptile_seq #(
                         end
                     end else begin
                         outside <= '0;
+                        if (lock_enable && lock && hold == '0) begin
+                            have_good <= 1'b1;
+                            good_p <= p_next;
+                            good_s <= s_next;
+                            good_band <= band;
+                            good_code <= pc;
+                            good_tap <= code_tap;
+                            good_wsel <= wsel;
+                            attempts <= '0;
+                            mode <= NORMAL;
+                            busy <= 1'b0;
+                            blank <= 3'(BLANK_WAIT);
+                            if (wsel == code_segment) begin
+                                state <= LOCKED;
+                            end else begin
+                                cal_trim_segment <= 1'b1;
+                                cal_band <= band;
+                                cal_segment <= wsel;
+                                resume <= SEGMENT_LOAD;
+                                state <= CAL_WAIT;
+                            end
+                        end
                     end
                 end
 
@@ -444,8 +463,15 @@ module zaptile_seq #(
                         busy <= 1'b1;
                         state <= DROP;
                     end else if (pending) begin
-                        busy <= 1'b1;
-                        state <= HOP;
+                        // the held ratio again is taken without a relock, but only in lock
+                        // with fail low, so that a retry after a failure still searches
+                        if (!fail && pending_p == target_p && pending_s == target_s
+                                && band <= band_limit) begin
+                            pending <= 1'b0;
+                        end else begin
+                            busy <= 1'b1;
+                            state <= HOP;
+                        end
                     end else if (blank != '0) begin
                         blank <= blank - 3'd1;
                     end else if (above_window && wsel != 2'd3) begin
@@ -496,12 +522,13 @@ module zaptile_seq #(
                     state <= LOCKED;
                 end
 
-                // the lock detector runs on through a band step: lock counts again only after
-                // SETTLE_WAIT cycles, by which time any window the step upset has dropped it.
-                // the code comes from the new band's shifted entry; only when the old band has
-                // no entry does the code stay, with the window one segment in from the end
+                // the lock detector restarts at the band step and holds lock until it has judged
+                // four whole windows after it, which SETTLE_WAIT outlasts. the code comes from
+                // the new band's shifted entry; only when the old band has no entry does the
+                // code stay, with the window one segment in from the end
                 DRIFT_LOAD: begin
                     band <= cal_upward ? band + 4'd1 : band - 4'd1;
+                    lock_restart <= 1'b1;
                     if (cal_found) begin
                         code <= cal_code;
                         code_segment <= cal_code_segment;

@@ -8,9 +8,9 @@ module zaptile_lock_tb;
     logic        fb = 1'b0;
     logic        rst_n = 1'b1;
     logic [12:0] count;
-    logic        lock;
+    logic        lock, restart = 1'b0, enable = 1'b0;
 
-    integer period = 4000, offset = 0, period_after = 4000, change_at = CYCLES;
+    integer period = 4000, offset = 0, period_after = 4000, change_at = CYCLES, restart_at = -1;
     integer cycle = 0, edges = 0, first_lock = -1, drops = 0, last_drop = -1;
     integer checks = 0, mismatches = 0, max_step = 0;
     integer at_cut [0:2];
@@ -25,6 +25,7 @@ module zaptile_lock_tb;
         void'($value$plusargs("offset=%d", offset));
         void'($value$plusargs("period_after=%d", period_after));
         void'($value$plusargs("change_at=%d", change_at));
+        void'($value$plusargs("restart_at=%d", restart_at));
         #(16000 + offset);
         forever begin
             fb = 1'b1;
@@ -36,9 +37,10 @@ module zaptile_lock_tb;
 
     always @(posedge fb) edges = edges + 1;
 
-    zaptile_fbcount counter (.fb(fb), .ref_clk(ref_clk), .rst_n(rst_n), .count(count));
-    zaptile_lock detector (.ref_clk(ref_clk), .rst_n(rst_n), .enable(rst_n), .count(count),
-                           .lock(lock));
+    zaptile_fbcount counter (.fb(fb), .ref_clk(ref_clk), .rst_n(rst_n), .ref_rst_n(rst_n),
+                             .count(count));
+    zaptile_lock detector (.ref_clk(ref_clk), .rst_n(rst_n), .enable(enable), .restart(restart),
+                           .count(count), .lock(lock));
 
     // the count read at a rising edge holds the edges seen three falling edges before
     always @(negedge ref_clk) begin
@@ -55,6 +57,11 @@ module zaptile_lock_tb;
             if (int'(count - previous) > max_step) max_step = int'(count - previous);
         end
         previous = count;
+        restart <= (cycle == restart_at);
+
+        // the detector starts once fb has run through the count's flops, as it does in the
+        // logic, where lock is enabled long after reset
+        enable <= rst_n && cycle >= 16;
         if (lock && first_lock < 0) first_lock = cycle;
         if (!lock && locked_before) begin
             drops = drops + 1;

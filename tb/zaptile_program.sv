@@ -6,7 +6,7 @@
 // Each word is op[31:28] and argument[27:0]:
 //   1 request ratio arg[4:0] (req pulse of 8 cycles)   2 wait for lock held arg[11:0] cycles,
 //   3 wait arg cycles                                 at most arg[27:12] x 16 cycles
-//   4 rst_n = arg[0]                                  5 band_limit = arg[3:0]
+//   4 rst_n = arg[0]                                  5 band_limit = arg[3:0], pd = arg[4]
 //   6 wait for fail, at most arg x 16 cycles          7 set the ratio fields without a request
 //   8 wait until arg x 16 cycles from the start       9 heat = arg[0], cool = arg[1]
 //   0 end of the program; other codes wait
@@ -25,7 +25,7 @@ module zaptile_program (
     logic [31:0] timer = 0;
     logic [31:0] cycles = 0;
     logic [11:0] held = 0;
-    logic        req = 0, rst_n = 0, done = 0, timed_out = 0, heat = 0, cool = 0;
+    logic        req = 0, rst_n = 0, done = 0, timed_out = 0, heat = 0, cool = 0, pd = 0;
     logic [2:0]  req_p = 3'd3;
     logic [1:0]  req_s = 2'd0;
     logic [3:0]  band_limit = 4'd15;
@@ -45,7 +45,7 @@ module zaptile_program (
     end
 
     zaptile_cosim logic_top (
-        .din({7'd0, 1'b0, band_limit, 4'd0, 1'b0, 1'b0, req_s, req_p, req, din[3], din[2], rst_n,
+        .din({7'd0, 1'b0, band_limit, 4'd0, 1'b0, pd, req_s, req_p, req, din[3], din[2], rst_n,
               din[1], din[0]}),
         .dout(logic_out)
     );
@@ -91,6 +91,7 @@ module zaptile_program (
             end
             4'd5: begin
                 band_limit <= arg[3:0];
+                pd <= arg[4];
                 step <= step + 1;
             end
             4'd6: begin

@@ -5,11 +5,12 @@ module zaptile_reset_tb;
     logic        ref_clk = 1'b0;
     logic        fb = 1'b0;
     logic        rst_n = 1'b0;
+    logic        running = 1'b1;
     logic [28:0] din;
     logic [26:0] dout;
 
-    always #2000 ref_clk = !ref_clk;
-    always #2170 fb = !fb;
+    always #2000 if (running) ref_clk = !ref_clk;
+    always #2170 if (running) fb = !fb;
 
     // K = 18 requested, window inside, no overrides, no band limit
     assign din = {7'd0, 1'b0, 4'd15, 4'd0, 1'b0, 1'b0, 2'd2, 3'd4, 1'b0, 1'b0, 1'b1, rst_n, fb, ref_clk};
@@ -18,6 +19,42 @@ module zaptile_reset_tb;
 
     task automatic report(input string label);
         $display("outputs %s %b", label, dout);
+        // every flop of the fb counter, lock detector, sequencer and calibration but the table
+        $display("state %s %b", label, {
+                 dut.ctrl.reset_sync,
+                 dut.ctrl.fbcount.binary, dut.ctrl.fbcount.gray, dut.ctrl.fbcount.sync1,
+                 dut.ctrl.fbcount.sync2, dut.ctrl.fbcount.count,
+                 dut.ctrl.detector.starts[0], dut.ctrl.detector.starts[1], dut.ctrl.detector.starts[2],
+                 dut.ctrl.detector.starts[3], dut.ctrl.detector.timer, dut.ctrl.detector.filled,
+                 dut.ctrl.detector.lock,
+                 dut.ctrl.seq.state, dut.ctrl.seq.resume, dut.ctrl.seq.mode, dut.ctrl.seq.timer,
+                 dut.ctrl.seq.blank, dut.ctrl.seq.outside, dut.ctrl.seq.hold, dut.ctrl.seq.attempts,
+                 dut.ctrl.seq.searched, dut.ctrl.seq.loading, dut.ctrl.seq.target_p, dut.ctrl.seq.target_s,
+                 dut.ctrl.seq.p_next, dut.ctrl.seq.s_next, dut.ctrl.seq.low, dut.ctrl.seq.high,
+                 dut.ctrl.seq.last_band, dut.ctrl.seq.code, dut.ctrl.seq.code_segment, dut.ctrl.seq.code_tap,
+                 dut.ctrl.seq.have_good, dut.ctrl.seq.good_p, dut.ctrl.seq.good_tap, dut.ctrl.seq.good_s,
+                 dut.ctrl.seq.good_wsel, dut.ctrl.seq.good_band, dut.ctrl.seq.good_code,
+                 dut.ctrl.seq.lo_n_sync, dut.ctrl.seq.hi_sync, dut.ctrl.seq.req_sync, dut.ctrl.seq.pd_sync,
+                 dut.ctrl.seq.req_seen, dut.ctrl.seq.pending, dut.ctrl.seq.pending_p, dut.ctrl.seq.pending_s,
+                 dut.ctrl.seq.lock_enable, dut.ctrl.seq.lock_restart, dut.ctrl.seq.cal_clear,
+                 dut.ctrl.seq.cal_ratio, dut.ctrl.seq.cal_count_short, dut.ctrl.seq.cal_count_long,
+                 dut.ctrl.seq.cal_choose, dut.ctrl.seq.cal_trim, dut.ctrl.seq.cal_trim_segment,
+                 dut.ctrl.seq.cal_drift, dut.ctrl.seq.cal_drop, dut.ctrl.seq.cal_band, dut.ctrl.seq.cal_tap,
+                 dut.ctrl.seq.cal_segment, dut.ctrl.seq.cal_upward,
+                 dut.ctrl.cal.state, dut.ctrl.cal.stale, dut.ctrl.cal.done, dut.ctrl.cal.found,
+                 dut.ctrl.cal.above, dut.ctrl.cal.best_band, dut.ctrl.cal.code, dut.ctrl.cal.code_segment,
+                 dut.ctrl.cal.nearest_tap, dut.ctrl.cal.entry, dut.ctrl.cal.start, dut.ctrl.cal.edges,
+                 dut.ctrl.cal.timer, dut.ctrl.cal.long_count, dut.ctrl.cal.count_band,
+                 dut.ctrl.cal.count_tap, dut.ctrl.cal.best_room, dut.ctrl.cal.by_segment,
+                 dut.ctrl.cal.chosen_segment, dut.ctrl.cal.slope_squared, dut.ctrl.cal.result,
+                 dut.ctrl.cal.bit_index, dut.ctrl.cal.flat, dut.ctrl.cal.drift_step, dut.ctrl.cal.offset,
+                 dut.ctrl.cal.own_offset, dut.ctrl.cal.copy, dut.ctrl.cal.written[0],
+                 dut.ctrl.cal.written[1], dut.ctrl.cal.written[2], dut.ctrl.cal.written[3],
+                 dut.ctrl.cal.written[4], dut.ctrl.cal.written[5], dut.ctrl.cal.written[6],
+                 dut.ctrl.cal.written[7], dut.ctrl.cal.written[8], dut.ctrl.cal.written[9],
+                 dut.ctrl.cal.written[10], dut.ctrl.cal.written[11], dut.ctrl.cal.written[12],
+                 dut.ctrl.cal.written[13], dut.ctrl.cal.written[14], dut.ctrl.cal.written[15]
+        });
     endtask
 
     initial begin
@@ -31,6 +68,14 @@ module zaptile_reset_tb;
         #10000 report("in_second_reset");
         #7100 rst_n = 1'b1;
         #20000 report("after_second_reset");
+
+        // reset with both clocks stopped, checked before any edge follows
+        #2000000 running = 1'b0;
+        #3000 rst_n = 1'b0;
+        #500 report("stopped");
+        #3000 running = 1'b1;
+        #10000 rst_n = 1'b1;
+        #20000 report("after_stopped");
         $display("done");
         $finish(0);
     end

@@ -3,33 +3,47 @@ import pytest
 import logic_reset
 from logic_reset import ResetTestError, parse
 
-KNOWN = "0" * 27
+KNOWN = {"outputs": "0" * 27, "state": "0" * 521}
 
 
 def lines(**bits):
-    text = [f"outputs {label} {bits.get(label, KNOWN)}" for label in logic_reset.LABELS]
+    text = []
+    for label in logic_reset.LABELS:
+        for kind in ("outputs", "state"):
+            text.append(f"{kind} {label} {bits.get(kind + '_' + label, KNOWN[kind])}")
     return "\n".join(text + ["done"])
 
 
-def test_reset_leaves_no_output_unknown(tmp_path):
-    assert logic_reset.run(tmp_path) == (0, 27)
+def test_reset_leaves_no_output_or_flop_unknown(tmp_path):
+    assert logic_reset.run(tmp_path) == {"outputs": (0, 27), "state": (0, 521)}
 
 
 def test_unknown_bits_are_counted_once_across_checks():
     after = "x" + "0" * 25 + "z"
     calibrating = "x" + "0" * 24 + "x0"
-    assert parse(lines(after_reset=after, calibrating=calibrating)) == (3, 27)
+    stopped = "0" * 520 + "x"
+    result = parse(lines(outputs_after_reset=after, outputs_calibrating=calibrating,
+                         state_stopped=stopped, state_in_reset=stopped))
+    assert result == {"outputs": (3, 27), "state": (1, 521)}
+
+
+def test_an_unknown_flop_in_the_stopped_reset_counts():
+    assert parse(lines(state_stopped="x" * 3 + "0" * 518))["state"] == (3, 521)
 
 
 def test_garbled_or_short_output_fails():
     with pytest.raises(ResetTestError):
         parse(lines().replace("done", ""))
     with pytest.raises(ResetTestError):
-        parse(lines(in_reset="0" * 26))
+        parse(lines(outputs_in_reset="0" * 26))
+    with pytest.raises(ResetTestError):
+        parse(lines(state_after_stopped="0" * 520))
     with pytest.raises(ResetTestError):
         parse(lines() + "\nsegmentation fault")
     with pytest.raises(ResetTestError):
         parse("\n".join(lines().splitlines()[1:]))
+    with pytest.raises(ResetTestError):
+        parse("\n".join(line for line in lines().splitlines() if "stopped" not in line))
 
 
 def test_missing_simulator_fails(tmp_path, monkeypatch):

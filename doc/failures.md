@@ -424,3 +424,25 @@ an entry says otherwise.
   iterations a point), and breakpoints that hold 4 ps from 0.5 ns before to 0.7 ns after each
   reference edge with 20 ps between cost 8 s a ns and stopped at fb's falling edge. KLU and bypass
   moved the transient time by under 10%. Not fixed: the run stays at 4 ps (doc/attempts/ci_cpu.md).
+
+## Logic, third review
+
+- **A search after a drop chose an entry from another temperature.** In the parked case (calibrated
+  at -40 C, warmed to 92 C, then K = 15 requested in band 7) the logic dropped band 7 and searched,
+  but the choice went to band 6, whose entry from -40 C still bracketed 3.75 GHz; at 92 C band 6
+  needs about 0.95 vdd, so the loop railed, dropped and searched again until the run ended (logic
+  bench run on this round's code before the fix, model with the stated table). Fix: a drop marks
+  every entry stale, so the search that follows chooses from the bands that it counts afresh.
+- **The lock testbench locked 3% fast at its first verdict.** The detector was enabled with reset,
+  before fb had started and before the count had passed its three flops, so the first four windows
+  held about three cycles' fewer edges and a loop 3.1% fast read 129. Fix: the testbench enables
+  the detector 16 cycles after reset, as the sequencer does long after reset in the logic.
+- **The fb counter testbench never reset the counter.** rst_n started low at time zero with no fb
+  edge before its release, so the asynchronous reset saw no falling edge and the count stayed
+  unknown. Fix: rst_n starts high and falls at 1 ns.
+- **drift_down cannot reach the low end with the stated table.** Its laws move by 41% between -40
+  and 125 C, about 0.14 vdd of vc1, so a loop calibrated at 125 C anywhere between 0.44 and 0.72
+  vdd cools to 0.48 to 0.58 vdd (computed from the table's laws at K = 12 to 15). Fix: the
+  drift_down case raises the cold f0 of every band that moves by 1.4 times; it then steps from
+  band 9 to 8 and 7 as vc1 reaches 0.44 vdd.
+

@@ -5,16 +5,18 @@ sixteen ring bands, counts the taps of the chosen band, sets the pump code that 
 bandwidth at 9 MHz, changes the divider ratio on request and follows temperature in lock. Almost
 all of it runs on the rising edge of ref_clk. fb clocks only its own Gray counter, and the count
 crosses into the ref_clk domain through two flops on the falling edge of ref_clk, so every count
-window is cut on a falling edge, 2 ns from any fb edge in lock.
+window is cut on a falling edge, 2 ns from any fb edge in lock. rst_n resets the fb counter
+directly and reaches every ref_clk flop through a two-flop synchroniser, so it is asserted at once
+and released on a rising edge of ref_clk.
 
 | module | clock | contents |
 |---|---|---|
 | `zaptile_fbcount` | fb, ref_clk | 13-bit Gray counter of fb edges with asynchronous reset, two synchronising flops on the falling edge of ref_clk, binary count on the rising edge |
-| `zaptile_lock` | ref_clk | fb edges per 32-cycle window against 32 |
+| `zaptile_lock` | ref_clk | fb edges in the last four 32-cycle windows against 128 |
 | `zaptile_log2` | none | fixed-point log2 of a count |
 | `zaptile_cal` | ref_clk | count windows, band table, band choice, trim arithmetic, drift shift |
 | `zaptile_seq` | ref_clk | sequencer; p and s are registered on the falling edge |
-| `zaptile_ctrl` | both | top of the logic, band and pump overrides |
+| `zaptile_ctrl` | both | top of the logic, reset synchroniser, band and pump overrides |
 | `zaptile_cosim` | both | d_cosim wrapper with one input and one output vector, `timescale 1ps/1ps` |
 
 ## Ports
@@ -27,7 +29,7 @@ window is cut on a falling edge, 2 ns from any fb edge in lock.
 | lo_n, hi | in | 1 | window comparators, sampled through two flops |
 | req | in | 1 | a rising edge requests a hop to req_p, req_s |
 | req_p, req_s | in | 3, 2 | requested P and S (K = 4P + S); also the first target after reset |
-| pd | in | 1 | power down |
+| pd | in | 1 | power down; clears the table and every pending load |
 | band_ovr, band_val | in | 1, 4 | band override |
 | band_limit | in | 4 | bands above it are never used (15 = no limit) |
 | pump_ovr, pump_val | in | 1, 7 | pump code override |
@@ -58,15 +60,30 @@ All times are in ref_clk cycles of 4 ns.
 |---|---|---|
 | search window | 64 | band search count at the middle tap |
 | calibration window | 512 | count at each tap, divider at K = 12 |
-| lock window | 32 | lock at a count within 1 of 32 for 4 windows in a row, loss at 2 or more |
+| lock window | 32 | lock judged at every window end on the last 4 windows |
 | power-up wait | 65 | pd_n to the first divider load, with the preset on the middle tap |
 | preset wait | 33 | after pre_en, sel or band change, before a count |
 | load | 18 | ld high for 17 cycles after p and s change, then low |
 | lock timeout | 513 (2.05 us) | every wait for lock |
 | window end hold | 129 | a window end flag while unlocked counts after this |
-| band step settle | 129 | after a band step in lock, before lock is judged again |
+| band step settle | 161 | after a band step in lock, before lock is accepted again |
 | blanking | 6 | after wsel changes, while the comparators settle |
 | search tries | 2 | searches for one request before fail |
+| reset release | 2 | rst_n rising to the release of the ref_clk flops |
+
+## Lock detector
+
+At every window end the detector takes the fb edges counted over the last four windows (128 ref_clk
+cycles). Lock is high when that total is within one count of 128 and low when it is two or more
+away, so a loop off by less than 0.8% always reads lock and one off by 1.6% or more never does.
+Between those the reading depends on where the edges fall. Loss of lock is therefore seen within
+three windows of a 2.5% error.
+
+The detector restarts whenever the sequencer disables it, which it does at every hop, search and
+wait for lock, and then lock is low until four windows after the restart. At a band step in lock
+the detector also restarts, but lock keeps its value until the first total of four windows taken
+after the step, because the loop stays closed through the step and the windows that span it would
+hide or exaggerate the error.
 
 ## Operation
 
@@ -87,11 +104,17 @@ to the nearer end is chosen. The preset moves vc1 to the tap nearest the target 
 are changed on a falling edge, ld is raised, and then the preset is released with the trimmed pump
 code.
 
+A wait for lock tests the window end flags before lock. A loop that locks with vc1 beyond 0.44 or
+0.72 vdd (lo_n low in segment 0, hi high in segment 3) is never stored as the last good state. Once
+the flag has held for 129 cycles its entry is dropped and the bands are searched again.
+
 A request that the current band brackets is made with the loop closed: p and s change on the next
 falling edge, ld rises half a cycle later, and the code computed for the new target is loaded 11
 cycles after that, when the trim is done. P and S change about 8 cycles after the req edge.
 Otherwise the table chooses the band and the preset moves vc1. When no entry brackets the target, a
-search runs and rewrites the entries.
+search runs and rewrites the entries. A request for the ratio already held, made in lock with fail
+low and the band inside band_limit, is taken without a relock, so lock stays high. In every other
+state the same request is handled as a hop, so that a request after a failure searches again.
 
 In lock, wsel follows vc1. When vc1 crosses into the next segment, wsel moves one segment and the
 code for the middle of that segment is loaded with the loop closed. When vc1 reaches the window's end
@@ -125,28 +148,65 @@ gives the fraction. Its error stays within 6.3e-4 (0.04% of a count) from 1 to 8
 
 A wait for lock ends after 2.05 us. A timeout, or a window end flag held for 129 cycles while
 unlocked, drops the band's entry and searches again. A loss of lock in the locked state does the
-same. After two searches without lock, or when no band brackets the target (band_limit included),
+same. A drop also marks every other entry stale, because the failure shows that the table has aged
+(at another temperature, say), so the search that follows chooses only from the three bands that
+it counts. After two searches without lock, or when no band brackets the target (band_limit included),
 fail rises and the last state that locked (P, S, band, code) is restored through the preset and
 locks again with fail high. With no lock since reset the logic falls back to K = 12 in the band
 that brackets 3.0 GHz, with fail high. If that cannot be reached either, the preset holds vc1 on the
 middle tap with the pump off. A request for P outside 3..6 or K above 24 raises fail and changes
-nothing. fail falls when a later request locks. Reset at any point returns to the start, and pd
-powers down and clears the table.
+nothing. fail falls when a later request locks. Reset at any point returns to the start. pd powers
+down, clears the table and cancels every pending load, request and wait, so that the divider load
+of the search after power-up is made.
 
 ## Verification
 
-These were run with Icarus 13, Verilator 5.046 and Yosys 0.69 from `python3 -m pytest`:
+These were run with Icarus 13, Verilator 5.046 and Yosys 0.69, from `python3 -m pytest` unless
+stated otherwise:
 
 | testbench | checks |
 |---|---|
-| `tb/zaptile_reset_tb.sv` (`benches/logic_reset.py`) | all 27 outputs of the wrapper known during and after reset, at start and with reset asserted during calibration |
-| `tb/zaptile_lock_tb.sv` | Gray count crossing at 84 MHz to 1.67 GHz, lock with fb at fref on and 20 ps either side of the cutting edge, no lock 5% off, loss within two windows of a frequency step |
+| `tb/zaptile_reset_tb.sv` (`benches/logic_reset.py`) | all 27 outputs of the wrapper and 521 flops of the fb counter, reset synchroniser, lock detector, sequencer and calibration (all but the table's counts) known in and after reset: at start, with reset asserted during calibration, and with reset asserted while both clocks are stopped, checked before the next edge |
+| `tb/zaptile_fbcount_tb.sv` (`make fbcount-check`) | the count against the fb edges at 1.67 GHz over 20,000 edges, through both wraps of the top bit |
+| `tb/zaptile_lock_tb.sv` | Gray count crossing at 84 MHz to 1.67 GHz; lock with fb at fref on and 20 ps either side of the cutting edge; fb 0.5% off locks and holds, 1% off locks, 2%, 3% and 5% or more off never lock (slow and fast); loss within two windows of a 10% step and within four of a 2.5% step; a restart holds lock at fref, and after a 10% step at the restart lock falls exactly at the first verdict four windows later |
 | `tb/zaptile_log2_tb.sv` | log2 of every count from 0 to 8191 |
 | `tb/zaptile_cal_tb.sv` | band choice, bracketing, trim code, segment and tap, segment codes and band steps against a floating-point reference for a curved law, a straight law, a band that does not rise and a concave band that reaches its target 0.3% under 0.72 vdd (`tests/cases/logic_trim.txt`); band steps into counted bands and into bands without counts, with and without a far neighbour |
 | `tb/zaptile_ctrl_tb.sv` | the whole logic with a behavioural ring, divider and pump: cold start, hop inside a band, a table entry that no longer reaches its target, drift across the segments and three band steps that each load a new code, hop across the range, refused ratio, band limit with restore, loss of lock, power down, fallback at K = 12 |
 | `make rtl-lint` | `verilator --lint-only -Wall`, Yosys `read_slang` and `synth -top zaptile_ctrl` with no latch |
 
 The behavioural testbench is not the model: its ring law, pump and filter are simplified, and its
-trimmed codes agree with the ideal code of its own law within 10%. Its warming stretch steps the band
-three times, twice into bands without counts, and checks that every step loads a new code. Yosys
-`synth` gives about 13,900 generic cells, 1,619 of them flip-flops (the band table holds 1,120).
+trimmed codes agree with the ideal code of its own law within 10%. Yosys `synth` gives 14,037
+generic cells, 1,660 of them flip-flops (the band table holds 1,120).
+
+The logic bench (`benches/logic.py`, `make logic-bench`) runs the logic's own RTL in Icarus through
+d_cosim around the behavioural loop, with the stated band table of `tests/cases/logic_table.json`
+at nominal supply and spreads. Its cases and their expected outcomes are:
+
+| case | run | expected outcome |
+|---|---|---|
+| cold start, K = 12 and K = 24 | start_k12, start_k24 | lock at the target within the lock wait |
+| fb 20 ps late, 20 ps early, at fref | start_k12, start_k24, reset_in_calibration | lock holds from the first lock to the first request, no chatter |
+| hop inside a band, K 24 to 23 | start_k24 | same band, lock at K = 23 |
+| hop across bands, K 23 to 16 | start_k24 | a band that brackets K = 16 |
+| held ratio, K = 16 requested in lock | start_k24 | lock stays high, no ld, band, code, P and S unchanged |
+| request in the gap (K = 20) | start_k12 | fail, relock at K = 12 |
+| request in the gap right after reset | gap_after_reset | fallback to K = 12 with fail high |
+| reset during calibration | reset_in_calibration | outputs cleared in reset, lock at K = 18 |
+| pd during a hop's load, K 18 to 17 | reset_in_calibration | pd_n falls while ld is high, ld rises again before the next lock, lock at K = 17 |
+| drift -40 to 125 C at K = 14 | drift_up | vc1 crosses 0.72 vdd, at least one band step up, lock never falls |
+| drift 125 to -40 C at K = 14 | drift_down | vc1 crosses 0.44 vdd, at least one band step down, lock never falls |
+| hop after warming past a stale entry, K 14 to 15 | drift_up | a band that brackets K = 15 at 125 C |
+| parked beyond the high end after a hop, K 14 to 15 at 92 C | parked | lock is reached in band 7 at about 0.74 vdd but not stored, a search runs, lock at K = 15 in a band that brackets it |
+| K = 12 after a failed cold start | retry_after_fail | with band_limit 0 the logic idles at K = 12 with lock low and fail high; the request with the limit lifted searches and locks with fail low |
+
+In both drift cases, while lock is high, vc1 may lie beyond 0.44 or 0.72 vdd by more than 3 mV only
+for at most 1 us, and only across a band step. The stated laws move by 41% over temperature, which
+moves vc1 by about 0.14 vdd, so no bracketed start at 125 C can cool past 0.44 vdd. The drift_down
+case therefore raises the cold f0 of every band that moves with temperature by 1.4 times, which
+makes those bands 1.98 times faster at -40 C than at 125 C.
+
+The reset test's figure `unknown_outputs` counts the unknown bits of the outputs and of the flops
+together. `fbcount_gray_top_bit` is the logic's planted fault, and `make fbcount-check` catches it.
+Two more deliberate test bugs are kept in `tests/faults/` and can be applied to a copy by hand.
+`seq_no_band_step.patch` removes the band step in lock and must fail both drift cases.
+`fbcount_no_reset.patch` removes the fb counter's reset and must fail the reset test.
