@@ -446,3 +446,11 @@ an entry says otherwise.
   drift_down case raises the cold f0 of every band that moves by 1.4 times; it then steps from
   band 9 to 8 and 7 as vc1 reaches 0.44 vdd.
 
+- **A band step down across the table's gap loaded code 125 for 0.6 us.** In drift_down the step
+  from band 9 to band 8 (and later to 7) found no counts for the new band and copied band 9's
+  entry shifted by band 10's offset, as a band's spacing. Band 10 lies beyond the stated table's
+  gap, several spacings above band 9, so the copy put the target in segment 3 of band 8 and the trim
+  gave 125; the sequencer walked the window down to segment 0 and loaded 48 when lock was accepted
+  0.6 us later, with lock high throughout (logic bench, drift_down, this round's code; by
+  model/linear.py the loop ran at 23 MHz and 39 degrees meanwhile). Not fixed: the copy takes the
+  far neighbour's offset without a bound on the spacing it implies.
