@@ -178,13 +178,15 @@ module zaptile_cal #(
     assign product = odd_squared * slope_squared;
 
     // drift: offset the old band showed at the window end it reached
-    logic signed [17:0] offset, own_offset;
+    logic signed [17:0] offset, own_offset, end_offset, spacing, span;
     logic [3:0]         neighbour, other;
     logic               copy, has_other;
 
     assign neighbour = upward ? entry + 4'd1 : entry - 4'd1;
     assign other = upward ? entry - 4'd1 : entry + 4'd1;
     assign has_other = upward ? (entry != 4'd0) : (entry != 4'd15);
+    assign end_offset = upward ? 18'(target) - high_end : 18'(target) - low_end;
+    assign spacing = upward ? end_offset - own_offset : own_offset - end_offset;
 
     // one write port: a long count, or a tap of the entry shifted by a drift step
     logic             write;
@@ -232,6 +234,7 @@ module zaptile_cal #(
             drift_step <= 1'b0;
             offset <= '0;
             own_offset <= '0;
+            span <= '0;
             copy <= 1'b0;
         end else if (clear) begin
             state <= IDLE;
@@ -349,8 +352,9 @@ module zaptile_cal #(
                         done <= 1'b1;
                         state <= IDLE;
                     end else begin
-                        offset <= upward ? 18'(target) - high_end : 18'(target) - low_end;
-                        own_offset <= upward ? 18'(target) - high_end : 18'(target) - low_end;
+                        offset <= end_offset;
+                        own_offset <= end_offset;
+                        span <= high_end - low_end;
                         count_band <= neighbour;
                         copy <= !(&written[neighbour]);
                         count_tap <= '0;
@@ -366,9 +370,11 @@ module zaptile_cal #(
                     end
                 end
 
+                // overlapping bands lie less than a band's span apart, so a far neighbour that
+                // is farther lies beyond a gap and gives no spacing
                 SPACING: begin
-                    if (complete)
-                        offset <= upward ? 18'(target) - high_end : 18'(target) - low_end;
+                    if (complete && spacing > 0 && spacing < span)
+                        offset <= end_offset;
                     entry <= upward ? entry + 4'd1 : entry - 4'd1;
                     state <= SHIFT;
                 end

@@ -115,23 +115,30 @@ def segment_code_logs(y, segment):
 
 
 def drift(logs, band, upward, ratio):
-    """(new band, counted, new entry, old entry) of a band step at the window end that the
-    target reached in band, with logs the ln entries as the logic holds them. Both entries are
-    shifted by the offset that the old band showed there. A band without counts gets the old
+    """(new band, kind, new entry, old entry) of a band step at the window end that the target
+    reached in band, with logs the ln entries as the logic holds them. Both entries are shifted
+    by the offset that the old band showed there ("counted"). A band without counts gets the old
     band's entry shifted by the offset to the far neighbour's end instead, which adds one band's
-    spacing, or by the old band's own offset when there is no far neighbour."""
+    spacing ("spacing"). With no far neighbour ("copy"), or one that lies a band's span or more
+    away, beyond a gap ("gap"), it takes the old band's own offset."""
     end = 1 if upward else 0
     t = target(ratio)
     new = band + 1 if upward else band - 1
     other = band - 1 if upward else band + 1
-    offset = t - window_ends_logs(logs[band])[end]
+    low, high = window_ends_logs(logs[band])
+    offset = t - (high if upward else low)
     old_entry = [y + offset for y in logs[band]]
-    counted = new in logs
-    if counted:
-        return new, True, [y + offset for y in logs[new]], old_entry
+    if new in logs:
+        return new, "counted", [y + offset for y in logs[new]], old_entry
+    kind = "copy"
     if other in logs:
-        offset = t - window_ends_logs(logs[other])[end]
-    return new, False, [y + offset for y in logs[band]], old_entry
+        far = t - window_ends_logs(logs[other])[end]
+        spacing = far - offset if upward else offset - far
+        if 0 < spacing < high - low:
+            offset, kind = far, "spacing"
+        else:
+            kind = "gap"
+    return new, kind, [y + offset for y in logs[band]], old_entry
 
 
 RESULT = re.compile(r"^(choose|trim|short|segment|drift|shifted)((?: -?\d+)+)$")

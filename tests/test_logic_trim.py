@@ -109,15 +109,17 @@ def test_drift_step_loads_the_new_entry(results):
             expected.append((ratio, step[1], step[2] == "up"))
     drifts = [numbers for kind, numbers in got if kind == "drift"]
     shifted = [numbers for kind, numbers in got if kind == "shifted"]
-    assert len(drifts) == len(expected) == 5 and len(shifted) == 4 * len(expected)
+    assert len(drifts) == len(expected) == 6 and len(shifted) == 4 * len(expected)
     logs = {band: [math.log(c) for c in counts] for band, counts in bands.items()}
     kinds = set()
     for index, ((ratio, band, upward), numbers) in enumerate(zip(expected, drifts)):
         k, old, up, found, code, segment, tap = numbers
         assert (k, old, up) == (ratio, band, int(upward))
-        new, counted, entry, old_entry = ref.drift(logs, band, upward, ratio)
-        other = band - 1 if upward else band + 1
-        kinds.add("counted" if counted else "spacing" if other in logs else "copy")
+        new, kind, entry, old_entry = ref.drift(logs, band, upward, ratio)
+        kinds.add(kind)
+        if kind == "gap":
+            # the target sits at the new band's end that the step came from
+            assert segment == (3 if upward else 0), (band, segment)
         # every step loads a code from the new band's entry, counted or copied
         assert found == 1, (band, upward)
         expected_code, expected_segment, expected_tap = ref.trim_logs(entry, ratio)
@@ -127,7 +129,7 @@ def test_drift_step_loads_the_new_entry(results):
             assert new_band == new and seg_found == 1
             assert abs(seg_code - ref.segment_code_logs(entry, seg)) <= 1, (new, seg, seg_code)
         logs[new], logs[band] = entry, old_entry
-    assert kinds == {"counted", "spacing", "copy"}
+    assert kinds == {"counted", "spacing", "copy", "gap"}
 
 
 def test_concave_band_reaches_its_top(results):

@@ -452,5 +452,7 @@ an entry says otherwise.
   gap, several spacings above band 9, so the copy put the target in segment 3 of band 8 and the trim
   gave 125; the sequencer walked the window down to segment 0 and loaded 48 when lock was accepted
   0.6 us later, with lock high throughout (logic bench, drift_down, this round's code; by
-  model/linear.py the loop ran at 23 MHz and 39 degrees meanwhile). Not fixed: the copy takes the
-  far neighbour's offset without a bound on the spacing it implies.
+  model/linear.py the loop ran at 23 MHz and 39 degrees meanwhile). Fix: the far neighbour gives
+  the spacing only when it lies less than the old band's span away, as overlapping bands do;
+  otherwise the copy takes the old band's own offset. The calibration testbench has a step across
+  such a gap.

@@ -122,12 +122,13 @@ code for the middle of that segment is loaded with the loop closed. When vc1 rea
 closed. The new band's entry is shifted by the offset that the old band showed at that end, and the
 code and window segment for the target are loaded from the shifted entry on the same edge as the
 band. The old band's entry is shifted by the same offset, and every entry but the new band's is marked
-stale. The lock detector keeps running through the step, so lock falls only if a window is actually
-upset. A stale entry is not used to choose a band. A new band without stored counts gets a stale copy
+stale. The lock detector restarts at the step and keeps lock until its first verdict on whole
+windows after it. A stale entry is not used to choose a band. A new band without stored counts gets a stale copy
 of the old band's entry, shifted by the target minus the far neighbour's count at the same end, which
 adds one band's spacing to the offset. Because both bands of every step are shifted together, the
 spacing still holds after several steps. With no far neighbour the copy takes the old band's own
-offset.
+offset, and so it does when the far neighbour lies a band's span or more away, because overlapping
+bands are closer than that and such a neighbour lies beyond a gap in the table.
 
 ## Trim
 
@@ -170,7 +171,7 @@ stated otherwise:
 | `tb/zaptile_fbcount_tb.sv` (`make fbcount-check`) | the count against the fb edges at 1.67 GHz over 20,000 edges, through both wraps of the top bit |
 | `tb/zaptile_lock_tb.sv` | Gray count crossing at 84 MHz to 1.67 GHz; lock with fb at fref on and 20 ps either side of the cutting edge; fb 0.5% off locks and holds, 1% off locks, 2%, 3% and 5% or more off never lock (slow and fast); loss within two windows of a 10% step and within four of a 2.5% step; a restart holds lock at fref, and after a 10% step at the restart lock falls exactly at the first verdict four windows later |
 | `tb/zaptile_log2_tb.sv` | log2 of every count from 0 to 8191 |
-| `tb/zaptile_cal_tb.sv` | band choice, bracketing, trim code, segment and tap, segment codes and band steps against a floating-point reference for a curved law, a straight law, a band that does not rise and a concave band that reaches its target 0.3% under 0.72 vdd (`tests/cases/logic_trim.txt`); band steps into counted bands and into bands without counts, with and without a far neighbour |
+| `tb/zaptile_cal_tb.sv` | band choice, bracketing, trim code, segment and tap, segment codes and band steps against a floating-point reference for a curved law, a straight law, a band that does not rise and a concave band that reaches its target 0.3% under 0.72 vdd (`tests/cases/logic_trim.txt`); band steps into counted bands and into bands without counts, with and without a far neighbour, and with one beyond a gap |
 | `tb/zaptile_ctrl_tb.sv` | the whole logic with a behavioural ring, divider and pump: cold start, hop inside a band, a table entry that no longer reaches its target, drift across the segments and three band steps that each load a new code, hop across the range, refused ratio, band limit with restore, loss of lock, power down, fallback at K = 12 |
 | `make rtl-lint` | `verilator --lint-only -Wall`, Yosys `read_slang` and `synth -top zaptile_ctrl` with no latch |
 
