@@ -48,7 +48,7 @@ module zaptile_ctrl (
     logic [1:0] cal_segment, cal_code_segment;
     logic [6:0] cal_code;
 
-    // ref domain reset: asserted at once, released on ref_clk through two flops
+    // ref domain reset, asserted at once and released on ref_clk through two flops
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) reset_sync <= '0;
         else reset_sync <= {reset_sync[0], 1'b1};
