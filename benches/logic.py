@@ -46,8 +46,10 @@ BLANKING = 1e-6
 PARK_WARM = (40e-6, 46e-6, 92.0)
 PARK_HOP = 48e-6
 
-# op "limit" carries pd in bit 4 of its argument
+# op "limit" carries pd in bit 4 of its argument; after power-up the search loads K = 12 once
+# the power-up wait (65 cycles) is over
 POWER_DOWN = 16
+POWER_UP_LOAD = 100 * bh.TREF
 
 
 def cycles(t):
@@ -358,7 +360,8 @@ def check_held_ratio(records, table):
 
 def check_power_down_in_hop(records, table):
     # pd while the hop's load is pending: after power-up the search loads K = 12 again (ld
-    # rises) and the loop locks at the requested K = 17 in a band that brackets it
+    # rises within 100 cycles) and the loop locks at the requested K = 17 in a band that
+    # brackets it
     r = records["reset_in_calibration"]
     vcd = r["vcd"]
     if not requests(r):
@@ -375,6 +378,11 @@ def check_power_down_in_hop(records, table):
     loads = bh.edges(vcd, "ld", 1, ups[0], first if first is not None else r["end"])
     if not len(loads):
         problems.append("no divider load between power-up and lock")
+    elif loads[0] - ups[0] > POWER_UP_LOAD:
+        problems.append(f"the first divider load came {(loads[0] - ups[0]) * 1e9:.0f} ns after power-up, "
+                        "not the search's")
+    elif 4 * bh.field_at(vcd, "p", loads[0]) + bh.field_at(vcd, "s", loads[0]) != 12:
+        problems.append("the search's divider load was not K = 12")
     if first is None:
         return problems + ["never locked after power-up"]
     problems += bh.locked_at(r, r["end"], 17 * FREF)

@@ -193,7 +193,7 @@ at nominal supply and spreads. Its cases and their expected outcomes are:
 | request in the gap (K = 20) | start_k12 | fail, relock at K = 12 |
 | request in the gap right after reset | gap_after_reset | fallback to K = 12 with fail high |
 | reset during calibration | reset_in_calibration | outputs cleared in reset, lock at K = 18 |
-| pd during a hop's load, K 18 to 17 | reset_in_calibration | pd_n falls while ld is high, ld rises again before the next lock, lock at K = 17 |
+| pd during a hop's load, K 18 to 17 | reset_in_calibration | pd_n falls while ld is high, the search loads K = 12 within 100 cycles of power-up, lock at K = 17 |
 | drift -40 to 125 C at K = 14 | drift_up | vc1 crosses 0.72 vdd, at least one band step up, lock never falls |
 | drift 125 to -40 C at K = 14 | drift_down | vc1 crosses 0.44 vdd, at least one band step down, lock never falls |
 | hop after warming past a stale entry, K 14 to 15 | drift_up | a band that brackets K = 15 at 125 C |
