@@ -533,7 +533,7 @@ def main():
           "flops unknown", flush=True)
     spicerun.figure("failures", sum(1 for _, p in results if p))
     spicerun.figure("cases", len(results))
-    spicerun.figure("unknown_outputs", unknown_outputs + unknown_state)
+    spicerun.figure("unknown_outputs", unknown_outputs)
     spicerun.figure("outputs_checked", outputs)
     spicerun.figure("unknown_state", unknown_state)
     spicerun.figure("state_checked", state)
