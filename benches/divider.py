@@ -9,7 +9,6 @@ DIVIDER_SEARCH=full bisects 12 to 20 and 0.5 to 1.0 GHz, confirms every ratio at
 the reload at 12 GHz and adds the supply power at 6 GHz.
 """
 
-import math
 import os
 import resource
 import sys
@@ -141,7 +140,8 @@ def clock_edges(freq, tstop, warm=None):
 
 
 def clock_pwl(rises, vdd, tstop):
-    """A 50% clock rising at rises; each edge takes a fifth of its half period, at most 20 ps."""
+    """A 50% clock rising at rises, as the pwl function of a behavioural source; each edge takes
+    a fifth of its half period, at most 20 ps."""
     points = [(0.0, 0.0)]
     gaps = np.diff(rises)
     for i, t in enumerate(rises):
@@ -152,7 +152,7 @@ def clock_pwl(rises, vdd, tstop):
                 break
             points.append((at - edge / 2, points[-1][1]))
             points.append((at + edge / 2, level))
-    return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+    return "pwl(time, " + ", ".join(f"{t:.6e}, {v:.4g}" for t, v in points) + ")"
 
 
 def deck_text(c, clock, schedule, tstop, out, step):
@@ -161,7 +161,10 @@ def deck_text(c, clock, schedule, tstop, out, step):
         f"vdiv vdd_div 0 pwl(0 0 {RAMP:.3e} {{vdd}})",
         "vgnd vss 0 0",
         "* input clock: source, source resistance, kit inverter, output buffer",
-        f"vck ck_src vss {clock_pwl(clock, c['vdd'], tstop)}",
+        # a behavioural source sets no breakpoints; a pwl source's four a cycle each cut the time
+        # step, which took about a third of the fast runs' CPU. The controls keep pwl sources,
+        # because with behavioural ones the counters lost count at the change from 15 to 21 (tt).
+        f"bck ck_src vss v = {clock_pwl(clock, c['vdd'], tstop)}",
         f"rck ck_src ck_a {SOURCE_OHM}",
         f"cck ck_a vss {SOURCE_FARAD:.3e}",
         f"xck vss vdd ck_a ck_in {DRIVER}",
@@ -249,21 +252,20 @@ def sequence(first, order, freq, start, periods=PERIODS):
 
 def check(c, name, freq, ratios, warm=False, periods=PERIODS, details=None, switch=None):
     """True when every ratio of the sequence counts right at freq (GHz). With warm, power-up
-    runs at WARM_GHZ and only periods wholly at freq are judged; switch, (cycles, Hz), sets
-    the power-up of a single ratio instead, placed by aligned_switch so that a whole period at
-    freq follows. details, a dict, receives the periods right, the faults, the torn periods,
-    the number of changes, the phase of each ld rise after an fb edge (input cycles), the
-    input and fb edges and the segments."""
+    runs at WARM_GHZ and only periods wholly at freq are judged; switch, (cycles, Hz, rises),
+    sets the power-up of a single ratio instead, placed by aligned_switch so that a whole period
+    at freq follows within that many rises. details, a dict, receives the periods right, the
+    faults, the torn periods, the number of changes, the phase of each ld rise after an fb edge
+    (input cycles), the input and fb edges and the segments."""
     f = freq * 1e9
-    cycles, fast = switch or (START_CYCLES, WARM_GHZ * 1e9 if warm else f)
+    cycles, fast, following = switch or (START_CYCLES, WARM_GHZ * 1e9 if warm else f, None)
     t_switch = LEAD + cycles / fast
     start = t_switch + (ratios[0] - 0.5) / f if fast != f else t_switch
     schedule, tstop = sequence(ratios[0], ratios[1:], f, start, periods)
     if switch:
         if len(ratios) > 1:
             raise ValueError("a switched power-up takes a single ratio")
-        late = math.ceil(ALIGN_LAG_S * fast + 0.5)
-        tstop = t_switch + (periods * ratios[0] + late + 1) / f + TAIL_S
+        tstop = t_switch + (periods * ratios[0] + following + 1) / f + TAIL_S
     clock = clock_edges(f, tstop, (cycles, fast) if fast != f else None)
     rises, fb, _ = simulate(c, name, clock, schedule, tstop)
     counts, ends = period_counts(rises, fb)
@@ -388,7 +390,8 @@ def main():
             try:
                 if SWEEP_ORDER[0] != SCREEN[0]:
                     raise MeasureError(f"the fast run starts with {SWEEP_ORDER[0]}, not {SCREEN[0]}")
-                switch = (aligned_switch(rises, fb, SCREEN[0], until, ALIGN_LAG_S), fast)
+                index, following = aligned_switch(rises, fb, SCREEN[0], until, ALIGN_LAG_S)
+                switch = (index, fast, following)
             except MeasureError as exc:
                 print(f"{name}: {exc}; power-up at {WARM_GHZ} GHz instead", file=sys.stderr)
                 return check(c, name, freq, SCREEN, warm=True, periods=BOUND_PERIODS)

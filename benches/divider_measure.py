@@ -114,30 +114,30 @@ def sequence_faults(counts, ends, segments, start):
 
 
 def aligned_switch(clock_rises, fb_rises, ratio, until, lag):
-    """Index of the input rise where a slower clock can take over a run so that the next fb
-    period counts slow cycles only.
+    """Where a slower clock can take over a run so that the next fb period counts slow cycles
+    only: the index of that input rise, and the number of input rises after it up to the fb edge.
 
     clock_rises and fb_rises come from a run at the fast clock that holds ratio from power-up,
-    until another ratio is loaded. Among the first unbroken run of periods counting ratio, the
-    last fb edge up to until that ends the second period or a later one is taken; the counts
-    of the next period start with the input cycle after the one that raised it, which is at
-    most lag before it. The rise returned is the last one at least lag before that fb edge.
+    until another ratio is loaded. The fb edge taken is the first one that ends the second period
+    of the first unbroken run of periods counting ratio, at most until; the counts of the next
+    period start with the input cycle after the one that raised it, which is at most lag before
+    it. The rise returned is the last one at least lag before that fb edge; in the slow run the
+    fb edge follows within as many slow rises as the fast run has between the two.
     """
+    clock_rises = np.asarray(clock_rises, dtype=float)
     counts, ends = period_counts(clock_rises, fb_rises)
     steady = np.flatnonzero(counts == ratio)
     if len(steady) == 0:
         raise MeasureError(f"no period of {ratio}")
-    last = steady[0]
-    while last + 1 < len(counts) and counts[last + 1] == ratio:
-        last += 1
-    regular = [i for i in range(steady[0] + 1, last + 1) if ends[i] <= until]
-    if not regular:
+    second = steady[0] + 1
+    if second >= len(counts) or counts[second] != ratio or ends[second] > until:
         raise MeasureError(f"no two periods of {ratio} before {until:.4g} s")
-    edge = ends[regular[-1]]
-    index = int(np.searchsorted(np.asarray(clock_rises, dtype=float), edge - lag, side="right")) - 1
+    edge = ends[second]
+    index = int(np.searchsorted(clock_rises, edge - lag, side="right")) - 1
     if index < 0:
         raise MeasureError("no input rise before the fb edge")
-    return index
+    following = max(1, int(np.searchsorted(clock_rises, edge, side="right")) - 1 - index)
+    return index, following
 
 
 def highest_passing(passes, low, high, step, max_steps=12):

@@ -159,7 +159,9 @@ COLD_STEPS = [(15, 0.42, 2.0, 1.0), (0, 0.0, 8.0, 3.0)]
 COLD_EDGES = 4
 
 
-# a 10 mV vtune step at each end of the range, read 2 ns later for a regulator that rings
+# a 10 mV vtune step at each end of the range, read 2 ns later for a regulator that rings.
+# Band 0's step follows its segment of the low run, whose floor segment settles afterwards; band
+# 15's has its own run, because a band segment of the high run after it would settle too short.
 RINGING_CASES = ((0, WINDOW[0], 1.0, LOW_STEP), (15, WINDOW[-1], -1.0, HIGH_STEP))
 RINGING_STEP = 0.010
 RINGING_NS = (4.0, 4.5)
@@ -248,21 +250,37 @@ def step_results(c, wave, steps, starts, ends):
     return out
 
 
-def ringing(c, band, level, sign, step):
-    """Peak-to-peak of vreg's cycle means after a small vtune step, and the step that vreg made."""
+def ringing_step(c, band, level, sign):
+    """The step of a ringing case: its band, vtune as a share of vdd, length and settling."""
+    return (band, level + sign * RINGING_STEP / c["vdd"], RINGING_NS[1], RINGING_SETTLE_NS)
+
+
+def low_steps(c):
+    """The low run's steps, with band 0's ringing step after its segment at the window's end."""
+    band, level, sign, _ = RINGING_CASES[0]
+    return LOW_STEPS[:-1] + [ringing_step(c, band, level, sign)] + LOW_STEPS[-1:]
+
+
+def ringing_figures(c, wave, band, start, end, sign):
+    """Peak-to-peak of vreg's cycle means after a small vtune step at start, and the step that
+    vreg made."""
     vdd = c["vdd"]
-    steps = [(band, level, RINGING_NS[0], 0.0),
-             (band, level + sign * RINGING_STEP / vdd, RINGING_NS[1], RINGING_SETTLE_NS)]
-    wave, starts, ends = chain_run(c, f"ringing{band}", steps, step)
     t = wave["time"]
-    before = cycle_mean(t, wave["vreg"], wave["clk_out"], vdd / 2, starts[1] - 1.5e-9, starts[1])
-    settled = starts[1] + RINGING_SETTLE_NS * 1e-9
-    after = cycle_mean(t, wave["vreg"], wave["clk_out"], vdd / 2, settled, ends[1])
+    before = cycle_mean(t, wave["vreg"], wave["clk_out"], vdd / 2, start - 1.5e-9, start)
+    settled = start + RINGING_SETTLE_NS * 1e-9
+    after = cycle_mean(t, wave["vreg"], wave["clk_out"], vdd / 2, settled, end)
     if not abs(after - before) > 0.3 * RINGING_STEP:
         raise MeasureError(f"band {band}: vreg moved {1e3 * (after - before):+.2f} mV for a "
                            f"{1e3 * sign * RINGING_STEP:+.0f} mV step; the regulator is not following")
-    ripple = cycle_ripple(t, wave["vreg"], wave["clk_out"], vdd / 2, settled, ends[1], RINGING_CYCLES)
+    ripple = cycle_ripple(t, wave["vreg"], wave["clk_out"], vdd / 2, settled, end, RINGING_CYCLES)
     return ripple, after - before
+
+
+def ringing(c, band, level, sign, step):
+    """A ringing case in a run of its own."""
+    steps = [(band, level, RINGING_NS[0], 0.0), ringing_step(c, band, level, sign)]
+    wave, starts, ends = chain_run(c, f"ringing{band}", steps, step)
+    return ringing_figures(c, wave, band, starts[1], ends[1], sign)
 
 
 def cold_floor(c):
@@ -284,12 +302,16 @@ def cold_floor(c):
 def main_ends(c):
     vdd = c["vdd"]
     with ThreadPoolExecutor(spicerun.workers(2)) as pool:
-        jobs = [pool.submit(chain_run, c, "low", LOW_STEPS, LOW_STEP),
+        jobs = [pool.submit(chain_run, c, "low", low_steps(c), LOW_STEP),
                 pool.submit(chain_run, c, "high", HIGH_STEPS, HIGH_STEP)]
-        rings = [pool.submit(ringing, c, *case) for case in RINGING_CASES]
+        high_ringing = pool.submit(ringing, c, *RINGING_CASES[1])
         runs = [job.result() for job in jobs]
-        rings = [job.result() for job in rings]
-    low = step_results(c, runs[0][0], LOW_STEPS, *runs[0][1:])
+        high_ringing = high_ringing.result()
+    wave, starts, ends = runs[0]
+    at = len(LOW_STEPS) - 1
+    rings = [ringing_figures(c, wave, RINGING_CASES[0][0], starts[at], ends[at], RINGING_CASES[0][2]),
+             high_ringing]
+    low = step_results(c, runs[0][0], low_steps(c), *runs[0][1:])
     high = step_results(c, runs[1][0], HIGH_STEPS, *runs[1][1:])
     at_low = {band: r for band, level, *r in low if level == WINDOW[0]}
     at_high = {band: r for band, level, *r in high if level == WINDOW[-1]}

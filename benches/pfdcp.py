@@ -264,8 +264,8 @@ def run_window(c):
 
 STEP_CODES = (12, 127, 12)
 STEP_TIMES = (1e-9, 31e-9, 51e-9)
-STEP_STOP = 72e-9
 STEP_DELAY = 10e-9
+STEP_STOP = STEP_TIMES[-1] + STEP_DELAY + 1.5e-9
 
 
 def step_deck(c, fraction=0.58):
@@ -305,8 +305,9 @@ wrdata step.dat i(vc) i(viu) v(pd_n)
 
 
 def run_step(c):
-    """Up against down 10 and 20 ns after pd_n rises and after each code change, in percent of
-    code x Iu: [(time of the change, code, Iu, at 10 ns, at 20 ns)]."""
+    """Up against down 10 ns after pd_n rises and after each code change, and 20 ns after where
+    the run holds it, in percent of code x Iu: [(time of the change, code, Iu, at 10 ns, at 20 ns
+    or None)]. The run ends after the last 10 ns read, which is the last that a row takes."""
     folder = c["dir"] / "step"
     run_settled(step_deck(c), folder, "step")
     w = spicerun.read_wrdata(folder / "step.dat", ["net", "bias", "pd_n"])
@@ -315,10 +316,12 @@ def run_step(c):
     starts = (pm.crossings_first(t, w["pd_n"], 0.5 * c["vdd"]),) + STEP_TIMES[1:]
     out = []
     for start, code in zip(starts, STEP_CODES):
-        shares = [pm.net_share_pct(t, w["net"], w["bias"], start + delay, code, BIAS_UNITS)
-                  for delay in (STEP_DELAY, 2 * STEP_DELAY)]
+        early = pm.net_share_pct(t, w["net"], w["bias"], start + STEP_DELAY, code, BIAS_UNITS)
+        late = None
+        if start + 2 * STEP_DELAY + 1e-9 <= t[-1]:
+            late = pm.net_share_pct(t, w["net"], w["bias"], start + 2 * STEP_DELAY, code, BIAS_UNITS)
         iu = pm.charge(t, w["bias"], start + STEP_DELAY, start + STEP_DELAY + 1e-9) / 1e-9 / BIAS_UNITS
-        out.append((start, code, iu, *shares))
+        out.append((start, code, iu, early, late))
     return out
 
 
@@ -430,8 +433,9 @@ def main():
               f"mismatch {mismatches[-1]:.3g} %", file=sys.stderr)
 
     for start, code, iu, early, late in steps:
+        later = f"{late:.3g} % after 20 ns, " if late is not None else ""
         print(f"code {code} from {1e9 * start:.2f} ns: up against down {early:.3g} % after 10 ns, "
-              f"{late:.3g} % after 20 ns, Iu {1e6 * iu:.4g} uA", file=sys.stderr)
+              f"{later}Iu {1e6 * iu:.4g} uA", file=sys.stderr)
 
     spicerun.figure("spe_ps", 1e12 * pm.worst_magnitude(errors))
     spicerun.figure("updn_mismatch_pct", pm.worst_magnitude(mismatches))

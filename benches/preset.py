@@ -10,7 +10,11 @@ import pfdcp_measure as pm
 from pfdcp import run_settled
 
 CASES = ((0.42, 4, "t4"), (0.74, 0, "t0"))
-TSTOP = 200e-9
+# the row's 100 ns and 28 ns more to show that vc1 stays; after pre_en nothing switches and vc1
+# settles with a time constant near 10 ns, so a 50 ps step gives the settling time of a 20 ps one
+# within 0.01 ns (ss)
+TSTOP = 130e-9
+MAX_STEP = "50p"
 T_EN = 2e-9
 TOLERANCE = 2e-3
 
@@ -36,7 +40,7 @@ rring vreg 0 500
 cring vreg 0 {{100f*cspread}}
 .ic v(vc1)={v0}
 .options method=trap {{solver}}
-.tran 0.1n {TSTOP:.6e} 0 20p
+.tran 0.1n {TSTOP:.6e} 0 {MAX_STEP}
 .control
 run
 wrdata preset.dat v(vc1) v(pre_en) v(xpre.t0) v(xpre.t4)

@@ -162,27 +162,30 @@ def test_garbled_sequences_fail():
 FAST = np.arange(60.0)
 
 
-def test_switch_before_the_last_whole_period():
+def test_switch_before_the_second_whole_period_ends():
     fb = 1.4 + 13.0 * np.arange(5)
-    assert aligned_switch(FAST, fb, 13, 45.0, 2.5) == 37
-    assert aligned_switch(FAST, fb, 13, 45.0, 0.5) == 39
-    assert aligned_switch(FAST, fb, 13, 30.0, 2.5) == 24
+    assert aligned_switch(FAST, fb, 13, 45.0, 2.5) == (24, 3)
+    assert aligned_switch(FAST, fb, 13, 45.0, 0.5) == (26, 1)
+    assert aligned_switch(FAST, fb, 13, 28.0, 2.5) == (24, 3)
+    with pytest.raises(MeasureError):
+        aligned_switch(FAST, fb, 13, 27.3, 2.5)
 
 
 def test_switch_skips_power_up():
     fb = np.array([1.4, 5.4, 18.4, 31.4])
-    assert aligned_switch(FAST, fb, 13, 60.0, 2.5) == 28
+    assert aligned_switch(FAST, fb, 13, 60.0, 2.5) == (28, 3)
     with pytest.raises(MeasureError):
         aligned_switch(FAST, fb, 13, 20.0, 2.5)
     with pytest.raises(MeasureError):
         aligned_switch(FAST, np.array([1.4, 14.4, 38.4]), 13, 60.0, 2.5)
 
 
-def test_switch_stays_before_the_next_ratio():
+def test_switch_needs_two_periods_in_a_row():
     fb = np.array([1.4, 14.4, 27.4, 51.4])
-    assert aligned_switch(FAST, fb, 13, 60.0, 2.5) == 24
-    fb = np.array([1.4, 5.4, 18.4, 31.4, 55.4, 68.4])
-    assert aligned_switch(np.arange(80.0), fb, 13, 80.0, 2.5) == 28
+    assert aligned_switch(FAST, fb, 13, 60.0, 2.5) == (24, 3)
+    fb = np.array([1.4, 14.4, 38.4, 51.4, 64.4])
+    with pytest.raises(MeasureError):
+        aligned_switch(np.arange(80.0), fb, 13, 80.0, 2.5)
 
 
 def test_switch_needs_its_ratio_and_sound_edges():
