@@ -424,3 +424,23 @@ an entry says otherwise.
   iterations a point), and breakpoints that hold 4 ps from 0.5 ns before to 0.7 ns after each
   reference edge with 20 ps between cost 8 s a ns and stopped at fb's falling edge. KLU and bypass
   moved the transient time by under 10%. Not fixed: the run stays at 4 ps (doc/attempts/ci_cpu.md).
+- **Breakpoints of the divider's input clock took about a third of its 13.2 GHz run.** The clock
+  came from a pwl source, whose four corners a cycle are breakpoints, and after each one ngspice
+  cuts its step to a tenth. Over the run's first 10 ns at a 4 ps largest step that gave 4233 time
+  points and 34 CPU s, against 2558 points and 31 s with the same ramps as the pwl function of a
+  behavioural source, and fb's edges moved by under 0.5 ps (deck of the divider bench at tt on
+  commit 735293f, schematic, run by hand). Over the whole run the CPU fell from 138 to 76 s with
+  every count and every ld phase unchanged (`signoff sim` divider at tt on commit 735293f and on
+  this round's code, each with other simulations beside it). Fix: the input clock is a
+  behavioural source.
+- **The counters lost count when P, S and ld came from behavioural sources as well.** After two
+  periods of 15 the 13.2 GHz run counted 131, 31 and 28 at the change to 21, at a 4 ps and at a
+  2.5 ps largest step (tt, schematic), where the same ramps from pwl sources count every ratio
+  right. The cause was not found: either the fine steps that a pwl source forces at each control
+  edge hide a hazard of the counters at that change, or the behavioural sources upset the
+  solution there. Not fixed: the controls keep their pwl sources.
+- **No step over 4 ps in the divider bench either.** Largest steps of 6, 8, 12 and 16 ps stop with
+  "timestep too small" at the first input edges (node ck_a, or the kit inverter's drain when the
+  source drives its input without the source resistance), with trap or gear, with the clock from
+  a pwl or a behavioural source, and from power-up at 0.5 GHz as well as at 13.2 GHz (decks of the
+  divider bench at tt, run by hand). The low-bound run's 26 ns at 0.5 GHz therefore run at 4 ps.
