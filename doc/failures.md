@@ -369,7 +369,9 @@ an entry says otherwise.
   (+34 dB at 3.56 GHz with the follower scaled). Cause: no compensation, so the pass gate's pole and
   vreg's sat close together. Fix: 0.3 pF with 2 kOhm from the pass gate to vreg and a 50 uA bleed
   at vreg, which keeps the pass device's gm in the lowest band. The osc bench's `osc_vreg_ringing`
-  row holds it, and the fault `regulator_no_miller` removes the capacitor (6.99 mV against 2 mV).
+  row holds it. The fault `regulator_no_miller` removes the capacitor and is aimed at the project row
+  `osc_vreg_ringing_ff`, judged at ff only: 25.6 mV there against 2 mV (8.0 mV at tt), osc bench on
+  a patched copy of the block-bench changes, schematic.
 - **vreg 16 mV under vtune at ss under heavy load** with the first compensation (0.5 pF, 1 kOhm).
   Cause: the bleed added to the pass current. Fix: the pass device at 48 fins and the mirror at 256.
 - **The noise budget's own fit failed** after compensation ("frequency must rise with vtune"),
