@@ -28,11 +28,16 @@ MARGIN = 1.25
 # ff up to a third above; the ends of the temperature range run up to a sixth above the corner's
 # own sweep
 REACH = {"ss": 1.0, "tt": 1.15, "ff": 1.4}
-DRIFT_REACH = 1.2
+# a ring on its supply runs faster cold at the top tap: cooled to -40 C the fastest band ran 1.08
+# (tt) to 1.2 (ss) times its top tap at the corner, and heated to 125 C 0.87 (tt) and 0.8 (ff) times
+DRIFT_REACH = {"cool": 1.2, "heat": 1.0}
 # the high bands' top taps run within 2% of the low bands' ratio to the guess
 TOP_MARGIN = 1.05
 LOW_BANDS = list(range(8))
 HIGH_BANDS = list(range(8, 16))
+# the high bands swept reach this far above the predicted band with most room at K = 24: the
+# logic's search has settled up to two above it, and the prediction can be one off
+ABOVE = 3
 POLE_STEP = 0.04
 POLE_DWELL = 1.0e-9
 # the band and load change before each pole's steps, so its first segment settles longer
@@ -40,6 +45,8 @@ POLE_LEAD = 0.6e-9
 POLE_TAIL = 50e-12
 POWER_SPAN = 4.0e-9
 POWER_RATIO = 24
+# the power row is judged at tt alone, so the chain's power run is made there only
+POWER_CORNERS = ("tt",)
 STEP_CODES = (12, 127)
 
 
@@ -139,6 +146,15 @@ def pump(c, v_mid):
     return {"iu": float(np.mean(units)), "units": units, "cpu": np.nan_to_num(cpu_dc)}
 
 
+def predicted_laws(vdd, measured, guesses):
+    """Every band's law: the measured bands' own, and above them the guess scaled tap by tap as
+    the highest measured band ran against its guess."""
+    top = max(measured)
+    scale = [f / g for f, g in zip(measured[top], guesses[top])]
+    freqs = [measured[b] if b in measured else [g * s for g, s in zip(guesses[b], scale)] for b in range(16)]
+    return fc.band_laws(vdd, freqs)
+
+
 def segment_of(v, vdd):
     return int(np.clip(np.floor((v / vdd - fc.TAPS[0]) / 0.08), 0, 3))
 
@@ -225,16 +241,25 @@ def main():
         pumped = pool.submit(pump, c, taps[2])
         fastest = REACH.get(c["process"], max(REACH.values())) * max(max(guesses[b]) for b in LOW_BANDS)
         low = sweep(c, "fit_bands_low", LOW_BANDS, dwell_guesses, fastest)
-        scale = TOP_MARGIN * max(low[0][b][-1] / guesses[b][-1] for b in LOW_BANDS)
-        high = sweep(c, "fit_bands_high", HIGH_BANDS, dwell_guesses,
-                     scale * max(guesses[b][-1] for b in HIGH_BANDS))
+        predicted = predicted_laws(vdd, low[0], guesses)
+        high_bands = [b for b in HIGH_BANDS if b <= fc.choose_band(predicted, vdd, POWER_RATIO * FREF) + ABOVE]
+        high = ({}, 0.0, 0.0)
+        if high_bands:
+            scale = TOP_MARGIN * max(low[0][b][-1] / guesses[b][-1] for b in LOW_BANDS)
+            high = sweep(c, "fit_bands_high", high_bands, dwell_guesses,
+                         scale * max(guesses[b][-1] for b in high_bands))
         pumped = pumped.result()
     freqs = {**low[0], **high[0]}
+    swept_bands = sorted(freqs)
     offset = max(low[1], high[1], key=abs)
     cpu["band sweep"] = low[2] + high[2]
     cpu["pump"] = pumped["cpu"]
-    laws = fc.band_laws(vdd, [freqs[b] for b in range(16)])
-    for b in range(16):
+    laws = fc.band_laws(vdd, [freqs[b] for b in swept_bands]) + predicted[len(swept_bands):]
+    if len(swept_bands) < 16:
+        note(f"bands {len(swept_bands)} to 15 are not swept at {c['name']}, because the band with most room at "
+             f"K = {POWER_RATIO} is predicted lower; their laws are the guess scaled as band {LOW_BANDS[-1]} "
+             f"measured, and a case that sets one of them fails the bench")
+    for b in swept_bands:
         law = laws[b]
         residual = np.max(np.abs(fit_osc.tuning(law, taps) / np.array(freqs[b]) - 1))
         note(f"band {b:2d}: " + " ".join(f"{f / 1e9:6.3f}" for f in freqs[b])
@@ -247,10 +272,10 @@ def main():
          f"(per unit " + " ".join(f"{u * 1e6:.4f}" for u in pumped["units"]) + " uA); "
          f"vdd/700k/rspread is {vdd / 700e3 / c['rspread'] * 1e6:.4f} uA")
 
-    b12 = fc.choose_band(laws, vdd, 12 * FREF)
-    b24 = fc.choose_band(laws, vdd, 24 * FREF)
+    b12 = fc.choose_band(laws[:len(swept_bands)], vdd, 12 * FREF)
+    b24 = fc.choose_band(laws[:len(swept_bands)], vdd, 24 * FREF)
     # the logic's search can settle two bands above the band with most room (ff, K = 24: 8 against 6)
-    groups = [sorted({b + d for d in (-1, 0, 1, 2)} & set(range(16))) for b in (b12, b24)]
+    groups = [sorted({b + d for d in (-1, 0, 1, 2)} & set(swept_bands)) for b in (b12, b24)]
     if set(groups[0]) & set(groups[1]):
         groups = [sorted(set(groups[0]) | set(groups[1]))]
     drift_bands = sorted(set().union(*groups))
@@ -264,17 +289,20 @@ def main():
     with ThreadPoolExecutor(spicerun.workers(2)) as pool:
         picked = [fc.TAPS.index(x) for x in fc.DRIFT_TAPS]
         # the bands about K = 12 and about K = 24 run apart, so the slow ones take longer steps
-        drift = {(t, group[0]): pool.submit(sweep, c, f"fit_drift_{int(t)}_{group[0]}", group,
-                                            {b: [freqs[b][k] / drift_margin(c["temp"], t) for k in picked]
-                                             for b in group},
-                                            DRIFT_REACH * max(freqs[b][-1] for b in group), t, fc.DRIFT_TAPS)
-                 for t in temps for group in groups}
+        drift = {}
+        for t in temps:
+            reach = DRIFT_REACH["cool" if t < c["temp"] else "heat"]
+            for group in groups:
+                dwells = {b: [freqs[b][k] / drift_margin(c["temp"], t) for k in picked] for b in group}
+                drift[(t, group[0])] = pool.submit(sweep, c, f"fit_drift_{int(t)}_{group[0]}", group, dwells,
+                                                   reach * max(freqs[b][-1] for b in group), t, fc.DRIFT_TAPS)
         poles = pool.submit(loads, c, laws, b12, b24)
-        power = pool.submit(chain_power, c, laws, b24)
+        power = pool.submit(chain_power, c, laws, b24) if c["name"] in POWER_CORNERS else None
         lock = pool.submit(at_lock, c, code24, v6)
         drift = {key: f.result() for key, f in drift.items()}
         tau, check, cpu["regulator pole"] = poles.result()
-        chain, f6, fb_edges, cpu["chain power"] = power.result()
+        if power:
+            chain, f6, fb_edges, cpu["chain power"] = power.result()
         pump_side, widths, cpu["pump at lock"] = lock.result()
     cpu["drift sweeps"] = sum(d[2] for d in drift.values())
     ends = {}
@@ -294,26 +322,33 @@ def main():
     note(f"pfd reset pulse at lock: {treset * 1e12:.1f} ps (up and down, {np.min(widths) * 1e12:.1f} to "
          f"{np.max(widths) * 1e12:.1f} ps)")
 
-    table = fc.table(vdd, laws, cold=ends[-40.0], hot=ends[125.0], tau=tau, extra={
-        "corner": c["name"], "temp": c["temp"], "iu": pumped["iu"], "treset": treset, "filter": filt})
+    # every model run below takes Iu, the reset pulse and the filter from this table
+    values = {"corner": c["name"], "temp": c["temp"], "iu": pumped["iu"], "treset": treset, "filter": filt}
+    table = fc.table(vdd, laws, cold=ends[-40.0], hot=ends[125.0], tau=tau, extra=values)
+    corner_table = fc.table(vdd, laws, tau=tau, extra=values)
     (c["dir"] / "table.json").write_text(json.dumps(table, indent=1))
 
     # power at 6.0 GHz
-    blocks = {"oscillator chain": chain["reg"] + chain["ls"] + chain["buf"], "prescaler": chain["psc"],
-              "counters": chain["cnt"], "constant-gm bias": chain["bias"], "pump bias": pump_side["iu"],
-              "phase detector": pump_side["pfd"], "charge pump": pump_side["cp"],
-              "preset, off": pump_side["pre"], "window": pump_side["win"]}
-    note(f"power at 6.0 GHz (transistors): chain at {f6 / 1e9:.3f} GHz in band {b24}, vtune {v6:.4f} V, "
-         f"fb rising at " + " ".join(f"{t * 1e9:.2f}" for t in fb_edges) + f" ns; pump code {code24} at lock")
-    for name, p in blocks.items():
-        note(f"  {name:18s} {p * 1e6:9.2f} uW")
-    note("  the sum leaves out the logic, whose power waits for the flow, and the reference driver")
+    blocks = None
+    if power:
+        blocks = {"oscillator chain": chain["reg"] + chain["ls"] + chain["buf"], "prescaler": chain["psc"],
+                  "counters": chain["cnt"], "constant-gm bias": chain["bias"], "pump bias": pump_side["iu"],
+                  "phase detector": pump_side["pfd"], "charge pump": pump_side["cp"],
+                  "preset, off": pump_side["pre"], "window": pump_side["win"]}
+        note(f"power at 6.0 GHz (transistors): chain at {f6 / 1e9:.3f} GHz in band {b24}, vtune {v6:.4f} V, "
+             f"fb rising at " + " ".join(f"{t * 1e9:.2f}" for t in fb_edges) + f" ns; pump code {code24} at lock")
+        for name, p in blocks.items():
+            note(f"  {name:18s} {p * 1e6:9.2f} uW")
+        note("  the sum leaves out the logic, whose power waits for the flow, and the reference driver")
+    else:
+        note(f"power at 6.0 GHz: not run at {c['name']}; the power row is judged at "
+             f"{', '.join(POWER_CORNERS)} only")
 
     # the behavioural loop with the logic
     figures = None
     behavioural = part("behavioural", "model_figures", "the behavioural loop (model/behavioural.py)", missing)
     if behavioural:
-        figures = behavioural.model_figures(c, table, c["dir"] / "behavioural")
+        figures = behavioural.model_figures(c, table, c["dir"] / "behavioural", corner_table=corner_table)
         cpu["behavioural loop"] = figures["cpu_s"]
         for line in figures["log"]:
             note(f"behavioural: {line}")
@@ -326,7 +361,7 @@ def main():
         held = rule
         note("codes held after a walk up and down 12..24 computed here by the logic's trim rule "
              "(band choice with most room, code round(G / s)), not by the logic itself")
-    rows = loop_figures(laws, held, pumped["iu"], tau, filt)
+    rows = loop_figures(laws, held, table["iu"], tau, table["filter"])
     note(" K band code  vtune V  Kvco GHz/V  fc MHz  pm deg")
     for ratio, band, code, v, kvco, f, pm in rows:
         note(f"{ratio:2d} {band:4d} {code:5d} {v:8.4f} {kvco / 1e9:10.2f} {f / 1e6:7.2f} {pm:7.1f}")
@@ -334,12 +369,16 @@ def main():
         spicerun.figure("bw_mhz", row[5] / 1e6)
     for row in rows:
         spicerun.figure("pm_deg", row[6])
-    spicerun.figure("power_mw", sum(blocks.values()) * 1e3)
+    if blocks:
+        spicerun.figure("power_mw", sum(blocks.values()) * 1e3)
 
     if figures:
         unfitted = sorted(set(figures["drift_bands"]) - set(drift_bands))
         if unfitted:
             missing.append(f"the drift cases held band(s) {unfitted}, which have no law at -40 and 125 C")
+        unswept = sorted(set(figures["bands_visited"]) - set(swept_bands))
+        if unswept:
+            missing.append(f"the logic set band(s) {unswept}, which were not swept at this corner")
         for name in ("relock_ns", "start_failures", "start_cases", "drift_failures", "drift_cases", "hop_us"):
             if np.isfinite(figures[name]):
                 spicerun.figure(name, figures[name])
@@ -356,8 +395,8 @@ def main():
                  f"K = {POWER_RATIO}")
         v_lock = fit_osc.lock_voltage(laws[band], POWER_RATIO * FREF)
         fit = {"law": laws[band], "band": band, "v_lock": v_lock, "code": code, "ratio": POWER_RATIO,
-               "tau": tau[24], "iu": pumped["iu"], "rspread": c["rspread"], "cspread": c["cspread"],
-               "treset": treset, "reset_s": treset, "filter": filt}
+               "tau": tau[24], "iu": table["iu"], "rspread": c["rspread"], "cspread": c["cspread"],
+               "treset": table["treset"], "reset_s": table["treset"], "filter": table["filter"]}
         noise = noise_budget.budget(c, c["dir"] / "noise", fit)
         cpu["noise budget"] = noise["cpu_s"]
         for line in noise["log"]:

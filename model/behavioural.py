@@ -39,6 +39,7 @@ OPS = {"end": 0, "ratio": 1, "lock": 2, "wait": 3, "reset": 4, "limit": 5, "fail
 ANALOG_CONTROLS = ["done", "pd_n", "band3", "band2", "band1", "band0", "pc6", "pc5", "pc4", "pc3",
                    "pc2", "pc1", "pc0", "pre_en", "sel2", "sel1", "sel0", "wsel1", "wsel0"]
 ANALOG = ["cycles", "phase", "vc1", "vtune", "fosc", "kdiv", "temp"]
+FILTER = ("r1", "c1", "c2", "r2", "c3")
 
 
 class ModelError(RuntimeError):
@@ -70,6 +71,26 @@ def check_table(table):
         raise ModelError("temps must be two rising temperatures")
     if not table["tau"] or any(len(p) != 2 or p[1] <= 0 for p in table["tau"]):
         raise ModelError("tau must list [ratio, seconds] pairs with positive poles")
+    loop_values(table)
+
+
+def loop_values(table):
+    """Iu (A), the PFD's reset pulse (s) and the filter (Ohm, F) that every deck of the table takes."""
+    for key in ("iu", "treset", "filter"):
+        if key not in table:
+            raise ModelError(f"band table has no {key!r}")
+    filt = table["filter"]
+    if not isinstance(filt, dict) or sorted(filt) != sorted(FILTER):
+        raise ModelError(f"band table's filter must give exactly {', '.join(FILTER)}")
+    values = {"iu": table["iu"], "treset": table["treset"], **{k: filt[k] for k in FILTER}}
+    for key, value in values.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not np.isfinite(value) or value <= 0:
+            raise ModelError(f"band table's {key} must be a finite positive number, not {value!r}")
+    if not 20e-12 <= values["treset"] <= 500e-12:
+        raise ModelError(f"reset pulse {values['treset']:.3g} s is not a pulse of tens of ps")
+    if not 1e-8 <= values["iu"] <= 1e-4:
+        raise ModelError(f"Iu {values['iu']:.3g} A is not a unit current")
+    return {k: float(v) for k, v in values.items()}
 
 
 def law_at(table, band, temp):
@@ -171,8 +192,9 @@ def program_words(steps):
 
 def deck(c, table, case, logic, osdi):
     """The loop deck of one case: corner settings c, band table, case dict, compiled logic and
-    oscillator. The temperature follows the case's temp points, or with "ramp" (cold, hot, rate in
-    C/s) starts cold and moves at rate while the program heats or cools."""
+    oscillator. Iu, the reset pulse and the filter are the table's, as fitted or stated. The
+    temperature follows the case's temp points, or with "ramp" (cold, hot, rate in C/s) starts
+    cold and moves at rate while the program heats or cools."""
     stop = case["stop"]
     vdd = c["vdd"]
     skew = case.get("skew", 0.0)
@@ -192,11 +214,12 @@ def deck(c, table, case, logic, osdi):
     else:
         order = RECORD
         cosim = f".model logic d_cosim simulation=\"ivlng\" sim_args=[\"{logic}\"]"
+    values = loop_values(table)
     lines = [
         "zaptile behavioural loop with the logic",
-        f".param vdd={vdd} rspread={c['rspread']} cspread={c['cspread']} cwire={c['cwire']}",
+        f".param vdd={vdd}",
+        f".param iu={_number(values['iu'])} treset={_number(values['treset'])}",
         f".include {ROOT / 'model' / 'behavioural.sp'}",
-        f".include {ROOT / 'spice' / 'loop_filter.sp'}",
         "",
         "* reference",
         "vrefctl refctl 0 0",
@@ -213,7 +236,11 @@ def deck(c, table, case, logic, osdi):
         f"xpfd {pfd_ref} {pfd_fb} pc6_d pc5_d pc4_d pc3_d pc2_d pc1_d pc0_d up dn zaptile_bpfd",
         *extra,
         "xcp up dn pc6 pc5 pc4 pc3 pc2 pc1 pc0 vctrl 0 zaptile_bpump",
-        "xlf vctrl vc1 vtune 0 loop_filter",
+        f"rf1 vctrl vc1 {_number(values['r1'])}",
+        f"cf1 vc1 0 {_number(values['c1'])}",
+        f"cf2 vctrl 0 {_number(values['c2'])}",
+        f"rf2 vctrl vtune {_number(values['r2'])}",
+        f"cf3 vtune 0 {_number(values['c3'])}",
         "xpre pre_en sel2 sel1 sel0 vctrl vc1 0 zaptile_bpreset",
         "xwin ref_d vc1 wsel1 wsel0 lo_n_d hi_d 0 zaptile_bwindow",
         "",
@@ -246,6 +273,24 @@ def deck(c, table, case, logic, osdi):
         ".end",
     ]
     return "\n".join(lines) + "\n", program_words(case["program"])
+
+
+def deck_values(text):
+    """Iu, the reset pulse and the filter that a loop deck was written with, read back from it."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == ".param":
+            for word in words[1:]:
+                key, _, value = word.partition("=")
+                if key in ("iu", "treset"):
+                    found[key] = float(value)
+        elif len(words) == 4 and words[0] in ("rf1", "cf1", "cf2", "rf2", "cf3"):
+            found[words[0][0] + words[0][2]] = float(words[3])
+    missing = [k for k in ("iu", "treset") + FILTER if k not in found]
+    if missing:
+        raise ModelError(f"the deck gives no {', '.join(missing)}")
+    return found
 
 
 def temperature(case, stop):
@@ -672,10 +717,6 @@ def step_settling(record, k_from, k_to, start, stop):
     return settle, same_band
 
 
-def pump_current(c, code):
-    return code * c["vdd"] / (700e3 * c["rspread"])
-
-
 def loop_state(c, table, record, k, start, stop):
     """fc and phase margin (model/linear.py) of each band, code and segment state between start
     and stop, at the mean vc1 and temperature of that state."""
@@ -684,6 +725,8 @@ def loop_state(c, table, record, k, start, stop):
     marks = sorted({start, stop} | {float(x) for n in FIELDS["band"] + FIELDS["pc"] + FIELDS["wsel"]
                                     for x in vcd[n + "_d"][0] if start < x < stop})
     points = sorted((float(a), float(b)) for a, b in table["tau"])
+    values = loop_values(table)
+    filt = {k: values[k] for k in FILTER}
     lines = []
     for t0, t1 in zip(marks[:-1], marks[1:]):
         if t1 - t0 < 50e-9:
@@ -699,8 +742,7 @@ def loop_state(c, table, record, k, start, stop):
         kvco = band_frequency(table, band, v, temp) * (law["g"] + 2 * law["g2"] * x)
         tau = float(np.interp(k, [p[0] for p in points], [p[1] for p in points]))
         try:
-            fc, pm = linear.crossover(pump_current(c, code), kvco, k, linear.filter_values(
-                c["rspread"], c["cspread"]), tau)
+            fc, pm = linear.crossover(code * values["iu"], kvco, k, filt, tau)
             lines.append(f"  {t0 * 1e6:8.2f} us  band {band:2d} code {code:3d} segment {segment} "
                          f"vc1 {v:.3f} V {temp:6.1f} C  fc {fc / 1e6:5.2f} MHz  pm {pm:4.1f} deg")
         except linear.LinearError as exc:
@@ -768,9 +810,16 @@ def drift_problems(record, k, cold, hot):
     return problems
 
 
-def model_figures(c, table, folder, logic=None):
-    """The behavioural rows of the model bench at corner c with the corner's band table."""
-    records = run_cases(c, table, folder, model_cases(c, table), logic, verilator=True)
+def model_figures(c, table, folder, logic=None, corner_table=None):
+    """The behavioural rows of the model bench at corner c with the corner's band table. The cases
+    that stay at the corner's temperature take corner_table when it is given, whose laws are the
+    ones fitted at that temperature: between the -40 and 125 C fits a law is only interpolated."""
+    cases = model_cases(c, table)
+    if logic is None:
+        logic = compile_logic_verilator(Path(folder) / "build")
+    steady = [case for case in cases if "ramp" not in case]
+    records = run_cases(c, corner_table or table, folder, steady, logic)
+    records.update(run_cases(c, table, folder, [case for case in cases if "ramp" in case], logic))
     return judge_model(c, table, records)
 
 
@@ -849,4 +898,5 @@ def judge_model(c, table, records):
             "drift_failures": drift_failures, "drift_cases": 2,
             "hop_us": max(hops) * 1e6 if hops else float("nan"),
             "walk_codes": walk_codes, "log": log, "cpu_s": cpu, "drift_bands": sorted(drift_bands),
-            "relock_steps": len(finite)}
+            "relock_steps": len(finite),
+            "bands_visited": sorted(set().union(*(bands_held(r, 0.0) for r in records.values())))}

@@ -1,6 +1,7 @@
 * behavioural blocks of the zaptile loop around the logic (digital nodes end in _d)
 
-.param tclk=15p treset=60p tedge=10p tbridge=1p
+* iu and treset come from the deck: the fit of the bench that runs it, or a stated table
+.param tclk=15p tedge=10p tbridge=1p
 
 .model bh_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={tbridge} fall_delay={tbridge})
 .model bh_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={tedge} t_fall={tedge})
@@ -8,7 +9,8 @@
 .model bh_one d_pullup(load=0)
 .model bh_dff d_dff(clk_delay={tclk} set_delay={tclk} reset_delay={tclk} rise_delay=1p fall_delay=1p ic=0)
 .model bh_dff_set d_dff(clk_delay={tclk} set_delay={tclk} reset_delay={tclk} rise_delay=1p fall_delay=1p ic=1)
-.model bh_and d_and(rise_delay={treset} fall_delay={tclk})
+* a reset pulse lasts the gate's rise delay and the flops' reset delay
+.model bh_and d_and(rise_delay={treset-tclk} fall_delay={tclk})
 .model bh_or d_or(rise_delay=1p fall_delay=1p)
 .model bh_gate d_and(rise_delay=1p fall_delay=1p)
 .model bh_not d_inverter(rise_delay=1p fall_delay=1p)
@@ -28,9 +30,8 @@ adn_net [qdn ~qup on] dng bh_gate
 aout [upg dng] [up dn] bh_pump_dac
 .ends zaptile_bpfd
 
-* pump: code from the pc bits times Iu, with Iu R1 = vdd/700; it stops at the rails
+* pump: code from the pc bits times Iu; it stops at the rails
 .subckt zaptile_bpump up dn pc6 pc5 pc4 pc3 pc2 pc1 pc0 vctrl vss
-.param iu={vdd/(700k*rspread)}
 bcode code vss v=(64*v(pc6)+32*v(pc5)+16*v(pc4)+8*v(pc3)+4*v(pc2)+2*v(pc1)+v(pc0))/vdd
 bpump vss vctrl i={iu}*v(code)*(v(up)*(v(vctrl) < vdd-0.02 ? 1 : 0) - v(dn)*(v(vctrl) > 0.02 ? 1 : 0))/vdd
 .ends zaptile_bpump

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 """Random jitter of the locked loop at 6.0 GHz, by source, as an estimate.
 
 ngspice has no periodic noise analysis, so each source is taken from a small-signal .noise run or
@@ -536,7 +535,7 @@ def budget(c, folder, fit):
     cpu_s and log."""
     began = clock.process_time()
     children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    for key in ("law", "v_lock", "code", "ratio", "tau", "iu", "rspread", "cspread", "band", "reset_s"):
+    for key in ("law", "v_lock", "code", "ratio", "tau", "iu", "filter", "rspread", "cspread", "band", "reset_s"):
         if key not in fit:
             raise NoiseError(f"the fit carries no {key}")
     folder = Path(folder)
@@ -546,7 +545,7 @@ def budget(c, folder, fit):
            f"code {fit['code']}: every jitter figure is an estimate",
            "reference: ideal, no phase noise"]
 
-    filt = linear.filter_values(fit["rspread"], fit["cspread"])
+    filt = fit["filter"]
     ref_gain, vco_gain, kvco, icp = shaping(OFFSETS, fit, filt)
     fc, pm = linear.crossover(icp, kvco, fit["ratio"], filt, fit["tau"])
     log.append(f"loop: Kvco {kvco / 1e9:.2f} GHz/V at {fit['v_lock']:.4f} V, Icp {icp * 1e6:.1f} uA, "
@@ -623,131 +622,3 @@ def plot(result, png_path):
     fig.tight_layout()
     fig.savefig(png_path)
     plt.close(fig)
-
-
-# a minimal fit at 6.0 GHz for running the budget alone
-
-TAPS = (0.42, 0.50, 0.58, 0.66, 0.74)
-FIT_FIRST = 3.5e-9
-FIT_DWELL = 2.5e-9
-FIT_SETTLE = 1.5e-9
-FIT_START = 2.0e-9
-FIT_STEP = 2e-12
-
-
-def staircase(levels, first, dwell, edge=20e-12):
-    points = [(0.0, levels[0])]
-    for k, level in enumerate(levels[1:]):
-        t = first + k * dwell
-        points += [(t, points[-1][1]), (t + edge, level)]
-    return "pwl(" + " ".join(f"{t:.6e} {v:.5g}" for t, v in points) + ")"
-
-
-def chain_deck(c, bands, levels):
-    """The oscillator chain with the band and vtune stepped together, one segment each."""
-    drives = []
-    for bit, name in zip((3, 2, 1, 0), ("band3", "band2", "band1", "band0")):
-        inputs = [0.0 if (b >> bit) & 1 else c["vdd"] for b in bands]
-        drives.append(f"V{name}_in {name}_a 0 {staircase(inputs, FIT_FIRST, FIT_DWELL)}\n"
-                      f"R{name}_in {name}_a {name}_i 1k\n"
-                      f"x{name} 0 vdd {name}_i {name} INVx1_ASAP7_75t_R")
-    tstop = FIT_FIRST + (len(bands) - 1) * FIT_DWELL + 20e-12
-    body = f"""
-Vdd vdd 0 pwl(0 0 0.5n {{vdd}})
-Vpd pd_a 0 0
-Rpd pd_a pd_i 1k
-xpd 0 vdd pd_i pd_n INVx1_ASAP7_75t_R
-{chr(10).join(drives)}
-Vtune vt 0 {staircase([v * c["vdd"] for v in levels], FIT_FIRST, FIT_DWELL)}
-Rtune vt vtune {{800*rspread}}
-xbias vdd 0 pd_n nbias pbias cgm_bias
-xreg vdd 0 vtune vreg nbias pd_n regulator
-xring vreg 0 band3 band2 band1 band0 ph ring
-xls vreg vdd 0 ph ck level_shifter
-xbuf vdd 0 ck clk_out ck6 outbuf
-Cclk clk_out 0 {{10f*cspread}}
-Cck6 ck6 0 {{1.5f*cspread}}
-.options method=trap
-.tran {FIT_STEP:.4g} {tstop:.6e} 0 {FIT_STEP:.4g}
-.control
-run
-wrdata chain.txt v(ph) v(vreg) v(vtune)
-.endc
-"""
-    return spicerun.deck("oscillator chain, stepped bands and control", body, c), tstop
-
-
-def run_chain(c, bands, levels, folder):
-    text, tstop = chain_deck(c, bands, levels)
-    spicerun.run(text, "chain", folder)
-    wave = spicerun.read_wrdata(folder / "chain.txt", ["ph", "vreg", "vtune"])
-    spicerun.reached_end(wave["time"], tstop)
-    t = wave["time"]
-    freqs, vregs = [], []
-    for k in range(len(bands)):
-        start = FIT_FIRST + (k - 1) * FIT_DWELL + FIT_SETTLE if k else FIT_START
-        quiet = (t > start) & (t < FIT_FIRST + k * FIT_DWELL)
-        vreg = float(np.mean(wave["vreg"][quiet]))
-        edges = crossings(t[quiet], wave["ph"][quiet], vreg / 2, "rise")
-        if len(edges) < 3:
-            raise NoiseError(f"segment {k}: {len(edges)} edges, the ring is not running")
-        freqs.append((len(edges) - 1) / (edges[-1] - edges[0]))
-        vregs.append(vreg)
-    return np.array(freqs), np.array(vregs), wave
-
-
-def minimal_fit(c, folder, ratio=24):
-    import pfdcp
-
-    target = ratio * FREF
-    freqs, _, _ = run_chain(c, list(range(16)), [0.58] * 16, folder / "scan")
-    band = fit_osc.pick_band({b: f for b, f in enumerate(freqs)}, target)
-    freqs, vregs, wave = run_chain(c, [band] * len(TAPS), list(TAPS), folder / "law")
-    law = fit_osc.fit_tuning(vregs, freqs)
-    v_lock = fit_osc.lock_voltage(law, target)
-    if not vregs[0] <= v_lock <= vregs[-1]:
-        raise NoiseError(f"band {band} reaches {target / 1e9:.2f} GHz at {v_lock:.3f} V, outside "
-                         f"the window {vregs[0]:.3f} to {vregs[-1]:.3f} V")
-    steps = [FIT_FIRST + k * FIT_DWELL for k in range(len(TAPS) - 1)]
-    tau = fit_osc.fit_pole(wave["time"], wave["vtune"], wave["vreg"], steps, FIT_DWELL)
-    kvco = fit_osc.gain(law, v_lock)
-    r1iu = c["vdd"] / 700
-    code = fit_osc.pump_code(kvco, ratio, r1iu)
-    w = pfdcp.run_phase(c, (code,), 0.58)
-    (_, _, resets, _), = pfdcp.analyse(c, (code,), 0.58, w)[0]
-    reset = float(np.mean(resets))
-    fit = {"law": law, "v_lock": v_lock, "code": code, "ratio": ratio, "tau": tau,
-           "iu": r1iu / (1e3 * c["rspread"]), "rspread": c["rspread"], "cspread": c["cspread"],
-           "band": band, "reset_s": reset}
-    print(f"fit at {c['name']}: band {band}, law f0 {law['f0'] / 1e9:.4f} GHz v0 {law['v0']:.4f} V "
-          f"g {law['g']:.3f} g2 {law['g2']:.3f}, v_lock {v_lock:.4f} V, Kvco {kvco / 1e9:.2f} GHz/V, "
-          f"tau {tau * 1e12:.0f} ps, code {code}, reset {reset * 1e12:.1f} ps", file=sys.stderr)
-    return fit
-
-
-def main():
-    began = clock.process_time()
-    children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    c = spicerun.corner()
-    fit = minimal_fit(c, c["dir"] / "fit")
-    result = budget(c, c["dir"] / "budget", fit)
-    for line in result["log"]:
-        print(line, file=sys.stderr)
-    plot(result, c["dir"] / "noise.png")
-    spicerun.figure("rj_ps", result["rj_ps"])
-    for name, value in result["by_source"].items():
-        spicerun.figure(f"rj_{name}_ps", value)
-    spicerun.figure("budget_cpu_s", result["cpu_s"])
-    cpu = (clock.process_time() - began
-           + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - children)
-    print(f"noise at {c['name']}: {cpu:.0f} s cpu with the fit", file=sys.stderr)
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spicerun.SimulationError, MeasureError, NoiseError, fit_osc.FitError,
-            linear.LinearError) as exc:
-        print(f"noise: {exc}", file=sys.stderr)
-        sys.exit(1)

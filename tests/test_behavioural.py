@@ -255,3 +255,65 @@ def test_bands_held_after_lock():
     assert bh.bands_held(record, 25e-6) == [8, 9]
     assert bh.bands_held(record, 5e-6) == [0, 8, 9]
     assert bh.bands_held(record, 50e-6) == [9]
+
+
+def loop_deck(table, corner=None):
+    corner = corner or {"name": "tt", "vdd": 0.7, "rspread": 1.0, "cspread": 1.0, "cwire": 0.15e-15, "temp": 25.0}
+    case = {"program": [("end",)], "stop": 1e-6}
+    text, _ = bh.deck(corner, table, case, Path("zaptile_logic"), Path("osc.osdi"))
+    return text
+
+
+def given(table):
+    return {"iu": table["iu"], "treset": table["treset"], **table["filter"]}
+
+
+def test_logic_bench_decks_take_the_stated_values():
+    import logic
+
+    table = bh.load_table(CASES / "logic_table.json")
+    assert "not fitted" in table["note"]
+    text = loop_deck(table, logic.CORNER)
+    assert bh.deck_values(text) == pytest.approx(given(table), rel=1e-9)
+    assert "700k" not in text and "loop_filter" not in text
+
+
+def test_model_bench_decks_take_the_fitted_values():
+    import fit_corner as fc
+
+    stated = bh.load_table(CASES / "logic_table.json")
+    laws = [band["hot"] for band in stated["bands"]]
+    # unequal values, none of them the stated or nominal ones
+    fitted = {"iu": 0.9795e-6, "treset": 81.9e-12,
+              "filter": {"r1": 1200.0, "c1": 99e-12, "c2": 1.98e-12, "r2": 960.0, "c3": 1.1e-12}}
+    table = fc.table(0.665, laws, tau={12: 130e-12, 24: 80e-12}, extra={"corner": "ss", "temp": 125.0, **fitted})
+    values = bh.deck_values(loop_deck(table, {"name": "ss", "vdd": 0.665, "rspread": 1.2, "cspread": 1.1,
+                                              "cwire": 0.15e-15, "temp": 125.0}))
+    assert values == pytest.approx(given(table), rel=1e-9)
+    # a slip of C2 by ten reaches the deck
+    slipped = dict(table, filter=dict(fitted["filter"], c2=19.8e-12))
+    assert bh.deck_values(loop_deck(slipped))["c2"] == pytest.approx(19.8e-12)
+
+
+def test_deck_values_fail_when_a_value_is_not_the_given_one():
+    table = bh.load_table(CASES / "logic_table.json")
+    text = loop_deck(table)
+    for old, new in (("iu=1e-06", "iu=1.5e-06"), ("cf2 vctrl 0 1.8e-12", "cf2 vctrl 0 1.8e-11")):
+        assert old in text
+        assert bh.deck_values(text.replace(old, new)) != pytest.approx(given(table), rel=1e-9)
+    with pytest.raises(bh.ModelError):
+        bh.deck_values(text.replace("treset=", "tres="))
+
+
+@pytest.mark.parametrize("key, value", [("iu", None), ("treset", 0.0), ("treset", 2e-9), ("iu", "1u"),
+                                        ("filter", {"r1": 1e3, "c1": 90e-12})])
+def test_a_table_without_sound_loop_values_fails(key, value):
+    table = bh.load_table(CASES / "logic_table.json")
+    if value is None:
+        del table[key]
+    else:
+        table[key] = value
+    with pytest.raises(bh.ModelError):
+        bh.check_table(table)
+    with pytest.raises(bh.ModelError):
+        loop_deck(table)

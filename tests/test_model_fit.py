@@ -294,3 +294,26 @@ def test_segment_frequency_reads_an_even_count_of_alternating_periods():
         for stop in (0.85e-9, 1.05e-9, 1.25e-9):
             got, _, _ = mb.segment_frequency(wave, 0.0, stop, 0.7, settle=0.01e-9)
             assert got == pytest.approx(5.0e9, rel=2e-3)
+
+
+def model_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", Path(__file__).parent.parent / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_predicted_laws_keep_the_measured_bands_and_scale_the_rest():
+    bench = model_bench()
+    guesses = {b: [mb.frequency_guess(b, v, VDD) for v in TAPS] for b in range(16)}
+    measured = {b: [1.25 * g for g in guesses[b]] for b in range(8)}
+    measured[7] = [1.25 * g * (1 + 0.02 * k) for k, g in enumerate(guesses[7])]
+    laws = bench.predicted_laws(VDD, measured, guesses)
+    assert len(laws) == 16
+    for b in (0, 7):
+        assert fit_osc.tuning(laws[b], TAPS[2]) == pytest.approx(fit_osc.tuning(fc.band_laws(VDD, [measured[b]])[0], TAPS[2]))
+    # band 12 follows band 7's ratio to its guess, tap by tap
+    want = [g * 1.25 * (1 + 0.02 * k) for k, g in enumerate(guesses[12])]
+    assert fit_osc.tuning(laws[12], TAPS) == pytest.approx(want, rel=0.01)
+    assert fc.choose_band(laws, VDD, 6.0e9) < 12

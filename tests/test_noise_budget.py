@@ -120,7 +120,8 @@ def test_gated_white_noise_scales_with_duty():
 def type_two_fit(icp=100e-6, kvco=20e9, ratio=24):
     law = {"f0": 6e9, "v0": 0.4, "g": kvco / 6e9, "g2": 0.0}
     return {"law": law, "v_lock": 0.4, "code": 100, "iu": icp / 100, "ratio": ratio, "tau": 0.0,
-            "rspread": 1.0, "cspread": 1.0}
+            "rspread": 1.0, "cspread": 1.0,
+            "filter": {"r1": 1e3, "c1": 90e-12, "c2": 1.8e-12, "r2": 800.0, "c3": 1e-12}}
 
 
 def test_white_floor_through_the_loop_against_a_hand_figure():
@@ -180,6 +181,33 @@ def test_budget_refuses_an_incomplete_fit(tmp_path):
     fit = type_two_fit()
     with pytest.raises(nb.NoiseError, match="band"):
         nb.budget({"name": "tt"}, tmp_path, fit)
+    del fit["filter"]
+    with pytest.raises(nb.NoiseError, match="filter"):
+        nb.budget({"name": "tt"}, tmp_path, dict(fit, band=4, reset_s=80e-12))
+
+
+class Stop(Exception):
+    pass
+
+
+@pytest.mark.parametrize("c2", [1.8e-12, 18e-12])
+def test_budget_shapes_with_the_fitted_filter(tmp_path, monkeypatch, c2):
+    import linear
+
+    fit = dict(type_two_fit(), band=4, reset_s=80e-12, tau=80e-12)
+    fit["filter"] = dict(fit["filter"], c2=c2)
+    seen = {}
+
+    def stop(c, fit, folder, log):
+        seen["log"] = list(log)
+        raise Stop
+
+    monkeypatch.setattr(nb, "kick_run", stop)
+    with pytest.raises(Stop):
+        nb.budget({"name": "tt"}, tmp_path, fit)
+    fc, pm = linear.crossover(100e-6, 20e9, 24, fit["filter"], 80e-12)
+    line = [x for x in seen["log"] if x.startswith("loop:")][0]
+    assert f"fc {fc / 1e6:.2f} MHz, margin {pm:.1f} deg" in line
 
 
 def test_kick_shifts_from_node_waveforms():

@@ -424,3 +424,33 @@ an entry says otherwise.
   iterations a point), and breakpoints that hold 4 ps from 0.5 ns before to 0.7 ns after each
   reference edge with 20 ps between cost 8 s a ns and stopped at fb's falling edge. KLU and bypass
   moved the transient time by under 10%. Not fixed: the run stays at 4 ps (doc/attempts/ci_cpu.md).
+
+## Model bench, fitted values
+
+- **The behavioural loop ran on a formula and typed copies, not on its fit.** The pump took
+  Iu = vdd / (700 kOhm x rspread), the deck included `spice/loop_filter.sp` at the corner's
+  spreads, the PFD's reset gate had a typed 60 ps, the linear model in the drift log used the same
+  formula with `linear.filter_values`, and the noise budget shaped with that typed filter. A
+  slipped C2 therefore moved the phase margin but not the behavioural loop or the jitter's
+  peaking. Fix: the band table carries Iu, the reset pulse and the filter, as fitted by the model
+  bench at its corner or stated in `tests/cases/logic_table.json` for the logic bench, and every
+  deck, the linear model and the noise budget take them from there. With C2 at 18 pF the model
+  bench at ss (schematic, patched copy) now reads 19.8 pF from the filter's ac response, and the
+  jitter estimate there moves from 4.04 to 6.43 ps.
+- **The phase margin wrapped.** `np.angle` of the open-loop product folds a phase below -180 deg,
+  so C1 at 9 pF with C2 at 18 pF (crossover 7.27 MHz) read 359.5 deg, a pass, instead of
+  -0.5 deg. Fix: the phase is summed factor by factor, and a margin outside 0 to 180 deg raises.
+- **At tt the cases at 25 C ran on interpolated laws.** The drift bands carry laws fitted at -40
+  and 125 C, and the oscillator interpolates linearly between them, so at 25 C bands 0, 1 and 11
+  to 14 ran 1.9 to 2.3% fast at the middle and top taps and 2.1% slow at the low tap against the
+  law fitted at 25 C (model bench at tt, schematic). Fix: the walk and the cold starts take a
+  table of the corner's own laws, and only the drift cases take the table with both ends.
+- **Laws through three taps broke the walk at ff.** Sweeping every band at 0.42, 0.58 and 0.74 vdd
+  only (the law has three terms) cut the band sweep from 149 to 93 CPU s at tt, and tt and ss
+  passed. At ff the law through three taps put 6.0 GHz just inside band 1's window top, so the hop
+  from K = 12 to 24 took band 1 from the cold start's entries at code 127, locked near 0.72 vdd and
+  stepped to band 2; the next five requests came while lock stayed high and were not taken, and
+  relock and hop had no value (`signoff sim` model runs at tt, ss and ff, schematic). With the
+  least-squares law through all five taps the same corner searched, took band 8 and passed. Fix:
+  the bands keep five taps; the sweep leaves out instead the high bands that no case reaches,
+  and a case that sets a band left out fails the bench.

@@ -4,7 +4,7 @@ The random jitter of the locked loop at 6.0 GHz (K = 24) is estimated by `model/
 ngspice has no periodic noise analysis and its devices are silent in transient, so every figure
 below is an estimate built from small-signal `.noise` runs on transistors and from the ring's
 simulated impulse sensitivity, shaped by the linear loop model (`model/linear.py`) with the Kvco,
-pump code and regulator pole fitted at the same corner. The jitter is the rms phase integrated from
+pump code, Iu, filter, reset pulse and regulator pole that the model bench fits at the same corner. The jitter is the rms phase integrated from
 10 kHz to 125 MHz, divided by 2 pi times 6.0 GHz. The reference is ideal.
 
 ## Sources
