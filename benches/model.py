@@ -274,8 +274,10 @@ def main():
 
     b12 = fc.choose_band(laws[:len(swept_bands)], vdd, 12 * FREF)
     b24 = fc.choose_band(laws[:len(swept_bands)], vdd, 24 * FREF)
-    # the logic's search can settle two bands above the band with most room (ff, K = 24: 8 against 6)
-    groups = [sorted({b + d for d in (-1, 0, 1, 2)} & set(swept_bands)) for b in (b12, b24)]
+    # the logic's search can settle two bands above the band with most room (ff, K = 24: 8 against
+    # 6); at K = 12 the drift cases held that band itself at tt, ss and ff
+    groups = [sorted({b + d for d in spread} & set(swept_bands))
+              for b, spread in ((b12, (-1, 0, 1)), (b24, (-1, 0, 1, 2)))]
     if set(groups[0]) & set(groups[1]):
         groups = [sorted(set(groups[0]) | set(groups[1]))]
     drift_bands = sorted(set().union(*groups))
