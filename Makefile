@@ -90,3 +90,19 @@ osc-passives:
 # pfdcp bench at tt with the window's thresholds for every wsel
 window-thresholds:
 	PFDCP_WINDOW=1 signoff sim $(CONFIG) pfdcp --corner tt
+
+LOOP_SIGNS = build/loop-signs
+
+.PHONY: loop-signs
+
+# the loop bench at every corner, side by side, with the reference step of the other sign (early
+# at tt and ff, late at ss); each corner's run and log are kept under build/loop-signs
+loop-signs:
+	rm -rf $(LOOP_SIGNS)
+	mkdir -p $(LOOP_SIGNS)
+	for corner in tt ss ff; do \
+	  LOOP_STEP_OPPOSITE=1 signoff sim $(CONFIG) loop --corner $$corner --out $(LOOP_SIGNS)/$$corner \
+	    > $(LOOP_SIGNS)/$$corner.log 2>&1 & \
+	done; wait
+	@for corner in tt ss ff; do test -n "$$(find $(LOOP_SIGNS)/$$corner -name loop.json 2>/dev/null)" || \
+	  { echo "loop-signs: the loop bench did not finish at $$corner, see $(LOOP_SIGNS)/$$corner.log" >&2; exit 1; }; done

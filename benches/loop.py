@@ -1,6 +1,7 @@
 """Closed loop at 4.5 GHz (K = 18): fit, settling run with the fitted oscillator, transistor loop."""
 
 import json
+import os
 import sys
 import time
 from pathlib import Path
@@ -9,11 +10,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
+import fit_corner
 import fit_osc
 import linear
 import loop_decks as ld
 import loopmeas
 import measure
+import model_blocks
 import spicerun
 
 T = 1 / ld.FREF
@@ -26,14 +29,20 @@ BAND_DWELL = 1.8e-9
 # the rest of a tap's dwell must hold three rising edges at about 2 GHz
 TUNE_DWELL = 3e-9
 TUNE_SETTLE = 1.0e-9
-# the pre-run's frequency is read after the filter has recovered from the chain's cold start
+# the pre-run's frequency is read after the filter has recovered from the chain's cold start, and
+# the snapshot is taken from then on, before the divider's first whole cycle ends (7.6 ns at tt);
+# the top run's count windows and edge pairs check the cycles after it
 PRE_WINDOW = 5e-9
-PRE_STOP = 13.5e-9
+PRE_STOP = 10.5e-9
 SNAPSHOT_LEAD = 1.0e-9
 # the transistor run starts settled, so three cycles take up the first edge's error before the
-# ten in lock, and five follow the step
+# four in lock, and five edges follow the step
 SETTLE_CYCLES = 3
+LOCK_CYCLES = 4
 RESPONSE_CYCLES = 5
+# the reference steps late at tt and ff and early at ss, so that every run compares both sides of
+# the pump between the corners; LOOP_STEP_OPPOSITE=1 gives the other sign
+LATE_CORNERS = ("tt", "ff")
 TOP_NAMES = ["ref_clk", "fb", "clk_out", "vc1", "vctrl", "vtune", "vreg"]
 # ngspice can stall at a fixed step with no time point past some instant (ss at 2 ps, tt at 1 ps
 # at 15.09 ns), so each step is tried for at most twice its time points before the next
@@ -113,16 +122,46 @@ def fit_chain(c):
     return {"band": band, "fmid": fmid, "freqs": freqs, "law": law, "tau": tau, "cpu": cpu_bands + cpu_tune}
 
 
+def step_shift(corner_name, environ=os.environ):
+    """The reference step's shift, positive when the reference arrives late."""
+    opposite = environ.get("LOOP_STEP_OPPOSITE", "0")
+    if opposite not in ("0", "1"):
+        raise ValueError(f"LOOP_STEP_OPPOSITE must be 0 or 1, not {opposite!r}")
+    late = (corner_name in LATE_CORNERS) != (opposite == "1")
+    return OFFSET if late else -OFFSET
+
+
+def fit_blocks(c, code, v_lock, wsel):
+    """The model's pump, phase detector and filter from the blocks on transistors at this corner:
+    the unit current at the loop's code from the pump's operating points up and down, the reset
+    pulse from the phase detector and pump at lock, and the filter from its ac response."""
+    currents, cpu_pump = model_blocks.run_pump_dc(c, (code,), v_lock)
+    units = [abs(currents[(side, code)]) / code for side in ("up", "dn")]
+    wave, stop, cpu_lock = model_blocks.run_lock(c, code, v_lock, wsel)
+    start = stop - 1.5 / ld.FREF
+    widths = np.concatenate([fit_corner.pulse_widths(wave["time"], wave[side], c["vdd"] / 2, start)
+                             for side in ("up", "dn")])
+    filt = fit_corner.filter_values(*model_blocks.run_filter(c))
+    blocks = {"iu": float(np.mean(units)), "treset": float(np.mean(widths)), "filter": filt}
+    note(f"blocks: Iu {blocks['iu'] * 1e6:.4f} uA at code {code} (up {units[0] * 1e6:.4f}, down "
+         f"{units[1] * 1e6:.4f}); reset pulse {blocks['treset'] * 1e12:.1f} ps ({np.min(widths) * 1e12:.1f} to "
+         f"{np.max(widths) * 1e12:.1f}); filter " + ", ".join(
+             f"{k.upper()} {v * (1 if k[0] == 'r' else 1e12):.4g} {'Ohm' if k[0] == 'r' else 'pF'}"
+             for k, v in filt.items()))
+    cpu = sum(x for x in (cpu_pump, cpu_lock) if np.isfinite(x))
+    return blocks, cpu
+
+
 def edge_table(d, vdd):
     ref = measure.crossings(d["time"], d["ref"], vdd / 2)
     fb = measure.crossings(d["time"], d["fb"], vdd / 2)
     return ref, fb
 
 
-def behavioural(c, osdi, fit, code, start, stop):
+def behavioural(c, osdi, fit, blocks, code, start, stop):
     """The model loop at this corner from the same start, for the settling time."""
     rises = 0.45 * T + PHASE_ERROR + T * np.arange(int(stop / T) + 1)
-    text = ld.behavioural_loop_deck(c, osdi, fit["law"], fit["tau"], code, start, rises, stop)
+    text = ld.behavioural_loop_deck(c, osdi, fit["law"], fit["tau"], blocks, code, start, rises, stop)
     d, cpu = simulate(c, text, "model_loop", stop, ["ref", "fb", "vtune", "vc1"], "beh.txt")
     ref, fb = edge_table(d, c["vdd"])
     settled = loopmeas.settle_time(ref, fb, T, 10e-12)
@@ -163,19 +202,20 @@ def bias_point(c, code, sel, wsel, v):
     return state
 
 
-def snapshot_time(fb, period, stop, lead):
-    """A snapshot grid time at least lead before a regular fb edge, after the edge before it."""
+def snapshot_time(fb, stop, lead, settled):
+    """A snapshot grid time lead before the last fb edge, at or after settled and after the fb
+    edge before it."""
     grid = ld.SNAPSHOT_GRID
-    for k in range(len(fb) - 1, 0, -1):
+    for k in range(len(fb) - 1, -1, -1):
         t = np.floor((fb[k] - lead) / grid) * grid
-        if abs(fb[k] - fb[k - 1] - period) < 0.02 * period and fb[k - 1] < t < stop:
+        if settled <= t < stop and (k == 0 or fb[k - 1] < t):
             return float(t), float(fb[k])
-    raise measure.MeasureError("no regular fb period in the pre-run to take a snapshot in")
+    raise measure.MeasureError(f"no fb edge in the pre-run from {(settled + lead) * 1e9:.2f} ns on to take a snapshot before")
 
 
 def prerun(c, fit, sel, wsel, state, start):
     """Whole top with the pump off: the chain's frequency at the settled control voltage, and a
-    snapshot of the running chain and divider about a nanosecond before a regular fb edge."""
+    snapshot of the running chain and divider about a nanosecond before an fb edge."""
     vdd = c["vdd"]
     law = fit["law"]
     target = ld.RATIO * ld.FREF
@@ -194,7 +234,7 @@ def prerun(c, fit, sel, wsel, state, start):
          f"{100 * law_error:+.3f}% against the fitted law; lock on transistors at vtune {v_new:.4f} V")
 
     fb = measure.crossings(d["time"], d["fb"], vdd / 2)
-    t_snap, fb_next = snapshot_time(fb, ld.RATIO / f, PRE_STOP, SNAPSHOT_LEAD)
+    t_snap, fb_next = snapshot_time(fb, PRE_STOP, SNAPSHOT_LEAD, PRE_WINDOW)
     at, nodes = ld.read_snapshot(c["dir"] / "prerun" / "prerun_nodes.raw", t_snap)
     chain = ld.chain_state(nodes)
     if len(chain) < 20 or abs(at - t_snap) > 1e-13:
@@ -207,13 +247,13 @@ def prerun(c, fit, sel, wsel, state, start):
             "ns": PRE_STOP * 1e9, "vt": vt, "step": step}
 
 
-def reference_edges(first, static_error, delay):
-    """Settling cycles, ten cycles in lock, then the reference OFFSET late for the response. The
-    source edges lead ref_clk by the driver's delay, so they are placed that much earlier."""
-    count = SETTLE_CYCLES + 11 + RESPONSE_CYCLES
-    rises = first - static_error - delay + T * np.arange(count)
-    step = SETTLE_CYCLES + 11
-    rises[step:] += OFFSET
+def reference_edges(first, static_error, delay, shift):
+    """Settling cycles, the cycles in lock, then the reference shift late (early when negative)
+    for the response. The source edges lead ref_clk by the driver's delay, so they are placed
+    that much earlier."""
+    step = SETTLE_CYCLES + LOCK_CYCLES + 1
+    rises = first - static_error - delay + T * np.arange(step + RESPONSE_CYCLES)
+    rises[step:] += shift
     return rises, step
 
 
@@ -233,10 +273,10 @@ def spur_split(c, fit, d, start, stop, kvco):
     return split, check, phasors
 
 
-def transistor_loop(c, fit, code, sel, wsel, start, static_error, delay):
+def transistor_loop(c, fit, blocks, code, sel, wsel, start, static_error, delay, shift):
     """The whole top on transistors: a pre-run for the chain's frequency and a snapshot, then one
-    run from the operating point with the chain held at the snapshot through ten cycles in lock
-    and a phase step of the reference."""
+    run from the operating point with the chain held at the snapshot through the cycles in lock
+    and a phase step of the reference by shift."""
     vdd = c["vdd"]
     law = fit["law"]
     state = bias_point(c, code, sel, wsel, start)
@@ -247,7 +287,7 @@ def transistor_loop(c, fit, code, sel, wsel, start, static_error, delay):
     ics = dict(pre["chain"])
     ics["xtop.vc1"] = vc1
     nodesets = {n: x for n, x in state.items() if n not in ("xtop.vc1", "xtop.vctrl", "xtop.vtune")}
-    rises, step = reference_edges(pre["first"], static_error, delay)
+    rises, step = reference_edges(pre["first"], static_error, delay, shift)
     stop = rises[-1] + 0.3e-9
     # the top runs at the pre-run's step, whose ring frequency set the lock voltage
     steps = [s for s in ld.TOP_STEPS if s <= pre["step"]]
@@ -265,18 +305,18 @@ def transistor_loop(c, fit, code, sel, wsel, start, static_error, delay):
     if len(kept) != len(ref):
         raise measure.MeasureError(f"{len(ref) - len(kept)} reference edges have no fb edge within half a period")
     note("top: edge errors (ps) " + " ".join(f"{e * 1e12:.1f}" for e in errors)
-         + f"; the reference steps {OFFSET * 1e12:.0f} ps late at edge {step}")
+         + f"; the reference steps {abs(shift) * 1e12:.0f} ps {'late' if shift > 0 else 'early'} at edge {step}")
 
-    lock = ref[SETTLE_CYCLES:SETTLE_CYCLES + 11]
-    walk = loopmeas.walk(errors[SETTLE_CYCLES + 1:SETTLE_CYCLES + 11], static_error)
+    lock = ref[SETTLE_CYCLES:step]
+    walk = loopmeas.walk(errors[SETTLE_CYCLES + 1:step], static_error)
     fb_lock = fbe[(fbe > lock[0] - 0.5 * T) & (fbe < lock[-1] + 0.5 * T)]
-    count = loopmeas.count_error(osc, lock, ld.RATIO)
+    count = loopmeas.count_error(osc, lock, ld.RATIO, cycles=LOCK_CYCLES)
     count_fb = loopmeas.count_error(osc, fb_lock, ld.RATIO, cycles=len(fb_lock) - 1)
     count = count if abs(count) >= abs(count_fb) else count_fb
     spur = loopmeas.spur_dbc(osc[(osc >= lock[0]) & (osc <= lock[-1])], ld.FREF)
     kvco = fit_osc.gain(law, pre["vt"])
     split, check, phasors = spur_split(c, fit, d, lock[0], lock[-1], kvco)
-    note(f"top: walk of the ten edge errors in lock {walk * 1e12:.1f} ps from the static error "
+    note(f"top: walk of edges {SETTLE_CYCLES + 1} to {step - 1} in lock {walk * 1e12:.1f} ps from the static error "
          f"{static_error * 1e12:.1f} ps of the settling run; spur from the clk_out edges {spur:.1f} dBc")
     note("top: spur by source, the filter nodes' fref phasors split through the filter's admittance "
          "and turned into sidebands with the fitted Kvco (magnitudes, an estimate): "
@@ -286,31 +326,38 @@ def transistor_loop(c, fit, code, sel, wsel, start, static_error, delay):
 
     t_apply = ref[step] - 0.25 * T
     change = loopmeas.correction(d["time"], d["vc1"], t_apply, T, before=3, after=2)
-    iu = vdd / (700e3 * c["rspread"])
-    expected = code * iu * OFFSET * ld.FREF / (92.8e-12 * c["cspread"])
-    ok = loopmeas.correction_ok(change, -OFFSET, 0.25 * expected)
-    note(f"top: vc1 slope change {change:.4g} V/s after the reference moved {OFFSET * 1e12:.0f} ps late "
-         f"(feedback leads); expected about {-expected:.4g} V/s")
+    expected = expected_slope(code, blocks, -shift)
+    ok = loopmeas.correction_ok(change, -shift, 0.25 * abs(expected))
+    note(f"top: vc1 slope change {change:.4g} V/s after the reference moved {abs(shift) * 1e12:.0f} ps "
+         f"{'late (feedback leads)' if shift > 0 else 'early (feedback lags)'}; expected about {expected:.4g} V/s")
     note(f"top: mean vc1 {np.mean(d['vc1']):.5f} vctrl {np.mean(d['vctrl']):.5f} vtune {np.mean(d['vtune']):.5f} V")
 
     times, response = loopmeas.step_response(kept, errors, ref[step], lock[0])
     initial = {n: float(d[n][0]) for n in ("vc1", "vctrl", "vtune")}
     return {"count": count, "spur": spur, "ok": ok, "walk": walk, "split": split, "check": check,
             "cpu": cpu, "ns": stop * 1e9, "pre_cpu": pre["cpu"], "pre_ns": pre["ns"],
-            "rises": rises, "step": step, "response": response, "response_times": times,
+            "rises": rises, "ref": ref, "step": step, "shift": shift, "response": response, "response_times": times,
             "errors": errors, "initial": initial, "first_fb": float(fbe[0]), "stop": stop,
             "law_error": pre["law_error"]}
 
 
-def model_step(c, osdi, fit, code, top):
+def expected_slope(code, blocks, lag):
+    """vc1's slope change when the feedback starts to lag by lag (negative when it leads): the
+    pump's mean current code Iu lag fref into the filter's whole capacitance."""
+    filt = blocks["filter"]
+    return code * blocks["iu"] * lag * ld.FREF / (filt["c1"] + filt["c2"] + filt["c3"])
+
+
+def model_step(c, osdi, fit, blocks, code, top):
     """The behavioural loop from the transistor run's start: the same filter state, code and
     reference edges, the fitted law moved onto the pre-run's frequency, fb aligned with the
-    transistor run's first fb edge."""
+    transistor run's first fb edge. The model's reference is an ideal source, so its edges are
+    placed where ref_clk crossed in the transistor run, not at the driver's source edges."""
     law = dict(fit["law"], f0=fit["law"]["f0"] * (1 + top["law_error"]))
     phi0 = -((top["first_fb"] * ld.FREF) % 1.0)
     lost = 0.0
     for step in MODEL_STEPS:
-        text = ld.behavioural_loop_deck(c, osdi, law, fit["tau"], code, top["initial"], top["rises"],
+        text = ld.behavioural_loop_deck(c, osdi, law, fit["tau"], blocks, code, top["initial"], top["ref"],
                                         top["stop"], phi0=phi0, step=step,
                                         points=int(MODEL_POINTS * top["stop"] / step))
         try:
@@ -325,17 +372,17 @@ def model_step(c, osdi, fit, code, top):
         raise measure.MeasureError("the step response's model run stalled at every step tried")
     cpu += lost
     ref, fb = edge_table(d, c["vdd"])
-    if len(ref) != len(top["rises"]):
-        raise measure.MeasureError(f"{len(ref)} reference edges in the model run, {len(top['rises'])} placed")
+    if len(ref) != len(top["ref"]):
+        raise measure.MeasureError(f"{len(ref)} reference edges in the model run, {len(top['ref'])} placed")
     kept, errors = loopmeas.edge_errors(ref, fb, T)
     if len(kept) != len(ref):
         raise measure.MeasureError("a reference edge of the model run has no fb edge within half a period")
     times, response = loopmeas.step_response(kept, errors, ref[top["step"]], ref[SETTLE_CYCLES])
-    error = loopmeas.model_error_pct(response, top["response"], OFFSET)
+    error = loopmeas.model_error_pct(response, top["response"], -top["shift"])
     note("model step: response (ps) model " + " ".join(f"{x * 1e12:.1f}" for x in response)
          + "; transistors " + " ".join(f"{x * 1e12:.1f}" for x in top["response"]))
     with open(c["dir"] / "step.csv", "w") as f:
-        f.write(f"# loop bench at {c['name']}: response to a {OFFSET * 1e12:.0f} ps reference step, "
+        f.write(f"# loop bench at {c['name']}: response to a reference step {top['shift'] * 1e12:+.0f} ps late, "
                 f"whole top on transistors and the behavioural model fitted at {c['name']}\n")
         f.write("time_ns,transistor_ps,model_ps\n")
         for t, a, b in zip(times, top["response"], response):
@@ -362,7 +409,10 @@ def main():
     note(f"lock at {v_lock:.4f} V, Kvco {kvco / 1e9:.1f} GHz/V, pump code {code}, preset tap {sel} "
          f"({taps[sel]:.4f} V), window segment {wsel}")
 
-    settle_model, cpu_model = behavioural(c, osdi, fit, code, taps[sel], 1.5e-6)
+    blocks, cpu_blocks = fit_blocks(c, code, v_lock, wsel)
+    shift = step_shift(c["name"])
+
+    settle_model, cpu_model = behavioural(c, osdi, fit, blocks, code, taps[sel], 1.5e-6)
     stop = min(max(settle_model, MIN_SETTLE) + 12 * T, 1.5e-6)
     note(f"model: settled within 10 ps at {settle_model * 1e9:.0f} ns; settling run to {stop * 1e9:.0f} ns")
 
@@ -372,31 +422,36 @@ def main():
          f"final vc1 {final['vc1']:.4f} vctrl {final['vctrl']:.4f} vtune {final['vtune']:.4f} V")
     spicerun.figure("settled_error_ps", error * 1e12)
 
-    top = transistor_loop(c, fit, code, sel, wsel, final, static, delay)
+    top = transistor_loop(c, fit, blocks, code, sel, wsel, final, static, delay, shift)
     per_ns = top["cpu"] / top["ns"]
-    spicerun.figure("count_error", top["count"])
+    spicerun.figure("count_error", abs(top["count"]))
     spicerun.figure("correction_ok", top["ok"])
     spicerun.figure("spur_dbc", top["spur"])
     spicerun.figure("walk_ps", top["walk"] * 1e12)
 
-    agreement, cpu_step = model_step(c, osdi, fit, code, top)
+    agreement, cpu_step = model_step(c, osdi, fit, blocks, code, top)
     spicerun.figure("model_error_pct", agreement)
 
     runs = {
         "settled_error_ps": "settling run: pfd, pump, biases, filter, preset, window on transistors; "
                             "oscillator and divider behavioural, fitted at this corner",
-        "count_error": "transistor run: whole top, ten reference cycles in lock",
-        "walk_ps": "transistor run: whole top, ten edge errors in lock against the settling run's static error",
-        "correction_ok": f"transistor run: whole top, reference moved {OFFSET * 1e12:.0f} ps late after ten cycles",
-        "spur_dbc": "transistor run: whole top, clk_out edge deviation at fref after a quadratic trend, "
-                    "narrowband phase modulation",
+        "count_error": f"transistor run: whole top, worst magnitude over the {LOCK_CYCLES} reference cycles "
+                       f"in lock (edges {SETTLE_CYCLES} to {SETTLE_CYCLES + LOCK_CYCLES})",
+        "walk_ps": f"transistor run: whole top, edges {SETTLE_CYCLES + 1} to {SETTLE_CYCLES + LOCK_CYCLES} in lock "
+                   f"against the settling run's static error",
+        "correction_ok": f"transistor run: whole top, reference moved {abs(shift) * 1e12:.0f} ps "
+                         f"{'late' if shift > 0 else 'early'} at edge {top['step']}",
+        "spur_dbc": f"transistor run: whole top, clk_out edge deviation at fref over the {LOCK_CYCLES} cycles in lock "
+                    f"after a quadratic trend, narrowband phase modulation",
         "model_error_pct": f"transistor run against the behavioural loop fitted at this corner, from the same "
-                           f"state, over {RESPONSE_CYCLES} reference cycles after a {OFFSET * 1e12:.0f} ps step",
+                           f"state: the correction over the {RESPONSE_CYCLES} edges from the step "
+                           f"({shift * 1e12:+.0f} ps late) on",
     }
-    cpu = {"fit": fit["cpu"], "model": cpu_model, "settle": cpu_b, "prerun": top["pre_cpu"], "top": top["cpu"],
-           "model_step": cpu_step}
+    cpu = {"fit": fit["cpu"], "blocks": cpu_blocks, "model": cpu_model, "settle": cpu_b, "prerun": top["pre_cpu"],
+           "top": top["cpu"], "model_step": cpu_step}
     summary = {"corner": c["name"], "runs": runs, "band": fit["band"], "law": law, "tau": fit["tau"],
                "code": code, "sel": sel, "v_lock": v_lock, "final": final, "static_error": static,
+               "blocks": blocks, "shift": shift,
                "spur_split": top["split"], "cpu_s": cpu, "top_cpu_per_ns": per_ns}
     note(f"whole transistor loop: {per_ns:.2f} cpu s per simulated ns")
     note("cpu by stage (s): " + ", ".join(f"{n} {x:.0f}" for n, x in cpu.items())

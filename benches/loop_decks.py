@@ -175,18 +175,33 @@ def vco_model(fit, tau, phi0, name="vco"):
             f"g2={fit['g2']:.6f} tau={tau:.4e} k={RATIO} fnom={RATIO * FREF:.6e} phi0={phi0:.6f}")
 
 
-def behavioural_loop_deck(c, osdi, fit, tau, code, start, ref_rises, stop, phi0=-0.45, step=None, points=None):
-    """Behavioural PFD and pump, the same filter, the fitted oscillator; the filter starts at
-    start, one voltage for every node or a dict of vc1, vctrl and vtune."""
+# the behavioural pfd's reset pulse is its and gate's delay plus a flip-flop's reset delay
+PFD_CLOCK = 15e-12
+
+
+def behavioural_loop_deck(c, osdi, fit, tau, blocks, code, start, ref_rises, stop, phi0=-0.45, step=None,
+                          points=None):
+    """Behavioural PFD and pump and the filter as fitted at the corner (blocks: iu, the unit pump
+    current in A, treset, the PFD's reset pulse at lock in s, and filter, the loop filter in the
+    keys of model/linear.py), around the fitted oscillator; the filter starts at start, one
+    voltage for every node or a dict of vc1, vctrl and vtune."""
     v = start if isinstance(start, dict) else {n: start for n in ("vc1", "vctrl", "vtune")}
+    filt = blocks["filter"]
+    values = [blocks["iu"], blocks["treset"]] + [filt[k] for k in ("r1", "c1", "c2", "r2", "c3")]
+    if not all(np.isfinite(x) and x > 0 for x in values) or blocks["treset"] <= PFD_CLOCK:
+        raise ValueError(f"the model's block values must be finite and positive: {blocks}")
     step = step or 1 / FREF / 50
     body = "\n".join([
         supplies(),
         f".include {ROOT / 'model' / 'zaptile_beh.sp'}",
         f"vref ref vss {clock_pwl(ref_rises, c['vdd'], stop, edge=MODEL_EDGE)}",
-        "xpfd vdd vss ref fb up dn zaptile_beh_pfd",
-        f"xcp vdd vss up dn vctrl zaptile_beh_pump code={code}",
-        "xlf vctrl vc1 vtune vss loop_filter",
+        f"xpfd vdd vss ref fb up dn zaptile_beh_pfd tclk={PFD_CLOCK:.6e} treset={blocks['treset'] - PFD_CLOCK:.6e}",
+        f"xcp vdd vss up dn vctrl zaptile_beh_pump code={code} iu={blocks['iu']:.6e}",
+        f"r1 vctrl vc1 {filt['r1']:.6e}",
+        f"c1 vc1 vss {filt['c1']:.6e}",
+        f"c2 vctrl vss {filt['c2']:.6e}",
+        f"r2 vctrl vtune {filt['r2']:.6e}",
+        f"c3 vtune vss {filt['c3']:.6e}",
         "nvco vtune fb fout pherr vdd vss vco",
         vco_model(fit, tau, phi0),
         "cfb fb vss 0.5f",

@@ -136,14 +136,25 @@ def spur_dbc(edges, fref):
 
 
 def model_error_pct(model, transistor, step):
-    """RMS difference of two phase-error responses, cycle by cycle, as a percentage of the step."""
+    """Disagreement of two step responses in the loop's correction, in percent. Each response is
+    the edge error from the step's edge on, and step is the step as the edge error shows it
+    (negative for a late reference); the correction is each edge error less the step. The figure
+    is the RMS of the model's correction less the transistors', over the RMS of the transistors'
+    correction, so that a loop gain off by a third scores about 25%."""
     model = np.asarray(model, dtype=float)
     transistor = np.asarray(transistor, dtype=float)
     if model.shape != transistor.shape or model.ndim != 1 or len(model) < 3:
-        raise MeasureError("the two responses must be equal 1-d arrays of three cycles or more")
-    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor))) or step == 0:
+        raise MeasureError("the two responses must be equal 1-d arrays of three edges or more")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(transistor)) and np.isfinite(step)) or step == 0:
         raise MeasureError("responses must be finite and the step nonzero")
-    return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / abs(step))
+    for name, response in (("model", model), ("transistor", transistor)):
+        if not 0.5 < response[0] / step < 1.5:
+            raise MeasureError(f"the {name} response starts at {response[0]:.3g} s, not at the step {step:.3g} s")
+    correction = transistor - step
+    scale = np.sqrt(np.mean(correction ** 2))
+    if not scale > 1e-3 * abs(step):
+        raise MeasureError("the transistors' loop makes no correction after the step")
+    return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / scale)
 
 
 def whole_cycle_frequency(edges, start, stop, ratio):

@@ -62,3 +62,44 @@ def closed_loop(f, icp, kvco, ratio, filt, tau=0.0, delay=0.5 / FREF):
     transfer 1 / (1 + G), which shapes noise that enters at the oscillator."""
     g = open_loop(f, icp, kvco, ratio, filt, tau, delay)
     return ratio * g / (1 + g), 1 / (1 + g)
+
+
+def edge_response(icp, kvco, ratio, filt, tau=0.0, shift=100e-12, edges=5, period=1 / FREF):
+    """Edge errors (fb less ref, s) of the sampled loop from the reference edge that arrives shift
+    late on. Each edge's error e turns the pump on for e, a charge of icp e, and fb moves by the
+    impulse response of G without its delay term, which stands in for this sampling:
+
+        G(s) exp(s T / 2) = icp kvco (1 + s R1 C1) / (K s^2 D(s) (1 + s tau))
+        D(s) = C2 (1 + s R1 C1)(1 + s R2 C3) + C1 (1 + s R2 C3) + C3 (1 + s R1 C1)
+
+    Its impulse response is F(0) t + F'(0) + sum of r exp(p t) over the other poles, with
+    F(s) = s^2 G(s) exp(s T / 2).
+    """
+    for name, value in (("icp", icp), ("kvco", kvco), ("ratio", ratio), ("period", period)):
+        if not (np.isfinite(value) and value > 0):
+            raise LinearError(f"{name} must be finite and positive, not {value}")
+    if not (isinstance(edges, (int, np.integer)) and edges >= 1) or not np.isfinite(shift):
+        raise LinearError("need one edge or more and a finite shift")
+    gain = icp * kvco / ratio
+    zero = np.array([filt["r1"] * filt["c1"], 1.0])
+    pole2 = np.array([filt["r2"] * filt["c3"], 1.0])
+    d = np.polyadd(filt["c2"] * np.polymul(zero, pole2), np.polyadd(filt["c1"] * pole2, filt["c3"] * zero))
+    q = np.polymul(d, [tau, 1.0]) if tau > 0 else d
+    q = np.trim_zeros(q, "f")
+    poles = np.roots(q)
+    if np.any(poles.real >= 0):
+        raise LinearError("the filter and regulator must have poles in the left half plane only")
+
+    f0 = gain / d[-1]
+    d1 = np.polyval(np.polyder(d), 0.0)
+    f1 = f0 * (zero[0] - d1 / d[-1] - tau)
+    residues = [gain * np.polyval(zero, p) / (p * p * np.polyval(np.polyder(q), p)) for p in poles]
+
+    def impulse(t):
+        return f0 * t + f1 + sum((r * np.exp(p * t)).real for r, p in zip(residues, poles))
+
+    errors = np.zeros(edges)
+    for k in range(edges):
+        moved = -sum(errors[j] * period * impulse((k - j) * period) for j in range(k))
+        errors[k] = moved - shift
+    return errors

@@ -5,45 +5,110 @@ import loop
 from measure import MeasureError
 
 
-def test_snapshot_is_taken_a_lead_before_the_last_regular_fb_edge():
-    fb = np.array([0.001e-9, 0.5e-9, 7.6e-9, 11.6e-9])
-    at, edge = loop.snapshot_time(fb, 4e-9, 13.5e-9, 1e-9)
+def test_snapshot_is_taken_a_lead_before_the_last_fb_edge_after_the_cold_start():
+    fb = np.array([0.001e-9, 0.5e-9, 7.6e-9])
+    at, edge = loop.snapshot_time(fb, 10.5e-9, 1e-9, 5e-9)
+    assert at == pytest.approx(6.5e-9)
+    assert edge == pytest.approx(7.6e-9)
+    at, edge = loop.snapshot_time(np.append(fb, 11.6e-9), 13.5e-9, 1e-9, 5e-9)
     assert at == pytest.approx(10.5e-9)
     assert edge == pytest.approx(11.6e-9)
-    at, edge = loop.snapshot_time(np.append(fb, 15.6e-9), 4e-9, 15.7e-9, 1e-9)
-    assert at == pytest.approx(14.5e-9)
-    assert edge == pytest.approx(15.6e-9)
+    at, edge = loop.snapshot_time(np.array([6.1e-9, 8.2e-9]), 10.5e-9, 1e-9, 5e-9)
+    assert edge == pytest.approx(8.2e-9) and at == pytest.approx(7.0e-9)
 
 
-def test_snapshot_needs_a_regular_period():
+def test_snapshot_needs_an_fb_edge_after_the_cold_start():
     with pytest.raises(MeasureError):
-        loop.snapshot_time(np.array([0.001e-9, 0.5e-9, 7.6e-9]), 4e-9, 13.5e-9, 1e-9)
+        loop.snapshot_time(np.array([0.001e-9, 0.5e-9, 5.6e-9]), 10.5e-9, 1e-9, 5e-9)
     with pytest.raises(MeasureError):
-        loop.snapshot_time(np.array([7.6e-9, 11.6e-9]), 4e-9, 13.5e-9, 4.5e-9)
+        loop.snapshot_time(np.array([7.6e-9, 11.6e-9]), 13.5e-9, 4.5e-9, 8e-9)
+    with pytest.raises(MeasureError):
+        loop.snapshot_time(np.array([]), 10.5e-9, 1e-9, 5e-9)
 
 
-def test_reference_steps_late_after_the_ten_cycles():
-    rises, step = loop.reference_edges(1.1e-9, 3e-12, 20e-12)
-    assert step == loop.SETTLE_CYCLES + 11
-    assert len(rises) == step + loop.RESPONSE_CYCLES
+@pytest.mark.parametrize("shift", [100e-12, -100e-12])
+def test_reference_steps_after_the_cycles_in_lock(shift):
+    rises, step = loop.reference_edges(1.1e-9, 3e-12, 20e-12, shift)
+    assert step == loop.SETTLE_CYCLES + loop.LOCK_CYCLES + 1
+    assert len(rises) == step + loop.RESPONSE_CYCLES == 13
     assert rises[0] == pytest.approx(1.1e-9 - 3e-12 - 20e-12)
     gaps = np.diff(rises)
-    assert gaps[step - 1] == pytest.approx(loop.T + loop.OFFSET)
+    assert gaps[step - 1] == pytest.approx(loop.T + shift)
     assert np.delete(gaps, step - 1) == pytest.approx(np.full(len(gaps) - 1, loop.T))
+
+
+def test_step_is_late_at_tt_and_ff_and_early_at_ss_unless_flipped():
+    assert [loop.step_shift(n, {}) for n in ("tt", "ss", "ff")] == [loop.OFFSET, -loop.OFFSET, loop.OFFSET]
+    flipped = {"LOOP_STEP_OPPOSITE": "1"}
+    assert [loop.step_shift(n, flipped) for n in ("tt", "ss", "ff")] == [-loop.OFFSET, loop.OFFSET, -loop.OFFSET]
+    assert loop.step_shift("tt", {"LOOP_STEP_OPPOSITE": "0"}) == loop.OFFSET
+    with pytest.raises(ValueError):
+        loop.step_shift("tt", {"LOOP_STEP_OPPOSITE": "yes"})
+
+
+def test_expected_slope_follows_the_fitted_pump_and_filter():
+    blocks = {"iu": 1e-6, "filter": {"c1": 90e-12, "c2": 1.8e-12, "c3": 1e-12}}
+    slope = loop.expected_slope(56, blocks, 100e-12)
+    assert slope == pytest.approx(56e-6 * 100e-12 * 250e6 / 92.8e-12)
+    assert loop.expected_slope(56, blocks, -100e-12) == pytest.approx(-slope)
+    assert loop.expected_slope(56, {**blocks, "iu": 2e-6}, 100e-12) == pytest.approx(2 * slope)
+
+
+CORNER = {"vdd": 0.7, "header": "header.spice", "netlist": "cells.spice"}
+LAW = {"f0": 4.5e9, "v0": 0.4, "g": 4.0, "g2": -11.0}
+BLOCKS = {"iu": 1.0371e-6, "treset": 71.3e-12,
+          "filter": {"r1": 1012.5, "c1": 91.7e-12, "c2": 1.93e-12, "r2": 806.1, "c3": 1.07e-12}}
+
+
+def deck_blocks(text):
+    """The unit current, reset pulse and filter that a behavioural loop deck runs with."""
+    found = {"filter": {}}
+    for line in text.splitlines():
+        words = line.split()
+        params = dict(w.split("=", 1) for w in words if "=" in w)
+        if "zaptile_beh_pfd" in words:
+            found["treset"] = float(params["treset"]) + float(params["tclk"])
+        elif "zaptile_beh_pump" in words:
+            found["iu"] = float(params["iu"])
+        elif words and words[0] in ("r1", "c1", "c2", "r2", "c3"):
+            found["filter"][words[0]] = float(words[3])
+        assert "loop_filter" not in words and "700k" not in line
+    return found
 
 
 def test_model_step_deck_stops_after_its_point_count():
     import loop_decks as ld
-    corner = {"vdd": 0.7, "header": "header.spice", "netlist": "cells.spice"}
-    law = {"f0": 4.5e9, "v0": 0.4, "g": 4.0, "g2": -11.0}
     rises = 1e-9 + 4e-9 * np.arange(3)
-    text = ld.behavioural_loop_deck(corner, "vco.osdi", law, 1e-10, 56, 0.4, rises, 12e-9,
+    text = ld.behavioural_loop_deck(CORNER, "vco.osdi", LAW, 1e-10, BLOCKS, 56, 0.4, rises, 12e-9,
                                     step=3e-12, points=8000)
     lines = text.splitlines()
     at = lines.index("stop after 8000")
     assert lines[at + 1].startswith("tran 3.0000e-12 1.2000e-08")
-    plain = ld.behavioural_loop_deck(corner, "vco.osdi", law, 1e-10, 56, 0.4, rises, 12e-9, step=3e-12)
+    plain = ld.behavioural_loop_deck(CORNER, "vco.osdi", LAW, 1e-10, BLOCKS, 56, 0.4, rises, 12e-9, step=3e-12)
     assert "stop after" not in plain
+
+
+@pytest.mark.parametrize("blocks", [BLOCKS, {"iu": 1.5e-6, "treset": 55e-12, "filter": {
+    "r1": 800.0, "c1": 81e-12, "c2": 1.6e-12, "r2": 640.0, "c3": 0.9e-12}}])
+def test_model_deck_runs_with_the_blocks_it_was_given(blocks):
+    import loop_decks as ld
+    text = ld.behavioural_loop_deck(CORNER, "vco.osdi", LAW, 1e-10, blocks, 56, 0.4, 1e-9 + 4e-9 * np.arange(3), 12e-9)
+    found = deck_blocks(text)
+    assert found["iu"] == pytest.approx(blocks["iu"], rel=1e-6)
+    assert found["treset"] == pytest.approx(blocks["treset"], rel=1e-6)
+    assert found["filter"] == pytest.approx(blocks["filter"], rel=1e-6)
+
+
+def test_model_deck_refuses_missing_or_garbled_blocks():
+    import loop_decks as ld
+    rises = 1e-9 + 4e-9 * np.arange(3)
+    for bad in ({**BLOCKS, "iu": float("nan")}, {**BLOCKS, "treset": 10e-12},
+                {**BLOCKS, "filter": {**BLOCKS["filter"], "c1": -1e-12}}):
+        with pytest.raises(ValueError):
+            ld.behavioural_loop_deck(CORNER, "vco.osdi", LAW, 1e-10, bad, 56, 0.4, rises, 12e-9)
+    with pytest.raises(KeyError):
+        ld.behavioural_loop_deck(CORNER, "vco.osdi", LAW, 1e-10, {"iu": 1e-6, "treset": 70e-12}, 56, 0.4,
+                                 rises, 12e-9)
 
 
 def _fake_runs(monkeypatch, tmp_path, outcomes):

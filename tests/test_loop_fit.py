@@ -58,3 +58,24 @@ def test_pump_code_sets_the_crossover():
     assert fit_osc.pump_code(12.5e9, 18, 1e-3) == 81
     assert fit_osc.pump_code(1e9, 18, 1e-3) == 127
     assert fit_osc.pump_code(1e12, 18, 1e-3) == 12
+
+
+def test_edge_response_follows_the_linear_loop():
+    import linear
+
+    filt = linear.filter_values(1.0, 1.0)
+    icp, kvco, tau = 64e-6, 15.9e9, 174e-12
+    errors = linear.edge_response(icp, kvco, 18, filt, tau=tau, shift=100e-12, edges=400)
+    assert errors[0] == pytest.approx(-100e-12)
+    assert -100e-12 < errors[1] < 0
+    assert abs(errors[-1]) < 1e-14
+    # a type-2 loop leaves no area under the error of a phase step
+    assert abs(np.sum(errors)) < 0.02 * 100e-12
+    doubled = linear.edge_response(2 * icp, kvco, 18, filt, tau=tau, shift=100e-12)
+    halved = linear.edge_response(icp, 2 * kvco, 18, filt, tau=tau, shift=100e-12)
+    assert doubled == pytest.approx(halved, rel=1e-9)
+    assert linear.edge_response(icp, kvco, 18, filt, tau=tau, shift=-100e-12) == pytest.approx(-errors[:5])
+    with pytest.raises(linear.LinearError):
+        linear.edge_response(0.0, kvco, 18, filt)
+    with pytest.raises(linear.LinearError):
+        linear.edge_response(icp, kvco, 18, filt, edges=0)

@@ -146,23 +146,42 @@ def test_spur_fails_on_too_few_edges():
         loopmeas.spur_dbc(oscillator(4.5e9, stop=6e-9), 250e6)
 
 
-def test_model_error_is_rms_share_of_the_step():
-    step = 100e-12
-    transistor = step * np.exp(-np.arange(20) / 5.0)
+def test_model_error_is_the_rms_share_of_the_correction():
+    step = -100e-12
+    transistor = step * np.exp(-np.arange(5) / 3.0)
+    correction = transistor - step
+    scale = np.sqrt(np.mean(correction ** 2))
     assert loopmeas.model_error_pct(transistor, transistor, step) == 0
-    assert loopmeas.model_error_pct(transistor + 10e-12, transistor, step) == pytest.approx(10)
-    assert loopmeas.model_error_pct(transistor, transistor - 10e-12, -step) == pytest.approx(10)
-    assert loopmeas.model_error_pct(2 * transistor, transistor, step) == pytest.approx(
-        100 * np.sqrt(np.mean(transistor ** 2)) / step)
+    assert loopmeas.model_error_pct(transistor + 0.1 * scale, transistor, step) == pytest.approx(10)
+    assert loopmeas.model_error_pct(-transistor, -transistor, -step) == 0
+    assert loopmeas.model_error_pct(-transistor - 0.1 * scale, -transistor, -step) == pytest.approx(10)
+    # half the correction: the first edge holds the step in both, so only the correction counts
+    half = step + 0.5 * correction
+    assert loopmeas.model_error_pct(half, transistor, step) == pytest.approx(50)
+    assert loopmeas.model_error_pct(transistor, half, step) == pytest.approx(100)
+
+
+def test_model_error_refuses_a_step_of_the_wrong_sign_or_no_correction():
+    step = -100e-12
+    transistor = step * np.exp(-np.arange(5) / 3.0)
+    with pytest.raises(MeasureError):
+        loopmeas.model_error_pct(transistor, transistor, -step)
+    with pytest.raises(MeasureError):
+        loopmeas.model_error_pct(-transistor, transistor, step)
+    with pytest.raises(MeasureError):
+        loopmeas.model_error_pct(np.full(5, step), np.full(5, step), step)
 
 
 def test_model_error_fails_on_unequal_or_garbled_responses():
+    response = -1e-12 * np.exp(-np.arange(10) / 3.0)
     with pytest.raises(MeasureError):
-        loopmeas.model_error_pct(np.zeros(10), np.zeros(9), 1e-12)
+        loopmeas.model_error_pct(response, response[:9], -1e-12)
     with pytest.raises(MeasureError):
-        loopmeas.model_error_pct(np.full(10, np.nan), np.zeros(10), 1e-12)
+        loopmeas.model_error_pct(np.full(10, np.nan), response, -1e-12)
     with pytest.raises(MeasureError):
-        loopmeas.model_error_pct(np.zeros(10), np.zeros(10), 0.0)
+        loopmeas.model_error_pct(response, response, 0.0)
+    with pytest.raises(MeasureError):
+        loopmeas.model_error_pct(response[:2], response[:2], -1e-12)
 
 
 def test_retimed_edges_scale_from_the_start():
@@ -325,3 +344,22 @@ def test_whole_cycle_frequency_fails_on_too_few_or_garbled_edges():
         loopmeas.whole_cycle_frequency(edges, 5e-9, 13.5e-9, 0)
     with pytest.raises(MeasureError):
         loopmeas.whole_cycle_frequency(edges[::-1], 5e-9, 13.5e-9, 18)
+
+
+def test_model_error_sees_a_pump_off_by_three_tenths():
+    import linear
+
+    # K = 18 and code 64 at tt: Iu = 1 uA, and Kvco for a 9 MHz crossover with that code
+    filt = linear.filter_values(1.0, 1.0)
+    icp, kvco, shift = 64e-6, 15.9e9, 100e-12
+    reference = linear.edge_response(icp, kvco, 18, filt, tau=174e-12, shift=shift)
+    scores = {m: loopmeas.model_error_pct(linear.edge_response(m * icp, kvco, 18, filt, tau=174e-12, shift=shift),
+                                          reference, -shift)
+              for m in (0.5, 0.7, 1.0, 1.3, 1.5)}
+    assert scores[1.0] == 0
+    assert scores[0.7] > 20 and scores[1.3] > 20
+    assert scores[0.5] > scores[0.7] and scores[1.5] > scores[1.3]
+    early = linear.edge_response(icp, kvco, 18, filt, tau=174e-12, shift=-shift)
+    assert loopmeas.model_error_pct(-reference, early, shift) == pytest.approx(0, abs=1e-9)
+    weak = linear.edge_response(0.7 * icp, kvco, 18, filt, tau=174e-12, shift=-shift)
+    assert loopmeas.model_error_pct(weak, early, shift) > 20

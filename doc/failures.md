@@ -424,3 +424,29 @@ an entry says otherwise.
   iterations a point), and breakpoints that hold 4 ps from 0.5 ns before to 0.7 ns after each
   reference edge with 20 ps between cost 8 s a ns and stopped at fb's falling edge. KLU and bypass
   moved the transient time by under 10%. Not fixed: the run stays at 4 ps (doc/attempts/ci_cpu.md).
+
+## Loop bench
+
+- **The model agreement could not see a pump off by a third.** The figure was the RMS difference
+  of the five edge errors after the step as a share of the step, and the first of them holds the
+  step in both runs. Fed the linear loop's sampled edge errors at tt (K = 18, code 64, Kvco
+  15.9 GHz/V, `linear.edge_response`), a pump at 0.7 and 1.3 times its current scored 10.6% and
+  9.4%. Fix: the figure compares the correction (each edge error less the step) as a share of the
+  transistors' correction, which scores the same pumps 26.0% and 23.0%, and the step is late at
+  tt and ff and early at ss, so that both sides of the pump are compared.
+- **The loop bench's model ran on typed blocks.** The behavioural pump took Iu as vdd / (700 kOhm x
+  rspread), the PFD a typed 60 ps reset delay and the filter the circuit's own subcircuit. At tt the
+  pump's operating points give 0.979 uA a unit at code 56 and the PFD and pump at lock a reset pulse
+  of 81.9 ps, against 1.000 uA and about 76 ps typed. Fix: the bench fits Iu at its code, the reset
+  pulse and the filter at its corner with the model bench's block runs, and the model decks, the
+  expected correction and the settling time use only those values.
+- **A short count passed the count row.** The bench printed the worst count less 18 with its sign,
+  so a window of 17 cycles printed -1 against a maximum of 0. Fix: the figure is the magnitude.
+- **The settling run's tail could not be cut at the preset.** At tt the preset's nearest tap
+  (0.4060 V) lies 2.9 mV above the lock voltage (0.4031 V), and the behavioural loop of the settling
+  run's start (its deck from the loop bench at tt on commit 735293f, model) comes within 10 ps at
+  250 ns. From the lock voltage it does so at 174 ns, from 1 mV above it at 146 ns and from 1 mV
+  below at 234 ns, about 30 ns a millivolt. The preset reaches only its five taps, and the
+  logic's law through three tap counts is off by up to 1.2% (about 3 mV), so neither the circuit
+  nor the logic can land vc1 within the millivolt that would pay. Not fixed: a preset that
+  lands vc1 that close needs a finer DAC and a finer estimate of the lock voltage.
