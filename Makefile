@@ -107,3 +107,20 @@ fbcount-check:
 	mkdir -p build/tb
 	iverilog -g2012 -o build/tb/fbcount.vvp tb/zaptile_fbcount_tb.sv rtl/zaptile_fbcount.sv
 	vvp -n build/tb/fbcount.vvp
+
+LOOP_SIGNS = build/loop-signs
+
+.PHONY: loop-signs
+
+# the loop bench at every corner, side by side, with the reference step of the other sign (early
+# at tt and ff, late at ss); each corner's run and log are kept under build/loop-signs. The corners
+# run one after another, as each run sizes its pool of ngspice processes by the cores it has.
+loop-signs:
+	rm -rf $(LOOP_SIGNS)
+	mkdir -p $(LOOP_SIGNS)
+	for corner in tt ss ff; do \
+	  LOOP_STEP_OPPOSITE=1 signoff sim $(CONFIG) loop --corner $$corner --out $(LOOP_SIGNS)/$$corner \
+	    > $(LOOP_SIGNS)/$$corner.log 2>&1; \
+	done
+	@for corner in tt ss ff; do test -n "$$(find $(LOOP_SIGNS)/$$corner -name loop.json 2>/dev/null)" || \
+	  { echo "loop-signs: the loop bench did not finish at $$corner, see $(LOOP_SIGNS)/$$corner.log" >&2; exit 1; }; done
