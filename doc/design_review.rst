@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, in two rounds (R1 to R13, then S1 to S3). The
 first transistor loop was then reviewed as built (T1 to T8), and the plan's new parts (the logic,
-the control sequences, the model and the CI budget) were reviewed once more (U1 to U5). Each
-finding stays open until the test or run in its fifth column exists and shows the fix. Open items
-are also listed in ``signoff/pending``.
+the control sequences, the model and the CI budget) were reviewed once more (U1 to U5). The design as built was reviewed a third time (V1 to V16), and the
+plan's fixes of that review once more (W1 to W5). Each finding stays open until the test or run in
+its fifth column exists and shows the fix. Open items are also listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -202,55 +202,55 @@ are also listed in ``signoff/pending``.
      - high
      - the agreement compares the loop's correction after the step (edge error less the step), model against transistors, as a share of the transistors' correction
      - the loop bench's test with the linear model at 0.5 to 1.5 times the pump current
-     - STATE_V2
+     - shown by test: ``model_agreement`` compares the correction (edge error less the step) over the five edges after the step; fed the linear loop's edge errors at tt (K = 18, code 64), a pump at 0.7 and 1.3 times its current scores 26.0% and 23.0%, and 0.5 and 1.5 times score more (``tests/test_loopmeas.py``)
    * - V3
      - the behavioural loops take Iu from a formula and the noise budget a typed filter, so a pump-bias or filter slip never reaches relock or jitter
      - high
      - every model run takes Iu, the filter and the reset pulse from its own bench's fit; the logic bench from its stated table
      - tests that fail when a deck's value differs from the values it was given
-     - STATE_V3
+     - shown by test: the band table carries Iu, the reset pulse and the filter as fitted at the model bench's corner, and the loop bench fits its own at its code; tests fail when a behavioural deck, the loop bench's model decks or the noise budget's shaping hold another value than the one given (``tests/test_behavioural.py``, ``tests/test_loop_bench.py``, ``tests/test_noise_budget.py``)
    * - V4
      - ``np.angle`` folds the phase, so a filter with C1 at 9 pF and C2 at 18 pF reads 359.5 deg instead of -0.5 deg and passes
      - high
      - the phase is the sum of the factors' phases, and a margin outside 0 to 180 deg fails
      - a test on that unstable filter
-     - STATE_V4
+     - shown by test: the phase is summed factor by factor; C1 at 9 pF with C2 at 18 pF now raises instead of reading 359.5 deg (``tests/test_linear.py``); the planted C2 slip fails ``phase_margin_slow`` at ss
    * - V5
      - the drift cases pass with the band step removed
      - high
      - each drift case must step at least one band with vc1 inside 0.44 to 0.72 vdd while locked; drift_down crosses the low end
      - the logic bench on a copy with the band step removed
-     - STATE_V5
+     - shown in the model: each drift case must cross the window end it moves toward and step the band with vc1 inside 0.44 to 0.72 vdd while lock is high outside the blanking; on a copy with the band step removed (``tests/faults/seq_no_band_step.patch``, the logic bench run once at tt) both drift cases fail, 2 of 17 cases; drift_down runs on the stated table with the moving bands' cold f0 1.4 times higher, as the stated laws move vc1 only 0.14 vdd over the range
    * - V6
      - the reset test cannot see the fb-domain flops: with their reset removed it still counts 27 known bits
      - medium
      - the test counts unknown bits of the internal state and asserts one reset with both clocks stopped
      - the reset test on a copy without the fb counter's reset
-     - STATE_V6
+     - shown in Icarus: the reset test counts 521 flops of the fb counter, the sequencer, the calibration and the lock detector, with one reset while both clocks are stopped; on a copy without the fb counter's reset (``tests/faults/fbcount_no_reset.patch``, run once) 104 of 521 are unknown; rows ``logic_reset_state`` and ``logic_reset_state_width``
    * - V7
      - lock rises with fb 2.7% slow, and a loop parked at the window's end is stored as good
      - high
      - lock when the four windows' total is within one count of 4W; the window-end flags are tested before lock
      - lock testbench at 1%, 2% and 3% off; a logic case parked at a band end
-     - STATE_V7
+     - shown in the model and in Icarus: lock rises when the four windows' total is within one count of 4W; the lock testbench locks at 0.5% and 1% off and never at 2%, 3% or 5% (``tests/test_logic_lock.py``); the wait for lock tests the window-end flags first, and the logic case parked beyond the high end after a hop is searched, not stored
    * - V8
      - a power-down during a divider load leaves it pending, and the next table is read at 12/19 of its counts
      - medium
      - power-down clears every pending load
      - a logic case with pd during a hop
-     - STATE_V8
+     - shown in the model: power-down clears every pending load; the logic case with pd during a hop's load searches and locks at K = 17
    * - V9
      - rst_n is released straight into every flop, so a release in a recovery window can strand the sequencer
      - medium
      - a two-flop reset synchroniser on ref_clk for the ref domain
      - the reset test; the flow's recovery and removal checks
-     - STATE_V9
+     - shown in Icarus: the ref domain's reset passes a two-flop synchroniser on ref_clk, and the reset test covers it with both clocks stopped; the flow's recovery and removal checks are open (flow not built)
    * - V10
      - a request for the held ratio drops lock for 640 ns
      - low
      - a request equal to the held ratio, with nothing else changed, is taken without a relock
      - a logic case
-     - STATE_V10
+     - shown in the model: a request for the held ratio in lock with fail low keeps lock high (logic case)
    * - V11
      - the regulator's clamp and floor devices carry 14 and 32 mV of threshold sigma, enough to push ring_reach over 12 GHz at ff or band 0 under 1.0 GHz at ss cold
      - medium
@@ -304,16 +304,16 @@ are also listed in ``signoff/pending``.
      - medium
      - loss when the four windows' total is two or more from 4W; the detector restarts at every hop and drift step
      - lock testbench at 1%, 2% and 3% off; a logic case parked at a band end
-     - STATE_W3
+     - shown in Icarus and the model: loss when the four windows' total is two or more from 4W; a 2.5% step drops lock, and the detector restarts at every hop and drift step, judging only windows after the restart (``tests/test_logic_lock.py``; the drift and hop cases of the logic bench)
    * - W4
      - the logic bench has no fit to take Iu, the filter and the reset pulse from
      - low
      - its stated table in ``tests/cases/`` states them, and the bench says it runs on stated values
      - the parameter test of V3 on the logic bench's decks
-     - STATE_W4
+     - shown by test: ``tests/cases/logic_table.json`` states Iu, the reset pulse and the filter, the logic bench says it runs on stated values, and a test fails when its decks hold other values (``tests/test_behavioural.py``)
    * - W5
      - the held-ratio shortcut would swallow a retry for K = 12 after a failed cold start
      - medium
      - the shortcut is taken only in lock with ``fail`` low
      - a logic case requesting K = 12 after a failed cold start
-     - STATE_W5
+     - shown in the model: the held-ratio shortcut is taken only in lock with fail low; the logic case requesting K = 12 after a failed cold start searches again
