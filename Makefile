@@ -109,18 +109,21 @@ fbcount-check:
 	vvp -n build/tb/fbcount.vvp
 
 LOOP_SIGNS = build/loop-signs
+SIGN_CORNERS = tt ss ff
 
-.PHONY: loop-signs
+.PHONY: loop-signs $(SIGN_CORNERS:%=loop-signs-%)
 
-# the loop bench at every corner, side by side, with the reference step of the other sign (early
-# at tt and ff, late at ss); each corner's run and log are kept under build/loop-signs. The corners
-# run one after another, as each run sizes its pool of ngspice processes by the cores it has.
-loop-signs:
-	rm -rf $(LOOP_SIGNS)
+# the loop bench at every corner with the reference step of the other sign (early at tt and ff,
+# late at ss), so that with CI's runs both signs are compared at every corner; each corner's run
+# and log are kept under build/loop-signs. A corner is a target of its own: its settling and
+# whole-top runs are one ngspice process each, so `make -j3 loop-signs` runs the corners side by
+# side, while each run's short fits size their pools by the cores they have.
+loop-signs: $(SIGN_CORNERS:%=loop-signs-%)
+
+$(SIGN_CORNERS:%=loop-signs-%): loop-signs-%:
+	rm -rf $(LOOP_SIGNS)/$*
 	mkdir -p $(LOOP_SIGNS)
-	for corner in tt ss ff; do \
-	  LOOP_STEP_OPPOSITE=1 signoff sim $(CONFIG) loop --corner $$corner --out $(LOOP_SIGNS)/$$corner \
-	    > $(LOOP_SIGNS)/$$corner.log 2>&1; \
-	done
-	@for corner in tt ss ff; do test -n "$$(find $(LOOP_SIGNS)/$$corner -name loop.json 2>/dev/null)" || \
-	  { echo "loop-signs: the loop bench did not finish at $$corner, see $(LOOP_SIGNS)/$$corner.log" >&2; exit 1; }; done
+	LOOP_STEP_OPPOSITE=1 signoff sim $(CONFIG) loop --corner $* --out $(LOOP_SIGNS)/$* > $(LOOP_SIGNS)/$*.log 2>&1 || true
+	@test -n "$$(find $(LOOP_SIGNS)/$* -name loop.json 2>/dev/null)" || \
+	  { echo "loop-signs: the loop bench did not finish at $*, see $(LOOP_SIGNS)/$*.log" >&2; exit 1; }
+	@grep -h 'edge errors\|model_error_pct\|correction_ok\|cpu by stage' $(LOOP_SIGNS)/$*/spec/loop/$*/command.log

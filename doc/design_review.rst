@@ -196,7 +196,7 @@ its fifth column exists and shows the fix. Open items are also listed in ``signo
      - high
      - CI budget of 180 CPU minutes: one whole-top run of about 12 cycles holding the phase step, faults aimed at rows judged at one corner or at short checks, the model bench fitting only what its rows use, a shorter settling tail
      - the README's CPU table from a clean run
-     - STATE_V1
+     - shown by a run: the whole ``.ci/run`` in a fresh clone with an empty HOME (commit e7ac0c2, 8 cores) took 85.9 CPU minutes by ``time`` and 24 minutes of wall time, SIGNOFF OPEN with every row measured at each of its corners; the README's CPU table and ``doc/attempts/ci_cpu.md`` give it bench by bench. The settling run's tail is not shortened: the preset's taps and the logic's law cannot land vc1 within the millivolt that would pay (``doc/failures.md``)
    * - V2
      - the model agreement scores a pump at half or 1.5 times its current at 14.5% and 13.2%, inside 20%
      - high
@@ -298,7 +298,7 @@ its fifth column exists and shows the fix. Open items are also listed in ``signo
      - high
      - loop 1500 CPU s a corner; the logic fault on a short command check; 180 CPU minutes in all
      - the README's CPU table from a clean run
-     - STATE_W2
+     - shown by a run: in that CI run the loop bench took 882, 1004 and 760 CPU s at tt, ss and ff (line 1500), the model bench 349, 279 and 320 (line 550), and the fault reruns about 6 CPU minutes (line 15): the filter fault reruns the model bench once at ss, the regulator fault the osc bench once at ff, and the logic fault runs ``make fbcount-check``
    * - W3
      - loss of lock needs more than 3.1% in one window, so a loop 2.5% off never loses lock
      - medium

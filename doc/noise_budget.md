@@ -28,7 +28,7 @@ to keep the accumulated shift small, because a shared ripple moves an edge by an
 grows with how far that edge has already been shifted. Each stage's white noise enters through
 the mean of h^2 S_w over the cycle, and the flicker of each device through the square of the mean
 of h sqrt(S_f), because a device's flicker is one slow source whose size follows the bias. Inside
-the band the ring's figure is almost all white noise (3.43 of 3.44 ps at tt).
+the band the ring's figure is almost all white noise (3.32 of 3.33 ps at tt).
 
 The pump reaches vctrl only while both halves are on during the PFD's reset pulse. Its output
 spectrum is therefore folded through the reference harmonics of a pulse train with the reset
@@ -45,14 +45,14 @@ are estimates in ps rms from transistor `.noise` and the ISF.
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| ring | 3.44 | 3.58 | 2.75 |
-| regulator | 1.35 | 1.24 | 1.19 |
-| R1 | 1.16 | 1.01 | 1.04 |
-| R2 | 1.08 | 0.94 | 0.96 |
+| ring | 3.33 | 3.58 | 2.74 |
+| regulator | 1.31 | 1.24 | 1.20 |
+| R1 | 1.12 | 1.01 | 1.05 |
+| R2 | 1.04 | 0.94 | 0.97 |
 | charge pump | 0.20 | 0.23 | 0.16 |
-| divider and PFD (stated floor) | 0.12 | 0.12 | 0.13 |
-| total | 4.03 | 4.04 | 3.32 |
-| budget CPU time (s) | 83 | 81 | 95 |
+| divider and PFD (stated floor) | 0.13 | 0.12 | 0.13 |
+| total | 3.90 | 4.04 | 3.32 |
+| budget CPU time (s) | 36 | 35 | 39 |
 
 The regulator gives 4.35, 5.58 and 3.42 nV/rtHz at vreg at 1 MHz at tt, ss and ff. Its follower
 was scaled to eight times its former current and widths (160 uA tail) for this, because the input
@@ -69,8 +69,8 @@ PFD 0.5.
 
 Each node's sensitivity rests on 7 kicks, interpolated linearly around the cycle, and the ISF of a
 ring is peaked, so the ring's share depends on where the kicks land. In the run above the kicks
-gave 6.6 to 7.0 ks/C rms at tt, 6.7 to 7.2 at ss and 5.5 to 6.2 at ff. In the CI run before it
-(commit b874e7a), with band laws that differed by up to 3% (the band sweep's order has changed
+gave 6.6 to 7.0 ks/C rms at tt, 6.7 to 7.2 at ss and 5.4 to 6.1 at ff. The CI run on commit 54481f9 gave
+4.03, 4.04 and 3.32 ps in all at tt, ss and ff. In an earlier CI run (commit b874e7a), with band laws that differed by up to 3% (the band sweep's order has changed
 since), the tt kicks gave 3.0 to 4.7 ks/C and the tt total 2.89 ps, and ss and ff gave 4.14 and
 3.72 ps. At ss a change of kick phase alone moved the ring's share between 2.2 and 3.9 ps. The
 spread of the estimate between such runs is therefore about 1 ps. A kick run at ss with 100 aC

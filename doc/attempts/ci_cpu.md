@@ -1,8 +1,9 @@
-# CI within about 200 CPU minutes: three attempts
+# CI within 180 CPU minutes
 
-The whole `.ci/run` is held to about 200 CPU minutes, fault reruns included, so that a 2-core
-machine finishes within CI's 120 minutes (architecture.md, CI budget). Three attempts are recorded
-here; the figure stays unmet and is listed as `ci_cpu` in `signoff/pending`.
+The whole `.ci/run` is held to 180 CPU minutes by `time`, fault reruns included, so that a 2-core
+machine finishes well within CI's 120 minutes (architecture.md, CI budget; the budget was about
+200 CPU minutes before the third review). Attempts 1 to 3 missed it; attempt 4 meets it with 85.9
+CPU minutes, and `ci_cpu` has left `signoff/pending`.
 
 ## Attempt 1: one run a sweep, shorter searches (commit b874e7a)
 
@@ -13,7 +14,7 @@ logic in Verilator instead of Icarus. Result, CI run on 8 cores: 81 minutes of w
 benches' own counts summed to about 236 CPU minutes and the fault reruns to about 58, about 295 in
 all.
 
-## Attempt 2: a longer time step in the loop bench's settling run (this round)
+## Attempt 2: a longer time step in the loop bench's settling run
 
 The settling run (transistor PFD, pump, biases, filter, preset and window around the fitted
 oscillator) runs at a fixed 4 ps: 2.9 CPU s a simulated ns at tt, 240 to 480 ns a corner. Tried on
@@ -25,7 +26,7 @@ the first switching event; no largest step finishes at 11 CPU s a ns; breakpoint
 about each reference edge with 20 ps between run at 8 s a ns and stop at fb's falling edge; KLU
 and bypass move the transient time by under 10%. Result: no gain; the run stays at 4 ps.
 
-## Attempt 3: the whole top at 3 ps, and a cheaper band table (this round)
+## Attempt 3: the whole top at 3 ps, and a cheaper band table
 
 The whole-top runs (pre-run and the loop's ten cycles and step) at 3 ps instead of 2 ps, 74 steps
 a cycle at 4.5 GHz: 1031, 1061 and 1089 against 1346, 1210 and 1269 CPU s at tt, ss and ff on the
@@ -43,7 +44,7 @@ took more CPU than outside it (the settling run 1130 against 873 CPU s at tt), w
 the gain: the benches' own counts, 239 minutes, match attempt 1's 236 (whose loop figures at tt
 and ff came from runs outside CI).
 
-## Why the budget is out of reach with these benches
+## Why the budget was out of reach with the benches of attempt 3
 
 - The settling run's length is the loop's own: the preset puts vc1 on the tap nearest the lock
   voltage, up to half a tap spacing (28 mV, about 2% in frequency) away, and the loop's zero at a
@@ -55,3 +56,68 @@ and ff came from runs outside CI).
 - The fault that moves a model row reruns the model bench at three corners, because every model
   row but power is judged at every corner, and no plausible single slip moves power (0.56 mW at
   tt) past its 13 mW.
+
+## Attempt 4: each bench to its line of the budget (commit e7ac0c2)
+
+What changed, bench by bench:
+
+- loop: one whole-top run of twelve reference cycles (three that take up the first edge's error,
+  four in lock, five edges from the step) instead of a run of eighteen, started from a snapshot of
+  a 10.5 ns pre-run; the step late at tt and ff and early at ss; the model runs on the pump, reset
+  pulse and filter fitted at the corner. The settling run's tail is unchanged: the preset's
+  nearest tap lies 2.9 mV (tt) to 5.6 mV (ss) from the lock voltage and the logic's law through
+  three tap counts is off by up to about 3 mV, so no preset that the circuit and the logic can
+  land pays (doc/failures.md, Loop bench).
+- model: the band sweep covers only the bands that its cases reach, the drift fits stop one band
+  above the band with most room at K = 12, and the power chain runs at tt only, where the power
+  row is judged.
+- osc: band 0's ringing step inside the low run; divider: the input clock from a behavioural
+  source and a shorter low-bound run; pfdcp: the step run ends after its last read; preset: 130 ns
+  at a 50 ps largest step.
+- faults: `filter_c2_decimal` aims at `phase_margin_slow` (model, ss only) and reruns the model
+  bench once; `regulator_no_miller` at `osc_vreg_ringing_ff` (ff only) and reruns the osc bench
+  once; `fbcount_gray_top_bit` at `make fbcount-check` instead of the logic bench.
+- every bench sizes its pool by the cores it may run on, and `make check` gives `signoff run` the
+  same count.
+
+CPU s by bench, the CI run on commit 54481f9 against the CI run on commit e7ac0c2 (both `.ci/run`
+in a fresh clone, 8 cores, schematic and model):
+
+| bench | tt before, after | ss before, after | ff before, after |
+|---|---|---|---|
+| loop | 2507, 882 | 2960, 1004 | 2348, 760 |
+| model | 984, 349 | 818, 279 | 1104, 320 |
+| osc | 199, 76 | 216, 79 | 218, 80 |
+| divider | 371, 96 | 345, 90 | 526, 146 |
+| pfdcp | 214, 82 | 214, 79 | 236, 79 |
+| pfdcp_mismatch | 202, 68 | 199, 68 | 210, 72 |
+| preset | | 190, 20 | |
+| logic (once) | 259, 141 | | |
+
+Fault reruns fell from about 60 to about 6 CPU minutes, and the whole run from 287 to 85.9 CPU
+minutes (80 to 24 minutes of wall time). Part of the fall is not the benches' doing: the same
+decks cost less CPU in this CI run than beside other simulations on the same day. The loop bench
+at ss took 1565 CPU s (settling run 898, whole top 508) run with two model benches beside it, and
+at tt 1433 CPU s in a run under a load of 4 to 7, against 1004 and 882 here, and runs of the
+block benches beside other simulations took 1.5 to 1.95 times the CPU of lighter runs. The run
+stays within the budget at either rate.
+
+Figures that the changes moved, the CI run on commit 54481f9 against the CI run on commit e7ac0c2
+at the same corner (tt, ss, ff):
+
+| row | before | after | why |
+|---|---|---|---|
+| ring_floor (GHz) | 1.485, 1.33, 1.80 | 1.481, 1.324, 1.799 | band 0's floor is read inside the low run, after its ringing step |
+| bandwidth (MHz) | 6.80 to 9.04, 7.44 to 9.65, 8.69 to 10.37 | 6.98 to 9.77, 7.44 to 9.65, 8.68 to 10.37 | the model's pump, reset pulse and filter from the corner's fit; laws of the corner itself at tt |
+| phase_margin (deg) | 60.8, 59.0, 59.1 | 60.1, 59.0, 59.1 | the same, and the phase summed factor by factor |
+| relock (ns) | 289, 344, 236 | 289, 344, 237 | the same |
+| jitter (ps, estimate) | 4.03, 4.04, 3.32 | 3.90, 4.04, 3.32 | the filter and reset pulse from the fit |
+| hop (us) | 35.5, 24.5, 35.4 | 35.3, 24.5, 35.4 | the same |
+| lock_typical, lock_corners (ps) | -4.43, 10.58, -2.24 | -5.01, 10.58, 2.08 | the settling run's length follows the model on the fitted blocks |
+| lock_walk (ps) | 2.22, 2.65, 5.29 | 1.79, 1.77, 3.82 | edges 4 to 7 of twelve instead of ten cycles in lock |
+| ref_spur (dBc) | -59.6, -71.8, -75.8 | -58.7, -70.8, -65.6 | read from four cycles in lock instead of ten |
+| model_agreement (%) | 3.60, 5.04, 3.08 | 4.07, 10.6, 7.23 | the correction as a share of the transistors' correction (V2); the step early at ss |
+| logic cases | 0 of 13 | 0 of 17 | four new cases |
+
+Every other row of the two runs is equal to its printed digits. Result: met, 85.9 CPU minutes by
+`time` for the whole `.ci/run`, SIGNOFF OPEN with every row measured at each of its corners.
