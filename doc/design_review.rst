@@ -292,7 +292,7 @@ its fifth column exists and shows the fix. Open items are also listed in ``signo
      - medium
      - one step a whole-top run after at least four cycles in lock with five edges after it; late at tt and ff, early at ss; both signs at every corner as a make target
      - the loop bench's rows and ``make loop-signs``
-     - STATE_W1
+     - shown by runs: CI's loop bench (commit e7ac0c2) steps late at tt and ff and early at ss after four cycles in lock, with five edges after the step, and ``make -j3 loop-signs`` (commit ec477ae) the other sign at each corner: ``model_agreement`` 4.07% late and 11.9% early at tt, 3.47% late and 10.6% early at ss, 7.23% late and 16.5% early at ff, ``correction_ok`` 1 in all six runs
    * - W2
      - the loop and fault lines of the budget could not be reached (settling at least 574 CPU s, faults about 1050 s at one corner each)
      - high

@@ -145,7 +145,13 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
   vreg offset 7.72 mV), `make window-thresholds` (the window's thresholds for every segment at
   tt: every centre within 3 mV of its nominal, 3.0 to 4.5 mV of hysteresis), `make phase-noise`,
   and `make -j3 loop-signs`, the loop bench at every corner with the reference step of the sign
-  that CI does not run there (early at tt and ff, late at ss): LOOPSIGNS
+  that CI does not run there (early at tt and ff, late at ss). Its run on commit ec477ae
+  (schematic and fitted model, 16 minutes of wall time, 879, 998 and 766 CPU s) scored
+  `model_agreement` at 11.9% (early), 3.47% (late) and 16.5% (early) at tt, ss and ff, with every
+  other loop row as in CI's run, and `correction_ok` 1 at each corner: with CI's run, the early
+  step scores 10.6 to 16.5% and the late one 3.5 to 7.2%, because the transistor loop takes back
+  less of an early step than the model does (at tt the fifth edge after it keeps 41.6 ps against
+  the model's 35.8).
 
 - `tests/faults/` holds the four planted bugs that `signoff run` applies, and two more that were
   applied once to a copy, not in CI: `seq_no_band_step.patch` (the logic bench fails both drift
