@@ -130,6 +130,17 @@ def locked_in_time(record, k, at):
     return bh.locked_at(record, at, k * FREF)
 
 
+def locked_with_room(record, table, k, temp=25.0):
+    """Problems at the run's end: the loop not locked at K, or held in a band that does not
+    bracket K fref inside the window at temp."""
+    problems = bh.locked_at(record, record["end"], k * FREF)
+    band = bh.field_at(record["vcd"], "band", record["end"])
+    if band not in bh.reaching_bands(table, k * FREF, temp):
+        where = "" if temp == 25.0 else f" at {temp:.0f} C"
+        problems.append(f"band {band} does not bracket {k * FREF / 1e9:.2f} GHz{where}")
+    return problems
+
+
 def case_start(k, run):
     def check(records, table):
         r = records[run]
@@ -303,10 +314,7 @@ def check_stale_hop(records, table):
     r = records["drift_up"]
     if not requests(r):
         return ["the hop was never requested"]
-    problems = bh.locked_at(r, r["end"], 15 * FREF)
-    band = bh.field_at(r["vcd"], "band", r["end"])
-    if band not in bh.reaching_bands(table, 15 * FREF, 125.0):
-        problems.append(f"band {band} does not bracket 3.75 GHz at 125 C")
+    problems = locked_with_room(r, table, 15, 125.0)
     if r["timed_out"]:
         problems.append("the program's lock wait timed out")
     return problems
@@ -385,11 +393,7 @@ def check_power_down_in_hop(records, table):
         problems.append("the search's divider load was not K = 12")
     if first is None:
         return problems + ["never locked after power-up"]
-    problems += bh.locked_at(r, r["end"], 17 * FREF)
-    band = bh.field_at(vcd, "band", r["end"])
-    if band not in bh.reaching_bands(table, 17 * FREF, 25.0):
-        problems.append(f"band {band} does not bracket 4.25 GHz")
-    return problems
+    return problems + locked_with_room(r, table, 17)
 
 
 def check_parked(records, table):
@@ -416,11 +420,7 @@ def check_parked(records, table):
             problems.append(f"stored as good at {fall * 1e6:.2f} us with vc1 at {level / vdd:.3f} vdd")
     if not len(bh.edges(vcd, "pre_en", 1, hop)):
         problems.append("no search after the hop")
-    problems += bh.locked_at(r, r["end"], 15 * FREF)
-    band = bh.field_at(vcd, "band", r["end"])
-    if band not in bh.reaching_bands(table, 15 * FREF, PARK_WARM[2]):
-        problems.append(f"band {band} does not bracket 3.75 GHz at {PARK_WARM[2]:.0f} C")
-    return problems
+    return problems + locked_with_room(r, table, 15, PARK_WARM[2])
 
 
 def check_retry_after_fail(records, table):
@@ -439,11 +439,7 @@ def check_retry_after_fail(records, table):
         problems.append("busy never rose after the request")
     if not len(bh.edges(vcd, "ld", 1, retry)):
         problems.append("no divider load after the request, so no search")
-    problems += bh.locked_at(r, r["end"], 12 * FREF)
-    band = bh.field_at(vcd, "band", r["end"])
-    if band not in bh.reaching_bands(table, 12 * FREF, 25.0):
-        problems.append(f"band {band} does not bracket 3.0 GHz")
-    return problems
+    return problems + locked_with_room(r, table, 12)
 
 
 CASES = [
