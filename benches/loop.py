@@ -139,15 +139,12 @@ def fit_blocks(c, code, v_lock, wsel):
     units = [abs(currents[(side, code)]) / code for side in ("up", "dn")]
     wave, stop, cpu_lock = model_blocks.run_lock(c, code, v_lock, wsel)
     start = stop - 1.5 / ld.FREF
-    widths = np.concatenate([fit_corner.pulse_widths(wave["time"], wave[side], c["vdd"] / 2, start)
-                             for side in ("up", "dn")])
+    widths = fit_corner.reset_pulses(wave, c["vdd"] / 2, start)
     filt = fit_corner.filter_values(*model_blocks.run_filter(c))
     blocks = {"iu": float(np.mean(units)), "treset": float(np.mean(widths)), "filter": filt}
     note(f"blocks: Iu {blocks['iu'] * 1e6:.4f} uA at code {code} (up {units[0] * 1e6:.4f}, down "
          f"{units[1] * 1e6:.4f}); reset pulse {blocks['treset'] * 1e12:.1f} ps ({np.min(widths) * 1e12:.1f} to "
-         f"{np.max(widths) * 1e12:.1f}); filter " + ", ".join(
-             f"{k.upper()} {v * (1 if k[0] == 'r' else 1e12):.4g} {'Ohm' if k[0] == 'r' else 'pF'}"
-             for k, v in filt.items()))
+         f"{np.max(widths) * 1e12:.1f}); filter " + fit_corner.filter_text(filt))
     cpu = sum(x for x in (cpu_pump, cpu_lock) if np.isfinite(x))
     return blocks, cpu
 

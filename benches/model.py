@@ -162,8 +162,7 @@ def segment_of(v, vdd):
 def at_lock(c, code, v):
     wave, stop, cpu = mb.run_lock(c, code, v, segment_of(v, c["vdd"]))
     start = stop - 1 / FREF
-    widths = np.concatenate([fc.pulse_widths(wave["time"], wave[side], c["vdd"] / 2, start - 0.5 / FREF)
-                             for side in ("up", "dn")])
+    widths = fc.reset_pulses(wave, c["vdd"] / 2, start - 0.5 / FREF)
     return mb.supply_power(wave, mb.PUMP_SUPPLIES, start, stop, c["vdd"]), widths, cpu
 
 
@@ -266,8 +265,7 @@ def main():
              + f" GHz at the taps; f0 {law['f0'] / 1e9:.4f} GHz, g {law['g']:.3f}/V, g2 {law['g2']:.2f}/V2,"
              f" residual {100 * residual:.2f}%")
     note(f"largest vreg minus vtune over the sweep: {1e3 * offset:+.1f} mV (the laws are in vtune)")
-    note("loop filter from its ac response: " + ", ".join(
-        f"{k.upper()} {v * (1 if k[0] == 'r' else 1e12):.4g} {'Ohm' if k[0] == 'r' else 'pF'}" for k, v in filt.items()))
+    note("loop filter from its ac response: " + fc.filter_text(filt))
     note(f"pump: Iu {pumped['iu'] * 1e6:.4f} uA from codes {STEP_CODES} up and down "
          f"(per unit " + " ".join(f"{u * 1e6:.4f}" for u in pumped["units"]) + " uA); "
          f"vdd/700k/rspread is {vdd / 700e3 / c['rspread'] * 1e6:.4f} uA")

@@ -170,3 +170,15 @@ def pulse_widths(time, wave, level, start=0.0):
     if not widths:
         raise FitError("no whole pulse")
     return np.array(widths)
+
+
+def reset_pulses(wave, level, start):
+    """Widths of the PFD's reset pulses after start: every whole high pulse of up and of dn in a
+    run of the phase detector and pump at lock, whose edges arrive together."""
+    return np.concatenate([pulse_widths(wave["time"], wave[side], level, start) for side in ("up", "dn")])
+
+
+def filter_text(filt):
+    """The filter of filter_values as a line of a bench's log, resistors in Ohm, capacitors in pF."""
+    return ", ".join(f"{k.upper()} {v * (1 if k[0] == 'r' else 1e12):.4g} {'Ohm' if k[0] == 'r' else 'pF'}"
+                     for k, v in filt.items())

@@ -138,6 +138,23 @@ def test_pulse_widths_of_known_pulses():
         fc.pulse_widths(t, np.zeros_like(t), 0.35)
 
 
+def test_reset_pulses_take_up_then_dn_after_start():
+    t = np.arange(0, 10e-9, 1e-12)
+    wave = {"time": t, "up": np.zeros_like(t), "dn": np.zeros_like(t)}
+    for side, start, width in (("up", 1e-9, 60e-12), ("up", 5e-9, 80e-12), ("dn", 5e-9, 95e-12)):
+        wave[side][(t >= start) & (t < start + width)] = 0.7
+    assert fc.reset_pulses(wave, 0.35, 2e-9) == pytest.approx([80e-12, 95e-12], abs=2e-12)
+    with pytest.raises(fc.FitError):
+        fc.reset_pulses(wave, 0.35, 6e-9)
+    with pytest.raises(KeyError):
+        fc.reset_pulses({"time": t, "up": wave["up"]}, 0.35, 0.0)
+
+
+def test_filter_text_in_ohm_and_pf():
+    text = fc.filter_text({"r1": 1200.0, "c1": 99e-12, "c2": 1.98e-12, "r2": 960.0, "c3": 1.1e-12})
+    assert text == "R1 1200 Ohm, C1 99 pF, C2 1.98 pF, R2 960 Ohm, C3 1.1 pF"
+
+
 def square(t, f, duty=0.5, vdd=0.7):
     return np.where(np.mod(t * f, 1.0) < duty, vdd, 0.0)
 
