@@ -3,9 +3,11 @@ Design review
 
 The plan was reviewed before any circuit existed, in two rounds (R1 to R13, then S1 to S3). The
 first transistor loop was then reviewed as built (T1 to T8), and the plan's new parts (the logic,
-the control sequences, the model and the CI budget) were reviewed once more (U1 to U5). The design as built was reviewed a third time (V1 to V16), and the
-plan's fixes of that review once more (W1 to W5). Each finding stays open until the test or run in
-its fifth column exists and shows the fix. Open items are also listed in ``signoff/pending``.
+the control sequences, the model and the CI budget) were reviewed once more (U1 to U5). The design
+as built was reviewed a third time (V1 to V16), and the plan's fixes of that review once more (W1 to
+W5); a first pass of the logic through the stock flow gave X1. Each finding stays open until the
+test or run in its fifth column exists and shows the fix. Open items are also listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -220,13 +222,13 @@ its fifth column exists and shows the fix. Open items are also listed in ``signo
      - high
      - each drift case must step at least one band with vc1 inside 0.44 to 0.72 vdd while locked; drift_down crosses the low end
      - the logic bench on a copy with the band step removed
-     - shown in the model: each drift case must cross the window end it moves toward and step the band with vc1 inside 0.44 to 0.72 vdd while lock is high outside the blanking; on a copy with the band step removed (``tests/faults/seq_no_band_step.patch``, the logic bench run once at tt) both drift cases fail, 2 of 17 cases; drift_down runs on the stated table with the moving bands' cold f0 1.4 times higher, as the stated laws move vc1 only 0.14 vdd over the range
+     - shown in the model: each drift case must cross the window end it moves toward and step the band with vc1 inside 0.44 to 0.72 vdd while lock is high outside the blanking; on a copy with the band step removed (``tests/faults/seq_no_band_step.patch`` on commit e5377a1, the logic bench run once) both drift cases fail, 2 of 17 cases (no band step, vc1 beyond the window's end with lock high); drift_down runs on the stated table with the moving bands' cold f0 1.4 times higher, as the stated laws move vc1 only 0.14 vdd over the range
    * - V6
      - the reset test cannot see the fb-domain flops: with their reset removed it still counts 27 known bits
      - medium
      - the test counts unknown bits of the internal state and asserts one reset with both clocks stopped
      - the reset test on a copy without the fb counter's reset
-     - shown in Icarus: the reset test counts 521 flops of the fb counter, the sequencer, the calibration and the lock detector, with one reset while both clocks are stopped; on a copy without the fb counter's reset (``tests/faults/fbcount_no_reset.patch``, run once) 104 of 521 are unknown; rows ``logic_reset_state`` and ``logic_reset_state_width``
+     - shown in Icarus: the reset test counts 521 flops of the fb counter, the sequencer, the calibration and the lock detector, with one reset while both clocks are stopped; on a copy without the fb counter's reset (``tests/faults/fbcount_no_reset.patch`` on commit e5377a1, the logic bench run once) 104 of 521 are unknown, and all 17 logic cases fail; rows ``logic_reset_state`` and ``logic_reset_state_width``
    * - V7
      - lock rises with fb 2.7% slow, and a loop parked at the window's end is stored as good
      - high
@@ -317,3 +319,9 @@ its fifth column exists and shows the fix. Open items are also listed in ``signo
      - the shortcut is taken only in lock with ``fail`` low
      - a logic case requesting K = 12 after a failed cold start
      - shown in the model: the held-ratio shortcut is taken only in lock with fail low; the logic case requesting K = 12 after a failed cold start searches again
+   * - X1
+     - taken through the kit's stock flow, the logic is 14,904 cells and 1,619 flip-flops, the calibration table 11,976 of the cells, and detailed route had not finished a first pass after about 14 minutes on two threads
+     - high
+     - the table read through one port, an entry at a time, its entries as narrow as the trim needs, so that the logic is about 4,000 cells or fewer
+     - the flow bench's log (cells, flip-flops, area, CPU time) and the logic bench's cases unchanged
+     - open: the flow and the single-port table are not built yet (``flow`` in ``signoff/pending``)

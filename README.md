@@ -154,8 +154,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
   the model's 35.8).
 
 - `tests/faults/` holds the four planted bugs that `signoff run` applies, and two more that were
-  applied once to a copy, not in CI: `seq_no_band_step.patch` (the logic bench fails both drift
-  cases, 2 of 17) and `fbcount_no_reset.patch` (the reset test finds 104 of 521 flops unknown);
+  applied once to a copy of commit e5377a1, not in CI: `seq_no_band_step.patch` (the logic bench
+  fails both drift cases, 2 of 17) and `fbcount_no_reset.patch` (the reset test finds 104 of 521
+  flops unknown, and all 17 cases fail);
   `doc/design_review.rst` records both runs (V5, V6).
 
 ngspice with OSDI, OpenVAF, Icarus Verilog, Verilator, Yosys and `signoff` are taken from the
@@ -204,8 +205,8 @@ at most two ngspice processes; at about 86 CPU minutes it should take about 45 m
 estimate: no 2-core run was made). The loop bench is mostly one ngspice
 process at a time (its settling run and its whole top), so on 8 cores the three corners' loop
 runs set the wall time. The same decks took more CPU when run beside other simulations: the loop
-bench at ss took 1565 CPU s (settling run 898, whole top 508) run with two model benches beside
-it, against 1004 in the CI run. The comparison with the CI run before this one, bench by bench
+bench at ss took 1565 CPU s (settling run 898, whole top 508; `signoff sim` on commit 0eacad0,
+schematic and fitted model) run with two model benches beside it, against 1004 in the CI run. The comparison with the CI run before this one, bench by bench
 and figure by figure, is in `doc/attempts/ci_cpu.md`.
 
 ## Layout of the repository

@@ -97,10 +97,10 @@ in a fresh clone, 8 cores, schematic and model):
 Fault reruns fell from about 60 to about 6 CPU minutes, and the whole run from 287 to 85.9 CPU
 minutes (80 to 24 minutes of wall time). Part of the fall is not the benches' doing: the same
 decks cost less CPU in this CI run than beside other simulations on the same day. The loop bench
-at ss took 1565 CPU s (settling run 898, whole top 508) run with two model benches beside it, and
-at tt 1433 CPU s in a run under a load of 4 to 7, against 1004 and 882 here, and runs of the
-block benches beside other simulations took 1.5 to 1.95 times the CPU of lighter runs. The run
-stays within the budget at either rate.
+at ss took 1565 CPU s (settling run 898, whole top 508; `signoff sim` on commit 0eacad0, schematic
+and fitted model) run with two model benches beside it, and at tt 1433 CPU s (`signoff sim` on
+commit 29d0c0e) under a load of 4 to 7, against 1004 and 882 here. The run stays within the
+budget at either rate.
 
 Figures that the changes moved, the CI run on commit 54481f9 against the CI run on commit e7ac0c2
 at the same corner (tt, ss, ff):
