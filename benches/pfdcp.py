@@ -81,9 +81,23 @@ def code_sources(codes, times, vdd):
     return "\n".join(lines)
 
 
+# the reset pulse is read where the pump sees it, at the vctrl switches' gates of each code's
+# largest leg (12: bit 3, 41: bit 5, 127: bit 6); rst and the pfd's outputs go to the log
+GATE_BITS = (3, 5, 6)
+
 # the window is left out: it senses vc1, which the bench's source holds, so it loads nothing here
-VECTORS = ("i(vhold)", "v(ref)", "v(fb)", "v(vctrl)", "v(vtune)", "v(xpfd.rst)", "i(vd)", "i(viu)")
-NAMES = ("q", "ref", "fb", "vctrl", "vtune", "rst", "supply", "iu4")
+VECTORS = (("i(vhold)", "v(ref)", "v(fb)", "v(vctrl)", "v(vtune)", "v(xpfd.rst)", "i(vd)", "i(viu)",
+            "v(up)", "v(dn)") + tuple(f"v(xcp.ub{b}) v(xcp.d{b})" for b in GATE_BITS))
+NAMES = (("q", "ref", "fb", "vctrl", "vtune", "rst", "supply", "iu4", "up", "dn")
+         + tuple(name for b in GATE_BITS for name in (f"ub{b}", f"d{b}")))
+
+
+def gate_bit(code):
+    """Bit of the largest leg that a code sets."""
+    bit = int(code).bit_length() - 1
+    if bit not in GATE_BITS:
+        raise pm.MeasureError(f"code {code}: the gates of bit {bit} are not recorded")
+    return bit
 
 
 def phase_deck(c, codes, fraction):
@@ -166,8 +180,41 @@ alter vdnb dc=0
 {sweep}
 echo "dn {code} $&i(vc)"
 """)
+    lines.append(f"""alter vup dc=0
+alter vupb dc={vdd}
+alter vdn dc=0
+alter vdnb dc={vdd}""")
+    for f in (FRACTIONS[0], FRACTIONS[-1]):
+        lines.append(f"alter vc dc={f * vdd:.6f}\nop")
+        for amp, out in AMPLIFIERS:
+            lines.append(f'echo "sat {f} {amp} $&v(xcp.{amp}.t) $&v(xcp.{amp}.d1) $&v(xcp.{out}) '
+                         f'$&@n.xcp.{amp}.n1[vdssat] $&@n.xcp.{amp}.n2[vdssat] $&@n.xcp.{amp}.nt[vdssat]"')
     lines.append("echo dc done\n.endc")
     return spicerun.deck("pfdcp pump currents", "\n".join(lines), c)
+
+
+# replica amplifier and dump follower, with the node that each one's output device drains into
+AMPLIFIERS = (("xar", "pb"), ("xad", "vdump"))
+
+
+def saturation_margins(log):
+    """vds - vdsat of each amplifier's input devices and tail at both window ends, pump idle, from
+    the dc deck's operating points: {(fraction, amplifier): (n1, n2, tail)} in volts."""
+    margins = {}
+    for line in log.splitlines():
+        parts = line.strip().strip('"').split()
+        if not parts or parts[0] != "sat":
+            continue
+        try:
+            fraction, amp = float(parts[1]), parts[2]
+            t, d1, out, sat1, sat2, sat_tail = (float(v) for v in parts[3:9])
+        except (IndexError, ValueError) as exc:
+            raise spicerun.SimulationError(f"dc: unreadable operating point {line.strip()!r}") from exc
+        margins[(fraction, amp)] = (d1 - t - sat1, out - t - sat2, t - sat_tail)
+    wanted = {(f, amp) for f in (FRACTIONS[0], FRACTIONS[-1]) for amp, _ in AMPLIFIERS}
+    if set(margins) != wanted:
+        raise spicerun.SimulationError("dc: operating points of the amplifiers missing")
+    return margins
 
 
 WINDOW_SEGMENTS = ((0.44, 0.50), (0.50, 0.58), (0.58, 0.66), (0.66, 0.72))
@@ -357,7 +404,8 @@ def analyse(c, codes, fraction, w):
     t = w["time"]
     results = []
     for code, measured in zip(codes, schedule(codes)[1]):
-        offsets, charges, resets = [], [], []
+        offsets, charges, resets, others = [], [], [], []
+        bit = gate_bit(code)
         for cycle in measured:
             start, stop = window(cycle)
             q = pm.charge(t, w["q"], start, stop)
@@ -365,15 +413,19 @@ def analyse(c, codes, fraction, w):
                 q += cap * (np.interp(stop, t, w[node]) - np.interp(start, t, w[node]))
             offsets.append(pm.edge_offset(t, w["ref"], w["fb"], 0.5 * vdd, start, stop))
             charges.append(q)
-            resets.append(pm.pulse_width(t, w["rst"], 0.5 * vdd, start, stop))
+            resets.append(pm.overlap_width(t, w[f"ub{bit}"], w[f"d{bit}"], 0.5 * vdd, start, stop))
+            others.append([pm.pulse_width(t, w[node], 0.5 * vdd, start, stop) for node in ("rst", "up", "dn")])
         spe = pm.zero_offset(np.array(offsets), np.array(charges))
         gain = (charges[1] - charges[0]) / (offsets[1] - offsets[0])
         start, stop = window(measured[-1])
         supply = -pm.charge(t, w["supply"], start, stop) / (stop - start)
         print(f"code {code} at {fraction:.2f} vdd: offsets {[round(o * 1e12, 2) for o in offsets]} ps, "
               f"charges {['%.4g' % (q * 1e15) for q in charges]} fC, pump current from slope "
-              f"{gain * 1e6:.4g} uA, spe {spe * 1e12:.3g} ps, reset {[round(r * 1e12, 1) for r in resets]} ps, "
-              f"supply {supply * 1e6:.4g} uA", file=sys.stderr)
+              f"{gain * 1e6:.4g} uA, spe {spe * 1e12:.3g} ps, switch overlap (bit {bit}) "
+              f"{[round(r * 1e12, 1) for r in resets]} ps, supply {supply * 1e6:.4g} uA", file=sys.stderr)
+        for offset, (rst, up, dn) in zip(offsets, others):
+            print(f"code {code} at {fraction:.2f} vdd, offset {offset * 1e12:.1f} ps: rst {rst * 1e12:.1f} ps, "
+                  f"up {up * 1e12:.1f} ps, dn {dn * 1e12:.1f} ps at the pfd's outputs", file=sys.stderr)
         if not 0.5 < gain / (code * 1e-6) < 2.0:
             raise pm.MeasureError(f"code {code}: charge slope {gain * 1e6:.3g} uA is no pump current")
         results.append((code, spe, resets, supply))
@@ -382,7 +434,8 @@ def analyse(c, codes, fraction, w):
 
 
 def run_dc(c, codes):
-    """Up and down currents and Iu: {(code, fraction): (up, down, iu)}."""
+    """Up and down currents and Iu, {(code, fraction): (up, down, iu)}, and the amplifiers'
+    saturation margins."""
     folder = c["dir"] / "dc"
     log = run_settled(dc_deck(c, codes), folder)
     if "dc done" not in log:
@@ -402,7 +455,7 @@ def run_dc(c, codes):
             raise spicerun.SimulationError(f"dc: no value for {exc}") from exc
         for k, f in enumerate(FRACTIONS):
             out[(code, f)] = (up[k], -dn[k], iu[k] / BIAS_UNITS)
-    return out
+    return out, saturation_margins(log)
 
 
 def main():
@@ -414,7 +467,7 @@ def main():
         step = pool.submit(run_step, c)
         thresholds = pool.submit(run_window, c) if os.environ.get("PFDCP_WINDOW") else None
         waves = [p.result() for p in phases]
-        currents, steps = dc.result(), step.result()
+        (currents, margins), steps = dc.result(), step.result()
         rows = thresholds.result() if thresholds else None
 
     errors, resets, power = [], [], None
@@ -431,6 +484,11 @@ def main():
         mismatches.append(pm.mismatch_pct(up, dn))
         print(f"code {code} at {f:.2f} vdd: up {up:.4g} A, down {dn:.4g} A, Iu {iu:.4g} A, "
               f"mismatch {mismatches[-1]:.3g} %", file=sys.stderr)
+
+    names = {"xar": "replica amplifier", "xad": "dump follower"}
+    for (f, amp), (n1, n2, tail) in sorted(margins.items()):
+        print(f"{names[amp]} at {f:.2f} vdd, pump idle: vds - vdsat {1e3 * n1:.1f} mV (n1), "
+              f"{1e3 * n2:.1f} mV (n2), {1e3 * tail:.1f} mV (tail)", file=sys.stderr)
 
     for start, code, iu, early, late in steps:
         later = f"{late:.3g} % after 20 ns, " if late is not None else ""

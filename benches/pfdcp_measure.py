@@ -72,6 +72,31 @@ def pulse_width(time, wave, level, start, stop):
     return float(falls[0] - rise)
 
 
+def overlap_width(time, up_gate, down_gate, level, start, stop):
+    """Time for which both pump switches conduct in the first pulse pair within start to stop:
+    up_gate (the gate of the PMOS up switch) below level and down_gate above it. The up gate's fall
+    and the down gate's rise must both lie in the window; a negative result is a gap."""
+    time = np.asarray(time, dtype=float)
+    up_gate = np.asarray(up_gate, dtype=float)
+    down_gate = np.asarray(down_gate, dtype=float)
+    if time.ndim != 1 or time.shape != up_gate.shape or time.shape != down_gate.shape or len(time) < 2:
+        raise MeasureError("time and both gates must be equal 1-d arrays of two points or more")
+    if not (np.all(np.isfinite(up_gate)) and np.all(np.isfinite(down_gate))):
+        raise MeasureError("gate waveform holds NaN or infinite values")
+    up_on = crossings(time, up_gate, level, "fall")
+    up_on = up_on[(up_on >= start) & (up_on < stop)]
+    if len(up_on) == 0:
+        raise MeasureError(f"up switch never turns on between {start:.4g} and {stop:.4g} s")
+    down_on = _first_rise(time, down_gate, level, start, stop)
+    up_off = crossings(time, up_gate, level, "rise")
+    up_off = up_off[up_off > up_on[0]]
+    down_off = crossings(time, down_gate, level, "fall")
+    down_off = down_off[down_off > down_on]
+    if len(up_off) == 0 or len(down_off) == 0:
+        raise MeasureError("a switch pulse never ends")
+    return float(min(up_off[0], down_off[0]) - max(up_on[0], down_on))
+
+
 def worst_magnitude(values):
     """Largest magnitude among values."""
     values = np.asarray(values, dtype=float)

@@ -57,12 +57,12 @@ Cw_dbk dbk vss {cwire*cspread}
 Cw_bitb bitb vss {cwire*cspread}
 .ends chargepump_bit
 
-* five-transistor ota, out rises with inp - inm; tail of k unit sinks
-.subckt chargepump_ota vdd vss inp inm out ng k=2
-Nt t ng vss vss nmos_lvt nfin={2*k} l=800n       ; k x Iu
-N1 d1 inp t vss nmos_slvt nfin={k/2} l=40n       ; 1 uA a fin; slvt: works with inputs down to 0.28 V at ss
-N2 out inm t vss nmos_slvt nfin={k/2} l=40n
-Np1 d1 d1 vdd vdd pmos_slvt nfin={k} l=40n       ; slvt at 0.5 uA a fin keeps the inputs out of triode up to 0.49 V at ss
+* five-transistor ota, out rises with inp - inm; k Iu in the tail, n fins an input
+.subckt chargepump_ota vdd vss inp inm out nt k=2 n=1
+Nt t nt vss vss nmos_lvt nfin={4*k} l=20n       ; twin of the tail diode: saturated with t at 50 mV cold, where an 800 nm unit sink needed 230 mV
+N1 d1 inp t vss nmos_slvt nfin={n} l=40n        ; slvt; n sets vgs, which the window's two ends pull in opposite ways
+N2 out inm t vss nmos_slvt nfin={n} l=40n
+Np1 d1 d1 vdd vdd pmos_slvt nfin={k} l=40n       ; slvt at 0.5 uA a fin keeps d1 high enough for the inputs at the window top
 Np2 out d1 vdd vdd pmos_slvt nfin={k} l=40n
 Cw_t t vss {cwire*cspread}
 Cw_d1 d1 vss {cwire*cspread}
@@ -77,6 +77,14 @@ xpd vdd vss pd_n pdb chargepump_inv
 Noff iu pdb vss vss nmos_lvt nfin=1 l=20n       ; reference off in power-down
 Npbo pb pd_n vdd vdd pmos_lvt nfin=1 l=20n      ; sources off in power-down
 
+* amplifier tail bias
+* the tails sit on a short, wide diode of their own, because an 800 nm unit sink on the iu line
+* needs about 230 mV and the tails get 50 to 100 mV at the window's low end
+Ntb tx iu vss vss nmos_lvt nfin=8 l=800n        ; four unit sinks: 4 Iu into the tail bias
+Ntp tx tx vdd vdd pmos_lvt nfin=8 l=200n        ; 3.6 mV of sigma keeps the tails within 10%
+Ntm nt tx vdd vdd pmos_lvt nfin=8 l=200n
+Ntd nt nt vss vss nmos_lvt nfin=16 l=20n        ; 4 fins an Iu: about 60 mV of saturation voltage at ss cold
+
 * replica: 32 units always, and a copy of every leg in use
 xr vdd vss vdd vss pb iu vrep vdump chargepump_rep n=32
 xr6 vdd vss pc6 b6 pb iu vrep vdump chargepump_rep n=64
@@ -90,12 +98,12 @@ xr0 vdd vss pc0 b0 pb iu vrep vdump chargepump_rep n=1
 * replica amplifier, miller-compensated across the replica's sources so that its bandwidth does
 * not follow the code; the fixed units keep the loop alive at code 0
 * pb carries about 4 pF of source gates, so after power-down it takes 20 to 40 ns to come down
-xar vdd vss vrep vctrl pb iu chargepump_ota k=32
+xar vdd vss vrep vctrl pb nt chargepump_ota k=32 n=16
 Cc pb cz {500f*cspread}                         ; with the ota's gm, a loop that settles a code step in a few ns
 Rz cz vrep {2.7k*rspread}                       ; 1/gm of the fixed replica units: no right-half-plane zero
 
 * dump node follower
-xad vdd vss vctrl vdump vdump iu chargepump_ota k=16
+xad vdd vss vctrl vdump vdump nt chargepump_ota k=16 n=16
 Cdump vdump vss {500f*cspread}                  ; holds the dump node through a pump pulse
 
 * code bits
@@ -121,4 +129,6 @@ Cw_pb pb vss {cwire*cspread}
 Cw_vrep vrep vss {cwire*cspread}
 Cw_vdump vdump vss {cwire*cspread}
 Cw_cz cz vss {cwire*cspread}
+Cw_tx tx vss {cwire*cspread}
+Cw_nt nt vss {cwire*cspread}
 .ends chargepump
