@@ -59,10 +59,10 @@ Cw_bitb bitb vss {cwire*cspread}
 
 * five-transistor ota, out rises with inp - inm; k Iu in the tail, n fins an input
 .subckt chargepump_ota vdd vss inp inm out nt k=2 n=1
-Nt t nt vss vss nmos_lvt nfin={4*k} l=20n       ; twin of the tail diode: saturated with t at 50 mV cold, where an 800 nm unit sink needed 230 mV
-N1 d1 inp t vss nmos_slvt nfin={n} l=40n        ; slvt; n sets vgs, which the window's two ends pull in opposite ways
+Nt t nt vss vss nmos_lvt nfin={4*k} l=20n       ; twin of the tail diode, about 60 mV of vdsat where an 800 nm sink needs 230 mV
+N1 d1 inp t vss nmos_slvt nfin={n} l=40n        ; slvt; fewer fins raise t, which the tail needs at the window's low end and n2 cannot afford at its top
 N2 out inm t vss nmos_slvt nfin={n} l=40n
-Np1 d1 d1 vdd vdd pmos_slvt nfin={k} l=40n       ; slvt at 0.5 uA a fin keeps d1 high enough for the inputs at the window top
+Np1 d1 d1 vdd vdd pmos_slvt nfin={k} l=40n       ; slvt at 0.5 Iu a fin holds d1 about 100 mV above n1's saturation at the window top
 Np2 out d1 vdd vdd pmos_slvt nfin={k} l=40n
 Cw_t t vss {cwire*cspread}
 Cw_d1 d1 vss {cwire*cspread}
@@ -78,12 +78,12 @@ Noff iu pdb vss vss nmos_lvt nfin=1 l=20n       ; reference off in power-down
 Npbo pb pd_n vdd vdd pmos_lvt nfin=1 l=20n      ; sources off in power-down
 
 * amplifier tail bias
-* the tails sit on a short, wide diode of their own, because an 800 nm unit sink on the iu line
-* needs about 230 mV and the tails get 50 to 100 mV at the window's low end
+* the tails have a short, wide diode of their own: on the iu line they needed about 230 mV, and at
+* the window's low end the inputs leave them 50 to 100 mV, so they lost up to 42% of their current
 Ntb tx iu vss vss nmos_lvt nfin=8 l=800n        ; four unit sinks: 4 Iu into the tail bias
-Ntp tx tx vdd vdd pmos_lvt nfin=8 l=200n        ; 3.6 mV of sigma keeps the tails within 10%
+Ntp tx tx vdd vdd pmos_lvt nfin=8 l=200n        ; 3.6 mV of sigma
 Ntm nt tx vdd vdd pmos_lvt nfin=8 l=200n
-Ntd nt nt vss vss nmos_lvt nfin=16 l=20n        ; 4 fins an Iu: about 60 mV of saturation voltage at ss cold
+Ntd nt nt vss vss nmos_lvt nfin=16 l=20n        ; 4 fins an Iu
 
 * replica: 32 units always, and a copy of every leg in use
 xr vdd vss vdd vss pb iu vrep vdump chargepump_rep n=32
@@ -98,12 +98,12 @@ xr0 vdd vss pc0 b0 pb iu vrep vdump chargepump_rep n=1
 * replica amplifier, miller-compensated across the replica's sources so that its bandwidth does
 * not follow the code; the fixed units keep the loop alive at code 0
 * pb carries about 4 pF of source gates, so after power-down it takes 20 to 40 ns to come down
-xar vdd vss vrep vctrl pb nt chargepump_ota k=32 n=16
+xar vdd vss vrep vctrl pb nt chargepump_ota k=32 n=16  ; n2 keeps 6 mV at the window top hot, the tail is 10 mV short at its bottom at ss cold
 Cc pb cz {500f*cspread}                         ; with the ota's gm, a loop that settles a code step in a few ns
 Rz cz vrep {2.7k*rspread}                       ; 1/gm of the fixed replica units: no right-half-plane zero
 
 * dump node follower
-xad vdd vss vctrl vdump vdump nt chargepump_ota k=16 n=16
+xad vdd vss vctrl vdump vdump nt chargepump_ota k=16 n=16  ; its output follows its input, so 1 Iu a fin costs the top nothing
 Cdump vdump vss {500f*cspread}                  ; holds the dump node through a pump pulse
 
 * code bits

@@ -44,12 +44,12 @@ Cw_q q vss {cwire*cspread}
 xfu vdd vss ref rst rstb qu pfd_ff
 xfd vdd vss fb rst rstb qd pfd_ff
 
-* reset: nand, then five slow inverters for a 50 to 100 ps pulse
+* reset: nand, then five inverters, the first three long
 Nr1 rn qu vdd vdd pmos_lvt nfin=2 l=20n
 Nr2 rn qd vdd vdd pmos_lvt nfin=2 l=20n
 Nr3 rn qu ra vss nmos_lvt nfin=2 l=20n
 Nr4 ra qd vss vss nmos_lvt nfin=2 l=20n
-xd1 vdd vss rn d1 pfd_inv nf=1 l=74n     ; l=74n sets the pulse: 51 ps at ff, 97 at ss
+xd1 vdd vss rn d1 pfd_inv nf=1 l=74n     ; l=74n sets the pulse at the pump's switches: 53 ps at ff, 117 at ss
 xd2 vdd vss d1 d2 pfd_inv nf=1 l=74n
 xd3 vdd vss d2 d3 pfd_inv nf=1 l=74n
 xd4 vdd vss d3 rstb pfd_inv nf=2 l=40n   ; drives both flip-flops

@@ -1,4 +1,5 @@
-* pump_bias: 4 Iu = 4 Vr/Rb with Vr = 2 vdd/7 and Rb of R1's kind, so that Iu R1 = vdd/700
+* pump_bias: 4 Iu = Vr/Rb with Vr = 2 vdd/7 and Rb of R1's kind, so that Iu = vdd/(700 kOhm x rspread)
+* and Iu R1 = vdd x R1/700 kOhm, a resistor ratio
 * iu is a current: 4 Iu flow out of this pin into the charge pump's diode of four unit sinks
 
 .subckt pump_bias vdd vss pd_n nbias iu
@@ -9,7 +10,7 @@ Rbot vr ven {500k*rspread}              ; 5/7 of the string, 1 uA at tt
 Nen ven pd_n vss vss nmos_lvt nfin=8 l=20n    ; string off in power-down, 8 fins keep its drop under 1 mV
 
 * sense resistor
-Rb vdd x {50k*rspread}                  ; 4 Iu = 4 Vr/Rb = 4 uA at tt
+Rb vdd x {50k*rspread}                  ; 4 Iu = Vr/Rb = 4 uA at tt
 
 * error amplifier, 5-transistor ota on the cgm mirror
 Ntail t nbias vss vss nmos_lvt nfin=8 l=40n   ; 8 uA, four cgm diodes: slews the pass gate in 5 ns at power-up
