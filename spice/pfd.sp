@@ -40,30 +40,47 @@ Cw_sa sa vss {cwire*cspread}
 Cw_q q vss {cwire*cspread}
 .ends pfd_ff
 
+* reset delay: a fast rise and a slow fall
+.subckt pfd_slow vdd vss a y
+Np y a vdd vdd pmos_lvt nfin=1 l=20n
+Nn y a vss vss nmos_slvt nfin=1 l=240n      ; sets the pulse: 52 ps at ff, 97 at ss at the pump's switches
+Cw_y y vss {cwire*cspread}
+.ends pfd_slow
+
+* reads xd2's slow fall early in its ramp
+.subckt pfd_early vdd vss a y
+Np y a vdd vdd pmos_lvt nfin=1 l=20n
+Nn y a vss vss nmos_lvt nfin=1 l=40n        ; weak pull-down lifts the threshold
+Cw_y y vss {cwire*cspread}
+.ends pfd_early
+
 .subckt pfd vdd vss ref fb up upb dn dnb
 xfu vdd vss ref rst rstb qu pfd_ff
 xfd vdd vss fb rst rstb qd pfd_ff
 
-* reset: nand, then five inverters, the first three long
+* reset: nand, then five inverters
+* the pulse is set by one slow falling edge (xd2's long slvt nmos, driven by a sharp edge), which
+* spreads about 1.8 times from ff to ss; three long lvt inverters, each reading the last one's
+* slow ramp, spread 2.2 times and could not hold 50 to 100 ps at every corner
 Nr1 rn qu vdd vdd pmos_lvt nfin=2 l=20n
 Nr2 rn qd vdd vdd pmos_lvt nfin=2 l=20n
 Nr3 rn qu ra vss nmos_lvt nfin=2 l=20n
 Nr4 ra qd vss vss nmos_lvt nfin=2 l=20n
-xd1 vdd vss rn d1 pfd_inv nf=1 l=74n     ; l=74n sets the pulse at the pump's switches: 53 ps at ff, 117 at ss
-xd2 vdd vss d1 d2 pfd_inv nf=1 l=74n
-xd3 vdd vss d2 d3 pfd_inv nf=1 l=74n
+xd1 vdd vss rn d1 pfd_inv nf=1
+xd2 vdd vss d1 d2 pfd_slow
+xd3 vdd vss d2 d3 pfd_early
 xd4 vdd vss d3 rstb pfd_inv nf=2 l=40n   ; drives both flip-flops
 xd5 vdd vss rstb rst pfd_inv nf=2 l=40n
 
 * outputs to the pump's switch gates
-xu1 vdd vss qu ua pfd_inv nf=4
-xu2 vdd vss ua up pfd_inv nf=6           ; up to 127 switch fins behind the leg gates
-Nup1 upb vdd ua vss nmos_lvt nfin=3 l=20n     ; 3 fins: within 2 ps of the inverter at both edges
-Nup2 upb vss ua vdd pmos_lvt nfin=3 l=20n
-xd1o vdd vss qd da pfd_inv nf=4
-xd2o vdd vss da dn pfd_inv nf=6
-Ndn1 dnb vdd da vss nmos_lvt nfin=3 l=20n
-Ndn2 dnb vss da vdd pmos_lvt nfin=3 l=20n
+xu1 vdd vss qu ua pfd_inv nf=8
+xu2 vdd vss ua up pfd_inv nf=12          ; up to 127 switch fins behind the leg gates; at nf=6 code 127 lost 7 ps of overlap at ss
+Nup1 upb vdd ua vss nmos_lvt nfin=6 l=20n     ; matched to xu2 by the overlap at codes 12 and 127
+Nup2 upb vss ua vdd pmos_lvt nfin=6 l=20n
+xd1o vdd vss qd da pfd_inv nf=8
+xd2o vdd vss da dn pfd_inv nf=12
+Ndn1 dnb vdd da vss nmos_lvt nfin=6 l=20n
+Ndn2 dnb vss da vdd pmos_lvt nfin=6 l=20n
 
 Cw_qu qu vss {cwire*cspread}
 Cw_qd qd vss {cwire*cspread}
