@@ -397,7 +397,7 @@ def run_phase(c, codes, fraction):
 
 
 def analyse(c, codes, fraction, w):
-    """Static phase error, reset widths and supply current of each code in a run, and the mean Iu
+    """Static phase error, switch overlaps and supply current of each code in a run, and the mean Iu
     (the pin carries 4 Iu): ([(code, spe, resets, supply)], iu)."""
     vdd = c["vdd"]
     stored = {"vctrl": (1.8e-12 + c["cwire"]) * c["cspread"], "vtune": (1e-12 + c["cwire"]) * c["cspread"]}

@@ -43,7 +43,7 @@ Cw_q q vss {cwire*cspread}
 * reset delay: a fast rise and a slow fall
 .subckt pfd_slow vdd vss a y
 Np y a vdd vdd pmos_lvt nfin=1 l=20n
-Nn y a vss vss nmos_slvt nfin=1 l=240n      ; sets the pulse: 52 ps at ff, 97 at ss at the pump's switches
+Nn y a vss vss nmos_slvt nfin=1 l=240n      ; sets the pulse: 51 to 54 ps at ff, 91 to 97 at ss at the pump's switches
 Cw_y y vss {cwire*cspread}
 .ends pfd_slow
 
@@ -59,9 +59,9 @@ xfu vdd vss ref rst rstb qu pfd_ff
 xfd vdd vss fb rst rstb qd pfd_ff
 
 * reset: nand, then five inverters
-* the pulse is set by one slow falling edge (xd2's long slvt nmos, driven by a sharp edge), which
-* spreads about 1.8 times from ff to ss; three long lvt inverters, each reading the last one's
-* slow ramp, spread 2.2 times and could not hold 50 to 100 ps at every corner
+* the pulse is set by one slow falling edge (xd2's long slvt nmos, driven by a sharp edge), so the
+* pump's switch overlap spreads 1.9 times from ff to ss; three long lvt inverters, each reading the
+* last one's slow ramp, spread it 2.2 times, more than 50 to 100 ps allows
 Nr1 rn qu vdd vdd pmos_lvt nfin=2 l=20n
 Nr2 rn qd vdd vdd pmos_lvt nfin=2 l=20n
 Nr3 rn qu ra vss nmos_lvt nfin=2 l=20n

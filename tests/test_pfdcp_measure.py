@@ -199,3 +199,65 @@ def test_net_share_missing_or_garbled_fails():
     bad[5500] = np.nan
     with pytest.raises(pm.MeasureError):
         pm.net_share_pct(t, bad, bias, 11e-9, 12, 4)
+
+
+def switch_gates(up_on, up_off, down_on, down_off, vdd=0.7):
+    """Gates of a leg's vctrl switches: up active low, down active high, 5 ps edges."""
+    t = np.arange(0.0, 2e-9, 0.5e-12)
+    up = np.interp(t, [0, up_on - 2.5e-12, up_on + 2.5e-12, up_off - 2.5e-12, up_off + 2.5e-12, 2e-9],
+                   [vdd, vdd, 0, 0, vdd, vdd])
+    down = np.interp(t, [0, down_on - 2.5e-12, down_on + 2.5e-12, down_off - 2.5e-12, down_off + 2.5e-12, 2e-9],
+                     [0, 0, vdd, vdd, 0, 0])
+    return t, up, down
+
+
+def test_overlap_either_side_last():
+    t, up, down = switch_gates(0.500e-9, 0.600e-9, 0.525e-9, 0.610e-9)
+    assert pm.overlap_width(t, up, down, 0.35, 0.4e-9, 1.5e-9) == pytest.approx(75e-12, abs=1e-12)
+    t, up, down = switch_gates(0.530e-9, 0.615e-9, 0.500e-9, 0.605e-9)
+    assert pm.overlap_width(t, up, down, 0.35, 0.4e-9, 1.5e-9) == pytest.approx(75e-12, abs=1e-12)
+
+
+def test_overlap_gap_is_negative():
+    t, up, down = switch_gates(0.500e-9, 0.550e-9, 0.580e-9, 0.640e-9)
+    assert pm.overlap_width(t, up, down, 0.35, 0.4e-9, 1.5e-9) == pytest.approx(-30e-12, abs=1e-12)
+
+
+def test_overlap_swapped_gates_fail():
+    t, up, down = switch_gates(0.500e-9, 0.600e-9, 0.525e-9, 0.610e-9)
+    with pytest.raises(pm.MeasureError):
+        pm.overlap_width(t, down, up, 0.35, 0.4e-9, 0.55e-9)
+
+
+def test_overlap_missing_or_garbled_fails():
+    t, up, down = switch_gates(0.500e-9, 0.600e-9, 0.525e-9, 0.610e-9)
+    with pytest.raises(pm.MeasureError):
+        pm.overlap_width(t, up, down, 0.35, 1.0e-9, 1.5e-9)
+    with pytest.raises(pm.MeasureError):
+        pm.overlap_width(t, up, np.full_like(down, 0.7), 0.35, 0.4e-9, 1.5e-9)
+    with pytest.raises(pm.MeasureError):
+        pm.overlap_width(t, up, down[:-1], 0.35, 0.4e-9, 1.5e-9)
+    bad = up.copy()
+    bad[10] = np.nan
+    with pytest.raises(pm.MeasureError):
+        pm.overlap_width(t, bad, down, 0.35, 0.4e-9, 1.5e-9)
+
+
+def test_saturation_margins_from_case_file():
+    import pfdcp
+    margins = pfdcp.saturation_margins((CASES / "pfdcp_saturation.txt").read_text())
+    n1, n2, tail = margins[(0.42, "xar")]
+    assert n1 == pytest.approx(0.44 - 0.048 - 0.075)
+    assert n2 == pytest.approx(0.374 - 0.048 - 0.078)
+    assert tail == pytest.approx(0.048 - 0.0585)
+    assert margins[(0.74, "xad")][1] == pytest.approx(0.490 - 0.270 - 0.061)
+
+
+def test_saturation_margins_garbled_or_missing_fails():
+    import pfdcp
+    import spicerun
+    with pytest.raises(spicerun.SimulationError):
+        pfdcp.saturation_margins((CASES / "pfdcp_saturation_garbled.txt").read_text())
+    text = (CASES / "pfdcp_saturation.txt").read_text()
+    with pytest.raises(spicerun.SimulationError):
+        pfdcp.saturation_margins(text.replace("sat 0.74 xad", "note 0.74 xad"))

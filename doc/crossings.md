@@ -118,3 +118,69 @@ come from the follower's bias current rather than from the ladder: the tail foll
 the window's top, while at light load the pass gate sat so near vdd that the mirror's output
 device left saturation. The crossings of the divider and the other crossings of the oscillator
 were not run again.
+
+## Phase detector, pump and preset
+
+After the pump's amplifier tails moved to a diode of their own and the PFD's reset chain was
+rebuilt, `pfdcp`, `pfdcp_mismatch` and `preset` were run once at each crossing on commit bff14e2
+(schematic, two ngspice processes), with the same `--at` settings as above, for example:
+
+```
+signoff sim signoff/zaptile.toml pfdcp --corner ss --at temp=-40 --out build/runs/x-pfdcp-ss-cold
+signoff sim signoff/zaptile.toml pfdcp_mismatch --corner ff --at temp=125 --at vdd=0.665 --out build/runs/x-pfdcp_mismatch-ff-hot-low
+signoff sim signoff/zaptile.toml preset --corner ss --at rspread=0.8 --at cspread=0.9 --out build/runs/x-preset-ss-passives
+```
+
+The run folders are `build/runs/x-BENCH-CROSSING` with CROSSING one of ss-cold, ff-hot-low,
+ss-passives and ff-passives. preset_settle is judged at ss only, so its figure at the ff crossings
+is printed and not judged.
+
+| Bench | Crossing | Figures printed | Met | Missed | CPU s |
+|---|---|---|---|---|---|
+| pfdcp | slow, cold | spe 7.02 ps, mismatch 0.143%, step 0.604%, power-up 12.6%, Iu 0.776 uA, reset 75.4 to 79.5 ps, power 186 uW | five | pump_powerup_mismatch (pending) | 89 |
+| pfdcp | fast, hot, low supply | spe 9.29 ps, mismatch 1.04%, step 0.184%, power-up 21.8%, Iu 1.18 uA, reset 65.9 to 70.3 ps, power 298 uW | five | pump_powerup_mismatch (pending) | 81 |
+| pfdcp | slow against passives | spe 15.2 ps, mismatch 2.19%, step 0.275%, power-up 21.9%, Iu 1.16 uA, reset 85.4 to 91.0 ps, power 284 uW | five | pump_powerup_mismatch (pending) | 84 |
+| pfdcp | fast against passives | spe 2.91 ps, mismatch 0.092%, step 0.408%, power-up 13.7%, Iu 0.857 uA, reset 53.8 to 56.6 ps, power 235 uW | five | pump_powerup_mismatch (pending) | 93 |
+| pfdcp_mismatch | slow, cold | none, seed 1's operating point did not converge (see below) | none | static_phase_error_mismatch unmeasured | 125 (user time of the whole command, the bench printed none) |
+| pfdcp_mismatch | fast, hot, low supply | spe 2.69 ps, Iu spread 8.30% | one | none | 72 |
+| pfdcp_mismatch | slow against passives | spe 6.44 ps, Iu spread 6.45% | one | none | 70 |
+| pfdcp_mismatch | fast against passives | spe 4.72 ps, Iu spread 4.38% | one | none | 82 |
+| preset | slow, cold | settle 48.7 ns | one | none | 19 |
+| preset | fast, hot, low supply | settle 26.6 ns | printed | | 17 |
+| preset | slow against passives | settle 32.0 ns | one | none | 18 |
+| preset | fast against passives | settle 41.3 ns | printed | | 20 |
+
+The reset pulse stays inside the range that the corners set (51.0 ps at ff, 96.8 ps at ss), so
+its rows hold at every crossing. The pump's power-up row is pending at every corner.
+
+### Pump amplifiers at the crossings
+
+pfdcp prints vds - vdsat of each amplifier's devices from the operating points at both window
+ends. The smallest values, replica amplifier (tail at the low end, n2 at the top) and dump
+follower (tail at the low end):
+
+| Run | replica tail, 0.42 vdd | replica n2, 0.74 vdd | follower tail, 0.42 vdd |
+|---|---|---|---|
+| tt | 12.0 mV | 30.0 mV | 36.5 mV |
+| ss | 2.7 mV | 10.9 mV | 34.0 mV |
+| ff | 24.8 mV | 47.5 mV | 45.7 mV |
+| slow, cold | -10.5 mV | 37.4 mV | 8.0 mV |
+| fast, hot, low supply | 13.9 mV | 5.9 mV | 45.8 mV |
+| slow against passives | -14.1 mV | -14.6 mV | 17.6 mV |
+| fast against passives | 37.2 mV | 59.9 mV | 56.6 mV |
+
+Before the change the tails of both amplifiers were 123 to 204 mV short of saturation at the
+window's low end at tt, ss and ff, and 174 mV at ss and -40 C. The replica amplifier has no
+input size that saturates both ends at ss with the low resistors: there Iu is 1.16 uA, pb sits
+lower, and its n2 and its tail are each about 14 mV short. The pump mismatch there is 2.19%
+against 5%.
+
+### pfdcp_mismatch at ss, -40 C
+
+Seed 1 found no operating point with any of the bench's five solver settings: every node went to
+NaN, first reported at the reference driver's input. Seeds 2 to 5 gave 6.34, 5.92, 1.64 and 1.23
+ps, and the bench stopped with exit code 1 before seed 6, so the row has no figure. Removing the
+threshold offsets of either the constant-gm bias or the pump bias alone let the seed's transient
+start. The same bench on the pump and PFD of commit bfce741 (run `build/runs/x-mm-ss-cold-old`)
+ran all six seeds there (worst 14.5 ps, 112 CPU s). The cause was not isolated; the case is listed
+in signoff/pending.

@@ -536,3 +536,43 @@ an entry says otherwise.
   logic's law through three tap counts is off by up to 1.2% (about 3 mV), so neither the circuit
   nor the logic can land vc1 within the millivolt that would pay. Not fixed: a preset that
   lands vc1 that close needs a finer DAC and a finer estimate of the lock voltage.
+
+## Pump amplifiers and the PFD's reset pulse
+
+- **The pump's amplifier tails left saturation at the window's low end.** The replica amplifier
+  and the dump follower took their tails from the iu line, 800 nm unit sinks that need about
+  230 mV to saturate. With the inputs at the window's low end (0.279 V at ss) the tail node sat at
+  56 mV at ss and -40 C, 174 mV short of saturation, and the tails carried 58% of their current;
+  at tt, ss and ff the same node was 123 to 204 mV short (72 to 73% of the current at tt and ss).
+  The input devices kept 100 mV or more at both ends, so the comments were right about them and
+  wrong about the tail. No row saw it, because the remaining loop gain held the mismatch at 0.14%
+  (pfdcp at ss and -40 C, commit bfce741, schematic; margins from the operating points of the
+  bench's dc deck). Fix: the tails sit on a short, wide diode of their own (4 fins an Iu at 20 nm,
+  about 60 mV of vdsat), and the dump follower's inputs went from 8 to 16 fins. The replica
+  amplifier's inputs stay at 16 fins, because its second input drains into pb, which at the
+  window's top leaves it 6 to 11 mV when hot; more fins would raise the tail node and push that
+  device into triode. At ss and -40 C its tail is still 10.5 mV short at the window's low end
+  (75% of its current).
+- **pfdcp measured the reset pulse at a node that the pump does not see.** The bench read the
+  width of rst (52.2, 69.2 and 97.8 ps at ff, tt and ss), while the loop bench's fit read the up
+  and dn pulses at the PFD's outputs at lock (117 ps at ss). The flip-flop outputs stay high for
+  the chain's rising path and rst for its falling path, and the two differ by the rise and fall
+  delays of each stage: at ss the nand fell in 9.6 ps and rose in 4.3 ps, and the first long
+  inverter rose in 20.6 ps and fell in 11.9 ps, 17.8 ps in all (7.2 ps at ff). The output drivers
+  then cut the heaviest code's pulse by up to 7 ps. Fix: the bench reads the time for which the
+  vctrl switches of each code's largest leg are both on (gates at vdd/2), the figure that the
+  dead zone rests on, and the rows reset_pulse_min and reset_pulse_max hold it. On the old PFD it
+  read 52.7 to 59.6 ps at ff and 108.1 to 116.7 ps at ss (commit 4d100e9).
+- **Three long inverters could not hold 50 to 100 ps.** Every delay of the old chain that was read
+  from the previous stage's slow ramp spread 1.9 to 2.0 times from ff to ss, and with the output
+  drivers the overlap spread 2.21 times, more than the band's 2. Chains of three long rvt, sram or
+  slvt inverters spread 2.0 to 2.6 times, long pmos or long nmos alone 2.4, and a resistor and
+  capacitor after each fast inverter 2.4 (the bench's phase deck at 0.58 vdd on the netlist of
+  commit 4d100e9 with the chain edited, schematic). With one long slvt nmos (240 nm) driven by a
+  sharp edge and read early by a skewed inverter, and the output drivers doubled, which cut the
+  spread between codes from 7 to 4 ps at ss, the overlap spreads 1.9 times. Fix: that chain, which gives 51.0 to 53.6 ps at
+  ff and 91.1 to 96.8 ps at ss (commit bff14e2).
+- **pfdcp_mismatch found no operating point at ss and -40 C.** With the new pump, seed 1 went to
+  NaN at every node under each of the bench's five solver settings, and the bench stopped with no
+  figure (commit bff14e2). Seeds 2 to 5 ran, and the old pump ran all six seeds there. Not fixed:
+  the case stands in signoff/pending (doc/crossings.md).

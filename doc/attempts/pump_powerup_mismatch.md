@@ -1,9 +1,12 @@
 # pump_powerup_mismatch: attempts
 
 The row: UP against DN 10 ns after pd_n rises, code 12, both on into vctrl at 0.58 vdd, at most
-5% (pfdcp bench, schematic). The adopted pump gives -17.9% at tt, -15.9% at ss and -8.7% at ff.
-None of the attempts below was adopted; their figures are those recorded in doc/failures.md (Pump
-power-up); a figure given here without a corner has none named there either.
+5% (pfdcp bench, schematic). The pump of the three attempts gave -17.9% at tt, -15.9% at ss and
+-8.7% at ff. With the amplifier tails on a diode of their own (doc/failures.md, Pump amplifiers
+and the PFD's reset pulse) it gives -18.7% at tt, -18.8% at ss and -10.9% at ff (pfdcp runs on
+commit bff14e2), a change that was not aimed at this row. None of the attempts below was adopted;
+their figures are those recorded in doc/failures.md (Pump power-up); a figure given here without a
+corner has none named there either.
 
 ## Attempt 1: more current into the slow nodes
 
