@@ -60,9 +60,9 @@ Cw_bitb bitb vss {cwire*cspread}
 * five-transistor ota, out rises with inp - inm; k Iu in the tail, n fins an input
 .subckt chargepump_ota vdd vss inp inm out nt k=2 n=1
 Nt t nt vss vss nmos_lvt nfin={4*k} l=20n       ; twin of the tail diode, about 60 mV of vdsat where an 800 nm sink needs 230 mV
-N1 d1 inp t vss nmos_slvt nfin={n} l=40n        ; slvt; fewer fins raise t, which the tail needs at the window's low end and n2 cannot afford at its top
+N1 d1 inp t vss nmos_slvt nfin={n} l=40n        ; slvt; more fins raise t, which the tail needs at the window's low end and n2 cannot afford at its top
 N2 out inm t vss nmos_slvt nfin={n} l=40n
-Np1 d1 d1 vdd vdd pmos_slvt nfin={k} l=40n       ; slvt at 0.5 Iu a fin holds d1 about 100 mV above n1's saturation at the window top
+Np1 d1 d1 vdd vdd pmos_slvt nfin={k} l=40n       ; slvt at 0.5 Iu a fin leaves n1 at least 64 mV above saturation at the window top
 Np2 out d1 vdd vdd pmos_slvt nfin={k} l=40n
 Cw_t t vss {cwire*cspread}
 Cw_d1 d1 vss {cwire*cspread}
@@ -103,7 +103,7 @@ Cc pb cz {500f*cspread}                         ; with the ota's gm, a loop that
 Rz cz vrep {2.7k*rspread}                       ; 1/gm of the fixed replica units: no right-half-plane zero
 
 * dump node follower
-xad vdd vss vctrl vdump vdump nt chargepump_ota k=16 n=16  ; its output follows its input, so 1 Iu a fin costs the top nothing
+xad vdd vss vctrl vdump vdump nt chargepump_ota k=16 n=16  ; 0.5 Iu a fin; n2 drains into its own gate, so wider inputs cost the window top nothing
 Cdump vdump vss {500f*cspread}                  ; holds the dump node through a pump pulse
 
 * code bits
