@@ -319,7 +319,7 @@ def main():
         note(f"regulator pole at the K = {ratio} load: {tau[ratio] * 1e12:.1f} ps; "
              f"the law's frequency there is off by {100 * check[ratio]:+.2f}%")
     treset = float(np.mean(widths))
-    note(f"pfd reset pulse at lock: {treset * 1e12:.1f} ps (up and down, {np.min(widths) * 1e12:.1f} to "
+    note(f"pfd reset pulse at lock: {treset * 1e12:.1f} ps (both switches of the largest leg on, {np.min(widths) * 1e12:.1f} to "
          f"{np.max(widths) * 1e12:.1f} ps)")
 
     # every model run below takes Iu, the reset pulse and the filter from this table

@@ -310,16 +310,26 @@ def lock_deck(c, code, vc1, window_segment, cycles, stop):
         f"vhold vc1 vss {vc1:.6f}",
         ".options method=trap {solver}",
         ld.control(None, f"tran 1p {stop:.4e} 0 {{step}}",
-                   ["v(up)", "v(dn)", "v(ref)"] + [f"i(vsup_{n})" for n in PUMP_SUPPLIES], "lock.txt"),
+                   ["v(up)", "v(dn)", "v(ref)", *largest_leg_gates(code)]
+                   + [f"i(vsup_{n})" for n in PUMP_SUPPLIES], "lock.txt"),
     ])
     return spicerun.deck("zaptile model fit: phase detector and pump at lock", body, c)
+
+
+def largest_leg_gates(code):
+    """The gates of the up and down switches of the pump leg that the code's highest bit sets."""
+    if not 1 <= code <= 127:
+        raise ValueError(f"pump code {code} is outside 1 to 127")
+    bit = int(code).bit_length() - 1
+    return [f"v(xcp.ub{bit})", f"v(xcp.d{bit})"]
 
 
 def run_lock(c, code, vc1, window_segment, cycles=2):
     stop = 1.0e-9 + cycles / FREF
     folder = c["dir"] / "pump_lock"
     log = run_with_retries(lock_deck(c, code, vc1, window_segment, cycles, stop), "pump_lock", folder)
-    wave = spicerun.read_wrdata(folder / "lock.txt", ["up", "dn", "ref"] + [f"i_{n}" for n in PUMP_SUPPLIES])
+    wave = spicerun.read_wrdata(folder / "lock.txt",
+                                ["up", "dn", "ref", "ub", "d"] + [f"i_{n}" for n in PUMP_SUPPLIES])
     spicerun.reached_end(wave["time"], stop)
     return wave, stop, ld.cpu_seconds(log)
 

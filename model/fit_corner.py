@@ -1,9 +1,15 @@
 """Model parameters of one corner from its block runs: band laws and table, band choice and pump
 trim as the logic makes them, and the PFD's reset pulse."""
 
+import sys
+from pathlib import Path
+
 import numpy as np
 
-import fit_osc
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import fit_osc  # noqa: E402
+from pfdcp_measure import overlap_width  # noqa: E402
 
 FREF = 250e6
 TAPS = (0.42, 0.50, 0.58, 0.66, 0.74)
@@ -151,31 +157,17 @@ def filter_values(freq, vctrl, vc1, vtune):
     return {"r1": tau1 / c1, "c1": c1, "c2": c2, "r2": tau2 / c3, "c3": c3}
 
 
-def pulse_widths(time, wave, level, start=0.0):
-    """Width of every whole high pulse of wave after start."""
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    above = wave > level
-    rises = np.nonzero(~above[:-1] & above[1:])[0]
-    falls = np.nonzero(above[:-1] & ~above[1:])[0]
-
-    def at(k):
-        return time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k])
-
-    widths = []
-    for r in rises:
-        later = falls[falls > r]
-        if len(later) and at(r) >= start:
-            widths.append(at(later[0]) - at(r))
+def reset_pulses(wave, level, start, period=1 / FREF):
+    """The PFD's reset pulse as the pump sees it: the time for which both switches of the code's
+    largest leg conduct (gates ub and d), one a reference period from start on, in a run of the
+    phase detector and pump at lock whose edges arrive together."""
+    time = np.asarray(wave["time"], dtype=float)
+    windows = np.arange(start, time[-1] - period / 2, period)
+    widths = [overlap_width(time, wave["ub"], wave["d"], level, a, min(a + period, time[-1]))
+              for a in windows]
     if not widths:
-        raise FitError("no whole pulse")
+        raise FitError("no reference period after start")
     return np.array(widths)
-
-
-def reset_pulses(wave, level, start):
-    """Widths of the PFD's reset pulses after start: every whole high pulse of up and of dn in a
-    run of the phase detector and pump at lock, whose edges arrive together."""
-    return np.concatenate([pulse_widths(wave["time"], wave[side], level, start) for side in ("up", "dn")])
 
 
 def filter_text(filt):

@@ -126,28 +126,43 @@ def test_walk_stays_in_a_band_that_still_brackets_the_target():
             assert 12 <= code <= 127
 
 
-def test_pulse_widths_of_known_pulses():
-    t = np.arange(0, 10e-9, 1e-12)
-    wave = np.zeros_like(t)
-    for start, width in ((1e-9, 80e-12), (5e-9, 120e-12)):
-        wave[(t >= start) & (t < start + width)] = 0.7
-    widths = fc.pulse_widths(t, wave, 0.35)
-    assert widths == pytest.approx([80e-12, 120e-12], abs=2e-12)
-    assert fc.pulse_widths(t, wave, 0.35, start=2e-9) == pytest.approx([120e-12], abs=2e-12)
-    with pytest.raises(fc.FitError):
-        fc.pulse_widths(t, np.zeros_like(t), 0.35)
+def gate_pulses(t, pulses, high):
+    """A gate resting at 0.7 V (high false) or 0 V, with pulses to the other rail."""
+    wave = np.full_like(t, 0.0 if high else 0.7)
+    for start, width in pulses:
+        wave[(t >= start) & (t < start + width)] = 0.7 if high else 0.0
+    return wave
 
 
-def test_reset_pulses_take_up_then_dn_after_start():
-    t = np.arange(0, 10e-9, 1e-12)
-    wave = {"time": t, "up": np.zeros_like(t), "dn": np.zeros_like(t)}
-    for side, start, width in (("up", 1e-9, 60e-12), ("up", 5e-9, 80e-12), ("dn", 5e-9, 95e-12)):
-        wave[side][(t >= start) & (t < start + width)] = 0.7
-    assert fc.reset_pulses(wave, 0.35, 2e-9) == pytest.approx([80e-12, 95e-12], abs=2e-12)
-    with pytest.raises(fc.FitError):
-        fc.reset_pulses(wave, 0.35, 6e-9)
+def test_reset_pulses_are_the_switch_overlap_of_each_period():
+    t = np.arange(0, 9e-9, 1e-12)
+    # up switch on 1.00 to 1.09 and 5.00 to 5.08 ns, down switch 1.02 to 1.10 and 5.03 to 5.12 ns
+    wave = {"time": t, "ub": gate_pulses(t, [(1.00e-9, 90e-12), (5.00e-9, 80e-12)], high=False),
+            "d": gate_pulses(t, [(1.02e-9, 80e-12), (5.03e-9, 90e-12)], high=True)}
+    assert fc.reset_pulses(wave, 0.35, 0.5e-9) == pytest.approx([70e-12, 50e-12], abs=2e-12)
+    assert fc.reset_pulses(wave, 0.35, 3e-9) == pytest.approx([50e-12], abs=2e-12)
+
+
+def test_reset_pulses_refuse_swapped_gates_and_missing_ones():
+    t = np.arange(0, 9e-9, 1e-12)
+    ub = gate_pulses(t, [(5.00e-9, 80e-12)], high=False)
+    d = gate_pulses(t, [(5.03e-9, 90e-12)], high=True)
+    with pytest.raises(measure.MeasureError):
+        fc.reset_pulses({"time": t, "ub": d, "d": ub}, 0.35, 3e-9)
     with pytest.raises(KeyError):
-        fc.reset_pulses({"time": t, "up": wave["up"]}, 0.35, 0.0)
+        fc.reset_pulses({"time": t, "ub": ub}, 0.35, 3e-9)
+    with pytest.raises(fc.FitError):
+        fc.reset_pulses({"time": t, "ub": ub, "d": d}, 0.35, 8.9e-9)
+
+
+def test_lock_run_records_the_largest_leg_of_the_code():
+    assert mb.largest_leg_gates(127) == ["v(xcp.ub6)", "v(xcp.d6)"]
+    assert mb.largest_leg_gates(64) == ["v(xcp.ub6)", "v(xcp.d6)"]
+    assert mb.largest_leg_gates(63) == ["v(xcp.ub5)", "v(xcp.d5)"]
+    assert mb.largest_leg_gates(1) == ["v(xcp.ub0)", "v(xcp.d0)"]
+    for code in (0, 128):
+        with pytest.raises(ValueError):
+            mb.largest_leg_gates(code)
 
 
 def test_filter_text_in_ohm_and_pf():
