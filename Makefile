@@ -127,3 +127,18 @@ $(SIGN_CORNERS:%=loop-signs-%): loop-signs-%:
 	@test -n "$$(find $(LOOP_SIGNS)/$* -name loop.json 2>/dev/null)" || \
 	  { echo "loop-signs: the loop bench did not finish at $*, see $(LOOP_SIGNS)/$*.log" >&2; exit 1; }
 	@grep -h 'edge errors\|model_error_pct\|correction_ok\|cpu by stage' $(LOOP_SIGNS)/$*/spec/loop/$*/command.log
+
+FMAX_CORNERS = tt ss ff
+
+.PHONY: divider-fmax $(FMAX_CORNERS:%=divider-fmax-%)
+
+# highest input frequency at which K = 13 divides right, from 13.2 GHz up to a failing point, a
+# corner a target so that `make -j3 divider-fmax` runs them side by side; WLOAD=1 sets the
+# prescaler's wire-load factor for the run (its subcircuit's default of 2 otherwise)
+divider-fmax: $(FMAX_CORNERS:%=divider-fmax-%)
+
+$(FMAX_CORNERS:%=divider-fmax-%): divider-fmax-%:
+	mkdir -p $(SWEEPS)
+	DIVIDER_SEARCH=fmax DIVIDER_WLOAD=$(WLOAD) signoff sim $(CONFIG) divider --corner $* \
+	  --out $(SWEEPS)/divider-fmax$(if $(WLOAD),-w$(WLOAD))-$* > $(SWEEPS)/divider-fmax$(if $(WLOAD),-w$(WLOAD))-$*.log 2>&1 || true
+	@grep -h 'K = 13 passes\|fails at\|s cpu' $(SWEEPS)/divider-fmax$(if $(WLOAD),-w$(WLOAD))-$*/spec/divider/$*/command.log

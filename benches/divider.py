@@ -6,7 +6,9 @@ the low bounds (0.5, then 1.0 GHz); a bound is tried only when the one before it
 change follows the one before once that has been captured, and the low-bound run repeats the
 fast run's power-up and slows the clock just before an fb edge.
 DIVIDER_SEARCH=full bisects 12 to 20 and 0.5 to 1.0 GHz, confirms every ratio at the top, sweeps
-the reload at 12 GHz and adds the supply power at 6 GHz.
+the reload at 12 GHz and adds the supply power at 6 GHz. DIVIDER_SEARCH=fmax finds the highest
+input frequency at which K = 13 divides right, from 13.2 GHz up to a failing point, to 0.1 GHz.
+DIVIDER_WLOAD sets the prescaler's wire-load factor (its subcircuit's default otherwise).
 """
 
 import os
@@ -22,8 +24,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import spicerun  # noqa: E402
 from measure import MeasureError, crossings  # noqa: E402
-from divider_measure import (aligned_switch, first_passing, highest_passing, lowest_passing,  # noqa: E402
-                              period_counts, segment_faults, sequence_faults)
+from divider_measure import (aligned_switch, bracket_upward, first_passing, highest_passing,  # noqa: E402
+                              lowest_passing, period_counts, segment_faults, sequence_faults)
 
 DRIVER = "INVx1_ASAP7_75t_R"
 SOURCE_OHM = 1000
@@ -66,6 +68,8 @@ ALIGN_LAG_S = 0.25e-9
 FMAX_LOW, FMAX_HIGH, FMAX_STEP = 12.0, 20.0, 0.25
 FMIN_LOW, FMIN_HIGH, FMIN_STEP = 0.5, 1.0, 0.25
 FMAX_BOUNDS = (13.2, 12.0)
+# upward search: the step doubles after each pass, then bisection to the resolution
+SPEED_START, SPEED_STEP, SPEED_RESOLUTION, SPEED_LIMIT = 13.2, 0.8, 0.1, 40.0
 FMIN_BOUNDS = (0.5, 1.0)
 # the bound checks judge one period a ratio. Steps of 6 ps and more stop ngspice (timestep too
 # small) within the first nanosecond, so a slow run of every ratio is out of reach.
@@ -172,7 +176,7 @@ def deck_text(c, clock, schedule, tstop, out, step):
         "xbuf vdd vss ck_in clk_out ck6 outbuf",
         f"cclk clk_out vss {CLOCK_LOAD:.3e}",
         "* divider",
-        "xpsc vdd_div vss ck6 mc pre prescaler",
+        "xpsc vdd_div vss ck6 mc pre prescaler" + (f" wload={c['wload']:g}" if c.get("wload") else ""),
         "xcnt vdd_div vss pre p2 p1 p0 s1 s0 ld mc fb counters",
         f"xfbl vss vdd fb fb_load {DRIVER}",
         "cw_fb_load fb_load vss {cwire*cspread}",
@@ -335,8 +339,23 @@ def power(c):
     return float(np.trapezoid(current, t[window]) / (t[window][-1] - t[window][0]) * c["vdd"])
 
 
+def wire_load():
+    """The prescaler's wire-load factor from DIVIDER_WLOAD, or None for its subcircuit's default."""
+    text = os.environ.get("DIVIDER_WLOAD", "").strip()
+    if not text:
+        return None
+    try:
+        factor = float(text)
+    except ValueError:
+        raise ValueError(f"DIVIDER_WLOAD is {text!r}, not a number") from None
+    if not (np.isfinite(factor) and factor > 0):
+        raise ValueError(f"DIVIDER_WLOAD is {text!r}, not a positive factor")
+    return factor
+
+
 def main():
     c = spicerun.corner()
+    c["wload"] = wire_load()
     started = time.time()
 
     def screen(freq):
@@ -409,26 +428,36 @@ def main():
         return fmin
 
     search = os.environ.get("DIVIDER_SEARCH", "bounds")
-    if search not in ("bounds", "full"):
-        raise ValueError(f"DIVIDER_SEARCH is {search!r}, not bounds or full")
-    if search == "bounds":
-        fmax, (torn, cases), power_up = top_bounds()
-        fmin = bottom_bounds(power_up)
-        power_w = None
+    if search not in ("bounds", "full", "fmax"):
+        raise ValueError(f"DIVIDER_SEARCH is {search!r}, not bounds, full or fmax")
+    if c["wload"]:
+        print(f"divider bench: prescaler wire-load factor {c['wload']:g}", file=sys.stderr)
+    if search == "fmax":
+        found = bracket_upward(screen, SPEED_START, SPEED_STEP, SPEED_RESOLUTION, SPEED_LIMIT)
+        if found is None:
+            raise MeasureError(f"the divider fails at {SPEED_START} GHz")
+        print(f"divider bench: K = 13 passes at {found[0]:.2f} GHz and fails at {found[1]:.2f} GHz",
+              file=sys.stderr)
+        spicerun.figure("fmax_ghz", found[0])
+        spicerun.figure("fmax_fail_ghz", found[1])
     else:
-        with ThreadPoolExecutor(spicerun.workers(WORKERS)) as pool:
-            jobs = [pool.submit(job) for job in (bottom, top, lambda: reload_sweep(c), lambda: power(c))]
-            fmin, fmax, (torn, cases), power_w = [job.result() for job in jobs]
+        if search == "bounds":
+            fmax, (torn, cases), power_up = top_bounds()
+            fmin = bottom_bounds(power_up)
+            power_w = None
+        else:
+            with ThreadPoolExecutor(spicerun.workers(WORKERS)) as pool:
+                jobs = [pool.submit(job) for job in (bottom, top, lambda: reload_sweep(c), lambda: power(c))]
+                fmin, fmax, (torn, cases), power_w = [job.result() for job in jobs]
+        spicerun.figure("fmax_ghz", fmax)
+        spicerun.figure("fmin_ghz", fmin)
+        spicerun.figure("torn_loads", torn)
+        spicerun.figure("reload_cases", cases)
+        if power_w is not None:
+            spicerun.figure("power_uw", power_w * 1e6)
 
-    spicerun.figure("fmax_ghz", fmax)
-    spicerun.figure("fmin_ghz", fmin)
-    spicerun.figure("torn_loads", torn)
-    spicerun.figure("reload_cases", cases)
-    if power_w is not None:
-        spicerun.figure("power_uw", power_w * 1e6)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time()
     print(f"divider bench: {cpu:.0f} s cpu, {time.time() - started:.0f} s wall", file=sys.stderr)
-
 
 if __name__ == "__main__":
     try:

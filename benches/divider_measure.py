@@ -189,6 +189,42 @@ def lowest_passing(passes, low, high, step, max_steps=12):
     return good
 
 
+def bracket_upward(passes, start, step, resolution, limit):
+    """Highest value from start up where passes holds, with the failing value just above it.
+
+    Trials lie on a grid of resolution from start. The trial rises by step, doubled after each
+    pass, until one fails, and the last pass and that failure are then bisected until they are
+    one resolution apart. Returns (highest pass, lowest fail), or None when start fails. A pass
+    at limit raises, because no failure brackets it. The search assumes one boundary.
+    """
+    values = (start, step, resolution, limit)
+    if not all(np.isfinite(values)) or not (0 < resolution <= step) or limit < start + step:
+        raise MeasureError(f"bad upward search: start {start}, step {step}, resolution {resolution}, limit {limit}")
+
+    def value(index):
+        return round(start + index * resolution, 6)
+
+    if not passes(value(0)):
+        return None
+    top = int(np.floor((limit - start) / resolution + 1e-9))
+    good, jump = 0, max(1, int(round(step / resolution)))
+    while True:
+        trial = min(good + jump, top)
+        if not passes(value(trial)):
+            bad = trial
+            break
+        if trial == top:
+            raise MeasureError(f"still passes at {value(top)}, the top of the search")
+        good, jump = trial, 2 * jump
+    while bad - good > 1:
+        middle = (good + bad) // 2
+        if passes(value(middle)):
+            good = middle
+        else:
+            bad = middle
+    return value(good), value(bad)
+
+
 def first_passing(passes, values):
     """The first of values, in the order given, where passes holds; None when none does."""
     values = list(values)

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 from measure import MeasureError  # noqa: E402
-from divider_measure import (aligned_switch, first_passing, highest_passing, lowest_passing,  # noqa: E402
+from divider_measure import (aligned_switch, bracket_upward, first_passing, highest_passing, lowest_passing,  # noqa: E402
                              period_counts, segment_faults, sequence_faults)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -247,6 +247,78 @@ def test_first_passing_none_and_empty():
     assert first_passing(lambda f: False, [13.2, 12.0]) is None
     with pytest.raises(MeasureError):
         first_passing(lambda f: True, [])
+
+
+@pytest.mark.parametrize("edge, found", [(16.37, (16.3, 16.4)), (13.25, (13.2, 13.3)), (14.0, (14.0, 14.1))])
+def test_bracket_upward_finds_the_edge(edge, found):
+    calls = []
+
+    def passes(f):
+        calls.append(f)
+        return f <= edge + 1e-9
+
+    assert bracket_upward(passes, 13.2, 0.8, 0.1, 40.0) == pytest.approx(found)
+    assert calls[:2] == pytest.approx([13.2, 14.0])
+    assert len(calls) <= 10
+
+
+def test_bracket_upward_goes_past_the_old_top():
+    tried = []
+
+    def passes(f):
+        tried.append(f)
+        return f < 27.05
+
+    assert bracket_upward(passes, 13.2, 0.8, 0.1, 40.0) == pytest.approx((27.0, 27.1))
+    assert max(tried) > 20.0
+    assert tried[:4] == pytest.approx([13.2, 14.0, 15.6, 18.8])
+
+
+def test_bracket_upward_start_fails_or_never_fails():
+    assert bracket_upward(lambda f: False, 13.2, 0.8, 0.1, 40.0) is None
+    with pytest.raises(MeasureError):
+        bracket_upward(lambda f: True, 13.2, 0.8, 0.1, 40.0)
+    tried = []
+    with pytest.raises(MeasureError):
+        bracket_upward(lambda f: tried.append(f) or True, 13.2, 0.8, 0.1, 16.0)
+    assert tried[-1] == pytest.approx(16.0)
+
+
+@pytest.mark.parametrize("start, step, resolution, limit", [
+    (13.2, 0.8, 0.0, 40.0), (13.2, 0.1, 0.8, 40.0), (13.2, 0.8, 0.1, 13.5),
+    (float("nan"), 0.8, 0.1, 40.0), (13.2, 0.8, -0.1, 40.0)])
+def test_bracket_upward_garbled_bounds_fail(start, step, resolution, limit):
+    with pytest.raises(MeasureError):
+        bracket_upward(lambda f: True, start, step, resolution, limit)
+
+
+@pytest.mark.parametrize("text, factor", [("", None), ("1", 1.0), (" 2 ", 2.0), ("1.5", 1.5)])
+def test_wire_load_factor(monkeypatch, text, factor):
+    import divider
+
+    monkeypatch.setenv("DIVIDER_WLOAD", text)
+    assert divider.wire_load() == factor
+
+
+@pytest.mark.parametrize("text", ["two", "0", "-1", "nan"])
+def test_garbled_wire_load_factor_fails(monkeypatch, text):
+    import divider
+
+    monkeypatch.setenv("DIVIDER_WLOAD", text)
+    with pytest.raises(ValueError):
+        divider.wire_load()
+
+
+def test_deck_sets_the_wire_load_only_when_asked():
+    import divider
+
+    c = {"vdd": 0.7}
+    schedule = divider.Schedule(13)
+    rises = divider.clock_edges(13.2e9, 2e-9)
+    plain = divider.deck_text(c, rises, schedule, 2e-9, "wave.txt", 4e-12)
+    assert "xpsc vdd_div vss ck6 mc pre prescaler\n" in plain
+    c["wload"] = 1.0
+    assert "xpsc vdd_div vss ck6 mc pre prescaler wload=1\n" in divider.deck_text(c, rises, schedule, 2e-9, "wave.txt", 4e-12)
 
 
 def test_schedule_keeps_the_ld_protocol_and_the_load_spacing():
