@@ -31,9 +31,9 @@ Cw_qb qb vss {wload*cwire*cspread}
 * node y = nor(xa, xb) is discharged by two nmos in parallel; qb = !(da & db)
 .subckt prescaler_nordff vdd vss ck da db qb wload=2
 * input latches, open while ck is low
-Np1 aa da vdd vdd pmos_lvt nfin=2 l=20n $ as in prescaler_dff
-Np2 xa ck aa vdd pmos_lvt nfin=2 l=20n $ as in prescaler_dff
-Nn1 xa da vss vss nmos_lvt nfin=1 l=20n $ as in prescaler_dff
+Np1 aa da vdd vdd pmos_lvt nfin=2 l=20n $ as np1 of prescaler_dff
+Np2 xa ck aa vdd pmos_lvt nfin=2 l=20n $ as np2 of prescaler_dff
+Nn1 xa da vss vss nmos_lvt nfin=1 l=20n $ as nn1 of prescaler_dff
 Np5 ab db vdd vdd pmos_lvt nfin=2 l=20n $ as np1
 Np6 xb ck ab vdd pmos_lvt nfin=2 l=20n $ as np2
 Nn6 xb db vss vss nmos_lvt nfin=1 l=20n $ as nn1
@@ -43,9 +43,9 @@ Nn2 y xa b vss nmos_lvt nfin=2 l=20n $ nor branch a, parallel with nn7
 Nn7 y xb b vss nmos_lvt nfin=2 l=20n $ nor branch b
 Nn3 b ck vss vss nmos_lvt nfin=3 l=20n $ shared foot, three fins to carry either branch without a series penalty
 * output latch
-Np4 qb y vdd vdd pmos_lvt nfin=2 l=20n $ as in prescaler_dff
-Nn4 qb ck c vss nmos_lvt nfin=2 l=20n $ as in prescaler_dff
-Nn5 c y vss vss nmos_lvt nfin=2 l=20n $ as in prescaler_dff
+Np4 qb y vdd vdd pmos_lvt nfin=2 l=20n $ as np4 of prescaler_dff
+Nn4 qb ck c vss nmos_lvt nfin=2 l=20n $ as nn4 of prescaler_dff
+Nn5 c y vss vss nmos_lvt nfin=2 l=20n $ as nn5 of prescaler_dff
 Cw_aa aa vss {wload*cwire*cspread}
 Cw_ab ab vss {wload*cwire*cspread}
 Cw_xa xa vss {wload*cwire*cspread}
