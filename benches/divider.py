@@ -69,7 +69,7 @@ FMAX_LOW, FMAX_HIGH, FMAX_STEP = 12.0, 20.0, 0.25
 FMIN_LOW, FMIN_HIGH, FMIN_STEP = 0.5, 1.0, 0.25
 FMAX_BOUNDS = (13.2, 12.0)
 # upward search: the step doubles after each pass, then bisection to the resolution
-SPEED_START, SPEED_STEP, SPEED_RESOLUTION, SPEED_LIMIT = 13.2, 0.8, 0.1, 40.0
+SPEED_START, SPEED_STEP, SPEED_RESOLUTION, SPEED_LIMIT = 13.2, 0.8, 0.1, 80.0
 FMIN_BOUNDS = (0.5, 1.0)
 # the bound checks judge one period a ratio. Steps of 6 ps and more stop ngspice (timestep too
 # small) within the first nanosecond, so a slow run of every ratio is out of reach.
