@@ -536,3 +536,16 @@ an entry says otherwise.
   logic's law through three tap counts is off by up to 1.2% (about 3 mV), so neither the circuit
   nor the logic can land vc1 within the millivolt that would pay. Not fixed: a preset that
   lands vc1 that close needs a finer DAC and a finer estimate of the lock voltage.
+
+## Divider speed search
+
+- **The upward search stopped at its own top.** With a top of 40 GHz, K = 13 still divided right
+  at 40 GHz at ff with the prescaler's wire-load factor at 1, and the search ended without a
+  failing point. The pass at 38 GHz held with a 0.5 ps largest step in place of 2.5 ps (same
+  counts, fb edges within 1.6 ps, deck of that run rerun by hand). Fix: the search reaches 80 GHz,
+  and a pass at its top still fails the run.
+- **`--at wload=1` cannot set the prescaler's factor.** signoff writes a parameter given with
+  `--at` as a global `.param` in the corner header, and in ngspice a subcircuit's own default
+  hides a global parameter of the same name (checked with a two-level deck). Fix: the divider
+  bench takes the factor from DIVIDER_WLOAD and passes it on the prescaler's instance; the loop
+  bench's runs at factor 1 were made from a copy of the tree whose subcircuit default is 1.
