@@ -339,6 +339,21 @@ def power(c):
     return float(np.trapezoid(current, t[window]) / (t[window][-1] - t[window][0]) * c["vdd"])
 
 
+def speed_search(screen):
+    """bracket_upward over the screen check from SPEED_START. A run whose fb edges cannot be
+    counted (too few, or out of order) did not divide, so it is a fail there and not an error;
+    a simulation that fails still stops the search."""
+
+    def divides(freq):
+        try:
+            return screen(freq)
+        except MeasureError as exc:
+            print(f"screen at {freq:.2f} GHz: {exc}; a fail", file=sys.stderr)
+            return False
+
+    return bracket_upward(divides, SPEED_START, SPEED_STEP, SPEED_RESOLUTION, SPEED_LIMIT)
+
+
 def wire_load():
     """The prescaler's wire-load factor from DIVIDER_WLOAD, or None for its subcircuit's default."""
     text = os.environ.get("DIVIDER_WLOAD", "").strip()
@@ -433,7 +448,7 @@ def main():
     if c["wload"]:
         print(f"divider bench: prescaler wire-load factor {c['wload']:g}", file=sys.stderr)
     if search == "fmax":
-        found = bracket_upward(screen, SPEED_START, SPEED_STEP, SPEED_RESOLUTION, SPEED_LIMIT)
+        found = speed_search(screen)
         if found is None:
             raise MeasureError(f"the divider fails at {SPEED_START} GHz")
         print(f"divider bench: K = 13 passes at {found[0]:.2f} GHz and fails at {found[1]:.2f} GHz",

@@ -292,6 +292,23 @@ def test_bracket_upward_garbled_bounds_fail(start, step, resolution, limit):
         bracket_upward(lambda f: True, start, step, resolution, limit)
 
 
+def test_speed_search_takes_uncountable_fb_as_a_fail():
+    import divider
+
+    def screen(f):
+        if f > 40.0:
+            raise MeasureError("1 fb edges within the input clock, no whole period")
+        return True
+
+    assert divider.speed_search(screen) == pytest.approx((40.0, 40.1))
+
+    def broken(f):
+        raise divider.spicerun.SimulationError("ngspice: timestep too small")
+
+    with pytest.raises(divider.spicerun.SimulationError):
+        divider.speed_search(broken)
+
+
 @pytest.mark.parametrize("text, factor", [("", None), ("1", 1.0), (" 2 ", 2.0), ("1.5", 1.5)])
 def test_wire_load_factor(monkeypatch, text, factor):
     import divider
