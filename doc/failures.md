@@ -549,3 +549,7 @@ an entry says otherwise.
   hides a global parameter of the same name (checked with a two-level deck). Fix: the divider
   bench takes the factor from DIVIDER_WLOAD and passes it on the prescaler's instance; the loop
   bench's runs at factor 1 were made from a copy of the tree whose subcircuit default is 1.
+- **A screen far above the bound stopped the search.** At 63.6 GHz (ff, factor 1) the divider gave
+  a single fb edge, the edge count raised an error, and the bench exited without a figure. Fix: in
+  the upward search a run whose fb edges cannot be counted is a fail at that frequency, while a
+  failed simulation still stops the bench.
