@@ -23,25 +23,32 @@ signoff sim signoff/zaptile.toml divider --corner ss --at temp=-40 --out build/c
 signoff sim signoff/zaptile.toml divider --corner ff --at temp=125 --at vdd=0.665 --out build/crossings/divider-ff-hot-low
 signoff sim signoff/zaptile.toml osc --corner ss --at rspread=0.8 --at cspread=0.9 --out build/crossings/osc-ss-passives
 signoff sim signoff/zaptile.toml osc --corner ff --at rspread=1.2 --at cspread=1.1 --out build/crossings/osc-ff-passives
+signoff sim signoff/zaptile.toml divider --corner ss --at rspread=0.8 --at cspread=0.9 --out build/crossings/divider-ss-passives
+signoff sim signoff/zaptile.toml divider --corner ff --at rspread=1.2 --at cspread=1.1 --out build/crossings/divider-ff-passives
 ```
 
 ## Results
 
 Wall time is that of the whole `signoff sim` command with two ngspice processes. The divider
-bench searches 12 to 20 GHz for its highest frequency and 0.5 to 1.0 GHz for its lowest, so
-20 and 0.5 GHz mean that it counts right over the whole search.
+was run in its default mode with the prescaler's doubled wire loads (`doc/prescaler-wire-load.md`),
+so 13.2 and 0.5 GHz mean that every ratio counts right at 13.2 GHz and K = 13 at 0.5 GHz. Its
+runs shared three cores with other simulations, so their wall times are long for their CPU time.
 
 | Bench | Crossing | Figures printed | Met | Missed | Wall time |
 |---|---|---|---|---|---|
 | osc | slow, cold | none, the bench stopped at its first step (see below) | none | all seven unmeasured (bench exited with 1) | 83 s |
 | osc | fast, hot, low supply | f_low 2.629 GHz, f_high 8.153 GHz, overlap 57.81%, f_reach 9.064 GHz, f_floor 2.028 GHz, duty 54.55%, Kvco 11.27 GHz/V | all seven | none | 474 s |
-| divider | slow, cold | fmax 20 GHz, fmin 0.5 GHz, torn loads 0, reload cases 10, power 15.02 uW | all five | none | 486 s |
-| divider | fast, hot, low supply | fmax 20 GHz, fmin 0.5 GHz, torn loads 0, reload cases 10, power 18.21 uW | all five | none | 463 s |
+| divider | slow, cold | fmax 13.2 GHz, fmin 0.5 GHz, torn loads 0, reload cases 12 (commit 3e5d428, 113 CPU s) | all five | none | 444 s |
+| divider | fast, hot, low supply | fmax 13.2 GHz, fmin 0.5 GHz, torn loads 0, reload cases 12 (commit 6b0943b, 105 CPU s) | all five | none | 257 s |
+| divider | slow against passives | fmax 13.2 GHz, fmin 0.5 GHz, torn loads 0, reload cases 12 (commit 9ed3053, 96 CPU s) | all five | none | 237 s |
+| divider | fast against passives | fmax 13.2 GHz, fmin 0.5 GHz, torn loads 0, reload cases 12 (commit 9ed3053, 164 CPU s) | all five | none | 385 s |
 | osc | slow against passives | f_low 2.261 GHz, f_high 7.807 GHz, overlap 78.93%, f_reach 8.55 GHz, f_floor 1.653 GHz, duty 55.57%, Kvco 14.66 GHz/V | six | osc_duty_high (55.57% against 55%) | 510 s |
 | osc | fast against passives | f_low 2.299 GHz, f_high 10.72 GHz, overlap 130.5%, f_reach 11.42 GHz, f_floor 1.174 GHz, duty 45.22%, Kvco 17.79 GHz/V | all seven | none | 655 s |
 
-The divider was not run against the passives. It has no resistor, and cspread reaches only its
-wire loads.
+The divider has no resistor, but cspread scales its wire loads, which the prescaler doubles, so
+it was run against the passives as well. Each divider run names its folder in the commands above.
+The earlier divider runs at the two crossings (bare schematic, whole search from 12 to 20 GHz)
+counted right at 20 GHz, the top of that search.
 
 ## Oscillator at ss, -40 C
 
@@ -116,5 +123,5 @@ With the resistors low, vreg now stays within 7.7 mV of vtune (41 to 73 mV befor
 come from the follower's bias current rather than from the ladder: the tail follows the cgm bias,
 1.56 times larger at rspread 0.8, and the mirror's diode then left its feedback device in triode at
 the window's top, while at light load the pass gate sat so near vdd that the mirror's output
-device left saturation. The crossings of the divider and the other crossings of the oscillator
-were not run again.
+device left saturation. The other crossings of the oscillator were not run again. The divider's
+four rows of the results table come from later runs with the prescaler's doubled wire loads.
