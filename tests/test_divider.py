@@ -338,6 +338,21 @@ def test_deck_sets_the_wire_load_only_when_asked():
     assert "xpsc vdd_div vss ck6 mc pre prescaler wload=1\n" in divider.deck_text(c, rises, schedule, 2e-9, "wave.txt", 4e-12)
 
 
+def test_clock_holds_its_last_level_to_the_end():
+    import divider
+
+    rises = divider.clock_edges(13.2e9, 1e-9)
+    text = divider.clock_pwl(rises, 0.7, 1e-9)
+    values = [float(v) for v in text[len("pwl(time, "):-1].split(",")]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times)
+    assert times[-1] == pytest.approx(1e-9)
+    assert levels[-1] == levels[-2]
+    assert set(levels) == {0.0, 0.7}
+    crossing = [t for t, a, b in zip(times[1:], levels, levels[1:]) if a < 0.35 <= b]
+    assert len(crossing) == np.sum(rises < 1e-9 - 10e-12)
+
+
 def test_schedule_keeps_the_ld_protocol_and_the_load_spacing():
     import divider
 

@@ -553,3 +553,12 @@ an entry says otherwise.
   a single fb edge, the edge count raised an error, and the bench exited without a figure. Fix: in
   the upward search a run whose fb edges cannot be counted is a fail at that frequency, while a
   failed simulation still stops the bench.
+- **The counters' lost count was the control sources, not the counters.** The deck of the
+  13.2 GHz run (tt, factor 1) with P, S and ld from behavioural sources again counted 131, 31 and
+  28 after the periods of 15. Probed, p2_src and p1_src ran off along their last ramp at 35 V/ns
+  (to -11.7 and +12.4 V within 340 ps) once the change to 21 had passed their last pwl point,
+  because a behavioural pwl goes on along its last segment where a pwl source holds its last
+  value (checked with a two-source deck). The shadow latches then captured those levels, and en
+  fell to -3.9 V. No hazard of the counters took part. Fix: the behavioural input clock, whose
+  last segment was also a ramp, now ends with a flat segment at the end time; the controls keep
+  their pwl sources.
