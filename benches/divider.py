@@ -170,7 +170,7 @@ def deck_text(c, clock, schedule, tstop, out, step):
         "* input clock: source, source resistance, kit inverter, output buffer",
         # a behavioural source sets no breakpoints; a pwl source's four a cycle each cut the time
         # step, which took about a third of the fast runs' CPU. The controls keep pwl sources,
-        # because with behavioural ones the counters lost count at the change from 15 to 21 (tt).
+        # which hold their last level where a behavioural pwl would run on along its last ramp.
         f"bck ck_src vss v = {clock_pwl(clock, c['vdd'], tstop)}",
         f"rck ck_src ck_a {SOURCE_OHM}",
         f"cck ck_a vss {SOURCE_FARAD:.3e}",
