@@ -561,4 +561,5 @@ an entry says otherwise.
   value (checked with a two-source deck). The shadow latches then captured those levels, and en
   fell to -3.9 V. No hazard of the counters took part. Fix: the behavioural input clock, whose
   last segment was also a ramp, now ends with a flat segment at the end time; the controls keep
-  their pwl sources.
+  their pwl sources. The divider bench at tt with that change (`build/runs/divider-w2-tt-hold`,
+  commit 3849b0f, 90 CPU s) printed the same periods, ld phases and figures as before it.
