@@ -156,8 +156,8 @@ def clock_pwl(rises, vdd, tstop):
                 break
             points.append((at - edge / 2, points[-1][1]))
             points.append((at + edge / 2, level))
-    # a behavioural pwl goes on along its last segment past its last point, so the level is held
-    # to tstop with a flat segment (a last ramp ran off to tens of volts)
+    # hold the level flat to tstop: a behavioural pwl goes on along its last segment past its
+    # last point
     points.append((tstop, points[-1][1]))
     return "pwl(time, " + ", ".join(f"{t:.6e}, {v:.4g}" for t, v in points) + ")"
 
