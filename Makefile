@@ -134,7 +134,8 @@ FMAX_CORNERS = tt ss ff
 
 # highest input frequency at which K = 13 divides right, from 13.2 GHz up to a failing point, a
 # corner a target so that `make -j3 divider-fmax` runs them side by side; WLOAD=1 sets the
-# prescaler's wire-load factor for the run (its subcircuit's default of 2 otherwise)
+# prescaler's wire-load factor for the run (its subcircuit's default of 2 otherwise). The low-bound
+# and reload rows get no value in this mode, so only the printed bound is read.
 divider-fmax: $(FMAX_CORNERS:%=divider-fmax-%)
 
 $(FMAX_CORNERS:%=divider-fmax-%): divider-fmax-%:
