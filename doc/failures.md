@@ -576,3 +576,30 @@ an entry says otherwise.
   NaN at every node under each of the bench's five solver settings, and the bench stopped with no
   figure (commit bff14e2). Seeds 2 to 5 ran, and the old pump ran all six seeds there. Not fixed:
   the case stands in signoff/pending (doc/crossings.md).
+
+## Divider speed search
+
+- **The upward search stopped at its own top.** With a top of 40 GHz, K = 13 still divided right
+  at 40 GHz at ff with the prescaler's wire-load factor at 1, and the search ended without a
+  failing point. The pass at 38 GHz held with a 0.5 ps largest step in place of 2.5 ps (same
+  counts, fb edges within 1.6 ps, deck of that run rerun by hand). Fix: the search reaches 80 GHz,
+  and a pass at its top still fails the run.
+- **`--at wload=1` cannot set the prescaler's factor.** signoff writes a parameter given with
+  `--at` as a global `.param` in the corner header, and in ngspice a subcircuit's own default
+  hides a global parameter of the same name (checked with a two-level deck). Fix: the divider
+  bench takes the factor from DIVIDER_WLOAD and passes it on the prescaler's instance; the loop
+  bench's runs at factor 1 were made from a copy of the tree whose subcircuit default is 1.
+- **A screen far above the bound stopped the search.** At 63.6 GHz (ff, factor 1) the divider gave
+  a single fb edge, the edge count raised an error, and the bench exited without a figure. Fix: in
+  the upward search a run whose fb edges cannot be counted is a fail at that frequency, while a
+  failed simulation still stops the bench.
+- **The counters' lost count was the control sources, not the counters.** The deck of the
+  13.2 GHz run (tt, factor 1) with P, S and ld from behavioural sources again counted 131, 31 and
+  28 after the periods of 15. Probed, p2_src and p1_src ran off along their last ramp at 35 V/ns
+  (to -11.7 and +12.4 V within 340 ps) once the change to 21 had passed their last pwl point,
+  because a behavioural pwl goes on along its last segment where a pwl source holds its last
+  value (checked with a two-source deck). The shadow latches then captured those levels, and en
+  fell to -3.9 V. No hazard of the counters took part. Fix: the behavioural input clock, whose
+  last segment was also a ramp, now ends with a flat segment at the end time; the controls keep
+  their pwl sources. The divider bench at tt with that change (`build/runs/divider-w2-tt-hold`,
+  commit 3849b0f, 90 CPU s) printed the same periods, ld phases and figures as before it.
