@@ -15,7 +15,9 @@ S_w and S_f the white and flicker drain-current noise of that stage at the cycle
 The rms jitter is sqrt(integral of S_phi over 10 kHz to 125 MHz) / (2 pi fout).
 """
 
+import json
 import resource
+import shutil
 import sys
 import time as clock
 import warnings
@@ -433,7 +435,7 @@ def edge_streams(wave, level, start, gap=0.0):
     return streams
 
 
-def kick_run(c, fit, folder, log):
+def kick_run(c, fit, folder, log, count=KICKS):
     fout = fit["ratio"] * FREF
     period = 1 / fout
     # the rising edges of ph, n2 and n1 are about a third of a cycle apart, so each node's kicks
@@ -441,7 +443,7 @@ def kick_run(c, fit, folder, log):
     nodes = len(RING_NODES)
     kicks = np.array([WARMUP + (k * KICK_SPACING + ((k // nodes) * 0.6180339887
                                                     + (k % nodes) * 2 / 3) % 1) * period
-                      for k in range(KICKS)])
+                      for k in range(count)])
     tstop = kicks[-1] + (KICK_SPACING + 1) * period
     step = period / STEPS_PER_CYCLE
     names = ["ph", "n1", "n2", "vreg", "iring", "ils"]
@@ -457,7 +459,7 @@ def kick_run(c, fit, folder, log):
     twin_streams = edge_streams(twin, vreg / 2, start, period / 8)
     kicked_streams = edge_streams(waves["kicks"], vreg / 2, start, period / 8)
     rises = twin_streams[0]
-    if len(rises) < KICKS * KICK_SPACING:
+    if len(rises) < count * KICK_SPACING:
         raise NoiseError(f"kick run: {len(rises)} rising edges at ph, the ring is not oscillating")
     measured = float((len(rises) - 1) / (rises[-1] - rises[0]))
     if abs(measured / fout - 1) > 0.1:
@@ -477,7 +479,7 @@ def kick_run(c, fit, folder, log):
         bias = [(float(np.interp(x, t, twin[driver])), float(np.interp(x, t, twin[label])),
                  float(np.interp(x, t, twin["vreg"]))) for x in when]
         nodes.append({"node": label, "phases": phases,
-                      "sensitivity": shifts[mine] / kick_charges(KICKS)[mine],
+                      "sensitivity": shifts[mine] / kick_charges(count)[mine],
                       "bias": bias})
     window = (t >= first) & (t <= last)
     current = float(np.trapezoid(twin["iring"][window] + twin["ils"][window], t[window])
@@ -486,7 +488,7 @@ def kick_run(c, fit, folder, log):
         raise NoiseError(f"kick run: ring and shifter current {current:.3g} A is not positive")
     periods = np.diff(rises[rises > WARMUP])
     log.append(f"kick run: ring at {measured / 1e9:.4f} GHz (band {fit['band']}, vc1 "
-               f"{fit['v_lock']:.4f} V, vreg {vreg:.4f} V), {KICKS} kicks of "
+               f"{fit['v_lock']:.4f} V, vreg {vreg:.4f} V), {count} kicks of "
                f"+-{KICK_CHARGE * 1e18:.0f} aC over its three nodes against an unkicked twin, "
                f"{STEPS_PER_CYCLE} trap steps a cycle")
     log.append(f"kick run: edge shift per kick {1e15 * shifts.min():.0f} to {1e15 * shifts.max():.0f} fs; "
@@ -529,17 +531,58 @@ def ring_source(c, fit, kick, folder, log):
     return s_free, s_white
 
 
+# operating point kept beside a budget's runs
+
+CORNER_KEYS = ("name", "process", "vdd", "temp", "rspread", "cspread", "cwire")
+FIT_KEYS = ("law", "v_lock", "code", "ratio", "tau", "iu", "filter", "rspread", "cspread", "band", "reset_s")
+
+
+def save_operating_point(c, fit, folder):
+    """The corner's settings, its header and netlist, and the fit, copied into folder, so that
+    the ring's sensitivity can be taken again later at exactly this operating point."""
+    folder = Path(folder)
+    for key in ("header", "netlist"):
+        shutil.copyfile(c[key], folder / f"corner_{key}.sp")
+    point = {"corner": {k: c[k] for k in CORNER_KEYS}, "fit": {k: fit[k] for k in FIT_KEYS}}
+    (folder / "operating_point.json").write_text(json.dumps(point, indent=1, default=float))
+
+
+def load_operating_point(folder):
+    """(c, fit) from a folder that save_operating_point wrote; c["dir"] is that folder."""
+    folder = Path(folder)
+    path = folder / "operating_point.json"
+    if not path.is_file():
+        raise NoiseError(f"no operating point in {folder}; run the model bench at the corner first")
+    try:
+        point = json.loads(path.read_text())
+        c = {k: point["corner"][k] for k in CORNER_KEYS}
+        fit = {k: point["fit"][k] for k in FIT_KEYS}
+    except (ValueError, KeyError, TypeError) as exc:
+        raise NoiseError(f"{path}: unreadable operating point ({exc})") from exc
+    numbers = [c[k] for k in CORNER_KEYS[2:]] + [fit[k] for k in ("v_lock", "tau", "iu", "reset_s")]
+    numbers += list(fit["law"].values()) + list(fit["filter"].values())
+    if not all(isinstance(x, (int, float)) and np.isfinite(x) for x in numbers):
+        raise NoiseError(f"{path}: a setting of the corner or the fit is not a finite number")
+    for key in ("header", "netlist"):
+        c[key] = folder / f"corner_{key}.sp"
+        if not c[key].is_file():
+            raise NoiseError(f"no {key} copy {c[key]}")
+    c["dir"] = folder
+    return c, fit
+
+
 def budget(c, folder, fit):
     """Jitter budget at the corner c (spicerun.corner()) from the fit at 6.0 GHz; runs its own
     decks in folder. Returns rj_ps, by_source (ps), density (offsets and S_phi by source),
     cpu_s and log."""
     began = clock.process_time()
     children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    for key in ("law", "v_lock", "code", "ratio", "tau", "iu", "filter", "rspread", "cspread", "band", "reset_s"):
+    for key in FIT_KEYS:
         if key not in fit:
             raise NoiseError(f"the fit carries no {key}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    save_operating_point(c, fit, folder)
     fout = fit["ratio"] * FREF
     log = [f"noise budget at {c['name']}, {fout / 1e9:.2f} GHz (K = {fit['ratio']}), "
            f"code {fit['code']}: every jitter figure is an estimate",

@@ -190,6 +190,14 @@ class Stop(Exception):
     pass
 
 
+def stated_corner(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.sp").write_text("* corner header\n")
+    (folder / "cells.sp").write_text(".subckt ring_stage vreg vss in out\n.ends\n")
+    return {"name": "tt", "process": "tt", "vdd": 0.7, "temp": 25.0, "rspread": 1.0, "cspread": 1.0,
+            "cwire": 0.15e-15, "dir": folder, "header": folder / "header.sp", "netlist": folder / "cells.sp"}
+
+
 @pytest.mark.parametrize("c2", [1.8e-12, 18e-12])
 def test_budget_shapes_with_the_fitted_filter(tmp_path, monkeypatch, c2):
     import linear
@@ -204,7 +212,7 @@ def test_budget_shapes_with_the_fitted_filter(tmp_path, monkeypatch, c2):
 
     monkeypatch.setattr(nb, "kick_run", stop)
     with pytest.raises(Stop):
-        nb.budget({"name": "tt"}, tmp_path, fit)
+        nb.budget(stated_corner(tmp_path / "corner"), tmp_path / "noise", fit)
     fc, pm = linear.crossover(100e-6, 20e9, 24, fit["filter"], 80e-12)
     line = [x for x in seen["log"] if x.startswith("loop:")][0]
     assert f"fc {fc / 1e6:.2f} MHz, margin {pm:.1f} deg" in line
