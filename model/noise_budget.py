@@ -16,6 +16,7 @@ The rms jitter is sqrt(integral of S_phi over 10 kHz to 125 MHz) / (2 pi fout).
 """
 
 import json
+import os
 import resource
 import shutil
 import sys
@@ -435,13 +436,13 @@ def edge_streams(wave, level, start, gap=0.0):
     return streams
 
 
-def kick_run(c, fit, folder, log, count=KICKS):
+def kick_run(c, fit, folder, log, count=KICKS, offset=0.0):
     fout = fit["ratio"] * FREF
     period = 1 / fout
     # the rising edges of ph, n2 and n1 are about a third of a cycle apart, so each node's kicks
-    # step through its own cycle by the golden ratio
+    # step through its own cycle by the golden ratio; offset (cycles) moves every kick alike
     nodes = len(RING_NODES)
-    kicks = np.array([WARMUP + (k * KICK_SPACING + ((k // nodes) * 0.6180339887
+    kicks = np.array([WARMUP + (k * KICK_SPACING + ((k // nodes) * 0.6180339887 + offset
                                                     + (k % nodes) * 2 / 3) % 1) * period
                       for k in range(count)])
     tstop = kicks[-1] + (KICK_SPACING + 1) * period
@@ -543,6 +544,11 @@ def save_operating_point(c, fit, folder):
     folder = Path(folder)
     for key in ("header", "netlist"):
         shutil.copyfile(c[key], folder / f"corner_{key}.sp")
+    # signoff points ngspice at its start-up file (OSDI library, one thread) through this variable
+    init = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    if os.environ.get("SPICE_USERINIT_DIR") and init.is_file():
+        (folder / "spiceinit").mkdir(exist_ok=True)
+        shutil.copyfile(init, folder / "spiceinit" / ".spiceinit")
     point = {"corner": {k: c[k] for k in CORNER_KEYS}, "fit": {k: fit[k] for k in FIT_KEYS}}
     (folder / "operating_point.json").write_text(json.dumps(point, indent=1, default=float))
 
@@ -567,6 +573,9 @@ def load_operating_point(folder):
         c[key] = folder / f"corner_{key}.sp"
         if not c[key].is_file():
             raise NoiseError(f"no {key} copy {c[key]}")
+    c["init"] = folder / "spiceinit"
+    if not (c["init"] / ".spiceinit").is_file():
+        raise NoiseError(f"no copy of ngspice's start-up file in {c['init']}")
     c["dir"] = folder
     return c, fit
 
@@ -665,3 +674,111 @@ def plot(result, png_path):
     fig.tight_layout()
     fig.savefig(png_path)
     plt.close(fig)
+
+
+# kick count study
+
+def ring_share(folder, out, count, offset=0.0):
+    """The ring's share of the jitter (ps, estimate) at the operating point kept in folder, from
+    count kicks, its runs in out. The CPU time counts this process and its ngspice runs, so a job
+    must have its worker process to itself."""
+    began = clock.process_time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    c, fit = load_operating_point(folder)
+    os.environ["SPICE_USERINIT_DIR"] = str(c["init"].resolve())
+    log = []
+    kick = kick_run(c, fit, out, log, count, offset)
+    s_free, _ = ring_source(c, fit, kick, out, log)
+    _, vco_gain, _, _ = shaping(OFFSETS, fit, fit["filter"])
+    ring_ps = 1e12 * rms_jitter(OFFSETS, s_free * vco_gain, fit["ratio"] * FREF)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (clock.process_time() - began + after.ru_utime + after.ru_stime
+           - before.ru_utime - before.ru_stime)
+    return {"corner": c["name"], "count": count, "offset": offset, "ring_ps": ring_ps,
+            "isf_rms": [float(np.sqrt(np.mean(node["sensitivity"] ** 2))) for node in kick["nodes"]],
+            "freq": kick["freq"], "cpu_s": cpu, "log": log}
+
+
+def enough_kicks(shares, limit=0.05):
+    """The smallest count N whose doubled count moves the ring's share by under limit at every
+    corner, or None. shares: {corner: {count: ring share}}."""
+    if not shares:
+        raise NoiseError("no ring shares to compare")
+    counts = None
+    for corner, by_count in shares.items():
+        values = list(by_count.values())
+        if not all(isinstance(v, (int, float)) and np.isfinite(v) and v > 0 for v in values):
+            raise NoiseError(f"{corner}: a ring share is not a positive number")
+        counts = set(by_count) if counts is None else counts & set(by_count)
+    for count in sorted(counts):
+        if 2 * count in counts and all(abs(by_count[2 * count] / by_count[count] - 1) < limit
+                                       for by_count in shares.values()):
+            return count
+    return None
+
+
+def kick_study(folders, counts, out, offsets=(0.0,)):
+    """The ring's share from every count of kicks at the operating point of every folder, run
+    side by side on the cores this process may use. Returns the results, the table and the
+    count found enough (or None)."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    out = Path(out)
+    corners = [load_operating_point(folder)[0]["name"] for folder in folders]
+    if len(set(corners)) < len(corners):
+        raise NoiseError(f"two operating points of one corner: {corners}")
+    if any(n < 6 or n % len(RING_NODES) for n in counts):
+        raise NoiseError(f"kick counts {counts}: each must be a multiple of {len(RING_NODES)}, 6 or more")
+    jobs = [(folder, out / (f"{corner}-{n}" + (f"-{offset:g}" if offset else "")), n, offset)
+            for n in sorted(set(counts), reverse=True) for offset in offsets
+            for folder, corner in zip(folders, corners)]
+    with ProcessPoolExecutor(spicerun.workers(len(jobs))) as pool:
+        results = list(pool.map(ring_share, *zip(*jobs)))
+
+    lines = ["corner  kicks  offset  ring ps  doubled from  isf rms ph n1 n2 (ks/C)  ring GHz  cpu s"]
+    shares = {}
+    for corner in corners:
+        mine = sorted((r for r in results if r["corner"] == corner), key=lambda r: (r["offset"], r["count"]))
+        for r in mine:
+            half = [x for x in mine if x["offset"] == r["offset"] and 2 * x["count"] == r["count"]]
+            moved = f"{100 * (r['ring_ps'] / half[0]['ring_ps'] - 1):+6.1f}%" if half else "      "
+            lines.append(f"{corner:6s} {r['count']:6d} {r['offset']:7.3f} {r['ring_ps']:8.3f}  {moved:>12s}  "
+                         + " ".join(f"{1e-3 * v:6.2f}" for v in r["isf_rms"])
+                         + f"{'':6s} {r['freq'] / 1e9:8.4f} {r['cpu_s']:6.1f}")
+            if r["offset"] == offsets[0]:
+                shares.setdefault(corner, {})[r["count"]] = r["ring_ps"]
+    found = enough_kicks(shares)
+    lines.append(f"enough kicks (doubling moves the ring's share by under 5% at {', '.join(corners)}): "
+                 + (str(found) if found else "none of the counts run"))
+    lines.append(f"cpu s in all: {sum(r['cpu_s'] for r in results):.0f}; every figure is an estimate")
+    return results, lines, found
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="the ring's share of the jitter against the kick count")
+    parser.add_argument("folders", nargs="+", type=Path,
+                        help="noise folders of model bench runs, which keep the corner and its fit")
+    parser.add_argument("--kicks", nargs="+", type=int, required=True)
+    parser.add_argument("--offsets", nargs="+", type=float, default=[0.0])
+    parser.add_argument("--out", type=Path, required=True)
+    args = parser.parse_args(argv)
+    try:
+        results, lines, _ = kick_study(args.folders, args.kicks, args.out, args.offsets)
+    except (NoiseError, spicerun.SimulationError, MeasureError) as exc:
+        print(f"isf kicks: {exc}", file=sys.stderr)
+        return 1
+    args.out.mkdir(parents=True, exist_ok=True)
+    (args.out / "kicks.txt").write_text("\n".join(lines) + "\n")
+    (args.out / "kicks.json").write_text(json.dumps(
+        [{k: v for k, v in r.items() if k != "log"} for r in results], indent=1, default=float))
+    for r in results:
+        for line in r["log"]:
+            print(f"{r['corner']} {r['count']}: {line}", file=sys.stderr)
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
