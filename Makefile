@@ -127,3 +127,25 @@ $(SIGN_CORNERS:%=loop-signs-%): loop-signs-%:
 	@test -n "$$(find $(LOOP_SIGNS)/$* -name loop.json 2>/dev/null)" || \
 	  { echo "loop-signs: the loop bench did not finish at $*, see $(LOOP_SIGNS)/$*.log" >&2; exit 1; }
 	@grep -h 'edge errors\|model_error_pct\|correction_ok\|cpu by stage' $(LOOP_SIGNS)/$*/spec/loop/$*/command.log
+
+ISF_KICKS = build/isf-kicks
+ISF_CORNERS = tt ss
+KICK_COUNTS = 21 42 84 168
+KICK_OFFSETS = 0
+
+.PHONY: isf-kicks
+
+# the ring's share of the jitter from each kick count at tt and ss, every count at the operating
+# point that one model bench run fitted at that corner; the model bench runs once a corner and is
+# kept, so that a second study with other counts reuses the same fit
+isf-kicks: $(ISF_CORNERS:%=$(ISF_KICKS)/model-%.done)
+	$(PYTHON) model/noise_budget.py --kicks $(KICK_COUNTS) --offsets $(KICK_OFFSETS) --out $(ISF_KICKS)/study \
+	  $(foreach c,$(ISF_CORNERS),$(ISF_KICKS)/model-$(c)/spec/model/$(c)/noise) 2> $(ISF_KICKS)/study.log
+
+$(ISF_KICKS)/model-%.done:
+	rm -rf $(ISF_KICKS)/model-$*
+	mkdir -p $(ISF_KICKS)
+	signoff sim $(CONFIG) model --corner $* --out $(ISF_KICKS)/model-$* > $(ISF_KICKS)/model-$*.log 2>&1 || true
+	@test -f $(ISF_KICKS)/model-$*/spec/model/$*/noise/operating_point.json || \
+	  { echo "isf-kicks: the model bench kept no operating point at $*, see $(ISF_KICKS)/model-$*.log" >&2; exit 1; }
+	touch $@

@@ -256,3 +256,81 @@ def test_runts_from_a_kick_on_a_transition_are_dropped():
                                                                          len(clean[1]) + 1]
     for a, b in zip(nb.edge_streams(wave, 0.0, 0.2, 0.1), clean):
         assert a == pytest.approx(b, abs=0.02)
+
+
+def test_enough_kicks_is_the_first_count_that_doubling_leaves_within_five_percent():
+    shares = {"tt": {21: 3.33, 42: 3.00, 84: 2.95, 168: 2.96},
+              "ss": {21: 3.58, 42: 3.40, 84: 3.30, 168: 3.31}}
+    assert nb.enough_kicks(shares) == 42
+    # a corner that still moves holds the count up, whichever corner it is
+    for slow in ("tt", "ss"):
+        moved = {k: dict(v) for k, v in shares.items()}
+        moved[slow][84] = moved[slow][42] * 1.06
+        moved[slow][168] = moved[slow][84] * 0.98
+        assert nb.enough_kicks(moved) == 84
+    # a rise counts as a fall does
+    assert nb.enough_kicks({"tt": {21: 2.0, 42: 2.2, 84: 2.25}}) == 42
+    assert nb.enough_kicks({"tt": {21: 2.2, 42: 2.0, 84: 1.96}}) == 42
+    assert nb.enough_kicks({"tt": {21: 2.0, 42: 2.2, 84: 2.5}}) is None
+    # only counts run at every corner are compared
+    assert nb.enough_kicks({"tt": {21: 3.0, 42: 3.05}, "ss": {42: 3.0, 84: 3.05}}) is None
+
+
+def test_enough_kicks_refuses_garbled_shares():
+    with pytest.raises(nb.NoiseError):
+        nb.enough_kicks({})
+    for bad in (np.nan, -1.0, 0.0, "3.1", None):
+        with pytest.raises(nb.NoiseError):
+            nb.enough_kicks({"tt": {21: 3.0, 42: bad}})
+
+
+def kept_point(tmp_path, monkeypatch):
+    corner = stated_corner(tmp_path / "corner")
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    fit = dict(type_two_fit(), band=4, reset_s=80e-12)
+    folder = tmp_path / "noise"
+    folder.mkdir()
+    nb.save_operating_point(corner, fit, folder)
+    return corner, fit, folder
+
+
+def test_operating_point_comes_back_as_it_was_kept(tmp_path, monkeypatch):
+    corner, fit, folder = kept_point(tmp_path, monkeypatch)
+    c, back = nb.load_operating_point(folder)
+    assert back == fit
+    assert {k: c[k] for k in nb.CORNER_KEYS} == {k: corner[k] for k in nb.CORNER_KEYS}
+    assert c["netlist"].read_text() == corner["netlist"].read_text()
+    assert c["dir"] == folder and (c["init"] / ".spiceinit").is_file()
+
+
+def test_missing_or_garbled_operating_point_fails(tmp_path, monkeypatch):
+    with pytest.raises(nb.NoiseError, match="no operating point"):
+        nb.load_operating_point(tmp_path)
+    _, _, folder = kept_point(tmp_path, monkeypatch)
+    path = folder / "operating_point.json"
+    kept = path.read_text()
+    path.write_text(kept.replace('"v_lock": 0.4', '"v_lock": NaN'))
+    with pytest.raises(nb.NoiseError, match="finite"):
+        nb.load_operating_point(folder)
+    path.write_text(kept.replace('"band"', '"bend"'))
+    with pytest.raises(nb.NoiseError, match="unreadable"):
+        nb.load_operating_point(folder)
+    path.write_text(kept[:len(kept) // 2])
+    with pytest.raises(nb.NoiseError, match="unreadable"):
+        nb.load_operating_point(folder)
+    path.write_text(kept)
+    (folder / "spiceinit" / ".spiceinit").unlink()
+    with pytest.raises(nb.NoiseError, match="start-up"):
+        nb.load_operating_point(folder)
+
+
+def test_kick_study_refuses_counts_that_do_not_cover_the_three_nodes(tmp_path, monkeypatch):
+    _, _, folder = kept_point(tmp_path, monkeypatch)
+    for counts in ([21, 40], [3, 6]):
+        with pytest.raises(nb.NoiseError, match="multiple"):
+            nb.kick_study([folder], counts, tmp_path / "study")
+    with pytest.raises(nb.NoiseError, match="two operating points"):
+        nb.kick_study([folder, folder], [21, 42], tmp_path / "study")
