@@ -42,7 +42,9 @@ OFFSETS = np.logspace(np.log10(F_LOW), np.log10(F_HIGH), 401)
 
 # each ring node, the net that drives it, and its name in the transient
 RING_NODES = (("ph", "n2", "ph"), ("n1", "ph", "xring.n1"), ("n2", "n1", "xring.n2"))
-KICKS = 21
+# 28 kicks a node: 168 moved the ring's share by 1.1% at tt and 0.3% at ss against 84, while 21 read
+# it 12% low at tt and the sparse kicks missed the ISF's peaks (make isf-kicks)
+KICKS = 84
 KICK_SPACING = 3
 KICK_CHARGE = 200e-18
 KICK_WIDTH = 2e-12
