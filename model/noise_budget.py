@@ -462,7 +462,9 @@ def kick_run(c, fit, folder, log, count=KICKS, offset=0.0):
     twin_streams = edge_streams(twin, vreg / 2, start, period / 8)
     kicked_streams = edge_streams(waves["kicks"], vreg / 2, start, period / 8)
     rises = twin_streams[0]
-    if len(rises) < count * KICK_SPACING:
+    # a ring a few percent slow has fewer edges than the kicks' nominal span, so only a ring at
+    # half speed or less is refused here; the frequency check below is the tight one
+    if len(rises) < count * KICK_SPACING / 2:
         raise NoiseError(f"kick run: {len(rises)} rising edges at ph, the ring is not oscillating")
     measured = float((len(rises) - 1) / (rises[-1] - rises[0]))
     if abs(measured / fout - 1) > 0.1:

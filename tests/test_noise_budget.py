@@ -334,3 +334,36 @@ def test_kick_study_refuses_counts_that_do_not_cover_the_three_nodes(tmp_path, m
             nb.kick_study([folder], counts, tmp_path / "study")
     with pytest.raises(nb.NoiseError, match="two operating points"):
         nb.kick_study([folder, folder], [21, 42], tmp_path / "study")
+
+
+def ring_waves(monkeypatch, speed):
+    """kick_run on stated waveforms: a ring at speed times 6.0 GHz, the same in the kicked run as
+    in its twin, in place of ngspice."""
+    def waves(path, names):
+        t = np.arange(0, 43.8e-9, 0.25e-12)
+        theta = 2 * np.pi * speed * 6e9 * t
+        shape = lambda x: 0.2 * (1 + np.tanh(5 * np.sin(x)))
+        return {"time": t, "ph": shape(theta), "n1": shape(theta - 4 * np.pi / 3),
+                "n2": shape(theta - 2 * np.pi / 3), "vreg": np.full(len(t), 0.4),
+                "iring": np.full(len(t), 60e-6), "ils": np.full(len(t), 5e-6)}
+
+    monkeypatch.setattr(nb.spicerun, "run", lambda *args: "")
+    monkeypatch.setattr(nb.spicerun, "read_wrdata", waves)
+    monkeypatch.setattr(nb.spicerun, "reached_end", lambda *args: None)
+
+
+@pytest.mark.parametrize("speed", [0.97, 1.03])
+def test_kick_run_takes_a_ring_a_few_percent_off(tmp_path, monkeypatch, speed):
+    ring_waves(monkeypatch, speed)
+    fit = dict(type_two_fit(), band=4)
+    kick = nb.kick_run(stated_corner(tmp_path), fit, tmp_path, [], count=84)
+    assert kick["freq"] == pytest.approx(speed * 6e9, rel=1e-3)
+    assert [len(node["phases"]) for node in kick["nodes"]] == [28, 28, 28]
+    assert np.all(np.concatenate([node["sensitivity"] for node in kick["nodes"]]) == pytest.approx(0, abs=1e-3))
+
+
+@pytest.mark.parametrize("speed, reason", [(0.0, "not oscillating"), (0.85, "not near")])
+def test_kick_run_refuses_a_stopped_or_far_off_ring(tmp_path, monkeypatch, speed, reason):
+    ring_waves(monkeypatch, speed)
+    with pytest.raises(nb.NoiseError, match=reason):
+        nb.kick_run(stated_corner(tmp_path), dict(type_two_fit(), band=4), tmp_path, [], count=84)

@@ -536,3 +536,16 @@ an entry says otherwise.
   logic's law through three tap counts is off by up to 1.2% (about 3 mV), so neither the circuit
   nor the logic can land vc1 within the millivolt that would pay. Not fixed: a preset that
   lands vc1 that close needs a finer DAC and a finer estimate of the lock voltage.
+
+## Kick count
+
+- **21 kicks read the ring's share about a tenth low.** With seven kicks a node, interpolated
+  linearly around the cycle, the kicks missed the peaks of the ring's ISF. At one fitted operating
+  point a corner (`make isf-kicks`, schematic) the ring's share rose from 3.33 to 3.76 ps at tt and
+  from 3.58 to 4.09 ps at ss between 21 and 84 kicks, and 168 kicks moved it by a further 1.1% and
+  0.3%. Fix: 84 kicks (28 a node) in the budget's one kick transient.
+- **A ring 3% slow failed the kick run at 84 kicks.** The run refused a ring with fewer rising edges
+  than the kicks' nominal span (three cycles a kick), which a ring 3% below 6.0 GHz does not reach
+  at 84 kicks (250 edges against 252), so a band law 3% off would have stopped the model bench.
+  Fix: only a ring under half the edges is refused as stopped, and the frequency check (within 10%
+  of 6.0 GHz) holds the rest.

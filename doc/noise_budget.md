@@ -19,8 +19,8 @@ pump code, Iu, filter, reset pulse and regulator pole that the model bench fits 
 
 The ring's sensitivity comes from one transient of the oscillator chain (bias, regulator, ring,
 level shifter, output buffer, with vc1 held at the lock point behind the loop filter) at 140 trap
-steps a cycle. 21 kicks of 200 aC, 2 ps wide, go to ph, n1 and n2 in turn, three cycles apart, and
-each kick lands at a different phase of its node's cycle. Every edge of the kicked run is compared
+steps a cycle. 84 kicks of 200 aC, 2 ps wide, go to ph, n1 and n2 in turn, three cycles apart, and
+each kick lands at a different phase of its node's cycle (28 a node, stepped by the golden ratio). Every edge of the kicked run is compared
 with the same edge of an unkicked twin run, so that a disturbance that both runs share, such as
 start-up drift or supply ripple, drops out. A kick's edge shift is the mean difference over the
 quiet stretch after it less that before it, one cycle after the kick. The kicks alternate in sign
@@ -67,8 +67,9 @@ PFD 0.5.
 
 ## Caveats
 
-Each node's sensitivity rests on 7 kicks, interpolated linearly around the cycle, and the ISF of a
-ring is peaked, so the ring's share depends on where the kicks land. In the run above the kicks
+The results above were taken with 21 kicks (7 a node), interpolated linearly around the cycle, and
+the ISF of a ring is peaked, so the ring's share depended on where the kicks landed (see the kick
+count below, which replaced them). In the run above the kicks
 gave 6.6 to 7.0 ks/C rms at tt, 6.7 to 7.2 at ss and 5.4 to 6.1 at ff. The CI run on commit 54481f9 gave
 4.03, 4.04 and 3.32 ps in all at tt, ss and ff. In an earlier CI run (commit b874e7a), with band laws that differed by up to 3% (the band sweep's order has changed
 since), the tt kicks gave 3.0 to 4.7 ks/C and the tt total 2.89 ps, and ss and ff gave 4.14 and
