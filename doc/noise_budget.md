@@ -84,3 +84,60 @@ under 0.2 mV of ringing after a 10 mV step (osc bench), so its `.noise` is taken
 operating point.
 
 The figures above use the regulator pole that the model bench fits at the corner.
+
+## Kick count
+
+The kick count was set by `make isf-kicks`. It keeps one model bench run at tt and one at ss (the
+fit, the corner's header and netlist, kept in the run's `noise` folder as `operating_point.json`)
+and takes the ring's share of the jitter from 21, 42, 84 and 168 kicks at that same operating
+point, with the same kick run, stage `.noise` and loop shaping as the budget. The kick phases are
+nested, so that 2N kicks hold the N kicks' phases and N more between them. Each count runs in its
+own folder, one ngspice thread a run, in a pool sized by the cores the target may use. The count
+is enough when doubling it moves the ring's share by under 5% at tt and at ss.
+
+The table is the run on commit 88778a9 (`build/isf-kicks/study`), at the operating points of the
+model bench runs at tt and ss on commit 0109ca9 (`build/isf-kicks/model-tt`, `model-ss`), on one
+core. Figures are estimates in ps rms from transistor `.noise` and the ISF (schematic).
+
+| kicks | ring, tt | change | ring, ss | change | CPU s, tt | CPU s, ss |
+|---|---|---|---|---|---|---|
+| 21 | 3.333 | | 3.575 | | 38 | 36 |
+| 42 | 3.680 | +10.4% | 3.734 | +4.4% | 68 | 71 |
+| 84 | 3.760 | +2.2% | 4.091 | +9.6% | 133 | 134 |
+| 168 | 3.800 | +1.1% | 4.102 | +0.3% | 259 | 249 |
+
+84 kicks (28 a node) is the first count that doubling moves by under 5% at both corners, and the
+budget now takes 84. The share converges from below, because sparse kicks miss the peaks of the
+ISF between them. The rms of the measured sensitivities, averaged over the three nodes, rose from
+7.0 to 7.8 ks/C at tt and from 7.3 to 8.0 ks/C at ss between 21 and 84 kicks.
+
+Where the kicks land was tested by moving every kick by a quarter and by half a cycle of its node
+(`--offsets 0.25 0.5`, the same operating points, `build/isf-kicks/offsets`, commit 0d29023).
+
+| kicks | tt at offset 0, 0.25, 0.5 | spread | ss at offset 0, 0.25, 0.5 | spread |
+|---|---|---|---|---|
+| 21 | 3.333, 3.648, 3.180 | 14% | 3.575, 3.493, 3.708 | 6% |
+| 84 | 3.760, 3.831, 3.829 | 1.9% | 4.091, 4.055, 4.119 | 1.6% |
+
+A band law 3% off moves the lock voltage that the budget holds, so the ring in the kick run runs
+3% away from 6.0 GHz. This was tested once outside the bench at tt, with the operating point's
+v_lock moved to where a law 3% fast or 3% slow would put it (0.4063 and 0.4224 V against 0.4140 V,
+`build/isf-kicks/law`, commit 4c44642).
+
+| kicks | law 3% fast, ring at 5.82 GHz | fitted law, ring at 5.98 to 6.00 GHz | law 3% slow, ring at 6.16 GHz |
+|---|---|---|---|
+| 21 | 3.652 | 3.333 | 3.427 |
+| 84 | 3.953 | 3.760 | 3.666 |
+
+At 84 kicks the share follows the lock voltage in order, 5.1% up and 2.5% down, because the ring
+is then taken at another vreg and speed. At 21 kicks the same runs move by up to 10% in no order,
+because the kick phases land elsewhere in the cycle. The run-to-run movement of about 1 ps noted
+under the caveats came mainly from the sparse kicks. A band law 3% off still moves the ring's share
+by up to 5%, and that is an error of the fit, not of the ISF.
+
+The model bench at 84 kicks (commit 0d29023 at tt, commit 4c44642 at ss, schematic, one core,
+`build/runs/model-tt` and `model-ss`) gives the ring 3.760 ps and a total of 4.272 ps at tt, and
+4.091 and 4.499 ps at ss, the same ring figures as the study. The noise budget took 138 and 130
+CPU s and the whole bench 454 and 376 CPU s, against 39 and 37 s and 376 and 280 s at 21 kicks on
+commit 0109ca9, within the bench's 550 s. The kick transient and its twin are each 44 ns long and
+take nearly all of the budget's time.
