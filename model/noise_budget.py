@@ -567,12 +567,14 @@ def load_operating_point(folder):
         point = json.loads(path.read_text())
         c = {k: point["corner"][k] for k in CORNER_KEYS}
         fit = {k: point["fit"][k] for k in FIT_KEYS}
-    except (ValueError, KeyError, TypeError) as exc:
+        numbers = [c[k] for k in CORNER_KEYS[2:]] + [fit[k] for k in ("v_lock", "tau", "iu", "reset_s")]
+        numbers += list(fit["law"].values()) + list(fit["filter"].values())
+    except (ValueError, KeyError, TypeError, AttributeError) as exc:
         raise NoiseError(f"{path}: unreadable operating point ({exc})") from exc
-    numbers = [c[k] for k in CORNER_KEYS[2:]] + [fit[k] for k in ("v_lock", "tau", "iu", "reset_s")]
-    numbers += list(fit["law"].values()) + list(fit["filter"].values())
     if not all(isinstance(x, (int, float)) and np.isfinite(x) for x in numbers):
         raise NoiseError(f"{path}: a setting of the corner or the fit is not a finite number")
+    if not all(isinstance(fit[k], int) and fit[k] >= 0 for k in ("band", "code", "ratio")):
+        raise NoiseError(f"{path}: band, code and ratio must be whole numbers")
     for key in ("header", "netlist"):
         c[key] = folder / f"corner_{key}.sp"
         if not c[key].is_file():

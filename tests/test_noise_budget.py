@@ -321,6 +321,12 @@ def test_missing_or_garbled_operating_point_fails(tmp_path, monkeypatch):
     path.write_text(kept[:len(kept) // 2])
     with pytest.raises(nb.NoiseError, match="unreadable"):
         nb.load_operating_point(folder)
+    path.write_text(kept.replace('"law": {', '"law": 3, "old_law": {'))
+    with pytest.raises(nb.NoiseError, match="unreadable"):
+        nb.load_operating_point(folder)
+    path.write_text(kept.replace('"band": 4', '"band": 4.5'))
+    with pytest.raises(nb.NoiseError, match="whole"):
+        nb.load_operating_point(folder)
     path.write_text(kept)
     (folder / "spiceinit" / ".spiceinit").unlink()
     with pytest.raises(nb.NoiseError, match="start-up"):
