@@ -95,9 +95,9 @@ nested, so that 2N kicks hold the N kicks' phases and N more between them. Each 
 own folder, one ngspice thread a run, in a pool sized by the cores the target may use. The count
 is enough when doubling it moves the ring's share by under 5% at tt and at ss.
 
-The table is the run on commit 88778a9 (`build/isf-kicks/study`), at the operating points of the
-model bench runs at tt and ss on commit 0109ca9 (`build/isf-kicks/model-tt`, `model-ss`), on one
-core. Figures are estimates in ps rms from transistor `.noise` and the ISF (schematic).
+The table below comes from the run on commit 88778a9 (`build/isf-kicks/study`), at the operating
+points of the model bench runs at tt and ss on commit 0109ca9 (`build/isf-kicks/model-tt`,
+`model-ss`), on one core while other jobs ran on the machine's other cores. Figures are estimates in ps rms from transistor `.noise` and the ISF (schematic).
 
 | kicks | ring, tt | change | ring, ss | change | CPU s, tt | CPU s, ss |
 |---|---|---|---|---|---|---|
@@ -135,9 +135,18 @@ because the kick phases land elsewhere in the cycle. The run-to-run movement of 
 under the caveats came mainly from the sparse kicks. A band law 3% off still moves the ring's share
 by up to 5%, and that is an error of the fit, not of the ISF.
 
-The model bench at 84 kicks (commit 0d29023 at tt, commit 4c44642 at ss, schematic, one core,
-`build/runs/model-tt` and `model-ss`) gives the ring 3.760 ps and a total of 4.272 ps at tt, and
-4.091 and 4.499 ps at ss, the same ring figures as the study. The noise budget took 138 and 130
-CPU s and the whole bench 454 and 376 CPU s, against 39 and 37 s and 376 and 280 s at 21 kicks on
-commit 0109ca9, within the bench's 550 s. The kick transient and its twin are each 44 ns long and
-take nearly all of the budget's time.
+The model bench at 84 kicks was run once at each corner on one core (schematic, run folders
+`build/runs/model-tt`, `model-ss` and `model-ff`). At tt and ss it gives the same ring figures as
+the study.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| commit | 0d29023 | 4c44642 | a9b1357 |
+| ring (ps, estimate) | 3.760 | 4.091 | 2.822 |
+| total (ps, estimate) | 4.272 | 4.499 | 3.389 |
+| noise budget CPU s, 84 kicks | 138 | 130 | 148 |
+| model bench CPU s, 84 kicks | 454 | 376 | 431 |
+| model bench CPU s, 21 kicks (commit 0109ca9) | 376 | 280 | not run |
+
+The kick transient and its unkicked twin are each 44 ns long and take nearly all of the budget's
+time. The bench stays within its 550 CPU s a corner.
