@@ -97,7 +97,8 @@ is enough when doubling it moves the ring's share by under 5% at tt and at ss.
 
 The table below comes from the run on commit 88778a9 (`build/isf-kicks/study`), at the operating
 points of the model bench runs at tt and ss on commit 0109ca9 (`build/isf-kicks/model-tt`,
-`model-ss`), on one core while other jobs ran on the machine's other cores. Figures are estimates in ps rms from transistor `.noise` and the ISF (schematic).
+`model-ss`), on one core while other jobs ran on the machine's other cores. Figures are estimates
+in ps rms from transistor `.noise` and the ISF (schematic).
 
 | kicks | ring, tt | change | ring, ss | change | CPU s, tt | CPU s, ss |
 |---|---|---|---|---|---|---|
