@@ -15,7 +15,10 @@ S_w and S_f the white and flicker drain-current noise of that stage at the cycle
 The rms jitter is sqrt(integral of S_phi over 10 kHz to 125 MHz) / (2 pi fout).
 """
 
+import json
+import os
 import resource
+import shutil
 import sys
 import time as clock
 import warnings
@@ -39,7 +42,9 @@ OFFSETS = np.logspace(np.log10(F_LOW), np.log10(F_HIGH), 401)
 
 # each ring node, the net that drives it, and its name in the transient
 RING_NODES = (("ph", "n2", "ph"), ("n1", "ph", "xring.n1"), ("n2", "n1", "xring.n2"))
-KICKS = 21
+# 28 kicks a node: 168 moved the ring's share by 1.1% at tt and 0.3% at ss against 84, while 21 read
+# it 12% low at tt and the sparse kicks missed the ISF's peaks (make isf-kicks)
+KICKS = 84
 KICK_SPACING = 3
 KICK_CHARGE = 200e-18
 KICK_WIDTH = 2e-12
@@ -433,15 +438,15 @@ def edge_streams(wave, level, start, gap=0.0):
     return streams
 
 
-def kick_run(c, fit, folder, log):
+def kick_run(c, fit, folder, log, count=KICKS, offset=0.0):
     fout = fit["ratio"] * FREF
     period = 1 / fout
     # the rising edges of ph, n2 and n1 are about a third of a cycle apart, so each node's kicks
-    # step through its own cycle by the golden ratio
+    # step through its own cycle by the golden ratio; offset (cycles) moves every kick alike
     nodes = len(RING_NODES)
-    kicks = np.array([WARMUP + (k * KICK_SPACING + ((k // nodes) * 0.6180339887
+    kicks = np.array([WARMUP + (k * KICK_SPACING + ((k // nodes) * 0.6180339887 + offset
                                                     + (k % nodes) * 2 / 3) % 1) * period
-                      for k in range(KICKS)])
+                      for k in range(count)])
     tstop = kicks[-1] + (KICK_SPACING + 1) * period
     step = period / STEPS_PER_CYCLE
     names = ["ph", "n1", "n2", "vreg", "iring", "ils"]
@@ -457,7 +462,9 @@ def kick_run(c, fit, folder, log):
     twin_streams = edge_streams(twin, vreg / 2, start, period / 8)
     kicked_streams = edge_streams(waves["kicks"], vreg / 2, start, period / 8)
     rises = twin_streams[0]
-    if len(rises) < KICKS * KICK_SPACING:
+    # a ring a few percent slow has fewer edges than the kicks' nominal span, so only a ring at
+    # half speed or less is refused here; the frequency check below is the tight one
+    if len(rises) < count * KICK_SPACING / 2:
         raise NoiseError(f"kick run: {len(rises)} rising edges at ph, the ring is not oscillating")
     measured = float((len(rises) - 1) / (rises[-1] - rises[0]))
     if abs(measured / fout - 1) > 0.1:
@@ -477,7 +484,7 @@ def kick_run(c, fit, folder, log):
         bias = [(float(np.interp(x, t, twin[driver])), float(np.interp(x, t, twin[label])),
                  float(np.interp(x, t, twin["vreg"]))) for x in when]
         nodes.append({"node": label, "phases": phases,
-                      "sensitivity": shifts[mine] / kick_charges(KICKS)[mine],
+                      "sensitivity": shifts[mine] / kick_charges(count)[mine],
                       "bias": bias})
     window = (t >= first) & (t <= last)
     current = float(np.trapezoid(twin["iring"][window] + twin["ils"][window], t[window])
@@ -486,7 +493,7 @@ def kick_run(c, fit, folder, log):
         raise NoiseError(f"kick run: ring and shifter current {current:.3g} A is not positive")
     periods = np.diff(rises[rises > WARMUP])
     log.append(f"kick run: ring at {measured / 1e9:.4f} GHz (band {fit['band']}, vc1 "
-               f"{fit['v_lock']:.4f} V, vreg {vreg:.4f} V), {KICKS} kicks of "
+               f"{fit['v_lock']:.4f} V, vreg {vreg:.4f} V), {count} kicks of "
                f"+-{KICK_CHARGE * 1e18:.0f} aC over its three nodes against an unkicked twin, "
                f"{STEPS_PER_CYCLE} trap steps a cycle")
     log.append(f"kick run: edge shift per kick {1e15 * shifts.min():.0f} to {1e15 * shifts.max():.0f} fs; "
@@ -529,17 +536,68 @@ def ring_source(c, fit, kick, folder, log):
     return s_free, s_white
 
 
+# operating point kept beside a budget's runs
+
+CORNER_KEYS = ("name", "process", "vdd", "temp", "rspread", "cspread", "cwire")
+FIT_KEYS = ("law", "v_lock", "code", "ratio", "tau", "iu", "filter", "rspread", "cspread", "band", "reset_s")
+
+
+def save_operating_point(c, fit, folder):
+    """The corner's settings, its header and netlist, and the fit, copied into folder, so that
+    the ring's sensitivity can be taken again later at exactly this operating point."""
+    folder = Path(folder)
+    for key in ("header", "netlist"):
+        shutil.copyfile(c[key], folder / f"corner_{key}.sp")
+    # signoff points ngspice at its start-up file (OSDI library, one thread) through this variable
+    init = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+    if os.environ.get("SPICE_USERINIT_DIR") and init.is_file():
+        (folder / "spiceinit").mkdir(exist_ok=True)
+        shutil.copyfile(init, folder / "spiceinit" / ".spiceinit")
+    point = {"corner": {k: c[k] for k in CORNER_KEYS}, "fit": {k: fit[k] for k in FIT_KEYS}}
+    (folder / "operating_point.json").write_text(json.dumps(point, indent=1, default=float))
+
+
+def load_operating_point(folder):
+    """(c, fit) from a folder that save_operating_point wrote; c["dir"] is that folder."""
+    folder = Path(folder)
+    path = folder / "operating_point.json"
+    if not path.is_file():
+        raise NoiseError(f"no operating point in {folder}; run the model bench at the corner first")
+    try:
+        point = json.loads(path.read_text())
+        c = {k: point["corner"][k] for k in CORNER_KEYS}
+        fit = {k: point["fit"][k] for k in FIT_KEYS}
+        numbers = [c[k] for k in CORNER_KEYS[2:]] + [fit[k] for k in ("v_lock", "tau", "iu", "reset_s")]
+        numbers += list(fit["law"].values()) + list(fit["filter"].values())
+    except (ValueError, KeyError, TypeError, AttributeError) as exc:
+        raise NoiseError(f"{path}: unreadable operating point ({exc})") from exc
+    if not all(isinstance(x, (int, float)) and np.isfinite(x) for x in numbers):
+        raise NoiseError(f"{path}: a setting of the corner or the fit is not a finite number")
+    if not all(isinstance(fit[k], int) and fit[k] >= 0 for k in ("band", "code", "ratio")):
+        raise NoiseError(f"{path}: band, code and ratio must be whole numbers")
+    for key in ("header", "netlist"):
+        c[key] = folder / f"corner_{key}.sp"
+        if not c[key].is_file():
+            raise NoiseError(f"no {key} copy {c[key]}")
+    c["init"] = folder / "spiceinit"
+    if not (c["init"] / ".spiceinit").is_file():
+        raise NoiseError(f"no copy of ngspice's start-up file in {c['init']}")
+    c["dir"] = folder
+    return c, fit
+
+
 def budget(c, folder, fit):
     """Jitter budget at the corner c (spicerun.corner()) from the fit at 6.0 GHz; runs its own
     decks in folder. Returns rj_ps, by_source (ps), density (offsets and S_phi by source),
     cpu_s and log."""
     began = clock.process_time()
     children = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    for key in ("law", "v_lock", "code", "ratio", "tau", "iu", "filter", "rspread", "cspread", "band", "reset_s"):
+    for key in FIT_KEYS:
         if key not in fit:
             raise NoiseError(f"the fit carries no {key}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    save_operating_point(c, fit, folder)
     fout = fit["ratio"] * FREF
     log = [f"noise budget at {c['name']}, {fout / 1e9:.2f} GHz (K = {fit['ratio']}), "
            f"code {fit['code']}: every jitter figure is an estimate",
@@ -622,3 +680,111 @@ def plot(result, png_path):
     fig.tight_layout()
     fig.savefig(png_path)
     plt.close(fig)
+
+
+# kick count study
+
+def ring_share(folder, out, count, offset=0.0):
+    """The ring's share of the jitter (ps, estimate) at the operating point kept in folder, from
+    count kicks, its runs in out. The CPU time counts this process and its ngspice runs, so a job
+    must have its worker process to itself."""
+    began = clock.process_time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    c, fit = load_operating_point(folder)
+    os.environ["SPICE_USERINIT_DIR"] = str(c["init"].resolve())
+    log = []
+    kick = kick_run(c, fit, out, log, count, offset)
+    s_free, _ = ring_source(c, fit, kick, out, log)
+    _, vco_gain, _, _ = shaping(OFFSETS, fit, fit["filter"])
+    ring_ps = 1e12 * rms_jitter(OFFSETS, s_free * vco_gain, fit["ratio"] * FREF)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (clock.process_time() - began + after.ru_utime + after.ru_stime
+           - before.ru_utime - before.ru_stime)
+    return {"corner": c["name"], "count": count, "offset": offset, "ring_ps": ring_ps,
+            "isf_rms": [float(np.sqrt(np.mean(node["sensitivity"] ** 2))) for node in kick["nodes"]],
+            "freq": kick["freq"], "cpu_s": cpu, "log": log}
+
+
+def enough_kicks(shares, limit=0.05):
+    """The smallest count N whose doubled count moves the ring's share by under limit at every
+    corner, or None. shares: {corner: {count: ring share}}."""
+    if not shares:
+        raise NoiseError("no ring shares to compare")
+    counts = None
+    for corner, by_count in shares.items():
+        values = list(by_count.values())
+        if not all(isinstance(v, (int, float)) and np.isfinite(v) and v > 0 for v in values):
+            raise NoiseError(f"{corner}: a ring share is not a positive number")
+        counts = set(by_count) if counts is None else counts & set(by_count)
+    for count in sorted(counts):
+        if 2 * count in counts and all(abs(by_count[2 * count] / by_count[count] - 1) < limit
+                                       for by_count in shares.values()):
+            return count
+    return None
+
+
+def kick_study(folders, counts, out, offsets=(0.0,)):
+    """The ring's share from every count of kicks at the operating point of every folder, run
+    side by side on the cores this process may use. Returns the results, the table and the
+    count found enough (or None)."""
+    from concurrent.futures import ProcessPoolExecutor
+
+    out = Path(out)
+    corners = [load_operating_point(folder)[0]["name"] for folder in folders]
+    if len(set(corners)) < len(corners):
+        raise NoiseError(f"two operating points of one corner: {corners}")
+    if any(n < 6 or n % len(RING_NODES) for n in counts):
+        raise NoiseError(f"kick counts {counts}: each must be a multiple of {len(RING_NODES)}, 6 or more")
+    jobs = [(folder, out / (f"{corner}-{n}" + (f"-{offset:g}" if offset else "")), n, offset)
+            for n in sorted(set(counts), reverse=True) for offset in offsets
+            for folder, corner in zip(folders, corners)]
+    with ProcessPoolExecutor(spicerun.workers(len(jobs))) as pool:
+        results = list(pool.map(ring_share, *zip(*jobs)))
+
+    lines = ["corner  kicks  offset  ring ps  doubled from  isf rms ph n1 n2 (ks/C)  ring GHz  cpu s"]
+    shares = {}
+    for corner in corners:
+        mine = sorted((r for r in results if r["corner"] == corner), key=lambda r: (r["offset"], r["count"]))
+        for r in mine:
+            half = [x for x in mine if x["offset"] == r["offset"] and 2 * x["count"] == r["count"]]
+            moved = f"{100 * (r['ring_ps'] / half[0]['ring_ps'] - 1):+6.1f}%" if half else "      "
+            lines.append(f"{corner:6s} {r['count']:6d} {r['offset']:7.3f} {r['ring_ps']:8.3f}  {moved:>12s}  "
+                         + " ".join(f"{1e-3 * v:6.2f}" for v in r["isf_rms"])
+                         + f"{'':6s} {r['freq'] / 1e9:8.4f} {r['cpu_s']:6.1f}")
+            if r["offset"] == offsets[0]:
+                shares.setdefault(corner, {})[r["count"]] = r["ring_ps"]
+    found = enough_kicks(shares)
+    lines.append(f"enough kicks (doubling moves the ring's share by under 5% at {', '.join(corners)}): "
+                 + (str(found) if found else "none of the counts run"))
+    lines.append(f"cpu s in all: {sum(r['cpu_s'] for r in results):.0f}; every figure is an estimate")
+    return results, lines, found
+
+
+def main(argv=None):
+    import argparse
+
+    parser = argparse.ArgumentParser(description="the ring's share of the jitter against the kick count")
+    parser.add_argument("folders", nargs="+", type=Path,
+                        help="noise folders of model bench runs, which keep the corner and its fit")
+    parser.add_argument("--kicks", nargs="+", type=int, required=True)
+    parser.add_argument("--offsets", nargs="+", type=float, default=[0.0])
+    parser.add_argument("--out", type=Path, required=True)
+    args = parser.parse_args(argv)
+    try:
+        results, lines, _ = kick_study(args.folders, args.kicks, args.out, args.offsets)
+    except (NoiseError, spicerun.SimulationError, MeasureError) as exc:
+        print(f"isf kicks: {exc}", file=sys.stderr)
+        return 1
+    args.out.mkdir(parents=True, exist_ok=True)
+    (args.out / "kicks.txt").write_text("\n".join(lines) + "\n")
+    (args.out / "kicks.json").write_text(json.dumps(
+        [{k: v for k, v in r.items() if k != "log"} for r in results], indent=1, default=float))
+    for r in results:
+        for line in r["log"]:
+            print(f"{r['corner']} {r['count']}: {line}", file=sys.stderr)
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

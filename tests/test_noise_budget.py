@@ -190,6 +190,14 @@ class Stop(Exception):
     pass
 
 
+def stated_corner(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.sp").write_text("* corner header\n")
+    (folder / "cells.sp").write_text(".subckt ring_stage vreg vss in out\n.ends\n")
+    return {"name": "tt", "process": "tt", "vdd": 0.7, "temp": 25.0, "rspread": 1.0, "cspread": 1.0,
+            "cwire": 0.15e-15, "dir": folder, "header": folder / "header.sp", "netlist": folder / "cells.sp"}
+
+
 @pytest.mark.parametrize("c2", [1.8e-12, 18e-12])
 def test_budget_shapes_with_the_fitted_filter(tmp_path, monkeypatch, c2):
     import linear
@@ -204,7 +212,7 @@ def test_budget_shapes_with_the_fitted_filter(tmp_path, monkeypatch, c2):
 
     monkeypatch.setattr(nb, "kick_run", stop)
     with pytest.raises(Stop):
-        nb.budget({"name": "tt"}, tmp_path, fit)
+        nb.budget(stated_corner(tmp_path / "corner"), tmp_path / "noise", fit)
     fc, pm = linear.crossover(100e-6, 20e9, 24, fit["filter"], 80e-12)
     line = [x for x in seen["log"] if x.startswith("loop:")][0]
     assert f"fc {fc / 1e6:.2f} MHz, margin {pm:.1f} deg" in line
@@ -248,3 +256,120 @@ def test_runts_from_a_kick_on_a_transition_are_dropped():
                                                                          len(clean[1]) + 1]
     for a, b in zip(nb.edge_streams(wave, 0.0, 0.2, 0.1), clean):
         assert a == pytest.approx(b, abs=0.02)
+
+
+def test_enough_kicks_is_the_first_count_that_doubling_leaves_within_five_percent():
+    shares = {"tt": {21: 3.33, 42: 3.00, 84: 2.95, 168: 2.96},
+              "ss": {21: 3.58, 42: 3.40, 84: 3.30, 168: 3.31}}
+    assert nb.enough_kicks(shares) == 42
+    # a corner that still moves holds the count up, whichever corner it is
+    for slow in ("tt", "ss"):
+        moved = {k: dict(v) for k, v in shares.items()}
+        moved[slow][84] = moved[slow][42] * 1.06
+        moved[slow][168] = moved[slow][84] * 0.98
+        assert nb.enough_kicks(moved) == 84
+    # a rise counts as a fall does
+    assert nb.enough_kicks({"tt": {21: 2.0, 42: 2.2, 84: 2.25}}) == 42
+    assert nb.enough_kicks({"tt": {21: 2.2, 42: 2.0, 84: 1.96}}) == 42
+    assert nb.enough_kicks({"tt": {21: 2.0, 42: 2.2, 84: 2.5}}) is None
+    # only counts run at every corner are compared
+    assert nb.enough_kicks({"tt": {21: 3.0, 42: 3.05}, "ss": {42: 3.0, 84: 3.05}}) is None
+
+
+def test_enough_kicks_refuses_garbled_shares():
+    with pytest.raises(nb.NoiseError):
+        nb.enough_kicks({})
+    for bad in (np.nan, -1.0, 0.0, "3.1", None):
+        with pytest.raises(nb.NoiseError):
+            nb.enough_kicks({"tt": {21: 3.0, 42: bad}})
+
+
+def kept_point(tmp_path, monkeypatch):
+    corner = stated_corner(tmp_path / "corner")
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("set num_threads=1\n")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    fit = dict(type_two_fit(), band=4, reset_s=80e-12)
+    folder = tmp_path / "noise"
+    folder.mkdir()
+    nb.save_operating_point(corner, fit, folder)
+    return corner, fit, folder
+
+
+def test_operating_point_comes_back_as_it_was_kept(tmp_path, monkeypatch):
+    corner, fit, folder = kept_point(tmp_path, monkeypatch)
+    c, back = nb.load_operating_point(folder)
+    assert back == fit
+    assert {k: c[k] for k in nb.CORNER_KEYS} == {k: corner[k] for k in nb.CORNER_KEYS}
+    assert c["netlist"].read_text() == corner["netlist"].read_text()
+    assert c["dir"] == folder and (c["init"] / ".spiceinit").is_file()
+
+
+def test_missing_or_garbled_operating_point_fails(tmp_path, monkeypatch):
+    with pytest.raises(nb.NoiseError, match="no operating point"):
+        nb.load_operating_point(tmp_path)
+    _, _, folder = kept_point(tmp_path, monkeypatch)
+    path = folder / "operating_point.json"
+    kept = path.read_text()
+    path.write_text(kept.replace('"v_lock": 0.4', '"v_lock": NaN'))
+    with pytest.raises(nb.NoiseError, match="finite"):
+        nb.load_operating_point(folder)
+    path.write_text(kept.replace('"band"', '"bend"'))
+    with pytest.raises(nb.NoiseError, match="unreadable"):
+        nb.load_operating_point(folder)
+    path.write_text(kept[:len(kept) // 2])
+    with pytest.raises(nb.NoiseError, match="unreadable"):
+        nb.load_operating_point(folder)
+    path.write_text(kept.replace('"law": {', '"law": 3, "old_law": {'))
+    with pytest.raises(nb.NoiseError, match="unreadable"):
+        nb.load_operating_point(folder)
+    path.write_text(kept.replace('"band": 4', '"band": 4.5'))
+    with pytest.raises(nb.NoiseError, match="whole"):
+        nb.load_operating_point(folder)
+    path.write_text(kept)
+    (folder / "spiceinit" / ".spiceinit").unlink()
+    with pytest.raises(nb.NoiseError, match="start-up"):
+        nb.load_operating_point(folder)
+
+
+def test_kick_study_refuses_counts_that_do_not_cover_the_three_nodes(tmp_path, monkeypatch):
+    _, _, folder = kept_point(tmp_path, monkeypatch)
+    for counts in ([21, 40], [3, 6]):
+        with pytest.raises(nb.NoiseError, match="multiple"):
+            nb.kick_study([folder], counts, tmp_path / "study")
+    with pytest.raises(nb.NoiseError, match="two operating points"):
+        nb.kick_study([folder, folder], [21, 42], tmp_path / "study")
+
+
+def ring_waves(monkeypatch, speed):
+    """kick_run on stated waveforms: a ring at speed times 6.0 GHz, the same in the kicked run as
+    in its twin, in place of ngspice."""
+    def waves(path, names):
+        t = np.arange(0, 43.8e-9, 0.25e-12)
+        theta = 2 * np.pi * speed * 6e9 * t
+        shape = lambda x: 0.2 * (1 + np.tanh(5 * np.sin(x)))
+        return {"time": t, "ph": shape(theta), "n1": shape(theta - 4 * np.pi / 3),
+                "n2": shape(theta - 2 * np.pi / 3), "vreg": np.full(len(t), 0.4),
+                "iring": np.full(len(t), 60e-6), "ils": np.full(len(t), 5e-6)}
+
+    monkeypatch.setattr(nb.spicerun, "run", lambda *args: "")
+    monkeypatch.setattr(nb.spicerun, "read_wrdata", waves)
+    monkeypatch.setattr(nb.spicerun, "reached_end", lambda *args: None)
+
+
+@pytest.mark.parametrize("speed", [0.97, 1.03])
+def test_kick_run_takes_a_ring_a_few_percent_off(tmp_path, monkeypatch, speed):
+    ring_waves(monkeypatch, speed)
+    fit = dict(type_two_fit(), band=4)
+    kick = nb.kick_run(stated_corner(tmp_path), fit, tmp_path, [], count=84)
+    assert kick["freq"] == pytest.approx(speed * 6e9, rel=1e-3)
+    assert [len(node["phases"]) for node in kick["nodes"]] == [28, 28, 28]
+    assert np.all(np.concatenate([node["sensitivity"] for node in kick["nodes"]]) == pytest.approx(0, abs=1e-3))
+
+
+@pytest.mark.parametrize("speed, reason", [(0.0, "not oscillating"), (0.85, "not near")])
+def test_kick_run_refuses_a_stopped_or_far_off_ring(tmp_path, monkeypatch, speed, reason):
+    ring_waves(monkeypatch, speed)
+    with pytest.raises(nb.NoiseError, match=reason):
+        nb.kick_run(stated_corner(tmp_path), dict(type_two_fit(), band=4), tmp_path, [], count=84)

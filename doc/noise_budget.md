@@ -19,8 +19,8 @@ pump code, Iu, filter, reset pulse and regulator pole that the model bench fits 
 
 The ring's sensitivity comes from one transient of the oscillator chain (bias, regulator, ring,
 level shifter, output buffer, with vc1 held at the lock point behind the loop filter) at 140 trap
-steps a cycle. 21 kicks of 200 aC, 2 ps wide, go to ph, n1 and n2 in turn, three cycles apart, and
-each kick lands at a different phase of its node's cycle. Every edge of the kicked run is compared
+steps a cycle. 84 kicks of 200 aC, 2 ps wide, go to ph, n1 and n2 in turn, three cycles apart, and
+each kick lands at a different phase of its node's cycle (28 a node, stepped by the golden ratio). Every edge of the kicked run is compared
 with the same edge of an unkicked twin run, so that a disturbance that both runs share, such as
 start-up drift or supply ripple, drops out. A kick's edge shift is the mean difference over the
 quiet stretch after it less that before it, one cycle after the kick. The kicks alternate in sign
@@ -67,8 +67,9 @@ PFD 0.5.
 
 ## Caveats
 
-Each node's sensitivity rests on 7 kicks, interpolated linearly around the cycle, and the ISF of a
-ring is peaked, so the ring's share depends on where the kicks land. In the run above the kicks
+The results above were taken with 21 kicks (7 a node), interpolated linearly around the cycle, and
+the ISF of a ring is peaked, so the ring's share depended on where the kicks landed (see the kick
+count below, which replaced them). In the run above the kicks
 gave 6.6 to 7.0 ks/C rms at tt, 6.7 to 7.2 at ss and 5.4 to 6.1 at ff. The CI run on commit 54481f9 gave
 4.03, 4.04 and 3.32 ps in all at tt, ss and ff. In an earlier CI run (commit b874e7a), with band laws that differed by up to 3% (the band sweep's order has changed
 since), the tt kicks gave 3.0 to 4.7 ks/C and the tt total 2.89 ps, and ss and ff gave 4.14 and
@@ -83,3 +84,70 @@ under 0.2 mV of ringing after a 10 mV step (osc bench), so its `.noise` is taken
 operating point.
 
 The figures above use the regulator pole that the model bench fits at the corner.
+
+## Kick count
+
+The kick count was set by `make isf-kicks`. It keeps one model bench run at tt and one at ss (the
+fit, the corner's header and netlist, kept in the run's `noise` folder as `operating_point.json`)
+and takes the ring's share of the jitter from 21, 42, 84 and 168 kicks at that same operating
+point, with the same kick run, stage `.noise` and loop shaping as the budget. The kick phases are
+nested, so that 2N kicks hold the N kicks' phases and N more between them. Each count runs in its
+own folder, one ngspice thread a run, in a pool sized by the cores the target may use. The count
+is enough when doubling it moves the ring's share by under 5% at tt and at ss.
+
+The table below comes from the run on commit 88778a9 (`build/isf-kicks/study`), at the operating
+points of the model bench runs at tt and ss on commit 0109ca9 (`build/isf-kicks/model-tt`,
+`model-ss`), on one core while other jobs ran on the machine's other cores. Figures are estimates
+in ps rms from transistor `.noise` and the ISF (schematic).
+
+| kicks | ring, tt | change | ring, ss | change | CPU s, tt | CPU s, ss |
+|---|---|---|---|---|---|---|
+| 21 | 3.333 | | 3.575 | | 38 | 36 |
+| 42 | 3.680 | +10.4% | 3.734 | +4.4% | 68 | 71 |
+| 84 | 3.760 | +2.2% | 4.091 | +9.6% | 133 | 134 |
+| 168 | 3.800 | +1.1% | 4.102 | +0.3% | 259 | 249 |
+
+84 kicks (28 a node) is the first count that doubling moves by under 5% at both corners, and the
+budget now takes 84. The share converges from below, because sparse kicks miss the peaks of the
+ISF between them. The rms of the measured sensitivities, averaged over the three nodes, rose from
+7.0 to 7.8 ks/C at tt and from 7.3 to 8.0 ks/C at ss between 21 and 84 kicks.
+
+Where the kicks land was tested by moving every kick by a quarter and by half a cycle of its node
+(`--offsets 0.25 0.5`, the same operating points, `build/isf-kicks/offsets`, commit 0d29023).
+
+| kicks | tt at offset 0, 0.25, 0.5 | spread | ss at offset 0, 0.25, 0.5 | spread |
+|---|---|---|---|---|
+| 21 | 3.333, 3.648, 3.180 | 14% | 3.575, 3.493, 3.708 | 6% |
+| 84 | 3.760, 3.831, 3.829 | 1.9% | 4.091, 4.055, 4.119 | 1.6% |
+
+A band law 3% off moves the lock voltage that the budget holds, so the ring in the kick run runs
+3% away from 6.0 GHz. This was tested once outside the bench at tt, with the operating point's
+v_lock moved to where a law 3% fast or 3% slow would put it (0.4063 and 0.4224 V against 0.4140 V,
+`build/isf-kicks/law`, commit 4c44642).
+
+| kicks | law 3% fast, ring at 5.82 GHz | fitted law, ring at 5.98 to 6.00 GHz | law 3% slow, ring at 6.16 GHz |
+|---|---|---|---|
+| 21 | 3.652 | 3.333 | 3.427 |
+| 84 | 3.953 | 3.760 | 3.666 |
+
+At 84 kicks the share follows the lock voltage in order, 5.1% up and 2.5% down, because the ring
+is then taken at another vreg and speed. At 21 kicks the same runs move by up to 10% in no order,
+because the kick phases land elsewhere in the cycle. The run-to-run movement of about 1 ps noted
+under the caveats came mainly from the sparse kicks. A band law 3% off still moves the ring's share
+by up to 5%, and that is an error of the fit, not of the ISF.
+
+The model bench at 84 kicks was run once at each corner on one core (schematic, run folders
+`build/runs/model-tt`, `model-ss` and `model-ff`). At tt and ss it gives the same ring figures as
+the study.
+
+| | tt | ss | ff |
+|---|---|---|---|
+| commit | 0d29023 | 4c44642 | a9b1357 |
+| ring (ps, estimate) | 3.760 | 4.091 | 2.822 |
+| total (ps, estimate) | 4.272 | 4.499 | 3.389 |
+| noise budget CPU s, 84 kicks | 138 | 130 | 148 |
+| model bench CPU s, 84 kicks | 454 | 376 | 431 |
+| model bench CPU s, 21 kicks (commit 0109ca9) | 376 | 280 | not run |
+
+The kick transient and its unkicked twin are each 44 ns long and take nearly all of the budget's
+time. The bench stays within its 550 CPU s a corner.
