@@ -127,3 +127,48 @@ $(SIGN_CORNERS:%=loop-signs-%): loop-signs-%:
 	@test -n "$$(find $(LOOP_SIGNS)/$* -name loop.json 2>/dev/null)" || \
 	  { echo "loop-signs: the loop bench did not finish at $*, see $(LOOP_SIGNS)/$*.log" >&2; exit 1; }
 	@grep -h 'edge errors\|model_error_pct\|correction_ok\|cpu by stage' $(LOOP_SIGNS)/$*/spec/loop/$*/command.log
+
+OSC_GRID = build/osc-grid
+OSC_GRID_CASES = $(foreach p,tt ss ff,$(foreach t,-40 125,$(foreach v,0.665 0.735,$(p)_$(t)_$(v))))
+OSC_MISMATCH = build/osc-mismatch
+osc_case = $(word $(2),$(subst _, ,$(1)))
+
+.PHONY: osc-grid $(OSC_GRID_CASES:%=osc-grid-%) osc-mismatch osc-mismatch-ff osc-mismatch-ss-cold osc-crossings
+
+# the osc bench at both temperature ends and both supply ends at each process, outside CI; a case
+# is a target of its own (osc-grid-ss_-40_0.665), so `make -j2 osc-grid` runs two side by side.
+# Rows that a case misses are in its log; the target fails only when the bench prints no figures.
+osc-grid: $(OSC_GRID_CASES:%=osc-grid-%)
+
+$(OSC_GRID_CASES:%=osc-grid-%): osc-grid-%:
+	rm -rf $(OSC_GRID)/$*
+	mkdir -p $(OSC_GRID)
+	signoff sim $(CONFIG) osc --corner $(call osc_case,$*,1) --at temp=$(call osc_case,$*,2) \
+	  --at vdd=$(call osc_case,$*,3) --out $(OSC_GRID)/$* > $(OSC_GRID)/$*.log 2>&1 || true
+	@grep -h '^osc at' $(OSC_GRID)/$*/spec/osc/*/command.log || \
+	  { echo "osc-grid: the osc bench stopped at $*, see $(OSC_GRID)/$*.log" >&2; exit 1; }
+	@grep -h '^osc \|^row' $(OSC_GRID)/$*.log
+
+# the reach at ff and the floor at ss and -40 C over ten seeds of threshold offsets on every
+# regulator device, each seed's figures in mismatch.csv; ring_reach and ring_floor are judged on the
+# worst seed
+osc-mismatch: osc-mismatch-ff osc-mismatch-ss-cold
+
+osc-mismatch-ff:
+	rm -rf $(OSC_MISMATCH)/ff
+	mkdir -p $(OSC_MISMATCH)
+	OSC_SWEEP=mismatch signoff sim $(CONFIG) osc --corner ff --out $(OSC_MISMATCH)/ff > $(OSC_MISMATCH)/ff.log 2>&1 || true
+	@grep -h '^seed\|over 10 seeds\|^osc at' $(OSC_MISMATCH)/ff/spec/osc/ff/command.log
+
+osc-mismatch-ss-cold:
+	rm -rf $(OSC_MISMATCH)/ss-cold
+	mkdir -p $(OSC_MISMATCH)
+	OSC_SWEEP=mismatch signoff sim $(CONFIG) osc --corner ss --at temp=-40 --out $(OSC_MISMATCH)/ss-cold > $(OSC_MISMATCH)/ss-cold.log 2>&1 || true
+	@grep -h '^seed\|over 10 seeds\|^osc at' $(OSC_MISMATCH)/ss-cold/spec/osc/ss/command.log
+
+# the passives against the transistors at both ends; the slow cold and the fast hot low-supply
+# crossings are the grid's cases ss_-40_0.665 and ff_125_0.665
+osc-crossings:
+	mkdir -p build/crossings
+	-signoff sim $(CONFIG) osc --corner ss --at rspread=0.8 --at cspread=0.9 --out build/crossings/osc-ss-passives
+	-signoff sim $(CONFIG) osc --corner ff --at rspread=1.2 --at cspread=1.1 --out build/crossings/osc-ff-passives

@@ -4,10 +4,13 @@ prescaler as the buffer's load. Prints the tuning figures.
 
 Two runs step the band bits through kit inverters with the control held at one window end; each
 run starts at one of the control's extremes. Two more give the lowest and the highest band a 10 mV
-step on vtune. At the ss corner another run holds band 0 at the floor at -40 C. OSC_SWEEP=full runs every band on its own at seven control levels instead.
+step on vtune. At the ss corner another run holds band 15 at the window's low end and band 0 at
+the floor at -40 C. OSC_SWEEP=full runs every band on its own at seven control levels instead, and
+OSC_SWEEP=mismatch runs the reach and the floor over seeded regulator offsets.
 """
 
 import csv
+import math
 import os
 import resource
 import sys
@@ -21,8 +24,9 @@ import numpy as np
 
 import spicerun
 from measure import MeasureError, crossings
-from osc_measure import (cycle_mean, cycle_ripple, farthest, full_swing_edges, kvco, overlap_pct,
-                         segments, step_figures)
+from osc_regulator import regulator_mismatch
+from osc_measure import (cycle_mean, cycle_ripple, farthest, full_swing_edges, kvco, lowest_ghz,
+                         overlap_pct, segment_ns, segments, step_figures)
 
 BANDS = 16
 WINDOW = [0.42, 0.50, 0.58, 0.66, 0.74]
@@ -149,19 +153,37 @@ DRIVER = "INVx1_ASAP7_75t_R"
 EDGE_PS_BAND = 20.0
 LOW_STEP = 3e-12
 HIGH_STEP = 2e-12
+
+# A step settles for a time set by vreg, then holds PERIODS of the band's slowest period, taken from
+# a stated lower bound of its frequency at that control level: band 0's and band 15's bounds, the
+# bands between on a straight line. The window bounds lie about 20 % under the slowest band seen on
+# the osc grid (tt, ss and ff at -40 and 125 C, 0.665 and 0.735 V). The floor's bound is ring_floor's
+# limit, so a floor below it still shows its edges and fails that row.
+LOWEST_GHZ = {0.0: (1.0, 1.0), 0.42: (1.2, 2.2), 0.74: (3.0, 5.6), 1.0: (3.0, 5.6)}
+PERIODS = 4
+COLD_PERIODS = 5
+
+
+def held(band, level, settle, periods=PERIODS):
+    """A step of band at level that settles for settle ns and then holds periods of its bound."""
+    bound = lowest_ghz(band, level, LOWEST_GHZ, BANDS)
+    return (band, level, math.ceil(100 * segment_ns(periods, settle, bound)) / 100, settle)
+
+
 # vreg comes down only as fast as the ring drains it, so the heaviest band takes the start-up and
-# the floor comes last; slow bands get three periods at ss after settling
-LOW_STEPS = ([(15, 0.42, 2.6, 1.6)] + [(b, 0.42, 1.5, 0.35) for b in range(14, 5, -1)]
-             + [(b, 0.42, 2.0, 0.35) for b in range(5, -1, -1)] + [(0, 0.0, 4.5, 2.0)])
-HIGH_STEPS = ([(15, 1.0, 2.5, 1.3), (15, 0.74, 1.4, 0.5)] + [(b, 0.74, 1.3, 0.3) for b in range(14, -1, -1)])
+# the floor comes last
+LOW_STEPS = ([held(15, 0.42, 1.6)] + [held(b, 0.42, 0.35) for b in range(14, -1, -1)]
+             + [held(0, 0.0, 2.0)])
+HIGH_STEPS = [held(15, 1.0, 1.3), held(15, 0.74, 0.5)] + [held(b, 0.74, 0.3) for b in range(14, -1, -1)]
 COLD_TEMP = -40.0
-COLD_STEPS = [(15, 0.42, 2.0, 1.0), (0, 0.0, 8.0, 3.0)]
+COLD_STEPS = [held(15, 0.42, 1.0), held(0, 0.0, 3.0, COLD_PERIODS)]
 COLD_EDGES = 4
 
 
-# a 10 mV vtune step at each end of the range, read 2 ns later for a regulator that rings.
-# Band 0's step follows its segment of the low run, whose floor segment settles afterwards; band
-# 15's has its own run, because a band segment of the high run after it would settle too short.
+# a 10 mV vtune step at each end of the range, read 2 to 4.5 ns later (the ringing row's own
+# window, in ns) for a regulator that rings. Band 0's step follows its segment of the low run,
+# whose floor segment settles afterwards; band 15's has its own run, because a band segment of the
+# high run after it would settle too short.
 RINGING_CASES = ((0, WINDOW[0], 1.0, LOW_STEP), (15, WINDOW[-1], -1.0, HIGH_STEP))
 RINGING_STEP = 0.010
 RINGING_NS = (4.0, 4.5)
@@ -219,7 +241,7 @@ Rtune vt vtune {{800*rspread}}
 .options method=trap
 {f".temp {temp:g}" if temp is not None else ""}
 .control
-tran {step:.3g} {ends[-1]:.6g} 0 {step:.3g} uic
+tran {step:.3g} {ends[-1]:.9g} 0 {step:.3g} uic
 wrdata {out} v(clk_out) v(vreg)
 .endc
 """
@@ -243,11 +265,21 @@ def step_results(c, wave, steps, starts, ends):
     out = []
     for (band, level, _, settle), a, b in zip(steps, starts, ends):
         a = max(a, t[0])
-        (i, j), = segments(t, [a], [b], settle * 1e-9)
-        f, d = step_figures(t, wave["clk_out"], vdd / 2, [(i, j)], min_cycles=2)
-        v = cycle_mean(t, wave["vreg"], wave["clk_out"], vdd / 2, a + settle * 1e-9, b)
+        try:
+            (i, j), = segments(t, [a], [b], settle * 1e-9)
+            f, d = step_figures(t, wave["clk_out"], vdd / 2, [(i, j)], min_cycles=2)
+            v = cycle_mean(t, wave["vreg"], wave["clk_out"], vdd / 2, a + settle * 1e-9, b)
+        except MeasureError as exc:
+            raise MeasureError(f"band {band} at {level:.3f} vdd, {a * 1e9:.2f} to {b * 1e9:.2f} ns: "
+                               f"{exc}") from exc
         out.append((band, level, f[0], d[0], v))
     return out
+
+
+def slower_than_bound(results):
+    """Steps of a stated control level that ran under their band's stated lower bound."""
+    return [(band, level, f) for band, level, f, _, _ in results
+            if level in LOWEST_GHZ and f < 1e9 * lowest_ghz(band, level, LOWEST_GHZ, BANDS)]
 
 
 def ringing_step(c, band, level, sign):
@@ -277,14 +309,15 @@ def ringing_figures(c, wave, band, start, end, sign):
 
 
 def ringing(c, band, level, sign, step):
-    """A ringing case in a run of its own."""
-    steps = [(band, level, RINGING_NS[0], 0.0), ringing_step(c, band, level, sign)]
+    """A ringing case in a run of its own: its ringing figures and its steps' results."""
+    steps = [(band, level, RINGING_NS[0], 2.5), ringing_step(c, band, level, sign)]
     wave, starts, ends = chain_run(c, f"ringing{band}", steps, step)
-    return ringing_figures(c, wave, band, starts[1], ends[1], sign)
+    return ringing_figures(c, wave, band, starts[1], ends[1], sign), step_results(c, wave, steps, starts, ends)
 
 
 def cold_floor(c):
-    """Band 0 with the control at 0 V at COLD_TEMP: clk_out's full-swing edges and frequency."""
+    """Band 0 with the control at 0 V at COLD_TEMP: clk_out's full-swing edges, its frequency, vreg,
+    and the results of the cold steps, or why they could not be measured."""
     vdd = c["vdd"]
     wave, starts, ends = chain_run(c, "cold", COLD_STEPS, LOW_STEP, temp=COLD_TEMP)
     t = wave["time"]
@@ -296,7 +329,12 @@ def cold_floor(c):
         rises = rises[rises >= start]
         freq = (len(rises) - 1) / (rises[-1] - rises[0])
     vreg = float(np.mean(wave["vreg"][t >= start]))
-    return edges, freq, vreg
+    # a floor that never swings is caught by its own rows; the duty rows then go unmeasured
+    try:
+        results = step_results(c, wave, COLD_STEPS, starts, ends)
+    except MeasureError as exc:
+        results = str(exc)
+    return edges, freq, vreg, results
 
 
 def main_ends(c):
@@ -305,8 +343,10 @@ def main_ends(c):
         jobs = [pool.submit(chain_run, c, "low", low_steps(c), LOW_STEP),
                 pool.submit(chain_run, c, "high", HIGH_STEPS, HIGH_STEP)]
         high_ringing = pool.submit(ringing, c, *RINGING_CASES[1])
+        cold = pool.submit(cold_floor, c) if c["name"] == "ss" else None
         runs = [job.result() for job in jobs]
-        high_ringing = high_ringing.result()
+        high_ringing, ringing_results = high_ringing.result()
+        cold = cold.result() if cold is not None else None
     wave, starts, ends = runs[0]
     at = len(LOW_STEPS) - 1
     rings = [ringing_figures(c, wave, RINGING_CASES[0][0], starts[at], ends[at], RINGING_CASES[0][2]),
@@ -340,9 +380,12 @@ def main_ends(c):
     for (band, level, _, _), (ripple, moved) in zip(RINGING_CASES, rings):
         log.append(f"vtune step at band {band}, {level:.2f} vdd: vreg moved {1e3 * moved:+.2f} mV, "
                    f"cycle means then span {1e3 * ripple:.3f} mV")
+
+    # every simulated step is judged for duty, the ringing and cold steps too
+    judged = low + high + ringing_results
+    unmeasured = None
     f_lo = np.array([at_low[b][0] for b in bands])
     f_hi = np.array([at_high[b][0] for b in bands])
-    duties = [at_low[b][1] for b in bands] + [at_high[b][1] for b in bands]
     offsets = ([at_low[b][2] - WINDOW[0] * vdd for b in bands]
                + [at_high[b][2] - WINDOW[-1] * vdd for b in bands])
     figures = {
@@ -351,16 +394,32 @@ def main_ends(c):
         "overlap_pct": overlap_pct(f_lo, f_hi),
         "f_reach_ghz": reach[0] / 1e9,
         "f_floor_ghz": floor[0] / 1e9,
-        "duty_pct": 100 * farthest(duties, 0.5),
         "vreg_offset_mv": 1e3 * abs(farthest(offsets, 0.0)),
         "vreg_ringing_mv": 1e3 * max(ripple for ripple, _ in rings),
     }
-    if c["name"] == "ss":
-        edges, freq, vreg = cold_floor(c)
+    if cold is not None:
+        edges, freq, vreg, results = cold
         log.append(f"floor at {COLD_TEMP:g} C: {edges} full-swing clk_out edges, vreg {vreg:.4f} V")
         figures["floor_cold_edges"] = edges
         if freq is not None:
             figures["floor_cold_ghz"] = freq / 1e9
+        if isinstance(results, str):
+            unmeasured = f"cold run at {COLD_TEMP:g} C: {results}"
+        else:
+            judged += results
+            for band, level, f, d, v in results:
+                log.append(f"at {COLD_TEMP:g} C, band {band} at {level:.2f} vdd: {f / 1e9:.3f} GHz, "
+                           f"duty {100 * d:.1f}%, vreg {v:.4f} V")
+    for band, level, f in slower_than_bound(judged):
+        log.append(f"band {band} at {level:.2f} vdd ran at {f / 1e9:.3f} GHz, under its stated bound "
+                   f"of {lowest_ghz(band, level, LOWEST_GHZ, BANDS):.2f} GHz")
+    worst = max(judged, key=lambda r: abs(r[3] - 0.5))
+    log.append(f"duty farthest from 50%: {100 * worst[3]:.2f}% in band {worst[0]} at {worst[1]:.3f} vdd"
+               f" of {len(judged)} steps")
+    if unmeasured is None:
+        figures["duty_pct"] = 100 * farthest([d for _, _, _, d, _ in judged], 0.5)
+    else:
+        log.append(f"duty not judged: {unmeasured}")
     return figures, log
 
 
@@ -393,14 +452,68 @@ def main_sweep(c):
     return figures, []
 
 
+# regulator mismatch (make osc-mismatch): the reach step and the cold run's floor step, without
+# mismatch and then with a seeded delvtrand on every regulator device
+MISMATCH_SEEDS = tuple(range(1, 11))
+REACH_STEPS = HIGH_STEPS[:1]
+FLOOR_STEPS = COLD_STEPS
+
+
+def mismatch_seed(c, seed):
+    """Reach (band 15, control at vdd) and floor (band 0, control at 0 V) with one seed's draws on
+    the regulator; seed 0 runs the regulator as drawn."""
+    folder = c["dir"] / f"seed{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    seeded = dict(c, dir=folder)
+    if seed:
+        text, _ = regulator_mismatch(c["netlist"].read_text(), seed)
+        seeded["netlist"] = folder / "cells_mismatch.spice"
+        seeded["netlist"].write_text(text)
+    out = []
+    for name, steps, step in (("reach", REACH_STEPS, HIGH_STEP), ("floor", FLOOR_STEPS, LOW_STEP)):
+        wave, starts, ends = chain_run(seeded, name, steps, step)
+        band, level, f, d, v = step_results(seeded, wave, steps, starts, ends)[-1]
+        out += [f, v]
+    return out
+
+
+def main_mismatch(c):
+    seeds = (0,) + MISMATCH_SEEDS
+    with ThreadPoolExecutor(spicerun.workers(2)) as pool:
+        results = dict(zip(seeds, pool.map(lambda s: mismatch_seed(c, s), seeds)))
+    with open(c["dir"] / "mismatch.csv", "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["seed", "reach_ghz", "reach_vreg_v", "floor_ghz", "floor_vreg_v"])
+        for seed in seeds:
+            reach, reach_vreg, floor, floor_vreg = results[seed]
+            out.writerow([seed, f"{reach / 1e9:.4f}", f"{reach_vreg:.4f}", f"{floor / 1e9:.4f}",
+                          f"{floor_vreg:.4f}"])
+    log = []
+    for seed in seeds:
+        reach, reach_vreg, floor, floor_vreg = results[seed]
+        log.append(f"seed {seed:2d}: reach {reach / 1e9:.3f} GHz at vreg {reach_vreg:.4f} V, "
+                   f"floor {floor / 1e9:.3f} GHz at vreg {floor_vreg:.4f} V")
+    drawn = np.array([results[s] for s in MISMATCH_SEEDS])
+    for k, name in ((0, "reach"), (2, "floor")):
+        f, v = drawn[:, k] / 1e9, drawn[:, k + 1] * 1e3
+        log.append(f"{name} over {len(MISMATCH_SEEDS)} seeds: mean {f.mean():.3f} GHz, sigma {f.std(ddof=1):.3f} GHz;"
+                   f" vreg sigma {v.std(ddof=1):.2f} mV")
+    figures = {
+        "f_reach_ghz": drawn[:, 0].max() / 1e9,
+        "f_floor_ghz": drawn[:, 2].min() / 1e9,
+    }
+    return figures, log
+
+
 def main():
     began = clock.process_time()
     wall = clock.time()
     c = spicerun.corner()
     sweep = os.environ.get("OSC_SWEEP", "ends")
-    if sweep not in ("ends", "full"):
-        raise spicerun.SimulationError(f"OSC_SWEEP is {sweep!r}, not ends or full")
-    figures, log = main_ends(c) if sweep == "ends" else main_sweep(c)
+    modes = {"ends": main_ends, "full": main_sweep, "mismatch": main_mismatch}
+    if sweep not in modes:
+        raise spicerun.SimulationError(f"OSC_SWEEP is {sweep!r}, not one of {', '.join(modes)}")
+    figures, log = modes[sweep](c)
     for line in log:
         print(line, file=sys.stderr)
     for name, value in figures.items():
@@ -414,6 +527,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spicerun.SimulationError, MeasureError) as exc:
+    except (spicerun.SimulationError, MeasureError, ValueError) as exc:
         print(f"osc: {exc}", file=sys.stderr)
         sys.exit(1)

@@ -166,3 +166,24 @@ def read_table(path):
     if bands != list(range(len(bands))) or not np.all(np.isfinite(freqs)) or np.any(freqs <= 0):
         raise MeasureError(f"{path}: bands missing or frequencies not positive")
     return np.array(vtune), freqs
+
+
+def lowest_ghz(band, level, bounds, bands=16):
+    """Stated lower bound (GHz) of a band's frequency at a control level, on a straight line from
+    band 0's bound to the top band's; bounds maps each level to that pair."""
+    if level not in bounds:
+        raise MeasureError(f"no stated lower bound at {level} vdd")
+    if not 0 <= band < bands:
+        raise MeasureError(f"band {band} outside 0 to {bands - 1}")
+    first, last = bounds[level]
+    if not 0 < first <= last:
+        raise MeasureError(f"bounds at {level} vdd must be positive and rise with the band")
+    return first + (last - first) * band / (bands - 1)
+
+
+def segment_ns(periods, settle_ns, bound_ghz):
+    """Length (ns) of a step that settles for settle_ns and then holds `periods` of the slowest
+    period that its bound allows."""
+    if not (periods > 0 and bound_ghz > 0 and settle_ns >= 0):
+        raise MeasureError("a segment needs periods, a bound above zero and a settling time")
+    return settle_ns + periods / bound_ghz

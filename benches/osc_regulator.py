@@ -17,6 +17,7 @@ import numpy as np
 
 import spicerun
 from measure import crossings
+from pfdcp_mismatch import sigma, value
 
 STEP_AT = 6e-9
 TSTOP = 10e-9
@@ -56,6 +57,43 @@ wrdata reg.txt v(vreg) v(clk_out) i(Vbias) i(Vreg) i(Vring) i(Vls) i(Vlsr) i(Vbu
 .endc
 """
     return spicerun.deck("osc regulator step", body, c)
+
+
+def regulator_mismatch(text, seed, cell="regulator"):
+    """The netlist with a seeded delvtrand on every transistor of one subcircuit (the regulator is
+    instanced once, so no private copies are needed), and the draws as (device, sigma, offset) in V."""
+    rng = np.random.default_rng(seed)
+    lines, draws = [], []
+    inside, seen = False, False
+    for line in text.splitlines():
+        words = line.split(";")[0].split()
+        low = [w.lower() for w in words]
+        if low[:1] == [".subckt"] and len(low) > 1 and low[1] == cell:
+            inside, seen = True, True
+        elif low[:1] == [".ends"]:
+            inside = False
+        elif inside and low[:1] and low[0].startswith("+"):
+            raise ValueError(f"continuation line in {cell}: {line}")
+        elif inside and low[:1] and low[0].startswith("n"):
+            params = dict(w.split("=", 1) for w in low if "=" in w)
+            if "delvtrand" in params:
+                raise ValueError(f"transistor already carries delvtrand: {line}")
+            try:
+                nfin, length = value(params["nfin"]), value(params["l"])
+                spread = sigma(nfin, length)
+            except (KeyError, TypeError, ValueError) as exc:
+                raise ValueError(f"transistor without numeric nfin and l: {line}") from exc
+            offset = float(rng.standard_normal()) * spread
+            draws.append((words[0], spread, offset))
+            line = f"{line.split(';')[0].rstrip()} delvtrand={offset:.6e}"
+        lines.append(line)
+    if not seen:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    if inside:
+        raise ValueError(f"subcircuit {cell} has no .ends")
+    if not draws:
+        raise ValueError(f"no transistors in {cell}")
+    return "\n".join(lines) + "\n", draws
 
 
 def main():

@@ -5,10 +5,10 @@
 
 .subckt regulator vdd vss vtune vreg nbias pd_n
 * references
-Rla vdd vtop {44k*rspread}                     ; vtop at 0.78 vdd, sets the reach at ff
-Rlb vtop ven {156k*rspread}                    ; 3.5 uA at tt
-Rf vdd vfl {160k*rspread}                      ; about 2.7 uA into the floor diode
-Nfd ven ven vfl vfl pmos_slvt nfin=1 l=20n     ; floor is one slvt threshold, high when cold as the ring is slow
+Rla vdd vtop {46k*rspread}                     ; vtop at 0.77 vdd, sets the reach at ff
+Rlb vtop ven {154k*rspread}                    ; 3.5 uA at tt
+Rf vdd vfl {140k*rspread}                      ; about 3 uA into the floor diode
+Nfd ven ven vfl vfl pmos_slvt nfin=8 l=200n    ; floor is one slvt threshold, high when cold as the ring is slow; 3.6 mV sigma
 Nlen ven pd_n vss vss nmos_lvt nfin=4 l=20n    ; references off in power-down
 
 * follower
@@ -20,20 +20,20 @@ Np1 g d2 vdd vdd pmos_slvt nfin=256 l=100n     ; mirror output
 
 * top: pulls the pass gate up once vreg passes vtop
 Nct tc nbias vss vss nmos_lvt nfin=4 l=40n     ; 4 uA
-Nca ca vtop tc vss nmos_slvt nfin=4 l=100n     ; small pair, long for a sharp limit
-Ncb cb vreg tc vss nmos_slvt nfin=4 l=100n     ; twin of Nca
-Npa ca ca vdd vdd pmos_slvt nfin=4 l=100n      ; mirror, long for gain
-Npb cb ca vdd vdd pmos_slvt nfin=4 l=100n      ; holds cb at vdd below vtop
-Npc g cb vdd vdd pmos_lvt nfin=32 l=40n        ; outdrives the follower, slow enough to settle without a kick
+Nca ca vtop tc vss nmos_slvt nfin=32 l=200n    ; 1.8 mV sigma a device, 3.6 mV for the comparator with its mirror
+Ncb cb vreg tc vss nmos_slvt nfin=32 l=200n    ; twin of Nca
+Npa ca ca vdd vdd pmos_slvt nfin=32 l=200n     ; mirror, as large as Nca because its offset counts at the input
+Npb cb ca vdd vdd pmos_slvt nfin=32 l=200n     ; twin of Npa, holds cb at vdd below vtop
+Npc g cb vdd vdd pmos_lvt nfin=96 l=40n        ; outdrives the follower with cb well above tc, so the comparator keeps its gain
 
 * floor: vfl joins the follower's input once vtune falls under it
 Nfp pb nbias vss vss nmos_lvt nfin=2 l=40n     ; 2 uA into a local pmos bias
 Npbd pb pb vdd vdd pmos_lvt nfin=2 l=40n       ; diode, equal to the cgm mirror
 Nft tf pb vdd vdd pmos_lvt nfin=4 l=40n        ; 4 uA, pmos pair for the low input level
-Nfa fa vfl tf vdd pmos_slvt nfin=4 l=100n      ; small pair, long for a sharp limit
-Nfb fo vtune tf vdd pmos_slvt nfin=4 l=100n    ; twin of Nfa
-Nma fa fa vss vss nmos_slvt nfin=4 l=100n      ; mirror, long for gain
-Nmb fo fa vss vss nmos_slvt nfin=4 l=100n      ; holds fo at ground above vfl
+Nfa fa vfl tf vdd pmos_slvt nfin=32 l=200n     ; 1.8 mV sigma a device, 3.6 mV for the comparator with its mirror
+Nfb fo vtune tf vdd pmos_slvt nfin=32 l=200n   ; twin of Nfa
+Nma fa fa vss vss nmos_slvt nfin=32 l=200n     ; mirror, as large as Nfa because its offset counts at the input
+Nmb fo fa vss vss nmos_slvt nfin=32 l=200n     ; twin of Nma, holds fo at ground above vfl
 Nfl g vfl s2 vss nmos_slvt nfin=128 l=100n     ; floor input, twin of N1
 Nsw s2 fo t vss nmos_lvt nfin=128 l=20n        ; floor input's switch, few mV drop
 

@@ -191,3 +191,88 @@ def test_cycle_ripple_refuses_garbled_input():
         om.cycle_ripple(t, np.zeros_like(t), clock, 0.35, 1e-9, 5e-9)
     with pytest.raises(om.MeasureError):
         om.cycle_ripple(t, np.zeros_like(t), np.zeros_like(t), 0.35, 1e-9, 4e-9)
+
+
+def test_lowest_bound_is_a_line_between_the_end_bands():
+    bounds = {0.42: (1.2, 2.7), 0.0: (1.0, 1.0)}
+    assert om.lowest_ghz(0, 0.42, bounds) == pytest.approx(1.2)
+    assert om.lowest_ghz(15, 0.42, bounds) == pytest.approx(2.7)
+    assert om.lowest_ghz(5, 0.42, bounds) == pytest.approx(1.7)
+    assert om.lowest_ghz(9, 0.0, bounds) == pytest.approx(1.0)
+
+
+def test_lowest_bound_refuses_unstated_or_garbled_bounds():
+    with pytest.raises(om.MeasureError):
+        om.lowest_ghz(3, 0.5, {0.42: (1.2, 2.7)})
+    with pytest.raises(om.MeasureError):
+        om.lowest_ghz(16, 0.42, {0.42: (1.2, 2.7)})
+    with pytest.raises(om.MeasureError):
+        om.lowest_ghz(3, 0.42, {0.42: (2.7, 1.2)})
+    with pytest.raises(om.MeasureError):
+        om.lowest_ghz(3, 0.42, {0.42: (0.0, 1.2)})
+
+
+def test_segment_holds_its_periods_after_settling():
+    assert om.segment_ns(4, 0.35, 2.0) == pytest.approx(2.35)
+    assert om.segment_ns(5, 3.0, 1.0) == pytest.approx(8.0)
+    with pytest.raises(om.MeasureError):
+        om.segment_ns(4, 0.35, 0.0)
+    with pytest.raises(om.MeasureError):
+        om.segment_ns(0, 0.35, 2.0)
+
+
+def test_a_band_at_its_bound_keeps_the_edges_a_step_needs():
+    # the slowest band the bound allows, in a segment of the bench's own length, with the edge phase
+    # that leaves the fewest rising edges in the segment
+    settle, periods, bound = 0.35, 4, 1.2
+    length = om.segment_ns(periods, settle, bound) * 1e-9
+    t = np.linspace(0, length, 20001)
+    wave = square(t, bound * 1e9, 0.5, settle * 1e-9 + 0.999 / (bound * 1e9))
+    spans = om.segments(t, [0.0], [length], settle * 1e-9)
+    freqs, duties = om.step_figures(t, wave, 0.35, spans, min_cycles=2)
+    assert freqs[0] == pytest.approx(bound * 1e9, rel=1e-3)
+    assert duties[0] == pytest.approx(0.5, abs=0.01)
+    slow = square(t, 0.5 * bound * 1e9, 0.5, settle * 1e-9 + 0.999 / (0.5 * bound * 1e9))
+    with pytest.raises(om.MeasureError):
+        om.step_figures(t, slow, 0.35, spans, min_cycles=2)
+
+
+def test_duty_worst_is_the_cold_step_in_either_order():
+    steps = [0.51, 0.42, 0.53]
+    assert om.farthest(steps, 0.5) == pytest.approx(0.42)
+    assert om.farthest(list(reversed(steps)), 0.5) == pytest.approx(0.42)
+    assert om.farthest([0.47, 0.56, 0.50], 0.5) == pytest.approx(0.56)
+
+
+def test_regulator_mismatch_draws_on_its_devices_only():
+    import osc_regulator as reg
+    import pfdcp_mismatch as pm
+
+    text = (CASES / "osc_mismatch_small.sp").read_text()
+    out, draws = reg.regulator_mismatch(text, 5)
+    assert [d[0] for d in draws] == ["Nfd", "Ntail", "Npass"]
+    assert draws[0][1] == pytest.approx(1.2e-9 / np.sqrt(8 * 70e-9 * 200e-9))
+    assert draws[0][1] == pytest.approx(3.59e-3, rel=2e-3)
+    assert draws[2][1] == pytest.approx(pm.sigma(48, 20e-9))
+    z = np.random.default_rng(5).standard_normal(3)
+    assert [d[2] for d in draws] == pytest.approx(list(z * [d[1] for d in draws]))
+    assert out.count("delvtrand=") == 3
+    for line in out.splitlines():
+        if line.startswith(("Nn1", "Nn0", "Rf")):
+            assert "delvtrand" not in line
+    assert reg.regulator_mismatch(text, 5) == (out, draws)
+    assert reg.regulator_mismatch(text, 6)[1] != draws
+
+
+def test_regulator_mismatch_refuses_garbled_netlists():
+    import osc_regulator as reg
+
+    with pytest.raises(ValueError):
+        reg.regulator_mismatch((CASES / "osc_mismatch_garbled.sp").read_text(), 1)
+    with pytest.raises(ValueError):
+        reg.regulator_mismatch(".subckt ring vreg vss ph\nNn0 ph ph vss vss nmos_slvt nfin=7 l=40n\n.ends ring\n", 1)
+    with pytest.raises(ValueError):
+        reg.regulator_mismatch(".subckt regulator a b\nNx a b b b nmos_lvt nfin=2 l=20n\n", 1)
+    done, _ = reg.regulator_mismatch((CASES / "osc_mismatch_small.sp").read_text(), 1)
+    with pytest.raises(ValueError):
+        reg.regulator_mismatch(done, 2)
