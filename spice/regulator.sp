@@ -1,20 +1,24 @@
 * regulator: unity-gain follower, vreg = vtune, held between a floor and a top
 * a floor input wired in parallel with vtune, or a top device stacked on it, is soft by several
-* thermal voltages and pulled vreg off vtune at both window ends when hot; the floor input is
-* therefore switched in only by a comparator on vtune, and the top is a comparator on vreg
+* thermal voltages and pulled vreg off vtune at both window ends when hot; a comparator on vtune
+* therefore hands the follower's input from vtune to the floor, and the top is a comparator on vreg.
+* The floor sits at the window's low end when cold, so the two inputs are never on together: with
+* both on, vreg stood 22 mV above vtune there
 
 .subckt regulator vdd vss vtune vreg nbias pd_n
 * references
 Rla vdd vtop {46k*rspread}                     ; vtop at 0.77 vdd, sets the reach at ff
 Rlb vtop ven {154k*rspread}                    ; 3.5 uA at tt
-Rf vdd vfl {140k*rspread}                      ; about 3 uA into the floor diode
+Rf vdd vfl {170k*rspread}                      ; about 2.5 uA into the floor diode, floor 5 mV under the window at ss cold
 Nfd ven ven vfl vfl pmos_slvt nfin=8 l=200n    ; floor is one slvt threshold, high when cold as the ring is slow; 3.6 mV sigma
 Nlen ven pd_n vss vss nmos_lvt nfin=4 l=20n    ; references off in power-down
 
 * follower
 Ntail t nbias vss vss nmos_lvt nfin=160 l=40n  ; 160 uA, the pair's white noise sets vreg's noise
-N1 g vtune t vss nmos_slvt nfin=128 l=100n     ; input, slvt for the low window end, long for gain and flicker
-N2 d2 vreg t vss nmos_slvt nfin=128 l=100n     ; feedback input, twin of N1
+N1 g vtune s1 vss nmos_slvt nfin=128 l=100n    ; input, slvt for the low window end, long for gain and flicker
+Nsv s1 fob t vss nmos_lvt nfin=128 l=20n       ; input's switch, off while the floor holds
+N2 d2 vreg s3 vss nmos_slvt nfin=128 l=100n    ; feedback input, twin of N1
+Nsd s3 vdd t vss nmos_lvt nfin=128 l=20n       ; always on, gives N2 the switches' drop
 Np2 d2 d2 vdd vdd pmos_slvt nfin=256 l=100n    ; mirror diode, sized so d2 sits near the pass gate's level
 Np1 g d2 vdd vdd pmos_slvt nfin=256 l=100n     ; mirror output
 
@@ -26,7 +30,7 @@ Npa ca ca vdd vdd pmos_slvt nfin=32 l=200n     ; mirror, as large as Nca because
 Npb cb ca vdd vdd pmos_slvt nfin=32 l=200n     ; twin of Npa, holds cb at vdd below vtop
 Npc g cb vdd vdd pmos_lvt nfin=96 l=40n        ; outdrives the follower with cb well above tc, so the comparator keeps its gain
 
-* floor: vfl joins the follower's input once vtune falls under it
+* floor: vfl takes the follower's input once vtune falls under it
 Nfp pb nbias vss vss nmos_lvt nfin=2 l=40n     ; 2 uA into a local pmos bias
 Npbd pb pb vdd vdd pmos_lvt nfin=2 l=40n       ; diode, equal to the cgm mirror
 Nft tf pb vdd vdd pmos_lvt nfin=4 l=40n        ; 4 uA, pmos pair for the low input level
@@ -36,6 +40,8 @@ Nma fa fa vss vss nmos_slvt nfin=32 l=200n     ; mirror, as large as Nfa because
 Nmb fo fa vss vss nmos_slvt nfin=32 l=200n     ; twin of Nma, holds fo at ground above vfl
 Nfl g vfl s2 vss nmos_slvt nfin=128 l=100n     ; floor input, twin of N1
 Nsw s2 fo t vss nmos_lvt nfin=128 l=20n        ; floor input's switch, few mV drop
+Nfi fob fo vdd vdd pmos_lvt nfin=1 l=20n       ; weak, fob flips while fo is still under its hot high of 0.35 V
+Nfj fob fo vss vss nmos_lvt nfin=4 l=20n
 
 * fo floats in power-down; hold it low
 Npdi pdb pd_n vdd vdd pmos_lvt nfin=1 l=20n    ; pd_n inverter, minimum
@@ -66,6 +72,9 @@ Cw_tf tf vss {cwire*cspread}
 Cw_fa fa vss {cwire*cspread}
 Cw_fo fo vss {cwire*cspread}
 Cw_s2 s2 vss {cwire*cspread}
+Cw_s1 s1 vss {cwire*cspread}
+Cw_s3 s3 vss {cwire*cspread}
+Cw_fob fob vss {cwire*cspread}
 Cw_pdb pdb vss {cwire*cspread}
 Cw_vreg vreg vss {cwire*cspread}
 Cw_cz cz vss {cwire*cspread}

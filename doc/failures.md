@@ -536,3 +536,23 @@ an entry says otherwise.
   logic's law through three tap counts is off by up to 1.2% (about 3 mV), so neither the circuit
   nor the logic can land vc1 within the millivolt that would pay. Not fixed: a preset that
   lands vc1 that close needs a finer DAC and a finer estimate of the lock voltage.
+
+## Oscillator, regulator offsets and cold duty
+
+- **The top clamp stayed soft after its pair was enlarged.** With the clamp's pair and mirror at 32
+  fins and l = 200n for 1.8 mV of sigma a device, vreg at the reach stood 20 mV above vtop at ff and
+  ring_reach rose from 11.74 to 11.81 GHz. Cause: the 32-fin Npc needed its gate cb well below vdd to
+  outdrive the follower's 160 uA, which took cb down to the comparator's tail node, so vreg itself
+  had to rise to make room. Fix: Npc at 96 fins and vtop at 0.77 vdd (from 0.78), which give 11.59
+  GHz at ff with 14 mV between vreg and vtop.
+- **Duty 42.7% at ss and -40 C** in band 15 at the window's low end, once the cold run's steps were
+  judged (osc bench at ss on commit bfce741 with the regulator change). Cause: the shifter's
+  complement inverter runs on vreg and delayed only the edge of out that follows a falling input,
+  and at a low, cold vreg that inverter is several times slower than at the window's top. Coupling
+  the shifter's two restored outputs alone took the high end from 55.2 to 47.5% and left the cold
+  low end at 40.7%. Fix: the true side is delayed by two inverters that match the complement's one,
+  the complement's pull-up is strong enough to hold the duty flat over vreg, and the two restored
+  outputs are coupled. The duty over 39 steps at ss is now 50.0 to 51.6%.
+- **The osc bench stopped at its last step** ("waveform does not cover the step") once the step
+  lengths followed the bands' periods. Cause: the stop time was written with six digits and fell
+  short of the last step's end. Fix: lengths rounded up to 10 ps and the stop time written in full.
