@@ -180,8 +180,8 @@ COLD_STEPS = [held(15, 0.42, 1.0), held(0, 0.0, 3.0, COLD_PERIODS)]
 COLD_EDGES = 4
 
 
-# a 10 mV vtune step at each end of the range, read 2 to 4.5 ns later (the ringing row's own
-# window, in ns) for a regulator that rings. Band 0's step follows its segment of the low run,
+# a 10 mV vtune step at each end of the range, read from 2 ns to at least 4.5 ns later for a
+# regulator that rings. Band 0's step follows its segment of the low run,
 # whose floor segment settles afterwards; band 15's has its own run, because a band segment of the
 # high run after it would settle too short.
 RINGING_CASES = ((0, WINDOW[0], 1.0, LOW_STEP), (15, WINDOW[-1], -1.0, HIGH_STEP))
@@ -283,8 +283,11 @@ def slower_than_bound(results):
 
 
 def ringing_step(c, band, level, sign):
-    """The step of a ringing case: its band, vtune as a share of vdd, length and settling."""
-    return (band, level + sign * RINGING_STEP / c["vdd"], RINGING_NS[1], RINGING_SETTLE_NS)
+    """The step of a ringing case: its band, vtune as a share of vdd, length and settling. It lasts
+    RINGING_NS[1], or longer where the band's bound needs it for RINGING_CYCLES whole cycles."""
+    cycles = segment_ns(RINGING_CYCLES + 1, RINGING_SETTLE_NS, lowest_ghz(band, level, LOWEST_GHZ, BANDS))
+    length = max(RINGING_NS[1], math.ceil(100 * cycles) / 100)
+    return (band, level + sign * RINGING_STEP / c["vdd"], length, RINGING_SETTLE_NS)
 
 
 def low_steps(c):

@@ -546,7 +546,7 @@ an entry says otherwise.
   had to rise to make room. Fix: Npc at 96 fins and vtop at 0.77 vdd (from 0.78), which give 11.59
   GHz at ff with 14 mV between vreg and vtop.
 - **Duty 42.7% at ss and -40 C** in band 15 at the window's low end, once the cold run's steps were
-  judged (osc bench at ss on commit bfce741 with the regulator change). Cause: the shifter's
+  judged (osc bench at ss, the regulator change on top of commit bfce741). Cause: the shifter's
   complement inverter runs on vreg and delayed only the edge of out that follows a falling input,
   and at a low, cold vreg that inverter is several times slower than at the window's top. Coupling
   the shifter's two restored outputs alone took the high end from 55.2 to 47.5% and left the cold
@@ -556,3 +556,12 @@ an entry says otherwise.
 - **The osc bench stopped at its last step** ("waveform does not cover the step") once the step
   lengths followed the bands' periods. Cause: the stop time was written with six digits and fell
   short of the last step's end. Fix: lengths rounded up to 10 ps and the stop time written in full.
+- **vreg 22 mV above vtune at the window's low end at tt, -40 C and 0.665 V** (osc grid, commit
+  1e834ef), with 3.1 mV of cycle-mean ringing after band 0's vtune step. Cause: the floor, one
+  slvt threshold, lies at the window's low end (0.279 V) when cold, and the comparator switched the
+  floor input in beside vtune's, so with both inputs on vreg stood near vfl plus n kT/q ln 2. The
+  same floor level was in the design before the floor diode was enlarged. Fix: the comparator
+  hands the follower's input over (a switch in each input's source, and a matching one under the
+  feedback device), so vreg follows vtune or vfl alone, and the floor is set 5 mV under the
+  window's low end at ss and -40 C (170 kOhm into the diode). Note that the hand-over from the floor
+  to vtune takes a few ns, because the comparator's 4 uA drives the 128-fin switches' gates.
