@@ -171,12 +171,14 @@ def held(band, level, settle, periods=PERIODS):
 
 
 # vreg comes down only as fast as the ring drains it, so the heaviest band takes the start-up and
-# the floor comes last
-LOW_STEPS = ([held(15, 0.42, 2.5)] + [held(b, 0.42, 0.35) for b in range(14, -1, -1)]
+# the floor comes last. At ss and -40 C vreg overshoots to 0.36 V at power-up and is back within
+# 1 mV of vtune only after 5 ns, so the first step of each run settles that long.
+START_NS = 5.0
+LOW_STEPS = ([held(15, 0.42, START_NS)] + [held(b, 0.42, 0.35) for b in range(14, -1, -1)]
              + [held(0, 0.0, 2.0)])
 HIGH_STEPS = [held(15, 1.0, 1.3), held(15, 0.74, 0.5)] + [held(b, 0.74, 0.3) for b in range(14, -1, -1)]
 COLD_TEMP = -40.0
-COLD_STEPS = [held(15, 0.42, 1.0), held(0, 0.0, 3.0, COLD_PERIODS)]
+COLD_STEPS = [held(15, 0.42, START_NS), held(0, 0.0, 3.0, COLD_PERIODS)]
 COLD_EDGES = 4
 
 
