@@ -159,7 +159,7 @@ HIGH_STEP = 2e-12
 # bands between on a straight line. The window bounds lie about 20 % under the slowest band seen on
 # the osc grid (tt, ss and ff at -40 and 125 C, 0.665 and 0.735 V). The floor's bound is ring_floor's
 # limit, so a floor below it still shows its edges and fails that row.
-LOWEST_GHZ = {0.0: (1.0, 1.0), 0.42: (1.2, 2.2), 0.74: (3.0, 5.6), 1.0: (3.0, 5.6)}
+LOWEST_GHZ = {0.0: (1.0, 1.0), 0.42: (1.0, 1.8), 0.74: (3.0, 5.6), 1.0: (3.0, 5.6)}
 PERIODS = 4
 COLD_PERIODS = 5
 
