@@ -158,13 +158,13 @@ osc-mismatch-ff:
 	rm -rf $(OSC_MISMATCH)/ff
 	mkdir -p $(OSC_MISMATCH)
 	OSC_SWEEP=mismatch signoff sim $(CONFIG) osc --corner ff --out $(OSC_MISMATCH)/ff > $(OSC_MISMATCH)/ff.log 2>&1 || true
-	@grep -h '^seed\|over 10 seeds\|^osc at' $(OSC_MISMATCH)/ff/spec/osc/ff/command.log
+	@grep -h '^seed\|over 10 seeds\|^osc at' $(OSC_MISMATCH)/ff/spec/osc/*/command.log
 
 osc-mismatch-ss-cold:
 	rm -rf $(OSC_MISMATCH)/ss-cold
 	mkdir -p $(OSC_MISMATCH)
 	OSC_SWEEP=mismatch signoff sim $(CONFIG) osc --corner ss --at temp=-40 --out $(OSC_MISMATCH)/ss-cold > $(OSC_MISMATCH)/ss-cold.log 2>&1 || true
-	@grep -h '^seed\|over 10 seeds\|^osc at' $(OSC_MISMATCH)/ss-cold/spec/osc/ss/command.log
+	@grep -h '^seed\|over 10 seeds\|^osc at' $(OSC_MISMATCH)/ss-cold/spec/osc/*/command.log
 
 # the passives against the transistors at both ends; the slow cold and the fast hot low-supply
 # crossings are the grid's cases ss_-40_0.665 and ff_125_0.665

@@ -27,18 +27,21 @@ signoff sim signoff/zaptile.toml osc --corner ff --at rspread=1.2 --at cspread=1
 
 ## Results
 
-Wall time is that of the whole `signoff sim` command with two ngspice processes. The divider
+Wall time is that of the whole `signoff sim` command with two ngspice processes (for the osc rows,
+the wall time that the bench prints). The osc rows come from the osc bench after the regulator and
+level shifter changes of the sections at the end (`make -k osc-grid` and `make osc-crossings`); the
+divider rows are older. The divider
 bench searches 12 to 20 GHz for its highest frequency and 0.5 to 1.0 GHz for its lowest, so
 20 and 0.5 GHz mean that it counts right over the whole search.
 
 | Bench | Crossing | Figures printed | Met | Missed | Wall time |
 |---|---|---|---|---|---|
-| osc | slow, cold | none, the bench stopped at its first step (see below) | none | all seven unmeasured (bench exited with 1) | 83 s |
-| osc | fast, hot, low supply | f_low 2.629 GHz, f_high 8.153 GHz, overlap 57.81%, f_reach 9.064 GHz, f_floor 2.028 GHz, duty 54.55%, Kvco 11.27 GHz/V | all seven | none | 474 s |
+| osc | slow, cold | f_low 1.232 GHz, f_high 8.572 GHz, overlap 250.9%, f_reach 9.365 GHz, f_floor 1.164 GHz, duty 53.29%, vreg offset 2.67 mV, ringing 0.147 mV, cold floor 1.187 GHz with 6 edges (`build/osc-grid/ss_-40_0.665`, commit 9457645) | all twelve | none | 59 s |
+| osc | fast, hot, low supply | f_low 2.256 GHz, f_high 7.975 GHz, overlap 75.86%, f_reach 8.462 GHz, f_floor 1.592 GHz, duty 51.94%, vreg offset 8.70 mV, ringing 0.039 mV (`build/osc-grid/ff_125_0.665`, commit 9457645) | all ten that ff judges | none | 67 s |
 | divider | slow, cold | fmax 20 GHz, fmin 0.5 GHz, torn loads 0, reload cases 10, power 15.02 uW | all five | none | 486 s |
 | divider | fast, hot, low supply | fmax 20 GHz, fmin 0.5 GHz, torn loads 0, reload cases 10, power 18.21 uW | all five | none | 463 s |
-| osc | slow against passives | f_low 2.261 GHz, f_high 7.807 GHz, overlap 78.93%, f_reach 8.55 GHz, f_floor 1.653 GHz, duty 55.57%, Kvco 14.66 GHz/V | six | osc_duty_high (55.57% against 55%) | 510 s |
-| osc | fast against passives | f_low 2.299 GHz, f_high 10.72 GHz, overlap 130.5%, f_reach 11.42 GHz, f_floor 1.174 GHz, duty 45.22%, Kvco 17.79 GHz/V | all seven | none | 655 s |
+| osc | slow against passives | f_low 1.792 GHz, f_high 7.057 GHz, overlap 93.72%, f_reach 7.372 GHz, f_floor 1.490 GHz, duty 53.04%, vreg offset 9.74 mV, ringing 0.025 mV, cold floor 1.530 GHz with 7 edges (`build/crossings/osc-ss-passives`, commit 9457645) | all twelve | none | 63 s |
+| osc | fast against passives | f_low 2.251 GHz, f_high 10.78 GHz, overlap 142.7%, f_reach 11.49 GHz, f_floor 1.350 GHz, duty 52.73%, vreg offset 3.93 mV, ringing 0.124 mV (`build/crossings/osc-ff-passives`, commit 9457645) | all ten that ff judges | none | 70 s |
 
 The divider was not run against the passives. It has no resistor, and cspread reaches only its
 wire loads.
@@ -118,3 +121,87 @@ come from the follower's bias current rather than from the ladder: the tail foll
 the window's top, while at light load the pass gate sat so near vdd that the mirror's output
 device left saturation. The crossings of the divider and the other crossings of the oscillator
 were not run again.
+
+## Oscillator grid
+
+`make -k osc-grid` runs the osc bench at both temperature ends (-40 and 125 C) and both supply ends
+(0.665 and 0.735 V) at each process, with the resistors and capacitors of that process's corner,
+twelve runs under `build/osc-grid/P_T_V`. The runs below were made one at a time on two cores at
+commit 9457645, on the schematic (transistors). The ss cases also hold the bench's cold run (band
+15 at the window's low end and band 0 at the floor, at -40 C and the case's supply), so the
+osc_floor_cold rows are judged there only. Every row that a case measures was met.
+
+| Process | Temperature (C) | Supply (V) | f_low (GHz) | f_high (GHz) | Overlap (%) | f_reach (GHz) | f_floor (GHz) | Duty (%) | vreg offset (mV) | Ringing (mV) | Cold floor (GHz, edges) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.665 | 1.452 | 9.282 | 222.2 | 10.14 | 1.367 | 53.35 | 2.34 | 0.114 | | 113 |
+| tt | -40 | 0.735 | 2.005 | 10.47 | 163.0 | 11.30 | 1.496 | 52.76 | 2.70 | 0.130 | | 113 |
+| tt | 125 | 0.665 | 2.052 | 7.627 | 84.4 | 8.038 | 1.403 | 51.81 | 8.11 | 0.113 | | 103 |
+| tt | 125 | 0.735 | 2.357 | 8.409 | 76.4 | 8.826 | 1.498 | 51.68 | 8.67 | 0.125 | | 108 |
+| ss | -40 | 0.665 | 1.232 | 8.572 | 250.9 | 9.365 | 1.164 | 53.29 | 2.67 | 0.147 | 1.187, 6 | 116 |
+| ss | -40 | 0.735 | 1.738 | 9.782 | 183.9 | 10.59 | 1.329 | 52.73 | 2.92 | 0.145 | 1.304, 7 | 125 |
+| ss | 125 | 0.665 | 1.806 | 7.041 | 93.1 | 7.361 | 1.215 | 53.29 | 7.67 | 0.182 | 1.187, 6 | 113 |
+| ss | 125 | 0.735 | 2.097 | 7.817 | 84.1 | 8.188 | 1.305 | 52.73 | 8.23 | 0.171 | 1.304, 7 | 117 |
+| ff | -40 | 0.665 | 1.660 | 9.703 | 194.5 | 10.56 | 1.587 | 53.35 | 2.70 | 0.048 | | 111 |
+| ff | -40 | 0.735 | 2.246 | 10.83 | 142.3 | 11.64 | 1.726 | 52.72 | 2.97 | 0.041 | | 128 |
+| ff | 125 | 0.665 | 2.256 | 7.975 | 75.9 | 8.462 | 1.592 | 51.94 | 8.70 | 0.039 | | 111 |
+| ff | 125 | 0.735 | 2.564 | 8.721 | 68.6 | 9.178 | 1.690 | 51.95 | 9.26 | 0.034 | | 117 |
+
+The worst duty is in band 15 at the window's low end in ten cases and in band 0 at its top in the
+other two, and no step ran under its band's stated lower bound. The reach is highest at ff, -40 C
+and 0.735 V (11.64 GHz, the ff corner itself), and the floor lowest at ss, -40 C and 0.665 V (1.164
+GHz). Two rows have little margin on the grid:
+
+- The vreg offset is 8.1 to 9.3 mV at 125 C against 10 mV, at the window's top in bands 9 to 14.
+  It comes from the follower's gain at its heaviest load. Neither vtop nor the input switches move
+  it by more than 0.5 mV (ff, 125 C, 0.735 V, bands 12 and 14 at 0.74 vdd, one short run each).
+- The floor at ss, -40 C and 0.665 V is 1.164 GHz in the low run and 1.187 GHz in the cold run
+  against 1.0 GHz, about 14 mV of vreg. The floor lies 5 mV under the window's low end there.
+
+Three earlier grids found faults that are recorded in `doc/failures.md` with their fixes. On
+commit 1e834ef vreg stood 22 mV above vtune at the window's low end at tt, -40 C and 0.665 V. On
+commit 61f2263 the bench stopped at ss, -40 C and 0.665 V, where band 0's ringing step held two
+cycles. On commit f04c09c the first step at that point was read while vreg was still 11.8 mV under
+vtune after power-up.
+
+## Regulator mismatch
+
+The regulator's top clamp and floor set ring_reach and ring_floor, so their devices are sized for a
+few mV of threshold sigma, with sigma(dVt) = 1.2 mV um / sqrt(Weff L) and Weff = nfin x 70 nm.
+The comparators' figures add the pair and the mirror, which carry equal gm.
+
+| Device | Before | Sigma before (mV) | Now | Sigma now (mV) |
+|---|---|---|---|---|
+| floor diode Nfd | 1 fin, l = 20n | 32.1 | 8 fins, l = 200n | 3.6 |
+| top comparator pair Nca, Ncb and mirror Npa, Npb | 4 fins, l = 100n | 7.2 a device, 14.3 in all | 32 fins, l = 200n | 1.8 a device, 3.6 in all |
+| floor comparator pair Nfa, Nfb and mirror Nma, Nmb | 4 fins, l = 100n | 7.2 a device, 14.3 in all | 32 fins, l = 200n | 1.8 a device, 3.6 in all |
+
+With the larger devices, Npc grew from 32 to 96 fins and vtop moved from 0.78 to 0.77 vdd to keep the
+clamp sharp, and the floor diode's resistor went from 160 to 170 kOhm (see `doc/failures.md`).
+
+`make osc-mismatch` runs the reach (band 15, control at vdd) at ff and the floor (band 0, control at
+0 V, after the cold run's first step) at ss and -40 C, first without mismatch (seed 0) and then over
+ten fixed seeds, each drawing a delvtrand for every one of the regulator's 32 transistors. Each
+seed's figures are in `mismatch.csv` in the run folder. ring_reach is judged on the highest reach
+and ring_floor on the lowest floor. The runs below were made at commit 9457645 on the schematic
+(transistors), `build/osc-mismatch/ff` (200 CPU s) and `build/osc-mismatch/ss-cold` (172 CPU s).
+
+| Seed | Reach at ff (GHz) | vreg (V) | Floor at ss, -40 C (GHz) | vreg (V) |
+|---|---|---|---|---|
+| 0 (none) | 11.636 | 0.5852 | 1.187 | 0.2765 |
+| 1 | 11.642 | 0.5852 | 1.194 | 0.2769 |
+| 2 | 11.603 | 0.5837 | 1.164 | 0.2751 |
+| 3 | 11.455 | 0.5754 | 1.101 | 0.2711 |
+| 4 | 11.595 | 0.5829 | 1.265 | 0.2812 |
+| 5 | 11.653 | 0.5871 | 1.172 | 0.2755 |
+| 6 | 11.645 | 0.5861 | 1.128 | 0.2729 |
+| 7 | 11.619 | 0.5841 | 1.215 | 0.2782 |
+| 8 | 11.578 | 0.5813 | 1.261 | 0.2809 |
+| 9 | 11.625 | 0.5844 | 1.224 | 0.2787 |
+| 10 | 11.662 | 0.5863 | 1.206 | 0.2742 |
+| worst of 1 to 10 | 11.662 | | 1.101 | |
+| mean of 1 to 10 | 11.608 | | 1.193 | |
+| sigma of 1 to 10 | 0.060 | 3.37 mV | 0.053 | 3.33 mV |
+
+The reach keeps 0.34 GHz (5.6 sigma) under 12 GHz in its worst seed, and the floor keeps 0.10 GHz
+over 1.0 GHz in its worst seed (3.6 sigma from the mean). The spread of vreg, 3.3 to 3.4 mV, agrees
+with the comparators' and the diode's stated sigma. Ten seeds show the sigma, not the tails.

@@ -565,3 +565,11 @@ an entry says otherwise.
   feedback device), so vreg follows vtune or vfl alone, and the floor is set 5 mV under the
   window's low end at ss and -40 C (170 kOhm into the diode). Note that the hand-over from the floor
   to vtune takes a few ns, because the comparator's 4 uA drives the 128-fin switches' gates.
+- **The osc bench stopped at ss, -40 C and 0.665 V** ("2 clock cycles ..., need 3", osc grid on
+  commit 61f2263). Cause: band 0's ringing step was read over a fixed 2.5 ns, which holds three
+  cycles only above 1.2 GHz. Fix: the ringing steps last long enough for four periods at the band's
+  stated lower bound.
+- **Duty 55.1% and vreg 11.8 mV under vtune in the first step at ss, -40 C and 0.665 V** (osc grid
+  on commit f04c09c). Cause: at power-up vreg overshoots to 0.36 V, undershoots to 0.257 V and is back
+  within 1 mV of vtune only after 5 ns, and the first step was read from 2.5 ns. Fix: the first step
+  of the low and the cold runs settles 5 ns.
