@@ -17,7 +17,7 @@ Nlen ven pd_n vss vss nmos_lvt nfin=4 l=20n    ; references off in power-down
 Ntail t nbias vss vss nmos_lvt nfin=160 l=40n  ; 160 uA, the pair's white noise sets vreg's noise
 N1 g vtune s1 vss nmos_slvt nfin=128 l=100n    ; input, slvt for the low window end, long for gain and flicker
 Nsv s1 fob t vss nmos_lvt nfin=128 l=20n       ; input's switch, off while the floor holds
-N2 d2 vreg s3 vss nmos_slvt nfin=128 l=100n    ; feedback input, twin of N1
+N2 d2 vreg s3 vss nmos_slvt nfin=120 l=100n    ; feedback input, 6% under N1: vreg 3 to 4 mV high at light load, which centres the droop at the window top
 Nsd s3 vdd t vss nmos_lvt nfin=128 l=20n       ; always on, gives N2 the switches' drop
 Np2 d2 d2 vdd vdd pmos_slvt nfin=256 l=100n    ; mirror diode, sized so d2 sits near the pass gate's level
 Np1 g d2 vdd vdd pmos_slvt nfin=256 l=100n     ; mirror output
