@@ -2,7 +2,7 @@
 * each load has a series pmos gated by its own side's input, so a pull-down at a low vreg
 * fights a load that is already half off
 * the true side is delayed by two inverters to match the complement's one, because an inverter on
-* vreg slows by a factor of five from the window's top to its floor when cold and the duty then
+* vreg is several times slower at the window's low end when cold than at its top, and the duty
 * followed vreg; both outputs are restored and coupled so that each edge of out averages a
 * one-stage and a two-stage transition of x and xb
 

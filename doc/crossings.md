@@ -36,12 +36,12 @@ bench searches 12 to 20 GHz for its highest frequency and 0.5 to 1.0 GHz for its
 
 | Bench | Crossing | Figures printed | Met | Missed | Wall time |
 |---|---|---|---|---|---|
-| osc | slow, cold | f_low 1.232 GHz, f_high 8.572 GHz, overlap 250.9%, f_reach 9.365 GHz, f_floor 1.164 GHz, duty 53.29%, vreg offset 2.67 mV, ringing 0.147 mV, cold floor 1.187 GHz with 6 edges (`build/osc-grid/ss_-40_0.665`, commit 9457645) | all twelve | none | 59 s |
-| osc | fast, hot, low supply | f_low 2.256 GHz, f_high 7.975 GHz, overlap 75.86%, f_reach 8.462 GHz, f_floor 1.592 GHz, duty 51.94%, vreg offset 8.70 mV, ringing 0.039 mV (`build/osc-grid/ff_125_0.665`, commit 9457645) | all ten that ff judges | none | 67 s |
+| osc | slow, cold | f_low 1.266 GHz, f_high 8.616 GHz, overlap 243.8%, f_reach 9.388 GHz, f_floor 1.200 GHz, duty 53.26%, vreg offset 1.95 mV, ringing 0.130 mV, cold floor 1.224 GHz with 6 edges (`build/osc-grid/ss_-40_0.665`, commit 5ee3e5a) | all twelve | none | 60 s |
+| osc | fast, hot, low supply | f_low 2.292 GHz, f_high 8.023 GHz, overlap 74.23%, f_reach 8.482 GHz, f_floor 1.623 GHz, duty 51.94%, vreg offset 5.14 mV, ringing 0.033 mV (`build/osc-grid/ff_125_0.665`, commit 5ee3e5a) | all ten that ff judges | none | 68 s |
 | divider | slow, cold | fmax 20 GHz, fmin 0.5 GHz, torn loads 0, reload cases 10, power 15.02 uW | all five | none | 486 s |
 | divider | fast, hot, low supply | fmax 20 GHz, fmin 0.5 GHz, torn loads 0, reload cases 10, power 18.21 uW | all five | none | 463 s |
-| osc | slow against passives | f_low 1.792 GHz, f_high 7.057 GHz, overlap 93.72%, f_reach 7.372 GHz, f_floor 1.490 GHz, duty 53.04%, vreg offset 9.74 mV, ringing 0.025 mV, cold floor 1.530 GHz with 7 edges (`build/crossings/osc-ss-passives`, commit 9457645) | all twelve | none | 63 s |
-| osc | fast against passives | f_low 2.251 GHz, f_high 10.78 GHz, overlap 142.7%, f_reach 11.49 GHz, f_floor 1.350 GHz, duty 52.73%, vreg offset 3.93 mV, ringing 0.124 mV (`build/crossings/osc-ff-passives`, commit 9457645) | all ten that ff judges | none | 70 s |
+| osc | slow against passives | f_low 1.828 GHz, f_high 7.115 GHz, overlap 91.73%, f_reach 7.393 GHz, f_floor 1.523 GHz, duty 53.04%, vreg offset 5.70 mV, ringing 0.029 mV, cold floor 1.571 GHz with 8 edges (`build/crossings/osc-ss-passives`, commit 5ee3e5a) | all twelve | none | 65 s |
+| osc | fast against passives | f_low 2.289 GHz, f_high 10.82 GHz, overlap 139.4%, f_reach 11.50 GHz, f_floor 1.393 GHz, duty 52.70%, vreg offset 2.32 mV, ringing 0.124 mV (`build/crossings/osc-ff-passives`, commit 5ee3e5a) | all ten that ff judges | none | 72 s |
 
 The divider was not run against the passives. It has no resistor, and cspread reaches only its
 wire loads.
@@ -127,41 +127,39 @@ were not run again.
 `make -k osc-grid` runs the osc bench at both temperature ends (-40 and 125 C) and both supply ends
 (0.665 and 0.735 V) at each process, with the resistors and capacitors of that process's corner,
 twelve runs under `build/osc-grid/P_T_V`. The runs below were made one at a time on two cores at
-commit 9457645, on the schematic (transistors). The ss cases also hold the bench's cold run (band
+commit 5ee3e5a, on the schematic (transistors). The ss cases also hold the bench's cold run (band
 15 at the window's low end and band 0 at the floor, at -40 C and the case's supply), so the
 osc_floor_cold rows are judged there only. Every row that a case measures was met.
 
 | Process | Temperature (C) | Supply (V) | f_low (GHz) | f_high (GHz) | Overlap (%) | f_reach (GHz) | f_floor (GHz) | Duty (%) | vreg offset (mV) | Ringing (mV) | Cold floor (GHz, edges) | CPU s |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 0.665 | 1.452 | 9.282 | 222.2 | 10.14 | 1.367 | 53.35 | 2.34 | 0.114 | | 113 |
-| tt | -40 | 0.735 | 2.005 | 10.47 | 163.0 | 11.30 | 1.496 | 52.76 | 2.70 | 0.130 | | 113 |
-| tt | 125 | 0.665 | 2.052 | 7.627 | 84.4 | 8.038 | 1.403 | 51.81 | 8.11 | 0.113 | | 103 |
-| tt | 125 | 0.735 | 2.357 | 8.409 | 76.4 | 8.826 | 1.498 | 51.68 | 8.67 | 0.125 | | 108 |
-| ss | -40 | 0.665 | 1.232 | 8.572 | 250.9 | 9.365 | 1.164 | 53.29 | 2.67 | 0.147 | 1.187, 6 | 116 |
-| ss | -40 | 0.735 | 1.738 | 9.782 | 183.9 | 10.59 | 1.329 | 52.73 | 2.92 | 0.145 | 1.304, 7 | 125 |
-| ss | 125 | 0.665 | 1.806 | 7.041 | 93.1 | 7.361 | 1.215 | 53.29 | 7.67 | 0.182 | 1.187, 6 | 113 |
-| ss | 125 | 0.735 | 2.097 | 7.817 | 84.1 | 8.188 | 1.305 | 52.73 | 8.23 | 0.171 | 1.304, 7 | 117 |
-| ff | -40 | 0.665 | 1.660 | 9.703 | 194.5 | 10.56 | 1.587 | 53.35 | 2.70 | 0.048 | | 111 |
-| ff | -40 | 0.735 | 2.246 | 10.83 | 142.3 | 11.64 | 1.726 | 52.72 | 2.97 | 0.041 | | 128 |
-| ff | 125 | 0.665 | 2.256 | 7.975 | 75.9 | 8.462 | 1.592 | 51.94 | 8.70 | 0.039 | | 111 |
-| ff | 125 | 0.735 | 2.564 | 8.721 | 68.6 | 9.178 | 1.690 | 51.95 | 9.26 | 0.034 | | 117 |
+| tt | -40 | 0.665 | 1.490 | 9.326 | 215.9 | 10.16 | 1.401 | 53.32 | 1.99 | 0.122 | | 111 |
+| tt | -40 | 0.735 | 2.046 | 10.52 | 158.8 | 11.31 | 1.540 | 52.70 | 2.13 | 0.134 | | 112 |
+| tt | 125 | 0.665 | 2.088 | 7.677 | 82.6 | 8.058 | 1.432 | 51.80 | 4.50 | 0.120 | | 108 |
+| tt | 125 | 0.735 | 2.394 | 8.450 | 74.8 | 8.843 | 1.529 | 51.69 | 5.04 | 0.108 | | 113 |
+| ss | -40 | 0.665 | 1.266 | 8.616 | 243.8 | 9.388 | 1.200 | 53.26 | 1.95 | 0.130 | 1.224, 6 | 118 |
+| ss | -40 | 0.735 | 1.776 | 9.823 | 179.3 | 10.61 | 1.306 | 52.69 | 2.11 | 0.145 | 1.343, 7 | 127 |
+| ss | 125 | 0.665 | 1.840 | 7.089 | 91.1 | 7.380 | 1.242 | 53.26 | 4.15 | 0.157 | 1.224, 6 | 118 |
+| ss | 125 | 0.735 | 2.133 | 7.861 | 82.3 | 8.206 | 1.335 | 52.69 | 4.53 | 0.175 | 1.343, 7 | 116 |
+| ff | -40 | 0.665 | 1.701 | 9.748 | 189.0 | 10.57 | 1.627 | 53.31 | 2.03 | 0.058 | | 116 |
+| ff | -40 | 0.735 | 2.288 | 10.87 | 138.7 | 11.63 | 1.767 | 52.51 | 2.15 | 0.051 | | 120 |
+| ff | 125 | 0.665 | 2.292 | 8.023 | 74.2 | 8.482 | 1.623 | 51.94 | 5.14 | 0.033 | | 114 |
+| ff | 125 | 0.735 | 2.601 | 8.760 | 67.1 | 9.195 | 1.723 | 51.99 | 5.62 | 0.038 | | 115 |
 
 The worst duty is in band 15 at the window's low end in ten cases and in band 0 at its top in the
 other two, and no step ran under its band's stated lower bound. The reach is highest at ff, -40 C
-and 0.735 V (11.64 GHz, the ff corner itself), and the floor lowest at ss, -40 C and 0.665 V (1.164
-GHz). Two rows have little margin on the grid:
-
-- The vreg offset is 8.1 to 9.3 mV at 125 C against 10 mV, at the window's top in bands 9 to 14.
-  It comes from the follower's gain at its heaviest load. Neither vtop nor the input switches move
-  it by more than 0.5 mV (ff, 125 C, 0.735 V, bands 12 and 14 at 0.74 vdd, one short run each).
-- The floor at ss, -40 C and 0.665 V is 1.164 GHz in the low run and 1.187 GHz in the cold run
-  against 1.0 GHz, about 14 mV of vreg. The floor lies 5 mV under the window's low end there.
+and 0.735 V (11.63 GHz, the ff corner itself), and the floor lowest at ss, -40 C and 0.665 V (1.200
+GHz in the low run, 1.224 GHz in the cold run), where the floor lies about 2 mV under the window's
+low end. The vreg offset is largest at 125 C at the window's top (4.1 to 5.6 mV), where the
+follower carries its heaviest load.
 
 Three earlier grids found faults that are recorded in `doc/failures.md` with their fixes. On
 commit 1e834ef vreg stood 22 mV above vtune at the window's low end at tt, -40 C and 0.665 V. On
 commit 61f2263 the bench stopped at ss, -40 C and 0.665 V, where band 0's ringing step held two
 cycles. On commit f04c09c the first step at that point was read while vreg was still 11.8 mV under
-vtune after power-up.
+vtune after power-up. The grid on commit 9457645 met every row, with the vreg offset at 8.1 to 9.3
+mV at 125 C (9.74 mV at ss against the passives). The feedback input of the follower was then made
+6% narrower than vtune's, which raised vreg by 3 to 4 mV at every load and gave the grid above.
 
 ## Regulator mismatch
 
@@ -176,32 +174,33 @@ The comparators' figures add the pair and the mirror, which carry equal gm.
 | floor comparator pair Nfa, Nfb and mirror Nma, Nmb | 4 fins, l = 100n | 7.2 a device, 14.3 in all | 32 fins, l = 200n | 1.8 a device, 3.6 in all |
 
 With the larger devices, Npc grew from 32 to 96 fins and vtop moved from 0.78 to 0.77 vdd to keep the
-clamp sharp, and the floor diode's resistor went from 160 to 170 kOhm (see `doc/failures.md`).
+clamp sharp, and the floor diode's resistor went from 160 to 170 kOhm (see `doc/failures.md`). The
+feedback input N2 is 120 fins against N1's 128, which lifts vreg by 3 to 4 mV at every load.
 
 `make osc-mismatch` runs the reach (band 15, control at vdd) at ff and the floor (band 0, control at
 0 V, after the cold run's first step) at ss and -40 C, first without mismatch (seed 0) and then over
 ten fixed seeds, each drawing a delvtrand for every one of the regulator's 32 transistors. Each
 seed's figures are in `mismatch.csv` in the run folder. ring_reach is judged on the highest reach
-and ring_floor on the lowest floor. The runs below were made at commit 9457645 on the schematic
-(transistors), `build/osc-mismatch/ff` (200 CPU s) and `build/osc-mismatch/ss-cold` (172 CPU s).
+and ring_floor on the lowest floor. The runs below were made at commit 5ee3e5a on the schematic
+(transistors), `build/osc-mismatch/ff` (201 CPU s) and `build/osc-mismatch/ss-cold` (187 CPU s).
 
 | Seed | Reach at ff (GHz) | vreg (V) | Floor at ss, -40 C (GHz) | vreg (V) |
 |---|---|---|---|---|
-| 0 (none) | 11.636 | 0.5852 | 1.187 | 0.2765 |
-| 1 | 11.642 | 0.5852 | 1.194 | 0.2769 |
-| 2 | 11.603 | 0.5837 | 1.164 | 0.2751 |
-| 3 | 11.455 | 0.5754 | 1.101 | 0.2711 |
-| 4 | 11.595 | 0.5829 | 1.265 | 0.2812 |
-| 5 | 11.653 | 0.5871 | 1.172 | 0.2755 |
-| 6 | 11.645 | 0.5861 | 1.128 | 0.2729 |
-| 7 | 11.619 | 0.5841 | 1.215 | 0.2782 |
-| 8 | 11.578 | 0.5813 | 1.261 | 0.2809 |
-| 9 | 11.625 | 0.5844 | 1.224 | 0.2787 |
-| 10 | 11.662 | 0.5863 | 1.206 | 0.2742 |
-| worst of 1 to 10 | 11.662 | | 1.101 | |
-| mean of 1 to 10 | 11.608 | | 1.193 | |
-| sigma of 1 to 10 | 0.060 | 3.37 mV | 0.053 | 3.33 mV |
+| 0 (none) | 11.630 | 0.5852 | 1.224 | 0.2787 |
+| 1 | 11.629 | 0.5849 | 1.226 | 0.2788 |
+| 2 | 11.615 | 0.5848 | 1.193 | 0.2768 |
+| 3 | 11.449 | 0.5752 | 1.140 | 0.2736 |
+| 4 | 11.595 | 0.5830 | 1.300 | 0.2833 |
+| 5 | 11.671 | 0.5880 | 1.183 | 0.2759 |
+| 6 | 11.663 | 0.5871 | 1.159 | 0.2747 |
+| 7 | 11.624 | 0.5840 | 1.249 | 0.2802 |
+| 8 | 11.557 | 0.5808 | 1.295 | 0.2830 |
+| 9 | 11.627 | 0.5850 | 1.258 | 0.2808 |
+| 10 | 11.644 | 0.5863 | 1.215 | 0.2781 |
+| worst of 1 to 10 | 11.671 | | 1.140 | |
+| mean of 1 to 10 | 11.607 | | 1.222 | |
+| sigma of 1 to 10 | 0.065 | 3.67 mV | 0.054 | 3.31 mV |
 
-The reach keeps 0.34 GHz (5.6 sigma) under 12 GHz in its worst seed, and the floor keeps 0.10 GHz
-over 1.0 GHz in its worst seed (3.6 sigma from the mean). The spread of vreg, 3.3 to 3.4 mV, agrees
+The reach keeps 0.33 GHz (5.1 sigma) under 12 GHz in its worst seed, and the floor keeps 0.14 GHz
+over 1.0 GHz in its worst seed (4.1 sigma from the mean). The spread of vreg, 3.3 to 3.7 mV, agrees
 with the comparators' and the diode's stated sigma. Ten seeds show the sigma, not the tails.
