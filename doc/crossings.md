@@ -29,21 +29,24 @@ signoff sim signoff/zaptile.toml divider --corner ff --at rspread=1.2 --at cspre
 
 ## Results
 
-Wall time is that of the whole `signoff sim` command with two ngspice processes. The divider
-was run in its default mode with the prescaler's doubled wire loads (`doc/prescaler-wire-load.md`),
-so 13.2 and 0.5 GHz mean that every ratio counts right at 13.2 GHz and K = 13 at 0.5 GHz. Its
-runs shared three cores with other simulations, so their wall times are long for their CPU time.
+Wall time is that of the whole `signoff sim` command with two ngspice processes (for the osc rows,
+the wall time that the bench prints). The osc rows come from the osc bench after the regulator and
+level shifter changes of the sections at the end (`make -k osc-grid` and `make osc-crossings`). The
+divider was run in its default mode with the prescaler's doubled wire loads
+(`doc/prescaler-wire-load.md`), so 13.2 and 0.5 GHz mean that every ratio counts right at 13.2 GHz
+and K = 13 at 0.5 GHz. Its runs shared three cores with other simulations, so their wall times are
+long for their CPU time.
 
 | Bench | Crossing | Figures printed | Met | Missed | Wall time |
 |---|---|---|---|---|---|
-| osc | slow, cold | none, the bench stopped at its first step (see below) | none | all seven unmeasured (bench exited with 1) | 83 s |
-| osc | fast, hot, low supply | f_low 2.629 GHz, f_high 8.153 GHz, overlap 57.81%, f_reach 9.064 GHz, f_floor 2.028 GHz, duty 54.55%, Kvco 11.27 GHz/V | all seven | none | 474 s |
+| osc | slow, cold | f_low 1.266 GHz, f_high 8.616 GHz, overlap 243.8%, f_reach 9.388 GHz, f_floor 1.200 GHz, duty 53.26%, vreg offset 1.95 mV, ringing 0.130 mV, cold floor 1.224 GHz with 6 edges (`build/osc-grid/ss_-40_0.665`, commit 5ee3e5a) | all twelve | none | 60 s |
+| osc | fast, hot, low supply | f_low 2.292 GHz, f_high 8.023 GHz, overlap 74.23%, f_reach 8.482 GHz, f_floor 1.623 GHz, duty 51.94%, vreg offset 5.14 mV, ringing 0.033 mV (`build/osc-grid/ff_125_0.665`, commit 5ee3e5a) | all ten that ff judges | none | 68 s |
 | divider | slow, cold | fmax 13.2 GHz, fmin 0.5 GHz, torn loads 0, reload cases 12 (commit 3e5d428, 113 CPU s) | all five | none | 444 s |
 | divider | fast, hot, low supply | fmax 13.2 GHz, fmin 0.5 GHz, torn loads 0, reload cases 12 (commit 6b0943b, 105 CPU s) | all five | none | 257 s |
 | divider | slow against passives | fmax 13.2 GHz, fmin 0.5 GHz, torn loads 0, reload cases 12 (commit 9ed3053, 96 CPU s) | all five | none | 237 s |
 | divider | fast against passives | fmax 13.2 GHz, fmin 0.5 GHz, torn loads 0, reload cases 12 (commit 9ed3053, 164 CPU s) | all five | none | 385 s |
-| osc | slow against passives | f_low 2.261 GHz, f_high 7.807 GHz, overlap 78.93%, f_reach 8.55 GHz, f_floor 1.653 GHz, duty 55.57%, Kvco 14.66 GHz/V | six | osc_duty_high (55.57% against 55%) | 510 s |
-| osc | fast against passives | f_low 2.299 GHz, f_high 10.72 GHz, overlap 130.5%, f_reach 11.42 GHz, f_floor 1.174 GHz, duty 45.22%, Kvco 17.79 GHz/V | all seven | none | 655 s |
+| osc | slow against passives | f_low 1.828 GHz, f_high 7.115 GHz, overlap 91.73%, f_reach 7.393 GHz, f_floor 1.523 GHz, duty 53.04%, vreg offset 5.70 mV, ringing 0.029 mV, cold floor 1.571 GHz with 8 edges (`build/crossings/osc-ss-passives`, commit 5ee3e5a) | all twelve | none | 65 s |
+| osc | fast against passives | f_low 2.289 GHz, f_high 10.82 GHz, overlap 139.4%, f_reach 11.50 GHz, f_floor 1.393 GHz, duty 52.70%, vreg offset 2.32 mV, ringing 0.124 mV (`build/crossings/osc-ff-passives`, commit 5ee3e5a) | all ten that ff judges | none | 72 s |
 
 The divider has no resistor, but cspread scales its wire loads, which the prescaler doubles, so
 it was run against the passives as well. Each divider run names its folder in the commands above.
@@ -123,8 +126,7 @@ With the resistors low, vreg now stays within 7.7 mV of vtune (41 to 73 mV befor
 come from the follower's bias current rather than from the ladder: the tail follows the cgm bias,
 1.56 times larger at rspread 0.8, and the mirror's diode then left its feedback device in triode at
 the window's top, while at light load the pass gate sat so near vdd that the mirror's output
-device left saturation. The other crossings of the oscillator were not run again. The divider's
-four rows of the results table come from later runs with the prescaler's doubled wire loads.
+device left saturation. The results table above comes from later runs of both benches.
 
 ## Phase detector, pump and preset
 
@@ -191,3 +193,86 @@ threshold offsets of either the constant-gm bias or the pump bias alone let the 
 start. The same bench on the pump and PFD of commit bfce741 (run `build/runs/x-mm-ss-cold-old`)
 ran all six seeds there (worst 14.5 ps, 112 CPU s). The cause was not isolated; the case is listed
 in signoff/pending.
+
+## Oscillator grid
+
+`make -k osc-grid` runs the osc bench at both temperature ends (-40 and 125 C) and both supply ends
+(0.665 and 0.735 V) at each process, with the resistors and capacitors of that process's corner,
+twelve runs under `build/osc-grid/P_T_V`. The runs below were made one at a time on two cores at
+commit 5ee3e5a, on the schematic (transistors). The ss cases also hold the bench's cold run (band
+15 at the window's low end and band 0 at the floor, at -40 C and the case's supply), so the
+osc_floor_cold rows are judged there only. Every row that a case measures was met.
+
+| Process | Temperature (C) | Supply (V) | f_low (GHz) | f_high (GHz) | Overlap (%) | f_reach (GHz) | f_floor (GHz) | Duty (%) | vreg offset (mV) | Ringing (mV) | Cold floor (GHz, edges) | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.665 | 1.490 | 9.326 | 215.9 | 10.16 | 1.401 | 53.32 | 1.99 | 0.122 | | 111 |
+| tt | -40 | 0.735 | 2.046 | 10.52 | 158.8 | 11.31 | 1.540 | 52.70 | 2.13 | 0.134 | | 112 |
+| tt | 125 | 0.665 | 2.088 | 7.677 | 82.6 | 8.058 | 1.432 | 51.80 | 4.50 | 0.120 | | 108 |
+| tt | 125 | 0.735 | 2.394 | 8.450 | 74.8 | 8.843 | 1.529 | 51.69 | 5.04 | 0.108 | | 113 |
+| ss | -40 | 0.665 | 1.266 | 8.616 | 243.8 | 9.388 | 1.200 | 53.26 | 1.95 | 0.130 | 1.224, 6 | 118 |
+| ss | -40 | 0.735 | 1.776 | 9.823 | 179.3 | 10.61 | 1.306 | 52.69 | 2.11 | 0.145 | 1.343, 7 | 127 |
+| ss | 125 | 0.665 | 1.840 | 7.089 | 91.1 | 7.380 | 1.242 | 53.26 | 4.15 | 0.157 | 1.224, 6 | 118 |
+| ss | 125 | 0.735 | 2.133 | 7.861 | 82.3 | 8.206 | 1.335 | 52.69 | 4.53 | 0.175 | 1.343, 7 | 116 |
+| ff | -40 | 0.665 | 1.701 | 9.748 | 189.0 | 10.57 | 1.627 | 53.31 | 2.03 | 0.058 | | 116 |
+| ff | -40 | 0.735 | 2.288 | 10.87 | 138.7 | 11.63 | 1.767 | 52.51 | 2.15 | 0.051 | | 120 |
+| ff | 125 | 0.665 | 2.292 | 8.023 | 74.2 | 8.482 | 1.623 | 51.94 | 5.14 | 0.033 | | 114 |
+| ff | 125 | 0.735 | 2.601 | 8.760 | 67.1 | 9.195 | 1.723 | 51.99 | 5.62 | 0.038 | | 115 |
+
+The worst duty is in band 15 at the window's low end in ten cases and in band 0 at its top in the
+other two, and no step ran under its band's stated lower bound. The reach is highest at ff, -40 C
+and 0.735 V (11.63 GHz, the ff corner itself), and the floor lowest at ss, -40 C and 0.665 V (1.200
+GHz in the low run, 1.224 GHz in the cold run), where the floor lies about 2 mV under the window's
+low end. The vreg offset is largest at 125 C at the window's top (4.1 to 5.6 mV), where the
+follower carries its heaviest load.
+
+Three earlier grids found faults that are recorded in `doc/failures.md` with their fixes. On
+commit 1e834ef vreg stood 22 mV above vtune at the window's low end at tt, -40 C and 0.665 V. On
+commit 61f2263 the bench stopped at ss, -40 C and 0.665 V, where band 0's ringing step held two
+cycles. On commit f04c09c the first step at that point was read while vreg was still 11.8 mV under
+vtune after power-up. The grid on commit 9457645 met every row, with the vreg offset at 8.1 to 9.3
+mV at 125 C (9.74 mV at ss against the passives). The feedback input of the follower was then made
+6% narrower than vtune's, which raised vreg by 3 to 4 mV at every load and gave the grid above.
+
+## Regulator mismatch
+
+The regulator's top clamp and floor set ring_reach and ring_floor, so their devices are sized for a
+few mV of threshold sigma, with sigma(dVt) = 1.2 mV um / sqrt(Weff L) and Weff = nfin x 70 nm.
+The comparators' figures add the pair and the mirror, which carry equal gm.
+
+| Device | Before | Sigma before (mV) | Now | Sigma now (mV) |
+|---|---|---|---|---|
+| floor diode Nfd | 1 fin, l = 20n | 32.1 | 8 fins, l = 200n | 3.6 |
+| top comparator pair Nca, Ncb and mirror Npa, Npb | 4 fins, l = 100n | 7.2 a device, 14.3 in all | 32 fins, l = 200n | 1.8 a device, 3.6 in all |
+| floor comparator pair Nfa, Nfb and mirror Nma, Nmb | 4 fins, l = 100n | 7.2 a device, 14.3 in all | 32 fins, l = 200n | 1.8 a device, 3.6 in all |
+
+With the larger devices, Npc grew from 32 to 96 fins and vtop moved from 0.78 to 0.77 vdd to keep the
+clamp sharp, and the floor diode's resistor went from 160 to 170 kOhm (see `doc/failures.md`). The
+feedback input N2 is 120 fins against N1's 128, which lifts vreg by 3 to 4 mV at every load.
+
+`make osc-mismatch` runs the reach (band 15, control at vdd) at ff and the floor (band 0, control at
+0 V, after the cold run's first step) at ss and -40 C, first without mismatch (seed 0) and then over
+ten fixed seeds, each drawing a delvtrand for every one of the regulator's 32 transistors. Each
+seed's figures are in `mismatch.csv` in the run folder. ring_reach is judged on the highest reach
+and ring_floor on the lowest floor. The runs below were made at commit 5ee3e5a on the schematic
+(transistors), `build/osc-mismatch/ff` (201 CPU s) and `build/osc-mismatch/ss-cold` (187 CPU s).
+
+| Seed | Reach at ff (GHz) | vreg (V) | Floor at ss, -40 C (GHz) | vreg (V) |
+|---|---|---|---|---|
+| 0 (none) | 11.630 | 0.5852 | 1.224 | 0.2787 |
+| 1 | 11.629 | 0.5849 | 1.226 | 0.2788 |
+| 2 | 11.615 | 0.5848 | 1.193 | 0.2768 |
+| 3 | 11.449 | 0.5752 | 1.140 | 0.2736 |
+| 4 | 11.595 | 0.5830 | 1.300 | 0.2833 |
+| 5 | 11.671 | 0.5880 | 1.183 | 0.2759 |
+| 6 | 11.663 | 0.5871 | 1.159 | 0.2747 |
+| 7 | 11.624 | 0.5840 | 1.249 | 0.2802 |
+| 8 | 11.557 | 0.5808 | 1.295 | 0.2830 |
+| 9 | 11.627 | 0.5850 | 1.258 | 0.2808 |
+| 10 | 11.644 | 0.5863 | 1.215 | 0.2781 |
+| worst of 1 to 10 | 11.671 | | 1.140 | |
+| mean of 1 to 10 | 11.607 | | 1.222 | |
+| sigma of 1 to 10 | 0.065 | 3.67 mV | 0.054 | 3.31 mV |
+
+The reach keeps 0.33 GHz (5.1 sigma) under 12 GHz in its worst seed, and the floor keeps 0.14 GHz
+over 1.0 GHz in its worst seed (4.1 sigma from the mean). The spread of vreg, 3.3 to 3.7 mV, agrees
+with the comparators' and the diode's stated sigma. Ten seeds show the sigma, not the tails.

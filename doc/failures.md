@@ -616,3 +616,40 @@ an entry says otherwise.
   at 84 kicks (250 edges against 252), so a band law 3% off would have stopped the model bench.
   Fix: only a ring under half the edges is refused as stopped, and the frequency check (within 10%
   of 6.0 GHz) holds the rest.
+
+## Oscillator, regulator offsets and cold duty
+
+- **The top clamp stayed soft after its pair was enlarged.** With the clamp's pair and mirror at 32
+  fins and l = 200n for 1.8 mV of sigma a device, vreg at the reach stood 20 mV above vtop at ff and
+  ring_reach rose from 11.74 to 11.81 GHz. Cause: the 32-fin Npc needed its gate cb well below vdd to
+  outdrive the follower's 160 uA, which took cb down to the comparator's tail node, so vreg itself
+  had to rise to make room. Fix: Npc at 96 fins and vtop at 0.77 vdd (from 0.78), which give 11.59
+  GHz at ff with 14 mV between vreg and vtop.
+- **Duty 42.7% at ss and -40 C** in band 15 at the window's low end, once the cold run's steps were
+  judged (osc bench at ss, the regulator change on top of commit bfce741). Cause: the shifter's
+  complement inverter runs on vreg and delayed only the edge of out that follows a falling input,
+  and at a low, cold vreg that inverter is several times slower than at the window's top. Coupling
+  the shifter's two restored outputs alone took the high end from 55.2 to 47.5% and left the cold
+  low end at 40.7%. Fix: the true side is delayed by two inverters that match the complement's one,
+  the complement's pull-up is strong enough to hold the duty flat over vreg, and the two restored
+  outputs are coupled. The duty over 39 steps at ss is now 50.0 to 51.6%.
+- **The osc bench stopped at its last step** ("waveform does not cover the step") once the step
+  lengths followed the bands' periods. Cause: the stop time was written with six digits and fell
+  short of the last step's end. Fix: lengths rounded up to 10 ps and the stop time written in full.
+- **vreg 22 mV above vtune at the window's low end at tt, -40 C and 0.665 V** (osc grid, commit
+  1e834ef), with 3.1 mV of cycle-mean ringing after band 0's vtune step. Cause: the floor, one
+  slvt threshold, lies at the window's low end (0.279 V) when cold, and the comparator switched the
+  floor input in beside vtune's, so with both inputs on vreg stood near vfl plus n kT/q ln 2. The
+  same floor level was in the design before the floor diode was enlarged. Fix: the comparator
+  hands the follower's input over (a switch in each input's source, and a matching one under the
+  feedback device), so vreg follows vtune or vfl alone, and the floor is set 5 mV under the
+  window's low end at ss and -40 C (170 kOhm into the diode). Note that the hand-over from the floor
+  to vtune takes a few ns, because the comparator's 4 uA drives the 128-fin switches' gates.
+- **The osc bench stopped at ss, -40 C and 0.665 V** ("2 clock cycles ..., need 3", osc grid on
+  commit 61f2263). Cause: band 0's ringing step was read over a fixed 2.5 ns, which holds three
+  cycles only above 1.2 GHz. Fix: the ringing steps last long enough for four periods at the band's
+  stated lower bound.
+- **Duty 55.1% and vreg 11.8 mV under vtune in the first step at ss, -40 C and 0.665 V** (osc grid
+  on commit f04c09c). Cause: at power-up vreg overshoots to 0.36 V, undershoots to 0.257 V and is back
+  within 1 mV of vtune only after 5 ns, and the first step was read from 2.5 ns. Fix: the first step
+  of the low and the cold runs settles 5 ns.
