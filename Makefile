@@ -80,7 +80,7 @@ logic-bench:
 
 SWEEPS = build/sweeps
 
-.PHONY: osc-sweep divider-search tuning osc-passives
+.PHONY: osc-sweep divider-search tuning
 
 # every band at seven control levels, and the divider's whole search, at the typical corner; the
 # verdict is not the point here (rows kept to ss are judged at tt too), the tables and logs are
@@ -92,10 +92,6 @@ divider-search:
 
 tuning: osc-sweep
 	$(PYTHON) benches/plot_tuning.py doc/plots/tuning.png tt=$(SWEEPS)/osc-tt/spec/osc/tt/tuning.csv
-
-# regulator offset with the resistors and capacitors low at the slow corner
-osc-passives:
-	signoff sim $(CONFIG) osc --corner ss --at rspread=0.8 --at cspread=0.9 --out build/crossings/osc-ss-passives
 
 # pfdcp bench at tt with the window's thresholds for every wsel
 window-thresholds:
@@ -171,7 +167,7 @@ OSC_GRID_CASES = $(foreach p,tt ss ff,$(foreach t,-40 125,$(foreach v,0.665 0.73
 OSC_MISMATCH = build/osc-mismatch
 osc_case = $(word $(2),$(subst _, ,$(1)))
 
-.PHONY: osc-grid $(OSC_GRID_CASES:%=osc-grid-%) osc-mismatch osc-mismatch-ff osc-mismatch-ss-cold osc-crossings
+.PHONY: osc-grid $(OSC_GRID_CASES:%=osc-grid-%) osc-mismatch osc-mismatch-ff osc-mismatch-ss-cold
 
 # the osc bench at both temperature ends and both supply ends at each process, outside CI; a case
 # is a target of its own (osc-grid-ss_-40_0.665), so `make -j2 osc-grid` runs two side by side.
@@ -204,9 +200,27 @@ osc-mismatch-ss-cold:
 	OSC_SWEEP=mismatch signoff sim $(CONFIG) osc --corner ss --at temp=-40 --out $(OSC_MISMATCH)/ss-cold > $(OSC_MISMATCH)/ss-cold.log 2>&1 || true
 	@grep -h '^seed\|over 10 seeds\|^osc at' $(OSC_MISMATCH)/ss-cold/spec/osc/*/command.log
 
-# the passives against the transistors at both ends; the slow cold and the fast hot low-supply
-# crossings are the grid's cases ss_-40_0.665 and ff_125_0.665
-osc-crossings:
-	mkdir -p build/crossings
-	-signoff sim $(CONFIG) osc --corner ss --at rspread=0.8 --at cspread=0.9 --out build/crossings/osc-ss-passives
-	-signoff sim $(CONFIG) osc --corner ff --at rspread=1.2 --at cspread=1.1 --out build/crossings/osc-ff-passives
+CROSSINGS = build/crossings
+CROSSING_BENCHES = osc divider pfdcp pfdcp_mismatch preset model loop
+CROSSING_CASES = ss-cold ff-hot-low ss-passives ff-passives
+crossing_ss-cold = --corner ss --at temp=-40
+crossing_ff-hot-low = --corner ff --at temp=125 --at vdd=0.665
+crossing_ss-passives = --corner ss --at rspread=0.8 --at cspread=0.9
+crossing_ff-passives = --corner ff --at rspread=1.2 --at cspread=1.1
+CROSSING_RUNS = $(foreach b,$(CROSSING_BENCHES),$(foreach x,$(CROSSING_CASES),crossing-$(b)-$(x)))
+crossing_bench = $(firstword $(subst -, ,$(1)))
+
+.PHONY: crossings $(CROSSING_RUNS)
+
+# every bench once at each crossing outside the sign-off corners, a run a target
+# (crossing-pfdcp_mismatch-ss-cold); each run's rows are in its log, and a target fails only when
+# its bench prints no row at all
+crossings: $(CROSSING_RUNS)
+
+$(CROSSING_RUNS): crossing-%:
+	rm -rf $(CROSSINGS)/$*
+	mkdir -p $(CROSSINGS)
+	signoff sim $(CONFIG) $(call crossing_bench,$*) $(crossing_$(patsubst $(call crossing_bench,$*)-%,%,$*)) \
+	  --out $(CROSSINGS)/$* > $(CROSSINGS)/$*.log 2>&1 || true
+	@grep -h '^row' $(CROSSINGS)/$*.log || \
+	  { echo "crossings: $* printed no row, see $(CROSSINGS)/$*.log" >&2; exit 1; }

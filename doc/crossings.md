@@ -31,7 +31,7 @@ signoff sim signoff/zaptile.toml divider --corner ff --at rspread=1.2 --at cspre
 
 Wall time is that of the whole `signoff sim` command with two ngspice processes (for the osc rows,
 the wall time that the bench prints). The osc rows come from the osc bench after the regulator and
-level shifter changes of the sections at the end (`make -k osc-grid` and `make osc-crossings`). The
+level shifter changes of the sections at the end (`make -k osc-grid` and `make crossings`). The
 divider was run in its default mode with the prescaler's doubled wire loads
 (`doc/prescaler-wire-load.md`), so 13.2 and 0.5 GHz mean that every ratio counts right at 13.2 GHz
 and K = 13 at 0.5 GHz. Its runs shared three cores with other simulations, so their wall times are
@@ -108,7 +108,7 @@ osc_floor_cold and osc_floor_cold_clock), and the largest vreg minus vtune over 
 of its own (osc_vreg_offset).
 
 The passives crossing was run again with the bench's two band-stepping runs
-(`make osc-passives`, 166 s of CPU):
+(then a target of its own, 166 s of CPU):
 
 | Figure | ss | ss, rspread 0.8, cspread 0.9 |
 |---|---|---|
