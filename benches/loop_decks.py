@@ -234,8 +234,11 @@ def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, release, stop):
         f"xhi vss vdd hi hi_l {DRIVER}",
         "nvco vtune fb fout pherr vdd vss vco",
         vco_model(fit, tau, -0.45),
-        # vc1 alone: with the preset's bypass on, .ic on vctrl as well leaves no operating point at ff
-        f".ic v(vc1)={tap:.5f} v(pherr)=0",
+        # vc1 and the reset pfd: with the preset's bypass on, .ic on vctrl as well leaves no operating
+        # point at ff, and at ff with R +20% and C +10% the pfd must be held reset and every node
+        # shunted by 1 TOhm as well
+        f".ic v(vc1)={tap:.5f} v(pherr)=0 {PFD_START}",
+        OP_OPTIONS,
         ".options method=trap",
         control(osdi, f"tran 1p {stop:.4e} 0 {BLOCK_STEP:.1e}",
                 ["v(ref)", "v(fb)", "v(vtune)", "v(vc1)", "v(vctrl)"], "settle.txt"),
@@ -243,9 +246,12 @@ def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, release, stop):
     return spicerun.deck("zaptile settling run: transistor pfd, pump and filter, fitted oscillator", body, c)
 
 
+# the phase detector reset, down its whole reset chain
+PFD_START = ("v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rst)=0 v(xpfd.rstb)={vdd} v(xpfd.rn)={vdd} v(xpfd.d1)=0 "
+             "v(xpfd.d2)={vdd} v(xpfd.d3)=0")
 # without a reset pfd and 1 TOhm on every node the operating point fails at ff with the preset off
 OP_OPTIONS = ".options rshunt=1e12 itl1=500"
-PFD_RESET = ".nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rst)=0 v(xpfd.rstb)={vdd}"
+PFD_RESET = ".nodeset " + PFD_START
 BLOCKS = ("xbias", "xiu", "xpfd", "xcp", "xlf", "xpre", "xwin")
 BLOCK_NETS = ("nbias", "pbias", "iu", "up", "upb", "dn", "dnb", "vctrl", "vc1", "vtune", "lo_n", "hi")
 

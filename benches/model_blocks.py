@@ -212,7 +212,7 @@ def pump_nets(code):
         "xbias vdd_bias vss vdd nbias pbias cgm_bias",
         "xiu vdd_iu vss vdd nbias iu pump_bias",
         "xpfd vdd_pfd vss ref fb up upb dn dnb pfd",
-        ".nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rst)=0 v(xpfd.rstb)={vdd}",
+        ".ic " + ld.PFD_START,
         f"xcp vdd_cp vss up upb dn dnb {' '.join(code)} iu vctrl vdd chargepump",
     ]
 
@@ -238,7 +238,10 @@ def run_with_retries(text, name, folder):
             except spicerun.SimulationError as exc:
                 error = exc
                 log = Path(folder) / f"{name}.log"
-                if log.is_file() and "timestep too small" in log.read_text().lower():
+                text = log.read_text().lower() if log.is_file() else ""
+                # a transient that stops takes a smaller step; an operating point that fails the
+                # same way takes the next solver options
+                if "timestep too small" in text and "transient op failed" not in text:
                     break
     raise error
 

@@ -13,6 +13,7 @@ import numpy as np
 
 import spicerun
 import pfdcp_measure as pm
+from loop_decks import PFD_START
 
 PHASE_CASES = ((0.42, (12, 127)), (0.58, (12, 41, 127)), (0.74, (12, 127)))
 MISMATCH_CODES = (12, 32, 41, 64, 127)
@@ -122,7 +123,7 @@ xbias vb 0 vb nbias pbias cgm_bias
 xiu vd 0 vd nbias iub pump_bias
 viu iub iu 0
 xpfd vd 0 ref fb up upb dn dnb pfd
-{{start}} v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rst)=0 v(xpfd.rstb)={vdd} v(xpfd.rn)={vdd} v(xpfd.d1)=0 v(xpfd.d2)={vdd} v(xpfd.d3)=0
+{{start}} {PFD_START}
 xcp vd 0 up upb dn dnb {bits} iu vctrl vd chargepump
 xlf vctrl vc1 vtune 0 loop_filter
 vhold vc1 0 {fraction * vdd:.6f}
