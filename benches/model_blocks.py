@@ -238,10 +238,10 @@ def run_with_retries(text, name, folder):
             except spicerun.SimulationError as exc:
                 error = exc
                 log = Path(folder) / f"{name}.log"
-                text = log.read_text().lower() if log.is_file() else ""
+                said = log.read_text().lower() if log.is_file() else ""
                 # a transient that stops takes a smaller step; an operating point that fails the
                 # same way takes the next solver options
-                if "timestep too small" in text and "transient op failed" not in text:
+                if "timestep too small" in said and "transient op failed" not in said:
                     break
     raise error
 

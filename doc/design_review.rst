@@ -258,37 +258,37 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - medium
      - clamp and floor devices sized for a few mV of sigma, seeded osc runs at ff and at ss cold
      - seeded osc runs at those points
-     - open: no change yet
+     - shown on the schematic: the floor diode (8 fins, l = 200 nm) and the clamp and floor comparators (32 fins, l = 200 nm) carry about 3.6 mV of sigma each; over ten seeds on every regulator device (``make osc-mismatch``, commit 5ee3e5a) the worst reach at ff is 11.67 GHz (sigma 0.065 GHz) and the worst floor at ss and -40 C 1.14 GHz (sigma 0.054 GHz), doc/crossings.md
    * - V12
      - the duty cycle of the cold run at ss is simulated but not judged (43.4% in band 15 at 0.42 vdd in a crossing run)
      - medium
      - the cold run's steps are judged by the duty rows
      - the osc bench's cold rows
-     - open: no change yet
+     - shown on the schematic: duty_pct is the worst over every step the osc bench simulates, the cold run at ss included; the level shifter's true side was matched to its complement and its outputs coupled, which took the cold duty from 42.7% to 53.3% at worst on the osc grid (commit 5ee3e5a)
    * - V13
      - the pump's replica and dump amplifiers lack common-mode room at ss and -40 C
      - medium
      - run pfdcp there and give the amplifiers the room they lack
      - the pfdcp crossing rows
-     - open: pfdcp not yet run at ss and -40 C
+     - shown on the schematic: the amplifier tails sit on a short diode of their own and the dump follower's inputs were doubled; pfdcp prints vds - vdsat of each amplifier device at both window ends, and every pfdcp row but pump_powerup_mismatch (pending) is met at tt, ss, ff and at ss and -40 C (commit bff14e2); the replica's tail stays 10.5 mV short at the window's low end at ss and -40 C (174 mV before) and about 14 mV at ss with low passives, where the mismatch is 2.19% against 5% (doc/crossings.md)
    * - V14
      - the divider bench prints 13.2 GHz at every corner whatever the prescaler can do
      - low
      - a search for the highest passing frequency at K = 13 from 13.2 GHz up, as a make target
      - the prescaler wire-load study's table
-     - open: no search target yet
+     - shown on the schematic: ``make divider-fmax`` brackets the highest frequency at which K = 13 divides right to 0.1 GHz; with the prescaler's doubled wire loads 25.8, 17.9 and 33.0 GHz at tt, ss and ff (34.2, 25.2 and 47.0 GHz with the factor at 1), doc/prescaler-wire-load.md
    * - V15
      - a cold segment of 2.0 ns holds too few edges of band 0, so the osc bench cannot measure cold
      - medium
      - segments last a set number of the band's periods; the osc grid of both temperature and supply ends at each process as a make target
      - that grid
-     - open: no change yet
+     - shown on the schematic: each osc step lasts four periods of a stated lower bound for its band and control level; the 12 cases of ``make -k osc-grid`` (both temperature ends and both supply ends at each process, commit 5ee3e5a) meet every osc row, and no step ran under its bound (doc/crossings.md)
    * - V16
      - the PFD's reset pulse (52 ps at ff, 98 ps at ss) has no row against its 50 to 100 ps budget
      - low
      - a project row on the reset pulse at every corner
      - that row
-     - open: no row yet
+     - shown on the schematic: rows reset_pulse_min and reset_pulse_max on the time for which both vctrl switches of each code's largest leg conduct, the figure that the model and loop fits now take as well; the reset chain was rebuilt around one slow fall: 51.0 to 53.6 ps at ff, 66.0 to 69.6 at tt and 91.1 to 96.8 at ss (pfdcp, commit bff14e2), 53.8 to 91.0 ps at the four crossings
    * - W1
      - ten whole-top cycles cannot hold a step of each sign, and three edges after a step score 21% where five score 9%
      - medium
