@@ -221,7 +221,10 @@ def edge_pwl(rises, vdd, stop):
     return ld.clock_pwl(rises, vdd, stop, invert=True)
 
 
-SOLVERS = ("rshunt=1e12 itl1=500", "itl1=500", "")
+# at ss and -40 C the phase detector's operating point at lock is found only with 10 GOhm on every
+# node, which leaks 40 pA at vctrl, a few ppm of the pump's current; the window's sampled nodes leak
+# more, so it is only the second choice
+SOLVERS = ("rshunt=1e12 itl1=500", "rshunt=1e10 itl1=500", "itl1=500", "")
 # at ff the reference driver's input stops a 4 or 5 ps step (timestep too small); 2 ps runs
 SMALL_STEP = 2e-12
 
