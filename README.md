@@ -10,7 +10,10 @@ precharged node discharges through two NMOS devices in parallel rather than in s
 
 This is a pre-layout design. Resistors and capacitors are ideal with +-20% and +-10% spread over
 the corners, every local net carries a 0.15 fF wire load, and mismatch is a stated threshold
-offset.
+offset. Every bench sees the prescaler with its own wire loads doubled (`wload=2`, the default of
+its subcircuit in `spice/prescaler.sp`), as a drawn block's extraction would load it; the study of
+both factors is in `doc/prescaler-wire-load.md`, and `DIVIDER_WLOAD=1` gives the bare schematic in
+the divider bench.
 
 ```
             +-----+ up/dn  +-------------+ vctrl       R2   vtune +-----------+ vreg +--------------+
@@ -138,20 +141,29 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
   `read_slang`; `make logic-bench` runs the logic bench alone; `make fbcount-check` runs the fb
   counter against the fb edges across both wraps of its top bit (a few CPU seconds, the check that
   the planted logic fault aims at).
-- Longer sweeps are make targets whose results are recorded: `make tuning` (every band at seven
-  control levels at tt, 975 CPU s, and the tuning plot), `make divider-search` (the divider's whole
-  search at tt, 847 CPU s: every ratio counts from 0.5 to 20 GHz, the ends of the search),
-  `make osc-passives` (osc at ss with the resistors and capacitors low, 166 CPU s: every row met,
-  vreg offset 7.72 mV), `make window-thresholds` (the window's thresholds for every segment at
-  tt: every centre within 3 mV of its nominal, 3.0 to 4.5 mV of hysteresis), `make phase-noise`,
-  and `make -j3 loop-signs`, the loop bench at every corner with the reference step of the sign
-  that CI does not run there (early at tt and ff, late at ss). Its run on commit ec477ae
-  (schematic and fitted model, 16 minutes of wall time, 879, 998 and 766 CPU s) scored
-  `model_agreement` at 11.9% (early), 3.47% (late) and 16.5% (early) at tt, ss and ff, with every
-  other loop row as in CI's run, and `correction_ok` 1 at each corner: with CI's run, the early
-  step scores 10.6 to 16.5% and the late one 3.5 to 7.2%, because the transistor loop takes back
-  less of an early step than the model does (at tt the fifth edge after it keeps 41.6 ps against
-  the model's 35.8).
+- Longer sweeps are make targets whose results are recorded, all on the schematic:
+  - `make tuning`: every band at seven control levels at tt and the tuning plot (554 CPU s on
+    commit c217125).
+  - `make -k osc-grid`: the osc bench at -40 and 125 C and 0.665 and 0.735 V at each process (12
+    runs of 108 to 127 CPU s, every row met on commit 5ee3e5a), and `make osc-mismatch`, the reach at
+    ff and the floor at ss and -40 C over ten seeds of threshold offsets on the regulator (worst
+    11.67 and 1.14 GHz), both in `doc/crossings.md`.
+  - `make -j8 -k crossings`: every bench once at each crossing outside the sign-off corners (ss at
+    -40 C, ff at 125 C and 0.665 V, and the passives against the transistors at ss and ff), a run a
+    target; the results are in `doc/crossings.md`.
+  - `make -j3 divider-fmax`: the highest frequency at which K = 13 divides right, from 13.2 GHz up
+    to a failing point, to 0.1 GHz (`WLOAD=1` for the bare prescaler; 86 to 110 CPU s a corner). K =
+    13 divides right up to 25.8, 17.9 and 33.0 GHz at tt, ss and ff on commit 9e74c6f, 2.35 to 2.81
+    times the oscillator's reach (`doc/prescaler-wire-load.md`). `make divider-search` runs the
+    older whole search at tt (12 to 20 GHz and 0.5 to 1.0 GHz; its 847 CPU s run, where every ratio
+    counted from 0.5 to 20 GHz, was made before the prescaler's wire loads were doubled).
+  - `make isf-kicks`: the ring's share of the jitter from 21, 42, 84 and 168 kicks at one model
+    bench fit at tt and at ss (989 CPU s beside two model bench runs, `doc/noise_budget.md`).
+  - `make window-thresholds`: the window's thresholds for every segment at tt (every centre within
+    3 mV of its nominal, 3.0 to 4.5 mV of hysteresis); `make phase-noise`, the model bench at tt and
+    its phase-noise plot.
+  - `make -j3 loop-signs`: the loop bench at every corner with the reference step of the sign that
+    CI does not run there (early at tt and ff, late at ss). LOOP_SIGNS_RESULT
 
 - `tests/faults/` holds the four planted bugs that `signoff run` applies, and two more that were
   applied once to a copy of commit e5377a1, not in CI: `seq_no_band_step.patch` (the logic bench

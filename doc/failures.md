@@ -653,3 +653,23 @@ an entry says otherwise.
   on commit f04c09c). Cause: at power-up vreg overshoots to 0.36 V, undershoots to 0.257 V and is back
   within 1 mV of vtune only after 5 ns, and the first step was read from 2.5 ns. Fix: the first step
   of the low and the cold runs settles 5 ns.
+
+## Model and loop benches at the crossings
+
+- **The model and loop fits read the reset pulse at the PFD's outputs.** They averaged the up and
+  dn pulses, which follow the flip-flops' rising path, while the pump's turn-on rests on the time
+  both switches conduct; at ss the loop's fit read 117 ps where the pfdcp bench's overlap read
+  91 to 97 ps after the PFD change. Fix: the fits take the overlap of both switches of the code's
+  largest leg at lock, as the pfdcp bench does (96.7 ps at ss in the model bench on commit 6887ef1).
+- **No operating point at ff with R +20% and C +10%.** The loop bench's settling run stopped
+  before its first step (gmin and source stepping failed, the transient's operating point too),
+  because it held only vc1. Fix: the settling run holds the PFD reset down its whole chain (qu,
+  qd, rn, d1 to d3, rst, rstb), shared with the pfdcp and model decks, and shunts every node by
+  1 TOhm as the loop's other decks do.
+- **No operating point for the pump at lock at ss and -40 C.** With the PFD held reset, the model
+  and loop fits still found no operating point (singular matrix at the flip-flops' q nodes) with
+  1 TOhm shunts or none. A deck of that run found one with 10 GOhm shunts, which is now the second
+  choice of the block runs' retries, after 1 TOhm.
+- **A retry ran the log as its deck.** The retry loop of the block runs read the failed run's log
+  into the variable that held the deck, so every later attempt ran the lowercased log and failed
+  with unknown models. Fix: the log has a name of its own.
