@@ -213,7 +213,7 @@ def behavioural_loop_deck(c, osdi, fit, tau, blocks, code, start, ref_rises, sto
     return spicerun.deck("zaptile behavioural loop", body, c)
 
 
-def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, release, stop):
+def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, release, stop, held=False):
     """PFD, pump, biases, filter, preset and window on transistors around the fitted oscillator and
     divider; the preset holds vc1 on its tap until pre_en falls at release. The run starts from
     the operating point, so the biases and the pump's own loops are settled, as after power-up."""
@@ -234,11 +234,10 @@ def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, release, stop):
         f"xhi vss vdd hi hi_l {DRIVER}",
         "nvco vtune fb fout pherr vdd vss vco",
         vco_model(fit, tau, -0.45),
-        # vc1 and the reset pfd: with the preset's bypass on, .ic on vctrl as well leaves no operating
-        # point at ff, and at ff with R +20% and C +10% the pfd must be held reset and every node
-        # shunted by 1 TOhm as well
-        f".ic v(vc1)={tap:.5f} v(pherr)=0 {PFD_START}",
-        OP_OPTIONS,
+        # vc1 alone: with the preset's bypass on, .ic on vctrl as well leaves no operating point at
+        # ff. At ff with R +20% and C +10% the operating point needs the pfd held reset and every
+        # node shunted by 1 TOhm (held), which at the ff corner itself finds none
+        f".ic v(vc1)={tap:.5f} v(pherr)=0" + (f" {PFD_START}\n{OP_OPTIONS}" if held else ""),
         ".options method=trap",
         control(osdi, f"tran 1p {stop:.4e} 0 {BLOCK_STEP:.1e}",
                 ["v(ref)", "v(fb)", "v(vtune)", "v(vc1)", "v(vctrl)"], "settle.txt"),

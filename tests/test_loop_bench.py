@@ -146,3 +146,16 @@ def test_top_run_stops_on_another_error_or_at_the_last_step(monkeypatch, tmp_pat
     with pytest.raises(loop.spicerun.SimulationError):
         loop.simulate_top(c, lambda s: f"step {s:.1e}", "top", 1e-8, (3e-12, 2e-12))
     assert len(tried) == 2
+
+
+def test_settling_deck_holds_the_pfd_reset_only_when_asked():
+    import loop_decks as ld
+    rises = 1e-9 + 4e-9 * np.arange(3)
+    plain = ld.settling_deck(CORNER, "vco.osdi", LAW, 1e-10, 56, 2, 1, rises, 1e-9, 12e-9)
+    held = ld.settling_deck(CORNER, "vco.osdi", LAW, 1e-10, 56, 2, 1, rises, 1e-9, 12e-9, held=True)
+    start = [line for line in plain.splitlines() if line.startswith(".ic")]
+    assert start == [".ic v(vc1)=0.40600 v(pherr)=0"]
+    assert "rshunt" not in plain
+    start = [line for line in held.splitlines() if line.startswith(".ic")]
+    assert len(start) == 1 and "v(xpfd.rstb)={vdd}" in start[0] and "v(xpfd.d3)=0" in start[0]
+    assert ld.OP_OPTIONS in held.splitlines()
