@@ -234,10 +234,10 @@ def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, release, stop, 
         f"xhi vss vdd hi hi_l {DRIVER}",
         "nvco vtune fb fout pherr vdd vss vco",
         vco_model(fit, tau, -0.45),
-        # vc1 alone: with the preset's bypass on, .ic on vctrl as well leaves no operating point at
-        # ff. At ff with R +20% and C +10% the operating point needs the pfd held reset and every
-        # node shunted by 1 TOhm (held), which at the ff corner itself finds none
-        f".ic v(vc1)={tap:.5f} v(pherr)=0" + (f" {PFD_START}\n{OP_OPTIONS}" if held else ""),
+        # vc1 alone, the pfd's reset chain as a guess: with the preset's bypass on, .ic on vctrl as
+        # well leaves no operating point at ff. The held start (the pfd held reset, every node
+        # shunted by 1 TOhm) is a second try
+        f".ic v(vc1)={tap:.5f} v(pherr)=0" + (f" {PFD_START}\n{OP_OPTIONS}" if held else f"\n{PFD_RESET}"),
         ".options method=trap",
         control(osdi, f"tran 1p {stop:.4e} 0 {BLOCK_STEP:.1e}",
                 ["v(ref)", "v(fb)", "v(vtune)", "v(vc1)", "v(vctrl)"], "settle.txt"),

@@ -155,7 +155,9 @@ def test_settling_deck_holds_the_pfd_reset_only_when_asked():
     held = ld.settling_deck(CORNER, "vco.osdi", LAW, 1e-10, 56, 2, 1, rises, 1e-9, 12e-9, held=True)
     start = [line for line in plain.splitlines() if line.startswith(".ic")]
     assert start == [".ic v(vc1)=0.40600 v(pherr)=0"]
+    assert ld.PFD_RESET.replace("{vdd}", "0.7") in plain.replace("{vdd}", "0.7").splitlines()
     assert "rshunt" not in plain
     start = [line for line in held.splitlines() if line.startswith(".ic")]
     assert len(start) == 1 and "v(xpfd.rstb)={vdd}" in start[0] and "v(xpfd.d3)=0" in start[0]
     assert ld.OP_OPTIONS in held.splitlines()
+    assert ".nodeset" not in held
