@@ -2,9 +2,9 @@
 
 The sign-off corners pair slow transistors with a hot, low supply and fast transistors with a
 cold, high one, and they spread the resistors and capacitors in the same direction as the
-process. The ranges of the specification also allow the crossings below, so the shortest bench
-of the oscillator path (`osc`) and of the divider (`divider`) was run once at each of them,
-outside CI, on the schematic (transistors).
+process. The ranges of the specification also allow the crossings below, so every bench was run
+once at each of them in its CI form, outside CI, on the schematic (transistors; the model and
+loop benches with their own fits on transistors at the crossing).
 
 | Crossing | Process | Supply | Temperature | rspread | cspread |
 |---|---|---|---|---|---|
@@ -13,186 +13,96 @@ outside CI, on the schematic (transistors).
 | slow against passives | ss | 0.665 V | 125 C | 0.8 | 0.9 |
 | fast against passives | ff | 0.735 V | -40 C | 1.2 | 1.1 |
 
-Every crossing is expressed with `--at` on the corner of the configuration, so no copy of the
-configuration was made:
+Each crossing is the corner of the configuration with `--at` settings, so no copy of the
+configuration is made. `make -j8 -k crossings` runs all 28 runs, a target each, for example:
 
 ```
-signoff sim signoff/zaptile.toml osc --corner ss --at temp=-40 --out build/crossings/osc-ss-cold
-signoff sim signoff/zaptile.toml osc --corner ff --at temp=125 --at vdd=0.665 --out build/crossings/osc-ff-hot-low
-signoff sim signoff/zaptile.toml divider --corner ss --at temp=-40 --out build/crossings/divider-ss-cold
-signoff sim signoff/zaptile.toml divider --corner ff --at temp=125 --at vdd=0.665 --out build/crossings/divider-ff-hot-low
-signoff sim signoff/zaptile.toml osc --corner ss --at rspread=0.8 --at cspread=0.9 --out build/crossings/osc-ss-passives
-signoff sim signoff/zaptile.toml osc --corner ff --at rspread=1.2 --at cspread=1.1 --out build/crossings/osc-ff-passives
-signoff sim signoff/zaptile.toml divider --corner ss --at rspread=0.8 --at cspread=0.9 --out build/crossings/divider-ss-passives
-signoff sim signoff/zaptile.toml divider --corner ff --at rspread=1.2 --at cspread=1.1 --out build/crossings/divider-ff-passives
+make crossing-loop-ss-cold
+signoff sim signoff/zaptile.toml loop --corner ss --at temp=-40 --out build/crossings/loop-ss-cold
 ```
+
+The run folders are `build/crossings/BENCH-CROSSING`, with CROSSING one of ss-cold, ff-hot-low,
+ss-passives and ff-passives. The oscillator also runs on a grid of both temperature and both
+supply ends at each process (below).
 
 ## Results
 
-Wall time is that of the whole `signoff sim` command with two ngspice processes (for the osc rows,
-the wall time that the bench prints). The osc rows come from the osc bench after the regulator and
-level shifter changes of the sections at the end (`make -k osc-grid` and `make crossings`). The
-divider was run in its default mode with the prescaler's doubled wire loads
-(`doc/prescaler-wire-load.md`), so 13.2 and 0.5 GHz mean that every ratio counts right at 13.2 GHz
-and K = 13 at 0.5 GHz. Its runs shared three cores with other simulations, so their wall times are
-long for their CPU time.
+The runs were made with `make -j8 -k crossings` on commit c217125, except the three that found no
+operating point there: the loop bench against the passives at ff (rerun on commit 4e436e3) and
+the model and loop benches at ss and -40 C (rerun on commit 52d8462), after the decks' start was
+mended (`doc/failures.md`, Model and loop benches at the crossings). The settling run has since
+taken the PFD's reset chain as a .nodeset guess (commit d790667); the first 3 ns of each
+crossing's settling deck in that form found its operating point, and the crossing runs were not
+repeated. CPU is the bench's own count.
+A row kept to one corner in the configuration is judged at every crossing, because `--corner`
+replaces each row's corners; the osc_floor_cold rows therefore have no figure at the ff
+crossings, and power (run at tt only) has none at any crossing. preset_settle is printed at the
+ff crossings as well.
 
-| Bench | Crossing | Figures printed | Met | Missed | Wall time |
-|---|---|---|---|---|---|
-| osc | slow, cold | f_low 1.266 GHz, f_high 8.616 GHz, overlap 243.8%, f_reach 9.388 GHz, f_floor 1.200 GHz, duty 53.26%, vreg offset 1.95 mV, ringing 0.130 mV, cold floor 1.224 GHz with 6 edges (`build/osc-grid/ss_-40_0.665`, commit 5ee3e5a) | all twelve | none | 60 s |
-| osc | fast, hot, low supply | f_low 2.292 GHz, f_high 8.023 GHz, overlap 74.23%, f_reach 8.482 GHz, f_floor 1.623 GHz, duty 51.94%, vreg offset 5.14 mV, ringing 0.033 mV (`build/osc-grid/ff_125_0.665`, commit 5ee3e5a) | all ten that ff judges | none | 68 s |
-| divider | slow, cold | fmax 13.2 GHz, fmin 0.5 GHz, torn loads 0, reload cases 12 (commit 3e5d428, 113 CPU s) | all five | none | 444 s |
-| divider | fast, hot, low supply | fmax 13.2 GHz, fmin 0.5 GHz, torn loads 0, reload cases 12 (commit 6b0943b, 105 CPU s) | all five | none | 257 s |
-| divider | slow against passives | fmax 13.2 GHz, fmin 0.5 GHz, torn loads 0, reload cases 12 (commit 9ed3053, 96 CPU s) | all five | none | 237 s |
-| divider | fast against passives | fmax 13.2 GHz, fmin 0.5 GHz, torn loads 0, reload cases 12 (commit 9ed3053, 164 CPU s) | all five | none | 385 s |
-| osc | slow against passives | f_low 1.828 GHz, f_high 7.115 GHz, overlap 91.73%, f_reach 7.393 GHz, f_floor 1.523 GHz, duty 53.04%, vreg offset 5.70 mV, ringing 0.029 mV, cold floor 1.571 GHz with 8 edges (`build/crossings/osc-ss-passives`, commit 5ee3e5a) | all twelve | none | 65 s |
-| osc | fast against passives | f_low 2.289 GHz, f_high 10.82 GHz, overlap 139.4%, f_reach 11.50 GHz, f_floor 1.393 GHz, duty 52.70%, vreg offset 2.32 mV, ringing 0.124 mV (`build/crossings/osc-ff-passives`, commit 5ee3e5a) | all ten that ff judges | none | 72 s |
-
-The divider has no resistor, but cspread scales its wire loads, which the prescaler doubles, so
-it was run against the passives as well. Each divider run names its folder in the commands above.
-The earlier divider runs at the two crossings (bare schematic, whole search from 12 to 20 GHz)
-counted right at 20 GHz, the top of that search.
-
-## Oscillator at ss, -40 C
-
-The bench exits with "0 rising edges after 3.5e-09 s, need 4" in the first step of band 15
-and band 14, where the control is at 0 V and the regulator holds vreg at its floor (0.231 V).
-No figure is printed, so all seven rows go unmeasured, and ring_floor cannot be met there.
-The waveforms that the two bands wrote before the bench stopped give the other steps:
-
-| Band | vtune 0 | 0.42 vdd | 0.50 vdd | 0.58 vdd | 0.66 vdd | 0.74 vdd | vdd |
-|---|---|---|---|---|---|---|---|
-| 15 | stopped | 2.50 GHz, 43.4% | 4.11 GHz, 45.4% | 5.76 GHz, 49.3% | 7.28 GHz, 52.2% | 8.44 GHz, 53.8% | 9.43 GHz, 55.2% |
-| 14 | stopped | 2.40 GHz, 43.2% | 4.02 GHz, 46.5% | 5.63 GHz, 49.3% | 7.08 GHz, 52.0% | 8.28 GHz, 53.7% | 9.23 GHz, 55.1% |
-
-The top of the range is safe (8.44 GHz against 6.0 GHz), but the duty at the window's low end
-is 43.2%, below the 45% of osc_duty_low, in the only two bands that ran.
-
-The first 8 ns of bands 0 and 15 were simulated again from the bench's own deck with the ring
-phase and the level shifter's inner nodes probed. The ring keeps running at the floor (about
-1.0 GHz in band 15 and 0.72 GHz in band 0, the latter below the 1.0 GHz of ring_floor), but the
-level shifter stops as vreg falls to 0.23 V: its pull-downs, driven with 0.23 V at ss and -40 C,
-no longer overcome the loads, and node x swings only between 0.44 V and vdd, so clk_out stays
-at one rail.
-
-## Oscillator at ss against passives
-
-The worst duty is 55.57% in band 15 at the window's top (0.4921 V), and bands 9 to 15 all
-exceed 55% there. For comparison the bench was also run at the ss corner itself (rspread 1.2,
-cspread 1.1, `--out build/crossings/osc-ss-reference`, 389 s), where every row is met:
-
-| Run | Band 15 at 0.4921 V | Band 0 at 0.4921 V | f_high | duty |
+| Bench | Crossing | Figures | Missed | CPU s |
 |---|---|---|---|---|
-| ss | vreg 0.493 V | vreg 0.505 V | 7.187 GHz | 54.29% |
-| ss, rspread 0.8, cspread 0.9 | vreg 0.534 V | vreg 0.565 V | 7.807 GHz | 55.57% |
+| osc | slow, cold | f_low 1.266, f_high 8.616, reach 9.388, floor 1.200 GHz; overlap 243.8%; duty 53.26%; vreg offset 1.95 mV, ringing 0.130 mV; cold floor 1.224 GHz, 6 edges | none | 130 |
+| osc | fast, hot, low supply | f_low 2.292, f_high 8.023, reach 8.482, floor 1.623 GHz; overlap 74.2%; duty 51.94%; offset 5.14 mV, ringing 0.033 mV | none | 127 |
+| osc | slow against passives | f_low 1.828, f_high 7.115, reach 7.393, floor 1.523 GHz; overlap 91.7%; duty 53.04%; offset 5.70 mV, ringing 0.029 mV; cold floor 1.571 GHz, 8 edges | none | 133 |
+| osc | fast against passives | f_low 2.289, f_high 10.82, reach 11.50, floor 1.393 GHz; overlap 139.4%; duty 52.70%; offset 2.32 mV, ringing 0.124 mV | none | 133 |
+| divider | slow, cold | every ratio at 13.2 GHz, K = 13 at 0.5 GHz, 0 torn loads in 12 changes | none | 106 |
+| divider | fast, hot, low supply | the same | none | 103 |
+| divider | slow against passives | the same | none | 103 |
+| divider | fast against passives | the same | none | 163 |
+| pfdcp | slow, cold | spe 7.02 ps; mismatch 0.143%, step 0.604%, power-up 12.6%; reset pulse 75.4 to 79.5 ps | pump_powerup_mismatch (pending at every corner) | 100 |
+| pfdcp | fast, hot, low supply | spe 9.29 ps; mismatch 1.04%, step 0.184%, power-up 21.8%; reset pulse 65.9 to 70.3 ps | pump_powerup_mismatch | 94 |
+| pfdcp | slow against passives | spe 15.2 ps; mismatch 2.19%, step 0.275%, power-up 21.9%; reset pulse 85.4 to 91.0 ps | pump_powerup_mismatch | 90 |
+| pfdcp | fast against passives | spe 2.91 ps; mismatch 0.092%, step 0.408%, power-up 13.7%; reset pulse 53.8 to 56.6 ps | pump_powerup_mismatch | 98 |
+| pfdcp_mismatch | slow, cold | spe 6.34 ps over six seeds (seed 1 on the bench's second solver setting) | none | 104 |
+| pfdcp_mismatch | fast, hot, low supply | spe 2.69 ps | none | 81 |
+| pfdcp_mismatch | slow against passives | spe 6.44 ps | none | 79 |
+| pfdcp_mismatch | fast against passives | spe 4.72 ps | none | 96 |
+| preset | slow, cold | settle 48.7 ns | none | 24 |
+| preset | fast, hot, low supply | settle 26.6 ns | none | 21 |
+| preset | slow against passives | settle 32.0 ns | none | 18 |
+| preset | fast against passives | settle 41.3 ns | none | 20 |
+| model | slow, cold | bw 7.16 to 8.47 MHz, pm 60.6 deg, relock 345 ns, cold start 0 of 13, drift 0 of 2; jitter 5.24 ps (ring 4.17, regulator 2.24, R1 1.63, R2 1.53 ps); hop 24.4 us; reset pulse 80.1 ps | jitter (5 ps), jitter_stretch, hop (stretch) | 660 |
+| model | fast, hot, low supply | bw 8.82 to 9.02 MHz, pm 59.7 deg, relock 233 ns, 0 of 13, 0 of 2; jitter 4.04 ps (ring 3.71, regulator 1.13); hop 35.4 us | jitter_stretch, hop (stretch) | 502 |
+| model | slow against passives | bw 7.47 to 8.76 MHz, pm 59.3 deg, relock 234 ns, 0 of 13, 0 of 2; jitter 4.24 ps (ring 3.91, regulator 1.21); hop 24.4 us | jitter_stretch, hop (stretch) | 434 |
+| model | fast against passives | bw 8.38 to 8.62 MHz, pm 60.5 deg, relock 341 ns, 0 of 13, 0 of 2; jitter 4.21 ps (ring 3.50, regulator 1.56, R1 1.26, R2 1.18 ps); hop 35.5 us | jitter_stretch, hop (stretch) | 467 |
+| loop | slow, cold | settling run: settled error -2.99 ps, within 40 ps from 294 ns; the whole top found no operating point, so the other rows have no figure | lock_count, lock_correction, ref_spur, lock_walk and model_agreement unmeasured (lock_typical and lock_corners too, because the bench stopped) | not printed (settling run 591 s by the log) |
+| loop | fast, hot, low supply | settled error -1.94 ps; count 0, correction 1; spur -62.2 dBc; walk 1.09 ps; agreement 3.12% (step late) | none | 851 |
+| loop | slow against passives | settled error 11.1 ps; count 0, correction 1; spur -58.4 dBc; walk 3.76 ps; agreement 10.7% (step early) | none | 819 |
+| loop | fast against passives | settled error -12.4 ps; count 0, correction 1; spur -53.8 dBc; walk 15.0 ps; agreement 24.8% (step late) | lock_walk (10 ps), model_agreement (20%) | 1223 |
 
-At the ss corner vreg stands 1 mV above vtune at the window's top in band 15 and 13 mV in band
-0. With the low resistors it stands 41 mV above vtune in band 15 and 73 mV in band 0, and the
-duty grows with vreg because the level shifter's slow edge changes side. In this path rspread
-reaches the regulator's reference ladder and the bias resistor of cgm_bias (whose current scales
-as 1/rspread squared, about 1.56 times here). Which of the two sets the offset was not isolated.
+### Jitter at ss and -40 C
 
-## Margins
+The jitter estimate misses its 5 ps limit at ss and -40 C (5.24 ps, model bench on commit 52d8462),
+while the ss corner itself gives 4.50 ps at 125 C. At 6.0 GHz the logic locks in band 15 at vtune
+0.393 V, where the cold ring's gain is 33.6 GHz/V against 16.1 GHz/V at 125 C, and the pump trim
+halves the pump current to hold the bandwidth (code 42 against 89). The noise of the filter
+resistors and the regulator reaches the ring's frequency through that gain, so their shares double
+(regulator 2.24 ps, R1 1.63 ps, R2 1.53 ps, against 1.24, 1.01 and 0.94 ps at ss), and the ring's
+own share rises from 4.09 to 4.17 ps. The case needs a lower gain when cold (a band plan that puts
+6.0 GHz higher in the window there) or a quieter regulator and filter; neither is built, and the
+case is listed in `signoff/pending`.
 
-Three met rows are close to their limits: the duty of 54.55% at ff, 125 C and 0.665 V (band 15
-at the window's top), the duty of 45.22% at ff against passives (band 13 at the window's low
-end), and the reach of 11.42 GHz against 12 GHz at ff against passives.
+### Loop against the passives at ff
 
-## Oscillator after the regulator change
+At ff with R +20% and C +10% the loop bench misses lock_walk (15.0 ps against 10 ps) and
+model_agreement (24.8% against 20%, step late), on commit 4e436e3. The band's fitted law is off by
+2.06% at worst there, and the pre-run finds the transistor chain 0.62% faster than the law at the
+settled control. The whole top starts at the transistor lock voltage, yet its edges still run from
+-11.7 to -25.2 ps over the eight cycles before the step, so they are not in lock: the settling run
+ends at -10.1 ps and the whole top settles towards about -26 ps. Both rows rest on the two-run
+method (a fitted oscillator for the settling, transistors for the whole top), whose start does not
+match the transistor loop when the fit is this far off; a longer whole-top run before the step
+would show the transistor loop's own static error, but was not made. The case is listed in
+`signoff/pending`.
 
-The regulator now keeps its floor and top out of the follower's input pair. A comparator on vtune
-switches the floor input in only below vfl, and vfl is one slvt PMOS threshold, so it sits higher
-when cold. A second comparator on vreg lifts the pass gate above vtop. The slow, cold case is now
-part of the osc bench at the ss corner (band 0 with the control at 0 V at -40 C, rows
-osc_floor_cold and osc_floor_cold_clock), and the largest vreg minus vtune over the window is a row
-of its own (osc_vreg_offset).
+### Whole top at ss and -40 C
 
-The passives crossing was run again with the bench's two band-stepping runs
-(then a target of its own, 166 s of CPU):
-
-| Figure | ss | ss, rspread 0.8, cspread 0.9 |
-|---|---|---|
-| f_low_ghz | 1.870 | 1.890 |
-| f_high_ghz | 7.050 | 7.098 |
-| overlap_pct | 89.76 | 88.41 |
-| f_reach_ghz | 7.837 | 7.949 |
-| f_floor_ghz | 1.410 | 1.693 |
-| duty_pct | 54.03 | 54.30 |
-| vreg_offset_mv | 8.04 | 7.72 |
-| floor_cold_ghz | 1.282 | 1.643 |
-| floor_cold_edges | 6 | 8 |
-
-With the resistors low, vreg now stays within 7.7 mV of vtune (41 to 73 mV before). The offset had
-come from the follower's bias current rather than from the ladder: the tail follows the cgm bias,
-1.56 times larger at rspread 0.8, and the mirror's diode then left its feedback device in triode at
-the window's top, while at light load the pass gate sat so near vdd that the mirror's output
-device left saturation. The results table above comes from later runs of both benches.
-
-## Phase detector, pump and preset
-
-After the pump's amplifier tails moved to a diode of their own and the PFD's reset chain was
-rebuilt, `pfdcp`, `pfdcp_mismatch` and `preset` were run once at each crossing on commit bff14e2
-(schematic, two ngspice processes), with the same `--at` settings as above, for example:
-
-```
-signoff sim signoff/zaptile.toml pfdcp --corner ss --at temp=-40 --out build/runs/x-pfdcp-ss-cold
-signoff sim signoff/zaptile.toml pfdcp_mismatch --corner ff --at temp=125 --at vdd=0.665 --out build/runs/x-pfdcp_mismatch-ff-hot-low
-signoff sim signoff/zaptile.toml preset --corner ss --at rspread=0.8 --at cspread=0.9 --out build/runs/x-preset-ss-passives
-```
-
-The run folders are `build/runs/x-BENCH-CROSSING` with CROSSING one of ss-cold, ff-hot-low,
-ss-passives and ff-passives. preset_settle is judged at ss only, so its figure at the ff crossings
-is printed and not judged.
-
-| Bench | Crossing | Figures printed | Met | Missed | CPU s |
-|---|---|---|---|---|---|
-| pfdcp | slow, cold | spe 7.02 ps, mismatch 0.143%, step 0.604%, power-up 12.6%, Iu 0.776 uA, reset 75.4 to 79.5 ps, power 186 uW | five | pump_powerup_mismatch (pending) | 89 |
-| pfdcp | fast, hot, low supply | spe 9.29 ps, mismatch 1.04%, step 0.184%, power-up 21.8%, Iu 1.18 uA, reset 65.9 to 70.3 ps, power 298 uW | five | pump_powerup_mismatch (pending) | 81 |
-| pfdcp | slow against passives | spe 15.2 ps, mismatch 2.19%, step 0.275%, power-up 21.9%, Iu 1.16 uA, reset 85.4 to 91.0 ps, power 284 uW | five | pump_powerup_mismatch (pending) | 84 |
-| pfdcp | fast against passives | spe 2.91 ps, mismatch 0.092%, step 0.408%, power-up 13.7%, Iu 0.857 uA, reset 53.8 to 56.6 ps, power 235 uW | five | pump_powerup_mismatch (pending) | 93 |
-| pfdcp_mismatch | slow, cold | none, seed 1's operating point did not converge (see below) | none | static_phase_error_mismatch unmeasured | 125 (user time of the whole command, the bench printed none) |
-| pfdcp_mismatch | fast, hot, low supply | spe 2.69 ps, Iu spread 8.30% | one | none | 72 |
-| pfdcp_mismatch | slow against passives | spe 6.44 ps, Iu spread 6.45% | one | none | 70 |
-| pfdcp_mismatch | fast against passives | spe 4.72 ps, Iu spread 4.38% | one | none | 82 |
-| preset | slow, cold | settle 48.7 ns | one | none | 19 |
-| preset | fast, hot, low supply | settle 26.6 ns | printed | | 17 |
-| preset | slow against passives | settle 32.0 ns | one | none | 18 |
-| preset | fast against passives | settle 41.3 ns | printed | | 20 |
-
-The reset pulse stays inside the range that the corners set (51.0 ps at ff, 96.8 ps at ss), so
-its rows hold at every crossing. The pump's power-up row is pending at every corner.
-
-### Pump amplifiers at the crossings
-
-pfdcp prints vds - vdsat of each amplifier's devices from the operating points at both window
-ends. The smallest values, replica amplifier (tail at the low end, n2 at the top) and dump
-follower (tail at the low end):
-
-| Run | replica tail, 0.42 vdd | replica n2, 0.74 vdd | follower tail, 0.42 vdd |
-|---|---|---|---|
-| tt | 12.0 mV | 30.0 mV | 36.5 mV |
-| ss | 2.7 mV | 10.9 mV | 34.0 mV |
-| ff | 24.8 mV | 47.5 mV | 45.7 mV |
-| slow, cold | -10.5 mV | 37.4 mV | 8.0 mV |
-| fast, hot, low supply | 13.9 mV | 5.9 mV | 45.8 mV |
-| slow against passives | -14.1 mV | -14.6 mV | 17.6 mV |
-| fast against passives | 37.2 mV | 59.9 mV | 56.6 mV |
-
-Before the change the tails of both amplifiers were 123 to 204 mV short of saturation at the
-window's low end at tt, ss and ff, and 174 mV at ss and -40 C. The replica amplifier has no
-input size that saturates both ends at ss with the low resistors: there Iu is 1.16 uA, pb sits
-lower, and its n2 and its tail are each about 14 mV short. The pump mismatch there is 2.19%
-against 5%.
-
-### pfdcp_mismatch at ss, -40 C
-
-Seed 1 found no operating point with any of the bench's five solver settings: every node went to
-NaN, first reported at the reference driver's input. Seeds 2 to 5 gave 6.34, 5.92, 1.64 and 1.23
-ps, and the bench stopped with exit code 1 before seed 6, so the row has no figure. Removing the
-threshold offsets of either the constant-gm bias or the pump bias alone let the seed's transient
-start. The same bench on the pump and PFD of commit bfce741 (run `build/runs/x-mm-ss-cold-old`)
-ran all six seeds there (worst 14.5 ps, 112 CPU s). The cause was not isolated; the case is listed
-in signoff/pending.
+The loop bench's settling run locks at ss and -40 C (settled error -2.99 ps, commit 52d8462), but
+the whole top on transistors finds no operating point there: with the chain held at its pre-run
+snapshot, ngspice reports singular matrices at the thermal nodes of the ring's devices and gmin
+and source stepping fail. Of the settings tried on that deck, only 10 GOhm shunts on every node
+found one, and those leak about 70 mV/ns from a 1 fF dynamic node of the prescaler, so they are
+not used. The bench stops with no rows there; the case is listed in `signoff/pending`.
 
 ## Oscillator grid
 
@@ -276,3 +186,40 @@ and ring_floor on the lowest floor. The runs below were made at commit 5ee3e5a o
 The reach keeps 0.33 GHz (5.1 sigma) under 12 GHz in its worst seed, and the floor keeps 0.14 GHz
 over 1.0 GHz in its worst seed (4.1 sigma from the mean). The spread of vreg, 3.3 to 3.7 mV, agrees
 with the comparators' and the diode's stated sigma. Ten seeds show the sigma, not the tails.
+
+## Pump amplifiers
+
+On commit bff14e2 (the runs of the pump's own change, `build/runs/pfdcp-*` and
+`build/runs/x-pfdcp-*`), pfdcp printed vds - vdsat of each amplifier's devices from the operating points at both window
+ends. The smallest values, replica amplifier (tail at the low end, n2 at the top) and dump
+follower (tail at the low end):
+
+| Run | replica tail, 0.42 vdd | replica n2, 0.74 vdd | follower tail, 0.42 vdd |
+|---|---|---|---|
+| tt | 12.0 mV | 30.0 mV | 36.5 mV |
+| ss | 2.7 mV | 10.9 mV | 34.0 mV |
+| ff | 24.8 mV | 47.5 mV | 45.7 mV |
+| slow, cold | -10.5 mV | 37.4 mV | 8.0 mV |
+| fast, hot, low supply | 13.9 mV | 5.9 mV | 45.8 mV |
+| slow against passives | -14.1 mV | -14.6 mV | 17.6 mV |
+| fast against passives | 37.2 mV | 59.9 mV | 56.6 mV |
+
+The crossing run at ss and -40 C on commit c217125 printed the same three values there.
+
+Before the change the tails of both amplifiers were 123 to 204 mV short of saturation at the
+window's low end at tt, ss and ff, and 174 mV at ss and -40 C. The replica amplifier has no
+input size that saturates both ends at ss with the low resistors: there Iu is 1.16 uA, pb sits
+lower, and its n2 and its tail are each about 14 mV short. The pump mismatch there is 2.19%
+against 5%.
+
+## Earlier runs
+
+Before the regulator's floor was moved out of the follower's input pair and the level shifter was
+rebuilt, the osc bench stopped at ss and -40 C (the level shifter stopped as vreg fell to its
+0.23 V floor), the duty at the window's low end there was 43.2%, and against the passives at ss
+vreg stood 41 to 73 mV above vtune with a duty of 55.57%. The faults and their fixes are in
+`doc/failures.md`. On commit bff14e2 pfdcp_mismatch at ss and -40 C stopped at seed 1 with no
+operating point under any of its solver settings; on commit c217125, with the regulator's new
+input as its load, the same seed found its operating point on the bench's second setting. The
+divider's earlier crossing runs (bare prescaler, whole search from 12 to 20 GHz) counted right at
+20 GHz, the top of that search.
