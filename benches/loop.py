@@ -169,16 +169,16 @@ def settling(c, osdi, fit, code, sel, wsel, stop):
     """Settling run: transistor PFD, pump, biases, filter, preset and window with the fitted oscillator."""
     release = 1.0e-9
     rises = 0.45 * T + PHASE_ERROR + T * np.arange(int(stop / T) + 1)
-    for held in (False, True):
-        text = ld.settling_deck(c, osdi, fit["law"], fit["tau"], code, sel, wsel, rises, release, stop, held)
+    for start in ld.SETTLE_STARTS:
+        text = ld.settling_deck(c, osdi, fit["law"], fit["tau"], code, sel, wsel, rises, release, stop, start)
         try:
             d, cpu = simulate(c, text, "settle", stop, ["ref", "fb", "vtune", "vc1", "vctrl"], "settle.txt")
             break
         except spicerun.SimulationError as exc:
             log = c["dir"] / "settle" / "settle.log"
-            if held or not log.is_file() or "transient op failed" not in log.read_text().lower():
+            if start == ld.SETTLE_STARTS[-1] or not log.is_file() or "transient op failed" not in log.read_text().lower():
                 raise
-            note(f"settle: {exc}; the run starts again with the pfd held reset")
+            note(f"settle: {exc}; no operating point from the {start} start, the next start is tried")
     ref, fb = edge_table(d, c["vdd"])
     error = loopmeas.settled_error(ref, fb, T)
     kept, errors = loopmeas.edge_errors(ref, fb, T)

@@ -213,7 +213,14 @@ def behavioural_loop_deck(c, osdi, fit, tau, blocks, code, start, ref_rises, sto
     return spicerun.deck("zaptile behavioural loop", body, c)
 
 
-def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, release, stop, held=False):
+# the settling run's starts, tried in turn: the pfd's reset chain as a guess (tt, ss), the pfd held
+# reset with 1 TOhm shunts (ff against the passives), the guess with 10 GOhm shunts (ff). 10 GOhm
+# draws at most 70 pA from a node; the nodes of these blocks are driven, or hold picofarads (vctrl,
+# vc1, vtune), which it moves by under 0.2 mV a reference cycle while the pump restores them
+SETTLE_STARTS = ("guess", "held", "shunted")
+
+
+def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, release, stop, start="guess"):
     """PFD, pump, biases, filter, preset and window on transistors around the fitted oscillator and
     divider; the preset holds vc1 on its tap until pre_en falls at release. The run starts from
     the operating point, so the biases and the pump's own loops are settled, as after power-up."""
@@ -234,10 +241,8 @@ def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, release, stop, 
         f"xhi vss vdd hi hi_l {DRIVER}",
         "nvco vtune fb fout pherr vdd vss vco",
         vco_model(fit, tau, -0.45),
-        # vc1 alone, the pfd's reset chain as a guess: with the preset's bypass on, .ic on vctrl as
-        # well leaves no operating point at ff. The held start (the pfd held reset, every node
-        # shunted by 1 TOhm) is a second try
-        f".ic v(vc1)={tap:.5f} v(pherr)=0" + (f" {PFD_START}\n{OP_OPTIONS}" if held else f"\n{PFD_RESET}"),
+        # vc1 alone: with the preset's bypass on, .ic on vctrl as well leaves no operating point at ff
+        f".ic v(vc1)={tap:.5f} v(pherr)=0" + settle_start(start),
         ".options method=trap",
         control(osdi, f"tran 1p {stop:.4e} 0 {BLOCK_STEP:.1e}",
                 ["v(ref)", "v(fb)", "v(vtune)", "v(vc1)", "v(vctrl)"], "settle.txt"),
@@ -253,6 +258,17 @@ OP_OPTIONS = ".options rshunt=1e12 itl1=500"
 PFD_RESET = ".nodeset " + PFD_START
 BLOCKS = ("xbias", "xiu", "xpfd", "xcp", "xlf", "xpre", "xwin")
 BLOCK_NETS = ("nbias", "pbias", "iu", "up", "upb", "dn", "dnb", "vctrl", "vc1", "vtune", "lo_n", "hi")
+
+
+def settle_start(start):
+    """The lines after vc1's .ic that start a settling run (SETTLE_STARTS)."""
+    if start == "guess":
+        return f"\n{PFD_RESET}"
+    if start == "held":
+        return f" {PFD_START}\n{OP_OPTIONS}"
+    if start == "shunted":
+        return f"\n{PFD_RESET}\n.options rshunt=1e10 itl1=500"
+    raise ValueError(f"settling start {start!r} is not one of {SETTLE_STARTS}")
 
 
 def bias_point_deck(c, code, sel, wsel, v):

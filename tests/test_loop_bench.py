@@ -148,16 +148,19 @@ def test_top_run_stops_on_another_error_or_at_the_last_step(monkeypatch, tmp_pat
     assert len(tried) == 2
 
 
-def test_settling_deck_holds_the_pfd_reset_only_when_asked():
+def test_settling_deck_starts_as_asked():
     import loop_decks as ld
     rises = 1e-9 + 4e-9 * np.arange(3)
-    plain = ld.settling_deck(CORNER, "vco.osdi", LAW, 1e-10, 56, 2, 1, rises, 1e-9, 12e-9)
-    held = ld.settling_deck(CORNER, "vco.osdi", LAW, 1e-10, 56, 2, 1, rises, 1e-9, 12e-9, held=True)
-    start = [line for line in plain.splitlines() if line.startswith(".ic")]
-    assert start == [".ic v(vc1)=0.40600 v(pherr)=0"]
-    assert ld.PFD_RESET.replace("{vdd}", "0.7") in plain.replace("{vdd}", "0.7").splitlines()
-    assert "rshunt" not in plain
-    start = [line for line in held.splitlines() if line.startswith(".ic")]
-    assert len(start) == 1 and "v(xpfd.rstb)={vdd}" in start[0] and "v(xpfd.d3)=0" in start[0]
-    assert ld.OP_OPTIONS in held.splitlines()
-    assert ".nodeset" not in held
+
+    def deck(start):
+        text = ld.settling_deck(CORNER, "vco.osdi", LAW, 1e-10, 56, 2, 1, rises, 1e-9, 12e-9, start)
+        return [line for line in text.splitlines() if line.startswith((".ic", ".nodeset", ".options"))]
+
+    assert deck("guess") == [".ic v(vc1)=0.40600 v(pherr)=0", ld.PFD_RESET, ".options method=trap"]
+    held = deck("held")
+    assert held[0].startswith(".ic v(vc1)=0.40600 v(pherr)=0 v(xpfd.qu)=0") and "v(xpfd.d3)=0" in held[0]
+    assert held[1:] == [ld.OP_OPTIONS, ".options method=trap"]
+    assert deck("shunted") == [".ic v(vc1)=0.40600 v(pherr)=0", ld.PFD_RESET, ".options rshunt=1e10 itl1=500",
+                               ".options method=trap"]
+    with pytest.raises(ValueError):
+        deck("uic")
