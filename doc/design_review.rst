@@ -36,7 +36,7 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - high
      - Kvco taken from the osc bench; R1, R2 about 1 kOhm, C1 about 90 pF; regulator noise <= 5 nV/rtHz
      - jitter row (estimate) split by source
-     - shown in the model (CI run on commit 54481f9): jitter estimate 4.03, 4.04 and 3.32 ps at tt, ss and ff against 5 ps, split by source, after the regulator's follower was scaled for noise (4.35 nV/rtHz at vreg at tt); the ring stays over its 1.5 ps share (2.8 to 3.6 ps), and its figure rests on a sparse ISF that moved by about 1 ps between runs (doc/noise_budget.md)
+     - shown in the model (CI run on commit 19b6314): jitter estimate 4.26, 4.48 and 3.93 ps at tt, ss and ff against 5 ps, split by source; the ring's share rests on 84 kicks, which doubling moves by 1.1% at tt and 0.3% at ss (``make isf-kicks``, doc/noise_budget.md); at ss and -40 C, a crossing outside CI, the estimate is 5.24 ps against 5 ps (``crossing_jitter_ss_cold`` in signoff/pending)
    * - R4
      - calibration drives the ring past the divider's fmax, so a dynamic divider drops pulses and the loop locks up at a rail
      - high

@@ -43,66 +43,71 @@ logic loads that segment's code, and at the window's ends it steps the band with
 ## Results
 
 Figures of one `.ci/run` in a fresh clone with an empty HOME (`signoff run signoff/zaptile.toml`,
-commit e7ac0c2), which ended SIGNOFF OPEN. No block is laid out. "Schematic" figures come from
-transistors with ideal R and C and estimated wire loads; "model" figures come from the behavioural
-loop with the logic's own RTL through d_cosim and the band table, Iu, reset pulse, regulator pole
-and filter that the model bench fits on transistors at the same corner; jitter is an estimate.
-`lock_typical` and `lock_corners` come from the loop bench's settling run (PFD, pump, biases,
-filter, preset and window on transistors, oscillator and divider as the model fitted at the
-corner), the other loop rows from one whole-top run of twelve reference cycles on transistors
-started in lock. Every unmet row and every part not built yet is listed with its reason in
-`signoff/pending`.
+commit 19b6314), which ended SIGNOFF OPEN. No block is laid out. "Schematic" figures come from
+transistors with ideal R and C and estimated wire loads (the prescaler's doubled); "model" figures
+come from the behavioural loop with the logic's own RTL through d_cosim and the band table, Iu,
+reset pulse, regulator pole and filter that the model bench fits on transistors at the same corner;
+jitter is an estimate. `lock_typical` and `lock_corners` come from the loop bench's settling run
+(PFD, pump, biases, filter, preset and window on transistors, oscillator and divider as the model
+fitted at the corner), the other loop rows from one whole-top run of twelve reference cycles on
+transistors started in lock. Every unmet row and every part not built yet is listed with its
+reason in `signoff/pending`; the runs outside the sign-off corners are in `doc/crossings.md`.
 
 | row | limit | tt | ss | ff | bench, view |
 |---|---|---|---|---|---|
-| range_low | <= 3.0 GHz | 1.94 | 1.82 | 2.24 | osc, schematic |
-| range_high | >= 6.0 GHz | 9.01 | 7.14 | 10.90 | osc, schematic |
-| band_overlap | >= 3 % | 130 | 93.2 | 144 | osc, schematic |
-| ring_reach | <= 12 GHz | 9.77 | 7.61 | 11.74 | osc, schematic |
-| ring_floor | >= 1.0 GHz | 1.48 | 1.32 | 1.80 | osc, schematic |
-| osc_duty (project) | 45 to 55 % | 45.7 | 54.2 | 45.9 | osc, schematic |
-| osc_vreg_offset (project) | <= 10 mV | 3.41 | 6.92 | 2.64 | osc, schematic |
-| osc_vreg_ringing (project) | <= 2 mV | 0.087 | 0.158 | 0.037 | osc, schematic |
-| osc_vreg_ringing_ff (project) | <= 2 mV | | | 0.037 | osc, schematic |
-| osc_floor_cold (project) | >= 1.0 GHz, >= 4 edges | | 1.27, 6 (at -40 C) | | osc, schematic |
+| range_low | <= 3.0 GHz | 1.98 | 1.84 | 2.29 | osc, schematic |
+| range_high | >= 6.0 GHz | 8.99 | 7.09 | 10.87 | osc, schematic |
+| band_overlap | >= 3 % | 126 | 91.1 | 139 | osc, schematic |
+| ring_reach | <= 12 GHz | 9.61 | 7.38 | 11.63 | osc, schematic |
+| ring_floor | >= 1.0 GHz | 1.44 | 1.24 | 1.77 | osc, schematic |
+| osc_duty (project) | 45 to 55 % | 52.0 | 53.3 | 52.5 | osc, schematic |
+| osc_vreg_offset (project) | <= 10 mV | 2.53 | 4.15 | 2.15 | osc, schematic |
+| osc_vreg_ringing (project) | <= 2 mV | 0.121 | 0.156 | 0.051 | osc, schematic |
+| osc_vreg_ringing_ff (project) | <= 2 mV | | | 0.051 | osc, schematic |
+| osc_floor_cold (project) | >= 1.0 GHz, >= 4 edges | | 1.22, 6 (at -40 C) | | osc, schematic |
 | divider_speed, divider_margin | >= 12, 13.2 GHz | >= 13.2 | >= 13.2 | >= 13.2 | divider, schematic |
 | divider_low | <= 1.0 GHz | <= 0.5 | <= 0.5 | <= 0.5 | divider, schematic |
 | divider_reload (project) | 0 torn counts in 12 changes | 0 | 0 | 0 | divider, schematic |
-| static_phase_error | <= 40 ps | 7.14 | 11.7 | 6.21 | pfdcp, schematic |
-| pump_mismatch (project) | <= 5 % | 0.29 | 1.15 | 0.12 | pfdcp, schematic |
-| pump_step_mismatch (project) | <= 5 % | 0.17 | 0.59 | 0.05 | pfdcp, schematic |
-| pump_powerup_mismatch (project) | <= 5 % | 17.9 (unmet) | 15.9 (unmet) | 8.72 (unmet) | pfdcp, schematic |
-| static_phase_error_mismatch | <= 40 ps | 10.6 | 13.5 | 7.19 | pfdcp_mismatch, schematic (6 seeds) |
+| static_phase_error | <= 40 ps | 4.83 | 11.4 | 3.89 | pfdcp, schematic |
+| pump_mismatch (project) | <= 5 % | 0.28 | 1.09 | 0.12 | pfdcp, schematic |
+| pump_step_mismatch (project) | <= 5 % | 0.09 | 0.39 | 0.09 | pfdcp, schematic |
+| pump_powerup_mismatch (project) | <= 5 % | 18.7 (unmet) | 18.8 (unmet) | 10.9 (unmet) | pfdcp, schematic |
+| reset_pulse_min, reset_pulse_max (project) | 50 to 100 ps | 66.0 to 69.6 | 91.1 to 96.8 | 51.0 to 53.6 | pfdcp, schematic |
+| static_phase_error_mismatch | <= 40 ps | 3.15 | 4.38 | 2.62 | pfdcp_mismatch, schematic (6 seeds) |
 | preset_settle (project) | <= 100 ns | | 49.5 | | preset, schematic |
-| bandwidth | 6 to 14 MHz | 6.98 to 9.77 | 7.44 to 9.65 | 8.68 to 10.37 | model |
-| phase_margin | >= 50 deg | 60.1 | 59.0 | 59.1 | model |
-| phase_margin_slow (project) | >= 50 deg | | 59.0 | | model |
-| relock | <= 400 ns | 289 | 344 | 237 | model |
+| bandwidth | 6 to 14 MHz | 8.53 to 8.73 | 8.47 to 8.60 | 6.66 to 8.90 | model |
+| phase_margin | >= 50 deg | 61.0 | 60.5 | 58.7 | model |
+| phase_margin_slow (project) | >= 50 deg | | 60.5 | | model |
+| relock | <= 400 ns | 290 | 345 | 233 | model |
 | cold_start, cold_start_cases | 0 failures, 13 cases | 0 of 13 | 0 of 13 | 0 of 13 | model |
 | drift, drift_cases | 0 failures, 2 cases | 0 of 2 | 0 of 2 | 0 of 2 | model |
-| jitter (estimate) | <= 5 ps | 3.90 | 4.04 | 3.32 | model, noise budget |
-| jitter_stretch (estimate) | <= 4 ps | 3.90 | 4.04 (unmet) | 3.32 | model, noise budget |
+| jitter (estimate) | <= 5 ps | 4.26 | 4.48 | 3.93 | model, noise budget |
+| jitter_stretch (estimate) | <= 4 ps | 4.26 (unmet) | 4.48 (unmet) | 3.93 | model, noise budget |
 | hop (stretch) | <= 2 us | 35.3 (unmet) | 24.5 (unmet) | 35.4 (unmet) | model |
-| power | <= 13 mW | 0.56 | | | model, from block runs on the schematic |
-| lock_typical | <= 40 ps | -5.01 | | | loop, settling run (schematic and fitted model) |
-| lock_corners | <= 40 ps | -5.01 | 10.58 | 2.08 | loop, settling run (schematic and fitted model) |
+| power | <= 13 mW | 0.58 | | | model, from block runs on the schematic |
+| lock_typical | <= 40 ps | 7.70 | | | loop, settling run (schematic and fitted model) |
+| lock_corners | <= 40 ps | 7.70 | 9.43 | -2.82 | loop, settling run (schematic and fitted model) |
 | lock_count | 0 | 0 | 0 | 0 | loop, whole top (schematic) |
 | lock_correction | 1 | 1 | 1 | 1 | loop, whole top (schematic) |
-| lock_walk (project) | <= 10 ps | 1.79 | 1.77 | 3.82 | loop, whole top (schematic) |
-| ref_spur | <= -33 dBc | -58.7 | -70.8 | -65.6 | loop, whole top (schematic) |
-| model_agreement | <= 20 % | 4.07 (step late) | 10.6 (step early) | 7.23 (step late) | loop, whole top (schematic) and model |
+| lock_walk (project) | <= 10 ps | 4.61 | 3.03 | 4.15 | loop, whole top (schematic) |
+| ref_spur | <= -33 dBc | -61.9 | -67.9 | -64.1 | loop, whole top (schematic) |
+| model_agreement | <= 20 % | 6.15 (step late) | 6.65 (step early) | 11.3 (step late) | loop, whole top (schematic) and model |
 | logic_bench, logic_cases | 0 failures, >= 8 cases | 0 of 17 | | | logic, model with the stated band table |
 | logic_reset, logic_reset_width | 0 unknown, >= 16 outputs | 0 of 27 | | | logic, Icarus |
 | logic_reset_state, logic_reset_state_width (project) | 0 unknown, >= 500 flops | 0 of 521 | | | logic, Icarus |
 
 Bandwidth and phase margin are printed for every ratio 12 to 24 after a walk up and down the range,
-with the band and code that the logic holds at each. Power leaves out the logic, whose power waits
-for the flow, and the reference driver; the oscillator chain draws 288 uW (its regulator's
-follower runs at 160 uA for noise) and the charge pump 227 uW of the 0.56 mW at tt. The jitter is
-split by source in `doc/noise_budget.md`: the ring gives 3.3, 3.6 and 2.7 ps at tt, ss and ff and
-the regulator 1.2 to 1.3 ps. The ring's share rests on seven kicks a node, and between CI runs whose
-band laws differed by up to 3% it moved by about 1 ps (tt 2.89 ps in all in the CI run on commit
-b874e7a; see the caveats there).
+with the band and code that the logic holds at each. The narrowest bandwidth, 6.66 MHz at ff, is
+the walk's state at K = 21 in band 0 near the window's top (vtune 0.487 V), where that band's gain
+falls to 11.9 GHz/V and the segment's pump code does not make up for it; every other state lies
+between 8.4 and 8.9 MHz. Power leaves out the logic, whose power waits for the flow, and the
+reference driver; the oscillator chain draws 300 uW (its regulator's follower runs at 160 uA for
+noise) and the charge pump 235 uW of the 0.58 mW at tt. The jitter is split by source in
+`doc/noise_budget.md`: the ring gives 3.7, 4.0 and 3.4 ps at tt, ss and ff and the regulator 1.3
+to 1.5 ps. The ring's share rests on 84 kicks (28 a node), the count that `make isf-kicks` shows to
+be enough: doubling it to 168 moved the share by 1.1% at tt and 0.3% at ss, while 21 kicks read it
+up to 12% low and moved by up to 14% with where the kicks landed. A band law 3% off still moves the
+ring's share by up to 5%.
 
 The loop bench's reference step is late at tt and ff and early at ss, so that one CI run compares
 the model with the transistors on both sides of the pump; `model_agreement` is the RMS difference
@@ -132,7 +137,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
   --corner tt`), prints its rows and plots the lock transient and the step response to
   `doc/plots/lock.png` and `doc/plots/step.png`, whatever the rows say. It fails only when the
   bench does not finish (a simulation error or a missing waveform). It takes about 15 CPU
-  minutes (882 s at tt in the CI run named above), mostly one ngspice process at a time. Like `make check`, it first installs the Python packages of
+  minutes (952 s at tt in the CI run named above), mostly one ngspice process at a time. Like `make check`, it first installs the Python packages of
   `requirements.txt` (numpy, scipy, matplotlib and pytest) that the benches and tests import.
 - `make check` is what CI runs (`.ci/run` installs what it needs and calls it): the tests of the
   project's own measurement code, the logic's lint and testbenches, then `signoff run
@@ -185,41 +190,49 @@ as the Verilog-A model fitted at that corner, then one run of the whole top on t
 point with the oscillator chain and divider held at a snapshot of a 10.5 ns pre-run, for twelve
 reference cycles: three that take up the first edge's error, four in lock, and five edges from a
 100 ps reference step, late at tt and ff and early at ss, so that each CI run compares both sides
-of the pump. The model runs of the loop bench take Iu at the loop's code, the reset pulse and the
-filter from the blocks on transistors at the same corner.
+of the pump. The model runs of the loop bench take Iu at the loop's code, the reset pulse (the
+time both switches of the code's largest pump leg conduct, as the pfdcp bench reads it) and the
+filter from the blocks on transistors at the same corner. The settling run starts from vc1 on its
+tap with a guess of the PFD's reset state; where ngspice finds no operating point from it, it
+tries the PFD held reset with 1 TOhm shunts and then the guess with 10 GOhm shunts (ff, in the run
+below).
 
 CPU seconds of each bench (the count that each bench prints, ngspice's own), from the CI run named
 above: `.ci/run` in a fresh clone with an empty HOME, `signoff run -j 8` on this machine's 8
-cores, 23 minutes 40 s of wall time, and 85.9 CPU minutes (84.3 user, 1.6 system) for the whole
+cores, 26 minutes 50 s of wall time, and 100.4 CPU minutes (98.8 user, 1.6 system) for the whole
 `.ci/run` as `time` reports it, against the budget of 180 in architecture.md.
 
 | bench | what it runs | tt | ss | ff | budget a corner |
 |---|---|---|---|---|---|
-| loop | fit, blocks, model, settling run, pre-run, whole top of twelve cycles, model step | 882 | 1004 | 760 | 1500 |
-| model | bands the cases reach, pump, pole, drift bands, power chain (tt), behavioural cases with the logic in Verilator, noise budget | 349 | 279 | 320 | 550 |
-| osc | bands stepped at both window ends and the control's extremes with band 0's ringing step, two regulator steps, the cold floor at ss | 76 | 79 | 80 | 200 |
-| divider | every ratio at 13.2 GHz with twelve P and S changes, K = 13 at 0.5 GHz | 96 | 90 | 146 | 200 |
-| pfdcp | static phase error at codes 12, 41, 127 over the window, currents, code step, power-up | 82 | 79 | 79 | 200 |
-| pfdcp_mismatch | the same at code 12 over six threshold-offset seeds | 68 | 68 | 72 | 200 |
-| preset | vc1 from both window ends | | 20 | | 200 |
-| logic | seventeen cases around the behavioural loop, reset test (once) | 141 | | | 300 |
+| loop | fit, blocks, model, settling run, pre-run, whole top of twelve cycles, model step | 952 | 1030 | 845 | 1500 |
+| model | bands the cases reach, pump, pole, drift bands, power chain (tt), behavioural cases with the logic in Verilator, noise budget with 84 kicks | 481 | 402 | 436 | 550 |
+| osc | every band at both window ends and the control's extremes, each step a set number of its band's periods, band 0's and band 15's ringing steps, and at ss the cold run (band 15 at the window's low end, band 0 at the floor) | 116 | 122 | 125 | 200 |
+| divider | every ratio at 13.2 GHz with twelve P and S changes, K = 13 at 0.5 GHz, prescaler wire loads doubled | 97 | 90 | 102 | 200 |
+| pfdcp | static phase error at codes 12, 41, 127 over the window, currents, switch overlap, amplifier saturation margins, code step, power-up | 88 | 86 | 83 | 200 |
+| pfdcp_mismatch | the same at code 12 over six threshold-offset seeds | 75 | 71 | 87 | 200 |
+| preset | vc1 from both window ends | | 18 | | 200 |
+| logic | seventeen cases around the behavioural loop, reset test (once) | 134 | | | 300 |
 
 | part of the run | CPU s |
 |---|---|
-| the benches above | 4770 |
-| fault reruns: `filter_c2_decimal` (model bench at ss, caught by `phase_margin_slow` at 30.8 deg), `regulator_no_miller` (osc bench at ff, caught by `osc_vreg_ringing_ff` at 25.6 mV), `fbcount_gray_top_bit` (`make fbcount-check`), `prescaler_wire_load` (netlist check) | 279 + 76 + under 1 + under 1 |
-| pytest (319 tests, 25 s wall), the oscillator model's build and the rest (the `time` figure less the counts above) | about 30 |
-| whole `.ci/run` by `time` | 5154 (85.9 minutes) |
+| the benches above | 5440 |
+| fault reruns: `filter_c2_decimal` (model bench at ss, caught by `phase_margin_slow` at 32.7 deg), `regulator_no_miller` (osc bench at ff, caught by `osc_vreg_ringing_ff` at 31.8 mV), `fbcount_gray_top_bit` (`make fbcount-check`), `prescaler_wire_load` (netlist check, no wire load on xpsc.xf2.y and xpsc.xf3.y) | 417 + 129 + under 1 + under 1 |
+| pytest (366 tests, 25 s wall), the oscillator model's build, the loop's two failed starts at ff and the rest (the `time` figure less the counts above) | about 40 |
+| whole `.ci/run` by `time` | 6025 (100.4 minutes) |
 
 Each bench sizes its pool of ngspice processes by the cores it may run on, and `make check` gives
 `signoff run` the same count, so a 2-core machine runs two benches at a time, each with a pool of
-at most two ngspice processes; at about 86 CPU minutes it should take about 45 minutes there (an
+at most two ngspice processes; at about 100 CPU minutes it should take about 55 minutes there (an
 estimate: no 2-core run was made). The loop bench is mostly one ngspice
 process at a time (its settling run and its whole top), so on 8 cores the three corners' loop
 runs set the wall time. The same decks took more CPU when run beside other simulations: the loop
 bench at ss took 1565 CPU s (settling run 898, whole top 508; `signoff sim` on commit 0eacad0,
-schematic and fitted model) run with two model benches beside it, against 1004 in the CI run. The comparison with the CI run before this one, bench by bench
-and figure by figure, is in `doc/attempts/ci_cpu.md`.
+schematic and fitted model) run with two model benches beside it, against 1004 in the CI run on
+commit e7ac0c2. `doc/attempts/ci_cpu.md` compares the CI runs on commits 54481f9 and e7ac0c2 bench
+by bench. Against the run on e7ac0c2 this one spends 14.5 CPU minutes more: the model bench's 84
+kicks (371 s over the three corners and 138 s more in the filter fault's rerun), the osc bench's
+steps of a set number of periods (128 s, and 53 s in its fault's rerun) and the loop bench (181 s),
+less 43 s in the divider.
 
 ## Layout of the repository
 

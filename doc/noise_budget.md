@@ -39,22 +39,23 @@ The level shifter and output buffer are not included.
 ## Results
 
 Each column is the model bench at that corner in one clean CI run (`signoff run
-signoff/zaptile.toml`, the run named in the README), which fits the corner on transistors and then
+signoff/zaptile.toml` on commit 19b6314, the run named in the README), which fits the corner on transistors and then
 calls the budget with the band, pump code and regulator pole that the fit gives at 6.0 GHz. Figures
 are estimates in ps rms from transistor `.noise` and the ISF.
 
 | source | tt | ss | ff |
 |---|---|---|---|
-| ring | 3.33 | 3.58 | 2.74 |
-| regulator | 1.31 | 1.24 | 1.20 |
-| R1 | 1.12 | 1.01 | 1.05 |
-| R2 | 1.04 | 0.94 | 0.97 |
-| charge pump | 0.20 | 0.23 | 0.16 |
-| divider and PFD (stated floor) | 0.13 | 0.12 | 0.13 |
-| total | 3.90 | 4.04 | 3.32 |
-| budget CPU time (s) | 36 | 35 | 39 |
+| ring | 3.70 | 4.02 | 3.41 |
+| regulator | 1.47 | 1.40 | 1.33 |
+| R1 | 1.11 | 0.99 | 1.04 |
+| R2 | 1.03 | 0.93 | 0.96 |
+| charge pump | 0.18 | 0.21 | 0.15 |
+| divider and PFD (stated floor) | 0.13 | 0.13 | 0.13 |
+| total | 4.26 | 4.48 | 3.93 |
+| budget CPU time (s) | 148 | 140 | 154 |
 
-The regulator gives 4.35, 5.58 and 3.42 nV/rtHz at vreg at 1 MHz at tt, ss and ff. Its follower
+The ring's share rests on 84 kicks (below). The regulator gives 3.85, 6.45 and 4.94 nV/rtHz at vreg
+at 1 MHz at tt, ss and ff, after its clamp, floor and feedback input were resized. Its follower
 was scaled to eight times its former current and widths (160 uA tail) for this, because the input
 pair and the pmos mirror gave about 6 nV/rtHz each at 10 uA a side, and the regulator was then the
 largest source (3.86 ps of 5.57 ps at tt). The constant-gm bias gives under 0.6 nV/rtHz. The ring
