@@ -472,9 +472,8 @@ an entry says otherwise.
 - **The counters lost count when P, S and ld came from behavioural sources as well.** After two
   periods of 15 the 13.2 GHz run counted 131, 31 and 28 at the change to 21, at a 4 ps and at a
   2.5 ps largest step (tt, schematic), where the same ramps from pwl sources count every ratio
-  right. The cause was not found: either the fine steps that a pwl source forces at each control
-  edge hide a hazard of the counters at that change, or the behavioural sources upset the
-  solution there. Not fixed: the controls keep their pwl sources.
+  right. The controls keep their pwl sources; the cause, found later, was the behavioural pwl
+  itself (see Divider speed search below).
 - **No step over 4 ps in the divider bench either.** Largest steps of 6, 8, 12 and 16 ps stop with
   "timestep too small" at the first input edges (node ck_a, or the kit inverter's drain when the
   source drives its input without the source resistance), with trap or gear, with the clock from
