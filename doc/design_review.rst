@@ -198,7 +198,7 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - high
      - CI budget of 180 CPU minutes: one whole-top run of about 12 cycles holding the phase step, faults aimed at rows judged at one corner or at short checks, the model bench fitting only what its rows use, a shorter settling tail
      - the README's CPU table from a clean run
-     - shown by a run: the whole ``.ci/run`` in a fresh clone with an empty HOME (commit e7ac0c2, 8 cores) took 85.9 CPU minutes by ``time`` and 24 minutes of wall time, SIGNOFF OPEN with every row measured at each of its corners; the README's CPU table and ``doc/attempts/ci_cpu.md`` give it bench by bench. The settling run's tail is not shortened: the preset's taps and the logic's law cannot land vc1 within the millivolt that would pay (``doc/failures.md``)
+     - shown by a run: the whole ``.ci/run`` in a fresh clone with an empty HOME (commit e7ac0c2, 8 cores) took 85.9 CPU minutes by ``time`` and 24 minutes of wall time, and on commit 19b6314, with 84 kicks and the repairs of V11 to V16, 100.4 CPU minutes and 27 minutes, SIGNOFF OPEN with every row measured at each of its corners both times; the README's CPU table and ``doc/attempts/ci_cpu.md`` give it bench by bench. The settling run's tail is not shortened: the preset's taps and the logic's law cannot land vc1 within the millivolt that would pay (``doc/failures.md``)
    * - V2
      - the model agreement scores a pump at half or 1.5 times its current at 14.5% and 13.2%, inside 20%
      - high
@@ -294,7 +294,7 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - medium
      - one step a whole-top run after at least four cycles in lock with five edges after it; late at tt and ff, early at ss; both signs at every corner as a make target
      - the loop bench's rows and ``make loop-signs``
-     - shown by runs: CI's loop bench (commit e7ac0c2) steps late at tt and ff and early at ss after four cycles in lock, with five edges after the step, and ``make -j3 loop-signs`` (commit ec477ae) the other sign at each corner: ``model_agreement`` 4.07% late and 11.9% early at tt, 3.47% late and 10.6% early at ss, 7.23% late and 16.5% early at ff, ``correction_ok`` 1 in all six runs
+     - shown by runs: CI's loop bench (commit 19b6314) steps late at tt and ff and early at ss after four cycles in lock, with five edges after the step, and ``make -j3 loop-signs`` (same commit) the other sign at each corner: ``model_agreement`` 6.15% late and 10.6% early at tt, 4.60% late and 6.65% early at ss, 11.3% late and 12.2% early at ff, ``correction_ok`` 1 in all six runs
    * - W2
      - the loop and fault lines of the budget could not be reached (settling at least 574 CPU s, faults about 1050 s at one corner each)
      - high

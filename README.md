@@ -168,7 +168,10 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
     3 mV of its nominal, 3.0 to 4.5 mV of hysteresis); `make phase-noise`, the model bench at tt and
     its phase-noise plot.
   - `make -j3 loop-signs`: the loop bench at every corner with the reference step of the sign that
-    CI does not run there (early at tt and ff, late at ss). LOOP_SIGNS_RESULT
+    CI does not run there (early at tt and ff, late at ss). Its run on commit 19b6314 (schematic
+    and fitted model, 20 minutes of wall time, 967, 1081 and 874 CPU s) scored `model_agreement` at
+    10.6% (early), 4.60% (late) and 12.2% (early) at tt, ss and ff, with `correction_ok` 1 at each
+    corner; with CI's run, every sign at every corner scores 12.2% or less.
 
 - `tests/faults/` holds the four planted bugs that `signoff run` applies, and two more that were
   applied once to a copy of commit e5377a1, not in CI: `seq_no_band_step.patch` (the logic bench
