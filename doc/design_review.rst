@@ -162,7 +162,7 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - medium
      - find what sets the offset and hold vreg within 10 mV of vtune over the window
      - osc bench's largest vreg minus vtune at every corner and the passives crossing
-     - shown on the schematic (one CI run): largest vreg minus vtune 4.7, 8.0 and 5.5 mV at tt, ss and ff (osc_vreg_offset row); 7.7 mV at ss with low resistors (make osc-passives, run once)
+     - shown on the schematic (one CI run): largest vreg minus vtune 4.7, 8.0 and 5.5 mV at tt, ss and ff (osc_vreg_offset row); 7.7 mV at ss with low resistors (a target of its own then, run once); after the regulator changes 2.53, 4.15 and 2.15 mV (CI run on commit 19b6314) and 5.70 mV at ss with low resistors (``make crossings``)
    * - U1
      - the CI budget left out the fault reruns and the phase-step run, and cold starts that count a full table at W = 512 simulate 2.1 ms
      - high
