@@ -312,21 +312,16 @@ def test_missing_or_garbled_operating_point_fails(tmp_path, monkeypatch):
     _, _, folder = kept_point(tmp_path, monkeypatch)
     path = folder / "operating_point.json"
     kept = path.read_text()
-    path.write_text(kept.replace('"v_lock": 0.4', '"v_lock": NaN'))
-    with pytest.raises(nb.NoiseError, match="finite"):
-        nb.load_operating_point(folder)
-    path.write_text(kept.replace('"band"', '"bend"'))
-    with pytest.raises(nb.NoiseError, match="unreadable"):
-        nb.load_operating_point(folder)
-    path.write_text(kept[:len(kept) // 2])
-    with pytest.raises(nb.NoiseError, match="unreadable"):
-        nb.load_operating_point(folder)
-    path.write_text(kept.replace('"law": {', '"law": 3, "old_law": {'))
-    with pytest.raises(nb.NoiseError, match="unreadable"):
-        nb.load_operating_point(folder)
-    path.write_text(kept.replace('"band": 4', '"band": 4.5'))
-    with pytest.raises(nb.NoiseError, match="whole"):
-        nb.load_operating_point(folder)
+    garbled = [(kept.replace('"v_lock": 0.4', '"v_lock": NaN'), "finite"),
+               (kept.replace('"band"', '"bend"'), "unreadable"),
+               (kept[:len(kept) // 2], "unreadable"),
+               (kept.replace('"law": {', '"law": 3, "old_law": {'), "unreadable"),
+               (kept.replace('"band": 4', '"band": 4.5'), "whole")]
+    for text, said in garbled:
+        assert text != kept
+        path.write_text(text)
+        with pytest.raises(nb.NoiseError, match=said):
+            nb.load_operating_point(folder)
     path.write_text(kept)
     (folder / "spiceinit" / ".spiceinit").unlink()
     with pytest.raises(nb.NoiseError, match="start-up"):
