@@ -17,7 +17,7 @@ import numpy as np
 
 import spicerun
 from measure import crossings
-from pfdcp_mismatch import sigma, value
+from pfdcp_mismatch import device_with_offset, sigma, value
 
 STEP_AT = 6e-9
 TSTOP = 10e-9
@@ -75,17 +75,14 @@ def regulator_mismatch(text, seed, cell="regulator"):
         elif inside and low[:1] and low[0].startswith("+"):
             raise ValueError(f"continuation line in {cell}: {line}")
         elif inside and low[:1] and low[0].startswith("n"):
+            drawn, z = device_with_offset(line.split(";")[0].rstrip(), rng)
             params = dict(w.split("=", 1) for w in low if "=" in w)
-            if "delvtrand" in params:
-                raise ValueError(f"transistor already carries delvtrand: {line}")
             try:
-                nfin, length = value(params["nfin"]), value(params["l"])
-                spread = sigma(nfin, length)
-            except (KeyError, TypeError, ValueError) as exc:
+                spread = sigma(value(params["nfin"]), value(params["l"]))
+            except TypeError as exc:
                 raise ValueError(f"transistor without numeric nfin and l: {line}") from exc
-            offset = float(rng.standard_normal()) * spread
-            draws.append((words[0], spread, offset))
-            line = f"{line.split(';')[0].rstrip()} delvtrand={offset:.6e}"
+            draws.append((words[0], spread, float(z) * spread))
+            line = drawn
         lines.append(line)
     if not seen:
         raise ValueError(f"no subcircuit {cell} in the netlist")

@@ -83,7 +83,8 @@ def _instance_target(tokens, subckts):
     return names[-1].lower(), tokens.index(names[-1])
 
 
-def _device(line, rng):
+def device_with_offset(line, rng):
+    """A transistor line with a seeded delvtrand of its stated sigma, and the normal draw."""
     tokens = line.split()
     params = {t.split("=", 1)[0].lower(): t.split("=", 1)[1] for t in tokens if "=" in t}
     if "nfin" not in params or "l" not in params:
@@ -124,7 +125,7 @@ def mismatch_netlist(text, seed):
                 tokens[at] = copy
                 lines.append(" ".join(tokens))
             elif first == "n" and not kit:
-                line, _ = _device(line, rng)
+                line, _ = device_with_offset(line, rng)
                 count += 1
                 lines.append(line)
             else:
