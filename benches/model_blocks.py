@@ -8,6 +8,7 @@ import numpy as np
 
 import loop_decks as ld
 import measure
+import pfdcp_measure
 import spicerun
 
 FREF = 250e6
@@ -324,9 +325,7 @@ def lock_deck(c, code, vc1, window_segment, cycles, stop):
 
 def largest_leg_gates(code):
     """The gates of the up and down switches of the pump leg that the code's highest bit sets."""
-    if not 1 <= code <= 127:
-        raise ValueError(f"pump code {code} is outside 1 to 127")
-    bit = int(code).bit_length() - 1
+    bit = pfdcp_measure.largest_leg(code)
     return [f"v(xcp.ub{bit})", f"v(xcp.d{bit})"]
 
 

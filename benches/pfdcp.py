@@ -95,7 +95,7 @@ NAMES = (("q", "ref", "fb", "vctrl", "vtune", "rst", "supply", "iu4", "up", "dn"
 
 def gate_bit(code):
     """Bit of the largest leg that a code sets."""
-    bit = int(code).bit_length() - 1
+    bit = pm.largest_leg(code)
     if bit not in GATE_BITS:
         raise pm.MeasureError(f"code {code}: the gates of bit {bit} are not recorded")
     return bit

@@ -72,6 +72,13 @@ def pulse_width(time, wave, level, start, stop):
     return float(falls[0] - rise)
 
 
+def largest_leg(code):
+    """Bit of the pump leg that a 7-bit code's highest set bit switches."""
+    if not 1 <= code <= 127:
+        raise MeasureError(f"pump code {code} is outside 1 to 127")
+    return int(code).bit_length() - 1
+
+
 def overlap_width(time, up_gate, down_gate, level, start, stop):
     """Time for which both pump switches conduct in the first pulse pair within start to stop:
     up_gate (the gate of the PMOS up switch) below level and down_gate above it. The up gate's fall
