@@ -477,6 +477,7 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + time.process_time()
     print(f"divider bench: {cpu:.0f} s cpu, {time.time() - started:.0f} s wall", file=sys.stderr)
 
+
 if __name__ == "__main__":
     try:
         main()
