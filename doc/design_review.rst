@@ -30,7 +30,7 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - high
      - ``pump_bias`` makes Iu = Vr/Rb with Rb of R1's kind; filter reshaped (fc/fz about 5, C1/C2 about 50, R2-C3 pole >= 20 fc, regulator >= 25 fc)
      - bandwidth and phase_margin rows at every ratio and corner; crossings run
-     - shown at the corners by the model bench (CI run on commit 54481f9): bandwidth 6.80 to 9.04, 7.44 to 9.65 and 8.69 to 10.37 MHz and phase margin at least 60.8, 59.0 and 59.1 deg at tt, ss and ff over every ratio; open at the crossings (model bench not run there)
+     - shown at the corners by the model bench (CI run on commit 19b6314): bandwidth 8.53 to 8.73, 8.47 to 8.60 and 6.66 to 8.90 MHz and phase margin at least 61.0, 60.5 and 58.7 deg at tt, ss and ff over every ratio; at the four crossings (``make crossings``, commits c217125 and 52d8462) bandwidth 7.16 to 9.02 MHz and phase margin at least 59.3 deg (doc/crossings.md)
    * - R3
      - Kvco of a ring on its supply is 26 to 43 GHz/V, so the first-cut filter gives 11 ps
      - high
@@ -144,7 +144,7 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - high
      - a CPU budget of about 200 minutes, band sweeps in one run, full sweeps as make targets
      - CPU time of each bench in the README, from a clean run
-     - open: the README gives each bench's CPU time from the CI run on commit 54481f9; the whole run took 287 CPU minutes against about 200 (loop, model and divider benches and the model-row fault's three reruns over their shares); three attempts in doc/attempts/ci_cpu.md
+     - shown by runs: the whole run took 287 CPU minutes on commit 54481f9 (three attempts in doc/attempts/ci_cpu.md), then 85.9 on commit e7ac0c2 and 100.4 on commit 19b6314 against the 180 of architecture.md; the README gives each bench's CPU time from the last
    * - T6
      - the loop bench's settling run stops with a timestep failure at ff
      - high
@@ -168,7 +168,7 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - high
      - one whole-top run for the ten cycles, the correction and the step; faults aimed at one-corner rows or short benches; a cold start that searches at W = 64 and counts only the chosen band and its neighbours at W = 512
      - CPU time per bench in the README
-     - open: one whole-top run serves the ten cycles, the correction and the step, the cold starts search at W = 64 and the circuit faults are aimed at short benches where a row allows, but the run took 287 CPU minutes against about 200 (doc/attempts/ci_cpu.md)
+     - shown by runs: one whole-top run serves the ten cycles, the correction and the step, the cold starts search at W = 64 and the circuit faults are aimed at short benches or one-corner rows; the CI run on commit 19b6314 took 100.4 CPU minutes with the fault reruns (546 s of them) against 180
    * - U2
      - a hop after drift targets a band that no longer reaches it; vctrl rails, lock never comes and fail stays low
      - high

@@ -669,6 +669,14 @@ an entry says otherwise.
   and loop fits still found no operating point (singular matrix at the flip-flops' q nodes) with
   1 TOhm shunts or none. A deck of that run found one with 10 GOhm shunts, which is now the second
   choice of the block runs' retries, after 1 TOhm.
+- **The held start found no operating point at the ff corner itself.** With the PFD held reset
+  by .ic and 1 TOhm shunts, the settling run that had fixed ff against the passives failed at ff
+  (loop-signs on commit 52d8462), and the .nodeset guess of the whole reset chain that then passed a
+  3 ns check at ff and every crossing failed on the CI run's own ff deck (commit d790667, so that
+  CI run ended SIGNOFF FAIL with the loop rows unmeasured at ff). Of the starts tried on that deck
+  only 10 GOhm shunts found one. Fix: the settling run tries the guess, the held start and the guess
+  with 10 GOhm shunts in turn (commit 19b6314, where ff took the third). The cause was not
+  isolated: ngspice names the reference driver's input node when gmin and source stepping fail.
 - **A retry ran the log as its deck.** The retry loop of the block runs read the failed run's log
   into the variable that held the deck, so every later attempt ran the lowercased log and failed
   with unknown models. Fix: the log has a name of its own.
