@@ -1,6 +1,7 @@
 """Reset test of the logic in Icarus: every output bit of the d_cosim wrapper and every flop of the
-fb counter, lock detector, sequencer and calibration must be known in and after reset, at start,
-after a reset in the middle of calibration and in a reset asserted with both clocks stopped."""
+serial port, registers, fb counter, lock detector, sequencer and calibration must be known in and
+after reset, at start, after a reset in the middle of calibration and of a frame, and in a reset
+asserted with both clocks stopped."""
 
 import argparse
 import re
@@ -11,8 +12,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tb" / "zaptile_reset_tb.sv"
-OUTPUT_BITS = 27
-STATE_BITS = 521
+OUTPUT_BITS = 29
+STATE_BITS = 576
 LABELS = ("in_reset", "after_reset", "calibrating", "in_second_reset", "after_second_reset", "stopped",
           "after_stopped")
 LINE = re.compile(r"^(outputs|state) (\w+) ([01xzXZ]+)$")

@@ -21,21 +21,27 @@ GRID = 1e-9
 TOLERANCE = 1e-3
 TEMP_NOMINAL = 25.0
 
-OUTPUTS = ["busy", "fail", "lock", "wsel1", "wsel0", "sel2", "sel1", "sel0", "pre_en", "ld",
+OUTPUTS = ["test_out", "refused", "busy", "fail", "lock", "wsel1", "wsel0", "sel2", "sel1", "sel0", "pre_en", "ld",
            "s1", "s0", "p2", "p1", "p0", "pc6", "pc5", "pc4", "pc3", "pc2", "pc1", "pc0",
            "band3", "band2", "band1", "band0", "pd_n"]
-PROGRAM_OUT = ["cool", "heat", "timed_out", "done", "band_limit3", "band_limit2", "band_limit1", "band_limit0",
-               "rst_n", "req_s1", "req_s0", "req_p2", "req_p1", "req_p0", "req"]
+PROGRAM_OUT = ["cool", "heat", "timed_out", "done", "sle", "track", "pd", "test_sel2", "test_sel1", "test_sel0",
+               "band_limit3", "band_limit2", "band_limit1", "band_limit0", "rst_n", "req_s1", "req_s0",
+               "req_p2", "req_p1", "req_p0", "req"]
 RECORD = OUTPUTS + PROGRAM_OUT
 FIELDS = {"band": ["band3", "band2", "band1", "band0"],
           "pc": ["pc6", "pc5", "pc4", "pc3", "pc2", "pc1", "pc0"],
           "p": ["p2", "p1", "p0"], "s": ["s1", "s0"], "sel": ["sel2", "sel1", "sel0"],
           "wsel": ["wsel1", "wsel0"], "req_p": ["req_p2", "req_p1", "req_p0"],
           "req_s": ["req_s1", "req_s0"],
-          "band_limit": ["band_limit3", "band_limit2", "band_limit1", "band_limit0"]}
+          "band_limit": ["band_limit3", "band_limit2", "band_limit1", "band_limit0"],
+          "test_sel": ["test_sel2", "test_sel1", "test_sel0"]}
 PROGRAM_DEPTH = 256
 OPS = {"end": 0, "ratio": 1, "lock": 2, "wait": 3, "reset": 4, "limit": 5, "fail": 6, "target": 7, "until": 8,
-       "drift": 9}
+       "drift": 9, "frame": 10, "ctrl": 11}
+# when a frame of the "frame" and "ctrl" ops is taken: sle raised after the last bit, never (a frame
+# cut short), or once the logic raises ld
+LATCHES = {"end": 0, "cut": 1, "load": 2}
+FRAME_BITS = 21
 ANALOG_CONTROLS = ["done", "pd_n", "band3", "band2", "band1", "band0", "pc6", "pc5", "pc4", "pc3",
                    "pc2", "pc1", "pc0", "pre_en", "sel2", "sel1", "sel0", "wsel1", "wsel0"]
 ANALOG = ["cycles", "phase", "vc1", "vtune", "fosc", "kdiv", "temp"]
@@ -155,9 +161,18 @@ def pwl(points, stop):
     return "pwl(" + " ".join(f"{_number(t)} {_number(v)}" for t, v in pts) + ")"
 
 
+def ctrl_word(pd=0, auto=1, test_sel=0):
+    """The data of a CTRL frame."""
+    if pd not in (0, 1) or auto not in (0, 1) or not 0 <= test_sel <= 7:
+        raise ModelError(f"CTRL pd {pd}, auto {auto}, test_sel {test_sel}: out of range")
+    return test_sel << 2 | auto << 1 | pd
+
+
 def program_words(steps):
     """The request program as hex words: each step is (op, argument); see tb/zaptile_program.sv.
-    ("lock", hold, timeout) waits for lock held hold cycles, at most timeout cycles."""
+    ("lock", hold, timeout) waits for lock held hold cycles, at most timeout cycles; ("frame",
+    bits, length[, latch]) sends length bits of bits, MSB first; ("ctrl", data[, latch]) a CTRL
+    frame of ctrl_word's data."""
     words = []
     for step in steps:
         op = step[0]
@@ -179,6 +194,12 @@ def program_words(steps):
             arg = 0
         elif op == "drift":
             arg = {"hold": 0, "heat": 1, "cool": 2}.get(step[1], -1)
+        elif op in ("frame", "ctrl"):
+            bits, length = (int(step[1]), int(step[2])) if op == "frame" else (int(step[1]), 5)
+            latch = step[3 if op == "frame" else 2] if len(step) > (3 if op == "frame" else 2) else "end"
+            if latch not in LATCHES or not 1 <= length <= FRAME_BITS or not 0 <= bits < 1 << length:
+                raise ModelError(f"frame {step!r}: {length} bits of {bits:#x}, latch {latch!r}")
+            arg = LATCHES[latch] << 26 | (length << 21 if op == "frame" else 0) | bits
         else:
             arg = int(step[1])
         if not 0 <= arg < 1 << 28:
@@ -264,7 +285,8 @@ def deck(c, table, case, logic, osdi):
         "rusage time",
         "let end_time = time[length(time) - 1]",
         "print end_time",
-        "eprvcd " + " ".join(f"{n}_d" for n in RECORD + ["hi", "lo_n"]) + " > logic.vcd",
+        "eprvcd " + " ".join(f"{n}_d" for n in RECORD + ["hi", "lo_n"] + (["ref", "fb"] if case.get("clocks") else []))
+        + " > logic.vcd",
         "linearize " + " ".join(f"v({n})" for n in ANALOG),
         "set wr_singlescale",
         "set numdgt=12",
@@ -598,7 +620,8 @@ def edges(vcd, name, level=1, start=0.0, stop=np.inf):
 
 def outputs_at(vcd, t):
     """Every output field of the logic at time t."""
-    names = ["pd_n", "band", "pc", "p", "s", "ld", "pre_en", "sel", "wsel", "lock", "fail", "busy"]
+    names = ["pd_n", "band", "pc", "p", "s", "ld", "pre_en", "sel", "wsel", "lock", "fail", "busy", "refused",
+             "test_out"]
     return {n: field_at(vcd, n, t) for n in names}
 
 
@@ -686,7 +709,8 @@ DRIFT_DWELL = 3e-6
 
 
 def cold_start(k):
-    return [("target", k), ("wait", 4), ("reset", 1), ("lock", HOLD, START_TIMEOUT)]
+    """Out of reset the logic powers up at K = 12; the ratio is written in power-down."""
+    return [("reset", 1), ("target", k), ("lock", HOLD, START_TIMEOUT)]
 
 
 def hop(k):

@@ -6,15 +6,9 @@ module zaptile_ctrl (
     input  logic       rst_n,
     input  logic       lo_n,
     input  logic       hi,
-    input  logic       req,
-    input  logic [2:0] req_p,
-    input  logic [1:0] req_s,
-    input  logic       pd,
-    input  logic       band_ovr,
-    input  logic [3:0] band_val,
-    input  logic [3:0] band_limit,
-    input  logic       pump_ovr,
-    input  logic [6:0] pump_val,
+    input  logic       sclk,
+    input  logic       sdata,
+    input  logic       sle,
 
     output logic       pd_n,
     output logic [3:0] band,
@@ -27,7 +21,9 @@ module zaptile_ctrl (
     output logic [1:0] wsel,
     output logic       lock,
     output logic       fail,
-    output logic       busy
+    output logic       busy,
+    output logic       refused,
+    output logic       test_out
 );
 
     localparam int BITS = 13;
@@ -38,6 +34,14 @@ module zaptile_ctrl (
     logic            ref_rst_n;
     logic [3:0]      seq_band;
     logic [6:0]      seq_pc;
+
+    logic [15:0] frame;
+    logic        frame_taken, frame_complete;
+    logic        req, pd, track, band_ovr, pump_ovr;
+    logic [2:0]  req_p;
+    logic [1:0]  req_s;
+    logic [3:0]  band_val, band_limit;
+    logic [6:0]  pump_val;
 
     logic       cal_clear, cal_count_short, cal_count_long, cal_choose, cal_trim;
     logic       cal_trim_segment, cal_drift, cal_drop, cal_upward;
@@ -54,6 +58,40 @@ module zaptile_ctrl (
         else reset_sync <= {reset_sync[0], 1'b1};
 
     assign ref_rst_n = reset_sync[1];
+
+    zaptile_serial port (
+        .ref_clk(ref_clk),
+        .rst_n(ref_rst_n),
+        .sclk(sclk),
+        .sdata(sdata),
+        .sle(sle),
+        .frame(frame),
+        .taken(frame_taken),
+        .complete(frame_complete)
+    );
+
+    zaptile_regs regs (
+        .ref_clk(ref_clk),
+        .rst_n(ref_rst_n),
+        .frame(frame),
+        .taken(frame_taken),
+        .complete(frame_complete),
+        .fb(fb),
+        .lock(lock),
+        .fail(fail),
+        .req(req),
+        .req_p(req_p),
+        .req_s(req_s),
+        .pd(pd),
+        .track(track),
+        .band_ovr(band_ovr),
+        .band_val(band_val),
+        .band_limit(band_limit),
+        .pump_ovr(pump_ovr),
+        .pump_val(pump_val),
+        .refused(refused),
+        .test_out(test_out)
+    );
 
     zaptile_fbcount #(.BITS(BITS)) fbcount (
         .fb(fb),
@@ -104,6 +142,7 @@ module zaptile_ctrl (
         .ref_clk(ref_clk),
         .rst_n(ref_rst_n),
         .pd(pd),
+        .track(track),
         .lo_n(lo_n),
         .hi(hi),
         .req(req),

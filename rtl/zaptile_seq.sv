@@ -13,6 +13,7 @@ module zaptile_seq #(
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       pd,
+    input  logic       track,
     input  logic       lo_n,
     input  logic       hi,
     input  logic       req,
@@ -106,9 +107,9 @@ module zaptile_seq #(
         else inner_tap = tap;
     endfunction
 
-    // asynchronous inputs
-    logic [1:0] lo_n_sync, hi_sync, req_sync;
-    logic       pd_sync, req_seen;
+    // window comparators; the request strobe and pd come from the registers in this domain
+    logic [1:0] lo_n_sync, hi_sync;
+    logic       pd_sync;
     logic       pending;
     logic [2:0] pending_p;
     logic [1:0] pending_s;
@@ -118,20 +119,16 @@ module zaptile_seq #(
         if (!rst_n) begin
             lo_n_sync <= 2'b11;
             hi_sync <= 2'b00;
-            req_sync <= 2'b00;
             pd_sync <= 1'b1;
-            req_seen <= 1'b0;
         end else begin
             lo_n_sync <= {lo_n_sync[0], lo_n};
             hi_sync <= {hi_sync[0], hi};
-            req_sync <= {req_sync[0], req};
             pd_sync <= pd;
-            req_seen <= req_sync[1];
         end
 
     assign above_window = hi_sync[1];
     assign below_window = !lo_n_sync[1];
-    assign request = req_sync[1] && !req_seen;
+    assign request = req;
 
     // p and s change on the falling edge, before ld rises
     always_ff @(negedge ref_clk or negedge rst_n)
@@ -474,6 +471,8 @@ module zaptile_seq #(
                         end
                     end else if (blank != '0) begin
                         blank <= blank - 3'd1;
+                    end else if (!track) begin
+                        // auto off: band, code and segment stay as they are while lock holds
                     end else if (above_window && wsel != 2'd3) begin
                         wsel <= wsel + 2'd1;
                         cal_trim_segment <= 1'b1;

@@ -7,12 +7,8 @@ module zaptile_ctrl_tb;
 
     // logic
     logic       ref_clk = 1'b0, fb = 1'b0, rst_n = 1'b1;
-    logic       lo_n, hi, req = 1'b0, pd = 1'b0, band_ovr = 1'b0, pump_ovr = 1'b0;
-    logic [2:0] req_p = 3'd4;
-    logic [1:0] req_s = 2'd2;
-    logic [3:0] band_val = '0, band_limit = 4'd15;
-    logic [6:0] pump_val = '0;
-    logic       pd_n, ld, pre_en, lock, fail, busy;
+    logic       lo_n, hi, sclk = 1'b0, sdata = 1'b0, sle = 1'b1;
+    logic       pd_n, ld, pre_en, lock, fail, busy, refused, test_out;
     logic [3:0] band;
     logic [6:0] pc;
     logic [2:0] p, sel;
@@ -124,14 +120,30 @@ module zaptile_ctrl_tb;
                  $realtime / 1.0e6, band, p, s, pc, wsel, vc1, fail, ideal_code());
     endtask
 
+    // frames at 31.25 MHz, off the ref_clk edges
+    task automatic send(input logic [15:0] word);
+        sle = 1'b0;
+        #1300;
+        for (int i = 15; i >= 0; i--) begin
+            sdata = word[i];
+            #16000 sclk = 1'b1;
+            #16000 sclk = 1'b0;
+        end
+        // the frame takes effect within 4 ref_clk periods, and a hop raises busy 2 periods on
+        #16000 sle = 1'b1;
+        #40000;
+    endtask
+
     task automatic request(input integer k);
-        @(posedge ref_clk);
-        req_p <= 3'(k / 4);
-        req_s <= 2'(k % 4);
-        @(posedge ref_clk) req <= 1'b1;
-        repeat (4) @(posedge ref_clk);
-        req <= 1'b0;
-        repeat (4) @(posedge ref_clk);
+        send({4'h0, 4'h0, 1'b0, 3'(k / 4), 2'b00, 2'(k % 4)});
+    endtask
+
+    task automatic control(input logic power_down, input logic auto_track);
+        send({4'h1, 7'd0, 3'd0, auto_track, power_down});
+    endtask
+
+    task automatic limit(input logic [3:0] band_limit);
+        send({4'h2, band_limit, 8'h00});
     endtask
 
     function automatic logic code_near_ideal();
@@ -174,6 +186,9 @@ module zaptile_ctrl_tb;
     initial begin
         #1000 rst_n = 1'b0;
         #20000 rst_n = 1'b1;
+        control(1'b1, 1'b1);
+        request(18);
+        control(1'b0, 1'b1);
 
         // cold start at K = 18
         wait_lock(60, settled);
@@ -239,18 +254,19 @@ module zaptile_ctrl_tb;
         check("hop_far_lock", settled && at_ratio(12) && !fail);
         check("hop_far_code", code_near_ideal());
 
-        // illegal ratio: refused with fail, nothing moves
+        // illegal ratio: the frame is refused, fail stays low and nothing moves
         band_before = band;
         request(25);
         repeat (20) @(posedge ref_clk);
-        check("illegal_ratio", fail && lock && at_ratio(12) && band == band_before);
+        check("illegal_ratio", refused && !fail && lock && !busy && at_ratio(12) && band == band_before);
 
         // unreachable under the band limit: fail, back to the last lock
-        band_limit = 4'd2;
+        limit(4'd2);
+        check("refused_clears", !refused);
         request(23);
         wait_lock(80, settled);
         check("unreachable_restores", settled && fail && at_ratio(12) && band == band_before);
-        band_limit = 4'd15;
+        limit(4'd15);
 
         // a later request that succeeds clears fail
         request(16);
@@ -264,23 +280,43 @@ module zaptile_ctrl_tb;
         wait_lock(60, settled);
         check("loss_searches", settled && opened && !fail && at_ratio(16));
 
-        // power down and up again
-        pd = 1'b1;
+        // power down and up again, the ratio written in power-down
+        control(1'b1, 1'b1);
         repeat (10) @(posedge ref_clk);
         check("power_down", !pd_n && pc == 0 && !busy && !lock);
         drift = 1.0;
-        req_p = 3'd5;
-        req_s = 2'd0;
-        pd = 1'b0;
+        request(20);
+        control(1'b0, 1'b1);
         wait_lock(60, settled);
         check("power_up_lock", settled && at_ratio(20) && !fail);
 
+        // auto off: the ring slows past a segment end in lock and nothing follows it
+        control(1'b0, 1'b0);
+        band_before = band;
+        code_before = pc;
+        segments_seen = '0;
+        lock_falls = 0;
+        opened = 1'b0;
+        step_codes = 0;
+        repeat (2000) begin
+            @(posedge ref_clk);
+            drift = drift * (1.0 - 1.0e-4);
+            segments_seen[wsel] = 1'b1;
+            if (hi) step_codes = step_codes + 1;
+            if (lock_was && !lock) lock_falls = lock_falls + 1;
+            lock_was = lock;
+        end
+        check("auto_off_holds", lock_falls == 0 && band == band_before && pc == code_before && !opened
+              && segments_seen == (4'b0001 << wsel) && step_codes > 0);
+        control(1'b0, 1'b1);
+
         // no band reaches the first request: fallback at K = 12 with fail
         rst_n = 1'b0;
-        band_limit = 4'd1;
-        req_p = 3'd6;
-        req_s = 2'd0;
         #10000 rst_n = 1'b1;
+        control(1'b1, 1'b1);
+        limit(4'd1);
+        request(24);
+        control(1'b0, 1'b1);
         wait_lock(120, settled);
         check("fallback_lock", settled && fail && at_ratio(12));
 

@@ -6,22 +6,49 @@ module zaptile_reset_tb;
     logic        fb = 1'b0;
     logic        rst_n = 1'b0;
     logic        running = 1'b1;
-    logic [28:0] din;
-    logic [26:0] dout;
+    logic        sclk = 1'b0, sdata = 1'b0, sle = 1'b1;
+    logic [7:0]  din;
+    logic [28:0] dout;
 
     always #2000 if (running) ref_clk = !ref_clk;
     always #2170 if (running) fb = !fb;
 
-    // K = 18 requested, window inside, no overrides, no band limit
-    assign din = {7'd0, 1'b0, 4'd15, 4'd0, 1'b0, 1'b0, 2'd2, 3'd4, 1'b0, 1'b0, 1'b1, rst_n, fb, ref_clk};
+    // window inside
+    assign din = {sle, sdata, sclk, 1'b0, 1'b1, rst_n, fb, ref_clk};
+
+    task automatic send(input logic [15:0] word);
+        sle = 1'b0;
+        #1300;
+        for (int i = 15; i >= 0; i--) begin
+            sdata = word[i];
+            #16000 sclk = 1'b1;
+            #16000 sclk = 1'b0;
+        end
+        #16000 sle = 1'b1;
+        #16000;
+    endtask
+
+    // K = 18, the test pin on ref_clk, then a frame that the second reset cuts
+    initial begin
+        #100000 send(16'h0042);
+        send(16'h1006);
+        #700000 send(16'h2f00);
+    end
 
     zaptile_cosim dut (.din(din), .dout(dout));
 
     task automatic report(input string label);
         $display("outputs %s %b", label, dout);
-        // every flop of the fb counter, lock detector, sequencer and calibration but the table
+        // every flop of the serial port, registers, fb counter, lock detector, sequencer and
+        // calibration but the table
         $display("state %s %b", label, {
                  dut.ctrl.reset_sync,
+                 dut.ctrl.port.sclk_sync, dut.ctrl.port.sdata_sync, dut.ctrl.port.sle_sync,
+                 dut.ctrl.port.sclk_last, dut.ctrl.port.sle_last, dut.ctrl.port.frame, dut.ctrl.port.bits,
+                 dut.ctrl.regs.req, dut.ctrl.regs.req_p, dut.ctrl.regs.req_s, dut.ctrl.regs.pd,
+                 dut.ctrl.regs.track, dut.ctrl.regs.test_sel, dut.ctrl.regs.band_val, dut.ctrl.regs.band_ovr,
+                 dut.ctrl.regs.band_limit, dut.ctrl.regs.pump_val, dut.ctrl.regs.pump_ovr,
+                 dut.ctrl.regs.refused,
                  dut.ctrl.fbcount.binary, dut.ctrl.fbcount.gray, dut.ctrl.fbcount.sync1,
                  dut.ctrl.fbcount.sync2, dut.ctrl.fbcount.count,
                  dut.ctrl.detector.starts[0], dut.ctrl.detector.starts[1], dut.ctrl.detector.starts[2],
@@ -34,8 +61,7 @@ module zaptile_reset_tb;
                  dut.ctrl.seq.last_band, dut.ctrl.seq.code, dut.ctrl.seq.code_segment, dut.ctrl.seq.code_tap,
                  dut.ctrl.seq.have_good, dut.ctrl.seq.good_p, dut.ctrl.seq.good_tap, dut.ctrl.seq.good_s,
                  dut.ctrl.seq.good_wsel, dut.ctrl.seq.good_band, dut.ctrl.seq.good_code,
-                 dut.ctrl.seq.lo_n_sync, dut.ctrl.seq.hi_sync, dut.ctrl.seq.req_sync, dut.ctrl.seq.pd_sync,
-                 dut.ctrl.seq.req_seen, dut.ctrl.seq.pending, dut.ctrl.seq.pending_p, dut.ctrl.seq.pending_s,
+                 dut.ctrl.seq.lo_n_sync, dut.ctrl.seq.hi_sync, dut.ctrl.seq.pd_sync, dut.ctrl.seq.pending, dut.ctrl.seq.pending_p, dut.ctrl.seq.pending_s,
                  dut.ctrl.seq.lock_enable, dut.ctrl.seq.lock_restart, dut.ctrl.seq.cal_clear,
                  dut.ctrl.seq.cal_ratio, dut.ctrl.seq.cal_count_short, dut.ctrl.seq.cal_count_long,
                  dut.ctrl.seq.cal_choose, dut.ctrl.seq.cal_trim, dut.ctrl.seq.cal_trim_segment,

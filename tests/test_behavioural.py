@@ -123,6 +123,20 @@ def test_program_words():
         bh.program_words([("jump", 1)])
 
 
+def test_frame_words():
+    # 17 bits of 0x11001 sent whole, 8 bits cut short, a CTRL frame of pd 1 taken once ld is high
+    words = bh.program_words([("frame", 0x11001, 17), ("frame", 0x10, 8, "cut"),
+                              ("ctrl", bh.ctrl_word(pd=1), "load"), ("ctrl", bh.ctrl_word(test_sel=5))]).split()
+    assert words[:4] == ["a2211001", "a5000010", "b8000003", "b0000016"]
+    assert bh.ctrl_word(pd=0, auto=0, test_sel=2) == 0b01000
+    for bad in [("frame", 0x20000, 17), ("frame", 1, 0), ("frame", 1, 22), ("frame", 1, 4, "late"),
+                ("ctrl", 32), ("ctrl", 1, "never")]:
+        with pytest.raises(bh.ModelError):
+            bh.program_words([bad])
+    with pytest.raises(bh.ModelError):
+        bh.ctrl_word(test_sel=8)
+
+
 def test_table_laws_and_reach():
     table = bh.load_table(CASES / "logic_table.json")
     cold = bh.law_at(table, 0, -40.0)
@@ -210,14 +224,14 @@ def test_drift_problems_of_a_held_lock_and_of_faults():
 
 HEADER = """
     VL_IN8(&din,3,0);
-    VL_OUT16(&status,14,0);
-    VL_OUT(&dout,26,0);
+    VL_OUT(&status,20,0);
+    VL_OUT(&dout,28,0);
 """
 
 
 def test_verilator_ports_in_the_order_of_the_model_class():
-    assert bh.verilator_ports(HEADER) == [("IN", 8, "din", 3, 0), ("OUT", 16, "status", 14, 0),
-                                          ("OUT", 32, "dout", 26, 0)]
+    assert bh.verilator_ports(HEADER) == [("IN", 8, "din", 3, 0), ("OUT", 32, "status", 20, 0),
+                                          ("OUT", 32, "dout", 28, 0)]
     for wide in ("VL_OUT64(&dout,41,0);", "VL_OUTW(&dout,95,0,3);", "VL_OUT(&dout,31,0);"):
         with pytest.raises(bh.ModelError):
             bh.verilator_ports(wide)
@@ -233,11 +247,11 @@ def test_a_verilator_deck_lists_the_record_in_port_order(tmp_path):
     case = {"program": [("end",)], "stop": 1e-6}
     text, _ = bh.deck(corner, table, case, library, tmp_path / "osc.osdi")
     nodes = text.split("alogic [hi_d lo_n_d fb_d ref_d] [")[1].split("]")[0].split()
-    assert nodes[:3] == ["cool_d", "heat_d", "timed_out_d"] and nodes[15] == "busy_d" and nodes[-1] == "pd_n_d"
+    assert nodes[:3] == ["cool_d", "heat_d", "timed_out_d"] and nodes[23] == "busy_d" and nodes[-1] == "pd_n_d"
     assert f'd_cosim simulation="{library}"' in text
     text, _ = bh.deck(corner, table, case, tmp_path / "zaptile_logic", tmp_path / "osc.osdi")
     nodes = text.split("alogic [hi_d lo_n_d fb_d ref_d] [")[1].split("]")[0].split()
-    assert nodes[0] == "busy_d" and nodes[27] == "cool_d"
+    assert nodes[:3] == ["test_out_d", "refused_d", "busy_d"] and nodes[29] == "cool_d"
     for garbled in ("status\n", "dout status other\n", "dout dout\n"):
         library.with_suffix(".ports").write_text(garbled)
         with pytest.raises(bh.ModelError):

@@ -7,9 +7,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# vdd-level inputs in din order: K = 18, window inside, no overrides, no band limit
-INPUTS = ["ref", "fb", "rst", "vdd", "0", "0", "0", "0", "vdd", "0", "vdd", "0", "0", "0", "0", "0",
-          "0", "vdd", "vdd", "vdd", "vdd", "0", "0", "0", "0", "0", "0", "0", "0"]
+# vdd-level inputs in din order: window inside, serial port idle with sle high
+INPUTS = ["ref", "fb", "rst", "vdd", "0", "0", "0", "vdd"]
 
 DECK = """logic through d_cosim
 vdd vdd 0 0.7
@@ -43,9 +42,9 @@ def test_wrapper_bit_order_under_d_cosim(tmp_path):
     subprocess.run(["iverilog", "-g2012", "-s", "zaptile_cosim", "-o", str(image), *sources],
                    check=True, timeout=300)
     # the first node of each list is the top bit of its vector
-    deck = DECK.format(analog=" ".join(INPUTS), digital=" ".join(f"d{i}" for i in range(29)),
-                       reversed_in=" ".join(f"d{i}" for i in reversed(range(29))),
-                       reversed_out=" ".join(f"o{i}" for i in reversed(range(27))), image=image)
+    deck = DECK.format(analog=" ".join(INPUTS), digital=" ".join(f"d{i}" for i in range(8)),
+                       reversed_in=" ".join(f"d{i}" for i in reversed(range(8))),
+                       reversed_out=" ".join(f"o{i}" for i in reversed(range(29))), image=image)
     (tmp_path / "cosim.cir").write_text(deck)
     out = subprocess.run(["ngspice", "-b", "cosim.cir"], cwd=tmp_path, capture_output=True,
                          text=True, timeout=300).stdout

@@ -9,8 +9,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ("cold_start_lock", "cold_start_code", "hop_in_band_lock", "hop_in_band_closed",
          "hop_in_band_code", "slowed_lock_held", "stale_entry_searches", "drift_band_step", "drift_step_code", "drift_segments", "drift_loop_closed",
          "drift_lock_held", "drift_code", "hop_far_lock", "hop_far_code", "illegal_ratio",
-         "unreachable_restores", "recovery_lock", "loss_searches", "power_down", "power_up_lock",
-         "fallback_lock", "load_order")
+         "refused_clears", "unreachable_restores", "recovery_lock", "loss_searches", "power_down", "power_up_lock",
+         "auto_off_holds", "fallback_lock", "load_order")
 
 
 def parse(text):

@@ -3,7 +3,7 @@ import pytest
 import logic_reset
 from logic_reset import ResetTestError, parse
 
-KNOWN = {"outputs": "0" * 27, "state": "0" * 521}
+KNOWN = {"outputs": "0" * 29, "state": "0" * 576}
 
 
 def lines(**bits):
@@ -15,29 +15,29 @@ def lines(**bits):
 
 
 def test_reset_leaves_no_output_or_flop_unknown(tmp_path):
-    assert logic_reset.run(tmp_path) == {"outputs": (0, 27), "state": (0, 521)}
+    assert logic_reset.run(tmp_path) == {"outputs": (0, 29), "state": (0, 576)}
 
 
 def test_unknown_bits_are_counted_once_across_checks():
-    after = "x" + "0" * 25 + "z"
-    calibrating = "x" + "0" * 24 + "x0"
-    stopped = "0" * 520 + "x"
+    after = "x" + "0" * 27 + "z"
+    calibrating = "x" + "0" * 26 + "x0"
+    stopped = "0" * 575 + "x"
     result = parse(lines(outputs_after_reset=after, outputs_calibrating=calibrating,
                          state_stopped=stopped, state_in_reset=stopped))
-    assert result == {"outputs": (3, 27), "state": (1, 521)}
+    assert result == {"outputs": (3, 29), "state": (1, 576)}
 
 
 def test_an_unknown_flop_in_the_stopped_reset_counts():
-    assert parse(lines(state_stopped="x" * 3 + "0" * 518))["state"] == (3, 521)
+    assert parse(lines(state_stopped="x" * 3 + "0" * 573))["state"] == (3, 576)
 
 
 def test_garbled_or_short_output_fails():
     with pytest.raises(ResetTestError):
         parse(lines().replace("done", ""))
     with pytest.raises(ResetTestError):
-        parse(lines(outputs_in_reset="0" * 26))
+        parse(lines(outputs_in_reset="0" * 28))
     with pytest.raises(ResetTestError):
-        parse(lines(state_after_stopped="0" * 520))
+        parse(lines(state_after_stopped="0" * 575))
     with pytest.raises(ResetTestError):
         parse(lines() + "\nsegmentation fault")
     with pytest.raises(ResetTestError):
