@@ -46,10 +46,31 @@ BLANKING = 1e-6
 PARK_WARM = (40e-6, 46e-6, 92.0)
 PARK_HOP = 48e-6
 
-# op "limit" carries pd in bit 4 of its argument; after power-up the search loads K = 12 once
-# the power-up wait (65 cycles) is over
-POWER_DOWN = 16
+# after power-up the search loads K = 12 once the power-up wait (65 cycles) is over
 POWER_UP_LOAD = 100 * bh.TREF
+
+# a frame takes effect within 4 ref_clk periods of sle rising
+TAKEN = 4 * bh.TREF + 1e-9
+
+# frames that the port must refuse, each as (kind, bits, length), sent in lock at K = 12. Taken
+# as a register would read them they are not harmless: the short and long frames hold a CTRL
+# write of pd 1 in their last 16 bits, the unknown addresses alias CTRL with pd 1 on a two-bit
+# decode, and the ratios alias K = 8, 13 (P on three bits), 16 (S on two bits) and 25
+REFUSED = [("short", 0x1001, 15), ("long", 0x11001, 17), ("address 5", 0x5001, 16),
+           ("address 13", 0xD003, 16), ("P low", 0x0020, 16), ("P high", 0x00B1, 16),
+           ("S high", 0x0044, 16), ("K above 24", 0x0061, 16)]
+TEST_LOW, TEST_REF, TEST_FB, TEST_LOCK, TEST_FAIL, TEST_REFUSED = range(6)
+REFUSED_PROGRAM = [("ctrl", bh.ctrl_word(test_sel=TEST_REFUSED))]
+for _, bits, length in REFUSED:
+    REFUSED_PROGRAM += [("frame", bits, length), ("ctrl", bh.ctrl_word(test_sel=TEST_REFUSED))]
+REFUSED_PROGRAM[-1] = ("ctrl", bh.ctrl_word(test_sel=TEST_FAIL))
+
+# the first 8 bits of a CTRL write of pd 1, which the second reset of reset_in_calibration cuts
+CUT_FRAME = (0x10, 8)
+
+# parked: auto off from before the warming until after it
+AUTO_OFF = 39e-6
+AUTO_ON = 46.5e-6
 
 
 def cycles(t):
@@ -57,16 +78,21 @@ def cycles(t):
 
 
 RUNS = [
-    {"name": "start_k12", "skew": SKEW, "stop": 80e-6,
-     "program": bh.cold_start(12) + [("wait", 1000), ("ratio", 20), ("wait", 16),
-                                     ("fail", bh.START_TIMEOUT), ("lock", HOLD, 5000), ("wait", 250)]},
+    {"name": "start_k12", "skew": SKEW, "stop": 95e-6,
+     "program": bh.cold_start(12) + [("wait", 1000)] + REFUSED_PROGRAM
+     + [("ratio", 20), ("wait", 16), ("fail", bh.START_TIMEOUT), ("lock", HOLD, 5000), ("wait", 250)]},
+    # the test pin on fb and ref_clk while the search runs at K = 12, then on lock
     {"name": "start_k24", "skew": -SKEW, "stop": 90e-6,
-     "program": bh.cold_start(24) + [("wait", 500)] + bh.hop(23) + [("wait", 250)]
+     "program": [("reset", 1), ("target", 24), ("ctrl", bh.ctrl_word(test_sel=TEST_FB)),
+                 ("ctrl", bh.ctrl_word(test_sel=TEST_REF)), ("ctrl", bh.ctrl_word(test_sel=TEST_LOCK)),
+                 ("lock", HOLD, bh.START_TIMEOUT), ("wait", 500)] + bh.hop(23) + [("wait", 250)]
      + bh.hop(16) + [("wait", 250), ("ratio", 16), ("wait", 400)]},
-    {"name": "reset_in_calibration", "stop": 130e-6,
-     "program": [("reset", 1), ("target", 18), ("wait", 2500), ("reset", 0), ("wait", 8),
-                 ("reset", 1), ("target", 18), ("lock", HOLD, bh.START_TIMEOUT), ("wait", 1000),
-                 ("ratio", 17), ("wait", 24), ("limit", POWER_DOWN | 15), ("wait", 4), ("limit", 15),
+    # the second reset lands in the middle of a frame; pd is taken while the hop to K = 24, which
+    # no entry brackets, loads the divider at the end of its search
+    {"name": "reset_in_calibration", "stop": 150e-6,
+     "program": [("reset", 1), ("target", 18), ("wait", 2400), ("frame", *CUT_FRAME, "cut"), ("reset", 0),
+                 ("wait", 8), ("reset", 1), ("target", 18), ("lock", HOLD, bh.START_TIMEOUT), ("wait", 1000),
+                 ("ratio", 24), ("ctrl", bh.ctrl_word(pd=1), "load"), ("wait", 4), ("ctrl", bh.ctrl_word()),
                  ("lock", HOLD, bh.START_TIMEOUT), ("wait", 250)]},
     {"name": "drift_up", "stop": 110e-6,
      "temp": [(0.0, -40.0), (DRIFT_START, -40.0), (DRIFT_START + DRIFT_RAMP, 125.0)],
@@ -79,7 +105,9 @@ RUNS = [
                  ("lock", HOLD, 5000), ("wait", 250)]},
     {"name": "parked", "stop": 120e-6,
      "temp": [(0.0, -40.0), (PARK_WARM[0], -40.0), (PARK_WARM[1], PARK_WARM[2])],
-     "program": bh.cold_start(14) + [("until", cycles(PARK_HOP)), ("ratio", 15), ("wait", 1000),
+     "program": bh.cold_start(14) + [("until", cycles(AUTO_OFF)), ("ctrl", bh.ctrl_word(auto=0)),
+                                     ("until", cycles(AUTO_ON)), ("ctrl", bh.ctrl_word(auto=1)),
+                                     ("until", cycles(PARK_HOP)), ("ratio", 15), ("wait", 1000),
                                      ("lock", HOLD, bh.START_TIMEOUT), ("wait", 250)]},
     {"name": "retry_after_fail", "stop": 90e-6,
      "program": [("reset", 1), ("limit", 0), ("target", 12), ("fail", bh.START_TIMEOUT),
@@ -104,6 +132,25 @@ TABLES = {"drift_down": drift_down_table}
 
 def requests(record):
     return list(bh.edges(record["vcd"], "req"))
+
+
+def frames(record, start=0.0, stop=np.inf):
+    """Times at which sle rises from low, each the end of a frame."""
+    times, values = record["vcd"]["sle_d"]
+    up = np.nonzero((values[1:] == 1) & (values[:-1] == 0))[0] + 1
+    t = times[up]
+    return t[(t > start) & (t <= stop)]
+
+
+def follows(record, name, start, stop):
+    """Problems where test_out differs from a pin of the logic between start and stop, judged
+    just after every change of either."""
+    vcd = record["vcd"]
+    times = sorted({float(x) for n in ("test_out", name) for x in vcd[n + "_d"][0] if start <= x <= stop} | {start})
+    wrong = [x for x in times if bh.field_at(vcd, "test_out", x + 0.5e-9) != bh.field_at(vcd, name, x + 0.5e-9)]
+    if wrong:
+        return [f"test_out differs from {name} {len(wrong)} times, first at {wrong[0] * 1e6:.3f} us"]
+    return []
 
 
 def first_lock(record, after=0.0):
@@ -368,7 +415,7 @@ def check_held_ratio(records, table):
 
 def check_power_down_in_hop(records, table):
     # pd while the hop's load is pending: after power-up the search loads K = 12 again (ld
-    # rises within 100 cycles) and the loop locks at the requested K = 17 in a band that
+    # rises within 100 cycles) and the loop locks at the requested K = 24 in a band that
     # brackets it
     r = records["reset_in_calibration"]
     vcd = r["vcd"]
@@ -393,7 +440,7 @@ def check_power_down_in_hop(records, table):
         problems.append("the search's divider load was not K = 12")
     if first is None:
         return problems + ["never locked after power-up"]
-    return problems + locked_with_room(r, table, 17)
+    return problems + locked_with_room(r, table, 24)
 
 
 def check_parked(records, table):
@@ -442,6 +489,150 @@ def check_retry_after_fail(records, table):
     return problems + locked_with_room(r, table, 12)
 
 
+def check_refused(records, table):
+    # in lock at K = 12: each refused frame raises refused and moves nothing, fail stays low, and
+    # the good frame after it clears refused
+    r = records["start_k12"]
+    vcd = r["vcd"]
+    locked, hops = first_lock(r), requests(r)
+    if locked is None or not hops:
+        return ["the run ended before the refused frames (a lock wait timed out)"]
+    sent = frames(r, locked, hops[0] - 1e-12)
+    expected = [False] + [bad for _ in REFUSED for bad in (True, False)]
+    if len(sent) != len(expected):
+        return [f"{len(sent)} frames between lock and the request, expected {len(expected)}"]
+    problems = steady(r, sent[0], hops[0])
+    before = bh.outputs_at(vcd, sent[0])
+    for name, level in (("busy", 1), ("ld", 1), ("pd_n", 0)):
+        if len(bh.edges(vcd, name, level, sent[0], hops[0])):
+            problems.append(f"{name} {'rose' if level else 'fell'}")
+    labels = ["CTRL"] + [label for kind, _, _ in REFUSED for label in (kind, "CTRL")]
+    for i, (at, bad) in enumerate(zip(sent, expected)):
+        until = sent[i + 1] if i + 1 < len(sent) else hops[0]
+        now = bh.outputs_at(vcd, at + TAKEN)
+        if now["refused"] != int(bad):
+            problems.append(f"{labels[i]} frame at {at * 1e6:.3f} us: refused {now['refused']}")
+        if len(bh.edges(vcd, "refused", 1 - int(bad), at + TAKEN, until)):
+            problems.append(f"refused changed after the {labels[i]} frame before the next frame")
+        moved = [n for n in ("pd_n", "band", "pc", "p", "s", "pre_en", "sel", "wsel") if now[n] != before[n]]
+        if moved:
+            problems.append(f"{labels[i]} frame moved {', '.join(moved)}")
+    return problems
+
+
+def check_test_status(records, table):
+    # test_out on refused through the refused frames, then on fail through the request in the gap
+    r = records["start_k12"]
+    locked, hops = first_lock(r), requests(r)
+    if locked is None or not hops:
+        return ["the run ended before the test pin was set (a lock wait timed out)"]
+    sent = frames(r, locked, hops[0] - 1e-12)
+    if len(sent) < 2:
+        return ["no frames between lock and the request"]
+    problems = follows(r, "refused", sent[0] + TAKEN, sent[-1])
+    problems += follows(r, "fail", sent[-1] + TAKEN, r["end"])
+    if len(bh.edges(r["vcd"], "refused", 1, sent[0], sent[-1])) != len(REFUSED):
+        problems.append("refused did not rise once a refused frame")
+    if not len(bh.edges(r["vcd"], "fail", 1, sent[-1], r["end"])):
+        problems.append("fail never rose with the test pin on it")
+    return problems
+
+
+def pin_edges(record, start, stop):
+    return len(bh.edges(record["vcd"], "test_out", 1, start, stop))
+
+
+def check_test_clocks(records, table):
+    # while the search runs at K = 12 fb is off fref, so that the counts tell fb from ref_clk:
+    # the pin must give fb's rises (the oscillator's divided phase) and then ref_clk's
+    r = records["start_k24"]
+    resets = bh.edges(r["vcd"], "rst_n", 1)
+    if not len(resets):
+        return ["rst_n never rose"]
+    sent = frames(r, resets[0])
+    if len(sent) < 6:
+        return ["the run ended before the test pin was set"]
+    problems = []
+    t, phase = r["analog"]["time"], r["analog"]["phase"]
+    for name, start, stop in (("fb", sent[3], sent[4]), ("ref_clk", sent[4], sent[5])):
+        start += TAKEN
+        counted = pin_edges(r, start, stop)
+        fb = float(np.interp(stop, t, phase) - np.interp(start, t, phase))
+        ref = (stop - start) * FREF
+        if abs(fb - ref) < 8:
+            problems.append(f"{name} window: fb gives {fb:.1f} rises and ref_clk {ref:.1f}, too close to tell apart")
+        expected = fb if name == "fb" else ref
+        if abs(counted - expected) > 2:
+            problems.append(f"{name} window: {counted} rises on the test pin, {expected:.1f} expected "
+                            f"(fb {fb:.1f}, ref_clk {ref:.1f})")
+    return problems
+
+
+def check_test_lock(records, table):
+    # the test pin on lock from before the cold start's lock through the hops
+    r = records["start_k24"]
+    resets = bh.edges(r["vcd"], "rst_n", 1)
+    sent = frames(r, resets[0]) if len(resets) else []
+    if len(sent) < 6:
+        return ["the run ended before the test pin was set"]
+    problems = follows(r, "lock", sent[5] + TAKEN, r["end"])
+    changes = len(bh.edges(r["vcd"], "lock", 1, sent[5], r["end"])) + len(bh.edges(r["vcd"], "lock", 0, sent[5], r["end"]))
+    if changes < 3:
+        problems.append(f"lock changed {changes} times with the pin on it, too few to judge")
+    return problems
+
+
+def check_reset_in_frame(records, table):
+    # the second reset cuts a frame: the first frame after it (CTRL, pd 1) is taken whole
+    r = records["reset_in_calibration"]
+    vcd = r["vcd"]
+    falls = bh.edges(vcd, "rst_n", 0)
+    if not len(falls):
+        return ["no reset applied"]
+    if bh.field_at(vcd, "sle", falls[0]) != 0:
+        return ["sle was high when the reset came, so no frame was cut"]
+    rises = bh.edges(vcd, "rst_n", 1, falls[0])
+    sent = frames(r, rises[0]) if len(rises) else []
+    if not len(sent):
+        return ["no frame after the reset"]
+    problems = []
+    after = bh.outputs_at(vcd, sent[0] + TAKEN + bh.TREF)
+    if after["refused"] != 0:
+        problems.append("the first frame after the reset was refused")
+    if after["pd_n"] != 0:
+        problems.append("the first frame after the reset (pd 1) did not power down")
+    return problems
+
+
+def check_auto_off(records, table):
+    # auto 0 while warming in lock: band, code and segment stay although vc1 leaves the segment
+    # (a window comparator fires), and tracking resumes with auto 1
+    r = records["parked"]
+    vcd = r["vcd"]
+    locked, hops = first_lock(r), requests(r)
+    if locked is None or not hops:
+        return ["the run ended before the hop (a lock wait timed out)"]
+    sent = frames(r, locked, hops[0] - 1e-12)
+    if len(sent) != 2:
+        return [f"{len(sent)} frames between lock and the hop, expected 2"]
+    off, on = sent[0] + TAKEN, sent[1]
+    problems = steady(r, off, on)
+    held = bh.outputs_at(vcd, off)
+    for x in sorted({float(x) for n in bh.FIELDS["band"] + bh.FIELDS["pc"] + bh.FIELDS["wsel"]
+                     for x in vcd[n + "_d"][0] if off < x <= on}):
+        now = bh.outputs_at(vcd, x)
+        moved = [n for n in ("band", "pc", "wsel") if now[n] != held[n]]
+        if moved:
+            problems.append(f"{', '.join(moved)} moved at {x * 1e6:.3f} us with auto 0")
+            break
+    if not len(bh.edges(vcd, "hi", 1, off, on)) and not len(bh.edges(vcd, "lo_n", 0, off, on)):
+        problems.append("vc1 never left the held segment, so the case shows nothing")
+    resumed = [x for n in bh.FIELDS["wsel"] + bh.FIELDS["band"] for x in vcd[n + "_d"][0] if on < x < hops[0]]
+    if not resumed:
+        problems.append("no segment or band step after auto 1")
+    return problems
+
+
 CASES = [
     ("cold start, K = 12", "start_k12", case_start(12, "start_k12")),
     ("cold start, K = 24", "start_k24", case_start(24, "start_k24")),
@@ -458,9 +649,15 @@ CASES = [
     ("drift 125 to -40 C at K = 14: band steps down", "drift_down", case_drift("drift_down", 14, False)),
     ("hop after warming past a stale entry, K 14 to 15", "drift_up", check_stale_hop),
     ("held ratio requested in lock: lock stays high", "start_k24", check_held_ratio),
-    ("pd during a hop's load: search and lock at K = 17", "reset_in_calibration", check_power_down_in_hop),
+    ("pd during a hop's load: search and lock at K = 24", "reset_in_calibration", check_power_down_in_hop),
     ("parked beyond the high end after a hop: searched, not stored", "parked", check_parked),
     ("K = 12 after a failed cold start: searches again", "retry_after_fail", check_retry_after_fail),
+    ("refused frames in lock: old values kept, refused apart from fail", "start_k12", check_refused),
+    ("test_out on refused, then on fail", "start_k12", check_test_status),
+    ("test_out on fb and ref_clk at their rates", "start_k24", check_test_clocks),
+    ("test_out on lock", "start_k24", check_test_lock),
+    ("reset in the middle of a frame: the next frame is taken", "reset_in_calibration", check_reset_in_frame),
+    ("CTRL auto 0 holds band, code and segment in lock", "parked", check_auto_off),
 ]
 
 

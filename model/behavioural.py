@@ -285,8 +285,7 @@ def deck(c, table, case, logic, osdi):
         "rusage time",
         "let end_time = time[length(time) - 1]",
         "print end_time",
-        "eprvcd " + " ".join(f"{n}_d" for n in RECORD + ["hi", "lo_n"] + (["ref", "fb"] if case.get("clocks") else []))
-        + " > logic.vcd",
+        "eprvcd " + " ".join(f"{n}_d" for n in RECORD + ["hi", "lo_n"]) + " > logic.vcd",
         "linearize " + " ".join(f"v({n})" for n in ANALOG),
         "set wr_singlescale",
         "set numdgt=12",

@@ -118,3 +118,100 @@ def test_drift_down_table_moves_only_the_bands_that_drift():
         else:
             assert after["cold"]["f0"] == pytest.approx(before["cold"]["f0"] * logic.DRIFT_DOWN_COLD_GAIN)
     assert table["bands"][0]["cold"]["f0"] != changed["bands"][0]["cold"]["f0"]
+
+
+def signal(*changes):
+    return (np.array([t for t, _ in changes], dtype=float), np.array([v for _, v in changes]))
+
+
+def clock(rate, start, stop):
+    """Rises at rate from start, each held half a period."""
+    rises = start + np.arange(int((stop - start) * rate)) / rate
+    return sorted([(t, 1) for t in rises] + [(t + 0.5 / rate, 0) for t in rises])
+
+
+def test_frames_are_rises_of_sle_from_low():
+    r = {"vcd": {"sle_d": signal((5e-9, 1), (1e-6, 0), (2e-6, 1), (3e-6, 0), (4e-6, 1))}}
+    assert list(logic.frames(r)) == [2e-6, 4e-6]
+    assert list(logic.frames(r, 2e-6)) == [4e-6]
+
+
+def test_follows_finds_a_pin_that_differs():
+    vcd = {"test_out_d": signal((0.0, 0), (1e-6, 1), (2e-6, 0)), "fail_d": signal((0.0, 0), (1e-6, 1), (2e-6, 0)),
+           "lock_d": signal((0.0, 0), (2e-6, 1))}
+    r = {"vcd": vcd}
+    assert logic.follows(r, "fail", 0.0, 3e-6) == []
+    problems = logic.follows(r, "lock", 0.0, 3e-6)
+    assert len(problems) == 1 and "2 times, first at 1.000 us" in problems[0]
+
+
+def clock_record(fb_rate, first, second):
+    """A start_k24 record: six frames after reset, fb at fb_rate, the test pin on first between
+    the fourth and fifth frame and on second between the fifth and sixth (each "fb" or "ref")."""
+    sent = [0.6e-6, 1.2e-6, 1.8e-6, 2.4e-6, 3.0e-6, 3.6e-6]
+    sle = [(0.0, 1)] + [x for at in sent for x in ((at - 0.5e-6, 0), (at, 1))]
+    rates = {"fb": fb_rate, "ref": logic.FREF}
+    pin = ([(0.0, 0)] + clock(rates[first], sent[3] + 20e-9, sent[4])
+           + clock(rates[second], sent[4] + 20e-9, sent[5]))
+    t = np.arange(0, 5e-6, 1e-9)
+    return {"start_k24": {"vcd": {"rst_n_d": signal((0.0, 0), (10e-9, 1)), "sle_d": signal(*sle),
+                                  "test_out_d": signal(*pin)},
+                          "analog": {"time": t, "phase": fb_rate * t}, "end": t[-1]}}
+
+
+def test_test_pin_clocks_counted_against_fb_and_ref():
+    assert logic.check_test_clocks(clock_record(375e6, "fb", "ref"), {}) == []
+    swapped = logic.check_test_clocks(clock_record(375e6, "ref", "fb"), {})
+    assert len(swapped) == 2 and all("rises on the test pin" in p for p in swapped)
+    record = clock_record(375e6, "fb", "ref")
+    record["start_k24"]["analog"]["phase"] = 2 * 375e6 * record["start_k24"]["analog"]["time"]
+    assert any("fb window" in p for p in logic.check_test_clocks(record, {}))
+    close = logic.check_test_clocks(clock_record(252e6, "fb", "ref"), {})
+    assert any("too close to tell apart" in p for p in close)
+
+
+def test_test_pin_clocks_need_the_frames():
+    record = clock_record(375e6, "fb", "ref")
+    record["start_k24"]["vcd"]["sle_d"] = signal((0.0, 1), (0.1e-6, 0), (0.6e-6, 1))
+    assert logic.check_test_clocks(record, {}) == ["the run ended before the test pin was set"]
+    with pytest.raises(KeyError):
+        del record["start_k24"]["vcd"]["sle_d"]
+        logic.check_test_clocks(record, {})
+
+
+def refused_record(refused_changes, moved=None):
+    """A start_k12 record: lock from 1 us, 17 frames at 2 to 18 us, the request at 20 us, every
+    output steady unless moved gives (bit, time, value)."""
+    vcd = {f"{n}_d": signal((0.0, 0)) for n in bh.OUTPUTS + bh.PROGRAM_OUT}
+    vcd["lock_d"] = signal((0.0, 0), (1e-6, 1))
+    vcd["pd_n_d"] = signal((0.0, 1))
+    vcd["sle_d"] = signal((0.0, 1), *[x for k in range(17) for x in (((1.5 + k) * 1e-6, 0), ((2 + k) * 1e-6, 1))])
+    vcd["req_d"] = signal((0.0, 0), (20e-6, 1), (20.1e-6, 0))
+    vcd["refused_d"] = signal((0.0, 0), *refused_changes)
+    if moved:
+        bit, at, value = moved
+        vcd[bit + "_d"] = signal((0.0, vcd[bit + "_d"][1][0]), (at, value))
+    return {"start_k12": {"vcd": vcd, "end": 30e-6}}
+
+
+GOOD_REFUSED = [((3 + 2 * k) * 1e-6 + 12e-9, 1) for k in range(8)] + [((4 + 2 * k) * 1e-6 + 12e-9, 0) for k in range(8)]
+
+
+def test_refused_frames_judged_in_order():
+    assert logic.check_refused(refused_record(sorted(GOOD_REFUSED)), {}) == []
+    # refused on the good frames instead of the bad ones
+    swapped = [(t - 1e-6, v) for t, v in sorted(GOOD_REFUSED)]
+    problems = logic.check_refused(refused_record(swapped), {})
+    assert len([p for p in problems if "refused" in p]) >= 16
+    # refused too late, and a bad frame that powers down
+    late = sorted((t + 20e-9, v) for t, v in GOOD_REFUSED)
+    assert any("refused 0" in p for p in logic.check_refused(refused_record(late), {}))
+    problems = logic.check_refused(refused_record(sorted(GOOD_REFUSED), ("pd_n", 5e-6 + 15e-9, 0)), {})
+    assert "pd_n fell" in problems and any("moved pd_n" in p for p in problems)
+
+
+def test_refused_frames_need_their_count():
+    record = refused_record(sorted(GOOD_REFUSED))
+    times, values = record["start_k12"]["vcd"]["sle_d"]
+    record["start_k12"]["vcd"]["sle_d"] = (times[:-2], values[:-2])
+    assert logic.check_refused(record, {}) == ["16 frames between lock and the request, expected 17"]

@@ -16,6 +16,8 @@ and released on a rising edge of ref_clk.
 | `zaptile_log2` | none | fixed-point log2 of a count |
 | `zaptile_cal` | ref_clk | count windows, band table, band choice, trim arithmetic, drift shift |
 | `zaptile_seq` | ref_clk | sequencer; p and s are registered on the falling edge |
+| `zaptile_serial` | ref_clk | serial port: two-flop synchronisers on sclk, sdata and sle, edge finding, shift register and bit count |
+| `zaptile_regs` | ref_clk | DIV, CTRL, BAND and PUMP registers, frame checks, `refused`, the request strobe, test multiplexer |
 | `zaptile_ctrl` | both | top of the logic, reset synchroniser, band and pump overrides |
 | `zaptile_cosim` | both | d_cosim wrapper with one input and one output vector, `timescale 1ps/1ps` |
 
@@ -27,12 +29,7 @@ and released on a rising edge of ref_clk.
 | fb | in | 1 | divider output |
 | rst_n | in | 1 | asynchronous reset, active low |
 | lo_n, hi | in | 1 | window comparators, sampled through two flops |
-| req | in | 1 | a rising edge requests a hop to req_p, req_s |
-| req_p, req_s | in | 3, 2 | requested P and S (K = 4P + S); also the first target after reset |
-| pd | in | 1 | power down; clears the table and every pending load |
-| band_ovr, band_val | in | 1, 4 | band override |
-| band_limit | in | 4 | bands above it are never used (15 = no limit) |
-| pump_ovr, pump_val | in | 1, 7 | pump code override |
+| sclk, sdata, sle | in | 1 | serial port, sampled through two flops (`doc/serial-port.md`) |
 | pd_n | out | 1 | power up of the analog blocks |
 | band | out | 4 | ring band |
 | pc | out | 7 | pump code |
@@ -43,14 +40,18 @@ and released on a rising edge of ref_clk.
 | lock | out | 1 | lock detector |
 | fail | out | 1 | the last request could not be met |
 | busy | out | 1 | calibrating, hopping or stepping the band |
+| refused | out | 1 | the last frame was refused; cleared by the next accepted frame |
+| test_out | out | 1 | ref_clk, fb, lock, fail or refused as CTRL test_sel selects |
+
+The request fields of the sequencer (a request strobe with P and S, pd, auto, the band limit and the
+overrides) come from the registers of `doc/serial-port.md`.
 
 The wrapper's vectors are `din[0]` ref_clk, `din[1]` fb, `din[2]` rst_n, `din[3]` lo_n, `din[4]` hi,
-`din[5]` req, `din[8:6]` req_p, `din[10:9]` req_s, `din[11]` pd, `din[12]` band_ovr,
-`din[16:13]` band_val, `din[20:17]` band_limit, `din[21]` pump_ovr, `din[28:22]` pump_val, and
-`dout[0]` pd_n, `dout[4:1]` band, `dout[11:5]` pc, `dout[14:12]` p, `dout[16:15]` s, `dout[17]` ld,
-`dout[18]` pre_en, `dout[21:19]` sel, `dout[23:22]` wsel, `dout[24]` lock, `dout[25]` fail,
-`dout[26]` busy. Note that d_cosim with Icarus maps the first node of an instance's list to the top
-bit of a vector, so a deck lists `din[28]` first and ref_clk last.
+`din[5]` sclk, `din[6]` sdata, `din[7]` sle, and `dout[0]` pd_n, `dout[4:1]` band, `dout[11:5]` pc,
+`dout[14:12]` p, `dout[16:15]` s, `dout[17]` ld, `dout[18]` pre_en, `dout[21:19]` sel,
+`dout[23:22]` wsel, `dout[24]` lock, `dout[25]` fail, `dout[26]` busy, `dout[27]` refused,
+`dout[28]` test_out. Note that d_cosim with Icarus maps the first node of an instance's list to the
+top bit of a vector, so a deck lists `din[7]` (sle) first and ref_clk last.
 
 ## Timing parameters
 
@@ -110,13 +111,14 @@ the flag has held for 129 cycles its entry is dropped and the bands are searched
 
 A request that the current band brackets is made with the loop closed: p and s change on the next
 falling edge, ld rises half a cycle later, and the code computed for the new target is loaded 11
-cycles after that, when the trim is done. P and S change about 8 cycles after the req edge.
+cycles after that, when the trim is done. P and S change about 8 cycles after sle rises on the DIV
+frame.
 Otherwise the table chooses the band and the preset moves vc1. When no entry brackets the target, a
 search runs and rewrites the entries. A request for the ratio already held, made in lock with fail
 low and the band inside band_limit, is taken without a relock, so lock stays high. In every other
 state the same request is handled as a hop, so that a request after a failure searches again.
 
-In lock, wsel follows vc1. When vc1 crosses into the next segment, wsel moves one segment and the
+In lock with CTRL auto 1, wsel follows vc1. When vc1 crosses into the next segment, wsel moves one segment and the
 code for the middle of that segment is loaded with the loop closed. When vc1 reaches the window's end
 (hi in segment 3 or lo_n in segment 0), the band is stepped one toward the centre with the loop
 closed. The new band's entry is shifted by the offset that the old band showed at that end, and the
@@ -129,6 +131,9 @@ adds one band's spacing to the offset. Because both bands of every step are shif
 spacing still holds after several steps. With no far neighbour the copy takes the old band's own
 offset, and so it does when the far neighbour lies a band's span or more away, because overlapping
 bands are closer than that and such a neighbour lies beyond a gap in the table.
+
+With CTRL auto 0 the logic makes neither segment loads nor band steps in lock, so the band, code and
+segment stay as they were while lock holds. A loss of lock still drops the entry and searches.
 
 ## Trim
 
@@ -155,8 +160,8 @@ it counts. After two searches without lock, or when no band brackets the target 
 fail rises and the last state that locked (P, S, band, code) is restored through the preset and
 locks again with fail high. With no lock since reset the logic falls back to K = 12 in the band
 that brackets 3.0 GHz, with fail high. If that cannot be reached either, the preset holds vc1 on the
-middle tap with the pump off. A request for P outside 3..6 or K above 24 raises fail and changes
-nothing. fail falls when a later request locks. Reset at any point returns to the start. pd powers
+middle tap with the pump off. A DIV frame with P outside 3..6, S outside 0..3 or K above 24 is
+refused by the registers and never reaches the sequencer, so fail does not move. fail falls when a later request locks. Reset at any point returns to the start. pd powers
 down, clears the table and cancels every pending load, request and wait, so that the divider load
 of the search after power-up is made.
 
@@ -167,12 +172,12 @@ stated otherwise:
 
 | testbench | checks |
 |---|---|
-| `tb/zaptile_reset_tb.sv` (`benches/logic_reset.py`) | all 27 outputs of the wrapper and 521 flops of the fb counter, reset synchroniser, lock detector, sequencer and calibration (all but the table's counts) known in and after reset: at start, with reset asserted during calibration, and with reset asserted while both clocks are stopped, checked before the next edge |
+| `tb/zaptile_reset_tb.sv` (`benches/logic_reset.py`) | all 29 outputs of the wrapper and 576 flops of the serial port, registers, fb counter, reset synchroniser, lock detector, sequencer and calibration (all but the table's counts) known in and after reset: at start, with reset asserted during calibration and in the middle of a frame, and with reset asserted while both clocks are stopped, checked before the next edge |
 | `tb/zaptile_fbcount_tb.sv` (`make fbcount-check`) | the count against the fb edges at 1.67 GHz over 20,000 edges, through both wraps of the top bit |
 | `tb/zaptile_lock_tb.sv` | Gray count crossing at 84 MHz to 1.67 GHz; lock with fb at fref on and 20 ps either side of the cutting edge; fb 0.5% off locks and holds, 1% off locks, 2%, 3% and 5% or more off never lock (slow and fast); loss within two windows of a 10% step and within four of a 2.5% step; a restart holds lock at fref, and after a 10% step at the restart lock falls exactly at the first verdict four windows later |
 | `tb/zaptile_log2_tb.sv` | log2 of every count from 0 to 8191 |
 | `tb/zaptile_cal_tb.sv` | band choice, bracketing, trim code, segment and tap, segment codes and band steps against a floating-point reference for a curved law, a straight law, a band that does not rise and a concave band that reaches its target 0.3% under 0.72 vdd (`tests/cases/logic_trim.txt`); band steps into counted bands and into bands without counts, with and without a far neighbour, and with one beyond a gap |
-| `tb/zaptile_ctrl_tb.sv` | the whole logic with a behavioural ring, divider and pump: cold start, hop inside a band, a table entry that no longer reaches its target, drift across the segments and three band steps that each load a new code, hop across the range, refused ratio, band limit with restore, loss of lock, power down, fallback at K = 12 |
+| `tb/zaptile_ctrl_tb.sv` | the whole logic with a behavioural ring, divider and pump, driven by frames on the serial port off the ref_clk edges: cold start, hop inside a band, a table entry that no longer reaches its target, drift across the segments and three band steps that each load a new code, hop across the range, a refused ratio (refused high, fail low, nothing moves) and the next frame clearing it, band limit with restore, loss of lock, power down, the ratio written in power-down, auto 0 while the ring slows past a segment end, fallback at K = 12 |
 | `make rtl-lint` | `verilator --lint-only -Wall`, Yosys `read_slang` and `synth -top zaptile_ctrl` with no latch |
 
 The behavioural testbench is not the model: its ring law, pump and filter are simplified, and its
@@ -193,12 +198,18 @@ at nominal supply and spreads. Its cases and their expected outcomes are:
 | request in the gap (K = 20) | start_k12 | fail, relock at K = 12 |
 | request in the gap right after reset | gap_after_reset | fallback to K = 12 with fail high |
 | reset during calibration | reset_in_calibration | outputs cleared in reset, lock at K = 18 |
-| pd during a hop's load, K 18 to 17 | reset_in_calibration | pd_n falls while ld is high, the search loads K = 12 within 100 cycles of power-up, lock at K = 17 |
+| pd during a hop's load, K 18 to 24 | reset_in_calibration | the CTRL frame with pd 1 is taken while the search that the hop needs loads K = 24: pd_n falls while ld is high, the search loads K = 12 within 100 cycles of power-up, lock at K = 24 |
 | drift -40 to 125 C at K = 14 | drift_up | vc1 crosses 0.72 vdd, at least one band step up, lock never falls |
 | drift 125 to -40 C at K = 14 | drift_down | vc1 crosses 0.44 vdd, at least one band step down, lock never falls |
 | hop after warming past a stale entry, K 14 to 15 | drift_up | a band that brackets K = 15 at 125 C |
 | parked beyond the high end after a hop, K 14 to 15 at 92 C | parked | lock is reached in band 7 at about 0.74 vdd but not stored, a search runs, lock at K = 15 in a band that brackets it |
 | K = 12 after a failed cold start | retry_after_fail | with band_limit 0 the logic idles at K = 12 with lock low and fail high; the request with the limit lifted searches and locks with fail low |
+| refused frames in lock at K = 12 | start_k12 | a short (15-bit) and a long (17-bit) frame, addresses 5 and 13, P = 2, P = 11, S = 4 and K = 25 each raise refused within 4 ref_clk periods of sle and keep it until the next frame, a good CTRL frame after each clears it, fail stays low, lock holds, and no output moves. Each refused frame would move an output if it were taken (pd 1, or a hop) |
+| test_out on refused, then on fail | start_k12 | test_out equals refused through the refused frames and fail through the request in the gap |
+| test_out on fb and ref_clk | start_k24 | while the search runs at K = 12 (fb off fref by 8 rises or more in the window), the pin gives fb's rises within 2 and then ref_clk's |
+| test_out on lock | start_k24 | test_out equals lock from before the first lock through both hops |
+| reset in the middle of a frame | reset_in_calibration | the second reset cuts a CTRL frame after 8 bits; the first frame after reset (CTRL, pd 1) is taken whole and powers down |
+| CTRL auto 0 in lock, K = 14, warmed from -40 to 92 C | parked | band, code and segment do not move while a window comparator fires and lock holds; with auto 1 again a segment or band step follows |
 
 In both drift cases, while lock is high, vc1 may lie beyond 0.44 or 0.72 vdd by more than 3 mV only
 for at most 1 us, and only across a band step. The stated laws move by 41% over temperature, which
