@@ -87,12 +87,14 @@ RUNS = [
                  ("ctrl", bh.ctrl_word(test_sel=TEST_REF)), ("ctrl", bh.ctrl_word(test_sel=TEST_LOCK)),
                  ("lock", HOLD, bh.START_TIMEOUT), ("wait", 500)] + bh.hop(23) + [("wait", 250)]
      + bh.hop(16) + [("wait", 250), ("ratio", 16), ("wait", 400)]},
-    # the second reset lands in the middle of a frame; pd is taken while the hop to K = 24, which
-    # no entry brackets, loads the divider at the end of its search
+    # the second reset lands in the middle of a frame. A frame lasts longer than a hop that the
+    # table serves takes to load the divider, and the entries counted at K = 18 serve every ratio
+    # but the gap's, so pd is taken in the load that restores K = 18 after the search for K = 20
+    # fails; K = 17 is then written in power-down
     {"name": "reset_in_calibration", "stop": 150e-6,
      "program": [("reset", 1), ("target", 18), ("wait", 2400), ("frame", *CUT_FRAME, "cut"), ("reset", 0),
                  ("wait", 8), ("reset", 1), ("target", 18), ("lock", HOLD, bh.START_TIMEOUT), ("wait", 1000),
-                 ("ratio", 24), ("ctrl", bh.ctrl_word(pd=1), "load"), ("wait", 4), ("ctrl", bh.ctrl_word()),
+                 ("ratio", 20), ("ctrl", bh.ctrl_word(pd=1), "load"), ("wait", 4), ("target", 17),
                  ("lock", HOLD, bh.START_TIMEOUT), ("wait", 250)]},
     {"name": "drift_up", "stop": 110e-6,
      "temp": [(0.0, -40.0), (DRIFT_START, -40.0), (DRIFT_START + DRIFT_RAMP, 125.0)],
@@ -415,8 +417,8 @@ def check_held_ratio(records, table):
 
 def check_power_down_in_hop(records, table):
     # pd while the hop's load is pending: after power-up the search loads K = 12 again (ld
-    # rises within 100 cycles) and the loop locks at the requested K = 24 in a band that
-    # brackets it
+    # rises within 100 cycles) and the loop locks at K = 17, written in power-down, in a band
+    # that brackets it
     r = records["reset_in_calibration"]
     vcd = r["vcd"]
     if not requests(r):
@@ -440,7 +442,7 @@ def check_power_down_in_hop(records, table):
         problems.append("the search's divider load was not K = 12")
     if first is None:
         return problems + ["never locked after power-up"]
-    return problems + locked_with_room(r, table, 24)
+    return problems + locked_with_room(r, table, 17)
 
 
 def check_parked(records, table):
@@ -649,7 +651,7 @@ CASES = [
     ("drift 125 to -40 C at K = 14: band steps down", "drift_down", case_drift("drift_down", 14, False)),
     ("hop after warming past a stale entry, K 14 to 15", "drift_up", check_stale_hop),
     ("held ratio requested in lock: lock stays high", "start_k24", check_held_ratio),
-    ("pd during a hop's load: search and lock at K = 24", "reset_in_calibration", check_power_down_in_hop),
+    ("pd during a hop's load: search and lock at K = 17", "reset_in_calibration", check_power_down_in_hop),
     ("parked beyond the high end after a hop: searched, not stored", "parked", check_parked),
     ("K = 12 after a failed cold start: searches again", "retry_after_fail", check_retry_after_fail),
     ("refused frames in lock: old values kept, refused apart from fail", "start_k12", check_refused),

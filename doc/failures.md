@@ -680,3 +680,18 @@ an entry says otherwise.
 - **A retry ran the log as its deck.** The retry loop of the block runs read the failed run's log
   into the variable that held the deck, so every later attempt ran the lowercased log and failed
   with unknown models. Fix: the log has a name of its own.
+
+## Serial port
+
+- **Frames checked before they took effect.** The first run of `tb/zaptile_ctrl_tb.sv` on frames
+  failed 13 of 25 checks: the send task returned 16 ns after sle rose, before the registers had
+  taken the frame, so each wait for lock saw the lock of the old ratio and returned at once. Fix:
+  the task waits 40 ns after sle rises (4 ref_clk periods for the frame, 2 more for the hop to raise
+  busy).
+- **pd could not land in a hop's load.** The logic bench's pd case sent pd 1 after a hop and waited
+  for ld, but a hop that the table serves loads the divider about 75 cycles after sle rises, while
+  the next frame takes 136 cycles to shift, so the wait outlasted the run (logic bench runs
+  serial-logic-1 and -2 on commit afc450d, hops to K = 24 and then K = 18). Every reachable ratio
+  lies in the entries counted at K = 18 and at K = 24 in the stated table. Fix: the case hops into
+  the gap (K = 20), and pd is taken in the load that restores K = 18 after the search fails; K = 17
+  is then written in power-down.

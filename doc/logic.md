@@ -198,7 +198,7 @@ at nominal supply and spreads. Its cases and their expected outcomes are:
 | request in the gap (K = 20) | start_k12 | fail, relock at K = 12 |
 | request in the gap right after reset | gap_after_reset | fallback to K = 12 with fail high |
 | reset during calibration | reset_in_calibration | outputs cleared in reset, lock at K = 18 |
-| pd during a hop's load, K 18 to 24 | reset_in_calibration | the CTRL frame with pd 1 is taken while the search that the hop needs loads K = 24: pd_n falls while ld is high, the search loads K = 12 within 100 cycles of power-up, lock at K = 24 |
+| pd during a hop's load, K 18 to 20 | reset_in_calibration | the CTRL frame with pd 1 is taken while the load that restores K = 18 after the failed search for K = 20 is pending (a frame lasts longer than a hop that the table serves takes to load), and K = 17 is written in power-down: pd_n falls while ld is high, the search loads K = 12 within 100 cycles of power-up, lock at K = 17 |
 | drift -40 to 125 C at K = 14 | drift_up | vc1 crosses 0.72 vdd, at least one band step up, lock never falls |
 | drift 125 to -40 C at K = 14 | drift_down | vc1 crosses 0.44 vdd, at least one band step down, lock never falls |
 | hop after warming past a stale entry, K 14 to 15 | drift_up | a band that brackets K = 15 at 125 C |
