@@ -215,3 +215,58 @@ def test_refused_frames_need_their_count():
     times, values = record["start_k12"]["vcd"]["sle_d"]
     record["start_k12"]["vcd"]["sle_d"] = (times[:-2], values[:-2])
     assert logic.check_refused(record, {}) == ["16 frames between lock and the request, expected 17"]
+
+
+def auto_record(moved=None, comparator=True):
+    """A parked record: lock from 1 us, auto 0 taken at 2 us, auto 1 at 6 us, the hop at 9 us, a
+    segment step at 7 us, hi high from 4 us when comparator is set; moved gives (bit, time, value)."""
+    vcd = {f"{n}_d": signal((0.0, 0)) for n in bh.OUTPUTS + bh.PROGRAM_OUT + ["hi", "lo_n"]}
+    vcd["lock_d"] = signal((0.0, 0), (1e-6, 1))
+    vcd["lo_n_d"] = signal((0.0, 1))
+    vcd["sle_d"] = signal((0.0, 1), (1.5e-6, 0), (2e-6, 1), (5.5e-6, 0), (6e-6, 1), (8.5e-6, 0), (9e-6, 1))
+    vcd["req_d"] = signal((0.0, 0), (9e-6, 1), (9.1e-6, 0))
+    vcd["wsel0_d"] = signal((0.0, 0), (7e-6, 1))
+    if comparator:
+        vcd["hi_d"] = signal((0.0, 0), (4e-6, 1), (7e-6, 0))
+    if moved:
+        bit, at, value = moved
+        vcd[bit + "_d"] = signal((0.0, 0), (at, value))
+    return {"parked": {"vcd": vcd, "end": 10e-6}}
+
+
+def test_auto_off_holds_band_code_and_segment():
+    assert logic.check_auto_off(auto_record(), {}) == []
+    for bit in ("band0", "pc3", "wsel1"):
+        problems = logic.check_auto_off(auto_record((bit, 4.5e-6, 1)), {})
+        assert len(problems) == 1 and "moved at 4.500 us with auto 0" in problems[0]
+    # a move after auto 1 is the expected segment step
+    assert logic.check_auto_off(auto_record(("pc3", 6.5e-6, 1)), {}) == []
+    quiet = logic.check_auto_off(auto_record(comparator=False), {})
+    assert quiet == ["vc1 never left the held segment, so the case shows nothing"]
+
+
+def test_auto_off_needs_both_frames():
+    record = auto_record()
+    record["parked"]["vcd"]["sle_d"] = signal((0.0, 1), (1.5e-6, 0), (2e-6, 1), (8.5e-6, 0), (9e-6, 1))
+    assert logic.check_auto_off(record, {}) == ["1 frames between lock and the hop, expected 2"]
+
+
+def reset_frame_record(sle_at_reset=0, pd_fall=2.02e-6, refused=False):
+    """A reset_in_calibration record: reset from 1.0 to 1.1 us, the first frame after it at 2 us."""
+    vcd = {f"{n}_d": signal((0.0, 0)) for n in bh.OUTPUTS + bh.PROGRAM_OUT}
+    vcd["rst_n_d"] = signal((0.0, 1), (1.0e-6, 0), (1.1e-6, 1))
+    vcd["sle_d"] = signal((0.0, 1), (0.9e-6, sle_at_reset), (1.5e-6, 0), (2e-6, 1))
+    vcd["pd_n_d"] = signal((0.0, 1), (pd_fall, 0))
+    if refused:
+        vcd["refused_d"] = signal((0.0, 0), (2.012e-6, 1))
+    return {"reset_in_calibration": {"vcd": vcd, "end": 3e-6}}
+
+
+def test_first_frame_after_a_reset_in_a_frame():
+    assert logic.check_reset_in_frame(reset_frame_record(), {}) == []
+    assert logic.check_reset_in_frame(reset_frame_record(pd_fall=2.2e-6), {}) == [
+        "the first frame after the reset (pd 1) did not power down"]
+    assert "the first frame after the reset was refused" in logic.check_reset_in_frame(
+        reset_frame_record(refused=True), {})
+    assert logic.check_reset_in_frame(reset_frame_record(sle_at_reset=1), {}) == [
+        "sle was high when the reset came, so no frame was cut"]

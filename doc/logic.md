@@ -181,8 +181,8 @@ stated otherwise:
 | `make rtl-lint` | `verilator --lint-only -Wall`, Yosys `read_slang` and `synth -top zaptile_ctrl` with no latch |
 
 The behavioural testbench is not the model: its ring law, pump and filter are simplified, and its
-trimmed codes agree with the ideal code of its own law within 10%. Yosys `synth` gives 14,037
-generic cells, 1,660 of them flip-flops (the band table holds 1,120).
+trimmed codes agree with the ideal code of its own law within 10%. Yosys `synth` gives 14,483
+generic cells, 1,731 of them flip-flops (the band table holds 1,120).
 
 The logic bench (`benches/logic.py`, `make logic-bench`) runs the logic's own RTL in Icarus through
 d_cosim around the behavioural loop, with the stated band table of `tests/cases/logic_table.json`
