@@ -14,6 +14,8 @@
 //   0 end of the program; other codes wait
 // Ops 10 and 11 take a latch in arg[27:26]: 0 sle rises after the last bit, 1 sle stays low (a
 // frame cut short), 2 sle rises once ld is high.
+// status req rises with sle on the DIV frame of op 1, so that a hop is timed from the moment the
+// logic takes it, not from the start of the frame.
 // ngspice's Icarus bridge hangs on a port wider than 32 bits, so the program's own signals
 // leave on a second port
 module zaptile_program (
