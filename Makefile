@@ -224,3 +224,21 @@ $(CROSSING_RUNS): crossing-%:
 	  --out $(CROSSINGS)/$* > $(CROSSINGS)/$*.log 2>&1 || true
 	@grep -h '^row' $(CROSSINGS)/$*.log || \
 	  { echo "crossings: $* printed no row, see $(CROSSINGS)/$*.log" >&2; exit 1; }
+
+# bring-up code against the model through libngspice; SW_OUT moves the build (the bench builds its own)
+SW_OUT ?= build/sw
+SW_SOURCES = $(wildcard sw/*.cpp)
+SW_HEADERS = $(wildcard sw/*.hpp)
+SW_CXX = g++
+SW_FLAGS = -std=c++17 -O2 -Wall -Wextra -Werror
+
+.PHONY: sw bringup
+
+sw: $(SW_OUT)/zaptile-bringup
+
+$(SW_OUT)/zaptile-bringup: $(SW_SOURCES) $(SW_HEADERS)
+	mkdir -p $(SW_OUT)
+	$(SW_CXX) $(SW_FLAGS) -o $@ $(SW_SOURCES) -lngspice
+
+bringup:
+	signoff sim $(CONFIG) bringup --corner tt
