@@ -57,6 +57,7 @@ def deck(table, logic, osdi):
             raise bh.ModelError(f"the model deck has {len(hits)} lines starting {prefix!r}, expected one")
         lines[hits[0]] = new
 
+    lines = ["* logic" if line == "* logic with its request program" else line for line in lines]
     replace("alogic ", "alogic [" + " ".join(f"{n}_d" for n in DIN) + "] ["
             + " ".join(f"{n}_d" for n in DOUT) + "] logic")
     controls = [n for n in bh.ANALOG_CONTROLS if n != "done"]

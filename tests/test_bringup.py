@@ -136,7 +136,7 @@ def edited(old, new, summary=None):
 def test_a_lock_in_the_gap_is_a_failure():
     # K = 20 lies in the stated table's gap: a lock there contradicts the table
     figures = edited("step 8: K 20, 5.00 GHz, no band reaches it: fail after 35.00 us, relocked at K 19 after "
-                     "35.80 us, ring 4.7500 GHz", "step 8: K 20, 5.00 GHz, locked after 0.70 us, ring 5.0000 GHz",
+                     "35.70 us, ring 4.7500 GHz", "step 8: K 20, 5.00 GHz, locked after 0.70 us, ring 5.0000 GHz",
                      ("23 steps locked, 3 requests", "24 steps locked, 2 requests"))
     assert figures["failures"] == 1 and "no band up to 15 reaches" in figures["problems"][0]
     assert figures["refusals"] == 2
@@ -213,3 +213,30 @@ def test_deck_carries_the_port(table, tmp_path):
     assert lines[lines.index(".control") + 1] == f"pre_osdi {tmp_path / 'zaptile_osc.osdi'}"
     assert "vtemp temp 0 pwl(0 25 " in text
     assert bh.deck_values(text)["iu"] == table["iu"]
+
+
+# transport, on a deck whose status pins have known answers
+
+LOOPBACK = CASES / "bringup_loopback.sp"
+
+
+def test_the_program_reads_the_model(program, tmp_path):
+    done = call(program, "--deck", str(LOOPBACK), "--log", str(tmp_path / "ngspice.log"), "hop", "3.0", "3.25")
+    assert done.returncode == 1, done.stderr
+    lines = done.stdout.splitlines()
+    assert lines[0] == "power-up: K 12, 3.00 GHz, locked after 0.20 us, ring 3.0000 GHz"
+    assert lines[1] == "step 1: K 12, 3.00 GHz, locked after 0.20 us, ring 3.0000 GHz"
+    assert lines[2] == "step 2: K 13, 3.25 GHz, locked after 0.20 us, ring 3.0000 GHz"
+    assert lines[3] == "miss: step 2: ring at 3.0000 GHz with lock high"
+    assert lines[4].startswith("summary: 1 steps locked, 0 requests unreachable, 0 frames refused, 1 misses")
+    assert "condition met: stop" in (tmp_path / "ngspice.log").read_text()
+
+
+def test_a_refused_pin_that_stays_low_is_a_miss(program, tmp_path):
+    sequence = tmp_path / "steps.txt"
+    sequence.write_text("refuse 0x0061 16\n")
+    done = call(program, "--deck", str(LOOPBACK), "sequence", str(sequence))
+    assert done.returncode == 1
+    assert ("refused: frame 0x0061 of 16 bits (from the sequence): refused not raised, lock held, cleared by "
+            "frame 0x100e") in done.stdout
+    assert "miss: refused not raised by frame 0x0061" in done.stdout
