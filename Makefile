@@ -230,7 +230,7 @@ SW_OUT ?= build/sw
 SW_SOURCES = $(wildcard sw/*.cpp)
 SW_HEADERS = $(wildcard sw/*.hpp)
 SW_CXX = g++
-SW_FLAGS = -std=c++17 -O2 -Wall -Wextra -Werror
+SW_FLAGS = -std=c++17 -O2 -Wall -Wextra
 
 .PHONY: sw bringup
 
