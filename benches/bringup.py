@@ -120,6 +120,10 @@ LINES = {
     "refused": re.compile(r"refused: frame (?P<frame>0x[0-9a-f]+) of (?P<bits>\d+) bits \((?P<what>[^)]*)\): "
                           r"refused (?P<raised>raised|not raised), lock (?P<lock>held|lost), "
                           r"(?P<cleared>cleared|not cleared) by frame (?P<good>0x[0-9a-f]+)"),
+    "held": re.compile(rf"held: K (?P<k>\d+), (?P<ghz>{NUMBER}) GHz, lock (?P<lock>held through the frame|fell "
+                       rf"{NUMBER} us after the frame)"),
+    "power-cycle": re.compile(rf"power-cycle: K (?P<k>\d+), (?P<ghz>{NUMBER}) GHz, lock (?P<down>low|high) in "
+                              rf"power-down, (?P<outcome>.+)"),
     "miss": re.compile(r"miss: (?P<text>.+)"),
     "summary": re.compile(rf"summary: (?P<steps>\d+) steps locked, (?P<unreachable>\d+) requests unreachable, "
                           rf"(?P<refused>\d+) frames refused, (?P<misses>\d+) misses, (?P<model_us>{NUMBER}) us "
@@ -156,6 +160,7 @@ def parse_report(text):
         if "outcome" in fields:
             fields["result"], values = outcome(fields.pop("outcome"))
             fields.update(values)
+        if "k" in fields:
             fields["k"] = int(fields["k"])
             if abs(float(fields["ghz"]) * 1e9 - fields["k"] * FREF) > 1e6:
                 raise ReportError(f"report line {number}: K {fields['k']} is not {fields['ghz']} GHz")
@@ -208,7 +213,13 @@ def judge(entries, table):
             elif not fine:
                 problems.append(f"frame {f['frame']}: refused {f['raised']}, lock {f['lock']}, {f['cleared']}")
             continue
-        if kind not in ("power-up", "step", "unreachable"):
+        if kind == "held":
+            if f["lock"] != "held through the frame" or f["k"] != good:
+                problems.append(f"held ratio K {f['k']} (last good {good}): lock {f['lock']}")
+            continue
+        if kind == "power-cycle" and f["down"] != "low":
+            problems.append("lock high in power-down")
+        if kind not in ("power-up", "step", "unreachable", "power-cycle"):
             continue
 
         k, result = f["k"], f["result"]

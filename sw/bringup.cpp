@@ -220,6 +220,52 @@ void Bringup::refuse(std::uint32_t bits, int count, const std::string& what) {
         ++refused_;
 }
 
+// the held ratio again, in lock with fail low: taken without a relock
+void Bringup::hold_ratio() {
+    write(ratio_frame(held_ratio_));
+    const double start = pins_.now();
+    double fell = -1;
+    bool failed = false;
+    while (pins_.now() - start < timing_.hold) {
+        if (!pins_.sense(Status::lock) && fell < 0)
+            fell = pins_.now() - start;
+        failed = failed || pins_.sense(Status::fail);
+        pins_.wait(timing_.poll);
+    }
+    report_ << format("held: K %d, %.2f GHz, ", held_ratio_, gigahertz(held_ratio_))
+            << (fell < 0 ? std::string("lock held through the frame")
+                         : format("lock fell %.2f us after the frame", fell * 1e6))
+            << '\n';
+    if (fell >= 0)
+        miss("lock fell at a request for the held ratio");
+    if (failed)
+        miss("fail rose at a request for the held ratio");
+}
+
+// power-down and up through CTRL: the loop calibrates again and locks at the ratio in DIV
+void Bringup::power_cycle() {
+    write(ctrl_frame(true, true, TestSelect::lock));
+    pins_.wait(timing_.hold);
+    const bool down = !pins_.sense(Status::lock);
+    write(ctrl_frame(false, true, TestSelect::lock));
+    const Settled settled = wait_for_lock(timing_.power_up_timeout);
+    report_ << format("power-cycle: K %d, %.2f GHz, lock %s in power-down, ", held_ratio_, gigahertz(held_ratio_),
+                      down ? "low" : "high");
+    if (!down)
+        miss("lock high in power-down");
+    if (settled.result == Result::timeout) {
+        report_ << format("no lock within %.1f us", settled.after * 1e6) << '\n';
+        miss("no lock after power-down");
+        return;
+    }
+    const double frequency = ring_frequency();
+    report_ << format("locked after %.2f us, ring %.4f GHz", settled.after * 1e6, frequency / 1e9) << '\n';
+    if (settled.result == Result::failed)
+        miss("fail high after power-down");
+    if (!at_ratio(frequency, held_ratio_))
+        miss(format("power-cycle: ring at %.4f GHz, not K %d", frequency / 1e9, held_ratio_));
+}
+
 void Bringup::dvfs(const std::vector<int>& ratios) {
     for (int ratio : ratios)
         hop(ratio);
@@ -246,6 +292,8 @@ void Bringup::run() {
     // band 0 alone cannot make the top of the range
     unreachable(ratio_max, 0);
     hop(ratio_min + 1);
+    hold_ratio();
+    power_cycle();
 }
 
 void Bringup::summary(double cpu_seconds) {

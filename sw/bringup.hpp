@@ -32,6 +32,8 @@ public:
     bool hop(int ratio);
     void unreachable(int ratio, unsigned limit);
     void refuse(std::uint32_t bits, int count, const std::string& what);
+    void hold_ratio();
+    void power_cycle();
     void dvfs(const std::vector<int>& ratios);
     void run();
     void summary(double cpu_seconds);

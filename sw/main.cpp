@@ -22,9 +22,11 @@ const char* const usage =
     "commands:\n"
     "  frame div P S | ctrl PD AUTO TEST | band VALUE OVERRIDE LIMIT | pump CODE OVERRIDE | hop GHZ\n"
     "                     print a frame, no model needed\n"
-    "  run                power-up, refused frames, DVFS over every ratio up and down, an unreachable request\n"
+    "  run                power-up, refused frames, DVFS over every ratio up and down, an unreachable request,\n"
+    "                     the held ratio again, a power cycle\n"
     "  hop GHZ...         power-up, then one step to each frequency\n"
-    "  sequence FILE      power-up, then the file's lines: hop GHZ, unreachable GHZ LIMIT, refuse FRAME BITS\n";
+    "  sequence FILE      power-up, then the file's lines: hop GHZ, unreachable GHZ LIMIT, refuse FRAME BITS,\n"
+    "                     held, power-cycle\n";
 
 struct InputError {
     std::string text;
@@ -86,7 +88,7 @@ std::uint16_t frame_of(const std::vector<std::string>& words) {
 }
 
 struct Step {
-    enum Kind { hop, unreachable, refuse } kind;
+    enum Kind { hop, unreachable, refuse, held, power_cycle } kind;
     int ratio = 0;
     unsigned limit = 0;
     std::uint32_t bits = 0;
@@ -116,6 +118,10 @@ std::vector<Step> read_sequence(const std::string& path) {
                 step.kind = Step::unreachable;
                 step.ratio = ratio(words[1]);
                 step.limit = integer(words[2], 0, 15, "band limit");
+            } else if (words[0] == "held" && words.size() == 1) {
+                step.kind = Step::held;
+            } else if (words[0] == "power-cycle" && words.size() == 1) {
+                step.kind = Step::power_cycle;
             } else if (words[0] == "refuse" && words.size() == 3) {
                 step.kind = Step::refuse;
                 step.count = integer(words[2], 1, 31, "frame length");
@@ -215,6 +221,10 @@ int main(int argc, char** argv) {
                     bringup.hop(step.ratio);
                 else if (step.kind == Step::unreachable)
                     bringup.unreachable(step.ratio, step.limit);
+                else if (step.kind == Step::held)
+                    bringup.hold_ratio();
+                else if (step.kind == Step::power_cycle)
+                    bringup.power_cycle();
                 else
                     bringup.refuse(step.bits, step.count, "from the sequence");
             }

@@ -240,3 +240,17 @@ def test_a_refused_pin_that_stays_low_is_a_miss(program, tmp_path):
     assert ("refused: frame 0x0061 of 16 bits (from the sequence): refused not raised, lock held, cleared by "
             "frame 0x100e") in done.stdout
     assert "miss: refused not raised by frame 0x0061" in done.stdout
+
+
+def test_a_lock_drop_at_the_held_ratio_is_a_failure():
+    figures = edited("lock held through the frame", "lock fell 0.30 us after the frame\n"
+                     "miss: lock fell at a request for the held ratio", ("0 misses", "1 misses"))
+    assert figures["failures"] == 2 and "lock fell 0.30 us" in figures["problems"][1]
+
+
+def test_lock_in_power_down_and_a_relock_elsewhere_are_failures():
+    figures = edited("lock low in power-down, locked after 36.00 us, ring 3.2500 GHz",
+                     "lock high in power-down, locked after 36.00 us, ring 3.5000 GHz")
+    assert figures["failures"] == 2
+    assert figures["problems"] == ["lock high in power-down",
+                                   "power-cycle: locked with the ring at 3.5000 GHz, not K 13"]
