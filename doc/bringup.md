@@ -52,7 +52,7 @@ frequency that the loop holds.
 | `zaptile-bringup frame REGISTER VALUES` | prints one frame; needs no model |
 | `zaptile-bringup --deck FILE run` | the whole sequence below |
 | `zaptile-bringup --deck FILE hop GHZ...` | power-up, then one step to each frequency |
-| `zaptile-bringup --deck FILE sequence FILE` | power-up, then the file's lines: `hop GHZ`, `unreachable GHZ LIMIT`, `refuse FRAME BITS` (`#` starts a comment) |
+| `zaptile-bringup --deck FILE sequence FILE` | power-up, then the file's lines: `hop GHZ`, `unreachable GHZ LIMIT`, `refuse FRAME BITS`, `held`, `power-cycle` (`#` starts a comment) |
 
 Options: `--vdd VOLTS` (0.7) sets the pins' high level, `--stop-us US` (2000) the model time that the
 run may take, `--log FILE` keeps ngspice's output. A frequency must lie on the 250 MHz grid from 3.0
@@ -69,6 +69,8 @@ when every outcome was as expected, 1 after a miss and 3 when the simulation fai
 | DVFS | DIV for K = 13 to 24, then 23 to 12 | lock within 100 us at each ratio, or fail with a relock at the last good ratio |
 | unreachable request | BAND with band limit 0, DIV for 6.0 GHz, BAND with limit 15 | fail and a relock at the last good ratio |
 | last step | DIV for 3.25 GHz | lock, fail cleared |
+| held ratio | DIV for the ratio held | lock stays high and fail low for 1 us |
+| power cycle | CTRL with pd 1, then with pd 0 after 1 us | lock low in power-down, then lock at the ratio in DIV within 120 us |
 
 After each request the program waits 200 ns and then polls lock until it has stayed high for 1 us.
 fail then tells a lock at the request from a relock at the last good ratio. The ring's frequency is
@@ -85,6 +87,8 @@ The program writes one line for each outcome and a summary.
 | `step N:` | ratio, then `locked after`, `no band reaches it: fail after ..., relocked at K ...`, or `no lock within` |
 | `unreachable:` | the same for the request made with a lowered band limit |
 | `refused:` | frame, its length, whether refused rose, lock held and refused cleared |
+| `held:` | the held ratio requested again, and whether lock stayed high |
+| `power-cycle:` | lock in power-down, then the outcome as for a step |
 | `miss:` | an outcome the program did not expect |
 | `summary:` | steps locked, unreachable requests, frames refused, misses, model time, CPU seconds |
 
@@ -101,7 +105,7 @@ relock, as the request made with band limit 0 must.
 
 | figure | counts |
 |---|---|
-| `failures` | miss lines and outcomes that the table contradicts (a lock where no band reaches, a fail where one does, a relock away from the last good ratio, a ratio left out of the walk) |
+| `failures` | miss lines and outcomes that the table contradicts (a lock where no band reaches, a fail where one does, a relock away from the last good ratio, a ratio left out of the walk), a lock that falls at the held ratio or stays high in power-down |
 | `steps` | DVFS steps locked within 0.1% of the requested ratio |
 | `refusals` | requests that no band reaches, reported as fail, with the loop relocked at the last good ratio |
 
@@ -110,7 +114,7 @@ does an exit code other than 0 or 1 and a run longer than 1500 s.
 
 ## Results
 
-Bring-up bench on commit 9a305fb (`signoff sim signoff/zaptile.toml bringup --corner tt`, model
+Bring-up bench on commit cb3a365 (`signoff sim signoff/zaptile.toml bringup --corner tt`, model
 with the stated table, RTL in Icarus):
 
 | figure | value | row |
@@ -119,12 +123,13 @@ with the stated table, RTL in Icarus):
 | steps | 23 | at least 13 |
 | refusals | 3 (K = 20 up and down, 6.0 GHz with band limit 0) | at least 1 |
 | refused frames | 6 of 6 | |
-| model time | 245.7 us | |
-| CPU | 69.2 s (program 65.4 s) | |
+| model time | 287.2 us | |
+| CPU | 70.9 s (program 67.2 s) | |
 
 Power-up locked 35.1 us after the CTRL frame. Steps inside a band locked 0.7 us after their frame,
 steps across bands 0.9 us, and the step to 4.25 GHz 35.8 us, as long as a band search. Each request
 for 5.0 GHz raised fail after 35.0 us and relocked at the last good ratio after 35.7 us, and the
 request for 6.0 GHz with band limit 0 raised fail after 11.2 us and relocked at 3.0 GHz after 11.9
 us. Every frame of the wrong length, address or ratio was refused and cleared by the next frame,
-with lock held.
+with lock held. The held ratio requested again left lock high, and after the power cycle the loop
+locked at 3.25 GHz in 36.0 us.
