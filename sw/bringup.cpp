@@ -70,7 +70,7 @@ Bringup::Settled Bringup::wait_for_lock(double timeout) {
             held_since = -1;
         else if (held_since < 0)
             held_since = pins_.now();
-        if (lock && pins_.now() - held_since >= timing_.hold) {
+        if (lock && pins_.now() - held_since >= timing_.hold - 1e-12) {
             if (powered_ && !pins_.sense(Status::test_out))
                 miss("test_out low with lock high and test_sel on lock");
             return {fail ? Result::failed : Result::locked, held_since - start, fail_after};
@@ -226,7 +226,7 @@ void Bringup::hold_ratio() {
     const double start = pins_.now();
     double fell = -1;
     bool failed = false;
-    while (pins_.now() - start < timing_.hold) {
+    while (pins_.now() - start < timing_.hold - 1e-12) {
         if (!pins_.sense(Status::lock) && fell < 0)
             fell = pins_.now() - start;
         failed = failed || pins_.sense(Status::fail);

@@ -86,13 +86,23 @@ Model::~Model() {
 void Model::message(const char* text) {
     if (log_)
         log_ << text << '\n';
-    // a stop that the program asked for is not an error
     const char* body = std::strchr(text, ' ');
     body = body != nullptr ? body + 1 : text;
+
+    // the error's next line often names what failed
+    if (error_ && error_context_ > 0) {
+        --error_context_;
+        error_text_ += std::string(" ") + body;
+        return;
+    }
+
+    // a stop that the program asked for is not an error
     if (starts_with(body, "Error") || starts_with(body, "error") || starts_with(body, "Fatal")
         || std::strstr(body, "timestep too small") != nullptr || std::strstr(body, "aborted") != nullptr) {
-        if (!error_)
+        if (!error_) {
             error_text_ = body;
+            error_context_ = 1;
+        }
         error_ = true;
     }
 }
@@ -187,7 +197,17 @@ double Model::last(const char* vector) const {
 
 bool Model::sense(Status pin) {
     advance();
-    return last(status_names[static_cast<int>(pin)]) > vdd_ / 2;
+    const char* name = status_names[static_cast<int>(pin)];
+    const double level = last(name);
+
+    // the logic's bridges put an unknown output at vdd/2; reads never fall on an edge, because
+    // the program's times lie on a 20 ns grid and the logic switches 2 ns off it
+    if (level > 0.3 * vdd_ && level < 0.7 * vdd_) {
+        char text[96];
+        std::snprintf(text, sizeof text, "status pin %s is unknown at %.2f us", name, now_ * 1e6);
+        throw SimulationError(text);
+    }
+    return level > vdd_ / 2;
 }
 
 double Model::ring_cycles() {

@@ -50,6 +50,7 @@ private:
     bool started_ = false;
     bool error_ = false;
     std::string error_text_;
+    int error_context_ = 0;
     std::array<std::vector<Edge>, 4> edges_;
     std::ofstream log_;
 };

@@ -254,3 +254,15 @@ def test_lock_in_power_down_and_a_relock_elsewhere_are_failures():
     assert figures["failures"] == 2
     assert figures["problems"] == ["lock high in power-down",
                                    "power-cycle: locked with the ring at 3.5000 GHz, not K 13"]
+
+
+def test_a_status_pin_at_half_supply_is_an_error(program, tmp_path):
+    # a bridge puts an unknown output at vdd/2: the program must stop, not read it as low
+    text = LOOPBACK.read_text().replace("astatus [lock_d fail_d refused_d test_out_d] [lock fail refused test_out] dac",
+                                        "astatus [lock_d fail_d refused_d] [lock fail refused] dac\n"
+                                        "vtest test_out 0 0.35")
+    assert "vtest" in text
+    (tmp_path / "unknown.sp").write_text(text)
+    done = call(program, "--deck", str(tmp_path / "unknown.sp"), "hop", "3.25")
+    assert done.returncode == 3
+    assert "status pin test_out is unknown at 2.30 us" in done.stderr
