@@ -114,7 +114,7 @@ does an exit code other than 0 or 1 and a run longer than 1500 s.
 
 ## Results
 
-Bring-up bench on commit cb3a365 (`signoff sim signoff/zaptile.toml bringup --corner tt`, model
+Bring-up bench on commit 6162048 (`signoff sim signoff/zaptile.toml bringup --corner tt`, model
 with the stated table, RTL in Icarus):
 
 | figure | value | row |
@@ -124,7 +124,7 @@ with the stated table, RTL in Icarus):
 | refusals | 3 (K = 20 up and down, 6.0 GHz with band limit 0) | at least 1 |
 | refused frames | 6 of 6 | |
 | model time | 287.2 us | |
-| CPU | 70.9 s (program 67.2 s) | |
+| CPU | 70.4 s (program 66.9 s) | |
 
 Power-up locked 35.1 us after the CTRL frame. Steps inside a band locked 0.7 us after their frame,
 steps across bands 0.9 us, and the step to 4.25 GHz 35.8 us, as long as a band search. Each request
