@@ -36,14 +36,15 @@ is also its level through reset. Every edge of the program's pins takes 200 ps.
 
 ## Transport
 
-The deck gives each driven pin an EXTERNAL voltage source. libngspice asks the program for its
-level at every time point (the GetVSRCData callback), and the program answers from the edges that
-the firmware has driven so far. The firmware's time runs ahead of the simulation while it only
-drives pins. Each read of a pin halts the run at the firmware's time (a `stop when time >=` condition
-and a breakpoint at that time, then `resume`) and takes the last point of the pin's vector. A halt
-costs well under a millisecond, so the program polls every 100 ns. The ring's cycle count is read
-the same way as a probe of the model, where a chip would count clk_out, and only to report the
-frequency that the loop holds.
+The deck gives each driven pin an EXTERNAL voltage source. libngspice asks the program for its level
+at every time point (the GetVSRCData callback), and the program answers from the edges that the
+firmware has driven so far. The firmware's time runs ahead of the simulation while it only drives
+pins. Each read of a pin halts the run at the firmware's time (a `stop when time >=` condition and a
+breakpoint at that time, then `resume`) and takes the last point of the pin's vector. A halt costs
+well under a millisecond, so the program polls every 100 ns. A status pin read between 0.3 and 0.7
+vdd, where the bridges put an unknown logic output, stops the program with exit code 3. The ring's
+cycle count is read the same way as a probe of the model, where a chip would count clk_out, and only
+to report the frequency that the loop holds.
 
 ## Commands
 
