@@ -38,20 +38,21 @@ module zaptile_cal #(
     localparam int WIDTH = 14;
     localparam int SHORT_SHIFT = $clog2(LONG_WINDOW / SHORT_WINDOW);
 
-    typedef enum logic [3:0] {
-        IDLE, COUNT, STORE, SCAN, PREPARE, CHORD, SEARCH, FINISH, OFFSET, SPACING, SHIFT,
-        SHIFT_OLD
+    // an entry holds log2 of a long count above 8 octaves (a count of 256), in units of
+    // 2^-10 as the arithmetic below. With 9 fraction bits a code outside its band moved by up
+    // to 16, so the entry keeps all ten
+    localparam int STORED = 13;
+    localparam int BASE = 8 << FRACTION;
+
+    typedef enum logic [4:0] {
+        IDLE, COUNT, STORE, SCAN, JUDGE, LOAD, ENDS, PREPARE, CURVE, DECIDE, SCALE, SEARCH,
+        FINISH, OFFSET, SPACING, SHIFT, SHIFT_OLD
     } state_t;
 
-    state_t state;
-
-    // band table: log2 of the long count at every tap
-    logic [WIDTH-1:0] table_log [16][5];
-    logic [4:0]       written [16];
-    logic [15:0]      stale;
+    state_t state, after;
 
     // target: 1024 log2(512 K / 12), the long count that K gives at K = 12
-    logic signed [15:0] target;
+    logic signed [15:0] target, goal;
 
     always_comb
         case (ratio)
@@ -67,12 +68,60 @@ module zaptile_cal #(
             5'd31: target = 16'sd10618;  default: target = 16'sd9216;
         endcase
 
+    assign goal = target - 16'(BASE);
+
+    // band table: every band's five taps circulate, so that ring[b][4] holds tap `phase` of
+    // band b. A tap is written as it passes, which replaces a write-enable multiplexer on
+    // every bit by one on each band. Taps are held inverted in ring[b][1] and ring[b][3]
+    // because the kit's flip-flops have only an inverted output
+    logic [STORED-1:0] ring [16][5];
+    logic [2:0]        phase;
+    logic [15:0]       complete, stale;
+
+    // one write port
+    logic              write;
+    logic [3:0]        write_band;
+    logic [STORED-1:0] write_value;
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            phase <= '0;
+            for (int b = 0; b < 16; b++)
+                for (int i = 0; i < 5; i++) ring[b][i] <= '0;
+        end else begin
+            phase <= (phase == 3'd4) ? 3'd0 : phase + 3'd1;
+            for (int b = 0; b < 16; b++) begin
+                for (int i = 1; i < 5; i++) ring[b][i] <= ~ring[b][i - 1];
+                ring[b][0] <= (write && write_band == 4'(b)) ? write_value : ring[b][4];
+            end
+        end
+
+    // one registered read port, at the band in `entry`
+    logic [3:0]        entry;
+    logic [STORED-1:0] read_value;
+    logic [3:0]        read_band;
+    logic [2:0]        read_tap;
+    logic              read_valid;
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n) begin
+            read_value <= '0;
+            read_band <= '0;
+            read_tap <= '0;
+            read_valid <= 1'b0;
+        end else begin
+            read_value <= ring[entry][4];
+            read_band <= entry;
+            read_tap <= phase;
+            read_valid <= !(write && write_band == entry);
+        end
+
     // counting
-    logic [BITS-1:0] start, edges;
-    logic [8:0]      timer;
-    logic            long_count;
-    logic [3:0]      count_band;
-    logic [2:0]      count_tap;
+    logic [BITS-1:0]  start, edges;
+    logic [8:0]       timer;
+    logic             long_count;
+    logic [3:0]       count_band;
+    logic [2:0]       count_tap;
     logic [WIDTH-1:0] edges_log;
 
     zaptile_log2 #(.BITS(BITS), .FRACTION(FRACTION), .WIDTH(WIDTH)) edges_log2 (
@@ -80,47 +129,42 @@ module zaptile_cal #(
         .result(edges_log)
     );
 
-    // entry read port
-    logic [3:0]         entry;
+    // the entry as read, and its window ends
+    logic [STORED-1:0]  held [5];
     logic signed [15:0] y [5];
-    logic               complete, usable;
+    logic [3:0]         held_band;
+    logic [2:0]         loaded;
+    logic               cached, measured, with_ends, background;
+    logic signed [15:0] low_end, high_end;
 
     always_comb
-        for (int i = 0; i < 5; i++)
-            y[i] = $signed({2'b00, table_log[entry][i]});
+        for (int i = 0; i < 5; i++) y[i] = $signed({3'b000, held[i]});
 
-    assign complete = &written[entry];
-    assign usable = complete && !stale[entry] && (entry <= band_limit);
+    logic               usable, brackets;
+    logic signed [15:0] low_room, high_room, room, best_room;
 
-    // bracket between 0.44 and 0.72 vdd, a quarter segment inside the end taps
-    logic signed [20:0] low_sum, high_sum;
-    logic signed [17:0] low_end, high_end, low_room, high_room, room, best_room;
-    logic               brackets;
-
-    // read the ends from the quadratic through the three end taps, as the trim does: on a
-    // concave law the chord of the end segment under-reads the reach at 0.72 vdd
-    assign low_sum = 21'(y[0]) * 21'sd21 + 21'(y[1]) * 21'sd14 - 21'(y[2]) * 21'sd3;
-    assign high_sum = 21'(y[4]) * 21'sd21 + 21'(y[3]) * 21'sd14 - 21'(y[2]) * 21'sd3;
-    assign low_end = 18'(low_sum >>> 5);
-    assign high_end = 18'(high_sum >>> 5);
-    assign low_room = 18'(target) - low_end;
-    assign high_room = high_end - 18'(target);
+    assign usable = complete[entry] && !stale[entry] && (entry <= band_limit);
+    assign low_room = goal - low_end;
+    assign high_room = high_end - goal;
     assign room = (low_room < high_room) ? low_room : high_room;
-    assign brackets = usable && (low_room >= 0) && (high_room >= 0);
-    assign in_band = brackets && (state == IDLE);
+    assign brackets = usable && !low_room[15] && !high_room[15];
+
+    // a hop asks at once: the entry of the band that the table read last is kept
+    assign in_band = (state == IDLE) && cached && measured && (held_band == band) && complete[band]
+                     && !stale[band] && (band <= band_limit) && !low_room[15] && !high_room[15];
 
     // segment of the target and the tap nearest to it
-    logic [1:0]         target_segment;
+    logic [1:0]         target_segment, chosen_segment, chord_segment;
     logic [2:0]         target_tap, centre;
-    logic signed [15:0] lower, upper;
+    logic signed [15:0] lower, upper, under, middle, over;
     logic               by_segment;
-    logic [1:0]         chosen_segment;
 
-    assign target_segment = 2'(y[1] <= target) + 2'(y[2] <= target) + 2'(y[3] <= target);
-    assign lower = y[3'(target_segment)];
-    assign upper = y[3'(target_segment) + 3'd1];
-    assign target_tap = (target - lower <= upper - target) ? 3'(target_segment)
-                                                           : 3'(target_segment) + 3'd1;
+    assign target_segment = 2'(y[1] <= goal) + 2'(y[2] <= goal) + 2'(y[3] <= goal);
+    assign chord_segment = by_segment ? chosen_segment : target_segment;
+    assign lower = y[3'(chord_segment)];
+    assign upper = y[3'(chord_segment) + 3'd1];
+    assign target_tap = (goal - lower <= upper - goal) ? 3'(target_segment)
+                                                       : 3'(target_segment) + 3'd1;
 
     always_comb
         if (by_segment)
@@ -129,86 +173,114 @@ module zaptile_cal #(
         else
             centre = (target_tap == 3'd0) ? 3'd1 : (target_tap == 3'd4) ? 3'd3 : target_tap;
 
+    assign under = y[centre - 3'd1];
+    assign middle = y[centre];
+    assign over = y[centre + 3'd1];
+
     // slope from ln c quadratic in the tap index through three taps
     function automatic logic signed [12:0] clip(input logic signed [17:0] value);
-        if (value > 18'sd4095) clip = 13'sd4095;
-        else if (value < -18'sd4096) clip = -13'sd4096;
-        else clip = 13'(value);
+        if (value[17:12] == {6{value[17]}}) clip = value[12:0];
+        else clip = value[17] ? -13'sd4096 : 13'sd4095;
+    endfunction
+
+    function automatic logic [13:0] magnitude(input logic signed [13:0] value);
+        magnitude = value[13] ? 14'(-value) : 14'(value);
     endfunction
 
     logic signed [12:0] twice_a, twice_b, distance, twice_slope, chord;
-    logic signed [13:0] square_in;
-    logic signed [27:0] square;
-    logic signed [25:0] curvature_term;
-    logic signed [29:0] at_target, squared;
-    logic [1:0]         chord_segment;
-    logic               curve_usable;
+    logic signed [13:0] twice_chord, square_source;
+    logic               use_chord;
 
-    assign twice_a = clip(18'(y[centre + 3'd1]) - 18'(y[centre - 3'd1]));
-    assign twice_b = clip(18'(y[centre + 3'd1]) - 18'(y[centre]) * 2 + 18'(y[centre - 3'd1]));
-    assign distance = clip(18'(target) - 18'(y[centre]));
+    assign twice_a = clip(18'(over) - 18'(under));
+    assign twice_b = clip(18'(over) - 18'(middle) * 2 + 18'(under));
+    assign distance = clip(18'(goal) - 18'(middle));
     assign twice_slope = clip((chosen_segment == 2'd3) ? 18'(twice_a) + 18'(twice_b)
                                                        : 18'(twice_a) - 18'(twice_b));
+    assign chord = clip(18'(upper) - 18'(lower));
+    assign twice_chord = 14'(chord) <<< 1;
 
-    assign chord_segment = by_segment ? chosen_segment : target_segment;
-    assign chord = clip(18'(y[3'(chord_segment) + 3'd1]) - 18'(y[3'(chord_segment)]));
+    // the curve gives no slope at the target: the chord of its segment
+    assign use_chord = (state == DECIDE) || (by_segment && twice_slope <= 0);
+    assign square_source = use_chord ? twice_chord : by_segment ? 14'(twice_slope) : 14'(twice_a);
 
-    // one squarer: the curve's slope first, the chord when the curve gives none
-    assign square_in = (state == CHORD) ? 14'(chord) <<< 1
-                     : by_segment ? 14'(twice_slope) : 14'(twice_a);
-    assign square = square_in * square_in;
-    assign curvature_term = twice_b * distance;
-    assign at_target = 30'(square) + (30'(curvature_term) <<< 3);
-    assign curve_usable = by_segment ? (twice_slope > 0) : (at_target > 0);
-    assign squared = (state == PREPARE && !by_segment) ? at_target : 30'(square);
+    // one multiplier serves the window ends and the slope squared
+    logic signed [13:0] factor_a, factor_b;
+    logic signed [27:0] product;
+    logic [2:0]         steps;
+    logic [2:0]         ends_tap;
+    logic signed [5:0]  ends_weight;
 
-    // code = round(2 G' / sqrt(squared)), found bit by bit from the top; squared is kept
-    // in units of 2^-14
-    logic [17:0] slope_squared;
-    logic [6:0]  result, trial;
-    logic [2:0]  bit_index;
-    logic        flat, drift_step;
-    logic [7:0]  odd;
-    logic [15:0] odd_squared;
-    logic [33:0] product;
+    // 21 y0 + 14 y1 - 3 y2, then the same from the top
+    always_comb begin
+        case (steps)
+            3'd0: begin ends_tap = 3'd0; ends_weight = 6'sd21; end
+            3'd1: begin ends_tap = 3'd1; ends_weight = 6'sd14; end
+            3'd2: begin ends_tap = 3'd2; ends_weight = -6'sd3; end
+            3'd3: begin ends_tap = 3'd4; ends_weight = 6'sd21; end
+            3'd4: begin ends_tap = 3'd3; ends_weight = 6'sd14; end
+            default: begin ends_tap = 3'd2; ends_weight = -6'sd3; end
+        endcase
+    end
 
-    assign trial = result | (7'd1 << bit_index);
-    assign odd = {trial, 1'b1} - 8'd2;
-    assign odd_squared = odd * odd;
-    assign product = odd_squared * slope_squared;
+    always_comb
+        if (state == ENDS) begin
+            factor_a = 14'(y[ends_tap]);
+            factor_b = 14'(ends_weight);
+        end else if (state == CURVE) begin
+            factor_a = 14'(twice_b);
+            factor_b = 14'(distance);
+        end else begin
+            factor_a = square_source;
+            factor_b = square_source;
+        end
+
+    assign product = factor_a * factor_b;
+
+    // the code is the largest c with (2c - 1)^2 S <= TRIM_LIMIT, S the slope squared in 2^-14,
+    // found bit by bit from the top as in the plan. The square grows by 4 (2c - 1) S 2^k +
+    // 4^(k+1) S when bit k is set, so the search keeps the room left under the limit, the
+    // first term (slope_term) and the second (operand) and needs no multiplier
+    logic signed [36:0] total, slope_term, trial;
+    logic [32:0]        operand;
+    logic [17:0]        slope_squared;
+    logic               flat;
+    logic [6:0]         result;
+
+    assign trial = total - slope_term - $signed({4'd0, operand});
+    assign slope_squared = total[36] ? '0 : (total[35:24] != '0) ? '1 : total[23:6];
 
     // drift: offset the old band showed at the window end it reached
-    logic signed [17:0] offset, own_offset, end_offset, spacing, span;
-    logic [3:0]         neighbour, other;
-    logic               copy, has_other;
+    logic signed [15:0] offset, own_offset, end_offset, spacing, span;
+    logic [3:0]         home, neighbour, other;
+    logic               copy, has_other, drift_step;
 
-    assign neighbour = upward ? entry + 4'd1 : entry - 4'd1;
-    assign other = upward ? entry - 4'd1 : entry + 4'd1;
-    assign has_other = upward ? (entry != 4'd0) : (entry != 4'd15);
-    assign end_offset = upward ? 18'(target) - high_end : 18'(target) - low_end;
+    assign neighbour = upward ? home + 4'd1 : home - 4'd1;
+    assign other = upward ? home - 4'd1 : home + 4'd1;
+    assign has_other = upward ? (home != 4'd0) : (home != 4'd15);
+    assign end_offset = upward ? goal - high_end : goal - low_end;
     assign spacing = upward ? end_offset - own_offset : own_offset - end_offset;
 
-    // one write port: a long count, or a tap of the entry shifted by a drift step
-    logic             write;
-    logic [3:0]       write_band;
-    logic [WIDTH-1:0] write_value;
+    // a long count at its tap, or every tap of an entry moved by a drift step as it passes
+    logic               shifting, store_now;
+    logic signed [15:0] write_input;
 
-    assign write = (state == STORE && long_count) || (state == SHIFT) || (state == SHIFT_OLD);
+    assign shifting = (state == SHIFT) || (state == SHIFT_OLD);
+    assign store_now = (state == STORE) && long_count && (phase == count_tap);
+    assign write = store_now || shifting;
     assign write_band = count_band;
-    assign write_value = (state == STORE) ? edges_log : shifted(18'(y[count_tap]) + offset);
+    assign write_input = shifting ? y[phase] + ((state == SHIFT_OLD) ? own_offset : offset)
+                                  : $signed({2'b00, edges_log}) - 16'(BASE);
+    assign write_value = write_input[15] ? '0 : (write_input[14:13] != '0) ? '1 : write_input[12:0];
 
-    always_ff @(posedge ref_clk or negedge rst_n)
-        if (!rst_n) begin
-            for (int b = 0; b < 16; b++)
-                for (int i = 0; i < 5; i++) table_log[b][i] <= '0;
-        end else if (write) begin
-            table_log[write_band][count_tap] <= write_value;
-        end
+    logic command;
+
+    assign command = count_short || count_long || choose || trim || trim_segment || drift || drop;
 
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
             state <= IDLE;
-            for (int b = 0; b < 16; b++) written[b] <= '0;
+            after <= IDLE;
+            complete <= '0;
             stale <= '0;
             done <= 1'b0;
             found <= 1'b0;
@@ -224,199 +296,321 @@ module zaptile_cal #(
             long_count <= 1'b0;
             count_band <= '0;
             count_tap <= '0;
+            for (int i = 0; i < 5; i++) held[i] <= '0;
+            held_band <= '0;
+            loaded <= '0;
+            cached <= 1'b0;
+            measured <= 1'b0;
+            with_ends <= 1'b0;
+            background <= 1'b0;
+            low_end <= '0;
+            high_end <= '0;
             best_room <= '0;
             by_segment <= 1'b0;
             chosen_segment <= '0;
-            slope_squared <= '0;
-            result <= '0;
-            bit_index <= '0;
+            total <= '0;
+            slope_term <= '0;
+            operand <= '0;
+            steps <= '0;
             flat <= 1'b0;
+            result <= '0;
             drift_step <= 1'b0;
+            home <= '0;
             offset <= '0;
             own_offset <= '0;
             span <= '0;
             copy <= 1'b0;
         end else if (clear) begin
             state <= IDLE;
-            for (int b = 0; b < 16; b++) written[b] <= '0;
+            complete <= '0;
             stale <= '0;
+            cached <= 1'b0;
+            measured <= 1'b0;
+            background <= 1'b0;
             done <= 1'b0;
         end else begin
             done <= 1'b0;
-            case (state)
-                IDLE: begin
-                    entry <= band;
-                    by_segment <= trim_segment;
-                    chosen_segment <= segment;
-                    drift_step <= 1'b0;
-                    start <= count;
-                    long_count <= count_long;
-                    count_band <= band;
-                    count_tap <= tap;
-                    timer <= count_long ? 9'(LONG_WINDOW - 1) : 9'(SHORT_WINDOW - 1);
-                    if (count_short || count_long) begin
-                        state <= COUNT;
-                    end else if (choose) begin
-                        entry <= '0;
-                        found <= 1'b0;
-                        best_room <= '0;
-                        state <= SCAN;
-                    end else if (trim || trim_segment) begin
-                        state <= PREPARE;
-                    end else if (drift) begin
-                        drift_step <= 1'b1;
-                        state <= OFFSET;
-                    end else if (drop) begin
-                        // an entry that failed means the table has aged: the search that
-                        // follows chooses only from the bands it counts afresh
-                        written[band] <= '0;
-                        stale <= '1;
-                        done <= 1'b1;
-                    end
-                end
+            if (state != LOAD) loaded <= '0;
+            if (write && write_band == held_band) begin
+                cached <= 1'b0;
+                measured <= 1'b0;
+            end
 
-                COUNT: begin
-                    timer <= timer - 9'd1;
-                    if (timer == '0) begin
-                        edges <= count - start;
-                        state <= STORE;
-                    end
-                end
-
-                STORE: begin
-                    if (long_count) begin
-                        written[count_band][count_tap] <= 1'b1;
-                        stale[count_band] <= 1'b0;
-                    end else begin
-                        above <= $signed({2'b00, edges_log} + 16'(SHORT_SHIFT << FRACTION)) >= target;
-                    end
+            // a command also cuts short the read that keeps the entry of the current band
+            if (command && (state == IDLE || background)) begin
+                background <= 1'b0;
+                entry <= band;
+                by_segment <= trim_segment;
+                chosen_segment <= segment;
+                drift_step <= 1'b0;
+                start <= count;
+                long_count <= count_long;
+                count_band <= band;
+                count_tap <= tap;
+                timer <= count_long ? 9'(LONG_WINDOW - 1) : 9'(SHORT_WINDOW - 1);
+                if (count_short || count_long) begin
+                    state <= COUNT;
+                end else if (choose) begin
+                    entry <= '0;
+                    found <= 1'b0;
+                    best_room <= '0;
+                    state <= SCAN;
+                end else if (trim || trim_segment) begin
+                    with_ends <= trim;
+                    after <= PREPARE;
+                    state <= LOAD;
+                end else if (drift) begin
+                    drift_step <= 1'b1;
+                    home <= band;
+                    with_ends <= 1'b1;
+                    after <= OFFSET;
+                    state <= LOAD;
+                end else begin
+                    // an entry that failed means the table has aged: the search that
+                    // follows chooses only from the bands it counts afresh
+                    complete[band] <= 1'b0;
+                    stale <= '1;
                     done <= 1'b1;
                     state <= IDLE;
                 end
-
-                SCAN: begin
-                    if (brackets && (!found || room > best_room)) begin
-                        found <= 1'b1;
-                        best_band <= entry;
-                        best_room <= room;
-                    end
-                    if (entry == band_limit || entry == 4'd15) begin
-                        done <= 1'b1;
-                        state <= IDLE;
-                    end else begin
-                        entry <= entry + 4'd1;
-                    end
-                end
-
-                PREPARE: begin
-                    if (by_segment) begin
-                        found <= complete;
-                        code_segment <= chosen_segment;
-                    end else begin
-                        if (!drift_step) found <= brackets;
-                        code_segment <= target_segment;
-                        nearest_tap <= target_tap;
-                    end
-                    flat <= 1'b0;
-                    slope_squared <= scaled(squared);
-                    result <= '0;
-                    bit_index <= 3'd6;
-                    if (curve_usable) state <= SEARCH;
-                    else state <= CHORD;
-                end
-
-                CHORD: begin
-                    flat <= (chord <= 0);
-                    slope_squared <= scaled(squared);
-                    state <= SEARCH;
-                end
-
-                SEARCH: begin
-                    if (product <= 34'(TRIM_LIMIT)) result <= trial;
-                    bit_index <= bit_index - 3'd1;
-                    if (bit_index == '0) state <= FINISH;
-                end
-
-                FINISH: begin
-                    code <= flat ? 7'd127 : (result < 7'd12) ? 7'd12 : result;
-                    done <= 1'b1;
-                    state <= IDLE;
-                end
-
-                // a new band without counts gets a stale copy of the old band's entry, moved
-                // by the offset to the far neighbour's end, which adds one band's spacing. It
-                // never chooses a band
-                OFFSET: begin
-                    if (!complete) begin
-                        found <= 1'b0;
-                        done <= 1'b1;
-                        state <= IDLE;
-                    end else begin
-                        offset <= end_offset;
-                        own_offset <= end_offset;
-                        span <= high_end - low_end;
-                        count_band <= neighbour;
-                        copy <= !(&written[neighbour]);
-                        count_tap <= '0;
-                        if (&written[neighbour]) begin
-                            entry <= neighbour;
-                            state <= SHIFT;
-                        end else if (has_other) begin
-                            entry <= other;
-                            state <= SPACING;
-                        end else begin
-                            state <= SHIFT;
+            end else begin
+                case (state)
+                    IDLE: begin
+                        if (!(cached && measured && held_band == band)) begin
+                            background <= 1'b1;
+                            entry <= band;
+                            with_ends <= 1'b1;
+                            after <= IDLE;
+                            state <= LOAD;
                         end
                     end
-                end
 
-                // overlapping bands lie less than a band's span apart, so a far neighbour that
-                // is farther lies beyond a gap and gives no spacing
-                SPACING: begin
-                    if (complete && spacing > 0 && spacing < span)
-                        offset <= end_offset;
-                    entry <= upward ? entry + 4'd1 : entry - 4'd1;
-                    state <= SHIFT;
-                end
-
-                // the new band's entry, then the old band's by its own offset, so that the
-                // pair stays a band apart for the spacing of a later step
-                SHIFT: begin
-                    count_tap <= count_tap + 3'd1;
-                    if (count_tap == 3'd4) begin
-                        if (copy) written[count_band] <= '1;
-                        entry <= upward ? count_band - 4'd1 : count_band + 4'd1;
-                        count_band <= upward ? count_band - 4'd1 : count_band + 4'd1;
-                        offset <= own_offset;
-                        count_tap <= '0;
-                        state <= SHIFT_OLD;
+                    COUNT: begin
+                        timer <= timer - 9'd1;
+                        if (timer == '0) begin
+                            edges <= count - start;
+                            state <= STORE;
+                        end
                     end
-                end
 
-                SHIFT_OLD: begin
-                    count_tap <= count_tap + 3'd1;
-                    if (count_tap == 3'd4) begin
-                        stale <= copy ? '1 : ~(16'd1 << neighbour);
-                        found <= 1'b1;
-                        entry <= neighbour;
-                        state <= PREPARE;
+                    // a long count waits for its tap to come round
+                    STORE: begin
+                        if (!long_count) begin
+                            above <= $signed({2'b00, edges_log} + 16'(SHORT_SHIFT << FRACTION)) >= target;
+                            done <= 1'b1;
+                            state <= IDLE;
+                        end else if (store_now) begin
+                            if (count_tap == 3'd4) complete[count_band] <= 1'b1;
+                            stale[count_band] <= 1'b0;
+                            done <= 1'b1;
+                            state <= IDLE;
+                        end
                     end
-                end
 
-                default: state <= IDLE;
-            endcase
+                    // every band in reach, read and judged in turn
+                    SCAN: begin
+                        if (usable) begin
+                            with_ends <= 1'b1;
+                            after <= JUDGE;
+                            state <= LOAD;
+                        end else if (entry == band_limit || entry == 4'd15) begin
+                            done <= 1'b1;
+                            state <= IDLE;
+                        end else begin
+                            entry <= entry + 4'd1;
+                        end
+                    end
+
+                    JUDGE: begin
+                        if (brackets && (!found || room > best_room)) begin
+                            found <= 1'b1;
+                            best_band <= entry;
+                            best_room <= room;
+                        end
+                        if (entry == band_limit || entry == 4'd15) begin
+                            done <= 1'b1;
+                            state <= IDLE;
+                        end else begin
+                            entry <= entry + 4'd1;
+                            state <= SCAN;
+                        end
+                    end
+
+                    // five taps in the order they pass the read port, then the ends if asked
+                    LOAD: begin
+                        steps <= '0;
+                        total <= '0;
+                        if (cached && held_band == entry && loaded == '0) begin
+                            if (with_ends && !measured) begin
+                                state <= ENDS;
+                            end else begin
+                                background <= 1'b0;
+                                state <= after;
+                            end
+                        end else if (read_valid && read_band == entry) begin
+                            cached <= 1'b0;
+                            measured <= 1'b0;
+                            held[read_tap] <= read_value;
+                            loaded <= loaded + 3'd1;
+                            if (loaded == 3'd4) begin
+                                cached <= 1'b1;
+                                held_band <= entry;
+                                if (with_ends) begin
+                                    state <= ENDS;
+                                end else begin
+                                    background <= 1'b0;
+                                    state <= after;
+                                end
+                            end
+                        end
+                    end
+
+                    // the ends from the quadratic through the three end taps, as the trim does:
+                    // on a concave law the chord of the end segment under-reads the reach at
+                    // 0.72 vdd
+                    ENDS: begin
+                        total <= total + 37'(product);
+                        steps <= steps + 3'd1;
+                        if (steps == 3'd2) begin
+                            low_end <= 16'((total + 37'(product)) >>> 5);
+                            total <= '0;
+                        end
+                        if (steps == 3'd5) begin
+                            high_end <= 16'((total + 37'(product)) >>> 5);
+                            measured <= 1'b1;
+                            background <= 1'b0;
+                            steps <= '0;
+                            state <= after;
+                        end
+                    end
+
+                    PREPARE: begin
+                        if (by_segment) begin
+                            found <= complete[entry];
+                            code_segment <= chosen_segment;
+                        end else begin
+                            if (!drift_step) found <= brackets;
+                            code_segment <= target_segment;
+                            nearest_tap <= target_tap;
+                        end
+                        flat <= use_chord && (chord <= 0);
+                        total <= 37'(product);
+                        if (by_segment) state <= SCALE;
+                        else state <= CURVE;
+                    end
+
+                    // the curvature term 8 b d
+                    CURVE: begin
+                        total <= total + (37'(product) <<< 3);
+                        state <= DECIDE;
+                    end
+
+                    DECIDE: begin
+                        if (total <= 0) begin
+                            flat <= (chord <= 0);
+                            total <= 37'(product);
+                        end
+                        state <= SCALE;
+                    end
+
+                    // c = 0 gives (2c - 1)^2 S = S
+                    SCALE: begin
+                        total <= 37'(TRIM_LIMIT) - 37'(slope_squared);
+                        slope_term <= -(37'(slope_squared) <<< 8);
+                        operand <= 33'(slope_squared) << 14;
+                        result <= '0;
+                        steps <= 3'd6;
+                        state <= SEARCH;
+                    end
+
+                    SEARCH: begin
+                        if (!trial[36]) total <= trial;
+                        slope_term <= (slope_term >>> 1) + (trial[36] ? 37'sd0 : $signed({4'd0, operand}));
+                        operand <= operand >> 2;
+                        result <= {result[5:0], !trial[36]};
+                        steps <= steps - 3'd1;
+                        if (steps == '0) state <= FINISH;
+                    end
+
+                    FINISH: begin
+                        code <= flat ? 7'd127 : (result < 7'd12) ? 7'd12 : result;
+                        done <= 1'b1;
+                        state <= IDLE;
+                    end
+
+                    // a new band without counts gets a stale copy of the old band's entry, moved
+                    // by the offset to the far neighbour's end, which adds one band's spacing. It
+                    // never chooses a band
+                    OFFSET: begin
+                        if (!complete[home]) begin
+                            found <= 1'b0;
+                            done <= 1'b1;
+                            state <= IDLE;
+                        end else begin
+                            offset <= end_offset;
+                            own_offset <= end_offset;
+                            span <= high_end - low_end;
+                            copy <= !complete[neighbour];
+                            count_band <= home;
+                            if (!complete[neighbour] && has_other) begin
+                                entry <= other;
+                                with_ends <= 1'b1;
+                                after <= SPACING;
+                                state <= LOAD;
+                            end else begin
+                                state <= SHIFT_OLD;
+                            end
+                        end
+                    end
+
+                    // overlapping bands lie less than a band's span apart, so a far neighbour that
+                    // is farther lies beyond a gap and gives no spacing
+                    SPACING: begin
+                        if (complete[entry] && spacing > 0 && spacing < span)
+                            offset <= end_offset;
+                        entry <= home;
+                        with_ends <= 1'b0;
+                        after <= SHIFT_OLD;
+                        state <= LOAD;
+                    end
+
+                    // the old band's entry by its own offset, so that the pair stays a band apart
+                    // for the spacing of a later step, then the new band's, which the trim reads
+                    // as it is written
+                    SHIFT_OLD: begin
+                        steps <= steps + 3'd1;
+                        if (steps == 3'd4) begin
+                            steps <= '0;
+                            count_band <= neighbour;
+                            if (copy) begin
+                                state <= SHIFT;
+                            end else begin
+                                entry <= neighbour;
+                                with_ends <= 1'b0;
+                                after <= SHIFT;
+                                state <= LOAD;
+                            end
+                        end
+                    end
+
+                    SHIFT: begin
+                        held[phase] <= write_value;
+                        steps <= steps + 3'd1;
+                        if (steps == 3'd4) begin
+                            if (copy) complete[neighbour] <= 1'b1;
+                            stale <= copy ? '1 : ~(16'd1 << neighbour);
+                            held_band <= neighbour;
+                            cached <= 1'b1;
+                            measured <= 1'b0;
+                            found <= 1'b1;
+                            entry <= neighbour;
+                            state <= PREPARE;
+                        end
+                    end
+
+                    default: state <= IDLE;
+                endcase
+            end
         end
-
-    function automatic logic [17:0] scaled(input logic signed [29:0] value);
-        if (value >= 30'sd16777216) scaled = '1;
-        else if (value < 0) scaled = '0;
-        else scaled = 18'(value >>> 6);
-    endfunction
-
-    function automatic logic [WIDTH-1:0] shifted(input logic signed [17:0] value);
-        if (value < 0) shifted = '0;
-        else if (value > 18'((1 << WIDTH) - 1)) shifted = '1;
-        else shifted = WIDTH'(value);
-    endfunction
 
 endmodule

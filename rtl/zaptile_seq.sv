@@ -60,6 +60,9 @@ module zaptile_seq #(
 
     localparam logic [2:0] MIDDLE_TAP = 3'd2;
 
+    // the table reads an entry a tap at a time, then its window ends: 14 cycles
+    localparam int READ_WAIT = 20;
+
     typedef enum logic [4:0] {
         OFF, START, SEARCH, SEARCH_STEP, SEARCH_COUNT, SEARCH_JUDGE, COUNT_TAP, COUNT_ISSUE,
         COUNT_NEXT, CHOOSE, CHOSEN, PLACE, PLACE_LOAD, RELEASE, ARM, WAIT_LOCK, LOCKED,
@@ -557,6 +560,7 @@ module zaptile_seq #(
                         target_p <= pending_p;
                         target_s <= pending_s;
                         cal_band <= band;
+                        timer <= 10'(READ_WAIT);
                         state <= HOP_READ;
                     end else begin
                         fail <= 1'b1;
@@ -566,8 +570,11 @@ module zaptile_seq #(
                     end
                 end
 
-                // the entry read settles one cycle after cal_band moves
-                HOP_READ: state <= HOP_TRIM;
+                // in_band comes at once when the table holds the band's entry, else after a read
+                HOP_READ: begin
+                    timer <= timer - 10'd1;
+                    if (cal_in_band || timer == '0) state <= HOP_TRIM;
+                end
 
                 // inside the band, ld follows the new p and s at once and the code comes when
                 // the trim is done

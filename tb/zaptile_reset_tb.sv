@@ -19,7 +19,7 @@ module zaptile_reset_tb;
 
     task automatic report(input string label);
         $display("outputs %s %b", label, dout);
-        // every flop of the fb counter, lock detector, sequencer and calibration but the table
+        // every flop of the fb counter, lock detector, sequencer and calibration but the table itself
         $display("state %s %b", label, {
                  dut.ctrl.reset_sync,
                  dut.ctrl.fbcount.binary, dut.ctrl.fbcount.gray, dut.ctrl.fbcount.sync1,
@@ -41,19 +41,21 @@ module zaptile_reset_tb;
                  dut.ctrl.seq.cal_choose, dut.ctrl.seq.cal_trim, dut.ctrl.seq.cal_trim_segment,
                  dut.ctrl.seq.cal_drift, dut.ctrl.seq.cal_drop, dut.ctrl.seq.cal_band, dut.ctrl.seq.cal_tap,
                  dut.ctrl.seq.cal_segment, dut.ctrl.seq.cal_upward,
-                 dut.ctrl.cal.state, dut.ctrl.cal.stale, dut.ctrl.cal.done, dut.ctrl.cal.found,
-                 dut.ctrl.cal.above, dut.ctrl.cal.best_band, dut.ctrl.cal.code, dut.ctrl.cal.code_segment,
+                 dut.ctrl.cal.state, dut.ctrl.cal.after, dut.ctrl.cal.product, dut.ctrl.cal.complete,
+                 dut.ctrl.cal.stale, dut.ctrl.cal.done, dut.ctrl.cal.found, dut.ctrl.cal.above,
+                 dut.ctrl.cal.best_band, dut.ctrl.cal.code, dut.ctrl.cal.code_segment,
                  dut.ctrl.cal.nearest_tap, dut.ctrl.cal.entry, dut.ctrl.cal.start, dut.ctrl.cal.edges,
                  dut.ctrl.cal.timer, dut.ctrl.cal.long_count, dut.ctrl.cal.count_band,
-                 dut.ctrl.cal.count_tap, dut.ctrl.cal.best_room, dut.ctrl.cal.by_segment,
-                 dut.ctrl.cal.chosen_segment, dut.ctrl.cal.slope_squared, dut.ctrl.cal.result,
-                 dut.ctrl.cal.bit_index, dut.ctrl.cal.flat, dut.ctrl.cal.drift_step, dut.ctrl.cal.offset,
-                 dut.ctrl.cal.own_offset, dut.ctrl.cal.copy, dut.ctrl.cal.written[0],
-                 dut.ctrl.cal.written[1], dut.ctrl.cal.written[2], dut.ctrl.cal.written[3],
-                 dut.ctrl.cal.written[4], dut.ctrl.cal.written[5], dut.ctrl.cal.written[6],
-                 dut.ctrl.cal.written[7], dut.ctrl.cal.written[8], dut.ctrl.cal.written[9],
-                 dut.ctrl.cal.written[10], dut.ctrl.cal.written[11], dut.ctrl.cal.written[12],
-                 dut.ctrl.cal.written[13], dut.ctrl.cal.written[14], dut.ctrl.cal.written[15]
+                 dut.ctrl.cal.count_tap, dut.ctrl.cal.phase, dut.ctrl.cal.read_value,
+                 dut.ctrl.cal.read_band, dut.ctrl.cal.read_tap, dut.ctrl.cal.read_valid,
+                 dut.ctrl.cal.held[0], dut.ctrl.cal.held[1], dut.ctrl.cal.held[2], dut.ctrl.cal.held[3],
+                 dut.ctrl.cal.held[4], dut.ctrl.cal.held_band, dut.ctrl.cal.loaded, dut.ctrl.cal.cached,
+                 dut.ctrl.cal.background, dut.ctrl.cal.low_end, dut.ctrl.cal.high_end,
+                 dut.ctrl.cal.best_room, dut.ctrl.cal.by_segment, dut.ctrl.cal.chosen_segment,
+                 dut.ctrl.cal.total, dut.ctrl.cal.slope_term, dut.ctrl.cal.operand, dut.ctrl.cal.steps,
+                 dut.ctrl.cal.flat, dut.ctrl.cal.result, dut.ctrl.cal.drift_step,
+                 dut.ctrl.cal.home, dut.ctrl.cal.offset, dut.ctrl.cal.own_offset, dut.ctrl.cal.span,
+                 dut.ctrl.cal.copy
         });
     endtask
 
