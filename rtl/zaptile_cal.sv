@@ -96,7 +96,8 @@ module zaptile_cal #(
             end
         end
 
-    // one registered read port, at the band in `entry`
+    // one registered read port, at the band in `entry`; a read on the edge that writes its band
+    // returns the tap's old value, so it is marked invalid
     logic [3:0]        entry;
     logic [STORED-1:0] read_value;
     logic [3:0]        read_band;
@@ -120,8 +121,9 @@ module zaptile_cal #(
     logic [BITS-1:0]  start, edges;
     logic [8:0]       timer;
     logic             long_count;
-    logic [3:0]       count_band;
-    logic [2:0]       count_tap;
+    logic [3:0]       count_band, store_band;
+    logic [2:0]       count_tap, store_tap;
+    logic             storing;
     logic [WIDTH-1:0] edges_log;
 
     zaptile_log2 #(.BITS(BITS), .FRACTION(FRACTION), .WIDTH(WIDTH)) edges_log2 (
@@ -153,6 +155,15 @@ module zaptile_cal #(
     assign in_band = (state == IDLE) && cached && measured && (held_band == band) && complete[band]
                      && !stale[band] && (band <= band_limit) && !low_room[15] && !high_room[15];
 
+    // the window ends take 21 y0 + 14 y1 - 3 y2 from the three taps around tap 1, then
+    // 21 y4 + 14 y3 - 3 y2 from those around tap 3
+    logic [2:0] steps;
+    logic       upper_end;
+    logic [1:0] term;
+
+    assign upper_end = (steps >= 3'd3);
+    assign term = 2'(upper_end ? steps - 3'd3 : steps);
+
     // segment of the target and the tap nearest to it
     logic [1:0]         target_segment, chosen_segment, chord_segment;
     logic [2:0]         target_tap, centre;
@@ -167,7 +178,9 @@ module zaptile_cal #(
                                                        : 3'(target_segment) + 3'd1;
 
     always_comb
-        if (by_segment)
+        if (state == ENDS)
+            centre = upper_end ? 3'd3 : 3'd1;
+        else if (by_segment)
             centre = (chosen_segment == 2'd0) ? 3'd1
                    : (chosen_segment == 2'd3) ? 3'd3 : 3'(chosen_segment) + 3'd1;
         else
@@ -181,10 +194,6 @@ module zaptile_cal #(
     function automatic logic signed [12:0] clip(input logic signed [17:0] value);
         if (value[17:12] == {6{value[17]}}) clip = value[12:0];
         else clip = value[17] ? -13'sd4096 : 13'sd4095;
-    endfunction
-
-    function automatic logic [13:0] magnitude(input logic signed [13:0] value);
-        magnitude = value[13] ? 14'(-value) : 14'(value);
     endfunction
 
     logic signed [12:0] twice_a, twice_b, distance, twice_slope, chord;
@@ -206,40 +215,31 @@ module zaptile_cal #(
     // one multiplier serves the window ends and the slope squared
     logic signed [13:0] factor_a, factor_b;
     logic signed [27:0] product;
-    logic [2:0]         steps;
-    logic [2:0]         ends_tap;
-    logic signed [5:0]  ends_weight;
-
-    // 21 y0 + 14 y1 - 3 y2, then the same from the top
-    always_comb begin
-        case (steps)
-            3'd0: begin ends_tap = 3'd0; ends_weight = 6'sd21; end
-            3'd1: begin ends_tap = 3'd1; ends_weight = 6'sd14; end
-            3'd2: begin ends_tap = 3'd2; ends_weight = -6'sd3; end
-            3'd3: begin ends_tap = 3'd4; ends_weight = 6'sd21; end
-            3'd4: begin ends_tap = 3'd3; ends_weight = 6'sd14; end
-            default: begin ends_tap = 3'd2; ends_weight = -6'sd3; end
-        endcase
-    end
 
     always_comb
-        if (state == ENDS) begin
-            factor_a = 14'(y[ends_tap]);
-            factor_b = 14'(ends_weight);
-        end else if (state == CURVE) begin
+        if (state == CURVE) begin
             factor_a = 14'(twice_b);
             factor_b = 14'(distance);
-        end else begin
+        end else if (state != ENDS) begin
             factor_a = square_source;
             factor_b = square_source;
+        end else if (term == 2'd0) begin
+            factor_a = 14'(upper_end ? over : under);
+            factor_b = 14'sd21;
+        end else if (term == 2'd1) begin
+            factor_a = 14'(middle);
+            factor_b = 14'sd14;
+        end else begin
+            factor_a = 14'(upper_end ? under : over);
+            factor_b = -14'sd3;
         end
 
     assign product = factor_a * factor_b;
 
     // the code is the largest c with (2c - 1)^2 S <= TRIM_LIMIT, S the slope squared in 2^-14,
-    // found bit by bit from the top as in the plan. The square grows by 4 (2c - 1) S 2^k +
-    // 4^(k+1) S when bit k is set, so the search keeps the room left under the limit, the
-    // first term (slope_term) and the second (operand) and needs no multiplier
+    // found bit by bit from the top. Setting bit k adds 4 (2c - 1) S 2^k + 4^(k+1) S to the
+    // square, so the search keeps the room left under the limit (total) and the two terms
+    // (slope_term, operand), halving and quartering them at each bit, and needs no multiplier
     logic signed [36:0] total, slope_term, trial;
     logic [32:0]        operand;
     logic [17:0]        slope_squared;
@@ -247,6 +247,22 @@ module zaptile_cal #(
     logic [6:0]         result;
 
     assign trial = total - slope_term - $signed({4'd0, operand});
+
+    // one adder for the products' sums and the room under the limit
+    logic signed [36:0] augend, addend, sum;
+
+    always_comb begin
+        augend = total;
+        addend = 37'(product);
+        if (state == PREPARE || state == DECIDE) augend = '0;
+        if (state == CURVE) addend = 37'(product) <<< 3;
+        if (state == SCALE) begin
+            augend = 37'(TRIM_LIMIT);
+            addend = -37'(slope_squared);
+        end
+    end
+
+    assign sum = augend + addend;
     assign slope_squared = total[36] ? '0 : (total[35:24] != '0) ? '1 : total[23:6];
 
     // drift: offset the old band showed at the window end it reached
@@ -260,14 +276,16 @@ module zaptile_cal #(
     assign end_offset = upward ? goal - high_end : goal - low_end;
     assign spacing = upward ? end_offset - own_offset : own_offset - end_offset;
 
-    // a long count at its tap, or every tap of an entry moved by a drift step as it passes
+    // a long count when its tap comes round, or every tap of an entry moved by a drift step as
+    // it passes. The count is done at once, as before the table circulated, and waits at most
+    // four cycles for its tap; a read of its band meanwhile waits too
     logic               shifting, store_now;
     logic signed [15:0] write_input;
 
     assign shifting = (state == SHIFT) || (state == SHIFT_OLD);
-    assign store_now = (state == STORE) && long_count && (phase == count_tap);
+    assign store_now = storing && (phase == store_tap);
     assign write = store_now || shifting;
-    assign write_band = count_band;
+    assign write_band = shifting ? count_band : store_band;
     assign write_input = shifting ? y[phase] + ((state == SHIFT_OLD) ? own_offset : offset)
                                   : $signed({2'b00, edges_log}) - 16'(BASE);
     assign write_value = write_input[15] ? '0 : (write_input[14:13] != '0) ? '1 : write_input[12:0];
@@ -296,6 +314,9 @@ module zaptile_cal #(
             long_count <= 1'b0;
             count_band <= '0;
             count_tap <= '0;
+            store_band <= '0;
+            store_tap <= '0;
+            storing <= 1'b0;
             for (int i = 0; i < 5; i++) held[i] <= '0;
             held_band <= '0;
             loaded <= '0;
@@ -331,6 +352,7 @@ module zaptile_cal #(
         end else begin
             done <= 1'b0;
             if (state != LOAD) loaded <= '0;
+            if (store_now) storing <= 1'b0;
             if (write && write_band == held_band) begin
                 cached <= 1'b0;
                 measured <= 1'b0;
@@ -393,18 +415,23 @@ module zaptile_cal #(
                         end
                     end
 
-                    // a long count waits for its tap to come round
+                    // taps are counted 0 to 4 in turn, so the last one completes the entry
                     STORE: begin
                         if (!long_count) begin
                             above <= $signed({2'b00, edges_log} + 16'(SHORT_SHIFT << FRACTION)) >= target;
-                            done <= 1'b1;
-                            state <= IDLE;
-                        end else if (store_now) begin
+                        end else begin
+                            storing <= 1'b1;
+                            store_band <= count_band;
+                            store_tap <= count_tap;
                             if (count_tap == 3'd4) complete[count_band] <= 1'b1;
                             stale[count_band] <= 1'b0;
-                            done <= 1'b1;
-                            state <= IDLE;
+                            if (count_band == held_band) begin
+                                cached <= 1'b0;
+                                measured <= 1'b0;
+                            end
                         end
+                        done <= 1'b1;
+                        state <= IDLE;
                     end
 
                     // every band in reach, read and judged in turn
@@ -440,7 +467,9 @@ module zaptile_cal #(
                     LOAD: begin
                         steps <= '0;
                         total <= '0;
-                        if (cached && held_band == entry && loaded == '0) begin
+                        if (storing && store_band == entry) begin
+                            loaded <= '0;
+                        end else if (cached && held_band == entry && loaded == '0) begin
                             if (with_ends && !measured) begin
                                 state <= ENDS;
                             end else begin
@@ -469,14 +498,14 @@ module zaptile_cal #(
                     // on a concave law the chord of the end segment under-reads the reach at
                     // 0.72 vdd
                     ENDS: begin
-                        total <= total + 37'(product);
+                        total <= sum;
                         steps <= steps + 3'd1;
                         if (steps == 3'd2) begin
-                            low_end <= 16'((total + 37'(product)) >>> 5);
+                            low_end <= 16'(sum >>> 5);
                             total <= '0;
                         end
                         if (steps == 3'd5) begin
-                            high_end <= 16'((total + 37'(product)) >>> 5);
+                            high_end <= 16'(sum >>> 5);
                             measured <= 1'b1;
                             background <= 1'b0;
                             steps <= '0;
@@ -494,28 +523,28 @@ module zaptile_cal #(
                             nearest_tap <= target_tap;
                         end
                         flat <= use_chord && (chord <= 0);
-                        total <= 37'(product);
+                        total <= sum;
                         if (by_segment) state <= SCALE;
                         else state <= CURVE;
                     end
 
                     // the curvature term 8 b d
                     CURVE: begin
-                        total <= total + (37'(product) <<< 3);
+                        total <= sum;
                         state <= DECIDE;
                     end
 
                     DECIDE: begin
                         if (total <= 0) begin
                             flat <= (chord <= 0);
-                            total <= 37'(product);
+                            total <= sum;
                         end
                         state <= SCALE;
                     end
 
                     // c = 0 gives (2c - 1)^2 S = S
                     SCALE: begin
-                        total <= 37'(TRIM_LIMIT) - 37'(slope_squared);
+                        total <= sum;
                         slope_term <= -(37'(slope_squared) <<< 8);
                         operand <= 33'(slope_squared) << 14;
                         result <= '0;
@@ -542,7 +571,9 @@ module zaptile_cal #(
                     // by the offset to the far neighbour's end, which adds one band's spacing. It
                     // never chooses a band
                     OFFSET: begin
-                        if (!complete[home]) begin
+                        if (storing) begin
+                            state <= OFFSET;
+                        end else if (!complete[home]) begin
                             found <= 1'b0;
                             done <= 1'b1;
                             state <= IDLE;

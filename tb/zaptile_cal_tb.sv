@@ -82,6 +82,15 @@ module zaptile_cal_tb;
                     command(SHORT);
                     $display("short %0d %0d %0d", value, bands[i], above);
                 end
+                // in_band for the band that the sequencer presents, low until its entry is read
+                foreach (bands[i]) begin
+                    @(posedge ref_clk);
+                    band <= 4'(bands[i]);
+                    @(posedge ref_clk);
+                    #1 $display("early %0d %0d %0d", value, bands[i], in_band);
+                    repeat (20) @(posedge ref_clk);
+                    #1 $display("inband %0d %0d %0d", value, bands[i], in_band);
+                end
             end else if (word == "segments") begin
                 foreach (bands[i])
                     for (int j = 0; j < 4; j++) begin

@@ -141,7 +141,7 @@ def drift(logs, band, upward, ratio):
     return new, kind, [y + offset for y in logs[band]], old_entry
 
 
-RESULT = re.compile(r"^(choose|trim|short|segment|drift|shifted)((?: -?\d+)+)$")
+RESULT = re.compile(r"^(choose|trim|short|early|inband|segment|drift|shifted)((?: -?\d+)+)$")
 
 
 def read_results(text):

@@ -3,7 +3,7 @@ import pytest
 import logic_reset
 from logic_reset import ResetTestError, parse
 
-KNOWN = {"outputs": "0" * 27, "state": "0" * 724}
+KNOWN = {"outputs": "0" * 27, "state": "0" * 732}
 
 
 def lines(**bits):
@@ -15,20 +15,20 @@ def lines(**bits):
 
 
 def test_reset_leaves_no_output_or_flop_unknown(tmp_path):
-    assert logic_reset.run(tmp_path) == {"outputs": (0, 27), "state": (0, 724)}
+    assert logic_reset.run(tmp_path) == {"outputs": (0, 27), "state": (0, 732)}
 
 
 def test_unknown_bits_are_counted_once_across_checks():
     after = "x" + "0" * 25 + "z"
     calibrating = "x" + "0" * 24 + "x0"
-    stopped = "0" * 723 + "x"
+    stopped = "0" * 731 + "x"
     result = parse(lines(outputs_after_reset=after, outputs_calibrating=calibrating,
                          state_stopped=stopped, state_in_reset=stopped))
-    assert result == {"outputs": (3, 27), "state": (1, 724)}
+    assert result == {"outputs": (3, 27), "state": (1, 732)}
 
 
 def test_an_unknown_flop_in_the_stopped_reset_counts():
-    assert parse(lines(state_stopped="x" * 3 + "0" * 721))["state"] == (3, 724)
+    assert parse(lines(state_stopped="x" * 3 + "0" * 729))["state"] == (3, 732)
 
 
 def test_garbled_or_short_output_fails():

@@ -162,3 +162,17 @@ def test_garbled_bench_output_fails():
         ref.read_results("choose 12 1 4\ntrim 12 x\ndone\n")
     with pytest.raises(ValueError):
         ref.read_results("choose 12 1 4\n")
+
+
+def test_in_band_follows_the_presented_band(results):
+    bands, steps, got = results
+    trims = [n for k, n in got if k == "trim"]
+    inband = [n for k, n in got if k == "inband"]
+    early = [n for k, n in got if k == "early"]
+    assert len(inband) == len(early) == len(trims)
+    for (ratio, band, found, *_), (k, b, value) in zip(trims, inband):
+        assert (k, b) == (ratio, band)
+        assert value == found, (ratio, band)
+    # one cycle after the band moves the entry has not been read yet
+    assert all(value == 0 for _, _, value in early)
+    assert any(value == 1 for _, _, value in inband)

@@ -680,3 +680,32 @@ an entry says otherwise.
 - **A retry ran the log as its deck.** The retry loop of the block runs read the failed run's log
   into the variable that held the deck, so every later attempt ran the lowercased log and failed
   with unknown models. Fix: the log has a name of its own.
+
+## Calibration table size
+
+- **The logic was too large for the stock flow** (design review X1). Synthesis in the flow (yosys
+  through read_slang and abc on the kit's slow Liberty corner) gave 15,670 cells, 1,676 flip-flops
+  and 1,980 um2 on commit 97715f9, 13,218 of the cells in `zaptile_cal` (without its log2). Cause:
+  the table held 16 bands x 5 taps x 14 bits in flip-flops with a write enable on every bit, every
+  tap of an entry was read at once through 16-way multiplexers, and the trim used four multipliers.
+  Fix: every band's five taps circulate past one write point and one registered read port, so the
+  table needs one multiplexer a band and one 16-way multiplexer on the read side. An entry holds
+  log2 of its long count above 8 octaves in 13 bits, and the trim works on a copy of one entry that
+  is read a tap at a time. One multiplier serves the window ends and the slope squared, and the
+  code search runs on adders. The logic then takes 10,905 cells, 1,757 flip-flops and 1,555 um2.
+  The trim test gives the former table's codes on every line (302 of 302), and the logic bench
+  passes its 17 cases.
+- **About 4,000 cells is not met.** The table's 1,040 bits take about 1,600 cells, the
+  sequencer, lock detector and fb counter 1,800, the log2 626 and the multiplier 1,070 (each from
+  the flow's hierarchical synthesis), and the trim, drift and code-search datapath most of the
+  rest. Each kit flip-flop has only an inverted output, so a register costs an inverter as well
+  unless its value is held inverted, as the table's odd taps are.
+- **A serial datapath lost a drift case.** With one adder for the products, a division and a square
+  root (9,403 cells), a trim took 60 reference cycles instead of 10. The logic bench's
+  drift-down case then stepped the band 310 ns late, colder, and the loop stayed below the window
+  until the lock wait gave up. The sequencer testbench's stale-entry case, whose request came
+  during a segment trim, found `busy` low. Fix: the multiplier and the search on adders bring the
+  trim back to 14 cycles, and the drift and hop sequences are as before.
+- **With 9 fraction bits an out-of-band code moved by 16.** Storing log2 with 9 fraction bits
+  changed a code extrapolated outside its band (K = 18 on band 2 of the trim test) from 127 to
+  111, so the entries keep all ten.
