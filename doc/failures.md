@@ -692,11 +692,11 @@ an entry says otherwise.
   table needs one multiplexer a band and one 16-way multiplexer on the read side. An entry holds
   log2 of its long count above 8 octaves in 13 bits, and the trim works on a copy of one entry that
   is read a tap at a time. One multiplier serves the window ends and the slope squared, and the
-  code search runs on adders. The logic then takes 10,905 cells, 1,757 flip-flops and 1,555 um2.
-  The trim test gives the former table's codes on every line (302 of 302), and the logic bench
-  passes its 17 cases.
-- **About 4,000 cells is not met.** The table's 1,040 bits take about 1,600 cells, the
-  sequencer, lock detector and fb counter 1,800, the log2 626 and the multiplier 1,070 (each from
+  code search runs on adders. On commit 600ee87 the logic takes 11,098 cells, 1,765 flip-flops and
+  1,565 um2, and synthesis 26 CPU s against 55. The trim test gives the former table's codes on
+  every line (302 of 302), and the logic bench passes its 17 cases with the former drift states.
+- **About 4,000 cells is not met.** The table's 1,040 bits take about 1,800 cells, the
+  sequencer, lock detector and fb counter 1,770, the log2 626 and the multiplier 1,150 (each from
   the flow's hierarchical synthesis), and the trim, drift and code-search datapath most of the
   rest. Each kit flip-flop has only an inverted output, so a register costs an inverter as well
   unless its value is held inverted, as the table's odd taps are.
