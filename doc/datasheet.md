@@ -172,14 +172,14 @@ for at least four windows (512 ns).
 
 ### Hop
 
-An accepted DIV frame requests a hop to K = 4P + S. When the held band brackets the new target,
-the hop is made with the loop closed: P and S change on a falling edge of ref_clk about 8 cycles
-after sle rises on the DIV frame, `ld` rises
-half a cycle later, and the code for the new target is loaded 11 cycles after that. Otherwise the
-table chooses the band and the preset moves vc1, and when no entry brackets the target a search
-runs and rewrites the entries. A request for the ratio already held, made in lock with fail low and
-the band inside the BAND limit, is taken without a relock, so lock stays high. A DIV frame written
-while pd is 1 sets the ratio without a hop.
+An accepted DIV frame requests a hop to K = 4P + S. When the held band brackets the new target, the
+hop is made with the loop closed. P and S change on a falling edge of ref_clk about 8 cycles after
+sle rises on the DIV frame, `ld` rises half a cycle later, and the code for the new target is loaded
+when the trim is done, a few cycles later (`doc/logic.md` gives the count). Otherwise the table
+chooses the band and the preset moves vc1, and when no entry brackets the target a search runs and
+rewrites the entries. A request for the ratio already held, made in lock with fail low and the band
+inside the BAND limit, is taken without a relock, so lock stays high. A DIV frame written while pd
+is 1 sets the ratio without a hop.
 
 ### Drift
 
@@ -219,6 +219,11 @@ simulated.
 | hop across bands from the table, frame to lock high | 0.9 us | bring-up bench, commit 6162048 |
 | hop 3.0 to 6.0 GHz with the table cleared (band search) | 24.5 to 35.4 us | model bench, CI run on commit 19b6314 (hop row) |
 | request that no band reaches, frame to fail | 35.0 us, relocked at the last good ratio after 35.7 us | bring-up bench, commit 6162048 |
+
+The CI run's folders are `build/signoff/zaptile/spec/BENCH/CORNER` of that run. The bring-up run is
+`signoff sim signoff/zaptile.toml bringup --corner tt` on commit 6162048, recorded in
+`doc/bringup.md`. Times from the bring-up bench are those of the stated band table at 25 C, not of a
+corner's fitted bands.
 
 ## Results
 
@@ -332,8 +337,8 @@ frequency by 25 to 30% at every corner, and every loop row stays met with both f
 ## Power
 
 Power at 6.0 GHz at tt, from the model bench's block runs on the schematic (CI run on commit
-19b6314, `build/signoff/zaptile/spec/model/tt/command.log`). The oscillator chain ran at 5.993 GHz in
-band 12 with vtune at 0.4008 V and clk_out loaded with 10 fF, and the pump at code 57 in lock.
+19b6314, `build/signoff/zaptile/spec/model/tt/command.log`). The oscillator chain ran at 5.993 GHz
+in band 12 with vtune at 0.4008 V and clk_out loaded with 10 fF, and the pump at code 57 in lock.
 
 | block | power (uW) |
 |---|---|
@@ -348,10 +353,11 @@ band 12 with vtune at 0.4008 V and clk_out loaded with 10 fF, and the pump at co
 | window | 2.0 |
 | total without the logic | 578.8 |
 
-The regulator's follower runs at 160 uA to hold its noise at vreg near 5 nV/rtHz, which makes the
-oscillator chain the largest share. The logic's power comes from the flow bench, which reports it
-at the typical corner from an activity assumption. No flow run has been recorded on this branch, so
-its figure is left out here, as is the power of the reference driver.
+The oscillator chain is the largest share because the regulator's follower runs at 160 uA, which
+holds the regulator's noise at vreg to 4.94 nV/rtHz at 1 MHz at tt (same run). The logic's power
+comes from the flow bench, which reports it at the typical corner from an activity assumption. The
+flow bench has no recorded run yet, so the logic's figure is left out here, as is the power of the
+reference driver.
 
 ## Loop filter
 
