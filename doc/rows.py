@@ -101,8 +101,8 @@ def read_values(path, rows):
     if not lines or lines[0] != HEADER:
         raise RowsError(f"{path}: the first line is not {','.join(HEADER)}")
 
-    for number, fields in enumerate(lines[1:], start=2):
-        where = f"{path}:{number}"
+    for line_number, fields in enumerate(lines[1:], start=2):
+        where = f"{path}:{line_number}"
         if len(fields) != len(HEADER):
             raise RowsError(f"{where}: {len(fields)} fields, not {len(HEADER)}")
         name, corner, text, unit, netlist = (field.strip() for field in fields)
