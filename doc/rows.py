@@ -17,6 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "zaptile.limits.toml"
 CONFIG = ROOT / "signoff" / "zaptile.toml"
+PENDING = ROOT / "signoff" / "pending"
 TARGETS = (ROOT / "README.md", ROOT / "doc" / "datasheet.md")
 
 CORNERS = ("tt", "ss", "ff")
@@ -157,8 +158,13 @@ def limit_text(row):
     return f">= {low}{unit}"
 
 
-def misses(row, value):
-    return ("min" in row and value < row["min"]) or ("max" in row and value > row["max"])
+def pending_rows(path=PENDING):
+    """Rows that signoff/pending holds open: zaptile:spec:ROW, or a stretch row's own name."""
+    try:
+        keys = [line.split(None, 1)[0] for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise RowsError(f"cannot read {path}: {error}") from error
+    return {key.removeprefix("zaptile:spec:") for key in keys}
 
 
 def cell(row, values):
@@ -167,10 +173,7 @@ def cell(row, values):
     low = min(values, key=lambda item: item[0])
     high = max(values, key=lambda item: item[0])
     text = number(low[1]) if low[0] == high[0] else f"{number(low[1])} to {number(high[1])}"
-    text = BOUNDS.get(row["figure"], "") + text
-    if any(misses(row, value) for value, _ in values):
-        text += " (unmet)"
-    return text
+    return BOUNDS.get(row["figure"], "") + text
 
 
 def view(row):
@@ -192,7 +195,7 @@ def label(row):
     return f"{row['name']} ({', '.join(marks)})" if marks else row["name"]
 
 
-def table(rows, values, commit, run_benches):
+def table(rows, values, commit, run_benches, pending=frozenset()):
     lines = [f"Figures of `signoff run signoff/zaptile.toml` on commit {commit}, written into this",
              "table from the run's `values.csv` by `doc/rows.py`.",
              "",
@@ -205,6 +208,8 @@ def table(rows, values, commit, run_benches):
         notes = [row["bench"]] + [view(row)] * (view(row) != row["bench"])
         if row["name"] in DETAILS:
             notes.append(DETAILS[row["name"]])
+        if row["name"] in pending:
+            notes.append("unmet, in signoff/pending")
         empty = [corner for corner, text in zip(CORNERS, cells) if corner in corners and not text]
         if empty and len(empty) == len(corners):
             if row["bench"] in run_benches:
@@ -237,7 +242,8 @@ def main(argv=None):
 
     try:
         rows = load_rows()
-        block = table(rows, read_values(args.run, rows), args.commit, benches_at(args.commit))
+        block = table(rows, read_values(args.run, rows), args.commit, benches_at(args.commit),
+                      pending_rows())
         texts = {path: rewrite(path.read_text(), block, path) for path in args.files}
     except (RowsError, OSError) as error:
         print(f"rows.py: {error}", file=sys.stderr)

@@ -14,9 +14,9 @@ ALL_BENCHES = set(rows.BENCHES)
 HEADER = "row,where,value,unit,netlist\n"
 
 
-def lines_of(csv_path, run_benches=ALL_BENCHES):
+def lines_of(csv_path, run_benches=ALL_BENCHES, pending=frozenset()):
     specs = rows.load_rows()
-    text = rows.table(specs, rows.read_values(csv_path, specs), "abc1234", run_benches)
+    text = rows.table(specs, rows.read_values(csv_path, specs), "abc1234", run_benches, pending)
     return {line.split(" | ")[0].lstrip("| ").split(" (")[0]: line.split(" | ")
             for line in text.splitlines() if line.startswith("| ") and "---" not in line}
 
@@ -32,9 +32,9 @@ def write_case(tmp_path, *lines):
 def test_figures_of_the_small_run():
     table = lines_of(CASES / "rows_values.csv")
     assert table["range_low"][1:5] == ["<= 3.0 GHz", "1.98", "", "2.29"]
-    assert table["range_high"][2:5] == ["5.95 (unmet)", "7.09", ""]
+    assert table["range_high"][2:5] == ["5.95", "7.09", ""]
     assert table["divider_speed"][2] == ">= 13.2"
-    assert table["pump_powerup_mismatch"][2] == "18.7 (unmet)"
+    assert table["pump_powerup_mismatch"][2] == "18.7"
     assert table["power"][2:5] == ["0.579", "", ""]
     assert table["lock_corners"][4] == "-2.82"
     assert table["ref_spur"][3] == "-67.9"
@@ -48,7 +48,7 @@ def test_several_values_give_their_range_in_either_order():
 
 def test_a_missing_value_is_blank_never_zero():
     table = lines_of(CASES / "rows_values.csv")
-    assert table["hop"][2:5] == ["35.3 (unmet)", "", ""]
+    assert table["hop"][2:5] == ["35.3", "", ""]
     assert table["range_low"][3] == ""
     assert "no figure at ss and ff" in table["hop"][5]
     assert "no figure at ss" in table["range_low"][5]
@@ -164,3 +164,22 @@ def test_command_writes_both_files_or_neither(tmp_path):
 def test_an_unknown_commit_fails():
     with pytest.raises(rows.RowsError, match="commit"):
         rows.benches_at("0000000000000000000000000000000000000000")
+
+
+# unmet marks come from the pending list, never from the figures
+
+def test_pending_rows_are_marked_and_others_are_not(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("zaptile:spec:pump_powerup_mismatch the reason\nhop the stretch reason\n"
+                       "serial_port a part\n")
+    keys = rows.pending_rows(pending)
+    table = lines_of(CASES / "rows_values.csv", pending=keys)
+    assert "unmet, in signoff/pending" in table["pump_powerup_mismatch"][5]
+    assert "unmet, in signoff/pending" in table["hop"][5]
+    assert "unmet" not in table["range_high"][5]
+    assert "unmet" not in table["bandwidth"][5]
+
+
+def test_a_missing_pending_list_fails(tmp_path):
+    with pytest.raises(rows.RowsError):
+        rows.pending_rows(tmp_path / "absent")

@@ -79,7 +79,7 @@ table from the run's `values.csv` by `doc/rows.py`.
 | static_phase_error | <= 40 ps | 4.83 | 11.4 | 3.89 | pfdcp, schematic |
 | pump_mismatch (project) | <= 5 % | 0.279 | 1.09 | 0.120 | pfdcp, schematic |
 | pump_step_mismatch (project) | <= 5 % | 0.0858 | 0.388 | 0.0907 | pfdcp, schematic |
-| pump_powerup_mismatch (project) | <= 5 % | 18.7 (unmet) | 18.8 (unmet) | 10.9 (unmet) | pfdcp, schematic |
+| pump_powerup_mismatch (project) | <= 5 % | 18.7 | 18.8 | 10.9 | pfdcp, schematic, unmet, in signoff/pending |
 | reset_pulse_min (project) | >= 50 ps | 66.0 | 91.1 | 51.0 | pfdcp, schematic |
 | reset_pulse_max (project) | <= 100 ps | 69.6 | 96.8 | 53.6 | pfdcp, schematic |
 | static_phase_error_mismatch | <= 40 ps | 3.15 | 4.38 | 2.62 | pfdcp_mismatch, schematic, 6 seeds |
@@ -93,8 +93,8 @@ table from the run's `values.csv` by `doc/rows.py`.
 | drift | 0 | 0 | 0 | 0 | model |
 | drift_cases | >= 2 | 2 | 2 | 2 | model |
 | jitter (estimate) | <= 5 ps | 4.26 | 4.48 | 3.93 | model, noise budget |
-| jitter_stretch (stretch, estimate) | <= 4 ps | 4.26 (unmet) | 4.48 (unmet) | 3.93 | model, noise budget |
-| hop (stretch) | <= 2 us | 35.3 (unmet) | 24.5 (unmet) | 35.4 (unmet) | model |
+| jitter_stretch (stretch, estimate) | <= 4 ps | 4.26 | 4.48 | 3.93 | model, noise budget, unmet, in signoff/pending |
+| hop (stretch) | <= 2 us | 35.3 | 24.5 | 35.4 | model, unmet, in signoff/pending |
 | phase_margin_slow (project) | >= 50 deg |  | 60.5 to 60.7 |  | model |
 | lock_typical | <= 40 ps | 7.70 |  |  | loop, schematic, settling run, oscillator and divider as the fitted model |
 | lock_corners | <= 40 ps | 7.70 | 9.43 | -2.82 | loop, schematic, settling run, oscillator and divider as the fitted model |
@@ -109,9 +109,9 @@ table from the run's `values.csv` by `doc/rows.py`.
 | logic_reset_width | >= 16 | 27 |  |  | logic, RTL, Icarus |
 | logic_reset_state (project) | 0 | 0 |  |  | logic, RTL, Icarus |
 | logic_reset_state_width (project) | >= 500 | 521 |  |  | logic, RTL, Icarus |
-| flow_violations | 0 |  |  |  | flow, extracted layout of the logic, the run predates the flow bench |
-| flow_setup | >= 0 ns |  |  |  | flow, extracted layout of the logic, the run predates the flow bench |
-| flow_hold | >= 0 ns |  |  |  | flow, extracted layout of the logic, the run predates the flow bench |
+| flow_violations | 0 |  |  |  | flow, extracted layout of the logic, unmet, in signoff/pending, the run predates the flow bench |
+| flow_setup | >= 0 ns |  |  |  | flow, extracted layout of the logic, unmet, in signoff/pending, the run predates the flow bench |
+| flow_hold | >= 0 ns |  |  |  | flow, extracted layout of the logic, unmet, in signoff/pending, the run predates the flow bench |
 | bringup | 0 |  |  |  | bringup, model, stated band table, the run predates the bringup bench |
 | bringup_steps | >= 13 |  |  |  | bringup, model, stated band table, the run predates the bringup bench |
 | bringup_refusal | >= 1 |  |  |  | bringup, model, stated band table, the run predates the bringup bench |
