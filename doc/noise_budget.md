@@ -54,7 +54,7 @@ are estimates in ps rms from transistor `.noise` and the ISF.
 | total | 4.26 | 4.48 | 3.93 |
 | budget CPU time (s) | 148 | 140 | 154 |
 
-The ring's share rests on 84 kicks (below). The regulator gives 3.85, 6.45 and 4.94 nV/rtHz at vreg
+The ring's share rests on 84 kicks (below). The regulator gives 4.94, 6.45 and 3.85 nV/rtHz at vreg
 at 1 MHz at tt, ss and ff, after its clamp, floor and feedback input were resized. Its follower
 was scaled to eight times its former current and widths (160 uA tail) for this, because the input
 pair and the pmos mirror gave about 6 nV/rtHz each at 10 uA a side, and the regulator was then the
