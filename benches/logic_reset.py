@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tb" / "zaptile_reset_tb.sv"
 OUTPUT_BITS = 29
-STATE_BITS = 787
+STATE_BITS = 792
 LABELS = ("in_reset", "after_reset", "calibrating", "in_second_reset", "after_second_reset", "stopped",
           "after_stopped")
 LINE = re.compile(r"^(outputs|state) (\w+) ([01xzXZ]+)$")

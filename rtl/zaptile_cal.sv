@@ -37,6 +37,7 @@ module zaptile_cal #(
     localparam int FRACTION = 10;
     localparam int WIDTH = 14;
     localparam int SHORT_SHIFT = $clog2(LONG_WINDOW / SHORT_WINDOW);
+    localparam int ROOM = 30;
 
     // an entry holds log2 of a long count above 8 octaves (a count of 256), in units of
     // 2^-10 as the arithmetic below. With 9 fraction bits a code outside its band moved by up
@@ -212,9 +213,8 @@ module zaptile_cal #(
     assign use_chord = (state == DECIDE) || (by_segment && twice_slope <= 0);
     assign square_source = use_chord ? twice_chord : by_segment ? 14'(twice_slope) : 14'(twice_a);
 
-    // one multiplier serves the window ends and the slope squared
+    // one shift-add multiplier serves the window ends and the slope squared
     logic signed [13:0] factor_a, factor_b;
-    logic signed [27:0] product;
 
     always_comb
         if (state == CURVE) begin
@@ -234,36 +234,47 @@ module zaptile_cal #(
             factor_b = -14'sd3;
         end
 
-    assign product = factor_a * factor_b;
+    // a product takes one cycle to load and a cycle for each bit of factor_b up to its sign,
+    // added into total as it goes
+    logic signed [ROOM-1:0] multiplicand, partial;
+    logic signed [13:0]     multiplier;
+    logic                   multiplying, last_bit;
+
+    assign last_bit = (multiplier == 14'sd0) || (multiplier == 14'sd1) || (multiplier == -14'sd1);
+    assign partial = (multiplier == -14'sd1) ? -multiplicand
+                   : multiplier[0] ? multiplicand : '0;
 
     // the code is the largest c with (2c - 1)^2 S <= TRIM_LIMIT, S the slope squared in 2^-14,
     // found bit by bit from the top. Setting bit k adds 4 (2c - 1) S 2^k + 4^(k+1) S to the
     // square, so the search keeps the room left under the limit (total) and the two terms
     // (slope_term, operand), halving and quartering them at each bit, and needs no multiplier
-    logic signed [36:0] total, slope_term, trial;
-    logic [32:0]        operand;
-    logic [17:0]        slope_squared;
-    logic               flat;
-    logic [6:0]         result;
+    logic signed [ROOM-1:0] total, slope_term, trial;
+    logic [32:0]            operand;
+    logic [ROOM-3:0]        near_operand;
+    logic [17:0]            slope_squared;
+    logic                   flat;
+    logic [6:0]             result;
 
-    assign trial = total - slope_term - $signed({4'd0, operand});
+    // total and slope_term stay within 2^28 and the limit is under 2^27, so an operand
+    // of 2^28 or more can only fail its bit: it is clamped below 2^28 and the room needs
+    // 30 bits, not the 37 of the whole operand
+    assign near_operand = (operand[32:ROOM-2] != '0) ? '1 : operand[ROOM-3:0];
+    assign trial = total - slope_term - $signed({2'd0, near_operand});
 
     // one adder for the products' sums and the room under the limit
-    logic signed [36:0] augend, addend, sum;
+    logic signed [ROOM-1:0] augend, addend, sum;
 
     always_comb begin
         augend = total;
-        addend = 37'(product);
-        if (state == PREPARE || state == DECIDE) augend = '0;
-        if (state == CURVE) addend = 37'(product) <<< 3;
+        addend = partial;
         if (state == SCALE) begin
-            augend = 37'(TRIM_LIMIT);
-            addend = -37'(slope_squared);
+            augend = ROOM'(TRIM_LIMIT);
+            addend = -ROOM'(slope_squared);
         end
     end
 
     assign sum = augend + addend;
-    assign slope_squared = total[36] ? '0 : (total[35:24] != '0) ? '1 : total[23:6];
+    assign slope_squared = total[ROOM-1] ? '0 : (total[ROOM-2:24] != '0) ? '1 : total[23:6];
 
     // drift: offset the old band showed at the window end it reached
     logic signed [15:0] offset, own_offset, end_offset, spacing, span;
@@ -330,6 +341,9 @@ module zaptile_cal #(
             by_segment <= 1'b0;
             chosen_segment <= '0;
             total <= '0;
+            multiplicand <= '0;
+            multiplier <= '0;
+            multiplying <= 1'b0;
             slope_term <= '0;
             operand <= '0;
             steps <= '0;
@@ -349,6 +363,7 @@ module zaptile_cal #(
             measured <= 1'b0;
             background <= 1'b0;
             done <= 1'b0;
+            multiplying <= 1'b0;
         end else begin
             done <= 1'b0;
             if (state != LOAD) loaded <= '0;
@@ -361,6 +376,7 @@ module zaptile_cal #(
             // a command also cuts short the read that keeps the entry of the current band
             if (command && (state == IDLE || background)) begin
                 background <= 1'b0;
+                multiplying <= 1'b0;
                 entry <= band;
                 by_segment <= trim_segment;
                 chosen_segment <= segment;
@@ -498,22 +514,45 @@ module zaptile_cal #(
                     // on a concave law the chord of the end segment under-reads the reach at
                     // 0.72 vdd
                     ENDS: begin
-                        total <= sum;
-                        steps <= steps + 3'd1;
-                        if (steps == 3'd2) begin
-                            low_end <= 16'(sum >>> 5);
-                            total <= '0;
-                        end
-                        if (steps == 3'd5) begin
-                            high_end <= 16'(sum >>> 5);
-                            measured <= 1'b1;
-                            background <= 1'b0;
-                            steps <= '0;
-                            state <= after;
+                        if (!multiplying) begin
+                            multiplicand <= ROOM'(factor_a);
+                            multiplier <= factor_b;
+                            multiplying <= 1'b1;
+                        end else begin
+                            total <= sum;
+                            multiplicand <= multiplicand <<< 1;
+                            multiplier <= multiplier >>> 1;
+                            if (last_bit) begin
+                                multiplying <= 1'b0;
+                                steps <= steps + 3'd1;
+                                if (steps == 3'd2) begin
+                                    low_end <= 16'(sum >>> 5);
+                                    total <= '0;
+                                end
+                                if (steps == 3'd5) begin
+                                    high_end <= 16'(sum >>> 5);
+                                    measured <= 1'b1;
+                                    background <= 1'b0;
+                                    steps <= '0;
+                                    state <= after;
+                                end
+                            end
                         end
                     end
 
                     PREPARE: begin
+                        if (!multiplying) begin
+                            multiplicand <= ROOM'(factor_a);
+                            multiplier <= factor_b;
+                            multiplying <= 1'b1;
+                            total <= '0;
+                        end else begin
+                            total <= sum;
+                            multiplicand <= multiplicand <<< 1;
+                            multiplier <= multiplier >>> 1;
+                        end
+                        if (multiplying && last_bit) begin
+                        multiplying <= 1'b0;
                         if (by_segment) begin
                             found <= complete[entry];
                             code_segment <= chosen_segment;
@@ -523,29 +562,54 @@ module zaptile_cal #(
                             nearest_tap <= target_tap;
                         end
                         flat <= use_chord && (chord <= 0);
-                        total <= sum;
                         if (by_segment) state <= SCALE;
                         else state <= CURVE;
+                        end
                     end
 
                     // the curvature term 8 b d
                     CURVE: begin
-                        total <= sum;
-                        state <= DECIDE;
+                        if (!multiplying) begin
+                            multiplicand <= ROOM'(factor_a) <<< 3;
+                            multiplier <= factor_b;
+                            multiplying <= 1'b1;
+                        end else begin
+                            total <= sum;
+                            multiplicand <= multiplicand <<< 1;
+                            multiplier <= multiplier >>> 1;
+                            if (last_bit) begin
+                                multiplying <= 1'b0;
+                                state <= DECIDE;
+                            end
+                        end
                     end
 
                     DECIDE: begin
-                        if (total <= 0) begin
-                            flat <= (chord <= 0);
+                        if (!multiplying) begin
+                            if (total <= 0) begin
+                                flat <= (chord <= 0);
+                                multiplicand <= ROOM'(factor_a);
+                                multiplier <= factor_b;
+                                multiplying <= 1'b1;
+                                total <= '0;
+                            end else begin
+                                state <= SCALE;
+                            end
+                        end else begin
                             total <= sum;
+                            multiplicand <= multiplicand <<< 1;
+                            multiplier <= multiplier >>> 1;
+                            if (last_bit) begin
+                                multiplying <= 1'b0;
+                                state <= SCALE;
+                            end
                         end
-                        state <= SCALE;
                     end
 
                     // c = 0 gives (2c - 1)^2 S = S
                     SCALE: begin
                         total <= sum;
-                        slope_term <= -(37'(slope_squared) <<< 8);
+                        slope_term <= -(ROOM'(slope_squared) <<< 8);
                         operand <= 33'(slope_squared) << 14;
                         result <= '0;
                         steps <= 3'd6;
@@ -553,10 +617,11 @@ module zaptile_cal #(
                     end
 
                     SEARCH: begin
-                        if (!trial[36]) total <= trial;
-                        slope_term <= (slope_term >>> 1) + (trial[36] ? 37'sd0 : $signed({4'd0, operand}));
+                        if (!trial[ROOM-1]) total <= trial;
+                        slope_term <= (slope_term >>> 1)
+                                      + $signed({2'd0, trial[ROOM-1] ? '0 : near_operand});
                         operand <= operand >> 2;
-                        result <= {result[5:0], !trial[36]};
+                        result <= {result[5:0], !trial[ROOM-1]};
                         steps <= steps - 3'd1;
                         if (steps == '0) state <= FINISH;
                     end

@@ -62,7 +62,7 @@ module zaptile_seq #(
     localparam logic [2:0] MIDDLE_TAP = 3'd2;
 
     // the table reads an entry a tap at a time, then its window ends: 14 cycles
-    localparam int READ_WAIT = 20;
+    localparam int READ_WAIT = 48;
 
     typedef enum logic [4:0] {
         OFF, START, SEARCH, SEARCH_STEP, SEARCH_COUNT, SEARCH_JUDGE, COUNT_TAP, COUNT_ISSUE,
@@ -494,6 +494,8 @@ module zaptile_seq #(
                         blank <= 3'(BLANK_WAIT);
                         if (band != band_limit && band != 4'd15) begin
                             busy <= 1'b1;
+                            band <= band + 4'd1;
+                            lock_restart <= 1'b1;
                             cal_drift <= 1'b1;
                             cal_band <= band;
                             cal_upward <= 1'b1;
@@ -504,6 +506,8 @@ module zaptile_seq #(
                         blank <= 3'(BLANK_WAIT);
                         if (band != 4'd0) begin
                             busy <= 1'b1;
+                            band <= band - 4'd1;
+                            lock_restart <= 1'b1;
                             cal_drift <= 1'b1;
                             cal_band <= band;
                             cal_upward <= 1'b0;
@@ -524,13 +528,12 @@ module zaptile_seq #(
                     state <= LOCKED;
                 end
 
-                // the lock detector restarts at the band step and holds lock until it has judged
-                // four whole windows after it, which SETTLE_WAIT outlasts. the code comes from
-                // the new band's shifted entry; only when the old band has no entry does the
-                // code stay, with the window one segment in from the end
+                // the band steps at the window end and the code follows when the shifted entry is
+                // trimmed, because the trim takes longer than a fast drift allows. the lock
+                // detector restarts at the step and holds lock until it has judged four whole
+                // windows after it, which SETTLE_WAIT outlasts. only when the old band has no
+                // entry does the code stay, with the window one segment in from the end
                 DRIFT_LOAD: begin
-                    band <= cal_upward ? band + 4'd1 : band - 4'd1;
-                    lock_restart <= 1'b1;
                     if (cal_found) begin
                         code <= cal_code;
                         code_segment <= cal_code_segment;

@@ -88,7 +88,7 @@ module zaptile_cal_tb;
                     band <= 4'(bands[i]);
                     @(posedge ref_clk);
                     #1 $display("early %0d %0d %0d", value, bands[i], in_band);
-                    repeat (20) @(posedge ref_clk);
+                    repeat (48) @(posedge ref_clk);
                     #1 $display("inband %0d %0d %0d", value, bands[i], in_band);
                 end
             end else if (word == "segments") begin

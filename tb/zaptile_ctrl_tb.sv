@@ -162,6 +162,7 @@ module zaptile_ctrl_tb;
     logic [3:0] band_before, band_seen;
     integer step_codes;
     integer code_before;
+    integer step_code, step_wait;
 
     // p and s move on a falling edge of ref_clk while ld is low, and ld rises after them
     integer order_faults = 0, ps_moves = 0;
@@ -225,18 +226,25 @@ module zaptile_ctrl_tb;
         segments_seen = '0;
         lock_falls = 0;
         step_codes = 0;
-        code_before = pc;
+        step_wait = 0;
         repeat (5500) begin
             @(posedge ref_clk);
             drift = drift * (1.0 - 1.0e-4);
             segments_seen[wsel] = 1'b1;
-            // the new band's code is loaded on the same edge as the band
+            // the band steps first and the new band's code follows once its entry is trimmed
             if (band != band_seen) begin
-                $display("state band step %0d to %0d pc %0d to %0d", band_seen, band, code_before, pc);
-                if (pc != code_before) step_codes = step_codes + 1;
+                $display("state band step %0d to %0d pc %0d", band_seen, band, pc);
                 band_seen = band;
+                step_code = pc;
+                step_wait = 200;
+            end else if (step_wait > 0) begin
+                step_wait = step_wait - 1;
+                if (pc != step_code) begin
+                    $display("state band %0d pc %0d to %0d", band, step_code, pc);
+                    step_codes = step_codes + 1;
+                    step_wait = 0;
+                end
             end
-            code_before = pc;
             if (lock_was && !lock) lock_falls = lock_falls + 1;
             lock_was = lock;
         end

@@ -3,7 +3,7 @@ import pytest
 import logic_reset
 from logic_reset import ResetTestError, parse
 
-KNOWN = {"outputs": "0" * 29, "state": "0" * 787}
+KNOWN = {"outputs": "0" * 29, "state": "0" * 792}
 
 
 def lines(**bits):
@@ -15,20 +15,20 @@ def lines(**bits):
 
 
 def test_reset_leaves_no_output_or_flop_unknown(tmp_path):
-    assert logic_reset.run(tmp_path) == {"outputs": (0, 29), "state": (0, 787)}
+    assert logic_reset.run(tmp_path) == {"outputs": (0, 29), "state": (0, 792)}
 
 
 def test_unknown_bits_are_counted_once_across_checks():
     after = "x" + "0" * 27 + "z"
     calibrating = "x" + "0" * 26 + "x0"
-    stopped = "0" * 786 + "x"
+    stopped = "0" * 791 + "x"
     result = parse(lines(outputs_after_reset=after, outputs_calibrating=calibrating,
                          state_stopped=stopped, state_in_reset=stopped))
-    assert result == {"outputs": (3, 29), "state": (1, 787)}
+    assert result == {"outputs": (3, 29), "state": (1, 792)}
 
 
 def test_an_unknown_flop_in_the_stopped_reset_counts():
-    assert parse(lines(state_stopped="x" * 3 + "0" * 784))["state"] == (3, 787)
+    assert parse(lines(state_stopped="x" * 3 + "0" * 789))["state"] == (3, 792)
 
 
 def test_garbled_or_short_output_fails():
@@ -37,7 +37,7 @@ def test_garbled_or_short_output_fails():
     with pytest.raises(ResetTestError):
         parse(lines(outputs_in_reset="0" * 28))
     with pytest.raises(ResetTestError):
-        parse(lines(state_after_stopped="0" * 786))
+        parse(lines(state_after_stopped="0" * 791))
     with pytest.raises(ResetTestError):
         parse(lines() + "\nsegmentation fault")
     with pytest.raises(ResetTestError):
