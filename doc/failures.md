@@ -724,3 +724,25 @@ an entry says otherwise.
 - **With 9 fraction bits an out-of-band code moved by 16.** Storing log2 with 9 fraction bits
   changed a code extrapolated outside its band (K = 18 on band 2 of the trim test) from 127 to
   111, so the entries keep all ten.
+
+## Logic size, second attempt
+
+- **A shift-add multiplier lost the drift-down case.** With the trim's products on a shift-add
+  unit (a cycle for each bit of the second factor) and the room in 30 bits, the logic took 10,238
+  cells in the flow's synthesis against 11,189, with the trim test's codes unchanged. A drift step
+  then took about 120 cycles, and in the logic bench's drift_down run the step from band 8 to 7 did
+  not come before lock fell at 64.10 us, at -30 C with vc1 at the window's low end (run
+  `build/runs/cells-logic-v2`). Cause: the band was stepped on the edge that loaded the new code,
+  so the step waited for the shifted entry's trim. Fix: the band steps at the window end and the
+  code and segment follow when the trim is done. The case passes with the step to band 7 at
+  64.61 us (10,205 cells, commit a6b13d3).
+- **The hop's read wait ran out.** The read of an entry with its window ends takes about 40 cycles
+  on the shift-add multiplier, longer than the sequencer's wait of 20, which would send an in-band
+  hop to a band choice. Fix: the wait is 48 cycles, and the trim testbench checks in_band 48
+  cycles after the band is presented.
+- **A ROM of steps made the log2 larger.** Reading the step between table entries from a second
+  ROM instead of subtracting two reads of one table gave 647 cells against 626, so the log2 keeps
+  its two reads.
+- **The reset test counted a combinational word.** Its flop list held the multiplier's product
+  (28 bits, never a flop) and left out `measured` and `with_ends`. The list now holds the
+  multiplier's registers and both flags, 792 flops in all.

@@ -99,9 +99,9 @@ The band table holds log2 of the 512-cycle count at each of the five taps, in 13
 8 octaves (a count of 256) with 10 fraction bits. Each band's five taps circulate through
 flip-flops past one write point and one registered read port, so a tap is written as it comes
 round, within five cycles, and an entry is read a tap at a time into a copy of one entry (six
-cycles). The two window ends of the copy then take six cycles through the trim's multiplier. The
+cycles). The two window ends of the copy then take 30 cycles on the trim's shift-add multiplier. The
 copy stays until another band is read or its band is written, so a hop finds in_band at once;
-when the copy holds another band, the sequencer waits for the read (up to 20 cycles). A band brackets a target
+when the copy holds another band, the sequencer waits for the read (up to 48 cycles). A band brackets a target
 when the target lies between its counts at 0.44 and 0.72 vdd, a quarter segment inside the end taps,
 so that a locked band keeps room for drift. Each end is read from the quadratic in log2 of the count
 through the three taps at that end, the same fit that the trim uses, because the chord of the end
@@ -116,10 +116,10 @@ A wait for lock tests the window end flags before lock. A loop that locks with v
 the flag has held for 129 cycles its entry is dropped and the bands are searched again.
 
 A request that the current band brackets is made with the loop closed: p and s change on the next
-falling edge, ld rises half a cycle later, and the code computed for the new target is loaded 15
-cycles after that, when the trim is done. P and S change about 8 cycles after sle rises on the DIV
+falling edge, ld rises half a cycle later, and the code computed for the new target is loaded
+when the trim is done, 23 to 43 cycles after that on the trim test's cases. P and S change about 8 cycles after sle rises on the DIV
 frame.
-Otherwise the table chooses the band, reading every usable entry in turn (13 cycles a band), and
+Otherwise the table chooses the band, reading every usable entry in turn (37 cycles a band), and
 the preset moves vc1. When no entry brackets the target, a
 search runs and rewrites the entries. A request for the ratio already held, made in lock with fail
 low and the band inside band_limit, is taken without a relock, so lock stays high. In every other
@@ -127,10 +127,11 @@ state the same request is handled as a hop, so that a request after a failure se
 
 In lock with CTRL auto 1, wsel follows vc1. When vc1 crosses into the next segment, wsel moves one segment and the
 code for the middle of that segment is loaded with the loop closed. When vc1 reaches the window's end
-(hi in segment 3 or lo_n in segment 0), the band is stepped one toward the centre with the loop
+(hi in segment 3 or lo_n in segment 0), the band is stepped one toward the centre at once with the loop
 closed. The new band's entry is shifted by the offset that the old band showed at that end, and the
-code and window segment for the target are loaded from the shifted entry on the same edge as the
-band. The old band's entry is shifted by the same offset, and every entry but the new band's is marked
+code and window segment for the target are loaded from the shifted entry when its trim is done,
+77 to 123 cycles after the step on the trim test's cases. The old code holds meanwhile, because a fast drift reaches the
+next window end before a step that waited for the trim. The old band's entry is shifted by the same offset, and every entry but the new band's is marked
 stale. The lock detector restarts at the step and keeps lock until its first verdict on whole
 windows after it. A stale entry is not used to choose a band. A new band without stored counts gets a stale copy
 of the old band's entry, shifted by the target minus the far neighbour's count at the same end, which
@@ -152,10 +153,11 @@ at the centre tap, the slope where the quadratic reaches the target is
     s = sqrt(a^2 + 4 b (ln c_target - ln c_centre))
 
 so no division or square root is needed. The code is found bit by bit as the largest n with
-(2n - 1)^2 s^2 <= 4 G^2. One multiplier forms a^2 and then b (ln c_target - ln c_centre), one cycle
-each, and the search needs only adders: setting bit k of n adds 4 (2n - 1) s^2 2^k + 4^(k+1) s^2 to
+(2n - 1)^2 s^2 <= 4 G^2. One shift-add multiplier forms a^2 and then b (ln c_target - ln c_centre). It
+takes a cycle to load and then a cycle for each bit of the second factor up to its sign bits,
+adding the first factor into the sum, and the search needs only adders: setting bit k of n adds 4 (2n - 1) s^2 2^k + 4^(k+1) s^2 to
 the left side, so the room under the limit and the two terms are kept, and the terms are halved and
-quartered at each bit. A trim takes 14 cycles. When the quadratic has no rising solution, the chord
+quartered at each bit. A trim of an entry already read takes 23 to 43 cycles. When the quadratic has no rising solution, the chord
 of the target's segment is used. The code is clamped to 12..127. Counts go through a fixed-point log2 with 10 fraction bits:
 the leading one gives the integer part, and a 33-entry table of log2(1 + i/32), stepped linearly,
 gives the fraction. Its error stays within 6.3e-4 (0.04% of a count) from 1 to 8191.
@@ -182,17 +184,17 @@ stated otherwise:
 
 | testbench | checks |
 |---|---|
-| `tb/zaptile_reset_tb.sv` (`benches/logic_reset.py`) | all 29 outputs of the wrapper and 787 flops of the serial port, registers, fb counter, reset synchroniser, lock detector, sequencer and calibration (all but the table's counts) known in and after reset: at start, with reset asserted during calibration and in the middle of a frame, and with reset asserted while both clocks are stopped, checked before the next edge |
+| `tb/zaptile_reset_tb.sv` (`benches/logic_reset.py`) | all 29 outputs of the wrapper and 792 flops of the serial port, registers, fb counter, reset synchroniser, lock detector, sequencer and calibration (all but the table's counts) known in and after reset: at start, with reset asserted during calibration and in the middle of a frame, and with reset asserted while both clocks are stopped, checked before the next edge |
 | `tb/zaptile_fbcount_tb.sv` (`make fbcount-check`) | the count against the fb edges at 1.67 GHz over 20,000 edges, through both wraps of the top bit |
 | `tb/zaptile_lock_tb.sv` | Gray count crossing at 84 MHz to 1.67 GHz; lock with fb at fref on and 20 ps either side of the cutting edge; fb 0.5% off locks and holds, 1% off locks, 2%, 3% and 5% or more off never lock (slow and fast); loss within two windows of a 10% step and within four of a 2.5% step; a restart holds lock at fref, and after a 10% step at the restart lock falls exactly at the first verdict four windows later |
 | `tb/zaptile_log2_tb.sv` | log2 of every count from 0 to 8191 |
 | `tb/zaptile_cal_tb.sv` | band choice, bracketing, trim code, segment and tap, segment codes and band steps against a floating-point reference for a curved law, a straight law, a band that does not rise and a concave band that reaches its target 0.3% under 0.72 vdd (`tests/cases/logic_trim.txt`); band steps into counted bands and into bands without counts, with and without a far neighbour, and with one beyond a gap; in_band low one cycle after the band presented moves and equal to the trim's bracketing once the entry is read |
-| `tb/zaptile_ctrl_tb.sv` | the whole logic with a behavioural ring, divider and pump, driven by frames on the serial port off the ref_clk edges: cold start, hop inside a band, a table entry that no longer reaches its target, drift across the segments and three band steps that each load a new code, hop across the range, a refused ratio (refused high, fail low, nothing moves) and the next frame clearing it, band limit with restore, loss of lock, power down, the ratio written in power-down, auto 0 while the ring slows past a segment end, fallback at K = 12 |
+| `tb/zaptile_ctrl_tb.sv` | the whole logic with a behavioural ring, divider and pump, driven by frames on the serial port off the ref_clk edges: cold start, hop inside a band, a table entry that no longer reaches its target, drift across the segments and three band steps, each followed by a new code, hop across the range, a refused ratio (refused high, fail low, nothing moves) and the next frame clearing it, band limit with restore, loss of lock, power down, the ratio written in power-down, auto 0 while the ring slows past a segment end, fallback at K = 12 |
 | `make rtl-lint` | `verilator --lint-only -Wall`, Yosys `read_slang` and `synth -top zaptile_ctrl` with no latch |
 
 The behavioural testbench is not the model: its ring law, pump and filter are simplified, and its
-trimmed codes agree with the ideal code of its own law within 10%. Yosys `synth` gives 11,779
-generic cells, 1,820 of them flip-flops (the band table holds 1,040).
+trimmed codes agree with the ideal code of its own law within 10%. Yosys `synth` gives 10,416
+generic cells, 1,850 of them flip-flops (the band table holds 1,040).
 
 The logic bench (`benches/logic.py`, `make logic-bench`) runs the logic's own RTL in Icarus through
 d_cosim around the behavioural loop, with the stated band table of `tests/cases/logic_table.json`
