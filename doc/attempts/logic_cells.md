@@ -51,9 +51,22 @@ its ends now takes about 40 cycles. On the trim test's cases a trim of an entry 
 23 to 43 cycles (15 before), a drift step 77 to 123 (36 to 55) and a band choice up to 378 (138).
 
 Result: 10,205 cells, 1,850 flip-flops, 1,502 um2 (flat). The logic bench passes its 23 cases with
-0 failures (run `build/runs/cells-logic`, tt, commit a6b13d3). In its drift_down run the band steps
+0 failures (run `build/runs/cells-logic`, tt, on commit c937e47, whose logic is that of a6b13d3). In its drift_down run the band steps
 from 9 to 8 at 63.18 us and the new code follows at 63.54 us, and the step to band 7 comes at
 64.61 us. Synthesis took 20 CPU s.
+
+The model bench at tt on commit a6b13d3 (run `build/runs/cells-model-tt`, schematic fits, 502
+CPU s) meets its rows with relock 297 ns (290 before), phase margin 60.99 to 61.72 deg, cold
+start 0 of 13, drift 0 of 2 and a jitter estimate of 4.262 ps. The walk's hop to a new band
+(K 15 to 14) takes 1.66 us against 0.90, because every entry read for the band choice now takes
+37 cycles. Its bandwidth spans 7.09 to 8.74 MHz against 8.53 to 8.73. The low end is the walk's
+state at K = 17 in band 0, whose target lies on tap 3. The entry, counted at other moments than
+before, put it in segment 3 (code 87), and the window comparator moved the segment back to 2
+while the loop was still settling, so the code of segment 2's middle (70) was loaded at lock.
+In the former run the same entry put the target in segment 2 and code 87 stayed. The neighbouring
+codes moved by one and two (73 to 74 at K = 16, 111 to 109 at K = 18), which shows that the band 0
+entry itself differs slightly between the runs. This was not analysed further.
+The logic bench took 188 CPU s (158 before), because its runs simulate longer.
 
 Steps on the way, each measured with the flow's synthesis:
 
