@@ -118,7 +118,10 @@ the datapath. The aim needs all of the following, as estimates:
 
 - A smaller table: each entry as its tap 0 and four tap differences of about 9 bits (49 against
   65 bits, 256 fewer flip-flops), or a register file if the flow gets one that is a real circuit
-  (the flow's ASAP7 platform holds only abstract RAM views).
+  (the flow's ASAP7 platform holds only abstract RAM views). A copy with every tap stored in 10
+  bits (counts only, not working logic) gave 6,509 cells for the calibration against 7,620, but
+  most of that came from the narrower copy and datapath, which a table of differences would keep
+  13 bits wide after rebuilding the taps; the table's own share is about 350 cells.
 - A serial datapath of one 16-bit adder and one shift-add unit, with the clipped differences and
   the search's room formed on it from the copy a term a cycle. The band step ahead of the code
   now lets a trim take about 100 cycles in lock, but the hop's code load and the band choice
