@@ -72,7 +72,7 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - medium
      - frame check refuses K > 24 and illegal P, S (``refused``); a band limit makes a request unreachable; on ``fail`` the last good setting relocks
      - bringup_refusal row; logic cases for both refusals
-     - partly shown in the model: the logic bench's request that no band reaches raises fail and relocks at the old frequency; the refused status and bringup_refusal wait for the serial port and bring-up code
+     - shown in the model: the logic bench's request that no band reaches raises fail and relocks at the old frequency, and eight refused frames in lock (short, long, two unknown addresses, P low and high, S high, K above 24) raise refused apart from fail and move no output (logic bench on commit a0ffc62); the bring-up code reports bringup_refusal 3 (K = 20 in the stated table's gap, up and down, and 6.0 GHz with band limit 0, each with fail and a relock at the last good ratio), and its frames with K = 25, P = 2, S = 5, address 7, 15 and 17 bits are refused and cleared by the next frame with lock held (bring-up bench on commit 6162048, stated table)
    * - R10
      - the transistor loop at 1 ps steps and repeated fits could push CI near its limit
      - medium
@@ -240,7 +240,7 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - medium
      - power-down clears every pending load
      - a logic case with pd during a hop
-     - shown in the model: power-down clears every pending load; the logic case with pd during a hop's load searches and locks at K = 17
+     - shown in the model: power-down clears every pending load; the logic case takes the power-down frame in the load that restores K = 18 after the search for K = 20 fails, K = 17 is written in power-down, and the loop searches and locks at K = 17 (logic bench on commit a0ffc62)
    * - V9
      - rst_n is released straight into every flop, so a release in a recovery window can strand the sequencer
      - medium
