@@ -224,3 +224,8 @@ $(CROSSING_RUNS): crossing-%:
 	  --out $(CROSSINGS)/$* > $(CROSSINGS)/$*.log 2>&1 || true
 	@grep -h '^row' $(CROSSINGS)/$*.log || \
 	  { echo "crossings: $* printed no row, see $(CROSSINGS)/$*.log" >&2; exit 1; }
+
+# the logic through the kit's stock OpenROAD flow, routed and timed at the slow and fast corners
+.PHONY: flow
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out build/flow

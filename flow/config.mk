@@ -1,0 +1,39 @@
+export ZAPTILE_FLOW := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+export ZAPTILE_ROOT := $(abspath $(ZAPTILE_FLOW)/..)
+
+export PLATFORM = asap7
+export DESIGN_NAME = zaptile_ctrl
+export DESIGN_NICKNAME = zaptile
+
+# the d_cosim wrapper is for ngspice only
+export VERILOG_FILES = $(filter-out %/zaptile_cosim.sv,$(sort $(wildcard $(ZAPTILE_ROOT)/rtl/*.sv)))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(ZAPTILE_FLOW)/zaptile.sdc
+
+# the cts stage unsets SDC_FILE, so the post-cts repair reads this one
+export ZAPTILE_SDC = $(ZAPTILE_FLOW)/zaptile.sdc
+
+# synthesis maps to the slow library, and every repair looks at both corners
+export CORNER = WC
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
+export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
+
+# floorplan
+export CORE_UTILIZATION = 50
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.65
+
+# timing repair; the floorplan's repair on wire-load estimates is left to placement and the tree
+export REMOVE_ABC_BUFFERS = 1
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(ZAPTILE_FLOW)/post_cts.tcl
+export HOLD_SLACK_MARGIN = 20
+export SETUP_SLACK_MARGIN = 0
+export SKIP_LAST_GASP = 1
+export SKIP_REPORT_METRICS = 1
+
+# routing, with no fill: nothing judged needs it
+export MAX_ROUTING_LAYER = M6
+export FILL_CELLS =
