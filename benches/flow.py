@@ -16,7 +16,6 @@ import spicerun  # noqa: E402
 FLOW = ROOT / "flow"
 LIBRARIES = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "asap7" / "lib" / "NLDM"
 RCX_RULES = LIBRARIES.parent.parent / "rcx_patterns.rules"
-VT = "RVT"
 
 # the platform's Liberty lists: SS 0.63 V 100 C, TT 0.70 V 25 C, FF 0.77 V 0 C
 CORNERS = {"slow": "SS", "typical": "TT", "fast": "FF"}
@@ -30,11 +29,21 @@ class ReportError(RuntimeError):
     pass
 
 
-def libraries(corner):
+def thresholds(config):
+    """The cell thresholds that the design configuration lets the flow use (ASAP7_USE_VT)."""
+    hits = re.findall(r"^export ASAP7_USE_VT\s*=\s*(.+)$", config, re.MULTILINE)
+    if len(hits) != 1 or not hits[0].split():
+        raise ReportError("the design configuration sets no single ASAP7_USE_VT")
+    return hits[0].split()
+
+
+def libraries(corner, vts):
     process = CORNERS[corner]
     dated = {"AO": "211120", "INVBUF": "220122", "OA": "211120", "SIMPLE": "211120"}
-    files = [LIBRARIES / f"asap7sc7p5t_{group}_{VT}_{process}_nldm_{date}.lib.gz" for group, date in dated.items()]
-    files.append(LIBRARIES / f"asap7sc7p5t_SEQ_{VT}_{process}_nldm_220123.lib")
+    files = []
+    for vt in vts:
+        files += [LIBRARIES / f"asap7sc7p5t_{group}_{vt}_{process}_nldm_{date}.lib.gz" for group, date in dated.items()]
+        files.append(LIBRARIES / f"asap7sc7p5t_SEQ_{vt}_{process}_nldm_220123.lib")
     missing = [str(f) for f in files if not f.is_file()]
     if missing:
         raise ReportError("no Liberty file " + ", ".join(missing))
@@ -179,7 +188,7 @@ def openroad(script, folder, name, odb, corner, extra=None):
     env = dict(os.environ)
     env.update({"ZAPTILE_ODB": str(odb), "ZAPTILE_SDC": str(FLOW / "zaptile.sdc"),
                 "ZAPTILE_SPEF": str(folder / "zaptile.spef"),
-                "ZAPTILE_LIBS": " ".join(str(f) for f in libraries(corner))})
+                "ZAPTILE_LIBS": " ".join(str(f) for f in libraries(corner, thresholds(read(FLOW / "config.mk"))))})
     env.update(extra or {})
     command = ["openroad", "-no_init", "-no_splash", "-threads", str(spicerun.workers(8)), "-exit", str(script)]
     return call(command, folder / f"{name}.log", env)

@@ -19,6 +19,9 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
+# the trim's one-cycle multiply and accumulate misses 4 ns at the slow corner with regular cells
+export ASAP7_USE_VT = SLVT
+
 # floorplan
 export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
@@ -31,7 +34,6 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(ZAPTILE_FLOW)/post_cts.tcl
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 0
-export SKIP_LAST_GASP = 1
 export SKIP_REPORT_METRICS = 1
 
 # routing, with no fill: nothing judged needs it

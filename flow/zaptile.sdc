@@ -19,8 +19,9 @@ set_timing_derate -late 1.05
 
 # drive and load
 set data_inputs [get_ports {rst_n lo_n hi sclk sdata sle}]
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [get_ports {ref_clk fb}]
-set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $data_inputs
+set driver [lindex [get_lib_cells */BUFx2_ASAP7_75t_*] 0]
+set_driving_cell -lib_cell $driver -pin Y [get_ports {ref_clk fb}]
+set_driving_cell -lib_cell $driver -pin Y $data_inputs
 set_load 2 [all_outputs]
 
 # window comparators, clocked on ref_clk's rising edge at the analog side

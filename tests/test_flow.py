@@ -70,3 +70,10 @@ def test_garbled_or_missing_drc_fails(tmp_path):
 def test_no_corner_fails():
     with pytest.raises(flow.ReportError):
         flow.worst_of({})
+
+
+def test_thresholds_from_the_design_configuration():
+    assert flow.thresholds("export CORNER = WC\nexport ASAP7_USE_VT = RVT SLVT\n") == ["RVT", "SLVT"]
+    assert flow.thresholds((flow.FLOW / "config.mk").read_text())
+    with pytest.raises(flow.ReportError):
+        flow.thresholds("export CORNER = WC\n")
