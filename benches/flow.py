@@ -203,8 +203,10 @@ def main():
     results = work / "results" / "asap7" / "zaptile" / "base"
     reports = work / "reports" / "asap7" / "zaptile" / "base"
 
+    # signoff's OMP_NUM_THREADS would hold the flow to one thread; the cores it may run on set it
     started = cpu_seconds()
-    call([str(FLOW / "run.sh"), str(work), "route"], folder / "orfs.log")
+    call([str(FLOW / "run.sh"), str(work), "route"], folder / "orfs.log",
+         dict(os.environ, NUM_CORES=str(spicerun.workers(8))))
     flow_cpu = cpu_seconds() - started
     odb = results / "5_route.odb"
     if not odb.is_file():

@@ -5,4 +5,4 @@ here=$(cd "$(dirname "$0")" && pwd)
 mkdir -p "$1"
 work=$(cd "$1" && pwd)
 exec make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$here/config.mk" \
-    WORK_HOME="$work" NUM_CORES="$(nproc)" "${2:-route}"
+    WORK_HOME="$work" NUM_CORES="${NUM_CORES:-$(nproc)}" "${2:-route}"
