@@ -680,3 +680,15 @@ an entry says otherwise.
 - **A retry ran the log as its deck.** The retry loop of the block runs read the failed run's log
   into the variable that held the deck, so every later attempt ran the lowercased log and failed
   with unknown models. Fix: the log has a name of its own.
+
+## Logic through the stock flow
+
+- **The trim's multiply and accumulate misses 4 ns at the slow corner.** In one ref_clk cycle
+  `zaptile_cal` reads the entry's tap, picks the factor to square, multiplies 14 by 14 bits and
+  adds the product into the 37-bit total. With regular-threshold cells that path is about 6.7 ns at
+  the slow Liberty corner (SS, 0.63 V, 100 C) after the post-tree repair (worst setup slack
+  -2756 ps at `cal.total[35]`, -3026 ps after the global route's repair, run `build/runs/flow1`
+  on commit e43eabd). Letting the repair swap cells to super-low threshold left -617 ps after
+  the tree, and super-low-threshold cells throughout left -52.5 ps. Fix: the flow maps to
+  super-low-threshold cells (ASAP7_USE_VT = SLVT) and runs the repair's last gasp. A register
+  between the multiplier and the accumulator in `zaptile_cal` would let regular cells meet it.
