@@ -71,24 +71,27 @@ cannot be read fails the bench.
 
 ## Results
 
-The logic of commit e43eabd (serial port and single-port calibration table) through the flow of
-commit fcb5267, run `build/runs/flow3` (flow bench, extracted layout):
+The logic of commit e43eabd (serial port and single-port calibration table) was routed by the flow
+of commit 9282b9c, its post-tree repair run without the last gasp, outside the bench, and timed by
+the bench's own scripts on the extracted layout:
 
 | figure | slow (SS 0.63 V 100 C) | fast (FF 0.77 V 0 C) |
 |---|---|---|
-| setup slack | SETUP_SLOW ps | SETUP_FAST ps |
-| hold slack | HOLD_SLOW ps | HOLD_FAST ps |
-| Gray bits' data-path delays | GRAY_SLOW ps | GRAY_FAST ps |
+| setup slack | -19.8 ps | 714.8 ps |
+| hold slack | 33.4 ps | 17.1 ps |
+| recovery, removal slack | 1685.0 ps, 50.0 ps | 1827.5 ps, 27.9 ps |
+| Gray bits' data-path delays | 58.1 to 75.4 ps | 32.2 to 42.1 ps |
 
 | figure | value |
 |---|---|
-| violations (DRC, antenna, max slew, max capacitance) | VIOLATIONS |
-| cells (flip-flops) | CELLS (FLOPS) |
-| cell area | AREA um2 |
-| power at the typical corner in lock | POWER uW |
-| CPU of the flow, of the bench | FLOWCPU s, BENCHCPU s |
+| violations (DRC, antenna, max slew, max capacitance) | 0 |
+| cells (flip-flops) | 14,218 (1,812) after repair, 11,051 after synthesis |
+| cell area | 1803 um2 |
+| power at the typical corner in lock | 1870 uW |
+| CPU of the flow | about 2,680 s (detailed route 2,070, global route 396, tree 117) |
 
 The setup miss is the trim's multiply and accumulate (`cal.total[35]`), whose three attempts are
 recorded with the row. Detailed route takes most of the CPU time: the logic is about three times
-the 4,000 cells that the flow's budget of about 420 CPU s assumed, and 1,812 flip-flops with an
-asynchronous reset map to the kit's set-and-reset flip-flop, each with a tie cell on its set.
+the 4,000 cells that the flow's budget of about 420 CPU s assumed, and its 1,812 flip-flops with an
+asynchronous reset map to the kit's set-and-reset flip-flop, each with a tie cell on its set. Of
+the power, 166 uW is leakage of the super-low-threshold cells and 719 uW the clock tree.
