@@ -94,4 +94,4 @@ The setup miss is the trim's multiply and accumulate (`cal.total[35]`), whose th
 recorded with the row. Detailed route takes most of the CPU time: the logic is about three times
 the 4,000 cells that the flow's budget of about 420 CPU s assumed, and its 1,812 flip-flops with an
 asynchronous reset map to the kit's set-and-reset flip-flop, each with a tie cell on its set. Of
-the power, 166 uW is leakage of the super-low-threshold cells and 719 uW the clock tree.
+the power, 166 uW is leakage of the super-low-threshold cells and 682 uW the clock tree.
