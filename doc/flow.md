@@ -71,27 +71,26 @@ cannot be read fails the bench.
 
 ## Results
 
-The logic of commit e43eabd (serial port and single-port calibration table) was routed by the flow
-of commit 9282b9c, its post-tree repair run without the last gasp, outside the bench, and timed by
-the bench's own scripts on the extracted layout:
+The logic of commit e43eabd (serial port and single-port calibration table) through the flow of
+commit fcb5267, run `build/runs/flow3` (flow bench, extracted layout):
 
 | figure | slow (SS 0.63 V 100 C) | fast (FF 0.77 V 0 C) |
 |---|---|---|
-| setup slack | -19.8 ps | 714.8 ps |
-| hold slack | 33.4 ps | 17.1 ps |
-| recovery, removal slack | 1685.0 ps, 50.0 ps | 1827.5 ps, 27.9 ps |
-| Gray bits' data-path delays | 58.1 to 75.4 ps | 32.2 to 42.1 ps |
+| setup slack | -18.1 ps | 714.9 ps |
+| hold slack | 33.3 ps | 17.1 ps |
+| recovery, removal slack | 1685.4 ps, 49.8 ps | 1827.6 ps, 27.7 ps |
+| Gray bits' data-path delays | 58.1 to 75.1 ps | 32.2 to 42.0 ps |
 
 | figure | value |
 |---|---|
 | violations (DRC, antenna, max slew, max capacitance) | 0 |
-| cells (flip-flops) | 14,218 (1,812) after repair, 11,051 after synthesis |
+| cells (flip-flops) | 14,215 (1,812) after repair, 11,051 after synthesis |
 | cell area | 1803 um2 |
-| power at the typical corner in lock | 1870 uW |
-| CPU of the flow | about 2,680 s (detailed route 2,070, global route 396, tree 117) |
+| power at the typical corner in lock | 1880 uW |
+| CPU of the flow, of the bench | 3,208 s (detailed route 2,309, global route 528), 3,247 s |
 
 The setup miss is the trim's multiply and accumulate (`cal.total[35]`), whose three attempts are
 recorded with the row. Detailed route takes most of the CPU time: the logic is about three times
 the 4,000 cells that the flow's budget of about 420 CPU s assumed, and its 1,812 flip-flops with an
 asynchronous reset map to the kit's set-and-reset flip-flop, each with a tie cell on its set. Of
-the power, 166 uW is leakage of the super-low-threshold cells and 682 uW the clock tree.
+the power, 166 uW is leakage of the super-low-threshold cells and about 680 uW the clock tree.

@@ -25,7 +25,8 @@ ASAP7_USE_VT = SLVT. Worst setup slack -52.5 ps after the post-tree repair witho
 and -47.1 ps with it, then -208 ps after the global route's repair, whose parasitics are larger
 than the placement's estimates. Routed and extracted, the run without the last gasp after the tree
 gives -19.8 ps at the slow corner and 715 ps at the fast one, with hold met (17.1 ps at fast) and
-no violation. This is the best figure.
+no violation. With the last gasp after the tree as well, the flow bench gives -18.1 ps at slow and
+714.9 ps at fast (run `build/runs/flow3`, commit fcb5267). This is the best figure.
 
 ## Analysis
 
