@@ -242,3 +242,8 @@ $(SW_OUT)/zaptile-bringup: $(SW_SOURCES) $(SW_HEADERS)
 
 bringup:
 	signoff sim $(CONFIG) bringup --corner tt
+
+# the logic through the kit's stock OpenROAD flow, routed and timed at the slow and fast corners
+.PHONY: flow
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out build/flow
