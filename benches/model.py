@@ -47,6 +47,10 @@ POWER_SPAN = 4.0e-9
 POWER_RATIO = 24
 # the power row is judged at tt alone, so the chain's power run is made there only
 POWER_CORNERS = ("tt",)
+# the logic's power comes from the flow bench (routed and extracted at the typical corner, in lock,
+# super-low-threshold cells), a separate run whose figure is stated here: 1490 uW on the merge of
+# the flow scripts with commit d41a1b1
+LOGIC_POWER = 1.49e-3
 STEP_CODES = (12, 127)
 
 
@@ -334,12 +338,13 @@ def main():
         blocks = {"oscillator chain": chain["reg"] + chain["ls"] + chain["buf"], "prescaler": chain["psc"],
                   "counters": chain["cnt"], "constant-gm bias": chain["bias"], "pump bias": pump_side["iu"],
                   "phase detector": pump_side["pfd"], "charge pump": pump_side["cp"],
-                  "preset, off": pump_side["pre"], "window": pump_side["win"]}
+                  "preset, off": pump_side["pre"], "window": pump_side["win"],
+                  "logic (flow bench)": LOGIC_POWER}
         note(f"power at 6.0 GHz (transistors): chain at {f6 / 1e9:.3f} GHz in band {b24}, vtune {v6:.4f} V, "
              f"fb rising at " + " ".join(f"{t * 1e9:.2f}" for t in fb_edges) + f" ns; pump code {code24} at lock")
         for name, p in blocks.items():
             note(f"  {name:18s} {p * 1e6:9.2f} uW")
-        note("  the sum leaves out the logic, whose power waits for the flow, and the reference driver")
+        note("  the logic's figure is the flow bench's, stated; the sum leaves out the reference driver")
     else:
         note(f"power at 6.0 GHz: not run at {c['name']}; the power row is judged at "
              f"{', '.join(POWER_CORNERS)} only")
