@@ -28,8 +28,10 @@ the divider bench.
         | P, S counters  |<---->| 4/5 prescaler,     |<---------------------------+----------------+
         | K = 4P + S     |      | NOR flip-flops     |
         +----------------+      +--------------------+
-  logic (rtl/): fb Gray counter, lock detector, band search and table, trim, sequencer; drives band,
-  pump code, P, S, ld, preset, window segment and pd_n, and reads ref_clk, fb, lo_n and hi
+  logic (rtl/): serial port and registers, fb Gray counter, lock detector, band search and table,
+  trim, sequencer, test mux; drives band, pump code, P, S, ld, preset, window segment and pd_n,
+  reads ref_clk, fb, lo_n and hi, and has the pins rst_n, sclk, sdata, sle, lock, fail, refused
+  and test_out
 ```
 
 The control logic (`rtl/`, described in `doc/logic.md`) calibrates the loop by itself. After reset
@@ -39,6 +41,14 @@ bandwidth stays within about 7 to 10 MHz whatever the band, ratio and corner. A 
 falling edge of ref_clk, raises `ld` and loads the new target's code with the loop closed. In lock
 the window's two comparators on vc1 track the tap segment that vc1 sits in; at each crossing the
 logic loads that segment's code, and at the window's ends it steps the band with the loop closed.
+
+The loop is set through a three-wire serial port (sclk, sdata, sle) that runs in the ref_clk
+domain. 16-bit frames, MSB first, write four registers (DIV, CTRL, BAND and PUMP), described in
+`doc/serial-port.md`. A frame of the wrong length, an unknown address or an illegal ratio is
+refused: the registers keep their values and `refused` rises, apart from `fail`. A test
+multiplexer brings ref_clk, fb, lock, fail or refused to `test_out`. The bring-up code in `sw/`
+(C++, `doc/bringup.md`) is what a tile's firmware runs: it drives frames into the model through
+libngspice and reads the status pins back. The IP's reference manual is `doc/datasheet.md`.
 
 ## Results
 
@@ -194,14 +204,21 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
     10.6% (early), 4.60% (late) and 12.2% (early) at tt, ss and ff, with `correction_ok` 1 at each
     corner; with CI's run, every sign at every corner scores 12.2% or less.
 
-- `tests/faults/` holds the four planted bugs that `signoff run` applies, and two more that were
-  applied once to a copy of commit e5377a1, not in CI: `seq_no_band_step.patch` (the logic bench
-  fails both drift cases, 2 of 17) and `fbcount_no_reset.patch` (the reset test finds 104 of 521
-  flops unknown, and all 17 cases fail);
-  `doc/design_review.rst` records both runs (V5, V6).
+- `make flow` runs the flow bench alone: the logic through the kit's stock OpenROAD flow for
+  asap7, timed routed at the slow and fast corners (`doc/flow.md`). `make sw` builds the bring-up
+  program and `make bringup` runs its bench against the model (`doc/bringup.md`).
+- `python3 doc/rows.py --run build/signoff/zaptile/spec/values.csv --commit HASH` rewrites the
+  results table here and in `doc/datasheet.md` from a sign-off run; a row is marked unmet where
+  `signoff/pending` holds it open.
+- `tests/faults/` holds the four planted bugs that `signoff run` applies, and two more that are
+  applied by hand to a copy, not in CI: `seq_no_band_step.patch` (the logic bench fails both drift
+  cases; last run on the logic of commit a6b13d3, rebased for its band step) and
+  `fbcount_no_reset.patch` (the reset test finds 104 flops unknown, of 732 on commit 600ee87);
+  `doc/design_review.rst` records the first runs (V5, V6).
 
-ngspice with OSDI, OpenVAF, Icarus Verilog, Verilator, Yosys and `signoff` are taken from the
-machine; the Python packages are installed by `make` and `make check` themselves.
+ngspice with OSDI and its shared library, OpenVAF, Icarus Verilog, Verilator, Yosys, OpenROAD with
+OpenROAD-flow-scripts (`$FLOW_HOME`), g++ and `signoff` are taken from the machine; the Python
+packages are installed by `make` and `make check` themselves.
 
 ## Benches and run times
 
@@ -264,9 +281,11 @@ less 43 s in the divider.
 |---|---|
 | `spice/` | one block a file, hand-written subcircuits, and the top netlist `zaptile.sp` |
 | `rtl/` | the control logic, synthesisable SystemVerilog, one module a file |
+| `flow/` | the logic's OpenROAD flow: design configuration, constraints and its Tcl steps |
+| `sw/` | the bring-up code in C++ and its transport into the model through libngspice |
 | `tb/` | the logic's testbenches in Icarus and the request sequencer of the logic bench |
 | `benches/` | the command benches (Python driving ngspice), their measurement code and plots |
 | `model/` | the behavioural loop (Verilog-A oscillators, behavioural blocks, deck writer), the fit, the linear model and the noise budget |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code (`cases/` holds their inputs, `faults/` the planted bugs) |
-| `doc/` | design review table, design failures, logic, noise budget and crossings notes, the attempts at unmet figures (`attempts/`), plots |
+| `doc/` | the datasheet and the script that writes its results table (`rows.py`), design review table, design failures, logic, serial port, flow, bring-up, noise budget and crossings notes, the attempts at unmet figures (`attempts/`), plots |
