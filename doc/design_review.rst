@@ -24,7 +24,7 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - high
      - fb clocks its own Gray counter, read through two flops; windows cut on ref's falling edge; lock at a difference of 1 or less for 4 windows, loss at 2
      - logic bench cases with fb at fref and at +-20 ps; reset test over fb-domain flops; flow timing both clocks
-     - shown in the model: the logic bench (stated band table) locks with fb exactly at fref and 20 ps off, no chatter, and the reset test covers the fb-domain flops (one CI run); the flow's timing of both clocks is open (flow not built)
+     - shown in the model: the logic bench (stated band table) locks with fb exactly at fref and 20 ps off, no chatter, and the reset test covers the fb-domain flops (one CI run); shown in the flow: ref_clk at 4 ns and fb at 1 ns are timed routed at the slow and fast corners with a 5% derate, the Gray bits read through two ref flops within a 1 ns bound with 17.8 ps of spread at slow, 0.731 ns of fb setup slack and 0.905 ns on the bound (flow bench in the CI run on commit 6cb4821, extracted layout)
    * - R2
      - trim holding Kvco/K only gives 40 to 45 deg at ss and 5.3 to 16.8 MHz over the crossings
      - high
@@ -246,7 +246,7 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - medium
      - a two-flop reset synchroniser on ref_clk for the ref domain
      - the reset test; the flow's recovery and removal checks
-     - shown in Icarus: the ref domain's reset passes a two-flop synchroniser on ref_clk, and the reset test covers it with both clocks stopped; the flow's recovery and removal checks are open (flow not built)
+     - shown in Icarus: the ref domain's reset passes a two-flop synchroniser on ref_clk, and the reset test covers it with both clocks stopped; shown in the flow: recovery slack 1805 ps and removal 47.6 ps at slow, 1898 and 25.8 ps at fast (CI run on commit 6cb4821, extracted layout)
    * - V10
      - a request for the held ratio drops lock for 640 ns
      - low
@@ -324,4 +324,4 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - high
      - the table read through one port, an entry at a time, its entries as narrow as the trim needs, so that the logic is about 4,000 cells or fewer
      - the flow bench's log (cells, flip-flops, area, CPU time) and the logic bench's cases unchanged
-     - open: the flow and the single-port table are not built yet (``flow`` in ``signoff/pending``)
+     - partly fixed: the table's taps circulate in flip-flops past one write point and one registered read port in 13-bit entries, the trim uses a shift-add multiplier, and the band steps ahead of its code; the flow's synthesis gives 10,205 cells, 1,850 flip-flops and 1,502 um2 (15,670 before), the routed logic meets every flow row, and the logic bench passes its 23 cases (CI run on commit 6cb4821). About 4,000 cells is not met and the flow takes 3,525 CPU s against its 600 (``logic_cells`` and ``flow_cpu`` in ``signoff/pending``, three attempts in ``doc/attempts/logic_cells.md``)

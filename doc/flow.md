@@ -7,8 +7,8 @@ repair `flow/post_cts.tcl`. Nothing of the flow is copied into the repository, a
 works in a folder of its own. Yosys reads the SystemVerilog through slang and maps to the slow
 Liberty corner (CORNER = WC). Every repair looks at the slow and the fast corner at once
 (CORNERS = slow fast, with the platform's WC and BC NLDM lists). The cells are the super-low
-threshold ones (ASAP7_USE_VT = SLVT), because the trim's one-cycle multiply and accumulate in
-`zaptile_cal` is about 6.7 ns at the slow corner with regular-threshold cells. The core is
+threshold ones (ASAP7_USE_VT = SLVT), because with regular-threshold cells the calibration's
+datapath misses 4 ns at the slow corner. The core is
 placed at 50% utilisation and a density of 0.65, signals route on M2 to M6, and no fill is
 inserted, because nothing judged needs it.
 
@@ -71,26 +71,30 @@ cannot be read fails the bench.
 
 ## Results
 
-The logic of commit e43eabd (serial port and single-port calibration table) through the flow of
-commit fcb5267, run `build/runs/flow3` (flow bench, extracted layout):
+The logic of commit 6cb4821 (serial port, circulating calibration table and shift-add multiplier)
+through the flow, in the CI run on that commit (flow bench, extracted layout at the typical
+corner, timed at each corner with its own Liberty):
 
 | figure | slow (SS 0.63 V 100 C) | fast (FF 0.77 V 0 C) |
 |---|---|---|
-| setup slack | -18.1 ps | 714.9 ps |
-| hold slack | 33.3 ps | 17.1 ps |
-| recovery, removal slack | 1685.4 ps, 49.8 ps | 1827.6 ps, 27.7 ps |
-| Gray bits' data-path delays | 58.1 to 75.1 ps | 32.2 to 42.0 ps |
+| setup slack (worst path: ref_clk to the output s[1]) | 486.9 ps | 706.2 ps |
+| fb setup slack | 730.6 ps | 830.7 ps |
+| max delay slack (Gray bits and asynchronous inputs) | 905.5 ps | 948.3 ps |
+| hold slack | 33.6 ps | 16.5 ps |
+| recovery, removal slack | 1804.8 ps, 47.6 ps | 1898.1 ps, 25.8 ps |
+| Gray bits' data-path delays | 57.7 to 75.5 ps | 32.1 to 42.1 ps |
 
 | figure | value |
 |---|---|
 | violations (DRC, antenna, max slew, max capacitance) | 0 |
-| cells (flip-flops) | 14,215 (1,812) after repair, 11,051 after synthesis |
-| cell area | 1803 um2 |
-| power at the typical corner in lock | 1880 uW |
-| CPU of the flow, of the bench | 3,208 s (detailed route 2,309, global route 528), 3,247 s |
+| cells (flip-flops) | 12,902 (1,850) after repair, 10,205 after synthesis |
+| cell area | 1688 um2 |
+| power at the typical corner in lock | 1490 uW (internal 1010, switching 332, leakage 149; clock tree 696) |
+| CPU of the flow, of the bench | 3,480 s, 3,525 s (8 threads beside the other benches); 2,611 s on 3 cores run alone |
 
-The setup miss is the trim's multiply and accumulate (`cal.total[35]`), whose three attempts are
-recorded with the row. Detailed route takes most of the CPU time: the logic is about three times
-the 4,000 cells that the flow's budget of about 420 CPU s assumed, and its 1,812 flip-flops with an
-asynchronous reset map to the kit's set-and-reset flip-flop, each with a tie cell on its set. Of
-the power, 166 uW is leakage of the super-low-threshold cells and about 680 uW the clock tree.
+The super-low-threshold cells stay: with regular-threshold cells the shift-add multiplier's
+operand register (`cal.multiplicand`) misses setup by 452 ps at the slow corner after the global
+route's repair. Detailed route takes most of the CPU time. The logic is about two and a half times
+the 4,000 cells that the flow's budget of about 420 CPU s assumed, and its 1,850 flip-flops with an
+asynchronous reset map to the kit's set-and-reset flip-flop, each with a tie cell on its set
+(`logic_cells` and `flow_cpu` in `signoff/pending`).

@@ -36,3 +36,11 @@ cells, and repair can only size and swap cells along it: even the fastest cells 
 product a cycle), so no multicycle exception is true for it. A register on the product, or on the
 multiplier's inputs, with the accumulate one cycle later, splits it into two paths of about half
 the length, which regular cells meet. That change is in `zaptile_cal`.
+
+## Outcome
+
+The row is met since the logic's second size attempt replaced the one-cycle multiplier with a
+shift-add unit (`doc/attempts/logic_cells.md`, attempt 3): with super-low-threshold cells the
+worst setup slack is 486.9 ps at the slow corner (CI run on commit 6cb4821), while regular
+threshold cells still miss by 452 ps at `cal.multiplicand` after the global route's repair (a run
+stopped in detailed route).
