@@ -20,6 +20,7 @@ RCX_RULES = LIBRARIES.parent.parent / "rcx_patterns.rules"
 # the platform's Liberty lists: SS 0.63 V 100 C, TT 0.70 V 25 C, FF 0.77 V 0 C
 CORNERS = {"slow": "SS", "typical": "TT", "fast": "FF"}
 FB_PERIOD_PS = 1000.0
+THREADS = 2
 
 # rows of report_cell_usage that hold no logic
 PHYSICAL = ("Tap cell", "Endcap cell", "Fill cell")
@@ -190,7 +191,8 @@ def openroad(script, folder, name, odb, corner, extra=None):
                 "ZAPTILE_SPEF": str(folder / "zaptile.spef"),
                 "ZAPTILE_LIBS": " ".join(str(f) for f in libraries(corner, thresholds(read(FLOW / "config.mk"))))})
     env.update(extra or {})
-    command = ["openroad", "-no_init", "-no_splash", "-threads", str(spicerun.workers(8)), "-exit", str(script)]
+    command = ["openroad", "-no_init", "-no_splash", "-threads", str(spicerun.workers(THREADS)), "-exit",
+               str(script)]
     return call(command, folder / f"{name}.log", env)
 
 
@@ -203,10 +205,12 @@ def main():
     results = work / "results" / "asap7" / "zaptile" / "base"
     reports = work / "reports" / "asap7" / "zaptile" / "base"
 
-    # signoff's OMP_NUM_THREADS would hold the flow to one thread; the cores it may run on set it
+    # signoff's OMP_NUM_THREADS would hold the flow to one thread; the cores it may run on set it,
+    # up to THREADS, because beside the other benches more threads spend CPU waiting (3,480 CPU s
+    # on 8 threads in the CI run on commit 6cb4821 against 2,596 on 3 threads run alone)
     started = cpu_seconds()
     call([str(FLOW / "run.sh"), str(work), "route"], folder / "orfs.log",
-         dict(os.environ, NUM_CORES=str(spicerun.workers(8))))
+         dict(os.environ, NUM_CORES=str(spicerun.workers(THREADS))))
     flow_cpu = cpu_seconds() - started
     odb = results / "5_route.odb"
     if not odb.is_file():
