@@ -763,3 +763,8 @@ an entry says otherwise.
   super-low-threshold cells (run `build/runs/flow-slvt`), while regular-threshold cells still
   missed it by 452 ps after the global route's repair at `cal.multiplicand` (a run stopped in
   detailed route).
+- **The CI run went over its CPU budget.** `.ci/run` on commit 6cb4821 ended SIGNOFF OPEN with
+  every flow row met, but took 185.2 CPU minutes (181.1 user, 4.2 system) against 180. The flow
+  bench ran OpenROAD on eight threads beside the other benches and spent 3,480 CPU s, against
+  2,596 on three threads run alone: global placement took 464 CPU s against 38, and detailed
+  route 2,466 against 2,217. Fix: the flow takes at most two threads.
