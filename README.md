@@ -155,7 +155,8 @@ settling run's static error.
 
 The tuning curves come from `make tuning` (every band at seven control levels at tt, schematic);
 the lock transient, the step response (`doc/plots/step.png`, both from the loop bench at tt) and
-the phase noise (the model bench at tt, an estimate) come from the CI run named above.
+the phase noise (the model bench at tt, an estimate) come from the CI run on commit 19b6314, and
+no block that they show has changed since.
 
 ## Use
 
