@@ -47,7 +47,7 @@ DETAILS = {
     "osc_floor_cold": "at -40 C",
     "osc_floor_cold_clock": "at -40 C",
     "static_phase_error_mismatch": "6 seeds",
-    "power": "block runs summed",
+    "power": "block runs summed, the logic's from the flow bench",
     "lock_typical": "settling run, oscillator and divider as the fitted model",
     "lock_corners": "settling run, oscillator and divider as the fitted model",
     "lock_count": "whole top",
