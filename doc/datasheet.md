@@ -213,16 +213,16 @@ simulated.
 
 | sequence | time | run |
 |---|---|---|
-| power-up to lock, K = 12 | 35.1 us after the CTRL frame | bring-up bench, model with the stated band table, commit 6162048 |
-| relock after a 250 MHz step inside a band, to 0.1% | 233 to 345 ns | model bench, CI run on commit 19b6314 (relock row) |
-| hop inside a band, frame to lock high | 0.7 us | bring-up bench, commit 6162048 |
-| hop across bands from the table, frame to lock high | 0.9 us | bring-up bench, commit 6162048 |
-| hop 3.0 to 6.0 GHz with the table cleared (band search) | 24.5 to 35.4 us | model bench, CI run on commit 19b6314 (hop row) |
-| request that no band reaches, frame to fail | 35.0 us, relocked at the last good ratio after 35.7 us | bring-up bench, commit 6162048 |
+| power-up to lock, K = 12 | 35.6 us after the CTRL frame | bring-up bench, model with the stated band table |
+| relock after a 250 MHz step inside a band, to 0.1% | 240 to 352 ns | model bench (relock row) |
+| hop inside a band, frame to lock held | 0.8 us | bring-up bench |
+| hop across bands from the table, frame to lock held | 0.8 to 2.2 us | bring-up bench |
+| hop 3.0 to 6.0 GHz with the table cleared (band search) | 25.9 to 36.6 us | model bench (hop row) |
+| request that no band reaches, frame to fail | 36.9 us, relocked at the last good ratio after 37.7 us | bring-up bench |
 
-The CI run's folders are `build/signoff/zaptile/spec/BENCH/CORNER` of that run. The bring-up run is
-`signoff sim signoff/zaptile.toml bringup --corner tt` on commit 6162048, recorded in
-`doc/bringup.md`. Times from the bring-up bench are those of the stated band table at 25 C, not of a
+Every figure comes from the CI run on commit 6925d1e, whose folders are
+`build/signoff/zaptile/spec/BENCH/CORNER`. The bring-up bench counts a lock once it has held for
+1 us, which its times include. Times from the bring-up bench are those of the stated band table at 25 C, not of a
 corner's fitted bands.
 
 ## Results
@@ -336,12 +336,14 @@ frequency by 25 to 30% at every corner, and every loop row stays met with both f
 
 ## Power
 
-Power at 6.0 GHz at tt, from the model bench's block runs on the schematic (CI run on commit
-19b6314, `build/signoff/zaptile/spec/model/tt/command.log`). The oscillator chain ran at 5.993 GHz
-in band 12 with vtune at 0.4008 V and clk_out loaded with 10 fF, and the pump at code 57 in lock.
+Power at 6.0 GHz at tt, from the model bench's block runs on the schematic and the flow bench's
+figure for the logic (CI run on commit 6925d1e, `build/signoff/zaptile/spec/model/tt/command.log`).
+The oscillator chain ran at 5.993 GHz in band 12 with vtune at 0.4008 V and clk_out loaded with
+10 fF, and the pump at code 57 in lock.
 
 | block | power (uW) |
 |---|---|
+| logic (flow bench: routed and extracted, typical corner, in lock) | 1490 |
 | oscillator chain: regulator with the ring on vreg, level shifter, output buffer | 299.6 |
 | charge pump | 234.7 |
 | prescaler | 15.3 |
@@ -351,13 +353,16 @@ in band 12 with vtune at 0.4008 V and clk_out loaded with 10 fF, and the pump at
 | constant-gm bias | 3.7 |
 | preset, off | 2.5 |
 | window | 2.0 |
-| total without the logic | 578.8 |
+| total | 2069 |
 
-The oscillator chain is the largest share because the regulator's follower runs at 160 uA, which
-holds the regulator's noise at vreg to 4.94 nV/rtHz at 1 MHz at tt (same run). The logic's power
-comes from the flow bench, which reports it at the typical corner from an activity assumption. The
-flow bench has no recorded run yet, so the logic's figure is left out here, as is the power of the
-reference driver.
+The logic's figure is the flow bench's, with ref_clk and fb at 250 MHz and every data input
+toggling once in ten ref_clk cycles; its clock tree draws 696 uW and the leakage of its
+super-low-threshold cells 149 uW. The oscillator chain is the largest share of the analog blocks
+because the regulator's follower runs at 160 uA, which holds the regulator's noise at vreg to
+4.94 nV/rtHz at 1 MHz at tt. The power of the reference driver is left out.
+
+The logic takes 1,688 um2 of cells (12,902 cells, 1,850 of them flip-flops) in the flow bench's
+routed layout at 57% utilisation (`doc/flow.md`).
 
 ## Loop filter
 
@@ -456,8 +461,10 @@ The following are open and listed in `signoff/pending`:
 
 - pump_powerup_mismatch is not met: up against down 10 ns after pd_n rises is 18.7%, 18.8% and
   10.9% at tt, ss and ff against 5%.
-- The full-range hop with a band search takes 24.5 to 35.4 us against the 2 us stretch row, and the
+- The full-range hop with a band search takes 25.9 to 36.6 us against the 2 us stretch row, and the
   jitter estimate at tt and ss misses the 4 ps stretch row.
+- The logic is 10,205 cells after synthesis against about 4,000 in the plan, and the flow bench
+  takes 2,801 CPU s against the 600 s that it shares with the bring-up bench.
 - At ss and -40 C, a crossing outside the sign-off corners, the jitter estimate is 5.24 ps, and the
   whole top on transistors finds no operating point. At ff with R +20% and C +10% the loop bench
   misses lock_walk and model_agreement. `doc/crossings.md` gives every run at the crossings.
