@@ -768,3 +768,9 @@ an entry says otherwise.
   bench ran OpenROAD on eight threads beside the other benches and spent 3,480 CPU s, against
   2,596 on three threads run alone: global placement took 464 CPU s against 38, and detailed
   route 2,466 against 2,217. Fix: the flow takes at most two threads.
+- **The release check could not read the attempt records.** `signoff run signoff/zaptile.toml
+  --release` on commit 28f1d13 ended SIGNOFF FAIL: every row but pump_powerup_mismatch passed and
+  the faults 4 of 4, but pump_powerup_mismatch's `out_of_reach` named its three attempts as
+  anchors in one file (`...md#attempt-1-...`), and sign-off reads each entry as a file of its own.
+  Fix: each attempt is a file of its own in `doc/attempts/pump_powerup_mismatch/`, beside its
+  analysis.
