@@ -20,7 +20,17 @@ CONFIG = ROOT / "signoff" / "zaptile.toml"
 PENDING = ROOT / "signoff" / "pending"
 TARGETS = (ROOT / "README.md", ROOT / "doc" / "datasheet.md")
 
-CORNERS = ("tt", "ss", "ff")
+
+def corner_names(limits=LIMITS):
+    """The corners of the locked limits, in their order there."""
+    with open(limits, "rb") as f:
+        names = tuple(corner["name"] for corner in tomllib.load(f).get("corner", []))
+    if not names:
+        raise RuntimeError(f"{limits} names no corner")
+    return names
+
+
+CORNERS = corner_names()
 HEADER = ["row", "where", "value", "unit", "netlist"]
 BENCHES = ("osc", "divider", "pfdcp", "pfdcp_mismatch", "preset", "model", "loop", "logic", "flow",
            "bringup")
@@ -54,7 +64,7 @@ DETAILS = {
     "lock_correction": "whole top",
     "lock_walk": "whole top",
     "ref_spur": "whole top",
-    "model_agreement": "whole top against the model, step late at tt and ff, early at ss",
+    "model_agreement": "whole top against the model, step late at tt and ff, early at ss and ss_cold",
     "logic_bench": "around the model with the stated band table",
     "logic_cases": "around the model with the stated band table",
     "logic_reset": "Icarus",
@@ -199,8 +209,8 @@ def table(rows, values, commit, run_benches, pending=frozenset()):
     lines = [f"Figures of `signoff run signoff/zaptile.toml` on commit {commit}, written into this",
              "table from the run's `values.csv` by `doc/rows.py`.",
              "",
-             "| row | limit | tt | ss | ff | bench, view |",
-             "|---|---|---|---|---|---|"]
+             "| row | limit | " + " | ".join(CORNERS) + " | bench, view |",
+             "|---" * (len(CORNERS) + 3) + "|"]
     for row in rows:
         corners = row.get("corners", CORNERS)
         cells = [cell(row, values.get((row["name"], corner), [])) if corner in corners else ""

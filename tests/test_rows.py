@@ -31,7 +31,7 @@ def write_case(tmp_path, *lines):
 
 def test_figures_of_the_small_run():
     table = lines_of(CASES / "rows_values.csv")
-    assert table["range_low"][1:5] == ["<= 3.0 GHz", "1.98", "", "2.29"]
+    assert table["range_low"][1:6] == ["<= 3.0 GHz", "1.98", "", "2.29", "1.27"]
     assert table["range_high"][2:5] == ["5.95", "7.09", ""]
     assert table["divider_speed"][2] == ">= 13.2"
     assert table["pump_powerup_mismatch"][2] == "18.7"
@@ -43,26 +43,26 @@ def test_figures_of_the_small_run():
 
 def test_several_values_give_their_range_in_either_order():
     table = lines_of(CASES / "rows_values.csv")
-    assert table["bandwidth"][1:5] == ["6 to 14 MHz", "8.53 to 8.73", "8.47 to 8.6", ""]
+    assert table["bandwidth"][1:6] == ["6 to 14 MHz", "8.53 to 8.73", "8.47 to 8.6", "", "7.16 to 8.47"]
 
 
 def test_a_missing_value_is_blank_never_zero():
     table = lines_of(CASES / "rows_values.csv")
     assert table["hop"][2:5] == ["35.3", "", ""]
     assert table["range_low"][3] == ""
-    assert "no figure at ss and ff" in table["hop"][5]
-    assert "no figure at ss" in table["range_low"][5]
+    assert "no figure at ss and ff" in table["hop"][6]
+    assert "no figure at ss" in table["range_low"][6]
 
 
 def test_marks_views_and_notes():
     table = lines_of(CASES / "rows_values.csv")
     assert table["jitter_stretch"][0] == "| jitter_stretch (stretch, estimate)"
     assert table["pump_mismatch"][0] == "| pump_mismatch (project)"
-    assert table["range_low"][5] == "osc, schematic, no figure at ss |"
-    assert table["bandwidth"][5].startswith("model, no figure at ff")
-    assert table["jitter"][5].startswith("model, noise budget,")
-    assert table["model_agreement"][5].startswith("loop, schematic and model, whole top")
-    assert table["logic_bench"][5].startswith("logic, RTL,")
+    assert table["range_low"][6] == "osc, schematic, no figure at ss |"
+    assert table["bandwidth"][6].startswith("model, no figure at ff")
+    assert table["jitter"][6].startswith("model, noise budget,")
+    assert table["model_agreement"][6].startswith("loop, schematic and model, whole top")
+    assert table["logic_bench"][6].startswith("logic, RTL,")
     # rows with one corner print blanks at the others
     assert table["lock_typical"][3:5] == ["", ""]
     assert table["preset_settle"][2] == "" and table["preset_settle"][4] == ""
@@ -70,9 +70,9 @@ def test_marks_views_and_notes():
 
 def test_rows_of_a_bench_newer_than_the_run():
     table = lines_of(CASES / "rows_values.csv", ALL_BENCHES - {"flow"})
-    assert table["flow_setup"][2:5] == ["", "", ""]
-    assert "the run predates the flow bench" in table["flow_setup"][5]
-    assert "no figure in this run" in table["bringup"][5]
+    assert table["flow_setup"][2:6] == ["", "", "", ""]
+    assert "the run predates the flow bench" in table["flow_setup"][6]
+    assert "no figure in this run" in table["bringup"][6]
 
 
 def test_numbers():
@@ -174,12 +174,25 @@ def test_pending_rows_are_marked_and_others_are_not(tmp_path):
                        "serial_port a part\n")
     keys = rows.pending_rows(pending)
     table = lines_of(CASES / "rows_values.csv", pending=keys)
-    assert "unmet, in signoff/pending" in table["pump_powerup_mismatch"][5]
-    assert "unmet, in signoff/pending" in table["hop"][5]
-    assert "unmet" not in table["range_high"][5]
-    assert "unmet" not in table["bandwidth"][5]
+    assert "unmet, in signoff/pending" in table["pump_powerup_mismatch"][6]
+    assert "unmet, in signoff/pending" in table["hop"][6]
+    assert "unmet" not in table["range_high"][6]
+    assert "unmet" not in table["bandwidth"][6]
 
 
 def test_a_missing_pending_list_fails(tmp_path):
     with pytest.raises(rows.RowsError):
         rows.pending_rows(tmp_path / "absent")
+
+
+def test_columns_follow_the_corners_of_the_limits():
+    text = rows.table(rows.load_rows(), {}, "abc1234", ALL_BENCHES)
+    assert "| row | limit | tt | ss | ff | ss_cold | bench, view |" in text
+    assert rows.CORNERS == rows.corner_names()
+
+
+def test_limits_without_corners_fail(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "x"\nfigure = "osc.f"\nmax = 1\n')
+    with pytest.raises(RuntimeError):
+        rows.corner_names(limits)
