@@ -5,7 +5,8 @@ The plan was reviewed before any circuit existed, in two rounds (R1 to R13, then
 first transistor loop was then reviewed as built (T1 to T8), and the plan's new parts (the logic,
 the control sequences, the model and the CI budget) were reviewed once more (U1 to U5). The design
 as built was reviewed a third time (V1 to V16), and the plan's fixes of that review once more (W1 to
-W5); a first pass of the logic through the stock flow gave X1. Each finding stays open until the
+W5); a first pass of the logic through the stock flow gave X1. The built design was reviewed once
+more (Y1 to Y17), and the plan's fixes of that review again (Z1 to Z5). Each finding stays open until the
 test or run in its fifth column exists and shows the fix. Open items are also listed in
 ``signoff/pending``.
 
@@ -325,3 +326,135 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - the table read through one port, an entry at a time, its entries as narrow as the trim needs, so that the logic is about 4,000 cells or fewer
      - the flow bench's log (cells, flip-flops, area, CPU time) and the logic bench's cases unchanged
      - partly fixed: the table's taps circulate in flip-flops past one write point and one registered read port in 13-bit entries, the trim uses a shift-add multiplier, and the band steps ahead of its code; the flow's synthesis gives 10,205 cells, 1,850 flip-flops and 1,502 um2 (15,670 before), the routed logic meets every flow row, and the logic bench passes its 23 cases (CI run on commit 6cb4821). About 4,000 cells is not met and the flow takes 3,525 CPU s against its 600 (``logic_cells`` and ``flow_cpu`` in ``signoff/pending``, three attempts in ``doc/attempts/logic_cells.md``)
+   * - Y1
+     - at ss and -40 C in lock near a band's bottom, the window comparators' input pairs (4 fins at 40 nm) give about 16 mV sigma against 13 mV of room, so about one part in five reaches the floor before lo_n fires
+     - high
+     - inputs and latch sized for about 3 mV sigma; the end thresholds judged over the mismatch seeds at every corner
+     - pfdcp_mismatch (or a bench of its own) at every corner with project rows on the lowest low-end and highest high-end thresholds
+     - open
+   * - Y2
+     - over the mismatch seeds the reset pulse spans 50.4 to 99.9 ps, about 45 and 109 ps at 3 sigma, and its PVT spread alone is 1.9x
+     - high
+     - a delay that tracks PVT less (starved from the pump bias) and pulse-setting devices of several fins at longer length
+     - reset pulse rows over the mismatch seeds at every corner
+     - open
+   * - Y3
+     - at ss, 0.42 vdd, code 127 and 1.5 ns UP pulses the dump follower sits 118 mV under vctrl and the pump delivers 89 to 92% of the ideal charge
+     - high
+     - a follower that slews at least code x Iu with a larger dump capacitor
+     - a pfdcp case of 1.5 ns UP pulses at code 127 compared with the model's pump, within 3%
+     - open
+   * - Y4
+     - at ff and 125 C with pd_n low and ck6 held high the divider's floating dynamic nodes draw 145 uA
+     - medium
+     - ck6 held low while pd_n is low; power-down current printed
+     - power-down current rows of the osc and divider benches
+     - open
+   * - Y5
+     - the pump's replica tail is 10.5 mV short of saturation at ss and -40 C and 14.6 mV at ss with R -20%
+     - medium
+     - a lower-vdsat tail or an input stage that reaches the window's low end
+     - pfdcp's smallest vds - vdsat margin as a project row at every corner, ss_cold included
+     - open
+   * - Y6
+     - at ff the trim reaches code 127 in band 0 at K = 22, and a target at 0.72 vdd would need about 177
+     - medium
+     - the band choice avoids a state whose code would pass 127, or the pump's range is widened
+     - the linear model prints the largest code any state needs
+     - open
+   * - Y7
+     - the ring's bias points are taken over ph's last cycle and each node's kicks from its own edge, so n1 and n2 pair their sensitivity with noise two thirds and one third of a cycle away (2 to 7% low on a square-law ring)
+     - medium
+     - each node's bias points over that node's own cycle
+     - a test in which sensitivity and noise peak at each node's own edge; the model bench's jitter
+     - open
+   * - Y8
+     - the results tables do not mark the jitter miss at ss and -40 C, the noise page gives two kick counts, and the kick study was never run at ff
+     - low
+     - rows missed at a crossing marked with their figure; one kick count; the kick study at ff and the run-to-run spread stated
+     - doc/rows.py, doc/noise_budget.md, make isf-kicks at ff
+     - open
+   * - Y9
+     - at K = 24 the closed-loop -3 dB bandwidth is 14.3 to 14.9 MHz with 1.1 to 1.8 dB of peaking while the bandwidth row is the open-loop crossover
+     - low
+     - the row named as the crossover; closed-loop bandwidth and peaking beside it
+     - the model bench's print and the datasheet
+     - open
+   * - Y10
+     - the agreement measure removes the mean of the lock edges but not their trend, so a walk of 4.6 ps alone scores 6.6%
+     - medium
+     - a line through the lock edges removed and the fitted gain ratio printed
+     - the loop bench's print beside model_agreement
+     - open
+   * - Y11
+     - after drift steps, a one-ratio hop finds every entry but a copy stale, opens the loop and searches for about 36 us
+     - high
+     - the band in use serves a hop with the loop closed even when its entry is stale
+     - the logic bench's drift case timing the hop that follows
+     - open
+   * - Y12
+     - a DIV request whose strobe lands in the HOP cycle or the held-ratio cycle is lost
+     - medium
+     - a new strobe always wins over the clearing of the pending request
+     - a directed Icarus test
+     - open
+   * - Y13
+     - the bring-up code does not check refused after the frames of a step, reports a timeout with fail high as no lock, and goes on after a failed hop
+     - medium
+     - one checked write for every frame, each outcome reported as itself, a reset after a timeout
+     - the bring-up bench with a refused setup frame and a lock that never comes
+     - open
+   * - Y14
+     - the test multiplexer's ref_clk and fb legs are neither matched nor timed
+     - low
+     - matched legs, each bounded by a delay constraint
+     - the flow bench's print of both delays and their difference
+     - open
+   * - Y15
+     - a restore or an upward drift step takes the band above the band limit
+     - medium
+     - the drift step and the restore hold the limit
+     - logic bench cases
+     - open
+   * - Y16
+     - the table's flip-flops give 848 hold violations before repair and 1,008 hold buffers, and every table flop has a reset and a tie cell
+     - medium
+     - a table without reset written in place; output loads from the gates they drive
+     - the flow bench's cells, hold slack and CPU
+     - open
+   * - Y17
+     - the jitter estimate is 4.26, 4.48 and 3.93 ps at tt, ss and ff and 5.24 ps at ss and -40 C, a point no CI corner judged
+     - high
+     - a fourth corner ss_cold judged by every row; the ring, regulator and filter sized for at most 3 ps (3.5 ps at ss_cold)
+     - every bench at ss_cold in CI; the model bench's jitter at four corners
+     - open
+   * - Z1
+     - in fractional mode P and S would change 1.3 to 2.7 ns before the fb edge, as the counters latch them
+     - high
+     - the modulator's output register clocked from fb
+     - the divider bench's per-cycle ratio sequence (fractional mode not built)
+     - open, the fractional mode is not built
+   * - Z2
+     - a MASH 1-1-1 on one-ring-cycle steps adds 6 to 8 ps, not 0.9
+     - high
+     - a MASH 1-1 on sixth-of-a-cycle steps from the ring's six phases, or a cancelling pump
+     - the fractional rows (fractional mode not built)
+     - open, the fractional mode is not built
+   * - Z3
+     - a drift step shifts an entry's counts but keeps its slope, so the trim after drift misses the crossover by up to 2x
+     - high
+     - a drift step scales each entry's slope as well, or the target's taps are counted again
+     - drift cases judged by crossover and margin rows
+     - open
+   * - Z4
+     - the hop row clears the table, so the search runs and takes 33 to 37 us
+     - high
+     - a fast search for the stretch row and a project row for the table-served full-range hop
+     - model bench hop rows
+     - open
+   * - Z5
+     - the four-corner CI budget had 100 s of headroom and no line for what the plan adds
+     - medium
+     - the hop takes the option that fits the model bench's line; the fractional rows run inside existing runs
+     - the README's CPU table from a clean four-corner run
+     - open
