@@ -49,6 +49,9 @@ KICK_SPACING = 3
 KICK_CHARGE = 200e-18
 KICK_WIDTH = 2e-12
 KICK_SETTLE = 1.0
+# an edge that crosses just before a kick can be pulled back across by it, and the runt filter
+# then keeps its later crossing, so edges this close before a kick are left out of its windows
+KICK_GUARD = 0.125
 WARMUP = 1.5e-9
 # 140 trap steps a cycle moved the ring's figure by under 1% against 200 at tt and ss, for a third
 # less CPU time; every edge is compared with a twin that takes the same steps
@@ -154,7 +157,7 @@ def ring_density(f, isf, white, flicker, fout, stages=1):
 
 # impulse sensitivity from kicks
 
-def kick_shifts(kicked, twin, kicks, period, settle=KICK_SETTLE):
+def kick_shifts(kicked, twin, kicks, period, settle=KICK_SETTLE, guard=KICK_GUARD):
     """Edge shift (s, positive when later edges come late) caused by each kick.
 
     kicked, twin: lists of edge streams (edge times of one node in one direction) of the kicked
@@ -181,8 +184,8 @@ def kick_shifts(kicked, twin, kicks, period, settle=KICK_SETTLE):
     shifts = []
     for k, kick in enumerate(kicks):
         before_start = kicks[k - 1] + settle * period if k > 0 else kick - 2 * period
-        before = delays[(times > before_start) & (times < kick)]
-        after = delays[(times > kick + settle * period) & (times < bounds[k + 1])]
+        before = delays[(times > before_start) & (times < kick - guard * period)]
+        after = delays[(times > kick + settle * period) & (times < bounds[k + 1] - guard * period)]
         if len(before) < 2 or len(after) < 2:
             raise NoiseError(f"kick {k} at {kick:.4g} s has too few edges around it")
         shifts.append(np.mean(after) - np.mean(before))
@@ -473,19 +476,21 @@ def kick_run(c, fit, folder, log, count=KICKS, offset=0.0):
     centres = kicks + KICK_WIDTH / 2
     shifts = kick_shifts(kicked_streams, twin_streams, centres, 1 / measured)
 
-    # per node: kick phases after its own rising edge, and bias points over the twin's last cycle
+    # per node: kick phases after its own rising edge, and bias points over its own last cycle
+    # in the twin, so that its sensitivity and its stage's noise are taken at the same instant
     points = np.arange(BIAS_POINTS) / BIAS_POINTS
-    first, last = rises[-2], rises[-1]
-    when = first + points * (last - first)
     nodes = []
     for n, (label, driver, _) in enumerate(RING_NODES):
         mine = slice(n, None, len(RING_NODES))
         phases = kick_phases(kicked_streams[2 * n], centres[mine], 1 / measured)
+        own = twin_streams[2 * n]
+        when = own[-2] + points * (own[-1] - own[-2])
         bias = [(float(np.interp(x, t, twin[driver])), float(np.interp(x, t, twin[label])),
                  float(np.interp(x, t, twin["vreg"]))) for x in when]
         nodes.append({"node": label, "phases": phases,
                       "sensitivity": shifts[mine] / kick_charges(count)[mine],
                       "bias": bias})
+    first, last = rises[-2], rises[-1]
     window = (t >= first) & (t <= last)
     current = float(np.trapezoid(twin["iring"][window] + twin["ils"][window], t[window])
                     / (last - first))

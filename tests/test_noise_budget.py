@@ -368,3 +368,68 @@ def test_kick_run_refuses_a_stopped_or_far_off_ring(tmp_path, monkeypatch, speed
     ring_waves(monkeypatch, speed)
     with pytest.raises(nb.NoiseError, match=reason):
         nb.kick_run(stated_corner(tmp_path), dict(type_two_fit(), band=4), tmp_path, [], count=84)
+
+
+def test_ring_pairs_sensitivity_and_noise_on_each_node_own_edge(tmp_path, monkeypatch):
+    # the ISF and the white drain noise both peak at each node's own rising edge, and the nodes'
+    # edges are a third of a cycle apart; with both as 1 + cos of the node's own phase, the mean of
+    # h^2 S_w is 2.5 H^2 S0 a node, and 1.0 for n1 and n2 when paired on ph's time origin
+    f, vreg, swing = 6e9, 0.4, 0.2
+    top_isf, floor = 5e3, 1e-24
+    delays = {"ph": 0.0, "n1": 4 * np.pi / 3, "n2": 2 * np.pi / 3}
+    isf = lambda x: top_isf * (1 + np.cos(2 * np.pi * x))
+    seen = {}
+
+    def deck(c, fit, times, tstop, step):
+        seen["tstop"] = tstop
+        seen["kicks"] = np.asarray(times) + nb.KICK_WIDTH / 2
+        return "kicks" if len(times) else "twin"
+
+    def waves(path, names):
+        t = np.arange(0, seen["tstop"] + 0.2e-9, 0.25e-12)
+        theta = 2 * np.pi * f * t
+        if path.name == "kicks.txt":
+            charges = nb.kick_charges(len(seen["kicks"]))
+            for k, (kick, q) in enumerate(zip(seen["kicks"], charges)):
+                node = nb.RING_NODES[k % 3][0]
+                now = np.interp(kick, t, theta) - delays[node]
+                delay = isf((now / (2 * np.pi)) % 1) * q
+                theta = theta - 2 * np.pi * f * delay * (t > kick)
+        out = {"time": t, "vreg": np.full(len(t), vreg), "iring": np.full(len(t), 60e-6),
+               "ils": np.full(len(t), 5e-6)}
+        for node, lag in delays.items():
+            out[node] = swing * (1 + np.sin(theta - lag))
+        return out
+
+    def stage_noise(deck_text, name, folder):
+        # a stage's noise from its held input and output, 1 + cos of its output's own phase
+        if name != "stages":
+            return ""
+        freq = np.logspace(3, 9.5, 14)
+        for j, (vin, vout, _) in enumerate(seen["bias"]):
+            mine, driver = vout / swing - 1, vin / swing - 1
+            density = floor * (1 - (2 * driver + mine) / np.sqrt(3))
+            column = np.full(len(freq), np.sqrt(density))
+            np.savetxt(Path(folder) / f"stage{j}.txt", np.column_stack([freq, column, freq, column]))
+        return ""
+
+    def stages(c, fit, bias, devices):
+        seen["bias"] = bias
+        return "stages"
+
+    monkeypatch.setattr(nb, "kick_deck", deck)
+    monkeypatch.setattr(nb, "stage_deck", stages)
+    monkeypatch.setattr(nb.spicerun, "run", stage_noise)
+    monkeypatch.setattr(nb.spicerun, "read_wrdata", waves)
+    monkeypatch.setattr(nb.spicerun, "reached_end", lambda *args: None)
+    corner = stated_corner(tmp_path)
+    corner["netlist"].write_text(".subckt ring_stage vreg vss in out\nNn0 out in vss vss nmos_slvt nfin=7\n.ends\n")
+    fit = dict(type_two_fit(), band=4)
+    kick = nb.kick_run(corner, fit, tmp_path, [], count=84)
+    for node in kick["nodes"]:
+        assert node["sensitivity"] == pytest.approx(isf(node["phases"]), rel=0.02, abs=0.02 * top_isf)
+    s_free, s_white = nb.ring_source(corner, fit, kick, tmp_path, [])
+    offsets = nb.OFFSETS
+    want = 3 * 2.5 * top_isf ** 2 * floor * (2 * np.pi * 6e9) ** 2 / (2 * np.pi * offsets) ** 2
+    assert s_white == pytest.approx(want, rel=0.03)
+    assert s_free == pytest.approx(s_white, rel=1e-9)
