@@ -11,7 +11,7 @@ pump code, Iu, filter, reset pulse and regulator pole that the model bench fits 
 
 | source | how it is taken | loop transfer |
 |---|---|---|
-| ring | impulse sensitivity from charge kicks, drain noise of each stage from `.noise` at 16 bias points of the cycle | 1 / (1 + G) |
+| ring | impulse sensitivity from charge kicks, drain noise of each stage from `.noise` at 16 bias points of the cycle of the node it drives | 1 / (1 + G) |
 | regulator | `.noise` at vreg, vtune held at the lock point, the ring and shifter as a noiseless resistor drawing their mean current at 6.0 GHz | 1 / (1 + G) |
 | R1, R2 | `.noise` of `loop_filter` at vtune at the corner's rspread, the pump open | regulator pole, then 1 / (1 + G) |
 | charge pump | `.noise` of the output current with both halves on at the code in use, gated by the reset pulse | K G / (1 + G) |
@@ -23,12 +23,20 @@ steps a cycle. 84 kicks of 200 aC, 2 ps wide, go to ph, n1 and n2 in turn, three
 each kick lands at a different phase of its node's cycle (28 a node, stepped by the golden ratio). Every edge of the kicked run is compared
 with the same edge of an unkicked twin run, so that a disturbance that both runs share, such as
 start-up drift or supply ripple, drops out. A kick's edge shift is the mean difference over the
-quiet stretch after it less that before it, one cycle after the kick. The kicks alternate in sign
-to keep the accumulated shift small, because a shared ripple moves an edge by an amount that
-grows with how far that edge has already been shifted. Each stage's white noise enters through
-the mean of h^2 S_w over the cycle, and the flicker of each device through the square of the mean
-of h sqrt(S_f), because a device's flicker is one slow source whose size follows the bias. Inside
-the band the ring's figure is almost all white noise (3.32 of 3.33 ps at tt).
+quiet stretch after it less that before it, one cycle after the kick. Edges that cross within an
+eighth of a cycle before a kick are left out of both stretches, because a kick can pull such an
+edge back across its level and the runt filter then keeps the later crossing. The kicks alternate
+in sign to keep the accumulated shift small, because a shared ripple moves an edge by an amount
+that grows with how far that edge has already been shifted.
+
+Every node has its own time origin, its rising edge. A kick's phase is counted from the last rising
+edge of the node it goes to, and the 16 bias points of the stage that drives that node are taken
+over the same node's last cycle in the twin, so that h and the noise are paired at the same
+instant. The nodes' edges are a third of a cycle apart, so one origin for all three would pair n1
+and n2 with noise a third of a cycle away. Each stage's white noise enters through the mean of
+h^2 S_w over the cycle, and the flicker of each device through the square of the mean of
+h sqrt(S_f), because a device's flicker is one slow source whose size follows the bias. Inside the
+band the ring's figure is almost all white noise (3.17 of 3.19 ps at tt, commit 4b19243).
 
 The pump reaches vctrl only while both halves are on during the PFD's reset pulse. Its output
 spectrum is therefore folded through the reference harmonics of a pulse train with the reset
@@ -54,6 +62,10 @@ are estimates in ps rms from transistor `.noise` and the ISF.
 | total | 4.26 | 4.48 | 3.93 |
 | budget CPU time (s) | 148 | 140 | 154 |
 
+With each ring node on its own time origin (commit 4b19243, model bench at tt, schematic, 529 CPU
+s, `build/runs/model-tt-y7`) the ring gives 3.19 ps and the total 3.83 ps at tt (estimates); see
+the time origin of n1 and n2 below.
+
 The ring's share rests on 84 kicks (below). The regulator gives 4.94, 6.45 and 3.85 nV/rtHz at vreg
 at 1 MHz at tt, ss and ff, after its clamp, floor and feedback input were resized. Its follower
 was scaled to eight times its former current and widths (160 uA tail) for this, because the input
@@ -68,14 +80,12 @@ PFD 0.5.
 
 ## Caveats
 
-The results above were taken with 21 kicks (7 a node), interpolated linearly around the cycle, and
-the ISF of a ring is peaked, so the ring's share depended on where the kicks landed (see the kick
-count below, which replaced them). In the run above the kicks
-gave 6.6 to 7.0 ks/C rms at tt, 6.7 to 7.2 at ss and 5.4 to 6.1 at ff. The CI run on commit 54481f9 gave
-4.03, 4.04 and 3.32 ps in all at tt, ss and ff. In an earlier CI run (commit b874e7a), with band laws that differed by up to 3% (the band sweep's order has changed
-since), the tt kicks gave 3.0 to 4.7 ks/C and the tt total 2.89 ps, and ss and ff gave 4.14 and
-3.72 ps. At ss a change of kick phase alone moved the ring's share between 2.2 and 3.9 ps. The
-spread of the estimate between such runs is therefore about 1 ps. A kick run at ss with 100 aC
+The budget takes 84 kicks (28 a node) throughout, interpolated linearly around the cycle. Runs
+before commit 0d29023 took 21 kicks (7 a node), and because the ISF of a ring is peaked their ring
+share depended on where the kicks landed: the CI run on commit 54481f9 gave 4.03, 4.04 and 3.32 ps
+in all at tt, ss and ff, an earlier CI run (commit b874e7a, band laws up to 3% apart) 2.89, 4.14
+and 3.72 ps, and at ss a change of kick phase alone moved the ring's share between 2.2 and 3.9 ps.
+That spread of about 1 ps came mainly from the sparse kicks (see the kick count below). A kick run at ss with 100 aC
 instead of 200 aC (run once outside the bench) moved each node's rms sensitivity by 0.3 to 3.5%,
 so the kicks are small enough to be linear.
 
@@ -85,6 +95,31 @@ under 0.2 mV of ringing after a 10 mV step (osc bench), so its `.noise` is taken
 operating point.
 
 The figures above use the regulator pole that the model bench fits at the corner.
+
+## Time origin of n1 and n2
+
+Until commit 4b19243 the bias points of all three stages were taken over ph's last cycle while
+each node's kick phases ran from its own rising edge, so n1's sensitivity at its phase x met its
+noise at x - 2/3 of a cycle and n2's at x - 1/3. The results table above, the README's jitter row
+and the kick count study below were taken that way. The kick runs kept by the model bench at tt
+on commit 4b19243 (`build/runs/model-tt-y7`) were read again with each pairing, the stage `.noise`
+run again at the bias points of each, and gave the mean of h^2 S_w of each node below
+(schematic, estimate).
+
+| pairing | ph | n1 | n2 | ring (ps) | total (ps) |
+|---|---|---|---|---|---|
+| one origin, ph's | 4.89 | 7.10 | 9.16 | 3.70 | 4.26 |
+| one origin, with the edge guard | 5.17 | 7.14 | 9.22 | 3.73 | 4.29 |
+| each node's own origin | 4.89 | 5.15 | 5.13 | 3.14 | 3.79 |
+| each node's own origin, with the edge guard | 5.17 | 5.28 | 5.20 | 3.19 | 3.83 |
+
+The node columns are in units of 1e-16 per Hz (h in s/C, S_w in A^2/Hz). The three stages are alike, and only with
+each node on its own origin do their products agree, within 2%, and their profiles match point by
+point. A node's sensitivity is largest just before its rising edge (about -12 ks/C at 0.9 of its
+cycle), while its stage's drain noise is largest with the node held low (about 22 pA^2/Hz at 0.6
+to 0.75 of the cycle, 5 to 12 elsewhere). On its own origin these peaks miss each other, and moved
+by a third of a cycle they meet, so the single origin read the ring's share 16% high at tt. The
+edge guard moved it by 1%. The other corners have not been run again.
 
 ## Kick count
 
