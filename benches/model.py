@@ -69,37 +69,57 @@ def sweep(c, name, bands, guesses, fastest, temp=None, fractions=fc.TAPS):
     """Every band of bands at every tap, the bands walked up and down in turn so that each tap
     change happens in one band: a segment after a tap change is read from TAP_SETTLE on, one after
     a band change from BAND_SETTLE on; fastest (Hz) sets the time step. Returns {band: [f at
-    each tap]}, the largest vreg minus vtune, and ngspice's cpu s. A segment with too few edges
-    reruns the sweep once with segments sized for half the guessed frequencies."""
-    try:
-        freqs, offset, cpu, step = sweep_once(c, name, bands, guesses, fastest, temp, fractions)
-    except measure.MeasureError as exc:
-        note(f"{name}: {exc}; the sweep runs again with longer segments")
-        halved = {b: [f / 2 for f in guesses[b]] for b in bands}
-        freqs, offset, cpu, step = sweep_once(c, name + "_long", bands, halved, fastest, temp, fractions)
-        cpu += mb.last_cpu(c["dir"] / name)
+    each tap]}, the largest vreg minus vtune, and ngspice's cpu s. A segment that holds fewer
+    than two whole cycles runs again in a short run of its own, sized for half its guessed
+    frequency, and the other segments keep their readings."""
+    order = sweep_order(bands, len(fractions))
+    found, offsets, short, cpu, step = sweep_once(c, name, order, guesses, fastest, temp, fractions)
+    if short:
+        note(f"{name}: {short[0][2]}; {len(short)} of {len(order)} segments run again with longer segments")
+        again = settled(short)
+        halved = {band: [f / 2 for f in guesses[band]] for band, _, _ in short}
+        more, extra, still, spent, _ = sweep_once(c, name + "_long", again, halved, fastest, temp, fractions)
+        cpu += spent
+        if still:
+            raise measure.MeasureError(f"{name}_long: {still[0][2]}")
+        found.update(more)
+        offsets += extra
+    freqs = {band: [found[(band, k)] for k in range(len(fractions))] for band in bands}
     top = max(max(f) for f in freqs.values())
     note(f"{name}: step {step * 1e12:.1f} ps, {1 / (step * top):.0f} steps a cycle at its fastest, "
          f"{top / 1e9:.3f} GHz")
-    return freqs, offset, cpu
+    return freqs, float(max(offsets, key=abs)), cpu
 
 
-def sweep_once(c, name, bands, guesses, fastest, temp, fractions):
+def sweep_order(bands, taps):
+    """(band, tap index, settle) of every segment, the bands walked up and down in turn."""
+    return settled([(band, k) for k in range(taps) for band in (bands if k % 2 == 0 else bands[::-1])])
+
+
+def settled(pairs):
+    """(band, tap index, settle) of the segments of pairs in their order, each read after the
+    settle of the change before it."""
+    return [(band, k, mb.TAP_SETTLE if n == 0 or pairs[n - 1][1] != k else mb.BAND_SETTLE)
+            for n, (band, k, *_) in enumerate(pairs)]
+
+
+def sweep_once(c, name, order, guesses, fastest, temp, fractions):
+    """One chain run of the segments in order. Returns {(band, tap index): f}, each segment's vreg
+    minus vtune, the segments too short to read as (band, tap index, reason), cpu s and step."""
     taps = [x * c["vdd"] for x in fractions]
-    segments, order = [], []
-    for k in range(len(taps)):
-        for i, band in enumerate(bands if k % 2 == 0 else list(reversed(bands))):
-            settle = mb.TAP_SETTLE if i == 0 else mb.BAND_SETTLE
-            segments.append((band, taps[k], mb.dwell(guesses[band][k], settle=settle)))
-            order.append((band, k, settle))
+    segments = [(band, taps[k], mb.dwell(guesses[band][k], settle=settle)) for band, k, settle in order]
     wave, starts, _, cpu, step = mb.run_chain(c, name, segments, 12, fastest, temp)
-    freqs = {band: [0.0] * len(taps) for band in bands}
-    offsets = []
+    found, offsets, short = {}, [], []
     for (band, k, settle), start, (_, _, length) in zip(order, starts, segments):
-        f, vreg, vtune = mb.segment_frequency(wave, start, start + length, c["vdd"], settle)
-        freqs[band][k] = f
+        try:
+            f, vreg, vtune = mb.segment_frequency(wave, start, start + length, c["vdd"], settle,
+                                                  least=mb.SWEEP_CYCLES)
+        except measure.MeasureError as exc:
+            short.append((band, k, str(exc)))
+            continue
+        found[(band, k)] = f
         offsets.append(vreg - vtune)
-    return freqs, float(max(offsets, key=abs)), cpu, step
+    return found, offsets, short, cpu, step
 
 
 def loads(c, laws, b12, b24):
@@ -157,6 +177,15 @@ def predicted_laws(vdd, measured, guesses):
     scale = [f / g for f, g in zip(measured[top], guesses[top])]
     freqs = [measured[b] if b in measured else [g * s for g, s in zip(guesses[b], scale)] for b in range(16)]
     return fc.band_laws(vdd, freqs)
+
+
+def slow_dwells(measured, guesses, bands):
+    """Dwell guesses of bands, longer at every tap where the highest measured band ran below its
+    guess, by as much: a cold slow ring runs up to 40% below the guesses at the low taps, where
+    segments sized from the guesses alone hold too few cycles and run again."""
+    top = max(measured)
+    scale = [min(1.0, f / g) for f, g in zip(measured[top], guesses[top])]
+    return {b: [g * x / MARGIN for g, x in zip(guesses[b], scale)] for b in bands}
 
 
 def segment_of(v, vdd):
@@ -249,7 +278,7 @@ def main():
         high = ({}, 0.0, 0.0)
         if high_bands:
             scale = TOP_MARGIN * max(low[0][b][-1] / guesses[b][-1] for b in LOW_BANDS)
-            high = sweep(c, "fit_bands_high", high_bands, dwell_guesses,
+            high = sweep(c, "fit_bands_high", high_bands, slow_dwells(low[0], guesses, high_bands),
                          scale * max(guesses[b][-1] for b in high_bands))
         pumped = pumped.result()
     freqs = {**low[0], **high[0]}

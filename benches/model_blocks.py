@@ -27,6 +27,9 @@ TAP_SETTLE = 2.0e-9
 # a chain run's largest step gives its fastest segment 40 steps a cycle, and no step is longer
 # than 4 ps; against 2 ps, a 4 ps step reads a ring at 8.9 GHz 0.3% slow and one at 3.5 GHz 0.04%
 CYCLE_STEPS = 40
+# a band sweep's segment is sized for two whole cycles at its guessed frequency, and one that holds
+# fewer runs again longer, so that an odd count never reads it
+SWEEP_CYCLES = 2
 CHAIN_STEP = 4e-12
 RETRY_STEP = 2e-12
 BLOCK_STEP = 5e-12
@@ -182,18 +185,19 @@ def last_cpu(folder):
     return 0.0 if np.isnan(value) else value
 
 
-def segment_frequency(wave, start, stop, vdd, settle=SETTLE):
+def segment_frequency(wave, start, stop, vdd, settle=SETTLE, least=1):
     """clk_out's frequency from start + settle to stop, from the whole cycles between its rising
     edges and between its falling edges, an even number of them where there are two or more, and
-    the mean vreg and vtune over the same span. After a step the ring's period alternates by up to
-    7% from cycle to cycle, which an odd count of cycles would leave in the reading."""
+    the mean vreg and vtune over the same span; fewer than least whole cycles of either edge is an
+    error. After a step the ring's period alternates by up to 7% from cycle to cycle, which an odd
+    count of cycles would leave in the reading."""
     cycles, span = 0, 0.0
     for edge in ("rise", "fall"):
         edges = measure.crossings(wave["time"], wave["clk_out"], vdd / 2, edge)
         edges = edges[(edges >= start + settle) & (edges <= stop)]
-        if len(edges) < 2:
+        if len(edges) < least + 1:
             raise measure.MeasureError(f"{len(edges)} {edge} edges of clk_out between "
-                                       f"{start + settle:.4g} and {stop:.4g} s, need 2")
+                                       f"{start + settle:.4g} and {stop:.4g} s, need {least + 1}")
         whole = max(1, (len(edges) - 1) // 2 * 2)
         cycles += whole
         span += edges[whole] - edges[0]

@@ -349,3 +349,75 @@ def test_predicted_laws_keep_the_measured_bands_and_scale_the_rest():
     want = [g * 1.25 * (1 + 0.02 * k) for k, g in enumerate(guesses[12])]
     assert fit_osc.tuning(laws[12], TAPS) == pytest.approx(want, rel=0.01)
     assert fc.choose_band(laws, VDD, 6.0e9) < 12
+
+
+def clock_runs(speed, calls):
+    """run_chain on a stated clock: each segment runs at speed(band, vtune) Hz from its start."""
+    def run(c, name, segments, ratio, fastest, temp=None, counters=False):
+        calls.append((name, [(band, v, length) for band, v, length in segments]))
+        starts = mb.LEAD + np.concatenate([[0.0], np.cumsum([d for _, _, d in segments])[:-1]])
+        stop = mb.LEAD + sum(d for _, _, d in segments)
+        t = np.arange(0.0, stop, 1e-12)
+        index = np.clip(np.searchsorted(starts, t, side="right") - 1, 0, len(segments) - 1)
+        f = np.array([speed(band, v) for band, v, _ in segments])[index]
+        phase = np.cumsum(f) * 1e-12
+        wave = {"time": t, "clk_out": np.where(np.mod(phase, 1.0) < 0.5, VDD, 0.0),
+                "vreg": np.full_like(t, 0.41), "vtune": np.full_like(t, 0.40)}
+        return wave, starts, stop, 1.0, 3e-12
+    return run
+
+
+def test_a_sweep_runs_again_only_the_segments_too_short_to_read(monkeypatch):
+    bench = model_bench()
+    bands = [0, 1, 2]
+    guesses = {b: [mb.frequency_guess(b, v, VDD) / bench.MARGIN for v in TAPS] for b in bands}
+    # the lowest tap runs at 0.55 of its guess, the others at 1.1 times theirs
+    speed = lambda band, v: mb.frequency_guess(band, v, VDD) * (0.55 if v == TAPS[0] else 1.1)
+    calls = []
+    monkeypatch.setattr(mb, "run_chain", clock_runs(speed, calls))
+    c = {"vdd": VDD, "dir": Path("."), "temp": 25.0}
+    freqs, offset, cpu = bench.sweep(c, "fit_bands_low", bands, guesses, 6e9)
+    assert [name for name, _ in calls] == ["fit_bands_low", "fit_bands_low_long"]
+    again = calls[1][1]
+    assert [(band, v) for band, v, _ in again] == [(0, TAPS[0]), (1, TAPS[0]), (2, TAPS[0])]
+    # sized for half the guess: the first after the tap settle, the others after a band change
+    assert again[0][2] == pytest.approx(mb.dwell(guesses[0][0] / 2, settle=mb.TAP_SETTLE))
+    assert again[1][2] == pytest.approx(mb.dwell(guesses[1][0] / 2, settle=mb.BAND_SETTLE))
+    for band in bands:
+        assert freqs[band] == pytest.approx([speed(band, v) for v in TAPS], rel=3e-3)
+    assert offset == pytest.approx(0.01) and cpu == pytest.approx(2.0)
+
+    # a sweep that reads every segment runs once
+    calls.clear()
+    monkeypatch.setattr(mb, "run_chain", clock_runs(lambda band, v: 1.1 * mb.frequency_guess(band, v, VDD), calls))
+    bench.sweep(c, "fit_bands_low", bands, guesses, 6e9)
+    assert len(calls) == 1
+
+    # a segment still too short after it ran again stops the bench
+    calls.clear()
+    monkeypatch.setattr(mb, "run_chain", clock_runs(lambda band, v: 0.1 * mb.frequency_guess(band, v, VDD), calls))
+    with pytest.raises(measure.MeasureError, match="_long"):
+        bench.sweep(c, "fit_bands_low", bands, guesses, 6e9)
+
+
+def test_one_whole_cycle_is_too_short_for_a_sweep_segment():
+    t = np.arange(0, 2e-9, 0.5e-12)
+    wave = {"time": t, "clk_out": np.where(np.mod(t * 1.2e9, 1.0) < 0.5, 0.7, 0.0),
+            "vreg": np.zeros_like(t), "vtune": np.zeros_like(t)}
+    # 1.2 GHz from 0.3 to 1.75 ns: two edges each way, one whole cycle
+    assert mb.segment_frequency(wave, 0.0, 1.75e-9, 0.7, settle=0.3e-9)[0] == pytest.approx(1.2e9, rel=1e-3)
+    with pytest.raises(measure.MeasureError, match="need 3"):
+        mb.segment_frequency(wave, 0.0, 1.75e-9, 0.7, settle=0.3e-9, least=mb.SWEEP_CYCLES)
+
+
+def test_slow_dwells_follow_the_top_band_only_where_it_ran_slow():
+    bench = model_bench()
+    guesses = {b: [mb.frequency_guess(b, v, VDD) for v in TAPS] for b in range(16)}
+    ratio = [0.6, 0.8, 1.0, 1.05, 1.2]
+    measured = {b: [g * x for g, x in zip(guesses[b], ratio)] for b in range(8)}
+    measured[3] = [0.1 * g for g in guesses[3]]
+    dwells = bench.slow_dwells(measured, guesses, [8, 12])
+    assert sorted(dwells) == [8, 12]
+    for b in (8, 12):
+        want = [g * min(x, 1.0) / bench.MARGIN for g, x in zip(guesses[b], ratio)]
+        assert dwells[b] == pytest.approx(want)
