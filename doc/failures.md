@@ -279,6 +279,15 @@ an entry says otherwise.
   ps, and the shared ripple then moved kicked edges against the twin. Fix: kicks alternate in sign.
 - **Unpaired edges at ss.** A kick on n1's own transition added a runt crossing pair. Fix: crossing
   pairs closer than T/8 are dropped.
+- **n1 and n2 paired with noise a third of a cycle away.** The stages' bias points were taken over
+  ph's last cycle while each node's kick phases ran from its own rising edge. On the kick runs of
+  the model bench at tt (commit 4b19243, schematic, estimate) this read n1's and n2's products of
+  sensitivity and noise 35% and 77% above those on their own origins, and the ring's share 3.70 ps
+  against 3.19 ps. Fix: each stage's bias points over its own node's last cycle.
+- **Kick shifts read about 11% low near an edge** in a stated ring whose shifts are known: an edge
+  that crossed just before a kick was pulled back across by it, and the runt filter kept its later
+  crossing, which then counted in the stretches on both sides of the kick. Fix: edges within T/8
+  before a kick are left out of both.
 - **Regulator oscillation near 3.3 GHz** with the ring's load at tt and ff, seen on the earlier
   regulator (a 10 mV step on vtune grows to +-25 mV with a 6.3 kOhm load). The osc bench averages
   over segments and hides it. Not yet checked on the current regulator.
@@ -335,6 +344,17 @@ an entry says otherwise.
   lock, at 5 and 4 ps. Fix: the pump runs retry at 2 ps.
 - **Power rejected as lacking its unit's prefix**: 0.25 mW read as a figure in the wrong unit. Fix:
   the bench's entry lists `power_mw` as printed, because the blocks draw well under a milliwatt.
+- **Both band sweeps ran twice at ss and -40 C.** A segment with too few edges made the whole
+  sweep run again with every segment twice as long; there the low taps run up to 40% below the tt
+  guesses, so both sweeps did, for 272 of the bench's 597 CPU s (commit 4b19243, schematic). At tt
+  one segment of the high bands' sweep was read from a single cycle. Fix: only the segments that
+  hold fewer than two whole cycles of both edges run again, in a run of their own, and the high
+  bands' segments are lengthened at each tap by as much as the highest low band ran below its
+  guess there. At ss and -40 C 22 of the low bands' 40 segments and 1 of the high bands' 40 ran
+  again, and the bench took 498 CPU s with 171 in the sweeps (commit 395d82b). The laws moved by
+  0.4% at most, the bandwidth to 7.15 to 8.52 MHz from 7.16 to 8.47, the jitter to 4.66 from
+  4.73 ps (estimate), the phase margin to 60.5 to 62.2 deg from 60.6 to 62.2, relock stayed at
+  349 ns, and no cold start or drift case failed.
 
 ## Pump power-up
 
