@@ -354,7 +354,10 @@ an entry says otherwise.
   again, and the bench took 498 CPU s with 171 in the sweeps (commit 395d82b). The laws moved by
   0.4% at most, the bandwidth to 7.15 to 8.52 MHz from 7.16 to 8.47, the jitter to 4.66 from
   4.73 ps (estimate), the phase margin to 60.5 to 62.2 deg from 60.6 to 62.2, relock stayed at
-  349 ns, and no cold start or drift case failed.
+  349 ns, and no cold start or drift case failed. At ss (125 C) 33 of the low bands' 40 segments
+  held a single cycle and had been read from it; they now run again, so the bench took 475 CPU s
+  against 417 on commit 4b19243 (sweeps 165 against 101), the tap frequencies moved by 0.25% at
+  most and the bandwidth to 8.39 to 8.62 MHz from 8.47 to 8.60.
 
 ## Pump power-up
 
