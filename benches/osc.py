@@ -176,7 +176,7 @@ def held(band, level, settle, periods=PERIODS):
 START_NS = 5.0
 LOW_STEPS = ([held(15, 0.42, START_NS)] + [held(b, 0.42, 0.35) for b in range(14, -1, -1)]
              + [held(0, 0.0, 2.0)])
-HIGH_STEPS = [held(15, 1.0, 1.3), held(15, 0.74, 0.5)] + [held(b, 0.74, 0.3) for b in range(14, -1, -1)]
+HIGH_STEPS = [held(15, 1.0, START_NS), held(15, 0.74, 0.5)] + [held(b, 0.74, 0.3) for b in range(14, -1, -1)]
 COLD_TEMP = -40.0
 COLD_STEPS = [held(15, 0.42, START_NS), held(0, 0.0, 3.0, COLD_PERIODS)]
 COLD_EDGES = 4
