@@ -23,7 +23,7 @@ class LinearError(ValueError):
 def filter_values(rspread=1.0, cspread=1.0):
     """spice/loop_filter.sp at a corner's spreads."""
     return {"r1": 1e3 * rspread, "c1": 90e-12 * cspread, "c2": 1.8e-12 * cspread,
-            "r2": 800.0 * rspread, "c3": 1e-12 * cspread}
+            "r2": 400.0 * rspread, "c3": 1e-12 * cspread}
 
 
 def open_loop(f, icp, kvco, ratio, filt, tau=0.0, delay=0.5 / FREF):

@@ -4,7 +4,7 @@ import pytest
 import linear
 
 # spice/loop_filter.sp at nominal spreads, written out so that the tests do not lean on a copy
-NOMINAL = {"r1": 1e3, "c1": 90e-12, "c2": 1.8e-12, "r2": 800.0, "c3": 1e-12}
+NOMINAL = {"r1": 1e3, "c1": 90e-12, "c2": 1.8e-12, "r2": 400.0, "c3": 1e-12}
 
 
 def second_order(icp, kvco, ratio, r1, c1):
@@ -71,7 +71,7 @@ def test_phase_keeps_falling_past_minus_180():
 def test_unstable_filter_fails_instead_of_wrapping():
     # C1 at 9 pF with C2 at 18 pF: crossover near 7.27 MHz, margin about -0.5 deg, which the
     # angle of the product reads as 359.5
-    unstable = dict(NOMINAL, c1=9e-12, c2=18e-12)
+    unstable = dict(NOMINAL, c1=9e-12, c2=18e-12, r2=800.0)
     icp, kvco, ratio, tau = 69e-6, 14.7e9, 18, 20e-12
     g = linear.open_loop(np.logspace(6, 8, 2001), icp, kvco, ratio, unstable, tau)
     fc = np.logspace(6, 8, 2001)[np.nonzero(np.abs(g) >= 1)[0][-1]]
