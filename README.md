@@ -163,10 +163,12 @@ settling run's static error.
 
 ![phase noise by source at 6.0 GHz, tt (estimate)](doc/plots/phase_noise.png)
 
-The tuning curves come from `make tuning` (every band at seven control levels at tt, schematic);
-the lock transient, the step response (`doc/plots/step.png`, both from the loop bench at tt) and
-the phase noise (the model bench at tt, an estimate) come from the CI run on commit 19b6314, and
-no block that they show has changed since.
+The tuning curves come from `make tuning` (every band at seven control levels at tt, schematic),
+and the lock transient and the step response (`doc/plots/step.png`, both from the loop bench at
+tt) from the CI run on commit 19b6314. They predate the ring's and regulator's resizing for noise
+(commit b5094c3) and the change of R2 (commit 63ab3ea), and were not rerun. The band plan was
+kept: range_low, range_high and ring_floor moved by under 2% at tt in the osc bench. The phase
+noise comes from the model bench at tt on commit 63ab3ea (an estimate, `doc/noise_budget.md`).
 
 ## Use
 

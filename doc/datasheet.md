@@ -336,30 +336,32 @@ frequency by 25 to 30% at every corner, and every loop row stays met with both f
 
 ## Power
 
-Power at 6.0 GHz at tt, from the model bench's block runs on the schematic and the flow bench's
-figure for the logic (CI run on commit 6925d1e, `build/signoff/zaptile/spec/model/tt/command.log`).
-The oscillator chain ran at 5.993 GHz in band 12 with vtune at 0.4008 V and clk_out loaded with
-10 fF, and the pump at code 57 in lock.
+Power at 6.0 GHz at tt, from the model bench's block runs on the schematic (commit 63ab3ea,
+`signoff sim signoff/zaptile.toml model --corner tt`, run folder `build/runs/model-tt-2`) and the
+flow bench's figure for the logic. The oscillator chain ran at 5.992 GHz in band 12 with vtune at
+0.4030 V and clk_out loaded with 10 fF, and the pump at code 59 in lock.
 
 | block | power (uW) |
 |---|---|
 | logic (flow bench: routed and extracted, typical corner, in lock) | 1490 |
-| oscillator chain: regulator with the ring on vreg, level shifter, output buffer | 299.6 |
-| charge pump | 234.7 |
-| prescaler | 15.3 |
+| oscillator chain: regulator with the ring on vreg, level shifter, output buffer | 907.3 |
+| charge pump | 234.8 |
+| prescaler | 15.4 |
 | pump bias | 9.8 |
 | counters | 6.8 |
-| phase detector | 4.5 |
+| phase detector | 4.6 |
 | constant-gm bias | 3.7 |
 | preset, off | 2.5 |
 | window | 2.0 |
-| total | 2069 |
+| total | 2677 |
 
-The logic's figure is the flow bench's, with ref_clk and fb at 250 MHz and every data input
-toggling once in ten ref_clk cycles; its clock tree draws 696 uW and the leakage of its
-super-low-threshold cells 149 uW. The oscillator chain is the largest share of the analog blocks
-because the regulator's follower runs at 160 uA, which holds the regulator's noise at vreg to
-4.94 nV/rtHz at 1 MHz at tt. The power of the reference driver is left out.
+The logic's figure is the flow bench's (CI run on commit 6925d1e), with ref_clk and fb at 250 MHz
+and every data input toggling once in ten ref_clk cycles; its clock tree draws 696 uW and the
+leakage of its super-low-threshold cells 149 uW. The oscillator chain is the largest share of the
+analog blocks, because it is sized for jitter rather than power. Its ring is four times the width
+that speed needs and draws about 270 uA from vreg at 6.0 GHz, and the regulator's follower runs
+at 640 uA, which holds the regulator's noise at vreg to 2.55 nV/rtHz at 1 MHz at tt. The power of
+the reference driver is left out.
 
 The logic takes 1,688 um2 of cells (12,902 cells, 1,850 of them flip-flops) in the flow bench's
 routed layout at 57% utilisation (`doc/flow.md`).
@@ -369,23 +371,26 @@ routed layout at 57% utilisation (`doc/flow.md`).
 R1 and C1 form the zero, C2 is the shunt capacitor on vctrl, and R2 with C3 is the pole before the
 regulator. vc1 is brought out for the preset and the window comparators. The values below are those
 of `spice/loop_filter.sp` at each corner's spread, as the model bench read them back from the
-filter's AC response (CI run on commit 19b6314).
+filter's AC response (commit 63ab3ea, model bench at each corner).
 
 | element | tt | ss | ff |
 |---|---|---|---|
 | R1 | 1000 Ohm | 1200 Ohm | 800 Ohm |
 | C1 | 90 pF | 99 pF | 81 pF |
 | C2 | 1.8 pF | 1.98 pF | 1.62 pF |
-| R2 | 800 Ohm | 960 Ohm | 640 Ohm |
+| R2 | 400 Ohm | 480 Ohm | 320 Ohm |
 | C3 | 1.0 pF | 1.1 pF | 0.9 pF |
 | total capacitance | 92.8 pF | 102.1 pF | 83.5 pF |
 | zero, 1 / (2 pi R1 C1) | 1.77 MHz | 1.34 MHz | 2.46 MHz |
-| pole, 1 / (2 pi R2 C3) | 199 MHz | 151 MHz | 276 MHz |
+| pole, 1 / (2 pi R2 C3) | 398 MHz | 302 MHz | 553 MHz |
 
 The filter's drawn capacitance is 92.8 pF. At an assumed density of 15 fF/um2 it takes about
-6,190 um2. The other capacitors of the IP (pump, pump bias, regulator and window) add 1.8 pF, or
-about 120 um2 more. Every resistor and capacitor is an ideal element with the corner's spread,
-because the kit has no passive corners, and the density is assumed rather than taken from the kit.
+6,190 um2. The other capacitors of the IP (pump, pump bias, regulator and window) add 2.1 pF, or
+about 140 um2 more, 0.3 pF of it the filter and start-up bypass of the regulator's tail bias. Every
+resistor and capacitor is an ideal element with the corner's spread, because the kit has no passive
+corners, and the density is assumed rather than taken from the kit. The tail bias filter's
+resistor is 40 MOhm, which a drawn block would make as a long high-resistance or pseudo-resistor
+device rather than a plain resistor.
 
 Loop parameters at 6.0 GHz (K = 24) in the state that the noise budget takes, from the same run
 (model bench, fits on transistors, linear model):
@@ -393,11 +398,11 @@ Loop parameters at 6.0 GHz (K = 24) in the state that the noise budget takes, fr
 | parameter | tt | ss | ff |
 |---|---|---|---|
 | pump unit current Iu | 0.980 uA | 0.782 uA | 1.284 uA |
-| pump code | 61 | 91 | 49 |
-| ring gain at the lock point | 22.3 GHz/V | 15.8 GHz/V | 26.3 GHz/V |
-| crossover | 8.62 MHz | 8.60 MHz | 8.78 MHz |
-| phase margin | 61.1 deg | 60.6 deg | 59.9 deg |
-| PFD reset pulse at lock | 70.7 ps | 96.7 ps | 52.8 ps |
+| pump code | 63 | 93 | 51 |
+| ring gain at the lock point | 21.7 GHz/V | 15.3 GHz/V | 25.0 GHz/V |
+| crossover | 8.68 MHz | 8.53 MHz | 8.71 MHz |
+| phase margin | 62.5 deg | 62.4 deg | 61.0 deg |
+| PFD reset pulse at lock | 70.7 ps | 96.8 ps | 52.8 ps |
 
 ## Integration
 
@@ -461,11 +466,9 @@ The following are open and listed in `signoff/pending`:
 
 - pump_powerup_mismatch is not met: up against down 10 ns after pd_n rises is 18.7%, 18.8% and
   10.9% at tt, ss and ff against 5%.
-- The full-range hop with a band search takes 25.9 to 36.6 us against the 2 us stretch row, and the
-  jitter estimate at tt and ss misses the 4 ps stretch row.
+- The full-range hop with a band search takes 25.9 to 36.6 us against the 2 us stretch row.
 - The logic is 10,205 cells after synthesis against about 4,000 in the plan, and the flow bench
   takes 2,801 CPU s against the 600 s that it shares with the bring-up bench.
-- At ss and -40 C, a crossing outside the sign-off corners, the jitter estimate is 5.24 ps, and the
-  whole top on transistors finds no operating point. At ff with R +20% and C +10% the loop bench
+- At ss and -40 C the whole top on transistors finds no operating point. At ff with R +20% and C +10% the loop bench
   misses lock_walk and model_agreement. `doc/crossings.md` gives every run at the crossings.
 - The divider's low bound is checked at K = 13 only.

@@ -774,3 +774,30 @@ an entry says otherwise.
   anchors in one file (`...md#attempt-1-...`), and sign-off reads each entry as a file of its own.
   Fix: each attempt is a file of its own in `doc/attempts/pump_powerup_mismatch/`, beside its
   analysis.
+
+## Ring and regulator for noise
+
+- **vreg 41 mV under vtune at the window top at ss** once every ring width was four times larger
+  (band 15, 6.76 GHz against 7.43 GHz, about 310 uA from vreg). Cause: the 48-fin pass device could
+  not carry the ring's new current within the follower's gate range. Fix: a 192-fin pass device,
+  sized for the 1.1 mA that the ring draws at the reach at ff.
+- **Regulator noise of 7.7 nV/rtHz at vreg at ss** with the scaled ring. Cause: the follower's
+  pmos mirror and input pair, and the constant-gm bias's noise, which reached vreg through the
+  tail: the tail's current is hundreds of times the bias branch, and the pair is skewed on purpose,
+  so the tail's noise does not cancel at the pass gate. Fix: the follower at four times its
+  current and widths (640 uA), and the tail biased from a local 64 uA copy of nbias through a
+  40 MOhm and 0.2 pF low-pass (about 20 kHz), 3.87 nV/rtHz at ss.
+- **The filtered bias started in 20 ns or more.** The first filters on nbias (500 kOhm with 4 pF,
+  then 4 MOhm with 1 pF, each with a bypass switch) left the constant-gm bias, at 2 uA a branch, to
+  charge the filter and the tail's gate. The osc bench stopped at ff (vreg did not follow a 10 mV
+  step), and at ss it read vreg 111 mV off and a reach of 5.78 GHz. Fix: the local
+  64 uA copy charges them, the filter's capacitor is 0.2 pF, and the bypass switch is held on by
+  pd_n's rising edge through 100 fF and 1 MOhm; vreg follows within about 2 ns of pd_n.
+- **Reach of 11.89 GHz at ff** with the larger follower, against 12 GHz. Cause: the top clamp's
+  pull-up was sized against the old follower, so the follower held vreg 11 mV above vtop. Fix: the
+  clamp's pull-up at 768 fins and its comparator at 16 uA (reach 11.11 GHz at ff).
+- **Reach read during start-up.** The osc bench read the reach 1.3 ns after the start of the high
+  run, while vreg still overshot to 0.615 V at ff (12.5 GHz for about 0.5 ns) and had not yet risen
+  at ss and -40 C (5.45 GHz). The larger regulator takes about 2 ns to start from pd_n, and its
+  clamp settles in about 1 ns more. Fix: the high run's first step settles 5 ns, as the low run's
+  already did; the overshoot at power-up remains and is not judged by any row.

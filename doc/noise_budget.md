@@ -38,40 +38,54 @@ The level shifter and output buffer are not included.
 
 ## Results
 
-Each column is the model bench at that corner in one clean CI run (`signoff run
-signoff/zaptile.toml` on commit 19b6314, the run named in the README), which fits the corner on transistors and then
-calls the budget with the band, pump code and regulator pole that the fit gives at 6.0 GHz. Figures
-are estimates in ps rms from transistor `.noise` and the ISF.
+Each column is one run of the model bench at that corner on commit 63ab3ea (`signoff sim
+signoff/zaptile.toml model --corner C`, run folders `build/runs/model-C-2`, one core a run). The
+bench fits the corner on transistors and then calls the budget with the band, pump code and
+regulator pole that the fit gives at 6.0 GHz. Figures are estimates in ps rms from transistor
+`.noise` and the ISF (84 kicks). The ISF's time origin in `model/noise_budget.py` is being
+corrected separately, and that correction may move the ring's share by a few percent.
 
-| source | tt | ss | ff |
-|---|---|---|---|
-| ring | 3.70 | 4.02 | 3.41 |
-| regulator | 1.47 | 1.40 | 1.33 |
-| R1 | 1.11 | 0.99 | 1.04 |
-| R2 | 1.03 | 0.93 | 0.96 |
-| charge pump | 0.18 | 0.21 | 0.15 |
-| divider and PFD (stated floor) | 0.13 | 0.13 | 0.13 |
-| total | 4.26 | 4.48 | 3.93 |
-| budget CPU time (s) | 148 | 140 | 154 |
+| source | tt | ss | ff | ss_cold | share allowed (tt, ss, ff / ss_cold) |
+|---|---|---|---|---|---|
+| ring | 1.80 | 1.91 | 1.66 | 2.06 | 2.0 / 2.2 |
+| regulator | 0.68 | 0.72 | 0.61 | 1.06 | 1.3 / 1.6 |
+| R1 | 1.06 | 0.95 | 0.98 | 1.60 | 1.0 / 1.4 |
+| R2 | 0.70 | 0.63 | 0.64 | 1.06 | 1.0 / 1.3 |
+| charge pump | 0.18 | 0.20 | 0.15 | 0.24 | 0.5 |
+| divider and PFD (stated floor) | 0.13 | 0.12 | 0.13 | 0.12 | 0.3 |
+| total | 2.31 | 2.35 | 2.13 | 3.02 | 3.0 / 3.5 |
+| band at 6.0 GHz | 11 | 14 | 8 | 15 | |
+| ring gain at the lock point (GHz/V) | 21.7 | 15.3 | 25.0 | 33.6 | |
+| regulator at vreg, 1 MHz (nV/rtHz) | 2.55 | 3.87 | 1.98 | 2.41 | |
+| ring and shifter current from vreg (uA) | 270 | 266 | 315 | 198 | |
+| model bench CPU time (s) | 485 | 411 | 456 | 505 | |
 
-The ring's share rests on 84 kicks (below). The regulator gives 4.94, 6.45 and 3.85 nV/rtHz at vreg
-at 1 MHz at tt, ss and ff, after its clamp, floor and feedback input were resized. Its follower
-was scaled to eight times its former current and widths (160 uA tail) for this, because the input
-pair and the pmos mirror gave about 6 nV/rtHz each at 10 uA a side, and the regulator was then the
-largest source (3.86 ps of 5.57 ps at tt). The constant-gm bias gives under 0.6 nV/rtHz. The ring
-remains over its first-cut share of 1.5 ps at every corner.
+The total meets 3 ps at tt, ss and ff and 3.5 ps at ss_cold. R1 is over its share at tt (1.06
+ps) and at ss_cold (1.60 ps). At ss_cold the ring's gain at the lock point is 33.6 GHz/V,
+against 15.3 at ss, so R1's noise reaches the output doubled. Lowering R1 would need C1 and the
+pump bias resistor to scale with it, because Iu R1 is a resistor ratio and the zero must stay at
+fc/5. That was not done, since the total already has 0.5 ps of margin at ss_cold.
 
-The first-cut budget is 3 ps in all: ring 1.5, regulator 1.5, R1 1.2, R2 1.0, pump 0.8, divider and
-PFD 0.5.
+The ring's share fell by half from the earlier design (3.70, 4.02 and 3.41 ps at tt, ss and ff,
+CI run on commit 19b6314; 4.17 ps at ss and -40 C on commit 52d8462), because every ring width is
+four times larger and the ring draws about four times the current. The regulator's follower runs
+at 640 uA with four times its former widths, and its tail takes the bias through a 20 kHz
+low-pass. The constant-gm bias's noise had reached vreg through the tail, whose current is 320
+times the reference branch. R2 is 400 Ohm, half its former value, which takes its share at
+ss_cold from 1.51 to 1.06 ps (model bench on commit b5094c3, before the filter change, gave ring
+2.07, regulator 1.08, R1 1.61, R2 1.51 and 3.23 ps in all there).
+
+The first-cut budget was 3 ps in all: ring 1.5, regulator 1.5, R1 1.2, R2 1.0, pump 0.8, divider
+and PFD 0.5.
 
 ![phase noise by source at tt](plots/phase_noise.png)
 
 ## Caveats
 
-The results above were taken with 21 kicks (7 a node), interpolated linearly around the cycle, and
-the ISF of a ring is peaked, so the ring's share depended on where the kicks landed (see the kick
-count below, which replaced them). In the run above the kicks
-gave 6.6 to 7.0 ks/C rms at tt, 6.7 to 7.2 at ss and 5.4 to 6.1 at ff. The CI run on commit 54481f9 gave
+The budget first took 21 kicks (7 a node), interpolated linearly around the cycle, and the ISF of
+a ring is peaked, so the ring's share depended on where the kicks landed (see the kick count
+below, which replaced them). In the CI run on commit 19b6314, at 21 kicks, the kicks gave 6.6 to
+7.0 ks/C rms at tt, 6.7 to 7.2 at ss and 5.4 to 6.1 at ff. The CI run on commit 54481f9 gave
 4.03, 4.04 and 3.32 ps in all at tt, ss and ff. In an earlier CI run (commit b874e7a), with band laws that differed by up to 3% (the band sweep's order has changed
 since), the tt kicks gave 3.0 to 4.7 ks/C and the tt total 2.89 ps, and ss and ff gave 4.14 and
 3.72 ps. At ss a change of kick phase alone moved the ring's share between 2.2 and 3.9 ps. The
@@ -88,7 +102,7 @@ The figures above use the regulator pole that the model bench fits at the corner
 
 ## Kick count
 
-The kick count was set by `make isf-kicks`. It keeps one model bench run at tt and one at ss (the
+The kick count was set by `make isf-kicks`, on the ring before its widths were scaled by four (commit b5094c3); the study was not repeated on the scaled ring. It keeps one model bench run at tt and one at ss (the
 fit, the corner's header and netlist, kept in the run's `noise` folder as `operating_point.json`)
 and takes the ring's share of the jitter from 21, 42, 84 and 168 kicks at that same operating
 point, with the same kick run, stage `.noise` and loop shaping as the budget. The kick phases are
