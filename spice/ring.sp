@@ -22,8 +22,8 @@ Nsn4 sn3 b3 vss vss nmos_slvt nfin=32 l=20n     ; switch, twice the segment's dr
 Np4 out in sp3 vreg pmos_slvt nfin=32 l=80n     ; weight 8
 Nsp4 sp3 b3n vreg vreg pmos_slvt nfin=32 l=20n  ; switch, twice the segment's drive
 * fixed load
-Ncn vss out vss vss nmos_slvt nfin=76 l=80n     ; gate load, sets the top band at ss; a little over the drive's scale, because the wire and shifter loads do not scale
-Ncp vreg out vreg vreg pmos_slvt nfin=76 l=80n  ; twin of Ncn
+Ncn vss out vss vss nmos_slvt nfin=80 l=80n     ; gate load, sets the top band at ss; a little over the drive's scale, because the wire and shifter loads do not scale
+Ncp vreg out vreg vreg pmos_slvt nfin=80 l=80n  ; twin of Ncn
 Cw_out out vss {cwire*cspread}
 Cw_sn0 sn0 vss {cwire*cspread}
 Cw_sp0 sp0 vss {cwire*cspread}
