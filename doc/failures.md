@@ -801,3 +801,13 @@ an entry says otherwise.
   at ss and -40 C (5.45 GHz). The larger regulator takes about 2 ns to start from pd_n, and its
   clamp settles in about 1 ns more. Fix: the high run's first step settles 5 ns, as the low run's
   already did; the overshoot at power-up remains and is not judged by any row.
+- **The walk's top state reaches pump code 127.** With the scaled ring the walk up from K = 12
+  holds band 0 at tt up to K = 18 (vtune 0.501 V, 8.05 GHz/V) and band 2 at ss up to K = 16 (0.474
+  V, 7.41 GHz/V), where the ring's gain is lowest, and the trim sets code 127 there; the bandwidth
+  is 8.66 and 8.46 MHz, so the code is not clipped far, but it sits at the end of the pump's range
+  (model bench on commit 63ab3ea). The earlier ring held code 109 in the same state at tt (vtune
+  0.486 V, model bench on commit 37b2832). A fixed load of 76 fins, which runs band 0 about 2%
+  faster, took tt's highest code to 112 but put ff's at 127, and left ss_cold's K = 24 state at 7.18
+  MHz after the trim, which raised the jitter estimate there from 3.02 to 3.35 ps (model bench on
+  commit 4c88a67). Not fixed: the load stays at 80 fins for the jitter margin. An Iu R1 ratio a
+  few percent higher would move every code down by as much.
