@@ -809,5 +809,6 @@ an entry says otherwise.
   0.486 V, model bench on commit 37b2832). A fixed load of 76 fins, which runs band 0 about 2%
   faster, took tt's highest code to 112 but put ff's at 127, and left ss_cold's K = 24 state at 7.18
   MHz after the trim, which raised the jitter estimate there from 3.02 to 3.35 ps (model bench on
-  commit 4c88a67). Not fixed: the load stays at 80 fins for the jitter margin. An Iu R1 ratio a
-  few percent higher would move every code down by as much.
+  commit 4c88a67). Not fixed: the load stays at 80 fins for the jitter margin. Raising Iu R1 by a
+  few percent together with the trim's constant G in the logic would move every code down by as
+  much at the same bandwidth.
