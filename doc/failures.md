@@ -810,5 +810,5 @@ an entry says otherwise.
   faster, took tt's highest code to 112 but put ff's at 127, and left ss_cold's K = 24 state at 7.18
   MHz after the trim, which raised the jitter estimate there from 3.02 to 3.35 ps (model bench on
   commit 4c88a67). Not fixed: the load stays at 80 fins for the jitter margin. Raising Iu R1 by a
-  few percent together with the trim's constant G in the logic would move every code down by as
-  much at the same bandwidth.
+  few percent and lowering the trim's constant G in the logic by as much would move every code
+  down at the same bandwidth.
