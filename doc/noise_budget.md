@@ -75,6 +75,29 @@ times the reference branch. R2 is 400 Ohm, half its former value, which takes it
 ss_cold from 1.51 to 1.06 ps (model bench on commit b5094c3, before the filter change, gave ring
 2.07, regulator 1.08, R1 1.61, R2 1.51 and 3.23 ps in all there).
 
+The same runs give the loop rows at every corner. Bandwidth after the walk is 8.51 to 8.72 MHz at
+tt, 8.46 to 8.66 at ss, 8.71 to 8.91 at ff and 8.27 to 8.52 at ss_cold, and the phase margin is
+61.0 deg or more. The pump codes that the walk holds are 39 to 127 at tt, 53 to 127 at ss, 35 to
+112 at ff and 25 to 43 at ss_cold, so the walk's top state sits at the end of the code range at tt
+and ss (`doc/failures.md`). The fitted regulator pole is 22.5 ps at the K = 12 load and 11.2 ps at
+K = 24 at ss (7.1 and 14 GHz), far above 25 fc. Power at tt is 2.68 mW with the logic's 1.49 mW.
+
+The oscillator bench on commit b5094c3 (schematic, run folders `build/runs/osc-C-9`) met every
+row at the four corners with the scaled ring and regulator:
+
+| row | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| range_low (GHz) | 1.95 | 1.86 | 2.25 | 1.28 |
+| range_high (GHz) | 8.92 | 7.04 | 10.8 | 8.67 |
+| band_overlap (%) | 124 | 85.1 | 134 | 232 |
+| ring_reach (GHz) | 9.28 | 7.41 | 11.1 | 9.08 |
+| ring_floor (GHz) | 1.45 | 1.28 | 1.78 | 1.24 |
+| duty (%) | 51.9 | 53.4 | 52.7 | 53.4 |
+| vreg offset (mV) | 3.87 | 7.61 | 2.78 | 2.58 |
+| vreg ringing (mV) | 0.024 | 0.024 | 0.022 | 0.025 |
+| cold floor (GHz, edges) | | 1.25, 6 | | |
+| CPU s | 117 | 124 | 127 | 113 |
+
 The first-cut budget was 3 ps in all: ring 1.5, regulator 1.5, R1 1.2, R2 1.0, pump 0.8, divider
 and PFD 0.5.
 
