@@ -79,8 +79,10 @@ halves the pump current to hold the bandwidth (code 42 against 89). The noise of
 resistors and the regulator reaches the ring's frequency through that gain, so their shares double
 (regulator 2.24 ps, R1 1.63 ps, R2 1.53 ps, against 1.24, 1.01 and 0.94 ps at ss), and the ring's
 own share rises from 4.09 to 4.17 ps. The case needs a lower gain when cold (a band plan that puts
-6.0 GHz higher in the window there) or a quieter regulator and filter; neither is built, and the
-case is listed in `signoff/pending`.
+6.0 GHz higher in the window there) or a quieter regulator and filter. This crossing is now the
+ss_cold sign-off corner. With the ring scaled for noise, the quieter regulator and R2 at 400 Ohm,
+the model bench gives 3.02 ps there (commit 63ab3ea, estimate, `doc/noise_budget.md`), and the
+case has left `signoff/pending`.
 
 ### Loop against the passives at ff
 
