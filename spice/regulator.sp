@@ -83,12 +83,12 @@ Cw_cz cz vss {cwire*cspread}
 * the tail's gate in a few ns, then a low-pass filter; the bias's noise reached vreg through the
 * tail, 320 times the reference's current. A switch shorts the filter for the first 50 to 100 ns
 * after pd_n rises, so that the tail starts with the bias
-Nlb pl nbias vss vss nmos_lvt nfin=8 l=40n     ; 8 uA
+Nlb pl nbias vss vss nmos_lvt nfin=8 l=40n     ; 8 uA, a light load on nbias
 Npl pl pl vdd vdd pmos_lvt nfin=8 l=40n        ; diode
 Npm nl pl vdd vdd pmos_lvt nfin=64 l=40n       ; 64 uA into the local diode
 Nnl nl nl vss vss nmos_lvt nfin=64 l=20n       ; local diode, same length as the tail, short for a fast start
 Rbf nl nbf {40meg*rspread}                     ; corner near 20 kHz with Cbf, far under the loop's band
-Cbf nbf vss {0.2p*cspread}
+Cbf nbf vss {0.2p*cspread}                     ; small, so the local copy charges it in about a ns
 Nbf nl byp nbf vss nmos_lvt nfin=32 l=20n      ; start-up bypass
 Cby pd_n byp {100f*cspread}                    ; pd_n's rising edge turns the bypass on
 Rby byp vss {1meg*rspread}                     ; and lets it off again after the bias has settled
