@@ -98,10 +98,19 @@ row at the four corners with the scaled ring and regulator:
 | cold floor (GHz, edges) | | 1.25, 6 | | |
 | CPU s | 117 | 124 | 127 | 113 |
 
-The loop bench at tt on the same circuits (commit 0ea3c3e, schematic, run folder
-`build/runs/loop-tt-1`, 867 CPU s) met every row: settled error -5.96 ps, lock_count 0,
-lock_correction 1, reference spur -61.5 dBc, lock_walk 2.73 ps and model_agreement 5.46%. The
-loop bench was not run at the other corners.
+The loop bench on the same circuits (schematic) met every row at tt (commit 0ea3c3e, run folder
+`build/runs/loop-tt-1`, 867 CPU s) and at ss (commit 476f996, `build/runs/loop-ss-1`, 926 CPU s):
+
+| row | tt | ss |
+|---|---|---|
+| lock_typical, lock_corners (ps) | -5.96 | 9.33 |
+| lock_count | 0 | 0 |
+| lock_correction | 1 | 1 |
+| ref_spur (dBc) | -61.5 | -59.8 |
+| lock_walk (ps) | 2.73 | 4.09 |
+| model_agreement (%) | 5.46 | 11.5 |
+
+It was not run at ff or ss_cold.
 
 The first-cut budget was 3 ps in all: ring 1.5, regulator 1.5, R1 1.2, R2 1.0, pump 0.8, divider
 and PFD 0.5.
