@@ -105,15 +105,15 @@ fbcount-check:
 	vvp -n build/tb/fbcount.vvp
 
 LOOP_SIGNS = build/loop-signs
-SIGN_CORNERS = tt ss ff
+SIGN_CORNERS = tt ss ff ss_cold
 
 .PHONY: loop-signs $(SIGN_CORNERS:%=loop-signs-%)
 
 # the loop bench at every corner with the reference step of the other sign (early at tt and ff,
-# late at ss), so that with CI's runs both signs are compared at every corner; each corner's run
-# and log are kept under build/loop-signs. A corner is a target of its own: its settling and
-# whole-top runs are one ngspice process each, so `make -j3 loop-signs` runs the corners side by
-# side, while each run's short fits size their pools by the cores they have.
+# late at ss and ss_cold), so that with CI's runs both signs are compared at every corner; each
+# corner's run and log are kept under build/loop-signs. A corner is a target of its own: its
+# settling and whole-top runs are one ngspice process each, so `make -j4 loop-signs` runs the
+# corners side by side, while each run's short fits size their pools by the cores they have.
 loop-signs: $(SIGN_CORNERS:%=loop-signs-%)
 
 $(SIGN_CORNERS:%=loop-signs-%): loop-signs-%:
@@ -202,8 +202,7 @@ osc-mismatch-ss-cold:
 
 CROSSINGS = build/crossings
 CROSSING_BENCHES = osc divider pfdcp pfdcp_mismatch preset model loop
-CROSSING_CASES = ss-cold ff-hot-low ss-passives ff-passives
-crossing_ss-cold = --corner ss --at temp=-40
+CROSSING_CASES = ff-hot-low ss-passives ff-passives
 crossing_ff-hot-low = --corner ff --at temp=125 --at vdd=0.665
 crossing_ss-passives = --corner ss --at rspread=0.8 --at cspread=0.9
 crossing_ff-passives = --corner ff --at rspread=1.2 --at cspread=1.1
@@ -213,7 +212,7 @@ crossing_bench = $(firstword $(subst -, ,$(1)))
 .PHONY: crossings $(CROSSING_RUNS)
 
 # every bench once at each crossing outside the sign-off corners, a run a target
-# (crossing-pfdcp_mismatch-ss-cold); each run's rows are in its log, and a target fails only when
+# (crossing-pfdcp_mismatch-ff-hot-low); each run's rows are in its log, and a target fails only when
 # its bench prints no row at all
 crossings: $(CROSSING_RUNS)
 

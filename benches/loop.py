@@ -67,7 +67,8 @@ def simulate(c, text, name, stop, names, wrfile):
 
 def simulate_top(c, deck, name, stop, steps):
     """A whole-top run, deck(step) at the first of steps that does not stop with timestep too
-    small; returns the waveforms, the cpu of every try and the step it ran at."""
+    small; returns the waveforms, the cpu of every try and the step it ran at. A run whose
+    operating point failed is not repeated, because the step does not enter it."""
     lost = 0.0
     for step in steps:
         try:
@@ -76,7 +77,8 @@ def simulate_top(c, deck, name, stop, steps):
         except spicerun.SimulationError:
             log = c["dir"] / name / f"{name}.log"
             text = log.read_text() if log.is_file() else ""
-            if step == steps[-1] or "timestep too small" not in text.lower():
+            failed = text.lower()
+            if step == steps[-1] or "timestep too small" not in failed or "transient op failed" in failed:
                 raise
             spent = ld.cpu_seconds(text)
             lost += 0.0 if np.isnan(spent) else spent
@@ -165,12 +167,12 @@ def behavioural(c, osdi, fit, blocks, code, start, stop):
     return settled, cpu
 
 
-def settling(c, osdi, fit, code, sel, wsel, stop):
-    """Settling run: transistor PFD, pump, biases, filter, preset and window with the fitted oscillator."""
-    release = 1.0e-9
+def settling(c, osdi, fit, code, sel, wsel, vc1, stop):
+    """Settling run: transistor PFD, pump, biases, filter, preset and window with the fitted
+    oscillator, from vc1 at vc1."""
     rises = 0.45 * T + PHASE_ERROR + T * np.arange(int(stop / T) + 1)
     for start in ld.SETTLE_STARTS:
-        text = ld.settling_deck(c, osdi, fit["law"], fit["tau"], code, sel, wsel, rises, release, stop, start)
+        text = ld.settling_deck(c, osdi, fit["law"], fit["tau"], code, sel, wsel, rises, vc1, stop, start)
         try:
             d, cpu = simulate(c, text, "settle", stop, ["ref", "fb", "vtune", "vc1", "vctrl"], "settle.txt")
             break
@@ -187,7 +189,7 @@ def settling(c, osdi, fit, code, sel, wsel, stop):
     with open(c["dir"] / "lock.csv", "w") as f:
         f.write(f"# loop bench, settling run at {c['name']}: pfd, pump, biases, filter, preset and window "
                 f"as schematic (transistors), oscillator and divider as model fitted at {c['name']}\n")
-        f.write(f"# preset tap {sel}, reference {PHASE_ERROR * 1e12:.0f} ps behind the first feedback edge\n")
+        f.write(f"# vc1 landed at {vc1:.4f} V, reference {PHASE_ERROR * 1e12:.0f} ps behind the first feedback edge\n")
         f.write("time_ns,vtune_v,phase_error_ps\n")
         for t, e in zip(kept, errors):
             f.write(f"{t * 1e9:.4f},{np.interp(t, d['time'], d['vtune']):.6f},{e * 1e12:.3f}\n")
@@ -199,9 +201,9 @@ def settling(c, osdi, fit, code, sel, wsel, stop):
     return error, static, final, settle, delay, cpu
 
 
-def bias_point(c, code, sel, wsel, v):
-    folder = c["dir"] / "bias"
-    spicerun.run(ld.bias_point_deck(c, code, sel, wsel, v), "bias", folder)
+def bias_point(c, code, sel, wsel, v, name="bias"):
+    folder = c["dir"] / name
+    spicerun.run(ld.bias_point_deck(c, code, sel, wsel, v), name, folder)
     state = ld.read_bias_point(folder / "op.txt")
     note(f"bias point: {len(state)} nodes of the blocks around the oscillator")
     return state
@@ -287,17 +289,20 @@ def transistor_loop(c, fit, blocks, code, sel, wsel, start, static_error, delay,
     state = bias_point(c, code, sel, wsel, start)
     pre = prerun(c, fit, sel, wsel, state, start)
 
-    # vc1 keeps the offset from vtune that it had at the end of the settling run
+    # vc1 keeps the offset from vtune that it had at the end of the settling run. Every node is
+    # held through the top's operating point: the regulator, chain and divider at the snapshot,
+    # the blocks at their own operating point with vc1 there. At ss and -40 C an operating point
+    # with only the chain held finds no solution, with or without nodesets.
     vc1 = pre["v_new"] + start["vc1"] - start["vtune"]
-    ics = dict(pre["chain"])
+    ics = bias_point(c, code, sel, wsel, dict(start, vc1=vc1), name="bias_top")
+    ics.update(pre["chain"])
     ics["xtop.vc1"] = vc1
-    nodesets = {n: x for n, x in state.items() if n not in ("xtop.vc1", "xtop.vctrl", "xtop.vtune")}
     rises, step = reference_edges(pre["first"], static_error, delay, shift)
     stop = rises[-1] + 0.3e-9
     # the top runs at the pre-run's step, whose ring frequency set the lock voltage
     steps = [s for s in ld.TOP_STEPS if s <= pre["step"]]
     d, cpu, step_top = simulate_top(c, lambda s: ld.top_deck(c, fit["band"], code, sel, wsel, rises, stop, "top",
-                                                              ics, nodesets, start="op", step=s),
+                                                              ics, start="op", step=s),
                                     "top", stop, steps)
     note(f"top: pre-run at {pre['step'] * 1e12:.0f} ps, transistor loop at {step_top * 1e12:.0f} ps")
 
@@ -417,11 +422,14 @@ def main():
     blocks, cpu_blocks = fit_blocks(c, code, v_lock, wsel)
     shift = step_shift(c["name"])
 
-    settle_model, cpu_model = behavioural(c, osdi, fit, blocks, code, taps[sel], 1.5e-6)
+    # vc1 lands at the lock voltage that the fit predicts, so that the settling run's tail is the
+    # phase error's and not the preset tap's few millivolts (about 30 ns a millivolt at tt)
+    settle_model, cpu_model = behavioural(c, osdi, fit, blocks, code, v_lock, 1.5e-6)
     stop = min(max(settle_model, MIN_SETTLE) + 12 * T, 1.5e-6)
-    note(f"model: settled within 10 ps at {settle_model * 1e9:.0f} ns; settling run to {stop * 1e9:.0f} ns")
+    note(f"model: settled within 10 ps at {settle_model * 1e9:.0f} ns from vc1 at {v_lock:.4f} V; "
+         f"settling run to {stop * 1e9:.0f} ns")
 
-    error, static, final, settle_b, delay, cpu_b = settling(c, osdi, fit, code, sel, wsel, stop)
+    error, static, final, settle_b, delay, cpu_b = settling(c, osdi, fit, code, sel, wsel, v_lock, stop)
     note(f"settling run: within 40 ps from {settle_b * 1e9:.0f} ns; static error {static * 1e12:.1f} ps; "
          f"reference driver delay {delay * 1e12:.1f} ps; "
          f"final vc1 {final['vc1']:.4f} vctrl {final['vctrl']:.4f} vtune {final['vtune']:.4f} V")

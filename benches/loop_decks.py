@@ -220,29 +220,26 @@ def behavioural_loop_deck(c, osdi, fit, tau, blocks, code, start, ref_rises, sto
 SETTLE_STARTS = ("guess", "held", "shunted")
 
 
-def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, release, stop, start="guess"):
+def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, vc1, stop, start="guess"):
     """PFD, pump, biases, filter, preset and window on transistors around the fitted oscillator and
-    divider; the preset holds vc1 on its tap until pre_en falls at release. The run starts from
-    the operating point, so the biases and the pump's own loops are settled, as after power-up."""
-    tap = TAPS[sel] * c["vdd"]
-    pre = f"pwl(0 0 {release:.6e} 0 {release + EDGE:.6e} {c['vdd']:.4g})"
+    divider, with vc1 landed at vc1 and the preset off. The run starts from the operating point, so
+    the biases and the pump's own loops are settled, as after power-up."""
     body = "\n".join([
         supplies(ramp=False),
         driver("ref", clock_pwl(ref_rises, c["vdd"], stop, invert=True), "ref"),
-        driver("pre", pre, "pre_en"),
         "xbias vdd vss vdd nbias pbias cgm_bias",
         "xiu vdd vss vdd nbias iu pump_bias",
         "xpfd vdd vss ref fb up upb dn dnb pfd",
         f"xcp vdd vss up upb dn dnb {' '.join(bits(code, 7))} iu vctrl vdd chargepump",
         "xlf vctrl vc1 vtune vss loop_filter",
-        f"xpre vdd vss pre_en {' '.join(bits(sel, 3))} vctrl vc1 preset",
+        f"xpre vdd vss vss {' '.join(bits(sel, 3))} vctrl vc1 preset",
         f"xwin vdd vss ref vc1 {' '.join(bits(wsel, 2))} lo_n hi window",
         f"xlo vss vdd lo_n lo_l {DRIVER}",
         f"xhi vss vdd hi hi_l {DRIVER}",
         "nvco vtune fb fout pherr vdd vss vco",
         vco_model(fit, tau, -0.45),
-        # vc1 alone: with the preset's bypass on, .ic on vctrl as well leaves no operating point at ff
-        f".ic v(vc1)={tap:.5f} v(pherr)=0" + settle_start(start),
+        # vc1 alone: vctrl and vtune follow it through the filter's resistors
+        f".ic v(vc1)={vc1:.5f} v(pherr)=0" + settle_start(start),
         ".options method=trap",
         control(osdi, f"tran 1p {stop:.4e} 0 {BLOCK_STEP:.1e}",
                 ["v(ref)", "v(fb)", "v(vtune)", "v(vc1)", "v(vctrl)"], "settle.txt"),
@@ -257,7 +254,9 @@ PFD_START = ("v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.rst)=0 v(xpfd.rstb)={vdd} v(xpfd.
 OP_OPTIONS = ".options rshunt=1e12 itl1=500"
 PFD_RESET = ".nodeset " + PFD_START
 BLOCKS = ("xbias", "xiu", "xpfd", "xcp", "xlf", "xpre", "xwin")
-BLOCK_NETS = ("nbias", "pbias", "iu", "up", "upb", "dn", "dnb", "vctrl", "vc1", "vtune", "lo_n", "hi")
+BLOCK_NETS = ("nbias", "pbias", "iu", "up", "upb", "dn", "dnb", "vctrl", "vc1", "vtune")
+# the window's outputs leave the top and keep their names
+WINDOW_NETS = ("lo_n", "hi")
 
 
 def settle_start(start):
@@ -300,7 +299,7 @@ def bias_point_deck(c, code, sel, wsel, v):
 
 def read_bias_point(path):
     """Node voltages of the operating point that belong to the blocks of the top, as .ic names
-    under xtop."""
+    under xtop; the window's outputs keep their own names."""
     values = {}
     for line in Path(path).read_text().splitlines():
         if "=" not in line:
@@ -311,9 +310,9 @@ def read_bias_point(path):
             name = name[2:-1]
         if "#" in name or "branch" in name:
             continue
-        if name.split(".")[0] in BLOCKS or name in BLOCK_NETS:
+        if name.split(".")[0] in BLOCKS or name in BLOCK_NETS + WINDOW_NETS:
             try:
-                values[f"xtop.{name}"] = float(value.split()[0])
+                values[name if name in WINDOW_NETS else f"xtop.{name}"] = float(value.split()[0])
             except ValueError:
                 continue
     if not any(n.startswith("xtop.xcp.") for n in values):
@@ -321,21 +320,19 @@ def read_bias_point(path):
     return values
 
 
-CHAIN = ("xtop.xring.", "xtop.xls.", "xtop.xbuf.", "xtop.xpsc.", "xtop.xcnt.")
-CHAIN_NETS = ("xtop.ph", "xtop.ck", "xtop.ck6", "xtop.mc", "xtop.pre", "clk_out", "fb")
+CHAIN = ("xtop.xreg.", "xtop.xring.", "xtop.xls.", "xtop.xbuf.", "xtop.xpsc.", "xtop.xcnt.")
+CHAIN_NETS = ("xtop.vreg", "xtop.ph", "xtop.ck", "xtop.ck6", "xtop.mc", "xtop.pre", "clk_out", "fb")
 SNAPSHOT_GRID = 0.25e-9
 
 
-def top_deck(c, band, code, sel, wsel, ref_rises, stop, name, ics, nodesets=None, start="uic",
+def top_deck(c, band, code, sel, wsel, ref_rises, stop, name, ics, start="uic",
              step=TOP_STEPS[0]):
     """The whole top on transistors, at the largest time step step. With start "uic" the run
     begins at the given .ic values and 0 V elsewhere; with start "op" the .ic nodes are held through
-    the operating point and every other node, the pump's and the biases' included, takes its
-    operating point."""
-    lines = []
-    for keyword, values in ((".ic", ics), (".nodeset", nodesets or {})):
-        items = [f"v({n})={x:.6g}" for n, x in sorted(values.items())]
-        lines += [f"{keyword} " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+    the operating point, so that it solves the devices' internal nodes and the nodes of the drivers
+    around the top, and are released when the run starts."""
+    items = [f"v({n})={x:.6g}" for n, x in sorted(ics.items())]
+    lines = [".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
     save = ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(xtop.vc1)", "v(xtop.vctrl)", "v(xtop.vtune)", "v(xtop.vreg)"]
     if start == "uic":
         # the waveform keeps every point; linearize gives every node on a coarse grid for the snapshot
@@ -393,7 +390,7 @@ def read_snapshot(path, at):
 
 
 def chain_state(state):
-    """The nodes of the oscillator chain and divider in a snapshot."""
+    """The nodes of the regulator, oscillator chain and divider in a snapshot."""
     return {n: x for n, x in state.items() if n.startswith(CHAIN) or n in CHAIN_NETS}
 
 

@@ -37,10 +37,11 @@ def test_reference_steps_after_the_cycles_in_lock(shift):
     assert np.delete(gaps, step - 1) == pytest.approx(np.full(len(gaps) - 1, loop.T))
 
 
-def test_step_is_late_at_tt_and_ff_and_early_at_ss_unless_flipped():
-    assert [loop.step_shift(n, {}) for n in ("tt", "ss", "ff")] == [loop.OFFSET, -loop.OFFSET, loop.OFFSET]
+def test_step_is_late_at_tt_and_ff_and_early_at_ss_and_ss_cold_unless_flipped():
+    corners = ("tt", "ss", "ff", "ss_cold")
+    assert [loop.step_shift(n, {}) for n in corners] == [loop.OFFSET, -loop.OFFSET, loop.OFFSET, -loop.OFFSET]
     flipped = {"LOOP_STEP_OPPOSITE": "1"}
-    assert [loop.step_shift(n, flipped) for n in ("tt", "ss", "ff")] == [-loop.OFFSET, loop.OFFSET, -loop.OFFSET]
+    assert [loop.step_shift(n, flipped) for n in corners] == [-loop.OFFSET, loop.OFFSET, -loop.OFFSET, loop.OFFSET]
     assert loop.step_shift("tt", {"LOOP_STEP_OPPOSITE": "0"}) == loop.OFFSET
     with pytest.raises(ValueError):
         loop.step_shift("tt", {"LOOP_STEP_OPPOSITE": "yes"})
@@ -148,19 +149,38 @@ def test_top_run_stops_on_another_error_or_at_the_last_step(monkeypatch, tmp_pat
     assert len(tried) == 2
 
 
+def test_top_run_is_not_repeated_when_its_operating_point_fails(monkeypatch, tmp_path):
+    c, tried = _fake_runs(monkeypatch, tmp_path, ["Error: Transient op failed, timestep too small\n"
+                                                   "doAnalyses: TRAN:  Timestep too small; initial timepoint", "ok"])
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.simulate_top(c, lambda s: f"step {s:.1e}", "top", 1e-8, (3e-12, 2e-12))
+    assert tried == ["step 3.0e-12"]
+
+
 def test_settling_deck_starts_as_asked():
     import loop_decks as ld
     rises = 1e-9 + 4e-9 * np.arange(3)
 
     def deck(start):
-        text = ld.settling_deck(CORNER, "vco.osdi", LAW, 1e-10, 56, 2, 1, rises, 1e-9, 12e-9, start)
+        text = ld.settling_deck(CORNER, "vco.osdi", LAW, 1e-10, 56, 2, 1, rises, 0.41133, 12e-9, start)
         return [line for line in text.splitlines() if line.startswith((".ic", ".nodeset", ".options"))]
 
-    assert deck("guess") == [".ic v(vc1)=0.40600 v(pherr)=0", ld.PFD_RESET, ".options method=trap"]
+    assert deck("guess") == [".ic v(vc1)=0.41133 v(pherr)=0", ld.PFD_RESET, ".options method=trap"]
     held = deck("held")
-    assert held[0].startswith(".ic v(vc1)=0.40600 v(pherr)=0 v(xpfd.qu)=0") and "v(xpfd.d3)=0" in held[0]
+    assert held[0].startswith(".ic v(vc1)=0.41133 v(pherr)=0 v(xpfd.qu)=0") and "v(xpfd.d3)=0" in held[0]
     assert held[1:] == [ld.OP_OPTIONS, ".options method=trap"]
-    assert deck("shunted") == [".ic v(vc1)=0.40600 v(pherr)=0", ld.PFD_RESET, ".options rshunt=1e10 itl1=500",
+    assert deck("shunted") == [".ic v(vc1)=0.41133 v(pherr)=0", ld.PFD_RESET, ".options rshunt=1e10 itl1=500",
                                ".options method=trap"]
     with pytest.raises(ValueError):
         deck("uic")
+
+
+def test_settling_deck_lands_vc1_with_the_preset_off():
+    import loop_decks as ld
+    rises = 1e-9 + 4e-9 * np.arange(3)
+    for vc1 in (0.3805, 0.4421):
+        text = ld.settling_deck(CORNER, "vco.osdi", LAW, 1e-10, 56, 2, 1, rises, vc1, 12e-9)
+        assert f".ic v(vc1)={vc1:.5f} v(pherr)=0" in text.splitlines()
+        preset = [line for line in text.splitlines() if line.startswith("xpre ")]
+        assert preset == ["xpre vdd vss vss vss vdd vss vctrl vc1 preset"]
+        assert "pre_en" not in text

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 import loop_decks as ld
@@ -61,3 +63,29 @@ def test_window_segment_holds_the_voltage():
     assert ld.window_segment(0.470, 0.7) == 3
     assert ld.window_segment(0.250, 0.7) == 0
     assert ld.window_segment(0.600, 0.7) == 3
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_bias_point_keeps_the_blocks_and_the_window_outputs():
+    state = ld.read_bias_point(CASES / "loop_bias_point.txt")
+    assert state == {"xtop.dn": pytest.approx(0.665, abs=1e-6), "hi": pytest.approx(0.540639),
+                     "lo_n": pytest.approx(0.307963), "xtop.xcp.pb": pytest.approx(0.3453),
+                     "xtop.xwin.xs2.m": pytest.approx(0.5762), "xtop.vc1": pytest.approx(0.381275),
+                     "xtop.vctrl": pytest.approx(0.381236)}
+
+
+def test_bias_point_without_the_pump_fails(tmp_path):
+    path = tmp_path / "op.txt"
+    text = (CASES / "loop_bias_point.txt").read_text()
+    path.write_text("\n".join(line for line in text.splitlines() if "xcp" not in line))
+    with pytest.raises(spicerun.SimulationError):
+        ld.read_bias_point(path)
+
+
+def test_chain_holds_the_regulator_ring_and_divider():
+    state = {"xtop.vreg": 0.38, "xtop.xreg.g": 0.41, "xtop.xring.n1": 0.2, "xtop.xcnt.q0": 0.0, "fb": 0.0,
+             "xtop.xcp.pb": 0.3, "xtop.vtune": 0.38, "hi": 0.5}
+    assert ld.chain_state(state) == {"xtop.vreg": 0.38, "xtop.xreg.g": 0.41, "xtop.xring.n1": 0.2,
+                                     "xtop.xcnt.q0": 0.0, "fb": 0.0}
