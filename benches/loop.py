@@ -171,8 +171,9 @@ def settling(c, osdi, fit, code, sel, wsel, vc1, stop):
     """Settling run: transistor PFD, pump, biases, filter, preset and window with the fitted
     oscillator, from vc1 at vc1."""
     rises = 0.45 * T + PHASE_ERROR + T * np.arange(int(stop / T) + 1)
+    state = bias_point(c, code, sel, wsel, {"vc1": vc1}, name="bias_settle")
     for start in ld.SETTLE_STARTS:
-        text = ld.settling_deck(c, osdi, fit["law"], fit["tau"], code, sel, wsel, rises, vc1, stop, start)
+        text = ld.settling_deck(c, osdi, fit["law"], fit["tau"], code, sel, wsel, rises, vc1, stop, start, state)
         try:
             d, cpu = simulate(c, text, "settle", stop, ["ref", "fb", "vtune", "vc1", "vctrl"], "settle.txt")
             break

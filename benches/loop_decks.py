@@ -213,17 +213,20 @@ def behavioural_loop_deck(c, osdi, fit, tau, blocks, code, start, ref_rises, sto
     return spicerun.deck("zaptile behavioural loop", body, c)
 
 
-# the settling run's starts, tried in turn: the pfd's reset chain as a guess (tt, ss), the pfd held
-# reset with 1 TOhm shunts (ff against the passives), the guess with 10 GOhm shunts (ff). 10 GOhm
-# draws at most 70 pA from a node; the nodes of these blocks are driven, or hold picofarads (vctrl,
-# vc1, vtune), which it moves by under 0.2 mV a reference cycle while the pump restores them
-SETTLE_STARTS = ("guess", "held", "shunted")
+# the settling run's starts, tried in turn: every node of the blocks held at their own operating
+# point with vc1 landed, then the pfd's reset chain as a guess, the pfd held reset with 1 TOhm
+# shunts, and the guess with 10 GOhm shunts. With the preset off, the guess and the held start
+# found no operating point at ss_cold. 10 GOhm draws at most 70 pA from a node; the nodes of these
+# blocks are driven, or hold picofarads (vctrl, vc1, vtune), which it moves by under 0.2 mV a
+# reference cycle while the pump restores them
+SETTLE_STARTS = ("bias", "guess", "held", "shunted")
 
 
-def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, vc1, stop, start="guess"):
+def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, vc1, stop, start="bias", state=None):
     """PFD, pump, biases, filter, preset and window on transistors around the fitted oscillator and
     divider, with vc1 landed at vc1 and the preset off. The run starts from the operating point, so
-    the biases and the pump's own loops are settled, as after power-up."""
+    the biases and the pump's own loops are settled, as after power-up; the start "bias" holds
+    every node of state (read_bias_point) through it."""
     body = "\n".join([
         supplies(ramp=False),
         driver("ref", clock_pwl(ref_rises, c["vdd"], stop, invert=True), "ref"),
@@ -239,7 +242,7 @@ def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, vc1, stop, star
         "nvco vtune fb fout pherr vdd vss vco",
         vco_model(fit, tau, -0.45),
         # vc1 alone: vctrl and vtune follow it through the filter's resistors
-        f".ic v(vc1)={vc1:.5f} v(pherr)=0" + settle_start(start),
+        f".ic v(vc1)={vc1:.5f} v(pherr)=0" + settle_start(start, state),
         ".options method=trap",
         control(osdi, f"tran 1p {stop:.4e} 0 {BLOCK_STEP:.1e}",
                 ["v(ref)", "v(fb)", "v(vtune)", "v(vc1)", "v(vctrl)"], "settle.txt"),
@@ -259,8 +262,14 @@ BLOCK_NETS = ("nbias", "pbias", "iu", "up", "upb", "dn", "dnb", "vctrl", "vc1", 
 WINDOW_NETS = ("lo_n", "hi")
 
 
-def settle_start(start):
+def settle_start(start, state=None):
     """The lines after vc1's .ic that start a settling run (SETTLE_STARTS)."""
+    if start == "bias":
+        if not state or not any(n.startswith("xtop.xcp.") for n in state):
+            raise ValueError("the bias start needs the blocks' operating point")
+        items = [f"v({n.removeprefix('xtop.')})={x:.6g}" for n, x in sorted(state.items()) if n != "xtop.vc1"]
+        lines = [".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+        return "\n" + "\n".join(lines + [OP_OPTIONS])
     if start == "guess":
         return f"\n{PFD_RESET}"
     if start == "held":

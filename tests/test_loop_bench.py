@@ -166,6 +166,8 @@ def test_settling_deck_starts_as_asked():
         return [line for line in text.splitlines() if line.startswith((".ic", ".nodeset", ".options"))]
 
     assert deck("guess") == [".ic v(vc1)=0.41133 v(pherr)=0", ld.PFD_RESET, ".options method=trap"]
+    with pytest.raises(ValueError):
+        deck("bias")
     held = deck("held")
     assert held[0].startswith(".ic v(vc1)=0.41133 v(pherr)=0 v(xpfd.qu)=0") and "v(xpfd.d3)=0" in held[0]
     assert held[1:] == [ld.OP_OPTIONS, ".options method=trap"]
@@ -175,11 +177,25 @@ def test_settling_deck_starts_as_asked():
         deck("uic")
 
 
+def test_settling_deck_holds_the_blocks_at_their_operating_point():
+    import loop_decks as ld
+    rises = 1e-9 + 4e-9 * np.arange(3)
+    state = {"xtop.vc1": 0.3813, "xtop.vctrl": 0.38124, "xtop.xcp.pb": 0.3453, "xtop.xpfd.qu": 0.0, "hi": 0.54}
+    text = ld.settling_deck(CORNER, "vco.osdi", LAW, 1e-10, 56, 2, 1, rises, 0.3805, 12e-9, "bias", state)
+    lines = [line for line in text.splitlines() if line.startswith((".ic", ".nodeset", ".options"))]
+    assert lines == [".ic v(vc1)=0.38050 v(pherr)=0",
+                     ".ic v(hi)=0.54 v(vctrl)=0.38124 v(xcp.pb)=0.3453 v(xpfd.qu)=0",
+                     ld.OP_OPTIONS, ".options method=trap"]
+    with pytest.raises(ValueError):
+        ld.settling_deck(CORNER, "vco.osdi", LAW, 1e-10, 56, 2, 1, rises, 0.3805, 12e-9, "bias",
+                         {"xtop.vc1": 0.3813, "hi": 0.54})
+
+
 def test_settling_deck_lands_vc1_with_the_preset_off():
     import loop_decks as ld
     rises = 1e-9 + 4e-9 * np.arange(3)
     for vc1 in (0.3805, 0.4421):
-        text = ld.settling_deck(CORNER, "vco.osdi", LAW, 1e-10, 56, 2, 1, rises, vc1, 12e-9)
+        text = ld.settling_deck(CORNER, "vco.osdi", LAW, 1e-10, 56, 2, 1, rises, vc1, 12e-9, "guess")
         assert f".ic v(vc1)={vc1:.5f} v(pherr)=0" in text.splitlines()
         preset = [line for line in text.splitlines() if line.startswith("xpre ")]
         assert preset == ["xpre vdd vss vss vss vdd vss vctrl vc1 preset"]
