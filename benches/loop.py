@@ -204,9 +204,17 @@ def settling(c, osdi, fit, code, sel, wsel, vc1, stop):
 
 def bias_point(c, code, sel, wsel, v, name="bias"):
     folder = c["dir"] / name
-    spicerun.run(ld.bias_point_deck(c, code, sel, wsel, v), name, folder)
+    for shunt in ld.BIAS_SHUNTS:
+        try:
+            spicerun.run(ld.bias_point_deck(c, code, sel, wsel, v, shunt), name, folder)
+            break
+        except spicerun.SimulationError as exc:
+            if shunt == ld.BIAS_SHUNTS[-1]:
+                raise
+            note(f"{name}: {exc}; no operating point with {shunt:.0e} Ohm shunts, the next is tried")
     state = ld.read_bias_point(folder / "op.txt")
-    note(f"bias point: {len(state)} nodes of the blocks around the oscillator")
+    note(f"{name}: {len(state)} nodes of the blocks around the oscillator at vc1 {v['vc1']:.4f} V, "
+         f"{shunt:.0e} Ohm shunts")
     return state
 
 

@@ -279,9 +279,16 @@ def settle_start(start, state=None):
     raise ValueError(f"settling start {start!r} is not one of {SETTLE_STARTS}")
 
 
-def bias_point_deck(c, code, sel, wsel, v):
+# shunts of the blocks' operating point, tried in turn. At ss_cold 1 TOhm finds none at some vc1
+# (0.3812 V, where 0.3813 V passed); the larger shunts move only the nodes that leakage alone
+# defines (the window comparators' stacks, the preset decoders'), and no run keeps them
+BIAS_SHUNTS = (1e12, 1e11, 1e10)
+
+
+def bias_point_deck(c, code, sel, wsel, v, shunt=BIAS_SHUNTS[0]):
     """Operating point of the blocks around the oscillator with vc1 held at v, reference and
-    feedback idle low, preset off: the state that the transistor loop starts from."""
+    feedback idle low, preset off, shunt ohms on every node: the state that the transistor loop
+    starts from."""
     body = "\n".join([
         supplies(ramp=False),
         driver("ref", "dc {vdd}", "ref"),
@@ -297,7 +304,7 @@ def bias_point_deck(c, code, sel, wsel, v):
         f"xhi vss vdd hi hi_l {DRIVER}",
         f"vhold vc1 vss {v['vc1']:.6f}",
         PFD_RESET,
-        OP_OPTIONS,
+        f".options rshunt={shunt:.0e} itl1=500",
         ".control",
         "op",
         "print all > op.txt",

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -200,3 +202,29 @@ def test_settling_deck_lands_vc1_with_the_preset_off():
         preset = [line for line in text.splitlines() if line.startswith("xpre ")]
         assert preset == ["xpre vdd vss vss vss vdd vss vctrl vc1 preset"]
         assert "pre_en" not in text
+
+
+def test_bias_point_takes_the_next_shunt_when_no_operating_point_is_found(monkeypatch, tmp_path):
+    import loop_decks as ld
+    case = (Path(__file__).resolve().parent / "cases" / "loop_bias_point.txt").read_text()
+    tried = []
+
+    def fake(text, name, folder):
+        shunt = next(line for line in text.splitlines() if line.startswith(".options rshunt"))
+        tried.append(shunt.split()[1])
+        if len(tried) < 3:
+            raise loop.spicerun.SimulationError("ngspice exit code 1")
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "op.txt").write_text(case)
+        return ""
+
+    monkeypatch.setattr(loop.spicerun, "run", fake)
+    c = {"dir": tmp_path, "vdd": 0.665, "header": "header.spice", "netlist": "cells.spice"}
+    state = loop.bias_point(c, 36, 2, 1, {"vc1": 0.3812})
+    assert tried == ["rshunt=1e+12", "rshunt=1e+11", "rshunt=1e+10"]
+    assert state["xtop.xcp.pb"] == pytest.approx(0.3453)
+    tried.clear()
+    monkeypatch.setattr(ld, "BIAS_SHUNTS", (1e12, 1e11))
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.bias_point(c, 36, 2, 1, {"vc1": 0.3812})
+    assert tried == ["rshunt=1e+12", "rshunt=1e+11"]
