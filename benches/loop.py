@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
@@ -229,6 +230,23 @@ def snapshot_time(fb, stop, lead, settled):
     raise measure.MeasureError(f"no fb edge in the pre-run from {(settled + lead) * 1e9:.2f} ns on to take a snapshot before")
 
 
+def log_slope(taps, freqs, v):
+    """d(ln f)/dv at v from a monotone cubic through the tuning points. The fitted law's own slope
+    was 24% steep at the lock point at ss_cold (a 5.2% worst residual), which put the whole top's
+    lock voltage 0.05 mV off and its edges walking 1.4 ps a cycle."""
+    taps = np.asarray(taps, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if taps.shape != freqs.shape or taps.ndim != 1 or len(taps) < 3:
+        raise fit_osc.FitError("need three or more tuning points of equal length")
+    if not (np.all(np.isfinite(taps)) and np.all(np.isfinite(freqs)) and np.all(freqs > 0)):
+        raise fit_osc.FitError("tuning points must be finite with positive frequencies")
+    if np.any(np.diff(taps) <= 0) or np.any(np.diff(freqs) <= 0):
+        raise fit_osc.FitError("frequency must rise with vtune")
+    if not taps[0] <= v <= taps[-1]:
+        raise fit_osc.FitError(f"{v:.4f} V lies outside the tuning points")
+    return float(PchipInterpolator(taps, np.log(freqs)).derivative()(v))
+
+
 def prerun(c, fit, sel, wsel, state, start):
     """Whole top with the pump off: the chain's frequency at the settled control voltage, and a
     snapshot of the running chain and divider about a nanosecond before an fb edge."""
@@ -245,9 +263,12 @@ def prerun(c, fit, sel, wsel, state, start):
     grid = np.linspace(*span, 2001)
     vt = float(np.mean(np.interp(grid, d["time"], d["vtune"])))
     law_error = f / fit_osc.tuning(law, vt) - 1
-    v_new = fit_osc.lock_voltage(law, target / (1 + law_error))
-    note(f"prerun: {f / 1e9:.4f} GHz at mean vtune {vt:.4f} V (vc1 {start['vc1']:.4f} V), "
-         f"{100 * law_error:+.3f}% against the fitted law; lock on transistors at vtune {v_new:.4f} V")
+    slope = log_slope([x * vdd for x in ld.TAPS], fit["freqs"], vt)
+    v_new = vt + np.log(target / f) / slope
+    note(f"prerun: {f / 1e9:.4f} GHz at mean vtune {vt:.5f} V (vc1 {start['vc1']:.4f} V), "
+         f"{100 * law_error:+.3f}% against the fitted law; d(ln f)/dv {slope:.3f}/V through the tuning points "
+         f"({fit_osc.gain(law, vt) / fit_osc.tuning(law, vt):.3f}/V by the law); lock on transistors at vtune "
+         f"{v_new:.5f} V")
 
     fb = measure.crossings(d["time"], d["fb"], vdd / 2)
     t_snap, fb_next = snapshot_time(fb, PRE_STOP, SNAPSHOT_LEAD, PRE_WINDOW)

@@ -228,3 +228,22 @@ def test_bias_point_takes_the_next_shunt_when_no_operating_point_is_found(monkey
     with pytest.raises(loop.spicerun.SimulationError):
         loop.bias_point(c, 36, 2, 1, {"vc1": 0.3812})
     assert tried == ["rshunt=1e+12", "rshunt=1e+11"]
+
+
+def test_log_slope_follows_the_tuning_points():
+    taps = np.array([0.28, 0.33, 0.39, 0.44, 0.49])
+    assert loop.log_slope(taps, 3e9 * np.exp(5.0 * taps), 0.381) == pytest.approx(5.0)
+    assert loop.log_slope(taps, 3e9 * np.exp(2.5 * taps), 0.40) == pytest.approx(2.5)
+    # at a knot the slope lies between its two segments', nearer the smaller
+    freqs = np.exp(np.interp(taps, [0.28, 0.39, 0.49], [0.0, 0.66, 1.11])) * 1e9
+    at_knot = loop.log_slope(taps, freqs, 0.39)
+    assert 4.5 < at_knot < 0.5 * (6.0 + 4.5)
+
+
+def test_log_slope_refuses_garbled_points():
+    taps = np.array([0.28, 0.33, 0.39, 0.44, 0.49])
+    freqs = 3e9 * np.exp(5.0 * taps)
+    for bad_taps, bad_freqs, v in ((taps, freqs[::-1], 0.38), (taps[:2], freqs[:2], 0.3),
+                                   (taps, np.where(taps > 0.4, np.nan, freqs), 0.38), (taps, freqs, 0.5)):
+        with pytest.raises(loop.fit_osc.FitError):
+            loop.log_slope(bad_taps, bad_freqs, v)
