@@ -280,8 +280,8 @@ def prerun(c, fit, sel, wsel, state, start):
     first = (fb_next - t_snap) * f / target
     note(f"prerun: snapshot of {len(chain)} chain and divider nodes at {t_snap * 1e9:.2f} ns; "
          f"next fb edge {first * 1e12:.0f} ps after the restart")
-    return {"v_new": v_new, "law_error": law_error, "chain": chain, "first": first, "cpu": cpu,
-            "ns": PRE_STOP * 1e9, "vt": vt, "step": step}
+    return {"v_new": v_new, "chain": chain, "first": first, "cpu": cpu, "ns": PRE_STOP * 1e9,
+            "vt": vt, "step": step, "law": {"f0": f, "v0": vt, "g": slope, "g2": 0.0}}
 
 
 def reference_edges(first, static_error, delay, shift):
@@ -315,7 +315,6 @@ def transistor_loop(c, fit, blocks, code, sel, wsel, start, static_error, delay,
     run from the operating point with the chain held at the snapshot through the cycles in lock
     and a phase step of the reference by shift."""
     vdd = c["vdd"]
-    law = fit["law"]
     state = bias_point(c, code, sel, wsel, start)
     pre = prerun(c, fit, sel, wsel, state, start)
 
@@ -354,7 +353,7 @@ def transistor_loop(c, fit, blocks, code, sel, wsel, start, static_error, delay,
     count_fb = loopmeas.count_error(osc, fb_lock, ld.RATIO, cycles=len(fb_lock) - 1)
     count = count if abs(count) >= abs(count_fb) else count_fb
     spur = loopmeas.spur_dbc(osc[(osc >= lock[0]) & (osc <= lock[-1])], ld.FREF)
-    kvco = fit_osc.gain(law, pre["vt"])
+    kvco = fit_osc.gain(pre["law"], pre["vt"])
     split, check, phasors = spur_split(c, fit, d, lock[0], lock[-1], kvco)
     note(f"top: walk of edges {SETTLE_CYCLES + 1} to {step - 1} in lock {walk * 1e12:.1f} ps from the static error "
          f"{static_error * 1e12:.1f} ps of the settling run; spur from the clk_out edges {spur:.1f} dBc")
@@ -378,7 +377,7 @@ def transistor_loop(c, fit, blocks, code, sel, wsel, start, static_error, delay,
             "cpu": cpu, "ns": stop * 1e9, "pre_cpu": pre["cpu"], "pre_ns": pre["ns"],
             "rises": rises, "ref": ref, "step": step, "shift": shift, "response": response, "response_times": times,
             "errors": errors, "initial": initial, "first_fb": float(fbe[0]), "stop": stop,
-            "law_error": pre["law_error"]}
+            "law": pre["law"]}
 
 
 def expected_slope(code, blocks, lag):
@@ -390,10 +389,11 @@ def expected_slope(code, blocks, lag):
 
 def model_step(c, osdi, fit, blocks, code, top):
     """The behavioural loop from the transistor run's start: the same filter state, code and
-    reference edges, the fitted law moved onto the pre-run's frequency, fb aligned with the
-    transistor run's first fb edge. The model's reference is an ideal source, so its edges are
-    placed where ref_clk crossed in the transistor run, not at the driver's source edges."""
-    law = dict(fit["law"], f0=fit["law"]["f0"] * (1 + top["law_error"]))
+    reference edges, fb aligned with the transistor run's first fb edge, and a law through the
+    pre-run's frequency with the tuning points' slope there, so that the model locks where the
+    transistor run was started and has its gain. The model's reference is an ideal source, so its
+    edges are placed where ref_clk crossed in the transistor run, not at the driver's source edges."""
+    law = top["law"]
     phi0 = -((top["first_fb"] * ld.FREF) % 1.0)
     lost = 0.0
     for step in MODEL_STEPS:
