@@ -150,10 +150,10 @@ be enough: doubling it to 168 moved the share by 1.1% at tt and 0.3% at ss, whil
 up to 12% low and moved by up to 14% with where the kicks landed. A band law 3% off still moves the
 ring's share by up to 5%.
 
-The loop bench's reference step is late at tt and ff and early at ss, so that one CI run compares
-the model with the transistors on both sides of the pump; `model_agreement` is the RMS difference
+The loop bench's reference step is late at tt and ff and early at ss and ss_cold, so that one CI
+run compares the model with the transistors on both sides of the pump; `model_agreement` is the RMS difference
 of the correction (each edge error less the step) over the five edges from the step, as a share
-of the transistors' correction. The other sign at each corner comes from `make -j3 loop-signs`
+of the transistors' correction. The other sign at each corner comes from `make -j4 loop-signs`
 (below). `lock_walk` is the largest departure of edges 4 to 7 of the whole-top run from the
 settling run's static error.
 
@@ -209,8 +209,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
   - `make window-thresholds`: the window's thresholds for every segment at tt (every centre within
     3 mV of its nominal, 3.0 to 4.5 mV of hysteresis); `make phase-noise`, the model bench at tt and
     its phase-noise plot.
-  - `make -j3 loop-signs`: the loop bench at every corner with the reference step of the sign that
-    CI does not run there (early at tt and ff, late at ss). Its run on commit 19b6314 (schematic
+  - `make -j4 loop-signs`: the loop bench at every corner with the reference step of the sign that
+    CI does not run there (early at tt and ff, late at ss and ss_cold). Its run on commit 19b6314 (schematic
     and fitted model, 20 minutes of wall time, 967, 1081 and 874 CPU s) scored `model_agreement` at
     10.6% (early), 4.60% (late) and 12.2% (early) at tt, ss and ff, with `correction_ok` 1 at each
     corner; with CI's run, every sign at every corner scores 12.2% or less.
@@ -238,16 +238,20 @@ models and the blocks' netlists that `signoff` hands it, runs them and prints it
 whole transistor loop costs about 14 to 16 CPU seconds per simulated nanosecond at its 3 ps step,
 so the `loop` bench takes the specification's two-run form: a settling run with the phase
 detector, pump, biases, filter, preset and window on transistors and the oscillator and divider
-as the Verilog-A model fitted at that corner, then one run of the whole top on transistors, started from its operating
-point with the oscillator chain and divider held at a snapshot of a 10.5 ns pre-run, for twelve
+as the Verilog-A model fitted at that corner, then one run of the whole top on transistors, started from
+a 10.5 ns pre-run's snapshot of the regulator, oscillator chain and divider, with the blocks at
+their own operating point and every node held through the run's operating point, for twelve
 reference cycles: three that take up the first edge's error, four in lock, and five edges from a
-100 ps reference step, late at tt and ff and early at ss, so that each CI run compares both sides
-of the pump. The model runs of the loop bench take Iu at the loop's code, the reset pulse (the
+100 ps reference step, late at tt and ff and early at ss and ss_cold, so that each CI run compares
+both sides of the pump. The whole top's lock voltage is moved from the pre-run's frequency by the
+slope of the tuning points, and the step comparison's model runs with that slope through the
+pre-run's frequency. The model runs of the loop bench take Iu at the loop's code, the reset pulse (the
 time both switches of the code's largest pump leg conduct, as the pfdcp bench reads it) and the
-filter from the blocks on transistors at the same corner. The settling run starts from vc1 on its
-tap with a guess of the PFD's reset state; where ngspice finds no operating point from it, it
-tries the PFD held reset with 1 TOhm shunts and then the guess with 10 GOhm shunts (ff, in the run
-below).
+filter from the blocks on transistors at the same corner. The settling run lands vc1 on the
+fitted lock voltage with the preset off and starts from the blocks' operating point; where
+ngspice finds no operating point from it, it tries a guess of the PFD's reset state, the PFD held
+reset with 1 TOhm shunts and then the guess with 10 GOhm shunts. The blocks' operating point
+takes 100 GOhm and then 10 GOhm shunts where 1 TOhm finds none (ss_cold), and no run keeps them.
 
 CPU seconds of each bench (the count that each bench prints), from the CI run named above:
 `.ci/run` in a fresh clone with an empty HOME, `signoff run -j 8` on this machine's 8 cores, 40

@@ -14,16 +14,18 @@ loop benches with their own fits on transistors at the crossing).
 | fast against passives | ff | 0.735 V | -40 C | 1.2 | 1.1 |
 
 Each crossing is the corner of the configuration with `--at` settings, so no copy of the
-configuration is made. `make -j8 -k crossings` runs all 28 runs, a target each, for example:
+configuration is made. The slow, cold crossing is now the sign-off corner ss_cold, which CI runs,
+so the Makefile keeps the other three: `make -j8 -k crossings` runs their 21 runs, a target each,
+for example:
 
 ```
-make crossing-loop-ss-cold
-signoff sim signoff/zaptile.toml loop --corner ss --at temp=-40 --out build/crossings/loop-ss-cold
+make crossing-loop-ff-passives
+signoff sim signoff/zaptile.toml loop --corner ff --at rspread=1.2 --at cspread=1.1 --out build/crossings/loop-ff-passives
 ```
 
-The run folders are `build/crossings/BENCH-CROSSING`, with CROSSING one of ss-cold, ff-hot-low,
-ss-passives and ff-passives. The oscillator also runs on a grid of both temperature and both
-supply ends at each process (below).
+The run folders are `build/crossings/BENCH-CROSSING`, with CROSSING one of ff-hot-low, ss-passives
+and ff-passives. The slow, cold rows below come from the runs made while it was a crossing. The
+oscillator also runs on a grid of both temperature and both supply ends at each process (below).
 
 ## Results
 
@@ -97,12 +99,43 @@ would show the transistor loop's own static error, but was not made. The case is
 
 ### Whole top at ss and -40 C
 
-The loop bench's settling run locks at ss and -40 C (settled error -2.99 ps, commit 52d8462), but
-the whole top on transistors finds no operating point there: with the chain held at its pre-run
-snapshot, ngspice reports singular matrices at the thermal nodes of the ring's devices and gmin
-and source stepping fail. Of the settings tried on that deck, only 10 GOhm shunts on every node
-found one, and those leak about 70 mV/ns from a 1 fF dynamic node of the prescaler, so they are
-not used. The bench stops with no rows there; the case is listed in `signoff/pending`.
+As a crossing, the loop bench's settling run locked at ss and -40 C (settled error -2.99 ps,
+commit 52d8462), but the whole top on transistors found no operating point there. With the ring,
+shifter, buffer and divider held at the pre-run's snapshot, ngspice reported singular matrices at
+the thermal nodes of the ring's devices, and gmin and source stepping failed. Only 10 GOhm shunts
+on every node found one, and those leak about 70 mV/ns from a 1 fF dynamic node of the prescaler,
+so they are not used.
+
+The bench now holds every node through the whole top's operating point, which then solves only
+the devices' internal nodes and the drivers around the top: the regulator, chain and divider at
+the pre-run's snapshot, and the blocks at their own operating point taken at the top's vc1. The
+run is released from there with the 1 TOhm shunts that the loop's other decks carry. At this
+corner the blocks' operating point needs 100 GOhm shunts, which move only the nodes that leakage
+alone defines (the window comparators' stacks, the preset's decoders) and which no run keeps.
+The settling run starts the same way, because it now lands vc1 at the fitted lock voltage with
+the preset off, where its earlier starts found no operating point. The whole top's lock voltage
+is moved from the pre-run's frequency by the slope of the tuning points, not the fitted law's
+(6.69 /V in ln f by the law, 5.48 /V through the points), because the law's 5.24% residual there
+left the whole top 0.033% fast and its edges walking 1.4 ps a cycle (lock_walk 11.3 ps and
+model_agreement 20.25% on commit 8bc2a82). Each cause is in `doc/failures.md` (Loop bench at
+ss_cold).
+
+At the corner ss_cold, on commit 92847db (`signoff sim` loop, schematic and fitted model, run
+alone on three cores, 758 CPU s), every loop row is met:
+
+| Row | Figure | Limit |
+|---|---|---|
+| lock_corners (settling run) | 11.73 ps | <= 40 ps |
+| lock_count | 0 | 0 |
+| lock_correction | 1 | >= 1 |
+| ref_spur | -69.2 dBc | <= -33 dBc |
+| lock_walk | 1.93 ps | <= 10 ps |
+| model_agreement (step early) | 11.73% | <= 20% |
+
+The whole top's edges sit at 12.3 to 12.7 ps over the four cycles in lock, against the settling
+run's static error of 10.8 ps. After the 100 ps early step the transistors' edges read 100.3,
+90.9, 76.6, 61.8 and 48.1 ps and the model's 97.8, 87.6, 72.9, 57.7 and 43.8 ps, and the vc1 slope
+change is 68% of the one expected from the fitted pump current.
 
 ## Oscillator grid
 

@@ -774,3 +774,45 @@ an entry says otherwise.
   anchors in one file (`...md#attempt-1-...`), and sign-off reads each entry as a file of its own.
   Fix: each attempt is a file of its own in `doc/attempts/pump_powerup_mismatch/`, beside its
   analysis.
+
+## Loop bench at ss_cold
+
+- **No operating point for the whole top at ss_cold** (loop bench on commit 37b2832). The run
+  held the ring, level shifter, buffer and divider at the pre-run's snapshot and left the
+  regulator and the blocks to the operating point, the blocks with nodesets from their own. The first Newton solve met a singular matrix
+  (named at the internal and thermal nodes of the ring's gate-load devices), and gmin and source
+  stepping failed. Each try cost about 146 CPU s, and the bench repeated it at 2 ps because the
+  failed operating point also reads "timestep too small". On that deck, run by hand, nodesets for
+  the regulator from the snapshot, vreg or the whole regulator held, KLU, and nodesets of every
+  node from an operating point found with 10 GOhm shunts all failed. With every node held at
+  the 10 GOhm solution the operating point was found. The cause is the blocks' nodes that only
+  leakage defines at -40 C on slow devices (below). Fix: every node is held through the top's
+  operating point, which then solves only the devices' internal nodes and the drivers around the
+  top. The regulator, chain and divider are held at the pre-run's snapshot, and the blocks at
+  their own operating point taken at the top's vc1. The run itself keeps the 1 TOhm shunts of the
+  loop's other decks. A failed operating point is no longer repeated at a smaller step.
+- **The blocks' operating point at ss_cold depends on vc1.** With 1 TOhm shunts it was found at
+  vc1 0.3813 V and not at 0.3812 V. The nodes that move with the shunt are those that leakage
+  alone defines: the window comparators' stack nodes (xwin.xs2.m at 0.576 V with 1 TOhm, 0.115 V
+  with 100 GOhm and 0.013 V with 10 GOhm) and the stacks of the preset's decoders. Fix: the bias
+  point tries 1 TOhm, then 100 GOhm, then 10 GOhm. No run keeps the larger shunts, and the window
+  resets those nodes at its first reference edge.
+- **The settling run found no operating point at ss_cold with the preset off.** The PFD's reset
+  as a nodeset and the PFD held reset with 1 TOhm shunts both failed. Fix: the settling run holds
+  every node of the blocks at their own operating point with vc1 landed, as the whole top does.
+- **The whole top's edges walked 1.4 ps a cycle at ss_cold** (commit 8bc2a82: lock_walk 11.3 ps,
+  model_agreement 20.25%). The band's fitted law has a worst residual of 5.24% there, and its
+  slope at the lock point, 6.71 /V in ln f, is 24% steeper than the 5.43 /V between the pre-run's
+  point and the whole top's own lock. The lock voltage moved from the pre-run's frequency by the
+  law's slope came out 0.05 mV high (0.033% in frequency), and the step comparison's model ran
+  with that slope, so its correction was faster than the transistors'. Fix: the lock voltage is
+  moved by the slope of a monotone cubic through the tuning points (5.48 /V at ss_cold, 3.49 /V
+  at tt against the law's 3.76 /V), and the step comparison's model is an exponential law through
+  the pre-run's frequency with that slope.
+- **The settling run's tail set the loop bench's CPU** (see Loop bench: the preset's nearest tap
+  lies a few millivolts from the lock voltage, about 30 ns a millivolt). Fix: the settling run
+  lands vc1 on the fitted lock voltage itself, with the preset off, and the preset's own settling
+  stays the preset bench's row. The model comes within 10 ps at 178 ns at tt and 210 ns at
+  ss_cold instead of 326 and 442 ns, so the settling run ends at 226 and 258 ns instead of 374
+  and 490 ns. The settled test is unchanged: twelve reference cycles after the model is within
+  10 ps, never before 150 ns, and the worst of the last ten edges within 40 ps.
