@@ -163,10 +163,11 @@ settling run's static error.
 
 ![phase noise by source at 6.0 GHz, tt (estimate)](doc/plots/phase_noise.png)
 
-The tuning curves come from `make tuning` (every band at seven control levels at tt, schematic);
-the lock transient, the step response (`doc/plots/step.png`, both from the loop bench at tt) and
-the phase noise (the model bench at tt, an estimate) come from the CI run on commit 19b6314, and
-no block that they show has changed since.
+The tuning curves come from `make tuning` (every band at seven control levels at tt, schematic),
+and the phase noise (the model bench at tt, an estimate) from the CI run on commit 19b6314. The
+lock transient and the step response (`doc/plots/step.png`) come from the loop bench at tt on
+commit 92847db (`signoff sim`, schematic and fitted model), where the settling run starts with
+vc1 landed at the fitted lock voltage.
 
 ## Use
 
