@@ -282,6 +282,10 @@ alone), and was then held stopped until CI ended.
 | pytest (461 tests, 38 s wall), the builds and the rest | not separated: the benches' own counts sum to 122 s more than `time` reports |
 | whole `.ci/run` by `time` | 9792 (163.2 minutes) |
 
+The loop bench has since taken 702 CPU s at tt and 758 at ss_cold (`signoff sim` on commit
+92847db, each run alone on three cores), because its settling run starts with vc1 at the fitted
+lock voltage (`doc/failures.md`, Loop bench at ss_cold); no CI run has been made with it.
+
 The flow bench's 2,801 CPU s are over its line of the budget (`flow_cpu` in `signoff/pending`),
 because the logic is 10,205 cells and not about 4,000 (`logic_cells`). The model bench at tt is 11 s
 over its line of 550.

@@ -816,3 +816,11 @@ an entry says otherwise.
   ss_cold instead of 326 and 442 ns, so the settling run ends at 226 and 258 ns instead of 374
   and 490 ns. The settled test is unchanged: twelve reference cycles after the model is within
   10 ps, never before 150 ns, and the worst of the last ten edges within 40 ps.
+  By the bench's own count (`signoff sim` loop, schematic and fitted model), the bench at tt took
+  1122 CPU s on commit 37b2832 (settling run 614, pre-run 69, whole top 352) beside a second loop
+  run, and 702 CPU s on commit 92847db run alone on three cores (settling run 291, pre-run 54,
+  whole top 294). At ss_cold it spent about 1200 CPU s on commit 37b2832 before it stopped without
+  a figure (settling run 762, two failed whole-top operating points 146 and 153), and 758 CPU s on
+  commit 92847db (settling run 312, pre-run 57, whole top 328). The pre-run was not shortened: it
+  must hold the divider's first fb edge after the cold start, which came at 5.9 ns at tt and
+  8.0 ns at ss_cold, and the next one at tt at 9.9 ns.
