@@ -41,8 +41,8 @@ SNAPSHOT_LEAD = 1.0e-9
 SETTLE_CYCLES = 3
 LOCK_CYCLES = 4
 RESPONSE_CYCLES = 5
-# the reference steps late at tt and ff and early at ss, so that every run compares both sides of
-# the pump between the corners; LOOP_STEP_OPPOSITE=1 gives the other sign
+# the reference steps late at tt and ff and early at ss and ss_cold, so that every run compares
+# both sides of the pump between the corners; LOOP_STEP_OPPOSITE=1 gives the other sign
 LATE_CORNERS = ("tt", "ff")
 TOP_NAMES = ["ref_clk", "fb", "clk_out", "vc1", "vctrl", "vtune", "vreg"]
 # ngspice can stall at a fixed step with no time point past some instant (ss at 2 ps, tt at 1 ps
@@ -312,8 +312,8 @@ def spur_split(c, fit, d, start, stop, kvco):
 
 def transistor_loop(c, fit, blocks, code, sel, wsel, start, static_error, delay, shift):
     """The whole top on transistors: a pre-run for the chain's frequency and a snapshot, then one
-    run from the operating point with the chain held at the snapshot through the cycles in lock
-    and a phase step of the reference by shift."""
+    run from the operating point with every node held, the chain at the snapshot, through the
+    cycles in lock and a phase step of the reference by shift."""
     vdd = c["vdd"]
     state = bias_point(c, code, sel, wsel, start)
     pre = prerun(c, fit, sel, wsel, state, start)
