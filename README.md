@@ -282,9 +282,20 @@ alone), and was then held stopped until CI ended.
 | pytest (461 tests, 38 s wall), the builds and the rest | not separated: the benches' own counts sum to 122 s more than `time` reports |
 | whole `.ci/run` by `time` | 9792 (163.2 minutes) |
 
-The loop bench has since taken 702 CPU s at tt and 758 at ss_cold (`signoff sim` on commit
-92847db, each run alone on three cores), because its settling run starts with vc1 at the fitted
-lock voltage (`doc/failures.md`, Loop bench at ss_cold); no CI run has been made with it.
+The loop bench has since changed its starts (`doc/failures.md`, Loop bench at ss_cold). Its runs
+on commit 92847db (`signoff sim`, schematic and fitted model; tt and ss_cold each alone on three
+cores, ss and ff side by side on one core each) met every loop row at the four corners; no CI run
+has been made with it.
+
+| row | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| lock_typical, lock_corners (ps) | 10.21 | 10.79 | 8.08 | 11.73 |
+| lock_count | 0 | 0 | 0 | 0 |
+| lock_correction | 1 | 1 | 1 | 1 |
+| ref_spur (dBc) | -64.95 | -66.89 | -65.05 | -69.19 |
+| model_agreement (%) | 4.26 (late) | 8.55 (early) | 4.24 (late) | 11.73 (early) |
+| lock_walk (ps) | 1.22 | 1.12 | 0.60 | 1.93 |
+| CPU s (settling run, whole top) | 702 (291, 294) | 699 (297, 286) | 673 (235, 298) | 758 (312, 328) |
 
 The flow bench's 2,801 CPU s are over its line of the budget (`flow_cpu` in `signoff/pending`),
 because the logic is 10,205 cells and not about 4,000 (`logic_cells`). The model bench at tt is 11 s
