@@ -779,14 +779,14 @@ an entry says otherwise.
 
 - **No operating point for the whole top at ss_cold** (loop bench on commit 37b2832). The run
   held the ring, level shifter, buffer and divider at the pre-run's snapshot and left the
-  regulator and the blocks to the operating point, the blocks with nodesets from their own. The first Newton solve met a singular matrix
-  (named at the internal and thermal nodes of the ring's gate-load devices), and gmin and source
-  stepping failed. Each try cost about 146 CPU s, and the bench repeated it at 2 ps because the
+  regulator and the blocks to the operating point, the blocks with nodesets from their own. The
+  first Newton solve met a singular matrix (named at the internal and thermal nodes of the ring's
+  gate-load devices), and gmin and source stepping failed. Each try cost about 146 CPU s, and the bench repeated it at 2 ps because the
   failed operating point also reads "timestep too small". On that deck, run by hand, nodesets for
   the regulator from the snapshot, vreg or the whole regulator held, KLU, and nodesets of every
   node from an operating point found with 10 GOhm shunts all failed. With every node held at
-  the 10 GOhm solution the operating point was found. The cause is the blocks' nodes that only
-  leakage defines at -40 C on slow devices (below). Fix: every node is held through the top's
+  the 10 GOhm solution the operating point was found. The cause was not isolated further; the
+  nodes that the shunts move are those that only leakage defines at -40 C on slow devices (below). Fix: every node is held through the top's
   operating point, which then solves only the devices' internal nodes and the drivers around the
   top. The regulator, chain and divider are held at the pre-run's snapshot, and the blocks at
   their own operating point taken at the top's vc1. The run itself keeps the 1 TOhm shunts of the
@@ -795,8 +795,8 @@ an entry says otherwise.
   vc1 0.3813 V and not at 0.3812 V. The nodes that move with the shunt are those that leakage
   alone defines: the window comparators' stack nodes (xwin.xs2.m at 0.576 V with 1 TOhm, 0.115 V
   with 100 GOhm and 0.013 V with 10 GOhm) and the stacks of the preset's decoders. Fix: the bias
-  point tries 1 TOhm, then 100 GOhm, then 10 GOhm. No run keeps the larger shunts, and the window
-  resets those nodes at its first reference edge.
+  point tries 1 TOhm, then 100 GOhm, then 10 GOhm. No run keeps the larger shunts: they set only
+  the start of those nodes.
 - **The settling run found no operating point at ss_cold with the preset off.** The PFD's reset
   as a nodeset and the PFD held reset with 1 TOhm shunts both failed. Fix: the settling run holds
   every node of the blocks at their own operating point with vc1 landed, as the whole top does.
@@ -815,8 +815,8 @@ an entry says otherwise.
   stays the preset bench's row. The model comes within 10 ps at 178 ns at tt and 210 ns at
   ss_cold instead of 326 and 442 ns, so the settling run ends at 226 and 258 ns instead of 374
   and 490 ns. The settled test is unchanged: twelve reference cycles after the model is within
-  10 ps, never before 150 ns, and the worst of the last ten edges within 40 ps.
-  By the bench's own count (`signoff sim` loop, schematic and fitted model), the bench at tt took
+  10 ps, never before 150 ns, and the worst of the last ten edges within 40 ps. By the bench's
+  own count (`signoff sim` loop, schematic and fitted model), the bench at tt took
   1122 CPU s on commit 37b2832 (settling run 614, pre-run 69, whole top 352) beside a second loop
   run, and 702 CPU s on commit 92847db run alone on three cores (settling run 291, pre-run 54,
   whole top 294). At ss_cold it spent about 1200 CPU s on commit 37b2832 before it stopped without
