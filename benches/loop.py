@@ -7,6 +7,7 @@ import time
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
@@ -40,8 +41,8 @@ SNAPSHOT_LEAD = 1.0e-9
 SETTLE_CYCLES = 3
 LOCK_CYCLES = 4
 RESPONSE_CYCLES = 5
-# the reference steps late at tt and ff and early at ss, so that every run compares both sides of
-# the pump between the corners; LOOP_STEP_OPPOSITE=1 gives the other sign
+# the reference steps late at tt and ff and early at ss and ss_cold, so that every run compares
+# both sides of the pump between the corners; LOOP_STEP_OPPOSITE=1 gives the other sign
 LATE_CORNERS = ("tt", "ff")
 TOP_NAMES = ["ref_clk", "fb", "clk_out", "vc1", "vctrl", "vtune", "vreg"]
 # ngspice can stall at a fixed step with no time point past some instant (ss at 2 ps, tt at 1 ps
@@ -67,7 +68,8 @@ def simulate(c, text, name, stop, names, wrfile):
 
 def simulate_top(c, deck, name, stop, steps):
     """A whole-top run, deck(step) at the first of steps that does not stop with timestep too
-    small; returns the waveforms, the cpu of every try and the step it ran at."""
+    small; returns the waveforms, the cpu of every try and the step it ran at. A run whose
+    operating point failed is not repeated, because the step does not enter it."""
     lost = 0.0
     for step in steps:
         try:
@@ -76,7 +78,8 @@ def simulate_top(c, deck, name, stop, steps):
         except spicerun.SimulationError:
             log = c["dir"] / name / f"{name}.log"
             text = log.read_text() if log.is_file() else ""
-            if step == steps[-1] or "timestep too small" not in text.lower():
+            failed = text.lower()
+            if step == steps[-1] or "timestep too small" not in failed or "transient op failed" in failed:
                 raise
             spent = ld.cpu_seconds(text)
             lost += 0.0 if np.isnan(spent) else spent
@@ -165,12 +168,13 @@ def behavioural(c, osdi, fit, blocks, code, start, stop):
     return settled, cpu
 
 
-def settling(c, osdi, fit, code, sel, wsel, stop):
-    """Settling run: transistor PFD, pump, biases, filter, preset and window with the fitted oscillator."""
-    release = 1.0e-9
+def settling(c, osdi, fit, code, sel, wsel, vc1, stop):
+    """Settling run: transistor PFD, pump, biases, filter, preset and window with the fitted
+    oscillator, from vc1 at vc1."""
     rises = 0.45 * T + PHASE_ERROR + T * np.arange(int(stop / T) + 1)
+    state = bias_point(c, code, sel, wsel, {"vc1": vc1}, name="bias_settle")
     for start in ld.SETTLE_STARTS:
-        text = ld.settling_deck(c, osdi, fit["law"], fit["tau"], code, sel, wsel, rises, release, stop, start)
+        text = ld.settling_deck(c, osdi, fit["law"], fit["tau"], code, sel, wsel, rises, vc1, stop, start, state)
         try:
             d, cpu = simulate(c, text, "settle", stop, ["ref", "fb", "vtune", "vc1", "vctrl"], "settle.txt")
             break
@@ -187,7 +191,7 @@ def settling(c, osdi, fit, code, sel, wsel, stop):
     with open(c["dir"] / "lock.csv", "w") as f:
         f.write(f"# loop bench, settling run at {c['name']}: pfd, pump, biases, filter, preset and window "
                 f"as schematic (transistors), oscillator and divider as model fitted at {c['name']}\n")
-        f.write(f"# preset tap {sel}, reference {PHASE_ERROR * 1e12:.0f} ps behind the first feedback edge\n")
+        f.write(f"# vc1 landed at {vc1:.4f} V, reference {PHASE_ERROR * 1e12:.0f} ps behind the first feedback edge\n")
         f.write("time_ns,vtune_v,phase_error_ps\n")
         for t, e in zip(kept, errors):
             f.write(f"{t * 1e9:.4f},{np.interp(t, d['time'], d['vtune']):.6f},{e * 1e12:.3f}\n")
@@ -199,11 +203,19 @@ def settling(c, osdi, fit, code, sel, wsel, stop):
     return error, static, final, settle, delay, cpu
 
 
-def bias_point(c, code, sel, wsel, v):
-    folder = c["dir"] / "bias"
-    spicerun.run(ld.bias_point_deck(c, code, sel, wsel, v), "bias", folder)
+def bias_point(c, code, sel, wsel, v, name="bias"):
+    folder = c["dir"] / name
+    for shunt in ld.BIAS_SHUNTS:
+        try:
+            spicerun.run(ld.bias_point_deck(c, code, sel, wsel, v, shunt), name, folder)
+            break
+        except spicerun.SimulationError as exc:
+            if shunt == ld.BIAS_SHUNTS[-1]:
+                raise
+            note(f"{name}: {exc}; no operating point with {shunt:.0e} Ohm shunts, the next is tried")
     state = ld.read_bias_point(folder / "op.txt")
-    note(f"bias point: {len(state)} nodes of the blocks around the oscillator")
+    note(f"{name}: {len(state)} nodes of the blocks around the oscillator at vc1 {v['vc1']:.4f} V, "
+         f"{shunt:.0e} Ohm shunts")
     return state
 
 
@@ -216,6 +228,23 @@ def snapshot_time(fb, stop, lead, settled):
         if settled <= t < stop and (k == 0 or fb[k - 1] < t):
             return float(t), float(fb[k])
     raise measure.MeasureError(f"no fb edge in the pre-run from {(settled + lead) * 1e9:.2f} ns on to take a snapshot before")
+
+
+def log_slope(taps, freqs, v):
+    """d(ln f)/dv at v from a monotone cubic through the tuning points. The fitted law's own slope
+    was 24% steep at the lock point at ss_cold (a 5.2% worst residual), which put the whole top's
+    lock voltage 0.05 mV off and its edges walking 1.4 ps a cycle."""
+    taps = np.asarray(taps, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if taps.shape != freqs.shape or taps.ndim != 1 or len(taps) < 3:
+        raise fit_osc.FitError("need three or more tuning points of equal length")
+    if not (np.all(np.isfinite(taps)) and np.all(np.isfinite(freqs)) and np.all(freqs > 0)):
+        raise fit_osc.FitError("tuning points must be finite with positive frequencies")
+    if np.any(np.diff(taps) <= 0) or np.any(np.diff(freqs) <= 0):
+        raise fit_osc.FitError("frequency must rise with vtune")
+    if not taps[0] <= v <= taps[-1]:
+        raise fit_osc.FitError(f"{v:.4f} V lies outside the tuning points")
+    return float(PchipInterpolator(taps, np.log(freqs)).derivative()(v))
 
 
 def prerun(c, fit, sel, wsel, state, start):
@@ -234,9 +263,12 @@ def prerun(c, fit, sel, wsel, state, start):
     grid = np.linspace(*span, 2001)
     vt = float(np.mean(np.interp(grid, d["time"], d["vtune"])))
     law_error = f / fit_osc.tuning(law, vt) - 1
-    v_new = fit_osc.lock_voltage(law, target / (1 + law_error))
-    note(f"prerun: {f / 1e9:.4f} GHz at mean vtune {vt:.4f} V (vc1 {start['vc1']:.4f} V), "
-         f"{100 * law_error:+.3f}% against the fitted law; lock on transistors at vtune {v_new:.4f} V")
+    slope = log_slope([x * vdd for x in ld.TAPS], fit["freqs"], vt)
+    v_new = vt + np.log(target / f) / slope
+    note(f"prerun: {f / 1e9:.4f} GHz at mean vtune {vt:.5f} V (vc1 {start['vc1']:.4f} V), "
+         f"{100 * law_error:+.3f}% against the fitted law; d(ln f)/dv {slope:.3f}/V through the tuning points "
+         f"({fit_osc.gain(law, vt) / fit_osc.tuning(law, vt):.3f}/V by the law); lock on transistors at vtune "
+         f"{v_new:.5f} V")
 
     fb = measure.crossings(d["time"], d["fb"], vdd / 2)
     t_snap, fb_next = snapshot_time(fb, PRE_STOP, SNAPSHOT_LEAD, PRE_WINDOW)
@@ -248,8 +280,8 @@ def prerun(c, fit, sel, wsel, state, start):
     first = (fb_next - t_snap) * f / target
     note(f"prerun: snapshot of {len(chain)} chain and divider nodes at {t_snap * 1e9:.2f} ns; "
          f"next fb edge {first * 1e12:.0f} ps after the restart")
-    return {"v_new": v_new, "law_error": law_error, "chain": chain, "first": first, "cpu": cpu,
-            "ns": PRE_STOP * 1e9, "vt": vt, "step": step}
+    return {"v_new": v_new, "chain": chain, "first": first, "cpu": cpu, "ns": PRE_STOP * 1e9,
+            "vt": vt, "step": step, "law": {"f0": f, "v0": vt, "g": slope, "g2": 0.0}}
 
 
 def reference_edges(first, static_error, delay, shift):
@@ -280,24 +312,26 @@ def spur_split(c, fit, d, start, stop, kvco):
 
 def transistor_loop(c, fit, blocks, code, sel, wsel, start, static_error, delay, shift):
     """The whole top on transistors: a pre-run for the chain's frequency and a snapshot, then one
-    run from the operating point with the chain held at the snapshot through the cycles in lock
-    and a phase step of the reference by shift."""
+    run from the operating point with every node held, the chain at the snapshot, through the
+    cycles in lock and a phase step of the reference by shift."""
     vdd = c["vdd"]
-    law = fit["law"]
     state = bias_point(c, code, sel, wsel, start)
     pre = prerun(c, fit, sel, wsel, state, start)
 
-    # vc1 keeps the offset from vtune that it had at the end of the settling run
+    # vc1 keeps the offset from vtune that it had at the end of the settling run. Every node is
+    # held through the top's operating point: the regulator, chain and divider at the snapshot,
+    # the blocks at their own operating point with vc1 there. At ss and -40 C an operating point
+    # with only the chain held finds no solution, with or without nodesets.
     vc1 = pre["v_new"] + start["vc1"] - start["vtune"]
-    ics = dict(pre["chain"])
+    ics = bias_point(c, code, sel, wsel, dict(start, vc1=vc1), name="bias_top")
+    ics.update(pre["chain"])
     ics["xtop.vc1"] = vc1
-    nodesets = {n: x for n, x in state.items() if n not in ("xtop.vc1", "xtop.vctrl", "xtop.vtune")}
     rises, step = reference_edges(pre["first"], static_error, delay, shift)
     stop = rises[-1] + 0.3e-9
     # the top runs at the pre-run's step, whose ring frequency set the lock voltage
     steps = [s for s in ld.TOP_STEPS if s <= pre["step"]]
     d, cpu, step_top = simulate_top(c, lambda s: ld.top_deck(c, fit["band"], code, sel, wsel, rises, stop, "top",
-                                                              ics, nodesets, start="op", step=s),
+                                                              ics, start="op", step=s),
                                     "top", stop, steps)
     note(f"top: pre-run at {pre['step'] * 1e12:.0f} ps, transistor loop at {step_top * 1e12:.0f} ps")
 
@@ -319,7 +353,7 @@ def transistor_loop(c, fit, blocks, code, sel, wsel, start, static_error, delay,
     count_fb = loopmeas.count_error(osc, fb_lock, ld.RATIO, cycles=len(fb_lock) - 1)
     count = count if abs(count) >= abs(count_fb) else count_fb
     spur = loopmeas.spur_dbc(osc[(osc >= lock[0]) & (osc <= lock[-1])], ld.FREF)
-    kvco = fit_osc.gain(law, pre["vt"])
+    kvco = fit_osc.gain(pre["law"], pre["vt"])
     split, check, phasors = spur_split(c, fit, d, lock[0], lock[-1], kvco)
     note(f"top: walk of edges {SETTLE_CYCLES + 1} to {step - 1} in lock {walk * 1e12:.1f} ps from the static error "
          f"{static_error * 1e12:.1f} ps of the settling run; spur from the clk_out edges {spur:.1f} dBc")
@@ -343,7 +377,7 @@ def transistor_loop(c, fit, blocks, code, sel, wsel, start, static_error, delay,
             "cpu": cpu, "ns": stop * 1e9, "pre_cpu": pre["cpu"], "pre_ns": pre["ns"],
             "rises": rises, "ref": ref, "step": step, "shift": shift, "response": response, "response_times": times,
             "errors": errors, "initial": initial, "first_fb": float(fbe[0]), "stop": stop,
-            "law_error": pre["law_error"]}
+            "law": pre["law"]}
 
 
 def expected_slope(code, blocks, lag):
@@ -355,10 +389,11 @@ def expected_slope(code, blocks, lag):
 
 def model_step(c, osdi, fit, blocks, code, top):
     """The behavioural loop from the transistor run's start: the same filter state, code and
-    reference edges, the fitted law moved onto the pre-run's frequency, fb aligned with the
-    transistor run's first fb edge. The model's reference is an ideal source, so its edges are
-    placed where ref_clk crossed in the transistor run, not at the driver's source edges."""
-    law = dict(fit["law"], f0=fit["law"]["f0"] * (1 + top["law_error"]))
+    reference edges, fb aligned with the transistor run's first fb edge, and a law through the
+    pre-run's frequency with the tuning points' slope there, so that the model locks where the
+    transistor run was started and has its gain. The model's reference is an ideal source, so its
+    edges are placed where ref_clk crossed in the transistor run, not at the driver's source edges."""
+    law = top["law"]
     phi0 = -((top["first_fb"] * ld.FREF) % 1.0)
     lost = 0.0
     for step in MODEL_STEPS:
@@ -417,11 +452,14 @@ def main():
     blocks, cpu_blocks = fit_blocks(c, code, v_lock, wsel)
     shift = step_shift(c["name"])
 
-    settle_model, cpu_model = behavioural(c, osdi, fit, blocks, code, taps[sel], 1.5e-6)
+    # vc1 lands at the lock voltage that the fit predicts, so that the settling run's tail is the
+    # phase error's and not the preset tap's few millivolts (about 30 ns a millivolt at tt)
+    settle_model, cpu_model = behavioural(c, osdi, fit, blocks, code, v_lock, 1.5e-6)
     stop = min(max(settle_model, MIN_SETTLE) + 12 * T, 1.5e-6)
-    note(f"model: settled within 10 ps at {settle_model * 1e9:.0f} ns; settling run to {stop * 1e9:.0f} ns")
+    note(f"model: settled within 10 ps at {settle_model * 1e9:.0f} ns from vc1 at {v_lock:.4f} V; "
+         f"settling run to {stop * 1e9:.0f} ns")
 
-    error, static, final, settle_b, delay, cpu_b = settling(c, osdi, fit, code, sel, wsel, stop)
+    error, static, final, settle_b, delay, cpu_b = settling(c, osdi, fit, code, sel, wsel, v_lock, stop)
     note(f"settling run: within 40 ps from {settle_b * 1e9:.0f} ns; static error {static * 1e12:.1f} ps; "
          f"reference driver delay {delay * 1e12:.1f} ps; "
          f"final vc1 {final['vc1']:.4f} vctrl {final['vctrl']:.4f} vtune {final['vtune']:.4f} V")

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -37,10 +39,11 @@ def test_reference_steps_after_the_cycles_in_lock(shift):
     assert np.delete(gaps, step - 1) == pytest.approx(np.full(len(gaps) - 1, loop.T))
 
 
-def test_step_is_late_at_tt_and_ff_and_early_at_ss_unless_flipped():
-    assert [loop.step_shift(n, {}) for n in ("tt", "ss", "ff")] == [loop.OFFSET, -loop.OFFSET, loop.OFFSET]
+def test_step_is_late_at_tt_and_ff_and_early_at_ss_and_ss_cold_unless_flipped():
+    corners = ("tt", "ss", "ff", "ss_cold")
+    assert [loop.step_shift(n, {}) for n in corners] == [loop.OFFSET, -loop.OFFSET, loop.OFFSET, -loop.OFFSET]
     flipped = {"LOOP_STEP_OPPOSITE": "1"}
-    assert [loop.step_shift(n, flipped) for n in ("tt", "ss", "ff")] == [-loop.OFFSET, loop.OFFSET, -loop.OFFSET]
+    assert [loop.step_shift(n, flipped) for n in corners] == [-loop.OFFSET, loop.OFFSET, -loop.OFFSET, loop.OFFSET]
     assert loop.step_shift("tt", {"LOOP_STEP_OPPOSITE": "0"}) == loop.OFFSET
     with pytest.raises(ValueError):
         loop.step_shift("tt", {"LOOP_STEP_OPPOSITE": "yes"})
@@ -148,19 +151,99 @@ def test_top_run_stops_on_another_error_or_at_the_last_step(monkeypatch, tmp_pat
     assert len(tried) == 2
 
 
+def test_top_run_is_not_repeated_when_its_operating_point_fails(monkeypatch, tmp_path):
+    c, tried = _fake_runs(monkeypatch, tmp_path, ["Error: Transient op failed, timestep too small\n"
+                                                   "doAnalyses: TRAN:  Timestep too small; initial timepoint", "ok"])
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.simulate_top(c, lambda s: f"step {s:.1e}", "top", 1e-8, (3e-12, 2e-12))
+    assert tried == ["step 3.0e-12"]
+
+
 def test_settling_deck_starts_as_asked():
     import loop_decks as ld
     rises = 1e-9 + 4e-9 * np.arange(3)
 
     def deck(start):
-        text = ld.settling_deck(CORNER, "vco.osdi", LAW, 1e-10, 56, 2, 1, rises, 1e-9, 12e-9, start)
+        text = ld.settling_deck(CORNER, "vco.osdi", LAW, 1e-10, 56, 2, 1, rises, 0.41133, 12e-9, start)
         return [line for line in text.splitlines() if line.startswith((".ic", ".nodeset", ".options"))]
 
-    assert deck("guess") == [".ic v(vc1)=0.40600 v(pherr)=0", ld.PFD_RESET, ".options method=trap"]
+    assert deck("guess") == [".ic v(vc1)=0.41133 v(pherr)=0", ld.PFD_RESET, ".options method=trap"]
+    with pytest.raises(ValueError):
+        deck("bias")
     held = deck("held")
-    assert held[0].startswith(".ic v(vc1)=0.40600 v(pherr)=0 v(xpfd.qu)=0") and "v(xpfd.d3)=0" in held[0]
+    assert held[0].startswith(".ic v(vc1)=0.41133 v(pherr)=0 v(xpfd.qu)=0") and "v(xpfd.d3)=0" in held[0]
     assert held[1:] == [ld.OP_OPTIONS, ".options method=trap"]
-    assert deck("shunted") == [".ic v(vc1)=0.40600 v(pherr)=0", ld.PFD_RESET, ".options rshunt=1e10 itl1=500",
+    assert deck("shunted") == [".ic v(vc1)=0.41133 v(pherr)=0", ld.PFD_RESET, ".options rshunt=1e10 itl1=500",
                                ".options method=trap"]
     with pytest.raises(ValueError):
         deck("uic")
+
+
+def test_settling_deck_holds_the_blocks_at_their_operating_point():
+    import loop_decks as ld
+    rises = 1e-9 + 4e-9 * np.arange(3)
+    state = {"xtop.vc1": 0.3813, "xtop.vctrl": 0.38124, "xtop.xcp.pb": 0.3453, "xtop.xpfd.qu": 0.0, "hi": 0.54}
+    text = ld.settling_deck(CORNER, "vco.osdi", LAW, 1e-10, 56, 2, 1, rises, 0.3805, 12e-9, "bias", state)
+    lines = [line for line in text.splitlines() if line.startswith((".ic", ".nodeset", ".options"))]
+    assert lines == [".ic v(vc1)=0.38050 v(pherr)=0",
+                     ".ic v(hi)=0.54 v(vctrl)=0.38124 v(xcp.pb)=0.3453 v(xpfd.qu)=0",
+                     ld.OP_OPTIONS, ".options method=trap"]
+    with pytest.raises(ValueError):
+        ld.settling_deck(CORNER, "vco.osdi", LAW, 1e-10, 56, 2, 1, rises, 0.3805, 12e-9, "bias",
+                         {"xtop.vc1": 0.3813, "hi": 0.54})
+
+
+def test_settling_deck_lands_vc1_with_the_preset_off():
+    import loop_decks as ld
+    rises = 1e-9 + 4e-9 * np.arange(3)
+    for vc1 in (0.3805, 0.4421):
+        text = ld.settling_deck(CORNER, "vco.osdi", LAW, 1e-10, 56, 2, 1, rises, vc1, 12e-9, "guess")
+        assert f".ic v(vc1)={vc1:.5f} v(pherr)=0" in text.splitlines()
+        preset = [line for line in text.splitlines() if line.startswith("xpre ")]
+        assert preset == ["xpre vdd vss vss vss vdd vss vctrl vc1 preset"]
+        assert "pre_en" not in text
+
+
+def test_bias_point_takes_the_next_shunt_when_no_operating_point_is_found(monkeypatch, tmp_path):
+    import loop_decks as ld
+    case = (Path(__file__).resolve().parent / "cases" / "loop_bias_point.txt").read_text()
+    tried = []
+
+    def fake(text, name, folder):
+        shunt = next(line for line in text.splitlines() if line.startswith(".options rshunt"))
+        tried.append(shunt.split()[1])
+        if len(tried) < 3:
+            raise loop.spicerun.SimulationError("ngspice exit code 1")
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "op.txt").write_text(case)
+        return ""
+
+    monkeypatch.setattr(loop.spicerun, "run", fake)
+    c = {"dir": tmp_path, "vdd": 0.665, "header": "header.spice", "netlist": "cells.spice"}
+    state = loop.bias_point(c, 36, 2, 1, {"vc1": 0.3812})
+    assert tried == ["rshunt=1e+12", "rshunt=1e+11", "rshunt=1e+10"]
+    assert state["xtop.xcp.pb"] == pytest.approx(0.3453)
+    tried.clear()
+    monkeypatch.setattr(ld, "BIAS_SHUNTS", (1e12, 1e11))
+    with pytest.raises(loop.spicerun.SimulationError):
+        loop.bias_point(c, 36, 2, 1, {"vc1": 0.3812})
+    assert tried == ["rshunt=1e+12", "rshunt=1e+11"]
+
+
+def test_log_slope_follows_the_tuning_points():
+    taps = np.array([0.28, 0.33, 0.39, 0.44, 0.49])
+    assert loop.log_slope(taps, 3e9 * np.exp(5.0 * taps), 0.381) == pytest.approx(5.0)
+    assert loop.log_slope(taps, 3e9 * np.exp(2.5 * taps), 0.40) == pytest.approx(2.5)
+    # at a knot the slope lies between its two segments', nearer the smaller
+    freqs = np.exp(np.interp(taps, [0.28, 0.39, 0.49], [0.0, 0.66, 1.11])) * 1e9
+    at_knot = loop.log_slope(taps, freqs, 0.39)
+    assert 4.5 < at_knot < 0.5 * (6.0 + 4.5)
+
+
+def test_log_slope_refuses_garbled_points():
+    taps = np.array([0.28, 0.33, 0.39, 0.44, 0.49])
+    freqs = 3e9 * np.exp(5.0 * taps)
+    for bad_taps, bad_freqs, v in ((taps, freqs[::-1], 0.38), (taps[:2], freqs[:2], 0.3),
+                                   (taps, np.where(taps > 0.4, np.nan, freqs), 0.38), (taps, freqs, 0.5)):
+        with pytest.raises(loop.fit_osc.FitError):
+            loop.log_slope(bad_taps, bad_freqs, v)

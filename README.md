@@ -150,10 +150,10 @@ be enough: doubling it to 168 moved the share by 1.1% at tt and 0.3% at ss, whil
 up to 12% low and moved by up to 14% with where the kicks landed. A band law 3% off still moves the
 ring's share by up to 5%.
 
-The loop bench's reference step is late at tt and ff and early at ss, so that one CI run compares
-the model with the transistors on both sides of the pump; `model_agreement` is the RMS difference
+The loop bench's reference step is late at tt and ff and early at ss and ss_cold, so that one CI
+run compares the model with the transistors on both sides of the pump; `model_agreement` is the RMS difference
 of the correction (each edge error less the step) over the five edges from the step, as a share
-of the transistors' correction. The other sign at each corner comes from `make -j3 loop-signs`
+of the transistors' correction. The other sign at each corner comes from `make -j4 loop-signs`
 (below). `lock_walk` is the largest departure of edges 4 to 7 of the whole-top run from the
 settling run's static error.
 
@@ -164,11 +164,12 @@ settling run's static error.
 ![phase noise by source at 6.0 GHz, tt (estimate)](doc/plots/phase_noise.png)
 
 The tuning curves come from `make tuning` (every band at seven control levels at tt, schematic),
-and the lock transient and the step response (`doc/plots/step.png`, both from the loop bench at
-tt) from the CI run on commit 19b6314. They predate the ring's and regulator's resizing for noise
-(commit b5094c3) and the change of R2 (commit 63ab3ea), and were not rerun. The band plan was
-kept: range_low, range_high and ring_floor moved by under 2% at tt in the osc bench. The phase
-noise comes from the model bench at tt on commit 63ab3ea (an estimate, `doc/noise_budget.md`).
+and the lock transient and the step response (`doc/plots/step.png`) from the loop bench at tt on
+commit 92847db (`signoff sim`, schematic and fitted model), where the settling run starts with vc1
+landed at the fitted lock voltage. Both predate the ring's and regulator's resizing for noise
+(commit b5094c3) and the change of R2 (commit 63ab3ea). The band plan was kept: range_low,
+range_high and ring_floor moved by under 2% at tt in the osc bench. The phase noise comes from the
+model bench at tt on commit 63ab3ea (an estimate, `doc/noise_budget.md`).
 
 ## Use
 
@@ -211,8 +212,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
   - `make window-thresholds`: the window's thresholds for every segment at tt (every centre within
     3 mV of its nominal, 3.0 to 4.5 mV of hysteresis); `make phase-noise`, the model bench at tt and
     its phase-noise plot.
-  - `make -j3 loop-signs`: the loop bench at every corner with the reference step of the sign that
-    CI does not run there (early at tt and ff, late at ss). Its run on commit 19b6314 (schematic
+  - `make -j4 loop-signs`: the loop bench at every corner with the reference step of the sign that
+    CI does not run there (early at tt and ff, late at ss and ss_cold). Its run on commit 19b6314 (schematic
     and fitted model, 20 minutes of wall time, 967, 1081 and 874 CPU s) scored `model_agreement` at
     10.6% (early), 4.60% (late) and 12.2% (early) at tt, ss and ff, with `correction_ok` 1 at each
     corner; with CI's run, every sign at every corner scores 12.2% or less.
@@ -240,16 +241,20 @@ models and the blocks' netlists that `signoff` hands it, runs them and prints it
 whole transistor loop costs about 14 to 16 CPU seconds per simulated nanosecond at its 3 ps step,
 so the `loop` bench takes the specification's two-run form: a settling run with the phase
 detector, pump, biases, filter, preset and window on transistors and the oscillator and divider
-as the Verilog-A model fitted at that corner, then one run of the whole top on transistors, started from its operating
-point with the oscillator chain and divider held at a snapshot of a 10.5 ns pre-run, for twelve
+as the Verilog-A model fitted at that corner, then one run of the whole top on transistors, started from
+a 10.5 ns pre-run's snapshot of the regulator, oscillator chain and divider, with the blocks at
+their own operating point and every node held through the run's operating point, for twelve
 reference cycles: three that take up the first edge's error, four in lock, and five edges from a
-100 ps reference step, late at tt and ff and early at ss, so that each CI run compares both sides
-of the pump. The model runs of the loop bench take Iu at the loop's code, the reset pulse (the
+100 ps reference step, late at tt and ff and early at ss and ss_cold, so that each CI run compares
+both sides of the pump. The whole top's lock voltage is moved from the pre-run's frequency by the
+slope of the tuning points, and the step comparison's model runs with that slope through the
+pre-run's frequency. The model runs of the loop bench take Iu at the loop's code, the reset pulse (the
 time both switches of the code's largest pump leg conduct, as the pfdcp bench reads it) and the
-filter from the blocks on transistors at the same corner. The settling run starts from vc1 on its
-tap with a guess of the PFD's reset state; where ngspice finds no operating point from it, it
-tries the PFD held reset with 1 TOhm shunts and then the guess with 10 GOhm shunts (ff, in the run
-below).
+filter from the blocks on transistors at the same corner. The settling run lands vc1 on the
+fitted lock voltage with the preset off and starts from the blocks' operating point; where
+ngspice finds no operating point from it, it tries a guess of the PFD's reset state, the PFD held
+reset with 1 TOhm shunts and then the guess with 10 GOhm shunts. The blocks' operating point
+takes 100 GOhm and then 10 GOhm shunts where 1 TOhm finds none (ss_cold), and no run keeps them.
 
 CPU seconds of each bench (the count that each bench prints), from the CI run named above:
 `.ci/run` in a fresh clone with an empty HOME, `signoff run -j 8` on this machine's 8 cores, 40
@@ -278,6 +283,21 @@ alone), and was then held stopped until CI ended.
 | fault reruns: `filter_c2_decimal` (model bench at ss, caught by `phase_margin_slow`), `regulator_no_miller` (osc bench at ff, caught by `osc_vreg_ringing_ff`), `fbcount_gray_top_bit` (`make fbcount-check`), `prescaler_wire_load` (netlist check) | 416 + 119 + under 1 + under 1 |
 | pytest (461 tests, 38 s wall), the builds and the rest | not separated: the benches' own counts sum to 122 s more than `time` reports |
 | whole `.ci/run` by `time` | 9792 (163.2 minutes) |
+
+The loop bench has since changed its starts (`doc/failures.md`, Loop bench at ss_cold). Its runs
+on commit 92847db (`signoff sim`, schematic and fitted model; tt and ss_cold each alone on three
+cores, ss and ff side by side on one core each) met every loop row at the four corners; no CI run
+has been made with it.
+
+| row | tt | ss | ff | ss_cold |
+|---|---|---|---|---|
+| lock_typical, lock_corners (ps) | 10.21 | 10.79 | 8.08 | 11.73 |
+| lock_count | 0 | 0 | 0 | 0 |
+| lock_correction | 1 | 1 | 1 | 1 |
+| ref_spur (dBc) | -64.95 | -66.89 | -65.05 | -69.19 |
+| model_agreement (%) | 4.26 (late) | 8.55 (early) | 4.24 (late) | 11.73 (early) |
+| lock_walk (ps) | 1.22 | 1.12 | 0.60 | 1.93 |
+| CPU s (settling run, whole top) | 702 (291, 294) | 699 (297, 286) | 673 (235, 298) | 758 (312, 328) |
 
 The flow bench's 2,801 CPU s are over its line of the budget (`flow_cpu` in `signoff/pending`),
 because the logic is 10,205 cells and not about 4,000 (`logic_cells`). The model bench at tt is 11 s
