@@ -141,13 +141,13 @@ $(FMAX_CORNERS:%=divider-fmax-%): divider-fmax-%:
 	@grep -h 'K = 13 passes\|fails at\|s cpu' $(SWEEPS)/divider-fmax$(if $(WLOAD),-w$(WLOAD))-$*/spec/divider/$*/command.log
 
 ISF_KICKS = build/isf-kicks
-ISF_CORNERS = tt ss
+ISF_CORNERS = tt ss ff ss_cold
 KICK_COUNTS = 21 42 84 168
 KICK_OFFSETS = 0
 
 .PHONY: isf-kicks
 
-# the ring's share of the jitter from each kick count at tt and ss, every count at the operating
+# the ring's share of the jitter from each kick count at each corner, every count at the operating
 # point that one model bench run fitted at that corner; the model bench runs once a corner and is
 # kept, so that a second study with other counts reuses the same fit
 isf-kicks: $(ISF_CORNERS:%=$(ISF_KICKS)/model-%.done)

@@ -173,16 +173,33 @@ def settling(c, osdi, fit, code, sel, wsel, vc1, stop):
     oscillator, from vc1 at vc1."""
     rises = 0.45 * T + PHASE_ERROR + T * np.arange(int(stop / T) + 1)
     state = bias_point(c, code, sel, wsel, {"vc1": vc1}, name="bias_settle")
-    for start in ld.SETTLE_STARTS:
-        text = ld.settling_deck(c, osdi, fit["law"], fit["tau"], code, sel, wsel, rises, vc1, stop, start, state)
+    # a failed operating point moves on to the next start, a stalled step to the next step
+    tries = [(start, step) for start in ld.SETTLE_STARTS for step in ld.BLOCK_STEPS]
+    lost = 0.0
+    while True:
+        start, step = tries.pop(0)
+        text = ld.settling_deck(c, osdi, fit["law"], fit["tau"], code, sel, wsel, rises, vc1, stop, start, state,
+                                step)
         try:
             d, cpu = simulate(c, text, "settle", stop, ["ref", "fb", "vtune", "vc1", "vctrl"], "settle.txt")
+            cpu += lost
             break
         except spicerun.SimulationError as exc:
             log = c["dir"] / "settle" / "settle.log"
-            if start == ld.SETTLE_STARTS[-1] or not log.is_file() or "transient op failed" not in log.read_text().lower():
+            logged = log.read_text() if log.is_file() else ""
+            if "transient op failed" in logged.lower():
+                tries = [t for t in tries if t[0] != start]
+                what = f"no operating point from the {start} start"
+            elif "timestep too small" in logged.lower():
+                tries = [t for t in tries if t[0] == start]
+                what = f"the {start} start stalled at a {step * 1e12:.0f} ps step"
+            else:
                 raise
-            note(f"settle: {exc}; no operating point from the {start} start, the next start is tried")
+            if not tries:
+                raise
+            spent = ld.cpu_seconds(logged)
+            lost += 0.0 if np.isnan(spent) else spent
+            note(f"settle: {exc}; {what}, the next try is {tries[0][0]} at {tries[0][1] * 1e12:.0f} ps")
     ref, fb = edge_table(d, c["vdd"])
     error = loopmeas.settled_error(ref, fb, T)
     kept, errors = loopmeas.edge_errors(ref, fb, T)

@@ -27,6 +27,9 @@ MODEL_EDGE = 20e-12
 # reference edge as well, so source edges take 60 ps.
 CHAIN_STEP = 2e-12
 BLOCK_STEP = 4e-12
+# at ff the reference driver's input can stall the 4 ps step (timestep too small at ref_a, R2 at 320
+# Ohm), so a settling run that stops so is run again at 3 ps
+BLOCK_STEPS = (BLOCK_STEP, 3e-12)
 # the whole top runs its ring at 3 ps, 74 steps a cycle at 4.5 GHz, which took 12 to 23% less cpu
 # than 2 ps at tt, ss and ff with the same response to the phase step within 1 ps; a run that stops
 # with timestep too small is repeated at 2 ps
@@ -222,7 +225,8 @@ def behavioural_loop_deck(c, osdi, fit, tau, blocks, code, start, ref_rises, sto
 SETTLE_STARTS = ("bias", "guess", "held", "shunted")
 
 
-def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, vc1, stop, start="bias", state=None):
+def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, vc1, stop, start="bias", state=None,
+                  step=BLOCK_STEP):
     """PFD, pump, biases, filter, preset and window on transistors around the fitted oscillator and
     divider, with vc1 landed at vc1 and the preset off. The run starts from the operating point, so
     the biases and the pump's own loops are settled, as after power-up; the start "bias" holds
@@ -244,7 +248,7 @@ def settling_deck(c, osdi, fit, tau, code, sel, wsel, ref_rises, vc1, stop, star
         # vc1 alone: vctrl and vtune follow it through the filter's resistors
         f".ic v(vc1)={vc1:.5f} v(pherr)=0" + settle_start(start, state),
         ".options method=trap",
-        control(osdi, f"tran 1p {stop:.4e} 0 {BLOCK_STEP:.1e}",
+        control(osdi, f"tran 1p {stop:.4e} 0 {step:.1e}",
                 ["v(ref)", "v(fb)", "v(vtune)", "v(vc1)", "v(vctrl)"], "settle.txt"),
     ])
     return spicerun.deck("zaptile settling run: transistor pfd, pump and filter, fitted oscillator", body, c)

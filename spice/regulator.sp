@@ -51,7 +51,7 @@ Nfoff fo pdb vss vss nmos_lvt nfin=1 l=20n     ; minimum, fo has only gate load
 * pass
 Npass vreg g vdd vdd pmos_slvt nfin=192 l=20n  ; ring's 1.1 mA at the reach at ff within the follower's gate range
 Npoff g pd_n vdd vdd pmos_lvt nfin=2 l=20n     ; pass off in power-down
-Cd vreg vss {200f*cspread}                     ; ring supply decoupling
+Cd vreg vss {400f*cspread}                     ; at 200f the follower oscillated at ss_cold under offset seeds and a 0.77 mA load
 
 * compensation: without it g and vreg form a pole pair that rings near 3 GHz under the ring's load
 Cc g cz {0.3p*cspread}                         ; miller, splits the g and vreg poles

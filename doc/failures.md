@@ -885,3 +885,22 @@ an entry says otherwise.
   commit 92847db (settling run 312, pre-run 57, whole top 328). The pre-run was not shortened: it
   must hold the divider's first fb edge after the cold start, which came at 5.9 ns at tt and
   8.0 ns at ss_cold, and the next one at tt at 9.9 ns.
+
+## Fourth corner, block benches
+
+- **The regulator oscillated at ss_cold under threshold offsets.** In `pfdcp_mismatch` at
+  ss_cold (schematic, commit 784a587), seed 1 gave a charge slope of 33.6 uA at code 12 and seed 4
+  a net charge of the wrong sign, and seed 1 found no operating point on the bench's other solver
+  settings. A rerun of seed 4 with vreg recorded showed the follower oscillating from about 4 ns
+  on, 75 mV peak to peak at vreg and 196 mV at the pass gate, under the bench's 500 Ohm and 100 fF
+  stand-in load (0.77 mA at vtune 0.386 V), and the oscillation reached vtune through the input
+  pair's gate (1.6 mV peak to peak), where it read as pump charge. With the same seed, a Miller
+  capacitor of 0.6 pF still oscillated, while Rz at 1 kOhm, a 1.5 kOhm load or 400 fF on vreg each
+  left 0.11 mV. The pass device had grown to 192 fins for the ring's new current, with the
+  compensation kept from the 48-fin design. Fix: 400 fF on vreg. `pfdcp_mismatch` at ss_cold then
+  ran every seed on the first solver setting (6.35 ps worst), and the osc bench at ff kept 0.022 mV
+  of ringing; with Rz at 1 kOhm seed 1 still found no operating point through 1 TOhm shunts.
+- **The settling run stalled at ff.** With R2 at 400 Ohm the loop bench's settling run at ff
+  stopped at 2.16 ns with "timestep too small" at the reference driver's input (ref_a) at its 4 ps
+  step (commit 784a587). Fix: a settling run that stalls is run again at 3 ps from the same start
+  (856 CPU s for the whole bench at ff, the settling run 371 s of it).
