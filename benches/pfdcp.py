@@ -28,8 +28,12 @@ POWER_CASE = (41, 0.58)
 BIAS_UNITS = 4
 # the first try skips the plain Newton start: after it, gmin stepping fails at tt and ss and
 # source stepping takes about 18 CPU s a deck to find the point that dynamic gmin reaches at once
+# the last try takes 10 GOhm shunts, as the loop bench's blocks do at ss_cold, where stack nodes
+# that leakage alone sets left one threshold-offset seed with no operating point; they leak under
+# 40 pA from vctrl, about 0.05% of the smallest charge measured
 SOLVERS = (("rshunt=1e12 itl1=500 noopiter", ".ic"), ("rshunt=1e12 itl1=500", ".ic"),
-           ("rshunt=1e12 itl1=500", ".nodeset"), ("itl1=500", ".nodeset"), ("", ".nodeset"))
+           ("rshunt=1e12 itl1=500", ".nodeset"), ("itl1=500", ".nodeset"), ("", ".nodeset"),
+           ("rshunt=1e10 itl1=500", ".ic"))
 
 
 def schedule(codes):

@@ -55,7 +55,7 @@ Cd vreg vss {400f*cspread}                     ; at 200f the follower oscillated
 
 * compensation: without it g and vreg form a pole pair that rings near 3 GHz under the ring's load
 Cc g cz {0.3p*cspread}                         ; miller, splits the g and vreg poles
-Rz cz vreg {2k*rspread}                        ; over 1/gm of the pass device, so the zero is in the left half plane
+Rz cz vreg {1k*rspread}                        ; over 1/gm of the pass device; at 2k the follower oscillated at ff under a 0.85 mA load
 Nbl vreg nbias vss vss nmos_lvt nfin=50 l=40n  ; 50 uA bleed keeps the pass device's gm up in the lowest band
 
 Cw_vtop vtop vss {cwire*cspread}
