@@ -888,18 +888,25 @@ an entry says otherwise.
 
 ## Fourth corner, block benches
 
-- **The regulator oscillated at ss_cold under threshold offsets.** In `pfdcp_mismatch` at
-  ss_cold (schematic, commit 784a587), seed 1 gave a charge slope of 33.6 uA at code 12 and seed 4
-  a net charge of the wrong sign, and seed 1 found no operating point on the bench's other solver
+- **The regulator oscillated at ss_cold under threshold offsets.** In `pfdcp_mismatch` at ss_cold
+  (schematic, commit 784a587), seed 1 gave a charge slope of 33.6 uA at code 12 and seed 4 a net
+  charge of the wrong sign, and seed 1 found no operating point on the bench's other solver
   settings. A rerun of seed 4 with vreg recorded showed the follower oscillating from about 4 ns
   on, 75 mV peak to peak at vreg and 196 mV at the pass gate, under the bench's 500 Ohm and 100 fF
   stand-in load (0.77 mA at vtune 0.386 V), and the oscillation reached vtune through the input
   pair's gate (1.6 mV peak to peak), where it read as pump charge. With the same seed, a Miller
   capacitor of 0.6 pF still oscillated, while Rz at 1 kOhm, a 1.5 kOhm load or 400 fF on vreg each
   left 0.11 mV. The pass device had grown to 192 fins for the ring's new current, with the
-  compensation kept from the 48-fin design. Fix: 400 fF on vreg. `pfdcp_mismatch` at ss_cold then
-  ran every seed on the first solver setting (6.35 ps worst), and the osc bench at ff kept 0.022 mV
-  of ringing; with Rz at 1 kOhm seed 1 still found no operating point through 1 TOhm shunts.
+  compensation kept from the 48-fin design. A first fix of 400 fF on vreg (commit 5a44bae) let
+  every seed run on the first solver setting at ss_cold, but `.ci/run` on that commit (stopped
+  once the bench had failed) failed the pfdcp bench and `pfdcp_mismatch` at ff: at 0.58 vdd code
+  41 gave a charge slope of 84.6 uA and code 12 of 22.6 uA, about 1.6 times their pump currents,
+  under the same load at 0.85 mA. Fix: Rz at 1 kOhm with the 400 fF kept (commit 6bb25ed). The
+  pfdcp bench at ff then read 3.85 ps with every slope a pump current, `pfdcp_mismatch` at ff 2.60
+  ps, and the osc bench at ff 0.014 mV of ringing, while the regulator_no_miller fault still rang
+  11.7 mV there. At ss_cold seed 1 then found no operating point through 1 TOhm shunts on any
+  solver setting (the loop bench's blocks showed the same at ss_cold, with stack nodes set by
+  leakage alone), so the pfdcp decks' last try takes 10 GOhm, which leaks under 40 pA from vctrl.
 - **The settling run stalled at ff.** With R2 at 400 Ohm the loop bench's settling run at ff
   stopped at 2.16 ns with "timestep too small" at the reference driver's input (ref_a) at its 4 ps
   step (commit 784a587). Fix: a settling run that stalls is run again at 3 ps from the same start
