@@ -198,9 +198,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
     runs of 108 to 127 CPU s, every row met on commit 5ee3e5a), and `make osc-mismatch`, the reach at
     ff and the floor at ss and -40 C over ten seeds of threshold offsets on the regulator (worst
     11.67 and 1.14 GHz), both in `doc/crossings.md`.
-  - `make -j8 -k crossings`: every bench once at each crossing outside the sign-off corners (ss at
-    -40 C, ff at 125 C and 0.665 V, and the passives against the transistors at ss and ff), a run a
-    target; the results are in `doc/crossings.md`.
+  - `make -j8 -k crossings`: every bench once at each crossing outside the sign-off corners (ff at
+    125 C and 0.665 V, and the passives against the transistors at ss and ff), a run a target; the
+    results are in `doc/crossings.md`. Slow and cold is the ss_cold corner of CI.
   - `make -j3 divider-fmax`: the highest frequency at which K = 13 divides right, from 13.2 GHz up
     to a failing point, to 0.1 GHz (`WLOAD=1` for the bare prescaler; 86 to 110 CPU s a corner). K =
     13 divides right up to 25.8, 17.9 and 33.0 GHz at tt, ss and ff on commit 9e74c6f, 2.35 to 2.81
@@ -208,7 +208,9 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
     older whole search at tt (12 to 20 GHz and 0.5 to 1.0 GHz; its 847 CPU s run, where every ratio
     counted from 0.5 to 20 GHz, was made before the prescaler's wire loads were doubled).
   - `make isf-kicks`: the ring's share of the jitter from 21, 42, 84 and 168 kicks at one model
-    bench fit at tt and at ss (989 CPU s beside two model bench runs, `doc/noise_budget.md`).
+    bench fit at each corner (`ISF_CORNERS`, `KICK_COUNTS` and `KICK_OFFSETS` narrow it). Its run at
+    ff and ss_cold with 42, 84 and 168 kicks at two kick phases took 2,509 CPU s beside two model
+    bench runs (`doc/noise_budget.md`).
   - `make window-thresholds`: the window's thresholds for every segment at tt (every centre within
     3 mV of its nominal, 3.0 to 4.5 mV of hysteresis); `make phase-noise`, the model bench at tt and
     its phase-noise plot.

@@ -46,50 +46,53 @@ The level shifter and output buffer are not included.
 
 ## Results
 
-Each column is one run of the model bench at that corner on commit 63ab3ea (`signoff sim
-signoff/zaptile.toml model --corner C`, run folders `build/runs/model-C-2`, one core a run). The
-bench fits the corner on transistors and then calls the budget with the band, pump code and
-regulator pole that the fit gives at 6.0 GHz. Figures are estimates in ps rms from transistor
-`.noise` and the ISF (84 kicks). The ISF's time origin in `model/noise_budget.py` is being
-corrected separately, and that correction may move the ring's share by a few percent.
+Each column is the model bench at that corner in one clean CI run (`.ci/run` in a fresh clone
+with an empty HOME, `signoff run signoff/zaptile.toml` on commit 6bb25ed, the run named in the
+README). The bench fits the corner on transistors and then calls the budget with the band, pump
+code and regulator pole that the fit gives at 6.0 GHz. Figures are estimates in ps rms from
+transistor `.noise` and the ISF (84 kicks, each ring node on its own time origin). The ring gain at
+the lock point is from the model bench runs on commit 63ab3ea, whose bands at 6.0 GHz were the
+same.
 
 | source | tt | ss | ff | ss_cold | share allowed (tt, ss, ff / ss_cold) |
 |---|---|---|---|---|---|
-| ring | 1.80 | 1.91 | 1.66 | 2.06 | 2.0 / 2.2 |
-| regulator | 0.68 | 0.72 | 0.61 | 1.06 | 1.3 / 1.6 |
-| R1 | 1.06 | 0.95 | 0.98 | 1.60 | 1.0 / 1.4 |
-| R2 | 0.70 | 0.63 | 0.64 | 1.06 | 1.0 / 1.3 |
+| ring | 1.56 | 1.66 | 1.36 | 1.74 | 2.0 / 2.2 |
+| regulator | 0.69 | 0.72 | 0.60 | 1.08 | 1.3 / 1.6 |
+| R1 | 1.06 | 0.95 | 0.97 | 1.62 | 1.0 / 1.4 |
+| R2 | 0.70 | 0.63 | 0.64 | 1.08 | 1.0 / 1.3 |
 | charge pump | 0.18 | 0.20 | 0.15 | 0.24 | 0.5 |
 | divider and PFD (stated floor) | 0.13 | 0.12 | 0.13 | 0.12 | 0.3 |
-| total | 2.31 | 2.35 | 2.13 | 3.02 | 3.0 / 3.5 |
+| total | 2.14 | 2.16 | 1.90 | 2.83 | 3.0 / 3.5 |
 | band at 6.0 GHz | 11 | 14 | 8 | 15 | |
-| ring gain at the lock point (GHz/V) | 21.7 | 15.3 | 25.0 | 33.6 | |
-| regulator at vreg, 1 MHz (nV/rtHz) | 2.55 | 3.87 | 1.98 | 2.41 | |
-| ring and shifter current from vreg (uA) | 270 | 266 | 315 | 198 | |
-| model bench CPU time (s) | 485 | 411 | 456 | 505 | |
+| ring gain at the lock point (GHz/V, commit 63ab3ea) | 21.7 | 15.3 | 25.0 | 33.6 | |
+| regulator at vreg, 1 MHz (nV/rtHz) | 2.54 | 3.87 | 1.97 | 2.41 | |
+| ring and shifter current from vreg (uA) | 272 | 267 | 314 | 197 | |
+| model bench CPU time (s, its child processes) | 508 | 496 | 473 | 515 | |
 
-The total meets 3 ps at tt, ss and ff and 3.5 ps at ss_cold. R1 is over its share at tt (1.06
-ps) and at ss_cold (1.60 ps). At ss_cold the ring's gain at the lock point is 33.6 GHz/V,
+The total meets 3 ps at tt, ss and ff and 3.5 ps at ss_cold, so the stretch row of 4 ps is met
+at every corner with at least 1.2 ps to spare. R1 is over its share at tt (1.06 ps) and at
+ss_cold (1.62 ps). At ss_cold the ring's gain at the lock point is 33.6 GHz/V,
 against 15.3 at ss, so R1's noise reaches the output doubled. Lowering R1 would need C1 and the
 pump bias resistor to scale with it, because Iu R1 is a resistor ratio and the zero must stay at
-fc/5. That was not done, since the total already has 0.5 ps of margin at ss_cold.
+fc/5. That was not done, since the total already has 0.67 ps of margin at ss_cold.
 
-These runs paired n1's and n2's sensitivity with their noise on ph's time origin. With each ring
-node on its own time origin (commit 4b19243, model bench at tt on the earlier ring, schematic, 529
+Runs before commit 4b19243 paired n1's and n2's sensitivity with their noise on ph's time origin.
+With each ring node on its own time origin (commit 4b19243, model bench at tt on the earlier ring, schematic, 529
 CPU s) the ring gave 3.19 ps and the total 3.83 ps at tt, against 3.70 and 4.26 ps with the old
 pairing, so the old pairing read the ring's share about 16% high on these transistors (see the
 time origin of n1 and n2 below).
 
-The ring's share fell by half from the earlier design (3.70, 4.02 and 3.41 ps at tt, ss and ff,
-CI run on commit 19b6314; 4.17 ps at ss and -40 C on commit 52d8462), because every ring width is
-four times larger and the ring draws about four times the current. The regulator's follower runs
+The ring's share fell from 3.70, 4.02 and 3.41 ps at tt, ss and ff (CI run on commit 19b6314;
+4.17 ps at ss and -40 C on commit 52d8462) to 1.80, 1.91 and 1.66 ps (2.06 at ss_cold) on the
+old pairing (model bench on commit 63ab3ea), because every ring width is four times larger and
+the ring draws about four times the current, and to the table's figures with the pairing fixed. The regulator's follower runs
 at 640 uA with four times its former widths, and its tail takes the bias through a 20 kHz
 low-pass. The constant-gm bias's noise had reached vreg through the tail, whose current is 320
 times the reference branch. R2 is 400 Ohm, half its former value, which takes its share at
 ss_cold from 1.51 to 1.06 ps (model bench on commit b5094c3, before the filter change, gave ring
 2.07, regulator 1.08, R1 1.61, R2 1.51 and 3.23 ps in all there).
 
-The same runs give the loop rows at every corner. Bandwidth after the walk is 8.51 to 8.72 MHz at
+The model bench runs on commit 63ab3ea gave the loop rows at every corner. Bandwidth after the walk is 8.51 to 8.72 MHz at
 tt, 8.46 to 8.66 at ss, 8.71 to 8.91 at ff and 8.27 to 8.52 at ss_cold, and the phase margin is
 60.9 deg or more. The pump codes that the walk holds are 39 to 127 at tt, 53 to 127 at ss, 35 to
 112 at ff and 25 to 43 at ss_cold, so the walk's top state sits at the end of the code range at tt
@@ -176,7 +179,7 @@ edge guard moved it by 1%. The other corners have not been run again.
 
 ## Kick count
 
-The kick count was set by `make isf-kicks`, on the ring before its widths were scaled by four (commit b5094c3); the study was not repeated on the scaled ring. It keeps one model bench run at tt and one at ss (the
+The kick count was set by `make isf-kicks`, first on the ring before its widths were scaled by four (commit b5094c3) at tt and ss, then on the scaled ring at ff and ss_cold (below). It keeps one model bench run at tt and one at ss (the
 fit, the corner's header and netlist, kept in the run's `noise` folder as `operating_point.json`)
 and takes the ring's share of the jitter from 21, 42, 84 and 168 kicks at that same operating
 point, with the same kick run, stage `.noise` and loop shaping as the budget. The kick phases are
@@ -195,6 +198,26 @@ in ps rms from transistor `.noise` and the ISF (schematic).
 | 42 | 3.680 | +10.4% | 3.734 | +4.4% | 68 | 71 |
 | 84 | 3.760 | +2.2% | 4.091 | +9.6% | 133 | 134 |
 | 168 | 3.800 | +1.1% | 4.102 | +0.3% | 259 | 249 |
+
+On the scaled ring, with each node on its own time origin, the study ran at ff and ss_cold on
+commit 784a587 (`make -j2 isf-kicks ISF_CORNERS="ff ss_cold" KICK_COUNTS="42 84 168"
+KICK_OFFSETS="0 0.31"`, `build/isf-kicks/study`, 2,509 CPU s for the kick runs beside other jobs),
+with every kick also moved by 0.31 of its node's cycle to show where the kicks land. Figures are
+estimates in ps rms (schematic). The vreg decoupling changed after this run (400 fF, commit
+5a44bae), which moves the regulator's share and not the ring's kick run.
+
+| kicks | ring, ff, offset 0 | offset 0.31 | ring, ss_cold, offset 0 | offset 0.31 |
+|---|---|---|---|---|
+| 42 | 1.338 | 1.277 | 1.696 | 1.673 |
+| 84 | 1.415 (+5.8%) | 1.408 (+10.3%) | 1.734 (+2.2%) | 1.718 (+2.7%) |
+| 168 | 1.425 (+0.7%) | 1.422 (+1.0%) | 1.753 (+1.1%) | 1.745 (+1.6%) |
+
+At 84 kicks doubling moves the share by 0.7% at ff and 1.1% at ss_cold, and moving the kicks by
+0.31 of a cycle moves it by 0.5% and 0.9%, so 84 kicks stay enough on the scaled ring. The
+share's spread between runs of the same design is small against the jitter row's margin: the CI
+run on commit 6bb25ed, a separate model bench fit at each corner, gave the ring 1.36 ps at ff and
+1.74 ps at ss_cold against the study's 1.415 and 1.734 ps at 84 kicks (4% and 0.3% apart, the
+regulator's Rz and decoupling changed in between).
 
 84 kicks (28 a node) is the first count that doubling moves by under 5% at both corners, and the
 budget now takes 84. The share converges from below, because sparse kicks miss the peaks of the
