@@ -367,7 +367,7 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - medium
      - each node's bias points over that node's own cycle
      - a test in which sensitivity and noise peak at each node's own edge; the model bench's jitter
-     - open
+     - shown by test and in the model: each node's bias points are taken over its own cycle, and edges within an eighth of a cycle before a kick are left out of its windows; ``test_ring_pairs_sensitivity_and_noise_on_each_node_own_edge`` in ``tests/test_noise_budget.py`` read kicks on an edge 12.9% low on the old code and 0.598 of the answer with the edge guard alone, and passes within 0.5% with both; on the earlier ring at tt the ring's share went from 3.70 to 3.19 ps (model bench on commit 4b19243), so the old pairing read it about 16% high there, not low
    * - Y8
      - the results tables do not mark the jitter miss at ss and -40 C, the noise page gives two kick counts, and the kick study was never run at ff
      - low
