@@ -427,7 +427,7 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - high
      - a fourth corner ss_cold judged by every row; the ring, regulator and filter sized for at most 3 ps (3.5 ps at ss_cold)
      - every bench at ss_cold in CI; the model bench's jitter at four corners
-     - open
+     - shown in the model and on the schematic: every bench runs at ss_cold and every row is measured there; the ring at four times its widths, the regulator's follower at 640 uA with a filtered tail bias, Rz 1 kOhm and 400 fF on vreg, and R2 at 400 Ohm give 2.14, 2.16, 1.90 and 2.83 ps at tt, ss, ff and ss_cold (estimates; CI run on commit 6bb25ed, SIGNOFF OPEN, 52 of 53 items), and every osc, loop and model row holds at the four corners
    * - Z1
      - in fractional mode P and S would change 1.3 to 2.7 ns before the fb edge, as the counters latch them
      - high
@@ -457,4 +457,4 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - medium
      - the hop takes the option that fits the model bench's line; the fractional rows run inside existing runs
      - the README's CPU table from a clean four-corner run
-     - open
+     - partly fixed: the loop bench lands vc1 at its lock voltage for the settling run and holds every node through the whole top's operating point (692 to 706 CPU s a corner against 984 to 1363), and the model bench's band sweeps rerun only their short segments; the clean four-corner CI run on commit 6bb25ed took 167.8 CPU minutes against 180; the flow (2,470 CPU s) is still over its line of 1,200 (``flow_cpu``), and the hop and fractional rows are not built
