@@ -911,3 +911,9 @@ an entry says otherwise.
   stopped at 2.16 ns with "timestep too small" at the reference driver's input (ref_a) at its 4 ps
   step (commit 784a587). Fix: a settling run that stalls is run again at 3 ps from the same start
   (856 CPU s for the whole bench at ff, the settling run 371 s of it).
+- **`make tuning` stopped on the scaled ring.** The full sweep (`OSC_SWEEP=full`, every band at
+  seven control levels at tt, commit 9827eb9) stopped with "3 rising edges after 8.8e-09 s, need 4":
+  its segments are still a fixed number of nanoseconds, and the first one does not leave room for
+  the larger regulator's start-up of about 2 ns. Not fixed: the sweep's first segment needs the
+  5 ns settling that the osc bench's own runs were given, so the tuning plot still shows the ring
+  before its widths were scaled.
