@@ -266,13 +266,18 @@ BLOCK_NETS = ("nbias", "pbias", "iu", "up", "upb", "dn", "dnb", "vctrl", "vc1", 
 WINDOW_NETS = ("lo_n", "hi")
 
 
+def ic_lines(values):
+    """.ic lines of six nodes each from (node, volts) pairs, in their order."""
+    items = [f"v({n})={x:.6g}" for n, x in values]
+    return [".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+
+
 def settle_start(start, state=None):
     """The lines after vc1's .ic that start a settling run (SETTLE_STARTS)."""
     if start == "bias":
         if not state or not any(n.startswith("xtop.xcp.") for n in state):
             raise ValueError("the bias start needs the blocks' operating point")
-        items = [f"v({n.removeprefix('xtop.')})={x:.6g}" for n, x in sorted(state.items()) if n != "xtop.vc1"]
-        lines = [".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+        lines = ic_lines((n.removeprefix("xtop."), x) for n, x in sorted(state.items()) if n != "xtop.vc1")
         return "\n" + "\n".join(lines + [OP_OPTIONS])
     if start == "guess":
         return f"\n{PFD_RESET}"
@@ -351,8 +356,7 @@ def top_deck(c, band, code, sel, wsel, ref_rises, stop, name, ics, start="uic",
     begins at the given .ic values and 0 V elsewhere; with start "op" the .ic nodes are held through
     the operating point, so that it solves the devices' internal nodes and the nodes of the drivers
     around the top, and are released when the run starts."""
-    items = [f"v({n})={x:.6g}" for n, x in sorted(ics.items())]
-    lines = [".ic " + " ".join(items[i:i + 6]) for i in range(0, len(items), 6)]
+    lines = ic_lines(sorted(ics.items()))
     save = ["v(ref_clk)", "v(fb)", "v(clk_out)", "v(xtop.vc1)", "v(xtop.vctrl)", "v(xtop.vtune)", "v(xtop.vreg)"]
     if start == "uic":
         # the waveform keeps every point; linearize gives every node on a coarse grid for the snapshot
