@@ -84,14 +84,19 @@ SWEEPS = build/sweeps
 
 # every band at seven control levels, and the divider's whole search, at the typical corner; the
 # verdict is not the point here (rows kept to ss are judged at tt too), the tables and logs are
-osc-sweep:
-	-OSC_SWEEP=full signoff sim $(CONFIG) osc --corner tt --out $(SWEEPS)/osc-tt
+TUNING_CORNERS := tt ss ff ss_cold
+
+osc-sweep: $(TUNING_CORNERS:%=osc-sweep-%)
+
+osc-sweep-%:
+	-OSC_SWEEP=full signoff sim $(CONFIG) osc --corner $* --out $(SWEEPS)/osc-$*
 
 divider-search:
 	-DIVIDER_SEARCH=full signoff sim $(CONFIG) divider --corner tt --out $(SWEEPS)/divider-tt
 
 tuning: osc-sweep
-	$(PYTHON) benches/plot_tuning.py doc/plots/tuning.png tt=$(SWEEPS)/osc-tt/spec/osc/tt/tuning.csv
+	$(PYTHON) benches/plot_tuning.py doc/plots/tuning.png "make tuning on $$(git describe --always --dirty)" \
+		$(foreach c,$(TUNING_CORNERS),$(c)=$(SWEEPS)/osc-$(c)/spec/osc/$(c)/tuning.csv)
 
 # pfdcp bench at tt with the window's thresholds for every wsel
 window-thresholds:

@@ -31,10 +31,11 @@ from osc_measure import (cycle_mean, cycle_ripple, farthest, full_swing_edges, k
 BANDS = 16
 WINDOW = [0.42, 0.50, 0.58, 0.66, 0.74]
 LEVELS = [0.0] + WINDOW + [1.0]
-FIRST_NS = 8.0
-STEP_NS = 3.0
-SETTLE_NS = 0.8
-FIRST_SETTLE_NS = 3.5
+# (length, settling) ns of each step of the full sweep: the first holds the control at 0 V while
+# the supply and the regulator start; the second leaves the floor, whose comparator hands the
+# follower's input back to vtune in about 4 ns at tt (it drives the 512-fin input switches from a
+# 4 uA tail), so it settles 6 ns; the rest step vtune by 0.08 vdd through R2 and settle 0.8 ns
+STEP_TIMES_NS = [(8.0, 3.5), (9.0, 6.0)] + [(3.0, 0.8)] * (len(WINDOW))
 EDGE_PS = 50.0
 STEPS_PER_CYCLE = 50
 TOP_GHZ = 12.5
@@ -53,8 +54,7 @@ Cpre pre 0 {1f*cspread}"""
 def schedule():
     """Start and end (s) of each control step."""
     starts, ends, t = [], [], 0.0
-    for k in range(len(LEVELS)):
-        length = FIRST_NS if k == 0 else STEP_NS
+    for length, _ in STEP_TIMES_NS:
         starts.append(t)
         ends.append(t + length * 1e-9)
         t += length * 1e-9
@@ -116,7 +116,7 @@ def run_band(band, c, fmax=TOP_GHZ * 1e9):
     spicerun.run(band_deck(band, c, tstop, tmax), f"band{band}", folder)
     wave = spicerun.read_wrdata(folder / f"band{band}.txt", ["clk_out", "vreg"])
     spicerun.reached_end(wave["time"], tstop)
-    settle = [(FIRST_SETTLE_NS if k == 0 else SETTLE_NS) * 1e-9 for k in range(len(LEVELS))]
+    settle = [settle_ns * 1e-9 for _, settle_ns in STEP_TIMES_NS]
     freqs, duties, vregs = [], [], []
     for k in range(len(LEVELS)):
         (i, j), = segments(wave["time"], [starts[k]], [ends[k]], settle[k])

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Tuning curves from the osc bench's tuning.csv, one panel a corner.
 
-    python3 benches/plot_tuning.py doc/plots/tuning.png tt=DIR/tuning.csv ss=... ff=...
+    python3 benches/plot_tuning.py doc/plots/tuning.png "RUN" tt=DIR/tuning.csv ss=... ff=...
+
+RUN names the run in the title (make tuning gives the commit it ran on).
 """
 
 import sys
@@ -16,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from osc_measure import read_table
 
 
-def main(out, sources):
+def main(out, run, sources):
     fig, axes = plt.subplots(1, len(sources), figsize=(4.2 * len(sources), 4.2), sharey=True, squeeze=False)
     for ax, (name, path) in zip(axes[0], sources):
         vtune, freqs = read_table(path)
@@ -33,13 +35,14 @@ def main(out, sources):
         ax.set_xlabel("vtune (V)")
         ax.grid(alpha=0.3)
     axes[0][0].set_ylabel("clk_out frequency (GHz)")
-    fig.suptitle("osc bench full sweep (make osc-sweep)\nschematic (transistors), bands 0 to 15,\n"
-                 "solid inside the window", fontsize=8)
+    fig.suptitle(f"osc bench full sweep, {run}: schematic (transistors), bands 0 to 15, "
+                 "solid inside the window; grey the output range, red the reach and floor limits",
+                 fontsize=8)
     fig.tight_layout()
-    fig.savefig(out, dpi=60)
+    fig.savefig(out, dpi=80)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 3 or any("=" not in a for a in sys.argv[2:]):
+    if len(sys.argv) < 4 or any("=" not in a for a in sys.argv[3:]):
         sys.exit(__doc__)
-    main(sys.argv[1], [tuple(a.split("=", 1)) for a in sys.argv[2:]])
+    main(sys.argv[1], sys.argv[2], [tuple(a.split("=", 1)) for a in sys.argv[3:]])

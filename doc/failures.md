@@ -913,7 +913,9 @@ an entry says otherwise.
   (856 CPU s for the whole bench at ff, the settling run 371 s of it).
 - **`make tuning` stopped on the scaled ring.** The full sweep (`OSC_SWEEP=full`, every band at
   seven control levels at tt, commit 9827eb9) stopped with "3 rising edges after 8.8e-09 s, need 4":
-  its segments are still a fixed number of nanoseconds, and the first one does not leave room for
-  the larger regulator's start-up of about 2 ns. Not fixed: the sweep's first segment needs the
-  5 ns settling that the osc bench's own runs were given, so the tuning plot still shows the ring
-  before its widths were scaled.
+  the step that leaves the 0 V control (band 0 at 0.42 vdd) read vreg at the floor, 0.26 V, for
+  its whole 3 ns. Cause: the floor's comparator hands the follower's input back to vtune in about
+  4 ns at tt (a run with its outputs saved: fo falls from 0.44 V to 0.02 V between 8 and 12 ns, as
+  its 4 uA tail drives the 512-fin input switches), and the step settled for 0.8 ns. Fix: each step
+  has its own length and settling, and the step off the floor settles 6 ns; the sweep then runs at
+  tt, ss, ff and ss_cold, and the tuning plot comes from it.
