@@ -66,26 +66,55 @@ def simulate(c, text, name, stop, names, wrfile):
     return data, cpu
 
 
-def simulate_top(c, deck, name, stop, steps):
-    """A whole-top run, deck(step) at the first of steps that does not stop with timestep too
-    small; returns the waveforms, the cpu of every try and the step it ran at. A run whose
-    operating point failed is not repeated, because the step does not enter it."""
+def simulate_steps(c, deck, name, stop, names, steps):
+    """A run of deck(step) at the first of steps that does not stop with timestep too small;
+    returns the waveforms, the cpu of every try and the step it ran at. A run whose operating
+    point failed is not repeated, because the step does not enter it."""
     lost = 0.0
     for step in steps:
         try:
-            d, cpu = simulate(c, deck(step), name, stop, TOP_NAMES, f"{name}.txt")
+            d, cpu = simulate(c, deck(step), name, stop, names, f"{name}.txt")
             return d, cpu + lost, step
         except spicerun.SimulationError:
-            log = c["dir"] / name / f"{name}.log"
-            text = log.read_text() if log.is_file() else ""
-            failed = text.lower()
+            logged = run_log(c, name)
+            failed = logged.lower()
             if step == steps[-1] or "timestep too small" not in failed or "transient op failed" in failed:
                 raise
-            spent = ld.cpu_seconds(text)
+            spent = ld.cpu_seconds(logged)
             lost += 0.0 if np.isnan(spent) else spent
             note(f"{name} at {step * 1e12:.0f} ps: timestep too small after {spent:.1f} s cpu; "
                  f"the run is repeated at the next step")
     raise ValueError("no time step to try")
+
+
+def simulate_top(c, deck, name, stop, steps):
+    """A whole-top run (simulate_steps with the top's waveforms)."""
+    return simulate_steps(c, deck, name, stop, TOP_NAMES, steps)
+
+
+def simulate_starts(c, deck, name, stop, names, starts, steps):
+    """A run of deck(start, step) from the first of starts whose operating point holds, each start
+    at simulate_steps' steps; returns the waveforms and the cpu of every try. A start that stalls
+    at its last step stops the bench: another start would not change the step's trouble."""
+    lost = 0.0
+    for k, start in enumerate(starts):
+        try:
+            d, cpu, _ = simulate_steps(c, lambda step, start=start: deck(start, step), name, stop, names, steps)
+            return d, cpu + lost
+        except spicerun.SimulationError as exc:
+            logged = run_log(c, name)
+            if "transient op failed" not in logged.lower() or k == len(starts) - 1:
+                raise
+            spent = ld.cpu_seconds(logged)
+            lost += 0.0 if np.isnan(spent) else spent
+            note(f"{name}: {exc}; no operating point from the {start} start, the next is {starts[k + 1]}")
+    raise ValueError("no start to try")
+
+
+def run_log(c, name):
+    """The ngspice log of the run name, empty if it wrote none."""
+    log = c["dir"] / name / f"{name}.log"
+    return log.read_text() if log.is_file() else ""
 
 
 def window_frequency(t, wave, level, start, stop, least=3):
@@ -173,33 +202,10 @@ def settling(c, osdi, fit, code, sel, wsel, vc1, stop):
     oscillator, from vc1 at vc1."""
     rises = 0.45 * T + PHASE_ERROR + T * np.arange(int(stop / T) + 1)
     state = bias_point(c, code, sel, wsel, {"vc1": vc1}, name="bias_settle")
-    # a failed operating point moves on to the next start, a stalled step to the next step
-    tries = [(start, step) for start in ld.SETTLE_STARTS for step in ld.BLOCK_STEPS]
-    lost = 0.0
-    while True:
-        start, step = tries.pop(0)
-        text = ld.settling_deck(c, osdi, fit["law"], fit["tau"], code, sel, wsel, rises, vc1, stop, start, state,
-                                step)
-        try:
-            d, cpu = simulate(c, text, "settle", stop, ["ref", "fb", "vtune", "vc1", "vctrl"], "settle.txt")
-            cpu += lost
-            break
-        except spicerun.SimulationError as exc:
-            log = c["dir"] / "settle" / "settle.log"
-            logged = log.read_text() if log.is_file() else ""
-            if "transient op failed" in logged.lower():
-                tries = [t for t in tries if t[0] != start]
-                what = f"no operating point from the {start} start"
-            elif "timestep too small" in logged.lower():
-                tries = [t for t in tries if t[0] == start]
-                what = f"the {start} start stalled at a {step * 1e12:.0f} ps step"
-            else:
-                raise
-            if not tries:
-                raise
-            spent = ld.cpu_seconds(logged)
-            lost += 0.0 if np.isnan(spent) else spent
-            note(f"settle: {exc}; {what}, the next try is {tries[0][0]} at {tries[0][1] * 1e12:.0f} ps")
+    d, cpu = simulate_starts(
+        c, lambda start, step: ld.settling_deck(c, osdi, fit["law"], fit["tau"], code, sel, wsel, rises, vc1,
+                                                stop, start, state, step),
+        "settle", stop, ["ref", "fb", "vtune", "vc1", "vctrl"], ld.SETTLE_STARTS, ld.BLOCK_STEPS)
     ref, fb = edge_table(d, c["vdd"])
     error = loopmeas.settled_error(ref, fb, T)
     kept, errors = loopmeas.edge_errors(ref, fb, T)

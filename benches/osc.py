@@ -34,8 +34,10 @@ LEVELS = [0.0] + WINDOW + [1.0]
 # (length, settling) ns of each step of the full sweep: the first holds the control at 0 V while
 # the supply and the regulator start; the second leaves the floor, whose comparator hands the
 # follower's input back to vtune in about 4 ns at tt (it drives the 512-fin input switches from a
-# 4 uA tail), so it settles 6 ns; the rest step vtune by 0.08 vdd through R2 and settle 0.8 ns
-STEP_TIMES_NS = [(8.0, 3.5), (9.0, 6.0)] + [(3.0, 0.8)] * (len(WINDOW))
+# 4 uA tail), so it settles 6 ns; the rest step vtune by 0.08 vdd through R2 and settle 0.8 ns.
+# Each step then holds at least 5 cycles of band 0 at its level at ss_cold (1.28 GHz at the low
+# tap, about 2 GHz at 0.50 vdd), so that the frequency reads 4 whole cycles or more
+STEP_TIMES_NS = [(8.0, 3.5), (10.0, 6.0)] + [(4.0, 0.8)] * (len(WINDOW))
 EDGE_PS = 50.0
 STEPS_PER_CYCLE = 50
 TOP_GHZ = 12.5
@@ -113,7 +115,16 @@ def run_band(band, c, fmax=TOP_GHZ * 1e9):
     tstop = ends[-1]
     folder = c["dir"] / f"band{band}"
     tmax = 1 / (STEPS_PER_CYCLE * fmax)
-    spicerun.run(band_deck(band, c, tstop, tmax), f"band{band}", folder)
+    try:
+        spicerun.run(band_deck(band, c, tstop, tmax), f"band{band}", folder)
+    except spicerun.SimulationError:
+        # band 1 at ff stopped with "timestep too small" at the top clamp's step at a 3.0 ps cap;
+        # such a run is repeated once at two thirds of the cap
+        log = folder / f"band{band}.log"
+        if "timestep too small" not in (log.read_text().lower() if log.is_file() else ""):
+            raise
+        tmax *= 2 / 3
+        spicerun.run(band_deck(band, c, tstop, tmax), f"band{band}", folder)
     wave = spicerun.read_wrdata(folder / f"band{band}.txt", ["clk_out", "vreg"])
     spicerun.reached_end(wave["time"], tstop)
     settle = [settle_ns * 1e-9 for _, settle_ns in STEP_TIMES_NS]

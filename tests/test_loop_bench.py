@@ -159,6 +159,44 @@ def test_top_run_is_not_repeated_when_its_operating_point_fails(monkeypatch, tmp
     assert tried == ["step 3.0e-12"]
 
 
+OP_FAILED = "Error: Transient op failed, timestep too small\ndoAnalyses: TRAN:  Timestep too small; initial timepoint"
+STALLED = "doAnalyses: TRAN:  Timestep too small; time = 1e-9"
+
+
+def _starts(c):
+    return loop.simulate_starts(c, lambda start, s: f"{start} {s:.1e}", "settle", 1e-8, ["vc1"],
+                                ("bias", "guess", "held"), (4e-12, 3e-12))
+
+
+def test_settling_moves_to_the_next_start_when_its_operating_point_fails(monkeypatch, tmp_path):
+    c, tried = _fake_runs(monkeypatch, tmp_path, [OP_FAILED, OP_FAILED, "ok"])
+    d, cpu = _starts(c)
+    assert tried == ["bias 4.0e-12", "guess 4.0e-12", "held 4.0e-12"]
+    assert cpu == pytest.approx(115.0)
+
+
+def test_settling_repeats_a_stalled_start_at_the_next_step_and_then_stops(monkeypatch, tmp_path):
+    c, tried = _fake_runs(monkeypatch, tmp_path, [OP_FAILED, STALLED, "ok"])
+    d, cpu = _starts(c)
+    assert tried == ["bias 4.0e-12", "guess 4.0e-12", "guess 3.0e-12"]
+    assert cpu == pytest.approx(115.0)
+    c, tried = _fake_runs(monkeypatch, tmp_path, [STALLED, STALLED, "ok"])
+    with pytest.raises(loop.spicerun.SimulationError):
+        _starts(c)
+    assert tried == ["bias 4.0e-12", "bias 3.0e-12"]
+
+
+def test_settling_stops_when_no_start_holds_or_on_another_error(monkeypatch, tmp_path):
+    c, tried = _fake_runs(monkeypatch, tmp_path, [OP_FAILED] * 3)
+    with pytest.raises(loop.spicerun.SimulationError):
+        _starts(c)
+    assert len(tried) == 3
+    c, tried = _fake_runs(monkeypatch, tmp_path, ["Error: singular matrix", "ok"])
+    with pytest.raises(loop.spicerun.SimulationError):
+        _starts(c)
+    assert tried == ["bias 4.0e-12"]
+
+
 def test_settling_deck_starts_as_asked():
     import loop_decks as ld
     rises = 1e-9 + 4e-9 * np.arange(3)
