@@ -31,13 +31,14 @@ from osc_measure import (cycle_mean, cycle_ripple, farthest, full_swing_edges, k
 BANDS = 16
 WINDOW = [0.42, 0.50, 0.58, 0.66, 0.74]
 LEVELS = [0.0] + WINDOW + [1.0]
-# (length, settling) ns of each step of the full sweep: the first holds the control at 0 V while
-# the supply and the regulator start; the second leaves the floor, whose comparator hands the
-# follower's input back to vtune in about 4 ns at tt (it drives the 512-fin input switches from a
-# 4 uA tail), so it settles 6 ns; the rest step vtune by 0.08 vdd through R2 and settle 0.8 ns.
-# Each step then holds at least 5 cycles of band 0 at its level at ss_cold (1.28 GHz at the low
-# tap, about 2 GHz at 0.50 vdd), so that the frequency reads 4 whole cycles or more
-STEP_TIMES_NS = [(8.0, 3.5), (10.0, 6.0)] + [(4.0, 0.8)] * (len(WINDOW))
+# (length, settling) ns of each step of the full sweep. The first holds the control at 0 V while
+# the supply and the regulator start (vreg still rose until 5 ns at ss_cold). The second leaves the
+# floor, whose comparator hands the follower's input back to vtune in about 4 ns at tt (it drives
+# the 512-fin input switches from a 4 uA tail). The rest step vtune by 0.08 vdd through R2; at
+# ss_cold the floor sits at the low tap, so the handover comes at the 0.50 vdd step and took about
+# 2 ns there. Each step then holds at least 4 cycles of band 0 at its level at ss_cold (1.19 GHz at
+# the low tap), so that the frequency reads 4 whole cycles or more
+STEP_TIMES_NS = [(10.0, 6.0), (10.0, 6.0)] + [(5.0, 2.5)] * len(WINDOW)
 EDGE_PS = 50.0
 STEPS_PER_CYCLE = 50
 TOP_GHZ = 12.5
