@@ -82,8 +82,9 @@ SWEEPS = build/sweeps
 
 .PHONY: osc-sweep divider-search tuning
 
-# every band at seven control levels, and the divider's whole search, at the typical corner; the
-# verdict is not the point here (rows kept to ss are judged at tt too), the tables and logs are
+# every band at seven control levels at each of TUNING_CORNERS, and the divider's whole search at
+# the typical corner; the verdict is not the point here (the sweep prints only the tuning rows, so
+# the others read as not measured), the tables and logs are
 TUNING_CORNERS := tt ss ff ss_cold
 
 osc-sweep: $(TUNING_CORNERS:%=osc-sweep-%)

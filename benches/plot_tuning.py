@@ -40,6 +40,11 @@ def main(out, run, sources):
                  fontsize=8)
     fig.tight_layout()
     fig.savefig(out, dpi=80)
+    # 128 colours keep the curves apart and the file small
+    from PIL import Image
+    with Image.open(out) as image:
+        small = image.convert("RGB").quantize(colors=128)
+    small.save(out, optimize=True)
 
 
 if __name__ == "__main__":

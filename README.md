@@ -161,10 +161,10 @@ settling run's static error.
 
 ![phase noise by source at 6.0 GHz, tt (estimate)](doc/plots/phase_noise.png)
 
-The tuning curves come from `make tuning` (every band at seven control levels at tt, schematic)
-on the ring before its widths were scaled for noise, and were not redrawn; the band plan was kept,
-and range_low, range_high and ring_floor moved by under 2% at tt in the osc bench. The lock
-transient, the step response (`doc/plots/step.png`, both from the loop bench at tt, schematic and
+The tuning curves come from `make tuning` on commit 2b15842 (every band at seven control levels at
+tt, ss, ff and ss_cold, schematic). Its steps arrive from the one below, so at ss_cold band 0 reads
+1.18 GHz at the low tap where the osc bench, which starts there, reads 1.28 (`doc/failures.md`).
+The lock transient, the step response (`doc/plots/step.png`, both from the loop bench at tt, schematic and
 fitted model) and the phase noise (the model bench at tt, an estimate) come from the CI run on
 commit 6bb25ed.
 
@@ -189,8 +189,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
   counter against the fb edges across both wraps of its top bit (a few CPU seconds, the check that
   the planted logic fault aims at).
 - Longer sweeps are make targets whose results are recorded, all on the schematic:
-  - `make tuning`: every band at seven control levels at tt and the tuning plot (554 CPU s on
-    commit c217125).
+  - `make -j4 tuning`: every band at seven control levels at tt, ss, ff and ss_cold and the tuning
+    plot (855, 702, 1110 and 836 CPU s, 9.6 minutes of wall time on 8 cores, commit 2b15842).
   - `make -k osc-grid`: the osc bench at -40 and 125 C and 0.665 and 0.735 V at each process (12
     runs of 108 to 127 CPU s, every row met on commit 5ee3e5a), and `make osc-mismatch`, the reach at
     ff and the floor at ss and -40 C over ten seeds of threshold offsets on the regulator (worst

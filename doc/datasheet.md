@@ -311,8 +311,11 @@ the oscillator's reach.
 
 ![tuning curves](plots/tuning.png)
 
-Every band at seven control levels at tt (`make tuning`, schematic, commit c217125). The grey band
-is 3.0 to 6.0 GHz, and each curve is solid inside the control window.
+Every band at seven control levels at tt, ss, ff and ss_cold (`make tuning`, schematic, commit
+2b15842). The grey band is 3.0 to 6.0 GHz, each curve is solid inside the control window, and the
+red lines are ring_reach's 12 GHz and ring_floor's 1.0 GHz. Each step arrives from the one below;
+at ss_cold the floor sits at the low tap, and band 0 reads 1.18 GHz there against the osc bench's
+1.28 GHz from a start at the tap.
 
 ![lock transient](plots/lock.png)
 

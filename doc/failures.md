@@ -916,6 +916,16 @@ an entry says otherwise.
   the step that leaves the 0 V control (band 0 at 0.42 vdd) read vreg at the floor, 0.26 V, for
   its whole 3 ns. Cause: the floor's comparator hands the follower's input back to vtune in about
   4 ns at tt (a run with its outputs saved: fo falls from 0.44 V to 0.02 V between 8 and 12 ns, as
-  its 4 uA tail drives the 512-fin input switches), and the step settled for 0.8 ns. Fix: each step
-  has its own length and settling, and the step off the floor settles 6 ns; the sweep then runs at
-  tt, ss, ff and ss_cold, and the tuning plot comes from it.
+  its 4 uA tail drives the 512-fin input switches), and the step settled for 0.8 ns. The first fix
+  (6 ns for that step, commit e9948dc) then failed at ss_cold, where band 0 at the low tap runs at
+  1.19 GHz and 3 ns held three edges, and at ff, where band 1 stopped with "timestep too small" at
+  the top clamp's step at a 3.0 ps cap; the next (commit a6d17b5) read the 0 V step at
+  ss_cold before vreg had settled (1.01 GHz) and the 0.50 vdd step during the handover, which
+  comes there because the floor sits at the low tap cold (vreg 22.8 mV under vtune). Fix (commit
+  2b15842): the first two steps run 10 ns and settle 6, the others run 5 and settle 2.5, and a band
+  that stalls is run again at two thirds of its step; the sweep runs at tt, ss, ff and ss_cold, and
+  the tuning plot comes from it. At ss_cold the sweep reads band 0 at the low tap at 1.18 GHz with
+  vreg 0.2759 V, 3.4 mV under vtune and 4 mV under the floor, against 1.28 GHz and 0.2819 V in the
+  CI osc bench, whose run starts at the tap: arriving from the floor, the two inputs' switches are
+  both partly on there. Both figures meet range_low and ring_floor; the window's low end and the
+  floor at ss_cold are design review Y1's matter.
