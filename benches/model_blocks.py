@@ -88,8 +88,11 @@ def frequency_guess(band, v, vdd):
 
 
 def dwell(freq, periods=2.0, settle=SETTLE):
-    """Segment length that leaves at least periods whole cycles of both edges after settle."""
-    return settle + (periods + 0.4) / freq
+    """Segment length that leaves at least periods whole cycles of both edges after settle, at
+    any phase of the ring at the segment's start, for a ring at freq or faster: the first edge of
+    each kind can come up to a period after the settle. With 0.4 of a period over periods, the
+    low sweep at ss read only two edges in 34 of its 40 segments and ran them again."""
+    return settle + (periods + 1.0) / freq
 
 
 def chain_step(fastest):

@@ -189,6 +189,28 @@ def test_segment_frequency_of_a_known_clock_in_a_segment():
         mb.segment_frequency(wave, 2e-9, 2.3e-9, 0.7, settle=0.1e-9)
 
 
+def test_dwell_holds_the_sweep_cycles_at_every_phase():
+    f = 2.0e9
+    t = np.arange(0, 6e-9, 0.25e-12)
+    length = mb.dwell(f, periods=mb.SWEEP_CYCLES, settle=0.5e-9)
+    assert length == pytest.approx(0.5e-9 + 3 / f)
+    for phase in np.linspace(0, 1, 21)[:-1]:
+        wave = {"time": t, "clk_out": square(t + phase / f, f), "vreg": np.zeros_like(t), "vtune": np.zeros_like(t)}
+        got, _, _ = mb.segment_frequency(wave, 1e-9, 1e-9 + length, 0.7, settle=0.5e-9,
+                                         least=mb.SWEEP_CYCLES)
+        assert got == pytest.approx(f, rel=2e-3)
+    # 0.4 of a period over the cycles, as the segments had before, misses some phases
+    short = 0.5e-9 + (mb.SWEEP_CYCLES + 0.4) / f
+    misses = 0
+    for phase in np.linspace(0, 1, 21)[:-1]:
+        wave = {"time": t, "clk_out": square(t + phase / f, f), "vreg": np.zeros_like(t), "vtune": np.zeros_like(t)}
+        try:
+            mb.segment_frequency(wave, 1e-9, 1e-9 + short, 0.7, settle=0.5e-9, least=mb.SWEEP_CYCLES)
+        except measure.MeasureError:
+            misses += 1
+    assert misses > 0
+
+
 def test_supply_power_is_positive_for_current_drawn():
     t = np.linspace(0, 1e-9, 101)
     wave = {"time": t, "i_reg": np.full_like(t, -1e-3), "i_psc": np.full_like(t, -2e-4)}
