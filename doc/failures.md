@@ -929,3 +929,10 @@ an entry says otherwise.
   CI osc bench, whose run starts at the tap: arriving from the floor, the two inputs' switches are
   both partly on there. Both figures meet range_low and ring_floor; the window's low end and the
   floor at ss_cold are design review Y1's matter.
+- **The model bench ran most of its band sweep twice at ss and ss_cold.** In the CI run on commit
+  cf3f817 the low sweep read two edges where it needs three in 34 of its 40 segments at ss and 23
+  at ss_cold, and ran them again (63 and 55 CPU s, and 11 and 14 in the high sweep). Cause: a
+  segment held 2.4 periods of its guessed frequency after its settling, and the first edge of each
+  kind can come up to a period late, so two whole cycles need three periods at the worst phase.
+  Fix: the dwell holds periods + 1 of them (commit 76f4071); the model bench alone at ss then ran
+  no segment twice, its band sweep took 140 CPU s and every figure matched the CI run's.
