@@ -58,7 +58,9 @@ def drift_margin(corner_temp, temp):
     """Dwell margin of a sweep at temp after the corner's own sweep: a ring on a low rail slows
     far more on cooling than on warming, so cold sweeps get longer segments."""
     span = abs(corner_temp - temp) / 165
-    return 1.3 + (1.2 if temp < corner_temp else 0.3) * span
+    # these margins were set when a dwell held 2.4 periods after its settling; it now holds 3
+    # (mb.dwell), so they are scaled by 2.4 / 3 to keep the drift segments as long as before
+    return (1.3 + (1.2 if temp < corner_temp else 0.3) * span) * 2.4 / 3
 
 
 def note(text):
