@@ -935,4 +935,7 @@ an entry says otherwise.
   segment held 2.4 periods of its guessed frequency after its settling, and the first edge of each
   kind can come up to a period late, so two whole cycles need three periods at the worst phase.
   Fix: the dwell holds periods + 1 of them (commit 76f4071); the model bench alone at ss then ran
-  no segment twice, its band sweep took 140 CPU s and every figure matched the CI run's.
+  no segment twice, its band sweep took 140 CPU s and every figure matched the CI run's. The
+  drift sweeps, whose margins already covered the phase, grew with it (tt 91 to 147 CPU s in the
+  CI run on commit f4e1c42); their margins are scaled by 2.4 / 3 (commit c400f8a), which gives
+  their segments the lengths they had before.

@@ -121,3 +121,38 @@ at the same corner (tt, ss, ff):
 
 Every other row of the two runs is equal to its printed digits. Result: met, 85.9 CPU minutes by
 `time` for the whole `.ci/run`, SIGNOFF OPEN with every row measured at each of its corners.
+
+## Four corners: the same work, three CI runs
+
+With ss_cold in the limits every bench runs at four corners. Three `.ci/run`s in a fresh clone
+with an empty HOME on this machine's 8 cores, each ending SIGNOFF OPEN with 52 of 53 items and
+faults 4 of 4, gave by `time` (user + system):
+
+| commit | what changed before it | CPU minutes | wall |
+|---|---|---|---|
+| 6bb25ed | the four-corner design | 167.8 (163.8 + 4.0) | 42 min 43 s |
+| cf3f817 | docs, the osc bench's full sweep (outside CI), the loop bench's retry helpers (same decks) | 185.4 (181.1 + 4.3) | 44 min 17 s |
+| f4e1c42 | the model bench's dwell holds three periods (no band segments run twice) | 195.9 (191.5 + 4.4) | 45 min 30 s |
+
+The decks of the first two runs are the same, and every bench grew between them by about the
+same share: the loop bench 701 to 828 CPU s at tt, the osc bench 119 to 143, the divider 94 to
+118, the logic bench's ngspice 149 to 175 s. The loop bench's settling deck at tt, run alone on
+an idle machine afterwards, took 389 CPU s against 341 and 430 inside the second and third runs,
+and a 36 s deck of the oscillator chain took 34.6 to 38.6 s run alone at three times of the same
+day: the machine's own speed moves by 10% or more from run to run, and the budget's margin of
+7% in the first run does not cover it.
+
+Tried for margin, outside CI:
+- The settling run at a 5 ps largest step, on the CI run's decks alone: 294, 330 and 316 CPU s at
+  tt, ss and ss_cold, but its edges moved by up to 0.86 ps and the settled error by up to 0.7 ps
+  against the 4 ps run, and at ff it stopped with "timestep too small" at 20 ps. Not adopted.
+- The flow at 40% utilisation and a placement density of 0.50 instead of 50% and 0.65: detailed
+  routing's first iteration took 11 min 31 s of CPU and left 3,043 violations, against 11 min 24 s
+  and 3,193; the routing time is the logic's size, not its congestion (`flow_cpu`,
+  `logic_cells`). Not adopted.
+- Fewer kicks in the noise budget: the kick count study (`doc/noise_budget.md`) shows 42 kicks
+  5.8 to 10.3% under 84 at ff, outside its 5% criterion. Not adopted.
+- Adopted: the model bench's dwell (commit 76f4071) removes the band sweep's reruns at ss and
+  ss_cold (63 + 11 and 55 + 14 CPU s in the run on cf3f817); its first form also lengthened the
+  drift sweeps (tt 91 to 147 CPU s in the run on f4e1c42), which commit c400f8a undoes by scaling
+  their margins, so that their segments are as long as before.
