@@ -67,24 +67,12 @@ def simulate(c, text, name, stop, names, wrfile):
 
 
 def simulate_steps(c, deck, name, stop, names, steps):
-    """A run of deck(step) at the first of steps that does not stop with timestep too small;
-    returns the waveforms, the cpu of every try and the step it ran at. A run whose operating
-    point failed is not repeated, because the step does not enter it."""
-    lost = 0.0
-    for step in steps:
-        try:
-            d, cpu = simulate(c, deck(step), name, stop, names, f"{name}.txt")
-            return d, cpu + lost, step
-        except spicerun.SimulationError:
-            logged = run_log(c, name)
-            failed = logged.lower()
-            if step == steps[-1] or "timestep too small" not in failed or "transient op failed" in failed:
-                raise
-            spent = ld.cpu_seconds(logged)
-            lost += 0.0 if np.isnan(spent) else spent
-            note(f"{name} at {step * 1e12:.0f} ps: timestep too small after {spent:.1f} s cpu; "
-                 f"the run is repeated at the next step")
-    raise ValueError("no time step to try")
+    """A run of deck(step) at the first of steps that does not stop with timestep too small
+    (spicerun.run_steps); returns the waveforms, the cpu of every try and the step it ran at."""
+    (d, cpu), step, lost = spicerun.run_steps(
+        lambda step: simulate(c, deck(step), name, stop, names, f"{name}.txt"),
+        c["dir"] / name / f"{name}.log", steps, note)
+    return d, cpu + lost, step
 
 
 def simulate_top(c, deck, name, stop, steps):

@@ -418,9 +418,5 @@ def chain_state(state):
     return {n: x for n, x in state.items() if n.startswith(CHAIN) or n in CHAIN_NETS}
 
 
-def cpu_seconds(log):
-    """ngspice's own count of analysis time from rusage."""
-    for line in log.splitlines():
-        if "Total analysis time" in line:
-            return float(line.split("=")[1].split()[0])
-    return float("nan")
+# ngspice's own count of analysis time from rusage
+cpu_seconds = spicerun.analysis_seconds

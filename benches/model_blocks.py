@@ -162,30 +162,20 @@ def run_chain(c, name, segments, ratio, fastest, temp=None, counters=False):
     """Run a chain deck whose fastest segment runs at about fastest (Hz); returns the waveforms,
     segment starts, end time, ngspice's cpu s and the step it ran at."""
     folder = c["dir"] / name
-    cpu = 0.0
+
+    def attempt(step):
+        text, starts, stop = chain_deck(c, segments, ratio, name, step, temp, counters)
+        log = spicerun.run(text, name, folder)
+        wave = spicerun.read_wrdata(folder / "chain.txt", CHAIN_NAMES)
+        spicerun.reached_end(wave["time"], stop)
+        check_temperature(log, c["temp"] if temp is None else temp)
+        return wave, starts, stop, ld.cpu_seconds(log)
+
     # at ff the band drivers can stop a step over 2 ps (timestep too small), so such a run is
     # repeated at 2 ps
-    for step in sorted({chain_step(fastest), min(chain_step(fastest), RETRY_STEP)}, reverse=True):
-        text, starts, stop = chain_deck(c, segments, ratio, name, step, temp, counters)
-        try:
-            log = spicerun.run(text, name, folder)
-            break
-        except spicerun.SimulationError:
-            failed = folder / f"{name}.log"
-            if step <= RETRY_STEP or not failed.is_file() or "timestep too small" not in failed.read_text().lower():
-                raise
-            cpu += last_cpu(folder)
-    wave = spicerun.read_wrdata(folder / "chain.txt", CHAIN_NAMES)
-    spicerun.reached_end(wave["time"], stop)
-    check_temperature(log, c["temp"] if temp is None else temp)
-    return wave, starts, stop, cpu + ld.cpu_seconds(log), step
-
-
-def last_cpu(folder):
-    """ngspice's cpu s from the log of a run in folder, or 0 when it left none."""
-    logs = sorted(Path(folder).glob("*.log"))
-    value = ld.cpu_seconds(logs[0].read_text()) if logs else float("nan")
-    return 0.0 if np.isnan(value) else value
+    steps = sorted({chain_step(fastest), min(chain_step(fastest), RETRY_STEP)}, reverse=True)
+    (wave, starts, stop, cpu), step, lost = spicerun.run_steps(attempt, folder / f"{name}.log", steps)
+    return wave, starts, stop, cpu + lost, step
 
 
 def segment_frequency(wave, start, stop, vdd, settle=SETTLE, least=1):

@@ -116,18 +116,17 @@ def run_band(band, c, fmax=TOP_GHZ * 1e9):
     tstop = ends[-1]
     folder = c["dir"] / f"band{band}"
     tmax = 1 / (STEPS_PER_CYCLE * fmax)
-    try:
-        spicerun.run(band_deck(band, c, tstop, tmax), f"band{band}", folder)
-    except spicerun.SimulationError:
-        # band 1 at ff stopped with "timestep too small" at the top clamp's step at a 3.0 ps cap;
-        # such a run is repeated once at two thirds of the cap
-        log = folder / f"band{band}.log"
-        if "timestep too small" not in (log.read_text().lower() if log.is_file() else ""):
-            raise
-        tmax *= 2 / 3
-        spicerun.run(band_deck(band, c, tstop, tmax), f"band{band}", folder)
-    wave = spicerun.read_wrdata(folder / f"band{band}.txt", ["clk_out", "vreg"])
-    spicerun.reached_end(wave["time"], tstop)
+
+    def attempt(step):
+        spicerun.run(band_deck(band, c, tstop, step), f"band{band}", folder)
+        wave = spicerun.read_wrdata(folder / f"band{band}.txt", ["clk_out", "vreg"])
+        spicerun.reached_end(wave["time"], tstop)
+        return wave
+
+    # band 1 at ff stopped with "timestep too small" at the top clamp's step at a 3.0 ps cap;
+    # such a run is repeated once at two thirds of the cap
+    wave, _, _ = spicerun.run_steps(attempt, folder / f"band{band}.log", (tmax, tmax * 2 / 3),
+                                    lambda text: print(text, file=sys.stderr, flush=True))
     settle = [settle_ns * 1e-9 for _, settle_ns in STEP_TIMES_NS]
     freqs, duties, vregs = [], [], []
     for k in range(len(LEVELS)):

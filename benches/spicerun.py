@@ -98,6 +98,41 @@ def run(text, name, folder, timeout_s=3600):
     return log
 
 
+def analysis_seconds(log):
+    """ngspice's own count of its analysis time (rusage) in a log; nan when it printed none."""
+    for line in log.splitlines():
+        if "Total analysis time" in line:
+            return float(line.split("=")[1].split()[0])
+    return float("nan")
+
+
+def run_steps(attempt, log_path, steps, note=None):
+    """attempt(step) at the first of steps whose run does not stop with "timestep too small".
+
+    attempt runs one deck and reads its results, raising SimulationError when the run failed or
+    stopped early; log_path is the log that run leaves. Returns attempt's result, the step it
+    finished at and ngspice's analysis seconds of the tries that stalled. A run that failed in
+    another way, or whose transient operating point failed, is not repeated, because its step
+    did not cause it, and a stall at the last step stands.
+    """
+    log_path = Path(log_path)
+    lost = 0.0
+    for k, step in enumerate(steps):
+        try:
+            return attempt(step), step, lost
+        except SimulationError:
+            logged = log_path.read_text() if log_path.is_file() else ""
+            failed = logged.lower()
+            if k == len(steps) - 1 or "timestep too small" not in failed or "transient op failed" in failed:
+                raise
+            spent = analysis_seconds(logged)
+            lost += 0.0 if np.isnan(spent) else spent
+            if note is not None:
+                note(f"{log_path.stem} at {step * 1e12:.2f} ps: timestep too small after {spent:.1f} s cpu; "
+                     f"the run is repeated at {steps[k + 1] * 1e12:.2f} ps")
+    raise ValueError("no time step to try")
+
+
 def read_wrdata(path, names):
     """Columns of a wrdata file as a dict: 'time' and each of names, in the order written.
 

@@ -95,3 +95,58 @@ def test_workers_follow_the_cores(monkeypatch):
     assert spicerun.workers(3) == 3
     with pytest.raises(ValueError):
         spicerun.workers(0)
+
+
+STALL = "doAnalyses: TRAN:  Timestep too small; time = 1e-9\nTotal analysis time (seconds) = 7.5\n"
+OP_STALL = "Error: Transient op failed, timestep too small\nTotal analysis time (seconds) = 2.0\n"
+
+
+def _attempts(tmp_path, outcomes):
+    """attempt(step) that leaves each outcome's log in turn and fails unless it is 'ok'."""
+    tried = []
+    log = tmp_path / "run.log"
+
+    def attempt(step):
+        outcome = outcomes[len(tried)]
+        tried.append(step)
+        log.write_text(outcome)
+        if outcome != "ok":
+            raise spicerun.SimulationError(outcome.splitlines()[0])
+        return f"ran at {step}"
+    return attempt, log, tried
+
+
+def test_run_steps_repeats_a_stalled_run_at_the_next_step_and_counts_its_cpu(tmp_path):
+    notes = []
+    attempt, log, tried = _attempts(tmp_path, [STALL, STALL, "ok"])
+    result, step, lost = spicerun.run_steps(attempt, log, (4e-12, 3e-12, 2e-12), notes.append)
+    assert (result, step, tried) == ("ran at 2e-12", 2e-12, [4e-12, 3e-12, 2e-12])
+    assert lost == pytest.approx(15.0)
+    assert len(notes) == 2 and "3.00 ps" in notes[0] and "2.00 ps" in notes[1]
+
+
+def test_run_steps_keeps_the_first_step_that_runs(tmp_path):
+    attempt, log, tried = _attempts(tmp_path, ["ok", STALL])
+    assert spicerun.run_steps(attempt, log, (4e-12, 3e-12)) == ("ran at 4e-12", 4e-12, 0.0)
+    assert tried == [4e-12]
+
+
+def test_run_steps_stops_at_the_last_step_on_another_error_or_a_failed_operating_point(tmp_path):
+    for outcomes, count in (([STALL, STALL], 2), (["Error: singular matrix\n", "ok"], 1),
+                            ([OP_STALL, "ok"], 1)):
+        attempt, log, tried = _attempts(tmp_path, outcomes)
+        with pytest.raises(spicerun.SimulationError):
+            spicerun.run_steps(attempt, log, (4e-12, 3e-12))
+        assert len(tried) == count
+
+
+def test_run_steps_stops_when_a_failed_run_left_no_log(tmp_path):
+    def attempt(step):
+        raise spicerun.SimulationError("no log")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.run_steps(attempt, tmp_path / "none.log", (4e-12, 3e-12))
+
+
+def test_analysis_seconds_reads_ngspice_count_or_nan():
+    assert spicerun.analysis_seconds("x\nTotal analysis time (seconds) = 12.25\n") == 12.25
+    assert np.isnan(spicerun.analysis_seconds("no count here\n"))

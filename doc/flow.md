@@ -50,6 +50,14 @@ placement, with the last-gasp pass. The floorplan's repair on wire-load estimate
 (REMOVE_ABC_BUFFERS = 1), as is the flow's metrics reporting (SKIP_REPORT_METRICS = 1), because
 placement and the later repairs size the design on real parasitics.
 
+## Routing
+
+The global route's stage searches every pin's access points before it routes and keeps them in
+the database. The detailed route runs with the flow's own arguments and `-no_pin_access`
+(DETAILED_ROUTE_ARGS), so that it uses those points instead of searching again: from the same
+global route of the logic of c400f8a, both ways gave the same violations at each iteration and
+the same routed design to the via, for 1,863 CPU s against 2,059 (`doc/attempts/ci_cpu.md`).
+
 ## Flow bench
 
 `benches/flow.py` (bench `flow`, `make flow`) runs the flow up to the routed design in
