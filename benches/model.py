@@ -48,9 +48,11 @@ POWER_RATIO = 24
 # the power row is judged at tt alone, so the chain's power run is made there only
 POWER_CORNERS = ("tt",)
 # the logic's power comes from the flow bench (routed and extracted at the typical corner, in lock,
-# super-low-threshold cells), a separate run whose figure is stated here: 1490 uW on the merge of
-# the flow scripts with commit d41a1b1
-LOGIC_POWER = 1.49e-3
+# super-low-threshold cells), a separate run whose figure is stated here: 2480 uW for the logic
+# whose band table has no reset (flow bench at tt outside CI, before the commit that made it;
+# 1490 uW with the set-and-reset cells, where OpenSTA carried less of the circulating table's
+# activity into its multiplexers)
+LOGIC_POWER = 2.48e-3
 STEP_CODES = (12, 127)
 
 

@@ -19,6 +19,13 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
+# the platform's list of cells not to use, and the flip-flops with a true output: dfflibmap
+# would take the larger x4 cell for the band table's bits, which have no reset, and add an
+# inverter on each of the bits that the table holds inverted for the kit's inverted output
+# (10,988 cells against 10,241). The platform's config sets the list after this file, so it is
+# restated here with override
+override export DONT_USE_CELLS = *x1p*_ASAP7* *xp*_ASAP7* SDF* ICG* DFFHQx4_* DFFLQx4_*
+
 # the trim's one-cycle multiply and accumulate misses 4 ns at the slow corner with regular cells
 export ASAP7_USE_VT = SLVT
 

@@ -85,20 +85,24 @@ module zaptile_cal #(
     logic [STORED-1:0] write_value;
 
     always_ff @(posedge ref_clk or negedge rst_n)
-        if (!rst_n) begin
-            phase <= '0;
-            for (int b = 0; b < 16; b++)
-                for (int i = 0; i < 5; i++) ring[b][i] <= '0;
-        end else begin
-            phase <= (phase == 3'd4) ? 3'd0 : phase + 3'd1;
-            for (int b = 0; b < 16; b++) begin
-                for (int i = 1; i < 5; i++) ring[b][i] <= ~ring[b][i - 1];
-                ring[b][0] <= (write && write_band == 4'(b)) ? write_value : ring[b][4];
-            end
+        if (!rst_n) phase <= '0;
+        else phase <= (phase == 3'd4) ? 3'd0 : phase + 3'd1;
+
+    // the table has no reset: the reset clears `complete`, the read port gives zeros for a band
+    // whose bit is clear, and the bit is set again only when all five taps have been written,
+    // by the store of tap 4 after taps 0 to 3 (the sequencer counts them in turn from tap 0) or
+    // by a drift step's copy of a whole entry. A flip-flop with reset is the kit's set-and-reset
+    // cell with a tie cell of its own; without them the flow's detailed route took 15% less CPU
+    always_ff @(posedge ref_clk)
+        for (int b = 0; b < 16; b++) begin
+            for (int i = 1; i < 5; i++) ring[b][i] <= ~ring[b][i - 1];
+            ring[b][0] <= (write && write_band == 4'(b)) ? write_value : ring[b][4];
         end
 
     // one registered read port, at the band in `entry`; a read on the edge that writes its band
-    // returns the tap's old value, so it is marked invalid
+    // returns the tap's old value, so it is marked invalid. A band whose entry is not complete
+    // reads as zeros, as the whole table did after a reset, so that the copy and the ends
+    // computed from it stay known
     logic [3:0]        entry;
     logic [STORED-1:0] read_value;
     logic [3:0]        read_band;
@@ -112,7 +116,7 @@ module zaptile_cal #(
             read_tap <= '0;
             read_valid <= 1'b0;
         end else begin
-            read_value <= ring[entry][4];
+            read_value <= complete[entry] ? ring[entry][4] : '0;
             read_band <= entry;
             read_tap <= phase;
             read_valid <= !(write && write_band == entry);

@@ -156,3 +156,59 @@ Tried for margin, outside CI:
   ss_cold (63 + 11 and 55 + 14 CPU s in the run on cf3f817); its first form also lengthened the
   drift sweeps (tt 91 to 147 CPU s in the run on f4e1c42), which commit c400f8a undoes by scaling
   their margins, so that their segments are as long as before.
+
+## The flow's share: what moves the detailed route
+
+The CI run on c400f8a took 185.0 CPU minutes. The flow bench took 2,565 CPU s of it, against
+1,300 in architecture.md's budget: global route 230 s (its pin-access search 97 s on two
+threads), detailed route 2,146 s. The four-corner benches took 7,426 CPU s against their lines'
+8,400, and preset, logic and bring-up 243 s. These runs were made outside CI, each flow on two
+cores of its own, on the logic of c400f8a except where the table has no reset (the padding runs
+are on that logic too, against its own first run), and their figures come from the flow's own
+logs:
+
+| try | cells after synthesis | placed instances | detailed route CPU s (user + system) | outcome |
+|---|---|---|---|---|
+| CI run on c400f8a | 10,157 (9,571 without abc's buffers) | 13,510 | 2,146 | reference |
+| band table without reset, circulating | 10,241 | 12,523 | 2,014 | run alone: flow 2,529 s against 2,521 |
+| the same, run side by side with the reference | 10,241 | 12,523 | 1,647 against 1,947 | adopted |
+| band table written in place (tap chosen by `phase`) | 12,430 without abc's buffers | not run | not run | not adopted |
+| table without reset: cell padding 1, 2, and 1 at 40% utilisation | same | 12,524 to 12,597 | first iteration 9:13, 11:51, 9:08 against 9:46 | not adopted |
+| `ABC_AREA = 1` | 9,790 without abc's buffers | not run | not run | not adopted |
+| detailed route without its own pin-access search | same | same | 1,863 against 2,059 | adopted |
+
+- **The table without reset.** The 1,040 table bits became plain flip-flops and lost their
+  1,040 tie cells. dfflibmap first took the x4 flip-flop with a true output and added an
+  inverter on each bit held inverted (10,988 cells), so the flow now leaves the x4 cells out.
+  The logic tests and the logic bench passed (23 cases), with a read of an incomplete entry
+  giving zeros. Run alone, at another time than the reference, its detailed route took 6% less
+  CPU and its pin-access search 46% more (142 against 97 s wall), and the flow's CPU was 2,529 s
+  against 2,521. Run side by side with the reference flow, each on two cores of its own and both
+  with the pin access reused, its detailed route took 1,647 CPU s against 1,947 (15% less) and
+  its global route 263 against 247: the single runs had measured the machine, not the change.
+  Adopted. Its power estimate rose from 1,490 to 2,480 uW, nearly all in combinational cells
+  (0.33 to 1.21 mW): with plain flip-flops OpenSTA carries the circulating table's activity into
+  its read and write multiplexers. Why it does not with the set-and-reset cells was not
+  analysed; the model bench's stated logic power follows the new figure.
+- **The table written in place**, each tap read and written when `phase` names it, so that every
+  read and write falls in the same cycle as in the circulating table: the logic tests passed, but
+  the read multiplexer over 80 entries and a multiplexer before every bit take 2,860 cells more
+  than the circulating table, against the 1,040 tie cells and about 1,000 hold buffers it would
+  remove.
+- **Padding** changed neither the violations left by the detailed route's first iteration (2,630,
+  3,283 and 2,653 against 2,718) nor its CPU.
+- **The KLU solver** instead of Sparse 1.3, on short cuts of the CI run's decks, one core each:
+  the settling deck (30 ns) 41.6 against 45.5 s, the whole top (5 ns) 30.8 against 31.6 s, a
+  chain fit 8.5 against 9.1 s, and the osc bench's high band 15.7 against 14.0 s. Most of a
+  step is the transistors' evaluation, not the matrix. Not adopted.
+- **Adopted: the global route's pin access reused.** The global route's stage runs the
+  pin-access search before it routes, and the detailed route ran it again. With `-no_pin_access`
+  the detailed route used the access points kept in the database: the two runs, side by side
+  from the same global route, gave the same violations at every iteration (3,193, 324, 233, 1,
+  0) and the same routed design (36,026 um of wire, 107,905 vias), for 1,863 CPU s against
+  2,059 (`flow/config.mk`).
+
+In the run without reset 7% fewer placed instances gave 6% less detailed-route CPU, and neither
+the floorplan's room nor padding moved it, so the flow's line of 1,300 s needs about half the
+logic (design review X1, `logic_cells`, `flow_cpu`); about 2,000 of today's instances are the
+table's tie cells and the hold buffers on its circulating links (design review Y16).
