@@ -421,7 +421,7 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - medium
      - a table without reset written in place; output loads from the gates they drive
      - the flow bench's cells, hold slack and CPU
-     - open
+     - partly fixed: the table has no reset, so its 1,040 bits are plain flip-flops without tie cells, and a band whose entry is not complete reads as zeros; beside the former logic on the same machine its detailed route took 1,647 CPU s against 1,947, and the flow bench 2,268 CPU s in the CI run on commit 16c2657 against 2,565 on c400f8a (``doc/attempts/ci_cpu.md``). Written in place it took 2,860 cells more in synthesis, so its taps still circulate and the hold buffers on their links stay; the output loads are not set
    * - Y17
      - the jitter estimate is 4.26, 4.48 and 3.93 ps at tt, ss and ff and 5.24 ps at ss and -40 C, a point no CI corner judged
      - high
@@ -457,4 +457,4 @@ test or run in its fifth column exists and shows the fix. Open items are also li
      - medium
      - the hop takes the option that fits the model bench's line; the fractional rows run inside existing runs
      - the README's CPU table from a clean four-corner run
-     - partly fixed: the loop bench lands vc1 at its lock voltage for the settling run and holds every node through the whole top's operating point (692 to 706 CPU s a corner against 984 to 1363), and the model bench's band sweeps rerun only their short segments; the clean four-corner CI run on commit 6bb25ed took 167.8 CPU minutes against 180; the flow (2,470 CPU s) is still over its line of 1,200 (``flow_cpu``), and the hop and fractional rows are not built
+     - partly fixed: the loop bench lands vc1 at its lock voltage for the settling run and holds every node through the whole top's operating point (692 to 706 CPU s a corner against 984 to 1363), and the model bench's band sweeps rerun only their short segments; the clean four-corner CI runs took 167.8 (6bb25ed) to 195.9 CPU minutes against 180, 188.7 on commit 16c2657, the same decks' CPU moving by up to about 30% between runs; the flow (2,268 CPU s there) is still over its line of 1,200 (``flow_cpu``), and the hop and fractional rows are not built

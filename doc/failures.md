@@ -939,3 +939,10 @@ an entry says otherwise.
   drift sweeps, whose margins already covered the phase, grew with it (tt 91 to 147 CPU s in the
   CI run on commit f4e1c42); their margins are scaled by 2.4 / 3 (commit c400f8a), which gives
   their segments the lengths they had before.
+- **The band table's bits mapped to the largest flip-flop with an inverter each.** With the table's
+  reset removed, the flow's synthesis gave 10,988 cells against 10,157: dfflibmap took the x4
+  flip-flop with a true output (0.36 um2) for all 1,040 bits instead of the x1 with an inverted
+  output (0.29 um2), and added an inverter on each bit that the table holds inverted so that the
+  kit's inverted output needs none. Cause: the mapper prefers a cell whose output matches the
+  flip-flop's. Fix: the flow's list of cells not to use names the true-output x4 flip-flops
+  (`flow/config.mk`), which gives 10,241 cells with 1,040 x1 flip-flops.

@@ -79,30 +79,34 @@ cannot be read fails the bench.
 
 ## Results
 
-The logic of commit 6cb4821 (serial port, circulating calibration table and shift-add multiplier)
-through the flow, in the CI run on that commit (flow bench, extracted layout at the typical
-corner, timed at each corner with its own Liberty):
+The logic of commit 16c2657 (serial port, circulating calibration table without reset and
+shift-add multiplier) through the flow, in the CI run on that commit (flow bench, extracted layout
+at the typical corner, timed at each corner with its own Liberty):
 
 | figure | slow (SS 0.63 V 100 C) | fast (FF 0.77 V 0 C) |
 |---|---|---|
-| setup slack (worst path: ref_clk to the output s[1]) | 486.9 ps | 706.2 ps |
-| fb setup slack | 730.6 ps | 830.7 ps |
-| max delay slack (Gray bits and asynchronous inputs) | 905.5 ps | 948.3 ps |
-| hold slack | 33.6 ps | 16.5 ps |
-| recovery, removal slack | 1804.8 ps, 47.6 ps | 1898.1 ps, 25.8 ps |
-| Gray bits' data-path delays | 57.7 to 75.5 ps | 32.1 to 42.1 ps |
+| worst setup slack (at the slow corner the fb counter's binary path) | 492.8 ps | 708.2 ps |
+| max delay slack (Gray bits and asynchronous inputs) | 903.6 ps | 947.4 ps |
+| hold slack (at the slow corner a link of the circulating table) | 32.4 ps | 16.6 ps |
+| recovery, removal slack | 1780.9 ps, 55.2 ps | 1869.2 ps, 30.7 ps |
+| Gray bits' data-path delays | 58.0 to 77.4 ps | 32.2 to 43.0 ps |
 
 | figure | value |
 |---|---|
 | violations (DRC, antenna, max slew, max capacitance) | 0 |
-| cells (flip-flops) | 12,902 (1,850) after repair, 10,205 after synthesis |
-| cell area | 1688 um2 |
-| power at the typical corner in lock | 1490 uW (internal 1010, switching 332, leakage 149; clock tree 696) |
-| CPU of the flow, of the bench | 3,480 s, 3,525 s (8 threads beside the other benches); 2,611 s on 3 cores run alone |
+| cells (flip-flops) | 11,933 (1,850) after repair, 10,241 after synthesis |
+| cell area | 1559 um2 |
+| power at the typical corner in lock | 2480 uW (internal 1580, switching 751, leakage 154; clock tree 693) |
+| CPU of the flow, of the bench | 2,235 s, 2,268 s (two threads beside the other benches) |
+
+The power estimate was 1490 uW with the table's bits in set-and-reset flip-flops: with plain
+flip-flops OpenSTA carries the circulating table's activity into its read and write multiplexers
+(combinational power 1.21 against 0.33 mW), and why it did not before was not analysed
+(`doc/attempts/ci_cpu.md`).
 
 The super-low-threshold cells stay: with regular-threshold cells the shift-add multiplier's
 operand register (`cal.multiplicand`) misses setup by 452 ps at the slow corner after the global
 route's repair. Detailed route takes most of the CPU time. The logic is about two and a half times
-the 4,000 cells that the flow's budget of about 420 CPU s assumed, and its 1,850 flip-flops with an
-asynchronous reset map to the kit's set-and-reset flip-flop, each with a tie cell on its set
-(`logic_cells` and `flow_cpu` in `signoff/pending`).
+the 4,000 cells that the flow's budget of about 420 CPU s assumed, and its 810 flip-flops with an
+asynchronous reset map to the kit's set-and-reset flip-flop, each with a tie cell on its set; the
+band table's 1,040 have no reset (`logic_cells` and `flow_cpu` in `signoff/pending`).

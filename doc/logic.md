@@ -99,7 +99,10 @@ The band table holds log2 of the 512-cycle count at each of the five taps, in 13
 8 octaves (a count of 256) with 10 fraction bits. Each band's five taps circulate through
 flip-flops past one write point and one registered read port, so a tap is written as it comes
 round, within five cycles, and an entry is read a tap at a time into a copy of one entry (six
-cycles). The two window ends of the copy then take 30 cycles on the trim's shift-add multiplier. The
+cycles). The table's flip-flops have no reset: the reset clears each band's complete bit, and the
+read port gives zeros for a band whose entry is not complete, so no unknown tap leaves the table
+(a reset flip-flop is the kit's set-and-reset cell with a tie cell of its own). The two window ends
+of the copy then take 30 cycles on the trim's shift-add multiplier. The
 copy stays until another band is read or its band is written, so a hop finds in_band at once;
 when the copy holds another band, the sequencer waits for the read (up to 48 cycles). A band brackets a target
 when the target lies between its counts at 0.44 and 0.72 vdd, a quarter segment inside the end taps,
@@ -193,8 +196,8 @@ stated otherwise:
 | `make rtl-lint` | `verilator --lint-only -Wall`, Yosys `read_slang` and `synth -top zaptile_ctrl` with no latch |
 
 The behavioural testbench is not the model: its ring law, pump and filter are simplified, and its
-trimmed codes agree with the ideal code of its own law within 10%. Yosys `synth` gives 10,416
-generic cells, 1,850 of them flip-flops (the band table holds 1,040).
+trimmed codes agree with the ideal code of its own law within 10%. Yosys `synth` gives 10,506
+generic cells, 1,850 of them flip-flops (the band table holds 1,040, without reset).
 
 The logic bench (`benches/logic.py`, `make logic-bench`) runs the logic's own RTL in Icarus through
 d_cosim around the behavioural loop, with the stated band table of `tests/cases/logic_table.json`

@@ -97,7 +97,7 @@ tt, 8.46 to 8.66 at ss, 8.71 to 8.91 at ff and 8.27 to 8.52 at ss_cold, and the 
 60.9 deg or more. The pump codes that the walk holds are 39 to 127 at tt, 53 to 127 at ss, 35 to
 112 at ff and 25 to 43 at ss_cold, so the walk's top state sits at the end of the code range at tt
 and ss (`doc/failures.md`). The fitted regulator pole is 22.5 ps at the K = 12 load and 11.2 ps at
-K = 24 at ss (7.1 and 14 GHz), far above 25 fc. Power at tt is 2.68 mW with the logic's 1.49 mW.
+K = 24 at ss (7.1 and 14 GHz), far above 25 fc. Power at tt is 3.67 mW with the logic's 2.48 mW (CI run on commit 16c2657).
 
 The oscillator bench on commit b5094c3 (schematic, run folders `build/runs/osc-C-9`) met every
 row at the four corners with the scaled ring and regulator:

@@ -212,3 +212,28 @@ In the run without reset 7% fewer placed instances gave 6% less detailed-route C
 the floorplan's room nor padding moved it, so the flow's line of 1,300 s needs about half the
 logic (design review X1, `logic_cells`, `flow_cpu`); about 2,000 of today's instances are the
 table's tie cells and the hold buffers on its circulating links (design review Y16).
+
+## The CI run on 16c2657
+
+With the table without reset and the pin access reused, `.ci/run` in a fresh clone with an empty
+HOME on this machine's 8 cores ended green and SIGNOFF OPEN (52 of 53 items, faults 4 of 4) in
+42 min 36 s, and `time` counted 188.7 CPU minutes (184.2 user, 4.5 system) against 185.0 on
+c400f8a. The benches' own counts, against that run:
+
+| bench | c400f8a (tt, ss, ff, ss_cold) | 16c2657 | change |
+|---|---|---|---|
+| flow (once) | 2,565 | 2,268 | -297 s: the table without reset and the pin access reused |
+| loop | 774, 786, 764, 750 | 935, 952, 892, 894 | +599 s, the same decks |
+| model | 543, 460, 507, 510 | 583, 486, 560, 556 | +165 s, the same decks |
+| osc | 170, 189, 184, 168 | 142, 151, 155, 140 | -123 s |
+| divider | 144, 133, 146, 139 | 117, 106, 113, 112 | -114 s |
+| pfdcp | 134, 131, 126, 158 | 92, 101, 99, 120 | -137 s |
+| pfdcp_mismatch | 112, 97, 125, 176 | 94, 92, 109, 154 | -61 s |
+| logic, bring-up, preset (once) | 145, 79, 19 | 189, 92, 24 | +62 s |
+
+The loop bench's whole top at tt, the same deck, took 290 CPU s in the run on c400f8a and 375 in
+this one; run alone afterwards on one core of the idle machine it took 360 s. The benches that
+run first (osc, divider, pfdcp) were 12 to 31% faster than in the run on c400f8a and the long
+ones that run on to the end 6 to 21% slower, so the machine's own speed changed during the run.
+Beside the other benches the deck took 4% more CPU than alone. The saving in the flow is real
+(the pair of flows run side by side above) but smaller than the run-to-run spread of the whole.
