@@ -139,8 +139,8 @@ pump code 127, the end of the pump's range, at tt (band 0, K = 18) and at ss (ba
 where the ring's gain per volt is lowest; the bandwidth there is still 8.5 to 8.7 MHz
 (`doc/failures.md`). Power at tt is 3.67 mW: the blocks on the schematic and the logic's 2.48 mW, a
 stated figure from the flow bench (routed and extracted, typical corner, in lock, super-low
-threshold cells; 1.49 mW before the band table lost its reset, when OpenSTA carried less of the
-circulating table's activity). The ring runs at four times its former widths for noise and its regulator's
+threshold cells; 1.49 mW before the band table lost its reset). Both rest on OpenSTA's propagated
+activity, which does not follow the logic in lock (`doc/flow.md`). The ring runs at four times its former widths for noise and its regulator's
 follower at 640 uA. The jitter estimate is 2.14, 2.16, 1.90 and 2.83 ps at tt, ss, ff and ss_cold,
 split by source in `doc/noise_budget.md` (ring 1.36 to 1.74 ps, regulator 0.60 to 1.08 ps, R1 0.95
 to 1.62 ps). The ring's share rests on 84 kicks (28 a node), each ring node's sensitivity paired

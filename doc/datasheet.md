@@ -342,7 +342,9 @@ frequency by 25 to 30% at every corner, and every loop row stays met with both f
 Power at 6.0 GHz at tt, from the model bench's block runs on the schematic (commit 63ab3ea,
 `signoff sim signoff/zaptile.toml model --corner tt`, run folder `build/runs/model-tt-2`) and the
 flow bench's figure for the logic (CI run on commit 16c2657; 1490 uW before the band table lost
-its reset, `doc/flow.md`). The oscillator chain ran at 5.992 GHz in band 12 with vtune at
+its reset). The logic's figure is OpenSTA's estimate from propagated activity, which does not
+follow the logic in lock (`doc/flow.md`); it was not estimated from the logic's simulated
+activity. The oscillator chain ran at 5.992 GHz in band 12 with vtune at
 0.4030 V and clk_out loaded with 10 fF, and the pump at code 59 in lock.
 
 | block | power (uW) |

@@ -99,10 +99,14 @@ at the typical corner, timed at each corner with its own Liberty):
 | power at the typical corner in lock | 2480 uW (internal 1580, switching 751, leakage 154; clock tree 693) |
 | CPU of the flow, of the bench | 2,235 s, 2,268 s (two threads beside the other benches) |
 
-The power estimate was 1490 uW with the table's bits in set-and-reset flip-flops: with plain
-flip-flops OpenSTA carries the circulating table's activity into its read and write multiplexers
-(combinational power 1.21 against 0.33 mW), and why it did not before was not analysed
-(`doc/attempts/ci_cpu.md`).
+The power estimate was 1490 uW with the table's bits in set-and-reset flip-flops (combinational
+power 0.33 mW against 1.21 now). Both figures rest on OpenSTA's propagated activity, which does not
+follow the logic in lock: read back from the two routed designs at the typical corner, without
+parasitics (1.40 and 2.25 mW there), it gives the table's flip-flops and the tap counter `phase`,
+which toggles every cycle, no activity in either design, and the calibration's state and datapath
+registers far more in the new one (`cal.state[0]` 1.9e6 toggles a second against 42,
+`cal.read_value[3]` 5.8e5 against 0). The logic's power in lock from its simulated activity was
+not estimated.
 
 The super-low-threshold cells stay: with regular-threshold cells the shift-add multiplier's
 operand register (`cal.multiplicand`) misses setup by 452 ps at the slow corner after the global

@@ -187,9 +187,11 @@ logs:
   with the pin access reused, its detailed route took 1,647 CPU s against 1,947 (15% less) and
   its global route 263 against 247: the single runs had measured the machine, not the change.
   Adopted. Its power estimate rose from 1,490 to 2,480 uW, nearly all in combinational cells
-  (0.33 to 1.21 mW): with plain flip-flops OpenSTA carries the circulating table's activity into
-  its read and write multiplexers. Why it does not with the set-and-reset cells was not
-  analysed; the model bench's stated logic power follows the new figure.
+  (0.33 to 1.21 mW). OpenSTA's propagated activity, read back from both routed designs, gives
+  the table's flip-flops and the tap counter, which toggles every cycle, none in either, and the
+  calibration's registers far more in the new one (`doc/flow.md`): the estimate follows the
+  propagation, not the logic in lock. The model bench's stated logic power follows the new
+  figure.
 - **The table written in place**, each tap read and written when `phase` names it, so that every
   read and write falls in the same cycle as in the circulating table: the logic tests passed, but
   the read multiplexer over 80 entries and a multiplexer before every bit take 2,860 cells more
