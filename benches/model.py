@@ -49,8 +49,8 @@ POWER_RATIO = 24
 POWER_CORNERS = ("tt",)
 # the logic's power comes from the flow bench (routed and extracted at the typical corner, in lock,
 # super-low-threshold cells), a separate run whose figure is stated here: 2480 uW for the logic
-# whose band table has no reset (flow bench at tt outside CI, before the commit that made it;
-# 1490 uW with the set-and-reset cells). Both come from OpenSTA's propagated activity, which does
+# whose band table has no reset (flow bench at tt outside CI before commit 16c2657, and the same
+# in the CI run on it; 1490 uW with the set-and-reset cells). Both come from OpenSTA's propagated activity, which does
 # not follow the logic in lock (doc/flow.md)
 LOGIC_POWER = 2.48e-3
 STEP_CODES = (12, 127)
